@@ -1,0 +1,156 @@
+"""ngspice runs for the benches"""
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ngspice reports trouble in many shapes; any of these voids a run
+FAILURE_PATTERNS = [
+    re.compile(pattern, re.IGNORECASE)
+    for pattern in (
+        r"^\s*error\b",
+        r"\berror:",
+        r"timestep too small",
+        r"simulation\(s\) aborted",
+        r"singular matrix",
+        r"too many iterations",
+        r"no such vector",
+        r"\bfailed!",
+        r"cannot open",
+        r"could not find",
+        r"unknown subckt",
+        r"unknown model",
+        r"is not available or has zero length",
+        r"no DC path",
+    )
+]
+
+CORNER_KEYS = ("CORNER", "PROCESS", "VDD", "TEMP", "DIR", "HEADER", "NETLIST")
+CORNER_PARAMETERS = ("RSCALE", "CSCALE", "CWIRE", "SIGVT", "MCRUNS")
+
+
+def corner(environ=None):
+    """Return the corner that signoff gives a command bench, from its environment."""
+    environ = os.environ if environ is None else environ
+    missing = [key for key in CORNER_KEYS if not environ.get("SIGNOFF_" + key)]
+    if missing:
+        raise SimulationError("signoff environment lacks " + ", ".join("SIGNOFF_" + key for key in missing))
+    settings = {
+        "name": environ["SIGNOFF_CORNER"],
+        "process": environ["SIGNOFF_PROCESS"],
+        "vdd": float(environ["SIGNOFF_VDD"]),
+        "temp": float(environ["SIGNOFF_TEMP"]),
+        "dir": pathlib.Path(environ["SIGNOFF_DIR"]),
+        "header": pathlib.Path(environ["SIGNOFF_HEADER"]),
+        "netlist": pathlib.Path(environ["SIGNOFF_NETLIST"]),
+    }
+    for key in CORNER_PARAMETERS:
+        value = environ.get("SIGNOFF_" + key)
+        if value is None or value == "":
+            raise SimulationError("signoff environment lacks SIGNOFF_" + key)
+        settings[key.lower()] = float(value)
+    settings["mcruns"] = int(settings["mcruns"])
+    return settings
+
+
+def spiceinit_text():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    osdi = pathlib.Path(pdk_root, "asap7/models/osdi/bsimcmg.osdi")
+    if not osdi.is_file():
+        raise SimulationError(f"missing {osdi}")
+    return f"set num_threads=1\nosdi {osdi}\n"
+
+
+DEVICE_LINE = re.compile(r"^(N\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_\w+)(.*)$", re.IGNORECASE)
+
+
+def with_mismatch(netlist, sigma, seed):
+    """Add a threshold offset drawn with sigma (V) to every FinFET of a netlist, from a fixed seed."""
+    generator = np.random.default_rng(seed)
+    lines = netlist.splitlines()
+    out = []
+    count = 0
+    for line in lines:
+        match = DEVICE_LINE.match(line)
+        if match and "delvtrand" not in line.lower():
+            offset = generator.normal(0.0, sigma)
+            line = f"{match.group(1)} delvtrand={offset:.6g}{match.group(2)}"
+            count += 1
+        out.append(line)
+    if count == 0:
+        raise SimulationError("no FinFET found to draw mismatch on")
+    return "\n".join(out) + "\n", count
+
+
+def run(deck, workdir, name):
+    """Run one deck in batch mode and return its log text; raise on any sign of failure."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spiceinit_text())
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    print(f"ngspice {deck_path}", flush=True)
+    result = subprocess.run(
+        ["ngspice", "-b", deck_path.name],
+        cwd=workdir,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+        env=environment,
+    )
+    log_path.write_text(result.stdout)
+    check_log(result.stdout, result.returncode, log_path)
+    return result.stdout
+
+
+def check_log(text, returncode, where="ngspice"):
+    if returncode != 0:
+        raise SimulationError(f"{where}: ngspice exited with {returncode}")
+    for line in text.splitlines():
+        for pattern in FAILURE_PATTERNS:
+            if pattern.search(line):
+                raise SimulationError(f"{where}: {line.strip()}")
+    if "bsimcmg" in text.lower() and "unknown model type" in text.lower():
+        raise SimulationError(f"{where}: BSIM-CMG was not loaded")
+
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def figures(text):
+    """Parse 'name = number' lines of a log; a later line overrides an earlier one."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file written with the vectors in names; return time and a dict of columns."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    time = data[:, 0]
+    columns = {}
+    for index, name in enumerate(names):
+        if not np.array_equal(data[:, 2 * index], time):
+            raise SimulationError(f"{path}: vector {name} has its own time axis")
+        columns[name] = data[:, 2 * index + 1]
+    return time, columns

@@ -1,0 +1,113 @@
+import numpy as np
+import pytest
+
+import ngspice
+
+ENVIRONMENT = {
+    "SIGNOFF_CORNER": "slow",
+    "SIGNOFF_PROCESS": "ss",
+    "SIGNOFF_VDD": "0.665",
+    "SIGNOFF_TEMP": "125",
+    "SIGNOFF_DIR": "/tmp/run",
+    "SIGNOFF_HEADER": "/tmp/run/header.spice",
+    "SIGNOFF_NETLIST": "/tmp/run/cells.spice",
+    "SIGNOFF_RSCALE": "1.2",
+    "SIGNOFF_CSCALE": "1.2",
+    "SIGNOFF_CWIRE": "1.5e-16",
+    "SIGNOFF_SIGVT": "0.015",
+    "SIGNOFF_MCRUNS": "8",
+}
+
+
+def test_corner_read_from_environment():
+    settings = ngspice.corner(ENVIRONMENT)
+    assert settings["vdd"] == 0.665
+    assert settings["temp"] == 125
+    assert settings["cscale"] == 1.2
+    assert settings["mcruns"] == 8
+
+
+def test_corner_missing_key_fails():
+    environment = dict(ENVIRONMENT)
+    del environment["SIGNOFF_CWIRE"]
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.corner(environment)
+
+
+def test_figures_parsed_and_later_wins():
+    text = "noise\nfmin_ghz = 2.9\nfmin_ghz = 2.95\nratio=4\nbad = x\n"
+    assert ngspice.figures(text) == {"fmin_ghz": 2.95, "ratio": 4.0}
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Error: measure  tfall  trig(TRIG) : bad syntax",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+        "Warning from checkvalid: vector tf is not available or has zero length.",
+        " meas tran x when v(a)=0.3 failed!",
+    ],
+)
+def test_log_failures_raise(line):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log("Circuit: x\n" + line + "\n", 0)
+
+
+def test_nonzero_exit_raises():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log("fine\n", 1)
+
+
+def test_clean_log_passes():
+    ngspice.check_log("Circuit: x\nNo. of Data Rows : 30\n", 0)
+
+
+def test_mismatch_added_to_every_finfet_only():
+    netlist = (
+        ".subckt inv a y vdd vss\n"
+        "N1 y a vdd vdd pmos_rvt l=20n nfin=3\n"
+        "NM0 y a vss vss nmos_lvt l=2e-08 nfin=3 $x=1\n"
+        "C1 y vss 1f\n"
+        ".ends\n"
+    )
+    text, count = ngspice.with_mismatch(netlist, 0.015, 3)
+    assert count == 2
+    lines = text.splitlines()
+    assert "delvtrand=" in lines[1] and "delvtrand=" in lines[2]
+    assert "delvtrand" not in lines[3]
+    again, _ = ngspice.with_mismatch(netlist, 0.015, 3)
+    assert again == text
+    other, _ = ngspice.with_mismatch(netlist, 0.015, 4)
+    assert other != text
+
+
+def test_mismatch_sigma_scales_offsets():
+    netlist = "".join(f"N{i} d g s b nmos_rvt l=20n nfin=1\n" for i in range(2000))
+    text, _ = ngspice.with_mismatch(netlist, 0.015, 1)
+    offsets = np.array([float(line.split("delvtrand=")[1].split()[0]) for line in text.splitlines()])
+    assert np.std(offsets) == pytest.approx(0.015, rel=0.1)
+
+
+def test_mismatch_without_devices_fails():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.with_mismatch("C1 a b 1f\n", 0.015, 1)
+
+
+def test_wrdata_read(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text("0 1 0 5\n1 2 1 6\n2 3 2 7\n")
+    time, columns = ngspice.read_wrdata(path, ["a", "b"])
+    assert list(time) == [0, 1, 2]
+    assert list(columns["b"]) == [5, 6, 7]
+
+
+def test_wrdata_wrong_columns_fail(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text("0 1 0 5\n1 2 1 6\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_wrdata(path, ["a"])
+
+
+def test_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_wrdata(tmp_path / "none.dat", ["a"])
