@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sustileclock.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup build rtl test unit signoff pending clean
 
@@ -20,7 +21,7 @@ test: build unit signoff
 
 signoff:
 	$(SIGNOFF) lock
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
 	@cat signoff/pending
