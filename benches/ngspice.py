@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -154,3 +155,11 @@ def read_wrdata(path, names):
             raise SimulationError(f"{path}: vector {name} has its own time axis")
         columns[name] = data[:, 2 * index + 1]
     return time, columns
+
+
+def cpu_minutes():
+    """CPU time of this process and the simulators it ran, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return seconds / 60.0

@@ -111,3 +111,13 @@ def test_wrdata_wrong_columns_fail(tmp_path):
 def test_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.read_wrdata(tmp_path / "none.dat", ["a"])
+
+
+def test_cpu_minutes_counts_children():
+    import subprocess
+
+    before = ngspice.cpu_minutes()
+    subprocess.run(["python3", "-c", "sum(range(3000000))"], check=True)
+    after = ngspice.cpu_minutes()
+    assert after > before
+    assert after - before < 1.0
