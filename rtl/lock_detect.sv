@@ -1,0 +1,85 @@
+// Lock and loss-of-lock detector
+
+`timescale 1ns / 1ps
+
+module lock_detect #(
+    parameter int LOCK_CYCLES  = 32,
+    parameter int LOCK_LIMIT   = 2,
+    parameter int WIDE_LIMIT   = 6,
+    parameter int WIDE_CYCLES  = 16,
+    parameter int SAT_CYCLES   = 4,
+    parameter int BLANK_CYCLES = 128
+) (
+    input  logic              clk_ref,
+    input  logic              rst_n,
+    input  logic signed [7:0] error,
+    input  logic              saturated,
+    input  logic              update,
+    input  logic              clear,
+    input  logic              freeze,
+    output logic              locked,
+    output logic              loss
+);
+
+    logic [5:0] near_count;
+    logic [4:0] wide_count;
+    logic [2:0] sat_count;
+    logic [7:0] blank;
+    logic [7:0] magnitude;
+    logic       near;
+    logic       wide;
+
+    assign magnitude = error < 0 ? 8'(-error) : 8'(error);
+    assign near      = !saturated && magnitude <= 8'(LOCK_LIMIT);
+    assign wide      = saturated || magnitude > 8'(WIDE_LIMIT);
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            near_count <= '0;
+            wide_count <= '0;
+            sat_count  <= '0;
+            blank      <= '0;
+            locked     <= 1'b0;
+            loss       <= 1'b0;
+        end else begin
+            loss <= 1'b0;
+
+            if (clear) begin
+                near_count <= '0;
+                wide_count <= '0;
+                sat_count  <= '0;
+                blank      <= 8'(BLANK_CYCLES);
+                locked     <= 1'b0;
+            end else if (!freeze) begin
+                if (blank != 0)
+                    blank <= blank - 8'd1;
+
+                if (update) begin
+                    // Count samples inside the lock window
+                    if (!near)
+                        near_count <= '0;
+                    else if (near_count != 6'(LOCK_CYCLES))
+                        near_count <= near_count + 6'd1;
+
+                    if (!locked && near && near_count == 6'(LOCK_CYCLES - 1))
+                        locked <= 1'b1;
+
+                    // Count wide and saturated samples once the pull-in is over
+                    if (locked && blank == 0) begin
+                        wide_count <= wide ? wide_count + 5'd1 : '0;
+                        sat_count  <= saturated ? sat_count + 3'd1 : '0;
+                        if ((wide && wide_count == 5'(WIDE_CYCLES - 1))
+                                || (saturated && sat_count == 3'(SAT_CYCLES - 1))) begin
+                            locked     <= 1'b0;
+                            loss       <= 1'b1;
+                            near_count <= '0;
+                            wide_count <= '0;
+                            sat_count  <= '0;
+                        end
+                    end
+                end
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,283 @@
+// Loop-gain normalisation and band-step measurement
+
+`timescale 1ns / 1ps
+
+module normalise #(
+    parameter int STEP         = 32,
+    parameter int PAIRS        = 8,
+    parameter int PULSES       = 8,
+    parameter int GAIN_NOMINAL = 287
+) (
+    input  logic              clk_ref,
+    input  logic              rst_n,
+    input  logic              start,
+    input  logic [5:0]        band_lock,
+    input  logic [7:0]        fine_lock,
+    input  logic [7:0]        bandstep_prior,
+    input  logic signed [7:0] error,
+    input  logic              saturated,
+    input  logic              sample,
+    output logic [5:0]        band,
+    output logic [7:0]        fine,
+    output logic              active,
+    output logic              done,
+    output logic [10:0]       k,
+    output logic [7:0]        bandstep,
+    output logic              fail
+);
+
+    // k = G_nom / G in Q3.8, with G_nom in Q0.10 and G = acc / (STEP x 4 x PAIRS)
+    localparam int K_NUMERATOR = GAIN_NOMINAL * STEP * PAIRS;
+    localparam int K_MIN       = 64;
+    localparam int K_MAX       = 1024;
+    localparam int STEP_SCALE  = 2 * STEP * PAIRS / PULSES;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        FINE_STEPS,
+        BAND_STEPS,
+        TAIL,
+        DIVIDE_GAIN,
+        DIVIDE_STEP
+    } state_t;
+
+    typedef enum logic [2:0] {
+        NONE,
+        FINE_UP,
+        FINE_DOWN,
+        BAND_UP,
+        BAND_DOWN
+    } tag_t;
+
+    state_t             state;
+    tag_t               tag_now;
+    tag_t               tag_before;
+    logic [5:0]         index;
+    logic               tail_wait;
+    logic               band_free;
+    logic signed [7:0]  error_before;
+    logic signed [12:0] fine_sum;
+    logic signed [12:0] band_sum;
+    logic signed [12:0] drop;
+    logic               spoilt;
+
+    logic               divide_start;
+    logic [19:0]        numerator;
+    logic [11:0]        denominator;
+    logic [19:0]        quotient;
+    logic               divide_done;
+    logic [5:0]         next_index;
+    logic               fine_free;
+    logic [1:0]         pulse_phase;
+    logic [11:0]        band_size;
+
+    divider #(
+        .NUMERATOR_BITS  (20),
+        .DENOMINATOR_BITS(12)
+    ) u_divider (
+        .clk_ref    (clk_ref),
+        .rst_n      (rst_n),
+        .start      (divide_start),
+        .numerator  (numerator),
+        .denominator(denominator),
+        .quotient   (quotient),
+        .done       (divide_done)
+    );
+
+    assign drop       = 13'(error_before) - 13'(error);
+    assign next_index  = index + 6'd1;
+    assign pulse_phase = 2'(next_index - 6'd1);
+    assign band_size   = band_sum < 0 ? 12'(-band_sum) : 12'(band_sum);
+    assign fine_free  = fine_lock >= 8'(STEP) && fine_lock <= 8'(255 - STEP);
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            tag_now      <= NONE;
+            tag_before   <= NONE;
+            index        <= '0;
+            tail_wait    <= 1'b0;
+            band_free    <= 1'b0;
+            error_before <= '0;
+            fine_sum     <= '0;
+            band_sum     <= '0;
+            spoilt       <= 1'b0;
+            band         <= '0;
+            fine         <= '0;
+            active       <= 1'b0;
+            done         <= 1'b0;
+            k            <= 11'd256;
+            bandstep     <= '0;
+            fail         <= 1'b0;
+            divide_start <= 1'b0;
+            numerator    <= '0;
+            denominator  <= '0;
+        end else begin
+            done         <= 1'b0;
+            divide_start <= 1'b0;
+
+            // Sum the phase change that each test code caused two edges later
+            error_before <= error;
+            tag_before   <= tag_now;
+            case (tag_before)
+                FINE_UP:   fine_sum <= fine_sum + drop;
+                FINE_DOWN: fine_sum <= fine_sum - drop;
+                BAND_UP:   band_sum <= band_sum + drop;
+                BAND_DOWN: band_sum <= band_sum - drop;
+                default: ;
+            endcase
+            if (tag_before != NONE && (saturated || !sample))
+                spoilt <= 1'b1;
+
+            case (state)
+                IDLE: begin
+                    if (start && !fine_free) begin
+                        k        <= 11'(K_MAX);
+                        fail     <= 1'b1;
+                        bandstep <= bandstep_prior;
+                        done     <= 1'b1;
+                    end else if (start) begin
+                        fine_sum  <= '0;
+                        band_sum  <= '0;
+                        spoilt    <= 1'b0;
+                        fail      <= 1'b0;
+                        index     <= '0;
+                        band_free <= band_lock != 6'd0 && band_lock != 6'd63;
+                        band      <= band_lock;
+                        fine      <= fine_lock - 8'(STEP);
+                        tag_now   <= FINE_DOWN;
+                        active    <= 1'b1;
+                        state     <= FINE_STEPS;
+                    end
+                end
+
+                // Fine steps -D, then +D, +D, -D, -D, so the phase swings both ways
+                // about the lock point and never crosses the TDC's zero
+                FINE_STEPS: begin
+                    index <= next_index;
+                    if (next_index == 6'(4 * PAIRS)) begin
+                        index <= '0;
+                        if (band_free) begin
+                            band    <= band_lock;
+                            fine    <= fine_lock - 8'(STEP);
+                            tag_now <= NONE;
+                            state   <= BAND_STEPS;
+                        end else begin
+                            band      <= band_lock;
+                            fine      <= fine_lock;
+                            tag_now   <= NONE;
+                            tail_wait <= 1'b1;
+                            state     <= TAIL;
+                        end
+                    end else if (next_index[1] == next_index[0]) begin
+                        fine    <= fine_lock - 8'(STEP);
+                        tag_now <= FINE_DOWN;
+                    end else begin
+                        fine    <= fine_lock + 8'(STEP);
+                        tag_now <= FINE_UP;
+                    end
+                end
+
+                // Band pulses b+1 and b-1 with the fine code moved D against them,
+                // between a -D lead-in and a +D lead-out
+                BAND_STEPS: begin
+                    index <= next_index;
+                    if (next_index == 6'(4 * PULSES + 1)) begin
+                        band    <= band_lock;
+                        fine    <= fine_lock + 8'(STEP);
+                        tag_now <= NONE;
+                    end else if (next_index == 6'(4 * PULSES + 2)) begin
+                        band      <= band_lock;
+                        fine      <= fine_lock;
+                        tag_now   <= NONE;
+                        tail_wait <= 1'b1;
+                        state     <= TAIL;
+                    end else begin
+                        case (pulse_phase)
+                            2'd0: begin
+                                band    <= band_lock + 6'd1;
+                                fine    <= fine_lock - 8'(STEP);
+                                tag_now <= BAND_UP;
+                            end
+                            2'd2: begin
+                                band    <= band_lock - 6'd1;
+                                fine    <= fine_lock + 8'(STEP);
+                                tag_now <= BAND_DOWN;
+                            end
+                            default: begin
+                                band    <= band_lock;
+                                fine    <= fine_lock;
+                                tag_now <= NONE;
+                            end
+                        endcase
+                    end
+                end
+
+                // Wait for the last sample, then divide
+                TAIL: begin
+                    tail_wait <= 1'b0;
+                    if (!tail_wait) begin
+                        if (fine_sum <= 0) begin
+                            k        <= 11'(K_MAX);
+                            fail     <= 1'b1;
+                            bandstep <= bandstep_prior;
+                            active   <= 1'b0;
+                            done     <= 1'b1;
+                            state    <= IDLE;
+                        end else begin
+                            numerator    <= 20'(K_NUMERATOR) + 20'(fine_sum[12:1]);
+                            denominator  <= fine_sum[11:0];
+                            divide_start <= 1'b1;
+                            state        <= DIVIDE_GAIN;
+                        end
+                    end
+                end
+
+                // Clamp k to 1/4 to 4
+                DIVIDE_GAIN: begin
+                    if (divide_done) begin
+                        if (quotient < 20'(K_MIN)) begin
+                            k    <= 11'(K_MIN);
+                            fail <= 1'b1;
+                        end else if (quotient > 20'(K_MAX)) begin
+                            k    <= 11'(K_MAX);
+                            fail <= 1'b1;
+                        end else begin
+                            k    <= quotient[10:0];
+                            fail <= spoilt;
+                        end
+
+                        if (band_free) begin
+                            numerator    <= 20'(band_size) * 20'(STEP_SCALE) + 20'(fine_sum[12:1]);
+                            divide_start <= 1'b1;
+                            state        <= DIVIDE_STEP;
+                        end else begin
+                            bandstep <= bandstep_prior;
+                            active   <= 1'b0;
+                            done     <= 1'b1;
+                            state    <= IDLE;
+                        end
+                    end
+                end
+
+                // Band step = D + band sum x STEP_SCALE / fine sum, in fine codes
+                DIVIDE_STEP: begin
+                    if (divide_done) begin
+                        if (band_sum >= 0)
+                            bandstep <= quotient > 20'(255 - STEP) ? 8'd255 : 8'(quotient) + 8'(STEP);
+                        else if (quotient < 20'(STEP))
+                            bandstep <= 8'(STEP) - 8'(quotient);
+                        else
+                            bandstep <= bandstep_prior;
+                        active <= 1'b0;
+                        done   <= 1'b1;
+                        state  <= IDLE;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,579 @@
+// Start-up, calibration and tracking sequencer
+
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int BIAS_CYCLES        = 128,
+    parameter int RANGE_MARGIN_BANDS = 8,
+    parameter int SYNC_CYCLES        = 2,
+    parameter int SAMPLE_LATENCY     = 2,
+    parameter int RAIL_MARGIN        = 32,
+    parameter int RAIL_CYCLES        = 16,
+    parameter int PRELOCK_CYCLES     = 1024,
+    parameter int TRACK_MARGIN       = 16,
+    parameter int TRACK_COOLDOWN     = 64,
+    parameter int RESEARCH_CYCLES    = 16
+) (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+
+    input  logic        start,
+    input  logic [1:0]  mode,
+    input  logic        request,
+    input  logic [4:0]  n_request,
+    input  logic [1:0]  preset_range,
+    input  logic [5:0]  preset_band,
+    input  logic [7:0]  preset_fine,
+    input  logic [10:0] preset_k,
+    input  logic [7:0]  preset_bandstep,
+
+    input  logic        saturated,
+    input  logic        ref_lost,
+
+    input  logic [7:0]  filter_fine,
+    output logic        filter_update,
+    output logic        filter_hold,
+    output logic        filter_load,
+    output logic [7:0]  filter_code,
+    output logic        filter_shift_up,
+    output logic        filter_shift_down,
+
+    input  logic [5:0]  search_band,
+    input  logic [7:0]  search_fine,
+    input  logic        search_align,
+    input  logic        search_done,
+    input  logic        search_slow,
+    output logic        search_start,
+    output logic        search_probe,
+
+    input  logic [5:0]  norm_band,
+    input  logic [7:0]  norm_fine,
+    input  logic        norm_active,
+    input  logic        norm_done,
+    input  logic [10:0] norm_k,
+    input  logic [7:0]  norm_bandstep,
+    input  logic        norm_fail,
+    output logic        norm_start,
+
+    input  logic        locked,
+    input  logic        loss,
+    output logic        lock_clear,
+    output logic        lock_freeze,
+
+    output logic        sample,
+    output logic [5:0]  loop_band,
+    output logic [1:0]  dco_range,
+    output logic [5:0]  dco_band,
+    output logic [7:0]  dco_fine,
+    output logic [2:0]  div_p,
+    output logic [1:0]  div_s,
+    output logic        div_sync,
+    output logic        lock,
+
+    output logic [3:0]  state_code,
+    output logic [4:0]  n_active,
+    output logic [10:0] k_active,
+    output logic [7:0]  bandstep_active,
+    output logic        loss_event,
+    output logic        cal_fail_event,
+    output logic [4:0]  cal_fail_n,
+
+    input  logic [3:0]  table_index,
+    output logic [5:0]  entry_band,
+    output logic [7:0]  entry_fine,
+    output logic [10:0] entry_k,
+    output logic [7:0]  entry_bandstep,
+    output logic [11:0] valid_mask,
+    output logic [11:0] failed_mask
+);
+
+    typedef enum logic [3:0] {
+        IDLE      = 4'd0,
+        MANUAL    = 4'd1,
+        BIAS      = 4'd2,
+        RANGE     = 4'd3,
+        SEARCH    = 4'd4,
+        PRELOCK   = 4'd5,
+        NORMALISE = 4'd6,
+        TRACK     = 4'd7,
+        HOLD      = 4'd8
+    } state_t;
+
+    localparam logic [1:0] MODE_IDLE    = 2'd0;
+    localparam logic [1:0] MODE_STARTUP = 2'd1;
+    localparam logic [1:0] MODE_PRESET  = 2'd2;
+    localparam logic [1:0] MODE_MANUAL  = 2'd3;
+    localparam logic [5:0] PROBE_BAND   = 6'(63 - RANGE_MARGIN_BANDS);
+    localparam logic [4:0] N_FIRST      = 5'd12;
+    localparam logic [4:0] N_LAST       = 5'd23;
+
+    state_t      state;
+    logic [1:0]  range_q;
+    logic [5:0]  band_q;
+    logic [4:0]  cal_n;
+    logic        sweep;
+    logic [15:0] count;
+    logic [1:0]  moves;
+    logic [5:0]  tried_first;
+    logic [5:0]  tried_second;
+    logic [4:0]  rail_count;
+    logic [4:0]  research_count;
+    logic [6:0]  cooldown;
+    logic        align_now;
+
+    logic        align_request;
+    logic [2:0]  align_count;
+    logic        valid_q;
+    logic [2:0]  lost_sync;
+    logic        lost_event;
+    logic        lost_any;
+
+    logic [5:0]  table_band [12];
+    logic [7:0]  table_fine [12];
+    logic [10:0] table_k [12];
+    logic [7:0]  table_step [12];
+
+    // Decisions of this cycle
+    logic        go_startup;
+    logic        go_preset;
+    logic        go_manual;
+    logic        go_idle;
+    logic        bias_done;
+    logic        range_pick;
+    logic        range_next;
+    logic        search_end;
+    logic        near_rail;
+    logic        rail_hit;
+    logic        move_up;
+    logic [5:0]  move_band;
+    logic        move_ok;
+    logic        move_now;
+    logic [7:0]  move_code;
+    logic        prelock_fail;
+    logic        prelock_done;
+    logic        norm_end;
+    logic        cal_end;
+    logic        cal_next;
+    logic        cal_here;
+    logic        hop;
+    logic        enter;
+    logic [3:0]  enter_index;
+    logic        enter_valid;
+    logic        enter_failed;
+    logic        track_loss;
+    logic        research;
+    logic        shift_down_now;
+    logic        shift_up_now;
+    logic [3:0]  active_index;
+    logic [3:0]  cal_index;
+
+    assign active_index = 4'(n_active - N_FIRST);
+    assign cal_index    = 4'(cal_n - N_FIRST);
+    assign enter_index  = 4'(n_request - N_FIRST);
+    assign enter_valid  = valid_mask[enter_index];
+    assign enter_failed = failed_mask[enter_index];
+
+    // Commands
+    assign go_startup = start && mode == MODE_STARTUP;
+    assign go_preset  = start && mode == MODE_PRESET;
+    assign go_manual  = start && mode == MODE_MANUAL;
+    assign go_idle    = start && mode == MODE_IDLE;
+
+    // Bias wait and range choice
+    assign bias_done  = state == BIAS && count == 16'(BIAS_CYCLES - 1);
+    assign range_pick = state == RANGE && search_done && (!search_slow || range_q == 2'd3);
+    assign range_next = state == RANGE && search_done && !range_pick;
+    assign search_end = state == SEARCH && search_done;
+
+    // Pre-lock: move the band when the code sits near a rail
+    assign near_rail = filter_fine < 8'(RAIL_MARGIN) || filter_fine > 8'(255 - RAIL_MARGIN);
+    assign rail_hit  = state == PRELOCK && sample && near_rail
+                       && rail_count == 5'(RAIL_CYCLES - 1);
+    assign move_up   = filter_fine > 8'd127;
+    assign move_band = move_up ? band_q + 6'd1 : band_q - 6'd1;
+    assign move_ok   = moves != 2'd2
+                       && (move_up ? band_q != 6'd63 : band_q != 6'd0)
+                       && move_band != tried_first
+                       && (moves == 2'd0 || move_band != tried_second);
+    assign move_now  = rail_hit && move_ok;
+
+    always_comb begin
+        if (bandstep_active == 8'd0)
+            move_code = 8'd128;
+        else if (move_up)
+            move_code = filter_fine > bandstep_active + 8'(RAIL_MARGIN)
+                        ? filter_fine - bandstep_active : 8'(RAIL_MARGIN);
+        else
+            move_code = 9'(filter_fine) + 9'(bandstep_active) < 9'(256 - RAIL_MARGIN)
+                        ? filter_fine + bandstep_active : 8'(255 - RAIL_MARGIN);
+    end
+
+    assign prelock_fail = state == PRELOCK
+                          && ((rail_hit && !move_ok) || count == 16'(PRELOCK_CYCLES - 1));
+    assign prelock_done = state == PRELOCK && !prelock_fail && locked
+                          && !near_rail && rail_count == 5'd0;
+    assign norm_end     = state == NORMALISE && norm_done;
+
+    // End of one calibration: next N of the sweep, or the requested N
+    assign cal_end  = prelock_fail || norm_end;
+    assign cal_next = cal_end && sweep && cal_n != N_LAST;
+    assign cal_here = cal_end && !cal_next && n_request == cal_n;
+
+    // Tracking events
+    assign hop        = (state == TRACK || state == HOLD) && request && !start
+                        && !(state == TRACK && n_request == n_active);
+    assign enter      = hop || (cal_end && !cal_next && !cal_here);
+    assign track_loss = state == TRACK && !hop && (loss || lost_event);
+    assign research   = state == TRACK && !hop && !track_loss && sample && saturated
+                        && (filter_fine == 8'd0 || filter_fine == 8'd255)
+                        && research_count == 5'(RESEARCH_CYCLES - 1);
+
+    // In lock, move the band before the code reaches a rail
+    always_comb begin
+        shift_down_now = 1'b0;
+        shift_up_now   = 1'b0;
+        if (state == TRACK && !hop && !track_loss && !research && sample && locked
+                && bandstep_active != 8'd0 && cooldown == 7'd0) begin
+            if (filter_fine < 8'(TRACK_MARGIN) && band_q != 6'd0)
+                shift_down_now = 1'b1;
+            else if (filter_fine > 8'(255 - TRACK_MARGIN) && band_q != 6'd63)
+                shift_up_now = 1'b1;
+        end
+    end
+
+    // Sub-block strobes
+    assign search_probe = bias_done || range_next;
+    assign search_start = !start && (range_pick || cal_next || research
+                          || (enter && !enter_valid && !enter_failed));
+    assign norm_start   = prelock_done;
+
+    always_comb begin
+        filter_load = 1'b0;
+        filter_code = filter_fine;
+        if (go_preset) begin
+            filter_load = 1'b1;
+            filter_code = preset_fine;
+        end else if (search_end) begin
+            filter_load = 1'b1;
+            filter_code = search_fine;
+        end else if (move_now) begin
+            filter_load = 1'b1;
+            filter_code = move_code;
+        end else if (enter && enter_valid) begin
+            filter_load = 1'b1;
+            filter_code = table_fine[enter_index];
+        end
+    end
+
+    assign filter_update     = sample && !(state == PRELOCK && prelock_done)
+                               && (state == PRELOCK || state == TRACK);
+    assign filter_hold       = state == NORMALISE;
+    assign filter_shift_up   = shift_up_now;
+    assign filter_shift_down = shift_down_now;
+
+    assign lock_clear  = align_request || start || enter;
+    assign lock_freeze = state == NORMALISE;
+
+    // Re-alignment: sync high for SYNC_CYCLES, first sample SAMPLE_LATENCY edges after release
+    assign align_request = align_now || search_align;
+    assign sample        = valid_q && !align_request;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            div_sync    <= 1'b1;
+            valid_q     <= 1'b0;
+            align_count <= '0;
+        end else if (state == IDLE || state == BIAS) begin
+            div_sync    <= 1'b1;
+            valid_q     <= 1'b0;
+            align_count <= '0;
+        end else if (align_request) begin
+            div_sync    <= 1'b1;
+            valid_q     <= 1'b0;
+            align_count <= 3'd1;
+        end else if (align_count != 3'd0) begin
+            align_count <= align_count + 3'd1;
+            if (align_count == 3'(SYNC_CYCLES))
+                div_sync <= 1'b0;
+            if (align_count == 3'(SYNC_CYCLES + SAMPLE_LATENCY - 1)) begin
+                valid_q     <= 1'b1;
+                align_count <= '0;
+            end
+        end
+    end
+
+    // Bring the divider-domain reference-loss flag over
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            lost_sync <= '0;
+        else
+            lost_sync <= {lost_sync[1:0], ref_lost};
+    end
+
+    assign lost_event = lost_sync[1] && !lost_sync[2];
+    assign lost_any   = |lost_sync;
+
+    // The watchdog clears the flag without the reference clock
+    assign lock       = state == TRACK && locked && !ref_lost && !lost_any;
+    assign state_code = state;
+    assign loop_band  = band_q;
+
+    // Divider settings change on the falling edge
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            div_p <= 3'd3;
+            div_s <= 2'd0;
+        end else begin
+            div_p <= n_active[4:2];
+            div_s <= n_active[1:0];
+        end
+    end
+
+    // Codes to the DCO
+    always_comb begin
+        dco_range = range_q;
+        dco_band  = band_q;
+        dco_fine  = filter_fine;
+        case (state)
+            MANUAL: begin
+                dco_range = preset_range;
+                dco_band  = preset_band;
+                dco_fine  = preset_fine;
+            end
+            RANGE: begin
+                dco_band = PROBE_BAND;
+                dco_fine = 8'd128;
+            end
+            SEARCH: begin
+                dco_band = search_band;
+                dco_fine = search_fine;
+            end
+            NORMALISE: begin
+                if (norm_active) begin
+                    dco_band = norm_band;
+                    dco_fine = norm_fine;
+                end
+            end
+            default: ;
+        endcase
+    end
+
+    // Table read-back
+    assign entry_band     = table_band[table_index];
+    assign entry_fine     = table_fine[table_index];
+    assign entry_k        = table_k[table_index];
+    assign entry_bandstep = table_step[table_index];
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            state           <= IDLE;
+            range_q         <= '0;
+            band_q          <= 6'd32;
+            cal_n           <= N_FIRST;
+            sweep           <= 1'b0;
+            count           <= '0;
+            moves           <= '0;
+            tried_first     <= '0;
+            tried_second    <= '0;
+            rail_count      <= '0;
+            research_count  <= '0;
+            cooldown        <= '0;
+            align_now       <= 1'b0;
+            n_active        <= N_FIRST;
+            k_active        <= 11'd256;
+            bandstep_active <= '0;
+            loss_event      <= 1'b0;
+            cal_fail_event  <= 1'b0;
+            cal_fail_n      <= '0;
+            valid_mask      <= '0;
+            failed_mask     <= '0;
+            for (int i = 0; i < 12; i++) begin
+                table_band[i] <= '0;
+                table_fine[i] <= '0;
+                table_k[i]    <= '0;
+                table_step[i] <= '0;
+            end
+        end else begin
+            align_now      <= 1'b0;
+            loss_event     <= 1'b0;
+            cal_fail_event <= 1'b0;
+            count          <= count + 16'd1;
+            if (cooldown != 7'd0)
+                cooldown <= cooldown - 7'd1;
+
+            // Commands from the register block
+            if (go_startup) begin
+                state           <= BIAS;
+                count           <= '0;
+                range_q         <= '0;
+                k_active        <= preset_k;
+                bandstep_active <= preset_bandstep;
+                valid_mask      <= '0;
+                failed_mask     <= '0;
+            end else if (go_preset) begin
+                state           <= TRACK;
+                range_q         <= preset_range;
+                band_q          <= preset_band;
+                k_active        <= preset_k;
+                bandstep_active <= preset_bandstep;
+                n_active        <= n_request;
+                research_count  <= '0;
+                cooldown        <= '0;
+                align_now       <= 1'b1;
+            end else if (go_manual) begin
+                state     <= MANUAL;
+                n_active  <= n_request;
+                align_now <= 1'b1;
+            end else if (go_idle) begin
+                state <= IDLE;
+            end else begin
+                case (state)
+                    MANUAL: begin
+                        if (request)
+                            n_active <= n_request;
+                    end
+
+                    BIAS: begin
+                        if (bias_done) begin
+                            state    <= RANGE;
+                            range_q  <= '0;
+                            band_q   <= PROBE_BAND;
+                            n_active <= N_LAST;
+                        end
+                    end
+
+                    RANGE: begin
+                        if (range_next)
+                            range_q <= range_q + 2'd1;
+                        if (range_pick) begin
+                            state    <= SEARCH;
+                            sweep    <= 1'b1;
+                            cal_n    <= N_FIRST;
+                            n_active <= N_FIRST;
+                        end
+                    end
+
+                    SEARCH: begin
+                        if (search_end) begin
+                            state        <= PRELOCK;
+                            band_q       <= search_band;
+                            tried_first  <= search_band;
+                            moves        <= '0;
+                            rail_count   <= '0;
+                            count        <= '0;
+                            align_now    <= 1'b1;
+                        end
+                    end
+
+                    PRELOCK: begin
+                        if (sample)
+                            rail_count <= near_rail ? rail_count + 5'd1 : '0;
+                        if (move_now) begin
+                            band_q     <= move_band;
+                            moves      <= moves + 2'd1;
+                            rail_count <= '0;
+                            count      <= '0;
+                            align_now  <= 1'b1;
+                            if (moves == 2'd0)
+                                tried_second <= move_band;
+                        end else if (prelock_done) begin
+                            state <= NORMALISE;
+                        end
+                    end
+
+                    TRACK: begin
+                        if (sample)
+                            research_count <= saturated && (filter_fine == 8'd0 || filter_fine == 8'd255)
+                                              ? research_count + 5'd1 : '0;
+                        if (track_loss) begin
+                            loss_event <= loss || (lost_event && locked);
+                            align_now  <= 1'b1;
+                        end
+                        if (shift_up_now) begin
+                            band_q   <= band_q + 6'd1;
+                            cooldown <= 7'(TRACK_COOLDOWN);
+                        end else if (shift_down_now) begin
+                            band_q   <= band_q - 6'd1;
+                            cooldown <= 7'(TRACK_COOLDOWN);
+                        end
+                        if (research) begin
+                            state <= SEARCH;
+                            sweep <= 1'b0;
+                            cal_n <= n_active;
+                        end
+                    end
+
+                    default: ;
+                endcase
+
+                // Store the outcome of a calibration
+                if (prelock_fail) begin
+                    valid_mask[cal_index]  <= 1'b0;
+                    failed_mask[cal_index] <= 1'b1;
+                    cal_fail_event         <= 1'b1;
+                    cal_fail_n             <= cal_n;
+                end
+                if (norm_end) begin
+                    table_band[cal_index]  <= band_q;
+                    table_fine[cal_index]  <= filter_fine;
+                    table_k[cal_index]     <= norm_k;
+                    table_step[cal_index]  <= norm_bandstep;
+                    valid_mask[cal_index]  <= 1'b1;
+                    failed_mask[cal_index] <= 1'b0;
+                    k_active               <= norm_k;
+                    bandstep_active        <= norm_bandstep;
+                    if (norm_fail) begin
+                        cal_fail_event <= 1'b1;
+                        cal_fail_n     <= cal_n;
+                    end
+                end
+
+                // Go on with the sweep, or settle at the requested N
+                if (cal_next) begin
+                    state    <= SEARCH;
+                    cal_n    <= cal_n + 5'd1;
+                    n_active <= cal_n + 5'd1;
+                end else if (cal_here) begin
+                    if (norm_end) begin
+                        state          <= TRACK;
+                        research_count <= '0;
+                    end else begin
+                        state <= HOLD;
+                    end
+                end
+
+                // Keep the codes of the N being left while it is locked
+                if (hop && state == TRACK && locked) begin
+                    table_band[active_index]  <= band_q;
+                    table_fine[active_index]  <= filter_fine;
+                    table_k[active_index]     <= k_active;
+                    table_step[active_index]  <= bandstep_active;
+                    valid_mask[active_index]  <= 1'b1;
+                    failed_mask[active_index] <= 1'b0;
+                end
+
+                // Load a valid entry, calibrate a new N, or hold
+                if (enter) begin
+                    if (enter_valid) begin
+                        state           <= TRACK;
+                        band_q          <= table_band[enter_index];
+                        k_active        <= table_k[enter_index];
+                        bandstep_active <= table_step[enter_index];
+                        n_active        <= n_request;
+                        research_count  <= '0;
+                        cooldown        <= '0;
+                        align_now       <= 1'b1;
+                    end else if (enter_failed) begin
+                        state <= HOLD;
+                    end else begin
+                        state    <= SEARCH;
+                        sweep    <= 1'b0;
+                        cal_n    <= n_request;
+                        n_active <= n_request;
+                    end
+                end
+            end
+        end
+    end
+
+endmodule

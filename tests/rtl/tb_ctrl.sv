@@ -1,0 +1,596 @@
+// Closed-loop testbench of sustileclock_ctrl
+
+`timescale 1ps / 1fs
+
+module tb_ctrl;
+
+    localparam logic [7:0] CONTROL      = 8'h00;
+    localparam logic [7:0] N_REQUEST    = 8'h04;
+    localparam logic [7:0] PRESET       = 8'h08;
+    localparam logic [7:0] PRESET_GAIN  = 8'h0C;
+    localparam logic [7:0] LOOP         = 8'h10;
+    localparam logic [7:0] STATUS       = 8'h14;
+    localparam logic [7:0] CODES        = 8'h18;
+    localparam logic [7:0] GAIN         = 8'h1C;
+    localparam logic [7:0] TABLE_INDEX  = 8'h20;
+    localparam logic [7:0] TABLE_CODES  = 8'h24;
+    localparam logic [7:0] TABLE_GAIN   = 8'h28;
+    localparam logic [7:0] TABLE_STATUS = 8'h2C;
+
+    localparam int  TRACK      = 7;
+    localparam int  HOLD       = 8;
+    localparam int  SEARCH     = 4;
+    localparam real GAIN_NOMINAL = 287.0 / 1024.0;
+
+    logic        clk_ref = 1'b0;
+    logic        rst_n   = 1'b0;
+    bit          ref_on  = 1'b1;
+    logic        clk_div;
+    logic [39:0] tdc_q;
+    logic        tdc_sign;
+    logic [1:0]  dco_range;
+    logic [5:0]  dco_band;
+    logic [7:0]  dco_fine;
+    logic [2:0]  div_p;
+    logic [1:0]  div_s;
+    logic        div_sync;
+    logic        lock;
+    logic        psel    = 1'b0;
+    logic        penable = 1'b0;
+    logic        pwrite  = 1'b0;
+    logic [7:0]  paddr   = '0;
+    logic [31:0] pwdata  = '0;
+    logic [31:0] prdata;
+    logic        pready;
+    logic        pslverr;
+
+    string       name;
+    int          failures = 0;
+    longint      cycle = 0;
+
+    sustileclock_ctrl dut (.*);
+
+    plant u_plant (
+        .clk_ref  (clk_ref),
+        .dco_range(dco_range),
+        .dco_band (dco_band),
+        .dco_fine (dco_fine),
+        .div_p    (div_p),
+        .div_s    (div_s),
+        .div_sync (div_sync),
+        .tdc_q    (tdc_q),
+        .tdc_sign (tdc_sign),
+        .clk_div  (clk_div)
+    );
+
+    // Reference clock, stopped low when ref_on falls
+    always begin
+        #2000;
+        if (ref_on || clk_ref)
+            clk_ref = ~clk_ref;
+    end
+
+    always @(posedge clk_ref)
+        cycle++;
+
+    // Sample statistics: errors seen while the loop runs
+    int  error_peak;
+    int  lock_drops;
+    int  search_entries;
+    bit  watch = 1'b0;
+
+    always @(posedge clk_ref) begin
+        if (watch && dut.sample && dut.u_sequencer.state == TRACK) begin
+            if (dut.error > error_peak)
+                error_peak = dut.error;
+            if (-dut.error > error_peak)
+                error_peak = -dut.error;
+        end
+    end
+
+    always @(negedge lock)
+        if (watch)
+            lock_drops++;
+
+    always @(posedge clk_ref)
+        if (watch && dut.u_sequencer.state == SEARCH && dut.u_search.start)
+            search_entries++;
+
+    // Trace of the sequencer, with +trace
+    bit trace = 1'b0;
+    bit trace_samples = 1'b0;
+    initial trace = $test$plusargs("trace");
+    initial trace_samples = $test$plusargs("samples");
+
+    int last_state = -1;
+
+    always @(posedge clk_ref) begin
+        #1;
+        if (trace) begin
+            if (dut.u_sequencer.state != last_state)
+                $display("    %0d: state %0d N %0d range %0d band %0d fine %0d", cycle,
+                         dut.u_sequencer.state, dut.n_active, dco_range, dco_band, dco_fine);
+            last_state = dut.u_sequencer.state;
+            if (dut.u_search.done)
+                $display("    %0d: search done band %0d fine %0d slow %0d", cycle,
+                         dut.u_search.band, dut.u_search.fine, dut.u_search.slow);
+            if (dut.u_normalise.done)
+                $display("    %0d: normalise k %0d band step %0d fail %0d sums %0d %0d", cycle,
+                         dut.u_normalise.k, dut.u_normalise.bandstep, dut.u_normalise.fail,
+                         dut.u_normalise.fine_sum, dut.u_normalise.band_sum);
+            if (dut.sample && trace_samples)
+                $display("    %0d: e %0d sat %0d band %0d fine %0d", cycle, dut.error, dut.saturated,
+                         dco_band, dco_fine);
+        end
+    end
+
+    task automatic check(input bit condition, input string message);
+        if (!condition) begin
+            failures++;
+            $display("  check failed: %s", message);
+        end else begin
+            $display("  ok: %s", message);
+        end
+    endtask
+
+    task automatic apb_write(input logic [7:0] address, input logic [31:0] data, output bit error);
+        @(posedge clk_ref);
+        #100;
+        psel    = 1'b1;
+        penable = 1'b0;
+        pwrite  = 1'b1;
+        paddr   = address;
+        pwdata  = data;
+        @(posedge clk_ref);
+        #100;
+        penable = 1'b1;
+        @(posedge clk_ref);
+        error = pslverr;
+        #100;
+        psel    = 1'b0;
+        penable = 1'b0;
+        pwrite  = 1'b0;
+    endtask
+
+    task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
+        @(posedge clk_ref);
+        #100;
+        psel    = 1'b1;
+        penable = 1'b0;
+        pwrite  = 1'b0;
+        paddr   = address;
+        @(posedge clk_ref);
+        #100;
+        penable = 1'b1;
+        @(posedge clk_ref);
+        data = prdata;
+        #100;
+        psel    = 1'b0;
+        penable = 1'b0;
+    endtask
+
+    task automatic write(input logic [7:0] address, input logic [31:0] data);
+        bit error;
+        apb_write(address, data, error);
+        if (error)
+            check(1'b0, $sformatf("write of %h to %h accepted", data, address));
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk_ref);
+    endtask
+
+    // Wait for lock; return the cycles taken, or -1
+    task automatic wait_lock(input int limit, output int taken);
+        taken = -1;
+        for (int i = 0; i < limit; i++) begin
+            @(posedge clk_ref);
+            if (lock === 1'b1) begin
+                taken = i + 1;
+                break;
+            end
+        end
+    endtask
+
+    // Codes that put the DCO at N x 250 MHz with the fine code nearest mid-scale
+    task automatic ideal_codes(input int n, input int range, output int band, output int fine);
+        real best;
+        real code;
+        best = 1.0e9;
+        band = 0;
+        fine = 128;
+        for (int b = 0; b < 64; b++) begin
+            code = (n * 250.0e6 / u_plant.frequency(range, b, 0) - 1.0) / u_plant.fine_gain;
+            if (code >= 0.0 && code <= 255.0 && (code - 128.0) * (code - 128.0) < best) begin
+                best = (code - 128.0) * (code - 128.0);
+                band = b;
+                fine = $rtoi(code + 0.5);
+            end
+        end
+    endtask
+
+    task automatic start_preset(input int n, input int range, input int band, input int fine,
+                                input int k, input int bandstep);
+        write(N_REQUEST, n);
+        write(PRESET, (fine << 16) | (band << 8) | range);
+        write(PRESET_GAIN, (bandstep << 16) | k);
+        write(CONTROL, 2);
+    endtask
+
+    task automatic start_up(input int n);
+        write(N_REQUEST, n);
+        write(CONTROL, 1);
+    endtask
+
+    task automatic reset();
+        rst_n = 1'b0;
+        cycles(4);
+        #100;
+        rst_n = 1'b1;
+        cycles(2);
+    endtask
+
+    task automatic read_status(output int state, output bit locked, output bit loss,
+                               output bit cal_fail, output bit request_error, output int fail_n,
+                               output int n_active);
+        logic [31:0] value;
+        apb_read(STATUS, value);
+        state         = value[3:0];
+        locked        = value[8];
+        loss          = value[9];
+        cal_fail      = value[10];
+        request_error = value[11];
+        fail_n        = value[20:16];
+        n_active      = value[28:24];
+    endtask
+
+    // Check every table entry after a start-up
+    task automatic check_table(input int range, input int first_bad, input int last_bad);
+        logic [31:0] codes;
+        logic [31:0] gains;
+        real         expected_k;
+        real         measured_k;
+        real         true_step;
+        int          band;
+        int          fine;
+        real         f_now;
+        for (int n = 12; n <= 23; n++) begin
+            write(TABLE_INDEX, n - 12);
+            apb_read(TABLE_CODES, codes);
+            apb_read(TABLE_GAIN, gains);
+            band = codes[5:0];
+            fine = codes[15:8];
+            if (n >= first_bad && n <= last_bad) begin
+                check(!codes[31] && codes[30], $sformatf("N = %0d marked invalid", n));
+                continue;
+            end
+            f_now      = u_plant.frequency(range, band, fine);
+            expected_k = GAIN_NOMINAL / u_plant.gain(fine);
+            measured_k = gains[10:0] / 256.0;
+            true_step  = (u_plant.frequency(range, band + 1, fine) / u_plant.frequency(range, band - 1, fine)
+                          - 1.0) / 2.0 * (1.0 + fine * u_plant.fine_gain) / u_plant.fine_gain;
+            $display("  N = %0d: band %0d fine %0d (%.4f GHz), k %.3f (expected %.3f), band step %0d codes (true %.1f)",
+                     n, band, fine, f_now / 1.0e9, measured_k, expected_k, gains[23:16], true_step);
+            check(codes[31] && !codes[30], $sformatf("N = %0d valid", n));
+            check(f_now > (n * 250.0e6) * 0.995 && f_now < (n * 250.0e6) * 1.005,
+                  $sformatf("N = %0d stored codes within 0.5%% of N x fref", n));
+            check(fine >= 32 && fine <= 223, $sformatf("N = %0d fine code 32 from both rails", n));
+            check(measured_k > expected_k * 0.85 && measured_k < expected_k * 1.15,
+                  $sformatf("N = %0d k within 15%%", n));
+            if (band > 0 && band < 63)
+                check(gains[23:16] > true_step * 0.95 - 1.0 && gains[23:16] < true_step * 1.05 + 1.0,
+                      $sformatf("N = %0d band step within 5%%", n));
+        end
+    endtask
+
+    // Relock after a new N request; return cycles to lock
+    task automatic hop_to(input int n, input int limit, output int taken);
+        write(N_REQUEST, n);
+        wait_lock(limit, taken);
+        $display("  hop to N = %0d: lock after %0d cycles (%.2f us)", n, taken, taken * 0.004);
+    endtask
+
+    // Cases
+
+    task automatic case_preset_lock();
+        int band;
+        int fine;
+        int taken;
+        int first;
+        int state;
+        bit locked;
+        bit loss;
+        bit cal_fail;
+        bit request_error;
+        int fail_n;
+        int n_active;
+        u_plant.phase_steps = 10.0;
+        u_plant.bubbles     = 1'b1;
+        ideal_codes(12, 1, band, fine);
+        $display("  preset N = 12, range 1, band %0d, fine %0d, phase error 10 steps", band, fine);
+        reset();
+        start_preset(12, 1, band, fine, 256, 0);
+        wait (dut.sample === 1'b1);
+        @(posedge clk_ref);
+        #1;
+        first = dut.error;
+        $display("  first sample e = %0d", first);
+        check(first >= 8 && first <= 12, "first sample shows the 10-step phase error");
+        check(div_p == 3 && div_s == 0, "P = 3, S = 0 for N = 12");
+        wait_lock(400, taken);
+        $display("  lock after %0d cycles", taken);
+        check(taken > 0 && taken < 300, "lock within 300 cycles");
+        watch = 1'b1;
+        error_peak = 0;
+        cycles(400);
+        check(lock_drops == 0, "lock held for 400 cycles");
+        check(error_peak <= 2, $sformatf("|e| <= 2 in lock (peak %0d)", error_peak));
+        read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
+        check(state == TRACK && locked && !loss && !cal_fail, "status shows tracking, lock, no loss");
+    endtask
+
+    task automatic case_startup();
+        int taken;
+        int state;
+        bit locked;
+        bit loss;
+        bit cal_fail;
+        bit request_error;
+        int fail_n;
+        int n_active;
+        logic [31:0] codes;
+        u_plant.step_ps      = 4.0;
+        u_plant.spread_steps = 4.0;
+        reset();
+        start_up(17);
+        wait_lock(20000, taken);
+        $display("  start-up and lock at N = 17 took %0d cycles (%.1f us)", taken, taken * 0.004);
+        check(taken > 0, "start-up ends in lock");
+        read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
+        check(state == TRACK && locked && !cal_fail && n_active == 17, "tracking at N = 17, no cal_fail");
+        check(div_p == 4 && div_s == 1, "P = 4, S = 1 for N = 17");
+        apb_read(CODES, codes);
+        check(codes[1:0] == 2'd1, $sformatf("range 1 chosen (got %0d)", codes[1:0]));
+        check_table(1, 99, 0);
+        watch = 1'b1;
+        error_peak = 0;
+        cycles(300);
+        check(lock_drops == 0 && error_peak <= 2, $sformatf("lock held, |e| <= 2 (peak %0d)", error_peak));
+    endtask
+
+    task automatic case_hop();
+        int taken;
+        u_plant.spread_steps = 4.0;
+        reset();
+        start_up(12);
+        wait_lock(20000, taken);
+        check(taken > 0, "start-up ends in lock at N = 12");
+        cycles(50);
+        watch = 1'b1;
+        search_entries = 0;
+        hop_to(23, 1000, taken);
+        check(taken > 0 && taken <= 750, "relock 12 to 23 within 3 us");
+        check(div_p == 5 && div_s == 3, "P = 5, S = 3 for N = 23");
+        cycles(50);
+        hop_to(12, 1000, taken);
+        check(taken > 0 && taken <= 750, "relock 23 to 12 within 3 us");
+        check(div_p == 3 && div_s == 0, "P = 3, S = 0 for N = 12");
+        cycles(50);
+        hop_to(18, 1000, taken);
+        check(taken > 0 && taken <= 750, "relock 12 to 18 within 3 us");
+        check(search_entries == 0, "no search during hops");
+    endtask
+
+    task automatic case_bad_request();
+        int band;
+        int fine;
+        int taken;
+        bit error;
+        logic [31:0] codes_before;
+        logic [31:0] codes_after;
+        logic [31:0] value;
+        int bad [4] = '{11, 24, 0, 31};
+        ideal_codes(12, 1, band, fine);
+        reset();
+        start_preset(12, 1, band, fine, 256, 0);
+        wait_lock(400, taken);
+        check(taken > 0, "preset lock at N = 12");
+        watch = 1'b1;
+        apb_read(CODES, codes_before);
+        foreach (bad[i]) begin
+            apb_write(N_REQUEST, bad[i], error);
+            check(error, $sformatf("N = %0d refused with pslverr", bad[i]));
+            apb_read(N_REQUEST, value);
+            check(value == 12, $sformatf("N request still 12 after writing %0d", bad[i]));
+            apb_read(STATUS, value);
+            check(value[11], "request error bit set");
+        end
+        apb_write(N_REQUEST, 32'h100 | 32'd16, error);
+        check(error, "N with stray upper bits refused");
+        cycles(20);
+        apb_read(CODES, codes_after);
+        check(codes_after[1:0] == codes_before[1:0] && codes_after[13:8] == codes_before[13:8], "range and band unchanged");
+        check(div_p == 3 && div_s == 0 && lock === 1'b1 && lock_drops == 0, "divider and lock unchanged");
+        write(STATUS, 32'h800);
+        apb_read(STATUS, value);
+        check(!value[11], "request error cleared by writing one");
+        apb_write(8'h40, 0, error);
+        check(error, "unmapped address gives pslverr");
+        write(LOOP, 32'h0014_4040);
+        apb_read(LOOP, value);
+        check(value == 32'h0014_4040, "loop register reads back");
+        apb_read(PRESET, value);
+        check(value == ((fine << 16) | (band << 8) | 1), "preset register reads back");
+    endtask
+
+    task automatic case_drift();
+        int taken;
+        int band_before;
+        int moves;
+        int state;
+        bit locked;
+        bit loss;
+        bit cal_fail;
+        bit request_error;
+        int fail_n;
+        int n_active;
+        reset();
+        start_up(20);
+        wait_lock(20000, taken);
+        check(taken > 0, "start-up ends in lock at N = 20");
+        cycles(100);
+        band_before = dco_band;
+        $display("  locked at band %0d fine %0d, band step %0d codes", dco_band, dco_fine,
+                 dut.bandstep_active);
+        watch = 1'b1;
+        error_peak = 0;
+        moves = 0;
+
+        // Slow the DCO by 8 percent, then bring it back
+        for (int i = 0; i < 800; i++) begin
+            u_plant.drift = 1.0 - 0.08 * (i + 1) / 800.0;
+            cycles(40);
+        end
+        $display("  slowed 8%%: band %0d fine %0d, |e| peak %0d", dco_band, dco_fine, error_peak);
+        check(dco_band > band_before, "band moved up in lock");
+        for (int i = 0; i < 800; i++) begin
+            u_plant.drift = 0.92 + 0.08 * (i + 1) / 800.0;
+            cycles(40);
+        end
+        $display("  restored: band %0d fine %0d, |e| peak %0d", dco_band, dco_fine, error_peak);
+        check(dco_band <= band_before + 1 && dco_band >= band_before - 1, "band moved back down");
+        check(lock_drops == 0, "lock held through the drift");
+        read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
+        check(!loss && locked, "no loss of lock recorded");
+        check(error_peak <= 6, $sformatf("|e| stayed within 6 (peak %0d)", error_peak));
+    endtask
+
+    task automatic case_ref_loss();
+        int band;
+        int fine;
+        int taken;
+        realtime stopped;
+        realtime cleared;
+        int state;
+        bit locked;
+        bit loss;
+        bit cal_fail;
+        bit request_error;
+        int fail_n;
+        int n_active;
+        ideal_codes(12, 1, band, fine);
+        reset();
+        start_preset(12, 1, band, fine, 256, 0);
+        wait_lock(400, taken);
+        check(taken > 0, "preset lock at N = 12");
+        cycles(50);
+        @(negedge clk_ref);
+        ref_on  = 1'b0;
+        stopped = $realtime;
+        wait (lock === 1'b0);
+        cleared = $realtime;
+        $display("  lock cleared %.1f ns after the reference stopped", (cleared - stopped) / 1000.0);
+        check(cleared - stopped < 60000.0, "watchdog clears lock within 60 ns");
+        #1000000;
+        check(lock === 1'b0, "lock stays low without the reference");
+        ref_on = 1'b1;
+        wait_lock(1000, taken);
+        $display("  relock %0d cycles after the reference returned", taken);
+        check(taken > 0 && taken < 750, "relock within 3 us after the reference returns");
+        read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
+        check(loss, "sticky loss-of-lock bit set");
+    endtask
+
+    task automatic case_unreachable_high();
+        int taken;
+        int state;
+        bit locked;
+        bit loss;
+        bit cal_fail;
+        bit request_error;
+        int fail_n;
+        int n_active;
+        logic [31:0] value;
+        u_plant.f_top = 5.15e9 / (1.15 ** 3);
+        $display("  fastest code runs at %.3f GHz", u_plant.frequency(3, 63, 255) / 1.0e9);
+        reset();
+        start_up(20);
+        wait_lock(30000, taken);
+        $display("  start-up and lock at N = 20 took %0d cycles", taken);
+        check(taken > 0, "start-up still locks at N = 20");
+        read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
+        check(cal_fail && fail_n == 23, $sformatf("cal_fail with N = 23 (got %0d, N = %0d)", cal_fail, fail_n));
+        apb_read(TABLE_STATUS, value);
+        check(value[11:0] == 12'h7FF && value[27:16] == 12'h800, $sformatf("only N = 23 invalid (%h)", value));
+        check_table(3, 23, 23);
+        write(N_REQUEST, 23);
+        wait_lock(1000, taken);
+        check(taken < 0, "no lock at N = 23");
+        read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
+        check(state == HOLD, "held at the invalid N");
+        hop_to(21, 1000, taken);
+        check(taken > 0, "lock again at N = 21");
+    endtask
+
+    task automatic case_unreachable_low();
+        int taken;
+        int state;
+        bit locked;
+        bit loss;
+        bit cal_fail;
+        bit request_error;
+        int fail_n;
+        int n_active;
+        u_plant.f_top = 11.0e9;
+        $display("  slowest code runs at %.3f GHz", u_plant.frequency(0, 0, 0) / 1.0e9);
+        reset();
+        start_up(12);
+        wait_lock(30000, taken);
+        check(taken < 0, "no lock at N = 12");
+        read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
+        check(state == HOLD && cal_fail && fail_n == 12,
+              $sformatf("held with cal_fail at N = 12 (state %0d, N = %0d)", state, fail_n));
+        check_table(0, 12, 12);
+        hop_to(13, 1000, taken);
+        check(taken > 0, "lock at N = 13");
+    endtask
+
+    initial begin
+        if (!$value$plusargs("case=%s", name))
+            name = "preset_lock";
+        $display("case %s", name);
+        if (name == "preset_lock")
+            case_preset_lock();
+        else if (name == "startup")
+            case_startup();
+        else if (name == "hop")
+            case_hop();
+        else if (name == "bad_request")
+            case_bad_request();
+        else if (name == "drift")
+            case_drift();
+        else if (name == "ref_loss")
+            case_ref_loss();
+        else if (name == "unreachable_high")
+            case_unreachable_high();
+        else if (name == "unreachable_low")
+            case_unreachable_low();
+        else begin
+            $display("unknown case %s", name);
+            failures++;
+        end
+        if (failures == 0)
+            $display("PASS %s", name);
+        else
+            $display("FAIL %s (%0d checks)", name, failures);
+        $finish;
+    end
+
+    // Stop a run that hangs
+    initial begin
+        #400ms;
+        $display("FAIL %s (time limit)", name);
+        $finish;
+    end
+
+endmodule
