@@ -179,7 +179,9 @@ module normalise #(
                 end
 
                 // Band pulses b+1 and b-1 with the fine code moved D against them,
-                // between a -D lead-in and a +D lead-out
+                // between a -D lead-in and a +D lead-out. One code more after each
+                // pair lets the phase creep about two TDC steps over the run, so the
+                // TDC quantisation averages out instead of biasing the sum.
                 BAND_STEPS: begin
                     index <= next_index;
                     if (next_index == 6'(4 * PULSES + 1)) begin
@@ -203,6 +205,11 @@ module normalise #(
                                 band    <= band_lock - 6'd1;
                                 fine    <= fine_lock + 8'(STEP);
                                 tag_now <= BAND_DOWN;
+                            end
+                            2'd3: begin
+                                band    <= band_lock;
+                                fine    <= fine_lock + 8'd1;
+                                tag_now <= NONE;
                             end
                             default: begin
                                 band    <= band_lock;

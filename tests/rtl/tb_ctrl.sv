@@ -267,8 +267,8 @@ module tb_ctrl;
             f_now      = u_plant.frequency(range, band, fine);
             expected_k = GAIN_NOMINAL / u_plant.gain(fine);
             measured_k = gains[10:0] / 256.0;
-            true_step  = (u_plant.frequency(range, band + 1, fine) / u_plant.frequency(range, band - 1, fine)
-                          - 1.0) / 2.0 * (1.0 + fine * u_plant.fine_gain) / u_plant.fine_gain;
+            true_step  = (u_plant.frequency(range, band + 1, fine) - u_plant.frequency(range, band - 1, fine))
+                         / (2.0 * f_now) * (1.0 + fine * u_plant.fine_gain) / u_plant.fine_gain;
             $display("  N = %0d: band %0d fine %0d (%.4f GHz), k %.3f (expected %.3f), band step %0d codes (true %.1f)",
                      n, band, fine, f_now / 1.0e9, measured_k, expected_k, gains[23:16], true_step);
             check(codes[31] && !codes[30], $sformatf("N = %0d valid", n));
@@ -278,15 +278,24 @@ module tb_ctrl;
             check(measured_k > expected_k * 0.85 && measured_k < expected_k * 1.15,
                   $sformatf("N = %0d k within 15%%", n));
             if (band > 0 && band < 63)
-                check(gains[23:16] > true_step * 0.95 - 1.0 && gains[23:16] < true_step * 1.05 + 1.0,
-                      $sformatf("N = %0d band step within 5%%", n));
+                check(gains[23:16] > true_step * 0.97 - 1.0 && gains[23:16] < true_step * 1.03 + 1.0,
+                      $sformatf("N = %0d band step within 3%% and one code", n));
         end
     endtask
 
     // Relock after a new N request; return cycles to lock
     task automatic hop_to(input int n, input int limit, output int taken);
+        int dropped;
         write(N_REQUEST, n);
+        dropped = 0;
+        while (lock === 1'b1 && dropped < 4) begin
+            @(posedge clk_ref);
+            dropped++;
+        end
+        check(lock === 1'b0, $sformatf("lock cleared by the request for N = %0d", n));
         wait_lock(limit, taken);
+        if (taken > 0)
+            taken += dropped;
         $display("  hop to N = %0d: lock after %0d cycles (%.2f us)", n, taken, taken * 0.004);
     endtask
 
@@ -524,6 +533,7 @@ module tb_ctrl;
         check(value[11:0] == 12'h7FF && value[27:16] == 12'h800, $sformatf("only N = 23 invalid (%h)", value));
         check_table(3, 23, 23);
         write(N_REQUEST, 23);
+        cycles(2);
         wait_lock(1000, taken);
         check(taken < 0, "no lock at N = 23");
         read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
