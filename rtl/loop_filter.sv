@@ -113,8 +113,12 @@ module loop_filter #(
             integrator <= next_integrator;
             fine       <= next_fine;
 
-            // Return to the normal gains after CALM_CYCLES samples in range
-            if (update) begin
+            // Raise the gains after a band move too, then return to the normal
+            // gains after CALM_CYCLES samples in range
+            if (shift_up || shift_down) begin
+                boost <= 1'b1;
+                calm  <= '0;
+            end else if (update) begin
                 if (saturated) begin
                     boost <= 1'b1;
                     calm  <= '0;

@@ -37,6 +37,7 @@ module sequencer #(
     output logic [7:0]  filter_code,
     output logic        filter_shift_up,
     output logic        filter_shift_down,
+    output logic [7:0]  filter_shift_codes,
 
     input  logic [5:0]  search_band,
     input  logic [7:0]  search_fine,
@@ -238,6 +239,27 @@ module sequencer #(
                 shift_down_now = 1'b1;
             else if (filter_fine > 8'(255 - TRACK_MARGIN) && band_q != 6'd63)
                 shift_up_now = 1'b1;
+        end
+    end
+
+    // Band step for a move in lock, from the stored entry nearest to the step
+    logic [6:0] step_centre;
+    logic [6:0] step_distance [12];
+    logic [6:0] best_distance;
+
+    assign step_centre = filter_fine > 8'd127 ? {band_q, 1'b1} : {band_q, 1'b0} - 7'd1;
+
+    always_comb begin
+        filter_shift_codes = bandstep_active;
+        best_distance      = 7'h7F;
+        for (int i = 0; i < 12; i++) begin
+            step_distance[i] = {table_band[i], 1'b0} > step_centre
+                               ? {table_band[i], 1'b0} - step_centre
+                               : step_centre - {table_band[i], 1'b0};
+            if (valid_mask[i] && table_step[i] != 8'd0 && step_distance[i] < best_distance) begin
+                best_distance      = step_distance[i];
+                filter_shift_codes = table_step[i];
+            end
         end
     end
 

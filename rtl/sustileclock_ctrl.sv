@@ -59,6 +59,7 @@ module sustileclock_ctrl #(
     logic [7:0]        filter_code;
     logic              filter_shift_up;
     logic              filter_shift_down;
+    logic [7:0]        filter_shift_codes;
 
     logic [5:0]        search_band;
     logic [7:0]        search_fine;
@@ -120,7 +121,7 @@ module sustileclock_ctrl #(
         .load_code  (filter_code),
         .shift_down (filter_shift_down),
         .shift_up   (filter_shift_up),
-        .shift_codes(bandstep_active),
+        .shift_codes(filter_shift_codes),
         .k          (k_active),
         .kp         (kp),
         .ki         (ki),
@@ -205,6 +206,7 @@ module sustileclock_ctrl #(
         .filter_code      (filter_code),
         .filter_shift_up  (filter_shift_up),
         .filter_shift_down(filter_shift_down),
+        .filter_shift_codes(filter_shift_codes),
         .search_band      (search_band),
         .search_fine      (search_fine),
         .search_align     (search_align),

@@ -21,6 +21,8 @@ module plant (
     real cap_unit     = 0.04;
     real fine_gain    = 0.00035;
     real drift        = 1.0;
+    int  gap_band     = 64;
+    real gap_ratio    = 1.0;
 
     // TDC and divider
     real step_ps      = 5.0;
@@ -39,7 +41,7 @@ module plant (
 
     function automatic real frequency(input int range, input int band, input int fine);
         return f_top * (range_ratio ** range) / (1.0 + (63 - band) * cap_unit)
-               * (1.0 + fine * fine_gain) * drift;
+               * (1.0 + fine * fine_gain) * drift * (band > gap_band ? gap_ratio : 1.0);
     endfunction
 
     function automatic real period_ps();

@@ -555,7 +555,7 @@ module tb_ctrl;
         $display("  slowest code runs at %.3f GHz", u_plant.frequency(0, 0, 0) / 1.0e9);
         reset();
         start_up(12);
-        wait_lock(30000, taken);
+        wait_lock(8000, taken);
         check(taken < 0, "no lock at N = 12");
         read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
         check(state == HOLD && cal_fail && fail_n == 12,
@@ -563,6 +563,78 @@ module tb_ctrl;
         check_table(0, 12, 12);
         hop_to(13, 1000, taken);
         check(taken > 0, "lock at N = 13");
+    endtask
+
+    task automatic case_band_gap();
+        int taken;
+        int range;
+        int state;
+        bit locked;
+        bit loss;
+        bit cal_fail;
+        bit request_error;
+        int fail_n;
+        int n_active;
+        int expected_bad;
+        real code;
+        real best;
+        logic [31:0] codes;
+        logic [31:0] value;
+        u_plant.gap_band  = 41;
+        u_plant.gap_ratio = 1.12;
+        reset();
+        start_up(20);
+        wait_lock(30000, taken);
+        check(taken > 0, "start-up ends in lock at N = 20");
+        apb_read(CODES, codes);
+        range = codes[1:0];
+        $display("  range %0d, gap above band 41: %.3f to %.3f GHz", range,
+                 u_plant.frequency(range, 41, 255) / 1.0e9, u_plant.frequency(range, 42, 0) / 1.0e9);
+        apb_read(TABLE_STATUS, value);
+        $display("  valid %b, failed %b", value[11:0], value[27:16]);
+        expected_bad = 0;
+
+        // An N with a code well inside the fine range must calibrate; one without must fail
+        for (int n = 12; n <= 23; n++) begin
+            best = 1.0e9;
+            for (int b = 0; b < 64; b++) begin
+                code = (n * 250.0e6 / u_plant.frequency(range, b, 0) - 1.0) / u_plant.fine_gain;
+                if ((code - 128.0) * (code - 128.0) < best * best)
+                    best = code > 128.0 ? code - 128.0 : 128.0 - code;
+            end
+            if (best < 88.0)
+                check(value[n - 12] && !value[n + 4], $sformatf("N = %0d calibrated", n));
+            else if (best > 104.0) begin
+                check(!value[n - 12] && value[n + 4], $sformatf("N = %0d in the gap marked invalid", n));
+                expected_bad++;
+            end
+        end
+        check(expected_bad > 0, "the gap holds at least one N");
+        read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
+        check(cal_fail, $sformatf("cal_fail set (last N = %0d)", fail_n));
+        check(state == TRACK && locked, "tracking at N = 20 all the same");
+    endtask
+
+    task automatic case_manual();
+        logic [31:0] value;
+        reset();
+        write(N_REQUEST, 17);
+        write(PRESET, (77 << 16) | (40 << 8) | 2);
+        write(CONTROL, 3);
+        cycles(10);
+        check(dco_range == 2 && dco_band == 40 && dco_fine == 77, "manual codes reach the DCO");
+        check(div_p == 4 && div_s == 1 && div_sync == 1'b0, "divider runs at N = 17");
+        write(N_REQUEST, 22);
+        write(PRESET, (200 << 16) | (12 << 8) | 1);
+        cycles(4);
+        check(dco_range == 1 && dco_band == 12 && dco_fine == 200, "new manual codes follow");
+        check(div_p == 5 && div_s == 2, "divider follows N = 22");
+        check(lock === 1'b0, "no lock flag in manual mode");
+        apb_read(STATUS, value);
+        check(value[3:0] == 1, "status shows the manual state");
+        write(CONTROL, 0);
+        cycles(4);
+        check(div_sync == 1'b1, "idle holds the divider");
     endtask
 
     initial begin
@@ -585,6 +657,10 @@ module tb_ctrl;
             case_unreachable_high();
         else if (name == "unreachable_low")
             case_unreachable_low();
+        else if (name == "band_gap")
+            case_band_gap();
+        else if (name == "manual")
+            case_manual();
         else begin
             $display("unknown case %s", name);
             failures++;
