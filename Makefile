@@ -32,7 +32,30 @@ pending:
 # tdc
 
 # rtl
+RTL      := $(sort $(wildcard rtl/*.sv))
+RTL_TOP  := sustileclock_ctrl
+COSIM    := -P ctrl_cosim.MODE=2 -P ctrl_cosim.N=12 -P ctrl_cosim.RANGE=1 \
+            -P ctrl_cosim.BAND=22 -P ctrl_cosim.FINE=124
+
+.PHONY: rtl-test cosim-smoke
+
 rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s $(RTL_TOP) -o build/rtl/$(RTL_TOP).vvp $(RTL)
+	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL)
+	yosys -q -l build/rtl/yosys.log \
+	    -p "read_slang $(RTL) --top $(RTL_TOP); synth -top $(RTL_TOP); check -assert"
+
+rtl-test:
+	$(PYTHON) -m pytest -v tests/test_rtl.py
+
+cosim-smoke:
+	mkdir -p build/cosim
+	iverilog -g2012 -s ctrl_cosim $(COSIM) -o build/cosim/ctrl_cosim benches/ctrl_cosim.sv $(RTL)
+	cd build/cosim && ngspice -b ../../benches/ctrl_cosim_smoke.sp > smoke.log 2>&1
+	grep -E "^(sync_release|lock_rise|lock_fall|strobe_period|[a-z_]+_at_[0-9]+n) " build/cosim/smoke.log
+	! grep -qE "^Error|[Ee]rror:|failed|out of interval" build/cosim/smoke.log
+	grep -qE "^lock_rise += +[0-9]" build/cosim/smoke.log
 
 clean:
 	rm -rf build
