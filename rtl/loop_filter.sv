@@ -31,7 +31,7 @@ module loop_filter #(
     logic signed [35:0] integrator;
     logic               boost;
     logic [3:0]         calm;
-    logic [FRAC-1:0]    residue;
+    logic [9:0]         residue;
 
     logic               boosted;
     logic [8:0]         kp_now;
@@ -45,8 +45,11 @@ module loop_filter #(
     logic signed [35:0] total;
     logic [7:0]         next_fine;
     logic [7:0]         total_code;
-    logic [FRAC:0]      dither;
-    logic [7:0]         held_code;
+    logic [17:0]        average;
+    logic [17:0]        next_average;
+    logic signed [18:0] average_step;
+    logic [10:0]        dither;
+    logic [8:0]         held_code;
 
     // Raise the gains while saturated
     assign boosted = boost | saturated;
@@ -90,28 +93,37 @@ module loop_filter #(
 
     assign total_code = total[FRAC +: 8];
 
-    // While held, dither the code so that its mean is the integrator value
-    assign dither    = {1'b0, residue} + {1'b0, integrator[FRAC-1:0]};
-    assign held_code = integrator[FRAC +: 8] + 8'(dither[FRAC]);
+    // Average the output over about 32 cycles (8.10 bits). In lock the code
+    // dithers between two values while the integrator sits near the rounding
+    // threshold, so only the mean output tells the lock frequency.
+    assign average_step = $signed({1'b0, next_fine, 10'd0}) - $signed({1'b0, average});
+    assign next_average = 18'($signed({1'b0, average}) + (average_step >>> 5));
+
+    // While held, dither the code so that its mean is the averaged output
+    assign dither    = {1'b0, residue} + {1'b0, average[9:0]};
+    assign held_code = {1'b0, average[17:10]} + {8'd0, dither[10]};
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            integrator <= 36'sd128 <<< FRAC;
-            fine       <= 8'd128;
-            boost      <= 1'b0;
-            calm       <= '0;
-            residue    <= '0;
+            integrator        <= 36'sd128 <<< FRAC;
+            average           <= {8'd128, 10'd0};
+            fine              <= 8'd128;
+            boost             <= 1'b0;
+            calm              <= '0;
+            residue           <= '0;
         end else if (load) begin
-            integrator <= $signed({28'd0, load_code}) <<< FRAC;
-            fine       <= load_code;
-            boost      <= 1'b0;
-            calm       <= '0;
+            integrator        <= $signed({28'd0, load_code}) <<< FRAC;
+            average           <= {load_code, 10'd0};
+            fine              <= load_code;
+            boost             <= 1'b0;
+            calm              <= '0;
         end else if (hold) begin
-            fine    <= &integrator[FRAC +: 8] ? 8'd255 : held_code;
-            residue <= dither[FRAC-1:0];
+            fine    <= held_code[8] ? 8'd255 : held_code[7:0];
+            residue <= dither[9:0];
         end else if (update || shift_up || shift_down) begin
             integrator <= next_integrator;
             fine       <= next_fine;
+            average    <= next_average;
 
             // Raise the gains after a band move too, then return to the normal
             // gains after CALM_CYCLES samples in range

@@ -28,6 +28,7 @@ module normalise #(
 
     // k = G_nom / G in Q3.8, with G_nom in Q0.10 and G = acc / (STEP x 4 x PAIRS)
     localparam int K_NUMERATOR = GAIN_NOMINAL * STEP * PAIRS;
+    localparam int HALF_STEP   = STEP / 2;
     localparam int K_MIN       = 64;
     localparam int K_MAX       = 1024;
     localparam int STEP_SCALE  = 2 * STEP * PAIRS / PULSES;
@@ -36,6 +37,7 @@ module normalise #(
         IDLE,
         FINE_STEPS,
         BAND_STEPS,
+        LEAD_OUT,
         TAIL,
         DIVIDE_GAIN,
         DIVIDE_STEP
@@ -144,56 +146,51 @@ module normalise #(
                         index     <= '0;
                         band_free <= band_lock != 6'd0 && band_lock != 6'd63;
                         band      <= band_lock;
-                        fine      <= fine_lock - 8'(STEP);
-                        tag_now   <= FINE_DOWN;
+                        fine      <= fine_lock - 8'(HALF_STEP);
+                        tag_now   <= NONE;
                         active    <= 1'b1;
                         state     <= FINE_STEPS;
                     end
                 end
 
-                // Fine steps -D, then +D, +D, -D, -D, so the phase swings both ways
-                // about the lock point and never crosses the TDC's zero
+                // After a -D/2 lead-in, fine steps +D, +D, -D, -D swing the phase
+                // from D/2 above the lock point to 3D/2 below it. The TDC saturates
+                // 20 steps above the lock point but only loses a step when it
+                // crosses its zero 20 steps below, so the swing sits low.
                 FINE_STEPS: begin
                     index <= next_index;
-                    if (next_index == 6'(4 * PAIRS)) begin
-                        index <= '0;
-                        if (band_free) begin
-                            band    <= band_lock;
+                    if (next_index <= 6'(4 * PAIRS)) begin
+                        if (pulse_phase[1]) begin
                             fine    <= fine_lock - 8'(STEP);
-                            tag_now <= NONE;
-                            state   <= BAND_STEPS;
+                            tag_now <= FINE_DOWN;
                         end else begin
-                            band      <= band_lock;
-                            fine      <= fine_lock;
-                            tag_now   <= NONE;
-                            tail_wait <= 1'b1;
-                            state     <= TAIL;
+                            fine    <= fine_lock + 8'(STEP);
+                            tag_now <= FINE_UP;
                         end
-                    end else if (next_index[1] == next_index[0]) begin
+                    end else if (band_free) begin
+                        index   <= 6'd1;
+                        band    <= band_lock + 6'd1;
                         fine    <= fine_lock - 8'(STEP);
-                        tag_now <= FINE_DOWN;
+                        tag_now <= BAND_UP;
+                        state   <= BAND_STEPS;
                     end else begin
-                        fine    <= fine_lock + 8'(STEP);
-                        tag_now <= FINE_UP;
+                        fine    <= fine_lock + 8'(HALF_STEP);
+                        tag_now <= NONE;
+                        state   <= LEAD_OUT;
                     end
                 end
 
                 // Band pulses b+1 and b-1 with the fine code moved D against them,
-                // between a -D lead-in and a +D lead-out. One code more after each
-                // pair lets the phase creep about two TDC steps over the run, so the
+                // from the same level as the fine steps. One code more after each
+                // pair lets the phase creep a few TDC steps over the run, so the
                 // TDC quantisation averages out instead of biasing the sum.
                 BAND_STEPS: begin
                     index <= next_index;
-                    if (next_index == 6'(4 * PULSES + 1)) begin
+                    if (next_index > 6'(4 * PULSES)) begin
                         band    <= band_lock;
-                        fine    <= fine_lock + 8'(STEP);
+                        fine    <= fine_lock + 8'(HALF_STEP);
                         tag_now <= NONE;
-                    end else if (next_index == 6'(4 * PULSES + 2)) begin
-                        band      <= band_lock;
-                        fine      <= fine_lock;
-                        tag_now   <= NONE;
-                        tail_wait <= 1'b1;
-                        state     <= TAIL;
+                        state   <= LEAD_OUT;
                     end else begin
                         case (pulse_phase)
                             2'd0: begin
@@ -218,6 +215,14 @@ module normalise #(
                             end
                         endcase
                     end
+                end
+
+                // Return the phase to the lock point
+                LEAD_OUT: begin
+                    band      <= band_lock;
+                    fine      <= fine_lock;
+                    tail_wait <= 1'b1;
+                    state     <= TAIL;
                 end
 
                 // Wait for the last sample, then divide

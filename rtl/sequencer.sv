@@ -167,6 +167,9 @@ module sequencer #(
     logic        shift_up_now;
     logic [3:0]  active_index;
     logic [3:0]  cal_index;
+    logic [6:0]  step_centre;
+    logic [6:0]  step_distance [12];
+    logic [6:0]  best_distance;
 
     assign active_index = 4'(n_active - N_FIRST);
     assign cal_index    = 4'(cal_n - N_FIRST);
@@ -199,14 +202,14 @@ module sequencer #(
     assign move_now  = rail_hit && move_ok;
 
     always_comb begin
-        if (bandstep_active == 8'd0)
+        if (filter_shift_codes == 8'd0)
             move_code = 8'd128;
         else if (move_up)
-            move_code = filter_fine > bandstep_active + 8'(RAIL_MARGIN)
-                        ? filter_fine - bandstep_active : 8'(RAIL_MARGIN);
+            move_code = 9'(filter_fine) > 9'(filter_shift_codes) + 9'(RAIL_MARGIN)
+                        ? filter_fine - filter_shift_codes : 8'(RAIL_MARGIN);
         else
-            move_code = 9'(filter_fine) + 9'(bandstep_active) < 9'(256 - RAIL_MARGIN)
-                        ? filter_fine + bandstep_active : 8'(255 - RAIL_MARGIN);
+            move_code = 9'(filter_fine) + 9'(filter_shift_codes) < 9'(256 - RAIL_MARGIN)
+                        ? filter_fine + filter_shift_codes : 8'(255 - RAIL_MARGIN);
     end
 
     assign prelock_fail = state == PRELOCK
@@ -234,7 +237,7 @@ module sequencer #(
         shift_down_now = 1'b0;
         shift_up_now   = 1'b0;
         if (state == TRACK && !hop && !track_loss && !research && sample && locked
-                && bandstep_active != 8'd0 && cooldown == 7'd0) begin
+                && filter_shift_codes != 8'd0 && cooldown == 7'd0) begin
             if (filter_fine < 8'(TRACK_MARGIN) && band_q != 6'd0)
                 shift_down_now = 1'b1;
             else if (filter_fine > 8'(255 - TRACK_MARGIN) && band_q != 6'd63)
@@ -242,11 +245,7 @@ module sequencer #(
         end
     end
 
-    // Band step for a move in lock, from the stored entry nearest to the step
-    logic [6:0] step_centre;
-    logic [6:0] step_distance [12];
-    logic [6:0] best_distance;
-
+    // Band step for a move, from the stored entry nearest to the step
     assign step_centre = filter_fine > 8'd127 ? {band_q, 1'b1} : {band_q, 1'b0} - 7'd1;
 
     always_comb begin
