@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 module loop_filter #(
-    parameter int CALM_CYCLES = 8
+    parameter int CALM_CYCLES = 8,
+    parameter int MOVE_CYCLES = 32
 ) (
     input  logic              clk_ref,
     input  logic              rst_n,
@@ -30,7 +31,8 @@ module loop_filter #(
 
     logic signed [35:0] integrator;
     logic               boost;
-    logic [3:0]         calm;
+    logic [5:0]         calm;
+    logic [5:0]         calm_limit;
     logic [9:0]         residue;
 
     logic               boosted;
@@ -110,6 +112,7 @@ module loop_filter #(
             fine              <= 8'd128;
             boost             <= 1'b0;
             calm              <= '0;
+            calm_limit        <= 6'(CALM_CYCLES - 1);
             residue           <= '0;
         end else if (load) begin
             integrator        <= $signed({28'd0, load_code}) <<< FRAC;
@@ -117,6 +120,7 @@ module loop_filter #(
             fine              <= load_code;
             boost             <= 1'b0;
             calm              <= '0;
+            calm_limit        <= 6'(CALM_CYCLES - 1);
         end else if (hold) begin
             fine    <= held_code[8] ? 8'd255 : held_code[7:0];
             residue <= dither[9:0];
@@ -125,18 +129,20 @@ module loop_filter #(
             fine       <= next_fine;
             average    <= next_average;
 
-            // Raise the gains after a band move too, then return to the normal
-            // gains after CALM_CYCLES samples in range
+            // Raise the gains while saturated and for MOVE_CYCLES samples after a
+            // band move, then return after CALM_CYCLES samples in range
             if (shift_up || shift_down) begin
-                boost <= 1'b1;
-                calm  <= '0;
+                boost      <= 1'b1;
+                calm       <= '0;
+                calm_limit <= 6'(MOVE_CYCLES - 1);
             end else if (update) begin
                 if (saturated) begin
-                    boost <= 1'b1;
-                    calm  <= '0;
+                    boost      <= 1'b1;
+                    calm       <= '0;
+                    calm_limit <= 6'(CALM_CYCLES - 1);
                 end else if (boost) begin
-                    calm <= calm + 4'd1;
-                    if (calm == 4'(CALM_CYCLES - 1))
+                    calm <= calm + 6'd1;
+                    if (calm == calm_limit)
                         boost <= 1'b0;
                 end
             end
