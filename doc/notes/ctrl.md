@@ -1,0 +1,232 @@
+# Control logic
+
+`sustileclock_ctrl` closes the loop of the PLL. It decodes the TDC word into a phase error, runs a PI filter into the DCO's fine code, searches band and fine code for each N, measures the loop gain and the band step, stores the results in a 12-entry table, and detects lock. You drive it through an APB-style register port. Everything runs on `clk_ref`, except a small reference-loss watchdog clocked by `clk_div`.
+
+The source is in `rtl/`, one module a file. Icarus, Verilator and Yosys (`read_slang`) all read it.
+
+## Timing
+
+The TDC word is captured on the falling edge of `clk_ref`, half a period after the rising edge, when the TDC has finished for any error under half a period. The DCO codes change on the next rising edge, so the loop has one reference cycle of delay. `div_p` and `div_s` change on the falling edge. `div_sync` comes from a rising-edge register and stays high for two full periods.
+
+The rising edge on which `div_sync` falls is the release edge. The divider puts its first edge near the lock point one period later, so the first valid TDC sample is the one captured on the falling edge after the next rising edge. The logic uses it on the second rising edge after the release edge. Samples seen before that are ignored.
+
+Note that the path from the falling-edge error register through the loop filter into `dco_fine` has half a period (2 ns) to settle. The flow must time it as such.
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk_ref | in | 1 | 250 MHz reference, the clock of the logic |
+| rst_n | in | 1 | asynchronous reset, active low |
+| clk_div | in | 1 | divided DCO clock, used by the watchdog only |
+| tdc_q | in | 40 | thermometer word, q[i] = 1 when the leading edge passed tap i |
+| tdc_sign | in | 1 | 1 when ref led |
+| dco_range | out | 2 | coarse range |
+| dco_band | out | 6 | band, up is faster |
+| dco_fine | out | 8 | fine code, up is faster |
+| div_p | out | 3 | P = N div 4, changes on the falling edge |
+| div_s | out | 2 | S = N mod 4, changes on the falling edge |
+| div_sync | out | 1 | re-alignment request |
+| lock | out | 1 | lock flag |
+| psel, penable, pwrite | in | 1 each | APB control |
+| paddr | in | 8 | byte address |
+| pwdata | in | 32 | write data |
+| prdata | out | 32 | read data, zero while psel is low |
+| pready | out | 1 | always high, no wait states |
+| pslverr | out | 1 | high in the access phase of a refused write or an unmapped address |
+
+## Registers
+
+Addresses are byte offsets. A write takes effect on the rising edge that ends its access phase.
+
+| Address | Name | Access | Fields | Reset |
+|---|---|---|---|---|
+| 0x00 | CONTROL | rw | [1:0] mode. Writing starts it: 0 idle, 1 start-up, 2 preset tracking, 3 manual | 0 |
+| 0x04 | N_REQUEST | rw | [4:0] requested N. A value outside 12 to 23 (or with upper bits set) is refused with pslverr, sets STATUS[11] and changes nothing | 12 |
+| 0x08 | PRESET | rw | [1:0] range, [13:8] band, [23:16] fine. Used by preset tracking and manual mode | 0, 32, 128 |
+| 0x0C | PRESET_GAIN | rw | [10:0] k in Q3.8, [23:16] band step in fine codes (0 is unknown) | 256, 0 |
+| 0x10 | LOOP | rw | [7:0] kp in Q0.8, [15:8] ki in Q0.14, [21:16] target | 64, 64, 20 |
+| 0x14 | STATUS | ro, w1c | [3:0] state, [8] lock, [9] loss of lock (sticky, w1c), [10] cal_fail (sticky, w1c), [11] refused N request (sticky, w1c), [12] reference lost (live), [20:16] N of the last cal_fail, [28:24] active N | 0 |
+| 0x18 | CODES | ro | [1:0] range, [13:8] band, [23:16] fine, as driven now | |
+| 0x1C | GAIN | ro | [10:0] k in use, [23:16] band step in use | |
+| 0x20 | TABLE_INDEX | rw | [3:0] entry, 0 for N = 12 to 11 for N = 23 | 0 |
+| 0x24 | TABLE_CODES | ro | [5:0] band, [15:8] fine, [30] failed, [31] valid, of the selected entry | |
+| 0x28 | TABLE_GAIN | ro | [10:0] k, [23:16] band step, of the selected entry | |
+| 0x2C | TABLE_STATUS | ro | [11:0] valid entries, [27:16] failed entries | 0 |
+
+The state codes are 0 idle, 1 manual, 2 bias wait, 3 range choice, 4 search, 5 pre-lock, 6 normalisation, 7 tracking and 8 hold.
+
+## Normal operation
+
+To start from preset codes, as the benches do, write N_REQUEST, PRESET and PRESET_GAIN, then write 2 to CONTROL. The logic sets P and S, re-aligns, loads the integrator with the preset fine code and closes the loop with the preset k. Start-up search and normalisation are skipped, and lock detection runs.
+
+To calibrate, write N_REQUEST and then 1 to CONTROL. The sequencer waits BIAS_CYCLES for the bias, chooses the coarse range, and then, for each N from 12 to 23, searches, pre-locks and normalises, storing band, fine code, k and band step in the table. It ends in lock at the requested N. The start-up case below takes 4,691 reference cycles (18.8 us).
+
+A write to N_REQUEST while tracking is a hop. The codes of the N being left are written back to its entry if it is locked, the entry of the new N is loaded, the divider is re-aligned and the loop closes. An entry that was never calibrated is calibrated on the spot, and a failed entry leaves the logic in hold without lock.
+
+## Modules
+
+### tdc_decode
+
+It counts the ones of the word, so a bubble costs at most one step, and forms e = m - target when ref led and e = -m - target when div led. With target 20, e runs from +20 (ref led by 40 steps) to -60, and it is continuous at the crossing because both m = 0 cases give -20. m = 40 is saturation, and its direction is the sign bit. A bubble in a saturated word reads as 39 and is not taken as saturation. It also toggles a strobe on every capture, which the co-simulation wrapper brings out.
+
+### loop_filter
+
+The filter computes, on each rising edge with a valid sample, integrator += e x k x ki and fine = round(integrator + e x k x kp), both clamped to 0 to 255. Clamping the integrator to the fine range is what stops wind-up.
+
+| Quantity | Format | Default | Note |
+|---|---|---|---|
+| e | 8-bit signed | | |
+| k | unsigned Q3.8, 11 bits | 256 (1.0) | 1/4 to 4 is 64 to 1024 |
+| kp | unsigned Q0.8 | 64 (0.25 code a step) | Kp x G_nom = 0.07 |
+| ki | unsigned Q0.14 | 64 (1/256 code a step) | Ki = Kp / 64 |
+| e x k | signed Q.8, 20 bits | | exact |
+| integrator | signed, 22 fractional bits, 36 bits | | exact |
+
+The smallest integrator step (e = 1, k = 1/4, ki = 1/256) is 2^-10 code, and every product is kept in full, so no quantisation inside the filter limits lock. What remains is the fine code's own LSB, about 0.28 TDC steps a cycle, which gives a limit cycle within one or two steps.
+
+While e is saturated, kp doubles and ki rises 16 times. The gains return after 8 samples in range. After a band move in lock they stay raised for 32 samples.
+
+During normalisation the filter is held. It then drives the mean of its recent output, a running average over about 32 cycles kept with 10 fractional bits and dithered by first-order error feedback. Holding the integrator alone was not enough, because in lock the output dithers between two codes while the integrator sits near the rounding threshold (see the design failures below).
+
+### search
+
+It searches band[5:0] with the fine code at 128 and then fine[7:4] with fine[3:0] at 8, one bit a step from the top. For each bit it re-aligns and observes the valid samples (3 for the upper eight bits, 8 for the last two). If any sample saturates, the direction of the latest saturation decides. Otherwise the DCO is slow when the last e is above the first. A slow result keeps the bit. The range choice uses the same decision as a single probe.
+
+### normalise
+
+It starts in lock with the filter held at code c. The run is a -D/2 lead-in, 8 blocks of +D, +D, -D, -D (D = 32), then, if the band is not at an end, 8 groups of band b+1 with c - D, band b, band b-1 with c + D and band b with c + 1, and a +D/2 lead-out. The phase change that each test code causes is read two edges later and summed with its sign, giving F for the fine steps and B for the band pulses.
+
+| Result | Formula |
+|---|---|
+| k (Q3.8) | 287 x D x 8 / F, with G_nom = 287/1024 = 0.280 |
+| band step (codes) | D + B x 2D / F |
+
+The swing of the fine steps runs from D/2 above to 3D/2 below the lock point. This keeps it 20 steps clear of saturation above the lock point. Below it, crossing the TDC's zero costs only one step. The one-code creep in each band group moves the phase by a few steps over the run, so the TDC quantisation averages out. The band pulses are compensated by D so that their swing stays small.
+
+k is clamped to 1/4 to 4. A result outside that range, a saturated sample during the run, or F of zero or less raises cal_fail with the N. The entry stays valid with the clamped k. The band step is measured only when the band is between 1 and 62. Otherwise the entry keeps the band step in use before.
+
+### lock_detect
+
+Lock is set after 32 consecutive valid samples with |e| at most 2 (saturated samples never count). While locked, 4 consecutive saturated samples or 16 consecutive samples with |e| above 6 drop lock and raise a loss event. Loss detection is blanked for 128 cycles after every re-alignment, which covers the pull-in. The detector is frozen during normalisation.
+
+### sequencer
+
+| Stage | Rule |
+|---|---|
+| Bias wait | BIAS_CYCLES (128) with div_sync held high |
+| Range | Probe range 0 to 3 at band 63 - RANGE_MARGIN_BANDS (8), fine 128, N = 23. The first range that runs faster is kept, else range 3 |
+| Pre-lock | Close the loop from the search result. If the code sits within 32 codes of a rail for 16 valid samples, move the band one step towards that rail, load the fine code offset by the band step, and re-align |
+| Band moves | At most two for each N, never past 0 or 63, never back to a band already tried. A move that breaks a rule, or 1,024 cycles without lock, marks the N invalid with cal_fail and its N, and the sweep goes on |
+| Normalise | Once locked with the code 32 codes from both rails |
+| End | Lock at the requested N only if its entry is valid, else hold |
+
+The band step for a move is taken from the valid entry whose band lies nearest the step being made, or from the band step in use when no entry has one.
+
+While tracking, the following rules apply:
+- When the code comes within 16 codes of a rail in lock, the band moves one step towards it, and the integrator is offset by the band step at the same edge, with the loop closed. Moves are at least 64 cycles apart. A band step of zero disables them.
+- When e stays saturated with the code at 0 or 255 for 16 valid samples, the N is searched and calibrated again.
+- A loss event sets the sticky loss bit, re-aligns, and relocks from the held codes.
+
+### ref_watchdog
+
+A toggle flop on `clk_ref` is synchronised into the `clk_div` domain by two flops. After 8 divider cycles without a toggle, `ref_lost` rises and clears the lock output at once, without the reference clock. When the reference returns, the logic sees `ref_lost` through two flops, sets the sticky loss bit if it was locked, and re-aligns. While the divider is held by `div_sync`, the watchdog does not count.
+
+## Parameters
+
+| Module | Parameter | Default |
+|---|---|---|
+| sustileclock_ctrl | RANGE_MARGIN_BANDS | 8 |
+| sustileclock_ctrl | BIAS_CYCLES | 128 |
+| sequencer | SYNC_CYCLES, SAMPLE_LATENCY | 2, 2 |
+| sequencer | RAIL_MARGIN, RAIL_CYCLES, PRELOCK_CYCLES | 32, 16, 1024 |
+| sequencer | TRACK_MARGIN, TRACK_COOLDOWN, RESEARCH_CYCLES | 16, 64, 16 |
+| loop_filter | CALM_CYCLES, MOVE_CYCLES | 8, 32 |
+| lock_detect | LOCK_CYCLES, LOCK_LIMIT, WIDE_LIMIT, WIDE_CYCLES, SAT_CYCLES, BLANK_CYCLES | 32, 2, 6, 16, 4, 128 |
+| normalise | STEP, PAIRS, PULSES, GAIN_NOMINAL | 32, 8, 8, 287 |
+| ref_watchdog | LIMIT | 8 |
+
+## Co-simulation wrapper
+
+`benches/ctrl_cosim.sv` (module `ctrl_cosim`) puts the logic into ngspice's d_cosim with Icarus (`simulation="ivlng"`). It has one 44-bit input vector `din` and one 33-bit output vector `dout`. Each is declared as two ports because the Icarus shim of ngspice 45 keeps a port in a 32-bit word and hangs on a wider one. d_cosim lists the ports in order, most significant bit first, so the instance sees exactly one vector each: `[din43 ... din0]` and `[dout32 ... dout0]`.
+
+| Bits | Signal |
+|---|---|
+| din[0] | rst_n |
+| din[1] | clk_ref |
+| din[2] | clk_div |
+| din[3] | tdc_sign |
+| din[43:4] | tdc_q[39:0] |
+| dout[1:0] | dco_range |
+| dout[7:2] | dco_band |
+| dout[15:8] | dco_fine |
+| dout[18:16] | div_p |
+| dout[20:19] | div_s |
+| dout[21] | div_sync |
+| dout[22] | lock |
+| dout[30:23] | captured e, two's complement |
+| dout[31] | toggles on each capture of e |
+| dout[32] | cal_fail |
+
+After `rst_n` rises, the wrapper writes N, the preset codes, k and the band step, then MODE to CONTROL (2 preset tracking, the default, or 1 start-up). A bench sets them at compile time, for example `iverilog -g2012 -s ctrl_cosim -P ctrl_cosim.N=12 -P ctrl_cosim.BAND=22 ... benches/ctrl_cosim.sv rtl/*.sv`. Parameters are MODE, N, RANGE, BAND, FINE, K (Q3.8) and BANDSTEP.
+
+`make cosim-smoke` compiles it and runs `benches/ctrl_cosim_smoke.sp`. In that deck pulse sources with 20 ps edges drive the bridges, every bridge delay is set, and d_cosim has `delay=1e-12`. The TDC word is 20 ones with ref leading until 700 ns, then 30 ones. The run gave the following figures (4.6 s of CPU).
+
+| Figure | Value |
+|---|---|
+| div_sync falls | 70.0 ns |
+| lock rises | 202.0 ns |
+| band, fine, P, S at 600 ns | 22, 124, 3, 0 |
+| e at 600 ns, at 1000 ns | 0, +10 |
+| fine at 1000 ns | 129 |
+| lock falls after the word steps to e = +10 | 766.0 ns (16 cycles) |
+| period of the strobe | 8 ns |
+
+## Verification
+
+You run the checks with these make targets:
+- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys maps the design to 10,945 generic cells, of which 922 are flops.
+- `make rtl-test` runs `tests/test_rtl.py`, which compiles the testbenches and runs each case (about 20 s of CPU).
+- `make cosim-smoke` runs the ngspice smoke deck.
+
+The testbench `tests/rtl/tb_ctrl.sv` closes the loop around a plant in SystemVerilog (`tests/rtl/plant.sv`). Its DCO runs at f = F_top x 1.15^range / (1 + 0.04 (63 - band)) x (1 + 0.00035 fine), so the top band step is 4%, the fine LSB is 0.035% and G is about 0.27 steps a cycle at 5 ps. Its divider counts N DCO periods, restarting from a release point 20.5 steps after the release edge plus a seeded random spread. Its tri-state phase detector is held clear while `div_sync` is high and quantises the edge distance into 40 steps, with saturation, the sign and optional bubbles. Each case prints its checks and ends with PASS or FAIL. All cases pass.
+
+| Case | Plant | Result |
+|---|---|---|
+| preset_lock | N = 12, preset codes, 10-step phase error, bubbles | first sample e = 10, lock after 52 cycles, peak abs(e) 1 over the next 400 cycles |
+| startup | 4 ps step, spread 4 steps, request N = 17 | range 1 chosen, all 12 entries valid within 0.5% of N x fref, every k within 2.1% of G_nom / G, every band step within 0.9 codes, lock after 4,691 cycles |
+| hop | start-up at N = 12, then 23, 12, 18 | relock after 38 cycles each, with no search |
+| bad_request | preset lock at N = 12 | N = 11, 24, 0, 31 and a stray upper bit refused with pslverr, nothing changed, lock held, error bit cleared by writing one |
+| drift | start-up, lock at N = 20, DCO slowed 8% over 128 us and restored | 3 band moves up and 2 down in lock, lock never dropped, peak abs(e) 6 |
+| ref_loss | preset lock at N = 12, reference stopped for 1 us | lock cleared 38 ns after the reference stopped, sticky loss set, relock 177 cycles after it returned |
+| unreachable_high | fastest code 5.61 GHz | cal_fail with N = 23, only N = 23 invalid, lock at N = 20, hold without lock at N = 23, lock again at N = 21 |
+| unreachable_low | slowest code 3.125 GHz | cal_fail with N = 12, hold without lock, N = 13 to 23 valid, lock at N = 13 |
+| band_gap | frequency jumps 12% above band 41 | the N inside the gap (16) marked invalid with cal_fail, all others valid, lock at N = 20 |
+| manual | | preset codes and P, S reach the outputs, no lock flag |
+
+The start-up case was also run by hand with TDC steps of 3, 3.5, 6 and 9 ps (G from 0.47 to 0.16). It passed at each. The worst k error was 8.3% (3 ps) and the worst band step error 2.8 codes (9 ps).
+
+`tests/rtl/tb_reset.sv` starts with unknown TDC inputs and checks every output on every reference edge through reset, idle, preset tracking, a read of every register and a start-up with a steady TDC word. It gave reset.unknown_outputs = 0 over 4,917 checked edges. A copy of the logic with the reset of the band register removed gave 230.
+
+A copy of the logic with the sign of e inverted in the loop filter fails preset_lock and hop.
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The testbench plant made every search bit read fast | The plant's phase detector took divider edges while `div_sync` was high, so a stale state measured the first sample as a large div lead | The detector ignores both edges while `div_sync` is high, as the circuit does |
+| The first sample after a release landed seconds late | `$urandom % 2001 - 1000` is unsigned in the plant | Cast to int before subtracting |
+| k read 8% high and cal_fail came at random | The +D, +D first swing took the phase across the TDC's zero (a double-width bin) and the held code let the phase drift | Swing from D/2 above to 3D/2 below the lock point and hold a dithered code |
+| The phase still drifted 0.2 steps a cycle during normalisation at a 3.5 ps step, and saturated | The held integrator sat near the rounding threshold while the real output dithered between two codes | Hold the averaged output instead |
+| Band steps read up to 25% low at low bands | With the phase held still, the TDC quantisation error of each pulse was the same every time | Creep the phase by one code in each band group |
+| Lock dropped at the second band move in lock (peak abs(e) 14) | The band step from the first N was 3 to 6 codes off two bands away, and with Kp x G = 0.07 each code of error holds about 4.7 steps of phase error | Take the band step of the nearest stored entry and raise the gains for 32 samples after a move |
+| ngspice hung at the start of the co-simulation | Ports wider than 32 bits | Split din and dout into two ports each, keeping the bit order |
+
+## Limitations
+
+- Timing has not been run. The OpenROAD flow must close the half-period path noted above at the slow corner.
+- In preset tracking, band moves in lock need a band step in PRESET_GAIN. With the default of 0 they are disabled.
+- An entry calibrated at band 0 or 63 gets no band step of its own. It uses the band step in use before, which is 0 for the first N of a start-up.
+- A reference loss during start-up is not handled. The calibration of the N in progress continues on bad samples.
+- The drift case peaks at abs(e) = 6, the edge of the loss window, at a drift of 8% in 128 us. That rate is far faster than temperature or supply drift, but the margin is small.
+- The plant has no DNL, noise or supply dependence, and its first-edge spread is at most 4 steps in the regression (10 steps was tried by hand and passed).
