@@ -26,7 +26,7 @@ module divider #(
     assign trial      = {remainder, quotient[NUMERATOR_BITS-1]};
     assign difference = DENOMINATOR_BITS'(trial - {1'b0, denominator});
 
-    // Restoring division, one quotient bit a cycle
+    // Divide one quotient bit a cycle
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             remainder <= '0;

@@ -272,7 +272,7 @@ module normalise #(
                     end
                 end
 
-                // Band step = D + band sum x STEP_SCALE / fine sum, in fine codes
+                // Convert to a band step, D + band sum x STEP_SCALE / fine sum
                 DIVIDE_STEP: begin
                     if (divide_done) begin
                         if (band_sum >= 0)

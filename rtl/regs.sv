@@ -92,7 +92,7 @@ module regs (
     assign pready  = 1'b1;
     assign pslverr = access && (!mapped || refused);
 
-    // Writes
+    // Decode writes
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             start           <= 1'b0;
@@ -147,7 +147,7 @@ module regs (
                 endcase
             end
 
-            // Sticky flags, cleared by writing one
+            // Hold sticky flags until a one is written
             if (loss_event)
                 loss_sticky <= 1'b1;
             else if (write && paddr == STATUS && pwdata[9])
@@ -167,7 +167,7 @@ module regs (
         end
     end
 
-    // Reads
+    // Select read data
     always_comb begin
         prdata = '0;
         if (psel) begin

@@ -134,7 +134,7 @@ module sequencer #(
     logic [10:0] table_k [12];
     logic [7:0]  table_step [12];
 
-    // Decisions of this cycle
+    // Decide the steps of this cycle
     logic        go_startup;
     logic        go_preset;
     logic        go_manual;
@@ -177,19 +177,19 @@ module sequencer #(
     assign enter_valid  = valid_mask[enter_index];
     assign enter_failed = failed_mask[enter_index];
 
-    // Commands
+    // Decode commands
     assign go_startup = start && mode == MODE_STARTUP;
     assign go_preset  = start && mode == MODE_PRESET;
     assign go_manual  = start && mode == MODE_MANUAL;
     assign go_idle    = start && mode == MODE_IDLE;
 
-    // Bias wait and range choice
+    // Wait for the bias, choose the range
     assign bias_done  = state == BIAS && count == 16'(BIAS_CYCLES - 1);
     assign range_pick = state == RANGE && search_done && (!search_slow || range_q == 2'd3);
     assign range_next = state == RANGE && search_done && !range_pick;
     assign search_end = state == SEARCH && search_done;
 
-    // Pre-lock: move the band when the code sits near a rail
+    // Move the band in pre-lock when the code sits near a rail
     assign near_rail = filter_fine < 8'(RAIL_MARGIN) || filter_fine > 8'(255 - RAIL_MARGIN);
     assign rail_hit  = state == PRELOCK && sample && near_rail
                        && rail_count == 5'(RAIL_CYCLES - 1);
@@ -218,12 +218,12 @@ module sequencer #(
                           && !near_rail && rail_count == 5'd0;
     assign norm_end     = state == NORMALISE && norm_done;
 
-    // End of one calibration: next N of the sweep, or the requested N
+    // End a calibration with the next N or the requested N
     assign cal_end  = prelock_fail || norm_end;
     assign cal_next = cal_end && sweep && cal_n != N_LAST;
     assign cal_here = cal_end && !cal_next && n_request == cal_n;
 
-    // Tracking events
+    // Detect tracking events
     assign hop        = (state == TRACK || state == HOLD) && request && !start
                         && !(state == TRACK && n_request == n_active);
     assign enter      = hop || (cal_end && !cal_next && !cal_here);
@@ -245,7 +245,7 @@ module sequencer #(
         end
     end
 
-    // Band step for a move, from the stored entry nearest to the step
+    // Pick the band step of the stored entry nearest to the move
     assign step_centre = filter_fine > 8'd127 ? {band_q, 1'b1} : {band_q, 1'b0} - 7'd1;
 
     always_comb begin
@@ -262,7 +262,7 @@ module sequencer #(
         end
     end
 
-    // Sub-block strobes
+    // Start sub-blocks
     assign search_probe = bias_done || range_next;
     assign search_start = !start && (range_pick || cal_next || research
                           || (enter && !enter_valid && !enter_failed));
@@ -295,7 +295,7 @@ module sequencer #(
     assign lock_clear  = align_request || start || enter;
     assign lock_freeze = state == NORMALISE;
 
-    // Re-alignment: sync high for SYNC_CYCLES, first sample SAMPLE_LATENCY edges after release
+    // Re-align with sync high for SYNC_CYCLES, first sample SAMPLE_LATENCY edges after release
     assign align_request = align_now || search_align;
     assign sample        = valid_q && !align_request;
 
@@ -339,7 +339,7 @@ module sequencer #(
     assign state_code = state;
     assign loop_band  = band_q;
 
-    // Divider settings change on the falling edge
+    // Update P and S on the falling edge
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             div_p <= 3'd3;
@@ -350,7 +350,7 @@ module sequencer #(
         end
     end
 
-    // Codes to the DCO
+    // Select the DCO codes
     always_comb begin
         dco_range = range_q;
         dco_band  = band_q;
@@ -379,7 +379,7 @@ module sequencer #(
         endcase
     end
 
-    // Table read-back
+    // Read back the table
     assign entry_band     = table_band[table_index];
     assign entry_fine     = table_fine[table_index];
     assign entry_k        = table_k[table_index];
@@ -422,7 +422,7 @@ module sequencer #(
             if (cooldown != 7'd0)
                 cooldown <= cooldown - 7'd1;
 
-            // Commands from the register block
+            // Act on commands from the register block
             if (go_startup) begin
                 state           <= BIAS;
                 count           <= '0;
