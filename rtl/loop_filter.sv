@@ -36,12 +36,14 @@ module loop_filter #(
     logic [9:0]         residue;
 
     logic               boosted;
-    logic [8:0]         kp_now;
-    logic [11:0]        ki_now;
-    logic signed [19:0] scaled;
-    logic signed [35:0] proportional;
+    logic [26:0]        ki_k;
+    logic [26:0]        ki_k_boost;
+    logic [26:0]        output_k;
+    logic [26:0]        output_k_boost;
     logic signed [35:0] step;
+    logic signed [35:0] change;
     logic signed [35:0] shift;
+    logic signed [35:0] base;
     logic signed [35:0] sum;
     logic signed [35:0] next_integrator;
     logic signed [35:0] total;
@@ -53,26 +55,43 @@ module loop_filter #(
     logic [10:0]        dither;
     logic [8:0]         held_code;
 
-    // Raise the gains while saturated
+    // Form the gains times k a cycle ahead, since k and the gains change
+    // rarely. The path from the falling-edge capture of e to the fine code has
+    // half a period, so it holds one multiply by e and one add.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            ki_k          <= '0;
+            ki_k_boost    <= '0;
+            output_k      <= '0;
+            output_k_boost <= '0;
+        end else begin
+            ki_k           <= 27'(ki) * 27'(k);
+            ki_k_boost     <= (27'(ki) * 27'(k)) << 4;
+            output_k       <= 27'(ki) * 27'(k) + ((27'(kp) * 27'(k)) << 6);
+            output_k_boost <= ((27'(ki) * 27'(k)) << 4) + ((27'(kp) * 27'(k)) << 7);
+        end
+    end
+
+    // Raise the gains while saturated; kp x k is Q.16 and ki x k is Q.22
     assign boosted = boost | saturated;
-    assign kp_now  = boosted ? {kp, 1'b0} : {1'b0, kp};
-    assign ki_now  = boosted ? {ki, 4'b0000} : {4'b0000, ki};
+    assign step    = $signed({{28{error[7]}}, error})
+                     * $signed({9'd0, boosted ? ki_k_boost : ki_k});
+    assign change  = $signed({{28{error[7]}}, error})
+                     * $signed({9'd0, boosted ? output_k_boost : output_k});
+    assign shift   = $signed({28'd0, shift_codes}) <<< FRAC;
 
-    // Scale the error by k (Q3.8), then by kp (Q0.8) and ki (Q0.14)
-    assign scaled       = $signed({{12{error[7]}}, error}) * $signed({9'd0, k});
-    assign proportional = ($signed({{16{scaled[19]}}, scaled}) * $signed({27'd0, kp_now})) <<< 6;
-    assign step         = $signed({{16{scaled[19]}}, scaled}) * $signed({24'd0, ki_now});
-    assign shift        = $signed({28'd0, shift_codes}) <<< FRAC;
-
-    // Integrate and clamp to the fine range, which stops wind-up
+    // Integrate and clamp to the fine range, which stops wind-up. The code is
+    // the unclamped sum plus the proportional path, rounded and clamped.
     always_comb begin
-        sum = integrator;
+        base = integrator;
+        if (shift_up)
+            base = base - shift;
+        else if (shift_down)
+            base = base + shift;
+
+        sum = base;
         if (update)
             sum = sum + step;
-        if (shift_up)
-            sum = sum - shift;
-        else if (shift_down)
-            sum = sum + shift;
 
         if (sum < 0)
             next_integrator = '0;
@@ -81,9 +100,9 @@ module loop_filter #(
         else
             next_integrator = sum;
 
-        total = next_integrator + HALF;
+        total = base + HALF;
         if (update)
-            total = total + proportional;
+            total = total + change;
 
         if (total < 0)
             next_fine = 8'd0;
@@ -98,7 +117,7 @@ module loop_filter #(
     // Average the output over about 32 cycles (8.10 bits). In lock the code
     // dithers between two values while the integrator sits near the rounding
     // threshold, so only the mean output tells the lock frequency.
-    assign average_step = $signed({1'b0, next_fine, 10'd0}) - $signed({1'b0, average});
+    assign average_step = $signed({1'b0, fine, 10'd0}) - $signed({1'b0, average});
     assign next_average = 18'($signed({1'b0, average}) + (average_step >>> 5));
 
     // While held, dither the code so that its mean is the averaged output

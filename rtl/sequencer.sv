@@ -168,8 +168,12 @@ module sequencer #(
     logic [3:0]  active_index;
     logic [3:0]  cal_index;
     logic [6:0]  step_centre;
-    logic [6:0]  step_distance [12];
-    logic [6:0]  best_distance;
+    logic [3:0]  scan_index;
+    logic [6:0]  scan_distance;
+    logic [6:0]  scan_best;
+    logic [7:0]  scan_step;
+    logic        scan_found;
+    logic        scan_hit;
 
     assign active_index = 4'(n_active - N_FIRST);
     assign cal_index    = 4'(cal_n - N_FIRST);
@@ -245,19 +249,39 @@ module sequencer #(
         end
     end
 
-    // Pick the band step of the stored entry nearest to the move
-    assign step_centre = filter_fine > 8'd127 ? {band_q, 1'b1} : {band_q, 1'b0} - 7'd1;
+    // Scan the table for the entry whose band lies nearest to the next move,
+    // one entry a cycle, to keep the comparisons out of the code path. The
+    // result is at most 24 cycles old, and moves are further apart than that.
+    assign step_centre   = filter_fine > 8'd127 ? {band_q, 1'b1} : {band_q, 1'b0} - 7'd1;
+    assign scan_distance = {table_band[scan_index], 1'b0} > step_centre
+                           ? {table_band[scan_index], 1'b0} - step_centre
+                           : step_centre - {table_band[scan_index], 1'b0};
+    assign scan_hit      = valid_mask[scan_index] && table_step[scan_index] != 8'd0
+                           && scan_distance < scan_best;
 
-    always_comb begin
-        filter_shift_codes = bandstep_active;
-        best_distance      = 7'h7F;
-        for (int i = 0; i < 12; i++) begin
-            step_distance[i] = {table_band[i], 1'b0} > step_centre
-                               ? {table_band[i], 1'b0} - step_centre
-                               : step_centre - {table_band[i], 1'b0};
-            if (valid_mask[i] && table_step[i] != 8'd0 && step_distance[i] < best_distance) begin
-                best_distance      = step_distance[i];
-                filter_shift_codes = table_step[i];
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            scan_index         <= '0;
+            scan_best          <= 7'h7F;
+            scan_step          <= '0;
+            scan_found         <= 1'b0;
+            filter_shift_codes <= '0;
+        end else if (scan_index == 4'd11) begin
+            scan_index <= '0;
+            scan_best  <= 7'h7F;
+            scan_found <= 1'b0;
+            if (scan_hit)
+                filter_shift_codes <= table_step[scan_index];
+            else if (scan_found)
+                filter_shift_codes <= scan_step;
+            else
+                filter_shift_codes <= bandstep_active;
+        end else begin
+            scan_index <= scan_index + 4'd1;
+            if (scan_hit) begin
+                scan_best  <= scan_distance;
+                scan_step  <= table_step[scan_index];
+                scan_found <= 1'b1;
             end
         end
     end

@@ -10,7 +10,7 @@ The TDC word is captured on the falling edge of `clk_ref`, half a period after t
 
 The rising edge on which `div_sync` falls is the release edge. The divider puts its first edge near the lock point one period later, so the first valid TDC sample is the one captured on the falling edge after the next rising edge. The logic uses it on the second rising edge after the release edge. Samples seen before that are ignored.
 
-Note that the path from the falling-edge error register through the loop filter into `dco_fine` has half a period (2 ns) to settle. The flow must time it as such.
+Note that the path from the falling-edge error register through the loop filter into `dco_fine` has half a period (2 ns) to settle. The flow must time it as such. To keep it short, the products of the gains and k are formed a cycle ahead, so the path holds one multiply by e and one add. Mapped by Yosys to generic two-input gates, the deepest path of the whole design is 70 gates.
 
 ## Ports
 
@@ -60,7 +60,7 @@ The state codes are 0 idle, 1 manual, 2 bias wait, 3 range choice, 4 search, 5 p
 
 To start from preset codes, as the benches do, write N_REQUEST, PRESET and PRESET_GAIN, then write 2 to CONTROL. The logic sets P and S, re-aligns, loads the integrator with the preset fine code and closes the loop with the preset k. Start-up search and normalisation are skipped, and lock detection runs.
 
-To calibrate, write N_REQUEST and then 1 to CONTROL. The sequencer waits BIAS_CYCLES for the bias, chooses the coarse range, and then, for each N from 12 to 23, searches, pre-locks and normalises, storing band, fine code, k and band step in the table. It ends in lock at the requested N. The start-up case below takes 4,691 reference cycles (18.8 us).
+To calibrate, write N_REQUEST and then 1 to CONTROL. The sequencer waits BIAS_CYCLES for the bias, chooses the coarse range, and then, for each N from 12 to 23, searches, pre-locks and normalises, storing band, fine code, k and band step in the table. It ends in lock at the requested N. The start-up case below takes 4,681 reference cycles (18.7 us).
 
 A write to N_REQUEST while tracking is a hop. The codes of the N being left are written back to its entry if it is locked, the entry of the new N is loaded, the divider is re-aligned and the loop closes. An entry that was never calibrated is calibrated on the spot, and a failed entry leaves the logic in hold without lock.
 
@@ -72,7 +72,7 @@ It counts the ones of the word, so a bubble costs at most one step, and forms e 
 
 ### loop_filter
 
-The filter computes, on each rising edge with a valid sample, integrator += e x k x ki and fine = round(integrator + e x k x kp), both clamped to 0 to 255. Clamping the integrator to the fine range is what stops wind-up.
+On each rising edge with a valid sample, the filter forms s = integrator + e x k x ki. The integrator takes s clamped to the fine range, which stops wind-up. The code is fine = round(s + e x k x kp), clamped to 0 to 255. The products ki x k and kp x k, and their raised versions, are registered one cycle ahead of their use.
 
 | Quantity | Format | Default | Note |
 |---|---|---|---|
@@ -185,7 +185,7 @@ After `rst_n` rises, the wrapper writes N, the preset codes, k and the band step
 ## Verification
 
 You run the checks with these make targets:
-- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys maps the design to 10,945 generic cells, of which 922 are flops.
+- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys maps the design to 10,695 generic cells.
 - `make rtl-test` runs `tests/test_rtl.py`, which compiles the testbenches and runs each case (about 20 s of CPU).
 - `make cosim-smoke` runs the ngspice smoke deck.
 
@@ -194,17 +194,17 @@ The testbench `tests/rtl/tb_ctrl.sv` closes the loop around a plant in SystemVer
 | Case | Plant | Result |
 |---|---|---|
 | preset_lock | N = 12, preset codes, 10-step phase error, bubbles | first sample e = 10, lock after 52 cycles, peak abs(e) 1 over the next 400 cycles |
-| startup | 4 ps step, spread 4 steps, request N = 17 | range 1 chosen, all 12 entries valid within 0.5% of N x fref, every k within 2.1% of G_nom / G, every band step within 0.9 codes, lock after 4,691 cycles |
-| hop | start-up at N = 12, then 23, 12, 18 | relock after 38 cycles each, with no search |
+| startup | 4 ps step, spread 4 steps, request N = 17 | range 1 chosen, all 12 entries valid within 0.5% of N x fref, every k within 1% of G_nom / G, every band step within 1.2 codes, lock after 4,681 cycles |
+| hop | start-up at N = 12, then 23, 12, 18 | relock after 38, 49 and 38 cycles, with no search |
 | bad_request | preset lock at N = 12 | N = 11, 24, 0, 31 and a stray upper bit refused with pslverr, nothing changed, lock held, error bit cleared by writing one |
-| drift | start-up, lock at N = 20, DCO slowed 8% over 128 us and restored | 3 band moves up and 2 down in lock, lock never dropped, peak abs(e) 6 |
+| drift | start-up, lock at N = 20, DCO slowed 8% over 128 us and restored | 3 band moves up and 2 down in lock, lock never dropped, peak abs(e) 5 |
 | ref_loss | preset lock at N = 12, reference stopped for 1 us | lock cleared 38 ns after the reference stopped, sticky loss set, relock 177 cycles after it returned |
 | unreachable_high | fastest code 5.61 GHz | cal_fail with N = 23, only N = 23 invalid, lock at N = 20, hold without lock at N = 23, lock again at N = 21 |
 | unreachable_low | slowest code 3.125 GHz | cal_fail with N = 12, hold without lock, N = 13 to 23 valid, lock at N = 13 |
 | band_gap | frequency jumps 12% above band 41 | the N inside the gap (16) marked invalid with cal_fail, all others valid, lock at N = 20 |
 | manual | | preset codes and P, S reach the outputs, no lock flag |
 
-The start-up case was also run by hand with TDC steps of 3, 3.5, 6 and 9 ps (G from 0.47 to 0.16). It passed at each. The worst k error was 8.3% (3 ps) and the worst band step error 2.8 codes (9 ps).
+The start-up case was also run by hand with TDC steps of 3, 3.5, 6 and 9 ps (G from 0.47 to 0.16). It passed at each. The worst k error was 7.5% (3 ps) and the worst band step error 2.8 codes (9 ps). The hop case with a first-edge spread of 10 steps relocked within 54 cycles.
 
 `tests/rtl/tb_reset.sv` starts with unknown TDC inputs and checks every output on every reference edge through reset, idle, preset tracking, a read of every register and a start-up with a steady TDC word. It gave reset.unknown_outputs = 0 over 4,917 checked edges. A copy of the logic with the reset of the band register removed gave 230.
 
@@ -224,9 +224,9 @@ A copy of the logic with the sign of e inverted in the loop filter fails preset_
 
 ## Limitations
 
-- Timing has not been run. The OpenROAD flow must close the half-period path noted above at the slow corner.
+- Timing has not been run on ASAP7 cells. The OpenROAD flow must close the half-period path noted above at the slow corner.
 - In preset tracking, band moves in lock need a band step in PRESET_GAIN. With the default of 0 they are disabled.
 - An entry calibrated at band 0 or 63 gets no band step of its own. It uses the band step in use before, which is 0 for the first N of a start-up.
 - A reference loss during start-up is not handled. The calibration of the N in progress continues on bad samples.
-- The drift case peaks at abs(e) = 6, the edge of the loss window, at a drift of 8% in 128 us. That rate is far faster than temperature or supply drift, but the margin is small.
-- The plant has no DNL, noise or supply dependence, and its first-edge spread is at most 4 steps in the regression (10 steps was tried by hand and passed).
+- The drift case peaks at abs(e) = 5, one step inside the loss window, at a drift of 8% in 128 us. That rate is far faster than temperature or supply drift, but the margin is small.
+- The plant has no DNL, noise or supply dependence, and its first-edge spread is at most 4 steps in the regression.
