@@ -185,7 +185,7 @@ After `rst_n` rises, the wrapper writes N, the preset codes, k and the band step
 ## Verification
 
 You run the checks with these make targets:
-- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys maps the design to 10,695 generic cells.
+- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys maps the design to 10,695 generic cells, of which 1,008 are flops.
 - `make rtl-test` runs `tests/test_rtl.py`, which compiles the testbenches and runs each case (about 20 s of CPU).
 - `make cosim-smoke` runs the ngspice smoke deck.
 
@@ -220,6 +220,7 @@ A copy of the logic with the sign of e inverted in the loop filter fails preset_
 | The phase still drifted 0.2 steps a cycle during normalisation at a 3.5 ps step, and saturated | The held integrator sat near the rounding threshold while the real output dithered between two codes | Hold the averaged output instead |
 | Band steps read up to 25% low at low bands | With the phase held still, the TDC quantisation error of each pulse was the same every time | Creep the phase by one code in each band group |
 | Lock dropped at the second band move in lock (peak abs(e) 14) | The band step from the first N was 3 to 6 codes off two bands away, and with Kp x G = 0.07 each code of error holds about 4.7 steps of phase error | Take the band step of the nearest stored entry and raise the gains for 32 samples after a move |
+| Yosys found a path 215 gates deep, through the band-step search, the filter's chained multiplies and adds, and the output average | The nearest-entry search was a chain of 12 comparisons on the code path, and e was multiplied by k and then by each gain | Scan the table one entry a cycle, register the gain products, add the proportional and integral terms in one multiply, and average the registered code (70 gates now) |
 | ngspice hung at the start of the co-simulation | Ports wider than 32 bits | Split din and dout into two ports each, keeping the bit order |
 
 ## Limitations
