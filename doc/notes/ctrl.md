@@ -80,7 +80,7 @@ On each rising edge with a valid sample, the filter forms s = integrator + e x k
 | k | unsigned Q3.8, 11 bits | 256 (1.0) | 1/4 to 4 is 64 to 1024 |
 | kp | unsigned Q0.8 | 64 (0.25 code a step) | Kp x G_nom = 0.07 |
 | ki | unsigned Q0.14 | 64 (1/256 code a step) | Ki = Kp / 64 |
-| e x k | signed Q.8, 20 bits | | exact |
+| ki x k, kp x k | unsigned, Q.22 and Q.16, 27 bits | | registered, exact |
 | integrator | signed, 22 fractional bits, 36 bits | | exact |
 
 The smallest integrator step (e = 1, k = 1/4, ki = 1/256) is 2^-10 code, and every product is kept in full, so no quantisation inside the filter limits lock. What remains is the fine code's own LSB, about 0.28 TDC steps a cycle, which gives a limit cycle within one or two steps.
