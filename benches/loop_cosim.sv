@@ -1,0 +1,86 @@
+// Loop co-simulation top: control logic with optional behavioural blocks
+//
+// d_cosim takes each port most significant bit first, and a port may hold at
+// most 32 bits, so the vectors are split in two.
+//
+//   din[0]      rst_n
+//   din[1]      clk_ref
+//   din[2]      clk_div from the transistor divider
+//   din[3]      clk_dco from the transistor DCO
+//   din[4]      tdc_sign from the transistor TDC
+//   din[44:5]   tdc_q[39:0] from the transistor TDC
+//
+//   dout[32:0]  as ctrl_cosim: range, band, fine, P, S, sync, lock, e, strobe, cal_fail
+//   dout[33]    behavioural DCO clock
+//   dout[34]    behavioural divider output
+`timescale 1fs / 1fs
+
+module loop_cosim #(
+    parameter int MODE = 2,
+    parameter int N = 12,
+    parameter int RANGE = 0,
+    parameter int BAND = 32,
+    parameter int FINE = 128,
+    parameter int K = 256,
+    parameter int BANDSTEP = 0,
+    parameter bit DCO_BH = 1,
+    parameter bit DIV_BH = 1,
+    parameter bit TDC_BH = 0,
+    parameter real STEP_PS = 6.0,
+    parameter real DIV_LATENCY_PS = 60.0
+) (
+    input  logic [44:32] din_high,
+    input  logic [31:0]  din_low,
+    output logic [34:32] dout_high,
+    output logic [31:0]  dout_low
+);
+
+  logic [44:0] din;
+  logic [32:0] ctrl_out;
+  logic [43:0] ctrl_in;
+  logic        clk_dco_bh;
+  logic        clk_div_bh;
+  logic [39:0] tdc_q_bh;
+  logic        tdc_sign_bh;
+  logic        clk_div;
+  logic [39:0] tdc_q;
+  logic        tdc_sign;
+
+  assign din = {din_high, din_low};
+
+  ctrl_cosim #(
+      .MODE(MODE), .N(N), .RANGE(RANGE), .BAND(BAND), .FINE(FINE), .K(K), .BANDSTEP(BANDSTEP)
+  ) ctrl (
+      .din_high (ctrl_in[43:32]),
+      .din_low  (ctrl_in[31:0]),
+      .dout_high(ctrl_out[32:32]),
+      .dout_low (ctrl_out[31:0])
+  );
+
+  loop_model #(
+      .STEP_PS(STEP_PS), .DIV_LATENCY_PS(DIV_LATENCY_PS)
+  ) model (
+      .clk_ref   (din[1]),
+      .clk_dco_in(din[3]),
+      .use_dco_in(!DCO_BH),
+      .dco_range (ctrl_out[1:0]),
+      .dco_band  (ctrl_out[7:2]),
+      .dco_fine  (ctrl_out[15:8]),
+      .div_p     (ctrl_out[18:16]),
+      .div_s     (ctrl_out[20:19]),
+      .div_sync  (ctrl_out[21]),
+      .clk_dco   (clk_dco_bh),
+      .clk_div   (clk_div_bh),
+      .tdc_q     (tdc_q_bh),
+      .tdc_sign  (tdc_sign_bh)
+  );
+
+  assign clk_div  = DIV_BH ? clk_div_bh : din[2];
+  assign tdc_q    = TDC_BH ? tdc_q_bh : din[44:5];
+  assign tdc_sign = TDC_BH ? tdc_sign_bh : din[4];
+  assign ctrl_in  = {tdc_q, tdc_sign, clk_div, din[1], din[0]};
+
+  // Keep the behavioural DCO clock off the analog side unless a transistor divider needs it
+  assign {dout_high, dout_low} = {clk_div_bh, DIV_BH ? 1'b0 : clk_dco_bh, ctrl_out};
+
+endmodule
