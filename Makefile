@@ -57,6 +57,7 @@ cosim-smoke:
 	grep -E "^(sync_release|lock_rise|lock_fall|strobe_period|[a-z_]+_at_[0-9]+n) " build/cosim/smoke.log
 	! grep -qE "^Error|[Ee]rror:|failed|out of interval" build/cosim/smoke.log
 	grep -qE "^lock_rise += +[0-9]" build/cosim/smoke.log
+	grep -qE "^strobe_period += +8\.0+e-09" build/cosim/smoke.log
 
 clean:
 	rm -rf build

@@ -33,7 +33,10 @@ aword [high high high high high high high high high high
 +      d_q10 d_q11 d_q12 d_q13 d_q14 d_q15 d_q16 d_q17 d_q18 d_q19
 +      d_q20 d_q21 d_q22 d_q23 d_q24 d_q25 d_q26 d_q27 d_q28 d_q29
 +      d_q30 d_q31 d_q32 d_q33 d_q34 d_q35 d_q36 d_q37 d_q38 d_q39 d_sign] bridge_in
-.model bridge_in adc_bridge in_low=0.3 in_high=0.4 rise_delay=1p fall_delay=1p
+* Keep the two thresholds equal. Between them the bridge drives the unknown
+* state, and Icarus takes 0 to x and x to 1 as two rising edges, so a slow
+* edge would clock the logic twice.
+.model bridge_in adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p
 
 * Device under test, din and dout most significant bit first
 actrl [d_q39 d_q38 d_q37 d_q36 d_q35 d_q34 d_q33 d_q32 d_q31 d_q30

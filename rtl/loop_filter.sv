@@ -27,7 +27,6 @@ module loop_filter #(
     // the smallest step (ki x k x 1 = 2^-10 code at k = 1/4).
     localparam int FRAC = 22;
     localparam logic signed [35:0] TOP  = 36'sd1 <<< (FRAC + 8);
-    localparam logic signed [35:0] HALF = 36'sd1 <<< (FRAC - 1);
 
     logic signed [35:0] integrator;
     logic               boost;
@@ -49,6 +48,8 @@ module loop_filter #(
     logic signed [35:0] total;
     logic [7:0]         next_fine;
     logic [7:0]         total_code;
+    logic               total_clamped;
+    logic signed [35:0] carry_in;
     logic [17:0]        average;
     logic [17:0]        next_average;
     logic signed [18:0] average_step;
@@ -81,7 +82,7 @@ module loop_filter #(
     assign shift   = $signed({28'd0, shift_codes}) <<< FRAC;
 
     // Integrate and clamp to the fine range, which stops wind-up. The code is
-    // the unclamped sum plus the proportional path, rounded and clamped.
+    // the unclamped sum plus the proportional path, dithered and clamped.
     always_comb begin
         base = integrator;
         if (shift_up)
@@ -100,7 +101,7 @@ module loop_filter #(
         else
             next_integrator = sum;
 
-        total = base + HALF;
+        total = base + carry_in;
         if (update)
             total = total + change;
 
@@ -112,11 +113,18 @@ module loop_filter #(
             next_fine = total_code;
     end
 
-    assign total_code = total[FRAC +: 8];
+    assign total_code    = total[FRAC +: 8];
+    assign total_clamped = total < 0 || total >= TOP;
+
+    // Dither the code by first-order error feedback, so that its mean is the
+    // filter output. A rounded code moves only once the proportional path has
+    // built half a code, which at high DCO gain leaves several steps of phase
+    // error for the slow integrator to remove.
+    assign carry_in = $signed({26'd0, residue}) <<< (FRAC - 10);
 
     // Average the output over about 32 cycles (8.10 bits). In lock the code
-    // dithers between two values while the integrator sits near the rounding
-    // threshold, so only the mean output tells the lock frequency.
+    // dithers between two values, so only the mean output tells the lock
+    // frequency.
     assign average_step = $signed({1'b0, fine, 10'd0}) - $signed({1'b0, average});
     assign next_average = 18'($signed({1'b0, average}) + (average_step >>> 5));
 
@@ -147,6 +155,8 @@ module loop_filter #(
             integrator <= next_integrator;
             fine       <= next_fine;
             average    <= next_average;
+            if (!total_clamped)
+                residue <= total[FRAC - 1 -: 10];
 
             // Raise the gains while saturated and for MOVE_CYCLES samples after a
             // band move, then return after CALM_CYCLES samples in range

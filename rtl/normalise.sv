@@ -72,6 +72,8 @@ module normalise #(
     logic               fine_free;
     logic [1:0]         pulse_phase;
     logic [11:0]        band_size;
+    logic [7:0]         fine_down;
+    logic [7:0]         fine_up;
 
     divider #(
         .NUMERATOR_BITS  (20),
@@ -91,6 +93,11 @@ module normalise #(
     assign pulse_phase = 2'(next_index - 6'd1);
     assign band_size   = band_sum < 0 ? 12'(-band_sum) : 12'(band_sum);
     assign fine_free  = fine_lock >= 8'(STEP) && fine_lock <= 8'(255 - STEP);
+
+    // Clamp the full test steps to the fine range. The held code dithers by
+    // one code, so a run that starts exactly STEP from a rail would wrap.
+    assign fine_down = fine_lock < 8'(STEP) ? 8'd0 : fine_lock - 8'(STEP);
+    assign fine_up   = fine_lock > 8'(255 - STEP) ? 8'd255 : fine_lock + 8'(STEP);
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -161,16 +168,16 @@ module normalise #(
                     index <= next_index;
                     if (next_index <= 6'(4 * PAIRS)) begin
                         if (pulse_phase[1]) begin
-                            fine    <= fine_lock - 8'(STEP);
+                            fine    <= fine_down;
                             tag_now <= FINE_DOWN;
                         end else begin
-                            fine    <= fine_lock + 8'(STEP);
+                            fine    <= fine_up;
                             tag_now <= FINE_UP;
                         end
                     end else if (band_free) begin
                         index   <= 6'd1;
                         band    <= band_lock + 6'd1;
-                        fine    <= fine_lock - 8'(STEP);
+                        fine    <= fine_down;
                         tag_now <= BAND_UP;
                         state   <= BAND_STEPS;
                     end else begin
@@ -195,12 +202,12 @@ module normalise #(
                         case (pulse_phase)
                             2'd0: begin
                                 band    <= band_lock + 6'd1;
-                                fine    <= fine_lock - 8'(STEP);
+                                fine    <= fine_down;
                                 tag_now <= BAND_UP;
                             end
                             2'd2: begin
                                 band    <= band_lock - 6'd1;
-                                fine    <= fine_lock + 8'(STEP);
+                                fine    <= fine_up;
                                 tag_now <= BAND_DOWN;
                             end
                             2'd3: begin

@@ -1,15 +1,21 @@
 """Compile and run the control-logic testbenches in Icarus."""
 
+import os
 import pathlib
 import subprocess
+import sys
 
 import pytest
+
+import reset
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = ROOT / "tests" / "rtl"
 CASES = [
     "preset_lock",
+    "gain_high",
+    "gain_low",
     "startup",
     "hop",
     "bad_request",
@@ -20,6 +26,12 @@ CASES = [
     "band_gap",
     "manual",
 ]
+
+# Misses, kept in. Strict, so a case that starts to pass is reported
+MISSES = {
+    "gain_high_offset": "3 codes off at G = 0.45, lock after 160 and 177 cycles, not within 80",
+    "gain_low_offset": "3 codes off at G = 0.2, lock after 104 and 148 cycles, not within 80",
+}
 
 
 def compile_bench(folder, top, sources):
@@ -44,7 +56,11 @@ def closed_loop(tmp_path_factory):
     return compile_bench(folder, "tb_ctrl", [BENCH / "plant.sv", BENCH / "tb_ctrl.sv"])
 
 
-@pytest.mark.parametrize("case", CASES)
+@pytest.mark.parametrize(
+    "case",
+    CASES + [pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=reason))
+             for case, reason in MISSES.items()],
+)
 def test_case(closed_loop, case):
     output = run(closed_loop, f"+case={case}")
     assert f"PASS {case}" in output.splitlines()
@@ -62,3 +78,50 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     output = run(image)
     assert "reset.unknown_outputs = 0" in output.splitlines()
     assert "PASS reset" in output.splitlines()
+
+
+def test_normalise_test_codes_stay_in_range(tmp_path):
+    image = compile_bench(tmp_path, "tb_normalise", [BENCH / "tb_normalise.sv"])
+    output = run(image)
+    assert "PASS normalise" in output.splitlines()
+    assert "FAIL" not in output
+
+
+def test_reset_bench_prints_its_figure():
+    result = subprocess.run([sys.executable, "benches/reset.py"], cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 0
+    assert "unknown_outputs = 0" in result.stdout.splitlines()
+
+
+def test_reset_bench_fails_without_its_tools(tmp_path):
+    environment = dict(os.environ, PATH=str(tmp_path), SIGNOFF_DIR=str(tmp_path / "work"))
+    result = subprocess.run([sys.executable, "benches/reset.py"], cwd=ROOT, capture_output=True, text=True,
+                            env=environment)
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
+
+
+def test_reset_test_missing_testbench_fails(tmp_path):
+    with pytest.raises(reset.ResetError):
+        reset.reset_test(tmp_path, tmp_path / "none.sv")
+
+
+def test_reset_parse_reads_counts():
+    text = "reset asserted\nreset.unknown_outputs = 230\nreset.checked_edges = 4917\nFAIL reset\n"
+    assert reset.parse(text) == (230, 4917)
+    text = "reset.unknown_outputs = 0\nreset.checked_edges = 4001\nPASS reset\n"
+    assert reset.parse(text) == (0, 4001)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "reset.checked_edges = 4917\nPASS reset\n",
+    "reset.unknown_outputs = x\nreset.checked_edges = 4917\nPASS reset\n",
+    "reset.unknown_outputs = 0\nreset.unknown_outputs = 0\nreset.checked_edges = 4917\nPASS reset\n",
+    "reset.unknown_outputs = 0\nreset.checked_edges = 4917\n",
+    "reset.unknown_outputs = 0\nreset.checked_edges = 12\nFAIL reset\n",
+])
+def test_reset_parse_garbled_output_fails(text):
+    with pytest.raises(reset.ResetError):
+        reset.parse(text)

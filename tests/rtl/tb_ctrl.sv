@@ -338,6 +338,105 @@ module tb_ctrl;
         check(state == TRACK && locked && !loss && !cal_fail, "status shows tracking, lock, no loss");
     endtask
 
+    // Start preset tracking with the fine code offset from the lock code and
+    // k as normalisation would measure it, at a plant gain set by the fine LSB
+    // and the TDC step
+    task automatic preset_offset(input real fine_gain, input real step, input int offset);
+        int  band;
+        int  fine;
+        int  k;
+        int  first;
+        int  taken;
+        int  late_peak;
+        int  hold_peak;
+        int  settled_peak;
+        int  drops;
+        int  sample_count;
+        int  magnitude;
+        bit  saturated_seen;
+        bit  boost_seen;
+        real plant_gain;
+        u_plant.fine_gain   = fine_gain;
+        u_plant.step_ps     = step;
+        u_plant.phase_steps = 10.0;
+        u_plant.bubbles     = 1'b1;
+        ideal_codes(12, 1, band, fine);
+        plant_gain = u_plant.gain(fine);
+        k = $rtoi(256.0 * GAIN_NOMINAL / plant_gain + 0.5);
+        $display("  G = %.3f steps a cycle per LSB, k = %0d, band %0d, lock code %0d, preset %0d",
+                 plant_gain, k, band, fine, fine + offset);
+        reset();
+        start_preset(12, 1, band, fine + offset, k, 0);
+
+        // Follow the loop from the start of tracking
+        first          = 99;
+        taken          = -1;
+        late_peak      = 0;
+        hold_peak      = 0;
+        settled_peak   = 0;
+        drops          = 0;
+        sample_count   = 0;
+        saturated_seen = 1'b0;
+        boost_seen     = 1'b0;
+        for (int i = 1; i <= 400; i++) begin
+            // Take the error that the filter uses on the next rising edge
+            @(negedge clk_ref);
+            #1;
+            if (dut.sample) begin
+                magnitude = dut.error < 0 ? -dut.error : dut.error;
+                if (sample_count == 0)
+                    first = dut.error;
+                sample_count++;
+                saturated_seen |= dut.saturated;
+                boost_seen     |= dut.u_filter.boost;
+                if (i > 64 && i <= 80 && magnitude > late_peak)
+                    late_peak = magnitude;
+                if (taken > 0 && magnitude > hold_peak)
+                    hold_peak = magnitude;
+                if (i > 200 && magnitude > settled_peak)
+                    settled_peak = magnitude;
+                if (trace_samples)
+                    $display("    %0d: e %0d fine %0d boost %0d", i, dut.error, dco_fine,
+                             dut.u_filter.boost);
+            end
+            @(posedge clk_ref);
+            #1;
+            if (taken < 0 && lock === 1'b1)
+                taken = i;
+            if (taken > 0 && lock !== 1'b1)
+                drops++;
+        end
+        $display("  offset %0d: first sample e = %0d, lock after %0d cycles, peak |e| %0d in cycles 65 to 80, %0d after lock, %0d after cycle 200",
+                 offset, first, taken, late_peak, hold_peak, settled_peak);
+        check(first >= 8 && first <= 12, "first sample shows the 10-step phase error");
+        check(taken > 0 && taken <= 80, $sformatf("offset %0d: lock within 80 cycles (%0d)", offset, taken));
+        check(late_peak <= 2, $sformatf("offset %0d: |e| <= 2 in cycles 65 to 80 (peak %0d)", offset, late_peak));
+        check(taken > 0 && drops == 0 && hold_peak <= 2,
+              $sformatf("offset %0d: lock held to cycle 400 with |e| <= 2 (peak %0d)", offset, hold_peak));
+        check(settled_peak <= 1, $sformatf("offset %0d: |e| <= 1 after cycle 200 (peak %0d)", offset, settled_peak));
+        check(saturated_seen || !boost_seen, "no gain boost without a saturated sample");
+    endtask
+
+    // Run at G of about 0.45 (2 MHz at 3 GHz, 6 ps) and about 0.2, preset at
+    // the lock code and a few codes off it
+    task automatic case_gain_high();
+        preset_offset(0.00074, 6.0, 0);
+    endtask
+
+    task automatic case_gain_low();
+        preset_offset(0.00033, 6.2, 0);
+    endtask
+
+    task automatic case_gain_high_offset();
+        preset_offset(0.00074, 6.0, -3);
+        preset_offset(0.00074, 6.0, 3);
+    endtask
+
+    task automatic case_gain_low_offset();
+        preset_offset(0.00033, 6.2, -3);
+        preset_offset(0.00033, 6.2, 3);
+    endtask
+
     task automatic case_startup();
         int taken;
         int state;
@@ -643,6 +742,14 @@ module tb_ctrl;
         $display("case %s", name);
         if (name == "preset_lock")
             case_preset_lock();
+        else if (name == "gain_high")
+            case_gain_high();
+        else if (name == "gain_low")
+            case_gain_low();
+        else if (name == "gain_high_offset")
+            case_gain_high_offset();
+        else if (name == "gain_low_offset")
+            case_gain_low_offset();
         else if (name == "startup")
             case_startup();
         else if (name == "hop")

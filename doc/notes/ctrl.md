@@ -10,7 +10,7 @@ The TDC word is captured on the falling edge of `clk_ref`, half a period after t
 
 The rising edge on which `div_sync` falls is the release edge. The divider puts its first edge near the lock point one period later, so the first valid TDC sample is the one captured on the falling edge after the next rising edge. The logic uses it on the second rising edge after the release edge. Samples seen before that are ignored.
 
-Note that the path from the falling-edge error register through the loop filter into `dco_fine` has half a period (2 ns) to settle. The flow must time it as such. To keep it short, the products of the gains and k are formed a cycle ahead, so the path holds one multiply by e and one add. Mapped by Yosys to generic two-input gates, the deepest path of the whole design is 70 gates.
+Note that the path from the falling-edge error register through the loop filter into `dco_fine` has half a period (2 ns) to settle. The flow must time it as such. To keep it short, the products of the gains and k are formed a cycle ahead, so the path holds one multiply by e and one three-input add. On the flattened generic netlist from Yosys, `ltp -noff` finds 79 cells on the deepest path of the whole design.
 
 ## Ports
 
@@ -72,7 +72,7 @@ It counts the ones of the word, so a bubble costs at most one step, and forms e 
 
 ### loop_filter
 
-On each rising edge with a valid sample, the filter forms s = integrator + e x k x ki. The integrator takes s clamped to the fine range, which stops wind-up. The code is fine = round(s + e x k x kp), clamped to 0 to 255. The products ki x k and kp x k, and their raised versions, are registered one cycle ahead of their use.
+On each rising edge with a valid sample, the filter forms s = integrator + e x k x ki. The integrator takes s clamped to the fine range, which stops wind-up. The code is fine = floor(s + e x k x kp + r), clamped to 0 to 255, where r is the fraction that the previous code dropped. The products ki x k and kp x k, and their raised versions, are registered one cycle ahead of their use.
 
 | Quantity | Format | Default | Note |
 |---|---|---|---|
@@ -82,12 +82,15 @@ On each rising edge with a valid sample, the filter forms s = integrator + e x k
 | ki | unsigned Q0.14 | 64 (1/256 code a step) | Ki = Kp / 64 |
 | ki x k, kp x k | unsigned, Q.22 and Q.16, 27 bits | | registered, exact |
 | integrator | signed, 22 fractional bits, 36 bits | | exact |
+| r | unsigned Q0.10 | 0 | fraction carried to the next code |
 
-The smallest integrator step (e = 1, k = 1/4, ki = 1/256) is 2^-10 code, and every product is kept in full, so no quantisation inside the filter limits lock. What remains is the fine code's own LSB, about 0.28 TDC steps a cycle, which gives a limit cycle within one or two steps.
+The smallest integrator step (e = 1, k = 1/4, ki = 1/256) is 2^-10 code, and every product is kept in full, so no quantisation inside the filter limits lock.
 
-While e is saturated, kp doubles and ki rises 16 times. The gains return after 8 samples in range. After a band move in lock they stay raised for 32 samples.
+The fine code is dithered by first-order error feedback. The fraction that a code drops is added to the next sum, so the mean code equals the filter output, and the phase error that the code's LSB leaves stays under G steps. A rounded code would move only once the proportional path had built half a code, which takes 0.5 / (Kp x k) = 7.1 x G steps of phase error, and the integrator needs hundreds of cycles to remove such a residue. r keeps the upper 10 of the 22 fractional bits. It is left unchanged while the code is clamped at a rail. The lower bits it drops bias the mean code by under 2^-10, which the integrator removes.
 
-During normalisation the filter is held. It then drives the mean of its recent output, a running average over about 32 cycles kept with 10 fractional bits and dithered by first-order error feedback. Holding the integrator alone was not enough, because in lock the output dithers between two codes while the integrator sits near the rounding threshold (see the design failures below).
+While e is saturated, kp doubles and ki rises 16 times. The gains return after 8 samples in range. After a band move in lock they stay raised for 32 samples. Nothing else raises them. In preset tracking the first valid sample after the release (about 10 steps off in the loop benches) is an ordinary sample, so the gains stay nominal unless it saturates.
+
+During normalisation the filter is held. It then drives the mean of its recent output, a running average over about 32 cycles kept with 10 fractional bits and dithered by first-order error feedback through the same r. Holding the integrator alone was not enough, because in lock the output dithers between two codes (see the design failures below).
 
 ### search
 
@@ -102,13 +105,13 @@ It starts in lock with the filter held at code c. The run is a -D/2 lead-in, 8 b
 | k (Q3.8) | 287 x D x 8 / F, with G_nom = 287/1024 = 0.280 |
 | band step (codes) | D + B x 2D / F |
 
-The swing of the fine steps runs from D/2 above to 3D/2 below the lock point. This keeps it 20 steps clear of saturation above the lock point. Below it, crossing the TDC's zero costs only one step. The one-code creep in each band group moves the phase by a few steps over the run, so the TDC quantisation averages out. The band pulses are compensated by D so that their swing stays small.
+The swing of the fine steps runs from D/2 above to 3D/2 below the lock point. This keeps it 20 steps clear of saturation above the lock point. Below it, crossing the TDC's zero costs only one step. The one-code creep in each band group moves the phase by a few steps over the run, so the TDC quantisation averages out. The band pulses are compensated by D so that their swing stays small. The held code dithers by one code, so the c - D and c + D test codes are clamped to the fine range, which keeps a run that starts exactly D from a rail from wrapping to the far rail.
 
 k is clamped to 1/4 to 4. A result outside that range, a saturated sample during the run, or F of zero or less raises cal_fail with the N. The entry stays valid with the clamped k. The band step is measured only when the band is between 1 and 62. Otherwise the entry keeps the band step in use before.
 
 ### lock_detect
 
-Lock is set after 32 consecutive valid samples with |e| at most 2 (saturated samples never count). While locked, 4 consecutive saturated samples or 16 consecutive samples with |e| above 6 drop lock and raise a loss event. Loss detection is blanked for 128 cycles after every re-alignment, which covers the pull-in. The detector is frozen during normalisation.
+Lock is set after 32 consecutive valid samples with |e| at most 2 (saturated samples never count). While locked, 4 consecutive saturated samples or 16 consecutive samples with |e| above 6 drop lock and raise a loss event. Loss detection is blanked for 128 cycles after every re-alignment, which covers the pull-in. The detector is frozen during normalisation. Samples before the first valid one after a release are never counted, and the count starts from that sample, so a first sample 10 steps off only delays lock.
 
 ### sequencer
 
@@ -170,7 +173,7 @@ A toggle flop on `clk_ref` is synchronised into the `clk_div` domain by two flop
 
 After `rst_n` rises, the wrapper writes N, the preset codes, k and the band step, then MODE to CONTROL (2 preset tracking, the default, or 1 start-up). A bench sets them at compile time, for example `iverilog -g2012 -s ctrl_cosim -P ctrl_cosim.N=12 -P ctrl_cosim.BAND=22 ... benches/ctrl_cosim.sv rtl/*.sv`. Parameters are MODE, N, RANGE, BAND, FINE, K (Q3.8) and BANDSTEP.
 
-`make cosim-smoke` compiles it and runs `benches/ctrl_cosim_smoke.sp`. In that deck pulse sources with 20 ps edges drive the bridges, every bridge delay is set, and d_cosim has `delay=1e-12`. The TDC word is 20 ones with ref leading until 700 ns, then 30 ones. The run gave the following figures (4.6 s of CPU).
+`make cosim-smoke` compiles it and runs `benches/ctrl_cosim_smoke.sp`. In that deck pulse sources with 20 ps edges drive the bridges, every bridge delay is set, and d_cosim has `delay=1e-12`. The TDC word is 20 ones with ref leading until 700 ns, then 30 ones. The run gave the following figures (7.1 s of CPU, 4.7 s of it user time).
 
 | Figure | Value |
 |---|---|
@@ -178,37 +181,46 @@ After `rst_n` rises, the wrapper writes N, the preset codes, k and the band step
 | lock rises | 202.0 ns |
 | band, fine, P, S at 600 ns | 22, 124, 3, 0 |
 | e at 600 ns, at 1000 ns | 0, +10 |
-| fine at 1000 ns | 129 |
+| fine at 1000 ns | 130 (the code dithers) |
 | lock falls after the word steps to e = +10 | 766.0 ns (16 cycles) |
 | period of the strobe | 8 ns |
+
+The input bridges have equal thresholds (`in_low=0.35 in_high=0.35`). Between two unequal thresholds adc_bridge drives the unknown state, and Icarus takes 0 to x and x to 1 as two rising edges, so every edge that spends a time step between them clocks the logic twice. You must keep the thresholds equal in any deck that uses the wrapper. The logic has no defence against it, since each flop simply sees an extra edge. With 200 ps edges and thresholds of 0.3 and 0.4 V, the logic saw 500 rising edges of `clk_ref` in 1 us, captured e every 4 ns and never locked. With equal thresholds it saw 250 and locked at 202.1 ns. `make cosim-smoke` fails unless the strobe period is 8 ns.
 
 ## Verification
 
 You run the checks with these make targets:
-- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys maps the design to 10,695 generic cells, of which 1,008 are flops.
-- `make rtl-test` runs `tests/test_rtl.py`, which compiles the testbenches and runs each case (about 20 s of CPU).
+- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys maps the design to 10,804 generic cells, of which 1,008 are flops.
+- `make rtl-test` runs `tests/test_rtl.py`, which compiles the testbenches and runs each case (about 20 s of CPU). The two known misses below are marked as expected failures, strictly, so a case that starts to pass is reported.
 - `make cosim-smoke` runs the ngspice smoke deck.
+- `python3 benches/reset.py` is the signoff command bench of the reset test. It compiles and runs `tests/rtl/tb_reset.sv` in Icarus, in `SIGNOFF_DIR` or a temporary folder, and prints `unknown_outputs` and `checked_edges`. It exits non-zero without a figure when a tool is missing, a run fails, or the output lacks exactly one count of each and a verdict (0.3 s of CPU).
 
-The testbench `tests/rtl/tb_ctrl.sv` closes the loop around a plant in SystemVerilog (`tests/rtl/plant.sv`). Its DCO runs at f = F_top x 1.15^range / (1 + 0.04 (63 - band)) x (1 + 0.00035 fine), so the top band step is 4%, the fine LSB is 0.035% and G is about 0.27 steps a cycle at 5 ps. Its divider counts N DCO periods, restarting from a release point 20.5 steps after the release edge plus a seeded random spread. Its tri-state phase detector is held clear while `div_sync` is high and quantises the edge distance into 40 steps, with saturation, the sign and optional bubbles. Each case prints its checks and ends with PASS or FAIL. All cases pass.
+The testbench `tests/rtl/tb_ctrl.sv` closes the loop around a plant in SystemVerilog (`tests/rtl/plant.sv`). Its DCO runs at f = F_top x 1.15^range / (1 + 0.04 (63 - band)) x (1 + 0.00035 fine), so the top band step is 4%, the fine LSB is 0.035% and G is about 0.27 steps a cycle at 5 ps. Its divider counts N DCO periods, restarting from a release point 20.5 steps after the release edge plus a seeded random spread. Its tri-state phase detector is held clear while `div_sync` is high and quantises the edge distance into 40 steps, with saturation, the sign and optional bubbles. Each case prints its checks and ends with PASS or FAIL. All cases pass except the two offset cases, which are misses.
 
 | Case | Plant | Result |
 |---|---|---|
-| preset_lock | N = 12, preset codes, 10-step phase error, bubbles | first sample e = 10, lock after 52 cycles, peak abs(e) 1 over the next 400 cycles |
-| startup | 4 ps step, spread 4 steps, request N = 17 | range 1 chosen, all 12 entries valid within 0.5% of N x fref, every k within 1% of G_nom / G, every band step within 1.2 codes, lock after 4,681 cycles |
-| hop | start-up at N = 12, then 23, 12, 18 | relock after 38, 49 and 38 cycles, with no search |
+| preset_lock | N = 12, preset codes, 10-step phase error, bubbles | first sample e = 10, lock after 51 cycles, peak abs(e) 1 over the next 400 cycles |
+| gain_high | as preset_lock, fine LSB 0.074% and 6 ps step (G = 0.45, k = 159), preset at the lock code | lock after 52 cycles, peak abs(e) 2 in cycles 65 to 80 and after lock, 1 after cycle 200, no gain boost |
+| gain_low | as gain_high with 0.033% and 6.2 ps (G = 0.20, k = 352) | lock after 52 cycles, peak abs(e) 2 in cycles 65 to 80 and after lock, 1 after cycle 200, no gain boost |
+| gain_high_offset | gain_high with the preset 3 codes below and 3 above the lock code | miss: lock after 160 and 177 cycles, not within 80. Peak abs(e) 9 and 12 in cycles 65 to 80. After lock, peak abs(e) 1 |
+| gain_low_offset | gain_low with the preset 3 codes below and 3 above | miss: lock after 104 and 148 cycles. Peak abs(e) 3 and 6 in cycles 65 to 80. After lock, peak abs(e) 1 |
+| startup | 4 ps step, spread 4 steps, request N = 17 | range 1 chosen, all 12 entries valid within 0.5% of N x fref, every k within 1.4% of G_nom / G, every band step within 0.7 codes, lock after 4,470 cycles |
+| hop | start-up at N = 12, then 23, 12, 18 | relock after 41, 38 and 38 cycles, with no search |
 | bad_request | preset lock at N = 12 | N = 11, 24, 0, 31 and a stray upper bit refused with pslverr, nothing changed, lock held, error bit cleared by writing one |
 | drift | start-up, lock at N = 20, DCO slowed 8% over 128 us and restored | 3 band moves up and 2 down in lock, lock never dropped, peak abs(e) 5 |
-| ref_loss | preset lock at N = 12, reference stopped for 1 us | lock cleared 38 ns after the reference stopped, sticky loss set, relock 177 cycles after it returned |
+| ref_loss | preset lock at N = 12, reference stopped for 1 us | lock cleared 38 ns after the reference stopped, sticky loss set, relock 163 cycles after it returned |
 | unreachable_high | fastest code 5.61 GHz | cal_fail with N = 23, only N = 23 invalid, lock at N = 20, hold without lock at N = 23, lock again at N = 21 |
 | unreachable_low | slowest code 3.125 GHz | cal_fail with N = 12, hold without lock, N = 13 to 23 valid, lock at N = 13 |
 | band_gap | frequency jumps 12% above band 41 | the N inside the gap (16) marked invalid with cal_fail, all others valid, lock at N = 20 |
 | manual | | preset codes and P, S reach the outputs, no lock flag |
 
-The start-up case was also run by hand with TDC steps of 3, 3.5, 6 and 9 ps (G from 0.47 to 0.16). It passed at each. The worst k error was 7.5% (3 ps) and the worst band step error 2.8 codes (9 ps). The hop case with a first-edge spread of 10 steps relocked within 54 cycles.
+The start-up case was also run by hand with TDC steps of 3, 3.5, 6 and 9 ps (G from 0.47 to 0.16). It passed at each. The worst k error was 8.4% (3 ps) and the worst band step error 2.4 codes (3 and 9 ps). The hop case with a first-edge spread of 10 steps relocked within 53 cycles.
 
 `tests/rtl/tb_reset.sv` starts with unknown TDC inputs and checks every output on every reference edge through reset, idle, preset tracking, a read of every register and a start-up with a steady TDC word. It gave reset.unknown_outputs = 0 over 4,917 checked edges. A copy of the logic with the reset of the band register removed gave 230.
 
-A copy of the logic with the sign of e inverted in the loop filter fails preset_lock and hop.
+`tests/rtl/tb_normalise.sv` runs the normalise module from a held code of 32 that dithers to 31, and from 223 dithering to 224. Every test code stayed in 0 to 64 and 191 to 255. The module without the clamps wrapped to the far rail in both runs.
+
+A copy of the logic with the sign of e inverted in the loop filter fails preset_lock, gain_high and hop. The filter with a rounded code in place of the dither fails gain_high (peak abs(e) 4 after lock) and gain_low (3).
 
 ## Design failures
 
@@ -220,11 +232,15 @@ A copy of the logic with the sign of e inverted in the loop filter fails preset_
 | The phase still drifted 0.2 steps a cycle during normalisation at a 3.5 ps step, and saturated | The held integrator sat near the rounding threshold while the real output dithered between two codes | Hold the averaged output instead |
 | Band steps read up to 25% low at low bands | With the phase held still, the TDC quantisation error of each pulse was the same every time | Creep the phase by one code in each band group |
 | Lock dropped at the second band move in lock (peak abs(e) 14) | The band step from the first N was 3 to 6 codes off two bands away, and with Kp x G = 0.07 each code of error holds about 4.7 steps of phase error | Take the band step of the nearest stored entry and raise the gains for 32 samples after a move |
-| Yosys found a path 215 gates deep, through the band-step search, the filter's chained multiplies and adds, and the output average | The nearest-entry search was a chain of 12 comparisons on the code path, and e was multiplied by k and then by each gain | Scan the table one entry a cycle, register the gain products, add the proportional and integral terms in one multiply, and average the registered code (70 gates now) |
+| Yosys found a path 215 gates deep, through the band-step search, the filter's chained multiplies and adds, and the output average | The nearest-entry search was a chain of 12 comparisons on the code path, and e was multiplied by k and then by each gain | Scan the table one entry a cycle, register the gain products, add the proportional and integral terms in one multiply, and average the registered code (78 cells by `ltp -noff`) |
 | ngspice hung at the start of the co-simulation | Ports wider than 32 bits | Split din and dout into two ports each, keeping the bit order |
+| In a co-simulation at G = 0.44 (k = 161), e wandered between -3 and -7 for over 100 cycles while the fine code toggled between 125 and 126, and lock never set | The code was the rounded filter output, so it moved only after the proportional path had built about 3 steps of error, and the integrator took hundreds of cycles to remove the residue. The plant's G of 0.27 hid it | Dither the code by first-order error feedback of its dropped fraction |
+| In the co-simulation the logic was clocked twice on some reference edges (two rising edges 5 ps apart) | adc_bridge with `in_low=0.3 in_high=0.4` passes through the unknown state, and Icarus takes 0 to x and x to 1 as two rising edges | Equal bridge thresholds (0.35 V) and a check of the strobe period in `make cosim-smoke` |
+| A normalisation run starting exactly 32 codes from a rail could step its code past the rail and wrap, once the held code dithered one code further | The test codes were c - D and c + D in 8 bits | Clamp them to the fine range |
 
 ## Limitations
 
+- A preset fine code 3 codes off the lock code gives lock after 104 to 177 cycles, beyond 80 (cases gain_high_offset and gain_low_offset). With Kp x G_nom = 0.07 and Ki = Kp / 64, the integrator removes a frequency error with a time constant of about 64 cycles. In a sweep run by hand on the plants of the gain cases, from 3 codes below to 3 codes above the lock code, only 0 and one code below (and two below at G = 0.2) locked within 80 cycles. One code above took 142 cycles at G = 0.45 and 116 at G = 0.2. The gains are raised only on saturation, and a 10-step error does not saturate.
 - Timing has not been run on ASAP7 cells. The OpenROAD flow must close the half-period path noted above at the slow corner.
 - In preset tracking, band moves in lock need a band step in PRESET_GAIN. With the default of 0 they are disabled.
 - An entry calibrated at band 0 or 63 gets no band step of its own. It uses the band step in use before, which is 0 for the first N of a start-up.
