@@ -95,7 +95,7 @@ def bridge_lines(vdd):
 """
 
 
-def deck(settings, netlist, blocks, stop, reference, initial=""):
+def deck(settings, netlist, blocks, stop, reference, initial="", step=5e-12):
     """Loop deck: blocks maps dco and div to 'bh' or 'tr'; the TDC is always transistors."""
     vdd = settings["vdd"]
     full = blocks["dco"] == "tr" and blocks["div"] == "tr"
@@ -107,7 +107,7 @@ def deck(settings, netlist, blocks, stop, reference, initial=""):
     if full:
         lines.append(f".include {ROOT / 'cells/top/sustileclock.sp'}")
     lines += [
-        ".options method=trap",
+        ".options method=trap chgtol=1e-16 abstol=1e-9",
         "",
         "* supply",
         "vsupply vdd 0 {vdd}",
@@ -126,10 +126,10 @@ def deck(settings, netlist, blocks, stop, reference, initial=""):
         + "] logic",
         "aout [" + " ".join("d_" + name for name in OUTPUTS) + "] [" + " ".join(OUTPUTS) + "] bridge_out",
         "",
-        "* logic input load on the TDC word",
+        "* logic input load on the TDC word: a flip-flop's data pin",
     ]
     for name in [f"q{bit}" for bit in range(40)] + ["sign"]:
-        lines.append(f"xload{name} 0 vdd {name} load{name} INVx1_ASAP7_75t_R")
+        lines.append(f"cload{name} {name} 0 0.6f")
     lines.append("")
     if full:
         lines += [
@@ -178,7 +178,7 @@ def deck(settings, netlist, blocks, stop, reference, initial=""):
         initial,
         "* run",
         ".control",
-        f"tran 2p {stop:.4e}" + (" uic" if initial.strip() else ""),
+        f"tran {step:.3e} {stop:.4e}" + (" uic" if initial.strip() else ""),
         "wrdata monitor.dat " + " ".join(f"v({name})" for name in MONITOR),
         ".endc",
         ".end",

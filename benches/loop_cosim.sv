@@ -13,7 +13,7 @@
 //   dout[32:0]  as ctrl_cosim: range, band, fine, P, S, sync, lock, e, strobe, cal_fail
 //   dout[33]    behavioural DCO clock
 //   dout[34]    behavioural divider output
-`timescale 1fs / 1fs
+`timescale 1ps / 1ps
 
 module loop_cosim #(
     parameter int MODE = 2,

@@ -1,5 +1,5 @@
 // Behavioural DCO, divider and TDC for the loop benches
-`timescale 1fs/1fs
+`timescale 1ps/1ps
 
 module loop_model #(
     parameter real STEP_PS = 6.0,
@@ -25,16 +25,18 @@ module loop_model #(
   // Tuning table written by the bench for its corner
   `include "loop_fit.svh"
 
-  real half_period_fs;
+  real edge_ps;
   logic clk_count;
 
-  // Oscillator: each half period follows the codes of its start
+  // Oscillator: each half period follows the codes of its start. Edges fall on
+  // the nearest picosecond of the exact phase, so rounding never accumulates.
   initial begin
     clk_dco = 1'b0;
-    #(1000);
+    edge_ps = 1.0;
+    #1;
     forever begin
-      half_period_fs = 0.5e15 / dco_frequency(dco_range, dco_band, dco_fine);
-      #(half_period_fs) clk_dco = ~clk_dco;
+      edge_ps = edge_ps + 0.5e12 / dco_frequency(dco_range, dco_band, dco_fine);
+      #($rtoi(edge_ps + 0.5) - $time) clk_dco = ~clk_dco;
     end
   end
 
@@ -68,8 +70,8 @@ module loop_model #(
       hold_edges <= hold_edges + 1;
     end else if (count + 1 >= modulus) begin
       count <= 0;
-      clk_div <= #(DIV_LATENCY_PS * 1000.0) 1'b1;
-      clk_div <= #(DIV_LATENCY_PS * 1000.0 + 0.5e15 / 250.0e6) 1'b0;
+      clk_div <= #(DIV_LATENCY_PS) 1'b1;
+      clk_div <= #(DIV_LATENCY_PS + 0.5e12 / 250.0e6) 1'b0;
     end else begin
       count <= count + 1;
     end
@@ -88,9 +90,9 @@ module loop_model #(
     div_seen = 1'b0;
   end
 
-  function automatic logic [39:0] thermometer(input realtime delay_fs);
+  function automatic logic [39:0] thermometer(input realtime delay_ps);
     integer taps;
-    taps = $rtoi(delay_fs / (STEP_PS * 1000.0));
+    taps = $rtoi(delay_ps / STEP_PS);
     if (taps > TDC_TAPS) taps = TDC_TAPS;
     thermometer = (taps >= 40) ? {40{1'b1}} : ((40'd1 << taps) - 40'd1);
   endfunction
