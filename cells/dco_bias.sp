@@ -1,0 +1,29 @@
+* sustileclock DCO bias reference
+
+.subckt dco_bias ibias vdd vss
+
+* threshold-difference core
+Nm1 n1 n1 vss vss nmos_rvt l=20n nfin=2                   $ 2 fins rvt: the higher threshold of the pair
+Nm2 n2 n1 s2 vss nmos_lvt l=20n nfin=8                    $ 8 fins lvt: four times the density of the rvt side
+Rs s2 vss {8k*rscale}
+Nm3 n2 n2 vdd vdd pmos_lvt l=20n nfin=2                   $ 2 fins: mirror load at 15 uA
+Nm4 n1 n2 vdd vdd pmos_lvt l=20n nfin=2                   $ matched to Nm3
+
+* start-up, off once the core carries current
+Nsu n2 st vss vss nmos_rvt l=20n nfin=1                   $ rvt: leaks under 1 nA once st is low
+Nsp1 st vss sp1 vdd pmos_rvt l=20n nfin=1                 $ weak pull-up, three in series
+Nsp2 sp1 vss sp2 vdd pmos_rvt l=20n nfin=1                $ weak pull-up
+Nsp3 sp2 vss vdd vdd pmos_rvt l=20n nfin=1                $ weak pull-up
+Nsn st n1 vss vss nmos_slvt l=20n nfin=4                  $ slvt: pulls st down as soon as n1 rises
+
+* output sink into the header diode
+No ibias n1 vss vss nmos_rvt l=20n nfin=6                 $ 6 fins: three times the core current into the header diode
+
+Cwn1 n1 vss {cwire}
+Cwn2 n2 vss {cwire}
+Cws2 s2 vss {cwire}
+Cwst st vss {cwire}
+Cwsp1 sp1 vss {cwire}
+Cwsp2 sp2 vss {cwire}
+
+.ends dco_bias
