@@ -26,6 +26,15 @@ pending:
 	@cat signoff/pending
 
 # dco
+.PHONY: dco dco-range-hold bias-startup
+dco:
+	$(SIGNOFF) sim $(CONFIG) dco --corner tt
+
+dco-range-hold:
+	$(PYTHON) benches/dco_range_hold.py
+
+bias-startup:
+	$(PYTHON) benches/bias_startup.py
 
 # divider
 
