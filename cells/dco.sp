@@ -3,19 +3,20 @@
 .subckt dco ibias range1 range0 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 clk vdd vss
 
 * header base finger
-Nd ibias ibias vdd vdd pmos_lvt l=20n nfin=2              $ 2 fins: 40 uA of bias puts the header gate near 0.15 V
-Nh0 h0 ibias vdd vdd pmos_lvt l=20n nfin=600              $ 600 fins: a quarter of the finger resistance, so mismatch moves f under 1%
+Nd ibias ibias vdd vdd pmos_lvt l=20n nfin=2              $ 2 fins: about 45 uA of bias puts the header gate near 0.12 V
+Nh0 h0 ibias vdd vdd pmos_lvt l=20n nfin=600              $ 600 fins: about a sixth of the finger resistance, so mismatch moves f little
 Rh0 h0 vring {130*rscale}
 Cwh0 h0 vss {cwire}
 
 * range fingers, gate switched between the bias and vdd
+* A pass device, not a kit inverter, switches each gate: the on level must be the bias, not vss.
 Ngp0 g0 range0 vdd vdd pmos_lvt l=20n nfin=2              $ 2 fins: pull-up only needs to hold the gate
 Ngn0 g0 range0 ibias vss nmos_lvt l=20n nfin=2            $ 2 fins: passes the bias level, static load
-Nh1 h1 g0 vdd vdd pmos_lvt l=20n nfin=168                 $ 0.28 of the base finger
+Nh1 h1 g0 vdd vdd pmos_lvt l=20n nfin=168                 $ 0.28 of the base finger, like its resistor
 Rh1 h1 vring {464*rscale}
 Ngp1 g1 range1 vdd vdd pmos_lvt l=20n nfin=2              $ 2 fins: pull-up only needs to hold the gate
 Ngn1 g1 range1 ibias vss nmos_lvt l=20n nfin=2            $ 2 fins: passes the bias level, static load
-Nh2 h2 g1 vdd vdd pmos_lvt l=20n nfin=372                 $ 0.62 of the base finger
+Nh2 h2 g1 vdd vdd pmos_lvt l=20n nfin=372                 $ 0.62 of the base finger, like its resistor
 Rh2 h2 vring {210*rscale}
 Cwg0 g0 vss {cwire}
 Cwg1 g1 vss {cwire}
@@ -27,7 +28,7 @@ Cdec vring vss {0.5p*cscale}
 Cwv vring vss {cwire}
 
 * fine DAC, binary resistor shunt on the ring supply
-Nf0 vring fine0 sf0 vdd pmos_lvt l=20n nfin=3             $ 3 fins a unit: switch is 1.5% of the finger resistance
+Nf0 vring fine0 sf0 vdd pmos_lvt l=20n nfin=3             $ 3 fins a unit: switch is about 5% of the finger resistance
 Nf1 vring fine1 sf1 vdd pmos_lvt l=20n nfin=6             $ scaled with weight, so switch share is equal in every bit
 Nf2 vring fine2 sf2 vdd pmos_lvt l=20n nfin=12            $ scaled with weight
 Nf3 vring fine3 sf3 vdd pmos_lvt l=20n nfin=24            $ scaled with weight
@@ -53,27 +54,37 @@ Cwf6 sf6 vss {cwire}
 Cwf7 sf7 vss {cwire}
 
 * ring
-Nrn1 n1 n3 vss vss nmos_lvt l=20n nfin=600                $ 600 fins: holds vring near 0.42 V, so the header starves the ring
+Nrn1 n1 n3 vss vss nmos_lvt l=20n nfin=600                $ 600 fins: holds vring near 0.42 V, so the header sets the current
 Nrp1 n1 n3 vring vdd pmos_lvt l=20n nfin=600              $ matched to the NMOS for a centred swing
 Nrn2 n2 n1 vss vss nmos_lvt l=20n nfin=600                $ as stage 1
 Nrp2 n2 n1 vring vdd pmos_lvt l=20n nfin=600              $ as stage 1
 Nrn3 n3 n2 vss vss nmos_lvt l=20n nfin=600                $ as stage 1
 Nrp3 n3 n2 vring vdd pmos_lvt l=20n nfin=600              $ as stage 1
-Nc1 vdd n1 vdd vdd pmos_slvt l=20n nfin=4000               $ 4000 fins: slvt keeps it inverted over the whole swing; follows the process, not cscale
-Nc2 vdd n2 vdd vdd pmos_slvt l=20n nfin=4000               $ as stage 1
-Nc3 vdd n3 vdd vdd pmos_slvt l=20n nfin=4000               $ as stage 1
+* The load's drain is bled to vss rather than tied to its source: with every terminal on vdd the
+* operating point solver found its internal nodes singular at the slow corner.
+Nc1 dc1 n1 vdd vdd pmos_slvt l=20n nfin=4000              $ 4000 fins: fixed load that follows the process, not cscale; slvt stays inverted
+Nc2 dc2 n2 vdd vdd pmos_slvt l=20n nfin=4000              $ as stage 1
+Nc3 dc3 n3 vdd vdd pmos_slvt l=20n nfin=4000              $ as stage 1
+Rc1 dc1 vss {1meg*rscale}
+Rc2 dc2 vss {1meg*rscale}
+Rc3 dc3 vss {1meg*rscale}
+Cwc1 dc1 vss {cwire}
+Cwc2 dc2 vss {cwire}
+Cwc3 dc3 vss {cwire}
 Cw1 n1 vss {cwire}
 Cw2 n2 vss {cwire}
 Cw3 n3 vss {cwire}
 
-* band bank of stage 1, bottom plates bled to vdd so an open switch leaves a defined plate
+* band bank of stage 1
+* PMOS switches to vdd take the band bits as they come: a bit high opens its switch.
+* Bleed resistors hold each open plate at vdd, so the operating point is defined.
 Cb10 n1 b10 {11.5f*cscale}
 Cb11 n1 b11 {23f*cscale}
 Cb12 n1 b12 {46f*cscale}
 Cb13 n1 b13 {92f*cscale}
 Cb14 n1 b14 {184f*cscale}
 Cb15 n1 b15 {368f*cscale}
-Nb10 b10 band0 vdd vdd pmos_lvt l=20n nfin=9             $ 12 fins a unit: switch time constant 5 ps
+Nb10 b10 band0 vdd vdd pmos_lvt l=20n nfin=9             $ 9 fins a unit: switch time constant about 11 ps
 Nb11 b11 band1 vdd vdd pmos_lvt l=20n nfin=18             $ scaled with weight
 Nb12 b12 band2 vdd vdd pmos_lvt l=20n nfin=36             $ scaled with weight
 Nb13 b13 band3 vdd vdd pmos_lvt l=20n nfin=72             $ scaled with weight
