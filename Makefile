@@ -26,7 +26,7 @@ pending:
 	@cat signoff/pending
 
 # dco
-.PHONY: dco dco-range-hold bias-startup
+.PHONY: dco dco-bare-ring dco-range-hold bias-startup dco-outbuf
 dco:
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt
 
@@ -35,6 +35,12 @@ dco-range-hold:
 
 bias-startup:
 	$(PYTHON) benches/bias_startup.py
+
+dco-bare-ring:
+	$(PYTHON) benches/dco_bare_ring.py
+
+dco-outbuf:
+	$(PYTHON) benches/dco_outbuf.py
 
 # divider
 

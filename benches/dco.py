@@ -27,7 +27,7 @@ SETTLE_S = 80e-12
 SLOW_PORTS = {"band5": 450e-12, "band4": 250e-12, "band3": 120e-12, "fine7": 350e-12, "fine6": 200e-12}
 PERIODS = 1.5
 EDGE_S = 5e-12
-START_S = 1.0e-9
+START_S = 1.5e-9
 SAVED = ["v(clk)", "v(xdco.n3)", "i(vdd)"]
 STEP_S = 5e-12
 
@@ -163,13 +163,15 @@ def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes):
     saves = " ".join(SAVED + [f"@n.xdco.{device}[ids]" for device in probes])
     lines += [
         "",
-        "* ring kick",
+        "* initial state: ring kicked, capacitor plates and load drains at their operating points",
         f".ic v(xdco.n1)=0 v(xdco.n2)={vdd} v(xdco.n3)=0",
+        ".ic " + " ".join(f"v(xdco.b{stage}{bit})={vdd}" for stage in (1, 2, 3) for bit in range(6)),
+        ".ic " + " ".join(f"v(xdco.dc{stage})={vdd}" for stage in (1, 2, 3)),
         "",
         "* control",
         ".control",
         f"save {saves}",
-        f"tran {STEP_S:.3g} {stop:.6e}",
+        f"tran {STEP_S:.3g} {stop:.6e} uic",
         f"wrdata {title.split()[0]}.dat {saves}",
         ".endc",
         ".end",
