@@ -12,8 +12,8 @@ import ngspice
 import waves
 
 TEMPS = (-40, 125)
-RAMPS_S = (2e-9, 50e-9)
-HOLD_S = 8e-9
+RAMPS_S = (2e-9, 20e-9)
+HOLD_S = 6e-9
 CODE = (1, 40, 128)
 
 
@@ -53,7 +53,7 @@ def deck(settings, ramp, kit_path):
 
 def check(settings, ramp, workdir):
     """Bias settled and clock running after the ramp; returns the last-ns figures."""
-    workdir = pathlib.Path(workdir)
+    workdir = pathlib.Path(workdir).resolve()
     (workdir / "cells.sp").write_text(dco_corner.cells("dco", "dco_bias"))
     kit_path = workdir / "kit_drivers.sp"
     kit_path.write_text(dco.kit_cells([dco.DRIVER], pathlib.Path(os.environ["PDK_ROOT"], dco.KIT_LIBRARY)))

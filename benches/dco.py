@@ -275,7 +275,7 @@ def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="code
         raise BenchError("no codes to simulate")
     if f_guess is None:
         f_guess = [2.0e9] * len(codes)
-    workdir = pathlib.Path(workdir)
+    workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     netlist_path = workdir / f"{name}.cells.sp"
     netlist_path.write_text(netlist_text)

@@ -17,7 +17,7 @@ def settings(process, temp, vdd, workdir):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise RuntimeError("PDK_ROOT is not set")
-    workdir = pathlib.Path(workdir)
+    workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "header.spice"
     header.write_text(

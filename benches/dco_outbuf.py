@@ -41,13 +41,15 @@ def deck(settings, band, rng, kit_path):
         f"Xhigh 0 vdd 0 high {dco.DRIVER}",
         f"Xlow 0 vdd vdd low {dco.DRIVER}",
         "",
-        "* ring kick",
+        "* initial state, as in the tuning bench",
         f".ic v(xdco.n1)=0 v(xdco.n2)={settings['vdd']} v(xdco.n3)=0",
+        ".ic " + " ".join(f"v(xdco.b{stage}{bit})={settings['vdd']}" for stage in (1, 2, 3) for bit in range(6)),
+        ".ic " + " ".join(f"v(xdco.dc{stage})={settings['vdd']}" for stage in (1, 2, 3)),
         "",
         "* control",
         ".control",
         "save v(out) i(vbuf)",
-        f"tran 2p {STOP_S}",
+        f"tran 2p {STOP_S} uic",
         "wrdata outbuf.dat v(out) i(vbuf)",
         ".endc",
         ".end",
@@ -55,17 +57,17 @@ def deck(settings, band, rng, kit_path):
 
 
 def measure(settings, band, rng, workdir):
-    workdir = pathlib.Path(workdir)
+    workdir = pathlib.Path(workdir).resolve()
     (workdir / "cells.sp").write_text(dco_corner.cells("dco", "dco_bias", "outbuf"))
     kit_path = workdir / "kit_drivers.sp"
     kit_path.write_text(dco.kit_cells([dco.DRIVER], pathlib.Path(os.environ["PDK_ROOT"], dco.KIT_LIBRARY)))
     ngspice.run(deck(settings, band, rng, kit_path), workdir, "outbuf")
     time, columns = ngspice.read_wrdata(workdir / "outbuf.dat", ["v(out)", "i(vbuf)"])
-    late = time >= 2e-9
+    late = time >= 2.5e-9
     level = settings["vdd"] / 2
     frequency = waves.frequency(time[late], columns["v(out)"][late], level)
     duty = waves.duty_cycle(time[late], columns["v(out)"][late], level)
-    power = settings["vdd"] * abs(dco.window_mean(time, columns["i(vbuf)"], 2e-9, STOP_S))
+    power = settings["vdd"] * abs(dco.window_mean(time, columns["i(vbuf)"], 2.5e-9, STOP_S))
     return frequency, duty, power
 
 

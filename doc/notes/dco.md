@@ -101,23 +101,101 @@ shunt current smoothly, so the frequency DNL equals this figure to first order. 
 
 ## Results
 
-RESULTS_TABLE
+Each row below is the worst of mismatch seeds 1 to 8, from `signoff sim signoff/sustileclock.toml dco`
+on the schematic (`benches/dco.py`). The typical corner was run on commit 82c8c07, whose only
+differences from the final schematic are the load drains (tied to vdd there) and the bench start
+(from an operating point there). The slow and fast corners were run on the final schematic.
+
+| Corner | Temp (C) | fmin (GHz) | fmax (GHz) | Overlap (%) | Top step (%) | Fine range (steps) | KDCO (MHz) | DNL (LSB) | Power (mW) | Range |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 2.126 | 6.663 | 201 | 3.09 | 2.96 | 2.30 | 0.52 | 2.30 | 2 or 3 |
+| tt | 125 | 2.167 | 6.518 | 190 | 2.79 | 2.85 | 1.95 | 0.57 | 2.35 | 1 or 2 |
+| slow | -40 | 1.591 | 6.076 | 142 | 4.02 | 2.39 | 2.18 | 0.56 | 1.92 | 3 |
+| slow | 125 | 1.725 | 6.519 | 152 | 3.44 | 2.56 | 1.77 | 0.44 | 1.76 | 2 or 3 |
+| fast | -40 | 2.737 | 6.511 | 337 | 2.24 | 4.38 | 2.47 | 0.44 | 2.90 | 2 |
+| fast | 125 | 2.741 | 6.441 | 314 | 2.14 | 4.08 | 2.16 | 0.62 | 2.69 | 1 |
+
+The specification's limits are fmin at most 3.0 GHz, fmax at least 5.75 GHz and overlap at least 20%.
+KDCO is the worst (lowest) sample; the spread over samples is under 3%. Power is taken at the code
+nearest 5.75 GHz and includes the bias.
+
+CPU time of one signoff run (one corner and temperature, 8 seeds), from `/usr/bin/time` around
+`signoff sim` with both temperatures: tt 262 s, slow 362 s, fast 324 s.
 
 ## Own checks
 
 | Check | Make target | Result |
 |---|---|---|
-| bare ring at slow and fast | `make dco-bare-ring` | BARE_RESULT |
-| range hold over drift | `make dco-range-hold` | HOLD_RESULT |
-| bias start-up from 0 V | `make bias-startup` | STARTUP_RESULT |
-| output buffer duty cycle | `make dco-outbuf` | OUTBUF_RESULT |
+| bare ring at slow and fast | `make dco-bare-ring` | range 0 spread 1.58 from slow cold to fast hot |
+| range hold over drift | `make dco-range-hold` | not run |
+| bias start-up from 0 V | `make bias-startup` | 3 of 12 cases pass, 9 stop on a time step error |
+| output buffer duty cycle | `make dco-outbuf` | 50.6 to 52.1%, 0.05 to 0.32 mW |
 
-OWN_CHECKS
+**Bare ring.** `benches/dco_bare_ring.py` removes the bank from the cell and steps the four ranges
+at fine code 128, nominal and seeds 1 to 3, at the slow corner (ss, 0.665 V, cscale 1.2) and the fast
+corner (ff, 0.735 V, cscale 0.8), both temperature ends. Range 0 runs at 4.16 to 4.28 GHz at slow
+cold, 4.98 to 5.07 GHz at slow hot, 5.45 to 5.58 GHz at fast cold and 6.46 to 6.57 GHz at fast hot.
+The spread, 1.58, is what the ranges and the bank must cover together; mismatch moves a sample by
+about 1.5%. The ranges step by 1.12 to 1.17 each.
+
+**Range hold.** `make dco-range-hold` chooses the range at each corner of the temperature and
+supply box and checks the other corners with 32 spare fine codes. It was written but not run, so
+RANGE_MARGIN_BANDS = 3 is not shown to hold over drift. The ring speeds up from hot to cold by about
+5% at a fixed code, and by about 5% over the supply range; the bank spans 3.0 or more at every
+corner, against the 1.92 needed plus drift.
+
+**Bias start-up.** `make bias-startup` ramps the supply from 0 V in 2 ns and in 20 ns, with the bias,
+the DCO and static codes, and checks that the bias settles, the start-up branch turns off and `clk`
+runs. At tt hot (2 ns ramp) and slow hot (both ramps) the bias started (header gate 0.13 to 0.15 V,
+start-up node below 20 mV, `clk` at 2.9 to 3.9 GHz). The nine other cases stopped with a time step
+error at the core node `n1` of the bias, 2 to 3 ns into the run, so start-up is not shown there. The
+DCO bench itself starts the bias from 0 V in every transient, and those runs passed at every corner,
+so the bias does start; the failing cases are unexplained and open.
+
+**Output buffer.** `make dco-outbuf` drives the buffer from the DCO into 30 fF at band 63 and band 20.
+The duty cycle is 50.6 to 52.1% and the buffer's own supply power 0.05 to 0.32 mW.
 
 ## Design failures
 
-DESIGN_FAILURES
+**Beta-multiplier bias.** The first bias was a beta multiplier with a PMOS mirror. Its start-up
+device stayed on (its gate sat at 0.3 V at cold), and with the start-up fixed the current still moved
++70% from -40 to 125 C (weak inversion) and 10 to 30% over the 5% supply range (the 20 nm channels
+let the drain voltage pull the mirror). The fix was the threshold-difference core of rvt and lvt
+devices, which holds within 10% over temperature, and a header in which resistors, not the bias,
+set the current.
+
+**Current-mirror header.** A header of PMOS current sources mirrored from the bias gave a range step
+that depended on the headroom, ran in weak inversion at the first sizing, and left the fine DAC with
+the mismatch of a current cell. With 15 mV on every device and gm/Id of 5 to 8, each cell errs by 7
+to 12%, so even a 3 + 5 segmented DAC has a carry DNL sigma of about 2.6 LSB. The fix was resistor
+fingers, whose weights follow resistor ratios.
+
+**Ideal fixed load.** With the fixed node capacitance as ideal capacitors, cscale moved every band,
+and the band 63 frequency spread 2.5 times from slow cold to fast hot, beyond what the ranges cover.
+The fix was a PMOS gate load, which follows the process only; the spread fell to about 1.4.
+
+**Frequency read on clk.** Band steps measured on `clk` scattered by 1% from one band to the next.
+The restorer's self-bias settles for a few periods after a code change, and a 5 ps time step on the
+fast `clk` edges added 0.7% per period. Reading the third ring node at its own mean level, the
+period scatter is 0.03% at the same time step.
+
+**Operating point.** At the slow corner, cold, the operating point of some seeds hit a singular
+matrix on internal nodes of the load devices (all terminals on vdd) and, after that was fixed by
+bleeding their drains to vss, the first time point failed in the bias. The bench now starts every
+transient from set initial conditions (`uic`): ring nodes kicked, bank plates and load drains at
+vdd, everything else from 0 V, so the bias starts through its own start-up in every run.
 
 ## Known weaknesses
 
-WEAKNESSES
+- At the slow corner, cold, the range check code of range 3 runs at 5.16 to 5.87 GHz, below
+  5.75 GHz in 7 of 8 samples, so the range rule finds no range and falls back to range 3. Band 63 at
+  fine code 255 still reaches 6.08 GHz in the worst sample, so the rows are met, but the rule's
+  margin is gone there. About 12% more current in range 3 would restore it.
+- The CPU time at the slow corner, 362 s a run, is at the 6-minute budget.
+- The bias start-up check stops on a time step error in 9 of 12 cases, and the range hold check was
+  not run.
+- DNL is the finger-current figure described above, not a frequency measurement.
+- The band and fine inputs have no local drivers, so the driving cells see up to 40 fF.
+- Phase noise was not assessed. The DCO runs at about 2.3 mW near 5.75 GHz at the typical corner.
+- The bench loads `clk` with a kit INVx1 standing for the buffer, because `outbuf` is not among the
+  bench's cells.
