@@ -27,6 +27,21 @@ pending:
 	@cat signoff/pending
 
 # dco
+.PHONY: dco dco-bare-ring dco-range-hold bias-startup dco-outbuf
+dco:
+	$(SIGNOFF) sim $(CONFIG) dco --corner tt
+
+dco-range-hold:
+	$(PYTHON) benches/dco_range_hold.py
+
+bias-startup:
+	$(PYTHON) benches/bias_startup.py
+
+dco-bare-ring:
+	$(PYTHON) benches/dco_bare_ring.py
+
+dco-outbuf:
+	$(PYTHON) benches/dco_outbuf.py
 
 # divider
 
