@@ -30,6 +30,12 @@ pending:
 # divider
 
 # tdc
+.PHONY: tdc-netlist tdc-capture
+tdc-netlist:
+	$(PYTHON) benches/tdc_netlist.py
+
+tdc-capture:
+	$(PYTHON) benches/tdc_capture.py slow fast
 
 # rtl
 rtl:

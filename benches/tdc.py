@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+"""TDC span and step bench"""
+
+import os
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import ngspice  # noqa: E402
+import waves  # noqa: E402
+
+BITS = 40
+PERIOD = 1.2e-9
+CLEAR_EDGE = 0.05e-9
+SYNC_RELEASE = 0.1e-9
+FIRST_EDGE = 0.7e-9
+CAPTURE_MARGIN = 0.05e-9
+EDGE = 20e-12
+REFERENCE_HZ = 250e6
+MIDDLE_LAG = 90e-12
+SATURATED_LAG = 400e-12
+MAX_STEPS = ("4p", "2p", "1p")
+LOGIC_CELL = "INVx1_ASAP7_75t_R"
+OUTPUTS = [f"q{index}" for index in range(BITS)] + ["sign"]
+TAPS = [f"xdut.tap{index}" for index in range(BITS)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# measurement code
+
+def decode(bits):
+    """Number of ones of a word given as a sequence of 0 and 1, first bit q0."""
+    bits = [int(bit) for bit in bits]
+    if len(bits) != BITS or any(bit not in (0, 1) for bit in bits):
+        raise BenchError(f"word must hold {BITS} bits of 0 or 1")
+    return sum(bits)
+
+
+def bubbles(bits):
+    """Places where a one follows a zero: zero for a clean thermometer from q0."""
+    decode(bits)
+    return sum(1 for low, high in zip(bits[:-1], bits[1:]) if int(high) > int(low))
+
+
+def error_code(ones, sign, target=20):
+    """The logic's error: ones - target when ref led, -ones - target when div led."""
+    if not 0 <= ones <= BITS:
+        raise BenchError(f"{ones} ones is outside the word")
+    return ones - target if sign else -ones - target
+
+
+def tap_delays(time, taps, start, level):
+    """Delay from start to the first crossing of each tap after it, in order of the taps."""
+    delays = []
+    for name, value in taps:
+        edges = waves.crossings(time, value, level, "both")
+        after = edges[edges > start]
+        if after.size == 0:
+            raise BenchError(f"{name} never switches after {start * 1e9:.4f} ns")
+        delays.append(after[0] - start)
+    delays = np.array(delays)
+    if np.any(np.diff(delays) <= 0):
+        raise BenchError("tap delays do not increase along the chain")
+    return delays
+
+
+def offset_bounds(lag, ones, delays):
+    """Interval of the sampling offset o that a word of ones at this lag allows: tap k is set when delay_k <= lag + o."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size != BITS:
+        raise BenchError(f"{delays.size} tap delays for {BITS} bits")
+    if not 0 <= ones <= BITS:
+        raise BenchError(f"{ones} ones is outside the word")
+    lag = abs(lag)
+    low = -np.inf if ones == 0 else delays[ones - 1] - lag
+    high = np.inf if ones == BITS else delays[ones] - lag
+    return low, high
+
+
+def span_bounds(lag, ones, delays):
+    """Smallest lag that gives the saturated code, bounded from one intermediate word: last tap delay less the offset."""
+    if ones in (0, BITS):
+        raise BenchError("a saturated or empty word does not bound the span")
+    low, high = offset_bounds(lag, ones, delays)
+    return delays[-1] - high, delays[-1] - low
+
+
+def steps(delays):
+    """Step of each stage: mean, largest and worst deviation from the mean in steps."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size < 2:
+        raise BenchError("fewer than two taps")
+    each = np.diff(delays)
+    if np.any(each <= 0):
+        raise BenchError("a step is not positive")
+    mean = (delays[-1] - delays[0]) / (delays.size - 1)
+    return mean, float(each.max()), float(np.max(np.abs(each / mean - 1.0)))
+
+
+def worst(values, pick):
+    """Worst of per-sample figures: pick is min or max; any missing value fails."""
+    values = list(values)
+    if not values:
+        raise BenchError("no sample to pick the worst from")
+    if any(value is None or not np.isfinite(value) for value in values):
+        raise BenchError("a sample has no figure")
+    return pick(values)
+
+
+def capture_word(time, columns, at, vdd):
+    """Bits of q0..q39 and sign at one instant, and the outputs that are not within 10% of a rail."""
+    index = int(np.searchsorted(time, at))
+    if index >= time.size:
+        raise BenchError(f"no data at {at * 1e9:.4f} ns")
+    levels = [columns[name][index] for name in OUTPUTS]
+    middle = [name for name, level in zip(OUTPUTS, levels) if 0.1 * vdd < level < 0.9 * vdd]
+    bits = [1 if level > vdd / 2 else 0 for level in levels]
+    return bits[:BITS], bits[BITS], middle
+
+
+def last_output_edge(time, columns, start, stop, vdd):
+    """Latest crossing of any output between start and stop, or None when none switches."""
+    latest = None
+    for name in OUTPUTS:
+        edges = waves.crossings(time, columns[name], vdd / 2, "both")
+        inside = edges[(edges > start) & (edges < stop)]
+        if inside.size:
+            latest = inside[-1] if latest is None else max(latest, inside[-1])
+    return latest
+
+
+# stimulus and deck
+
+def plan(seed):
+    """Lags of one seed's measurements; seed 1 also checks both saturated words."""
+    lags = [MIDDLE_LAG, -MIDDLE_LAG]
+    if seed == 1:
+        lags = [-SATURATED_LAG] + lags + [SATURATED_LAG]
+    return lags
+
+
+def pwl(points):
+    return " ".join(f"{when:.6g} {level}" for when, level in points)
+
+
+def stop_time(lags):
+    return FIRST_EDGE + (len(lags) - 1) * PERIOD + PERIOD / 2 + CAPTURE_MARGIN
+
+
+def pulses(rises, high):
+    points = [(0, 0)]
+    for rise in rises:
+        points += [(rise, 0), (rise + EDGE, "{vdd}"), (rise + EDGE + high, "{vdd}"), (rise + 2 * EDGE + high, 0)]
+    return points
+
+
+def deck(settings, netlist, lags, max_step):
+    """The first ref edge only precedes the release of sync; each later ref edge starts one measurement."""
+    vdd = settings["vdd"]
+    stop = stop_time(lags)
+    high = PERIOD / 2 - EDGE
+    ref_rises = [FIRST_EDGE + index * PERIOD for index in range(len(lags))]
+    ref_points = pulses([CLEAR_EDGE], 0.2e-9) + pulses(ref_rises, high)[1:]
+    div_points = pulses([rise + lag for rise, lag in zip(ref_rises, lags)], high)
+    release = CLEAR_EDGE + SYNC_RELEASE
+    probes = ["v(ref)", "v(div)"] + [f"v({name})" for name in OUTPUTS] + [f"v({name})" for name in TAPS] + ["i(vtdc)"]
+    lines = [
+        "* TDC span and step",
+        f".include {settings['header']}",
+        f".include {netlist}",
+        "",
+        "* supplies: the TDC has its own source for its power",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vtdc vdd_tdc 0 {vdd}",
+        "",
+        "* ref, div and sync through 200 ohm into two logic inverters each",
+        f"vref ref_source 0 pwl({pwl(ref_points)})",
+        f"vdiv div_source 0 pwl({pwl(div_points)})",
+        f"vsync sync_source 0 pwl({pwl([(0, '{vdd}'), (release, '{vdd}'), (release + EDGE, 0)])})",
+    ]
+    for name in ("ref", "div", "sync"):
+        lines += [f"r{name} {name}_source {name}_in 200",
+                  f"x{name}1 vss vdd {name}_in {name}_mid {LOGIC_CELL}",
+                  f"x{name}2 vss vdd {name}_mid {name} {LOGIC_CELL}"]
+    lines += ["", "* device under test, each output loaded by a logic inverter",
+              "xdut ref div sync " + " ".join(OUTPUTS) + " vdd_tdc vss tdc"]
+    lines += [f"xload_{name} vss vdd {name} {name}_load {LOGIC_CELL}" for name in OUTPUTS]
+    lines += ["", "* the step bound avoids ngspice time-step failures on this netlist",
+              ".options method=trap chgtol=1e-16 abstol=1e-9",
+              f".tran 20p {stop:.6g} 0 {max_step} uic",
+              ".control", "run", "wrdata tdc.dat " + " ".join(probes), ".endc", ".end", ""]
+    return "\n".join(lines), probes, vdd
+
+
+def simulate(settings, seed, lags):
+    """Run one seed's transient, halving the step bound after a time-step failure."""
+    workdir = settings["dir"] / f"seed{seed}"
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = settings["netlist"].read_text()
+    mismatched, count = ngspice.with_mismatch(text, settings["sigvt"], seed)
+    netlist = workdir / "netlist.sp"
+    netlist.write_text(mismatched)
+    if LOGIC_CELL.lower() not in text.lower():
+        raise BenchError(f"the netlist lacks {LOGIC_CELL}, which drives and loads the TDC")
+    for max_step in MAX_STEPS:
+        body, probes, vdd = deck(settings, netlist, lags, max_step)
+        try:
+            ngspice.run(body, workdir, "tdc")
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"seed {seed}: time-step failure at {max_step}, running again with a smaller step", flush=True)
+            continue
+        names = [probe[2:-1] if probe.startswith("v(") else probe for probe in probes]
+        time, columns = ngspice.read_wrdata(workdir / "tdc.dat", names)
+        stop = stop_time(lags)
+        if time[-1] < 0.999 * stop:
+            raise BenchError(f"seed {seed}: ngspice stopped at {time[-1] * 1e9:.3f} ns")
+        return time, columns, vdd
+    raise BenchError(f"seed {seed}: time-step failure at every step bound")
+
+
+def measure(time, columns, vdd, lags):
+    """Figures of every measurement of one transient."""
+    level = vdd / 2
+    ref_edges = waves.crossings(time, columns["ref"], level, "rise")
+    ref_falls = waves.crossings(time, columns["ref"], level, "fall")
+    div_edges = waves.crossings(time, columns["div"], level, "rise")
+    taps = [(name, columns[name]) for name in TAPS]
+    results = []
+    for index, planned in enumerate(lags):
+        nominal = FIRST_EDGE + index * PERIOD
+        ref_edge = ref_edges[np.argmin(np.abs(ref_edges - nominal))]
+        div_edge = div_edges[np.argmin(np.abs(div_edges - nominal - planned))]
+        if abs(ref_edge - nominal) > 50e-12 or abs(div_edge - nominal - planned) > 50e-12:
+            raise BenchError(f"measurement {index}: ref or div edge missing")
+        lag = div_edge - ref_edge
+        lead, lagging = min(ref_edge, div_edge), max(ref_edge, div_edge)
+        capture = ref_falls[ref_falls > ref_edge][0]
+        bits, sign, middle = capture_word(time, columns, capture, vdd)
+        delays = tap_delays(time, taps, lead, level)
+        settled = last_output_edge(time, columns, lead, capture, vdd)
+        results.append({
+            "lag": lag, "bits": bits, "ones": decode(bits), "sign": sign, "bubbles": bubbles(bits),
+            "middle": middle, "delays": delays,
+            "stable": None if settled is None else settled - lagging,
+        })
+    return results
+
+
+def power(time, current, vdd, measurements):
+    """TDC power at the reference rate from the energy of each measurement, leakage of its spacing included."""
+    window = (time > FIRST_EDGE - 0.05e-9) & (time < FIRST_EDGE - 0.05e-9 + measurements * PERIOD)
+    if np.count_nonzero(window) < 2 or time[-1] < FIRST_EDGE + (measurements - 1) * PERIOD:
+        raise BenchError("no data for the power figure")
+    energy = np.trapezoid(-np.asarray(current)[window], time[window]) * vdd
+    return energy / measurements * REFERENCE_HZ
+
+
+def thermometer_error(bits):
+    """Ones below the last zero run or zeros above the first one run, past one bubble at the boundary."""
+    ones = decode(bits)
+    return sum(1 for index, bit in enumerate(bits) if (index < ones - 1 and not bit) or (index > ones and bit))
+
+
+def main():
+    settings = ngspice.corner()
+    settings["dir"].mkdir(parents=True, exist_ok=True)
+    print(f"tdc bench: corner {settings['name']}, {settings['temp']:g} C, {settings['mcruns']} seeds", flush=True)
+    started = time.process_time()
+    figures = {"span": [], "step": [], "step_max": [], "dnl": [], "stable": [], "power": [], "offset": [], "bubbles": []}
+    failures = []
+    for seed in range(1, settings["mcruns"] + 1):
+        lags = plan(seed)
+        series, columns, vdd = simulate(settings, seed, lags)
+        results = measure(series, columns, vdd, lags)
+        figures["power"].append(power(series, columns["i(vtdc)"], vdd, len(lags)))
+        for result in results:
+            lag, ones = result["lag"], result["ones"]
+            tag = f"seed {seed} lag {lag * 1e12:+.1f} ps"
+            print(f"{tag}: {ones} ones, sign {result['sign']}, word {''.join(map(str, result['bits']))}", flush=True)
+            if result["middle"]:
+                failures.append(f"{tag}: outputs not at a rail at capture: {' '.join(result['middle'])}")
+            figures["bubbles"].append(result["bubbles"])
+            if thermometer_error(result["bits"]):
+                failures.append(f"{tag}: not a thermometer within one bit of its boundary")
+            if result["sign"] != (1 if lag > 0 else 0):
+                failures.append(f"{tag}: sign {result['sign']}")
+            mean, largest, deviation = steps(result["delays"])
+            figures["step"].append(mean)
+            figures["step_max"].append(largest)
+            figures["dnl"].append(deviation)
+            if abs(lag) >= SATURATED_LAG / 2:
+                if ones != BITS:
+                    failures.append(f"{tag}: {ones} ones where the word must saturate")
+                continue
+            if ones in (0, BITS):
+                failures.append(f"{tag}: {ones} ones where the word must not saturate")
+                continue
+            low, high = span_bounds(lag, ones, result["delays"])
+            figures["span"].append(low)
+            figures["offset"].append(offset_bounds(lag, ones, result["delays"])[1])
+            if result["stable"] is not None:
+                figures["stable"].append(result["stable"])
+    for failure in failures:
+        print("failure:", failure, flush=True)
+    print(f"cpu_s = {time.process_time() - started + cpu_of_children():.1f}", flush=True)
+    print(f"span_ps = {worst(figures['span'], min) * 1e12:.2f}")
+    print(f"step_ps = {np.mean(figures['step']) * 1e12:.3f}")
+    print(f"step_max_ps = {worst(figures['step_max'], max) * 1e12:.3f}")
+    print(f"dnl_lsb = {worst(figures['dnl'], max):.3f}")
+    print(f"offset_ps = {worst(figures['offset'], max) * 1e12:.2f}")
+    print(f"stable_ps = {worst(figures['stable'], max) * 1e12:.1f}")
+    print(f"power_uw = {worst(figures['power'], max) * 1e6:.2f}")
+    print(f"bubbles_max = {worst(figures['bubbles'], max)}")
+    print(f"word_failures = {len(failures)}")
+    return 1 if failures else 0
+
+
+def cpu_of_children():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ngspice.SimulationError, waves.MeasurementError) as error:
+        print(f"tdc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

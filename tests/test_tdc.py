@@ -1,0 +1,190 @@
+"""Tests of the TDC bench measurements"""
+
+import numpy as np
+import pytest
+
+import tdc
+import tdc_capture
+
+STEP = 5e-12
+
+
+def thermometer(ones):
+    return [1] * ones + [0] * (tdc.BITS - ones)
+
+
+def uniform_delays(first=60e-12, step=STEP):
+    return first + step * np.arange(tdc.BITS)
+
+
+# decode of the word
+
+def test_decode_counts_ones_from_q0():
+    print("decode of thermometer words")
+    assert tdc.decode(thermometer(0)) == 0
+    assert tdc.decode(thermometer(17)) == 17
+    assert tdc.decode(thermometer(40)) == 40
+
+
+def test_decode_rejects_short_or_garbled_words():
+    with pytest.raises(tdc.BenchError):
+        tdc.decode(thermometer(5)[:-1])
+    with pytest.raises(tdc.BenchError):
+        tdc.decode([2] + thermometer(5)[1:])
+
+
+def test_bubble_at_the_boundary_is_counted_and_tolerated():
+    word = thermometer(13)[:13] + [0, 1] + [0] * 25
+    assert tdc.decode(word) == 14
+    assert tdc.bubbles(word) == 1
+    assert tdc.thermometer_error(word) == 0
+
+
+def test_bubble_away_from_the_boundary_is_an_error():
+    word = [1] * 5 + [0] + [1] * 5 + [0] * 29
+    assert tdc.thermometer_error(word) > 0
+
+
+def test_error_code_follows_the_sign_convention():
+    assert tdc.error_code(20, 1) == 0
+    assert tdc.error_code(30, 1) == 10
+    assert tdc.error_code(30, 0) == -50
+    with pytest.raises(tdc.BenchError):
+        tdc.error_code(41, 1)
+
+
+# tap delays from waveforms
+
+def ramp_taps(delays, slope=0.7 / 4e-12):
+    time = np.linspace(0, 400e-12, 4001)
+    taps = []
+    for index, delay in enumerate(delays):
+        rising = np.clip((time - delay) * slope + 0.35, 0, 0.7)
+        taps.append((f"tap{index}", rising if index % 2 == 0 else 0.7 - rising))
+    return time, taps
+
+
+def test_tap_delays_found_for_both_edge_directions():
+    print("tap delays from alternating edges")
+    delays = uniform_delays()
+    time, taps = ramp_taps(delays)
+    found = tdc.tap_delays(time, taps, 10e-12, 0.35)
+    assert np.allclose(found, delays - 10e-12, atol=0.2e-12)
+
+
+def test_tap_that_never_switches_fails():
+    delays = uniform_delays()
+    time, taps = ramp_taps(delays)
+    taps[7] = ("tap7", np.full_like(time, 0.7))
+    with pytest.raises(tdc.BenchError):
+        tdc.tap_delays(time, taps, 10e-12, 0.35)
+
+
+# span, offset and step from a known table
+
+def test_offset_and_span_from_one_word():
+    print("span from a known code-versus-delay table")
+    delays = uniform_delays()
+    # with o = 10 ps, a lag of 57 ps reaches 67 ps: taps 0 (60 ps) and 1 (65 ps) are set
+    ones = int(np.count_nonzero(delays <= 57e-12 + 10e-12))
+    assert ones == 2
+    low, high = tdc.offset_bounds(57e-12, ones, delays)
+    assert low <= 10e-12 < high
+    assert high - low == pytest.approx(STEP)
+    span_low, span_high = tdc.span_bounds(57e-12, ones, delays)
+    true_span = delays[-1] - 10e-12
+    assert span_low < true_span <= span_high
+    assert span_low == pytest.approx(57e-12 + delays[-1] - delays[2])
+
+
+def test_span_uses_the_magnitude_of_the_lag():
+    delays = uniform_delays()
+    assert tdc.span_bounds(-57e-12, 2, delays) == tdc.span_bounds(57e-12, 2, delays)
+
+
+def test_span_doubles_when_the_step_doubles():
+    narrow = tdc.span_bounds(100e-12, 10, uniform_delays(step=STEP))
+    wide = tdc.span_bounds(100e-12, 10, uniform_delays(step=2 * STEP))
+    assert wide[0] - 100e-12 == pytest.approx(2 * (narrow[0] - 100e-12))
+
+
+def test_saturated_word_does_not_bound_the_span():
+    with pytest.raises(tdc.BenchError):
+        tdc.span_bounds(400e-12, 40, uniform_delays())
+    with pytest.raises(tdc.BenchError):
+        tdc.span_bounds(0, 0, uniform_delays())
+
+
+def test_steps_of_a_known_chain():
+    print("mean and largest step")
+    delays = uniform_delays()
+    delays[21:] += 3e-12
+    mean, largest, deviation = tdc.steps(delays)
+    assert mean == pytest.approx((39 * STEP + 3e-12) / 39)
+    assert largest == pytest.approx(STEP + 3e-12)
+    assert deviation == pytest.approx((STEP + 3e-12) / mean - 1)
+
+
+def test_steps_reject_a_chain_that_goes_back():
+    delays = uniform_delays()
+    delays[5] = delays[4] - 1e-12
+    with pytest.raises(tdc.BenchError):
+        tdc.steps(delays)
+
+
+# worst of the samples
+
+@pytest.mark.parametrize("values", [[170e-12, 150e-12], [150e-12, 170e-12]])
+def test_worst_span_is_the_smallest_in_either_order(values):
+    assert tdc.worst(values, min) == 150e-12
+
+
+@pytest.mark.parametrize("values", [[7e-12, 9e-12], [9e-12, 7e-12]])
+def test_worst_step_is_the_largest_in_either_order(values):
+    assert tdc.worst(values, max) == 9e-12
+
+
+def test_worst_of_nothing_or_a_missing_value_fails():
+    with pytest.raises(tdc.BenchError):
+        tdc.worst([], min)
+    with pytest.raises(tdc.BenchError):
+        tdc.worst([1.0, None], min)
+    with pytest.raises(tdc.BenchError):
+        tdc.worst([1.0, float("nan")], max)
+
+
+# capture of the word
+
+def test_capture_word_reads_levels_and_flags_middle_levels():
+    print("word capture from output levels")
+    time = np.array([0.0, 1e-9])
+    columns = {name: np.array([0.0, 0.7]) for name in tdc.OUTPUTS}
+    columns["q3"] = np.array([0.0, 0.0])
+    columns["q5"] = np.array([0.0, 0.3])
+    bits, sign, middle = tdc.capture_word(time, columns, 0.5e-9, 0.7)
+    assert bits[3] == 0 and bits[0] == 1 and sign == 1
+    assert middle == ["q5"]
+
+
+def test_capture_after_the_data_fails():
+    time = np.array([0.0, 1e-9])
+    columns = {name: np.array([0.0, 0.7]) for name in tdc.OUTPUTS}
+    with pytest.raises(tdc.BenchError):
+        tdc.capture_word(time, columns, 2e-9, 0.7)
+
+
+# settling margin of the capture check
+
+def test_margin_to_the_capture_edges():
+    print("word changes against the capture edges")
+    captures = np.array([2e-9, 6e-9])
+    changes = np.array([4.3e-9, 4.1e-9])
+    assert tdc_capture.margin(changes, captures) == pytest.approx(1.7e-9)
+    assert tdc_capture.margin(np.array([5.9e-9]), captures) == pytest.approx(0.1e-9)
+
+
+def test_margin_without_changes_or_captures_fails():
+    with pytest.raises(tdc.BenchError):
+        tdc_capture.margin(np.array([]), np.array([2e-9]))
+    with pytest.raises(tdc.BenchError):
+        tdc_capture.margin(np.array([3e-9]), np.array([]))
