@@ -149,8 +149,13 @@ def pwl(points):
     return " ".join(f"{when:.6g} {level}" for when, level in points)
 
 
+def first_edge(lags):
+    """First measured ref edge: a leading div edge must come after the chain has settled from the start."""
+    return FIRST_EDGE + max(0.0, -lags[0])
+
+
 def stop_time(lags):
-    return FIRST_EDGE + (len(lags) - 1) * PERIOD + PERIOD / 2 + CAPTURE_MARGIN
+    return first_edge(lags) + (len(lags) - 1) * PERIOD + PERIOD / 2 + CAPTURE_MARGIN
 
 
 def pulses(rises, high):
@@ -165,7 +170,7 @@ def deck(settings, netlist, lags, max_step):
     vdd = settings["vdd"]
     stop = stop_time(lags)
     high = PERIOD / 2 - EDGE
-    ref_rises = [FIRST_EDGE + index * PERIOD for index in range(len(lags))]
+    ref_rises = [first_edge(lags) + index * PERIOD for index in range(len(lags))]
     ref_points = pulses([CLEAR_EDGE], 0.2e-9) + pulses(ref_rises, high)[1:]
     div_points = pulses([rise + lag for rise, lag in zip(ref_rises, lags)], high)
     release = CLEAR_EDGE + SYNC_RELEASE
@@ -236,7 +241,7 @@ def measure(time, columns, vdd, lags):
     taps = [(name, columns[name]) for name in TAPS]
     results = []
     for index, planned in enumerate(lags):
-        nominal = FIRST_EDGE + index * PERIOD
+        nominal = first_edge(lags) + index * PERIOD
         ref_edge = ref_edges[np.argmin(np.abs(ref_edges - nominal))]
         div_edge = div_edges[np.argmin(np.abs(div_edges - nominal - planned))]
         if abs(ref_edge - nominal) > 50e-12 or abs(div_edge - nominal - planned) > 50e-12:
@@ -255,10 +260,12 @@ def measure(time, columns, vdd, lags):
     return results
 
 
-def power(time, current, vdd, measurements):
+def power(time, current, vdd, lags):
     """TDC power at the reference rate from the energy of each measurement, leakage of its spacing included."""
-    window = (time > FIRST_EDGE - 0.05e-9) & (time < FIRST_EDGE - 0.05e-9 + measurements * PERIOD)
-    if np.count_nonzero(window) < 2 or time[-1] < FIRST_EDGE + (measurements - 1) * PERIOD:
+    start = first_edge(lags) - 0.05e-9 + min(0.0, min(lags))
+    measurements = len(lags)
+    window = (time > start) & (time < start + measurements * PERIOD)
+    if np.count_nonzero(window) < 2 or time[-1] < start + (measurements - 1) * PERIOD:
         raise BenchError("no data for the power figure")
     energy = np.trapezoid(-np.asarray(current)[window], time[window]) * vdd
     return energy / measurements * REFERENCE_HZ
@@ -281,7 +288,7 @@ def main():
         lags = plan(seed)
         series, columns, vdd = simulate(settings, seed, lags)
         results = measure(series, columns, vdd, lags)
-        figures["power"].append(power(series, columns["i(vtdc)"], vdd, len(lags)))
+        figures["power"].append(power(series, columns["i(vtdc)"], vdd, lags))
         for result in results:
             lag, ones = result["lag"], result["ones"]
             tag = f"seed {seed} lag {lag * 1e12:+.1f} ps"

@@ -20,7 +20,7 @@ CORNERS = {
     "slow": {"process": "SS", "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.2},
     "fast": {"process": "FF", "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.8},
 }
-LAGS = [1.9e-9, -1.9e-9, 5e-12, -5e-12, 150e-12, 260e-12]
+LAGS = [-1.9e-9, -5e-12, 5e-12, 150e-12, 260e-12, 1.9e-9]
 
 
 def kit_inverter():
