@@ -216,12 +216,7 @@ def simulate(settings, seed, lags):
         raise BenchError(f"the netlist lacks {LOGIC_CELL}, which drives and loads the TDC")
     for max_step in MAX_STEPS:
         body, probes, vdd = deck(settings, netlist, lags, max_step)
-        try:
-            ngspice.run(body, workdir, "tdc")
-        except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            print(f"seed {seed}: time-step failure at {max_step}, running again with a smaller step", flush=True)
+        if not run_once(body, workdir, "tdc", f"seed {seed}", max_step):
             continue
         names = [probe[2:-1] if probe.startswith("v(") else probe for probe in probes]
         time, columns = ngspice.read_wrdata(workdir / "tdc.dat", names)
@@ -230,6 +225,24 @@ def simulate(settings, seed, lags):
             raise BenchError(f"seed {seed}: ngspice stopped at {time[-1] * 1e9:.3f} ns")
         return time, columns, vdd
     raise BenchError(f"seed {seed}: time-step failure at every step bound")
+
+
+def time_step_failure(error, log):
+    """True when ngspice stopped on a time step that became too small."""
+    text = str(error) + (log.read_text(errors="replace") if log.is_file() else "")
+    return "timestep too small" in text.lower()
+
+
+def run_once(body, workdir, name, label, max_step):
+    """Run a deck; False after a time-step failure, which the caller retries with a smaller step bound."""
+    try:
+        ngspice.run(body, workdir, name)
+    except ngspice.SimulationError as error:
+        if not time_step_failure(error, workdir / f"{name}.log"):
+            raise
+        print(f"{label}: time-step failure at a {max_step} bound, running again with a smaller one", flush=True)
+        return False
+    return True
 
 
 def measure(time, columns, vdd, lags):

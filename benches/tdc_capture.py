@@ -20,7 +20,7 @@ CORNERS = {
     "slow": {"process": "SS", "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.2},
     "fast": {"process": "FF", "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.8},
 }
-LAGS = [-1.9e-9, -5e-12, 5e-12, 150e-12, 260e-12, 1.9e-9]
+LAGS = [-5e-12, -1.9e-9, 5e-12, 150e-12, 260e-12, 1.9e-9]
 
 
 def kit_inverter():
@@ -52,9 +52,9 @@ def run(corner, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "kit.sp").write_text(kit_inverter())
     high = PERIOD / 2 - tdc.EDGE
-    ref_rises = [FIRST_EDGE + index * PERIOD for index in range(len(LAGS) + 1)]
+    ref_rises = [FIRST_EDGE + index * PERIOD for index in range(len(LAGS))]
     ref_points = tdc.pulses([0.05e-9], 0.2e-9) + tdc.pulses(ref_rises, high)[1:]
-    div_points = tdc.pulses([rise + lag for rise, lag in zip(ref_rises[1:], LAGS)], high)
+    div_points = tdc.pulses([rise + lag for rise, lag in zip(ref_rises, LAGS)], high)
     stop = ref_rises[-1] + PERIOD / 2 + 0.1e-9
     outputs = " ".join(f"v({name})" for name in tdc.OUTPUTS)
     lines = [
@@ -76,9 +76,13 @@ def run(corner, workdir):
                   f"x{name}2 vss vdd {name}_mid {name} {tdc.LOGIC_CELL}"]
     lines.append("xdut ref div sync " + " ".join(tdc.OUTPUTS) + " vdd vss tdc")
     lines += [f"xload_{name} vss vdd {name} {name}_load {tdc.LOGIC_CELL}" for name in tdc.OUTPUTS]
-    lines += [".options method=trap chgtol=1e-16 abstol=1e-9", f".tran 20p {stop:.6g} 0 4p uic",
-              ".control", "run", f"wrdata capture.dat v(ref) v(div) {outputs}", ".endc", ".end", ""]
-    ngspice.run("\n".join(lines), workdir, "capture")
+    for max_step in tdc.MAX_STEPS:
+        body = lines + [".options method=trap chgtol=1e-16 abstol=1e-9", f".tran 20p {stop:.6g} 0 {max_step} uic",
+                        ".control", "run", f"wrdata capture.dat v(ref) v(div) {outputs}", ".endc", ".end", ""]
+        if tdc.run_once("\n".join(body), workdir, "capture", corner, max_step):
+            break
+    else:
+        raise tdc.BenchError(f"{corner}: time-step failure at every step bound")
     names = ["ref", "div"] + tdc.OUTPUTS
     time, columns = ngspice.read_wrdata(workdir / "capture.dat", names)
     vdd = settings["vdd"]
@@ -87,11 +91,12 @@ def run(corner, workdir):
     div_edges = waves.crossings(time, columns["div"], vdd / 2, "rise")
     rows = []
     for index, lag in enumerate(LAGS):
-        nominal = ref_rises[index + 1]
+        nominal = ref_rises[index]
         ref_edge = ref_edges[np.argmin(np.abs(ref_edges - nominal))]
         div_edge = div_edges[np.argmin(np.abs(div_edges - nominal - lag))]
         lead, lagging = min(ref_edge, div_edge), max(ref_edge, div_edge)
-        window = (lead - 1e-12, lead + PERIOD - 1e-12)
+        following = [rise + min(0.0, lag) for rise, lag in zip(ref_rises, LAGS) if rise > nominal]
+        window = (lead - 1e-12, min([lead + PERIOD] + following) - 1e-12)
         changes = []
         for name in tdc.OUTPUTS:
             edges = waves.crossings(time, columns[name], vdd / 2, "both")

@@ -47,10 +47,14 @@ Figures are from `signoff sim signoff/sustileclock.toml tdc` on the schematic, e
 
 | Corner | Temp (C) | span_ps | step_ps | step_max_ps | dnl_lsb | stable_ps | power_uw | bubbles_max | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 232.0 | 5.93 | 7.40 | | | | 1 | 186 |
+| tt | 125 | 271.7 | 7.00 | 8.80 | 0.25 | 90 | | 0 | 165 |
 | fast | -40 | 191.5 | 5.04 | 6.32 | 0.26 | 69 | 12.0 | 1 | 222 |
 | fast | 125 | 233.0 | 5.95 | 7.60 | 0.27 | 74 | 13.4 | 0 | 192 |
 | slow | -40 | 276.3 | 7.20 | 8.96 | 0.25 | 107 | 7.7 | 1 | 207 |
 | slow | 125 | 325.6 | 8.47 | 10.62 | 0.26 | 123 | 8.6 | 0 | 196 |
+
+The typical rows come from an earlier version of the bench that counted any bubble as a failure (seed 6 at -40 C had one at its boundary) and started the first measurement 0.4 ns earlier. Its power figure was computed differently and is left out. The cell was the same.
 
 The specification's row is a span of at least 150 ps at every corner. The step target is about 4.5 ps at fast and under 10 ps at slow.
 
@@ -64,7 +68,18 @@ The transient uses `method=trap chgtol=1e-16 abstol=1e-9` and a step bound of 4 
 
 ## Capture check
 
-`make tdc-capture` runs the cell at slow (ss, 0.665 V, 125 C) and fast (ff, 0.735 V, -40 C) at 250 MHz without mismatch, with errors of -1.9 ns, -5 ps, +5 ps, +150 ps, +260 ps and +1.9 ns, and prints the margin from every change of the word to the nearest falling edge of ref.
+`make tdc-capture` runs the cell at slow (ss, 0.665 V, 125 C) and fast (ff, 0.735 V, -40 C) at 250 MHz without mismatch, with errors of -1.9 ns, -5 ps, +5 ps, +150 ps, +260 ps and +1.9 ns, and prints the margin from every change of the word to the nearest falling edge of ref. The check fails when an output is between the rails at a capture, when a sign is wrong (errors above 20 ps) or when a margin is under 100 ps. The first falling edge of ref belongs to the short pulse before the release of sync, so the margin of the -5 ps row is to that edge.
+
+| Corner | Lag (ps) | Ones | Sign | Word changes | Last change after lagging edge (ps) | Margin to a capture edge (ps) |
+|---|---|---|---|---|---|---|
+| slow | -5 | 1 | 0 | 21 | 106 | 395 |
+| slow | -1900 | 40 | 0 | 39 | -1437 | 559 |
+| slow | +5 | 1 | 1 | 44 | 120 | 1875 |
+| slow | +150 | 17 | 1 | 18 | 120 | 1731 |
+| slow | +260 | 31 | 1 | 14 | 101 | 1640 |
+| slow | +1900 | 40 | 1 | 9 | -1433 | 1534 |
+
+With div leading by 1.9 ns the word changes 559 ps after the previous falling edge of ref and 1.4 ns before the lagging ref edge, because the chain end samples it.
 
 ## Design failures met
 
