@@ -78,8 +78,14 @@ The transient uses `method=trap chgtol=1e-16 abstol=1e-9` and a step bound of 4 
 | slow | +150 | 17 | 1 | 18 | 120 | 1731 |
 | slow | +260 | 31 | 1 | 14 | 101 | 1640 |
 | slow | +1900 | 40 | 1 | 9 | -1433 | 1534 |
+| fast | -5 | 3 | 0 | 23 | 60 | 373 |
+| fast | -1900 | 40 | 0 | 37 | -1628 | 370 |
+| fast | +5 | 1 | 1 | 44 | 66 | 1929 |
+| fast | +150 | 31 | 1 | 30 | 61 | 1789 |
+| fast | +260 | 40 | 1 | 9 | 15 | 1726 |
+| fast | +1900 | 40 | 1 | 0 | nan | inf |
 
-With div leading by 1.9 ns the word changes 559 ps after the previous falling edge of ref and 1.4 ns before the lagging ref edge, because the chain end samples it.
+With div leading by 1.9 ns the word changes 559 ps (slow) and 370 ps (fast) after the previous falling edge of ref, and 1.4 to 1.6 ns before the lagging ref edge, because the chain end samples it. The fast run needed the 2 ps step bound after a time-step failure at 4 ps. Each corner took about 2.5 to 5 minutes of CPU.
 
 ## Design failures met
 
