@@ -46,6 +46,12 @@ dco-outbuf:
 # divider
 
 # tdc
+.PHONY: tdc-netlist tdc-capture
+tdc-netlist:
+	$(PYTHON) benches/tdc_netlist.py
+
+tdc-capture:
+	$(PYTHON) benches/tdc_capture.py slow fast
 
 # rtl
 RTL      := $(sort $(wildcard rtl/*.sv))
