@@ -21,7 +21,8 @@ FAILURE_PATTERNS = [
         r"\berror:",
         r"timestep too small",
         r"simulation\(s\) aborted",
-        r"singular matrix",
+        r"could not be simulated",
+        r"op failed",
         r"too many iterations",
         r"no such vector",
         r"\bfailed!",
@@ -93,8 +94,11 @@ def with_mismatch(netlist, sigma, seed):
     return "\n".join(out) + "\n", count
 
 
-def run(deck, workdir, name):
-    """Run one deck in batch mode and return its log text; raise on any sign of failure."""
+def run(deck, workdir, name, allowed=()):
+    """Run one deck in batch mode and return its log text; raise on any sign of failure.
+
+    Lines matching a pattern in allowed are left to the caller to judge.
+    """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(spiceinit_text())
@@ -112,19 +116,23 @@ def run(deck, workdir, name):
         env=environment,
     )
     log_path.write_text(result.stdout)
-    check_log(result.stdout, result.returncode, log_path)
+    check_log(result.stdout, result.returncode, log_path, allowed)
     return result.stdout
 
 
-def check_log(text, returncode, where="ngspice"):
-    if returncode != 0:
-        raise SimulationError(f"{where}: ngspice exited with {returncode}")
+def check_log(text, returncode, where="ngspice", allowed=()):
+    """Raise on the first failure line of a log, then on a non-zero exit."""
+    allowed = [re.compile(pattern) for pattern in allowed]
     for line in text.splitlines():
+        if any(pattern.search(line) for pattern in allowed):
+            continue
         for pattern in FAILURE_PATTERNS:
             if pattern.search(line):
                 raise SimulationError(f"{where}: {line.strip()}")
-    if "bsimcmg" in text.lower() and "unknown model type" in text.lower():
-        raise SimulationError(f"{where}: BSIM-CMG was not loaded")
+    if "unknown model type" in text.lower():
+        raise SimulationError(f"{where}: a device model was not loaded")
+    if returncode != 0:
+        raise SimulationError(f"{where}: ngspice exited with {returncode}")
 
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")

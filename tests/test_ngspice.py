@@ -121,3 +121,21 @@ def test_cpu_minutes_counts_children():
     after = ngspice.cpu_minutes()
     assert after > before
     assert after - before < 1.0
+
+
+def test_log_line_reported_before_exit_code():
+    with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
+        ngspice.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", 1)
+
+
+def test_allowed_line_is_left_to_the_caller():
+    line = "Error: time reversal (1.26e-10->1.2e-10) in Icarus Shim VPI!"
+    ngspice.check_log(line + "\n", 0, allowed=[r"time reversal .* in Icarus Shim VPI"])
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log(line + "\n", 0)
+
+
+def test_gmin_warning_alone_passes_but_failed_operating_point_fails():
+    ngspice.check_log("Warning: singular matrix:  check node n1\nNote: gmin stepping completed\n", 0)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log("Error: The operating point could not be simulated successfully.\n", 0)
