@@ -131,6 +131,15 @@ def pwl(levels, windows, vdd):
     return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
 
 
+def initial_conditions(instance, vdd):
+    """.ic lines that start a DCO instance oscillating, for a transient with uic."""
+    return "\n".join([
+        f".ic v({instance}.n1)=0 v({instance}.n2)={vdd} v({instance}.n3)=0",
+        ".ic " + " ".join(f"v({instance}.b{stage}{bit})={vdd}" for stage in (1, 2, 3) for bit in range(6)),
+        ".ic " + " ".join(f"v({instance}.dc{stage})={vdd}" for stage in (1, 2, 3)),
+    ])
+
+
 def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes):
     vdd = settings["vdd"]
     stop = windows[-1][2]
@@ -164,9 +173,7 @@ def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes):
     lines += [
         "",
         "* initial state: ring kicked, capacitor plates and load drains at their operating points",
-        f".ic v(xdco.n1)=0 v(xdco.n2)={vdd} v(xdco.n3)=0",
-        ".ic " + " ".join(f"v(xdco.b{stage}{bit})={vdd}" for stage in (1, 2, 3) for bit in range(6)),
-        ".ic " + " ".join(f"v(xdco.dc{stage})={vdd}" for stage in (1, 2, 3)),
+        initial_conditions("xdco", vdd),
         "",
         "* control",
         ".control",

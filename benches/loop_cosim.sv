@@ -13,6 +13,11 @@
 //   dout[32:0]  as ctrl_cosim: range, band, fine, P, S, sync, lock, e, strobe, cal_fail
 //   dout[33]    behavioural DCO clock
 //   dout[34]    behavioural divider output
+//   dout[35]    reference, before the bench's source impedance and buffers
+//
+// The reference is made here so that the bench can set the phase error that a
+// run starts from: from the first CORRECTIONS samples of the loop, the next
+// rising edge is moved so that the error reads START_ERROR steps.
 `timescale 1ps / 1ps
 
 module loop_cosim #(
@@ -27,11 +32,14 @@ module loop_cosim #(
     parameter bit DIV_BH = 1,
     parameter bit TDC_BH = 0,
     parameter real STEP_PS = 6.0,
-    parameter real DIV_LATENCY_PS = 60.0
+    parameter real DIV_LATENCY_PS = 60.0,
+    parameter int REF_START_PS = 2000,
+    parameter int START_ERROR = 10,
+    parameter int CORRECTIONS = 0
 ) (
     input  logic [44:32] din_high,
     input  logic [31:0]  din_low,
-    output logic [34:32] dout_high,
+    output logic [35:32] dout_high,
     output logic [31:0]  dout_low
 );
 
@@ -80,7 +88,52 @@ module loop_cosim #(
   assign tdc_sign = TDC_BH ? tdc_sign_bh : din[4];
   assign ctrl_in  = {tdc_q, tdc_sign, clk_div, din[1], din[0]};
 
+  // Reference with the phase set from the first samples
+  logic   ref_out;
+  integer shift_ps;
+  integer corrected;
+  integer error_now;
+
+  initial begin
+    ref_out = 1'b0;
+    shift_ps = 0;
+    corrected = 0;
+    #(REF_START_PS);
+    forever begin
+      ref_out = 1'b1;
+      #2000;
+      ref_out = 1'b0;
+      #(2000 + shift_ps);
+      shift_ps = 0;
+    end
+  end
+
+  // Read the sample the filter uses at this edge; a saturated one is taken 10 steps further out.
+  // A moved edge shows in the sample after next, so the sample between is skipped.
+  logic skip_next;
+
+  initial skip_next = 1'b0;
+
+  always @(posedge din[1]) begin
+    if (corrected < CORRECTIONS && ctrl.dut.sample) begin
+      if (skip_next) begin
+        skip_next = 1'b0;
+      end else begin
+        error_now = $signed(ctrl_out[30:23]);
+        if (error_now >= 20)
+          error_now = 30;
+        else if (error_now <= -60)
+          error_now = -70;
+        if (error_now - START_ERROR > 2 || error_now - START_ERROR < -2) begin
+          shift_ps = $rtoi((error_now - START_ERROR) * STEP_PS);
+          skip_next = 1'b1;
+        end
+        corrected = corrected + 1;
+      end
+    end
+  end
+
   // Keep the behavioural DCO clock off the analog side unless a transistor divider needs it
-  assign {dout_high, dout_low} = {clk_div_bh, DIV_BH ? 1'b0 : clk_dco_bh, ctrl_out};
+  assign {dout_high, dout_low} = {ref_out, clk_div_bh, DIV_BH ? 1'b0 : clk_dco_bh, ctrl_out};
 
 endmodule

@@ -4,7 +4,7 @@
 
 module sequencer #(
     parameter int BIAS_CYCLES        = 128,
-    parameter int RANGE_MARGIN_BANDS = 8,
+    parameter int RANGE_MARGIN_BANDS = 3,
     parameter int SYNC_CYCLES        = 2,
     parameter int SAMPLE_LATENCY     = 2,
     parameter int RAIL_MARGIN        = 32,

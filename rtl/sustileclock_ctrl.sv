@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module sustileclock_ctrl #(
-    parameter int RANGE_MARGIN_BANDS = 8,
+    parameter int RANGE_MARGIN_BANDS = 3,
     parameter int BIAS_CYCLES        = 128
 ) (
     input  logic        clk_ref,

@@ -447,6 +447,7 @@ module tb_ctrl;
         int fail_n;
         int n_active;
         logic [31:0] codes;
+        int expected_range;
         u_plant.step_ps      = 4.0;
         u_plant.spread_steps = 4.0;
         reset();
@@ -458,8 +459,13 @@ module tb_ctrl;
         check(state == TRACK && locked && !cal_fail && n_active == 17, "tracking at N = 17, no cal_fail");
         check(div_p == 4 && div_s == 1, "P = 4, S = 1 for N = 17");
         apb_read(CODES, codes);
-        check(codes[1:0] == 2'd1, $sformatf("range 1 chosen (got %0d)", codes[1:0]));
-        check_table(1, 99, 0);
+        expected_range = 3;
+        for (int r = 3; r >= 0; r--)
+            if (u_plant.frequency(r, 63 - dut.RANGE_MARGIN_BANDS, 128) > 5.75e9)
+                expected_range = r;
+        check(codes[1:0] == 2'(expected_range),
+              $sformatf("range %0d chosen by the start-up rule (got %0d)", expected_range, codes[1:0]));
+        check_table(expected_range, 99, 0);
         watch = 1'b1;
         error_peak = 0;
         cycles(300);

@@ -118,7 +118,7 @@ Lock is set after 32 consecutive valid samples with |e| at most 2 (saturated sam
 | Stage | Rule |
 |---|---|
 | Bias wait | BIAS_CYCLES (128) with div_sync held high |
-| Range | Probe range 0 to 3 at band 63 - RANGE_MARGIN_BANDS (8), fine 128, N = 23. The first range that runs faster is kept, else range 3 |
+| Range | Probe range 0 to 3 at band 63 - RANGE_MARGIN_BANDS (3, the DCO bench's margin), fine 128, N = 23. The first range that runs faster is kept, else range 3 |
 | Pre-lock | Close the loop from the search result. If the code sits within 32 codes of a rail for 16 valid samples, move the band one step towards that rail, load the fine code offset by the band step, and re-align |
 | Band moves | At most two for each N, never past 0 or 63, never back to a band already tried. A move that breaks a rule, or 1,024 cycles without lock, marks the N invalid with cal_fail and its N, and the sweep goes on |
 | Normalise | Once locked with the code 32 codes from both rails |
@@ -139,7 +139,7 @@ A toggle flop on `clk_ref` is synchronised into the `clk_div` domain by two flop
 
 | Module | Parameter | Default |
 |---|---|---|
-| sustileclock_ctrl | RANGE_MARGIN_BANDS | 8 |
+| sustileclock_ctrl | RANGE_MARGIN_BANDS | 3 |
 | sustileclock_ctrl | BIAS_CYCLES | 128 |
 | sequencer | SYNC_CYCLES, SAMPLE_LATENCY | 2, 2 |
 | sequencer | RAIL_MARGIN, RAIL_CYCLES, PRELOCK_CYCLES | 32, 16, 1024 |
