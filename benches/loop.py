@@ -304,13 +304,12 @@ def normalisation(slope_hz, frequency_hz, step_ps):
     return int(np.clip(round(256 * G_NOMINAL / gain), 64, 1023)), gain
 
 
-def settle(settings):
-    netlist = settings["netlist"]
-    netlist_text = netlist.read_text()
+def prepare(settings, modulus):
+    """Codes, loop gain and behavioural fit for N from transistor runs of the DCO and TDC at this corner."""
+    netlist_text = settings["netlist"].read_text()
     work = settings["dir"]
-    modulus = 12
 
-    print("DCO codes for N = 12", flush=True)
+    print(f"DCO codes for N = {modulus}", flush=True)
     rng, band, code, slope, low, high = dco_codes(settings, netlist_text, work / "dco", modulus)
     print(f"range {rng}, band {band}, fine {code}, {slope / 1e6:.3f} MHz a code", flush=True)
 
@@ -319,45 +318,63 @@ def settle(settings):
     k_code, gain = normalisation(slope, modulus * REFERENCE_HZ, step)
     print(f"step {step:.2f} ps, G {gain:.3f}, k {k_code / 256:.3f}", flush=True)
 
-    # behavioural run: the codes it locks to start the transistor run
     table = {index: (low[index], high[index]) for index in range(64)}
-    table[band] = (low[band], high[band])
     fit = fit_text(table, {band: (slope, code, modulus * REFERENCE_HZ)})
     parameters = {
         "MODE": 2, "N": modulus, "RANGE": rng, "BAND": band, "FINE": code, "K": k_code,
         "STEP_PS": f"{step:.3f}", "CORRECTIONS": 2, "START_ERROR": START_ERROR,
         "DIV_LATENCY_PS": f"{centred_latency_ps(step, modulus * REFERENCE_HZ):.1f}",
     }
-    stop = (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ
+    return {"fit": fit, "parameters": parameters, "step_ps": step, "gain": gain}
+
+
+def behavioural_run(settings, prepared, stop):
     print("behavioural run: DCO, divider and TDC behavioural, fitted above", flush=True)
-    behavioural = run_loop(settings, netlist, work / "bh", {"dco": "bh", "div": "bh", "tdc": "bh"},
-                           dict(parameters, DCO_BH=1, DIV_BH=1, TDC_BH=1), fit, stop)
-    report_run("bh", behavioural)
+    parameters = dict(prepared["parameters"], DCO_BH=1, DIV_BH=1, TDC_BH=1)
+    result = run_loop(settings, settings["netlist"], settings["dir"] / "bh",
+                      {"dco": "bh", "div": "bh", "tdc": "bh"}, parameters, prepared["fit"], stop)
+    return result, report_run("bh", result)
+
+
+def quick(settings):
+    stop = (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ
+    prepared = prepare(settings, 12)
+    _, figures = behavioural_run(settings, prepared, stop)
+    for name, value in figures.items():
+        print(f"bh_{name} = {value}")
+    print(f"cpu_min = {ngspice.cpu_minutes():.2f}")
+
+
+def settle(settings):
+    stop = (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ
+    prepared = prepare(settings, 12)
+    behavioural, bh_figures = behavioural_run(settings, prepared, stop)
     fine_lock = int(round(np.mean(behavioural["fine"][-HOLD_WINDOW:])))
     band_lock = int(behavioural["band"][-1])
 
     print(f"transistor run from band {band_lock}, fine {fine_lock}", flush=True)
-    parameters.update(BAND=band_lock, FINE=fine_lock, DCO_BH=0, DIV_BH=0)
+    parameters = dict(prepared["parameters"], BAND=band_lock, FINE=fine_lock, DCO_BH=0, DIV_BH=0, TDC_BH=0)
     initial = dco.initial_conditions("xtop.xdco", settings["vdd"])
-    transistor = run_loop(settings, netlist, work / "tr", {"dco": "tr", "div": "tr", "tdc": "tr"}, parameters,
-                          fit, stop,
-                          initial)
+    transistor = run_loop(settings, settings["netlist"], settings["dir"] / "tr",
+                          {"dco": "tr", "div": "tr", "tdc": "tr"}, parameters, prepared["fit"], stop, initial)
     figures = report_run("tr", transistor)
-    print(f"hold_steps = {figures['hold_steps']}")
-    print(f"locked = {figures['locked']}")
-    print(f"start_steps = {figures['start_steps']}")
-    print(f"lock_cycle = {figures['lock_cycle']}")
+    for name, value in bh_figures.items():
+        print(f"bh_{name} = {value}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"cpu_min = {ngspice.cpu_minutes():.2f}")
 
 
 def report_run(label, result):
     errors = result["errors"]
     start = first_tracking_sample(result)
+    settled = loop_measure.settled_cycle(errors[start:], 2)
     figures = {
         "hold_steps": loop_measure.hold_steps(errors[start:], HOLD_WINDOW),
         "locked": int(result["lock"]),
         "start_steps": int(errors[start]),
-        "lock_cycle": loop_measure.settled_cycle(errors[start:], 2),
+        "settled_cycle": -1 if settled is None else settled,
+        "cycles": int(errors.size - start),
     }
     (pathlib.Path(result["workdir"]) / "samples.json").write_text(json.dumps({
         "reads_ns": [round(value * 1e9, 3) for value in result["reads"]],
@@ -370,7 +387,7 @@ def report_run(label, result):
     print(f"{label}: errors " + " ".join(str(int(value)) for value in errors[start:]), flush=True)
     print(f"{label}: fine " + " ".join(str(int(value)) for value in result["fine"][start:]), flush=True)
     print(f"{label}: hold {figures['hold_steps']}, lock {figures['locked']}, start {figures['start_steps']},"
-          f" settled at sample {figures['lock_cycle']}, {result['reversals']} time reversals", flush=True)
+          f" settled at sample {figures['settled_cycle']}, {result['reversals']} time reversals", flush=True)
     return figures
 
 
@@ -387,11 +404,10 @@ def first_tracking_sample(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["settle"])
+    parser.add_argument("mode", choices=["settle", "quick"])
     arguments = parser.parse_args(argv)
     settings = ngspice.corner()
-    if arguments.mode == "settle":
-        settle(settings)
+    {"settle": settle, "quick": quick}[arguments.mode](settings)
 
 
 if __name__ == "__main__":

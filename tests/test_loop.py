@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+import loop
+import loop_measure
+
+
+def test_pick_band_takes_code_nearest_middle():
+    low = np.array([2.8e9, 2.9e9, 3.0e9])
+    high = np.array([3.1e9, 3.2e9, 3.3e9])
+    band, code = loop.pick_band(low, high, 3.05e9)
+    assert band == 1
+    assert code == 128
+
+
+def test_pick_band_keeps_rail_margin():
+    low = np.array([2.99e9, 2.5e9])
+    high = np.array([3.5e9, 3.01e9])
+    with pytest.raises(loop_measure.LoopError):
+        loop.pick_band(low, high, 3.0e9)
+
+
+def test_pick_band_rejects_inverted_table():
+    with pytest.raises(loop_measure.LoopError):
+        loop.pick_band([3.1e9], [3.0e9], 3.05e9)
+    with pytest.raises(loop_measure.LoopError):
+        loop.pick_band([], [], 3.0e9)
+
+
+def test_normalisation_gives_nominal_loop_gain():
+    # 2 MHz a code at 5.75 GHz with a 5 ps step is G = 0.278, so k is close to 1
+    k_code, gain = loop.normalisation(2.0e6, 5.75e9, 5.0)
+    assert gain == pytest.approx(2.0e6 / (5.75e9 * 250e6 * 5e-12))
+    assert k_code == round(256 * 0.28 / gain)
+    k_low, _ = loop.normalisation(1.0e6, 5.75e9, 5.0)
+    assert k_low == pytest.approx(2 * k_code, abs=1)
+
+
+def test_normalisation_rejects_wrong_sign():
+    with pytest.raises(loop_measure.LoopError):
+        loop.normalisation(-1.0e6, 3.0e9, 6.0)
+
+
+def test_centred_latency():
+    # half of a 3 GHz period plus 20 steps of 6 ps, less the reference path
+    assert loop.centred_latency_ps(6.0, 3.0e9) == pytest.approx(120 + 166.667 - 30, abs=0.01)
+
+
+def test_fit_text_replaces_local_band():
+    text = loop.fit_text({0: (1.0e9, 2.0e9), 1: (3.0e9, 4.0e9)}, {1: (1.0e6, 100, 3.2e9)})
+    assert "0: begin low = 1.000000e+09; high = 2.000000e+09" in text
+    assert "1: begin low = 3.100000e+09; high = 3.355000e+09" in text
+
+
+def test_first_tracking_sample_after_corrections():
+    result = {"sync_release": 10.0, "reads": np.arange(0.0, 30.0, 1.0)}
+    assert loop.first_tracking_sample(result) == 11 + loop.FIRST_SAMPLE + 2
+    with pytest.raises(loop_measure.LoopError):
+        loop.first_tracking_sample({"sync_release": None, "reads": np.arange(5.0)})
+    with pytest.raises(loop_measure.LoopError):
+        loop.first_tracking_sample({"sync_release": 3.5, "reads": np.arange(5.0)})
