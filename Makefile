@@ -1,25 +1,36 @@
 # sustileclock
 
-PYTHON ?= python3
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(CURDIR)/$(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/sustileclock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build rtl test unit signoff pending clean
+.PHONY: all setup demo build rtl test unit signoff pending clean
 
 all: build
 
-setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+# Python packages in a virtual environment of the clone
+setup: $(VENV)/.installed
 
-build: rtl
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
-unit:
+# Main job: the closed loop locking at tt on behavioural blocks fitted to transistor runs
+demo: setup
+	$(SIGNOFF) sim $(CONFIG) quick --corner tt
+
+build: setup rtl
+
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 test: build unit signoff
 
-signoff:
+signoff: setup
 	$(SIGNOFF) lock
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
