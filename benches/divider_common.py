@@ -1,0 +1,145 @@
+"""Stimulus and measurements shared by the prescaler and divider benches"""
+
+import os
+import resource
+import pathlib
+import re
+
+import numpy as np
+
+import waves
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# clock source edge, shaped further by two kit inverters in the deck
+SOURCE_EDGE = 10e-12
+
+# ngspice stopped with "timestep too small" at 5 ps on these decks
+MAX_STEP = "3p"
+
+KIT_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
+
+
+def clock_edges(segments, start):
+    """Rising edge times of a clock made of (frequency, duration) segments, from start."""
+    edges = []
+    time = start
+    for frequency, duration in segments:
+        if frequency <= 0 or duration <= 0:
+            raise BenchError("a clock segment needs a positive frequency and duration")
+        period = 1.0 / frequency
+        count = int(round(duration / period))
+        edges.extend(time + period * np.arange(count))
+        time += period * count
+    return np.asarray(edges), time
+
+
+def clock_pwl(rises, stop, vdd, edge=SOURCE_EDGE, high=None):
+    """PWL points of a clock with the given rising edges, high for half its period or for high seconds."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.size < 2 or np.any(np.diff(rises) <= 2 * edge):
+        raise BenchError("clock edges too close for the source edge")
+    periods = np.diff(rises)
+    periods = np.append(periods, periods[-1])
+    if high is not None and not 2 * edge < high < np.min(periods) - edge:
+        raise BenchError("high time does not fit the clock periods")
+    points = [(0.0, 0.0)]
+    for rise, period in zip(rises, periods):
+        fall = rise + (period / 2 if high is None else high)
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+    if points[-1][0] >= stop:
+        raise BenchError("clock runs past the end of the run")
+    return pwl_text(points)
+
+
+def step_pwl(changes, vdd, initial, edge=SOURCE_EDGE):
+    """PWL points of a logic level that changes at the given (time, level) pairs."""
+    level = initial
+    points = [(0.0, vdd * level)]
+    for time, new in sorted(changes):
+        if new == level:
+            continue
+        points += [(time, vdd * level), (time + edge, vdd * new)]
+        level = new
+    return pwl_text(points)
+
+
+def pwl_text(points):
+    times = [point[0] for point in points]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError("PWL times must not decrease")
+    body = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    return f"pwl({body})"
+
+
+def kit_cells(names, netlist_text, pdk_root=None):
+    """Subcircuits of kit cells (with their parasitic helpers) that the netlist does not already hold."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    path = pathlib.Path(pdk_root, KIT_LIBRARY)
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    text = path.read_text()
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        blocks[match.group(1)] = match.group(0)
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.MULTILINE | re.IGNORECASE))
+    out = []
+    for name in names:
+        if name in defined:
+            continue
+        if name not in blocks:
+            raise BenchError(f"kit cell {name} not found")
+        helpers = [helper for helper in blocks if helper.startswith(f"PM_{name}%")]
+        for block in [blocks[helper] for helper in helpers] + [blocks[name]]:
+            # the kit writes MOSFETs as M lines with W; the OSDI models want N lines sized by nfin
+            block = re.sub(r"^M", "NM", block, flags=re.MULTILINE)
+            block = re.sub(r"\s+W=\S+", "", block)
+            out.append(block)
+    return "\n".join(out) + "\n"
+
+
+def check_finished(time, stop):
+    """ngspice can stop early and still exit 0: the run must reach its end."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or time[-1] < 0.999 * stop:
+        reached = time[-1] if time.size else 0.0
+        raise BenchError(f"run stopped at {reached:.4g} s of {stop:.4g} s")
+
+
+def mean_ratio(input_edges, output_edges, start, stop):
+    """Input edges per output period, averaged over the output periods inside [start, stop]."""
+    output_edges = np.asarray(output_edges, dtype=float)
+    inside = output_edges[(output_edges >= start) & (output_edges <= stop)]
+    if inside.size < 2:
+        raise BenchError(f"fewer than two output edges between {start:.4g} and {stop:.4g} s")
+    counts = waves.ratio(input_edges, inside)
+    return float(np.mean(counts)), counts.size
+
+
+def worst_by_distance(values, target):
+    """The value farthest from target, and its index."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("no finite value to choose the worst from")
+    index = int(np.argmax(np.abs(values - target)))
+    return float(values[index]), index
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, keeping its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("no finite value to choose the worst from")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def cpu_minutes():
+    """CPU time of this process and the simulators it ran, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60.0

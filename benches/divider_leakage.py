@@ -1,0 +1,84 @@
+"""Counter retention at the leakiest corner"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+import divider
+import divider_common as common
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CELLS = ["prescaler45", "swallow", "pcounter"]
+VDD = 0.735
+TEMP = 125
+LONG_HOLD = 40e-9
+
+# q-clocked nodes that hold the counter state while the prescaler is frozen
+HELD_NODES = ["xpct.j0", "xpct.j1n", "xpct.j2", "xpct.divn", "xswa.sc0", "xswa.sc1",
+              "xpct.ya", "xpct.yb", "xpct.yc", "xpct.yd", "xswa.y0", "xswa.y1"]
+
+
+def corner(workdir):
+    """The fast corner at 125 C, written as signoff would give it to a bench."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    models = pathlib.Path(os.environ["PDK_ROOT"], "asap7/models/ngspice/7nm_FF.pm")
+    header = workdir / "header.spice"
+    header.write_text(f"* fast temp={TEMP}\n.include {models}\n.temp {TEMP}\n.param vdd={VDD}\n"
+                      ".param rscale=0.8\n.param cscale=0.8\n.param cwire=1.5e-16\n")
+    cells = "\n".join((ROOT / f"cells/{name}.sp").read_text() for name in CELLS)
+    netlist = workdir / "cells.spice"
+    netlist.write_text(common.kit_cells(["INVx1_ASAP7_75t_R"], "") + cells)
+    return {"name": "fast", "vdd": VDD, "temp": TEMP, "dir": workdir, "header": header, "netlist": netlist}
+
+
+def droop(time, columns, start, stop, vdd):
+    """Largest departure of any held node from the rail it sat on at start, over [start, stop]."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise common.BenchError("hold window holds no samples")
+    worst = 0.0
+    for name, values in columns.items():
+        held = values[window]
+        rail = vdd if held[0] > vdd / 2 else 0.0
+        worst = max(worst, float(np.max(np.abs(held - rail))))
+    return worst
+
+
+def main():
+    workdir = pathlib.Path(os.environ.get("DIVIDER_WORK", ROOT / "build/divider/counter_leakage"))
+    settings = corner(workdir)
+    period = 1 / 3.0e9
+    long_hold = int(round(LONG_HOLD / period))
+    cases = [(12, 3.0e9, 3), (12, 3.0e9, 3, long_hold), (15, 3.0e9, 3), (15, 3.0e9, 3, long_hold)]
+    print(f"counter retention at fast, {TEMP} C, {VDD} V, 3.0 GHz input, holds of "
+          f"{divider.HOLD_PERIODS * period * 1e9:.1f} and {long_hold * period * 1e9:.1f} ns", flush=True)
+    results, _, (time, columns) = divider.simulate(settings, "leakage", settings["netlist"], cases, False, HELD_NODES)
+    failures = 0
+    worst_droop = 0.0
+    for index, (segment, ratio, offset, _) in enumerate(results):
+        # the divider input is 3 GHz for every case, so no ref edge: offset from the release instead
+        print(f"N = {segment.divisor}, hold {(segment.reference - segment.start) * 1e9:.1f} ns: "
+              f"ratio {ratio:.4f}", flush=True)
+        failures += abs(ratio - segment.divisor) > 1e-3
+        if index % 2 == 1:
+            held = {name: columns[name] for name in HELD_NODES}
+            value = droop(time, held, segment.start + 3e-9, segment.release, VDD)
+            worst_droop = max(worst_droop, value)
+            print(f"  largest droop of a held counter node: {value * 1e3:.1f} mV", flush=True)
+    divided = common.waves.crossings(time, columns["div"], VDD / 2, "rise")
+    for short, long in ((results[0][0], results[1][0]), (results[2][0], results[3][0])):
+        first_short = divider.first_after(divided, short.release) - short.release
+        first_long = divider.first_after(divided, long.release) - long.release
+        shift = (first_long - first_short) * 1e12
+        print(f"N = {short.divisor}: first div edge {first_short * 1e9:.4f} ns after release, "
+              f"{shift:+.1f} ps after the long hold", flush=True)
+        failures += abs(shift) > period * 1e12 / 2
+    print(f"counter_leakage_failures = {failures}")
+    print(f"counter_droop_mv = {worst_droop * 1e3:.4g}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
