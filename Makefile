@@ -28,6 +28,13 @@ pending:
 # dco
 
 # divider
+.PHONY: prescaler-states counter-leakage
+
+prescaler-states:
+	cd benches && $(PYTHON) prescaler_states.py
+
+counter-leakage:
+	cd benches && $(PYTHON) divider_leakage.py
 
 # tdc
 

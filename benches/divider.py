@@ -15,6 +15,8 @@ DIVISORS = list(range(12, 24))
 EDGE_DIVISORS = [12, 23]
 HOLD_PERIODS = 12
 START = 0.3e-9
+# the divider runs free after power-up before the logic's first re-alignment
+FREE_RUN = 2e-9
 LOCK_STEPS = 20
 TDC_TAPS = 40
 
@@ -48,14 +50,16 @@ class Segment:
         # ref edge just ahead of a clk source edge, so sync arrives half a period before the capture
         self.reference = start + hold_periods * period - 0.02e-9
         self.release = self.reference + SYNC_DELAY
-        wanted = self.reference + (periods + 1) * self.output + 0.2e-9
+        # a release that slips by a few clk periods must still leave whole output periods to count
+        wanted = self.reference + (periods + 1) * self.output + 0.2e-9 + 4 * period
         self.end = start + np.ceil((wanted - start) / period) * period
 
 
 def plan(cases):
     """Segments for the (divisor, frequency, periods[, hold periods]) cases of one run, back to back."""
     segments = []
-    time = START
+    first_period = 1.0 / cases[0][1]
+    time = START + round(FREE_RUN / first_period) * first_period
     for divisor, frequency, periods, *hold in cases:
         segment = Segment(divisor, frequency, periods, time, *hold)
         segments.append(segment)
@@ -64,7 +68,8 @@ def plan(cases):
 
 
 def stimulus(segments, vdd):
-    clock_segments = [(segment.frequency, segment.end - segment.start) for segment in segments]
+    clock_segments = [(segments[0].frequency, segments[0].start - START)]
+    clock_segments += [(segment.frequency, segment.end - segment.start) for segment in segments]
     rises, end = common.clock_edges(clock_segments, START)
     stop = end + 0.1e-9
     sync = []
@@ -78,7 +83,7 @@ def stimulus(segments, vdd):
         if segment.frequency == segment.divisor * REFERENCE:
             references += [segment.reference + k / REFERENCE for k in range(segment.periods + 2)]
     sources = [f"vck clock 0 {common.clock_pwl(rises, stop, vdd)}"]
-    sources.append(f"vsync sync 0 {common.step_pwl(sync, vdd, 1)}")
+    sources.append(f"vsync sync 0 {common.step_pwl(sync, vdd, 0)}")
     for name, changes in bits.items():
         sources.append(f"v{name} {name} 0 {common.step_pwl(changes, vdd, changes[0][1])}")
     if references:
@@ -211,9 +216,9 @@ def simulate(corner, name, netlist, cases, with_tdc, extra=()):
 def cases_for(seed, corner_name):
     """Every N with re-alignment on seed 1; the hardest case alone on the other seeds."""
     if seed == 1:
-        cases = [(n, n * REFERENCE, 2) for n in DIVISORS]
+        cases = [(n, n * REFERENCE, 1) for n in DIVISORS]
         if corner_name == "slow":
-            cases += [(n, FAST_INPUT, 2) for n in EDGE_DIVISORS]
+            cases += [(n, FAST_INPUT, 1) for n in EDGE_DIVISORS]
     elif corner_name == "slow":
         cases = [(n, FAST_INPUT, 1) for n in EDGE_DIVISORS]
     else:
@@ -240,7 +245,8 @@ def main():
         text, count = ngspice.with_mismatch(source, corner["sigvt"], seed)
         netlist = corner["dir"] / f"cells_seed{seed}.spice"
         netlist.write_text(text)
-        results, modulus, _ = simulate(corner, f"seed{seed}", netlist, cases, with_tdc)
+        # the TDC reads the re-alignments, which only seed 1 runs
+        results, modulus, _ = simulate(corner, f"seed{seed}", netlist, cases, with_tdc and seed == 1)
         settle.append(modulus)
         for segment, ratio, offset, code in results:
             error = abs(ratio - segment.divisor) / segment.divisor

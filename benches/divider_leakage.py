@@ -17,7 +17,7 @@ LONG_HOLD = 40e-9
 
 # q-clocked nodes that hold the counter state while the prescaler is frozen
 HELD_NODES = ["xpct.j0", "xpct.j1n", "xpct.j2", "xpct.divn", "xswa.sc0", "xswa.sc1",
-              "xpct.ya", "xpct.yb", "xpct.yc", "xpct.yd", "xswa.y0", "xswa.y1"]
+              "xpct.hqn", "xpct.ya", "xpct.yb", "xpct.yc", "xpct.yd", "xpct.ye", "xswa.y0", "xswa.y1"]
 
 
 def corner(workdir):

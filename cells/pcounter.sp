@@ -11,108 +11,119 @@ X4 vss vdd sync syncn INVx1_ASAP7_75t_R
 * synchroniser stage 1, falling clk edge: s1 <= sync
 Nps1 xs1 syncn vdd vdd pmos_lvt l=20n nfin=2        $ 2 fins: transparent in the clk high phase, 36 ps at 6.9 GHz
 Nns1 xs1 clk ns1 vss nmos_lvt l=20n nfin=2          $ 2 fins: clock switch next to xs1
-Nns2 ns1 syncn vss vss nmos_lvt l=20n nfin=2        $ 2 fins: as Ns1
+Nns2 ns1 syncn vss vss nmos_lvt l=20n nfin=2        $ 2 fins: as Nns1
 Nns3 ys1 clk vss vss nmos_lvt l=20n nfin=1          $ 1 fin: discharges ys1 in the clk high phase
 Nps2 ps1 xs1 vdd vdd pmos_lvt l=20n nfin=2          $ 2 fins: evaluation stack
-Nps3 ys1 clk ps1 vdd pmos_lvt l=20n nfin=2          $ 2 fins: as Ps2
+Nps3 ys1 clk ps1 vdd pmos_lvt l=20n nfin=2          $ 2 fins: as Nps2
 Nps4 ps2 clk vdd vdd pmos_lvt l=20n nfin=2          $ 2 fins: output stack
-Nps5 s1 ys1 ps2 vdd pmos_lvt l=20n nfin=2           $ 2 fins: as Ps4
+Nps5 s1 ys1 ps2 vdd pmos_lvt l=20n nfin=2           $ 2 fins: as Nps4
 Nns4 s1 ys1 vss vss nmos_lvt l=20n nfin=1           $ 1 fin: single pull-down
 
 * synchroniser stage 2, next falling clk edge: hn <= not s1
-Nps6 xs2 s1 vdd vdd pmos_lvt l=20n nfin=2           $ 2 fins: as Ps1
-Nns5 xs2 clk ns2 vss nmos_lvt l=20n nfin=2          $ 2 fins: as Ns1
-Nns6 ns2 s1 vss vss nmos_lvt l=20n nfin=2           $ 2 fins: as Ns1
-Nns7 ys2 clk vss vss nmos_lvt l=20n nfin=1          $ 1 fin: as Ns3
-Nps7 ps3 xs2 vdd vdd pmos_lvt l=20n nfin=2          $ 2 fins: as Ps2
-Nps8 ys2 clk ps3 vdd pmos_lvt l=20n nfin=2          $ 2 fins: as Ps2
+Nps6 xs2 s1 vdd vdd pmos_lvt l=20n nfin=2           $ 2 fins: as Nps1
+Nns5 xs2 clk ns2 vss nmos_lvt l=20n nfin=2          $ 2 fins: as Nns1
+Nns6 ns2 s1 vss vss nmos_lvt l=20n nfin=2           $ 2 fins: as Nns1
+Nns7 ys2 clk vss vss nmos_lvt l=20n nfin=1          $ 1 fin: as Nns3
+Nps7 ps3 xs2 vdd vdd pmos_lvt l=20n nfin=2          $ 2 fins: as Nps2
+Nps8 ys2 clk ps3 vdd pmos_lvt l=20n nfin=2          $ 2 fins: as Nps2
 Nps9 ps4 clk vdd vdd pmos_lvt l=20n nfin=3          $ 3 fins: hn rise starts the release, half a period to reach the prescaler
-Nps10 hn ys2 ps4 vdd pmos_lvt l=20n nfin=3          $ 3 fins: as Ps9
+Nps10 hn ys2 ps4 vdd pmos_lvt l=20n nfin=3          $ 3 fins: as Nps9
 Nns8 hn ys2 vss vss nmos_lvt l=20n nfin=2           $ 2 fins: hn drives an inverter and the syncd gate
 
 * hold request for the counters
 Nph1 h hn vdd vdd pmos_lvt l=20n nfin=2             $ 2 fins: h reaches the load select and the reload gate
-Nnh1 h hn vss vss nmos_lvt l=20n nfin=2             $ 2 fins: as Ph1
+Nnh1 h hn vss vss nmos_lvt l=20n nfin=2             $ 2 fins: as Nph1
 
 * load select: load = (state 100) or h
 Nnl1 loadn j0 nl1 vss nmos_rvt l=20n nfin=2         $ 2 fins: two-high stack, decode has most of a q period
-Nnl2 nl1 j1n vss vss nmos_rvt l=20n nfin=2          $ 2 fins: as Nl1
+Nnl2 nl1 j1n vss vss nmos_rvt l=20n nfin=2          $ 2 fins: as Nnl1
 Nnl3 loadn h vss vss nmos_rvt l=20n nfin=1          $ 1 fin: hold path is static
 Npl1 pl1 j0 vdd vdd pmos_rvt l=20n nfin=2           $ 2 fins: two-high stack
-Npl2 pl1 j1n vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins: as Pl1
-Npl3 loadn h pl1 vdd pmos_rvt l=20n nfin=2          $ 2 fins: as Pl1
+Npl2 pl1 j1n vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins: as Npl1
+Npl3 loadn h pl1 vdd pmos_rvt l=20n nfin=2          $ 2 fins: as Npl1
 Npl4 load loadn vdd vdd pmos_rvt l=20n nfin=3       $ 3 fins: load reaches eleven gates here and in the swallow counter
-Nnl4 load loadn vss vss nmos_rvt l=20n nfin=2       $ 2 fins: as Pl4
+Nnl4 load loadn vss vss nmos_rvt l=20n nfin=2       $ 2 fins: as Npl4
 
 * state bit j0: load ? (P = 5) : not j2
 Nna1 xa load na1 vss nmos_rvt l=20n nfin=2          $ 2 fins: two-high stacks, not speed critical
-Nna2 na1 p2n vss vss nmos_rvt l=20n nfin=2          $ 2 fins: as Na1
-Nna3 na1 p0n vss vss nmos_rvt l=20n nfin=2          $ 2 fins: as Na1
-Nna4 xa loadn na2 vss nmos_rvt l=20n nfin=2         $ 2 fins: as Na1
-Nna5 na2 j2 vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Na1
+Nna2 na1 p2n vss vss nmos_rvt l=20n nfin=2          $ 2 fins: as Nna1
+Nna3 na1 p0n vss vss nmos_rvt l=20n nfin=2          $ 2 fins: as Nna1
+Nna4 xa loadn na2 vss nmos_rvt l=20n nfin=2         $ 2 fins: as Nna1
+Nna5 na2 j2 vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Nna1
 Npa1 pa1 load vdd vdd pmos_rvt l=20n nfin=2         $ 2 fins: three-high stacks
-Npa2 pa2 p2n vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins: as Pa1
-Npa3 pa1 p0n pa2 vdd pmos_rvt l=20n nfin=2          $ 2 fins: as Pa1
-Npa4 pa3 loadn pa1 vdd pmos_rvt l=20n nfin=2        $ 2 fins: as Pa1
-Npa5 pa3 j2 pa1 vdd pmos_rvt l=20n nfin=2           $ 2 fins: as Pa1
+Npa2 pa2 p2n vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins: as Npa1
+Npa3 pa1 p0n pa2 vdd pmos_rvt l=20n nfin=2          $ 2 fins: as Npa1
+Npa4 pa3 loadn pa1 vdd pmos_rvt l=20n nfin=2        $ 2 fins: as Npa1
+Npa5 pa3 j2 pa1 vdd pmos_rvt l=20n nfin=2           $ 2 fins: as Npa1
 Npa6 xa q pa3 vdd pmos_rvt l=20n nfin=2             $ 2 fins: clock switch next to xa
 Npa7 ya q vdd vdd pmos_rvt l=20n nfin=1             $ 1 fin: precharge has half a q period
 Nna6 ya xa na3 vss nmos_rvt l=20n nfin=2            $ 2 fins: evaluation stack
-Nna7 na3 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Na6
+Nna7 na3 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Nna6
 Npa8 j0 ya vdd vdd pmos_rvt l=20n nfin=2            $ 2 fins: j0 drives three gates
-Nna8 j0 ya na4 vss nmos_rvt l=20n nfin=2            $ 2 fins: as Pa8
-Nna9 na4 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Pa8
+Nna8 j0 ya na4 vss nmos_rvt l=20n nfin=2            $ 2 fins: as Npa8
+Nna9 na4 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Npa8
 
 * state bit j1, stored inverted: load ? (P >= 4) : j0
-Nnb1 xb load nb1 vss nmos_rvt l=20n nfin=2          $ 2 fins: as Na1
-Nnb2 nb1 p1n vss vss nmos_rvt l=20n nfin=2          $ 2 fins: as Na1
-Nnb3 xb loadn nb2 vss nmos_rvt l=20n nfin=2         $ 2 fins: as Na1
-Nnb4 nb2 j0 vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Na1
-Npb1 pb1 load vdd vdd pmos_rvt l=20n nfin=2         $ 2 fins: as Pa1
-Npb2 pb1 p1n vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins: as Pa1
-Npb3 pb2 loadn pb1 vdd pmos_rvt l=20n nfin=2        $ 2 fins: as Pa1
-Npb4 pb2 j0 pb1 vdd pmos_rvt l=20n nfin=2           $ 2 fins: as Pa1
+Nnb1 xb load nb1 vss nmos_rvt l=20n nfin=2          $ 2 fins: as Nna1
+Nnb2 nb1 p1n vss vss nmos_rvt l=20n nfin=2          $ 2 fins: as Nna1
+Nnb3 xb loadn nb2 vss nmos_rvt l=20n nfin=2         $ 2 fins: as Nna1
+Nnb4 nb2 j0 vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Nna1
+Npb1 pb1 load vdd vdd pmos_rvt l=20n nfin=2         $ 2 fins: as Npa1
+Npb2 pb1 p1n vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins: as Npa1
+Npb3 pb2 loadn pb1 vdd pmos_rvt l=20n nfin=2        $ 2 fins: as Npa1
+Npb4 pb2 j0 pb1 vdd pmos_rvt l=20n nfin=2           $ 2 fins: as Npa1
 Npb5 xb q pb2 vdd pmos_rvt l=20n nfin=2             $ 2 fins: clock switch next to xb
-Npb6 yb q vdd vdd pmos_rvt l=20n nfin=1             $ 1 fin: as Pa7
+Npb6 yb q vdd vdd pmos_rvt l=20n nfin=1             $ 1 fin: as Npa7
 Nnb5 yb xb nb3 vss nmos_rvt l=20n nfin=2            $ 2 fins: evaluation stack
-Nnb6 nb3 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Nb5
+Nnb6 nb3 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Nnb5
 Npb7 j1n yb vdd vdd pmos_rvt l=20n nfin=2           $ 2 fins: j1n drives two gates and the decode
-Nnb7 j1n yb nb4 vss nmos_rvt l=20n nfin=2           $ 2 fins: as Pb7
-Nnb8 nb4 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Pb7
+Nnb7 j1n yb nb4 vss nmos_rvt l=20n nfin=2           $ 2 fins: as Npb7
+Nnb8 nb4 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Npb7
 
 * state bit j2: load ? 1 : j1
 Nnc1 xc loadn nc1 vss nmos_rvt l=20n nfin=2         $ 2 fins: two-high stack
-Nnc2 nc1 j1n vss vss nmos_rvt l=20n nfin=2          $ 2 fins: as Nc1
+Nnc2 nc1 j1n vss vss nmos_rvt l=20n nfin=2          $ 2 fins: as Nnc1
 Npc1 pc1 loadn vdd vdd pmos_rvt l=20n nfin=1        $ 1 fin: parallel pull-ups, each alone is enough
-Npc2 pc1 j1n vdd vdd pmos_rvt l=20n nfin=1          $ 1 fin: as Pc1
+Npc2 pc1 j1n vdd vdd pmos_rvt l=20n nfin=1          $ 1 fin: as Npc1
 Npc3 xc q pc1 vdd pmos_rvt l=20n nfin=2             $ 2 fins: clock switch next to xc
-Npc4 yc q vdd vdd pmos_rvt l=20n nfin=1             $ 1 fin: as Pa7
+Npc4 yc q vdd vdd pmos_rvt l=20n nfin=1             $ 1 fin: as Npa7
 Nnc3 yc xc nc2 vss nmos_rvt l=20n nfin=2            $ 2 fins: evaluation stack
-Nnc4 nc2 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Nc3
+Nnc4 nc2 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Nnc3
 Npc5 j2 yc vdd vdd pmos_rvt l=20n nfin=2            $ 2 fins: j2 drives two gates
-Nnc5 j2 yc nc3 vss nmos_rvt l=20n nfin=2            $ 2 fins: as Pc5
-Nnc6 nc3 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Pc5
+Nnc5 j2 yc nc3 vss nmos_rvt l=20n nfin=2            $ 2 fins: as Npc5
+Nnc6 nc3 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Npc5
 
 * retiming flip-flop: divn <= not load
 Npd1 pd1 load vdd vdd pmos_rvt l=20n nfin=2         $ 2 fins: two-high stack
-Npd2 xd q pd1 vdd pmos_rvt l=20n nfin=2             $ 2 fins: as Pd1
+Npd2 xd q pd1 vdd pmos_rvt l=20n nfin=2             $ 2 fins: as Npd1
 Nnd1 xd load vss vss nmos_rvt l=20n nfin=1          $ 1 fin: single pull-down
-Npd3 yd q vdd vdd pmos_rvt l=20n nfin=1             $ 1 fin: as Pa7
+Npd3 yd q vdd vdd pmos_rvt l=20n nfin=1             $ 1 fin: as Npa7
 Nnd2 yd xd nd1 vss nmos_rvt l=20n nfin=3            $ 3 fins: sets the div edge delay, equal for every N
-Nnd3 nd1 q vss vss nmos_rvt l=20n nfin=3            $ 3 fins: as Nd2
-Npd4 divn yd vdd vdd pmos_rvt l=20n nfin=3          $ 3 fins: divn drives the output inverter and the syncd gate
-Nnd4 divn yd nd2 vss nmos_rvt l=20n nfin=3          $ 3 fins: as Pd4
-Nnd5 nd2 q vss vss nmos_rvt l=20n nfin=3            $ 3 fins: as Pd4
+Nnd3 nd1 q vss vss nmos_rvt l=20n nfin=3            $ 3 fins: as Nnd2
+Npd4 divn yd vdd vdd pmos_rvt l=20n nfin=3          $ 3 fins: divn drives the output inverter
+Nnd4 divn yd nd2 vss nmos_rvt l=20n nfin=3          $ 3 fins: as Npd4
+Nnd5 nd2 q vss vss nmos_rvt l=20n nfin=3            $ 3 fins: as Npd4
 
 * divided clock to the TDC
 Npo1 div divn vdd vdd pmos_lvt l=20n nfin=4         $ 4 fins: sharp edge into the TDC input, a few fF
-Nno1 div divn vss vss nmos_lvt l=20n nfin=3         $ 3 fins: as Po1
+Nno1 div divn vss vss nmos_lvt l=20n nfin=3         $ 3 fins: as Npo1
 
-* prescaler hold: syncd = h and div
+* hold request seen by a q edge: hqn <= not h
+Npe1 pe1 h vdd vdd pmos_rvt l=20n nfin=1           $ 1 fin: h is static for many q periods
+Npe2 xe q pe1 vdd pmos_rvt l=20n nfin=1            $ 1 fin: as Npe1
+Nne1 xe h vss vss nmos_rvt l=20n nfin=1            $ 1 fin: as Npe1
+Npe3 ye q vdd vdd pmos_rvt l=20n nfin=1            $ 1 fin: precharge has half a q period
+Nne2 ye xe ne1 vss nmos_rvt l=20n nfin=2           $ 2 fins: evaluation stack
+Nne3 ne1 q vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Nne2
+Npe4 hqn ye vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins: hqn must reach the syncd gate within two clk periods
+Nne4 hqn ye ne2 vss nmos_rvt l=20n nfin=2          $ 2 fins: as Npe4
+Nne5 ne2 q vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Npe4
+
+* prescaler hold: syncd = h and hq, so the prescaler stops only after a q edge has loaded the counters
 Npf1 pf1 hn vdd vdd pmos_lvt l=20n nfin=3           $ 3 fins: two-high stack
-Npf2 syncd divn pf1 vdd pmos_lvt l=20n nfin=3       $ 3 fins: as Pf1
+Npf2 syncd hqn pf1 vdd pmos_lvt l=20n nfin=3        $ 3 fins: as Npf1
 Nnf1 syncd hn vss vss nmos_lvt l=20n nfin=2         $ 2 fins: release edge into the prescaler
-Nnf2 syncd divn vss vss nmos_lvt l=20n nfin=1       $ 1 fin: the div path has two clk periods
+Nnf2 syncd hqn vss vss nmos_lvt l=20n nfin=1        $ 1 fin: the hq path has two clk periods
 
 * wire load
 Cw1 p2n vss {cwire}
@@ -168,5 +179,11 @@ Cw50 pd1 vss {cwire}
 Cw51 nd1 vss {cwire}
 Cw52 nd2 vss {cwire}
 Cw53 pf1 vss {cwire}
+Cw54 xe vss {cwire}
+Cw55 ye vss {cwire}
+Cw56 hqn vss {cwire}
+Cw57 pe1 vss {cwire}
+Cw58 ne1 vss {cwire}
+Cw59 ne2 vss {cwire}
 
 .ends pcounter

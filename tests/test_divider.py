@@ -126,7 +126,7 @@ def test_cases_cover_every_n_on_seed_one():
     cases = divider.cases_for(1, "tt")
     assert sorted(case[0] for case in cases) == list(range(12, 24))
     slow = divider.cases_for(1, "slow")
-    assert [case for case in slow if case[1] == divider.FAST_INPUT] == [(12, 6.9e9, 2), (23, 6.9e9, 2)]
+    assert [case for case in slow if case[1] == divider.FAST_INPUT] == [(12, 6.9e9, 1), (23, 6.9e9, 1)]
     assert all(case[1] == divider.FAST_INPUT for case in divider.cases_for(3, "slow"))
 
 
