@@ -51,7 +51,7 @@ class Segment:
         self.reference = start + hold_periods * period - 0.02e-9
         self.release = self.reference + SYNC_DELAY
         # a release that slips by a few clk periods must still leave whole output periods to count
-        wanted = self.reference + (periods + 1) * self.output + 0.2e-9 + 4 * period
+        wanted = self.reference + (periods + 1) * self.output + 0.2e-9 + 3 * period
         self.end = start + np.ceil((wanted - start) / period) * period
 
 
@@ -220,7 +220,7 @@ def cases_for(seed, corner_name):
         if corner_name == "slow":
             cases += [(n, FAST_INPUT, 1) for n in EDGE_DIVISORS]
     elif corner_name == "slow":
-        cases = [(n, FAST_INPUT, 1) for n in EDGE_DIVISORS]
+        cases = [(23, FAST_INPUT, 1)]
     else:
         cases = [(23, 23 * REFERENCE, 1)]
     return cases

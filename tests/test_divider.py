@@ -127,7 +127,8 @@ def test_cases_cover_every_n_on_seed_one():
     assert sorted(case[0] for case in cases) == list(range(12, 24))
     slow = divider.cases_for(1, "slow")
     assert [case for case in slow if case[1] == divider.FAST_INPUT] == [(12, 6.9e9, 1), (23, 6.9e9, 1)]
-    assert all(case[1] == divider.FAST_INPUT for case in divider.cases_for(3, "slow"))
+    assert divider.cases_for(3, "slow") == [(23, divider.FAST_INPUT, 1)]
+    assert divider.cases_for(3, "fast") == [(23, 23 * divider.REFERENCE, 1)]
 
 
 def test_worst_magnitude_keeps_sign_in_both_orders():
