@@ -195,7 +195,7 @@ def simulate(corner, name, netlist, cases, with_tdc, extra=()):
     segments, _ = plan(cases)
     text, stop, probes = deck(f"divider {name}", netlist, corner, segments, with_tdc, extra)
     workdir = corner["dir"] / name
-    ngspice.run(text, workdir, name)
+    common.run_deck(text, workdir, name)
     time, columns = ngspice.read_wrdata(workdir / "divider.dat", probes)
     common.check_finished(time, stop)
     vdd = corner["vdd"]

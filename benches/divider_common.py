@@ -7,6 +7,7 @@ import re
 
 import numpy as np
 
+import ngspice
 import waves
 
 
@@ -17,8 +18,9 @@ class BenchError(RuntimeError):
 # clock source edge, shaped further by two kit inverters in the deck
 SOURCE_EDGE = 10e-12
 
-# ngspice stopped with "timestep too small" at 5 ps on these decks
+# ngspice stopped with "timestep too small" at 5 ps on these decks, and now and then at 3 ps
 MAX_STEP = "3p"
+RETRY_STEPS = ["2.5p", "2p"]
 
 KIT_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
 
@@ -101,6 +103,22 @@ def kit_cells(names, netlist_text, pdk_root=None):
             block = re.sub(r"\s+W=\S+", "", block)
             out.append(block)
     return "\n".join(out) + "\n"
+
+
+def run_deck(text, workdir, name):
+    """Run a deck; if ngspice gives up on the time step, run it again with the smaller retry steps."""
+    steps = [MAX_STEP] + RETRY_STEPS
+    marker = f".tran {MAX_STEP} "
+    if marker not in text:
+        raise BenchError("deck has no .tran line with the standard step")
+    for index, step in enumerate(steps):
+        try:
+            return ngspice.run(text.replace(marker, f".tran {step} "), workdir, name)
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
+                raise
+            print(f"{name}: time step too small at {step}, running again at {steps[index + 1]}", flush=True)
+    raise BenchError("no step left to try")
 
 
 def check_finished(time, stop):

@@ -109,7 +109,7 @@ def fmax(results):
 def simulate(corner, name, netlist, frequencies):
     text, windows, stop = deck(f"prescaler {name}", netlist, corner, frequencies)
     workdir = corner["dir"] / name
-    ngspice.run(text, workdir, name)
+    common.run_deck(text, workdir, name)
     return measure(workdir / "prescaler.dat", corner["vdd"], windows, stop)
 
 

@@ -105,7 +105,7 @@ def main():
     rows = []
     for state, (mc, sync) in itertools.product(itertools.product((0, 1), repeat=3), ((0, 0), (1, 0), (0, 1), (1, 1))):
         name = f"s{''.join(map(str, state))}_mc{mc}_sync{sync}"
-        ngspice.run(deck(state, mc, sync, stop), workdir / name, name)
+        common.run_deck(deck(state, mc, sync, stop), workdir / name, name)
         time, columns = ngspice.read_wrdata(workdir / name / "states.dat", ["clk", "a", "b", "c"])
         common.check_finished(time, stop)
         states = sampled_states(time, columns["clk"], columns["a"], columns["b"], columns["c"])

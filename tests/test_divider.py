@@ -182,3 +182,41 @@ def test_kit_cells_renames_devices(tmp_path):
     assert common.kit_cells(["INVx9_ASAP7_75t_R"], ".subckt INVx9_ASAP7_75t_R VSS VDD A Y\n", pdk_root=str(tmp_path)).strip() == ""
     with pytest.raises(common.BenchError):
         common.kit_cells(["nokit_cell"], "", pdk_root=str(tmp_path))
+
+
+def test_run_deck_retries_only_on_time_step(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(text, workdir, name):
+        calls.append(text)
+        if len(calls) == 1:
+            raise common.ngspice.SimulationError("x.log: doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+        return "log"
+
+    monkeypatch.setattr(common.ngspice, "run", fake_run)
+    assert common.run_deck("title\n.tran 3p 10n uic\n", tmp_path, "x") == "log"
+    assert ".tran 3p " in calls[0] and ".tran 2.5p " in calls[1]
+
+
+def test_run_deck_gives_up(monkeypatch, tmp_path):
+    def always(text, workdir, name):
+        raise common.ngspice.SimulationError("Timestep too small")
+
+    monkeypatch.setattr(common.ngspice, "run", always)
+    with pytest.raises(common.ngspice.SimulationError):
+        common.run_deck("title\n.tran 3p 10n uic\n", tmp_path, "x")
+
+
+def test_run_deck_does_not_retry_other_errors(monkeypatch, tmp_path):
+    calls = []
+
+    def broken(text, workdir, name):
+        calls.append(text)
+        raise common.ngspice.SimulationError("unknown subckt")
+
+    monkeypatch.setattr(common.ngspice, "run", broken)
+    with pytest.raises(common.ngspice.SimulationError):
+        common.run_deck("title\n.tran 3p 10n uic\n", tmp_path, "x")
+    assert len(calls) == 1
+    with pytest.raises(common.BenchError):
+        common.run_deck("title\n.tran 1p 10n\n", tmp_path, "x")
