@@ -115,7 +115,11 @@ def run_deck(text, workdir, name):
         try:
             return ngspice.run(text.replace(marker, f".tran {step} "), workdir, name)
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
+            # ngspice exits non-zero after giving up, so look for the cause in its log
+            log = pathlib.Path(workdir) / f"{name}.log"
+            text_of_log = log.read_text() if log.is_file() else ""
+            cause = (str(error) + text_of_log).lower()
+            if "timestep too small" not in cause or index == len(steps) - 1:
                 raise
             print(f"{name}: time step too small at {step}, running again at {steps[index + 1]}", flush=True)
     raise BenchError("no step left to try")

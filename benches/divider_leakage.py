@@ -33,17 +33,21 @@ def corner(workdir):
     return {"name": "fast", "vdd": VDD, "temp": TEMP, "dir": workdir, "header": header, "netlist": netlist}
 
 
-def droop(time, columns, start, stop, vdd):
-    """Largest departure of any held node from the rail it sat on at start, over [start, stop]."""
+def hold_levels(time, columns, start, stop, vdd):
+    """Largest change of any held node over [start, stop], and the smallest distance left to vdd / 2."""
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2:
         raise common.BenchError("hold window holds no samples")
-    worst = 0.0
+    change = 0.0
+    margin = vdd
+    worst = None
     for name, values in columns.items():
         held = values[window]
-        rail = vdd if held[0] > vdd / 2 else 0.0
-        worst = max(worst, float(np.max(np.abs(held - rail))))
-    return worst
+        change = max(change, float(abs(held[-1] - held[0])))
+        left = float(np.min(np.abs(held - vdd / 2)))
+        if left < margin:
+            margin, worst = left, name
+    return change, margin, worst
 
 
 def main():
@@ -56,7 +60,8 @@ def main():
           f"{divider.HOLD_PERIODS * period * 1e9:.1f} and {long_hold * period * 1e9:.1f} ns", flush=True)
     results, _, (time, columns) = divider.simulate(settings, "leakage", settings["netlist"], cases, False, HELD_NODES)
     failures = 0
-    worst_droop = 0.0
+    worst_change = 0.0
+    worst_margin = VDD
     for index, (segment, ratio, offset, _) in enumerate(results):
         # the divider input is 3 GHz for every case, so no ref edge: offset from the release instead
         print(f"N = {segment.divisor}, hold {(segment.reference - segment.start) * 1e9:.1f} ns: "
@@ -64,9 +69,11 @@ def main():
         failures += abs(ratio - segment.divisor) > 1e-3
         if index % 2 == 1:
             held = {name: columns[name] for name in HELD_NODES}
-            value = droop(time, held, segment.start + 3e-9, segment.release, VDD)
-            worst_droop = max(worst_droop, value)
-            print(f"  largest droop of a held counter node: {value * 1e3:.1f} mV", flush=True)
+            change, margin, node = hold_levels(time, held, segment.start + 3e-9, segment.release, VDD)
+            worst_change = max(worst_change, change)
+            worst_margin = min(worst_margin, margin)
+            print(f"  held nodes moved by up to {change * 1e3:.1f} mV; closest to vdd/2: {node}, "
+                  f"{margin * 1e3:.0f} mV away", flush=True)
     divided = common.waves.crossings(time, columns["div"], VDD / 2, "rise")
     for short, long in ((results[0][0], results[1][0]), (results[2][0], results[3][0])):
         first_short = divider.first_after(divided, short.release) - short.release
@@ -76,7 +83,8 @@ def main():
               f"{shift:+.1f} ps after the long hold", flush=True)
         failures += abs(shift) > period * 1e12 / 2
     print(f"counter_leakage_failures = {failures}")
-    print(f"counter_droop_mv = {worst_droop * 1e3:.4g}")
+    print(f"counter_hold_change_mv = {worst_change * 1e3:.4g}")
+    print(f"counter_hold_margin_mv = {worst_margin * 1e3:.4g}")
     return 1 if failures else 0
 
 

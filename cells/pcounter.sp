@@ -60,8 +60,8 @@ Npa7 ya q vdd vdd pmos_rvt l=20n nfin=1             $ 1 fin: precharge has half 
 Nna6 ya xa na3 vss nmos_rvt l=20n nfin=2            $ 2 fins: evaluation stack
 Nna7 na3 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Nna6
 Npa8 j0 ya vdd vdd pmos_rvt l=20n nfin=2            $ 2 fins: j0 drives three gates
-Nna8 j0 ya na4 vss nmos_rvt l=20n nfin=2            $ 2 fins: as Npa8
-Nna9 na4 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Npa8
+Nna8 j0 q na4 vss nmos_rvt l=20n nfin=2             $ 2 fins: clock switch next to the output, so the held node does not see its swing
+Nna9 na4 ya vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Nna8
 
 * state bit j1, stored inverted: load ? (P >= 4) : j0
 Nnb1 xb load nb1 vss nmos_rvt l=20n nfin=2          $ 2 fins: as Nna1
@@ -77,8 +77,8 @@ Npb6 yb q vdd vdd pmos_rvt l=20n nfin=1             $ 1 fin: as Npa7
 Nnb5 yb xb nb3 vss nmos_rvt l=20n nfin=2            $ 2 fins: evaluation stack
 Nnb6 nb3 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Nnb5
 Npb7 j1n yb vdd vdd pmos_rvt l=20n nfin=2           $ 2 fins: j1n drives two gates and the decode
-Nnb7 j1n yb nb4 vss nmos_rvt l=20n nfin=2           $ 2 fins: as Npb7
-Nnb8 nb4 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Npb7
+Nnb7 j1n q nb4 vss nmos_rvt l=20n nfin=2            $ 2 fins: clock switch next to the output, so the held node does not see its swing
+Nnb8 nb4 yb vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Nnb7
 
 * state bit j2: load ? 1 : j1
 Nnc1 xc loadn nc1 vss nmos_rvt l=20n nfin=2         $ 2 fins: two-high stack
@@ -90,8 +90,8 @@ Npc4 yc q vdd vdd pmos_rvt l=20n nfin=1             $ 1 fin: as Npa7
 Nnc3 yc xc nc2 vss nmos_rvt l=20n nfin=2            $ 2 fins: evaluation stack
 Nnc4 nc2 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Nnc3
 Npc5 j2 yc vdd vdd pmos_rvt l=20n nfin=2            $ 2 fins: j2 drives two gates
-Nnc5 j2 yc nc3 vss nmos_rvt l=20n nfin=2            $ 2 fins: as Npc5
-Nnc6 nc3 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Npc5
+Nnc5 j2 q nc3 vss nmos_rvt l=20n nfin=2             $ 2 fins: clock switch next to the output, so the held node does not see its swing
+Nnc6 nc3 yc vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Nnc5
 
 * retiming flip-flop: divn <= not load
 Npd1 pd1 load vdd vdd pmos_rvt l=20n nfin=2         $ 2 fins: two-high stack
@@ -100,9 +100,9 @@ Nnd1 xd load vss vss nmos_rvt l=20n nfin=1          $ 1 fin: single pull-down
 Npd3 yd q vdd vdd pmos_rvt l=20n nfin=1             $ 1 fin: as Npa7
 Nnd2 yd xd nd1 vss nmos_rvt l=20n nfin=3            $ 3 fins: sets the div edge delay, equal for every N
 Nnd3 nd1 q vss vss nmos_rvt l=20n nfin=3            $ 3 fins: as Nnd2
-Npd4 divn yd vdd vdd pmos_rvt l=20n nfin=3          $ 3 fins: divn drives the output inverter
-Nnd4 divn yd nd2 vss nmos_rvt l=20n nfin=3          $ 3 fins: as Npd4
-Nnd5 nd2 q vss vss nmos_rvt l=20n nfin=3            $ 3 fins: as Npd4
+Npd4 divn yd vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins: only the falling div edge is slow, and it carries no timing
+Nnd4 divn q nd2 vss nmos_rvt l=20n nfin=3           $ 3 fins: clock switch next to the output, so the held node does not see its swing
+Nnd5 nd2 yd vss vss nmos_rvt l=20n nfin=3           $ 3 fins: as Nnd4
 
 * divided clock to the TDC
 Npo1 div divn vdd vdd pmos_lvt l=20n nfin=4         $ 4 fins: sharp edge into the TDC input, a few fF
@@ -116,8 +116,8 @@ Npe3 ye q vdd vdd pmos_rvt l=20n nfin=1            $ 1 fin: precharge has half a
 Nne2 ye xe ne1 vss nmos_rvt l=20n nfin=2           $ 2 fins: evaluation stack
 Nne3 ne1 q vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Nne2
 Npe4 hqn ye vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins: hqn must reach the syncd gate within two clk periods
-Nne4 hqn ye ne2 vss nmos_rvt l=20n nfin=2          $ 2 fins: as Npe4
-Nne5 ne2 q vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Npe4
+Nne4 hqn q ne2 vss nmos_rvt l=20n nfin=2            $ 2 fins: clock switch next to the output, so the held node does not see its swing
+Nne5 ne2 ye vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Nne4
 
 * prescaler hold: syncd = h and hq, so the prescaler stops only after a q edge has loaded the counters
 Npf1 pf1 hn vdd vdd pmos_lvt l=20n nfin=3           $ 3 fins: two-high stack

@@ -26,8 +26,8 @@ Np07 y0 q vdd vdd pmos_rvt l=20n nfin=1             $ 1 fin: precharge has half 
 Nn06 y0 x0 n03 vss nmos_rvt l=20n nfin=2            $ 2 fins: evaluation stack
 Nn07 n03 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Nn06
 Np08 sc0 y0 vdd vdd pmos_rvt l=20n nfin=2           $ 2 fins: drives its own gate and an inverter
-Nn08 sc0 y0 n04 vss nmos_rvt l=20n nfin=2           $ 2 fins: as Np08
-Nn09 n04 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Np08
+Nn08 sc0 q n04 vss nmos_rvt l=20n nfin=2            $ 2 fins: clock switch next to the output, so the held node does not see its swing
+Nn09 n04 y0 vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Nn08
 
 * bit 1: load ? s1 : (sc1 and sc0)
 Nn11 x1 load n11 vss nmos_rvt l=20n nfin=2          $ 2 fins: as Nn01
@@ -45,8 +45,8 @@ Np17 y1 q vdd vdd pmos_rvt l=20n nfin=1             $ 1 fin: as Np07
 Nn16 y1 x1 n13 vss nmos_rvt l=20n nfin=2            $ 2 fins: evaluation stack
 Nn17 n13 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Nn16
 Np18 sc1 y1 vdd vdd pmos_rvt l=20n nfin=2           $ 2 fins: as Np08
-Nn18 sc1 y1 n14 vss nmos_rvt l=20n nfin=2           $ 2 fins: as Np08
-Nn19 n14 q vss vss nmos_rvt l=20n nfin=2            $ 2 fins: as Np08
+Nn18 sc1 q n14 vss nmos_rvt l=20n nfin=2            $ 2 fins: clock switch next to the output, so the held node does not see its swing
+Nn19 n14 y1 vss vss nmos_rvt l=20n nfin=2           $ 2 fins: as Nn18
 
 * complements of the count
 Npi1 sc0n sc0 vdd vdd pmos_rvt l=20n nfin=2         $ 2 fins: sc0n reaches two gates and mc

@@ -190,7 +190,8 @@ def test_run_deck_retries_only_on_time_step(monkeypatch, tmp_path):
     def fake_run(text, workdir, name):
         calls.append(text)
         if len(calls) == 1:
-            raise common.ngspice.SimulationError("x.log: doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+            (tmp_path / "x.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+            raise common.ngspice.SimulationError("x.log: ngspice exited with 1")
         return "log"
 
     monkeypatch.setattr(common.ngspice, "run", fake_run)
@@ -220,3 +221,27 @@ def test_run_deck_does_not_retry_other_errors(monkeypatch, tmp_path):
     assert len(calls) == 1
     with pytest.raises(common.BenchError):
         common.run_deck("title\n.tran 1p 10n\n", tmp_path, "x")
+
+
+def test_hold_levels_change_and_margin():
+    import divider_leakage as leakage
+
+    time = np.linspace(0.0, 10e-9, 101)
+    columns = {
+        "high": np.linspace(0.70, 0.60, 101),
+        "low": np.linspace(0.00, 0.02, 101),
+    }
+    change, margin, node = leakage.hold_levels(time, columns, 1e-9, 9e-9, 0.7)
+    assert change == pytest.approx(0.08, abs=1e-9)
+    assert margin == pytest.approx(0.60 + 0.01 - 0.35, abs=0.011)
+    assert node == "high"
+    columns = {"low": columns["low"], "high": columns["high"]}
+    assert leakage.hold_levels(time, columns, 1e-9, 9e-9, 0.7)[2] == "high"
+
+
+def test_hold_levels_empty_window_fails():
+    import divider_leakage as leakage
+
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(common.BenchError):
+        leakage.hold_levels(time, {"x": np.zeros_like(time)}, 2e-9, 3e-9, 0.7)

@@ -115,3 +115,48 @@ def test_measure_fails_on_garbled_file(tmp_path):
     segments, windows = prescaler.phases([6.9e9])
     with pytest.raises((ngspice.SimulationError, ValueError)):
         prescaler.measure(tmp_path / "p.dat", 0.665, windows, 1e-9)
+
+
+def test_cycles_to_legal_finds_the_cycle():
+    import prescaler_states as states
+
+    trace = [(0, 1, 0), (0, 0, 1), (1, 0, 0), (1, 1, 0), (0, 1, 1), (0, 0, 1), (1, 0, 0), (1, 1, 0)]
+    assert states.cycles_to_legal(trace, states.CYCLE4) == 1
+    assert states.cycles_to_legal(trace[1:], states.CYCLE4) == 0
+
+
+def test_cycles_to_legal_rejects_the_wrong_modulus():
+    import prescaler_states as states
+
+    trace = [(1, 0, 0), (1, 1, 0), (0, 1, 1), (0, 0, 1), (1, 0, 0), (1, 1, 0), (0, 1, 1), (0, 0, 1)]
+    assert states.cycles_to_legal(trace, states.CYCLE5) is None
+    stuck = [(1, 0, 1)] * 8
+    assert states.cycles_to_legal(stuck, states.CYCLE4) is None
+
+
+def test_cycles_to_hold():
+    import prescaler_states as states
+
+    assert states.cycles_to_hold([(1, 0, 0), (1, 1, 0), (0, 1, 1), (0, 1, 1), (0, 1, 1)]) == 2
+    assert states.cycles_to_hold([(0, 1, 1), (0, 0, 1), (0, 1, 1), (0, 0, 1)]) is None
+
+
+def test_sampled_states_reads_levels_at_falling_edges():
+    import prescaler_states as states
+
+    time = np.linspace(0.0, 1e-9, 10001)
+    clk = np.where((time > 0.2e-9) & ((time - 0.2e-9) % 0.2e-9 < 0.1e-9), 0.7, 0.0)
+    a = np.where(time > 0.25e-9, 0.7, 0.0)
+    b = np.zeros_like(time)
+    c = np.where(time > 0.45e-9, 0.7, 0.0)
+    read = states.sampled_states(time, clk, a, b, c)
+    assert read[:3] == [(0, 0, 0), (1, 0, 0), (1, 0, 1)]
+
+
+def test_sampled_states_needs_a_clock():
+    import prescaler_states as states
+
+    time = np.linspace(0.0, 1e-9, 101)
+    flat = np.zeros_like(time)
+    with pytest.raises(common.BenchError):
+        states.sampled_states(time, flat, flat, flat, flat)
