@@ -20,7 +20,7 @@ SOURCE_EDGE = 10e-12
 
 # ngspice stopped with "timestep too small" at 5 ps on these decks, and now and then at 3 ps
 MAX_STEP = "3p"
-RETRY_STEPS = ["2.5p", "2p"]
+RETRY_STEPS = ["2.5p", "2p", "1.5p"]
 
 KIT_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
 
