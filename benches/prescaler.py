@@ -11,7 +11,7 @@ import waves
 FREQUENCY = 6.9e9
 PERIODS = 10
 SETTLE_PERIODS = 2
-SWEEP = [6.9e9, 9.0e9, 11.0e9, 13.0e9, 15.0e9, 17.0e9, 19.0e9]
+SWEEP = [6.9e9, 9.0e9, 12.0e9, 15.0e9, 18.0e9, 21.0e9, 24.0e9, 27.0e9, 30.0e9]
 START = 0.3e-9
 HOLD = 0.6e-9
 VECTORS = ["clk", "q", "mc", "sync"]
