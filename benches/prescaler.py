@@ -79,8 +79,10 @@ wrdata prescaler.dat {" ".join(f"v({name})" for name in VECTORS)}
     return text, windows, stop
 
 
-def measure(path, vdd, windows, stop):
-    """Mean input edges per output period in each window, as (frequency, expected, measured)."""
+def measure(path, vdd, windows, stop, strict=True):
+    """Mean input edges per output period in each window, as (frequency, expected, measured).
+
+    With strict off, a window with too few output periods reads as nan, a miss, instead of failing the run."""
     time, columns = ngspice.read_wrdata(path, VECTORS)
     common.check_finished(time, stop)
     clock = waves.crossings(time, columns["clk"], vdd / 2, "rise")
@@ -88,9 +90,14 @@ def measure(path, vdd, windows, stop):
     results = []
     for frequency, ratio, _, start, end in windows:
         settled = start + SETTLE_PERIODS * ratio / frequency
-        value, count = common.mean_ratio(clock, output, settled, end)
-        if count < PERIODS - 2:
-            raise common.BenchError(f"only {count} output periods at {frequency / 1e9:.2f} GHz")
+        try:
+            value, count = common.mean_ratio(clock, output, settled, end)
+            if count < PERIODS - 2:
+                raise common.BenchError(f"only {count} output periods at {frequency / 1e9:.2f} GHz")
+        except common.BenchError:
+            if strict:
+                raise
+            value = float("nan")
         results.append((frequency, ratio, value))
     return results
 
@@ -106,11 +113,11 @@ def fmax(results):
     return best
 
 
-def simulate(corner, name, netlist, frequencies):
+def simulate(corner, name, netlist, frequencies, strict=True):
     text, windows, stop = deck(f"prescaler {name}", netlist, corner, frequencies)
     workdir = corner["dir"] / name
     common.run_deck(text, workdir, name)
-    return measure(workdir / "prescaler.dat", corner["vdd"], windows, stop)
+    return measure(workdir / "prescaler.dat", corner["vdd"], windows, stop, strict)
 
 
 def main():
@@ -132,7 +139,7 @@ def main():
         print(f"seed {seed}: {count} devices, divide by {ratios[4]:.4f} and {ratios[5]:.4f}", flush=True)
 
     # sweep the nominal netlist upward for the speed margin
-    sweep = simulate(corner, "sweep", corner["netlist"], SWEEP)
+    sweep = simulate(corner, "sweep", corner["netlist"], SWEEP, strict=False)
     for frequency, ratio, value in sweep:
         print(f"sweep {frequency / 1e9:.1f} GHz, mc for {ratio}: {value:.4f}", flush=True)
     highest = fmax(sweep)

@@ -160,3 +160,15 @@ def test_sampled_states_needs_a_clock():
     flat = np.zeros_like(time)
     with pytest.raises(common.BenchError):
         states.sampled_states(time, flat, flat, flat, flat)
+
+
+def test_measure_marks_a_missing_window_as_a_miss(tmp_path):
+    segments, windows = prescaler.phases([6.9e9])
+    stop = windows[-1][4] + 0.2e-9
+    time = np.linspace(0.0, stop, 20000)
+    clock = np.where((time * 6.9e9) % 1.0 < 0.5, 0.665, 0.0)
+    zeros = np.zeros_like(time)
+    write_wrdata(tmp_path / "p.dat", time, [clock, zeros, zeros, zeros])
+    results = prescaler.measure(tmp_path / "p.dat", 0.665, windows, stop, strict=False)
+    assert all(np.isnan(value) for _, _, value in results)
+    assert prescaler.fmax(results) is None

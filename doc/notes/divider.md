@@ -119,7 +119,16 @@ gates of the counter clock inputs (26 NMOS and 18 PMOS fins), with `mc` low and 
 each, on seeds 1 to 8. The ratio is averaged over the last 8 periods of each. A further run without mismatch
 steps the clock from 6.9 to 19 GHz to find the highest frequency at which both ratios hold.
 
-PRESCALER_TABLE
+| Run | Corner | Temperature | div4 | div5 | fmax_ghz | CPU minutes |
+|---|---|---|---|---|---|---|
+| `signoff sim ... prescaler --corner slow` | slow, 0.665 V | -40 C | 4 | 5 | 24 | 1.7 |
+| `signoff sim ... prescaler --corner slow` | slow, 0.665 V | 125 C | 4 | 5 | 21 | 1.6 |
+| same script, cwire = 0.3 fF | slow, 0.665 V | -40 C | 4 | 5 | 21 | 2.1 |
+| same script, cwire = 0.3 fF | slow, 0.665 V | 125 C | 4 | 5 | 18 | 2.2 |
+
+Doubling every wire load lowers the highest working frequency from 24 to 21 GHz cold and from 21 to 18 GHz hot,
+still 2.6 times the 6.9 GHz of the specification. `fmax_ghz` is the last step of the sweep at which both ratios
+are exact; it includes the bench's kit inverters in front of `clk`.
 
 The divider bench (`benches/divider.py`) re-aligns the divider once for each N from 12 to 23 on seed 1, with the
 clock at N x 250 MHz. It holds `sync` high for 12 `clk` periods, releases it 20 ps after a ref edge (the logic's
@@ -129,7 +138,19 @@ given from one reference period after the ref edge. `realign_steps` is that offs
 the 20-step lock offset, so 0 is the lock point and negative means early. `mc_settle_ps` is the longest delay from
 a `q` edge to the `mc` fall it causes, against the 290 ps allowed at 6.9 GHz.
 
-DIVIDER_TABLE
+| Corner | Temperature | ratio_err | ratio_err_6g9 | First `div` edge, N = 12 to 23 (ps) | realign_steps, worst | mc_settle_ps | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt, 0.70 V | -40 C | 0 | | 55.3 to 55.8 | -10.8 | 24.1 | 7.9 |
+| tt, 0.70 V | 125 C | 0 | | 59.5 to 60.5 | -10.1 | 27.2 | 7.9 |
+| slow, 0.665 V | -40 C | 0 | 0 | 63.0 to 63.9 | -12.1 | 30.3 | 8.5 |
+| slow, 0.665 V | 125 C | 0 | 0 | 68.4 to 69.6 | -11.5 | 34.2 | 7.2 |
+| fast, 0.735 V | -40 C | 0 | | 49.6 to 50.2 | -9.0 | 19.5 | 13.4 |
+| fast, 0.735 V | 125 C | 0 | | 53.4 to 54.2 | -8.1 | 22.2 | 7.2 |
+
+These runs used the divider bench script outside `signoff`, with a header and netlist written as `signoff`
+writes them, because the bench also lists the tdc cell, which is not yet in this tree. The fast, -40 C run needed
+five repeats at a smaller step (see Design failures), which took it over its 10 CPU-minute budget. On seeds 2
+to 8 the first `div` edge at N = 23 moves by up to 4 ps from seed 1.
 
 The first `div` edge moves by under 1.2 ps over N at each corner, so the count from the release does not depend
 on N. The centre of the release window is that figure, and its ends lie half a `clk` period either side.
@@ -156,17 +177,17 @@ therefore the limit at this corner. The script prints `counter_leakage_failures 
 - The three cells hold 192 FinFETs with their kit inverters, over the aim of 150. The freeze logic (the h
   flip-flop on `q` and its gate) and the two synchroniser stages account for 31 of them.
 - The centre of the re-alignment window lies 8 to 12 TDC steps before the lock point at every corner (with the
-  assumed steps), not on it, because the fixed delay of the `sync` and `div` paths (53 to 69 ps) is shorter than
-  20 steps. Moving it onto the lock point would need 55 to 90 ps of added delay and would push the late end of
+  assumed steps), not on it, because the fixed delay of the `sync` and `div` paths (50 to 70 ps) is shorter than
+  20 steps. Moving it onto the lock point would need 40 to 100 ps of added delay and would push the late end of
   the window further into saturation at low N. With a window one `clk` period wide, the late end at fast and
-  N = 12 reaches about +29 steps, past the +20 at which the TDC saturates, for about one release in eight. At
-  tt and slow the whole window stays unsaturated.
+  N = 12 reaches about +29 steps, past the +20 at which the TDC saturates, for about one release in eight, and
+  N = 12 to 15 are affected. At tt and slow the whole window stays unsaturated for every N.
 - The TDC step is assumed (6 ps at tt, 4.5 ps at fast, 8 ps at slow) until the divider bench is run with the
   tdc cell, which it instantiates when that cell is present.
 - The release path from the second synchroniser stage to the prescaler has half a `clk` period. Re-alignment
   has been simulated up to 5.75 GHz at every corner; at 6.9 GHz only division has been simulated.
 - Mismatch covers every N on seed 1 only. The other seeds run N = 23 (and, at slow, N = 23 at 6.9 GHz), because
-  the full set over eight seeds would cost about 30 CPU-minutes a corner.
+  the full set over eight seeds would cost about 35 CPU-minutes a corner and temperature.
 - Power has not been measured.
 
 ## Design failures
