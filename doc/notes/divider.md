@@ -4,8 +4,8 @@ The feedback divider divides the DCO clock by N = 4P + S, with P = N div 4 (3 to
 It is built from three cells. `prescaler45` divides `clk` by 5 while `mc` is high and by 4 while it is low.
 `swallow` holds `mc` high for the first S prescaler cycles of each output period. `pcounter` counts P prescaler
 cycles, reloads both counters, retimes the terminal count into `div` and handles re-alignment. Both counters are
-clocked directly by the prescaler output `q`, as in the synthesizer of Gómez and Navarro (section 2) without
-their divide-by-8 stage.
+clocked directly by the prescaler output `q`, as in "Implementation of a Programmable High Speed Divider for a 2.4 GHz
+CMOS Integer-N Frequency Synthesizer", section 2, without its divide-by-8 stage.
 
 Every flip-flop is a true single-phase-clock (TSPC) flip-flop of three stages, with the next-state logic merged
 into its first stage. The output of such a flip-flop is the first-stage gate's value at the clock edge, so each
@@ -75,8 +75,8 @@ Two conditions apply:
 - The divider must run free for at least one output period after power-up before the first hold. A `q` edge
   during the supply ramp can set the h flip-flop from an undefined h, and the prescaler then stops before the
   counters are loaded (see Design failures).
-- The hold state is kept by dynamic nodes while `q` stays high. Their leakage is small (see Retention), but a
-  hold much longer than the one measured has not been simulated.
+- The hold state is kept by dynamic nodes while `q` stays high. Their leakage is small (see Own checks), but a
+  hold longer than the 40 ns measured has not been simulated.
 
 ## Ports
 
@@ -117,7 +117,7 @@ kit inverters in place of the TDC input.
 The prescaler bench (`benches/prescaler.py`) runs the prescaler alone at 6.9 GHz, loaded on `q` by the FinFET
 gates of the counter clock inputs (26 NMOS and 18 PMOS fins), with `mc` low and then high for 10 output periods
 each, on seeds 1 to 8. The ratio is averaged over the last 8 periods of each. A further run without mismatch
-steps the clock from 6.9 to 19 GHz to find the highest frequency at which both ratios hold.
+steps the clock from 6.9 to 30 GHz to find the highest frequency at which both ratios hold.
 
 | Run | Corner | Temperature | div4 | div5 | fmax_ghz | CPU minutes |
 |---|---|---|---|---|---|---|
@@ -168,8 +168,8 @@ longest being 101 with `mc` high, which passes through a whole divide-by-5 cycle
 It re-aligns N = 12 and N = 15 once after a 4 ns hold and once after a 40 ns hold, and compares the first `div`
 edge and the following period. Both holds give the same ratio and the same first edge to within 0.1 ps. Over the
 40 ns hold the q-clocked nodes that keep the counter state drift by up to 110 mV, about 3 mV/ns, and the
-closest one (the retiming flip-flop's precharged node) stays 236 mV from vdd/2. A hold of about 100 ns is
-therefore the limit at this corner. The script prints `counter_leakage_failures = 0`,
+closest one (the retiming flip-flop's precharged node) stays 236 mV from vdd/2. At that rate it would reach
+vdd/2 after about 100 ns, which has not been simulated. The script prints `counter_leakage_failures = 0`,
 `counter_hold_change_mv = 109.7` and `counter_hold_margin_mv = 236.5`.
 
 ## Known weak points
@@ -201,8 +201,8 @@ period was wrong. Fix: `syncd` is h and a flip-flop on `q` that samples h, so th
 **Undefined h latched during the supply ramp.** With that fix, the divider bench at fast, 125 C (seed 4) still
 released one output period early, because the only `q` edge before the first hold came during the 100 ps supply
 ramp and latched an undefined h. Fix: none in the circuit. The divider must run free for at least one output
-period before the first hold, which the logic's start-up sequence does, and the divider bench now runs it free
-for 2 ns first.
+period before the first hold, so the logic's start-up sequence must keep `sync` low that long. The divider bench
+now runs it free for 2 ns first.
 
 **Held nodes kicked by the output stage.** The retention check showed the precharged node of the retiming
 flip-flop dropping from 0.74 V to 0.52 V at the loading `q` edge, and then to 0.46 V over a 40 ns hold at fast,
@@ -211,6 +211,8 @@ output. Fix: in every q-clocked flip-flop the clock transistor of the output sta
 the retiming flip-flop's output pull-up went from 3 to 2 fins. The closest held node is now 236 mV from vdd/2
 after 40 ns.
 
-**Simulator stops.** ngspice stopped with "timestep too small" at a node of the first clock inverter with a
-5 ps maximum step, and once (fast, -40 C) with 3 ps. No tolerance or iteration option moved the failure. The
-benches run at 3 ps and repeat a run that stops this way at 2.5 ps and then 2 ps; any other error fails the run.
+**Simulator stops.** ngspice stopped with "timestep too small" with a 5 ps maximum step, and at fast, -40 C
+also with 3 ps (five of eight runs, one of them again at 2.5 ps), each time shortly after a reload edge. The node
+it names is in the first clock inverter, but a plain FinFET inverter or a smooth source there fails at the same
+instant, and neither the integration method nor any tolerance or iteration option moved it. The benches run at
+3 ps and repeat a run that stops this way at 2.5, 2 and 1.5 ps. Any other error fails the run.
