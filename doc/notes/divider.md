@@ -212,7 +212,7 @@ the retiming flip-flop's output pull-up went from 3 to 2 fins. The closest held 
 after 40 ns.
 
 **Simulator stops.** ngspice stopped with "timestep too small" with a 5 ps maximum step, and at fast, -40 C
-also with 3 ps (five of eight runs, one of them again at 2.5 ps), each time shortly after a reload edge. The node
-it names is in the first clock inverter, but a plain FinFET inverter or a smooth source there fails at the same
-instant, and neither the integration method nor any tolerance or iteration option moved it. The benches run at
+also with 3 ps (five of eight runs, one of them again at 2.5 ps). The node it names is in the first clock
+inverter, but in the run examined the stop came just after a reload edge, a plain FinFET inverter there stopped
+at the same instant, and neither the integration method nor any tolerance or iteration option moved it. The benches run at
 3 ps and repeat a run that stops this way at 2.5, 2 and 1.5 ps. Any other error fails the run.
