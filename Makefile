@@ -55,6 +55,13 @@ dco-outbuf:
 	$(PYTHON) benches/dco_outbuf.py
 
 # divider
+.PHONY: prescaler-states counter-leakage
+
+prescaler-states:
+	cd benches && $(PYTHON) prescaler_states.py
+
+counter-leakage:
+	cd benches && $(PYTHON) divider_leakage.py
 
 # tdc
 .PHONY: tdc-netlist tdc-capture
