@@ -22,8 +22,8 @@ BUS_LEVEL = 0.35
 HOLD_WINDOW = 16
 G_NOMINAL = 0.28
 START_ERROR = 10
-SETUP_CYCLES = 14
-RUN_CYCLES = 66
+SETUP_CYCLES = 8
+RUN_CYCLES = 64
 FIRST_SAMPLE = 1
 
 # The Icarus shim of d_cosim reports a step back of the analog time as an error. The
@@ -265,6 +265,74 @@ def dco_codes(settings, netlist_text, workdir, modulus):
     return rng, band, code, slope, low, high
 
 
+def loaded_frequency(settings, netlist, workdir, code, modulus, name, stop=14e-9, window=8e-9):
+    """DCO frequency at one code with its loop loads: output buffer into the tile load and the divider at N."""
+    rng, band, fine = code
+    vdd = settings["vdd"]
+    bits = [(rng >> 1) & 1, rng & 1] + [(band >> bit) & 1 for bit in range(5, -1, -1)]
+    bits += [(fine >> bit) & 1 for bit in range(7, -1, -1)]
+    p, s = modulus // 4, modulus % 4
+    levels = {"p2": (p >> 2) & 1, "p1": (p >> 1) & 1, "p0": p & 1, "s1": (s >> 1) & 1, "s0": s & 1, "sync": 0}
+    lines = [
+        f"DCO at {code} with its loop loads",
+        f".include {settings['header']}",
+        f".include {netlist}",
+        ".options method=trap",
+        "vsupply vdd 0 {vdd}",
+        "xbias ibias vdd 0 dco_bias",
+        f"xdco ibias {CODE_PORTS} clk vdd 0 dco",
+        "xout clk out vdd 0 outbuf",
+        "ctile out 0 30f",
+        "xpre clk mc syncd pq vdd 0 prescaler45",
+        "xswallow pq s1 s0 load mc vdd 0 swallow",
+        "xcount pq clk p2 p1 p0 sync load div syncd vdd 0 pcounter",
+        "cdiv div 0 2f",
+    ]
+    for port, bit in zip(CODE_PORTS.split(), bits):
+        lines.append(f"v{port} {port} 0 {vdd * bit}")
+    for port, bit in levels.items():
+        lines.append(f"v{port} {port} 0 {vdd * bit}")
+    lines += [
+        dco.initial_conditions("xdco", vdd),
+        ".control",
+        f"tran 3p {stop:.4e} uic",
+        "wrdata ring.dat v(xdco.n3)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    ngspice.run("\n".join(lines), workdir, name)
+    time, columns = ngspice.read_wrdata(pathlib.Path(workdir) / "ring.dat", ["v(xdco.n3)"])
+    if time[-1] < 0.999 * stop:
+        raise ngspice.SimulationError(f"{name}: stopped at {time[-1] * 1e9:.2f} ns")
+    ring = columns["v(xdco.n3)"]
+    late = time >= stop - window
+    level = 0.5 * (ring[late].max() + ring[late].min())
+    edges = waves.crossings(time, ring, level, "rise")
+    edges = edges[edges >= stop - window]
+    if edges.size < 10:
+        raise loop_measure.LoopError(f"{name}: only {edges.size} ring edges in the window")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def lock_code(settings, workdir, code, modulus, spread=4):
+    """Fine code, with its fraction, that puts the loaded DCO at N x fref, from two codes around a guess."""
+    rng, band, fine = code
+    target = modulus * REFERENCE_HZ
+    codes = [max(0, fine - spread), min(255, fine + spread)]
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    values = [loaded_frequency(settings, settings["netlist"], workdir / f"fine{c}", (rng, band, c), modulus,
+                               f"fine{c}") for c in codes]
+    slope = (values[1] - values[0]) / (codes[1] - codes[0])
+    if slope <= 0:
+        raise loop_measure.LoopError("the fine code does not raise the loaded DCO's frequency")
+    exact = codes[0] + (target - values[0]) / slope
+    print(f"loaded DCO: {values[0] / 1e9:.5f} GHz at fine {codes[0]}, {values[1] / 1e9:.5f} GHz at fine"
+          f" {codes[1]}; N x fref at fine {exact:.2f}", flush=True)
+    return exact, slope
+
+
 def pick_band(low, high, target, margin=32):
     """Band whose fine range holds target with the code nearest 128, at least margin codes from a rail."""
     low = np.asarray(low, dtype=float)
@@ -313,13 +381,17 @@ def prepare(settings, modulus):
     rng, band, code, slope, low, high = dco_codes(settings, netlist_text, work / "dco", modulus)
     print(f"range {rng}, band {band}, fine {code}, {slope / 1e6:.3f} MHz a code", flush=True)
 
+    # the lock code with the DCO's real loads; a preset off by a code leaves a slow integrator tail
+    exact, slope = lock_code(settings, work / "lock", (rng, band, code), modulus)
+    code = int(round(exact))
+
     print("TDC step", flush=True)
     step = tdc_step_ps(settings, work / "tdc")
     k_code, gain = normalisation(slope, modulus * REFERENCE_HZ, step)
     print(f"step {step:.2f} ps, G {gain:.3f}, k {k_code / 256:.3f}", flush=True)
 
     table = {index: (low[index], high[index]) for index in range(64)}
-    fit = fit_text(table, {band: (slope, code, modulus * REFERENCE_HZ)})
+    fit = fit_text(table, {band: (slope, exact, modulus * REFERENCE_HZ)})
     parameters = {
         "MODE": 2, "N": modulus, "RANGE": rng, "BAND": band, "FINE": code, "K": k_code,
         "STEP_PS": f"{step:.3f}", "CORRECTIONS": 2, "START_ERROR": START_ERROR,

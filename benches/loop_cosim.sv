@@ -94,6 +94,8 @@ module loop_cosim #(
   integer corrected;
   integer error_now;
 
+  // The register writes of the bench run on a 1 GHz reference, which saves simulated time while
+  // the loop is still open; the reference is at 250 MHz from the last write on.
   initial begin
     ref_out = 1'b0;
     shift_ps = 0;
@@ -101,9 +103,9 @@ module loop_cosim #(
     #(REF_START_PS);
     forever begin
       ref_out = 1'b1;
-      #2000;
+      #(ctrl.write_index < 3'd4 ? 500 : 2000);
       ref_out = 1'b0;
-      #(2000 + shift_ps);
+      #((ctrl.write_index < 3'd4 ? 500 : 2000) + shift_ps);
       shift_ps = 0;
     end
   end

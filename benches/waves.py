@@ -16,8 +16,9 @@ def _checked(time, value):
         raise MeasurementError("a waveform needs at least two points")
     if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
         raise MeasurementError("waveform holds a non-finite point")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time must increase")
+    # ngspice may write a time point twice at a breakpoint
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time must not decrease")
     return time, value
 
 

@@ -89,3 +89,11 @@ def test_unknown_edge_fails():
     time, value = sine(1e9)
     with pytest.raises(waves.MeasurementError):
         waves.crossings(time, value, 0.35, "up")
+
+
+def test_repeated_time_point_allowed_but_reversal_fails():
+    time = np.array([0.0, 1.0, 1.0, 2.0])
+    edges = waves.crossings(time, np.array([0.0, 0.0, 1.0, 1.0]), 0.5)
+    assert list(edges) == [1.0]
+    with pytest.raises(waves.MeasurementError):
+        waves.crossings(np.array([0.0, 2.0, 1.0]), np.array([0.0, 1.0, 0.0]), 0.5)
