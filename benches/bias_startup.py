@@ -56,7 +56,7 @@ def check(settings, ramp, workdir):
     workdir = pathlib.Path(workdir).resolve()
     (workdir / "cells.sp").write_text(dco_corner.cells("dco", "dco_bias"))
     kit_path = workdir / "kit_drivers.sp"
-    kit_path.write_text(dco.kit_cells([dco.DRIVER], pathlib.Path(os.environ["PDK_ROOT"], dco.KIT_LIBRARY)))
+    kit_path.write_text(ngspice.kit_cells([dco.DRIVER]))
     text, stop = deck(settings, ramp, kit_path)
     ngspice.run(text, workdir, "startup")
     names = ["v(clk)", "v(ibias)", "v(xbias.n1)", "v(xbias.st)", "v(vdd)"]

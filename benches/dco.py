@@ -21,7 +21,6 @@ PORTS = (
     + [f"fine{bit}" for bit in range(7, -1, -1)]
 )
 FINE_FINGERS = [f"nf{bit}" for bit in range(8)]
-KIT_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
 DRIVER = "INVx1_ASAP7_75t_R"
 SETTLE_S = 80e-12
 SLOW_PORTS = {"band5": 450e-12, "band4": 250e-12, "band3": 120e-12, "fine7": 350e-12, "fine6": 200e-12}
@@ -56,39 +55,6 @@ def driver_groups(codes):
         sequence = tuple(code_bits(code)[port] for code in codes)
         groups.setdefault(sequence, []).append(port)
     return list(groups.items())
-
-
-def kit_cells(names, library):
-    """Subcircuits of kit cells, with their parasitic parts, in the form ngspice reads (N devices, no W)."""
-    text = pathlib.Path(library).read_text()
-    blocks = {
-        match.group(1): match.group(0)
-        for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.M | re.S | re.I)
-    }
-    wanted = []
-
-    def visit(name):
-        if name in wanted:
-            return
-        if name not in blocks:
-            raise BenchError(f"kit cell {name} not found in {library}")
-        wanted.append(name)
-        for line in re.sub(r"\n\+", " ", blocks[name]).splitlines():
-            if line[:1].lower() == "x":
-                for token in reversed(line.split()):
-                    if token in blocks:
-                        visit(token)
-                        break
-
-    for name in names:
-        visit(name)
-    out = []
-    for name in wanted:
-        for line in blocks[name].splitlines():
-            if line[:1] in ("M", "m"):
-                line = "N" + re.sub(r"\s+W=\S+", "", line, flags=re.I)
-            out.append(line)
-    return "\n".join(out) + "\n"
 
 
 # Schedule and deck
@@ -288,8 +254,7 @@ def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="code
     netlist_path.write_text(netlist_text)
     kit_path = workdir / "kit_drivers.sp"
     if not kit_path.exists():
-        library = pathlib.Path(os.environ["PDK_ROOT"], KIT_LIBRARY)
-        kit_path.write_text(kit_cells([DRIVER], library))
+        kit_path.write_text(ngspice.kit_cells([DRIVER], netlist_text))
     windows = schedule(codes, f_guess)
     deck = deck_text(settings, netlist_path, kit_path, codes, windows, f"{name} codes", probes)
     ngspice.run(deck, workdir, name)

@@ -60,7 +60,7 @@ def measure(settings, band, rng, workdir):
     workdir = pathlib.Path(workdir).resolve()
     (workdir / "cells.sp").write_text(dco_corner.cells("dco", "dco_bias", "outbuf"))
     kit_path = workdir / "kit_drivers.sp"
-    kit_path.write_text(dco.kit_cells([dco.DRIVER], pathlib.Path(os.environ["PDK_ROOT"], dco.KIT_LIBRARY)))
+    kit_path.write_text(ngspice.kit_cells([dco.DRIVER]))
     ngspice.run(deck(settings, band, rng, kit_path), workdir, "outbuf")
     time, columns = ngspice.read_wrdata(workdir / "outbuf.dat", ["v(out)", "i(vbuf)"])
     late = time >= 2.5e-9

@@ -100,7 +100,7 @@ def tdc_present(netlist_text):
 def deck(title, netlist, corner, segments, with_tdc, extra=()):
     vdd = corner["vdd"]
     sources, stop = stimulus(segments, vdd)
-    kit = common.kit_cells(["INVx1_ASAP7_75t_R", "INVx3_ASAP7_75t_R"], netlist.read_text())
+    kit = ngspice.kit_cells(["INVx1_ASAP7_75t_R", "INVx3_ASAP7_75t_R"], netlist.read_text())
     taps = " ".join(f"t{index}" for index in range(TDC_TAPS))
     if with_tdc:
         load = f"xtdc ref div sync {taps} sign vdd 0 tdc"

@@ -22,7 +22,6 @@ SOURCE_EDGE = 10e-12
 MAX_STEP = "3p"
 RETRY_STEPS = ["2.5p", "2p", "1.5p"]
 
-KIT_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
 
 
 def clock_edges(segments, start):
@@ -75,34 +74,6 @@ def pwl_text(points):
         raise BenchError("PWL times must not decrease")
     body = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
     return f"pwl({body})"
-
-
-def kit_cells(names, netlist_text, pdk_root=None):
-    """Subcircuits of kit cells (with their parasitic helpers) that the netlist does not already hold."""
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    path = pathlib.Path(pdk_root, KIT_LIBRARY)
-    if not path.is_file():
-        raise BenchError(f"missing {path}")
-    text = path.read_text()
-    blocks = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
-        blocks[match.group(1)] = match.group(0)
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.MULTILINE | re.IGNORECASE))
-    out = []
-    for name in names:
-        if name in defined:
-            continue
-        if name not in blocks:
-            raise BenchError(f"kit cell {name} not found")
-        helpers = [helper for helper in blocks if helper.startswith(f"PM_{name}%")]
-        for block in [blocks[helper] for helper in helpers] + [blocks[name]]:
-            # the kit writes MOSFETs as M lines with W; the OSDI models want N lines sized by nfin
-            block = re.sub(r"^M", "NM", block, flags=re.MULTILINE)
-            block = re.sub(r"\s+W=\S+", "", block)
-            out.append(block)
-    return "\n".join(out) + "\n"
 
 
 def run_deck(text, workdir, name):

@@ -8,6 +8,7 @@ import numpy as np
 
 import divider
 import divider_common as common
+import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ["prescaler45", "swallow", "pcounter"]
@@ -29,7 +30,7 @@ def corner(workdir):
                       ".param rscale=0.8\n.param cscale=0.8\n.param cwire=1.5e-16\n")
     cells = "\n".join((ROOT / f"cells/{name}.sp").read_text() for name in CELLS)
     netlist = workdir / "cells.spice"
-    netlist.write_text(common.kit_cells(["INVx1_ASAP7_75t_R"], "") + cells)
+    netlist.write_text(ngspice.kit_cells(["INVx1_ASAP7_75t_R"], "") + cells)
     return {"name": "fast", "vdd": VDD, "temp": TEMP, "dir": workdir, "header": header, "netlist": netlist}
 
 

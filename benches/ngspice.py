@@ -171,3 +171,50 @@ def cpu_minutes():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     return seconds / 60.0
+
+
+KIT_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
+
+
+def kit_cells(names, netlist_text=""):
+    """Kit cells with their parasitic parts, in the form ngspice reads (N devices, no W), less those that
+    netlist_text already defines.
+
+    Benches under signoff get their kit cells by listing them; checks outside signoff take them here.
+    """
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    library = pathlib.Path(pdk_root, KIT_LIBRARY)
+    if not library.is_file():
+        raise SimulationError(f"missing {library}")
+    text = library.read_text()
+    blocks = {
+        match.group(1): match.group(0)
+        for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends[^\n]*", text, re.M | re.S | re.I)
+    }
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+    wanted = []
+
+    def visit(name):
+        if name in wanted or name.lower() in defined:
+            return
+        if name not in blocks:
+            raise SimulationError(f"kit cell {name} not found in {library}")
+        wanted.append(name)
+        for line in re.sub(r"\n\+", " ", blocks[name]).splitlines():
+            if line[:1].lower() == "x":
+                for token in reversed(line.split()):
+                    if token in blocks:
+                        visit(token)
+                        break
+
+    for name in names:
+        visit(name)
+    out = []
+    for name in reversed(wanted):
+        for line in blocks[name].splitlines():
+            if line[:1] in ("M", "m"):
+                line = "N" + re.sub(r"\s+W=\S+", "", line, flags=re.I)
+            out.append(line)
+    return "\n".join(out) + "\n"

@@ -42,7 +42,7 @@ def deck(title, netlist, corner, frequencies):
     rises, end = common.clock_edges(segments, START)
     stop = end + 0.2e-9
     mc_changes = [(start, level) for _, _, level, start, _ in windows]
-    kit = common.kit_cells(["INVx1_ASAP7_75t_R", "INVx3_ASAP7_75t_R"], netlist.read_text())
+    kit = ngspice.kit_cells(["INVx1_ASAP7_75t_R", "INVx3_ASAP7_75t_R"], netlist.read_text())
     # the kit inverters in front of mc and sync invert, so their sources carry the inverse
     text = f"""{title}
 * include

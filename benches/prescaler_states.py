@@ -29,7 +29,7 @@ def deck(state, mc, sync, stop):
     rises, _ = common.clock_edges([(FREQUENCY, stop - 0.3e-9)], 0.2e-9)
     models = pathlib.Path(os.environ["PDK_ROOT"], "asap7/models/ngspice/7nm_TT.pm")
     cell = ROOT / "cells/prescaler45.sp"
-    kit = common.kit_cells(["INVx1_ASAP7_75t_R", "INVx3_ASAP7_75t_R"], "")
+    kit = ngspice.kit_cells(["INVx1_ASAP7_75t_R", "INVx3_ASAP7_75t_R"], "")
     level = {0: 0.0, 1: VDD}
     return f"""prescaler from state {a}{b}{c}
 * include

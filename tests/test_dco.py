@@ -44,28 +44,6 @@ def test_pwl_drives_the_inverse_level_into_the_kit_inverter():
     assert values[-1] == pytest.approx(0.7)
 
 
-def test_kit_cells_converts_devices_and_pulls_in_parasitic_parts(tmp_path):
-    library = tmp_path / "kit.sp"
-    library.write_text(
-        ".subckt PM_CELL%A vss 1 2\nc1 1 vss 1f\n.ends\n"
-        ".subckt CELL VSS VDD A Y\n"
-        "M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3\n"
-        "x_PM_CELL%A vss A N_1\n+ PM_CELL%A\n"
-        ".ends\n"
-    )
-    text = dco.kit_cells(["CELL"], library)
-    assert "NM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=3" in text
-    assert "W=" not in text
-    assert ".subckt PM_CELL%A" in text
-
-
-def test_kit_cells_fails_on_a_missing_cell(tmp_path):
-    library = tmp_path / "kit.sp"
-    library.write_text(".subckt CELL A Y\n.ends\n")
-    with pytest.raises(dco.BenchError):
-        dco.kit_cells(["INVx1_nokit"], library)
-
-
 # schedule
 
 def test_schedule_windows_follow_each_other_and_hold_the_periods():

@@ -168,22 +168,6 @@ def test_check_finished():
         common.check_finished(np.linspace(0, 5e-9, 11), 10e-9)
 
 
-def test_kit_cells_renames_devices(tmp_path):
-    library = tmp_path / "asap7/netlist"
-    library.mkdir(parents=True)
-    (library / "asap7sc7p5t_28_R.sp").write_text(
-        ".subckt PM_INVx9_ASAP7_75t_R%A vss 1 2\nc1 1 vss 1f\n.ends\n"
-        ".subckt INVx9_ASAP7_75t_R VSS VDD A Y\n"
-        "M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3\n.ends\n"
-    )
-    text = common.kit_cells(["INVx9_ASAP7_75t_R"], "", pdk_root=str(tmp_path))
-    assert "NM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=3" in text
-    assert ".subckt PM_INVx9_ASAP7_75t_R%A" in text
-    assert common.kit_cells(["INVx9_ASAP7_75t_R"], ".subckt INVx9_ASAP7_75t_R VSS VDD A Y\n", pdk_root=str(tmp_path)).strip() == ""
-    with pytest.raises(common.BenchError):
-        common.kit_cells(["nokit_cell"], "", pdk_root=str(tmp_path))
-
-
 def test_run_deck_retries_only_on_time_step(monkeypatch, tmp_path):
     calls = []
 

@@ -139,3 +139,37 @@ def test_gmin_warning_alone_passes_but_failed_operating_point_fails():
     ngspice.check_log("Warning: singular matrix:  check node n1\nNote: gmin stepping completed\n", 0)
     with pytest.raises(ngspice.SimulationError):
         ngspice.check_log("Error: The operating point could not be simulated successfully.\n", 0)
+
+
+def kit_library(root):
+    library = root / "asap7/netlist"
+    library.mkdir(parents=True)
+    (library / "asap7sc7p5t_28_R.sp").write_text(
+        ".subckt PM_CELL%A vss 1 2\nc1 1 vss 1f\n.ends\n"
+        ".subckt CELL VSS VDD A Y\n"
+        "M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3\n"
+        "x_PM_CELL%A vss A N_1\n+ PM_CELL%A\n"
+        ".ends\n"
+    )
+
+
+def test_kit_cells_converts_devices_and_pulls_in_parasitic_parts(tmp_path, monkeypatch):
+    kit_library(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    text = ngspice.kit_cells(["CELL"])
+    assert "NM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=3" in text
+    assert "W=" not in text
+    assert text.index(".subckt PM_CELL%A") < text.index(".subckt CELL")
+
+
+def test_kit_cells_skips_what_the_netlist_defines(tmp_path, monkeypatch):
+    kit_library(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert ngspice.kit_cells(["CELL"], ".subckt cell VSS VDD A Y\n.ends\n").strip() == ""
+
+
+def test_kit_cells_fails_on_a_missing_cell(tmp_path, monkeypatch):
+    kit_library(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.kit_cells(["INVx1_nokit"])
