@@ -39,36 +39,36 @@ pending:
 
 # dco
 .PHONY: dco dco-bare-ring dco-range-hold bias-startup dco-outbuf
-dco:
+dco: setup
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt
 
-dco-range-hold:
+dco-range-hold: setup
 	$(PYTHON) benches/dco_range_hold.py
 
-bias-startup:
+bias-startup: setup
 	$(PYTHON) benches/bias_startup.py
 
-dco-bare-ring:
+dco-bare-ring: setup
 	$(PYTHON) benches/dco_bare_ring.py
 
-dco-outbuf:
+dco-outbuf: setup
 	$(PYTHON) benches/dco_outbuf.py
 
 # divider
 .PHONY: prescaler-states counter-leakage
 
-prescaler-states:
+prescaler-states: setup
 	cd benches && $(PYTHON) prescaler_states.py
 
-counter-leakage:
+counter-leakage: setup
 	cd benches && $(PYTHON) divider_leakage.py
 
 # tdc
 .PHONY: tdc-netlist tdc-capture
-tdc-netlist:
+tdc-netlist: setup
 	$(PYTHON) benches/tdc_netlist.py
 
-tdc-capture:
+tdc-capture: setup
 	$(PYTHON) benches/tdc_capture.py slow fast
 
 # rtl
@@ -86,7 +86,7 @@ rtl:
 	yosys -q -l build/rtl/yosys.log \
 	    -p "read_slang $(RTL) --top $(RTL_TOP); synth -top $(RTL_TOP); check -assert"
 
-rtl-test:
+rtl-test: setup
 	$(PYTHON) -m pytest -v tests/test_rtl.py
 
 cosim-smoke:

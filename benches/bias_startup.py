@@ -43,7 +43,7 @@ def deck(settings, ramp, kit_path):
         "* control",
         ".control",
         "save v(clk) v(ibias) v(xbias.n1) v(xbias.st) v(vdd)",
-        f"tran 5p {stop:.4e} uic",
+        f"tran 2p {stop:.4e} uic",
         "wrdata startup.dat v(clk) v(ibias) v(xbias.n1) v(xbias.st) v(vdd)",
         ".endc",
         ".end",
