@@ -127,8 +127,8 @@ CPU time of one signoff run (one corner and temperature, 8 seeds), from `/usr/bi
 | Check | Make target | Result |
 |---|---|---|
 | bare ring at slow and fast | `make dco-bare-ring` | range 0 spread 1.58 from slow cold to fast hot |
-| range hold over drift | `make dco-range-hold` | not run |
-| bias start-up from 0 V | `make bias-startup` | 3 of 12 cases pass, 9 stop on a time step error |
+| range hold over drift | `make dco-range-hold` | holds at no margin for every process; open |
+| bias start-up from 0 V | `make bias-startup` | starts in all 12 cases |
 | output buffer duty cycle | `make dco-outbuf` | 50.6 to 52.1%, 0.05 to 0.32 mW |
 
 **Bare ring.** `benches/dco_bare_ring.py` removes the bank from the cell and steps the four ranges
@@ -139,18 +139,31 @@ The spread, 1.58, is what the ranges and the bank must cover together; mismatch 
 about 1.5%. The ranges step by 1.12 to 1.17 each.
 
 **Range hold.** `make dco-range-hold` chooses the range at each corner of the temperature and
-supply box and checks the other corners with 32 spare fine codes. It was written but not run, so
-RANGE_MARGIN_BANDS = 3 is not shown to hold over drift. The ring speeds up from hot to cold by about
-5% at a fixed code, and by about 5% over the supply range; the bank spans 3.0 or more at every
-corner, against the 1.92 needed plus drift.
+supply box (-40 and 125 C, 0.665 and 0.735 V, nominal devices) with each margin from 0 to 8 bands,
+and checks every other corner of the box with 32 spare fine codes: the top is band 63 at fine 223
+against 5.75 GHz, the bottom band 0 at fine 32 against 3.0 GHz. The table gives the worst top and
+bottom margin over the box for each process (negative is a miss).
+
+| Margin (bands) | tt top | tt bottom | slow top | slow bottom | fast top | fast bottom |
+|---|---|---|---|---|---|---|
+| 2 | -3.1% | +17.7% | -10.6% | +46.3% | -11.9% | -13.1% |
+| 3 | -3.1% | +7.9% | +3.2% | +46.3% | -11.9% | -13.1% |
+| 6 | -3.1% | +7.9% | +3.2% | +46.3% | +3.5% | -13.1% |
+| 8 | +12.0% | +7.9% | +13.2% | +46.3% | +3.5% | -20.3% |
+
+No margin holds at every process. At the fast process the range that reaches 5.75 GHz at the slow
+end of the box starts above 3.0 GHz at its fast end, so a die that starts cold at high supply and
+drifts hot at low supply, or the reverse, leaves N = 12 or N = 23 out of reach without a new range
+choice. The fix needs more tuning range per range setting (a wider bank) or a range change in
+operation; it is open. The logic and the DCO bench use a margin of 3, which meets the dco rows at
+every corner with the range chosen at that corner. Run on the final design, about 11 CPU-minutes.
 
 **Bias start-up.** `make bias-startup` ramps the supply from 0 V in 2 ns and in 20 ns, with the bias,
 the DCO and static codes, and checks that the bias settles, the start-up branch turns off and `clk`
-runs. At tt hot (2 ns ramp) and slow hot (both ramps) the bias started (header gate 0.13 to 0.15 V,
-start-up node below 20 mV, `clk` at 2.9 to 3.9 GHz). The nine other cases stopped with a time step
-error at the core node `n1` of the bias, 2 to 3 ns into the run, so start-up is not shown there. The
-DCO bench itself starts the bias from 0 V in every transient, and those runs passed at every corner,
-so the bias does start; the failing cases are unexplained and open.
+runs. The bias starts in all 12 cases (tt, slow and fast at -40 and 125 C, both ramps): header gate
+0.13 to 0.21 V, start-up node 14 to 22 mV, `clk` at 2.4 to 5.0 GHz. An earlier version of the check
+ran at a 5 ps time step and 9 of the 12 cases stopped with a time step error at the bias core node;
+at a 2 ps step none does, which matches what notes on this kit's models say about long steps.
 
 **Output buffer.** `make dco-outbuf` drives the buffer from the DCO into 30 fF at band 63 and band 20.
 The duty cycle is 50.6 to 52.1% and the buffer's own supply power 0.05 to 0.32 mW.
