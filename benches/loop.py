@@ -408,6 +408,30 @@ def behavioural_run(settings, prepared, stop):
     return result, report_run("bh", result)
 
 
+def swaps(settings):
+    """The loop on behavioural blocks, then with each block on transistors alone."""
+    stop = (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ
+    prepared = prepare(settings, 12)
+    runs = [
+        ("bh", {"dco": "bh", "div": "bh", "tdc": "bh"}),
+        ("dco", {"dco": "tr", "div": "bh", "tdc": "bh"}),
+        ("div", {"dco": "bh", "div": "tr", "tdc": "bh"}),
+        ("tdc", {"dco": "bh", "div": "bh", "tdc": "tr"}),
+    ]
+    for label, blocks in runs:
+        print(f"{label}: " + ", ".join(f"{block} {kind}" for block, kind in blocks.items()), flush=True)
+        parameters = dict(prepared["parameters"], DCO_BH=int(blocks["dco"] == "bh"),
+                          DIV_BH=int(blocks["div"] == "bh"), TDC_BH=int(blocks["tdc"] == "bh"))
+        initial = dco.initial_conditions("xdco", settings["vdd"]) if blocks["dco"] == "tr" else ""
+        before = ngspice.cpu_minutes()
+        result = run_loop(settings, settings["netlist"], settings["dir"] / label, blocks, parameters,
+                          prepared["fit"], stop, initial)
+        figures = report_run(label, result)
+        for name, value in figures.items():
+            print(f"{label}_{name} = {value}")
+        print(f"{label}_cpu_min = {ngspice.cpu_minutes() - before:.2f}", flush=True)
+
+
 def quick(settings):
     stop = (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ
     prepared = prepare(settings, 12)
@@ -476,10 +500,10 @@ def first_tracking_sample(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["settle", "quick"])
+    parser.add_argument("mode", choices=["settle", "quick", "swaps"])
     arguments = parser.parse_args(argv)
     settings = ngspice.corner()
-    {"settle": settle, "quick": quick}[arguments.mode](settings)
+    {"settle": settle, "quick": quick, "swaps": swaps}[arguments.mode](settings)
 
 
 if __name__ == "__main__":

@@ -71,6 +71,8 @@ module loop_cosim #(
       .clk_ref   (din[1]),
       .clk_dco_in(din[3]),
       .use_dco_in(!DCO_BH),
+      .clk_div_in(din[2]),
+      .use_div_in(!DIV_BH),
       .dco_range (ctrl_out[1:0]),
       .dco_band  (ctrl_out[7:2]),
       .dco_fine  (ctrl_out[15:8]),

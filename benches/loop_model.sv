@@ -10,6 +10,8 @@ module loop_model #(
     input  logic        clk_ref,
     input  logic        clk_dco_in,
     input  logic        use_dco_in,
+    input  logic        clk_div_in,
+    input  logic        use_div_in,
     input  logic [1:0]  dco_range,
     input  logic [5:0]  dco_band,
     input  logic [7:0]  dco_fine,
@@ -78,6 +80,7 @@ module loop_model #(
   end
 
   // TDC: quantised delay between the two rising edges, sampled by the later one
+  logic clk_measured;
   realtime ref_time;
   realtime div_time;
   logic ref_seen;
@@ -111,7 +114,9 @@ module loop_model #(
     end
   end
 
-  always @(posedge clk_div) begin
+  assign clk_measured = use_div_in ? clk_div_in : clk_div;
+
+  always @(posedge clk_measured) begin
     if (ref_seen) begin
       tdc_q = thermometer($realtime - ref_time);
       tdc_sign = 1'b1;
