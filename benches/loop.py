@@ -31,6 +31,7 @@ FIRST_SAMPLE = 1
 # step back voids the run.
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
 MAX_REVERSAL_S = 20e-12
+STEPS = (4e-12, 3e-12, 2e-12)
 
 # Monitor outputs of loop_cosim, most significant first as d_cosim lists them
 OUTPUTS = (
@@ -227,12 +228,23 @@ def read_monitor(workdir):
 
 
 def run_loop(settings, netlist, workdir, blocks, parameters, fit, stop, initial=""):
-    """Compile the logic, run one loop deck and return its per-cycle samples."""
+    """Compile the logic, run one loop deck and return its per-cycle samples.
+
+    The kit's models make ngspice give up on the time step now and then; the run is then repeated with a
+    smaller largest step.
+    """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     compile_logic(workdir, parameters, fit)
-    text = deck(settings, netlist, blocks, stop, initial)
-    log = ngspice.run(text, workdir, "loop", allowed=[REVERSAL.pattern])
+    for step in STEPS:
+        text = deck(settings, netlist, blocks, stop, initial, step)
+        try:
+            log = ngspice.run(text, workdir, "loop", allowed=[REVERSAL.pattern])
+            break
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
+                raise
+            print(f"time step failure at a {step * 1e12:g} ps step, run again", flush=True)
     reversals = [float(a) - float(b) for a, b in REVERSAL.findall(log)]
     if reversals and max(reversals) > MAX_REVERSAL_S:
         raise ngspice.SimulationError(f"the logic ran {max(reversals) * 1e12:.1f} ps ahead of the analog time")

@@ -1,0 +1,115 @@
+# sustileclock
+
+sustileclock is an integer-N all-digital PLL that gives one compute tile of a many-core accelerator its own
+clock. From a 250 MHz reference it runs from 3.0 to 5.75 GHz in 250 MHz steps (N = 12 to 23), so that
+voltage and frequency scaling can hop the tile between operating points. A flash TDC compares the reference
+with the divided DCO clock, and control logic clocked by the reference turns the TDC code into range, band
+and fine codes for a three-stage ring DCO. The IP is pre-layout: every analog block is a hand-written SPICE
+subcircuit on the ASAP7 FinFET models at 0.7 V, and the control logic is synthesisable SystemVerilog.
+
+```
+ ref 250 MHz ─────────────►┌─────┐ q[39:0], sign ┌────────────────┐ range[1:0] ┌──────────┐  ┌────────┐
+                           │ tdc │──────────────►│ ctrl (SV, ref) │ band[5:0]  │   dco    │─►│ outbuf │─► tile clock, 30 fF
+              ┌───────────►└─────┘◄─── sync ─────│ PI, search,    │ fine[7:0]  │ 3 stages │  └────────┘
+              │ div                              │ normalise, lock│───────────►│ bank,DAC │
+  ┌──────────┐ ┌──────────┐  ┌─────────────┐     │ seq, regs      │            └────┬─────┘
+  │ pcounter │◄│ swallow  │◄─│ prescaler45 │◄────┼── P[2:0] S[1:0]│     ibias ▲      │ clk (full swing)
+  └──────────┘ └──────────┘mc└─────────────┘◄────┼── sync         │ ┌────────┐│      │
+                                   ▲             └────────────────┘ │dco_bias│┘      │
+                                   └───────────────────────────────────────────────┘
+```
+
+This is the first cut: every block exists as transistors or logic and the whole loop locks on transistors
+at the typical corner. Most rows of the specification are not met or not measured yet; they are listed in
+`signoff/pending`, which CI prints.
+
+## Results
+
+RESULTS_TABLE
+
+## Quick start
+
+You need the tools listed under Requirements. Two commands do everything:
+
+```
+make demo    # set up, then lock the loop at tt with behavioural blocks fitted to transistor runs
+make test    # set up, build the logic, run the unit tests and signoff run on every configuration
+```
+
+`make demo` runs the bench `quick` through `signoff sim` at the typical corner. It first simulates the
+transistor DCO (tuning table of the start-up range, and the lock code for N = 12 with its real loads) and the
+transistor TDC (step), then closes the loop in ngspice with the control logic in Icarus through d_cosim. In
+that run the DCO, the divider and the TDC are behavioural models in the logic simulator, fitted to the
+transistor runs; only the control logic is the product's RTL. It prints the loop's TDC error for every
+reference cycle and ends with `bh_locked = 1`. It takes about 3 CPU-minutes.
+
+`make test` is what CI runs. Its last line is the verdict of `signoff run`: only SIGNOFF PASS is signed
+off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+## Requirements
+
+- `signoff`, the project's sign-off command, on PATH. It judges what the project builds; the project
+  neither wraps nor tests it.
+- ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilator 5 and Yosys with `read_slang`.
+- The ASAP7 kit in `$PDK_ROOT/asap7` (models, BSIM-CMG OSDI module, cell netlists).
+- Python 3.11 with `venv`. `make setup` installs NumPy and pytest from PyPI into `.venv`.
+
+## Interface
+
+The analog top (`cells/top/sustileclock.sp`) and the control logic (`rtl/sustileclock_ctrl.sv`) meet at
+these signals.
+
+| Signal | Direction at the analog top | Domain | Description |
+|---|---|---|---|
+| ref | in | reference | 250 MHz reference, also the logic's clock |
+| range[1:0] | in | static | coarse range, chosen once at start-up |
+| band[5:0] | in | reference | capacitor band, up is faster |
+| fine[7:0] | in | reference | fine DAC code, up is faster, one cycle of loop delay |
+| p[2:0], s[1:0] | in | reference, falling edge | divider setting, N = 4P + S |
+| sync | in | reference | re-alignment: holds the divider and clears the phase detector |
+| q[39:0], sign | out | div | TDC thermometer word and which edge led, stable until the next sample |
+| div | out | DCO | divided clock, rising edge near the reference edge in lock |
+| out | out | DCO | tile clock into 30 fF |
+| vdd, vss | supply | | 0.7 V, 5% either way |
+
+The logic's register map, modes and timing are in `doc/notes/ctrl.md`.
+
+## How it is verified
+
+Each block has a bench under `benches/`, a Python script that writes plain ngspice decks around the netlist
+that `signoff` hands it, runs them, and prints figures. `signoff/sustileclock.toml` lists the cells and the
+benches, and includes the locked limits `signoff/sustileclock.limits.toml` unchanged. The benches run at the
+typical, slow and fast corners, at both temperature ends where a row asks for it, over eight fixed mismatch
+seeds.
+
+| Bench | What it simulates | CPU per run |
+|---|---|---|
+| settle | the whole loop on transistors at tt, N = 12, from codes of a behavioural run | CPU_SETTLE |
+| dco | tuning table of the start-up range, overlap, KDCO, DNL, power | CPU_DCO |
+| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | CPU_PRESCALER |
+| divider | ratio for every N, re-alignment offset in TDC steps | CPU_DIVIDER |
+| tdc | span, step and linearity | CPU_TDC |
+| reset | the logic's reset test in Icarus | under 0.1 minute |
+
+The loop benches (`benches/loop.py`) take each block as behavioural or as transistors, so the loop was
+closed on behavioural blocks first and then one block at a time (`signoff sim signoff/sustileclock.toml
+swaps --corner tt`); `doc/notes/loop.md` records each step. The control logic also has self-checking
+testbenches around a plant written in SystemVerilog (`tests/rtl`), which the unit tests run. Every
+measurement in the benches has unit tests under `tests/`.
+
+Each design failure met so far has a note with its cause and fix under `doc/notes/`, one file a block.
+`doc/design_review.rst` keeps the faults found in the plan by its reviews and what covers each.
+
+CI (`.ci/run`) installs what it uses, runs `make test` in a clean clone and prints `signoff/pending`.
+CI_TIME
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| cells/ | one leaf block a file; `top/` wires them |
+| rtl/ | the control logic, one module a file |
+| benches/ | bench scripts, the co-simulation wrapper and behavioural models of the loop benches |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests; `rtl/` holds the logic's testbenches |
+| doc/ | design notes and the review table |
