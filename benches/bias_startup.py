@@ -54,9 +54,10 @@ def deck(settings, ramp, kit_path):
 def check(settings, ramp, workdir):
     """Bias settled and clock running after the ramp; returns the last-ns figures."""
     workdir = pathlib.Path(workdir).resolve()
-    (workdir / "cells.sp").write_text(dco_corner.cells("dco", "dco_bias"))
+    cells = dco_corner.cells("dco", "dco_bias")
+    (workdir / "cells.sp").write_text(cells)
     kit_path = workdir / "kit_drivers.sp"
-    kit_path.write_text(ngspice.kit_cells([dco.DRIVER]))
+    kit_path.write_text(ngspice.kit_cells([dco.DRIVER], cells))
     text, stop = deck(settings, ramp, kit_path)
     ngspice.run(text, workdir, "startup")
     names = ["v(clk)", "v(ibias)", "v(xbias.n1)", "v(xbias.st)", "v(vdd)"]

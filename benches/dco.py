@@ -1,9 +1,7 @@
 """DCO tuning bench"""
 
 import json
-import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -20,15 +18,31 @@ PORTS = (
     + [f"band{bit}" for bit in range(5, -1, -1)]
     + [f"fine{bit}" for bit in range(7, -1, -1)]
 )
-FINE_FINGERS = [f"nf{bit}" for bit in range(8)]
+BINARY_FINGERS = [f"nl{bit}" for bit in range(4)]
+UNIT_FINGERS = [f"nu{unit}" for unit in range(1, 16)]
+FINE_FINGERS = BINARY_FINGERS + UNIT_FINGERS
 DRIVER = "INVx1_ASAP7_75t_R"
+RING_NODES = ["v(xdco.n1)", "v(xdco.n2)", "v(xdco.n3)"]
+SAVED = ["v(clk)"] + RING_NODES + ["i(vdd)"]
+
 SETTLE_S = 80e-12
-SLOW_PORTS = {"band5": 450e-12, "band4": 250e-12, "band3": 120e-12, "fine7": 350e-12, "fine6": 200e-12}
-PERIODS = 1.5
+RANGE_SETTLE_S = 0.6e-9
+SLOW_PORTS = {"band5": 450e-12, "band4": 250e-12, "band3": 120e-12}
+CELL_SETTLE_S = 40e-12
+PERIODS = 1.25
 EDGE_S = 5e-12
 START_S = 1.5e-9
-SAVED = ["v(clk)", "v(xdco.n3)", "i(vdd)"]
 STEP_S = 5e-12
+
+KICK_FINE = (63, 64, 63, 127, 128, 127, 191, 192, 191)
+KICK_BAND = 63
+KICK_FIRST_S = 8e-9
+KICK_SEGMENT_S = 4e-9
+KICK_GUARD_S = 50e-12
+KICK_SETTLE_S = 0.6e-9
+KICK_SPAN_S = 3e-9
+
+CHECKED_PAIRS = 4
 
 
 class BenchError(RuntimeError):
@@ -48,27 +62,41 @@ def code_bits(code):
     return levels
 
 
-def driver_groups(codes):
-    """Ports that carry the same level sequence share one kit driver; returns (sequence, ports) pairs."""
+def driver_groups(codes, separate=()):
+    """Ports that carry the same level sequence share one kit driver, except those in separate;
+    returns (sequence, ports) pairs."""
     groups = {}
     for port in PORTS:
         sequence = tuple(code_bits(code)[port] for code in codes)
-        groups.setdefault(sequence, []).append(port)
-    return list(groups.items())
+        key = (sequence, port) if port in separate else (sequence, None)
+        groups.setdefault(key, []).append(port)
+    return [(key[0], ports) for key, ports in groups.items()]
+
+
+def cells_switched_on(old, new):
+    """DAC cells that turn on from fine code old to new: thermometer units plus binary bits."""
+    units = max(0, (new >> 4) - (old >> 4))
+    bits = bin(new & ~old & 15).count("1")
+    return units + bits
 
 
 # Schedule and deck
 
 def settle_time(previous, code):
-    """Wait after a code change: the range gates and the large switch gates behind one kit inverter are slow."""
+    """Wait after a code change.
+
+    The range gates and the large band switches behind one kit inverter are slow, and every DAC cell
+    that turns on dumps its gate charge into the bias node, which takes some 100 ps to recover.
+    """
     if previous is None:
         return SETTLE_S
     if previous[0] != code[0]:
-        return 1.0e-9
+        return RANGE_SETTLE_S
     old = code_bits(previous)
     new = code_bits(code)
     extra = [delay for port, delay in SLOW_PORTS.items() if old[port] != new[port]]
-    return SETTLE_S + max(extra, default=0.0)
+    extra.append(CELL_SETTLE_S * cells_switched_on(previous[2], code[2]))
+    return SETTLE_S + min(max(extra), 1.0e-9)
 
 
 def schedule(codes, f_guess, periods=PERIODS):
@@ -106,10 +134,10 @@ def initial_conditions(instance, vdd):
     ])
 
 
-def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes):
+def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes, separate=(), step=STEP_S):
     vdd = settings["vdd"]
     stop = windows[-1][2]
-    groups = driver_groups(codes)
+    groups = driver_groups(codes, separate)
     nets = {port: ports[0] for _, ports in groups for port in ports}
     lines = [
         f"* {title}",
@@ -144,7 +172,7 @@ def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes):
         "* control",
         ".control",
         f"save {saves}",
-        f"tran {STEP_S:.3g} {stop:.6e} uic",
+        f"tran {step:.3g} {stop:.6e} uic",
         f"wrdata {title.split()[0]}.dat {saves}",
         ".endc",
         ".end",
@@ -154,19 +182,25 @@ def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes):
 
 # Measurements
 
-def window_frequency(time, clk, start, stop, level):
-    """Frequency from the last full period inside [start, stop], from rising or falling edges, in Hz."""
+def window_frequency(time, signals, start, stop, levels):
+    """Frequency in Hz from the last full period inside [start, stop].
+
+    Each signal is read at its own level on rising and falling edges; the three ring nodes give six
+    edge streams a period, so a window of 1.2 periods always holds one full period of some stream.
+    The stream with the most periods wins, and of those the one that ends last.
+    """
     best = None
-    for edge in ("rise", "fall"):
-        edges = waves.crossings(time, clk, level, edge)
-        edges = edges[(edges >= start) & (edges <= stop)]
-        if edges.size >= 2:
-            candidate = (edges[-1], edges.size - 1, edges[-1] - edges[0])
-            if best is None or candidate[1] > best[1] or (candidate[1] == best[1] and candidate[0] > best[0]):
-                best = candidate
+    for signal, level in zip(signals, levels):
+        for edge in ("rise", "fall"):
+            edges = waves.crossings(time, signal, level, edge)
+            edges = edges[(edges >= start) & (edges <= stop)]
+            if edges.size >= 2:
+                candidate = (edges.size - 1, edges[-1], edges[-1] - edges[0])
+                if best is None or candidate[:2] > best[:2]:
+                    best = candidate
     if best is None:
-        raise waves.MeasurementError(f"no full period of clk between {start:.4g} and {stop:.4g} s")
-    return best[1] / best[2]
+        raise waves.MeasurementError(f"no full period between {start:.4g} and {stop:.4g} s")
+    return best[0] / best[2]
 
 
 def check_clock(time, clk, ring, vdd, start):
@@ -216,17 +250,77 @@ def band_overlaps(low, high):
     return 100.0 * (high[:-1] - low[1:]) / step
 
 
-def dnl_from_weights(weights):
-    """DNL in LSB of every step of a binary DAC from its bit weights (any unit, LSB first)."""
-    weights = np.asarray(weights, dtype=float)
-    if weights.size < 2 or not np.all(np.isfinite(weights)) or np.any(weights <= 0):
+def pair_figures(low, high, pairs):
+    """Overlap (percent of the step) and relative step of each listed band pair (b, b + 1).
+
+    low and high map a band to its frequency at fine 0 and 255.
+    """
+    overlaps = {}
+    steps = {}
+    for band in pairs:
+        try:
+            f0, f1, top = low[band], low[band + 1], high[band]
+        except KeyError as missing:
+            raise BenchError(f"band pair {band} lacks the frequency of band {missing}") from None
+        if not all(np.isfinite(value) and value > 0 for value in (f0, f1, top)):
+            raise BenchError(f"band pair {band} holds a bad frequency")
+        if f1 <= f0:
+            raise BenchError(f"band {band + 1} at fine 0 is not faster than band {band}")
+        overlaps[band] = 100.0 * (top - f1) / (f1 - f0)
+        steps[band] = f1 / f0 - 1.0
+    return overlaps, steps
+
+
+def checked_pairs(overlaps, steps, count=CHECKED_PAIRS):
+    """Band pairs worth measuring on every sample: the least overlap, the largest steps and the top pair."""
+    if len(overlaps) < 1 or len(steps) < 1:
+        raise BenchError("no band pairs to choose from")
+    by_overlap = sorted(overlaps, key=lambda band: overlaps[band])[:count]
+    by_step = sorted(steps, key=lambda band: -steps[band])[:count]
+    return sorted(set(by_overlap) | set(by_step) | {62})
+
+
+def dac_levels(binary, units):
+    """Output of the segmented DAC at every code from its binary weights (LSB first) and its 15 units,
+    which the thermometer turns on in order."""
+    binary = np.asarray(binary, dtype=float)
+    units = np.asarray(units, dtype=float)
+    if binary.size != 4 or units.size != 15:
+        raise BenchError("the DAC has 4 binary bits and 15 units")
+    if not (np.all(np.isfinite(binary)) and np.all(np.isfinite(units))) or np.any(binary <= 0) or np.any(units <= 0):
         raise BenchError("DAC weights must be positive and finite")
-    codes = np.arange(2 ** weights.size)
-    bits = (codes[:, None] >> np.arange(weights.size)) & 1
-    levels = bits @ weights
-    steps = np.diff(levels)
-    lsb = (levels[-1] - levels[0]) / (codes.size - 1)
-    return steps / lsb - 1.0
+    codes = np.arange(256)
+    low = ((codes[:, None] >> np.arange(4)) & 1) @ binary
+    high = np.concatenate([[0.0], np.cumsum(units)])[codes >> 4]
+    return low + high
+
+
+def dnl(levels):
+    """DNL in LSB of every code step of a DAC from its output levels."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size < 3 or not np.all(np.isfinite(levels)):
+        raise BenchError("DAC levels must be finite and at least three")
+    lsb = (levels[-1] - levels[0]) / (levels.size - 1)
+    if lsb <= 0:
+        raise BenchError("DAC output does not rise over its codes")
+    return np.diff(levels) / lsb - 1.0
+
+
+def phase_kick(edges, step_time, guard=KICK_GUARD_S, settle=KICK_SETTLE_S, span=KICK_SPAN_S):
+    """Phase kick in s of a code step at step_time: the lines fitted to the edge times before and after
+    the step, both continued to the step; positive when the edges come late."""
+    edges = np.asarray(edges, dtype=float)
+    index = np.arange(edges.size)
+    before = (edges > step_time - guard - span) & (edges < step_time - guard)
+    after = (edges > step_time + settle) & (edges < step_time + settle + span)
+    if np.count_nonzero(before) < 4 or np.count_nonzero(after) < 4:
+        raise waves.MeasurementError(f"too few edges around the step at {step_time:.4g} s")
+    if np.any(np.diff(edges) <= 0):
+        raise waves.MeasurementError("edge times must rise")
+    slope_before, offset_before = np.polyfit(index[before], edges[before], 1)
+    slope_after, offset_after = np.polyfit(index[after], edges[after], 1)
+    crossing = (step_time - offset_before) / slope_before
+    return offset_after + slope_after * crossing - step_time
 
 
 def worst(values, pick):
@@ -238,6 +332,17 @@ def worst(values, pick):
 
 # Simulation
 
+def write_inputs(netlist_text, workdir, name):
+    workdir = pathlib.Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    netlist_path = workdir / f"{name}.cells.sp"
+    netlist_path.write_text(netlist_text)
+    kit_path = workdir / "kit_drivers.sp"
+    if not kit_path.exists():
+        kit_path.write_text(ngspice.kit_cells([DRIVER], netlist_text))
+    return workdir, netlist_path, kit_path
+
+
 def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="codes", probes=(), keep=None):
     """Frequency in Hz of each (range, band, fine) code, stepped in one transient through kit inverters.
 
@@ -248,13 +353,7 @@ def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="code
         raise BenchError("no codes to simulate")
     if f_guess is None:
         f_guess = [2.0e9] * len(codes)
-    workdir = pathlib.Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    netlist_path = workdir / f"{name}.cells.sp"
-    netlist_path.write_text(netlist_text)
-    kit_path = workdir / "kit_drivers.sp"
-    if not kit_path.exists():
-        kit_path.write_text(ngspice.kit_cells([DRIVER], netlist_text))
+    workdir, netlist_path, kit_path = write_inputs(netlist_text, workdir, name)
     windows = schedule(codes, f_guess)
     deck = deck_text(settings, netlist_path, kit_path, codes, windows, f"{name} codes", probes)
     ngspice.run(deck, workdir, name)
@@ -264,14 +363,14 @@ def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="code
         raise BenchError(f"{name}: transient stopped at {time[-1]:.4g} s")
     check_clock(time, columns["v(clk)"], columns["v(xdco.n3)"], settings["vdd"], windows[0][1])
 
-    # measure on the ring node: the restorer's self-bias drifts for a few periods after a code change
-    ring = columns["v(xdco.n3)"]
+    # measure on the ring nodes: the restorer's self-bias drifts for a few periods after a code change
     result = []
     missed = []
     for index, (_, start, stop) in enumerate(windows):
         try:
-            level = window_mean(time, ring, start, stop)
-            result.append(window_frequency(time, ring, start, stop, level))
+            signals = [columns[node] for node in RING_NODES]
+            levels = [window_mean(time, signal, start, stop) for signal in signals]
+            result.append(window_frequency(time, signals, start, stop, levels))
         except waves.MeasurementError:
             result.append(float("nan"))
             missed.append(index)
@@ -290,6 +389,42 @@ def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="code
     return result
 
 
+def kick_schedule(fine_codes=KICK_FINE):
+    """Windows of the carry-kick run: a first long segment for the start, then one step every 4 ns."""
+    windows = []
+    start = 0.0
+    for index in range(len(fine_codes)):
+        length = KICK_FIRST_S if index == 0 else KICK_SEGMENT_S
+        windows.append((start, start, start + length))
+        start += length
+    return windows
+
+
+def kicks(settings, netlist_text, workdir, rng, name="kick"):
+    """Phase kick in s of each single-LSB fine step of KICK_FINE at band 63, every fine port on its own
+    kit inverter, as the logic's flip-flops drive them."""
+    codes = [(rng, KICK_BAND, fine) for fine in KICK_FINE]
+    workdir, netlist_path, kit_path = write_inputs(netlist_text, workdir, name)
+    windows = kick_schedule()
+    fine_ports = [f"fine{bit}" for bit in range(8)]
+    deck = deck_text(settings, netlist_path, kit_path, codes, windows, f"{name} carries", (), fine_ports)
+    ngspice.run(deck, workdir, name)
+    time, columns = ngspice.read_wrdata(workdir / f"{name}.dat", SAVED)
+    if time[-1] < windows[-1][2] * 0.999:
+        raise BenchError(f"{name}: transient stopped at {time[-1]:.4g} s")
+    ring = columns["v(xdco.n3)"]
+    late = time >= START_S
+    edges = waves.crossings(time, ring, float(np.mean(ring[late])), "rise")
+    result = []
+    for index in range(1, len(codes)):
+        old, new = KICK_FINE[index - 1], KICK_FINE[index]
+        if abs(new - old) != 1:
+            continue
+        step_time = windows[index][0] + 0.5 * EDGE_S
+        result.append((old, new, phase_kick(edges, step_time)))
+    return result
+
+
 def bank_step(f_high, f_low, distance_high, distance_low):
     """Capacitor step s of a bank with f = f_top / (1 + d s), d bands below the top, from two bands."""
     ratio = f_low / f_high
@@ -305,7 +440,64 @@ def band_guess(f_high, band_high, step, bands, margin=0.95):
     return [margin * top / (1 + (63 - band) * step) for band in bands]
 
 
-def run_seed(settings, netlist_text, workdir, seed):
+def sweep_codes(rng, low_bands, high_bands):
+    """Codes of a table: the fine-0 bands upwards, then the fine-255 bands downwards, so the fine code
+    changes once."""
+    return [(rng, band, 0) for band in sorted(low_bands)] + [(rng, band, 255) for band in sorted(high_bands, reverse=True)]
+
+
+def sample_figures(seed, rng, low, high, pairs, weights, power_w, power_code):
+    """Figures of one sample from its measured bands (dicts band -> Hz at fine 0 and 255)."""
+    _, power_band, power_fine = power_code
+    power_hz = (high if power_fine else low)[power_band]
+    overlaps, steps = pair_figures(low, high, pairs)
+    worst_overlap = min(overlaps, key=lambda band: overlaps[band])
+    largest_step = max(steps, key=lambda band: steps[band])
+    levels = dac_levels(weights[:4], weights[4:])
+    return {
+        "seed": seed,
+        "range": rng,
+        "fine0_hz": {str(band): value for band, value in sorted(low.items())},
+        "fine255_hz": {str(band): value for band, value in sorted(high.items())},
+        "fmin_ghz": low[0] / 1e9,
+        "fmax_ghz": high[63] / 1e9,
+        "overlap_pct": overlaps[worst_overlap],
+        "overlap_band": worst_overlap,
+        "top_step_pct": 100 * steps[largest_step],
+        "top_step_band": largest_step,
+        "fine_range_steps": (high[63] / low[63] - 1) / steps[62],
+        "kdco_mhz": (high[63] - low[63]) / 255 / 1e6,
+        "dnl_lsb": float(np.max(np.abs(dnl(levels)))),
+        "fine_weights_a": list(weights),
+        "power_mw": power_w * 1e3,
+        "power_code": [power_band, power_fine],
+        "power_code_ghz": power_hz / 1e9,
+        "pairs": len(pairs),
+    }
+
+
+def table_run(settings, netlist_text, workdir, name, codes, f_guess):
+    """Frequencies of a table's codes, the finger currents at band 63, fine 255, and the supply power at
+    the code nearest 5.75 GHz."""
+    keep = {}
+    values = frequencies(settings, netlist_text, workdir, codes, f_guess, name, FINE_FINGERS, keep)
+    top = codes.index((codes[0][0], 63, 255))
+    _, start, stop = keep["windows"][top]
+    weights = [
+        abs(window_mean(keep["time"], keep["columns"][f"@n.xdco.{device}[ids]"], start, stop))
+        for device in FINE_FINGERS
+    ]
+    usable = [index for index in range(len(values)) if index not in keep["missed"]]
+    nearest = min(usable, key=lambda index: abs(values[index] - TARGET_HIGH_HZ))
+    _, start, stop = keep["windows"][nearest]
+    power_w = settings["vdd"] * abs(window_mean(keep["time"], keep["columns"]["i(vdd)"], start, stop))
+    low = {code[1]: value for code, value in zip(codes, values) if code[2] == 0}
+    high = {code[1]: value for code, value in zip(codes, values) if code[2] == 255}
+    return low, high, weights, power_w, codes[nearest]
+
+
+def full_sample(settings, netlist_text, workdir, seed):
+    """Range choice, then every band at fine 0 and 255."""
     print(f"seed {seed}: range choice", flush=True)
     check_band = 63 - RANGE_MARGIN_BANDS
     low_band = check_band - 16
@@ -315,53 +507,73 @@ def run_seed(settings, netlist_text, workdir, seed):
     rng = choose_range(range_hz)
     step = bank_step(check_hz[2 * rng], check_hz[2 * rng + 1], 63 - check_band, 63 - low_band)
 
-    print(f"seed {seed}: range {rng}, bands at fine 0 and 255", flush=True)
+    print(f"seed {seed}: range {rng}, every band at fine 0 and 255", flush=True)
     bands = list(range(64))
-    guess = band_guess(check_hz[2 * rng], check_band, step, bands)
-    codes = [(rng, band, 0) for band in bands] + [(rng, band, 255) for band in reversed(bands)]
-    f_guess = guess + [1.05 * value for value in reversed(guess)]
-    keep = {}
-    table_hz = frequencies(settings, netlist_text, workdir, codes, f_guess, f"seed{seed}_table", FINE_FINGERS, keep)
-    low = np.array(table_hz[:64])
-    high = np.array(table_hz[64:][::-1])
+    guess = dict(zip(bands, band_guess(check_hz[2 * rng], check_band, step, bands)))
+    codes = sweep_codes(rng, bands, bands)
+    f_guess = [guess[band] * (1.05 if fine else 1.0) for _, band, fine in codes]
+    low, high, weights, power_w, power_code = table_run(settings, netlist_text, workdir, f"seed{seed}_table", codes, f_guess)
+    figures = sample_figures(seed, rng, low, high, range(63), weights, power_w, power_code)
+    figures["range_check_hz"] = range_hz
+    return figures
 
-    # fine DAC weights from the finger currents at the top band with every finger on
-    _, start, stop = keep["windows"][63]
+
+def checked_sample(settings, netlist_text, workdir, seed, reference):
+    """Range choice and the checked band pairs of the reference sample, in one transient; a second
+    transient when this sample chooses another range."""
+    print(f"seed {seed}: range choice and checked bands", flush=True)
+    check_band = 63 - RANGE_MARGIN_BANDS
+    checks = [(rng, check_band, 128) for rng in range(4)]
+    pairs = reference["checked_pairs"]
+    power_band, power_fine = reference["power_code"]
+    low_bands = {0, 63} | set(pairs) | {band + 1 for band in pairs}
+    high_bands = {63} | set(pairs)
+    (high_bands if power_fine else low_bands).add(power_band)
+
+    def table_codes(rng, scale):
+        codes = sweep_codes(rng, low_bands, high_bands)
+        f_guess = [
+            0.95 * scale * reference["fine255_hz" if fine else "fine0_hz"][str(band)] for _, band, fine in codes
+        ]
+        return codes, f_guess
+
+    rng = reference["range"]
+    codes, f_guess = table_codes(rng, 1.0)
+    check_guess = [0.9 * value for value in reference["range_check_hz"]]
+    keep = {}
+    values = frequencies(settings, netlist_text, workdir, checks + codes, check_guess + f_guess,
+                         f"seed{seed}_checked", FINE_FINGERS, keep)
+    range_hz = values[:4]
+    chosen = choose_range(range_hz)
+    if chosen != rng:
+        print(f"seed {seed}: range {chosen}, not {rng}; checked bands again", flush=True)
+        codes, f_guess = table_codes(chosen, range_hz[chosen] / reference["range_check_hz"][chosen])
+        low, high, weights, power_w, power_code = table_run(
+            settings, netlist_text, workdir, f"seed{seed}_checked_range{chosen}", codes, f_guess)
+    else:
+        low, high, weights, power_w, power_code = table_from_keep(settings, checks, codes, values, keep)
+    figures = sample_figures(seed, chosen, low, high, pairs, weights, power_w, power_code)
+    figures["range_check_hz"] = range_hz
+    return figures
+
+
+def table_from_keep(settings, checks, codes, values, keep):
+    """The table_run results from a transient that began with the range checks."""
+    offset = len(checks)
+    top = offset + codes.index((codes[0][0], 63, 255))
+    _, start, stop = keep["windows"][top]
     weights = [
         abs(window_mean(keep["time"], keep["columns"][f"@n.xdco.{device}[ids]"], start, stop))
         for device in FINE_FINGERS
     ]
-    dnl = dnl_from_weights(weights)
-
-    # supply power in the window nearest 5.75 GHz
-    usable = [index for index in range(len(table_hz)) if index not in keep["missed"]]
-    nearest = min(usable, key=lambda index: abs(table_hz[index] - TARGET_HIGH_HZ))
+    usable = [index for index in range(offset, len(values)) if index not in keep["missed"]]
+    nearest = min(usable, key=lambda index: abs(values[index] - TARGET_HIGH_HZ))
     _, start, stop = keep["windows"][nearest]
     power_w = settings["vdd"] * abs(window_mean(keep["time"], keep["columns"]["i(vdd)"], start, stop))
-
-    overlaps = band_overlaps(low, high)
-    steps = low[1:] / low[:-1] - 1
-    fine_range = high[63] / low[63] - 1
-    return {
-        "seed": seed,
-        "range": rng,
-        "range_check_hz": range_hz,
-        "bank_step": step,
-        "fine0_hz": low.tolist(),
-        "fine255_hz": high.tolist(),
-        "fmin_ghz": low[0] / 1e9,
-        "fmax_ghz": high[63] / 1e9,
-        "overlap_pct": float(np.min(overlaps)),
-        "overlap_band": int(np.argmin(overlaps)),
-        "top_step_pct": 100 * float(np.max(steps)),
-        "top_step_band": int(np.argmax(steps)),
-        "fine_range_steps": fine_range / steps[62],
-        "kdco_mhz": (high[63] - low[63]) / 255 / 1e6,
-        "dnl_lsb": float(np.max(np.abs(dnl))),
-        "fine_weights_a": weights,
-        "power_mw": power_w * 1e3,
-        "power_code_ghz": table_hz[nearest] / 1e9,
-    }
+    table = values[offset:]
+    low = {code[1]: value for code, value in zip(codes, table) if code[2] == 0}
+    high = {code[1]: value for code, value in zip(codes, table) if code[2] == 255}
+    return low, high, weights, power_w, codes[nearest - offset]
 
 
 FIGURES = [
@@ -386,16 +598,39 @@ def summary(samples):
     return figures
 
 
+def worst_kick(steps):
+    """Largest kick magnitude in ps over (old, new, kick in s) steps."""
+    if not steps:
+        raise BenchError("no kick measured")
+    return worst([abs(kick) * 1e12 for _, _, kick in steps], "max")
+
+
 def main():
     settings = ngspice.corner()
     workdir = settings["dir"]
     netlist = settings["netlist"].read_text()
     samples = []
+    kick_steps = []
     for seed in range(1, settings["mcruns"] + 1):
         text, count = ngspice.with_mismatch(netlist, settings["sigvt"], seed)
         print(f"seed {seed}: mismatch on {count} devices", flush=True)
-        samples.append(run_seed(settings, text, workdir, seed))
+        if seed == 1:
+            sample = full_sample(settings, text, workdir, seed)
+            overlaps, steps = pair_figures(
+                {int(band): value for band, value in sample["fine0_hz"].items()},
+                {int(band): value for band, value in sample["fine255_hz"].items()},
+                range(63),
+            )
+            sample["checked_pairs"] = checked_pairs(overlaps, steps)
+            print(f"seed {seed}: carry kicks at band {KICK_BAND}", flush=True)
+            kick_steps = kicks(settings, text, workdir, sample["range"], f"seed{seed}_kick")
+            sample["kicks_ps"] = [[old, new, kick * 1e12] for old, new, kick in kick_steps]
+            reference = sample
+        else:
+            sample = checked_sample(settings, text, workdir, seed, reference)
+        samples.append(sample)
     table = {
+        "generator": "benches/dco.py",
         "corner": settings["name"],
         "temp": settings["temp"],
         "vdd": settings["vdd"],
@@ -403,8 +638,11 @@ def main():
         "samples": samples,
     }
     (pathlib.Path(workdir) / "dco_table.json").write_text(json.dumps(table, indent=1))
-    for name, value in summary(samples).items():
+    figures = summary(samples)
+    figures["kick_ps"] = worst_kick(kick_steps)
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_min = {ngspice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

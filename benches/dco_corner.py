@@ -2,6 +2,9 @@
 
 import os
 import pathlib
+import re
+
+import ngspice
 
 PROCESSES = {
     "tt": {"model": "TT", "rscale": 1.0, "cscale": 1.0, "vdd": 0.70},
@@ -42,6 +45,19 @@ def settings(process, temp, vdd, workdir):
     }
 
 
+def kit_names(text):
+    """Kit cells that a netlist instantiates without defining them."""
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+    used = []
+    for line in text.splitlines():
+        if line[:1] in ("X", "x"):
+            name = line.split()[-1]
+            if "_ASAP7_" in name and name.lower() not in defined and name not in used:
+                used.append(name)
+    return used
+
+
 def cells(*names):
-    """Schematic text of own cells, read from cells/."""
-    return "".join((ROOT / "cells" / f"{name}.sp").read_text() for name in names)
+    """Schematic text of own cells, read from cells/, with the kit cells they instantiate."""
+    text = "".join((ROOT / "cells" / f"{name}.sp").read_text() for name in names)
+    return text + ngspice.kit_cells(kit_names(text), text)

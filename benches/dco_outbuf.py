@@ -42,9 +42,7 @@ def deck(settings, band, rng, kit_path):
         f"Xlow 0 vdd vdd low {dco.DRIVER}",
         "",
         "* initial state, as in the tuning bench",
-        f".ic v(xdco.n1)=0 v(xdco.n2)={settings['vdd']} v(xdco.n3)=0",
-        ".ic " + " ".join(f"v(xdco.b{stage}{bit})={settings['vdd']}" for stage in (1, 2, 3) for bit in range(6)),
-        ".ic " + " ".join(f"v(xdco.dc{stage})={settings['vdd']}" for stage in (1, 2, 3)),
+        dco.initial_conditions("xdco", settings["vdd"]),
         "",
         "* control",
         ".control",
@@ -58,9 +56,10 @@ def deck(settings, band, rng, kit_path):
 
 def measure(settings, band, rng, workdir):
     workdir = pathlib.Path(workdir).resolve()
-    (workdir / "cells.sp").write_text(dco_corner.cells("dco", "dco_bias", "outbuf"))
+    cells = dco_corner.cells("dco", "dco_bias", "outbuf")
+    (workdir / "cells.sp").write_text(cells)
     kit_path = workdir / "kit_drivers.sp"
-    kit_path.write_text(ngspice.kit_cells([dco.DRIVER]))
+    kit_path.write_text(ngspice.kit_cells([dco.DRIVER], cells))
     ngspice.run(deck(settings, band, rng, kit_path), workdir, "outbuf")
     time, columns = ngspice.read_wrdata(workdir / "outbuf.dat", ["v(out)", "i(vbuf)"])
     late = time >= 2.5e-9

@@ -3,21 +3,21 @@
 .subckt dco ibias range1 range0 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 clk vdd vss
 
 * header base finger
-Nd ibias ibias vdd vdd pmos_lvt l=20n nfin=2              $ 2 fins: about 45 uA of bias puts the header gate near 0.12 V
-Nh0 h0 ibias vdd vdd pmos_lvt l=20n nfin=600              $ 600 fins: about a sixth of the finger resistance, so mismatch moves f little
-Rh0 h0 vring {130*rscale}
+Nd ibias ibias vdd vdd pmos_lvt l=20n nfin=4              $ 4 fins: 90 uA puts the header gate near 0.16 V; low impedance for the DAC gate charge
+Nh0 h0 ibias vdd vdd pmos_lvt l=20n nfin=520              $ 520 fins: 11% of the finger resistance, so mismatch moves f little
+Rh0 h0 vring {150*rscale}
 Cwh0 h0 vss {cwire}
 
 * range fingers, gate switched between the bias and vdd
 * A pass device, not a kit inverter, switches each gate: the on level must be the bias, not vss.
 Ngp0 g0 range0 vdd vdd pmos_lvt l=20n nfin=2              $ 2 fins: pull-up only needs to hold the gate
 Ngn0 g0 range0 ibias vss nmos_lvt l=20n nfin=2            $ 2 fins: passes the bias level, static load
-Nh1 h1 g0 vdd vdd pmos_lvt l=20n nfin=168                 $ 0.28 of the base finger, like its resistor
-Rh1 h1 vring {464*rscale}
+Nh1 h1 g0 vdd vdd pmos_lvt l=20n nfin=146                 $ 0.28 of the base finger, like its resistor
+Rh1 h1 vring {533*rscale}
 Ngp1 g1 range1 vdd vdd pmos_lvt l=20n nfin=2              $ 2 fins: pull-up only needs to hold the gate
 Ngn1 g1 range1 ibias vss nmos_lvt l=20n nfin=2            $ 2 fins: passes the bias level, static load
-Nh2 h2 g1 vdd vdd pmos_lvt l=20n nfin=372                 $ 0.62 of the base finger, like its resistor
-Rh2 h2 vring {210*rscale}
+Nh2 h2 g1 vdd vdd pmos_lvt l=20n nfin=324                 $ 0.62 of the base finger, like its resistor
+Rh2 h2 vring {241*rscale}
 Cwg0 g0 vss {cwire}
 Cwg1 g1 vss {cwire}
 Cwh1 h1 vss {cwire}
@@ -27,31 +27,200 @@ Cwh2 h2 vss {cwire}
 Cdec vring vss {0.5p*cscale}
 Cwv vring vss {cwire}
 
-* fine DAC, binary resistor shunt on the ring supply
-Nf0 vring fine0 sf0 vdd pmos_lvt l=20n nfin=3             $ 3 fins a unit: switch is about 5% of the finger resistance
-Nf1 vring fine1 sf1 vdd pmos_lvt l=20n nfin=6             $ scaled with weight, so switch share is equal in every bit
-Nf2 vring fine2 sf2 vdd pmos_lvt l=20n nfin=12            $ scaled with weight
-Nf3 vring fine3 sf3 vdd pmos_lvt l=20n nfin=24            $ scaled with weight
-Nf4 vring fine4 sf4 vdd pmos_lvt l=20n nfin=48            $ scaled with weight
-Nf5 vring fine5 sf5 vdd pmos_lvt l=20n nfin=96            $ scaled with weight
-Nf6 vring fine6 sf6 vdd pmos_lvt l=20n nfin=192           $ scaled with weight
-Nf7 vring fine7 sf7 vdd pmos_lvt l=20n nfin=384           $ scaled with weight
-Rf0 sf0 vss {236k*rscale}
-Rf1 sf1 vss {118k*rscale}
-Rf2 sf2 vss {59k*rscale}
-Rf3 sf3 vss {29.5k*rscale}
-Rf4 sf4 vss {14.75k*rscale}
-Rf5 sf5 vss {7.375k*rscale}
-Rf6 sf6 vss {3.6875k*rscale}
-Rf7 sf7 vss {1.84375k*rscale}
-Cwf0 sf0 vss {cwire}
-Cwf1 sf1 vss {cwire}
-Cwf2 sf2 vss {cwire}
-Cwf3 sf3 vss {cwire}
-Cwf4 sf4 vss {cwire}
-Cwf5 sf5 vss {cwire}
-Cwf6 sf6 vss {cwire}
-Cwf7 sf7 vss {cwire}
+* fine DAC decoder: two kit gate levels on every path, so every cell switches within a few ps
+* inverted thermometers of the upper (row) and lower (column) pairs of the MSBs
+Xr1 vss vdd fine7 fine6 r1n NOR2x1_ASAP7_75t_R
+Xr2 vss vdd fine7 r2n INVx1_ASAP7_75t_R
+Xr3 vss vdd fine7 fine6 r3n NAND2x1_ASAP7_75t_R
+Xc1 vss vdd fine5 fine4 c1n NOR2xp33_ASAP7_75t_R
+Xc2 vss vdd fine5 c2n INVxp33_ASAP7_75t_R
+Xc3 vss vdd fine5 fine4 c3n NAND2xp33_ASAP7_75t_R
+
+* binary bits, inverted
+Xl0 vss vdd fine0 l0n INVxp33_ASAP7_75t_R
+Xl1 vss vdd fine1 l1n INVxp33_ASAP7_75t_R
+Xl2 vss vdd fine2 l2n INVxp33_ASAP7_75t_R
+Xl3 vss vdd fine3 l3n INVxp33_ASAP7_75t_R
+* The row and column nets drive four to eight gates. These capacitors load the binary nets alike,
+* so the binary cells do not switch 20 ps ahead of the units at a carry.
+Cd0 l0n vss {1.2f*cscale}
+Cd1 l1n vss {1.2f*cscale}
+Cd2 l2n vss {1.2f*cscale}
+Cd3 l3n vss {1.2f*cscale}
+
+* thermometer outputs, th(k) high when the MSB code is k or more
+Xt1 vss vdd r1n c1n th1 NAND2xp33_ASAP7_75t_R
+Xt2 vss vdd r1n c2n th2 NAND2xp33_ASAP7_75t_R
+Xt3 vss vdd r1n c3n th3 NAND2xp33_ASAP7_75t_R
+Xt4 vss vdd r1n r2n th4 NAND2xp33_ASAP7_75t_R
+Xt5 r1n vss vdd c1n r2n th5 OAI21xp33_ASAP7_75t_R
+Xt6 r1n vss vdd c2n r2n th6 OAI21xp33_ASAP7_75t_R
+Xt7 r1n vss vdd c3n r2n th7 OAI21xp33_ASAP7_75t_R
+Xt8 vss vdd r2n r3n th8 NAND2xp33_ASAP7_75t_R
+Xt9 r2n vss vdd c1n r3n th9 OAI21xp33_ASAP7_75t_R
+Xt10 r2n vss vdd c2n r3n th10 OAI21xp33_ASAP7_75t_R
+Xt11 r2n vss vdd c3n r3n th11 OAI21xp33_ASAP7_75t_R
+Xt12 vss vdd r3n vss th12 NOR2xp33_ASAP7_75t_R
+Xt13 vss vdd r3n c1n th13 NOR2xp33_ASAP7_75t_R
+Xt14 vss vdd r3n c2n th14 NOR2xp33_ASAP7_75t_R
+Xt15 vss vdd r3n c3n th15 NOR2xp33_ASAP7_75t_R
+
+* binary outputs
+Xm0 vss vdd l0n lsb0 INVxp33_ASAP7_75t_R
+Xm1 vss vdd l1n lsb1 INVxp33_ASAP7_75t_R
+Xm2 vss vdd l2n lsb2 INVxp33_ASAP7_75t_R
+Xm3 vss vdd l3n lsb3 INVxp33_ASAP7_75t_R
+
+* unit cells of 16 LSB: local driver, header finger, resistor
+* The driver's pass device sets the finger gate to the bias, as in the range fingers. Each cell that
+* turns on dumps its gate charge into ibias, which is why the drivers are minimum size.
+Nup1 gu1 th1 vdd vdd pmos_rvt l=20n nfin=1                $ rvt: off before the pass device opens, no crowbar into ibias
+Nun1 gu1 th1 ibias vss nmos_lvt l=20n nfin=1              $ lvt: passes the bias level at the slow corner
+Nu1 hu1 gu1 vdd vdd pmos_lvt l=20n nfin=4                 $ 4 fins: 23% of the finger resistance, light gate
+Ru1 hu1 vring {8.45k*rscale}
+Nup2 gu2 th2 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
+Nun2 gu2 th2 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
+Nu2 hu2 gu2 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
+Ru2 hu2 vring {8.45k*rscale}
+Nup3 gu3 th3 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
+Nun3 gu3 th3 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
+Nu3 hu3 gu3 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
+Ru3 hu3 vring {8.45k*rscale}
+Nup4 gu4 th4 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
+Nun4 gu4 th4 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
+Nu4 hu4 gu4 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
+Ru4 hu4 vring {8.45k*rscale}
+Nup5 gu5 th5 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
+Nun5 gu5 th5 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
+Nu5 hu5 gu5 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
+Ru5 hu5 vring {8.45k*rscale}
+Nup6 gu6 th6 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
+Nun6 gu6 th6 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
+Nu6 hu6 gu6 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
+Ru6 hu6 vring {8.45k*rscale}
+Nup7 gu7 th7 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
+Nun7 gu7 th7 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
+Nu7 hu7 gu7 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
+Ru7 hu7 vring {8.45k*rscale}
+Nup8 gu8 th8 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
+Nun8 gu8 th8 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
+Nu8 hu8 gu8 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
+Ru8 hu8 vring {8.45k*rscale}
+Nup9 gu9 th9 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
+Nun9 gu9 th9 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
+Nu9 hu9 gu9 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
+Ru9 hu9 vring {8.45k*rscale}
+Nup10 gu10 th10 vdd vdd pmos_rvt l=20n nfin=1             $ as unit 1
+Nun10 gu10 th10 ibias vss nmos_lvt l=20n nfin=1           $ as unit 1
+Nu10 hu10 gu10 vdd vdd pmos_lvt l=20n nfin=4              $ as unit 1
+Ru10 hu10 vring {8.45k*rscale}
+Nup11 gu11 th11 vdd vdd pmos_rvt l=20n nfin=1             $ as unit 1
+Nun11 gu11 th11 ibias vss nmos_lvt l=20n nfin=1           $ as unit 1
+Nu11 hu11 gu11 vdd vdd pmos_lvt l=20n nfin=4              $ as unit 1
+Ru11 hu11 vring {8.45k*rscale}
+Nup12 gu12 th12 vdd vdd pmos_rvt l=20n nfin=1             $ as unit 1
+Nun12 gu12 th12 ibias vss nmos_lvt l=20n nfin=1           $ as unit 1
+Nu12 hu12 gu12 vdd vdd pmos_lvt l=20n nfin=4              $ as unit 1
+Ru12 hu12 vring {8.45k*rscale}
+Nup13 gu13 th13 vdd vdd pmos_rvt l=20n nfin=1             $ as unit 1
+Nun13 gu13 th13 ibias vss nmos_lvt l=20n nfin=1           $ as unit 1
+Nu13 hu13 gu13 vdd vdd pmos_lvt l=20n nfin=4              $ as unit 1
+Ru13 hu13 vring {8.45k*rscale}
+Nup14 gu14 th14 vdd vdd pmos_rvt l=20n nfin=1             $ as unit 1
+Nun14 gu14 th14 ibias vss nmos_lvt l=20n nfin=1           $ as unit 1
+Nu14 hu14 gu14 vdd vdd pmos_lvt l=20n nfin=4              $ as unit 1
+Ru14 hu14 vring {8.45k*rscale}
+Nup15 gu15 th15 vdd vdd pmos_rvt l=20n nfin=1             $ as unit 1
+Nun15 gu15 th15 ibias vss nmos_lvt l=20n nfin=1           $ as unit 1
+Nu15 hu15 gu15 vdd vdd pmos_lvt l=20n nfin=4              $ as unit 1
+Ru15 hu15 vring {8.45k*rscale}
+
+* binary cells of 8, 4, 2 and 1 LSB, drivers as in the units
+Nlp3 gl3 lsb3 vdd vdd pmos_rvt l=20n nfin=1               $ as the unit driver
+Nln3 gl3 lsb3 ibias vss nmos_lvt l=20n nfin=1             $ as the unit driver
+Nl3 hl3 gl3 vdd vdd pmos_lvt l=20n nfin=2                 $ 2 fins: half a unit, equal switch share
+Rl3 hl3 vring {16.9k*rscale}
+Nlp2 gl2 lsb2 vdd vdd pmos_rvt l=20n nfin=1               $ as the unit driver
+Nln2 gl2 lsb2 ibias vss nmos_lvt l=20n nfin=1             $ as the unit driver
+Nl2 hl2 gl2 vdd vdd pmos_lvt l=20n nfin=1                 $ 1 fin: a quarter unit, equal switch share
+Rl2 hl2 vring {33.8k*rscale}
+Nlp1 gl1 lsb1 vdd vdd pmos_rvt l=20n nfin=1               $ as the unit driver
+Nln1 gl1 lsb1 ibias vss nmos_lvt l=20n nfin=1             $ as the unit driver
+Nl1 hl1 gl1 vdd vdd pmos_lvt l=20n nfin=1                 $ 1 fin: the least a device takes, so its resistor carries more
+Rl1 hl1 vring {77.6k*rscale}
+Nlp0 gl0 lsb0 vdd vdd pmos_rvt l=20n nfin=1               $ as the unit driver
+Nln0 gl0 lsb0 ibias vss nmos_lvt l=20n nfin=1             $ as the unit driver
+Nl0 hl0 gl0 vdd vdd pmos_lvt l=20n nfin=1                 $ 1 fin: as bit 1
+Rl0 hl0 vring {165.2k*rscale}
+
+* wire load of the DAC nets
+Cwr1n r1n vss {cwire}
+Cwr2n r2n vss {cwire}
+Cwr3n r3n vss {cwire}
+Cwc1n c1n vss {cwire}
+Cwc2n c2n vss {cwire}
+Cwc3n c3n vss {cwire}
+Cwl0n l0n vss {cwire}
+Cwl1n l1n vss {cwire}
+Cwl2n l2n vss {cwire}
+Cwl3n l3n vss {cwire}
+Cwth1 th1 vss {cwire}
+Cwth2 th2 vss {cwire}
+Cwth3 th3 vss {cwire}
+Cwth4 th4 vss {cwire}
+Cwth5 th5 vss {cwire}
+Cwth6 th6 vss {cwire}
+Cwth7 th7 vss {cwire}
+Cwth8 th8 vss {cwire}
+Cwth9 th9 vss {cwire}
+Cwth10 th10 vss {cwire}
+Cwth11 th11 vss {cwire}
+Cwth12 th12 vss {cwire}
+Cwth13 th13 vss {cwire}
+Cwth14 th14 vss {cwire}
+Cwth15 th15 vss {cwire}
+Cwlsb0 lsb0 vss {cwire}
+Cwlsb1 lsb1 vss {cwire}
+Cwlsb2 lsb2 vss {cwire}
+Cwlsb3 lsb3 vss {cwire}
+Cwgu1 gu1 vss {cwire}
+Cwgu2 gu2 vss {cwire}
+Cwgu3 gu3 vss {cwire}
+Cwgu4 gu4 vss {cwire}
+Cwgu5 gu5 vss {cwire}
+Cwgu6 gu6 vss {cwire}
+Cwgu7 gu7 vss {cwire}
+Cwgu8 gu8 vss {cwire}
+Cwgu9 gu9 vss {cwire}
+Cwgu10 gu10 vss {cwire}
+Cwgu11 gu11 vss {cwire}
+Cwgu12 gu12 vss {cwire}
+Cwgu13 gu13 vss {cwire}
+Cwgu14 gu14 vss {cwire}
+Cwgu15 gu15 vss {cwire}
+Cwhu1 hu1 vss {cwire}
+Cwhu2 hu2 vss {cwire}
+Cwhu3 hu3 vss {cwire}
+Cwhu4 hu4 vss {cwire}
+Cwhu5 hu5 vss {cwire}
+Cwhu6 hu6 vss {cwire}
+Cwhu7 hu7 vss {cwire}
+Cwhu8 hu8 vss {cwire}
+Cwhu9 hu9 vss {cwire}
+Cwhu10 hu10 vss {cwire}
+Cwhu11 hu11 vss {cwire}
+Cwhu12 hu12 vss {cwire}
+Cwhu13 hu13 vss {cwire}
+Cwhu14 hu14 vss {cwire}
+Cwhu15 hu15 vss {cwire}
+Cwgl0 gl0 vss {cwire}
+Cwgl1 gl1 vss {cwire}
+Cwgl2 gl2 vss {cwire}
+Cwgl3 gl3 vss {cwire}
+Cwhl0 hl0 vss {cwire}
+Cwhl1 hl1 vss {cwire}
+Cwhl2 hl2 vss {cwire}
+Cwhl3 hl3 vss {cwire}
 
 * ring
 Nrn1 n1 n3 vss vss nmos_lvt l=20n nfin=600                $ 600 fins: holds vring near 0.42 V, so the header sets the current

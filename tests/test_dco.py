@@ -36,6 +36,15 @@ def test_ports_with_equal_sequences_share_a_driver():
     assert by_port["range1"] == (0, 0)
 
 
+def test_separate_ports_get_their_own_driver():
+    codes = [(1, 63, 127), (1, 63, 128)]
+    fine = [f"fine{bit}" for bit in range(8)]
+    shared = dco.driver_groups(codes)
+    apart = dco.driver_groups(codes, fine)
+    assert len(apart) == len(shared) + 6
+    assert all(len(ports) == 1 for _, ports in apart if ports[0] in fine)
+
+
 def test_pwl_drives_the_inverse_level_into_the_kit_inverter():
     windows = [(1e-9, 1.1e-9, 2e-9), (2e-9, 2.1e-9, 3e-9)]
     text = dco.pwl((1, 0), windows, 0.7).split()
@@ -59,8 +68,23 @@ def test_schedule_waits_longer_after_a_range_or_a_large_bit():
     windows = dco.schedule([(1, 31, 0), (1, 32, 0), (2, 32, 0), (2, 33, 0)], [4e9] * 4)
     settles = [measure - start for start, measure, _ in windows]
     assert settles[1] > settles[3]
-    assert settles[2] == pytest.approx(1e-9)
+    assert settles[2] == pytest.approx(dco.RANGE_SETTLE_S)
     assert settles[3] == pytest.approx(dco.SETTLE_S)
+
+
+def test_schedule_waits_for_the_bias_after_many_cells_turn_on():
+    windows = dco.schedule([(1, 63, 0), (1, 63, 255), (1, 63, 0), (1, 63, 1)], [6e9] * 4)
+    settles = [measure - start for start, measure, _ in windows]
+    assert settles[1] > settles[3] > settles[2]
+    assert settles[2] == pytest.approx(dco.SETTLE_S)
+
+
+def test_cells_switched_on_counts_units_and_binary_bits():
+    assert dco.cells_switched_on(0, 255) == 19
+    assert dco.cells_switched_on(127, 128) == 1
+    assert dco.cells_switched_on(128, 127) == 4
+    assert dco.cells_switched_on(255, 0) == 0
+    assert dco.cells_switched_on(64, 63) == 4
 
 
 def test_schedule_rejects_missing_or_bad_guesses():
@@ -74,12 +98,12 @@ def test_schedule_rejects_missing_or_bad_guesses():
 
 def test_window_frequency_of_a_sine():
     time, value = sine(5e9, 4e-9)
-    assert dco.window_frequency(time, value, 1e-9, 1.35e-9, 0.25) == pytest.approx(5e9, rel=1e-4)
+    assert dco.window_frequency(time, [value], 1e-9, 1.35e-9, [0.25]) == pytest.approx(5e9, rel=1e-4)
 
 
 def test_window_frequency_tells_two_rates_apart():
     time, value = sine(3e9, 4e-9)
-    measured = dco.window_frequency(time, value, 0.5e-9, 1.05e-9, 0.25)
+    measured = dco.window_frequency(time, [value], 0.5e-9, 1.05e-9, [0.25])
     assert measured == pytest.approx(3e9, rel=1e-4)
     assert abs(measured - 6e9) > 1e9 and abs(measured - 1.5e9) > 1e9
 
@@ -87,7 +111,18 @@ def test_window_frequency_tells_two_rates_apart():
 def test_window_frequency_needs_a_full_period():
     time, value = sine(2e9, 4e-9)
     with pytest.raises(waves.MeasurementError):
-        dco.window_frequency(time, value, 1e-9, 1.3e-9, 0.25)
+        dco.window_frequency(time, [value], 1e-9, 1.3e-9, [0.25])
+
+
+def test_window_frequency_finds_a_period_in_one_of_three_ring_nodes():
+    frequency = 4e9
+    time = np.linspace(0.0, 4e-9, 80001)
+    nodes = [0.25 + 0.2 * np.sin(2 * np.pi * frequency * time - 2 * np.pi * stage / 3) for stage in range(3)]
+    start = 1e-9 + 0.1 / frequency
+    stop = start + 1.2 / frequency
+    with pytest.raises(waves.MeasurementError):
+        dco.window_frequency(time, nodes[:1], start, stop, [0.25])
+    assert dco.window_frequency(time, nodes, start, stop, [0.25] * 3) == pytest.approx(frequency, rel=1e-4)
 
 
 def test_window_mean_of_a_ramp():
@@ -165,31 +200,138 @@ def test_band_guess_rises_with_the_band_and_meets_the_anchor():
 
 # fine DAC
 
-def test_dnl_of_an_ideal_binary_dac_is_zero():
-    assert np.max(np.abs(dco.dnl_from_weights([2.0**bit for bit in range(8)]))) < 1e-12
+UNIT = 16.0
+BINARY = [1.0, 2.0, 4.0, 8.0]
 
 
-def test_dnl_of_a_heavy_msb_shows_at_the_major_carry():
-    weights = [2.0**bit for bit in range(8)]
-    weights[7] += 1.0
-    dnl = dco.dnl_from_weights(weights)
+def test_dac_levels_of_an_ideal_segmented_dac_count_up():
+    levels = dco.dac_levels(BINARY, [UNIT] * 15)
+    assert levels == pytest.approx(np.arange(256))
+    assert np.max(np.abs(dco.dnl(levels))) < 1e-12
+
+
+def test_dnl_of_a_heavy_unit_shows_at_its_own_step_only():
+    units = [UNIT] * 15
+    units[7] += 1.0
+    dnl = dco.dnl(dco.dac_levels(BINARY, units))
     lsb = 256.0 / 255.0
     assert dnl[127] == pytest.approx(2.0 / lsb - 1.0)
     assert np.argmax(np.abs(dnl)) == 127
+    assert abs(dnl[143]) < 0.01
 
 
-def test_dnl_of_a_reversed_bit_order_is_large():
-    weights = [2.0 ** (7 - bit) for bit in range(8)]
-    assert np.max(np.abs(dco.dnl_from_weights(weights))) > 50
+def test_dnl_of_a_light_binary_msb_shows_at_every_carry():
+    dnl = dco.dnl(dco.dac_levels([1.0, 2.0, 4.0, 7.0], [UNIT] * 15))
+    assert dnl[15] > 0.9 and dnl[127] > 0.9
+    assert dnl[7] < -0.9
 
 
-def test_dnl_rejects_bad_weights():
+def test_dnl_of_a_reversed_binary_order_is_large():
+    assert np.max(np.abs(dco.dnl(dco.dac_levels(BINARY[::-1], [UNIT] * 15)))) > 5
+
+
+def test_dac_levels_and_dnl_reject_bad_input():
     with pytest.raises(dco.BenchError):
-        dco.dnl_from_weights([1.0])
+        dco.dac_levels(BINARY[:3], [UNIT] * 15)
     with pytest.raises(dco.BenchError):
-        dco.dnl_from_weights([1.0, 0.0, 4.0])
+        dco.dac_levels(BINARY, [UNIT] * 14 + [0.0])
     with pytest.raises(dco.BenchError):
-        dco.dnl_from_weights([1.0, float("nan")])
+        dco.dac_levels(BINARY, [UNIT] * 14 + [float("nan")])
+    with pytest.raises(dco.BenchError):
+        dco.dnl([0.0, 1.0, float("nan")])
+    with pytest.raises(dco.BenchError):
+        dco.dnl([2.0, 1.0, 0.0])
+
+
+# carry kick
+
+def ring_edges(period, step_time, new_period, kick, stop=8e-9, first=0.1e-9):
+    """Edge times of a clock whose period changes at step_time, phase continuous, and whose edges after
+    the step come kick late."""
+    phase_at_step = (step_time - first) / period
+    count = int(phase_at_step + (stop - step_time) / new_period)
+    index = np.arange(count + 1)
+    edges = np.where(
+        index <= phase_at_step,
+        first + index * period,
+        step_time + (index - phase_at_step) * new_period + kick,
+    )
+    return edges
+
+
+def test_phase_kick_of_a_clean_frequency_step_is_zero():
+    edges = ring_edges(150e-12, 4.03e-9, 149.9e-12, 0.0)
+    assert dco.phase_kick(edges, 4.03e-9) == pytest.approx(0.0, abs=2e-15)
+
+
+@pytest.mark.parametrize("kick", [0.4e-12, -0.25e-12])
+def test_phase_kick_returns_a_late_kick_positive_and_an_early_one_negative(kick):
+    edges = ring_edges(150e-12, 4.03e-9, 149.9e-12, kick)
+    assert dco.phase_kick(edges, 4.03e-9) == pytest.approx(kick, abs=5e-15)
+
+
+def test_phase_kick_is_not_fooled_by_a_frequency_step_alone():
+    faster = ring_edges(150e-12, 4.03e-9, 140e-12, 0.0)
+    assert abs(dco.phase_kick(faster, 4.03e-9)) < 0.02e-12
+
+
+def test_phase_kick_fails_without_edges_around_the_step():
+    edges = ring_edges(150e-12, 4.03e-9, 150e-12, 0.0)
+    with pytest.raises(waves.MeasurementError):
+        dco.phase_kick(edges[edges < 4e-9], 4.03e-9)
+    with pytest.raises(waves.MeasurementError):
+        dco.phase_kick(edges[::-1], 4.03e-9)
+
+
+def test_kick_schedule_steps_every_four_ns_after_a_longer_start():
+    windows = dco.kick_schedule()
+    starts = [start for start, _, _ in windows]
+    assert len(windows) == len(dco.KICK_FINE)
+    assert starts[1] == pytest.approx(dco.KICK_FIRST_S)
+    assert np.diff(starts[1:]) == pytest.approx([4e-9] * (len(starts) - 2))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_kick_takes_the_largest_magnitude_in_either_order(order):
+    steps = [(127, 128, 0.2e-12), (128, 127, -0.45e-12), (63, 64, 0.3e-12)][::order]
+    assert dco.worst_kick(steps) == pytest.approx(0.45)
+
+
+def test_worst_kick_fails_without_steps():
+    with pytest.raises(dco.BenchError):
+        dco.worst_kick([])
+
+
+# band pairs
+
+def test_pair_figures_of_known_bands():
+    low = {10: 3.00e9, 11: 3.10e9, 12: 3.20e9}
+    high = {10: 3.12e9, 11: 3.25e9}
+    overlaps, steps = dco.pair_figures(low, high, [10, 11])
+    assert overlaps[10] == pytest.approx(20.0)
+    assert overlaps[11] == pytest.approx(50.0)
+    assert steps[10] == pytest.approx(0.1 / 3.0)
+
+
+def test_pair_figures_fail_on_a_missing_band_or_a_band_out_of_order():
+    with pytest.raises(dco.BenchError):
+        dco.pair_figures({10: 3.0e9}, {10: 3.1e9}, [10])
+    with pytest.raises(dco.BenchError):
+        dco.pair_figures({10: 3.1e9, 11: 3.0e9}, {10: 3.2e9}, [10])
+
+
+def test_checked_pairs_hold_the_least_overlap_the_largest_steps_and_the_top():
+    overlaps = {band: 100.0 + band for band in range(63)}
+    overlaps[31] = 20.0
+    steps = {band: 0.01 + 0.0001 * band for band in range(63)}
+    steps[15] = 0.05
+    pairs = dco.checked_pairs(overlaps, steps, count=2)
+    assert pairs == [0, 15, 31, 62]
+
+
+def test_sweep_codes_change_the_fine_code_once():
+    codes = dco.sweep_codes(2, [5, 1, 3], [3, 5])
+    assert codes == [(2, 1, 0), (2, 3, 0), (2, 5, 0), (2, 5, 255), (2, 3, 255)]
 
 
 # worst sample
