@@ -27,12 +27,16 @@ SAVED = ["v(clk)"] + RING_NODES + ["i(vdd)"]
 
 SETTLE_S = 80e-12
 RANGE_SETTLE_S = 0.6e-9
-SLOW_PORTS = {"band5": 450e-12, "band4": 250e-12, "band3": 120e-12}
+# extra waits after a band switch opens (its plate floats and clamps for a while) or closes
+BAND_OFF_SETTLE_S = {"band5": 1.0e-9, "band4": 0.6e-9, "band3": 0.4e-9, "band2": 0.2e-9}
+BAND_ON_SETTLE_S = {"band5": 0.45e-9, "band4": 0.25e-9, "band3": 0.12e-9}
 CELL_SETTLE_S = 40e-12
 PERIODS = 1.25
 EDGE_S = 5e-12
 START_S = 1.5e-9
 STEP_S = 5e-12
+# ngspice gives up on the time step now and then at 5 ps
+RETRY_STEPS_S = (4e-12, 3e-12)
 
 KICK_FINE = (63, 64, 63, 127, 128, 127, 191, 192, 191)
 KICK_BAND = 63
@@ -63,12 +67,16 @@ def code_bits(code):
 
 
 def driver_groups(codes, separate=()):
-    """Ports that carry the same level sequence share one kit driver, except those in separate;
-    returns (sequence, ports) pairs."""
+    """Ports that carry the same level sequence share one kit driver, except the band ports and those in
+    separate; returns (sequence, ports) pairs.
+
+    A shared driver would switch several band switches at once and settle far slower than the bench allows.
+    """
     groups = {}
     for port in PORTS:
         sequence = tuple(code_bits(code)[port] for code in codes)
-        key = (sequence, port) if port in separate else (sequence, None)
+        own = port in separate or port.startswith("band")
+        key = (sequence, port) if own else (sequence, None)
         groups.setdefault(key, []).append(port)
     return [(key[0], ports) for key, ports in groups.items()]
 
@@ -85,8 +93,9 @@ def cells_switched_on(old, new):
 def settle_time(previous, code):
     """Wait after a code change.
 
-    The range gates and the large band switches behind one kit inverter are slow, and every DAC cell
-    that turns on dumps its gate charge into the bias node, which takes some 100 ps to recover.
+    The range gates and the large band switches behind one kit inverter are slow, a band plate that
+    floats after its switch opens takes up to a nanosecond to settle, and every DAC cell that turns on
+    dumps its gate charge into the bias node, which takes some 100 ps to recover.
     """
     if previous is None:
         return SETTLE_S
@@ -94,7 +103,8 @@ def settle_time(previous, code):
         return RANGE_SETTLE_S
     old = code_bits(previous)
     new = code_bits(code)
-    extra = [delay for port, delay in SLOW_PORTS.items() if old[port] != new[port]]
+    extra = [delay for port, delay in BAND_OFF_SETTLE_S.items() if new[port] > old[port]]
+    extra += [delay for port, delay in BAND_ON_SETTLE_S.items() if new[port] < old[port]]
     extra.append(CELL_SETTLE_S * cells_switched_on(previous[2], code[2]))
     return SETTLE_S + min(max(extra), 1.0e-9)
 
@@ -332,6 +342,22 @@ def worst(values, pick):
 
 # Simulation
 
+def run_deck(make_deck, workdir, name):
+    """Run the deck that make_deck(step) gives; after a time-step failure, again at the retry steps."""
+    steps = (STEP_S,) + RETRY_STEPS_S
+    for index, step in enumerate(steps):
+        try:
+            return ngspice.run(make_deck(step), workdir, name)
+        except ngspice.SimulationError as error:
+            log = pathlib.Path(workdir) / f"{name}.log"
+            cause = str(error) + (log.read_text(errors="replace") if log.is_file() else "")
+            if "timestep too small" not in cause.lower() or index == len(steps) - 1:
+                raise
+            print(f"{name}: time step too small at {step * 1e12:g} ps, running again at "
+                  f"{steps[index + 1] * 1e12:g} ps", flush=True)
+    raise BenchError("no step left to try")
+
+
 def write_inputs(netlist_text, workdir, name):
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -355,8 +381,10 @@ def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="code
         f_guess = [2.0e9] * len(codes)
     workdir, netlist_path, kit_path = write_inputs(netlist_text, workdir, name)
     windows = schedule(codes, f_guess)
-    deck = deck_text(settings, netlist_path, kit_path, codes, windows, f"{name} codes", probes)
-    ngspice.run(deck, workdir, name)
+    run_deck(
+        lambda step: deck_text(settings, netlist_path, kit_path, codes, windows, f"{name} codes", probes, step=step),
+        workdir, name,
+    )
     names = SAVED + [f"@n.xdco.{device}[ids]" for device in probes]
     time, columns = ngspice.read_wrdata(workdir / f"{name}.dat", names)
     if time[-1] < windows[-1][2] * 0.999:
@@ -407,8 +435,11 @@ def kicks(settings, netlist_text, workdir, rng, name="kick"):
     workdir, netlist_path, kit_path = write_inputs(netlist_text, workdir, name)
     windows = kick_schedule()
     fine_ports = [f"fine{bit}" for bit in range(8)]
-    deck = deck_text(settings, netlist_path, kit_path, codes, windows, f"{name} carries", (), fine_ports)
-    ngspice.run(deck, workdir, name)
+    run_deck(
+        lambda step: deck_text(settings, netlist_path, kit_path, codes, windows, f"{name} carries", (), fine_ports,
+                               step=step),
+        workdir, name,
+    )
     time, columns = ngspice.read_wrdata(workdir / f"{name}.dat", SAVED)
     if time[-1] < windows[-1][2] * 0.999:
         raise BenchError(f"{name}: transient stopped at {time[-1]:.4g} s")

@@ -20,6 +20,9 @@ Nsn st n1 vss vss nmos_slvt l=20n nfin=4                  $ slvt: pulls st down 
 No ibias n1 vss vss nmos_rvt l=20n nfin=12                $ 12 fins: six times the core current into the header diode
 
 Cwn1 n1 vss {cwire}
+* The header and DAC gates throw their switching charge onto ibias, which the sink couples into n1;
+* this capacitor holds n1, where ngspice otherwise gave up on the time step.
+Cn1 n1 vss {20f*cscale}
 Cwn2 n2 vss {cwire}
 Cws2 s2 vss {cwire}
 Cwst st vss {cwire}

@@ -79,6 +79,36 @@ def test_schedule_waits_for_the_bias_after_many_cells_turn_on():
     assert settles[2] == pytest.approx(dco.SETTLE_S)
 
 
+def test_schedule_waits_longer_when_a_band_switch_opens_than_when_it_closes():
+    windows = dco.schedule([(1, 47, 0), (1, 48, 0), (1, 47, 0)], [4e9] * 3)
+    settles = [measure - start for start, measure, _ in windows]
+    assert settles[1] == pytest.approx(dco.SETTLE_S + dco.BAND_OFF_SETTLE_S["band4"])
+    assert settles[2] == pytest.approx(dco.SETTLE_S + dco.BAND_OFF_SETTLE_S["band3"])
+
+
+def test_run_deck_retries_a_time_step_failure_at_a_smaller_step(monkeypatch, tmp_path):
+    steps = []
+
+    def fake_run(deck, workdir, name):
+        steps.append(float(deck))
+        if len(steps) == 1:
+            raise dco.ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 4e-09")
+        return "log"
+
+    monkeypatch.setattr(dco.ngspice, "run", fake_run)
+    assert dco.run_deck(lambda step: repr(step), tmp_path, "deck") == "log"
+    assert steps == [dco.STEP_S, dco.RETRY_STEPS_S[0]]
+
+
+def test_run_deck_passes_other_failures_on(monkeypatch, tmp_path):
+    def fake_run(deck, workdir, name):
+        raise dco.ngspice.SimulationError("unknown subckt")
+
+    monkeypatch.setattr(dco.ngspice, "run", fake_run)
+    with pytest.raises(dco.ngspice.SimulationError):
+        dco.run_deck(lambda step: repr(step), tmp_path, "deck")
+
+
 def test_cells_switched_on_counts_units_and_binary_bits():
     assert dco.cells_switched_on(0, 255) == 19
     assert dco.cells_switched_on(127, 128) == 1
