@@ -3,7 +3,7 @@
 .subckt dco ibias range1 range0 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 clk vdd vss
 
 * header base finger
-Nd ibias ibias vdd vdd pmos_lvt l=20n nfin=4              $ 4 fins: 90 uA puts the header gate near 0.16 V; low impedance for the DAC gate charge
+Nd ibias ibias vdd vdd pmos_lvt l=20n nfin=2              $ 2 fins: 70 uA puts the header gate near 0.1 V, for a wide overdrive
 Nh0 h0 ibias vdd vdd pmos_lvt l=20n nfin=520              $ 520 fins: 11% of the finger resistance, so mismatch moves f little
 Rh0 h0 vring {150*rscale}
 Cwh0 h0 vss {cwire}
@@ -76,82 +76,82 @@ Xm3 vss vdd l3n lsb3 INVxp33_ASAP7_75t_R
 * turns on dumps its gate charge into ibias, which is why the drivers are minimum size.
 Nup1 gu1 th1 vdd vdd pmos_rvt l=20n nfin=1                $ rvt: off before the pass device opens, no crowbar into ibias
 Nun1 gu1 th1 ibias vss nmos_lvt l=20n nfin=1              $ lvt: passes the bias level at the slow corner
-Nu1 hu1 gu1 vdd vdd pmos_lvt l=20n nfin=4                 $ 4 fins: 23% of the finger resistance, light gate
-Ru1 hu1 vring {8.45k*rscale}
+Nu1 hu1 gu1 vdd vdd pmos_lvt l=20n nfin=8                 $ 8 fins: 10% of the finger resistance, so mismatch moves a unit little
+Ru1 hu1 vring {9.887k*rscale}
 Nup2 gu2 th2 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
 Nun2 gu2 th2 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
-Nu2 hu2 gu2 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
-Ru2 hu2 vring {8.45k*rscale}
+Nu2 hu2 gu2 vdd vdd pmos_lvt l=20n nfin=8                 $ as unit 1
+Ru2 hu2 vring {9.887k*rscale}
 Nup3 gu3 th3 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
 Nun3 gu3 th3 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
-Nu3 hu3 gu3 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
-Ru3 hu3 vring {8.45k*rscale}
+Nu3 hu3 gu3 vdd vdd pmos_lvt l=20n nfin=8                 $ as unit 1
+Ru3 hu3 vring {9.887k*rscale}
 Nup4 gu4 th4 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
 Nun4 gu4 th4 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
-Nu4 hu4 gu4 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
-Ru4 hu4 vring {8.45k*rscale}
+Nu4 hu4 gu4 vdd vdd pmos_lvt l=20n nfin=8                 $ as unit 1
+Ru4 hu4 vring {9.887k*rscale}
 Nup5 gu5 th5 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
 Nun5 gu5 th5 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
-Nu5 hu5 gu5 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
-Ru5 hu5 vring {8.45k*rscale}
+Nu5 hu5 gu5 vdd vdd pmos_lvt l=20n nfin=8                 $ as unit 1
+Ru5 hu5 vring {9.887k*rscale}
 Nup6 gu6 th6 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
 Nun6 gu6 th6 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
-Nu6 hu6 gu6 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
-Ru6 hu6 vring {8.45k*rscale}
+Nu6 hu6 gu6 vdd vdd pmos_lvt l=20n nfin=8                 $ as unit 1
+Ru6 hu6 vring {9.887k*rscale}
 Nup7 gu7 th7 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
 Nun7 gu7 th7 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
-Nu7 hu7 gu7 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
-Ru7 hu7 vring {8.45k*rscale}
+Nu7 hu7 gu7 vdd vdd pmos_lvt l=20n nfin=8                 $ as unit 1
+Ru7 hu7 vring {9.887k*rscale}
 Nup8 gu8 th8 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
 Nun8 gu8 th8 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
-Nu8 hu8 gu8 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
-Ru8 hu8 vring {8.45k*rscale}
+Nu8 hu8 gu8 vdd vdd pmos_lvt l=20n nfin=8                 $ as unit 1
+Ru8 hu8 vring {9.887k*rscale}
 Nup9 gu9 th9 vdd vdd pmos_rvt l=20n nfin=1                $ as unit 1
 Nun9 gu9 th9 ibias vss nmos_lvt l=20n nfin=1              $ as unit 1
-Nu9 hu9 gu9 vdd vdd pmos_lvt l=20n nfin=4                 $ as unit 1
-Ru9 hu9 vring {8.45k*rscale}
+Nu9 hu9 gu9 vdd vdd pmos_lvt l=20n nfin=8                 $ as unit 1
+Ru9 hu9 vring {9.887k*rscale}
 Nup10 gu10 th10 vdd vdd pmos_rvt l=20n nfin=1             $ as unit 1
 Nun10 gu10 th10 ibias vss nmos_lvt l=20n nfin=1           $ as unit 1
-Nu10 hu10 gu10 vdd vdd pmos_lvt l=20n nfin=4              $ as unit 1
-Ru10 hu10 vring {8.45k*rscale}
+Nu10 hu10 gu10 vdd vdd pmos_lvt l=20n nfin=8              $ as unit 1
+Ru10 hu10 vring {9.887k*rscale}
 Nup11 gu11 th11 vdd vdd pmos_rvt l=20n nfin=1             $ as unit 1
 Nun11 gu11 th11 ibias vss nmos_lvt l=20n nfin=1           $ as unit 1
-Nu11 hu11 gu11 vdd vdd pmos_lvt l=20n nfin=4              $ as unit 1
-Ru11 hu11 vring {8.45k*rscale}
+Nu11 hu11 gu11 vdd vdd pmos_lvt l=20n nfin=8              $ as unit 1
+Ru11 hu11 vring {9.887k*rscale}
 Nup12 gu12 th12 vdd vdd pmos_rvt l=20n nfin=1             $ as unit 1
 Nun12 gu12 th12 ibias vss nmos_lvt l=20n nfin=1           $ as unit 1
-Nu12 hu12 gu12 vdd vdd pmos_lvt l=20n nfin=4              $ as unit 1
-Ru12 hu12 vring {8.45k*rscale}
+Nu12 hu12 gu12 vdd vdd pmos_lvt l=20n nfin=8              $ as unit 1
+Ru12 hu12 vring {9.887k*rscale}
 Nup13 gu13 th13 vdd vdd pmos_rvt l=20n nfin=1             $ as unit 1
 Nun13 gu13 th13 ibias vss nmos_lvt l=20n nfin=1           $ as unit 1
-Nu13 hu13 gu13 vdd vdd pmos_lvt l=20n nfin=4              $ as unit 1
-Ru13 hu13 vring {8.45k*rscale}
+Nu13 hu13 gu13 vdd vdd pmos_lvt l=20n nfin=8              $ as unit 1
+Ru13 hu13 vring {9.887k*rscale}
 Nup14 gu14 th14 vdd vdd pmos_rvt l=20n nfin=1             $ as unit 1
 Nun14 gu14 th14 ibias vss nmos_lvt l=20n nfin=1           $ as unit 1
-Nu14 hu14 gu14 vdd vdd pmos_lvt l=20n nfin=4              $ as unit 1
-Ru14 hu14 vring {8.45k*rscale}
+Nu14 hu14 gu14 vdd vdd pmos_lvt l=20n nfin=8              $ as unit 1
+Ru14 hu14 vring {9.887k*rscale}
 Nup15 gu15 th15 vdd vdd pmos_rvt l=20n nfin=1             $ as unit 1
 Nun15 gu15 th15 ibias vss nmos_lvt l=20n nfin=1           $ as unit 1
-Nu15 hu15 gu15 vdd vdd pmos_lvt l=20n nfin=4              $ as unit 1
-Ru15 hu15 vring {8.45k*rscale}
+Nu15 hu15 gu15 vdd vdd pmos_lvt l=20n nfin=8              $ as unit 1
+Ru15 hu15 vring {9.887k*rscale}
 
 * binary cells of 8, 4, 2 and 1 LSB, drivers as in the units
 Nlp3 gl3 lsb3 vdd vdd pmos_rvt l=20n nfin=1               $ as the unit driver
 Nln3 gl3 lsb3 ibias vss nmos_lvt l=20n nfin=1             $ as the unit driver
-Nl3 hl3 gl3 vdd vdd pmos_lvt l=20n nfin=2                 $ 2 fins: half a unit, equal switch share
-Rl3 hl3 vring {16.9k*rscale}
+Nl3 hl3 gl3 vdd vdd pmos_lvt l=20n nfin=4                 $ 4 fins: half a unit, equal switch share
+Rl3 hl3 vring {19.77k*rscale}
 Nlp2 gl2 lsb2 vdd vdd pmos_rvt l=20n nfin=1               $ as the unit driver
 Nln2 gl2 lsb2 ibias vss nmos_lvt l=20n nfin=1             $ as the unit driver
-Nl2 hl2 gl2 vdd vdd pmos_lvt l=20n nfin=1                 $ 1 fin: a quarter unit, equal switch share
-Rl2 hl2 vring {33.8k*rscale}
+Nl2 hl2 gl2 vdd vdd pmos_lvt l=20n nfin=2                 $ 2 fins: a quarter unit, equal switch share
+Rl2 hl2 vring {39.55k*rscale}
 Nlp1 gl1 lsb1 vdd vdd pmos_rvt l=20n nfin=1               $ as the unit driver
 Nln1 gl1 lsb1 ibias vss nmos_lvt l=20n nfin=1             $ as the unit driver
-Nl1 hl1 gl1 vdd vdd pmos_lvt l=20n nfin=1                 $ 1 fin: the least a device takes, so its resistor carries more
-Rl1 hl1 vring {77.6k*rscale}
+Nl1 hl1 gl1 vdd vdd pmos_lvt l=20n nfin=1                 $ 1 fin: an eighth of a unit, equal switch share
+Rl1 hl1 vring {79.1k*rscale}
 Nlp0 gl0 lsb0 vdd vdd pmos_rvt l=20n nfin=1               $ as the unit driver
 Nln0 gl0 lsb0 ibias vss nmos_lvt l=20n nfin=1             $ as the unit driver
-Nl0 hl0 gl0 vdd vdd pmos_lvt l=20n nfin=1                 $ 1 fin: as bit 1
-Rl0 hl0 vring {165.2k*rscale}
+Nl0 hl0 gl0 vdd vdd pmos_lvt l=20n nfin=1                 $ 1 fin: the least a device takes, so its resistor carries more
+Rl0 hl0 vring {166.7k*rscale}
 
 * wire load of the DAC nets
 Cwr1n r1n vss {cwire}

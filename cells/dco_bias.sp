@@ -17,7 +17,7 @@ Nsp3 sp2 vss vdd vdd pmos_rvt l=20n nfin=1                $ weak pull-up
 Nsn st n1 vss vss nmos_slvt l=20n nfin=4                  $ slvt: pulls st down as soon as n1 rises
 
 * output sink into the header diode
-No ibias n1 vss vss nmos_rvt l=20n nfin=12                $ 12 fins: six times the core current into the header diode
+No ibias n1 vss vss nmos_rvt l=20n nfin=10                $ 10 fins: five times the core current into the header diode
 
 Cwn1 n1 vss {cwire}
 * The header and DAC gates throw their switching charge onto ibias, which the sink couples into n1;
