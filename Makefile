@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sustileclock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup demo build rtl test unit signoff pending clean
+.PHONY: all setup demo build rtl test unit signoff pending plots clean
 
 all: build
 
@@ -36,6 +36,10 @@ signoff: setup
 
 pending:
 	@cat signoff/pending
+
+# PNG plots of doc/ from the last signoff run
+plots: setup
+	$(PYTHON) doc/plots.py build/signoff/sustileclock
 
 # dco
 .PHONY: dco dco-bare-ring dco-range-hold bias-startup dco-outbuf
