@@ -33,7 +33,8 @@ BAND_ON_SETTLE_S = {"band5": 0.45e-9, "band4": 0.25e-9, "band3": 0.12e-9}
 CELL_SETTLE_S = 40e-12
 PERIODS = 1.25
 EDGE_S = 5e-12
-START_S = 1.5e-9
+# The bias takes up to 3 ns to start from 0 V at slow, -40 C, so no window opens before 4 ns.
+START_S = 4.0e-9
 STEP_S = 5e-12
 # ngspice gives up on the time step now and then at 5 ps
 RETRY_STEPS_S = (4e-12, 3e-12)
