@@ -37,7 +37,7 @@ EDGE_S = 5e-12
 START_S = 4.0e-9
 STEP_S = 5e-12
 # ngspice gives up on the time step now and then at 5 ps
-RETRY_STEPS_S = (4e-12, 3e-12)
+RETRY_STEPS_S = (4e-12, 3e-12, 2e-12)
 
 KICK_FINE = (63, 64, 63, 127, 128, 127, 191, 192, 191)
 KICK_BAND = 63
