@@ -1,32 +1,26 @@
 """Pulse-swallow divider bench"""
 
-import re
 import sys
 
 import numpy as np
 
 import divider_common as common
 import ngspice
+import tdc
 import waves
 
 REFERENCE = 250e6
 FAST_INPUT = 6.9e9
 DIVISORS = list(range(12, 24))
 EDGE_DIVISORS = [12, 23]
-HOLD_PERIODS = 12
+HOLD_PERIODS = 10
 START = 0.3e-9
 # the divider runs free after power-up before the logic's first re-alignment
 FREE_RUN = 2e-9
-LOCK_STEPS = 20
-TDC_TAPS = 40
 
 # sync leaves the logic's ref-clocked register this long after the ref edge
 SYNC_DELAY = 20e-12
 
-# TDC step assumed per corner until the tdc cell is simulated with the divider
-ASSUMED_STEP = {"tt": 6.0e-12, "fast": 4.5e-12, "slow": 8.0e-12}
-
-# divider input loads: the TDC div input is taken as two kit inverter inputs
 VECTORS = ["clk", "q", "mc", "div", "ref", "sync", "syncd", "load"]
 
 
@@ -50,8 +44,8 @@ class Segment:
         # ref edge just ahead of a clk source edge, so sync arrives half a period before the capture
         self.reference = start + hold_periods * period - 0.02e-9
         self.release = self.reference + SYNC_DELAY
-        # a release that slips by a few clk periods must still leave whole output periods to count
-        wanted = self.reference + (periods + 1) * self.output + 0.2e-9 + 3 * period
+        # a release that slips by a clk period must still leave whole output periods to count
+        wanted = self.reference + (periods + 1) * self.output + 0.2e-9 + period
         self.end = start + np.ceil((wanted - start) / period) * period
 
 
@@ -93,27 +87,19 @@ def stimulus(segments, vdd):
     return "\n".join(sources), stop
 
 
-def tdc_present(netlist_text):
-    return re.search(r"^\.subckt\s+tdc\s", netlist_text, re.MULTILINE | re.IGNORECASE) is not None
-
-
-def deck(title, netlist, corner, segments, with_tdc, extra=()):
+def deck(title, netlist, corner, segments, extra=()):
     vdd = corner["vdd"]
+    probes = VECTORS + list(extra)
     sources, stop = stimulus(segments, vdd)
     kit = ngspice.kit_cells(["INVx1_ASAP7_75t_R", "INVx3_ASAP7_75t_R"], netlist.read_text())
-    taps = " ".join(f"t{index}" for index in range(TDC_TAPS))
-    if with_tdc:
-        load = f"xtdc ref div sync {taps} sign vdd 0 tdc"
-    else:
-        load = "xdl1 0 vdd div divload1 INVx1_ASAP7_75t_R\nxdl2 0 vdd div divload2 INVx1_ASAP7_75t_R"
-    probes = list(VECTORS) + ([f"t{index}" for index in range(TDC_TAPS)] + ["sign"] if with_tdc else []) + list(extra)
+    options, step = common.CHARGE_ATTEMPTS[0]
     text = f"""{title}
 * include
 .include {corner['header']}
 .include {netlist}
 {kit}
 * options
-.options method=trap
+.options {options}
 
 * sources: DCO clock and ref through kit inverters, logic levels into the cells' own kit inverters
 vdd vdd 0 pwl(0 0 100p {vdd})
@@ -123,14 +109,15 @@ xck2 0 vdd clockn clk INVx3_ASAP7_75t_R
 xrf1 0 vdd refsource refn INVx1_ASAP7_75t_R
 xrf2 0 vdd refn ref INVx1_ASAP7_75t_R
 
-* divider
+* divider, with two kit inverters for the TDC's div input
 xpre clk mc syncd q vdd 0 prescaler45
 xswa q s1 s0 load mc vdd 0 swallow
 xpct q clk p2 p1 p0 sync load div syncd vdd 0 pcounter
-{load}
+xdl1 0 vdd div divload1 INVx1_ASAP7_75t_R
+xdl2 0 vdd div divload2 INVx1_ASAP7_75t_R
 
 * control
-.tran {common.MAX_STEP} {stop:.6g} uic
+.tran {step} {stop:.6g} uic
 .control
 run
 wrdata divider.dat {" ".join(f"v({name})" for name in probes)}
@@ -147,20 +134,47 @@ def first_after(edges, time):
     return float(later[0])
 
 
-def tdc_code(columns, time, at, vdd):
-    """Error code e of the TDC word read at time at: m - 20 if ref led, -m - 20 if div led."""
-    index = int(np.searchsorted(time, at))
-    if index >= time.size:
-        raise common.BenchError("TDC read after the end of the run")
-    ones = sum(columns[f"t{tap}"][index] > vdd / 2 for tap in range(TDC_TAPS))
-    return ones - LOCK_STEPS if columns["sign"][index] > vdd / 2 else -ones - LOCK_STEPS
+def sampling_offset(lag, ones, delays):
+    """Middle of the sampling offsets that a word of ones at this lag allows, from the TDC's tap delays."""
+    if not 0 < ones < tdc.BITS:
+        raise common.BenchError(f"a word of {ones} ones does not bound the sampling offset")
+    low, high = tdc.offset_bounds(lag, ones, delays)
+    return (low + high) / 2
 
 
-def realign_steps(offset, step):
-    """Distance of a first div edge from the lock point, in TDC steps: offset / step - 20."""
-    if step <= 0:
-        raise common.BenchError("TDC step must be positive")
-    return offset / step - LOCK_STEPS
+def tdc_code(lag, offset, delays):
+    """Error code e of the TDC for a div edge lag (positive when ref led), from its tap delays and offset."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size != tdc.BITS or np.any(np.diff(delays) <= 0):
+        raise common.BenchError("tap delays must be 40 increasing values")
+    if not np.isfinite(lag) or lag == 0 or not np.isfinite(offset):
+        raise common.BenchError("lag and offset must be finite, and the lag non-zero")
+    ones = int(np.count_nonzero(delays <= abs(lag) + offset))
+    return tdc.error_code(ones, lag > 0)
+
+
+def tdc_transfer(corner, lag):
+    """Tap delays, sampling offset and mean step of the nominal tdc cell, from one measurement at this lag."""
+    nominal = dict(corner, sigvt=0.0, dir=corner["dir"] / "tdc")
+    nominal["dir"].mkdir(parents=True, exist_ok=True)
+    time, columns, vdd = tdc.simulate(nominal, 0, [lag])
+    measured = tdc.measure(time, columns, vdd, [lag])[0]
+    if measured["sign"] != (1 if measured["lag"] > 0 else 0):
+        raise common.BenchError(f"TDC sign {measured['sign']} at a lag of {measured['lag'] * 1e12:.1f} ps")
+    step, _, _ = tdc.steps(measured["delays"])
+    offset = sampling_offset(measured["lag"], measured["ones"], measured["delays"])
+    return {"lag": measured["lag"], "ones": measured["ones"], "delays": measured["delays"], "offset": offset,
+            "step": step}
+
+
+def realign_codes(lags, transfer):
+    """TDC code of each first div edge lag, with a transfer measured on the same side of coincidence."""
+    codes = {}
+    for key, lag in lags.items():
+        if np.sign(lag) != np.sign(transfer["lag"]):
+            raise common.BenchError("a first div edge lies on the other side of ref than the TDC measurement")
+        codes[key] = tdc_code(lag, transfer["offset"], transfer["delays"])
+    return codes
 
 
 def measure_segment(segment, clock, divided, reference):
@@ -191,13 +205,19 @@ def modulus_settle(time, columns, vdd, after):
     return max(delays)
 
 
-def simulate(corner, name, netlist, cases, with_tdc, extra=()):
+def run_part(corner, name, netlist, cases, setting, extra=()):
+    """One deck for the cases with one solver setting: results of the segments that finished, the longest
+    modulus settling, the waveforms, and whether ngspice stalled."""
     segments, _ = plan(cases)
-    text, stop, probes = deck(f"divider {name}", netlist, corner, segments, with_tdc, extra)
+    text, stop, probes = deck(f"divider {name}", netlist, corner, segments, extra)
     workdir = corner["dir"] / name
-    common.run_deck(text, workdir, name)
+    finished = common.run_once(text, workdir, name, common.CHARGE_ATTEMPTS[0], setting,
+                               lambda: common.reached(workdir / "divider.dat", stop))
     time, columns = ngspice.read_wrdata(workdir / "divider.dat", probes)
-    common.check_finished(time, stop)
+    if finished:
+        common.check_finished(time, stop)
+    else:
+        segments = [segment for segment in segments if segment.end <= time[-1]]
     vdd = corner["vdd"]
     clock = waves.crossings(time, columns["clk"], vdd / 2, "rise")
     divided = waves.crossings(time, columns["div"], vdd / 2, "rise")
@@ -205,12 +225,32 @@ def simulate(corner, name, netlist, cases, with_tdc, extra=()):
     results = []
     for segment in segments:
         at_reference = segment.frequency == segment.divisor * REFERENCE
-        ratio, first, offset = measure_segment(segment, clock, divided, reference if at_reference else None)
-        code = None
-        if with_tdc and at_reference:
-            code = tdc_code(columns, time, first + 1e-9, vdd)
-        results.append((segment, ratio, offset, code))
-    return results, modulus_settle(time, columns, vdd, segments[0].release), (time, columns)
+        ratio, _, offset = measure_segment(segment, clock, divided, reference if at_reference else None)
+        results.append((segment, ratio, offset))
+    settle = modulus_settle(time, columns, vdd, segments[0].release) if segments else None
+    return results, settle, (time, columns), not finished
+
+
+def simulate(corner, name, netlist, cases, extra=(), resume=True):
+    """Run the cases with the first solver setting. After a stall, the cases that did not finish run in a new
+    deck with the next setting (or, without resume, all of them again)."""
+    results = []
+    settle = []
+    remaining = list(cases)
+    for index, setting in enumerate(common.CHARGE_ATTEMPTS):
+        part = name if index == 0 else f"{name}_retry{index}"
+        done, modulus, waveforms, stalled = run_part(corner, part, netlist, remaining, setting, extra)
+        if modulus is not None:
+            settle.append(modulus)
+        if not stalled:
+            return results + done, max(settle), waveforms
+        if resume:
+            results += done
+            remaining = remaining[len(done):]
+            if not remaining:
+                return results, max(settle), waveforms
+        print(f"{name}: {len(remaining)} of {len(cases)} cases left for the next setting", flush=True)
+    raise common.BenchError(f"{name}: ngspice stalled with every setting")
 
 
 def cases_for(seed, corner_name):
@@ -229,44 +269,55 @@ def cases_for(seed, corner_name):
 def main():
     corner = ngspice.corner()
     source = corner["netlist"].read_text()
-    with_tdc = tdc_present(source)
-    step = ASSUMED_STEP.get(corner["name"])
-    if not with_tdc and step is None:
-        raise common.BenchError(f"no assumed TDC step for corner {corner['name']}")
-    print(f"divider bench at {corner['name']}, {corner['temp']:g} C, {corner['mcruns']} seeds, "
-          f"{'tdc cell' if with_tdc else 'assumed TDC step'}", flush=True)
+    print(f"divider bench at {corner['name']}, {corner['temp']:g} C, {corner['mcruns']} seeds", flush=True)
 
+    # run the division and re-alignment cases of every seed, without the TDC
     errors = []
     fast_errors = []
-    realign = {}
+    ratios = {}
+    lags = {}
+    seed_lags = []
     settle = []
     for seed in range(1, corner["mcruns"] + 1):
-        cases = cases_for(seed, corner["name"])
         text, count = ngspice.with_mismatch(source, corner["sigvt"], seed)
         netlist = corner["dir"] / f"cells_seed{seed}.spice"
         netlist.write_text(text)
-        # the TDC reads the re-alignments, which only seed 1 runs
-        results, modulus, _ = simulate(corner, f"seed{seed}", netlist, cases, with_tdc and seed == 1)
+        results, modulus, _ = simulate(corner, f"seed{seed}", netlist, cases_for(seed, corner["name"]))
         settle.append(modulus)
-        for segment, ratio, offset, code in results:
+        for segment, ratio, offset in results:
             error = abs(ratio - segment.divisor) / segment.divisor
             line = f"seed {seed} N = {segment.divisor} at {segment.frequency / 1e9:.3f} GHz: ratio {ratio:.4f}"
             if segment.frequency == FAST_INPUT:
                 fast_errors.append(error)
             else:
                 errors.append(error)
-                steps = code if code is not None else realign_steps(offset, step)
-                line += f", first div {offset * 1e12:+.1f} ps from one ref period, {steps:+.1f} steps from lock"
+                line += f", first div {offset * 1e12:+.1f} ps from one ref period"
                 if seed == 1:
-                    realign[segment.divisor] = (ratio, offset, steps)
+                    ratios[segment.divisor] = ratio
+                    lags[segment.divisor] = offset
+                else:
+                    seed_lags.append((seed, segment.divisor, offset))
             print(line, flush=True)
         print(f"seed {seed}: {count} devices, modulus settles in {modulus * 1e12:.1f} ps", flush=True)
 
-    for divisor, (ratio, offset, steps) in sorted(realign.items()):
-        print(f"ratio_n{divisor} = {ratio:.6g}")
-        print(f"realign_ps_n{divisor} = {offset * 1e12:.4g}")
-        print(f"realign_steps_n{divisor} = {steps:.4g}")
-    print(f"realign_steps = {common.worst_magnitude([value[2] for value in realign.values()]):.4g}")
+    # read the TDC's transfer at the middle first-edge lag of seed 1, then code every first edge with it
+    middle = float(np.median(list(lags.values())))
+    print(f"nominal TDC at a lag of {middle * 1e12:.1f} ps", flush=True)
+    transfer = tdc_transfer(corner, middle)
+    print(f"TDC word of {transfer['ones']} ones, sampling offset {transfer['offset'] * 1e12:.1f} ps, "
+          f"step {transfer['step'] * 1e12:.2f} ps", flush=True)
+    codes = realign_codes(lags, transfer)
+    for seed, divisor, offset in seed_lags:
+        code = realign_codes({divisor: offset}, transfer)[divisor]
+        print(f"seed {seed} N = {divisor}: first TDC code {code:+d}", flush=True)
+
+    for divisor in sorted(ratios):
+        print(f"ratio_n{divisor} = {ratios[divisor]:.6g}")
+        print(f"realign_ps_n{divisor} = {lags[divisor] * 1e12:.4g}")
+        print(f"realign_steps_n{divisor} = {codes[divisor]}")
+    print(f"realign_steps = {common.worst_magnitude(list(codes.values())):.4g}")
+    print(f"tdc_step_ps = {transfer['step'] * 1e12:.4g}")
+    print(f"tdc_offset_ps = {transfer['offset'] * 1e12:.4g}")
     print(f"ratio_err = {max(errors):.6g}")
     if fast_errors:
         print(f"ratio_err_6g9 = {max(fast_errors):.6g}")

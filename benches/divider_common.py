@@ -21,7 +21,18 @@ SOURCE_EDGE = 10e-12
 # ngspice stopped with "timestep too small" at 5 ps on these decks, and now and then at 3 ps
 MAX_STEP = "3p"
 RETRY_STEPS = ["2.5p", "2p", "1.5p"]
+OPTIONS = "method=trap"
+STEP_ATTEMPTS = [(OPTIONS, step) for step in [MAX_STEP] + RETRY_STEPS]
 
+# The default charge tolerance (10 fC) is far above the charge of any node here, so only the step bound limits
+# the step, and ngspice then stalls now and then at a div edge at fast, -40 C. A tolerance near a node's charge
+# lets the step follow the edges, with fewer iterations than the default at 3 ps. Larger bounds stalled during
+# the supply ramp, so the retries tighten both.
+CHARGE_ATTEMPTS = [
+    ("method=trap klu chgtol=1e-16", "4p"),
+    ("method=trap klu chgtol=5e-17", "5p"),
+    ("method=trap klu chgtol=1e-17", "3p"),
+]
 
 
 def clock_edges(segments, start):
@@ -76,24 +87,55 @@ def pwl_text(points):
     return f"pwl({body})"
 
 
-def run_deck(text, workdir, name):
-    """Run a deck; if ngspice gives up on the time step, run it again with the smaller retry steps."""
-    steps = [MAX_STEP] + RETRY_STEPS
-    marker = f".tran {MAX_STEP} "
-    if marker not in text:
-        raise BenchError("deck has no .tran line with the standard step")
-    for index, step in enumerate(steps):
-        try:
-            return ngspice.run(text.replace(marker, f".tran {step} "), workdir, name)
-        except ngspice.SimulationError as error:
-            # ngspice exits non-zero after giving up, so look for the cause in its log
-            log = pathlib.Path(workdir) / f"{name}.log"
-            text_of_log = log.read_text() if log.is_file() else ""
-            cause = (str(error) + text_of_log).lower()
-            if "timestep too small" not in cause or index == len(steps) - 1:
-                raise
-            print(f"{name}: time step too small at {step}, running again at {steps[index + 1]}", flush=True)
-    raise BenchError("no step left to try")
+def run_once(text, workdir, name, standard, setting, finished=None):
+    """Run a deck with setting, an (options, step) pair, in place of the standard one it was written with.
+
+    Returns False when ngspice gave up on the time step or, by finished(), stopped early without a word; any other
+    failure raises."""
+    option_line = f".options {standard[0]}\n"
+    marker = f".tran {standard[1]} "
+    if option_line not in text or marker not in text:
+        raise BenchError("deck has no .options or .tran line with the standard settings")
+    deck = text.replace(option_line, f".options {setting[0]}\n").replace(marker, f".tran {setting[1]} ")
+    try:
+        ngspice.run(deck, workdir, name)
+    except ngspice.SimulationError as error:
+        # ngspice exits non-zero after giving up, so look for the cause in its log
+        path = pathlib.Path(workdir) / f"{name}.log"
+        text_of_log = path.read_text() if path.is_file() else ""
+        if "timestep too small" not in (str(error) + text_of_log).lower():
+            raise
+        print(f"{name}: time step too small with {setting[0]} at {setting[1]}", flush=True)
+        return False
+    if finished is not None and not finished():
+        print(f"{name}: ngspice stopped early with {setting[0]} at {setting[1]}", flush=True)
+        return False
+    return True
+
+
+def run_deck(text, workdir, name, attempts=STEP_ATTEMPTS, finished=None):
+    """Run a deck with the first (options, step) of attempts; if ngspice gives up on the time step, or finished()
+    says it stopped early without a word, run the whole deck again with the next."""
+    for setting in attempts:
+        if run_once(text, workdir, name, attempts[0], setting, finished):
+            return
+    raise BenchError(f"{name}: ngspice stalled with every setting")
+
+
+def reached(path, stop):
+    """True when the last row of a wrdata file lies at the stop time."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        return False
+    lines = path.read_text().split("\n")
+    rows = [line for line in lines[-3:] if line.strip()]
+    if not rows:
+        return False
+    try:
+        last = float(rows[-1].split()[0])
+    except ValueError:
+        return False
+    return last >= 0.999 * stop
 
 
 def check_finished(time, stop):

@@ -59,11 +59,12 @@ def main():
     cases = [(12, 3.0e9, 3), (12, 3.0e9, 3, long_hold), (15, 3.0e9, 3), (15, 3.0e9, 3, long_hold)]
     print(f"counter retention at fast, {TEMP} C, {VDD} V, 3.0 GHz input, holds of "
           f"{divider.HOLD_PERIODS * period * 1e9:.1f} and {long_hold * period * 1e9:.1f} ns", flush=True)
-    results, _, (time, columns) = divider.simulate(settings, "leakage", settings["netlist"], cases, False, HELD_NODES)
+    results, _, (time, columns) = divider.simulate(settings, "leakage", settings["netlist"], cases, HELD_NODES,
+                                                   resume=False)
     failures = 0
     worst_change = 0.0
     worst_margin = VDD
-    for index, (segment, ratio, offset, _) in enumerate(results):
+    for index, (segment, ratio, _) in enumerate(results):
         # the divider input is 3 GHz for every case, so no ref edge: offset from the release instead
         print(f"N = {segment.divisor}, hold {(segment.reference - segment.start) * 1e9:.1f} ns: "
               f"ratio {ratio:.4f}", flush=True)

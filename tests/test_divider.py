@@ -19,42 +19,63 @@ def test_settings_reject_n_outside_range():
         divider.settings(24)
 
 
-def test_realign_steps_at_lock_and_either_side():
-    assert divider.realign_steps(120e-12, 6e-12) == pytest.approx(0.0)
-    assert divider.realign_steps(0.0, 6e-12) == pytest.approx(-20.0)
-    assert divider.realign_steps(180e-12, 6e-12) == pytest.approx(10.0)
-    assert divider.realign_steps(-60e-12, 6e-12) == pytest.approx(-30.0)
+def uniform_delays(first=60e-12, step=5e-12):
+    return first + step * np.arange(40)
 
 
-def test_realign_steps_rejects_bad_step():
+def test_sampling_offset_is_the_middle_of_the_word_bounds():
+    # 13 ones at 90 ps: tap 12 (120 ps) passed, tap 13 (125 ps) not, so the offset lies in [30, 35) ps
+    assert divider.sampling_offset(90e-12, 13, uniform_delays()) == pytest.approx(32.5e-12)
+    assert divider.sampling_offset(90e-12, 14, uniform_delays()) == pytest.approx(37.5e-12)
+
+
+def test_sampling_offset_needs_an_unsaturated_word():
     with pytest.raises(common.BenchError):
-        divider.realign_steps(50e-12, 0.0)
-
-
-def tdc_columns(ones, sign, vdd=0.7, points=10):
-    columns = {f"t{tap}": np.full(points, vdd if tap < ones else 0.0) for tap in range(divider.TDC_TAPS)}
-    columns["sign"] = np.full(points, vdd if sign else 0.0)
-    return np.linspace(0.0, 1e-9, points), columns
-
-
-def test_tdc_code_follows_the_decode_rule():
-    time, columns = tdc_columns(20, True)
-    assert divider.tdc_code(columns, time, 0.5e-9, 0.7) == 0
-    time, columns = tdc_columns(25, True)
-    assert divider.tdc_code(columns, time, 0.5e-9, 0.7) == 5
-    time, columns = tdc_columns(5, False)
-    assert divider.tdc_code(columns, time, 0.5e-9, 0.7) == -25
-
-
-def test_tdc_code_after_the_run_fails():
-    time, columns = tdc_columns(20, True)
+        divider.sampling_offset(90e-12, 0, uniform_delays())
     with pytest.raises(common.BenchError):
-        divider.tdc_code(columns, time, 2e-9, 0.7)
+        divider.sampling_offset(500e-12, 40, uniform_delays())
 
 
-def test_tdc_present_only_with_its_subcircuit():
-    assert divider.tdc_present(".subckt tdc ref div sync q0 vdd vss\n.ends\n")
-    assert not divider.tdc_present(".subckt tdcx a b\n.ends\n* tdc\n")
+def test_tdc_code_counts_taps_within_lag_and_offset():
+    delays = uniform_delays()
+    # 50 + 40 = 90 ps reaches taps 0 to 6: 7 ones, ref led
+    assert divider.tdc_code(50e-12, 40e-12, delays) == -13
+    # 156 + 40 = 196 ps reaches taps 0 to 27
+    assert divider.tdc_code(156e-12, 40e-12, delays) == 8
+    # lock: 117 + 40 = 157 ps reaches taps 0 to 19, 20 ones
+    assert divider.tdc_code(117e-12, 40e-12, delays) == 0
+    # a step twice as long halves the count
+    assert divider.tdc_code(156e-12, 40e-12, uniform_delays(step=10e-12)) == -6
+
+
+def test_tdc_code_when_div_led():
+    assert divider.tdc_code(-50e-12, 40e-12, uniform_delays()) == -27
+    assert divider.tdc_code(-400e-12, 40e-12, uniform_delays()) == -60
+
+
+def test_tdc_code_rejects_garbled_input():
+    with pytest.raises(common.BenchError):
+        divider.tdc_code(50e-12, 40e-12, uniform_delays()[:39])
+    with pytest.raises(common.BenchError):
+        divider.tdc_code(50e-12, 40e-12, uniform_delays()[::-1])
+    with pytest.raises(common.BenchError):
+        divider.tdc_code(float("nan"), 40e-12, uniform_delays())
+    with pytest.raises(common.BenchError):
+        divider.tdc_code(50e-12, float("nan"), uniform_delays())
+
+
+def test_realign_codes_agree_with_the_measured_word():
+    delays = uniform_delays()
+    offset = divider.sampling_offset(90e-12, 13, delays)
+    transfer = {"lag": 90e-12, "offset": offset, "delays": delays}
+    codes = divider.realign_codes({12: 90e-12, 13: 96e-12, 14: 84e-12}, transfer)
+    assert codes == {12: -7, 13: -6, 14: -8}
+
+
+def test_realign_codes_refuse_the_other_side_of_ref():
+    transfer = {"lag": 90e-12, "offset": 32.5e-12, "delays": uniform_delays()}
+    with pytest.raises(common.BenchError):
+        divider.realign_codes({12: 90e-12, 13: -5e-12}, transfer)
 
 
 def ideal_divider(divisor, frequency, release, offset, periods, stop):
@@ -168,6 +189,10 @@ def test_check_finished():
         common.check_finished(np.linspace(0, 5e-9, 11), 10e-9)
 
 
+STANDARD_DECK = "title\n.options method=trap\n.tran 3p 10n uic\n"
+CHARGE_DECK = "title\n.options {}\n.tran {} 10n uic\n".format(*common.CHARGE_ATTEMPTS[0])
+
+
 def test_run_deck_retries_only_on_time_step(monkeypatch, tmp_path):
     calls = []
 
@@ -179,17 +204,93 @@ def test_run_deck_retries_only_on_time_step(monkeypatch, tmp_path):
         return "log"
 
     monkeypatch.setattr(common.ngspice, "run", fake_run)
-    assert common.run_deck("title\n.tran 3p 10n uic\n", tmp_path, "x") == "log"
+    common.run_deck(STANDARD_DECK, tmp_path, "x")
+    assert len(calls) == 2
     assert ".tran 3p " in calls[0] and ".tran 2.5p " in calls[1]
+    assert ".options method=trap\n" in calls[1]
+
+
+def test_run_deck_changes_options_with_the_step(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(text, workdir, name):
+        calls.append(text)
+        if len(calls) < 3:
+            raise common.ngspice.SimulationError("x.log: Timestep too small; time = 1e-9")
+        return "log"
+
+    monkeypatch.setattr(common.ngspice, "run", fake_run)
+    common.run_deck(CHARGE_DECK, tmp_path, "x", common.CHARGE_ATTEMPTS)
+    for call, (options, step) in zip(calls, common.CHARGE_ATTEMPTS):
+        assert f".options {options}\n.tran {step} " in call
+    assert len({call.split(".tran")[0] for call in calls}) == 3
+
+
+def test_run_deck_repeats_a_silent_early_stop(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(common.ngspice, "run", lambda text, workdir, name: calls.append(text) or "log")
+    reached = iter([False, True])
+    common.run_deck(CHARGE_DECK, tmp_path, "x", common.CHARGE_ATTEMPTS, lambda: next(reached))
+    assert len(calls) == 2 and f".options {common.CHARGE_ATTEMPTS[1][0]}\n" in calls[1]
+    with pytest.raises(common.BenchError):
+        common.run_deck(CHARGE_DECK, tmp_path, "x", common.CHARGE_ATTEMPTS, lambda: False)
 
 
 def test_run_deck_gives_up(monkeypatch, tmp_path):
+    calls = []
+
     def always(text, workdir, name):
+        calls.append(text)
         raise common.ngspice.SimulationError("Timestep too small")
 
     monkeypatch.setattr(common.ngspice, "run", always)
-    with pytest.raises(common.ngspice.SimulationError):
-        common.run_deck("title\n.tran 3p 10n uic\n", tmp_path, "x")
+    with pytest.raises(common.BenchError):
+        common.run_deck(STANDARD_DECK, tmp_path, "x")
+    assert len(calls) == len(common.STEP_ATTEMPTS)
+
+
+def fake_parts(stall_after):
+    """A run_part that finishes every case except when a stall is planned after so many cases of a part."""
+    calls = []
+
+    def run_part(corner, name, netlist, cases, setting, extra=()):
+        calls.append((name, [case[0] for case in cases], setting))
+        keep = stall_after.pop(0) if stall_after else len(cases)
+        stalled = keep < len(cases)
+        results = [(divider.Segment(case[0], case[1], case[2], 0.3e-9), float(case[0]), 50e-12)
+                   for case in cases[:keep]]
+        return results, (20e-12 + len(calls) * 1e-12 if results else None), ("time", "columns"), stalled
+
+    return run_part, calls
+
+
+def test_simulate_runs_only_the_unfinished_cases_again(monkeypatch):
+    run_part, calls = fake_parts([2])
+    monkeypatch.setattr(divider, "run_part", run_part)
+    cases = [(n, n * 250e6, 1) for n in (12, 13, 14, 15)]
+    results, settle, _ = divider.simulate({}, "seed1", None, cases)
+    assert [result[0].divisor for result in results] == [12, 13, 14, 15]
+    assert calls[0][1] == [12, 13, 14, 15] and calls[1][1] == [14, 15]
+    assert calls[0][0] == "seed1" and calls[1][0] == "seed1_retry1"
+    assert calls[1][2] == common.CHARGE_ATTEMPTS[1]
+    assert settle == pytest.approx(22e-12)
+
+
+def test_simulate_without_resume_runs_every_case_again(monkeypatch):
+    run_part, calls = fake_parts([2])
+    monkeypatch.setattr(divider, "run_part", run_part)
+    cases = [(n, n * 250e6, 1) for n in (12, 13, 14)]
+    results, _, _ = divider.simulate({}, "leakage", None, cases, resume=False)
+    assert [result[0].divisor for result in results] == [12, 13, 14]
+    assert calls[1][1] == [12, 13, 14]
+
+
+def test_simulate_fails_when_every_setting_stalls(monkeypatch):
+    run_part, calls = fake_parts([0, 0, 0])
+    monkeypatch.setattr(divider, "run_part", run_part)
+    with pytest.raises(common.BenchError):
+        divider.simulate({}, "seed2", None, [(23, 23 * 250e6, 1)])
+    assert len(calls) == len(common.CHARGE_ATTEMPTS)
 
 
 def test_run_deck_does_not_retry_other_errors(monkeypatch, tmp_path):
@@ -201,10 +302,38 @@ def test_run_deck_does_not_retry_other_errors(monkeypatch, tmp_path):
 
     monkeypatch.setattr(common.ngspice, "run", broken)
     with pytest.raises(common.ngspice.SimulationError):
-        common.run_deck("title\n.tran 3p 10n uic\n", tmp_path, "x")
+        common.run_deck(STANDARD_DECK, tmp_path, "x")
     assert len(calls) == 1
     with pytest.raises(common.BenchError):
-        common.run_deck("title\n.tran 1p 10n\n", tmp_path, "x")
+        common.run_deck("title\n.options method=trap\n.tran 1p 10n\n", tmp_path, "x")
+    with pytest.raises(common.BenchError):
+        common.run_deck("title\n.tran 3p 10n uic\n", tmp_path, "x")
+
+
+def test_reached_reads_the_last_row(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" 0.0 0.0\n 5e-09 0.7\n 1e-08 0.7\n")
+    assert common.reached(path, 10e-9)
+    assert not common.reached(path, 20e-9)
+    path.write_text("")
+    assert not common.reached(path, 10e-9)
+    path.write_text(" 0.0 0.0\n garbled\n")
+    assert not common.reached(path, 10e-9)
+    assert not common.reached(tmp_path / "missing.dat", 10e-9)
+
+
+def test_deck_carries_the_first_charge_setting(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    corner = {"vdd": 0.7, "header": tmp_path / "header.spice"}
+    segments, _ = divider.plan([(12, 3e9, 1)])
+    text, stop, probes = divider.deck("divider test", netlist, corner, segments, ["xpct.j0"])
+    options, step = common.CHARGE_ATTEMPTS[0]
+    assert f".options {options}\n" in text and f".tran {step} " in text
+    assert " tdc\n" not in text.lower()
+    assert text.count("INVx1_ASAP7_75t_R\n") >= 2 and "xdl2 0 vdd div " in text
+    assert probes[-1] == "xpct.j0" and "v(xpct.j0)" in text
+    assert stop > segments[-1].end
 
 
 def test_hold_levels_change_and_margin():
@@ -229,3 +358,38 @@ def test_hold_levels_empty_window_fails():
     time = np.linspace(0.0, 1e-9, 11)
     with pytest.raises(common.BenchError):
         leakage.hold_levels(time, {"x": np.zeros_like(time)}, 2e-9, 3e-9, 0.7)
+
+
+def pulses(time, rises, width, vdd=0.7):
+    level = np.zeros_like(time)
+    for rise in rises:
+        level[(time >= rise) & (time < rise + width)] = vdd
+    return level
+
+
+def test_run_part_keeps_the_segments_finished_before_a_stall(monkeypatch, tmp_path):
+    cases = [(12, 3e9, 1), (13, 3.25e9, 1)]
+    segments, _ = divider.plan(cases)
+    first = segments[0]
+    time = np.arange(0.0, first.end + 0.5e-9, 1e-12)
+    clock = np.arange(divider.START, time[-1], 1 / 3e9)
+    divided = first.reference + 4e-9 + 55e-12 + np.array([0.0, 4e-9])
+    q = np.arange(first.release, time[-1], 4 / 3e9)
+    columns = {name: np.zeros_like(time) for name in divider.VECTORS}
+    columns["clk"] = pulses(time, clock, 0.5 / 3e9)
+    columns["div"] = pulses(time, divided, 0.3e-9)
+    columns["ref"] = pulses(time, [first.reference, first.reference + 4e-9], 0.2e-9)
+    columns["q"] = pulses(time, q, 2 / 3e9)
+    columns["mc"] = 0.7 - pulses(time, q + 25e-12, 1 / 3e9)
+    monkeypatch.setattr(common, "run_once", lambda *args, **kwargs: False)
+    monkeypatch.setattr(divider.ngspice, "kit_cells", lambda names, text: "")
+    monkeypatch.setattr(divider.ngspice, "read_wrdata", lambda path, names: (time, columns))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    corner = {"vdd": 0.7, "header": tmp_path / "header.spice", "dir": tmp_path}
+    results, settle, _, stalled = divider.run_part(corner, "seed1", netlist, cases, common.CHARGE_ATTEMPTS[0])
+    assert stalled
+    assert [result[0].divisor for result in results] == [12]
+    assert results[0][1] == pytest.approx(12.0)
+    assert results[0][2] == pytest.approx(55e-12, abs=1e-12)
+    assert settle == pytest.approx(25e-12, abs=2e-12)
