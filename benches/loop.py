@@ -31,6 +31,7 @@ FIRST_SAMPLE = 1
 # step back voids the run.
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
 MAX_REVERSAL_S = 20e-12
+STEPS = (4e-12, 3e-12, 2e-12)
 
 # Monitor outputs of loop_cosim, most significant first as d_cosim lists them
 OUTPUTS = (
@@ -227,12 +228,23 @@ def read_monitor(workdir):
 
 
 def run_loop(settings, netlist, workdir, blocks, parameters, fit, stop, initial=""):
-    """Compile the logic, run one loop deck and return its per-cycle samples."""
+    """Compile the logic, run one loop deck and return its per-cycle samples.
+
+    The kit's models make ngspice give up on the time step now and then; the run is then repeated with a
+    smaller largest step.
+    """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     compile_logic(workdir, parameters, fit)
-    text = deck(settings, netlist, blocks, stop, initial)
-    log = ngspice.run(text, workdir, "loop", allowed=[REVERSAL.pattern])
+    for step in STEPS:
+        text = deck(settings, netlist, blocks, stop, initial, step)
+        try:
+            log = ngspice.run(text, workdir, "loop", allowed=[REVERSAL.pattern])
+            break
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
+                raise
+            print(f"time step failure at a {step * 1e12:g} ps step, run again", flush=True)
     reversals = [float(a) - float(b) for a, b in REVERSAL.findall(log)]
     if reversals and max(reversals) > MAX_REVERSAL_S:
         raise ngspice.SimulationError(f"the logic ran {max(reversals) * 1e12:.1f} ps ahead of the analog time")
@@ -408,6 +420,30 @@ def behavioural_run(settings, prepared, stop):
     return result, report_run("bh", result)
 
 
+def swaps(settings):
+    """The loop on behavioural blocks, then with each block on transistors alone."""
+    stop = (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ
+    prepared = prepare(settings, 12)
+    runs = [
+        ("bh", {"dco": "bh", "div": "bh", "tdc": "bh"}),
+        ("dco", {"dco": "tr", "div": "bh", "tdc": "bh"}),
+        ("div", {"dco": "bh", "div": "tr", "tdc": "bh"}),
+        ("tdc", {"dco": "bh", "div": "bh", "tdc": "tr"}),
+    ]
+    for label, blocks in runs:
+        print(f"{label}: " + ", ".join(f"{block} {kind}" for block, kind in blocks.items()), flush=True)
+        parameters = dict(prepared["parameters"], DCO_BH=int(blocks["dco"] == "bh"),
+                          DIV_BH=int(blocks["div"] == "bh"), TDC_BH=int(blocks["tdc"] == "bh"))
+        initial = dco.initial_conditions("xdco", settings["vdd"]) if blocks["dco"] == "tr" else ""
+        before = ngspice.cpu_minutes()
+        result = run_loop(settings, settings["netlist"], settings["dir"] / label, blocks, parameters,
+                          prepared["fit"], stop, initial)
+        figures = report_run(label, result)
+        for name, value in figures.items():
+            print(f"{label}_{name} = {value}")
+        print(f"{label}_cpu_min = {ngspice.cpu_minutes() - before:.2f}", flush=True)
+
+
 def quick(settings):
     stop = (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ
     prepared = prepare(settings, 12)
@@ -476,10 +512,10 @@ def first_tracking_sample(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["settle", "quick"])
+    parser.add_argument("mode", choices=["settle", "quick", "swaps"])
     arguments = parser.parse_args(argv)
     settings = ngspice.corner()
-    {"settle": settle, "quick": quick}[arguments.mode](settings)
+    {"settle": settle, "quick": quick, "swaps": swaps}[arguments.mode](settings)
 
 
 if __name__ == "__main__":
