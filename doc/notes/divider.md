@@ -131,26 +131,29 @@ still 2.6 times the 6.9 GHz of the specification. `fmax_ghz` is the last step of
 are exact; it includes the bench's kit inverters in front of `clk`.
 
 The divider bench (`benches/divider.py`) re-aligns the divider once for each N from 12 to 23 on seed 1, with the
-clock at N x 250 MHz. It holds `sync` high for 12 `clk` periods, releases it 20 ps after a ref edge (the logic's
+clock at N x 250 MHz. It holds `sync` high for 10 `clk` periods, releases it 20 ps after a ref edge (the logic's
 register delay), and measures the first `div` edge and the following output period. At slow it also divides
 N = 12 and 23 at 6.9 GHz. Seeds 2 to 8 run N = 23 only (at slow, N = 23 at 6.9 GHz). The first `div` edge is
-given from one reference period after the ref edge. `realign_steps` is that offset in assumed TDC steps less
-the 20-step lock offset, so 0 is the lock point and negative means early. `mc_settle_ps` is the longest delay from
-a `q` edge to the `mc` fall it causes, against the 290 ps allowed at 6.9 GHz.
+given from one reference period after the ref edge. `mc_settle_ps` is the longest delay from a `q` edge to the
+`mc` fall it causes, against the 290 ps allowed at 6.9 GHz.
 
-| Corner | Temperature | ratio_err | ratio_err_6g9 | First `div` edge, N = 12 to 23 (ps) | realign_steps, worst | mc_settle_ps | CPU minutes |
-|---|---|---|---|---|---|---|---|
-| tt, 0.70 V | -40 C | 0 | | 55.3 to 55.8 | -10.8 | 24.1 | 7.9 |
-| tt, 0.70 V | 125 C | 0 | | 59.5 to 60.5 | -10.1 | 27.2 | 7.9 |
-| slow, 0.665 V | -40 C | 0 | 0 | 63.0 to 63.9 | -12.1 | 30.3 | 8.5 |
-| slow, 0.665 V | 125 C | 0 | 0 | 68.4 to 69.6 | -11.5 | 34.2 | 7.2 |
-| fast, 0.735 V | -40 C | 0 | | 49.6 to 50.2 | -9.0 | 19.5 | 13.4 |
-| fast, 0.735 V | 125 C | 0 | | 53.4 to 54.2 | -8.1 | 22.2 | 7.2 |
+The TDC is not simulated in the divider deck, because its 568 devices cost most of the run. Instead the bench
+runs the nominal tdc cell once at the corner, with `div` lagging by the median first-edge lag of seed 1, and
+reads from it the delay of every tap and the TDC's sampling offset. Every first `div` edge is then coded with
+that transfer, so `realign_steps` is the code e that the logic would read in its first sample (0 is the lock
+point, negative means early). `tdc_step_ps` and `tdc_offset_ps` give the transfer used.
 
-These runs used the divider bench script outside `signoff`, with a header and netlist written as `signoff`
-writes them, because the bench also lists the tdc cell, which is not yet in this tree. The fast, -40 C run needed
-five repeats at a smaller step (see Design failures), which took it over its 10 CPU-minute budget. On seeds 2
-to 8 the first `div` edge at N = 23 moves by up to 4 ps from seed 1.
+Each row below is from `signoff sim signoff/sustileclock.toml divider --corner CORNER` on commit fc3b70b, on the
+schematic; the CPU figure is the bench's own, for one temperature with 8 seeds.
+
+| Corner | Temperature | ratio_err | ratio_err_6g9 | First `div` edge, N = 12 to 23 (ps) | realign_steps, every N | TDC step (ps) | mc_settle_ps | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0.70 V | -40 C | 0 | | 54.4 to 55.3 | -13 | 5.92 | 24.3 | 9.2 |
+| tt, 0.70 V | 125 C | 0 | | 59.0 to 59.8 | -12 | 6.99 | 27.7 | 6.6 |
+| slow, 0.665 V | -40 C | 0 | 0 | 62.5 to 63.5 | -13 | 7.18 | 30.4 | 7.9 |
+| slow, 0.665 V | 125 C | 0 | 0 | 67.7 to 68.7 | -13 | 8.45 | 34.6 | 7.8 |
+| fast, 0.735 V | -40 C | 0 | | 49.1 to 49.8 | -11 | 5.05 | 20.1 | 8.5 |
+| fast, 0.735 V | 125 C | 0 | | 52.8 to 53.5 | -13 | 5.94 | 22.7 | 7.4 |
 
 The first `div` edge moves by under 1.2 ps over N at each corner, so the count from the release does not depend
 on N. The centre of the release window is that figure, and its ends lie half a `clk` period either side.
@@ -176,14 +179,12 @@ vdd/2 after about 100 ns, which has not been simulated. The script prints `count
 
 - The three cells hold 192 FinFETs with their kit inverters, over the aim of 150. The freeze logic (the h
   flip-flop on `q` and its gate) and the two synchroniser stages account for 31 of them.
-- The centre of the re-alignment window lies 8 to 12 TDC steps before the lock point at every corner (with the
-  assumed steps), not on it, because the fixed delay of the `sync` and `div` paths (50 to 70 ps) is shorter than
-  20 steps. Moving it onto the lock point would need 40 to 100 ps of added delay and would push the late end of
-  the window further into saturation at low N. With a window one `clk` period wide, the late end at fast and
-  N = 12 reaches about +29 steps, past the +20 at which the TDC saturates, for about one release in eight, and
-  N = 12 to 15 are affected. At tt and slow the whole window stays unsaturated for every N.
-- The TDC step is assumed (6 ps at tt, 4.5 ps at fast, 8 ps at slow) until the divider bench is run with the
-  tdc cell, which it instantiates when that cell is present.
+- The centre of the re-alignment window lies 11 to 13 TDC steps before the lock point at every corner, not on
+  it, because the fixed delay of the `sync` and `div` paths (50 to 70 ps) is shorter than the lag at lock.
+  Moving it onto the lock point would need 60 to 80 ps of added delay and would push the late end of the window
+  further toward saturation at low N. With a window one `clk` period wide, the late end at fast and N = 12 lies
+  about 20 steps after the centre.
+- The TDC load on `div` is two kit inverters in the divider deck, not the tdc cell's input.
 - The release path from the second synchroniser stage to the prescaler has half a `clk` period. Re-alignment
   has been simulated up to 5.75 GHz at every corner; at 6.9 GHz only division has been simulated.
 - Mismatch covers every N on seed 1 only. The other seeds run N = 23 (and, at slow, N = 23 at 6.9 GHz), because
@@ -212,7 +213,13 @@ the retiming flip-flop's output pull-up went from 3 to 2 fins. The closest held 
 after 40 ns.
 
 **Simulator stops.** ngspice stopped with "timestep too small" with a 5 ps maximum step, and at fast, -40 C
-also with 3 ps (five of eight runs, one of them again at 2.5 ps). The node it names is in the first clock
-inverter, but in the run examined the stop came just after a reload edge, a plain FinFET inverter there stopped
-at the same instant, and neither the integration method nor any tolerance or iteration option moved it. The benches run at
-3 ps and repeat a run that stops this way at 2.5, 2 and 1.5 ps. Any other error fails the run.
+also with 3 ps, now and then at a `div` edge. The default charge tolerance (10 fC) is far above the charge of
+any node here, so only the step bound limited the step, and the retries at 2.5 to 1.5 ps took the fast, -40 C
+run past 30 minutes, which voided it in CI. Fix: the divider decks run with KLU and a charge tolerance near a
+node's charge (`chgtol=1e-16`) at a 4 ps bound, so the step follows the edges. A deck that still stops keeps
+the cases that finished, and the cases left run again with `chgtol=5e-17` at 5 ps, then `chgtol=1e-17` at
+3 ps. Any other error fails the run.
+
+**TDC in the divider deck.** With the tdc cell on `div`, seed 1 cost about 18 CPU-minutes a run, over the
+10-minute budget. Fix: the divider deck loads `div` with two kit inverters, and the first edges are coded with
+the transfer of a separate nominal TDC run (see Results).
