@@ -36,18 +36,18 @@ First review of the plan
      - A 6.5% top band step at tt grows to 7.8% at cscale 1.2 against an 8% fine range; a fine DAC
        mirrored from a constant-gm reference does not track the ring and leaves gaps of 3% of f.
      - fatal
-     - The fine DAC is a binary resistor shunt on the ring supply, so its current follows the ring
-       supply and the fine range stays a near fixed share of the ring current. This replaces the plan's
-       header fingers; see the DCO notes for the reason. Top band step 2.1 to 4.0%, fine range 2.4 to
-       4.4 top steps over the corners run.
+     - The header is a set of PMOS fingers with series resistors, so resistor ratios set the weights
+       and the current follows the ring. The fine DAC is made of switched fingers of the same header on
+       the same bias, so the fine range stays a near fixed share of the ring current.
      - The band_overlap row, every corner at both temperature ends, 8 seeds; the dco bench's
        top_step_pct and fine_range_steps figures.
    * - R4
      - A binary current DAC with 15 mV mismatch on every device has a mid-scale DNL sigma of 3.2 LSB;
        a 6 LSB gap at the lock code stops the lock flag.
      - serious
-     - The fine weights are set by ideal resistors, with switch fins scaled so that every bit has the
-       same switch share; no segmentation is needed.
+     - Segmented fine DAC: 15 thermometer units for the top 4 bits and binary cells of 8, 4, 2 and 1
+       LSB, each a header finger whose resistor sets its weight, with switch fins scaled so that every
+       cell has the same switch share.
      - The dco bench's dnl_lsb figure, from the finger currents in 8 seeds (not from frequency). The
        model run with the measured DNL is not built.
    * - R5
@@ -123,7 +123,7 @@ Second review of the plan
        edge, and pre-lock moves the band only at a rail.
      - serious
      - Pre-lock moves the band whenever the code is within 32 codes of a rail; the normalisation codes
-       are clamped; the fine range is 2.4 to 4.4 top steps over the corners run.
+       are clamped; the fine range is 1.8 to 5.8 top steps over the corners run.
      - Testbench cases startup (every stored code 32 codes from both rails) and
        ``tests/rtl/tb_normalise.sv``.
    * - S4
@@ -132,3 +132,42 @@ Second review of the plan
      - A watchdog clocked by the divided clock clears the lock output after a few div cycles without a
        reference edge, and sets the sticky loss bit.
      - Testbench case ref_loss (lock cleared 38 ns after the reference stopped).
+
+Review of the first-cut DCO
+---------------------------
+
+The first-cut DCO, with a binary resistor-shunt fine DAC in place of the planned header fingers, was
+reviewed by simulation against the specification and the faults above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A fine-code step across the 127/128 carry, with each port driven by a kit INVx1, kicks the
+       phase 1.5 to 2.3 ps against the frequency step. The slow edge of the large MSB gate lets the
+       DAC pass through codes near a rail, which by itself makes a reference spur near -30 dBc.
+     - serious
+     - The fine DAC is segmented as the plan says (see R4), and a two-level kit-gate decoder inside
+       the DCO drives every finger switch with a driver sized to its gate, so that all cells switch
+       within a few ps of each other.
+     - The dco bench's kick_ps figure: the largest phase jump at the 127/128, 63/64 and 191/192
+       steps, both directions, seed 1 at band 63, at every corner run. No row of the specification
+       holds it; the reference spur row needs the loop bench.
+   * - F2
+     - The resistor header follows vdd at about 10 GHz/V near 5.75 GHz, so 1.3 to 1.5 mV of ripple
+       at 250 MHz on vdd makes a -30 dBc spur.
+     - serious
+     - None yet. A regulated or filtered header supply is the likely fix.
+     - Nothing yet; listed as open (dco-supply-pushing).
+   * - F3
+     - The 2-fin devices of the bias core set most of the header noise: about -88 dBc/Hz at 1 MHz
+       from bias, header and DAC alone, close to the whole DCO budget of the plan.
+     - minor
+     - None yet. Filtering the header gate node, or driving the gates from a rail, removes most of it.
+     - Nothing yet; listed as open (dco-bias-noise). The jitter row needs the loop model.

@@ -25,7 +25,43 @@ at the typical corner. Most rows of the specification are not met or not measure
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout exists), run through `signoff sim` on this
+repository at the corner named; a transistor figure is the worst of 8 fixed mismatch seeds where the
+bench runs seeds. Rows of the specification that no bench measures yet are pending, and each stands
+with its reason in `signoff/pending`.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| dco_fmin | at most 3.0 GHz | 2.66 GHz (fast, 125 C) | `dco` at tt, slow and fast, -40 and 125 C |
+| dco_fmax | at least 5.75 GHz | 6.23 GHz (slow, -40 C) | same |
+| band_overlap | at least 20% | 86% (slow, -40 C) | same |
+| prescaler_div4, prescaler_div5 | 4 and 5 at 6.9 GHz | 4 and 5 at -40 and 125 C | `prescaler` at slow, 0.665 V |
+| divider_ratio | error at most 0.1% | 0 for every N | `divider` at tt, slow and fast, -40 and 125 C |
+| divider_6g9 | error at most 0.1% | 0 | `divider` at slow, 0.665 V |
+| tdc_span | at least 150 ps | 191.5 ps (fast, -40 C) | `tdc` at tt, slow and fast, -40 and 125 C |
+| lock_tt | hold within 2 steps | SETTLE_HOLD | `settle` at tt, whole loop on transistors |
+| lock_tt_flag | lock flag set | SETTLE_LOCKED | same |
+| reset_x | no unknown output | 0 | `reset`, control logic in Icarus |
+| bandwidth, peaking, relock, recovery, jitter | | pending | the loop model is not built |
+| agreement_tt, agreement_cycles | | pending | the loop model is not built |
+| lock_settle, lock_settle_flag, lock_count, lock_sign, ref_spur, power | | pending | the per-corner loop bench is not built |
+| logic_bench, logic_cases | | pending | the logic bench around the model is not built |
+| setup_slack, hold_slack, route_violations | | pending | the control logic has not been through the OpenROAD flow |
+
+Block figures behind these rows, from the same runs:
+
+| Block | Figure | tt | slow | fast |
+|---|---|---|---|---|
+| dco | top band step (%) | 3.15 | 3.96 | 2.19 |
+| dco | fine range (top band steps) | 2.75 | 1.81 | 5.20 |
+| dco | fine DNL from finger currents (LSB) | 0.27 | 0.28 | 0.25 |
+| dco | phase kick at a fine carry, seed 1 (ps) | 0.12 | 0.23 | 0.10 |
+| dco | power near 5.75 GHz with bias (mW) | 2.14 | 1.77 | 2.78 |
+| tdc | mean step (ps) | 5.93 to 7.00 | 7.20 to 8.47 | 5.04 to 5.95 |
+| divider | first TDC sample after re-alignment (steps from lock) | -12 to -13 | -13 | -11 to -13 |
+
+Each figure is the worst over both temperature ends unless a range is given. The per-run tables are
+in the design notes of each block under `doc/notes/`.
 
 ## Quick start
 
@@ -52,7 +88,7 @@ off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pendi
   neither wraps nor tests it.
 - ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilator 5 and Yosys with `read_slang`.
 - The ASAP7 kit in `$PDK_ROOT/asap7` (models, BSIM-CMG OSDI module, cell netlists).
-- Python 3.11 with `venv`. `make setup` installs NumPy and pytest from PyPI into `.venv`.
+- Python 3.11 with `venv`. `make setup` installs NumPy, pytest and Matplotlib from PyPI into `.venv`.
 
 ## Interface
 
@@ -85,11 +121,11 @@ seeds.
 | Bench | What it simulates | CPU per run |
 |---|---|---|
 | settle | the whole loop on transistors at tt, N = 12, from codes of a behavioural run | CPU_SETTLE |
-| dco | tuning table of the start-up range, overlap, KDCO, DNL, power | CPU_DCO |
-| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | CPU_PRESCALER |
-| divider | ratio for every N, re-alignment offset in TDC steps | CPU_DIVIDER |
-| tdc | span, step and linearity | CPU_TDC |
-| reset | the logic's reset test in Icarus | under 0.1 minute |
+| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 6.5 to 11.0 minutes, 6 runs |
+| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.6 to 1.7 minutes, 2 runs |
+| divider | ratio for every N, re-alignment offset in TDC steps | 6.6 to 9.2 minutes, 6 runs |
+| tdc | span, step and linearity | 2.8 to 3.7 minutes, 6 runs |
+| reset | the logic's reset test in Icarus | under 0.1 minute, 1 run |
 
 The loop benches (`benches/loop.py`) take each block as behavioural or as transistors, so the loop was
 closed on behavioural blocks first and then one block at a time (`signoff sim signoff/sustileclock.toml
