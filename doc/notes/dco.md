@@ -144,7 +144,8 @@ The CPU time is the bench's own figure for one corner and temperature with 8 see
 | bias start-up from 0 V | `make bias-startup` | starts in all 12 cases |
 | output buffer duty cycle | `make dco-outbuf` | 50.6 to 52.1%, 0.05 to 0.32 mW |
 
-**Bare ring.** `benches/dco_bare_ring.py` removes the bank from the cell and steps the four ranges
+**Bare ring.** This check was run on the shunt-DAC version, before the bank was sized.
+`benches/dco_bare_ring.py` removes the bank from the cell and steps the four ranges
 at fine code 128, nominal and seeds 1 to 3, at the slow corner (ss, 0.665 V, cscale 1.2) and the fast
 corner (ff, 0.735 V, cscale 0.8), both temperature ends. Range 0 runs at 4.16 to 4.28 GHz at slow
 cold, 4.98 to 5.07 GHz at slow hot, 5.45 to 5.58 GHz at fast cold and 6.46 to 6.57 GHz at fast hot.
@@ -173,12 +174,13 @@ every corner with the range chosen at that corner. Run on the final design, abou
 
 **Bias start-up.** `make bias-startup` ramps the supply from 0 V in 2 ns and in 20 ns, with the bias,
 the DCO and static codes, and checks that the bias settles, the start-up branch turns off and `clk`
-runs. The bias starts in all 12 cases (tt, slow and fast at -40 and 125 C, both ramps): header gate
-0.13 to 0.21 V, start-up node 14 to 22 mV, `clk` at 2.4 to 5.0 GHz. An earlier version of the check
+runs. On the segmented-DAC design (commit 24b2ec2) the bias starts in all 12 cases (tt, slow and
+fast at -40 and 125 C, both ramps): header gate 0.08 to 0.13 V, start-up node 14 to 22 mV, `clk` at
+2.5 to 5.1 GHz. At slow, -40 C the header gate settles about 2 ns after the end of a 2 ns ramp. An earlier version of the check
 ran at a 5 ps time step and 9 of the 12 cases stopped with a time step error at the bias core node;
 at a 2 ps step none does, which matches what notes on this kit's models say about long steps.
 
-**Output buffer.** `make dco-outbuf` drives the buffer from the DCO into 30 fF at band 63 and band 20.
+**Output buffer.** Run on the shunt-DAC version. `make dco-outbuf` drives the buffer from the DCO into 30 fF at band 63 and band 20.
 The duty cycle is 50.6 to 52.1% and the buffer's own supply power 0.05 to 0.32 mW.
 
 ## Design failures
