@@ -158,19 +158,21 @@ and checks every other corner of the box with 32 spare fine codes: the top is ba
 against 5.75 GHz, the bottom band 0 at fine 32 against 3.0 GHz. The table gives the worst top and
 bottom margin over the box for each process (negative is a miss).
 
+The table is from the segmented-DAC design (commit 24b2ec2).
+
 | Margin (bands) | tt top | tt bottom | slow top | slow bottom | fast top | fast bottom |
 |---|---|---|---|---|---|---|
-| 2 | -3.1% | +17.7% | -10.6% | +46.3% | -11.9% | -13.1% |
-| 3 | -3.1% | +7.9% | +3.2% | +46.3% | -11.9% | -13.1% |
-| 6 | -3.1% | +7.9% | +3.2% | +46.3% | +3.5% | -13.1% |
-| 8 | +12.0% | +7.9% | +13.2% | +46.3% | +3.5% | -20.3% |
+| 0 | -12.3% | +17.8% | -7.7% | +60.4% | -6.5% | -1.7% |
+| 3 | -12.3% | +17.8% | -7.7% | +47.3% | -6.5% | -13.1% |
+| 4 | -0.0% | +8.4% | +4.3% | +47.3% | -6.5% | -13.1% |
+| 8 | +13.2% | +8.4% | +13.3% | +47.3% | +6.8% | -19.9% |
 
 No margin holds at every process. At the fast process the range that reaches 5.75 GHz at the slow
 end of the box starts above 3.0 GHz at its fast end, so a die that starts cold at high supply and
 drifts hot at low supply, or the reverse, leaves N = 12 or N = 23 out of reach without a new range
 choice. The fix needs more tuning range per range setting (a wider bank) or a range change in
 operation; it is open. The logic and the DCO bench use a margin of 3, which meets the dco rows at
-every corner with the range chosen at that corner. Run on the final design, about 11 CPU-minutes.
+every corner with the range chosen at that corner. The check takes about 11 CPU-minutes.
 
 **Bias start-up.** `make bias-startup` ramps the supply from 0 V in 2 ns and in 20 ns, with the bias,
 the DCO and static codes, and checks that the bias settles, the start-up branch turns off and `clk`
