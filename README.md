@@ -77,7 +77,7 @@ transistor DCO (tuning table of the start-up range, and the lock code for N = 12
 transistor TDC (step), then closes the loop in ngspice with the control logic in Icarus through d_cosim. In
 that run the DCO, the divider and the TDC are behavioural models in the logic simulator, fitted to the
 transistor runs; only the control logic is the product's RTL. It prints the loop's TDC error for every
-reference cycle and ends with `bh_locked = 1`. It takes about 3 CPU-minutes.
+reference cycle and ends with `bh_locked = 1`. It takes about 7 CPU-minutes (7.4 in the run of 2026-12-20 at tt).
 
 `make test` is what CI runs. Its last line is the verdict of `signoff run`: only SIGNOFF PASS is signed
 off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
