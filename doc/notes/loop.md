@@ -61,8 +61,16 @@ each block alone on transistors, from the codes of the `settle` bench's first st
 
 | Run | Start (steps) | Settled at sample | Lock flag | Hold (steps) | CPU (min) |
 |---|---|---|---|---|---|
-| all behavioural | 9 | 16 | 1 | 1 | 0.9 |
-| DCO on transistors | 10 | 22 | 1 | 0 | 3.7 |
+| all behavioural | 12 | 21 | 1 | 1 | 1.0 |
+| DCO on transistors | 10 | 21 | 1 | 1 | 12.7 |
+| divider on transistors | 10 | 18 | 1 | 1 | 8.6 |
+| TDC on transistors | 11 | 20 | 1 | 1 | 17.4 |
+
+These runs are from commit 9aa0413 (the segmented fine DAC), 46 CPU-minutes in all. The divider run
+stopped once on the time step at 4 ps and was repeated at 3 ps. In the DCO run the logic ran ahead of the
+analog time 22 times, by less than the 20 ps allowed. An earlier version of the table, on the first-cut DCO
+with the shunt DAC, had the DCO run lock with a hold of 0 steps in 3.7 CPU-minutes; the 19 fine cells and the
+decoder of the segmented DAC made that run more than three times as long.
 
 ## Design failures
 
