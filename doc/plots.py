@@ -15,6 +15,13 @@ CORNERS = ("tt", "slow", "fast")
 TEMPERATURES = (-40, 125)
 
 
+def band_table(values):
+    """Frequency by band, from a list or from a mapping keyed by band number."""
+    if isinstance(values, dict):
+        return {int(band): float(value) for band, value in sorted(values.items(), key=lambda item: int(item[0]))}
+    return {band: float(value) for band, value in enumerate(values)}
+
+
 def tuning(spec, output):
     """Frequency of every band at fine codes 0 and 255, seed 1, each corner and temperature."""
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
@@ -25,10 +32,11 @@ def tuning(spec, output):
             if not path.is_file():
                 continue
             sample = json.loads(path.read_text())["samples"][0]
-            bands = range(len(sample["fine0_hz"]))
-            axis.plot(bands, [value / 1e9 for value in sample["fine0_hz"]], color=colour, lw=1,
+            low = band_table(sample["fine0_hz"])
+            high = band_table(sample["fine255_hz"])
+            axis.plot(list(low), [value / 1e9 for value in low.values()], color=colour, lw=1,
                       label=f"{corner}, range {sample['range']}")
-            axis.plot(bands, [value / 1e9 for value in sample["fine255_hz"]], color=colour, lw=1, ls="--")
+            axis.plot(list(high), [value / 1e9 for value in high.values()], color=colour, lw=1, ls="--")
             found += 1
         axis.axhline(3.0, color="grey", lw=0.5)
         axis.axhline(5.75, color="grey", lw=0.5)
@@ -38,7 +46,7 @@ def tuning(spec, output):
     if not found:
         raise SystemExit(f"no DCO tables under {spec / 'dco'}")
     axes[0].set_ylabel("GHz")
-    figure.text(0.01, 0.01, "schematic, dco bench of signoff run; drawn by doc/plots.py", fontsize=6)
+    figure.text(0.01, 0.01, "schematic, dco bench run by signoff; drawn by doc/plots.py", fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output, dpi=110)
 
@@ -62,7 +70,7 @@ def lock(spec, output):
     axes[1].set_xlabel("reference cycle from the start of tracking")
     axes[0].legend(fontsize=7)
     axes[0].set_title("Settling at tt, N = 12", fontsize=9)
-    figure.text(0.01, 0.01, "settle bench of signoff run; drawn by doc/plots.py", fontsize=6)
+    figure.text(0.01, 0.01, "schematic, settle bench run by signoff; drawn by doc/plots.py", fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output, dpi=110)
 

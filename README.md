@@ -39,8 +39,8 @@ with its reason in `signoff/pending`.
 | divider_ratio | error at most 0.1% | 0 for every N | `divider` at tt, slow and fast, -40 and 125 C |
 | divider_6g9 | error at most 0.1% | 0 | `divider` at slow, 0.665 V |
 | tdc_span | at least 150 ps | 191.5 ps (fast, -40 C) | `tdc` at tt, slow and fast, -40 and 125 C |
-| lock_tt | hold within 2 steps | SETTLE_HOLD | `settle` at tt, whole loop on transistors |
-| lock_tt_flag | lock flag set | SETTLE_LOCKED | same |
+| lock_tt | hold within 2 steps | 1 step (started 11 steps off, within 2 steps from sample 18) | `settle` at tt, whole loop on transistors |
+| lock_tt_flag | lock flag set | 1 | same |
 | reset_x | no unknown output | 0 | `reset`, control logic in Icarus |
 | bandwidth, peaking, relock, recovery, jitter | | pending | the loop model is not built |
 | agreement_tt, agreement_cycles | | pending | the loop model is not built |
@@ -62,6 +62,13 @@ Block figures behind these rows, from the same runs:
 
 Each figure is the worst over both temperature ends unless a range is given. The per-run tables are
 in the design notes of each block under `doc/notes/`.
+
+![DCO tuning curves](doc/dco_tuning.png)
+
+![Settling at tt](doc/lock_transient.png)
+
+The tuning curves are seed 1 of the same `dco` runs, and the settling plot is the `settle` run above with
+its behavioural run; `make plots` draws both from the folder of a `signoff run`.
 
 ## Quick start
 
@@ -120,7 +127,7 @@ seeds.
 
 | Bench | What it simulates | CPU per run |
 |---|---|---|
-| settle | the whole loop on transistors at tt, N = 12, from codes of a behavioural run | CPU_SETTLE |
+| settle | the whole loop on transistors at tt, N = 12, from codes of a behavioural run | 73.4 minutes, 1 run |
 | dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 6.5 to 11.0 minutes, 6 runs |
 | prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.6 to 1.7 minutes, 2 runs |
 | divider | ratio for every N, re-alignment offset in TDC steps | 6.6 to 9.2 minutes, 6 runs |

@@ -35,9 +35,9 @@ The `settle` bench runs at tt, N = 12, in these steps.
 
 | Step | What runs | Result at tt (final design, see the table below) |
 |---|---|---|
-| range and band | the transistor DCO: the four range check codes, every band at fine 0 and 255 | range 2, band 23 |
-| lock code | the transistor DCO with the output buffer into 30 fF and the divider at N = 12, two codes 8 apart, 8 ns windows | fine code 132.15 |
-| TDC step | one nominal TDC run at a 90 ps lag | 6.41 ps, G = 0.207, k = 1.355 |
+| range and band | the transistor DCO: the four range check codes, every band at fine 0 and 255 | range 2, band 22 |
+| lock code | the transistor DCO with the output buffer into 30 fF and the divider at N = 12, two codes 8 apart, 8 ns windows | fine code 143.24 |
+| TDC step | one nominal TDC run at a 90 ps lag | 6.41 ps, G = 0.196, k = 1.430 |
 | behavioural run | DCO, divider and TDC behavioural, fitted above; the control logic from the preset | locks, hold 1 step |
 | transistor run | every analog block on transistors from the behavioural run's codes | see below |
 
@@ -51,8 +51,12 @@ samples and `locked` the lock flag at the end.
 | Run | Start (steps) | Settled within 2 steps at sample | Lock flag | Hold (steps) | CPU (min) |
 |---|---|---|---|---|---|
 | settle, transistor run, first-cut DCO with the shunt DAC | 9 | 19 | 1 | 1 | 46.3 |
+| settle, transistor run, segmented fine DAC (commit 1775f07 cells, as on main) | 11 | 18 | 1 | 1 | 73.4 |
 
-The behavioural run of the same bench settled at sample 16 and locked, with a hold of 1 step.
+The CPU figure covers the whole bench (DCO table, lock code, TDC step, both runs); the run took 75 minutes
+of wall time. In the segmented-DAC run the behavioural run settled at sample 21 and locked with a hold of
+1 step, and the logic ran ahead of the analog time 282 times, each by less than the 20 ps allowed. The
+segmented DAC's decoder and 19 fine cells made the transistor run about 60% longer.
 
 ## Closing the loop a block at a time
 
