@@ -116,7 +116,8 @@ Second review of the plan
        cover 3.0 to 5.75 GHz at another.
      - serious
      - None yet. ``make dco-range-hold`` shows that no range margin holds at the fast process: the best
-       leaves the bottom 13% short of 3.0 GHz with 32 spare codes, and the margin of 3 bands leaves the top 12% short at tt.
+       leaves the bottom 13% short of 3.0 GHz with 32 spare codes, and the margin of 3 bands leaves the
+       top 12% short at tt.
      - ``make dco-range-hold`` (recorded in the DCO notes); listed as open.
    * - S3
      - A fine range of 1.2 top steps leaves no room for the +32 and -32 normalisation steps near a band

@@ -125,13 +125,13 @@ benches, and includes the locked limits `signoff/sustileclock.limits.toml` uncha
 typical, slow and fast corners, at both temperature ends where a row asks for it, over eight fixed mismatch
 seeds.
 
-| Bench | What it simulates | CPU per run |
+| Bench | What it simulates | CPU per run in CI |
 |---|---|---|
-| settle | the whole loop on transistors at tt, N = 12, from codes of a behavioural run | 73.4 minutes, 1 run |
-| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 6.5 to 11.0 minutes, 6 runs |
-| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.6 to 1.7 minutes, 2 runs |
-| divider | ratio for every N, re-alignment offset in TDC steps | 6.6 to 9.2 minutes, 6 runs |
-| tdc | span, step and linearity | 2.8 to 3.7 minutes, 6 runs |
+| settle | the whole loop on transistors at tt, N = 12, from codes of a behavioural run | 69.1 minutes, 1 run |
+| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 6.5 to 9.8 minutes, 6 runs |
+| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 2.4 minutes, 2 runs |
+| divider | ratio for every N, re-alignment offset in TDC steps | 5.8 to 8.0 minutes, 6 runs |
+| tdc | span, step and linearity | 2.9 to 4.1 minutes, 6 runs |
 | reset | the logic's reset test in Icarus | under 0.1 minute, 1 run |
 
 The loop benches (`benches/loop.py`) take each block as behavioural or as transistors, so the loop was
@@ -144,7 +144,10 @@ Each design failure met so far has a note with its cause and fix under `doc/note
 `doc/design_review.rst` keeps the faults found in the plan by its reviews and what covers each.
 
 CI (`.ci/run`) installs what it uses, runs `make test` in a clean clone and prints `signoff/pending`.
-CI_TIME
+The CPU times above are the benches' own figures in a run of `.ci/run` on commit 5b63f62 in a clean
+clone on an 8-core machine, which took 5002 s of wall time and about 183 CPU-minutes, and ended
+SIGNOFF OPEN with 11 of 29 rows met. The settling run alone sets the wall time, so CI misses the
+specification's aim of 30 minutes; this stands in the pending list.
 
 ## Repository
 
