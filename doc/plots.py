@@ -16,10 +16,8 @@ TEMPERATURES = (-40, 125)
 
 
 def band_table(values):
-    """Frequency by band, from a list or from a mapping keyed by band number."""
-    if isinstance(values, dict):
-        return {int(band): float(value) for band, value in sorted(values.items(), key=lambda item: int(item[0]))}
-    return {band: float(value) for band, value in enumerate(values)}
+    """Frequency by band, from the DCO table's mapping keyed by band number."""
+    return {int(band): float(value) for band, value in sorted(values.items(), key=lambda item: int(item[0]))}
 
 
 def tuning(spec, output):
