@@ -58,7 +58,7 @@ Block figures behind these rows, from the same runs:
 | dco | phase kick at a fine carry, seed 1 (ps) | 0.12 | 0.23 | 0.10 |
 | dco | power near 5.75 GHz with bias (mW) | 2.14 | 1.77 | 2.78 |
 | tdc | mean step (ps) | 5.93 to 7.00 | 7.20 to 8.47 | 5.04 to 5.95 |
-| divider | first TDC sample after re-alignment (steps from lock) | -12 to -13 | -13 | -11 to -13 |
+| divider | first TDC code after re-alignment, from the nominal TDC's measured transfer (steps from lock) | -12 to -13 | -13 | -11 to -13 |
 
 Each figure is the worst over both temperature ends unless a range is given. The per-run tables are
 in the design notes of each block under `doc/notes/`.

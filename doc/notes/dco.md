@@ -227,6 +227,10 @@ up to 3 ns to start at slow, -40 C, while the first window opened at 1.5 ns. The
 until a code change kicked it, and the range check of one seed found no full period. The first window
 now opens at 4 ns.
 
+**Time step at 3 ps.** The range-hold check on the segmented-DAC design stopped at tt, -40 C, 0.735 V with
+"timestep too small" at the bias core node, after the retries at 4 and 3 ps. A deck that stops this way
+is now run again at 2 ps as well, which let the check finish.
+
 ## Known weaknesses
 
 - The range chosen at one temperature and supply does not cover 3.0 to 5.75 GHz at every other

@@ -84,6 +84,7 @@ decoder of the segmented DAC made that run more than three times as long.
 | Some reference edges clocked the logic twice | adc_bridge with 0.3 and 0.4 V thresholds passes through the unknown state, and Icarus takes 0 to x and x to 1 as two rising edges | one threshold, vdd/2, on every bridge into the logic |
 | The behavioural loop's first sample read -53 steps and the run never locked | the behavioural divider released one DCO period early, so its release window sat off the lock point, and the second phase correction read the sample that still showed the old phase | centre the behavioural divider's window on the lock point; skip the sample after a correction |
 | The first transistor run settled to -5 steps and stayed beyond 2 steps for 40 cycles, so lock never set | the preset fine code came from 1.5-period windows of the DCO bench and was 1.5 codes off, which the integrator (Ki = Kp / 64) removes only over about a hundred cycles | find the lock code with the DCO's real loads and 8 ns windows |
+| The `quick` bench stopped on an unknown subcircuit `prescaler45` | the lock-code search was changed to load the DCO with the divider, but the bench's cell list still lacked the divider cells | list prescaler45, swallow and pcounter among the quick bench's cells |
 | The operating point of the whole loop failed | it does not solve with the ring, the dynamic divider and the TDC together | start with `uic` and the DCO's initial conditions |
 | ngspice gave up with 'timestep too small' at steps above 4 ps | the kit's models, as noted for this kit | largest step 4 ps, and the run repeated at 3 and 2 ps after such a stop |
 | A behavioural run with the transistor TDC took over 16 CPU-minutes | the TDC is evaluated at every time point | the behavioural run of the settle bench uses the behavioural TDC; the swaps bench runs the transistor TDC alone |
