@@ -109,8 +109,10 @@ Second review of the plan
      - serious
      - In lock, when the fine code comes within 16 codes of a rail, the band moves one step with the
        fine code offset by the stored band step, with the loop closed.
-     - Testbench case drift (the DCO slowed 8% and restored in lock: five band moves, lock held, peak
-       abs(e) 5). Temperature and supply ramps in the logic bench around the model are not built.
+     - Testbench case drift (the DCO slowed 8% and restored in lock), held by the rows
+       review_drift_lock (no lock drop) and review_drift_error (abs(e) at most 6) of the ``ctrl``
+       bench; its run of 2026-12-21 gives no drop and a peak of 4. Temperature and supply ramps in the
+       logic bench around the model are not built.
    * - S2
      - The range is chosen once at start-up, but a range chosen at one temperature or supply may not
        cover 3.0 to 5.75 GHz at another.
@@ -125,14 +127,17 @@ Second review of the plan
      - serious
      - Pre-lock moves the band whenever the code is within 32 codes of a rail; the normalisation codes
        are clamped; the fine range is 1.8 to 5.8 top steps over the corners run.
-     - Testbench cases startup (every stored code 32 codes from both rails) and
+     - Testbench case startup, held by the row review_rail_margin of the ``ctrl`` bench (every stored
+       code at least 32 codes from both rails; 64 in its run of 2026-12-21), and
        ``tests/rtl/tb_normalise.sv``.
    * - S4
      - With the reference gone the logic stops, so lock stays asserted while the DCO drifts open loop.
      - serious
      - A watchdog clocked by the divided clock clears the lock output after a few div cycles without a
        reference edge, and sets the sticky loss bit.
-     - Testbench case ref_loss (lock cleared 38 ns after the reference stopped).
+     - Testbench case ref_loss, held by the rows review_ref_loss_clear (lock cleared within 60 ns;
+       38.1 ns in the ``ctrl`` bench's run of 2026-12-21) and review_ref_loss_lock (no rise of the lock
+       output while the reference is absent).
 
 Review of the first-cut DCO
 ---------------------------

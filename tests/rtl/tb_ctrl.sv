@@ -92,6 +92,12 @@ module tb_ctrl;
         if (watch)
             lock_drops++;
 
+    int  lock_rises_without_ref = 0;
+
+    always @(posedge lock)
+        if (!ref_on)
+            lock_rises_without_ref++;
+
     always @(posedge clk_ref)
         if (watch && dut.u_sequencer.state == SEARCH && dut.u_search.start)
             search_entries++;
@@ -245,6 +251,8 @@ module tb_ctrl;
     endtask
 
     // Check every table entry after a start-up
+    int rail_margin;
+
     task automatic check_table(input int range, input int first_bad, input int last_bad);
         logic [31:0] codes;
         logic [31:0] gains;
@@ -254,6 +262,7 @@ module tb_ctrl;
         int          band;
         int          fine;
         real         f_now;
+        rail_margin = 255;
         for (int n = 12; n <= 23; n++) begin
             write(TABLE_INDEX, n - 12);
             apb_read(TABLE_CODES, codes);
@@ -275,6 +284,10 @@ module tb_ctrl;
             check(f_now > (n * 250.0e6) * 0.995 && f_now < (n * 250.0e6) * 1.005,
                   $sformatf("N = %0d stored codes within 0.5%% of N x fref", n));
             check(fine >= 32 && fine <= 223, $sformatf("N = %0d fine code 32 from both rails", n));
+            if (fine < rail_margin)
+                rail_margin = fine;
+            if (255 - fine < rail_margin)
+                rail_margin = 255 - fine;
             check(measured_k > expected_k * 0.85 && measured_k < expected_k * 1.15,
                   $sformatf("N = %0d k within 15%%", n));
             if (band > 0 && band < 63)
@@ -466,6 +479,7 @@ module tb_ctrl;
         check(codes[1:0] == 2'(expected_range),
               $sformatf("range %0d chosen by the start-up rule (got %0d)", expected_range, codes[1:0]));
         check_table(expected_range, 99, 0);
+        $display("startup.rail_margin = %0d", rail_margin);
         watch = 1'b1;
         error_peak = 0;
         cycles(300);
@@ -577,6 +591,8 @@ module tb_ctrl;
         read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
         check(!loss && locked, "no loss of lock recorded");
         check(error_peak <= 6, $sformatf("|e| stayed within 6 (peak %0d)", error_peak));
+        $display("drift.lock_drops = %0d", lock_drops);
+        $display("drift.peak_error = %0d", error_peak);
     endtask
 
     task automatic case_ref_loss();
@@ -607,6 +623,8 @@ module tb_ctrl;
         check(cleared - stopped < 60000.0, "watchdog clears lock within 60 ns");
         #1000000;
         check(lock === 1'b0, "lock stays low without the reference");
+        $display("ref_loss.clear_ns = %.1f", (cleared - stopped) / 1000.0);
+        $display("ref_loss.lock_rises = %0d", lock_rises_without_ref);
         ref_on = 1'b1;
         wait_lock(1000, taken);
         $display("  relock %0d cycles after the reference returned", taken);

@@ -42,6 +42,9 @@ with its reason in `signoff/pending`.
 | lock_tt | hold within 2 steps | 1 step (started 11 steps off, within 2 steps from sample 18) | `settle` at tt, whole loop on transistors |
 | lock_tt_flag | lock flag set | 1 | same |
 | reset_x | no unknown output | 0 | `reset`, control logic in Icarus |
+| review_drift_lock, review_drift_error | no lock drop, abs(e) at most 6 | 0 drops, peak 4 | `ctrl`, control logic in Icarus around the testbench's plant, DCO slowed 8% and restored in lock |
+| review_rail_margin | every stored fine code 32 codes from both rails | 64 codes | `ctrl`, start-up of every N |
+| review_ref_loss_clear, review_ref_loss_lock | lock cleared within 60 ns, no rise while the reference is absent | 38.1 ns, 0 rises | `ctrl`, reference stopped in lock |
 | bandwidth, peaking, relock, recovery, jitter | | pending | the loop model is not built |
 | agreement_tt, agreement_cycles | | pending | the loop model is not built |
 | lock_settle, lock_settle_flag, lock_count, lock_sign, ref_spur, power | | pending | the per-corner loop bench is not built |
@@ -132,6 +135,7 @@ seeds.
 | prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 2.4 minutes, 2 runs |
 | divider | ratio for every N, re-alignment offset in TDC steps | 5.8 to 8.0 minutes, 6 runs |
 | tdc | span, step and linearity | 2.9 to 4.1 minutes, 6 runs |
+| ctrl | the logic's review cases in Icarus: drift in lock, reference loss, start-up margins | about 0.2 minute, 1 run |
 | reset | the logic's reset test in Icarus | under 0.1 minute, 1 run |
 
 The loop benches (`benches/loop.py`) take each block as behavioural or as transistors, so the loop was
