@@ -130,12 +130,12 @@ seeds.
 
 | Bench | What it simulates | CPU per run in CI |
 |---|---|---|
-| settle | the whole loop on transistors at tt, N = 12, from codes of a behavioural run | 69.1 minutes, 1 run |
-| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 6.5 to 9.8 minutes, 6 runs |
-| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 2.4 minutes, 2 runs |
-| divider | ratio for every N, re-alignment offset in TDC steps | 5.8 to 8.0 minutes, 6 runs |
-| tdc | span, step and linearity | 2.9 to 4.1 minutes, 6 runs |
-| ctrl | the logic's review cases in Icarus: drift in lock, reference loss, start-up margins | about 0.2 minute, 1 run |
+| settle | the whole loop on transistors at tt, N = 12, from codes of a behavioural run | 44.6 minutes, 1 run |
+| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 3.9 to 6.3 minutes, 6 runs |
+| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.3 minutes, 2 runs |
+| divider | ratio for every N, re-alignment offset in TDC steps | 3.6 to 5.5 minutes, 6 runs |
+| tdc | span, step and linearity | 1.5 to 2.1 minutes, 6 runs |
+| ctrl | the logic's review cases in Icarus: drift in lock, reference loss, start-up margins | 9.4 s timed alone, 1 run |
 | reset | the logic's reset test in Icarus | under 0.1 minute, 1 run |
 
 The loop benches (`benches/loop.py`) take each block as behavioural or as transistors, so the loop was
@@ -148,10 +148,13 @@ Each design failure met so far has a note with its cause and fix under `doc/note
 `doc/design_review.rst` keeps the faults found in the plan by its reviews and what covers each.
 
 CI (`.ci/run`) installs what it uses, runs `make test` in a clean clone and prints `signoff/pending`.
-The CPU times above are the benches' own figures in a run of `.ci/run` on commit 5b63f62 in a clean
-clone on an 8-core machine, which took 5002 s of wall time and about 183 CPU-minutes, and ended
-SIGNOFF OPEN with 11 of 29 rows met. The settling run alone sets the wall time, so CI misses the
-specification's aim of 30 minutes; this stands in the pending list.
+The CPU times above are the benches' own figures in a run of `.ci/run` on commit 8475f1d in a clean
+clone on an 8-core machine, which took 2731 s of wall time and about 113 CPU-minutes of ngspice benches,
+and ended SIGNOFF OPEN with 17 of 35 rows met (11 of the specification's 29 binding rows and the 6 rows
+of the control logic's review cases). The settling run now starts first and alone sets the wall time.
+It took 44.6 CPU-minutes there, against 69.1 in the earlier run on commit 5b63f62 with the same deck, so
+its time moves by half with the machine and its load. CI still misses the specification's aim of 30
+minutes; this stands in the pending list.
 
 ## Repository
 
