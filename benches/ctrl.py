@@ -4,9 +4,10 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
+
+from icarus import ToolError, run
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "rtl"
@@ -20,7 +21,7 @@ CASES = {
 }
 
 
-class CtrlError(RuntimeError):
+class CtrlError(ToolError):
     pass
 
 
@@ -46,18 +47,6 @@ def parse(case, text, names):
     else:
         raise CtrlError(f"{case} stopped before its checks ended")
     return figures, failures
-
-
-def run(command, folder, name):
-    print(" ".join(str(part) for part in command), file=sys.stderr, flush=True)
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise CtrlError(f"{name} did not start: {error}") from error
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CtrlError(f"{name} exited with {result.returncode}: {result.stderr.strip()}")
-    return result.stdout
 
 
 def cases(folder):
@@ -94,7 +83,7 @@ def main():
         else:
             with tempfile.TemporaryDirectory(prefix="ctrl_") as folder:
                 figures = cases(folder)
-    except CtrlError as error:
+    except ToolError as error:
         print(f"ctrl: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

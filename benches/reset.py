@@ -4,16 +4,17 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
+
+from icarus import ToolError, run
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "tests" / "rtl" / "tb_reset.sv"
 TOP = "tb_reset"
 
 
-class ResetError(RuntimeError):
+class ResetError(ToolError):
     pass
 
 
@@ -43,18 +44,6 @@ def parse(text):
     return unknown, checked
 
 
-def run(command, folder, name):
-    print(" ".join(str(part) for part in command), file=sys.stderr, flush=True)
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise ResetError(f"{name} did not start: {error}") from error
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ResetError(f"{name} exited with {result.returncode}: {result.stderr.strip()}")
-    return result.stdout
-
-
 def reset_test(folder, testbench=TESTBENCH):
     folder = pathlib.Path(folder)
     if not pathlib.Path(testbench).is_file():
@@ -77,7 +66,7 @@ def main():
         else:
             with tempfile.TemporaryDirectory(prefix="reset_") as folder:
                 unknown, checked = reset_test(folder)
-    except ResetError as error:
+    except ToolError as error:
         print(f"reset: {error}", file=sys.stderr)
         return 1
     print(f"unknown_outputs = {unknown}")

@@ -26,7 +26,7 @@ at the typical corner. Most rows of the specification are not met or not measure
 ## Results
 
 Every figure below is from the schematic (no layout exists), run through `signoff sim` on this
-repository at the corner named; a transistor figure is the worst of 8 fixed mismatch seeds where the
+repository at the corner named, with no junction areas on any device yet (this stands in the pending list); a transistor figure is the worst of 8 fixed mismatch seeds where the
 bench runs seeds. Rows of the specification that no bench measures yet are pending, and each stands
 with its reason in `signoff/pending`.
 
