@@ -26,8 +26,8 @@ at the typical corner. Most rows of the specification are not met or not measure
 ## Results
 
 Every figure below is from the schematic (no layout exists), run through `signoff sim` on this
-repository at the corner named, with no junction areas on any device yet (this stands in the pending list); a transistor figure is the worst of 8 fixed mismatch seeds where the
-bench runs seeds. Rows of the specification that no bench measures yet are pending, and each stands
+repository at the corner named, with no junction areas on any device yet (this stands in the pending
+list). A transistor figure is the worst of 8 fixed mismatch seeds where the bench runs seeds. Rows of the specification that no bench measures yet are pending, and each stands
 with its reason in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
@@ -130,11 +130,11 @@ seeds.
 
 | Bench | What it simulates | CPU per run in CI |
 |---|---|---|
-| settle | the whole loop on transistors at tt, N = 12, from codes of a behavioural run | 44.6 minutes, 1 run |
-| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 3.9 to 6.3 minutes, 6 runs |
-| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.3 minutes, 2 runs |
-| divider | ratio for every N, re-alignment offset in TDC steps | 3.6 to 5.5 minutes, 6 runs |
-| tdc | span, step and linearity | 1.5 to 2.1 minutes, 6 runs |
+| settle | the whole loop on transistors at tt, N = 12, from codes of a behavioural run | 65.0 minutes, 1 run |
+| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 6.7 to 9.6 minutes, 6 runs |
+| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.6 to 1.8 minutes, 2 runs |
+| divider | ratio for every N, re-alignment offset in TDC steps | 5.7 to 8.4 minutes, 6 runs |
+| tdc | span, step and linearity | 2.3 to 3.1 minutes, 6 runs |
 | ctrl | the logic's review cases in Icarus: drift in lock, reference loss, start-up margins | 9.4 s timed alone, 1 run |
 | reset | the logic's reset test in Icarus | under 0.1 minute, 1 run |
 
@@ -148,13 +148,13 @@ Each design failure met so far has a note with its cause and fix under `doc/note
 `doc/design_review.rst` keeps the faults found in the plan by its reviews and what covers each.
 
 CI (`.ci/run`) installs what it uses, runs `make test` in a clean clone and prints `signoff/pending`.
-The CPU times above are the benches' own figures in a run of `.ci/run` on commit 8475f1d in a clean
-clone on an 8-core machine, which took 2731 s of wall time and about 113 CPU-minutes of ngspice benches,
+The CPU times above are the benches' own figures in a run of `.ci/run` on commit d9a0435 in a clean
+clone on an 8-core machine, which took 3984 s of wall time and about 200 CPU-minutes of ngspice benches,
 and ended SIGNOFF OPEN with 17 of 35 rows met (11 of the specification's 29 binding rows and the 6 rows
 of the control logic's review cases). The settling run now starts first and alone sets the wall time.
-It took 44.6 CPU-minutes there, against 69.1 in the earlier run on commit 5b63f62 with the same deck, so
-its time moves by half with the machine and its load. CI still misses the specification's aim of 30
-minutes; this stands in the pending list.
+The same machine ran the same benches about 1.5 times faster in a run on commit 8475f1d an hour
+earlier (2731 s of wall time, settle 44.6 CPU-minutes), so budget from the slower figures. CI still
+misses the specification's aim of 30 minutes; this stands in the pending list.
 
 ## Repository
 
