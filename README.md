@@ -149,7 +149,7 @@ Each design failure met so far has a note with its cause and fix under `doc/note
 
 CI (`.ci/run`) installs what it uses, runs `make test` in a clean clone and prints `signoff/pending`.
 The CPU times above are the benches' own figures in a run of `.ci/run` on commit d9a0435 in a clean
-clone on an 8-core machine, which took 3984 s of wall time and about 200 CPU-minutes of ngspice benches,
+clone on an 8-core machine, which took 3984 s of wall time and about 170 CPU-minutes of benches,
 and ended SIGNOFF OPEN with 17 of 35 rows met (11 of the specification's 29 binding rows and the 6 rows
 of the control logic's review cases). The settling run now starts first and alone sets the wall time.
 The same machine ran the same benches about 1.5 times faster in a run on commit 8475f1d an hour
