@@ -93,6 +93,7 @@ module tb_ctrl;
             lock_drops++;
 
     int  lock_rises_without_ref = 0;
+    int  rail_margin;
 
     always @(posedge lock)
         if (!ref_on)
@@ -251,8 +252,6 @@ module tb_ctrl;
     endtask
 
     // Check every table entry after a start-up
-    int rail_margin;
-
     task automatic check_table(input int range, input int first_bad, input int last_bad);
         logic [31:0] codes;
         logic [31:0] gains;

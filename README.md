@@ -27,8 +27,9 @@ at the typical corner. Most rows of the specification are not met or not measure
 
 Every figure below is from the schematic (no layout exists), run through `signoff sim` on this
 repository at the corner named, with no junction areas on any device yet (this stands in the pending
-list). A transistor figure is the worst of 8 fixed mismatch seeds where the bench runs seeds. Rows of the specification that no bench measures yet are pending, and each stands
-with its reason in `signoff/pending`.
+list). A transistor figure is the worst of 8 fixed mismatch seeds where the bench runs seeds. Rows of
+the specification that no bench measures yet are pending, and each stands with its reason in
+`signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
