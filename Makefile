@@ -47,25 +47,25 @@ dco: setup
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt
 
 dco-range-hold: setup
-	$(PYTHON) benches/dco_range_hold.py
+	$(PYTHON) checks/dco_range_hold.py
 
 bias-startup: setup
-	$(PYTHON) benches/bias_startup.py
+	$(PYTHON) checks/bias_startup.py
 
 dco-bare-ring: setup
-	$(PYTHON) benches/dco_bare_ring.py
+	$(PYTHON) checks/dco_bare_ring.py
 
 dco-outbuf: setup
-	$(PYTHON) benches/dco_outbuf.py
+	$(PYTHON) checks/dco_outbuf.py
 
 # divider
 .PHONY: prescaler-states counter-leakage
 
 prescaler-states: setup
-	cd benches && $(PYTHON) prescaler_states.py
+	$(PYTHON) checks/prescaler_states.py
 
 counter-leakage: setup
-	cd benches && $(PYTHON) divider_leakage.py
+	$(PYTHON) checks/divider_leakage.py
 
 # tdc
 .PHONY: tdc-netlist tdc-capture
@@ -73,7 +73,7 @@ tdc-netlist: setup
 	$(PYTHON) benches/tdc_netlist.py
 
 tdc-capture: setup
-	$(PYTHON) benches/tdc_capture.py slow fast
+	$(PYTHON) checks/tdc_capture.py slow fast
 
 # rtl
 RTL      := $(sort $(wildcard rtl/*.sv))

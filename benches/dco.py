@@ -638,7 +638,7 @@ def worst_kick(steps):
 
 
 def main():
-    settings = ngspice.corner()
+    settings = ngspice.bench_corner()
     workdir = settings["dir"]
     netlist = settings["netlist"].read_text()
     samples = []

@@ -267,7 +267,7 @@ def cases_for(seed, corner_name):
 
 
 def main():
-    corner = ngspice.corner()
+    corner = ngspice.bench_corner()
     source = corner["netlist"].read_text()
     print(f"divider bench at {corner['name']}, {corner['temp']:g} C, {corner['mcruns']} seeds", flush=True)
 

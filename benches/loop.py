@@ -514,7 +514,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["settle", "quick", "swaps"])
     arguments = parser.parse_args(argv)
-    settings = ngspice.corner()
+    settings = ngspice.bench_corner()
     {"settle": settle, "quick": quick, "swaps": swaps}[arguments.mode](settings)
 
 

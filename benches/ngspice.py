@@ -74,24 +74,104 @@ def spiceinit_text():
 
 
 DEVICE_LINE = re.compile(r"^(N\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_\w+)(.*)$", re.IGNORECASE)
+SUBCKT_LINE = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
+OFFSET_PARAMETER = re.compile(r"\b(dvt\w*)\s*=", re.IGNORECASE)
+
+# Junction areas per fin
+# The kit's model cards carry no junction section, so a FinFET has source and drain junction
+# capacitance only where its instance gives asej, adej, psej and pdej. One fin's source or drain
+# is taken as a fin pitch (27 nm) by the 16 nm of diffusion between gate and contact, with two
+# fin pitches of sidewall. Own cells write nfin times these; the kit cells get them here.
+FIN_AREA = 4.4e-16
+FIN_PERIMETER = 54e-9
+JUNCTION_PARAMETERS = f".param fin_area={FIN_AREA:g} fin_perimeter={FIN_PERIMETER:g}"
+NFIN = re.compile(r"\bnfin\s*=\s*(\d+)", re.IGNORECASE)
+
+
+def logical_lines(netlist):
+    """Lines of a netlist with '+' continuations joined to the line they continue."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def with_junctions(netlist):
+    """The junction parameters, then the netlist with junction areas on every FinFET that lacks them."""
+    out = [JUNCTION_PARAMETERS]
+    for line in logical_lines(netlist):
+        match = DEVICE_LINE.match(line)
+        if match and "adej" not in line.lower():
+            fins = NFIN.search(line)
+            if not fins:
+                raise SimulationError(f"a FinFET without nfin: {line.strip()}")
+            count = int(fins.group(1))
+            areas = (f" asej={{{count}*fin_area}} adej={{{count}*fin_area}}"
+                     f" psej={{{count}*fin_perimeter}} pdej={{{count}*fin_perimeter}}")
+            line = line[:fins.end()] + areas + line[fins.end():]
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def offset_parameters(netlist):
+    """Threshold-offset parameters (dvt...) that each subcircuit declares, by its lower-case name."""
+    declared = {}
+    for line in logical_lines(netlist):
+        match = SUBCKT_LINE.match(line)
+        if match:
+            declared[match.group(1).lower()] = OFFSET_PARAMETER.findall(match.group(2))
+    return declared
+
+
+def instance_subckt(line):
+    """Subcircuit name of an X line: its last token that is not a parameter or a comment."""
+    tokens = line.split("$")[0].split()
+    names = [token for token in tokens[1:] if "=" not in token]
+    return names[-1].lower() if names else ""
 
 
 def with_mismatch(netlist, sigma, seed):
-    """Add a threshold offset drawn with sigma (V) to every FinFET of a netlist, from a fixed seed."""
+    """Add a threshold offset drawn with sigma (V) to every FinFET of a netlist, from a fixed seed.
+
+    A FinFET that takes its offset from a parameter of its subcircuit gets it on each instance line
+    of that subcircuit instead, so that every instance draws its own.
+    """
     generator = np.random.default_rng(seed)
-    lines = netlist.splitlines()
+    declared = offset_parameters(netlist)
     out = []
     count = 0
-    for line in lines:
+    for line in logical_lines(netlist):
         match = DEVICE_LINE.match(line)
         if match and "delvtrand" not in line.lower():
             offset = generator.normal(0.0, sigma)
             line = f"{match.group(1)} delvtrand={offset:.6g}{match.group(2)}"
             count += 1
+        elif line[:1] in ("X", "x") and declared.get(instance_subckt(line)):
+            head, _, comment = line.partition("$")
+            given = {name.lower() for name in OFFSET_PARAMETER.findall(head)}
+            draws = []
+            for name in declared[instance_subckt(line)]:
+                if name.lower() not in given:
+                    draws.append(f"{name}={generator.normal(0.0, sigma):.6g}")
+                    count += 1
+            line = head.rstrip() + (" " + " ".join(draws) if draws else "") + (" $" + comment if comment else "")
         out.append(line)
     if count == 0:
         raise SimulationError("no FinFET found to draw mismatch on")
     return "\n".join(out) + "\n", count
+
+
+def bench_corner(environ=None):
+    """The corner, with a netlist in its run folder that gives the kit cells' FinFETs junction areas."""
+    settings = corner(environ)
+    settings["dir"].mkdir(parents=True, exist_ok=True)
+    prepared = settings["dir"] / "cells_junctions.spice"
+    prepared.write_text(with_junctions(settings["netlist"].read_text()))
+    settings["netlist"] = prepared
+    return settings
 
 
 def run(deck, workdir, name, allowed=()):
@@ -177,8 +257,8 @@ KIT_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
 
 
 def kit_cells(names, netlist_text=""):
-    """Kit cells with their parasitic parts, in the form ngspice reads (N devices, no W), less those that
-    netlist_text already defines.
+    """Kit cells with their parasitic parts and junction areas, in the form ngspice reads (N devices, no W),
+    less those that netlist_text already defines.
 
     Benches under signoff get their kit cells by listing them; checks outside signoff take them here.
     """
@@ -217,4 +297,4 @@ def kit_cells(names, netlist_text=""):
             if line[:1] in ("M", "m"):
                 line = "N" + re.sub(r"\s+W=\S+", "", line, flags=re.I)
             out.append(line)
-    return "\n".join(out) + "\n"
+    return with_junctions("\n".join(out))

@@ -121,7 +121,7 @@ def simulate(corner, name, netlist, frequencies, strict=True):
 
 
 def main():
-    corner = ngspice.corner()
+    corner = ngspice.bench_corner()
     source = corner["netlist"].read_text()
     print(f"prescaler bench at {corner['name']}, {corner['temp']:g} C, {corner['mcruns']} seeds", flush=True)
 

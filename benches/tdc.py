@@ -291,7 +291,7 @@ def thermometer_error(bits):
 
 
 def main():
-    settings = ngspice.corner()
+    settings = ngspice.bench_corner()
     settings["dir"].mkdir(parents=True, exist_ok=True)
     print(f"tdc bench: corner {settings['name']}, {settings['temp']:g} C, {settings['mcruns']} seeds", flush=True)
     started = time.process_time()

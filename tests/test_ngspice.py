@@ -165,7 +165,9 @@ def test_kit_cells_converts_devices_and_pulls_in_parasitic_parts(tmp_path, monke
 def test_kit_cells_skips_what_the_netlist_defines(tmp_path, monkeypatch):
     kit_library(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert ngspice.kit_cells(["CELL"], ".subckt cell VSS VDD A Y\n.ends\n").strip() == ""
+    text = ngspice.kit_cells(["CELL"], ".subckt cell VSS VDD A Y\n.ends\n")
+    assert ".subckt" not in text.lower()
+    assert text.strip() == ngspice.JUNCTION_PARAMETERS
 
 
 def test_kit_cells_fails_on_a_missing_cell(tmp_path, monkeypatch):
@@ -173,3 +175,45 @@ def test_kit_cells_fails_on_a_missing_cell(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(ngspice.SimulationError):
         ngspice.kit_cells(["INVx1_nokit"])
+
+
+def test_junctions_scale_with_fins_and_keep_comments():
+    netlist = (
+        ".subckt inv a y vdd vss\n"
+        "NM0 y a vss vss nmos_rvt l=2e-08 nfin=3 $x=0.071\n"
+        "NM1 y a vdd vdd pmos_rvt l=2e-08 nfin=1\n"
+        "N2 y a vss vss nmos_lvt l=20n nfin=2 asej=1e-16 adej=1e-16 psej=1e-8 pdej=1e-8\n"
+        ".ends\n"
+    )
+    lines = ngspice.with_junctions(netlist).splitlines()
+    assert lines[0] == ngspice.JUNCTION_PARAMETERS
+    assert "nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $x=0.071" in lines[2]
+    assert "asej={1*fin_area}" in lines[3] and "{3*" not in lines[3]
+    assert lines[4].count("asej") == 1
+
+
+def test_junctions_need_fin_count():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.with_junctions("N1 y a vss vss nmos_lvt l=20n\n")
+
+
+def test_mismatch_drawn_per_instance_through_offset_parameters():
+    netlist = (
+        ".subckt stage in out vdd vss dvt_n=0 dvt_p=0\n"
+        "N1 out in vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt_p}\n"
+        "N2 out in vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt_n}\n"
+        ".ends\n"
+        ".subckt line a b vdd vss\n"
+        "x0 a m vdd vss stage $ first\n"
+        "x1 m b vdd vss stage dvt_n=0.01\n"
+        ".ends\n"
+    )
+    text, count = ngspice.with_mismatch(netlist, 0.015, 5)
+    lines = text.splitlines()
+    assert count == 3
+    assert "delvtrand={dvt_p}" in lines[1] and lines[1].count("delvtrand") == 1
+    assert "dvt_n=" in lines[5] and "dvt_p=" in lines[5] and lines[5].endswith("$ first")
+    assert "dvt_n=0.01" in lines[6] and lines[6].count("dvt_n=") == 1 and "dvt_p=" in lines[6]
+    first = float(lines[5].split("dvt_n=")[1].split()[0])
+    second = float(lines[5].split("dvt_p=")[1].split()[0])
+    assert first != second

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import ngspice  # noqa: E402
 import tdc  # noqa: E402
 import waves  # noqa: E402

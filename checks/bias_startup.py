@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+
 import dco
 import dco_corner
 import ngspice

@@ -4,6 +4,8 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+
 import dco
 import dco_corner
 import ngspice

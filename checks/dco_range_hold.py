@@ -5,6 +5,8 @@ import json
 import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+
 import dco
 import dco_corner
 import ngspice

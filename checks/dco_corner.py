@@ -3,6 +3,9 @@
 import os
 import pathlib
 import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 
 import ngspice
 
@@ -60,4 +63,4 @@ def kit_names(text):
 def cells(*names):
     """Schematic text of own cells, read from cells/, with the kit cells they instantiate."""
     text = "".join((ROOT / "cells" / f"{name}.sp").read_text() for name in names)
-    return text + ngspice.kit_cells(kit_names(text), text)
+    return ngspice.with_junctions(text + ngspice.kit_cells(kit_names(text), text))

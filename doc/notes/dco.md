@@ -145,7 +145,7 @@ The CPU time is the bench's own figure for one corner and temperature with 8 see
 | output buffer duty cycle | `make dco-outbuf` | 50.6 to 52.1%, 0.05 to 0.32 mW |
 
 **Bare ring.** This check was run on the shunt-DAC version, before the bank was sized.
-`benches/dco_bare_ring.py` removes the bank from the cell and steps the four ranges
+`checks/dco_bare_ring.py` removes the bank from the cell and steps the four ranges
 at fine code 128, nominal and seeds 1 to 3, at the slow corner (ss, 0.665 V, cscale 1.2) and the fast
 corner (ff, 0.735 V, cscale 0.8), both temperature ends. Range 0 runs at 4.16 to 4.28 GHz at slow
 cold, 4.98 to 5.07 GHz at slow hot, 5.45 to 5.58 GHz at fast cold and 6.46 to 6.57 GHz at fast hot.
