@@ -8,7 +8,8 @@ module lock_detect #(
     parameter int WIDE_LIMIT   = 6,
     parameter int WIDE_CYCLES  = 16,
     parameter int SAT_CYCLES   = 4,
-    parameter int BLANK_CYCLES = 128
+    parameter int BLANK_CYCLES = 128,
+    parameter int MOVE_BLANK_CYCLES = 32
 ) (
     input  logic              clk_ref,
     input  logic              rst_n,
@@ -17,6 +18,7 @@ module lock_detect #(
     input  logic              update,
     input  logic              clear,
     input  logic              freeze,
+    input  logic              moved,
     output logic              locked,
     output logic              loss
 );
@@ -54,6 +56,14 @@ module lock_detect #(
                 if (blank != 0)
                     blank <= blank - 8'd1;
 
+                // Blank loss after a band move
+                if (moved) begin
+                    wide_count <= '0;
+                    sat_count  <= '0;
+                    if (blank < 8'(MOVE_BLANK_CYCLES))
+                        blank <= 8'(MOVE_BLANK_CYCLES);
+                end
+
                 if (update) begin
                     // Count samples inside the lock window
                     if (!near)
@@ -65,7 +75,7 @@ module lock_detect #(
                         locked <= 1'b1;
 
                     // Count wide and saturated samples once the pull-in is over
-                    if (locked && blank == 0) begin
+                    if (locked && blank == 0 && !moved) begin
                         wide_count <= wide ? wide_count + 5'd1 : '0;
                         sat_count  <= saturated ? sat_count + 3'd1 : '0;
                         if ((wide && wide_count == 5'(WIDE_CYCLES - 1))

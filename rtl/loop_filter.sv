@@ -20,7 +20,8 @@ module loop_filter #(
     input  logic [10:0]       k,
     input  logic [7:0]        kp,
     input  logic [7:0]        ki,
-    output logic [7:0]        fine
+    output logic [7:0]        fine,
+    output logic [9:0]        level
 );
 
     // The integrator holds the fine code with 22 fractional bits, enough for
@@ -114,6 +115,9 @@ module loop_filter #(
     end
 
     assign total_code    = total[FRAC +: 8];
+
+    // Integrator as a code with two fractional bits, for relearning the band step
+    assign level = integrator[FRAC - 2 +: 10];
     assign total_clamped = total < 0 || total >= TOP;
 
     // Dither the code by first-order error feedback, so that its mean is the

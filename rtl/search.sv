@@ -34,6 +34,7 @@ module search #(
     logic [3:0]        count;
     logic [3:0]        window;
     logic signed [7:0] first;
+    logic              in_range;
     logic              saturation_seen;
     logic              saturation_slow;
     logic              verdict;
@@ -44,7 +45,10 @@ module search #(
 
     assign window = (probing || bit_index >= 4'd2) ? 4'(UPPER_SAMPLES) : 4'(LOWER_SAMPLES);
 
-    // Decide by the direction of saturation, else by the sign of the drift
+    // Decide by the direction of saturation, else by the sign of the drift.
+    // Saturated samples before the first one in range count at their clipped
+    // value (+20 or -60 at target 20), because the re-alignment offset alone can saturate
+    // them, so a window that comes into range is decided by its drift.
     always_comb begin
         if (saturated)
             verdict = ref_led;
@@ -62,6 +66,7 @@ module search #(
             probing         <= 1'b0;
             count           <= '0;
             first           <= '0;
+            in_range        <= 1'b0;
             saturation_seen <= 1'b0;
             saturation_slow <= 1'b0;
             align           <= 1'b0;
@@ -84,9 +89,9 @@ module search #(
                     WAIT: begin
                         if (sample) begin
                             first           <= error;
+                            in_range        <= !saturated;
                             count           <= 4'd1;
-                            saturation_seen <= saturated;
-                            saturation_slow <= ref_led;
+                            saturation_seen <= 1'b0;
                             state           <= OBSERVE;
                         end
                     end
@@ -94,7 +99,9 @@ module search #(
                     OBSERVE: begin
                         if (sample) begin
                             count <= count + 4'd1;
-                            if (saturated) begin
+                            if (!saturated) begin
+                                in_range <= 1'b1;
+                            end else if (in_range) begin
                                 saturation_seen <= 1'b1;
                                 saturation_slow <= ref_led;
                             end

@@ -10,7 +10,7 @@ module sequencer #(
     parameter int RAIL_MARGIN        = 32,
     parameter int RAIL_CYCLES        = 16,
     parameter int PRELOCK_CYCLES     = 1024,
-    parameter int TRACK_MARGIN       = 16,
+    parameter int TRACK_MARGIN       = 32,
     parameter int TRACK_COOLDOWN     = 64,
     parameter int RESEARCH_CYCLES    = 16
 ) (
@@ -31,6 +31,7 @@ module sequencer #(
     input  logic        ref_lost,
 
     input  logic [7:0]  filter_fine,
+    input  logic [9:0]  filter_level,
     output logic        filter_update,
     output logic        filter_hold,
     output logic        filter_load,
@@ -60,6 +61,7 @@ module sequencer #(
     input  logic        loss,
     output logic        lock_clear,
     output logic        lock_freeze,
+    output logic        lock_moved,
 
     output logic        sample,
     output logic [5:0]  loop_band,
@@ -121,6 +123,13 @@ module sequencer #(
     logic [4:0]  research_count;
     logic [6:0]  cooldown;
     logic        align_now;
+    logic        retry;
+    logic        relearn_armed;
+    logic        move_down;
+    logic [9:0]  move_level;
+    logic [7:0]  move_step;
+    logic        learned;
+    logic [7:0]  learned_step;
 
     logic        align_request;
     logic [2:0]  align_count;
@@ -151,6 +160,8 @@ module sequencer #(
     logic        move_now;
     logic [7:0]  move_code;
     logic        prelock_fail;
+    logic        prelock_retry;
+    logic        prelock_give_up;
     logic        prelock_done;
     logic        norm_end;
     logic        cal_end;
@@ -165,6 +176,11 @@ module sequencer #(
     logic        research;
     logic        shift_down_now;
     logic        shift_up_now;
+    logic        track_move;
+    logic        relearn_now;
+    logic signed [10:0] level_change;
+    logic [8:0]  relearned;
+    logic        relearn_ok;
     logic [3:0]  active_index;
     logic [3:0]  cal_index;
     logic [6:0]  step_centre;
@@ -222,8 +238,12 @@ module sequencer #(
                           && !near_rail && rail_count == 5'd0;
     assign norm_end     = state == NORMALISE && norm_done;
 
+    // Search once more before failing an entry that was valid
+    assign prelock_retry   = prelock_fail && retry;
+    assign prelock_give_up = prelock_fail && !retry;
+
     // End a calibration with the next N or the requested N
-    assign cal_end  = prelock_fail || norm_end;
+    assign cal_end  = prelock_give_up || norm_end;
     assign cal_next = cal_end && sweep && cal_n != N_LAST;
     assign cal_here = cal_end && !cal_next && n_request == cal_n;
 
@@ -236,18 +256,23 @@ module sequencer #(
                         && (filter_fine == 8'd0 || filter_fine == 8'd255)
                         && research_count == 5'(RESEARCH_CYCLES - 1);
 
-    // In lock, move the band before the code reaches a rail
-    always_comb begin
-        shift_down_now = 1'b0;
-        shift_up_now   = 1'b0;
-        if (state == TRACK && !hop && !track_loss && !research && sample && locked
-                && filter_shift_codes != 8'd0 && cooldown == 7'd0) begin
-            if (filter_fine < 8'(TRACK_MARGIN) && band_q != 6'd0)
-                shift_down_now = 1'b1;
-            else if (filter_fine > 8'(255 - TRACK_MARGIN) && band_q != 6'd63)
-                shift_up_now = 1'b1;
-        end
-    end
+    // Move the band before the code reaches a rail, locked or not, while e is in range
+    assign track_move     = state == TRACK && !hop && !track_loss && !research && sample && !saturated
+                            && filter_shift_codes != 8'd0 && cooldown == 7'd0;
+    assign shift_down_now = track_move && filter_fine < 8'(TRACK_MARGIN) && band_q != 6'd0;
+    assign shift_up_now   = track_move && filter_fine > 8'(255 - TRACK_MARGIN) && band_q != 6'd63;
+    assign lock_moved     = shift_up_now || shift_down_now;
+
+    // Relearn the band step from the integrator once the move has settled.
+    // A result more than a quarter off the step used is discarded.
+    assign relearn_now  = state == TRACK && relearn_armed && !filter_load && cooldown == 7'd1;
+    assign level_change = move_down ? $signed({1'b0, filter_level}) - $signed({1'b0, move_level})
+                                    : $signed({1'b0, move_level}) - $signed({1'b0, filter_level});
+    assign relearned    = 9'((level_change + 11'sd2) >>> 2);
+    assign relearn_ok   = !level_change[10]
+                          && relearned >= 9'(move_step) - 9'(move_step[7:2])
+                          && relearned <= 9'(move_step) + 9'(move_step[7:2])
+                          && relearned <= 9'd255;
 
     // Scan the table for the entry whose band lies nearest to the next move,
     // one entry a cycle, to keep the comparisons out of the code path. The
@@ -270,7 +295,11 @@ module sequencer #(
             scan_index <= '0;
             scan_best  <= 7'h7F;
             scan_found <= 1'b0;
-            if (scan_hit)
+            if (relearn_now && relearn_ok)
+                filter_shift_codes <= relearned[7:0];
+            else if (learned)
+                filter_shift_codes <= learned_step;
+            else if (scan_hit)
                 filter_shift_codes <= table_step[scan_index];
             else if (scan_found)
                 filter_shift_codes <= scan_step;
@@ -283,12 +312,14 @@ module sequencer #(
                 scan_step  <= table_step[scan_index];
                 scan_found <= 1'b1;
             end
+            if (relearn_now && relearn_ok)
+                filter_shift_codes <= relearned[7:0];
         end
     end
 
     // Start sub-blocks
     assign search_probe = bias_done || range_next;
-    assign search_start = !start && (range_pick || cal_next || research
+    assign search_start = !start && (range_pick || cal_next || research || prelock_retry
                           || (enter && !enter_valid && !enter_failed));
     assign norm_start   = prelock_done;
 
@@ -424,6 +455,13 @@ module sequencer #(
             research_count  <= '0;
             cooldown        <= '0;
             align_now       <= 1'b0;
+            retry           <= 1'b0;
+            relearn_armed   <= 1'b0;
+            move_down       <= 1'b0;
+            move_level      <= '0;
+            move_step       <= '0;
+            learned         <= 1'b0;
+            learned_step    <= '0;
             n_active        <= N_FIRST;
             k_active        <= 11'd256;
             bandstep_active <= '0;
@@ -446,10 +484,17 @@ module sequencer #(
             if (cooldown != 7'd0)
                 cooldown <= cooldown - 7'd1;
 
+            // Keep a learned band step only while tracking the same entry
+            if (filter_load || state != TRACK) begin
+                relearn_armed <= 1'b0;
+                learned       <= 1'b0;
+            end
+
             // Act on commands from the register block
             if (go_startup) begin
                 state           <= BIAS;
                 count           <= '0;
+                retry           <= 1'b0;
                 range_q         <= '0;
                 k_active        <= preset_k;
                 bandstep_active <= preset_bandstep;
@@ -541,18 +586,42 @@ module sequencer #(
                             band_q   <= band_q - 6'd1;
                             cooldown <= 7'(TRACK_COOLDOWN);
                         end
+
+                        // Note where the move started, to relearn its step
+                        if (shift_up_now || shift_down_now) begin
+                            relearn_armed <= 1'b1;
+                            move_down     <= shift_down_now;
+                            move_level    <= filter_level;
+                            move_step     <= filter_shift_codes;
+                        end
+                        if (relearn_now) begin
+                            relearn_armed <= 1'b0;
+                            if (relearn_ok) begin
+                                learned         <= 1'b1;
+                                learned_step    <= relearned[7:0];
+                                bandstep_active <= relearned[7:0];
+                            end
+                        end
+
                         if (research) begin
                             state <= SEARCH;
                             sweep <= 1'b0;
                             cal_n <= n_active;
+                            retry <= valid_mask[active_index];
                         end
                     end
 
                     default: ;
                 endcase
 
+                // Search again, once, for an entry that was valid
+                if (prelock_retry) begin
+                    state <= SEARCH;
+                    retry <= 1'b0;
+                end
+
                 // Store the outcome of a calibration
-                if (prelock_fail) begin
+                if (prelock_give_up) begin
                     valid_mask[cal_index]  <= 1'b0;
                     failed_mask[cal_index] <= 1'b1;
                     cal_fail_event         <= 1'b1;
@@ -613,6 +682,7 @@ module sequencer #(
                     end else begin
                         state    <= SEARCH;
                         sweep    <= 1'b0;
+                        retry    <= 1'b0;
                         cal_n    <= n_request;
                         n_active <= n_request;
                     end

@@ -53,6 +53,7 @@ module sustileclock_ctrl #(
     logic [3:0]        table_entry;
 
     logic [7:0]        filter_fine;
+    logic [9:0]        filter_level;
     logic              filter_update;
     logic              filter_hold;
     logic              filter_load;
@@ -82,6 +83,7 @@ module sustileclock_ctrl #(
     logic              loss;
     logic              lock_clear;
     logic              lock_freeze;
+    logic              lock_moved;
 
     logic [5:0]        loop_band;
     logic [3:0]        state_code;
@@ -125,7 +127,8 @@ module sustileclock_ctrl #(
         .k          (k_active),
         .kp         (kp),
         .ki         (ki),
-        .fine       (filter_fine)
+        .fine       (filter_fine),
+        .level      (filter_level)
     );
 
     search u_search (
@@ -171,6 +174,7 @@ module sustileclock_ctrl #(
         .update   (sample),
         .clear    (lock_clear),
         .freeze   (lock_freeze),
+        .moved    (lock_moved),
         .locked   (locked),
         .loss     (loss)
     );
@@ -200,6 +204,7 @@ module sustileclock_ctrl #(
         .saturated        (saturated),
         .ref_lost         (ref_lost),
         .filter_fine      (filter_fine),
+        .filter_level     (filter_level),
         .filter_update    (filter_update),
         .filter_hold      (filter_hold),
         .filter_load      (filter_load),
@@ -226,6 +231,7 @@ module sustileclock_ctrl #(
         .loss             (loss),
         .lock_clear       (lock_clear),
         .lock_freeze      (lock_freeze),
+        .lock_moved       (lock_moved),
         .sample           (sample),
         .loop_band        (loop_band),
         .dco_range        (dco_range),

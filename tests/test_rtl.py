@@ -7,6 +7,7 @@ import sys
 
 import pytest
 
+import ctrl
 import reset
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -20,6 +21,7 @@ CASES = [
     "hop",
     "bad_request",
     "drift",
+    "research_retry",
     "ref_loss",
     "unreachable_high",
     "unreachable_low",
@@ -65,6 +67,25 @@ def test_case(closed_loop, case):
     output = run(closed_loop, f"+case={case}")
     assert f"PASS {case}" in output.splitlines()
     assert "FAIL" not in output
+
+
+def test_drift_ramp_relocks_with_no_failed_entry(closed_loop):
+    output = run(closed_loop, "+case=drift_ramp")
+    figures, failures = ctrl.parse("drift_ramp", output,
+                                   ["relock_cycles", "failed_entries", "band_moves", "searches"])
+    assert failures == 0
+    assert 0 < figures["relock_cycles"] <= 750
+    assert figures["failed_entries"] == 0
+    assert figures["band_moves"] >= 2
+    assert figures["searches"] == 0
+
+
+def test_late_release_decided_by_drift(closed_loop):
+    output = run(closed_loop, "+case=late_release")
+    figures, failures = ctrl.parse("late_release", output, ["windows", "wrong_verdicts"])
+    assert failures == 0
+    assert figures["windows"] >= 5
+    assert figures["wrong_verdicts"] == 0
 
 
 def test_unknown_case_fails(closed_loop):

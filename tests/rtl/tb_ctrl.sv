@@ -100,7 +100,7 @@ module tb_ctrl;
             lock_rises_without_ref++;
 
     always @(posedge clk_ref)
-        if (watch && dut.u_sequencer.state == SEARCH && dut.u_search.start)
+        if (watch && dut.search_start)
             search_entries++;
 
     // Trace of the sequencer, with +trace
@@ -108,6 +108,36 @@ module tb_ctrl;
     bit trace_samples = 1'b0;
     initial trace = $test$plusargs("trace");
     initial trace_samples = $test$plusargs("samples");
+
+    // Search windows whose first sample saturated while a later one stayed in
+    // range, and how many of them the search decided against the plant
+    int  late_windows = 0;
+    int  late_wrong = 0;
+    bit  first_saturated = 1'b0;
+    bit  window_late = 1'b0;
+    bit  plant_slow;
+
+    always @(posedge clk_ref) begin
+        if (dut.sample && dut.u_search.state == 2'd1) begin
+            first_saturated = dut.saturated;
+            window_late     = 1'b0;
+        end else if (dut.sample && dut.u_search.state == 2'd2) begin
+            if (first_saturated && !dut.saturated && !window_late) begin
+                late_windows++;
+                window_late = 1'b1;
+            end
+            if (window_late && dut.u_search.count == dut.u_search.window - 4'd1) begin
+                plant_slow = u_plant.frequency(dco_range, dco_band, dco_fine)
+                             < (4 * div_p + div_s) * 250.0e6;
+                if (dut.u_search.verdict != plant_slow)
+                    late_wrong++;
+                if (trace)
+                    $display("    %0d: late window decided slow %0d, plant slow %0d, f %.4f GHz", cycle,
+                             dut.u_search.verdict, plant_slow,
+                             u_plant.frequency(dco_range, dco_band, dco_fine) / 1.0e9);
+            end
+        end
+    end
 
     int last_state = -1;
 
@@ -125,6 +155,14 @@ module tb_ctrl;
                 $display("    %0d: normalise k %0d band step %0d fail %0d sums %0d %0d", cycle,
                          dut.u_normalise.k, dut.u_normalise.bandstep, dut.u_normalise.fail,
                          dut.u_normalise.fine_sum, dut.u_normalise.band_sum);
+            if (dut.lock_moved)
+                $display("    %0d: band move from %0d, step %0d, locked %0d", cycle, dut.u_sequencer.band_q,
+                         dut.u_sequencer.filter_shift_codes, dut.locked);
+            if (dut.u_sequencer.relearn_now)
+                $display("    %0d: band step relearned as %0d (used %0d, kept %0d)", cycle,
+                         dut.u_sequencer.relearned, dut.u_sequencer.move_step, dut.u_sequencer.relearn_ok);
+            if (dut.loss)
+                $display("    %0d: loss of lock", cycle);
             if (dut.sample && trace_samples)
                 $display("    %0d: e %0d sat %0d band %0d fine %0d", cycle, dut.error, dut.saturated,
                          dco_band, dco_fine);
@@ -594,6 +632,141 @@ module tb_ctrl;
         $display("drift.peak_error = %0d", error_peak);
     endtask
 
+    // DCO 10% faster over 4,000 cycles, then held, with lock lost on the way
+    task automatic case_drift_ramp();
+        int taken;
+        int relock;
+        int moves;
+        int band_before;
+        int band_last;
+        logic [31:0] value;
+        u_plant.spread_steps = 4.0;
+        reset();
+        start_up(20);
+        wait_lock(20000, taken);
+        check(taken > 0, "start-up ends in lock at N = 20");
+        cycles(100);
+        band_before = dco_band;
+        band_last   = dco_band;
+        $display("  locked at band %0d fine %0d, band step %0d codes", dco_band, dco_fine,
+                 dut.bandstep_active);
+        watch = 1'b1;
+        search_entries = 0;
+        moves = 0;
+
+        // Ramp the DCO up 10% in 400 steps of 10 cycles
+        for (int i = 0; i < 400; i++) begin
+            u_plant.drift = 1.0 + 0.10 * (i + 1) / 400.0;
+            for (int j = 0; j < 10; j++) begin
+                @(posedge clk_ref);
+                if (dco_band != band_last)
+                    moves++;
+                band_last = dco_band;
+            end
+        end
+        $display("  ramp done: band %0d fine %0d, %0d band moves, %0d lock drops", dco_band, dco_fine,
+                 moves, lock_drops);
+
+        // Hold the DCO there and wait for lock
+        relock = -1;
+        for (int i = 0; i < 3000; i++) begin
+            @(posedge clk_ref);
+            if (lock === 1'b1) begin
+                relock = i + 1;
+                break;
+            end
+        end
+        $display("  lock %0d cycles after the ramp, band %0d fine %0d", relock, dco_band, dco_fine);
+        check(relock > 0, "lock returns after the ramp");
+        check(dco_band < band_before, "band moved down as the DCO sped up");
+        apb_read(TABLE_STATUS, value);
+        check(value[27:16] == 12'h000, $sformatf("no N marked failed (%h)", value[27:16]));
+        check(search_entries == 0, "no search during the ramp");
+        cycles(300);
+        check(lock === 1'b1, "lock held 300 cycles after it returned");
+        $display("drift_ramp.relock_cycles = %0d", relock);
+        $display("drift_ramp.failed_entries = %0d", $countones(value[27:16]));
+        $display("drift_ramp.band_moves = %0d", moves);
+        $display("drift_ramp.searches = %0d", search_entries);
+    endtask
+
+    // Every release 23 steps late, as at the late end of the re-alignment window
+    task automatic case_late_release();
+        int taken;
+        int state;
+        bit locked;
+        bit loss;
+        bit cal_fail;
+        bit request_error;
+        int fail_n;
+        int n_active;
+        logic [31:0] value;
+        u_plant.step_ps     = 4.5;
+        u_plant.phase_steps = 23.0;
+        reset();
+        start_up(12);
+        wait_lock(20000, taken);
+        $display("  start-up and lock at N = 12 took %0d cycles, %0d search windows with a saturated first sample and a later one in range",
+                 taken, late_windows);
+        check(taken > 0, "start-up ends in lock at N = 12");
+        check(late_windows > 0, "some windows began saturated and came into range");
+        read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
+        check(!cal_fail, "no cal_fail");
+        apb_read(TABLE_STATUS, value);
+        check(value[11:0] == 12'hFFF, $sformatf("all entries valid (%h)", value[11:0]));
+        check_table(dco_range, 99, 0);
+
+        check(late_wrong == 0, $sformatf("the drift decided every such window (%0d wrong)", late_wrong));
+        $display("late_release.windows = %0d", late_windows);
+        $display("late_release.wrong_verdicts = %0d", late_wrong);
+    endtask
+
+    // A re-search whose first pre-lock is spoilt by a wobbling DCO
+    task automatic case_research_retry();
+        int taken;
+        int state;
+        bit locked;
+        bit loss;
+        bit cal_fail;
+        bit request_error;
+        int fail_n;
+        int n_active;
+        int wobble;
+        logic [31:0] value;
+        reset();
+        start_up(20);
+        wait_lock(20000, taken);
+        check(taken > 0, "start-up ends in lock at N = 20");
+        cycles(100);
+        write(STATUS, 32'h600);
+        watch = 1'b1;
+        search_entries = 0;
+
+        // Step the DCO 12% up, then wobble it by 2% through the first pre-lock
+        u_plant.drift = 1.12;
+        wait (dut.u_sequencer.state == 5);
+        $display("  re-search in pre-lock at cycle %0d", cycle);
+        wobble = 0;
+        while (dut.u_sequencer.state == 5 && wobble < 2000) begin
+            u_plant.drift = (wobble / 20) % 2 == 0 ? 1.12 * 1.02 : 1.12 * 0.98;
+            @(posedge clk_ref);
+            wobble++;
+        end
+        u_plant.drift = 1.12;
+        $display("  first pre-lock ended after %0d cycles in state %0d", wobble, dut.u_sequencer.state);
+        wait_lock(5000, taken);
+        $display("  lock %0d cycles later, %0d searches", taken, search_entries);
+        check(taken > 0, "lock returns after the retry");
+        check(search_entries == 2, "searched twice");
+        apb_read(TABLE_STATUS, value);
+        check(value[27:16] == 12'h000 && value[11:0] == 12'hFFF,
+              $sformatf("every entry valid, none failed (%h, %h)", value[11:0], value[27:16]));
+        read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
+        check(state == TRACK && n_active == 20 && !cal_fail, "tracking at N = 20 without cal_fail");
+        $display("research_retry.searches = %0d", search_entries);
+        $display("research_retry.relock_cycles = %0d", taken);
+    endtask
+
     task automatic case_ref_loss();
         int band;
         int fine;
@@ -781,6 +954,12 @@ module tb_ctrl;
             case_bad_request();
         else if (name == "drift")
             case_drift();
+        else if (name == "drift_ramp")
+            case_drift_ramp();
+        else if (name == "late_release")
+            case_late_release();
+        else if (name == "research_retry")
+            case_research_retry();
         else if (name == "ref_loss")
             case_ref_loss();
         else if (name == "unreachable_high")
