@@ -1,0 +1,1062 @@
+"""Bit-true port of sustileclock_ctrl"""
+
+from types import SimpleNamespace
+
+FRAC = 22
+TOP = 1 << (FRAC + 8)
+
+IDLE, MANUAL, BIAS, RANGE, SEARCH, PRELOCK, NORMALISE, TRACK, HOLD = range(9)
+MODE_IDLE, MODE_STARTUP, MODE_PRESET, MODE_MANUAL = range(4)
+N_FIRST = 12
+N_LAST = 23
+
+CONTROL = 0x00
+N_REQUEST = 0x04
+PRESET = 0x08
+PRESET_GAIN = 0x0C
+LOOP = 0x10
+STATUS = 0x14
+CODES = 0x18
+GAIN = 0x1C
+TABLE_INDEX = 0x20
+TABLE_CODES = 0x24
+TABLE_GAIN = 0x28
+TABLE_STATUS = 0x2C
+MAPPED = {CONTROL, N_REQUEST, PRESET, PRESET_GAIN, LOOP, STATUS, CODES, GAIN, TABLE_INDEX, TABLE_CODES,
+          TABLE_GAIN, TABLE_STATUS}
+
+IDLE_BUS = (0, 0, 0, 0, 0)
+
+
+def signed(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def bit(value, index):
+    return (value >> index) & 1
+
+
+def set_bit(value, index, level):
+    return value | (1 << index) if level else value & ~(1 << index)
+
+
+class Register:
+    """Clocked state whose next values are gathered and then taken at once."""
+
+    def take(self, changes):
+        self.__dict__.update(changes)
+
+
+class TdcDecode(Register):
+    def reset(self):
+        self.error = 0
+        self.saturated = 0
+        self.ref_led = 0
+        self.strobe = 0
+
+    # Capture on the falling edge
+    def fall(self, tdc_q, tdc_sign, target):
+        ones = bin(tdc_q & ((1 << 40) - 1)).count("1")
+        error = ones - target if tdc_sign else -ones - target
+        self.take(dict(error=signed(error, 8), saturated=int(ones == 40), ref_led=tdc_sign & 1,
+                       strobe=self.strobe ^ 1))
+
+
+class LoopFilter(Register):
+    CALM_CYCLES = 8
+    MOVE_CYCLES = 32
+
+    def reset(self):
+        self.ki_k = 0
+        self.ki_k_boost = 0
+        self.output_k = 0
+        self.output_k_boost = 0
+        self.integrator = 128 << FRAC
+        self.average = 128 << 10
+        self.fine = 128
+        self.boost = 0
+        self.calm = 0
+        self.calm_limit = self.CALM_CYCLES - 1
+        self.residue = 0
+
+    @property
+    def level(self):
+        return (self.integrator >> (FRAC - 2)) & 0x3FF
+
+    def wires(self, error, saturated, update, shift_up, shift_down, shift_codes):
+        boosted = self.boost | saturated
+        step = signed(error * (self.ki_k_boost if boosted else self.ki_k), 36)
+        change = signed(error * (self.output_k_boost if boosted else self.output_k), 36)
+        shift = shift_codes << FRAC
+
+        # Integrate and clamp
+        base = self.integrator
+        if shift_up:
+            base = signed(base - shift, 36)
+        elif shift_down:
+            base = signed(base + shift, 36)
+        total_sum = signed(base + step, 36) if update else base
+        if total_sum < 0:
+            next_integrator = 0
+        elif total_sum >= TOP:
+            next_integrator = TOP - 1
+        else:
+            next_integrator = total_sum
+
+        # Add the proportional path and the dropped fraction
+        carry_in = self.residue << (FRAC - 10)
+        total = signed(base + carry_in, 36)
+        if update:
+            total = signed(total + change, 36)
+        clamped = total < 0 or total >= TOP
+        if total < 0:
+            next_fine = 0
+        elif total >= TOP:
+            next_fine = 255
+        else:
+            next_fine = (total >> FRAC) & 0xFF
+
+        # Average the output, dither the held code
+        average_step = (self.fine << 10) - self.average
+        next_average = (self.average + (average_step >> 5)) & 0x3FFFF
+        dither = self.residue + (self.average & 0x3FF)
+        held_code = (self.average >> 10) + (dither >> 10)
+        return SimpleNamespace(next_integrator=next_integrator, total=total, clamped=clamped,
+                               next_fine=next_fine, next_average=next_average, dither=dither,
+                               held_code=held_code)
+
+    def rise(self, error, saturated, update, hold, load, load_code, shift_down, shift_up, shift_codes, k, kp,
+             ki):
+        w = self.wires(error, saturated, update, shift_up, shift_down, shift_codes)
+        n = {}
+
+        # Gain products, a cycle ahead
+        n["ki_k"] = (ki * k) & 0x7FFFFFF
+        n["ki_k_boost"] = ((ki * k) << 4) & 0x7FFFFFF
+        n["output_k"] = (ki * k + ((kp * k) << 6)) & 0x7FFFFFF
+        n["output_k_boost"] = (((ki * k) << 4) + ((kp * k) << 7)) & 0x7FFFFFF
+
+        if load:
+            n.update(integrator=load_code << FRAC, average=load_code << 10, fine=load_code, boost=0, calm=0,
+                     calm_limit=self.CALM_CYCLES - 1)
+        elif hold:
+            n["fine"] = 255 if w.held_code >> 8 else w.held_code & 0xFF
+            n["residue"] = w.dither & 0x3FF
+        elif update or shift_up or shift_down:
+            n.update(integrator=w.next_integrator, fine=w.next_fine, average=w.next_average)
+            if not w.clamped:
+                n["residue"] = (w.total >> (FRAC - 10)) & 0x3FF
+
+            # Raise the gains while saturated and after a band move
+            if shift_up or shift_down:
+                n.update(boost=1, calm=0, calm_limit=self.MOVE_CYCLES - 1)
+            elif update:
+                if saturated:
+                    n.update(boost=1, calm=0, calm_limit=self.CALM_CYCLES - 1)
+                elif self.boost:
+                    n["calm"] = (self.calm + 1) & 0x3F
+                    if self.calm == self.calm_limit:
+                        n["boost"] = 0
+        self.take(n)
+
+
+class Search(Register):
+    UPPER_SAMPLES = 3
+    LOWER_SAMPLES = 8
+    IDLE, WAIT, OBSERVE = range(3)
+
+    def reset(self):
+        self.state = self.IDLE
+        self.code = 0x200
+        self.bit_index = 9
+        self.probing = 0
+        self.count = 0
+        self.first = 0
+        self.in_range = 0
+        self.saturation_seen = 0
+        self.saturation_slow = 0
+        self.align = 0
+        self.done = 0
+        self.slow = 0
+
+    @property
+    def band(self):
+        return self.code >> 4
+
+    @property
+    def fine(self):
+        return 128 if self.bit_index >= 4 else ((self.code & 0xF) << 4) | 8
+
+    def verdict(self, error, saturated, ref_led):
+        if saturated:
+            return ref_led
+        if self.saturation_seen:
+            return self.saturation_slow
+        return int(error > self.first)
+
+    def rise(self, start, probe, error, saturated, ref_led, sample):
+        n = dict(align=0, done=0)
+        window = self.UPPER_SAMPLES if (self.probing or self.bit_index >= 2) else self.LOWER_SAMPLES
+        verdict = self.verdict(error, saturated, ref_led)
+
+        if start or probe:
+            if start:
+                n.update(code=0x200, bit_index=9)
+            n.update(probing=int(probe and not start), align=1, state=self.WAIT)
+        elif self.state == self.WAIT:
+            if sample:
+                n.update(first=error, in_range=int(not saturated), count=1, saturation_seen=0,
+                         state=self.OBSERVE)
+        elif self.state == self.OBSERVE:
+            if sample:
+                n["count"] = (self.count + 1) & 0xF
+                if not saturated:
+                    n["in_range"] = 1
+                elif self.in_range:
+                    n.update(saturation_seen=1, saturation_slow=ref_led)
+
+                # Keep the bit when the DCO is slow, then try the next
+                if self.count == ((window - 1) & 0xF):
+                    if self.probing:
+                        n.update(slow=verdict, done=1, state=self.IDLE)
+                    else:
+                        code = self.code
+                        if not verdict:
+                            code = set_bit(code, self.bit_index, 0)
+                        if self.bit_index == 0:
+                            n.update(slow=verdict, done=1, state=self.IDLE)
+                        else:
+                            code = set_bit(code, self.bit_index - 1, 1)
+                            n.update(bit_index=self.bit_index - 1, align=1, state=self.WAIT)
+                        n["code"] = code
+        self.take(n)
+
+
+class Divider(Register):
+    NUMERATOR_BITS = 20
+    DENOMINATOR_BITS = 12
+
+    def reset(self):
+        self.remainder = 0
+        self.quotient = 0
+        self.count = 0
+        self.busy = 0
+        self.done = 0
+
+    def rise(self, start, numerator, denominator):
+        n = dict(done=0)
+        trial = (self.remainder << 1) | (self.quotient >> 19)
+        if start:
+            n.update(remainder=0, quotient=numerator, count=20, busy=1)
+        elif self.busy:
+            if trial >= denominator:
+                n["remainder"] = (trial - denominator) & 0xFFF
+                n["quotient"] = ((self.quotient << 1) | 1) & 0xFFFFF
+            else:
+                n["remainder"] = trial & 0xFFF
+                n["quotient"] = (self.quotient << 1) & 0xFFFFF
+            n["count"] = (self.count - 1) & 0x1F
+            if self.count == 1:
+                n.update(busy=0, done=1)
+        self.take(n)
+
+
+class Normalise(Register):
+    STEP = 32
+    PAIRS = 8
+    PULSES = 8
+    GAIN_NOMINAL = 287
+    K_NUMERATOR = GAIN_NOMINAL * STEP * PAIRS
+    HALF_STEP = STEP // 2
+    K_MIN = 64
+    K_MAX = 1024
+    STEP_SCALE = 2 * STEP * PAIRS // PULSES
+    IDLE, FINE_STEPS, BAND_STEPS, LEAD_OUT, TAIL, DIVIDE_GAIN, DIVIDE_STEP = range(7)
+    NONE, FINE_UP, FINE_DOWN, BAND_UP, BAND_DOWN = range(5)
+
+    def __init__(self):
+        self.divider = Divider()
+
+    def reset(self):
+        self.divider.reset()
+        self.state = self.IDLE
+        self.tag_now = self.NONE
+        self.tag_before = self.NONE
+        self.index = 0
+        self.tail_wait = 0
+        self.band_free = 0
+        self.error_before = 0
+        self.fine_sum = 0
+        self.band_sum = 0
+        self.spoilt = 0
+        self.band = 0
+        self.fine = 0
+        self.active = 0
+        self.done = 0
+        self.k = 256
+        self.bandstep = 0
+        self.fail = 0
+        self.divide_start = 0
+        self.numerator = 0
+        self.denominator = 0
+
+    def rise(self, start, band_lock, fine_lock, bandstep_prior, error, saturated, sample):
+        n = dict(done=0, divide_start=0)
+        drop = self.error_before - error
+        next_index = (self.index + 1) & 0x3F
+        pulse_phase = (next_index - 1) & 3
+        band_size = (-self.band_sum if self.band_sum < 0 else self.band_sum) & 0xFFF
+        fine_free = self.STEP <= fine_lock <= 255 - self.STEP
+        fine_down = 0 if fine_lock < self.STEP else fine_lock - self.STEP
+        fine_up = 255 if fine_lock > 255 - self.STEP else fine_lock + self.STEP
+        quotient = self.divider.quotient
+        divide_done = self.divider.done
+
+        # Sum the phase change that each test code caused two edges later
+        n["error_before"] = error
+        n["tag_before"] = self.tag_now
+        if self.tag_before == self.FINE_UP:
+            n["fine_sum"] = signed(self.fine_sum + drop, 13)
+        elif self.tag_before == self.FINE_DOWN:
+            n["fine_sum"] = signed(self.fine_sum - drop, 13)
+        elif self.tag_before == self.BAND_UP:
+            n["band_sum"] = signed(self.band_sum + drop, 13)
+        elif self.tag_before == self.BAND_DOWN:
+            n["band_sum"] = signed(self.band_sum - drop, 13)
+        if self.tag_before != self.NONE and (saturated or not sample):
+            n["spoilt"] = 1
+
+        if self.state == self.IDLE:
+            if start and not fine_free:
+                n.update(k=self.K_MAX, fail=1, bandstep=bandstep_prior, done=1)
+            elif start:
+                n.update(fine_sum=0, band_sum=0, spoilt=0, fail=0, index=0,
+                         band_free=int(band_lock not in (0, 63)), band=band_lock,
+                         fine=(fine_lock - self.HALF_STEP) & 0xFF, tag_now=self.NONE, active=1,
+                         state=self.FINE_STEPS)
+
+        # Fine steps +D, +D, -D, -D after a -D/2 lead-in
+        elif self.state == self.FINE_STEPS:
+            n["index"] = next_index
+            if next_index <= 4 * self.PAIRS:
+                if pulse_phase & 2:
+                    n.update(fine=fine_down, tag_now=self.FINE_DOWN)
+                else:
+                    n.update(fine=fine_up, tag_now=self.FINE_UP)
+            elif self.band_free:
+                n.update(index=1, band=(band_lock + 1) & 0x3F, fine=fine_down, tag_now=self.BAND_UP,
+                         state=self.BAND_STEPS)
+            else:
+                n.update(fine=(fine_lock + self.HALF_STEP) & 0xFF, tag_now=self.NONE, state=self.LEAD_OUT)
+
+        # Band pulses with the fine code moved against them
+        elif self.state == self.BAND_STEPS:
+            n["index"] = next_index
+            if next_index > 4 * self.PULSES:
+                n.update(band=band_lock, fine=(fine_lock + self.HALF_STEP) & 0xFF, tag_now=self.NONE,
+                         state=self.LEAD_OUT)
+            elif pulse_phase == 0:
+                n.update(band=(band_lock + 1) & 0x3F, fine=fine_down, tag_now=self.BAND_UP)
+            elif pulse_phase == 2:
+                n.update(band=(band_lock - 1) & 0x3F, fine=fine_up, tag_now=self.BAND_DOWN)
+            elif pulse_phase == 3:
+                n.update(band=band_lock, fine=(fine_lock + 1) & 0xFF, tag_now=self.NONE)
+            else:
+                n.update(band=band_lock, fine=fine_lock, tag_now=self.NONE)
+
+        elif self.state == self.LEAD_OUT:
+            n.update(band=band_lock, fine=fine_lock, tail_wait=1, state=self.TAIL)
+
+        # Wait for the last sample, then divide
+        elif self.state == self.TAIL:
+            n["tail_wait"] = 0
+            if not self.tail_wait:
+                if self.fine_sum <= 0:
+                    n.update(k=self.K_MAX, fail=1, bandstep=bandstep_prior, active=0, done=1, state=self.IDLE)
+                else:
+                    fine_half = ((self.fine_sum & 0x1FFF) >> 1) & 0xFFF
+                    n.update(numerator=(self.K_NUMERATOR + fine_half) & 0xFFFFF,
+                             denominator=self.fine_sum & 0xFFF, divide_start=1, state=self.DIVIDE_GAIN)
+
+        # Clamp k to 1/4 to 4
+        elif self.state == self.DIVIDE_GAIN:
+            if divide_done:
+                if quotient < self.K_MIN:
+                    n.update(k=self.K_MIN, fail=1)
+                elif quotient > self.K_MAX:
+                    n.update(k=self.K_MAX, fail=1)
+                else:
+                    n.update(k=quotient & 0x7FF, fail=self.spoilt)
+                if self.band_free:
+                    fine_half = ((self.fine_sum & 0x1FFF) >> 1) & 0xFFF
+                    n.update(numerator=(band_size * self.STEP_SCALE + fine_half) & 0xFFFFF, divide_start=1,
+                             state=self.DIVIDE_STEP)
+                else:
+                    n.update(bandstep=bandstep_prior, active=0, done=1, state=self.IDLE)
+
+        # Band step, D + band sum x STEP_SCALE / fine sum
+        elif self.state == self.DIVIDE_STEP:
+            if divide_done:
+                if self.band_sum >= 0:
+                    n["bandstep"] = 255 if quotient > 255 - self.STEP else ((quotient & 0xFF) + self.STEP) & 0xFF
+                elif quotient < self.STEP:
+                    n["bandstep"] = (self.STEP - quotient) & 0xFF
+                else:
+                    n["bandstep"] = bandstep_prior
+                n.update(active=0, done=1, state=self.IDLE)
+        else:
+            n["state"] = self.IDLE
+
+        self.divider.rise(self.divide_start, self.numerator, self.denominator)
+        self.take(n)
+
+
+class LockDetect(Register):
+    LOCK_CYCLES = 32
+    LOCK_LIMIT = 2
+    WIDE_LIMIT = 6
+    WIDE_CYCLES = 16
+    SAT_CYCLES = 4
+    BLANK_CYCLES = 128
+    MOVE_BLANK_CYCLES = 32
+
+    def reset(self):
+        self.near_count = 0
+        self.wide_count = 0
+        self.sat_count = 0
+        self.blank = 0
+        self.locked = 0
+        self.loss = 0
+
+    def rise(self, error, saturated, update, clear, freeze, moved):
+        n = dict(loss=0)
+        magnitude = (-error) & 0xFF if error < 0 else error
+        near = not saturated and magnitude <= self.LOCK_LIMIT
+        wide = saturated or magnitude > self.WIDE_LIMIT
+
+        if clear:
+            n.update(near_count=0, wide_count=0, sat_count=0, blank=self.BLANK_CYCLES, locked=0)
+        elif not freeze:
+            if self.blank != 0:
+                n["blank"] = self.blank - 1
+
+            # Blank loss after a band move
+            if moved:
+                n.update(wide_count=0, sat_count=0)
+                if self.blank < self.MOVE_BLANK_CYCLES:
+                    n["blank"] = self.MOVE_BLANK_CYCLES
+
+            if update:
+                if not near:
+                    n["near_count"] = 0
+                elif self.near_count != self.LOCK_CYCLES:
+                    n["near_count"] = self.near_count + 1
+                if not self.locked and near and self.near_count == self.LOCK_CYCLES - 1:
+                    n["locked"] = 1
+
+                # Count wide and saturated samples once the pull-in is over
+                if self.locked and self.blank == 0 and not moved:
+                    n["wide_count"] = (self.wide_count + 1) & 0x1F if wide else 0
+                    n["sat_count"] = (self.sat_count + 1) & 0x7 if saturated else 0
+                    if ((wide and self.wide_count == self.WIDE_CYCLES - 1)
+                            or (saturated and self.sat_count == self.SAT_CYCLES - 1)):
+                        n.update(locked=0, loss=1, near_count=0, wide_count=0, sat_count=0)
+        self.take(n)
+
+
+class RefWatchdog(Register):
+    LIMIT = 8
+
+    def reset(self):
+        self.toggle = 0
+        self.seen = 0
+        self.count = 0
+        self.ref_lost = 0
+
+    def rise_ref(self):
+        self.toggle ^= 1
+
+    # Count divider cycles without a toggle
+    def rise_div(self):
+        n = dict(seen=((self.seen << 1) | self.toggle) & 0x7)
+        if bit(self.seen, 2) != bit(self.seen, 1):
+            n.update(count=0, ref_lost=0)
+        elif self.count != self.LIMIT:
+            n["count"] = self.count + 1
+            if self.count == self.LIMIT - 1:
+                n["ref_lost"] = 1
+        self.take(n)
+
+
+class Regs(Register):
+    def reset(self):
+        self.start = 0
+        self.mode = 0
+        self.request = 0
+        self.n_request = 12
+        self.preset_range = 0
+        self.preset_band = 32
+        self.preset_fine = 128
+        self.preset_k = 256
+        self.preset_bandstep = 0
+        self.kp = 64
+        self.ki = 64
+        self.target = 20
+        self.table_index = 0
+        self.loss_sticky = 0
+        self.cal_fail_sticky = 0
+        self.request_error = 0
+        self.fail_n = 0
+
+    @property
+    def table_entry(self):
+        return self.table_index if self.table_index < 12 else 0
+
+    @staticmethod
+    def decode(bus):
+        psel, penable, pwrite, paddr, pwdata = bus
+        access = psel and penable
+        write = access and pwrite
+        n_legal = 12 <= (pwdata & 0x1F) <= 23 and pwdata >> 5 == 0
+        refused = write and paddr == N_REQUEST and not n_legal
+        pslverr = int(bool(access and (paddr not in MAPPED or refused)))
+        return write, n_legal, refused, pslverr
+
+    def rise(self, bus, loss_event, cal_fail_event, cal_fail_n):
+        psel, penable, pwrite, paddr, pwdata = bus
+        write, n_legal, refused, _ = self.decode(bus)
+        n = dict(start=0, request=0)
+
+        # Decode writes
+        if write:
+            if paddr == CONTROL:
+                n.update(mode=pwdata & 3, start=1)
+            elif paddr == N_REQUEST:
+                if n_legal:
+                    n.update(n_request=pwdata & 0x1F, request=1)
+            elif paddr == PRESET:
+                n.update(preset_range=pwdata & 3, preset_band=(pwdata >> 8) & 0x3F,
+                         preset_fine=(pwdata >> 16) & 0xFF)
+            elif paddr == PRESET_GAIN:
+                n.update(preset_k=pwdata & 0x7FF, preset_bandstep=(pwdata >> 16) & 0xFF)
+            elif paddr == LOOP:
+                n.update(kp=pwdata & 0xFF, ki=(pwdata >> 8) & 0xFF, target=(pwdata >> 16) & 0x3F)
+            elif paddr == TABLE_INDEX:
+                n["table_index"] = pwdata & 0xF
+
+        # Hold sticky flags until a one is written
+        clearing = write and paddr == STATUS
+        if loss_event:
+            n["loss_sticky"] = 1
+        elif clearing and bit(pwdata, 9):
+            n["loss_sticky"] = 0
+        if cal_fail_event:
+            n.update(cal_fail_sticky=1, fail_n=cal_fail_n)
+        elif clearing and bit(pwdata, 10):
+            n["cal_fail_sticky"] = 0
+        if refused:
+            n["request_error"] = 1
+        elif clearing and bit(pwdata, 11):
+            n["request_error"] = 0
+        self.take(n)
+
+    def read(self, bus, status):
+        psel, _, _, paddr, _ = bus
+        if not psel:
+            return 0
+        s = status
+        if paddr == CONTROL:
+            return self.mode
+        if paddr == N_REQUEST:
+            return self.n_request
+        if paddr == PRESET:
+            return (self.preset_fine << 16) | (self.preset_band << 8) | self.preset_range
+        if paddr == PRESET_GAIN:
+            return (self.preset_bandstep << 16) | self.preset_k
+        if paddr == LOOP:
+            return (self.target << 16) | (self.ki << 8) | self.kp
+        if paddr == STATUS:
+            return ((s.n_active << 24) | (self.fail_n << 16) | (s.ref_lost << 12) | (self.request_error << 11)
+                    | (self.cal_fail_sticky << 10) | (self.loss_sticky << 9) | (s.lock << 8) | s.state_code)
+        if paddr == CODES:
+            return (s.dco_fine << 16) | (s.dco_band << 8) | s.dco_range
+        if paddr == GAIN:
+            return (s.bandstep_active << 16) | s.k_active
+        if paddr == TABLE_INDEX:
+            return self.table_index
+        if paddr == TABLE_CODES:
+            entry = self.table_entry
+            return ((bit(s.valid_mask, entry) << 31) | (bit(s.failed_mask, entry) << 30)
+                    | (s.entry_fine << 8) | s.entry_band)
+        if paddr == TABLE_GAIN:
+            return (s.entry_bandstep << 16) | s.entry_k
+        if paddr == TABLE_STATUS:
+            return (s.failed_mask << 16) | s.valid_mask
+        return 0
+
+
+class Sequencer(Register):
+    SYNC_CYCLES = 2
+    SAMPLE_LATENCY = 2
+    RAIL_MARGIN = 32
+    RAIL_CYCLES = 16
+    PRELOCK_CYCLES = 1024
+    TRACK_MARGIN = 32
+    TRACK_COOLDOWN = 64
+    RESEARCH_CYCLES = 16
+
+    def __init__(self, bias_cycles, range_margin_bands):
+        self.bias_cycles = bias_cycles
+        self.probe_band = 63 - range_margin_bands
+
+    def reset(self):
+        self.state = IDLE
+        self.range_q = 0
+        self.band_q = 32
+        self.cal_n = N_FIRST
+        self.sweep = 0
+        self.count = 0
+        self.moves = 0
+        self.tried_first = 0
+        self.tried_second = 0
+        self.rail_count = 0
+        self.research_count = 0
+        self.cooldown = 0
+        self.align_now = 0
+        self.retry = 0
+        self.relearn_armed = 0
+        self.move_down = 0
+        self.move_level = 0
+        self.move_step = 0
+        self.learned = 0
+        self.learned_step = 0
+        self.n_active = N_FIRST
+        self.k_active = 256
+        self.bandstep_active = 0
+        self.loss_event = 0
+        self.cal_fail_event = 0
+        self.cal_fail_n = 0
+        self.valid_mask = 0
+        self.failed_mask = 0
+        self.table_band = [0] * 12
+        self.table_fine = [0] * 12
+        self.table_k = [0] * 12
+        self.table_step = [0] * 12
+        self.scan_index = 0
+        self.scan_best = 0x7F
+        self.scan_step = 0
+        self.scan_found = 0
+        self.filter_shift_codes = 0
+        self.div_sync = 1
+        self.valid_q = 0
+        self.align_count = 0
+        self.lost_sync = 0
+        self.div_p = 3
+        self.div_s = 0
+
+    # Update P and S on the falling edge
+    def fall(self):
+        self.div_p = (self.n_active >> 2) & 7
+        self.div_s = self.n_active & 3
+
+    def wires(self, regs, error, saturated, ref_lost, filter_fine, filter_level, search, normalise, lock):
+        w = SimpleNamespace()
+        state = self.state
+        w.active_index = (self.n_active - N_FIRST) & 0xF
+        w.cal_index = (self.cal_n - N_FIRST) & 0xF
+        w.enter_index = (regs.n_request - N_FIRST) & 0xF
+        w.enter_valid = bit(self.valid_mask, w.enter_index)
+        w.enter_failed = bit(self.failed_mask, w.enter_index)
+
+        # Decode commands
+        start = regs.start
+        w.go_startup = start and regs.mode == MODE_STARTUP
+        w.go_preset = start and regs.mode == MODE_PRESET
+        w.go_manual = start and regs.mode == MODE_MANUAL
+        w.go_idle = start and regs.mode == MODE_IDLE
+
+        # Wait for the bias, choose the range
+        w.bias_done = state == BIAS and self.count == self.bias_cycles - 1
+        w.range_pick = state == RANGE and search.done and (not search.slow or self.range_q == 3)
+        w.range_next = state == RANGE and search.done and not w.range_pick
+        w.search_end = state == SEARCH and search.done
+
+        # Re-align, first sample after the latency
+        w.align_request = self.align_now or search.align
+        w.sample = self.valid_q and not w.align_request
+
+        # Move the band in pre-lock when the code sits near a rail
+        w.near_rail = filter_fine < self.RAIL_MARGIN or filter_fine > 255 - self.RAIL_MARGIN
+        w.rail_hit = (state == PRELOCK and w.sample and w.near_rail
+                      and self.rail_count == self.RAIL_CYCLES - 1)
+        w.move_up = filter_fine > 127
+        w.move_band = (self.band_q + 1) & 0x3F if w.move_up else (self.band_q - 1) & 0x3F
+        w.move_ok = (self.moves != 2
+                     and (self.band_q != 63 if w.move_up else self.band_q != 0)
+                     and w.move_band != self.tried_first
+                     and (self.moves == 0 or w.move_band != self.tried_second))
+        w.move_now = w.rail_hit and w.move_ok
+        shift = self.filter_shift_codes
+        if shift == 0:
+            w.move_code = 128
+        elif w.move_up:
+            w.move_code = filter_fine - shift if filter_fine > shift + self.RAIL_MARGIN else self.RAIL_MARGIN
+        else:
+            w.move_code = (filter_fine + shift if filter_fine + shift < 256 - self.RAIL_MARGIN
+                           else 255 - self.RAIL_MARGIN)
+
+        w.prelock_fail = state == PRELOCK and ((w.rail_hit and not w.move_ok)
+                                               or self.count == self.PRELOCK_CYCLES - 1)
+        w.prelock_done = (state == PRELOCK and not w.prelock_fail and lock.locked
+                          and not w.near_rail and self.rail_count == 0)
+        w.norm_end = state == NORMALISE and normalise.done
+
+        # Search once more before failing an entry that was valid
+        w.prelock_retry = w.prelock_fail and self.retry
+        w.prelock_give_up = w.prelock_fail and not self.retry
+
+        # End a calibration with the next N or the requested N
+        w.cal_end = w.prelock_give_up or w.norm_end
+        w.cal_next = w.cal_end and self.sweep and self.cal_n != N_LAST
+        w.cal_here = w.cal_end and not w.cal_next and regs.n_request == self.cal_n
+
+        # Detect tracking events
+        lost_event = bit(self.lost_sync, 1) and not bit(self.lost_sync, 2)
+        w.lost_event = lost_event
+        w.hop = (state in (TRACK, HOLD) and regs.request and not start
+                 and not (state == TRACK and regs.n_request == self.n_active))
+        w.enter = w.hop or (w.cal_end and not w.cal_next and not w.cal_here)
+        w.track_loss = state == TRACK and not w.hop and (lock.loss or lost_event)
+        w.research = (state == TRACK and not w.hop and not w.track_loss and w.sample and saturated
+                      and filter_fine in (0, 255) and self.research_count == self.RESEARCH_CYCLES - 1)
+
+        # Move the band in tracking, locked or not, while e is in range
+        track_move = (state == TRACK and not w.hop and not w.track_loss and not w.research and w.sample
+                      and not saturated and shift != 0 and self.cooldown == 0)
+        w.shift_down_now = track_move and filter_fine < self.TRACK_MARGIN and self.band_q != 0
+        w.shift_up_now = track_move and filter_fine > 255 - self.TRACK_MARGIN and self.band_q != 63
+        w.lock_moved = w.shift_up_now or w.shift_down_now
+
+        # Load the filter
+        w.filter_load = 0
+        w.filter_code = filter_fine
+        if w.go_preset:
+            w.filter_load, w.filter_code = 1, regs.preset_fine
+        elif w.search_end:
+            w.filter_load, w.filter_code = 1, search.fine
+        elif w.move_now:
+            w.filter_load, w.filter_code = 1, w.move_code
+        elif w.enter and w.enter_valid:
+            w.filter_load, w.filter_code = 1, self.table_fine[w.enter_index]
+
+        # Relearn the band step once the move has settled
+        w.relearn_now = state == TRACK and self.relearn_armed and not w.filter_load and self.cooldown == 1
+        if self.move_down:
+            level_change = filter_level - self.move_level
+        else:
+            level_change = self.move_level - filter_level
+        w.relearned = (signed(level_change + 2, 11) >> 2) & 0x1FF
+        step = self.move_step
+        w.relearn_ok = (level_change >= 0 and step - (step >> 2) <= w.relearned <= step + (step >> 2)
+                        and w.relearned <= 255)
+
+        # Scan the table for the nearest band step
+        if filter_fine > 127:
+            step_centre = (self.band_q << 1) | 1
+        else:
+            step_centre = ((self.band_q << 1) - 1) & 0x7F
+        entry_centre = self.table_band[self.scan_index] << 1
+        if entry_centre > step_centre:
+            w.scan_distance = entry_centre - step_centre
+        else:
+            w.scan_distance = (step_centre - entry_centre) & 0x7F
+        w.scan_hit = (bit(self.valid_mask, self.scan_index) and self.table_step[self.scan_index] != 0
+                      and w.scan_distance < self.scan_best)
+
+        # Start sub-blocks
+        w.search_probe = w.bias_done or w.range_next
+        w.search_start = not start and (w.range_pick or w.cal_next or w.research or w.prelock_retry
+                                        or (w.enter and not w.enter_valid and not w.enter_failed))
+        w.norm_start = w.prelock_done
+        w.filter_update = (w.sample and not (state == PRELOCK and w.prelock_done)
+                           and state in (PRELOCK, TRACK))
+        w.filter_hold = state == NORMALISE
+        w.lock_clear = w.align_request or start or w.enter
+        w.lock_freeze = state == NORMALISE
+        return w
+
+    def outputs(self, search, normalise, filter_fine, regs, locked, ref_lost):
+        o = SimpleNamespace(dco_range=self.range_q, dco_band=self.band_q, dco_fine=filter_fine)
+        if self.state == MANUAL:
+            o.dco_range, o.dco_band, o.dco_fine = regs.preset_range, regs.preset_band, regs.preset_fine
+        elif self.state == RANGE:
+            o.dco_band, o.dco_fine = self.probe_band, 128
+        elif self.state == SEARCH:
+            o.dco_band, o.dco_fine = search.band, search.fine
+        elif self.state == NORMALISE and normalise.active:
+            o.dco_band, o.dco_fine = normalise.band, normalise.fine
+        o.lock = int(self.state == TRACK and bool(locked) and not ref_lost and self.lost_sync == 0)
+        index = regs.table_entry
+        o.entry_band = self.table_band[index]
+        o.entry_fine = self.table_fine[index]
+        o.entry_k = self.table_k[index]
+        o.entry_bandstep = self.table_step[index]
+        return o
+
+    def rise(self, w, regs, saturated, ref_lost, filter_fine, filter_level, search, normalise, lock):
+        n = {}
+        state = self.state
+
+        # Scan one table entry a cycle
+        if self.scan_index == 11:
+            n.update(scan_index=0, scan_best=0x7F, scan_found=0)
+            if w.relearn_now and w.relearn_ok:
+                n["filter_shift_codes"] = w.relearned & 0xFF
+            elif self.learned:
+                n["filter_shift_codes"] = self.learned_step
+            elif w.scan_hit:
+                n["filter_shift_codes"] = self.table_step[self.scan_index]
+            elif self.scan_found:
+                n["filter_shift_codes"] = self.scan_step
+            else:
+                n["filter_shift_codes"] = self.bandstep_active
+        else:
+            n["scan_index"] = self.scan_index + 1
+            if w.scan_hit:
+                n.update(scan_best=w.scan_distance, scan_step=self.table_step[self.scan_index], scan_found=1)
+            if w.relearn_now and w.relearn_ok:
+                n["filter_shift_codes"] = w.relearned & 0xFF
+
+        # Re-align with sync high for SYNC_CYCLES
+        if state in (IDLE, BIAS):
+            n.update(div_sync=1, valid_q=0, align_count=0)
+        elif w.align_request:
+            n.update(div_sync=1, valid_q=0, align_count=1)
+        elif self.align_count != 0:
+            n["align_count"] = (self.align_count + 1) & 7
+            if self.align_count == self.SYNC_CYCLES:
+                n["div_sync"] = 0
+            if self.align_count == self.SYNC_CYCLES + self.SAMPLE_LATENCY - 1:
+                n.update(valid_q=1, align_count=0)
+
+        # Bring the reference-loss flag over
+        n["lost_sync"] = ((self.lost_sync << 1) | ref_lost) & 7
+
+        valid_mask = self.valid_mask
+        failed_mask = self.failed_mask
+        table_band = list(self.table_band)
+        table_fine = list(self.table_fine)
+        table_k = list(self.table_k)
+        table_step = list(self.table_step)
+
+        n.update(align_now=0, loss_event=0, cal_fail_event=0, count=(self.count + 1) & 0xFFFF)
+        if self.cooldown != 0:
+            n["cooldown"] = self.cooldown - 1
+
+        # Keep a learned band step only while tracking the same entry
+        if w.filter_load or state != TRACK:
+            n.update(relearn_armed=0, learned=0)
+
+        # Act on commands from the register block
+        if w.go_startup:
+            n.update(state=BIAS, count=0, retry=0, range_q=0, k_active=regs.preset_k,
+                     bandstep_active=regs.preset_bandstep)
+            valid_mask = 0
+            failed_mask = 0
+        elif w.go_preset:
+            n.update(state=TRACK, range_q=regs.preset_range, band_q=regs.preset_band, k_active=regs.preset_k,
+                     bandstep_active=regs.preset_bandstep, n_active=regs.n_request, research_count=0,
+                     cooldown=0, align_now=1)
+        elif w.go_manual:
+            n.update(state=MANUAL, n_active=regs.n_request, align_now=1)
+        elif w.go_idle:
+            n["state"] = IDLE
+        else:
+            if state == MANUAL:
+                if regs.request:
+                    n["n_active"] = regs.n_request
+            elif state == BIAS:
+                if w.bias_done:
+                    n.update(state=RANGE, range_q=0, band_q=self.probe_band, n_active=N_LAST)
+            elif state == RANGE:
+                if w.range_next:
+                    n["range_q"] = (self.range_q + 1) & 3
+                if w.range_pick:
+                    n.update(state=SEARCH, sweep=1, cal_n=N_FIRST, n_active=N_FIRST)
+            elif state == SEARCH:
+                if w.search_end:
+                    n.update(state=PRELOCK, band_q=search.band, tried_first=search.band, moves=0, rail_count=0,
+                             count=0, align_now=1)
+            elif state == PRELOCK:
+                if w.sample:
+                    n["rail_count"] = (self.rail_count + 1) & 0x1F if w.near_rail else 0
+                if w.move_now:
+                    n.update(band_q=w.move_band, moves=(self.moves + 1) & 3, rail_count=0, count=0, align_now=1)
+                    if self.moves == 0:
+                        n["tried_second"] = w.move_band
+                elif w.prelock_done:
+                    n["state"] = NORMALISE
+            elif state == TRACK:
+                if w.sample:
+                    at_rail = saturated and filter_fine in (0, 255)
+                    n["research_count"] = (self.research_count + 1) & 0x1F if at_rail else 0
+                if w.track_loss:
+                    n.update(loss_event=int(bool(lock.loss or (w.lost_event and lock.locked))), align_now=1)
+                if w.shift_up_now:
+                    n.update(band_q=(self.band_q + 1) & 0x3F, cooldown=self.TRACK_COOLDOWN)
+                elif w.shift_down_now:
+                    n.update(band_q=(self.band_q - 1) & 0x3F, cooldown=self.TRACK_COOLDOWN)
+
+                # Note where the move started, to relearn its step
+                if w.shift_up_now or w.shift_down_now:
+                    n.update(relearn_armed=1, move_down=int(bool(w.shift_down_now)), move_level=filter_level,
+                             move_step=self.filter_shift_codes)
+                if w.relearn_now:
+                    n["relearn_armed"] = 0
+                    if w.relearn_ok:
+                        step = w.relearned & 0xFF
+                        n.update(learned=1, learned_step=step, bandstep_active=step)
+                if w.research:
+                    n.update(state=SEARCH, sweep=0, cal_n=self.n_active,
+                             retry=bit(self.valid_mask, w.active_index))
+
+            # Search again, once, for an entry that was valid
+            if w.prelock_retry:
+                n.update(state=SEARCH, retry=0)
+
+            # Store the outcome of a calibration
+            if w.prelock_give_up:
+                valid_mask = set_bit(valid_mask, w.cal_index, 0)
+                failed_mask = set_bit(failed_mask, w.cal_index, 1)
+                n.update(cal_fail_event=1, cal_fail_n=self.cal_n)
+            if w.norm_end:
+                table_band[w.cal_index] = self.band_q
+                table_fine[w.cal_index] = filter_fine
+                table_k[w.cal_index] = normalise.k
+                table_step[w.cal_index] = normalise.bandstep
+                valid_mask = set_bit(valid_mask, w.cal_index, 1)
+                failed_mask = set_bit(failed_mask, w.cal_index, 0)
+                n.update(k_active=normalise.k, bandstep_active=normalise.bandstep)
+                if normalise.fail:
+                    n.update(cal_fail_event=1, cal_fail_n=self.cal_n)
+
+            # Go on with the sweep, or settle at the requested N
+            if w.cal_next:
+                n.update(state=SEARCH, cal_n=(self.cal_n + 1) & 0x1F, n_active=(self.cal_n + 1) & 0x1F)
+            elif w.cal_here:
+                if w.norm_end:
+                    n.update(state=TRACK, research_count=0)
+                else:
+                    n["state"] = HOLD
+
+            # Keep the codes of the N being left while it is locked
+            if w.hop and state == TRACK and lock.locked:
+                index = w.active_index
+                table_band[index] = self.band_q
+                table_fine[index] = filter_fine
+                table_k[index] = self.k_active
+                table_step[index] = self.bandstep_active
+                valid_mask = set_bit(valid_mask, index, 1)
+                failed_mask = set_bit(failed_mask, index, 0)
+
+            # Load a valid entry, calibrate a new N, or hold
+            if w.enter:
+                index = w.enter_index
+                if w.enter_valid:
+                    n.update(state=TRACK, band_q=self.table_band[index], k_active=self.table_k[index],
+                             bandstep_active=self.table_step[index], n_active=regs.n_request, research_count=0,
+                             cooldown=0, align_now=1)
+                elif w.enter_failed:
+                    n["state"] = HOLD
+                else:
+                    n.update(state=SEARCH, sweep=0, retry=0, cal_n=regs.n_request, n_active=regs.n_request)
+
+        n.update(valid_mask=valid_mask & 0xFFF, failed_mask=failed_mask & 0xFFF, table_band=table_band,
+                 table_fine=table_fine, table_k=table_k, table_step=table_step)
+        self.take(n)
+
+
+class CtrlPort:
+    """One reference period a call: the falling edge captures the TDC word, the
+    rising edge samples the bus. Outputs are read after the rising edge with the
+    call's bus still applied."""
+
+    def __init__(self, RANGE_MARGIN_BANDS=3, BIAS_CYCLES=128):
+        self.RANGE_MARGIN_BANDS = RANGE_MARGIN_BANDS
+        self.BIAS_CYCLES = BIAS_CYCLES
+        self.decode = TdcDecode()
+        self.filter = LoopFilter()
+        self.search = Search()
+        self.normalise = Normalise()
+        self.lock_detect = LockDetect()
+        self.watchdog = RefWatchdog()
+        self.sequencer = Sequencer(BIAS_CYCLES, RANGE_MARGIN_BANDS)
+        self.regs = Regs()
+        self.bus = IDLE_BUS
+        self.reset()
+
+    def reset(self):
+        for block in (self.decode, self.filter, self.search, self.normalise, self.lock_detect, self.watchdog,
+                      self.sequencer, self.regs):
+            block.reset()
+        self.bus = IDLE_BUS
+        return self.outputs()
+
+    def outputs(self):
+        sequencer = self.sequencer
+        regs = self.regs
+        o = sequencer.outputs(self.search, self.normalise, self.filter.fine, regs, self.lock_detect.locked,
+                              self.watchdog.ref_lost)
+        status = SimpleNamespace(n_active=sequencer.n_active, ref_lost=self.watchdog.ref_lost, lock=o.lock,
+                                 state_code=sequencer.state, dco_fine=o.dco_fine, dco_band=o.dco_band,
+                                 dco_range=o.dco_range, bandstep_active=sequencer.bandstep_active,
+                                 k_active=sequencer.k_active, valid_mask=sequencer.valid_mask,
+                                 failed_mask=sequencer.failed_mask, entry_fine=o.entry_fine,
+                                 entry_band=o.entry_band, entry_bandstep=o.entry_bandstep, entry_k=o.entry_k)
+        return dict(dco_range=o.dco_range, dco_band=o.dco_band, dco_fine=o.dco_fine, div_p=sequencer.div_p,
+                    div_s=sequencer.div_s, div_sync=sequencer.div_sync, lock=o.lock,
+                    prdata=regs.read(self.bus, status), pready=1, pslverr=Regs.decode(self.bus)[3],
+                    error=self.decode.error, saturated=self.decode.saturated)
+
+    def ref_edge(self, tdc_q, tdc_sign, bus=None):
+        self.bus = tuple(int(value) for value in bus) if bus is not None else IDLE_BUS
+
+        # Falling edge
+        self.decode.fall(tdc_q, tdc_sign, self.regs.target)
+        self.sequencer.fall()
+
+        # Rising edge: wires from the state before it, then every register at once
+        decode = self.decode
+        filter_ = self.filter
+        search = self.search
+        normalise = self.normalise
+        lock = self.lock_detect
+        sequencer = self.sequencer
+        regs = self.regs
+        ref_lost = self.watchdog.ref_lost
+        filter_fine = filter_.fine
+        filter_level = filter_.level
+        w = sequencer.wires(regs, decode.error, decode.saturated, ref_lost, filter_fine, filter_level, search,
+                            normalise, lock)
+        search_view = SimpleNamespace(band=search.band, fine=search.fine, done=search.done)
+        normalise_view = SimpleNamespace(k=normalise.k, bandstep=normalise.bandstep, fail=normalise.fail)
+        lock_view = SimpleNamespace(locked=lock.locked, loss=lock.loss)
+        events = (sequencer.loss_event, sequencer.cal_fail_event, sequencer.cal_fail_n)
+
+        filter_.rise(decode.error, decode.saturated, w.filter_update, w.filter_hold, w.filter_load,
+                     w.filter_code, w.shift_down_now, w.shift_up_now, sequencer.filter_shift_codes,
+                     sequencer.k_active, regs.kp, regs.ki)
+        search.rise(w.search_start, w.search_probe, decode.error, decode.saturated, decode.ref_led, w.sample)
+        normalise.rise(w.norm_start, sequencer.band_q, filter_fine, sequencer.bandstep_active, decode.error,
+                       decode.saturated, w.sample)
+        lock.rise(decode.error, decode.saturated, w.sample, w.lock_clear, w.lock_freeze, w.lock_moved)
+        self.watchdog.rise_ref()
+        sequencer.rise(w, regs, decode.saturated, ref_lost, filter_fine, filter_level, search_view,
+                       normalise_view, lock_view)
+        regs.rise(self.bus, *events)
+        return self.outputs()
+
+    def div_edge(self):
+        self.watchdog.rise_div()
+        return self.outputs()
