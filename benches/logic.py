@@ -25,6 +25,7 @@ CASES = [
     "unreachable_high",
     "unreachable_low",
     "band_gap",
+    "late_release",
     "register_writes",
     "reset_in_search",
 ]

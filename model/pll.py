@@ -84,19 +84,18 @@ def startup_writes(cycle, n):
 
 
 def bus_phases(writes):
-    """Bus state at each edge for queued writes, two edges each, in order of their cycles."""
+    """Bus (psel, penable, pwrite, paddr, pwdata) at each edge for queued writes, two edges each, in order."""
     phases = {}
     edge = 0
     for write in sorted(writes, key=lambda item: item.cycle):
         edge = max(edge, write.cycle)
-        common = {"psel": 1, "pwrite": 1, "paddr": write.address, "pwdata": write.data}
-        phases[edge] = dict(common, penable=0)
-        phases[edge + 1] = dict(common, penable=1)
+        phases[edge] = (1, 0, 1, write.address, write.data)
+        phases[edge + 1] = (1, 1, 1, write.address, write.data)
         edge += 2
     return phases
 
 
-IDLE_BUS = {"psel": 0, "penable": 0, "pwrite": 0, "paddr": 0, "pwdata": 0}
+IDLE_BUS = (0, 0, 0, 0, 0)
 
 
 def simulate(parameters, port, cycles, events=(), seed=1):

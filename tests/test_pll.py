@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+import ctrl_port
 import pll
 from plant import Parameters, Plant
 
@@ -41,7 +42,7 @@ class FixedPort:
 
     def ref_edge(self, tdc_q, tdc_sign, bus=None):
         self.words.append((tdc_q, tdc_sign))
-        self.buses.append(dict(bus))
+        self.buses.append(dict(zip(("psel", "penable", "pwrite", "paddr", "pwdata"), bus)))
         sync = 1 if len(self.words) <= 2 else 0
         return dict(self.codes, div_sync=sync, lock=0, error=error_of(tdc_q, tdc_sign), saturated=0)
 
@@ -165,3 +166,29 @@ def test_inverted_sign_never_settles():
     port = ProportionalIntegralPort(sign=-1, dco_range=1, band=band, fine=code - 3)
     record = pll.simulate(parameters, port, 1500)
     assert np.max(np.abs(record.error[-300:])) > 6
+
+
+def nominal_gain(parameters, band, code):
+    model = Plant(parameters)
+    slope = (model.frequency(1, band, code + 8) - model.frequency(1, band, code - 8)) / 16
+    step = model.taps()[-1] / 40
+    return slope / model.frequency(1, band, code) / 250e6 / step
+
+
+def test_port_of_the_logic_locks_from_preset_codes():
+    parameters = Parameters.nominal()
+    band, code = lock_codes(parameters, 12)
+    k = round(256 * 287 / 1024 / nominal_gain(parameters, band, code))
+    record = pll.simulate(parameters, ctrl_port.CtrlPort(), 800, pll.preset_writes(2, 12, 1, band, code, k))
+    locked = int(np.argmax(record.lock))
+    assert record.lock[locked] == 1 and locked < 300
+    assert np.max(np.abs(record.error[locked:])) <= 2
+    assert set(record.divide[locked:]) == {12}
+
+
+def test_port_of_the_logic_starts_up_and_hops():
+    events = pll.startup_writes(2, 17) + [pll.Write(5500, pll.N_REQUEST, 23)]
+    record = pll.simulate(Parameters.nominal(), ctrl_port.CtrlPort(), 6500, events)
+    assert record.lock[5400] == 1 and record.divide[5400] == 17
+    assert record.lock[-1] == 1 and record.divide[-1] == 23
+    assert abs(record.frequency_hz[-1] / 5.75e9 - 1) < 0.002

@@ -101,6 +101,26 @@ class Watch:
         self.last_state = outputs["state"]
 
 
+class FirstSamples:
+    """Error and saturation of the first sample that the logic uses after each release."""
+
+    def __init__(self):
+        self.flags = [0, 0]
+        self.samples = []
+        self.band = None
+        self.prelock_moves = 0
+
+    def __call__(self, loop):
+        # A flag read after an edge marks the sample that the next edge uses
+        outputs = loop.outputs
+        if self.flags == [0, 1]:
+            self.samples.append((outputs["error"], outputs["saturated"]))
+        self.flags = [self.flags[1], outputs["sample"]]
+        if outputs["state"] == harness.STATE_PRELOCK and outputs["dco_band"] != self.band:
+            self.prelock_moves += self.band is not None
+        self.band = outputs["dco_band"] if outputs["state"] == harness.STATE_PRELOCK else None
+
+
 async def settled(loop, watch, cycles):
     """Peak abs(e) of samples taken in lock over some periods, and whether lock held."""
     watch.clear()
@@ -451,6 +471,24 @@ async def case_band_gap(dut, case, loop):
     case.check(status["state"] == harness.STATE_TRACK and status["lock"] and status["n_active"] == 20,
                "tracking at N = 20 all the same")
     case.figure("gap_n", inside[0] if inside else -1)
+
+
+@bench_case
+async def case_late_release(dut, case, loop):
+    """Re-alignment offset 150 ps late, so first samples saturate at low N: start-up still calibrates every N."""
+    first = FirstSamples()
+    loop.watchers.append(first)
+    parameters = dataclasses.replace(Parameters.nominal(), realign_delay_s=150e-12)
+    await loop.start()
+    await loop.restart(parameters, seed=451)
+    taken = await check_startup(case, loop, 12)
+    await check_table(case, loop, chosen_range(loop.plant))
+    saturated = sum(flag for _, flag in first.samples)
+    case.check(saturated > 0, f"{saturated} of {len(first.samples)} first samples saturated")
+    case.figure("first_samples", len(first.samples))
+    case.figure("saturated_first_samples", saturated)
+    case.figure("prelock_moves", first.prelock_moves)
+    case.figure("lock_cycles", taken)
 
 
 @bench_case

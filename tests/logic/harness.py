@@ -25,11 +25,14 @@ TABLE_GAIN = 0x28
 TABLE_STATUS = 0x2C
 
 STATE_SEARCH = 4
+STATE_PRELOCK = 5
 STATE_TRACK = 7
 STATE_HOLD = 8
 
 COMPARED = ("dco_range", "dco_band", "dco_fine", "div_p", "div_s", "div_sync", "lock")
-IDLE_BUS = {"psel": 0, "penable": 0, "pwrite": 0, "paddr": 0, "pwdata": 0}
+BETWEEN_EDGES = ("dco_range", "dco_band", "dco_fine", "div_sync", "lock")
+BUS = ("psel", "penable", "pwrite", "paddr", "pwdata")
+IDLE_BUS = dict.fromkeys(BUS, 0)
 
 
 class Case:
@@ -129,9 +132,9 @@ class Loop:
         outputs["sample"] = int(dut.sample.value)
         return outputs
 
-    def _compare(self, expected):
+    def _compare(self, expected, names):
         self.port_cycles += 1
-        differ = [name for name in COMPARED if int(expected[name]) != self.outputs[name]]
+        differ = [name for name in names if int(expected[name]) != self.outputs[name]]
         if differ:
             self.port_mismatches += 1
             if self.first_mismatch is None:
@@ -154,10 +157,14 @@ class Loop:
         await ReadOnly()
         self.outputs = self._read()
 
-        # Clock the port on the same edge with the same word and bus
-        if self.port is not None:
+        # Clock the port on the same edge with the same word and bus. Between edges P and S are left out,
+        # because the port moves them at the falling edge that it runs with the next rising edge.
+        if self.port is not None and not self.in_reset:
             if edge:
-                self._compare(self.port.ref_edge(self.captured[0], self.captured[1], self.bus_now))
+                bus = tuple(self.bus_now[name] for name in BUS)
+                self._compare(self.port.ref_edge(self.captured[0], self.captured[1], bus), COMPARED)
+            else:
+                self._compare(self.port.outputs(), BETWEEN_EDGES)
 
         # Run the plant for this period
         outputs = self.outputs
