@@ -61,30 +61,31 @@ def read_results(path, names):
     return [records[name] for name in names]
 
 
-def figures(records, port_built):
+def figures(records):
     """Figures that the bench prints, name and value, from the case records."""
     lines = []
     failures = 0
     mismatches = 0
     for record in records:
         name = record["case"]
-        if port_built and not record.get("port"):
+        if not record.get("port") or "port_mismatches" not in record["figures"]:
             raise LogicError(f"case {name} ran without the port")
         for figure, value in record["figures"].items():
             if not isinstance(value, (int, float)) or isinstance(value, bool):
                 raise LogicError(f"figure {name}.{figure} is not a number")
             lines.append((f"{name}_{figure}", value))
-        lines.append((f"{name}_failures", len(record["failed"])))
-        failures += len(record["failed"])
-        mismatches += record["figures"].get("port_mismatches", 0)
+        # Count each period in which the port and the RTL differ as a failure
+        differ = record["figures"].get("port_mismatches", 0)
+        lines.append((f"{name}_failures", len(record["failed"]) + differ))
+        failures += len(record["failed"]) + differ
+        mismatches += differ
     lines.append(("cases", len(records)))
-    if port_built:
-        lines.append(("port_mismatches", mismatches))
+    lines.append(("port_mismatches", mismatches))
     lines.append(("failures", failures))
     return lines
 
 
-def simulate(folder, port_built, names):
+def simulate(folder, names):
     """Build the logic with cocotb's runner and run every case; returns the results file."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -92,9 +93,10 @@ def simulate(folder, port_built, names):
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise LogicError("no RTL in rtl/")
-    for name in ("harness.py", "cases.py"):
-        if not (CASES_FOLDER / name).is_file():
-            raise LogicError(f"tests/logic/{name} is missing")
+    for path in (CASES_FOLDER / "harness.py", CASES_FOLDER / "cases.py", ROOT / "model" / "plant.py",
+                 ROOT / "model" / "ctrl_port.py"):
+        if not path.is_file():
+            raise LogicError(f"{path.relative_to(ROOT)} is missing")
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
@@ -112,8 +114,7 @@ def simulate(folder, port_built, names):
     except Exception as error:
         raise LogicError(f"the build failed, see {folder / 'build.log'}: {error}") from error
     print(f"logic: running {len(names)} cases, log in {folder / 'cases.log'}", file=sys.stderr, flush=True)
-    environment = {"LOGIC_RESULTS": str(results), "LOGIC_PORT": "1" if port_built else "0",
-                   "PYTHONDONTWRITEBYTECODE": "1"}
+    environment = {"LOGIC_RESULTS": str(results), "PYTHONDONTWRITEBYTECODE": "1"}
     try:
         runner.test(test_module="cases", hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
                     build_dir=folder / "build", test_dir=folder, extra_env=environment,
@@ -131,18 +132,17 @@ def cpu_minutes():
 
 
 def bench(folder, names):
-    port_built = (ROOT / "model" / "ctrl_port.py").is_file()
-    if not port_built:
-        print("logic: model/ctrl_port.py is not built, so the port is not compared", file=sys.stderr, flush=True)
-    results = simulate(folder, port_built, names)
+    results = simulate(folder, names)
     records = read_results(results, names)
     for record in records:
-        verdict = "FAIL" if record["failed"] else "PASS"
+        differ = record["figures"].get("port_mismatches", 0)
+        verdict = "FAIL" if record["failed"] or differ else "PASS"
         print(f"logic: {record['case']}: {verdict}, {len(record['failed'])} of "
-              f"{len(record['failed']) + len(record['passed'])} checks failed", file=sys.stderr)
+              f"{len(record['failed']) + len(record['passed'])} checks failed, "
+              f"port differs in {differ} periods", file=sys.stderr)
         for message in record["failed"]:
             print(f"logic:   failed: {message}", file=sys.stderr)
-    return figures(records, port_built)
+    return figures(records)
 
 
 def main(arguments):

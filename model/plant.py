@@ -140,21 +140,21 @@ class Plant:
 
     def frequency(self, dco_range, band, fine):
         """DCO frequency at the given codes, temperature, supply and drift."""
-        p = self.parameters
-        low = p.fine0_hz[dco_range, band]
-        high = p.fine255_hz[dco_range, band]
+        parameters = self.parameters
+        low = parameters.fine0_hz[dco_range, band]
+        high = parameters.fine255_hz[dco_range, band]
         tuned = low + (high - low) * self.gain * self.levels[fine] / self.levels[-1]
-        temperature = 1.0 + p.frequency_per_c * (self.temperature - p.temperature_c)
-        supply = 1.0 + p.frequency_per_v * (self.vdd - p.vdd)
+        temperature = 1.0 + parameters.frequency_per_c * (self.temperature - parameters.temperature_c)
+        supply = 1.0 + parameters.frequency_per_v * (self.vdd - parameters.vdd)
         return tuned * temperature * supply * self.scale
 
     # TDC
 
     def taps(self):
         """Lag at which each tap's bit turns to one."""
-        p = self.parameters
-        delays = p.stage_delays_s * (1.0 + p.delay_per_c * (self.temperature - p.temperature_c))
-        return np.cumsum(delays) - p.tdc_offset_s
+        parameters = self.parameters
+        stretch = 1.0 + parameters.delay_per_c * (self.temperature - parameters.temperature_c)
+        return np.cumsum(parameters.stage_delays_s * stretch) - parameters.tdc_offset_s
 
     def thermometer(self, lag):
         """Ones of the word for a lag of the lagging edge; 40 once the edge has left the chain."""

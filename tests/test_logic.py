@@ -13,8 +13,9 @@ import logic
 ROOT = logic.ROOT
 
 
-def record(case, failed=(), figures=None, port=False):
-    return {"case": case, "passed": ["a"], "failed": list(failed), "figures": figures or {}, "port": port}
+def record(case, failed=(), figures=None, port=True):
+    figures = {"port_mismatches": 0, **(figures or {})}
+    return {"case": case, "passed": ["a"], "failed": list(failed), "figures": figures, "port": port}
 
 
 def write(path, records):
@@ -51,28 +52,34 @@ def test_missing_results_fail(tmp_path):
 
 def test_failures_add_up_over_cases():
     records = [record("startup", ["a", "b"], {"lock_cycles_max": 4472}), record("hops", ["c"], {"peak_error": 3})]
-    lines = dict(logic.figures(records, port_built=False))
-    assert lines == {"startup_lock_cycles_max": 4472, "startup_failures": 2, "hops_peak_error": 3,
-                     "hops_failures": 1, "cases": 2, "failures": 3}
+    lines = dict(logic.figures(records))
+    assert lines == {"startup_port_mismatches": 0, "startup_lock_cycles_max": 4472, "startup_failures": 2,
+                     "hops_port_mismatches": 0, "hops_peak_error": 3, "hops_failures": 1, "cases": 2,
+                     "port_mismatches": 0, "failures": 3}
 
 
 def test_port_mismatches_are_summed_when_the_port_is_built():
-    records = [record("startup", ["port differs"], {"port_mismatches": 7}, port=True),
-               record("hops", [], {"port_mismatches": 0}, port=True)]
-    lines = dict(logic.figures(records, port_built=True))
+    records = [record("startup", ["x"], {"port_mismatches": 7}), record("hops")]
+    lines = dict(logic.figures(records))
     assert lines["port_mismatches"] == 7
-    assert lines["failures"] == 1
+    assert lines["startup_failures"] == 8
+    assert lines["hops_failures"] == 0
+    assert lines["failures"] == 8
 
 
-def test_case_without_the_port_fails_once_it_is_built():
+def test_case_without_the_port_fails():
     with pytest.raises(logic.LogicError):
-        logic.figures([record("startup", port=False)], port_built=True)
+        logic.figures([record("startup", port=False)])
+    bare = record("startup")
+    del bare["figures"]["port_mismatches"]
+    with pytest.raises(logic.LogicError):
+        logic.figures([bare])
 
 
 @pytest.mark.parametrize("value", ["4", None, True, [1]])
 def test_figure_that_is_not_a_number_fails(value):
     with pytest.raises(logic.LogicError):
-        logic.figures([record("startup", figures={"lock_cycles_max": value})], port_built=False)
+        logic.figures([record("startup", figures={"lock_cycles_max": value})])
 
 
 def bench(arguments, **environment):
@@ -117,3 +124,17 @@ def test_bench_fails_without_its_cases(tmp_path):
     assert result.returncode != 0
     assert "failures" not in result.stdout
     assert "tests/logic" in result.stderr
+
+
+def test_bench_fails_without_the_port(tmp_path):
+    copy = tmp_path / "copy"
+    for folder in ("rtl", "model", "tests/logic"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    (copy / "benches").mkdir()
+    shutil.copy(ROOT / "benches" / "logic.py", copy / "benches")
+    (copy / "model" / "ctrl_port.py").unlink()
+    result = subprocess.run([sys.executable, "benches/logic.py", "ref_loss"], cwd=copy, capture_output=True,
+                            text=True, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path / "work")))
+    assert result.returncode != 0
+    assert "failures" not in result.stdout
+    assert "ctrl_port" in result.stderr

@@ -1,12 +1,12 @@
 """Cases of the logic bench"""
 
 import dataclasses
-import os
 
 import cocotb
 import numpy as np
 from cocotb.simtime import get_sim_time
 
+import ctrl_port
 import harness
 from harness import Case, Loop
 from plant import REFERENCE_HZ, Parameters, Plant
@@ -14,14 +14,6 @@ from plant import REFERENCE_HZ, Parameters, Plant
 GAIN_NOMINAL = 287 / 1024
 RANGE_MARGIN_BANDS = 3
 RELOCK_CYCLES = 750
-
-
-def new_port():
-    """The bit-true port of the logic, when the bench asks for it."""
-    if os.environ.get("LOGIC_PORT") != "1":
-        return None
-    import ctrl_port
-    return ctrl_port.CtrlPort()
 
 
 def scaled(parameters, factor, first_band=0):
@@ -136,7 +128,7 @@ def bench_case(function):
     @cocotb.test(name=function.__name__.removeprefix("case_"))
     async def test(dut):
         case = Case(function.__name__.removeprefix("case_"), dut._log)
-        loop = Loop(dut, Parameters.nominal(), port=new_port())
+        loop = Loop(dut, Parameters.nominal(), port=ctrl_port.CtrlPort())
         try:
             await function(dut, case, loop)
         except Exception as error:
@@ -181,7 +173,8 @@ async def check_table(case, loop, dco_range, bad=()):
         if 0 < band < 63:
             truth = band_step(plant, dco_range, band, fine)
             miss = abs(entry["bandstep"] - truth)
-            case.check(miss <= 0.05 * truth + 2, f"N = {n} band step {entry['bandstep']} within 5% and 2 codes of {truth:.1f}")
+            case.check(miss <= 0.05 * truth + 2,
+                       f"N = {n} band step {entry['bandstep']} within 5% and 2 codes of {truth:.1f}")
             worst["bandstep_error"] = max(worst["bandstep_error"], miss)
     return worst
 

@@ -1,0 +1,150 @@
+# Logic bench and the model's plant
+
+The logic bench runs `sustileclock_ctrl` in Icarus under cocotb and closes its loop around the model's
+DCO, divider and TDC. The same plant serves the loop model, where the bit-true port of the logic takes
+the place of the RTL. In the bench the port runs beside the RTL on every edge, so any cycle in which the
+two disagree is counted as a failure.
+
+## Plant
+
+`model/plant.py` advances the DCO, the divider and the TDC by one reference period a step. The logic's
+codes at a rising edge drive the plant until the next one, and the word that the TDC holds at the falling
+edge is what the logic captures, so the loop has one reference cycle of delay.
+
+The DCO runs at
+
+f = (f0(r, b) + (f255(r, b) - f0(r, b)) x g x L(c) / L(255)) x (1 + aT (T - T0)) x (1 + aV (V - V0)) x s
+
+where f0 and f255 are the tuning table's frequencies of range r and band b at fine codes 0 and 255, L(c) is
+the fine DAC's output at code c built from its 19 finger weights (binary fingers of 1, 2, 4 and 8 LSB and
+15 units of 16 LSB), g is a gain factor and s a drift factor (both 1 unless a case moves them). The DNL of
+the fine code comes from the finger weights, as in the DCO bench.
+
+The divider counts N = 4P + S DCO cycles between edges, taking P and S at each edge. While `div_sync` is
+high it is held and the phase detector is cleared. When `div_sync` falls at a rising edge, the first
+divider edge comes N - 0.5 + u DCO cycles after that edge plus the re-alignment delay, where u is drawn
+uniformly from 0 to 1 from the plant's seed. This is the divider's release window of one DCO period.
+
+The TDC is a tri-state phase detector on the reference and divider edges. The leading edge starts the
+chain, and the word is sampled when the lagging edge arrives or when the leading edge leaves the last tap,
+whichever comes first. Bit i is set when the lag exceeds the sum of the first i + 1 stage delays less the
+sampling offset, so a zero lag gives one or two ones. The sign is 1 when the reference led. A word is
+ready one settling time after its sample, and the logic takes the latest word ready at the falling edge.
+The stage delays scale with temperature.
+
+| Parameter | Nominal set (`Parameters.nominal()`) | Basis |
+|---|---|---|
+| Bank | f0 = f_top / (1 + 0.032 (63 - b)), f_top 6.4 GHz for range 1, ranges 14% apart | top band step 3.1%, near the DCO bench at tt |
+| Fine span | f255 = 1.089 f0, about 2 MHz a code at 5.75 GHz | KDCO of the DCO bench at tt |
+| Finger weights | nominal weights with a 1% random error, seed 7 | worst DNL 0.29 LSB, near the 0.27 of the DCO bench |
+| Stage delays | 6.45 ps with an 8% random spread, seed 7 (mean 6.36 ps, span 245 ps) | TDC bench at tt, between -40 and 125 C |
+| Sampling offset, settling | 9 ps, 100 ps | TDC notes (one or two ones at zero lag, 69 to 123 ps to stable) |
+| Re-alignment delay | 57 ps | divider bench at tt (first edge 54 to 60 ps) |
+| Temperature | +7% from -40 to 125 C, frequency rising with temperature | estimate, not yet measured on the DCO |
+| Supply | +1.7% per 10 mV | estimate from the header's 10 GHz/V, not yet measured on the DCO with its regulated rail |
+| Stage delay over temperature | +18% from -40 to 125 C | TDC bench at tt |
+
+The nominal set stands in for a fit until the model takes its parameters from the block benches at the
+corner. A fit fills the same fields.
+
+## Loop model
+
+`model/pll.py` closes the port of the logic around the plant. `simulate(parameters, port, cycles, events)`
+returns a Record with one entry a reference period: time, e, saturation, codes, lock, sync, N, the TDC
+word, the phase error in seconds (positive when the reference leads) and the DCO frequency. Events are
+register writes (`Write`, two bus edges each, queued in order), a stopped or returning reference
+(`Reference`), and linear ramps of temperature, supply, drift factor or gain factor (`Ramp`).
+`preset_writes` and `startup_writes` give the writes of the two usual starts. A start-up of the model at
+N = 17 takes about 0.8 s of CPU.
+
+## Running the bench
+
+You run the bench with `signoff sim signoff/sustileclock.toml logic --corner tt`, or directly with
+`python3 benches/logic.py`, which works in `SIGNOFF_DIR` or a temporary folder. Names of cases after the
+command run only those cases, for example `python3 benches/logic.py ref_loss hops`. The build log and the
+cocotb log (`cases.log`, with every check) stay in the folder.
+
+Each reference period is one slot of 4 ns. The bench raises `clk_ref`, reads the logic's outputs once
+they have settled, clocks the port with the same word and bus, and steps the plant with the codes. A
+quarter period after the edge it drives the new TDC word and the next bus phase. The divider edges that
+the plant returns drive `clk_div`, high for half a reference period, and clock the port's watchdog. When a
+case stops the reference, the slots go on without `clk_ref` edges, so the divider keeps running on the held
+codes.
+
+The bench prints each case's figures as `case_figure = value` and its failures as `case_failures`, then
+`cases`, `port_mismatches`, `failures` and `cpu_min`. A failure is a failed check or a period in which the
+port's codes, P, S, sync or lock differ from the RTL's (between edges, while the reference is stopped, P and
+S are left out because the port moves them at the falling edge that it runs with the next rising edge). A
+case that stops with an error counts as a failed check. The bench exits non-zero without figures when
+Icarus or cocotb is missing, a source, case or port file is missing, or a case writes no result.
+
+## Cases
+
+Every case starts from reset. Unless a case says otherwise, the plant is the nominal set at 25 C and
+0.7 V.
+
+| Case | What it does | Checks |
+|---|---|---|
+| startup | Start-up ending at each N from 12 to 23, twelve runs with their own start phases | lock, tracking at N with P and S right, the range of the start-up rule, every entry valid, within 0.5% of N x fref, 32 codes from both rails, k within 15% of G_nom / G, band step within 5% and 2 codes, abs(e) at most 2 over 300 cycles |
+| hops | Start-up at 12, then 23, 12, up through every N and down again | each relock within 750 cycles (3 us), P and S, no search, abs(e) at most 2 in lock over the next 50 cycles |
+| hops_random | Start-up at 17, then 24 hops drawn from a fixed seed | as hops |
+| ref_loss | Preset lock at N = 12, reference stopped for 1 us | lock cleared within 60 ns of the last falling edge, no rise while the reference is absent, relock within 750 cycles, sticky loss bit |
+| temperature_ramp | Start-up at N = 23, then 25 to 125 C over 10,000 cycles and to -40 C over 16,000 | lock never drops, abs(e) at most 6, no loss or cal_fail recorded, no entry failed |
+| supply_ramp | Start-up at N = 12, then 0.70 to 0.735 V over 8,000 cycles and to 0.665 V over 16,000 | as temperature_ramp |
+| drift | Start-up at N = 20, DCO 10% faster over 4,000 cycles, then held | lock returns within 4,000 cycles of the ramp's end and holds 1,000, no entry failed, tracking at N = 20 |
+| unreachable_high | Table scaled so that the fastest code runs at 5.61 GHz | start-up ends, lock at N = 20, cal_fail with N = 23, only N = 23 failed, hold without lock at N = 23, relock at N = 21 |
+| unreachable_low | Table scaled so that the slowest code runs at 3.125 GHz | start-up ends in hold without lock at N = 12, cal_fail with N = 12, only N = 12 failed, lock at N = 13 |
+| band_gap | Frequency 12% higher from band 42 up | every N with a code within 88 of mid-scale calibrated, an N without one failed, cal_fail, lock at N = 20 |
+| late_release | Re-alignment delay of 150 ps, so many first samples saturate | start-up at N = 12 locks with every entry as in startup, some first samples saturated |
+| register_writes | Start-up at 12, then N requests of 11, 24, 0, 31 and one with an upper bit, an unmapped address, the loop register, then a request for 23 followed 3 cycles later by one for 17 and a request for 30 during the pull-in | each bad write refused with pslverr and nothing changed, lock held, the error bit set and cleared, lock at 17 within 750 cycles with every entry still valid |
+| reset_in_search | Start-up at 17, reset 40 cycles into the search, start-up again | reset codes and sync on the outputs, idle with an empty table, then start-up as in startup |
+
+The ramps are far faster than a die can heat or its supply can move, so they test the band moves in
+tracking harder than operation does.
+
+## Results
+
+From `signoff sim signoff/sustileclock.toml logic --corner tt` on commit 9a53b30 (the RTL with the band moves
+in tracking and the port of the control logic), model plant, Icarus 13, cocotb 2.1.0. The whole run took
+1.58 CPU-minutes for 13 cases and about 171,000 reference periods. The port was compared with the RTL in
+170,976 of them and differed in none (`port_mismatches = 0`).
+
+| Case | Result | Figures |
+|---|---|---|
+| startup | pass, 780 checks | lock after at most 4,472 cycles, k error at most 8.2%, band step at most 2.3 codes off, stored codes at least 52 codes from a rail, peak abs(e) 1 |
+| hops | fail, 1 of 76 checks | relock at most 138 cycles, no search; after the first hop into N = 16 abs(e) reached 3 in lock |
+| hops_random | pass, 76 checks | relock at most 129 cycles, peak abs(e) 2, no search |
+| ref_loss | pass, 6 checks | lock cleared 38.1 ns after the last falling edge, no rise, relock 201 cycles after the return |
+| temperature_ramp | pass, 7 checks | no lock drop, peak abs(e) 3, one band move |
+| supply_ramp | pass, 7 checks | no lock drop, peak abs(e) 5, seven band moves |
+| drift | pass, 7 checks | two lock drops during the ramp, lock back 127 cycles after its end, three band moves, no entry failed |
+| unreachable_high | pass, 60 checks | |
+| unreachable_low | pass, 59 checks | start-up ended in hold after 4,042 cycles |
+| band_gap | pass, 17 checks | N = 15 inside the gap, failed |
+| late_release | pass, 64 checks | 50 of 135 first samples saturated, no band move in pre-lock |
+| register_writes | pass, 23 checks | lock at 17 after 60 cycles |
+| reset_in_search | pass, 67 checks | lock 4,399 cycles after the second start-up |
+
+On the RTL before the band moves in tracking (commit 38d3698), the drift case failed as the review of
+the first loop found: lock did not return within 4,000 cycles of the ramp's end and N = 20 was marked
+failed. The late_release case passed on the search before its change for saturated first samples too, so
+it covers that change without telling the two apart.
+
+## Fault
+
+`tests/faults/loop_filter_sign.patch` inverts the sign of e in both paths of the loop filter. With it the
+logic bench fails: no start-up, hop or preset ever locks.
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| abs(e) reached 3 in lock after the first hop into N = 16 (hops case) | The stored fine code is an integer and the DCO needed about 0.4 code more, which the proportional path holds as 1 to 2 steps of error until the integrator removes it with its time constant of about 64 cycles. The lock flag sets on 32 samples within 2 steps while that error is still there | Open, listed as a failed check |
+
+## Limitations
+
+- The plant has no phase noise and no bubbles, and its fine code is linear between the two measured ends
+  of each band apart from the DAC's own DNL.
+- The temperature and supply moves of the DCO are estimates until the DCO bench measures them, and the
+  TDC's supply dependence is not modelled.
+- The nominal set is one plausible typical corner; the bench does not run at the slow and fast corners.
