@@ -26,6 +26,7 @@ CASES = [
     "unreachable_low",
     "band_gap",
     "late_release",
+    "manual",
     "register_writes",
     "reset_in_search",
 ]

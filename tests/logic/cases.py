@@ -485,6 +485,35 @@ async def case_late_release(dut, case, loop):
 
 
 @bench_case
+async def case_manual(dut, case, loop):
+    """Manual codes and N from the preset registers, then idle."""
+    await loop.start()
+    await loop.write(harness.N_REQUEST, 17)
+    await loop.write(harness.PRESET, (77 << 16) | (40 << 8) | 2)
+    await loop.write(harness.CONTROL, 3)
+    await loop.run(10)
+    outputs = loop.outputs
+    case.check((outputs["dco_range"], outputs["dco_band"], outputs["dco_fine"]) == (2, 40, 77),
+               "manual codes reach the DCO")
+    case.check((outputs["div_p"], outputs["div_s"], outputs["div_sync"]) == (4, 1, 0), "divider runs at N = 17")
+    await loop.write(harness.N_REQUEST, 22)
+    await loop.write(harness.PRESET, (200 << 16) | (12 << 8) | 1)
+    await loop.run(200)
+    outputs = loop.outputs
+    case.check((outputs["dco_range"], outputs["dco_band"], outputs["dco_fine"]) == (1, 12, 200),
+               "new manual codes follow")
+    case.check((outputs["div_p"], outputs["div_s"]) == (5, 2), "divider follows N = 22")
+    expected = loop.plant.frequency(1, 12, 200)
+    case.check(loop.step.frequency_hz == expected, f"plant runs at the manual codes ({expected / 1e9:.3f} GHz)")
+    status = await loop.status()
+    case.check(status["state"] == 1 and not status["lock"] and outputs["lock"] == 0, "manual state, no lock")
+    await loop.write(harness.CONTROL, 0)
+    await loop.run(4)
+    case.check(loop.outputs["div_sync"] == 1, "idle holds the divider")
+    case.figure("frequency_ghz", round(expected / 1e9, 4))
+
+
+@bench_case
 async def case_register_writes(dut, case, loop):
     """Refused N requests in lock, an unmapped address, and requests during a hop."""
     watch = Watch()

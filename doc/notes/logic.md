@@ -96,6 +96,7 @@ Every case starts from reset. Unless a case says otherwise, the plant is the nom
 | unreachable_low | Table scaled so that the slowest code runs at 3.125 GHz | start-up ends in hold without lock at N = 12, cal_fail with N = 12, only N = 12 failed, lock at N = 13 |
 | band_gap | Frequency 12% higher from band 42 up | every N with a code within 88 of mid-scale calibrated, an N without one failed, cal_fail, lock at N = 20 |
 | late_release | Re-alignment delay of 150 ps, so many first samples saturate | start-up at N = 12 locks with every entry as in startup, some first samples saturated |
+| manual | Manual mode at N = 17 from preset codes, new codes and N = 22, then idle | codes, P and S on the outputs, the plant at the manual codes, no lock, sync held in idle |
 | register_writes | Start-up at 12, then N requests of 11, 24, 0, 31 and one with an upper bit, an unmapped address, the loop register, then a request for 23 followed 3 cycles later by one for 17 and a request for 30 during the pull-in | each bad write refused with pslverr and nothing changed, lock held, the error bit set and cleared, lock at 17 within 750 cycles with every entry still valid |
 | reset_in_search | Start-up at 17, reset 40 cycles into the search, start-up again | reset codes and sync on the outputs, idle with an empty table, then start-up as in startup |
 
