@@ -26,16 +26,20 @@ class Plant:
         self.f_top = f_top
         self.drift = 1.0
         self.phase = None
+        self.pending = (0, 0)
 
     def frequency(self, range_, band, fine):
         return (self.f_top * 1.15 ** range_ / (1.0 + 0.04 * (63 - band)) * (1.0 + 0.00035 * fine)
                 * self.drift)
 
     def word(self, out):
-        """TDC word at the next falling edge, from the codes after a rising edge."""
+        """TDC word at the next falling edge. It shows the divider edge that the
+        codes of the edge before last placed, so each word waits a cycle."""
         if out["div_sync"]:
             self.phase = None
+            self.pending = (0, 0)
             return 0, 0
+        word = self.pending
         divide_by = 4 * out["div_p"] + out["div_s"]
         period = divide_by * 1.0e12 / self.frequency(out["dco_range"], out["dco_band"], out["dco_fine"])
         if self.phase is None:
@@ -43,7 +47,8 @@ class Plant:
             self.phase = (20.5 + self.offset_steps + spread) * self.step_ps
         self.phase = min(max(self.phase + period - REFERENCE_PS, -REFERENCE_PS), REFERENCE_PS)
         ones = min(40, int(abs(self.phase) / self.step_ps))
-        return (1 << ones) - 1, int(self.phase >= 0)
+        self.pending = ((1 << ones) - 1, int(self.phase >= 0))
+        return word
 
 
 class Run:
@@ -61,6 +66,7 @@ class Run:
         self.events.append("x")
         self.outputs.append(self.port.reset())
         self.plant.phase = None
+        self.plant.pending = (0, 0)
         self.word = (0, 0)
 
     def cycle(self, bus=IDLE_BUS):
@@ -152,6 +158,10 @@ def test_startup_at_12_runs_equal(harness, tmp_path):
     start_up(run, 12)
     run.cycles(200)
     assert run.read(TABLE_STATUS) == 0x0000_0FFF
+    sequencer = run.port.sequencer
+    print(f"k {sequencer.table_k}, band steps {sequencer.table_step}", flush=True)
+    assert all(240 <= k <= 310 for k in sequencer.table_k)
+    assert all(step > 0 for step in sequencer.table_step)
     assert replay(harness, run, tmp_path) == len(run.outputs)
 
 
@@ -165,3 +175,167 @@ def test_unequal_output_is_caught(harness, tmp_path):
     run.outputs[-2] = dict(run.outputs[-2], dco_fine=run.outputs[-2]["dco_fine"] ^ 1)
     with pytest.raises(AssertionError, match="RTL"):
         replay(harness, run, tmp_path)
+
+
+def test_hops_run_equal(harness, tmp_path):
+    run = Run(seed=5)
+    start_up(run, 12)
+    run.cycles(50)
+    for n in (23, 12, 18, 18, 13):
+        run.write(N_REQUEST, n)
+        taken = run.until_lock(1000)
+        print(f"hop to N = {n}: lock after {taken} cycles", flush=True)
+        assert taken > 0
+        run.cycles(50)
+    assert replay(harness, run, tmp_path) == len(run.outputs)
+
+
+def test_band_moves_run_equal(harness, tmp_path):
+    run = Run(seed=7)
+    start_up(run, 20)
+    run.cycles(100)
+    moves = {"locked": 0, "unlocked": 0}
+
+    def step(count):
+        for _ in range(count):
+            band = run.port.sequencer.band_q
+            out = run.cycle()
+            if run.port.sequencer.state == 7 and out["dco_band"] != band:
+                moves["locked" if run.port.lock_detect.locked else "unlocked"] += 1
+
+    # Ramp the DCO 10% up over 4,000 cycles, then hold it
+    for count in range(400):
+        run.plant.drift = 1.0 + 0.10 * (count + 1) / 400
+        step(10)
+    taken = run.until_lock(3000)
+    print(f"ramp: {moves}, lock {taken} cycles after it", flush=True)
+    assert taken > 0
+    assert moves["unlocked"] >= 2
+
+    # Slow it 8% over 16,000 cycles in lock
+    for count in range(200):
+        run.plant.drift = 1.10 * (1.0 - 0.08 * (count + 1) / 200)
+        step(80)
+    print(f"with the slow drift: {moves}", flush=True)
+    assert moves["locked"] >= 1
+    assert run.cycle()["lock"]
+    assert replay(harness, run, tmp_path) == len(run.outputs)
+
+
+def test_research_and_retry_run_equal(harness, tmp_path):
+    run = Run(seed=11)
+    start_up(run, 20)
+    run.cycles(100)
+
+    # Step the DCO 12% up, then wobble it through the first pre-lock
+    run.plant.drift = 1.12
+    states = []
+    for count in range(3000):
+        run.cycle()
+        state = run.port.sequencer.state
+        if not states or states[-1] != state:
+            states.append(state)
+        if states.count(5) == 1 and state == 5:
+            run.plant.drift = 1.12 * (1.02 if (count // 20) % 2 == 0 else 0.98)
+        else:
+            run.plant.drift = 1.12
+    taken = run.until_lock(3000)
+    print(f"states {states}, lock after {taken} more cycles", flush=True)
+    assert states.count(4) == 2
+    assert run.read(TABLE_STATUS) == 0x0000_0FFF
+    assert replay(harness, run, tmp_path) == len(run.outputs)
+
+
+def test_failed_retry_runs_equal(harness, tmp_path):
+    run = Run(seed=23)
+    start_up(run, 20)
+    run.cycles(100)
+
+    # Step the DCO 12% up and wobble it through every pre-lock
+    states = []
+    for count in range(4000):
+        state = run.port.sequencer.state
+        run.plant.drift = 1.12 * ((1.02 if (count // 20) % 2 == 0 else 0.98) if state == 5 else 1.0)
+        run.cycle()
+        if not states or states[-1] != run.port.sequencer.state:
+            states.append(run.port.sequencer.state)
+    status = run.read(STATUS)
+    print(f"states {states}, status {status:08x}", flush=True)
+    assert states.count(4) == 2 and states[-1] == 8
+    assert (status >> 16) & 0x1F == 20 and status & (1 << 10)
+    assert run.read(TABLE_STATUS) == 0x0100_0EFF
+    assert replay(harness, run, tmp_path) == len(run.outputs)
+
+
+def test_late_release_runs_equal(harness, tmp_path):
+    run = Run(seed=13, step_ps=4.5, spread_steps=1.0, offset_steps=23.0)
+    start_up(run, 15)
+    run.cycles(100)
+    assert replay(harness, run, tmp_path) == len(run.outputs)
+
+
+def test_registers_run_equal(harness, tmp_path):
+    run = Run(seed=17)
+    run.reset()
+    run.cycles(3)
+
+    # Preset tracking
+    run.write(N_REQUEST, 12)
+    run.write(PRESET, (160 << 16) | (22 << 8) | 1)
+    run.write(PRESET_GAIN, (60 << 16) | 250)
+    run.write(CONTROL, 2)
+    assert run.until_lock(600) > 0
+
+    # Refused and accepted writes, sticky bits
+    for value in (11, 24, 0, 31, 0x110):
+        assert run.write(N_REQUEST, value) == 1
+    assert run.write(0x40, 5) == 1
+    run.write(LOOP, 0x0014_4040)
+    run.write(STATUS, 0xE00)
+    for address in range(0, 0x34, 4):
+        run.read(address)
+    for index in (0, 5, 11, 12, 15):
+        run.write(TABLE_INDEX, index)
+        run.read(TABLE_CODES)
+        run.read(TABLE_GAIN)
+    run.read(CODES)
+    run.read(GAIN)
+
+    # Gains and target changed under lock
+    run.write(LOOP, 0x0015_2080)
+    run.cycles(100)
+    run.write(LOOP, 0x0014_4040)
+    run.cycles(100)
+
+    # Manual codes, then idle
+    run.write(N_REQUEST, 17)
+    run.write(PRESET, (77 << 16) | (40 << 8) | 2)
+    run.write(CONTROL, 3)
+    run.cycles(10)
+    run.write(N_REQUEST, 22)
+    run.cycles(10)
+    run.write(CONTROL, 0)
+    run.cycles(10)
+    assert replay(harness, run, tmp_path) == len(run.outputs)
+
+
+def test_reference_loss_runs_equal(harness, tmp_path):
+    run = Run(seed=19)
+    run.reset()
+    run.cycles(3)
+    run.write(N_REQUEST, 12)
+    run.write(PRESET, (160 << 16) | (22 << 8) | 1)
+    run.write(CONTROL, 2)
+    assert run.until_lock(600) > 0
+    run.cycles(50)
+
+    # Stop the reference while the divider runs on
+    for _ in range(200):
+        run.divider_edge()
+    assert run.outputs[-1]["lock"] == 0
+    run.plant.phase = 3000.0
+    taken = run.until_lock(1000)
+    print(f"relock {taken} cycles after the reference returned", flush=True)
+    assert taken > 0
+    assert run.read(STATUS) & (1 << 9)
+    assert replay(harness, run, tmp_path) == len(run.outputs)
