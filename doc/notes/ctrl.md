@@ -60,7 +60,7 @@ The state codes are 0 idle, 1 manual, 2 bias wait, 3 range choice, 4 search, 5 p
 
 To start from preset codes, as the benches do, write N_REQUEST, PRESET and PRESET_GAIN, then write 2 to CONTROL. The logic sets P and S, re-aligns, loads the integrator with the preset fine code and closes the loop with the preset k. Start-up search and normalisation are skipped, and lock detection runs.
 
-To calibrate, write N_REQUEST and then 1 to CONTROL. The sequencer waits BIAS_CYCLES for the bias, chooses the coarse range, and then, for each N from 12 to 23, searches, pre-locks and normalises, storing band, fine code, k and band step in the table. It ends in lock at the requested N. The start-up case below takes 4,681 reference cycles (18.7 us).
+To calibrate, write N_REQUEST and then 1 to CONTROL. The sequencer waits BIAS_CYCLES for the bias, chooses the coarse range, and then, for each N from 12 to 23, searches, pre-locks and normalises, storing band, fine code, k and band step in the table. It ends in lock at the requested N. The start-up case below takes 4,482 reference cycles (17.9 us).
 
 A write to N_REQUEST while tracking is a hop. The codes of the N being left are written back to its entry if it is locked, the entry of the new N is loaded, the divider is re-aligned and the loop closes. An entry that was never calibrated is calibrated on the spot, and a failed entry leaves the logic in hold without lock.
 
@@ -88,13 +88,17 @@ The smallest integrator step (e = 1, k = 1/4, ki = 1/256) is 2^-10 code, and eve
 
 The fine code is dithered by first-order error feedback. The fraction that a code drops is added to the next sum, so the mean code equals the filter output, and the phase error that the code's LSB leaves stays under G steps. A rounded code would move only once the proportional path had built half a code, which takes 0.5 / (Kp x k) = 7.1 x G steps of phase error, and the integrator needs hundreds of cycles to remove such a residue. r keeps the upper 10 of the 22 fractional bits. It is left unchanged while the code is clamped at a rail. The lower bits it drops bias the mean code by under 2^-10, which the integrator removes.
 
-While e is saturated, kp doubles and ki rises 16 times. The gains return after 8 samples in range. After a band move in lock they stay raised for 32 samples. Nothing else raises them. In preset tracking the first valid sample after the release (about 10 steps off in the loop benches) is an ordinary sample, so the gains stay nominal unless it saturates.
+While e is saturated, kp doubles and ki rises 16 times. The gains return after 8 samples in range. After a band move in tracking they stay raised for 32 samples. Nothing else raises them. In preset tracking the first valid sample after the release (about 10 steps off in the loop benches) is an ordinary sample, so the gains stay nominal unless it saturates.
+
+The integrator is also brought out as a code with two fractional bits (`level`), from which the sequencer relearns the band step after a move.
 
 During normalisation the filter is held. It then drives the mean of its recent output, a running average over about 32 cycles kept with 10 fractional bits and dithered by first-order error feedback through the same r. Holding the integrator alone was not enough, because in lock the output dithers between two codes (see the design failures below).
 
 ### search
 
-It searches band[5:0] with the fine code at 128 and then fine[7:4] with fine[3:0] at 8, one bit a step from the top. For each bit it re-aligns and observes the valid samples (3 for the upper eight bits, 8 for the last two). If any sample saturates, the direction of the latest saturation decides. Otherwise the DCO is slow when the last e is above the first. A slow result keeps the bit. The range choice uses the same decision as a single probe.
+It searches band[5:0] with the fine code at 128 and then fine[7:4] with fine[3:0] at 8, one bit a step from the top. For each bit it re-aligns and observes the valid samples (3 for the upper eight bits, 8 for the last two). If a sample saturates after one in range, or the last sample saturates, the direction of the latest such saturation decides. Otherwise the DCO is slow when the last e is above the first. A slow result keeps the bit. The range choice uses the same decision as a single probe.
+
+Saturated samples at the start of a window, before any sample in range, do not decide. The re-alignment offset alone can saturate them, because the release falls anywhere in one DCO period (about +22 steps at the late end at fast, -40 C, N = 12, past the +20 of saturation). They enter the drift test at their clipped value (e = +20 or -60 at target 20), so a window that starts saturated with ref leading and comes into range reads fast, as its phase must have fallen.
 
 ### normalise
 
@@ -111,7 +115,7 @@ k is clamped to 1/4 to 4. A result outside that range, a saturated sample during
 
 ### lock_detect
 
-Lock is set after 32 consecutive valid samples with |e| at most 2 (saturated samples never count). While locked, 4 consecutive saturated samples or 16 consecutive samples with |e| above 6 drop lock and raise a loss event. Loss detection is blanked for 128 cycles after every re-alignment, which covers the pull-in. The detector is frozen during normalisation. Samples before the first valid one after a release are never counted, and the count starts from that sample, so a first sample 10 steps off only delays lock.
+Lock is set after 32 consecutive valid samples with |e| at most 2 (saturated samples never count). While locked, 4 consecutive saturated samples or 16 consecutive samples with |e| above 6 drop lock and raise a loss event. Loss detection is blanked for 128 cycles after every re-alignment, which covers the pull-in, and for 32 cycles after every band move in tracking, which covers the residual of a band step that is a few codes off. A move also restarts the wide and saturated counts. The detector is frozen during normalisation. Samples before the first valid one after a release are never counted, and the count starts from that sample, so a first sample 10 steps off only delays lock.
 
 ### sequencer
 
@@ -127,9 +131,13 @@ Lock is set after 32 consecutive valid samples with |e| at most 2 (saturated sam
 The band step for a move is taken from the valid entry whose band lies nearest the step being made, or from the band step in use when no entry has one.
 
 While tracking, the following rules apply:
-- When the code comes within 16 codes of a rail in lock, the band moves one step towards it, and the integrator is offset by the band step at the same edge, with the loop closed. Moves are at least 64 cycles apart. A band step of zero disables them.
-- When e stays saturated with the code at 0 or 255 for 16 valid samples, the N is searched and calibrated again.
+- When a valid sample is in range (not saturated) and the code is within 32 codes of a rail, the band moves one step towards it, whether or not lock is set, and the integrator is offset by the band step at the same edge, with the loop closed. Moves are at least 64 cycles apart. A band step of zero disables them. With a band step of at most 170 codes, a move from code 224 lands near 54, clear of the other margin.
+- Loss of lock is blanked for 32 cycles after a move (see lock_detect).
+- The band step is relearned 63 cycles after each move, from the change of the integrator since the move (kept with two fractional bits). A result more than a quarter away from the step used is discarded. A kept result becomes the band step in use and is used for the next moves of the same entry, ahead of the table scan. It is dropped when the filter is loaded or tracking ends, and a hop away while locked stores it in the entry with the current band.
+- When e stays saturated with the code at 0 or 255 for 16 valid samples, the N is searched and calibrated again. If that entry was valid, a failed pre-lock searches once more before the entry is marked failed.
 - A loss event sets the sticky loss bit, re-aligns, and relocks from the held codes.
+
+Note that the relearned step is read over a fixed window, so a steady drift adds its own change over that window. In the ramp case below the steps were relearned as 76 and 75 codes against a true step of about 82. Under the slow drift of the drift case they read 88 to 93 codes against true steps of 87 to 93.
 
 ### ref_watchdog
 
@@ -143,9 +151,9 @@ A toggle flop on `clk_ref` is synchronised into the `clk_div` domain by two flop
 | sustileclock_ctrl | BIAS_CYCLES | 128 |
 | sequencer | SYNC_CYCLES, SAMPLE_LATENCY | 2, 2 |
 | sequencer | RAIL_MARGIN, RAIL_CYCLES, PRELOCK_CYCLES | 32, 16, 1024 |
-| sequencer | TRACK_MARGIN, TRACK_COOLDOWN, RESEARCH_CYCLES | 16, 64, 16 |
+| sequencer | TRACK_MARGIN, TRACK_COOLDOWN, RESEARCH_CYCLES | 32, 64, 16 |
 | loop_filter | CALM_CYCLES, MOVE_CYCLES | 8, 32 |
-| lock_detect | LOCK_CYCLES, LOCK_LIMIT, WIDE_LIMIT, WIDE_CYCLES, SAT_CYCLES, BLANK_CYCLES | 32, 2, 6, 16, 4, 128 |
+| lock_detect | LOCK_CYCLES, LOCK_LIMIT, WIDE_LIMIT, WIDE_CYCLES, SAT_CYCLES, BLANK_CYCLES, MOVE_BLANK_CYCLES | 32, 2, 6, 16, 4, 128, 32 |
 | normalise | STEP, PAIRS, PULSES, GAIN_NOMINAL | 32, 8, 8, 287 |
 | ref_watchdog | LIMIT | 8 |
 
@@ -190,8 +198,8 @@ The input bridges have equal thresholds (`in_low=0.35 in_high=0.35`). Between tw
 ## Verification
 
 You run the checks with these make targets:
-- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys maps the design to 10,804 generic cells, of which 1,008 are flops.
-- `make rtl-test` runs `tests/test_rtl.py`, which compiles the testbenches and runs each case (about 20 s of CPU). The two known misses below are marked as expected failures, strictly, so a case that starts to pass is reported.
+- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys (`synth -flatten`) maps the design to 11,276 generic cells, of which 1,039 are flops, and `ltp -noff` finds 79 cells on the deepest path.
+- `make rtl-test` runs `tests/test_rtl.py`, which compiles the testbenches and runs each case (about 45 s of CPU). The two known misses below are marked as expected failures, strictly, so a case that starts to pass is reported.
 - `make cosim-smoke` runs the ngspice smoke deck.
 - `python3 benches/reset.py` is the signoff command bench of the reset test. It compiles and runs `tests/rtl/tb_reset.sv` in Icarus, in `SIGNOFF_DIR` or a temporary folder, and prints `unknown_outputs` and `checked_edges`. It exits non-zero without a figure when a tool is missing, a run fails, or the output lacks exactly one count of each and a verdict (0.3 s of CPU).
 
@@ -204,23 +212,53 @@ The testbench `tests/rtl/tb_ctrl.sv` closes the loop around a plant in SystemVer
 | gain_low | as gain_high with 0.033% and 6.2 ps (G = 0.20, k = 352) | lock after 52 cycles, peak abs(e) 2 in cycles 65 to 80 and after lock, 1 after cycle 200, no gain boost |
 | gain_high_offset | gain_high with the preset 3 codes below and 3 above the lock code | miss: lock after 160 and 177 cycles, not within 80. Peak abs(e) 9 and 12 in cycles 65 to 80. After lock, peak abs(e) 1 |
 | gain_low_offset | gain_low with the preset 3 codes below and 3 above | miss: lock after 104 and 148 cycles. Peak abs(e) 3 and 6 in cycles 65 to 80. After lock, peak abs(e) 1 |
-| startup | 4 ps step, spread 4 steps, request N = 17 | range 1 chosen, all 12 entries valid within 0.5% of N x fref, every k within 1.4% of G_nom / G, every band step within 0.7 codes, lock after 4,470 cycles |
-| hop | start-up at N = 12, then 23, 12, 18 | relock after 41, 38 and 38 cycles, with no search |
+| startup | 4 ps step, spread 4 steps, request N = 17 | range 1 chosen, all 12 entries valid within 0.5% of N x fref, every k within 1.4% of G_nom / G, every band step within 0.7 codes, lock after 4,482 cycles |
+| hop | start-up at N = 12, then 23, 12, 18 | relock after 38, 95 and 38 cycles, with no search |
 | bad_request | preset lock at N = 12 | N = 11, 24, 0, 31 and a stray upper bit refused with pslverr, nothing changed, lock held, error bit cleared by writing one |
-| drift | start-up, lock at N = 20, DCO slowed 8% over 128 us and restored | 3 band moves up and 2 down in lock, lock never dropped, peak abs(e) 5 |
+| drift | start-up, lock at N = 20, DCO slowed 8% over 128 us and restored | 3 band moves up and 2 down in lock, lock never dropped, peak abs(e) 4 |
+| drift_ramp | start-up, lock at N = 20, DCO 10% faster over 4,000 cycles, then held | lock lost on the ramp (steady e near -18), 2 band moves while unlocked, lock 135 cycles after the ramp, no N marked failed, no search |
+| late_release | every release 23 steps late, 4.5 ps step, start-up at N = 12 | 11 search windows started saturated and came into range, all 11 decided as the plant's frequency says, all entries valid |
+| research_retry | lock at N = 20, DCO 12% faster, then wobbled by 2% through the first pre-lock | first pre-lock failed after 1,024 cycles, a second search, lock 366 cycles later, every entry valid, no cal_fail |
 | ref_loss | preset lock at N = 12, reference stopped for 1 us | lock cleared 38 ns after the reference stopped, sticky loss set, relock 163 cycles after it returned |
 | unreachable_high | fastest code 5.61 GHz | cal_fail with N = 23, only N = 23 invalid, lock at N = 20, hold without lock at N = 23, lock again at N = 21 |
 | unreachable_low | slowest code 3.125 GHz | cal_fail with N = 12, hold without lock, N = 13 to 23 valid, lock at N = 13 |
 | band_gap | frequency jumps 12% above band 41 | the N inside the gap (16) marked invalid with cal_fail, all others valid, lock at N = 20 |
 | manual | | preset codes and P, S reach the outputs, no lock flag |
 
-The start-up case was also run by hand with TDC steps of 3, 3.5, 6 and 9 ps (G from 0.47 to 0.16). It passed at each. The worst k error was 8.4% (3 ps) and the worst band step error 2.4 codes (3 and 9 ps). The hop case with a first-edge spread of 10 steps relocked within 53 cycles.
+The start-up case was also run by hand with TDC steps of 3, 3.5, 6 and 9 ps (G from 0.47 to 0.16). It passed at each. The worst k error was 8.4% (3 ps) and the worst band step error 2.4 codes (3 and 9 ps). The hop case with a first-edge spread of 10 steps relocked within 53 cycles. These runs were made on the logic before the tracking band-move rules and the search rule for leading saturated samples, and have not been repeated since.
 
 `tests/rtl/tb_reset.sv` starts with unknown TDC inputs and checks every output on every reference edge through reset, idle, preset tracking, a read of every register and a start-up with a steady TDC word. It gave reset.unknown_outputs = 0 over 4,917 checked edges. A copy of the logic with the reset of the band register removed gave 230.
 
 `tests/rtl/tb_normalise.sv` runs the normalise module from a held code of 32 that dithers to 31, and from 223 dithering to 224. Every test code stayed in 0 to 64 and 191 to 255. The module without the clamps wrapped to the far rail in both runs.
 
 A copy of the logic with the sign of e inverted in the loop filter fails preset_lock, gain_high and hop. The filter with a rounded code in place of the dither fails gain_high (peak abs(e) 4 after lock) and gain_low (3).
+
+## Python port
+
+`model/ctrl_port.py` holds `CtrlPort`, a bit-true port of `sustileclock_ctrl` for the loop model and the cocotb logic bench. It keeps the RTL's modules as classes with the same registers and equations, and its constructor takes the top's parameters (RANGE_MARGIN_BANDS, BIAS_CYCLES).
+
+| Call | RTL events |
+|---|---|
+| `reset()` | rst_n pulsed low between edges |
+| `ref_edge(tdc_q, tdc_sign, bus)` | one reference period: the falling edge captures the TDC word and updates P and S, then the rising edge samples the bus (psel, penable, pwrite, paddr, pwdata) and updates every other register |
+| `div_edge()` | one rising edge of `clk_div` (the watchdog) |
+
+Each call returns the outputs just after its edge, with the call's bus still applied: dco_range, dco_band, dco_fine, div_p, div_s, div_sync, lock, prdata, pready, pslverr, and the captured error and saturated flag. For a register read, you hold the same psel and paddr through the setup and access calls, and prdata of either call is the read data.
+
+`tests/test_ctrl_port.py` closes the loop of the port around a cycle-based copy of the testbench's plant with a fixed seed, writes every input event to a text file, replays it into the RTL through `tests/rtl/tb_port.sv` in Icarus, and requires equal outputs after every event. A divider edge follows each reference period while `div_sync` is low. Every case below ran equal at every event.
+
+| Case | Events | Plant and run |
+|---|---|---|
+| start-up | 8,900 | start-up, lock at N = 12 after 4,440 cycles, 12 entries valid, k 269 to 275 |
+| hops | 9,554 | start-up, then N = 23, 12, 18, 18, 13, each relocked within 71 cycles |
+| band moves | 49,016 | lock at N = 20, DCO 10% faster over 4,000 cycles (2 moves while unlocked, lock 135 cycles after the ramp), then 8% slower over 16,000 cycles (2 moves in lock) |
+| re-search and retry | 14,748 | DCO 12% faster in lock at N = 20, first pre-lock spoilt by a 2% wobble, second search locks |
+| failed retry | 16,778 | as above with the wobble through both pre-locks, N = 20 marked failed with cal_fail, hold |
+| late release | 9,464 | every release 23 steps late at a 4.5 ps step, start-up at N = 15 |
+| registers | 1,116 | preset tracking, refused writes, every address read, sticky bits, gains changed in lock, manual mode, idle |
+| reference loss | 789 | 200 divider edges without the reference, relock 46 cycles after it returns |
+
+The replay does not cover every path. A copy of the port with the tracking margin at 16 codes failed the band-move case, and one that let every saturated sample decide the search failed the late-release case. A copy that rounded the relearned step differently still ran equal, and one that never cleared the retry flag failed only the test's own check of the search count.
 
 ## Design failures
 
@@ -237,13 +275,19 @@ A copy of the logic with the sign of e inverted in the loop filter fails preset_
 | In a co-simulation at G = 0.44 (k = 161), e wandered between -3 and -7 for over 100 cycles while the fine code toggled between 125 and 126, and lock never set | The code was the rounded filter output, so it moved only after the proportional path had built about 3 steps of error, and the integrator took hundreds of cycles to remove the residue. The plant's G of 0.27 hid it | Dither the code by first-order error feedback of its dropped fraction |
 | In the co-simulation the logic was clocked twice on some reference edges (two rising edges 5 ps apart) | adc_bridge with `in_low=0.3 in_high=0.4` passes through the unknown state, and Icarus takes 0 to x and x to 1 as two rising edges | Equal bridge thresholds (0.35 V) and a check of the strobe period in `make cosim-smoke` |
 | A normalisation run starting exactly 32 codes from a rail could step its code past the rail and wrap, once the held code dithered one code further | The test codes were c - D and c + D in 8 bits | Clamp them to the fine range |
+| Locked at N = 20 with the DCO 10% faster over 4,000 cycles, lock dropped early in the ramp, the fine code ran to 0, the re-search's pre-lock ran out of its 1,024 cycles, N = 20 was marked failed and the sequencer held without lock | Band moves in tracking ran only while locked, and a failed re-search marked a valid entry failed at once | Move the band whenever e is in range and the code is within 32 codes of a rail, blank loss for 32 cycles after a move, relearn the step, and search once more before failing a valid entry (case drift_ramp) |
+| With every release 23 steps late, all 10 search windows that started saturated and came into range were decided slow, against a fast DCO | A saturated first sample decided the bit as any other saturation | Leading saturated samples decide nothing (case late_release) |
+| With only the first sample excluded, 1 of 11 such windows was still decided slow: five samples saturated, then two read 19, with the DCO 0.07% fast | The saturated second to fifth samples decided as the latest saturation | Count every saturated sample before the first one in range at its clipped value, in the drift test |
+| In the port test, k read 1024 with cal_fail and the band step 0 at every N, so tracking moves never ran, while the port still matched the RTL at every edge | The test's plant gave the TDC word for the codes of a rising edge one call early, but the divider edge that those codes place is captured a cycle later | Delay the word by one call, and check k, the band steps and the count of tracking moves in the test |
 
 ## Limitations
 
 - A preset fine code 3 codes off the lock code gives lock after 104 to 177 cycles, beyond 80 (cases gain_high_offset and gain_low_offset). With Kp x G_nom = 0.07 and Ki = Kp / 64, the integrator removes a frequency error with a time constant of about 64 cycles. In a sweep run by hand on the plants of the gain cases, from 3 codes below to 3 codes above the lock code, only 0 and one code below (and two below at G = 0.2) locked within 80 cycles. One code above took 142 cycles at G = 0.45 and 116 at G = 0.2. The gains are raised only on saturation, and a 10-step error does not saturate.
 - Timing has not been run on ASAP7 cells. The OpenROAD flow must close the half-period path noted above at the slow corner.
-- In preset tracking, band moves in lock need a band step in PRESET_GAIN. With the default of 0 they are disabled.
+- In preset tracking, band moves need a band step in PRESET_GAIN. With the default of 0 they are disabled.
 - An entry calibrated at band 0 or 63 gets no band step of its own. It uses the band step in use before, which is 0 for the first N of a start-up.
 - A reference loss during start-up is not handled. The calibration of the N in progress continues on bad samples.
-- The drift case peaks at abs(e) = 5, one step inside the loss window, at a drift of 8% in 128 us. That rate is far faster than temperature or supply drift, but the margin is small.
+- The drift case peaks at abs(e) = 4, two steps inside the loss window, at a drift of 8% in 128 us. That rate is far faster than temperature or supply drift, but the margin is small.
+- A drift as fast as the drift_ramp case (10% in 16 us) holds e near -18 and drops lock on the way. Lock returns once the drift stops.
+- A window whose leading samples saturate and whose phase then moves under one step a cycle can stay saturated for most of its 8 samples. The drift test still reads it right when the last sample is in range, but a window that ends saturated takes the direction of that saturation. Such windows only occur for the last fine bits, which pre-lock corrects.
 - The plant has no DNL, noise or supply dependence, and its first-edge spread is at most 4 steps in the regression.
