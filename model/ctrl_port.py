@@ -128,37 +128,37 @@ class LoopFilter(Register):
 
     def rise(self, error, saturated, update, hold, load, load_code, shift_down, shift_up, shift_codes, k, kp,
              ki):
-        w = self.wires(error, saturated, update, shift_up, shift_down, shift_codes)
-        n = {}
+        wires = self.wires(error, saturated, update, shift_up, shift_down, shift_codes)
+        changes = {}
 
         # Gain products, a cycle ahead
-        n["ki_k"] = (ki * k) & 0x7FFFFFF
-        n["ki_k_boost"] = ((ki * k) << 4) & 0x7FFFFFF
-        n["output_k"] = (ki * k + ((kp * k) << 6)) & 0x7FFFFFF
-        n["output_k_boost"] = (((ki * k) << 4) + ((kp * k) << 7)) & 0x7FFFFFF
+        changes["ki_k"] = (ki * k) & 0x7FFFFFF
+        changes["ki_k_boost"] = ((ki * k) << 4) & 0x7FFFFFF
+        changes["output_k"] = (ki * k + ((kp * k) << 6)) & 0x7FFFFFF
+        changes["output_k_boost"] = (((ki * k) << 4) + ((kp * k) << 7)) & 0x7FFFFFF
 
         if load:
-            n.update(integrator=load_code << FRAC, average=load_code << 10, fine=load_code, boost=0, calm=0,
+            changes.update(integrator=load_code << FRAC, average=load_code << 10, fine=load_code, boost=0, calm=0,
                      calm_limit=self.CALM_CYCLES - 1)
         elif hold:
-            n["fine"] = 255 if w.held_code >> 8 else w.held_code & 0xFF
-            n["residue"] = w.dither & 0x3FF
+            changes["fine"] = 255 if wires.held_code >> 8 else wires.held_code & 0xFF
+            changes["residue"] = wires.dither & 0x3FF
         elif update or shift_up or shift_down:
-            n.update(integrator=w.next_integrator, fine=w.next_fine, average=w.next_average)
-            if not w.clamped:
-                n["residue"] = (w.total >> (FRAC - 10)) & 0x3FF
+            changes.update(integrator=wires.next_integrator, fine=wires.next_fine, average=wires.next_average)
+            if not wires.clamped:
+                changes["residue"] = (wires.total >> (FRAC - 10)) & 0x3FF
 
             # Raise the gains while saturated and after a band move
             if shift_up or shift_down:
-                n.update(boost=1, calm=0, calm_limit=self.MOVE_CYCLES - 1)
+                changes.update(boost=1, calm=0, calm_limit=self.MOVE_CYCLES - 1)
             elif update:
                 if saturated:
-                    n.update(boost=1, calm=0, calm_limit=self.CALM_CYCLES - 1)
+                    changes.update(boost=1, calm=0, calm_limit=self.CALM_CYCLES - 1)
                 elif self.boost:
-                    n["calm"] = (self.calm + 1) & 0x3F
+                    changes["calm"] = (self.calm + 1) & 0x3F
                     if self.calm == self.calm_limit:
-                        n["boost"] = 0
-        self.take(n)
+                        changes["boost"] = 0
+        self.take(changes)
 
 
 class Search(Register):
@@ -196,41 +196,41 @@ class Search(Register):
         return int(error > self.first)
 
     def rise(self, start, probe, error, saturated, ref_led, sample):
-        n = dict(align=0, done=0)
+        changes = dict(align=0, done=0)
         window = self.UPPER_SAMPLES if (self.probing or self.bit_index >= 2) else self.LOWER_SAMPLES
         verdict = self.verdict(error, saturated, ref_led)
 
         if start or probe:
             if start:
-                n.update(code=0x200, bit_index=9)
-            n.update(probing=int(probe and not start), align=1, state=self.WAIT)
+                changes.update(code=0x200, bit_index=9)
+            changes.update(probing=int(probe and not start), align=1, state=self.WAIT)
         elif self.state == self.WAIT:
             if sample:
-                n.update(first=error, in_range=int(not saturated), count=1, saturation_seen=0,
+                changes.update(first=error, in_range=int(not saturated), count=1, saturation_seen=0,
                          state=self.OBSERVE)
         elif self.state == self.OBSERVE:
             if sample:
-                n["count"] = (self.count + 1) & 0xF
+                changes["count"] = (self.count + 1) & 0xF
                 if not saturated:
-                    n["in_range"] = 1
+                    changes["in_range"] = 1
                 elif self.in_range:
-                    n.update(saturation_seen=1, saturation_slow=ref_led)
+                    changes.update(saturation_seen=1, saturation_slow=ref_led)
 
                 # Keep the bit when the DCO is slow, then try the next
                 if self.count == ((window - 1) & 0xF):
                     if self.probing:
-                        n.update(slow=verdict, done=1, state=self.IDLE)
+                        changes.update(slow=verdict, done=1, state=self.IDLE)
                     else:
                         code = self.code
                         if not verdict:
                             code = set_bit(code, self.bit_index, 0)
                         if self.bit_index == 0:
-                            n.update(slow=verdict, done=1, state=self.IDLE)
+                            changes.update(slow=verdict, done=1, state=self.IDLE)
                         else:
                             code = set_bit(code, self.bit_index - 1, 1)
-                            n.update(bit_index=self.bit_index - 1, align=1, state=self.WAIT)
-                        n["code"] = code
-        self.take(n)
+                            changes.update(bit_index=self.bit_index - 1, align=1, state=self.WAIT)
+                        changes["code"] = code
+        self.take(changes)
 
 
 class Divider(Register):
@@ -245,21 +245,21 @@ class Divider(Register):
         self.done = 0
 
     def rise(self, start, numerator, denominator):
-        n = dict(done=0)
+        changes = dict(done=0)
         trial = (self.remainder << 1) | (self.quotient >> 19)
         if start:
-            n.update(remainder=0, quotient=numerator, count=20, busy=1)
+            changes.update(remainder=0, quotient=numerator, count=20, busy=1)
         elif self.busy:
             if trial >= denominator:
-                n["remainder"] = (trial - denominator) & 0xFFF
-                n["quotient"] = ((self.quotient << 1) | 1) & 0xFFFFF
+                changes["remainder"] = (trial - denominator) & 0xFFF
+                changes["quotient"] = ((self.quotient << 1) | 1) & 0xFFFFF
             else:
-                n["remainder"] = trial & 0xFFF
-                n["quotient"] = (self.quotient << 1) & 0xFFFFF
-            n["count"] = (self.count - 1) & 0x1F
+                changes["remainder"] = trial & 0xFFF
+                changes["quotient"] = (self.quotient << 1) & 0xFFFFF
+            changes["count"] = (self.count - 1) & 0x1F
             if self.count == 1:
-                n.update(busy=0, done=1)
-        self.take(n)
+                changes.update(busy=0, done=1)
+        self.take(changes)
 
 
 class Normalise(Register):
@@ -302,7 +302,7 @@ class Normalise(Register):
         self.denominator = 0
 
     def rise(self, start, band_lock, fine_lock, bandstep_prior, error, saturated, sample):
-        n = dict(done=0, divide_start=0)
+        changes = dict(done=0, divide_start=0)
         drop = self.error_before - error
         next_index = (self.index + 1) & 0x3F
         pulse_phase = (next_index - 1) & 3
@@ -314,102 +314,106 @@ class Normalise(Register):
         divide_done = self.divider.done
 
         # Sum the phase change that each test code caused two edges later
-        n["error_before"] = error
-        n["tag_before"] = self.tag_now
+        changes["error_before"] = error
+        changes["tag_before"] = self.tag_now
         if self.tag_before == self.FINE_UP:
-            n["fine_sum"] = signed(self.fine_sum + drop, 13)
+            changes["fine_sum"] = signed(self.fine_sum + drop, 13)
         elif self.tag_before == self.FINE_DOWN:
-            n["fine_sum"] = signed(self.fine_sum - drop, 13)
+            changes["fine_sum"] = signed(self.fine_sum - drop, 13)
         elif self.tag_before == self.BAND_UP:
-            n["band_sum"] = signed(self.band_sum + drop, 13)
+            changes["band_sum"] = signed(self.band_sum + drop, 13)
         elif self.tag_before == self.BAND_DOWN:
-            n["band_sum"] = signed(self.band_sum - drop, 13)
+            changes["band_sum"] = signed(self.band_sum - drop, 13)
         if self.tag_before != self.NONE and (saturated or not sample):
-            n["spoilt"] = 1
+            changes["spoilt"] = 1
 
         if self.state == self.IDLE:
             if start and not fine_free:
-                n.update(k=self.K_MAX, fail=1, bandstep=bandstep_prior, done=1)
+                changes.update(k=self.K_MAX, fail=1, bandstep=bandstep_prior, done=1)
             elif start:
-                n.update(fine_sum=0, band_sum=0, spoilt=0, fail=0, index=0,
+                changes.update(fine_sum=0, band_sum=0, spoilt=0, fail=0, index=0,
                          band_free=int(band_lock not in (0, 63)), band=band_lock,
                          fine=(fine_lock - self.HALF_STEP) & 0xFF, tag_now=self.NONE, active=1,
                          state=self.FINE_STEPS)
 
         # Fine steps +D, +D, -D, -D after a -D/2 lead-in
         elif self.state == self.FINE_STEPS:
-            n["index"] = next_index
+            changes["index"] = next_index
             if next_index <= 4 * self.PAIRS:
                 if pulse_phase & 2:
-                    n.update(fine=fine_down, tag_now=self.FINE_DOWN)
+                    changes.update(fine=fine_down, tag_now=self.FINE_DOWN)
                 else:
-                    n.update(fine=fine_up, tag_now=self.FINE_UP)
+                    changes.update(fine=fine_up, tag_now=self.FINE_UP)
             elif self.band_free:
-                n.update(index=1, band=(band_lock + 1) & 0x3F, fine=fine_down, tag_now=self.BAND_UP,
+                changes.update(index=1, band=(band_lock + 1) & 0x3F, fine=fine_down, tag_now=self.BAND_UP,
                          state=self.BAND_STEPS)
             else:
-                n.update(fine=(fine_lock + self.HALF_STEP) & 0xFF, tag_now=self.NONE, state=self.LEAD_OUT)
+                changes.update(fine=(fine_lock + self.HALF_STEP) & 0xFF, tag_now=self.NONE, state=self.LEAD_OUT)
 
         # Band pulses with the fine code moved against them
         elif self.state == self.BAND_STEPS:
-            n["index"] = next_index
+            changes["index"] = next_index
             if next_index > 4 * self.PULSES:
-                n.update(band=band_lock, fine=(fine_lock + self.HALF_STEP) & 0xFF, tag_now=self.NONE,
+                changes.update(band=band_lock, fine=(fine_lock + self.HALF_STEP) & 0xFF, tag_now=self.NONE,
                          state=self.LEAD_OUT)
             elif pulse_phase == 0:
-                n.update(band=(band_lock + 1) & 0x3F, fine=fine_down, tag_now=self.BAND_UP)
+                changes.update(band=(band_lock + 1) & 0x3F, fine=fine_down, tag_now=self.BAND_UP)
             elif pulse_phase == 2:
-                n.update(band=(band_lock - 1) & 0x3F, fine=fine_up, tag_now=self.BAND_DOWN)
+                changes.update(band=(band_lock - 1) & 0x3F, fine=fine_up, tag_now=self.BAND_DOWN)
             elif pulse_phase == 3:
-                n.update(band=band_lock, fine=(fine_lock + 1) & 0xFF, tag_now=self.NONE)
+                changes.update(band=band_lock, fine=(fine_lock + 1) & 0xFF, tag_now=self.NONE)
             else:
-                n.update(band=band_lock, fine=fine_lock, tag_now=self.NONE)
+                changes.update(band=band_lock, fine=fine_lock, tag_now=self.NONE)
 
         elif self.state == self.LEAD_OUT:
-            n.update(band=band_lock, fine=fine_lock, tail_wait=1, state=self.TAIL)
+            changes.update(band=band_lock, fine=fine_lock, tail_wait=1, state=self.TAIL)
 
         # Wait for the last sample, then divide
         elif self.state == self.TAIL:
-            n["tail_wait"] = 0
+            changes["tail_wait"] = 0
             if not self.tail_wait:
                 if self.fine_sum <= 0:
-                    n.update(k=self.K_MAX, fail=1, bandstep=bandstep_prior, active=0, done=1, state=self.IDLE)
+                    changes.update(k=self.K_MAX, fail=1, bandstep=bandstep_prior, active=0, done=1,
+                                   state=self.IDLE)
                 else:
                     fine_half = ((self.fine_sum & 0x1FFF) >> 1) & 0xFFF
-                    n.update(numerator=(self.K_NUMERATOR + fine_half) & 0xFFFFF,
+                    changes.update(numerator=(self.K_NUMERATOR + fine_half) & 0xFFFFF,
                              denominator=self.fine_sum & 0xFFF, divide_start=1, state=self.DIVIDE_GAIN)
 
         # Clamp k to 1/4 to 4
         elif self.state == self.DIVIDE_GAIN:
             if divide_done:
                 if quotient < self.K_MIN:
-                    n.update(k=self.K_MIN, fail=1)
+                    changes.update(k=self.K_MIN, fail=1)
                 elif quotient > self.K_MAX:
-                    n.update(k=self.K_MAX, fail=1)
+                    changes.update(k=self.K_MAX, fail=1)
                 else:
-                    n.update(k=quotient & 0x7FF, fail=self.spoilt)
+                    changes.update(k=quotient & 0x7FF, fail=self.spoilt)
                 if self.band_free:
                     fine_half = ((self.fine_sum & 0x1FFF) >> 1) & 0xFFF
-                    n.update(numerator=(band_size * self.STEP_SCALE + fine_half) & 0xFFFFF, divide_start=1,
+                    changes.update(numerator=(band_size * self.STEP_SCALE + fine_half) & 0xFFFFF, divide_start=1,
                              state=self.DIVIDE_STEP)
                 else:
-                    n.update(bandstep=bandstep_prior, active=0, done=1, state=self.IDLE)
+                    changes.update(bandstep=bandstep_prior, active=0, done=1, state=self.IDLE)
 
         # Band step, D + band sum x STEP_SCALE / fine sum
         elif self.state == self.DIVIDE_STEP:
             if divide_done:
                 if self.band_sum >= 0:
-                    n["bandstep"] = 255 if quotient > 255 - self.STEP else ((quotient & 0xFF) + self.STEP) & 0xFF
+                    if quotient > 255 - self.STEP:
+                        changes["bandstep"] = 255
+                    else:
+                        changes["bandstep"] = ((quotient & 0xFF) + self.STEP) & 0xFF
                 elif quotient < self.STEP:
-                    n["bandstep"] = (self.STEP - quotient) & 0xFF
+                    changes["bandstep"] = (self.STEP - quotient) & 0xFF
                 else:
-                    n["bandstep"] = bandstep_prior
-                n.update(active=0, done=1, state=self.IDLE)
+                    changes["bandstep"] = bandstep_prior
+                changes.update(active=0, done=1, state=self.IDLE)
         else:
-            n["state"] = self.IDLE
+            changes["state"] = self.IDLE
 
         self.divider.rise(self.divide_start, self.numerator, self.denominator)
-        self.take(n)
+        self.take(changes)
 
 
 class LockDetect(Register):
@@ -430,39 +434,39 @@ class LockDetect(Register):
         self.loss = 0
 
     def rise(self, error, saturated, update, clear, freeze, moved):
-        n = dict(loss=0)
+        changes = dict(loss=0)
         magnitude = (-error) & 0xFF if error < 0 else error
         near = not saturated and magnitude <= self.LOCK_LIMIT
         wide = saturated or magnitude > self.WIDE_LIMIT
 
         if clear:
-            n.update(near_count=0, wide_count=0, sat_count=0, blank=self.BLANK_CYCLES, locked=0)
+            changes.update(near_count=0, wide_count=0, sat_count=0, blank=self.BLANK_CYCLES, locked=0)
         elif not freeze:
             if self.blank != 0:
-                n["blank"] = self.blank - 1
+                changes["blank"] = self.blank - 1
 
             # Blank loss after a band move
             if moved:
-                n.update(wide_count=0, sat_count=0)
+                changes.update(wide_count=0, sat_count=0)
                 if self.blank < self.MOVE_BLANK_CYCLES:
-                    n["blank"] = self.MOVE_BLANK_CYCLES
+                    changes["blank"] = self.MOVE_BLANK_CYCLES
 
             if update:
                 if not near:
-                    n["near_count"] = 0
+                    changes["near_count"] = 0
                 elif self.near_count != self.LOCK_CYCLES:
-                    n["near_count"] = self.near_count + 1
+                    changes["near_count"] = self.near_count + 1
                 if not self.locked and near and self.near_count == self.LOCK_CYCLES - 1:
-                    n["locked"] = 1
+                    changes["locked"] = 1
 
                 # Count wide and saturated samples once the pull-in is over
                 if self.locked and self.blank == 0 and not moved:
-                    n["wide_count"] = (self.wide_count + 1) & 0x1F if wide else 0
-                    n["sat_count"] = (self.sat_count + 1) & 0x7 if saturated else 0
+                    changes["wide_count"] = (self.wide_count + 1) & 0x1F if wide else 0
+                    changes["sat_count"] = (self.sat_count + 1) & 0x7 if saturated else 0
                     if ((wide and self.wide_count == self.WIDE_CYCLES - 1)
                             or (saturated and self.sat_count == self.SAT_CYCLES - 1)):
-                        n.update(locked=0, loss=1, near_count=0, wide_count=0, sat_count=0)
-        self.take(n)
+                        changes.update(locked=0, loss=1, near_count=0, wide_count=0, sat_count=0)
+        self.take(changes)
 
 
 class RefWatchdog(Register):
@@ -479,14 +483,14 @@ class RefWatchdog(Register):
 
     # Count divider cycles without a toggle
     def rise_div(self):
-        n = dict(seen=((self.seen << 1) | self.toggle) & 0x7)
+        changes = dict(seen=((self.seen << 1) | self.toggle) & 0x7)
         if bit(self.seen, 2) != bit(self.seen, 1):
-            n.update(count=0, ref_lost=0)
+            changes.update(count=0, ref_lost=0)
         elif self.count != self.LIMIT:
-            n["count"] = self.count + 1
+            changes["count"] = self.count + 1
             if self.count == self.LIMIT - 1:
-                n["ref_lost"] = 1
-        self.take(n)
+                changes["ref_lost"] = 1
+        self.take(changes)
 
 
 class Regs(Register):
@@ -526,46 +530,45 @@ class Regs(Register):
     def rise(self, bus, loss_event, cal_fail_event, cal_fail_n):
         psel, penable, pwrite, paddr, pwdata = bus
         write, n_legal, refused, _ = self.decode(bus)
-        n = dict(start=0, request=0)
+        changes = dict(start=0, request=0)
 
         # Decode writes
         if write:
             if paddr == CONTROL:
-                n.update(mode=pwdata & 3, start=1)
+                changes.update(mode=pwdata & 3, start=1)
             elif paddr == N_REQUEST:
                 if n_legal:
-                    n.update(n_request=pwdata & 0x1F, request=1)
+                    changes.update(n_request=pwdata & 0x1F, request=1)
             elif paddr == PRESET:
-                n.update(preset_range=pwdata & 3, preset_band=(pwdata >> 8) & 0x3F,
+                changes.update(preset_range=pwdata & 3, preset_band=(pwdata >> 8) & 0x3F,
                          preset_fine=(pwdata >> 16) & 0xFF)
             elif paddr == PRESET_GAIN:
-                n.update(preset_k=pwdata & 0x7FF, preset_bandstep=(pwdata >> 16) & 0xFF)
+                changes.update(preset_k=pwdata & 0x7FF, preset_bandstep=(pwdata >> 16) & 0xFF)
             elif paddr == LOOP:
-                n.update(kp=pwdata & 0xFF, ki=(pwdata >> 8) & 0xFF, target=(pwdata >> 16) & 0x3F)
+                changes.update(kp=pwdata & 0xFF, ki=(pwdata >> 8) & 0xFF, target=(pwdata >> 16) & 0x3F)
             elif paddr == TABLE_INDEX:
-                n["table_index"] = pwdata & 0xF
+                changes["table_index"] = pwdata & 0xF
 
         # Hold sticky flags until a one is written
         clearing = write and paddr == STATUS
         if loss_event:
-            n["loss_sticky"] = 1
+            changes["loss_sticky"] = 1
         elif clearing and bit(pwdata, 9):
-            n["loss_sticky"] = 0
+            changes["loss_sticky"] = 0
         if cal_fail_event:
-            n.update(cal_fail_sticky=1, fail_n=cal_fail_n)
+            changes.update(cal_fail_sticky=1, fail_n=cal_fail_n)
         elif clearing and bit(pwdata, 10):
-            n["cal_fail_sticky"] = 0
+            changes["cal_fail_sticky"] = 0
         if refused:
-            n["request_error"] = 1
+            changes["request_error"] = 1
         elif clearing and bit(pwdata, 11):
-            n["request_error"] = 0
-        self.take(n)
+            changes["request_error"] = 0
+        self.take(changes)
 
     def read(self, bus, status):
         psel, _, _, paddr, _ = bus
         if not psel:
             return 0
-        s = status
         if paddr == CONTROL:
             return self.mode
         if paddr == N_REQUEST:
@@ -577,22 +580,23 @@ class Regs(Register):
         if paddr == LOOP:
             return (self.target << 16) | (self.ki << 8) | self.kp
         if paddr == STATUS:
-            return ((s.n_active << 24) | (self.fail_n << 16) | (s.ref_lost << 12) | (self.request_error << 11)
-                    | (self.cal_fail_sticky << 10) | (self.loss_sticky << 9) | (s.lock << 8) | s.state_code)
+            return ((status.n_active << 24) | (self.fail_n << 16) | (status.ref_lost << 12)
+                    | (self.request_error << 11) | (self.cal_fail_sticky << 10) | (self.loss_sticky << 9)
+                    | (status.lock << 8) | status.state_code)
         if paddr == CODES:
-            return (s.dco_fine << 16) | (s.dco_band << 8) | s.dco_range
+            return (status.dco_fine << 16) | (status.dco_band << 8) | status.dco_range
         if paddr == GAIN:
-            return (s.bandstep_active << 16) | s.k_active
+            return (status.bandstep_active << 16) | status.k_active
         if paddr == TABLE_INDEX:
             return self.table_index
         if paddr == TABLE_CODES:
             entry = self.table_entry
-            return ((bit(s.valid_mask, entry) << 31) | (bit(s.failed_mask, entry) << 30)
-                    | (s.entry_fine << 8) | s.entry_band)
+            return ((bit(status.valid_mask, entry) << 31) | (bit(status.failed_mask, entry) << 30)
+                    | (status.entry_fine << 8) | status.entry_band)
         if paddr == TABLE_GAIN:
-            return (s.entry_bandstep << 16) | s.entry_k
+            return (status.entry_bandstep << 16) | status.entry_k
         if paddr == TABLE_STATUS:
-            return (s.failed_mask << 16) | s.valid_mask
+            return (status.failed_mask << 16) | status.valid_mask
         return 0
 
 
@@ -661,105 +665,106 @@ class Sequencer(Register):
         self.div_s = self.n_active & 3
 
     def wires(self, regs, error, saturated, ref_lost, filter_fine, filter_level, search, normalise, lock):
-        w = SimpleNamespace()
+        wires = SimpleNamespace()
         state = self.state
-        w.active_index = (self.n_active - N_FIRST) & 0xF
-        w.cal_index = (self.cal_n - N_FIRST) & 0xF
-        w.enter_index = (regs.n_request - N_FIRST) & 0xF
-        w.enter_valid = bit(self.valid_mask, w.enter_index)
-        w.enter_failed = bit(self.failed_mask, w.enter_index)
+        wires.active_index = (self.n_active - N_FIRST) & 0xF
+        wires.cal_index = (self.cal_n - N_FIRST) & 0xF
+        wires.enter_index = (regs.n_request - N_FIRST) & 0xF
+        wires.enter_valid = bit(self.valid_mask, wires.enter_index)
+        wires.enter_failed = bit(self.failed_mask, wires.enter_index)
 
         # Decode commands
         start = regs.start
-        w.go_startup = start and regs.mode == MODE_STARTUP
-        w.go_preset = start and regs.mode == MODE_PRESET
-        w.go_manual = start and regs.mode == MODE_MANUAL
-        w.go_idle = start and regs.mode == MODE_IDLE
+        wires.go_startup = start and regs.mode == MODE_STARTUP
+        wires.go_preset = start and regs.mode == MODE_PRESET
+        wires.go_manual = start and regs.mode == MODE_MANUAL
+        wires.go_idle = start and regs.mode == MODE_IDLE
 
         # Wait for the bias, choose the range
-        w.bias_done = state == BIAS and self.count == self.bias_cycles - 1
-        w.range_pick = state == RANGE and search.done and (not search.slow or self.range_q == 3)
-        w.range_next = state == RANGE and search.done and not w.range_pick
-        w.search_end = state == SEARCH and search.done
+        wires.bias_done = state == BIAS and self.count == self.bias_cycles - 1
+        wires.range_pick = state == RANGE and search.done and (not search.slow or self.range_q == 3)
+        wires.range_next = state == RANGE and search.done and not wires.range_pick
+        wires.search_end = state == SEARCH and search.done
 
         # Re-align, first sample after the latency
-        w.align_request = self.align_now or search.align
-        w.sample = self.valid_q and not w.align_request
+        wires.align_request = self.align_now or search.align
+        wires.sample = self.valid_q and not wires.align_request
 
         # Move the band in pre-lock when the code sits near a rail
-        w.near_rail = filter_fine < self.RAIL_MARGIN or filter_fine > 255 - self.RAIL_MARGIN
-        w.rail_hit = (state == PRELOCK and w.sample and w.near_rail
+        wires.near_rail = filter_fine < self.RAIL_MARGIN or filter_fine > 255 - self.RAIL_MARGIN
+        wires.rail_hit = (state == PRELOCK and wires.sample and wires.near_rail
                       and self.rail_count == self.RAIL_CYCLES - 1)
-        w.move_up = filter_fine > 127
-        w.move_band = (self.band_q + 1) & 0x3F if w.move_up else (self.band_q - 1) & 0x3F
-        w.move_ok = (self.moves != 2
-                     and (self.band_q != 63 if w.move_up else self.band_q != 0)
-                     and w.move_band != self.tried_first
-                     and (self.moves == 0 or w.move_band != self.tried_second))
-        w.move_now = w.rail_hit and w.move_ok
+        wires.move_up = filter_fine > 127
+        wires.move_band = (self.band_q + 1) & 0x3F if wires.move_up else (self.band_q - 1) & 0x3F
+        wires.move_ok = (self.moves != 2
+                     and (self.band_q != 63 if wires.move_up else self.band_q != 0)
+                     and wires.move_band != self.tried_first
+                     and (self.moves == 0 or wires.move_band != self.tried_second))
+        wires.move_now = wires.rail_hit and wires.move_ok
         shift = self.filter_shift_codes
         if shift == 0:
-            w.move_code = 128
-        elif w.move_up:
-            w.move_code = filter_fine - shift if filter_fine > shift + self.RAIL_MARGIN else self.RAIL_MARGIN
+            wires.move_code = 128
+        elif wires.move_up:
+            wires.move_code = filter_fine - shift if filter_fine > shift + self.RAIL_MARGIN else self.RAIL_MARGIN
         else:
-            w.move_code = (filter_fine + shift if filter_fine + shift < 256 - self.RAIL_MARGIN
+            wires.move_code = (filter_fine + shift if filter_fine + shift < 256 - self.RAIL_MARGIN
                            else 255 - self.RAIL_MARGIN)
 
-        w.prelock_fail = state == PRELOCK and ((w.rail_hit and not w.move_ok)
+        wires.prelock_fail = state == PRELOCK and ((wires.rail_hit and not wires.move_ok)
                                                or self.count == self.PRELOCK_CYCLES - 1)
-        w.prelock_done = (state == PRELOCK and not w.prelock_fail and lock.locked
-                          and not w.near_rail and self.rail_count == 0)
-        w.norm_end = state == NORMALISE and normalise.done
+        wires.prelock_done = (state == PRELOCK and not wires.prelock_fail and lock.locked
+                          and not wires.near_rail and self.rail_count == 0)
+        wires.norm_end = state == NORMALISE and normalise.done
 
         # Search once more before failing an entry that was valid
-        w.prelock_retry = w.prelock_fail and self.retry
-        w.prelock_give_up = w.prelock_fail and not self.retry
+        wires.prelock_retry = wires.prelock_fail and self.retry
+        wires.prelock_give_up = wires.prelock_fail and not self.retry
 
         # End a calibration with the next N or the requested N
-        w.cal_end = w.prelock_give_up or w.norm_end
-        w.cal_next = w.cal_end and self.sweep and self.cal_n != N_LAST
-        w.cal_here = w.cal_end and not w.cal_next and regs.n_request == self.cal_n
+        wires.cal_end = wires.prelock_give_up or wires.norm_end
+        wires.cal_next = wires.cal_end and self.sweep and self.cal_n != N_LAST
+        wires.cal_here = wires.cal_end and not wires.cal_next and regs.n_request == self.cal_n
 
         # Detect tracking events
         lost_event = bit(self.lost_sync, 1) and not bit(self.lost_sync, 2)
-        w.lost_event = lost_event
-        w.hop = (state in (TRACK, HOLD) and regs.request and not start
+        wires.lost_event = lost_event
+        wires.hop = (state in (TRACK, HOLD) and regs.request and not start
                  and not (state == TRACK and regs.n_request == self.n_active))
-        w.enter = w.hop or (w.cal_end and not w.cal_next and not w.cal_here)
-        w.track_loss = state == TRACK and not w.hop and (lock.loss or lost_event)
-        w.research = (state == TRACK and not w.hop and not w.track_loss and w.sample and saturated
+        wires.enter = wires.hop or (wires.cal_end and not wires.cal_next and not wires.cal_here)
+        wires.track_loss = state == TRACK and not wires.hop and (lock.loss or lost_event)
+        wires.research = (state == TRACK and not wires.hop and not wires.track_loss and wires.sample and saturated
                       and filter_fine in (0, 255) and self.research_count == self.RESEARCH_CYCLES - 1)
 
         # Move the band in tracking, locked or not, while e is in range
-        track_move = (state == TRACK and not w.hop and not w.track_loss and not w.research and w.sample
+        track_move = (state == TRACK and not wires.hop and not wires.track_loss and not wires.research
+                      and wires.sample
                       and not saturated and shift != 0 and self.cooldown == 0)
-        w.shift_down_now = track_move and filter_fine < self.TRACK_MARGIN and self.band_q != 0
-        w.shift_up_now = track_move and filter_fine > 255 - self.TRACK_MARGIN and self.band_q != 63
-        w.lock_moved = w.shift_up_now or w.shift_down_now
+        wires.shift_down_now = track_move and filter_fine < self.TRACK_MARGIN and self.band_q != 0
+        wires.shift_up_now = track_move and filter_fine > 255 - self.TRACK_MARGIN and self.band_q != 63
+        wires.lock_moved = wires.shift_up_now or wires.shift_down_now
 
         # Load the filter
-        w.filter_load = 0
-        w.filter_code = filter_fine
-        if w.go_preset:
-            w.filter_load, w.filter_code = 1, regs.preset_fine
-        elif w.search_end:
-            w.filter_load, w.filter_code = 1, search.fine
-        elif w.move_now:
-            w.filter_load, w.filter_code = 1, w.move_code
-        elif w.enter and w.enter_valid:
-            w.filter_load, w.filter_code = 1, self.table_fine[w.enter_index]
+        wires.filter_load = 0
+        wires.filter_code = filter_fine
+        if wires.go_preset:
+            wires.filter_load, wires.filter_code = 1, regs.preset_fine
+        elif wires.search_end:
+            wires.filter_load, wires.filter_code = 1, search.fine
+        elif wires.move_now:
+            wires.filter_load, wires.filter_code = 1, wires.move_code
+        elif wires.enter and wires.enter_valid:
+            wires.filter_load, wires.filter_code = 1, self.table_fine[wires.enter_index]
 
         # Relearn the band step once the move has settled
-        w.relearn_now = state == TRACK and self.relearn_armed and not w.filter_load and self.cooldown == 1
+        wires.relearn_now = state == TRACK and self.relearn_armed and not wires.filter_load and self.cooldown == 1
         if self.move_down:
             level_change = filter_level - self.move_level
         else:
             level_change = self.move_level - filter_level
-        w.relearned = (signed(level_change + 2, 11) >> 2) & 0x1FF
+        wires.relearned = (signed(level_change + 2, 11) >> 2) & 0x1FF
         step = self.move_step
-        w.relearn_ok = (level_change >= 0 and step - (step >> 2) <= w.relearned <= step + (step >> 2)
-                        and w.relearned <= 255)
+        wires.relearn_ok = (level_change >= 0 and step - (step >> 2) <= wires.relearned <= step + (step >> 2)
+                        and wires.relearned <= 255)
 
         # Scan the table for the nearest band step
         if filter_fine > 127:
@@ -768,80 +773,82 @@ class Sequencer(Register):
             step_centre = ((self.band_q << 1) - 1) & 0x7F
         entry_centre = self.table_band[self.scan_index] << 1
         if entry_centre > step_centre:
-            w.scan_distance = entry_centre - step_centre
+            wires.scan_distance = entry_centre - step_centre
         else:
-            w.scan_distance = (step_centre - entry_centre) & 0x7F
-        w.scan_hit = (bit(self.valid_mask, self.scan_index) and self.table_step[self.scan_index] != 0
-                      and w.scan_distance < self.scan_best)
+            wires.scan_distance = (step_centre - entry_centre) & 0x7F
+        wires.scan_hit = (bit(self.valid_mask, self.scan_index) and self.table_step[self.scan_index] != 0
+                      and wires.scan_distance < self.scan_best)
 
         # Start sub-blocks
-        w.search_probe = w.bias_done or w.range_next
-        w.search_start = not start and (w.range_pick or w.cal_next or w.research or w.prelock_retry
-                                        or (w.enter and not w.enter_valid and not w.enter_failed))
-        w.norm_start = w.prelock_done
-        w.filter_update = (w.sample and not (state == PRELOCK and w.prelock_done)
+        wires.search_probe = wires.bias_done or wires.range_next
+        wires.search_start = not start and (wires.range_pick or wires.cal_next or wires.research
+                                            or wires.prelock_retry
+                                        or (wires.enter and not wires.enter_valid and not wires.enter_failed))
+        wires.norm_start = wires.prelock_done
+        wires.filter_update = (wires.sample and not (state == PRELOCK and wires.prelock_done)
                            and state in (PRELOCK, TRACK))
-        w.filter_hold = state == NORMALISE
-        w.lock_clear = w.align_request or start or w.enter
-        w.lock_freeze = state == NORMALISE
-        return w
+        wires.filter_hold = state == NORMALISE
+        wires.lock_clear = wires.align_request or start or wires.enter
+        wires.lock_freeze = state == NORMALISE
+        return wires
 
     def outputs(self, search, normalise, filter_fine, regs, locked, ref_lost):
-        o = SimpleNamespace(dco_range=self.range_q, dco_band=self.band_q, dco_fine=filter_fine)
+        out = SimpleNamespace(dco_range=self.range_q, dco_band=self.band_q, dco_fine=filter_fine)
         if self.state == MANUAL:
-            o.dco_range, o.dco_band, o.dco_fine = regs.preset_range, regs.preset_band, regs.preset_fine
+            out.dco_range, out.dco_band, out.dco_fine = regs.preset_range, regs.preset_band, regs.preset_fine
         elif self.state == RANGE:
-            o.dco_band, o.dco_fine = self.probe_band, 128
+            out.dco_band, out.dco_fine = self.probe_band, 128
         elif self.state == SEARCH:
-            o.dco_band, o.dco_fine = search.band, search.fine
+            out.dco_band, out.dco_fine = search.band, search.fine
         elif self.state == NORMALISE and normalise.active:
-            o.dco_band, o.dco_fine = normalise.band, normalise.fine
-        o.lock = int(self.state == TRACK and bool(locked) and not ref_lost and self.lost_sync == 0)
+            out.dco_band, out.dco_fine = normalise.band, normalise.fine
+        out.lock = int(self.state == TRACK and bool(locked) and not ref_lost and self.lost_sync == 0)
         index = regs.table_entry
-        o.entry_band = self.table_band[index]
-        o.entry_fine = self.table_fine[index]
-        o.entry_k = self.table_k[index]
-        o.entry_bandstep = self.table_step[index]
-        return o
+        out.entry_band = self.table_band[index]
+        out.entry_fine = self.table_fine[index]
+        out.entry_k = self.table_k[index]
+        out.entry_bandstep = self.table_step[index]
+        return out
 
-    def rise(self, w, regs, saturated, ref_lost, filter_fine, filter_level, search, normalise, lock):
-        n = {}
+    def rise(self, wires, regs, saturated, ref_lost, filter_fine, filter_level, search, normalise, lock):
+        changes = {}
         state = self.state
 
         # Scan one table entry a cycle
         if self.scan_index == 11:
-            n.update(scan_index=0, scan_best=0x7F, scan_found=0)
-            if w.relearn_now and w.relearn_ok:
-                n["filter_shift_codes"] = w.relearned & 0xFF
+            changes.update(scan_index=0, scan_best=0x7F, scan_found=0)
+            if wires.relearn_now and wires.relearn_ok:
+                changes["filter_shift_codes"] = wires.relearned & 0xFF
             elif self.learned:
-                n["filter_shift_codes"] = self.learned_step
-            elif w.scan_hit:
-                n["filter_shift_codes"] = self.table_step[self.scan_index]
+                changes["filter_shift_codes"] = self.learned_step
+            elif wires.scan_hit:
+                changes["filter_shift_codes"] = self.table_step[self.scan_index]
             elif self.scan_found:
-                n["filter_shift_codes"] = self.scan_step
+                changes["filter_shift_codes"] = self.scan_step
             else:
-                n["filter_shift_codes"] = self.bandstep_active
+                changes["filter_shift_codes"] = self.bandstep_active
         else:
-            n["scan_index"] = self.scan_index + 1
-            if w.scan_hit:
-                n.update(scan_best=w.scan_distance, scan_step=self.table_step[self.scan_index], scan_found=1)
-            if w.relearn_now and w.relearn_ok:
-                n["filter_shift_codes"] = w.relearned & 0xFF
+            changes["scan_index"] = self.scan_index + 1
+            if wires.scan_hit:
+                changes.update(scan_best=wires.scan_distance, scan_step=self.table_step[self.scan_index],
+                               scan_found=1)
+            if wires.relearn_now and wires.relearn_ok:
+                changes["filter_shift_codes"] = wires.relearned & 0xFF
 
         # Re-align with sync high for SYNC_CYCLES
         if state in (IDLE, BIAS):
-            n.update(div_sync=1, valid_q=0, align_count=0)
-        elif w.align_request:
-            n.update(div_sync=1, valid_q=0, align_count=1)
+            changes.update(div_sync=1, valid_q=0, align_count=0)
+        elif wires.align_request:
+            changes.update(div_sync=1, valid_q=0, align_count=1)
         elif self.align_count != 0:
-            n["align_count"] = (self.align_count + 1) & 7
+            changes["align_count"] = (self.align_count + 1) & 7
             if self.align_count == self.SYNC_CYCLES:
-                n["div_sync"] = 0
+                changes["div_sync"] = 0
             if self.align_count == self.SYNC_CYCLES + self.SAMPLE_LATENCY - 1:
-                n.update(valid_q=1, align_count=0)
+                changes.update(valid_q=1, align_count=0)
 
         # Bring the reference-loss flag over
-        n["lost_sync"] = ((self.lost_sync << 1) | ref_lost) & 7
+        changes["lost_sync"] = ((self.lost_sync << 1) | ref_lost) & 7
 
         valid_mask = self.valid_mask
         failed_mask = self.failed_mask
@@ -850,109 +857,113 @@ class Sequencer(Register):
         table_k = list(self.table_k)
         table_step = list(self.table_step)
 
-        n.update(align_now=0, loss_event=0, cal_fail_event=0, count=(self.count + 1) & 0xFFFF)
+        changes.update(align_now=0, loss_event=0, cal_fail_event=0, count=(self.count + 1) & 0xFFFF)
         if self.cooldown != 0:
-            n["cooldown"] = self.cooldown - 1
+            changes["cooldown"] = self.cooldown - 1
 
         # Keep a learned band step only while tracking the same entry
-        if w.filter_load or state != TRACK:
-            n.update(relearn_armed=0, learned=0)
+        if wires.filter_load or state != TRACK:
+            changes.update(relearn_armed=0, learned=0)
 
         # Act on commands from the register block
-        if w.go_startup:
-            n.update(state=BIAS, count=0, retry=0, range_q=0, k_active=regs.preset_k,
+        if wires.go_startup:
+            changes.update(state=BIAS, count=0, retry=0, range_q=0, k_active=regs.preset_k,
                      bandstep_active=regs.preset_bandstep)
             valid_mask = 0
             failed_mask = 0
-        elif w.go_preset:
-            n.update(state=TRACK, range_q=regs.preset_range, band_q=regs.preset_band, k_active=regs.preset_k,
+        elif wires.go_preset:
+            changes.update(state=TRACK, range_q=regs.preset_range, band_q=regs.preset_band, k_active=regs.preset_k,
                      bandstep_active=regs.preset_bandstep, n_active=regs.n_request, research_count=0,
                      cooldown=0, align_now=1)
-        elif w.go_manual:
-            n.update(state=MANUAL, n_active=regs.n_request, align_now=1)
-        elif w.go_idle:
-            n["state"] = IDLE
+        elif wires.go_manual:
+            changes.update(state=MANUAL, n_active=regs.n_request, align_now=1)
+        elif wires.go_idle:
+            changes["state"] = IDLE
         else:
             if state == MANUAL:
                 if regs.request:
-                    n["n_active"] = regs.n_request
+                    changes["n_active"] = regs.n_request
             elif state == BIAS:
-                if w.bias_done:
-                    n.update(state=RANGE, range_q=0, band_q=self.probe_band, n_active=N_LAST)
+                if wires.bias_done:
+                    changes.update(state=RANGE, range_q=0, band_q=self.probe_band, n_active=N_LAST)
             elif state == RANGE:
-                if w.range_next:
-                    n["range_q"] = (self.range_q + 1) & 3
-                if w.range_pick:
-                    n.update(state=SEARCH, sweep=1, cal_n=N_FIRST, n_active=N_FIRST)
+                if wires.range_next:
+                    changes["range_q"] = (self.range_q + 1) & 3
+                if wires.range_pick:
+                    changes.update(state=SEARCH, sweep=1, cal_n=N_FIRST, n_active=N_FIRST)
             elif state == SEARCH:
-                if w.search_end:
-                    n.update(state=PRELOCK, band_q=search.band, tried_first=search.band, moves=0, rail_count=0,
+                if wires.search_end:
+                    changes.update(state=PRELOCK, band_q=search.band, tried_first=search.band, moves=0,
+                                   rail_count=0,
                              count=0, align_now=1)
             elif state == PRELOCK:
-                if w.sample:
-                    n["rail_count"] = (self.rail_count + 1) & 0x1F if w.near_rail else 0
-                if w.move_now:
-                    n.update(band_q=w.move_band, moves=(self.moves + 1) & 3, rail_count=0, count=0, align_now=1)
+                if wires.sample:
+                    changes["rail_count"] = (self.rail_count + 1) & 0x1F if wires.near_rail else 0
+                if wires.move_now:
+                    changes.update(band_q=wires.move_band, moves=(self.moves + 1) & 3, rail_count=0, count=0,
+                                   align_now=1)
                     if self.moves == 0:
-                        n["tried_second"] = w.move_band
-                elif w.prelock_done:
-                    n["state"] = NORMALISE
+                        changes["tried_second"] = wires.move_band
+                elif wires.prelock_done:
+                    changes["state"] = NORMALISE
             elif state == TRACK:
-                if w.sample:
+                if wires.sample:
                     at_rail = saturated and filter_fine in (0, 255)
-                    n["research_count"] = (self.research_count + 1) & 0x1F if at_rail else 0
-                if w.track_loss:
-                    n.update(loss_event=int(bool(lock.loss or (w.lost_event and lock.locked))), align_now=1)
-                if w.shift_up_now:
-                    n.update(band_q=(self.band_q + 1) & 0x3F, cooldown=self.TRACK_COOLDOWN)
-                elif w.shift_down_now:
-                    n.update(band_q=(self.band_q - 1) & 0x3F, cooldown=self.TRACK_COOLDOWN)
+                    changes["research_count"] = (self.research_count + 1) & 0x1F if at_rail else 0
+                if wires.track_loss:
+                    loss_event = int(bool(lock.loss or (wires.lost_event and lock.locked)))
+                    changes.update(loss_event=loss_event, align_now=1)
+                if wires.shift_up_now:
+                    changes.update(band_q=(self.band_q + 1) & 0x3F, cooldown=self.TRACK_COOLDOWN)
+                elif wires.shift_down_now:
+                    changes.update(band_q=(self.band_q - 1) & 0x3F, cooldown=self.TRACK_COOLDOWN)
 
                 # Note where the move started, to relearn its step
-                if w.shift_up_now or w.shift_down_now:
-                    n.update(relearn_armed=1, move_down=int(bool(w.shift_down_now)), move_level=filter_level,
+                if wires.shift_up_now or wires.shift_down_now:
+                    changes.update(relearn_armed=1, move_down=int(bool(wires.shift_down_now)),
+                                   move_level=filter_level,
                              move_step=self.filter_shift_codes)
-                if w.relearn_now:
-                    n["relearn_armed"] = 0
-                    if w.relearn_ok:
-                        step = w.relearned & 0xFF
-                        n.update(learned=1, learned_step=step, bandstep_active=step)
-                if w.research:
-                    n.update(state=SEARCH, sweep=0, cal_n=self.n_active,
-                             retry=bit(self.valid_mask, w.active_index))
+                if wires.relearn_now:
+                    changes["relearn_armed"] = 0
+                    if wires.relearn_ok:
+                        step = wires.relearned & 0xFF
+                        changes.update(learned=1, learned_step=step, bandstep_active=step)
+                if wires.research:
+                    changes.update(state=SEARCH, sweep=0, cal_n=self.n_active,
+                             retry=bit(self.valid_mask, wires.active_index))
 
             # Search again, once, for an entry that was valid
-            if w.prelock_retry:
-                n.update(state=SEARCH, retry=0)
+            if wires.prelock_retry:
+                changes.update(state=SEARCH, retry=0)
 
             # Store the outcome of a calibration
-            if w.prelock_give_up:
-                valid_mask = set_bit(valid_mask, w.cal_index, 0)
-                failed_mask = set_bit(failed_mask, w.cal_index, 1)
-                n.update(cal_fail_event=1, cal_fail_n=self.cal_n)
-            if w.norm_end:
-                table_band[w.cal_index] = self.band_q
-                table_fine[w.cal_index] = filter_fine
-                table_k[w.cal_index] = normalise.k
-                table_step[w.cal_index] = normalise.bandstep
-                valid_mask = set_bit(valid_mask, w.cal_index, 1)
-                failed_mask = set_bit(failed_mask, w.cal_index, 0)
-                n.update(k_active=normalise.k, bandstep_active=normalise.bandstep)
+            if wires.prelock_give_up:
+                valid_mask = set_bit(valid_mask, wires.cal_index, 0)
+                failed_mask = set_bit(failed_mask, wires.cal_index, 1)
+                changes.update(cal_fail_event=1, cal_fail_n=self.cal_n)
+            if wires.norm_end:
+                table_band[wires.cal_index] = self.band_q
+                table_fine[wires.cal_index] = filter_fine
+                table_k[wires.cal_index] = normalise.k
+                table_step[wires.cal_index] = normalise.bandstep
+                valid_mask = set_bit(valid_mask, wires.cal_index, 1)
+                failed_mask = set_bit(failed_mask, wires.cal_index, 0)
+                changes.update(k_active=normalise.k, bandstep_active=normalise.bandstep)
                 if normalise.fail:
-                    n.update(cal_fail_event=1, cal_fail_n=self.cal_n)
+                    changes.update(cal_fail_event=1, cal_fail_n=self.cal_n)
 
             # Go on with the sweep, or settle at the requested N
-            if w.cal_next:
-                n.update(state=SEARCH, cal_n=(self.cal_n + 1) & 0x1F, n_active=(self.cal_n + 1) & 0x1F)
-            elif w.cal_here:
-                if w.norm_end:
-                    n.update(state=TRACK, research_count=0)
+            if wires.cal_next:
+                changes.update(state=SEARCH, cal_n=(self.cal_n + 1) & 0x1F, n_active=(self.cal_n + 1) & 0x1F)
+            elif wires.cal_here:
+                if wires.norm_end:
+                    changes.update(state=TRACK, research_count=0)
                 else:
-                    n["state"] = HOLD
+                    changes["state"] = HOLD
 
             # Keep the codes of the N being left while it is locked
-            if w.hop and state == TRACK and lock.locked:
-                index = w.active_index
+            if wires.hop and state == TRACK and lock.locked:
+                index = wires.active_index
                 table_band[index] = self.band_q
                 table_fine[index] = filter_fine
                 table_k[index] = self.k_active
@@ -961,20 +972,20 @@ class Sequencer(Register):
                 failed_mask = set_bit(failed_mask, index, 0)
 
             # Load a valid entry, calibrate a new N, or hold
-            if w.enter:
-                index = w.enter_index
-                if w.enter_valid:
-                    n.update(state=TRACK, band_q=self.table_band[index], k_active=self.table_k[index],
+            if wires.enter:
+                index = wires.enter_index
+                if wires.enter_valid:
+                    changes.update(state=TRACK, band_q=self.table_band[index], k_active=self.table_k[index],
                              bandstep_active=self.table_step[index], n_active=regs.n_request, research_count=0,
                              cooldown=0, align_now=1)
-                elif w.enter_failed:
-                    n["state"] = HOLD
+                elif wires.enter_failed:
+                    changes["state"] = HOLD
                 else:
-                    n.update(state=SEARCH, sweep=0, retry=0, cal_n=regs.n_request, n_active=regs.n_request)
+                    changes.update(state=SEARCH, sweep=0, retry=0, cal_n=regs.n_request, n_active=regs.n_request)
 
-        n.update(valid_mask=valid_mask & 0xFFF, failed_mask=failed_mask & 0xFFF, table_band=table_band,
+        changes.update(valid_mask=valid_mask & 0xFFF, failed_mask=failed_mask & 0xFFF, table_band=table_band,
                  table_fine=table_fine, table_k=table_k, table_step=table_step)
-        self.take(n)
+        self.take(changes)
 
 
 class CtrlPort:
@@ -1006,16 +1017,16 @@ class CtrlPort:
     def outputs(self):
         sequencer = self.sequencer
         regs = self.regs
-        o = sequencer.outputs(self.search, self.normalise, self.filter.fine, regs, self.lock_detect.locked,
+        out = sequencer.outputs(self.search, self.normalise, self.filter.fine, regs, self.lock_detect.locked,
                               self.watchdog.ref_lost)
-        status = SimpleNamespace(n_active=sequencer.n_active, ref_lost=self.watchdog.ref_lost, lock=o.lock,
-                                 state_code=sequencer.state, dco_fine=o.dco_fine, dco_band=o.dco_band,
-                                 dco_range=o.dco_range, bandstep_active=sequencer.bandstep_active,
+        status = SimpleNamespace(n_active=sequencer.n_active, ref_lost=self.watchdog.ref_lost, lock=out.lock,
+                                 state_code=sequencer.state, dco_fine=out.dco_fine, dco_band=out.dco_band,
+                                 dco_range=out.dco_range, bandstep_active=sequencer.bandstep_active,
                                  k_active=sequencer.k_active, valid_mask=sequencer.valid_mask,
-                                 failed_mask=sequencer.failed_mask, entry_fine=o.entry_fine,
-                                 entry_band=o.entry_band, entry_bandstep=o.entry_bandstep, entry_k=o.entry_k)
-        return dict(dco_range=o.dco_range, dco_band=o.dco_band, dco_fine=o.dco_fine, div_p=sequencer.div_p,
-                    div_s=sequencer.div_s, div_sync=sequencer.div_sync, lock=o.lock,
+                                 failed_mask=sequencer.failed_mask, entry_fine=out.entry_fine,
+                                 entry_band=out.entry_band, entry_bandstep=out.entry_bandstep, entry_k=out.entry_k)
+        return dict(dco_range=out.dco_range, dco_band=out.dco_band, dco_fine=out.dco_fine,
+                    div_p=sequencer.div_p, div_s=sequencer.div_s, div_sync=sequencer.div_sync, lock=out.lock,
                     prdata=regs.read(self.bus, status), pready=1, pslverr=Regs.decode(self.bus)[3],
                     error=self.decode.error, saturated=self.decode.saturated)
 
@@ -1037,22 +1048,24 @@ class CtrlPort:
         ref_lost = self.watchdog.ref_lost
         filter_fine = filter_.fine
         filter_level = filter_.level
-        w = sequencer.wires(regs, decode.error, decode.saturated, ref_lost, filter_fine, filter_level, search,
+        wires = sequencer.wires(regs, decode.error, decode.saturated, ref_lost, filter_fine, filter_level, search,
                             normalise, lock)
         search_view = SimpleNamespace(band=search.band, fine=search.fine, done=search.done)
         normalise_view = SimpleNamespace(k=normalise.k, bandstep=normalise.bandstep, fail=normalise.fail)
         lock_view = SimpleNamespace(locked=lock.locked, loss=lock.loss)
         events = (sequencer.loss_event, sequencer.cal_fail_event, sequencer.cal_fail_n)
 
-        filter_.rise(decode.error, decode.saturated, w.filter_update, w.filter_hold, w.filter_load,
-                     w.filter_code, w.shift_down_now, w.shift_up_now, sequencer.filter_shift_codes,
+        filter_.rise(decode.error, decode.saturated, wires.filter_update, wires.filter_hold, wires.filter_load,
+                     wires.filter_code, wires.shift_down_now, wires.shift_up_now, sequencer.filter_shift_codes,
                      sequencer.k_active, regs.kp, regs.ki)
-        search.rise(w.search_start, w.search_probe, decode.error, decode.saturated, decode.ref_led, w.sample)
-        normalise.rise(w.norm_start, sequencer.band_q, filter_fine, sequencer.bandstep_active, decode.error,
-                       decode.saturated, w.sample)
-        lock.rise(decode.error, decode.saturated, w.sample, w.lock_clear, w.lock_freeze, w.lock_moved)
+        search.rise(wires.search_start, wires.search_probe, decode.error, decode.saturated, decode.ref_led,
+                    wires.sample)
+        normalise.rise(wires.norm_start, sequencer.band_q, filter_fine, sequencer.bandstep_active, decode.error,
+                       decode.saturated, wires.sample)
+        lock.rise(decode.error, decode.saturated, wires.sample, wires.lock_clear, wires.lock_freeze,
+                  wires.lock_moved)
         self.watchdog.rise_ref()
-        sequencer.rise(w, regs, decode.saturated, ref_lost, filter_fine, filter_level, search_view,
+        sequencer.rise(wires, regs, decode.saturated, ref_lost, filter_fine, filter_level, search_view,
                        normalise_view, lock_view)
         regs.rise(self.bus, *events)
         return self.outputs()

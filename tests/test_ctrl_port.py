@@ -1,4 +1,4 @@
-"""Run the RTL in Icarus and the Python port on the same inputs, edge for edge."""
+"""Python port of the control logic against the RTL"""
 
 import pathlib
 import random
