@@ -339,3 +339,47 @@ def test_reference_loss_runs_equal(harness, tmp_path):
     assert taken > 0
     assert run.read(STATUS) & (1 << 9)
     assert replay(harness, run, tmp_path) == len(run.outputs)
+
+
+def scramble(run, rng, cycles):
+    """Closed loop with random bubbles, register writes, DCO steps, reference gaps and resets."""
+    addresses = [CONTROL, N_REQUEST, PRESET, PRESET_GAIN, LOOP, STATUS, TABLE_INDEX, CODES, 0x30, 0x41]
+    for _ in range(cycles):
+        chance = rng.random()
+        if chance < 0.002:
+            address = rng.choice(addresses)
+            if address == CONTROL:
+                data = rng.choice([0, 1, 2, 2, 3, 5])
+            elif address == N_REQUEST:
+                data = rng.choice([rng.randint(12, 23), rng.randint(0, 31), 0x100 | 18])
+            elif address == LOOP:
+                data = (rng.randint(18, 22) << 16) | (rng.randint(16, 255) << 8) | rng.randint(16, 255)
+            else:
+                data = rng.getrandbits(32)
+            run.write(address, data)
+        elif chance < 0.004:
+            run.read(rng.choice(addresses + [GAIN, TABLE_CODES, TABLE_GAIN, TABLE_STATUS]))
+        elif chance < 0.0045:
+            for _ in range(rng.randint(1, 30)):
+                run.divider_edge()
+            run.plant.phase = rng.uniform(-4000.0, 4000.0) if run.plant.phase is not None else None
+        elif chance < 0.005:
+            run.plant.drift = rng.uniform(0.9, 1.1)
+        elif chance < 0.0051:
+            run.reset()
+        else:
+            word, sign = run.word
+            if rng.random() < 0.05:
+                run.word = (word ^ (1 << rng.randrange(40)), sign)
+            run.cycle()
+
+
+@pytest.mark.parametrize("seed", [29, 31, 37])
+def test_random_inputs_run_equal(harness, tmp_path, seed):
+    rng = random.Random(seed)
+    run = Run(seed=seed, spread_steps=6.0)
+    start_up(run, rng.randint(12, 23))
+    scramble(run, rng, 30000)
+    states = {run.port.sequencer.state}
+    print(f"seed {seed}: {len(run.events)} events, ending in state {states}", flush=True)
+    assert replay(harness, run, tmp_path) == len(run.outputs)

@@ -257,8 +257,9 @@ Each call returns the outputs just after its edge, with the call's bus still app
 | late release | 9,464 | every release 23 steps late at a 4.5 ps step, start-up at N = 15 |
 | registers | 1,116 | preset tracking, refused writes, every address read, sticky bits, gains changed in lock, manual mode, idle |
 | reference loss | 789 | 200 divider edges without the reference, relock 46 cycles after it returns |
+| random inputs, three seeds | 54,783 to 61,486 each | start-up, then 30,000 steps of the closed loop with bubbles, random register writes and reads (commands, N requests, gains, presets, unmapped addresses), DCO steps of up to 10%, reference gaps and resets; every state was visited |
 
-The replay does not cover every path. A copy of the port with the tracking margin at 16 codes failed the band-move case, and one that let every saturated sample decide the search failed the late-release case. A copy that rounded the relearned step differently still ran equal, and one that never cleared the retry flag failed only the test's own check of the search count.
+The replay does not cover every path. Copies of the port with the tracking margin at 16 codes, with every saturated sample deciding the search, or with the relearned step rounded differently each failed a case. A copy that never cleared the retry flag failed only the test's own check of the search count, and one that did not spoil a normalisation on an invalid sample still ran equal, since no case re-aligns during a normalisation.
 
 ## Design failures
 
