@@ -259,7 +259,7 @@ Each call returns the outputs just after its edge, with the call's bus still app
 | reference loss | 789 | 200 divider edges without the reference, relock 46 cycles after it returns |
 | random inputs, three seeds | 54,783 to 61,486 each | start-up, then 30,000 steps of the closed loop with bubbles, random register writes and reads (commands, N requests, gains, presets, unmapped addresses), DCO steps of up to 10%, reference gaps and resets; every state was visited |
 
-The replay does not cover every path. Copies of the port with the tracking margin at 16 codes, with every saturated sample deciding the search, or with the relearned step rounded differently each failed a case. A copy that never cleared the retry flag failed only the test's own check of the search count, and one that did not spoil a normalisation on an invalid sample still ran equal, since no case re-aligns during a normalisation.
+The replay does not cover every path. Copies of the port with the tracking margin at 16 codes, with every saturated sample deciding the search, or with the relearned step rounded differently each failed a case. A copy that never cleared the retry flag failed only the test's own check of the search count, and one that did not spoil a normalisation on an invalid sample still ran equal. That flag only shows when a normalisation that the sequencer still waits for sees an invalid sample, which no case produces.
 
 ## Design failures
 
