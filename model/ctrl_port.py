@@ -990,8 +990,9 @@ class Sequencer(Register):
 
 class CtrlPort:
     """One reference period a call: the falling edge captures the TDC word, the
-    rising edge samples the bus. Outputs are read after the rising edge with the
-    call's bus still applied."""
+    rising edge samples the bus, (psel, penable, pwrite, paddr, pwdata) or a dict
+    of those names. Outputs are read after the rising edge with the call's bus
+    still applied."""
 
     def __init__(self, RANGE_MARGIN_BANDS=3, BIAS_CYCLES=128):
         self.RANGE_MARGIN_BANDS = RANGE_MARGIN_BANDS
@@ -1031,7 +1032,12 @@ class CtrlPort:
                     error=self.decode.error, saturated=self.decode.saturated)
 
     def ref_edge(self, tdc_q, tdc_sign, bus=None):
-        self.bus = tuple(int(value) for value in bus) if bus is not None else IDLE_BUS
+        if bus is None:
+            self.bus = IDLE_BUS
+        elif isinstance(bus, dict):
+            self.bus = tuple(int(bus.get(name, 0)) for name in ("psel", "penable", "pwrite", "paddr", "pwdata"))
+        else:
+            self.bus = tuple(int(value) for value in bus)
 
         # Falling edge
         self.decode.fall(tdc_q, tdc_sign, self.regs.target)

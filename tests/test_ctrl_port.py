@@ -165,6 +165,15 @@ def test_startup_at_12_runs_equal(harness, tmp_path):
     assert replay(harness, run, tmp_path) == len(run.outputs)
 
 
+def test_bus_as_dict_equals_bus_as_tuple():
+    ports = [CtrlPort(), CtrlPort()]
+    write = (1, 1, 1, N_REQUEST, 17)
+    first = ports[0].ref_edge(0, 0, write)
+    second = ports[1].ref_edge(0, 0, dict(psel=1, penable=1, pwrite=1, paddr=N_REQUEST, pwdata=17))
+    assert first == second
+    assert ports[0].regs.n_request == ports[1].regs.n_request == 17
+
+
 def test_unequal_output_is_caught(harness, tmp_path):
     run = Run(seed=3)
     run.reset()
