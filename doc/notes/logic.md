@@ -105,10 +105,11 @@ tracking harder than operation does.
 
 ## Results
 
-From `signoff sim signoff/sustileclock.toml logic --corner tt` on commit 9a53b30 (the RTL with the band moves
-in tracking and the port of the control logic), model plant, Icarus 13, cocotb 2.1.0. The whole run took
-1.58 CPU-minutes for 13 cases and about 171,000 reference periods. The port was compared with the RTL in
-170,976 of them and differed in none (`port_mismatches = 0`).
+From `signoff sim signoff/sustileclock.toml logic --corner tt` on commit 2c2b830 (the RTL with the band
+moves in tracking and the port of the control logic), model plant, Icarus 13, cocotb 2.1.0. The whole run
+took 1.59 CPU-minutes for 14 cases and about 171,000 reference periods. The port was compared with the RTL
+in 171,212 of them and differed in none (`port_mismatches = 0`), so `failures = 1`, the failed check of the
+hops case.
 
 | Case | Result | Figures |
 |---|---|---|
@@ -119,10 +120,11 @@ in tracking and the port of the control logic), model plant, Icarus 13, cocotb 2
 | temperature_ramp | pass, 7 checks | no lock drop, peak abs(e) 3, one band move |
 | supply_ramp | pass, 7 checks | no lock drop, peak abs(e) 5, seven band moves |
 | drift | pass, 7 checks | two lock drops during the ramp, lock back 127 cycles after its end, three band moves, no entry failed |
-| unreachable_high | pass, 60 checks | |
+| unreachable_high | pass, 60 checks | only N = 23 failed, lock at N = 20 and 21, hold without lock at N = 23 |
 | unreachable_low | pass, 59 checks | start-up ended in hold after 4,042 cycles |
 | band_gap | pass, 17 checks | N = 15 inside the gap, failed |
 | late_release | pass, 64 checks | 50 of 135 first samples saturated, no band move in pre-lock |
+| manual | pass, 7 checks | plant at 2.602 GHz on the manual codes |
 | register_writes | pass, 23 checks | lock at 17 after 60 cycles |
 | reset_in_search | pass, 67 checks | lock 4,399 cycles after the second start-up |
 
