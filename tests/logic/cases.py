@@ -47,10 +47,10 @@ def codes_for(plant, n, dco_range):
 
 
 def gain(plant, dco_range, band, fine):
-    """TDC steps a reference period per fine code, over 16 codes around fine."""
+    """TDC steps a reference period per fine code, over 16 codes around fine and the taps around lock."""
     low, high = max(fine - 8, 0), min(fine + 8, 255)
     slope = (plant.frequency(dco_range, band, high) - plant.frequency(dco_range, band, low)) / (high - low)
-    step = plant.taps()[-1] / len(plant.taps())
+    step = np.mean(np.diff(plant.taps())[10:30])
     return slope / plant.frequency(dco_range, band, fine) / REFERENCE_HZ / step
 
 
