@@ -105,15 +105,15 @@ tracking harder than operation does.
 
 ## Results
 
-From `signoff sim signoff/sustileclock.toml logic --corner tt` on commit 2c2b830 (the RTL with the band
+From `signoff sim signoff/sustileclock.toml logic --corner tt` on commit d59044d (the RTL with the band
 moves in tracking and the port of the control logic), model plant, Icarus 13, cocotb 2.1.0. The whole run
-took 1.59 CPU-minutes for 14 cases and about 171,000 reference periods. The port was compared with the RTL
+took 1.53 CPU-minutes for 14 cases and about 171,000 reference periods. The port was compared with the RTL
 in 171,212 of them and differed in none (`port_mismatches = 0`), so `failures = 1`, the failed check of the
 hops case.
 
 | Case | Result | Figures |
 |---|---|---|
-| startup | pass, 780 checks | lock after at most 4,472 cycles, k error at most 8.2%, band step at most 2.3 codes off, stored codes at least 52 codes from a rail, peak abs(e) 1 |
+| startup | pass, 780 checks | lock after at most 4,472 cycles, k error at most 3.9% against G_nom / G with the mean stage delay of taps 10 to 30, band step at most 2.3 codes off, stored codes at least 52 codes from a rail, peak abs(e) 1 |
 | hops | fail, 1 of 76 checks | relock at most 138 cycles, no search; after the first hop into N = 16 abs(e) reached 3 in lock |
 | hops_random | pass, 76 checks | relock at most 129 cycles, peak abs(e) 2, no search |
 | ref_loss | pass, 6 checks | lock cleared 38.1 ns after the last falling edge, no rise, relock 201 cycles after the return |
@@ -135,8 +135,10 @@ it covers that change without telling the two apart.
 
 ## Fault
 
-`tests/faults/loop_filter_sign.patch` inverts the sign of e in both paths of the loop filter. With it the
-logic bench fails: no start-up, hop or preset ever locks.
+`tests/faults/loop_filter_sign.patch` inverts the sign of e in both paths of the loop filter. Applied to a
+copy of commit 2c2b830 and run there with `python3 benches/logic.py` (4.83 CPU-minutes), the bench gave
+`failures = 534860`: 1,005 failed checks in 13 of the 14 cases, and the port differed from the RTL in
+533,855 periods. No start-up, hop or preset locked. Only the manual case, which has no loop, passed.
 
 ## Design failures
 
