@@ -424,12 +424,15 @@ class LockDetect(Register):
     SAT_CYCLES = 4
     BLANK_CYCLES = 128
     MOVE_BLANK_CYCLES = 32
+    SETTLE_CYCLES = 256
+    SETTLE_LIMIT = 20
 
     def reset(self):
         self.near_count = 0
         self.wide_count = 0
         self.sat_count = 0
         self.blank = 0
+        self.settle = 0
         self.locked = 0
         self.loss = 0
 
@@ -437,22 +440,28 @@ class LockDetect(Register):
         changes = dict(loss=0)
         magnitude = (-error) & 0xFF if error < 0 else error
         near = not saturated and magnitude <= self.LOCK_LIMIT
-        wide = saturated or magnitude > self.WIDE_LIMIT
+        limit = self.SETTLE_LIMIT if self.settle != 0 else self.WIDE_LIMIT
+        wide = saturated or magnitude > limit
 
         if clear:
-            changes.update(near_count=0, wide_count=0, sat_count=0, blank=self.BLANK_CYCLES, locked=0)
+            changes.update(near_count=0, wide_count=0, sat_count=0, blank=self.BLANK_CYCLES, settle=0, locked=0)
         elif not freeze:
             if self.blank != 0:
                 changes["blank"] = self.blank - 1
 
-            # Blank loss after a band move
+            # Blank loss after a band move, then widen the window until lock holds again
             if moved:
-                changes.update(wide_count=0, sat_count=0)
+                changes.update(wide_count=0, sat_count=0, settle=self.SETTLE_CYCLES)
                 if self.blank < self.MOVE_BLANK_CYCLES:
                     changes["blank"] = self.MOVE_BLANK_CYCLES
+            elif self.settle != 0:
+                if update and near and self.near_count == self.LOCK_CYCLES - 1:
+                    changes["settle"] = 0
+                else:
+                    changes["settle"] = self.settle - 1
 
             if update:
-                if not near:
+                if not near or moved:
                     changes["near_count"] = 0
                 elif self.near_count != self.LOCK_CYCLES:
                     changes["near_count"] = self.near_count + 1

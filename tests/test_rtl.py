@@ -80,6 +80,25 @@ def test_drift_ramp_relocks_with_no_failed_entry(closed_loop):
     assert figures["searches"] == 0
 
 
+def test_move_residual_keeps_lock(closed_loop):
+    output = run(closed_loop, "+case=move_residual")
+    figures, failures = ctrl.parse("move_residual", output,
+                                   ["losses", "peak_error", "settle_cycles", "moves"])
+    assert failures == 0
+    assert figures["losses"] == 0
+    assert figures["moves"] == 1
+    assert 6 < figures["peak_error"] <= 30
+    assert 0 < figures["settle_cycles"] <= 256
+
+
+def test_move_short_moves_once(closed_loop):
+    output = run(closed_loop, "+case=move_short")
+    figures, failures = ctrl.parse("move_short", output, ["moves", "settle_cycles"])
+    assert failures == 0
+    assert figures["moves"] == 1
+    assert 0 < figures["settle_cycles"] <= 400
+
+
 def test_late_release_decided_by_drift(closed_loop):
     output = run(closed_loop, "+case=late_release")
     figures, failures = ctrl.parse("late_release", output, ["windows", "wrong_verdicts"])

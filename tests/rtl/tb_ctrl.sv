@@ -690,6 +690,170 @@ module tb_ctrl;
         $display("drift_ramp.searches = %0d", search_entries);
     endtask
 
+    // Band moves in lock with a stored band step off the plant's.
+    // The lock code is put at 219 by the drift, then the DCO slows by 0.002
+    // codes a cycle until the code crosses 223 and the band moves up.
+    int move_peak;
+    int move_wide_run;
+    int move_count;
+    int move_drops;
+    int move_losses;
+    int move_settle;
+
+    task automatic band_move(input real fine_gain, input real step, input int n, input int start_band,
+                             input int offset, input int observe);
+        int  range;
+        int  band;
+        int  fine;
+        int  k;
+        int  true_step;
+        int  taken;
+        int  magnitude;
+        int  wide_run;
+        int  quiet;
+        bit  moved;
+        real plant_gain;
+        real rate;
+        u_plant.fine_gain    = fine_gain;
+        u_plant.step_ps      = step;
+        u_plant.drift        = 1.0;
+        u_plant.spread_steps = 0.0;
+        range = n > 17 ? 2 : 1;
+        ideal_codes(n, range, band, fine);
+        if (start_band >= 0)
+            band = start_band;
+        u_plant.drift = n * 250.0e6 / u_plant.frequency(range, band, 219);
+        plant_gain = u_plant.gain(219);
+        k = $rtoi(256.0 * GAIN_NOMINAL / plant_gain + 0.5);
+        true_step = $rtoi((u_plant.frequency(range, band + 1, 224) / u_plant.frequency(range, band, 224) - 1.0)
+                          * (1.0 + 224 * fine_gain) / fine_gain + 0.5);
+        reset();
+        start_preset(n, range, band, 219, k, true_step + offset);
+        wait_lock(1000, taken);
+        cycles(200);
+
+        // Slow the DCO until the band moves
+        rate  = 0.002 * fine_gain / (1.0 + 224 * fine_gain);
+        moved = 1'b0;
+        for (int i = 0; i < 20000 && !moved; i++) begin
+            u_plant.drift = u_plant.drift * (1.0 - rate);
+            @(posedge clk_ref);
+            moved = dut.lock_moved;
+        end
+
+        // Follow the samples after the move
+        move_peak     = 0;
+        move_wide_run = 0;
+        move_count    = moved;
+        move_drops    = 0;
+        move_losses   = 0;
+        move_settle   = -1;
+        wide_run      = 0;
+        quiet         = 0;
+        for (int i = 1; i <= observe; i++) begin
+            @(negedge clk_ref);
+            #1;
+            if (dut.sample) begin
+                magnitude = dut.error < 0 ? -dut.error : dut.error;
+                if (magnitude > move_peak)
+                    move_peak = magnitude;
+                wide_run = dut.saturated || magnitude > 6 ? wide_run + 1 : 0;
+                if (wide_run > move_wide_run)
+                    move_wide_run = wide_run;
+                quiet = magnitude <= 2 && !dut.saturated ? quiet + 1 : 0;
+                if (quiet == 32 && move_settle < 0)
+                    move_settle = i;
+            end
+            @(posedge clk_ref);
+            #1;
+            if (dut.lock_moved)
+                move_count++;
+            if (dut.loss)
+                move_losses++;
+            if (lock !== 1'b1 && move_drops == 0)
+                move_drops = 1;
+        end
+        $display("  N = %0d, G = %.3f, k = %0d, band %0d to %0d, true step %0d, stored %0d: lock after %0d, %0d moves, peak |e| %0d, longest run past 6 %0d, settled after %0d, %0d losses",
+                 n, plant_gain, k, band, dco_band, true_step, true_step + offset, taken, move_count, move_peak,
+                 move_wide_run, move_settle, move_losses);
+        check(taken > 0, "preset lock");
+        check(move_count > 0, "band moved");
+    endtask
+
+    // A band step up to 16 codes off leaves a residual after the move; lock must hold
+    task automatic case_move_residual();
+        int  offsets [6] = '{-16, -8, -3, 3, 8, 16};
+        real steps [2] = '{5.0, 3.7};
+        int  worst_peak;
+        int  worst_settle;
+        int  losses;
+        int  moves;
+        worst_peak   = 0;
+        worst_settle = 0;
+        losses       = 0;
+        moves        = 0;
+        foreach (steps[j]) begin
+            foreach (offsets[i]) begin
+                band_move(0.00035, steps[j], 20, -1, offsets[i], 400);
+                check(move_count == 1, $sformatf("offset %0d: one move", offsets[i]));
+                check(move_losses == 0 && move_drops == 0, $sformatf("offset %0d: lock held", offsets[i]));
+                check(move_settle > 0 && move_settle <= 256,
+                      $sformatf("offset %0d: |e| <= 2 for 32 samples within 256 cycles", offsets[i]));
+                worst_peak   = move_peak > worst_peak ? move_peak : worst_peak;
+                if (worst_settle >= 0 && (move_settle < 0 || move_settle > worst_settle))
+                    worst_settle = move_settle;
+                losses += move_losses;
+                moves  = move_count > moves ? move_count : moves;
+            end
+        end
+        $display("move_residual.losses = %0d", losses);
+        $display("move_residual.peak_error = %0d", worst_peak);
+        $display("move_residual.settle_cycles = %0d", worst_settle);
+        $display("move_residual.moves = %0d", moves);
+    endtask
+
+    // A stored band step far off must not make the band move back and forth
+    task automatic case_move_short();
+        int  stored [3] = '{112, 40, 202};
+        real steps [3] = '{3.6, 2.1, 4.7};
+        int  worst_settle;
+        int  moves;
+        worst_settle = 0;
+        moves        = 0;
+        foreach (stored[i]) begin
+            band_move(0.00025, steps[i], 23, 61, stored[i] - 162, 1500);
+            check(move_count == 1, $sformatf("stored step %0d: one move in 1,500 cycles (%0d)", stored[i],
+                                             move_count));
+            check(move_settle > 0 && move_settle <= 400,
+                  $sformatf("stored step %0d: |e| <= 2 for 32 samples within 400 cycles", stored[i]));
+            if (worst_settle >= 0 && (move_settle < 0 || move_settle > worst_settle))
+                worst_settle = move_settle;
+            moves        = move_count > moves ? move_count : moves;
+        end
+        $display("move_short.moves = %0d", moves);
+        $display("move_short.settle_cycles = %0d", worst_settle);
+    endtask
+
+    // Sweep one band move by hand: +offset, +step (ps), +band, +gain (fine LSB), +observe
+    task automatic case_move_sweep();
+        int  offset;
+        int  band;
+        int  observe;
+        real step;
+        real fine_gain;
+        if (!$value$plusargs("offset=%d", offset))
+            offset = 0;
+        if (!$value$plusargs("step=%f", step))
+            step = 5.0;
+        if (!$value$plusargs("band=%d", band))
+            band = -1;
+        if (!$value$plusargs("gain=%f", fine_gain))
+            fine_gain = 0.00035;
+        if (!$value$plusargs("observe=%d", observe))
+            observe = 400;
+        band_move(fine_gain, step, 20, band, offset, observe);
+    endtask
+
     // Every release 23 steps late, as at the late end of the re-alignment window
     task automatic case_late_release();
         int taken;
@@ -968,6 +1132,12 @@ module tb_ctrl;
             case_unreachable_low();
         else if (name == "band_gap")
             case_band_gap();
+        else if (name == "move_residual")
+            case_move_residual();
+        else if (name == "move_short")
+            case_move_short();
+        else if (name == "move_sweep")
+            case_move_sweep();
         else if (name == "manual")
             case_manual();
         else begin
