@@ -105,10 +105,10 @@ tracking harder than operation does.
 
 ## Results
 
-From `signoff sim signoff/sustileclock.toml logic --corner tt` on commit d59044d (the RTL with the band
+From `signoff sim signoff/sustileclock.toml logic --corner tt` on commit 7152d05 (the RTL with the band
 moves in tracking and the port of the control logic), model plant, Icarus 13, cocotb 2.1.0. The whole run
-took 1.53 CPU-minutes for 14 cases and about 171,000 reference periods. The port was compared with the RTL
-in 171,212 of them and differed in none (`port_mismatches = 0`), so `failures = 1`, the failed check of the
+took 1.57 CPU-minutes for 14 cases and about 171,000 reference periods. The port was compared with the RTL
+in 171,207 of them and differed in none (`port_mismatches = 0`), so `failures = 1`, the failed check of the
 hops case.
 
 | Case | Result | Figures |
@@ -116,7 +116,7 @@ hops case.
 | startup | pass, 780 checks | lock after at most 4,472 cycles, k error at most 3.9% against G_nom / G with the mean stage delay of taps 10 to 30, band step at most 2.3 codes off, stored codes at least 52 codes from a rail, peak abs(e) 1 |
 | hops | fail, 1 of 76 checks | relock at most 138 cycles, no search; after the first hop into N = 16 abs(e) reached 3 in lock |
 | hops_random | pass, 76 checks | relock at most 129 cycles, peak abs(e) 2, no search |
-| ref_loss | pass, 6 checks | lock cleared 38.1 ns after the last falling edge, no rise, relock 201 cycles after the return |
+| ref_loss | pass, 6 checks | lock cleared 38.1 ns after the last falling edge, no rise, relock 197 cycles after the return |
 | temperature_ramp | pass, 7 checks | no lock drop, peak abs(e) 3, one band move |
 | supply_ramp | pass, 7 checks | no lock drop, peak abs(e) 5, seven band moves |
 | drift | pass, 7 checks | two lock drops during the ramp, lock back 127 cycles after its end, three band moves, no entry failed |
