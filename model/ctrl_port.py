@@ -638,6 +638,9 @@ class Sequencer(Register):
         self.cooldown = 0
         self.align_now = 0
         self.retry = 0
+        self.researching = 0
+        self.last_band = 0
+        self.last_fine = 0
         self.relearn_armed = 0
         self.move_down = 0
         self.move_level = 0
@@ -729,6 +732,9 @@ class Sequencer(Register):
         wires.prelock_retry = wires.prelock_fail and self.retry
         wires.prelock_give_up = wires.prelock_fail and not self.retry
 
+        # Return a failed re-search to the last locked codes
+        wires.restore = wires.prelock_give_up and self.researching
+
         # End a calibration with the next N or the requested N
         wires.cal_end = wires.prelock_give_up or wires.norm_end
         wires.cal_next = wires.cal_end and self.sweep and self.cal_n != N_LAST
@@ -763,6 +769,8 @@ class Sequencer(Register):
             wires.filter_load, wires.filter_code = 1, wires.move_code
         elif wires.enter and wires.enter_valid:
             wires.filter_load, wires.filter_code = 1, self.table_fine[wires.enter_index]
+        elif wires.restore:
+            wires.filter_load, wires.filter_code = 1, self.last_fine
 
         # Relearn the band step once the move has settled
         wires.relearn_now = state == TRACK and self.relearn_armed and not wires.filter_load and self.cooldown == 1
@@ -874,16 +882,20 @@ class Sequencer(Register):
         if wires.filter_load or state != TRACK:
             changes.update(relearn_armed=0, learned=0)
 
+        # Note the codes while locked
+        if state == TRACK and lock.locked:
+            changes.update(last_band=self.band_q, last_fine=filter_fine)
+
         # Act on commands from the register block
         if wires.go_startup:
-            changes.update(state=BIAS, count=0, retry=0, range_q=0, k_active=regs.preset_k,
+            changes.update(state=BIAS, count=0, retry=0, researching=0, range_q=0, k_active=regs.preset_k,
                      bandstep_active=regs.preset_bandstep)
             valid_mask = 0
             failed_mask = 0
         elif wires.go_preset:
             changes.update(state=TRACK, range_q=regs.preset_range, band_q=regs.preset_band, k_active=regs.preset_k,
                      bandstep_active=regs.preset_bandstep, n_active=regs.n_request, research_count=0,
-                     cooldown=0, align_now=1)
+                     cooldown=0, align_now=1, last_band=regs.preset_band, last_fine=regs.preset_fine)
         elif wires.go_manual:
             changes.update(state=MANUAL, n_active=regs.n_request, align_now=1)
         elif wires.go_idle:
@@ -938,8 +950,9 @@ class Sequencer(Register):
                         step = wires.relearned & 0xFF
                         changes.update(learned=1, learned_step=step, bandstep_active=step)
                 if wires.research:
-                    changes.update(state=SEARCH, sweep=0, cal_n=self.n_active,
-                             retry=bit(self.valid_mask, wires.active_index))
+                    was_valid = bit(self.valid_mask, wires.active_index)
+                    changes.update(state=SEARCH, sweep=0, cal_n=self.n_active, retry=was_valid,
+                                   researching=was_valid)
 
             # Search again, once, for an entry that was valid
             if wires.prelock_retry:
@@ -949,7 +962,9 @@ class Sequencer(Register):
             if wires.prelock_give_up:
                 valid_mask = set_bit(valid_mask, wires.cal_index, 0)
                 failed_mask = set_bit(failed_mask, wires.cal_index, 1)
-                changes.update(cal_fail_event=1, cal_fail_n=self.cal_n)
+                changes.update(cal_fail_event=1, cal_fail_n=self.cal_n, researching=0)
+            if wires.restore:
+                changes["band_q"] = self.last_band
             if wires.norm_end:
                 table_band[wires.cal_index] = self.band_q
                 table_fine[wires.cal_index] = filter_fine
@@ -957,7 +972,8 @@ class Sequencer(Register):
                 table_step[wires.cal_index] = normalise.bandstep
                 valid_mask = set_bit(valid_mask, wires.cal_index, 1)
                 failed_mask = set_bit(failed_mask, wires.cal_index, 0)
-                changes.update(k_active=normalise.k, bandstep_active=normalise.bandstep)
+                changes.update(k_active=normalise.k, bandstep_active=normalise.bandstep, researching=0,
+                               last_band=self.band_q, last_fine=filter_fine)
                 if normalise.fail:
                     changes.update(cal_fail_event=1, cal_fail_n=self.cal_n)
 
@@ -986,11 +1002,13 @@ class Sequencer(Register):
                 if wires.enter_valid:
                     changes.update(state=TRACK, band_q=self.table_band[index], k_active=self.table_k[index],
                              bandstep_active=self.table_step[index], n_active=regs.n_request, research_count=0,
-                             cooldown=0, align_now=1)
+                             cooldown=0, align_now=1, last_band=self.table_band[index],
+                             last_fine=self.table_fine[index])
                 elif wires.enter_failed:
                     changes["state"] = HOLD
                 else:
-                    changes.update(state=SEARCH, sweep=0, retry=0, cal_n=regs.n_request, n_active=regs.n_request)
+                    changes.update(state=SEARCH, sweep=0, retry=0, researching=0, cal_n=regs.n_request,
+                                   n_active=regs.n_request)
 
         changes.update(valid_mask=valid_mask & 0xFFF, failed_mask=failed_mask & 0xFFF, table_band=table_band,
                  table_fine=table_fine, table_k=table_k, table_step=table_step)

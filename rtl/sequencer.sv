@@ -124,6 +124,9 @@ module sequencer #(
     logic [6:0]  cooldown;
     logic        align_now;
     logic        retry;
+    logic        researching;
+    logic [5:0]  last_band;
+    logic [7:0]  last_fine;
     logic        relearn_armed;
     logic        move_down;
     logic [9:0]  move_level;
@@ -162,6 +165,7 @@ module sequencer #(
     logic        prelock_fail;
     logic        prelock_retry;
     logic        prelock_give_up;
+    logic        restore;
     logic        prelock_done;
     logic        norm_end;
     logic        cal_end;
@@ -241,6 +245,9 @@ module sequencer #(
     // Search once more before failing an entry that was valid
     assign prelock_retry   = prelock_fail && retry;
     assign prelock_give_up = prelock_fail && !retry;
+
+    // Return a failed re-search to the last locked codes
+    assign restore = prelock_give_up && researching;
 
     // End a calibration with the next N or the requested N
     assign cal_end  = prelock_give_up || norm_end;
@@ -338,6 +345,9 @@ module sequencer #(
         end else if (enter && enter_valid) begin
             filter_load = 1'b1;
             filter_code = table_fine[enter_index];
+        end else if (restore) begin
+            filter_load = 1'b1;
+            filter_code = last_fine;
         end
     end
 
@@ -456,6 +466,9 @@ module sequencer #(
             cooldown        <= '0;
             align_now       <= 1'b0;
             retry           <= 1'b0;
+            researching     <= 1'b0;
+            last_band       <= '0;
+            last_fine       <= '0;
             relearn_armed   <= 1'b0;
             move_down       <= 1'b0;
             move_level      <= '0;
@@ -490,11 +503,18 @@ module sequencer #(
                 learned       <= 1'b0;
             end
 
+            // Note the codes while locked
+            if (state == TRACK && locked) begin
+                last_band <= band_q;
+                last_fine <= filter_fine;
+            end
+
             // Act on commands from the register block
             if (go_startup) begin
                 state           <= BIAS;
                 count           <= '0;
                 retry           <= 1'b0;
+                researching     <= 1'b0;
                 range_q         <= '0;
                 k_active        <= preset_k;
                 bandstep_active <= preset_bandstep;
@@ -510,6 +530,8 @@ module sequencer #(
                 research_count  <= '0;
                 cooldown        <= '0;
                 align_now       <= 1'b1;
+                last_band       <= preset_band;
+                last_fine       <= preset_fine;
             end else if (go_manual) begin
                 state     <= MANUAL;
                 n_active  <= n_request;
@@ -607,7 +629,8 @@ module sequencer #(
                             state <= SEARCH;
                             sweep <= 1'b0;
                             cal_n <= n_active;
-                            retry <= valid_mask[active_index];
+                            retry       <= valid_mask[active_index];
+                            researching <= valid_mask[active_index];
                         end
                     end
 
@@ -626,7 +649,10 @@ module sequencer #(
                     failed_mask[cal_index] <= 1'b1;
                     cal_fail_event         <= 1'b1;
                     cal_fail_n             <= cal_n;
+                    researching            <= 1'b0;
                 end
+                if (restore)
+                    band_q <= last_band;
                 if (norm_end) begin
                     table_band[cal_index]  <= band_q;
                     table_fine[cal_index]  <= filter_fine;
@@ -636,6 +662,9 @@ module sequencer #(
                     failed_mask[cal_index] <= 1'b0;
                     k_active               <= norm_k;
                     bandstep_active        <= norm_bandstep;
+                    researching            <= 1'b0;
+                    last_band              <= band_q;
+                    last_fine              <= filter_fine;
                     if (norm_fail) begin
                         cal_fail_event <= 1'b1;
                         cal_fail_n     <= cal_n;
@@ -677,14 +706,17 @@ module sequencer #(
                         research_count  <= '0;
                         cooldown        <= '0;
                         align_now       <= 1'b1;
+                        last_band       <= table_band[enter_index];
+                        last_fine       <= table_fine[enter_index];
                     end else if (enter_failed) begin
                         state <= HOLD;
                     end else begin
-                        state    <= SEARCH;
-                        sweep    <= 1'b0;
-                        retry    <= 1'b0;
-                        cal_n    <= n_request;
-                        n_active <= n_request;
+                        state       <= SEARCH;
+                        sweep       <= 1'b0;
+                        retry       <= 1'b0;
+                        researching <= 1'b0;
+                        cal_n       <= n_request;
+                        n_active    <= n_request;
                     end
                 end
             end

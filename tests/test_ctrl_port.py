@@ -262,15 +262,20 @@ def test_failed_retry_runs_equal(harness, tmp_path):
 
     # Step the DCO 12% up and wobble it through every pre-lock
     states = []
+    last_locked = None
     for count in range(4000):
         state = run.port.sequencer.state
         run.plant.drift = 1.12 * ((1.02 if (count // 20) % 2 == 0 else 0.98) if state == 5 else 1.0)
-        run.cycle()
+        out = run.cycle()
+        if out["lock"]:
+            last_locked = (out["dco_band"], out["dco_fine"])
         if not states or states[-1] != run.port.sequencer.state:
             states.append(run.port.sequencer.state)
     status = run.read(STATUS)
-    print(f"states {states}, status {status:08x}", flush=True)
+    held = (out["dco_band"], out["dco_fine"])
+    print(f"states {states}, status {status:08x}, held at {held}, last locked at {last_locked}", flush=True)
     assert states.count(4) == 2 and states[-1] == 8
+    assert held == last_locked
     assert (status >> 16) & 0x1F == 20 and status & (1 << 10)
     assert run.read(TABLE_STATUS) == 0x0100_0EFF
     assert replay(harness, run, tmp_path) == len(run.outputs)

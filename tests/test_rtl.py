@@ -99,6 +99,16 @@ def test_move_short_moves_once(closed_loop):
     assert 0 < figures["settle_cycles"] <= 400
 
 
+def test_research_fail_holds_last_locked_codes(closed_loop):
+    output = run(closed_loop, "+case=research_fail")
+    figures, failures = ctrl.parse("research_fail", output,
+                                   ["searches", "held_fine_error", "held_band_error"])
+    assert failures == 0
+    assert figures["searches"] == 2
+    assert figures["held_band_error"] == 0
+    assert abs(figures["held_fine_error"]) <= 1
+
+
 def test_late_release_decided_by_drift(closed_loop):
     output = run(closed_loop, "+case=late_release")
     figures, failures = ctrl.parse("late_release", output, ["windows", "wrong_verdicts"])

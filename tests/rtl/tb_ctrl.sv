@@ -931,6 +931,79 @@ module tb_ctrl;
         $display("research_retry.relock_cycles = %0d", taken);
     endtask
 
+    // N = 23 calibrates near the top code, then the DCO slows out of reach in tracking
+    task automatic case_research_fail();
+        int taken;
+        int state;
+        bit locked;
+        bit loss;
+        bit cal_fail;
+        bit request_error;
+        int fail_n;
+        int n_active;
+        int last_band;
+        int last_fine;
+        int held_band;
+        int held_fine;
+        int wandered;
+        logic [31:0] value;
+        u_plant.f_top = 5.75e9 / (1.0 + 200 * u_plant.fine_gain) / (1.15 ** 3);
+        reset();
+        start_up(23);
+        wait_lock(30000, taken);
+        check(taken > 0, "start-up ends in lock at N = 23");
+        cycles(100);
+        $display("  locked at band %0d fine %0d", dco_band, dco_fine);
+        write(STATUS, 32'h600);
+        watch = 1'b1;
+        search_entries = 0;
+
+        // Slow the DCO 4% over 2,000 cycles, noting the codes while locked
+        last_band = dco_band;
+        last_fine = dco_fine;
+        for (int i = 0; i < 2000; i++) begin
+            u_plant.drift = 1.0 - 0.04 * (i + 1) / 2000.0;
+            @(posedge clk_ref);
+            #1;
+            if (lock === 1'b1) begin
+                last_band = dco_band;
+                last_fine = dco_fine;
+            end
+        end
+        $display("  last locked codes band %0d fine %0d", last_band, last_fine);
+
+        // Wait for the re-search and its retry to give up
+        for (int i = 0; i < 8000 && dut.u_sequencer.state != HOLD; i++)
+            @(posedge clk_ref);
+        cycles(10);
+        held_band = dco_band;
+        held_fine = dco_fine;
+        wandered  = 0;
+        for (int i = 0; i < 500; i++) begin
+            @(posedge clk_ref);
+            if (dco_band != held_band || dco_fine != held_fine || lock !== 1'b0)
+                wandered++;
+        end
+        $display("  held at band %0d fine %0d after %0d searches", held_band, held_fine, search_entries);
+        read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
+        check(state == HOLD && !locked, $sformatf("held without lock (state %0d)", state));
+        check(cal_fail && fail_n == 23, $sformatf("cal_fail with N = 23 (N = %0d)", fail_n));
+        check(search_entries == 2, $sformatf("searched twice (%0d)", search_entries));
+        check(held_band == last_band && held_fine >= last_fine - 1 && held_fine <= last_fine + 1,
+              "DCO held at the last locked codes");
+        check(wandered == 0, "codes and lock steady in hold");
+        apb_read(TABLE_STATUS, value);
+        check(value[27:16] == 12'h800, $sformatf("only N = 23 marked failed (%h)", value[27:16]));
+
+        // Other N still lock
+        u_plant.drift = 1.0;
+        hop_to(21, 1000, taken);
+        check(taken > 0 && taken <= 750, "lock at N = 21 within 3 us");
+        $display("research_fail.searches = %0d", search_entries);
+        $display("research_fail.held_fine_error = %0d", held_fine - last_fine);
+        $display("research_fail.held_band_error = %0d", held_band - last_band);
+    endtask
+
     task automatic case_ref_loss();
         int band;
         int fine;
@@ -1124,6 +1197,8 @@ module tb_ctrl;
             case_late_release();
         else if (name == "research_retry")
             case_research_retry();
+        else if (name == "research_fail")
+            case_research_fail();
         else if (name == "ref_loss")
             case_ref_loss();
         else if (name == "unreachable_high")
