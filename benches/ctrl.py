@@ -4,6 +4,7 @@
 import os
 import pathlib
 import re
+import resource
 import sys
 import tempfile
 
@@ -16,6 +17,10 @@ TOP = "tb_ctrl"
 # Case, then the figures that it prints, as printed by the bench
 CASES = {
     "drift": ["lock_drops", "peak_error"],
+    "drift_ramp": ["relock_cycles", "failed_entries", "searches"],
+    "move_residual": ["losses", "peak_error", "settle_cycles"],
+    "move_short": ["moves", "settle_cycles"],
+    "research_fail": ["searches", "fine_from_last_lock", "band_from_last_lock"],
     "ref_loss": ["clear_ns", "lock_rises"],
     "startup": ["rail_margin"],
 }
@@ -74,6 +79,12 @@ def cases(folder):
     return figures
 
 
+def cpu_minutes():
+    """CPU time of the finished Icarus runs, in minutes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60.0
+
+
 def main():
     work = os.environ.get("SIGNOFF_DIR")
     try:
@@ -88,6 +99,7 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:g}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
     return 0
 
 

@@ -49,9 +49,15 @@ def test_bench_prints_every_figure():
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     names = [line.split(" = ")[0] for line in lines]
-    assert names == ["drift_lock_drops", "drift_peak_error", "ref_loss_clear_ns", "ref_loss_lock_rises",
-                     "startup_rail_margin", "failures"]
+    assert names == ["drift_lock_drops", "drift_peak_error",
+                     "drift_ramp_relock_cycles", "drift_ramp_failed_entries", "drift_ramp_searches",
+                     "move_residual_losses", "move_residual_peak_error", "move_residual_settle_cycles",
+                     "move_short_moves", "move_short_settle_cycles",
+                     "research_fail_searches", "research_fail_fine_from_last_lock",
+                     "research_fail_band_from_last_lock",
+                     "ref_loss_clear_ns", "ref_loss_lock_rises", "startup_rail_margin", "failures", "cpu_min"]
     assert "failures = 0" in lines
+    assert 0.0 < float(lines[-1].split(" = ")[1]) < 5.0
 
 
 def test_bench_fails_without_its_tools(tmp_path):

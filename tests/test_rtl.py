@@ -102,11 +102,11 @@ def test_move_short_moves_once(closed_loop):
 def test_research_fail_holds_last_locked_codes(closed_loop):
     output = run(closed_loop, "+case=research_fail")
     figures, failures = ctrl.parse("research_fail", output,
-                                   ["searches", "held_fine_error", "held_band_error"])
+                                   ["searches", "fine_from_last_lock", "band_from_last_lock"])
     assert failures == 0
     assert figures["searches"] == 2
-    assert figures["held_band_error"] == 0
-    assert abs(figures["held_fine_error"]) <= 1
+    assert figures["band_from_last_lock"] == 0
+    assert figures["fine_from_last_lock"] <= 1
 
 
 def test_late_release_decided_by_drift(closed_loop):

@@ -1000,8 +1000,10 @@ module tb_ctrl;
         hop_to(21, 1000, taken);
         check(taken > 0 && taken <= 750, "lock at N = 21 within 3 us");
         $display("research_fail.searches = %0d", search_entries);
-        $display("research_fail.held_fine_error = %0d", held_fine - last_fine);
-        $display("research_fail.held_band_error = %0d", held_band - last_band);
+        $display("research_fail.fine_from_last_lock = %0d", held_fine > last_fine ? held_fine - last_fine
+                                                                                   : last_fine - held_fine);
+        $display("research_fail.band_from_last_lock = %0d", held_band > last_band ? held_band - last_band
+                                                                                   : last_band - held_band);
     endtask
 
     task automatic case_ref_loss();
