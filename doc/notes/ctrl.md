@@ -10,7 +10,7 @@ The TDC word is captured on the falling edge of `clk_ref`, half a period after t
 
 The rising edge on which `div_sync` falls is the release edge. The divider puts its first edge near the lock point one period later, so the first valid TDC sample is the one captured on the falling edge after the next rising edge. The logic uses it on the second rising edge after the release edge. Samples seen before that are ignored.
 
-Note that the path from the falling-edge error register through the loop filter into `dco_fine` has half a period (2 ns) to settle. The flow must time it as such. To keep it short, the products of the gains and k are formed a cycle ahead, so the path holds one multiply by e and one three-input add. On the flattened generic netlist from Yosys, `ltp -noff` finds 79 cells on the deepest path of the whole design.
+Note that the path from the falling-edge error register through the loop filter into `dco_fine` has half a period (2 ns) to settle. The flow must time it as such. To keep it short, the products of the gains and k are formed a cycle ahead, so the path holds one multiply by e and one three-input add. On the flattened generic netlist from Yosys, `ltp -noff` finds 77 cells on the deepest path of the whole design.
 
 ## Ports
 
@@ -115,7 +115,9 @@ k is clamped to 1/4 to 4. A result outside that range, a saturated sample during
 
 ### lock_detect
 
-Lock is set after 32 consecutive valid samples with |e| at most 2 (saturated samples never count). While locked, 4 consecutive saturated samples or 16 consecutive samples with |e| above 6 drop lock and raise a loss event. Loss detection is blanked for 128 cycles after every re-alignment, which covers the pull-in, and for 32 cycles after every band move in tracking, which covers the residual of a band step that is a few codes off. A move also restarts the wide and saturated counts. The detector is frozen during normalisation. Samples before the first valid one after a release are never counted, and the count starts from that sample, so a first sample 10 steps off only delays lock.
+Lock is set after 32 consecutive valid samples with |e| at most 2 (saturated samples never count). While locked, 4 consecutive saturated samples or 16 consecutive samples with |e| above 6 drop lock and raise a loss event. Loss detection is blanked for 128 cycles after every re-alignment, which covers the pull-in, and for 32 cycles after every band move in tracking. A move also restarts the wide, saturated and lock-window counts.
+
+After a move, a band step that is off by a few codes leaves a frequency error that the loop removes in 50 to 200 cycles, with |e| up to about 24 on the way. Until the lock window holds again (32 samples with |e| at most 2), the wide rule therefore counts only samples with |e| above 20 or saturated. It returns to 6 after 256 cycles at the latest. The saturation rule stays as it is. The detector is frozen during normalisation. Samples before the first valid one after a release are never counted, and the count starts from that sample, so a first sample 10 steps off only delays lock.
 
 ### sequencer
 
@@ -132,9 +134,9 @@ The band step for a move is taken from the valid entry whose band lies nearest t
 
 While tracking, the following rules apply:
 - When a valid sample is in range (not saturated) and the code is within 32 codes of a rail, the band moves one step towards it, whether or not lock is set, and the integrator is offset by the band step at the same edge, with the loop closed. Moves are at least 64 cycles apart. A band step of zero disables them. With a band step of at most 170 codes, a move from code 224 lands near 54, clear of the other margin.
-- Loss of lock is blanked for 32 cycles after a move (see lock_detect).
+- Loss of lock is blanked for 32 cycles after a move, and its wide rule is widened until lock holds again (see lock_detect).
 - The band step is relearned 63 cycles after each move, from the change of the integrator since the move (kept with two fractional bits). A result more than a quarter away from the step used is discarded. A kept result becomes the band step in use and is used for the next moves of the same entry, ahead of the table scan. It is dropped when the filter is loaded or tracking ends, and a hop away while locked stores it in the entry with the current band.
-- When e stays saturated with the code at 0 or 255 for 16 valid samples, the N is searched and calibrated again. If that entry was valid, a failed pre-lock searches once more before the entry is marked failed.
+- When e stays saturated with the code at 0 or 255 for 16 valid samples, the N is searched and calibrated again. If that entry was valid, a failed pre-lock searches once more before the entry is marked failed. When that second search fails too, the entry is marked failed with cal_fail, and the logic holds without lock at the last codes that had lock (band and fine), so the tile keeps a clock near its frequency instead of the last trial codes. If the N was never locked since it was entered, those are the codes that it was entered with.
 - A loss event sets the sticky loss bit, re-aligns, and relocks from the held codes.
 
 Note that the relearned step is read over a fixed window, so a steady drift adds its own change over that window. In the ramp case below the steps were relearned as 76 and 75 codes against a true step of about 82. Under the slow drift of the drift case they read 88 to 93 codes against true steps of 87 to 93.
@@ -153,7 +155,7 @@ A toggle flop on `clk_ref` is synchronised into the `clk_div` domain by two flop
 | sequencer | RAIL_MARGIN, RAIL_CYCLES, PRELOCK_CYCLES | 32, 16, 1024 |
 | sequencer | TRACK_MARGIN, TRACK_COOLDOWN, RESEARCH_CYCLES | 32, 64, 16 |
 | loop_filter | CALM_CYCLES, MOVE_CYCLES | 8, 32 |
-| lock_detect | LOCK_CYCLES, LOCK_LIMIT, WIDE_LIMIT, WIDE_CYCLES, SAT_CYCLES, BLANK_CYCLES, MOVE_BLANK_CYCLES | 32, 2, 6, 16, 4, 128, 32 |
+| lock_detect | LOCK_CYCLES, LOCK_LIMIT, WIDE_LIMIT, WIDE_CYCLES, SAT_CYCLES, BLANK_CYCLES, MOVE_BLANK_CYCLES, SETTLE_CYCLES, SETTLE_LIMIT | 32, 2, 6, 16, 4, 128, 32, 256, 20 |
 | normalise | STEP, PAIRS, PULSES, GAIN_NOMINAL | 32, 8, 8, 287 |
 | ref_watchdog | LIMIT | 8 |
 
@@ -198,9 +200,10 @@ The input bridges have equal thresholds (`in_low=0.35 in_high=0.35`). Between tw
 ## Verification
 
 You run the checks with these make targets:
-- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys (`synth -flatten`) maps the design to 11,276 generic cells, of which 1,039 are flops, and `ltp -noff` finds 79 cells on the deepest path.
-- `make rtl-test` runs `tests/test_rtl.py`, which compiles the testbenches and runs each case (about 45 s of CPU). The two known misses below are marked as expected failures, strictly, so a case that starts to pass is reported.
+- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys (`synth -flatten`) maps the design to 11,517 generic cells, of which 1,063 are flops, and `ltp -noff` finds 77 cells on the deepest path.
+- `make rtl-test` runs `tests/test_rtl.py`, which compiles the testbenches and runs each case (about 55 s of CPU). The two known misses below are marked as expected failures, strictly, so a case that starts to pass is reported.
 - `make cosim-smoke` runs the ngspice smoke deck.
+- `python3 benches/ctrl.py` is the signoff command bench of seven testbench cases (drift, drift_ramp, move_residual, move_short, research_fail, ref_loss and startup). It compiles `tests/rtl/tb_ctrl.sv` in Icarus, runs each case in `SIGNOFF_DIR` or a temporary folder, and prints each case's figures as CASE_NAME, then `failures` (the failed checks of all seven) and `cpu_min`. It exits non-zero without a figure when a tool is missing, a run fails, or a case prints a figure other than exactly once or no verdict (0.5 CPU-minutes).
 - `python3 benches/reset.py` is the signoff command bench of the reset test. It compiles and runs `tests/rtl/tb_reset.sv` in Icarus, in `SIGNOFF_DIR` or a temporary folder, and prints `unknown_outputs` and `checked_edges`. It exits non-zero without a figure when a tool is missing, a run fails, or the output lacks exactly one count of each and a verdict (0.3 s of CPU).
 
 The testbench `tests/rtl/tb_ctrl.sv` closes the loop around a plant in SystemVerilog (`tests/rtl/plant.sv`). Its DCO runs at f = F_top x 1.15^range / (1 + 0.04 (63 - band)) x (1 + 0.00035 fine), so the top band step is 4%, the fine LSB is 0.035% and G is about 0.27 steps a cycle at 5 ps. Its divider counts N DCO periods, restarting from a release point 20.5 steps after the release edge plus a seeded random spread. Its tri-state phase detector is held clear while `div_sync` is high and quantises the edge distance into 40 steps, with saturation, the sign and optional bubbles. Each case prints its checks and ends with PASS or FAIL. All cases pass except the two offset cases, which are misses.
@@ -219,11 +222,16 @@ The testbench `tests/rtl/tb_ctrl.sv` closes the loop around a plant in SystemVer
 | drift_ramp | start-up, lock at N = 20, DCO 10% faster over 4,000 cycles, then held | lock lost on the ramp (steady e near -18), 2 band moves while unlocked, lock 135 cycles after the ramp, no N marked failed, no search |
 | late_release | every release 23 steps late, 4.5 ps step, start-up at N = 12 | 11 search windows started saturated and came into range, all 11 decided as the plant's frequency says, all entries valid |
 | research_retry | lock at N = 20, DCO 12% faster, then wobbled by 2% through the first pre-lock | first pre-lock failed after 1,024 cycles, a second search, lock 366 cycles later, every entry valid, no cal_fail |
+| research_fail | fastest code 5.75 GHz at band 63, fine 200; start-up and lock at N = 23, then the DCO 4% slower over 2,000 cycles | lock lost on the ramp, the code at 255 in band 63, two searches both failed, cal_fail with N = 23, only N = 23 marked failed, held without lock at the last locked codes (band 63, fine 204) for 500 cycles, lock at N = 21 after 38 cycles |
+| move_residual | preset lock at N = 20, band 42, fine 219, the DCO slowed 0.002 codes a cycle until the band moves up (true step 68 codes); the stored step 16, 8 and 3 codes short and long, at 5 ps (G = 0.26) and 3.7 ps (G = 0.35) | one move each, lock held in all 12 runs, peak abs(e) 24, 32 samples with abs(e) at most 2 within 194 cycles of the move |
+| move_short | as move_residual at N = 23, band 61, fine LSB 0.025% (true step 162 codes); stored steps of 112, 40 and 202 at G = 0.26, 0.45 and 0.20 | exactly one move in 1,500 cycles in each run, settled within 224 cycles |
 | ref_loss | preset lock at N = 12, reference stopped for 1 us | lock cleared 38 ns after the reference stopped, sticky loss set, relock 163 cycles after it returned |
 | unreachable_high | fastest code 5.61 GHz | cal_fail with N = 23, only N = 23 invalid, lock at N = 20, hold without lock at N = 23, lock again at N = 21 |
 | unreachable_low | slowest code 3.125 GHz | cal_fail with N = 12, hold without lock, N = 13 to 23 valid, lock at N = 13 |
 | band_gap | frequency jumps 12% above band 41 | the N inside the gap (16) marked invalid with cal_fail, all others valid, lock at N = 20 |
 | manual | | preset codes and P, S reach the outputs, no lock flag |
+
+Case `move_sweep` runs one band move of move_residual by hand with `+offset`, `+step`, `+band`, `+gain` and `+observe`, and prints the peak error, the longest run of samples past 6, the settling time and the losses.
 
 The start-up case was also run by hand with TDC steps of 3, 3.5, 6 and 9 ps (G from 0.47 to 0.16). It passed at each. The worst k error was 8.4% (3 ps) and the worst band step error 2.4 codes (3 and 9 ps). The hop case with a first-edge spread of 10 steps relocked within 53 cycles. These runs were made on the logic before the tracking band-move rules and the search rule for leading saturated samples, and have not been repeated since.
 
@@ -232,6 +240,18 @@ The start-up case was also run by hand with TDC steps of 3, 3.5, 6 and 9 ps (G f
 `tests/rtl/tb_normalise.sv` runs the normalise module from a held code of 32 that dithers to 31, and from 223 dithering to 224. Every test code stayed in 0 to 64 and 191 to 255. The module without the clamps wrapped to the far rail in both runs.
 
 A copy of the logic with the sign of e inverted in the loop filter fails preset_lock, gain_high and hop. The filter with a rounded code in place of the dither fails gain_high (peak abs(e) 4 after lock) and gain_low (3).
+
+### Band moves with a wrong band step
+
+Three cases of a separate cycle model (G = 0.28, an 8-cycle blank and no raised gains after a move) were run on the RTL in the testbench.
+
+A band step a few codes off was predicted to drop lock after the move, at 3 codes at G = 0.35 and at 8 codes at G = 0.28. On the RTL (move_residual), 3 and 8 codes off never dropped lock, because the gains raised for 32 samples after the move hold the peak at abs(e) 15 and the 32-cycle blank covers most of the wide samples. A sweep with `move_sweep` on the logic before the wider rule found false losses at 16 codes long and 24 codes short at G = 0.35, and at 24 codes long at G = 0.26. At 16 codes long, lock dropped 49 cycles after the move, with a run of 76 samples past 6 and peak abs(e) 20, and the loop settled 216 cycles after the move all the same. With the wider rule of lock_detect, every step from 16 codes short to 16 long kept lock at both gains. At 24 codes long and G = 0.35 lock still drops once, which is left as is.
+
+A band step 40 to 50 codes short was predicted to make the band move back and forth (20 moves in 1,500 cycles). On the RTL (move_short) it does not. With a true step of 162 codes, stored steps from 40 to 202 each gave exactly one move, at G = 0.20, 0.26 and 0.45 (a sweep of 30 runs by hand, before and after the wider rule), settling in 48 to 297 cycles. The move lands the code clear of both margins, and when lock drops the re-alignment clears the phase error, so the pull-in does not overshoot into a margin. Holding further moves until lock returns was tried on a copy of the logic. It gave the same one move here, but with the DCO 10% faster over 1,600 cycles it let the code reach its rail and started a search, where the logic as built made 2 moves and relocked 178 cycles after the ramp. It was not kept.
+
+A re-search whose retry also fails left the DCO on its last trial codes (research_fail held band 63, fine 255 against the last locked fine code 204, and the failed-retry port case held band 49, fine 154 against band 53, fine 129). The logic now returns to the last locked codes, and both cases check it.
+
+Calibration that would leave a code inside the 32-code margin cannot end, because normalisation starts only when the code is 32 codes from both rails, and the start-up case stores every code at least 64 codes from either rail.
 
 ## Python port
 
@@ -253,7 +273,7 @@ Each call returns the outputs just after its edge, with the call's bus still app
 | hops | 9,554 | start-up, then N = 23, 12, 18, 18, 13, each relocked within 71 cycles |
 | band moves | 49,016 | lock at N = 20, DCO 10% faster over 4,000 cycles (2 moves while unlocked, lock 135 cycles after the ramp), then 8% slower over 16,000 cycles (2 moves in lock) |
 | re-search and retry | 14,748 | DCO 12% faster in lock at N = 20, first pre-lock spoilt by a 2% wobble, second search locks |
-| failed retry | 16,778 | as above with the wobble through both pre-locks, N = 20 marked failed with cal_fail, hold |
+| failed retry | 16,778 | as above with the wobble through both pre-locks, N = 20 marked failed with cal_fail, hold at the last locked codes |
 | late release | 9,464 | every release 23 steps late at a 4.5 ps step, start-up at N = 15 |
 | registers | 1,116 | preset tracking, refused writes, every address read, sticky bits, gains changed in lock, manual mode, idle |
 | reference loss | 789 | 200 divider edges without the reference, relock 46 cycles after it returns |
@@ -279,6 +299,8 @@ The replay does not cover every path. Copies of the port with the tracking margi
 | Locked at N = 20 with the DCO 10% faster over 4,000 cycles, lock dropped early in the ramp, the fine code ran to 0, the re-search's pre-lock ran out of its 1,024 cycles, N = 20 was marked failed and the sequencer held without lock | Band moves in tracking ran only while locked, and a failed re-search marked a valid entry failed at once | Move the band whenever e is in range and the code is within 32 codes of a rail, blank loss for 32 cycles after a move, relearn the step, and search once more before failing a valid entry (case drift_ramp) |
 | With every release 23 steps late, all 10 search windows that started saturated and came into range were decided slow, against a fast DCO | A saturated first sample decided the bit as any other saturation | Leading saturated samples decide nothing (case late_release) |
 | With only the first sample excluded, 1 of 11 such windows was still decided slow: five samples saturated, then two read 19, with the DCO 0.07% fast | The saturated second to fifth samples decided as the latest saturation | Count every saturated sample before the first one in range at its clipped value, in the drift test |
+| After a band move in lock with the band step 16 codes long at G = 0.35, lock dropped 49 cycles after the move while the loop was removing the residual (peak abs(e) 20) | The wide rule (16 samples past 6) rearmed 32 cycles after the move, before the residual was gone | Count only samples past 20 or saturated until the lock window holds again, for at most 256 cycles (case move_residual) |
+| When a re-search of a valid entry and its retry both failed, the DCO stayed on the last trial codes, 4 bands from the lock point in the failed-retry port case | Hold kept whatever codes pre-lock had reached | Load the last locked codes on giving up (case research_fail) |
 | In the port test, k read 1024 with cal_fail and the band step 0 at every N, so tracking moves never ran, while the port still matched the RTL at every edge | The test's plant gave the TDC word for the codes of a rising edge one call early, but the divider edge that those codes place is captured a cycle later | Delay the word by one call, and check k, the band steps and the count of tracking moves in the test |
 
 ## Limitations
@@ -289,6 +311,8 @@ The replay does not cover every path. Copies of the port with the tracking margi
 - An entry calibrated at band 0 or 63 gets no band step of its own. It uses the band step in use before, which is 0 for the first N of a start-up.
 - A reference loss during start-up is not handled. The calibration of the N in progress continues on bad samples.
 - The drift case peaks at abs(e) = 4, two steps inside the loss window, at a drift of 8% in 128 us. That rate is far faster than temperature or supply drift, but the margin is small.
+- After a band move the lock flag stays set while the loop removes the residual, with abs(e) up to 20 for as long as 256 cycles. A step 50 codes off can reach abs(e) 55 inside the 32-cycle blank without dropping lock (move_short at G = 0.26).
+- A relearned step more than a quarter from the step used is discarded even when it is right. In move_short the relearned step read 159 to 160 codes against a true 162, and the stored 112 stayed in use.
 - A drift as fast as the drift_ramp case (10% in 16 us) holds e near -18 and drops lock on the way. Lock returns once the drift stops.
 - A window whose leading samples saturate and whose phase then moves under one step a cycle can stay saturated for most of its 8 samples. The drift test still reads it right when the last sample is in range, but a window that ends saturated takes the direction of that saturation. Such windows only occur for the last fine bits, which pre-lock corrects.
 - The plant has no DNL, noise or supply dependence, and its first-edge spread is at most 4 steps in the regression.
