@@ -105,9 +105,9 @@ tracking harder than operation does.
 
 ## Results
 
-From `signoff sim signoff/sustileclock.toml logic --corner tt` on commit 7152d05 (the RTL with the band
+From `signoff sim signoff/sustileclock.toml logic --corner tt` on commit 7934097 (the RTL with the band
 moves in tracking and the port of the control logic), model plant, Icarus 13, cocotb 2.1.0. The whole run
-took 1.57 CPU-minutes for 14 cases and about 171,000 reference periods. The port was compared with the RTL
+took 1.33 CPU-minutes for 14 cases and about 171,000 reference periods. The port was compared with the RTL
 in 171,207 of them and differed in none (`port_mismatches = 0`), so `failures = 1`, the failed check of the
 hops case.
 
