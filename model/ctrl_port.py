@@ -66,6 +66,7 @@ class TdcDecode(Register):
 class LoopFilter(Register):
     CALM_CYCLES = 8
     MOVE_CYCLES = 32
+    PULL_IN_CYCLES = 32
 
     def reset(self):
         self.ki_k = 0
@@ -79,6 +80,7 @@ class LoopFilter(Register):
         self.calm = 0
         self.calm_limit = self.CALM_CYCLES - 1
         self.residue = 0
+        self.pull_in = 0
 
     @property
     def level(self):
@@ -86,7 +88,8 @@ class LoopFilter(Register):
 
     def wires(self, error, saturated, update, shift_up, shift_down, shift_codes):
         boosted = self.boost | saturated
-        step = signed(error * (self.ki_k_boost if boosted else self.ki_k), 36)
+        integral_k = 0 if self.pull_in else self.ki_k_boost if boosted else self.ki_k
+        step = signed(error * integral_k, 36)
         change = signed(error * (self.output_k_boost if boosted else self.output_k), 36)
         shift = shift_codes << FRAC
 
@@ -126,8 +129,8 @@ class LoopFilter(Register):
                                next_fine=next_fine, next_average=next_average, dither=dither,
                                held_code=held_code)
 
-    def rise(self, error, saturated, update, hold, load, load_code, shift_down, shift_up, shift_codes, k, kp,
-             ki):
+    def rise(self, error, saturated, update, hold, load, load_level, pull_in, shift_down, shift_up, shift_codes,
+             k, kp, ki):
         wires = self.wires(error, saturated, update, shift_up, shift_down, shift_codes)
         changes = {}
 
@@ -138,8 +141,9 @@ class LoopFilter(Register):
         changes["output_k_boost"] = (((ki * k) << 4) + ((kp * k) << 7)) & 0x7FFFFFF
 
         if load:
-            changes.update(integrator=load_code << FRAC, average=load_code << 10, fine=load_code, boost=0, calm=0,
-                     calm_limit=self.CALM_CYCLES - 1)
+            changes.update(integrator=load_level << (FRAC - 3), average=load_level << 7, fine=load_level >> 3,
+                           residue=(load_level & 7) << 7, boost=0, calm=0, calm_limit=self.CALM_CYCLES - 1,
+                           pull_in=self.PULL_IN_CYCLES if pull_in else 0)
         elif hold:
             changes["fine"] = 255 if wires.held_code >> 8 else wires.held_code & 0xFF
             changes["residue"] = wires.dither & 0x3FF
@@ -147,6 +151,12 @@ class LoopFilter(Register):
             changes.update(integrator=wires.next_integrator, fine=wires.next_fine, average=wires.next_average)
             if not wires.clamped:
                 changes["residue"] = (wires.total >> (FRAC - 10)) & 0x3FF
+
+            # Count the samples of the pull-in, which a band move ends
+            if shift_up or shift_down:
+                changes["pull_in"] = 0
+            elif update and self.pull_in:
+                changes["pull_in"] = self.pull_in - 1
 
             # Raise the gains while saturated and after a band move
             if shift_up or shift_down:
@@ -601,7 +611,7 @@ class Regs(Register):
         if paddr == TABLE_CODES:
             entry = self.table_entry
             return ((bit(status.valid_mask, entry) << 31) | (bit(status.failed_mask, entry) << 30)
-                    | (status.entry_fine << 8) | status.entry_band)
+                    | ((status.entry_level & 3) << 16) | ((status.entry_level >> 2) << 8) | status.entry_band)
         if paddr == TABLE_GAIN:
             return (status.entry_bandstep << 16) | status.entry_k
         if paddr == TABLE_STATUS:
@@ -656,7 +666,7 @@ class Sequencer(Register):
         self.valid_mask = 0
         self.failed_mask = 0
         self.table_band = [0] * 12
-        self.table_fine = [0] * 12
+        self.table_level = [0] * 12
         self.table_k = [0] * 12
         self.table_step = [0] * 12
         self.scan_index = 0
@@ -758,19 +768,21 @@ class Sequencer(Register):
         wires.shift_up_now = track_move and filter_fine > 255 - self.TRACK_MARGIN and self.band_q != 63
         wires.lock_moved = wires.shift_up_now or wires.shift_down_now
 
-        # Load the filter
+        # Load the filter with three fractional bits, a stored level at the middle of its quarter code
         wires.filter_load = 0
-        wires.filter_code = filter_fine
+        wires.filter_pull_in = 0
+        wires.filter_level_load = filter_fine << 3
         if wires.go_preset:
-            wires.filter_load, wires.filter_code = 1, regs.preset_fine
+            wires.filter_load, wires.filter_level_load = 1, regs.preset_fine << 3
         elif wires.search_end:
-            wires.filter_load, wires.filter_code = 1, search.fine
+            wires.filter_load, wires.filter_level_load = 1, search.fine << 3
         elif wires.move_now:
-            wires.filter_load, wires.filter_code = 1, wires.move_code
+            wires.filter_load, wires.filter_level_load = 1, wires.move_code << 3
         elif wires.enter and wires.enter_valid:
-            wires.filter_load, wires.filter_code = 1, self.table_fine[wires.enter_index]
+            wires.filter_load, wires.filter_level_load = 1, (self.table_level[wires.enter_index] << 1) | 1
+            wires.filter_pull_in = 1
         elif wires.restore:
-            wires.filter_load, wires.filter_code = 1, self.last_fine
+            wires.filter_load, wires.filter_level_load = 1, self.last_fine << 3
 
         # Relearn the band step once the move has settled
         wires.relearn_now = state == TRACK and self.relearn_armed and not wires.filter_load and self.cooldown == 1
@@ -822,7 +834,7 @@ class Sequencer(Register):
         out.lock = int(self.state == TRACK and bool(locked) and not ref_lost and self.lost_sync == 0)
         index = regs.table_entry
         out.entry_band = self.table_band[index]
-        out.entry_fine = self.table_fine[index]
+        out.entry_level = self.table_level[index]
         out.entry_k = self.table_k[index]
         out.entry_bandstep = self.table_step[index]
         return out
@@ -870,7 +882,7 @@ class Sequencer(Register):
         valid_mask = self.valid_mask
         failed_mask = self.failed_mask
         table_band = list(self.table_band)
-        table_fine = list(self.table_fine)
+        table_level = list(self.table_level)
         table_k = list(self.table_k)
         table_step = list(self.table_step)
 
@@ -967,7 +979,7 @@ class Sequencer(Register):
                 changes["band_q"] = self.last_band
             if wires.norm_end:
                 table_band[wires.cal_index] = self.band_q
-                table_fine[wires.cal_index] = filter_fine
+                table_level[wires.cal_index] = filter_level
                 table_k[wires.cal_index] = normalise.k
                 table_step[wires.cal_index] = normalise.bandstep
                 valid_mask = set_bit(valid_mask, wires.cal_index, 1)
@@ -990,7 +1002,7 @@ class Sequencer(Register):
             if wires.hop and state == TRACK and lock.locked:
                 index = wires.active_index
                 table_band[index] = self.band_q
-                table_fine[index] = filter_fine
+                table_level[index] = filter_level
                 table_k[index] = self.k_active
                 table_step[index] = self.bandstep_active
                 valid_mask = set_bit(valid_mask, index, 1)
@@ -1003,7 +1015,7 @@ class Sequencer(Register):
                     changes.update(state=TRACK, band_q=self.table_band[index], k_active=self.table_k[index],
                              bandstep_active=self.table_step[index], n_active=regs.n_request, research_count=0,
                              cooldown=0, align_now=1, last_band=self.table_band[index],
-                             last_fine=self.table_fine[index])
+                             last_fine=self.table_level[index] >> 2)
                 elif wires.enter_failed:
                     changes["state"] = HOLD
                 else:
@@ -1011,7 +1023,7 @@ class Sequencer(Register):
                                    n_active=regs.n_request)
 
         changes.update(valid_mask=valid_mask & 0xFFF, failed_mask=failed_mask & 0xFFF, table_band=table_band,
-                 table_fine=table_fine, table_k=table_k, table_step=table_step)
+                 table_level=table_level, table_k=table_k, table_step=table_step)
         self.take(changes)
 
 
@@ -1051,7 +1063,7 @@ class CtrlPort:
                                  state_code=sequencer.state, dco_fine=out.dco_fine, dco_band=out.dco_band,
                                  dco_range=out.dco_range, bandstep_active=sequencer.bandstep_active,
                                  k_active=sequencer.k_active, valid_mask=sequencer.valid_mask,
-                                 failed_mask=sequencer.failed_mask, entry_fine=out.entry_fine,
+                                 failed_mask=sequencer.failed_mask, entry_level=out.entry_level,
                                  entry_band=out.entry_band, entry_bandstep=out.entry_bandstep, entry_k=out.entry_k)
         return dict(dco_range=out.dco_range, dco_band=out.dco_band, dco_fine=out.dco_fine,
                     div_p=sequencer.div_p, div_s=sequencer.div_s, div_sync=sequencer.div_sync, lock=out.lock,
@@ -1089,8 +1101,8 @@ class CtrlPort:
         events = (sequencer.loss_event, sequencer.cal_fail_event, sequencer.cal_fail_n)
 
         filter_.rise(decode.error, decode.saturated, wires.filter_update, wires.filter_hold, wires.filter_load,
-                     wires.filter_code, wires.shift_down_now, wires.shift_up_now, sequencer.filter_shift_codes,
-                     sequencer.k_active, regs.kp, regs.ki)
+                     wires.filter_level_load, wires.filter_pull_in, wires.shift_down_now, wires.shift_up_now,
+                     sequencer.filter_shift_codes, sequencer.k_active, regs.kp, regs.ki)
         search.rise(wires.search_start, wires.search_probe, decode.error, decode.saturated, decode.ref_led,
                     wires.sample)
         normalise.rise(wires.norm_start, sequencer.band_q, filter_fine, sequencer.bandstep_active, decode.error,

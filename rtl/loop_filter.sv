@@ -3,8 +3,9 @@
 `timescale 1ns / 1ps
 
 module loop_filter #(
-    parameter int CALM_CYCLES = 8,
-    parameter int MOVE_CYCLES = 32
+    parameter int CALM_CYCLES    = 8,
+    parameter int MOVE_CYCLES    = 32,
+    parameter int PULL_IN_CYCLES = 32
 ) (
     input  logic              clk_ref,
     input  logic              rst_n,
@@ -13,7 +14,8 @@ module loop_filter #(
     input  logic              update,
     input  logic              hold,
     input  logic              load,
-    input  logic [7:0]        load_code,
+    input  logic [10:0]       load_level,
+    input  logic              pull_in,
     input  logic              shift_down,
     input  logic              shift_up,
     input  logic [7:0]        shift_codes,
@@ -34,8 +36,10 @@ module loop_filter #(
     logic [5:0]         calm;
     logic [5:0]         calm_limit;
     logic [9:0]         residue;
+    logic [5:0]         pull_in_count;
 
     logic               boosted;
+    logic [26:0]        integral_k;
     logic [26:0]        ki_k;
     logic [26:0]        ki_k_boost;
     logic [26:0]        output_k;
@@ -74,13 +78,16 @@ module loop_filter #(
         end
     end
 
-    // Raise the gains while saturated; kp x k is Q.16 and ki x k is Q.22
-    assign boosted = boost | saturated;
-    assign step    = $signed({{28{error[7]}}, error})
-                     * $signed({9'd0, boosted ? ki_k_boost : ki_k});
-    assign change  = $signed({{28{error[7]}}, error})
-                     * $signed({9'd0, boosted ? output_k_boost : output_k});
-    assign shift   = $signed({28'd0, shift_codes}) <<< FRAC;
+    // Raise the gains while saturated; kp x k is Q.16 and ki x k is Q.22.
+    // During a pull-in the integrator keeps its loaded level. The re-alignment
+    // leaves a phase offset of up to about 30 steps, and integrating it while
+    // the proportional path removes it would push a good level half a code off.
+    assign boosted    = boost | saturated;
+    assign integral_k = pull_in_count != '0 ? '0 : boosted ? ki_k_boost : ki_k;
+    assign step       = $signed({{28{error[7]}}, error}) * $signed({9'd0, integral_k});
+    assign change     = $signed({{28{error[7]}}, error})
+                        * $signed({9'd0, boosted ? output_k_boost : output_k});
+    assign shift      = $signed({28'd0, shift_codes}) <<< FRAC;
 
     // Integrate and clamp to the fine range, which stops wind-up. The code is
     // the unclamped sum plus the proportional path, dithered and clamped.
@@ -145,10 +152,13 @@ module loop_filter #(
             calm              <= '0;
             calm_limit        <= 6'(CALM_CYCLES - 1);
             residue           <= '0;
+            pull_in_count     <= '0;
         end else if (load) begin
-            integrator        <= $signed({28'd0, load_code}) <<< FRAC;
-            average           <= {load_code, 10'd0};
-            fine              <= load_code;
+            integrator        <= $signed({25'd0, load_level}) <<< (FRAC - 3);
+            average           <= {load_level, 7'd0};
+            fine              <= load_level[10:3];
+            residue           <= {load_level[2:0], 7'd0};
+            pull_in_count     <= pull_in ? 6'(PULL_IN_CYCLES) : '0;
             boost             <= 1'b0;
             calm              <= '0;
             calm_limit        <= 6'(CALM_CYCLES - 1);
@@ -161,6 +171,12 @@ module loop_filter #(
             average    <= next_average;
             if (!total_clamped)
                 residue <= total[FRAC - 1 -: 10];
+
+            // Count the samples of the pull-in, which a band move ends
+            if (shift_up || shift_down)
+                pull_in_count <= '0;
+            else if (update && pull_in_count != '0)
+                pull_in_count <= pull_in_count - 6'd1;
 
             // Raise the gains while saturated and for MOVE_CYCLES samples after a
             // band move, then return after CALM_CYCLES samples in range

@@ -42,7 +42,7 @@ module regs (
     input  logic        cal_fail_event,
     input  logic [4:0]  cal_fail_n,
     input  logic [5:0]  entry_band,
-    input  logic [7:0]  entry_fine,
+    input  logic [9:0]  entry_level,
     input  logic [10:0] entry_k,
     input  logic [7:0]  entry_bandstep,
     input  logic [11:0] valid_mask,
@@ -62,22 +62,27 @@ module regs (
     localparam logic [7:0] TABLE_GAIN   = 8'h28;
     localparam logic [7:0] TABLE_STATUS = 8'h2C;
 
-    logic       access;
-    logic       write;
-    logic       mapped;
-    logic       n_legal;
-    logic       refused;
-    logic       loss_sticky;
-    logic       cal_fail_sticky;
-    logic       request_error;
-    logic [4:0] fail_n;
-    logic [3:0] table_index;
+    logic        access;
+    logic        write;
+    logic        mapped;
+    logic        n_legal;
+    logic        refused;
+    logic        loss_sticky;
+    logic        cal_fail_sticky;
+    logic        request_error;
+    logic [4:0]  fail_n;
+    logic [3:0]  table_index;
+    logic [31:0] table_codes;
 
     assign access  = psel && penable;
     assign write   = access && pwrite;
     assign n_legal = pwdata[4:0] >= 5'd12 && pwdata[4:0] <= 5'd23 && pwdata[31:5] == '0;
     assign refused = write && paddr == N_REQUEST && !n_legal;
     assign table_entry = table_index < 4'd12 ? table_index : 4'd0;
+
+    // Stored fine level, its quarter codes above the code
+    assign table_codes = {valid_mask[table_entry], failed_mask[table_entry], 12'd0, entry_level[1:0],
+                          entry_level[9:2], 2'd0, entry_band};
 
     always_comb begin
         case (paddr)
@@ -182,8 +187,7 @@ module regs (
                 CODES:        prdata = {8'd0, dco_fine, 2'd0, dco_band, 6'd0, dco_range};
                 GAIN:         prdata = {8'd0, bandstep_active, 5'd0, k_active};
                 TABLE_INDEX:  prdata = {28'd0, table_index};
-                TABLE_CODES:  prdata = {valid_mask[table_entry], failed_mask[table_entry], 14'd0, entry_fine,
-                                        2'd0, entry_band};
+                TABLE_CODES:  prdata = table_codes;
                 TABLE_GAIN:   prdata = {8'd0, entry_bandstep, 5'd0, entry_k};
                 TABLE_STATUS: prdata = {4'd0, failed_mask, 4'd0, valid_mask};
                 default:      prdata = '0;

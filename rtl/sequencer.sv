@@ -35,7 +35,8 @@ module sequencer #(
     output logic        filter_update,
     output logic        filter_hold,
     output logic        filter_load,
-    output logic [7:0]  filter_code,
+    output logic [10:0] filter_level_load,
+    output logic        filter_pull_in,
     output logic        filter_shift_up,
     output logic        filter_shift_down,
     output logic [7:0]  filter_shift_codes,
@@ -83,7 +84,7 @@ module sequencer #(
 
     input  logic [3:0]  table_index,
     output logic [5:0]  entry_band,
-    output logic [7:0]  entry_fine,
+    output logic [9:0]  entry_level,
     output logic [10:0] entry_k,
     output logic [7:0]  entry_bandstep,
     output logic [11:0] valid_mask,
@@ -142,7 +143,7 @@ module sequencer #(
     logic        lost_any;
 
     logic [5:0]  table_band [12];
-    logic [7:0]  table_fine [12];
+    logic [9:0]  table_level [12];
     logic [10:0] table_k [12];
     logic [7:0]  table_step [12];
 
@@ -330,24 +331,30 @@ module sequencer #(
                           || (enter && !enter_valid && !enter_failed));
     assign norm_start   = prelock_done;
 
+    // Load the filter with three fractional bits. A stored level is the
+    // integrator cut to a quarter code, so it is loaded at the middle of its
+    // quarter, within an eighth of a code of the integrator it came from.
+    // Only a stored level is trusted enough for a pull-in.
     always_comb begin
-        filter_load = 1'b0;
-        filter_code = filter_fine;
+        filter_load       = 1'b0;
+        filter_pull_in    = 1'b0;
+        filter_level_load = {filter_fine, 3'd0};
         if (go_preset) begin
-            filter_load = 1'b1;
-            filter_code = preset_fine;
+            filter_load       = 1'b1;
+            filter_level_load = {preset_fine, 3'd0};
         end else if (search_end) begin
-            filter_load = 1'b1;
-            filter_code = search_fine;
+            filter_load       = 1'b1;
+            filter_level_load = {search_fine, 3'd0};
         end else if (move_now) begin
-            filter_load = 1'b1;
-            filter_code = move_code;
+            filter_load       = 1'b1;
+            filter_level_load = {move_code, 3'd0};
         end else if (enter && enter_valid) begin
-            filter_load = 1'b1;
-            filter_code = table_fine[enter_index];
+            filter_load       = 1'b1;
+            filter_level_load = {table_level[enter_index], 1'b1};
+            filter_pull_in    = 1'b1;
         end else if (restore) begin
-            filter_load = 1'b1;
-            filter_code = last_fine;
+            filter_load       = 1'b1;
+            filter_level_load = {last_fine, 3'd0};
         end
     end
 
@@ -446,7 +453,7 @@ module sequencer #(
 
     // Read back the table
     assign entry_band     = table_band[table_index];
-    assign entry_fine     = table_fine[table_index];
+    assign entry_level    = table_level[table_index];
     assign entry_k        = table_k[table_index];
     assign entry_bandstep = table_step[table_index];
 
@@ -484,10 +491,10 @@ module sequencer #(
             valid_mask      <= '0;
             failed_mask     <= '0;
             for (int i = 0; i < 12; i++) begin
-                table_band[i] <= '0;
-                table_fine[i] <= '0;
-                table_k[i]    <= '0;
-                table_step[i] <= '0;
+                table_band[i]  <= '0;
+                table_level[i] <= '0;
+                table_k[i]     <= '0;
+                table_step[i]  <= '0;
             end
         end else begin
             align_now      <= 1'b0;
@@ -655,7 +662,7 @@ module sequencer #(
                     band_q <= last_band;
                 if (norm_end) begin
                     table_band[cal_index]  <= band_q;
-                    table_fine[cal_index]  <= filter_fine;
+                    table_level[cal_index] <= filter_level;
                     table_k[cal_index]     <= norm_k;
                     table_step[cal_index]  <= norm_bandstep;
                     valid_mask[cal_index]  <= 1'b1;
@@ -688,7 +695,7 @@ module sequencer #(
                 // Keep the codes of the N being left while it is locked
                 if (hop && state == TRACK && locked) begin
                     table_band[active_index]  <= band_q;
-                    table_fine[active_index]  <= filter_fine;
+                    table_level[active_index] <= filter_level;
                     table_k[active_index]     <= k_active;
                     table_step[active_index]  <= bandstep_active;
                     valid_mask[active_index]  <= 1'b1;
@@ -707,7 +714,7 @@ module sequencer #(
                         cooldown        <= '0;
                         align_now       <= 1'b1;
                         last_band       <= table_band[enter_index];
-                        last_fine       <= table_fine[enter_index];
+                        last_fine       <= table_level[enter_index][9:2];
                     end else if (enter_failed) begin
                         state <= HOLD;
                     end else begin

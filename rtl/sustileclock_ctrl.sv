@@ -57,7 +57,8 @@ module sustileclock_ctrl #(
     logic              filter_update;
     logic              filter_hold;
     logic              filter_load;
-    logic [7:0]        filter_code;
+    logic [10:0]       filter_level_load;
+    logic              filter_pull_in;
     logic              filter_shift_up;
     logic              filter_shift_down;
     logic [7:0]        filter_shift_codes;
@@ -94,7 +95,7 @@ module sustileclock_ctrl #(
     logic              cal_fail_event;
     logic [4:0]        cal_fail_n;
     logic [5:0]        entry_band;
-    logic [7:0]        entry_fine;
+    logic [9:0]        entry_level;
     logic [10:0]       entry_k;
     logic [7:0]        entry_bandstep;
     logic [11:0]       valid_mask;
@@ -120,7 +121,8 @@ module sustileclock_ctrl #(
         .update     (filter_update),
         .hold       (filter_hold),
         .load       (filter_load),
-        .load_code  (filter_code),
+        .load_level (filter_level_load),
+        .pull_in    (filter_pull_in),
         .shift_down (filter_shift_down),
         .shift_up   (filter_shift_up),
         .shift_codes(filter_shift_codes),
@@ -208,7 +210,8 @@ module sustileclock_ctrl #(
         .filter_update    (filter_update),
         .filter_hold      (filter_hold),
         .filter_load      (filter_load),
-        .filter_code      (filter_code),
+        .filter_level_load(filter_level_load),
+        .filter_pull_in   (filter_pull_in),
         .filter_shift_up  (filter_shift_up),
         .filter_shift_down(filter_shift_down),
         .filter_shift_codes(filter_shift_codes),
@@ -250,7 +253,7 @@ module sustileclock_ctrl #(
         .cal_fail_n       (cal_fail_n),
         .table_index      (table_entry),
         .entry_band       (entry_band),
-        .entry_fine       (entry_fine),
+        .entry_level      (entry_level),
         .entry_k          (entry_k),
         .entry_bandstep   (entry_bandstep),
         .valid_mask       (valid_mask),
@@ -294,7 +297,7 @@ module sustileclock_ctrl #(
         .cal_fail_event (cal_fail_event),
         .cal_fail_n     (cal_fail_n),
         .entry_band     (entry_band),
-        .entry_fine     (entry_fine),
+        .entry_level    (entry_level),
         .entry_k        (entry_k),
         .entry_bandstep (entry_bandstep),
         .valid_mask     (valid_mask),
