@@ -3,9 +3,11 @@
 import pathlib
 import random
 import subprocess
+import types
 
 import pytest
 
+import ctrl_port
 from ctrl_port import (CODES, CONTROL, GAIN, IDLE_BUS, LOOP, N_REQUEST, PRESET, PRESET_GAIN, STATUS,
                        TABLE_CODES, TABLE_GAIN, TABLE_INDEX, TABLE_STATUS, CtrlPort)
 
@@ -397,3 +399,56 @@ def test_random_inputs_run_equal(harness, tmp_path, seed):
     states = {run.port.sequencer.state}
     print(f"seed {seed}: {len(run.events)} events, ending in state {states}", flush=True)
     assert replay(harness, run, tmp_path) == len(run.outputs)
+
+
+def loaded_filter(level, pull_in):
+    filter_ = ctrl_port.LoopFilter()
+    filter_.reset()
+    filter_.rise(0, 0, 0, 0, 1, level, pull_in, 0, 0, 0, 256, 64, 64)
+    return filter_
+
+
+def sample(filter_, error, shift_up=0):
+    filter_.rise(error, 0, 1, 0, 0, 0, 0, 0, shift_up, 40 if shift_up else 0, 256, 64, 64)
+
+
+def test_load_splits_level_into_code_and_fraction():
+    filter_ = loaded_filter((150 << 3) | 5, 0)
+    assert filter_.fine == 150
+    assert filter_.residue == 5 << 7
+    assert filter_.integrator == ((150 << 3) | 5) << (ctrl_port.FRAC - 3)
+    assert filter_.level == (150 << 2) | 2
+
+
+def test_pull_in_holds_integrator_for_its_samples():
+    loaded = loaded_filter(150 << 3, 1).integrator
+    filter_ = loaded_filter(150 << 3, 1)
+    print("sampling e = +5 through the pull-in", flush=True)
+    for _ in range(ctrl_port.LoopFilter.PULL_IN_CYCLES):
+        sample(filter_, 5)
+        assert filter_.integrator == loaded
+    sample(filter_, 5)
+    assert filter_.integrator == loaded + 5 * 64 * 256
+
+    # Without a pull-in the first sample integrates, with the sign of e
+    filter_ = loaded_filter(150 << 3, 0)
+    sample(filter_, -3)
+    assert filter_.integrator == loaded - 3 * 64 * 256
+
+
+def test_band_move_ends_pull_in():
+    filter_ = loaded_filter(200 << 3, 1)
+    sample(filter_, 0, shift_up=1)
+    moved = filter_.integrator
+    assert moved == (200 - 40) << 22
+    sample(filter_, 2)
+    assert filter_.integrator > moved
+
+
+def test_table_codes_read_quarter_codes():
+    regs = ctrl_port.Regs()
+    regs.reset()
+    status = types.SimpleNamespace(valid_mask=1, failed_mask=0, entry_level=(150 << 2) | 3, entry_band=41)
+    assert regs.read((1, 0, 0, TABLE_CODES, 0), status) == (1 << 31) | (3 << 16) | (150 << 8) | 41
+    status.entry_level = (151 << 2) | 1
+    assert regs.read((1, 0, 0, TABLE_CODES, 0), status) == (1 << 31) | (1 << 16) | (151 << 8) | 41

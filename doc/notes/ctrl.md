@@ -50,7 +50,7 @@ Addresses are byte offsets. A write takes effect on the rising edge that ends it
 | 0x18 | CODES | ro | [1:0] range, [13:8] band, [23:16] fine, as driven now | |
 | 0x1C | GAIN | ro | [10:0] k in use, [23:16] band step in use | |
 | 0x20 | TABLE_INDEX | rw | [3:0] entry, 0 for N = 12 to 11 for N = 23 | 0 |
-| 0x24 | TABLE_CODES | ro | [5:0] band, [15:8] fine, [30] failed, [31] valid, of the selected entry | |
+| 0x24 | TABLE_CODES | ro | [5:0] band, [15:8] fine, [17:16] quarter codes of the stored level, [30] failed, [31] valid, of the selected entry | |
 | 0x28 | TABLE_GAIN | ro | [10:0] k, [23:16] band step, of the selected entry | |
 | 0x2C | TABLE_STATUS | ro | [11:0] valid entries, [27:16] failed entries | 0 |
 
@@ -60,9 +60,9 @@ The state codes are 0 idle, 1 manual, 2 bias wait, 3 range choice, 4 search, 5 p
 
 To start from preset codes, as the benches do, write N_REQUEST, PRESET and PRESET_GAIN, then write 2 to CONTROL. The logic sets P and S, re-aligns, loads the integrator with the preset fine code and closes the loop with the preset k. Start-up search and normalisation are skipped, and lock detection runs.
 
-To calibrate, write N_REQUEST and then 1 to CONTROL. The sequencer waits BIAS_CYCLES for the bias, chooses the coarse range, and then, for each N from 12 to 23, searches, pre-locks and normalises, storing band, fine code, k and band step in the table. It ends in lock at the requested N. The start-up case below takes 4,482 reference cycles (17.9 us).
+To calibrate, write N_REQUEST and then 1 to CONTROL. The sequencer waits BIAS_CYCLES for the bias, chooses the coarse range, and then, for each N from 12 to 23, searches, pre-locks and normalises, storing band, fine level, k and band step in the table. It ends in lock at the requested N. The start-up case below takes 4,476 reference cycles (17.9 us).
 
-A write to N_REQUEST while tracking is a hop. The codes of the N being left are written back to its entry if it is locked, the entry of the new N is loaded, the divider is re-aligned and the loop closes. An entry that was never calibrated is calibrated on the spot, and a failed entry leaves the logic in hold without lock.
+A write to N_REQUEST while tracking is a hop. The codes of the N being left are written back to its entry if it is locked, the entry of the new N is loaded, the divider is re-aligned and the loop closes. For the first 32 valid samples the integrator stays at the stored level while the proportional path removes the phase offset of the re-alignment. An entry that was never calibrated is calibrated on the spot, and a failed entry leaves the logic in hold without lock.
 
 ## Modules
 
@@ -83,6 +83,8 @@ On each rising edge with a valid sample, the filter forms s = integrator + e x k
 | ki x k, kp x k | unsigned, Q.22 and Q.16, 27 bits | | registered, exact |
 | integrator | signed, 22 fractional bits, 36 bits | | exact |
 | r | unsigned Q0.10 | 0 | fraction carried to the next code |
+| level | unsigned Q8.2, 10 bits | | integrator cut to a quarter code |
+| load level | unsigned Q8.3, 11 bits | | integer codes, or a stored level with a half quarter code added |
 
 The smallest integrator step (e = 1, k = 1/4, ki = 1/256) is 2^-10 code, and every product is kept in full, so no quantisation inside the filter limits lock.
 
@@ -90,7 +92,9 @@ The fine code is dithered by first-order error feedback. The fraction that a cod
 
 While e is saturated, kp doubles and ki rises 16 times. The gains return after 8 samples in range. After a band move in tracking they stay raised for 32 samples. Nothing else raises them. In preset tracking the first valid sample after the release (about 10 steps off in the loop benches) is an ordinary sample, so the gains stay nominal unless it saturates.
 
-The integrator is also brought out as a code with two fractional bits (`level`), from which the sequencer relearns the band step after a move.
+The integrator is also brought out as a code with two fractional bits (`level`). The sequencer stores it in the table and relearns the band step after a move from it.
+
+A load takes a level with three fractional bits. The code is its integer part, and r takes the fraction, so the mean code starts at the loaded level. A load from the table starts a pull-in. For the next PULL_IN_CYCLES (32) valid samples the integral path is off, and the integrator keeps the stored level while the proportional path removes the phase offset that the re-alignment leaves. The offset reaches about 30 steps with the model's plant. Had it been integrated, it would have moved the level by about half a code, and the integrator would have removed that with its time constant of about 64 cycles, after lock had set. A band move ends the pull-in. Loads of a preset, search or pre-lock code start no pull-in, because those codes are not known to be right.
 
 During normalisation the filter is held. It then drives the mean of its recent output, a running average over about 32 cycles kept with 10 fractional bits and dithered by first-order error feedback through the same r. Holding the integrator alone was not enough, because in lock the output dithers between two codes (see the design failures below).
 
@@ -130,6 +134,8 @@ After a move, a band step that is off by a few codes leaves a frequency error th
 | Normalise | Once locked with the code 32 codes from both rails |
 | End | Lock at the requested N only if its entry is valid, else hold |
 
+Each table entry holds the band, the fine level, k and the band step. The fine level is the integrator with two fractional bits (`level`), taken at the end of normalisation and on a hop away from a locked N. It is loaded at the middle of its quarter code, within an eighth of a code of the integrator that it came from, and starts a pull-in (see loop_filter).
+
 The band step for a move is taken from the valid entry whose band lies nearest the step being made, or from the band step in use when no entry has one.
 
 While tracking, the following rules apply:
@@ -154,7 +160,7 @@ A toggle flop on `clk_ref` is synchronised into the `clk_div` domain by two flop
 | sequencer | SYNC_CYCLES, SAMPLE_LATENCY | 2, 2 |
 | sequencer | RAIL_MARGIN, RAIL_CYCLES, PRELOCK_CYCLES | 32, 16, 1024 |
 | sequencer | TRACK_MARGIN, TRACK_COOLDOWN, RESEARCH_CYCLES | 32, 64, 16 |
-| loop_filter | CALM_CYCLES, MOVE_CYCLES | 8, 32 |
+| loop_filter | CALM_CYCLES, MOVE_CYCLES, PULL_IN_CYCLES | 8, 32, 32 |
 | lock_detect | LOCK_CYCLES, LOCK_LIMIT, WIDE_LIMIT, WIDE_CYCLES, SAT_CYCLES, BLANK_CYCLES, MOVE_BLANK_CYCLES, SETTLE_CYCLES, SETTLE_LIMIT | 32, 2, 6, 16, 4, 128, 32, 256, 20 |
 | normalise | STEP, PAIRS, PULSES, GAIN_NOMINAL | 32, 8, 8, 287 |
 | ref_watchdog | LIMIT | 8 |
@@ -200,7 +206,7 @@ The input bridges have equal thresholds (`in_low=0.35 in_high=0.35`). Between tw
 ## Verification
 
 You run the checks with these make targets:
-- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys (`synth -flatten`) maps the design to 11,517 generic cells, of which 1,063 are flops, and `ltp -noff` finds 77 cells on the deepest path.
+- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys (`synth -flatten`) maps the design to 11,812 generic cells, of which 1,093 are flops, and `ltp -noff` finds 77 cells on the deepest path.
 - `make rtl-test` runs `tests/test_rtl.py`, which compiles the testbenches and runs each case (about 55 s of CPU). The two known misses below are marked as expected failures, strictly, so a case that starts to pass is reported.
 - `make cosim-smoke` runs the ngspice smoke deck.
 - `python3 benches/ctrl.py` is the signoff command bench of seven testbench cases (drift, drift_ramp, move_residual, move_short, research_fail, ref_loss and startup). It compiles `tests/rtl/tb_ctrl.sv` in Icarus, runs each case in `SIGNOFF_DIR` or a temporary folder, and prints each case's figures as CASE_NAME, then `failures` (the failed checks of all seven) and `cpu_min`. It exits non-zero without a figure when a tool is missing, a run fails, or a case prints a figure other than exactly once or no verdict (0.5 CPU-minutes).
@@ -215,14 +221,14 @@ The testbench `tests/rtl/tb_ctrl.sv` closes the loop around a plant in SystemVer
 | gain_low | as gain_high with 0.033% and 6.2 ps (G = 0.20, k = 352) | lock after 52 cycles, peak abs(e) 2 in cycles 65 to 80 and after lock, 1 after cycle 200, no gain boost |
 | gain_high_offset | gain_high with the preset 3 codes below and 3 above the lock code | miss: lock after 160 and 177 cycles, not within 80. Peak abs(e) 9 and 12 in cycles 65 to 80. After lock, peak abs(e) 1 |
 | gain_low_offset | gain_low with the preset 3 codes below and 3 above | miss: lock after 104 and 148 cycles. Peak abs(e) 3 and 6 in cycles 65 to 80. After lock, peak abs(e) 1 |
-| startup | 4 ps step, spread 4 steps, request N = 17 | range 1 chosen, all 12 entries valid within 0.5% of N x fref, every k within 1.4% of G_nom / G, every band step within 0.7 codes, lock after 4,482 cycles |
-| hop | start-up at N = 12, then 23, 12, 18 | relock after 38, 95 and 38 cycles, with no search |
+| startup | 4 ps step, spread 4 steps, request N = 17 | range 1 chosen, all 12 entries valid within 0.5% of N x fref, every k within 0.7% of G_nom / G, every band step within 1.3 codes, lock after 4,476 cycles |
+| hop | start-up at N = 12, then 23, 12, 18 | relock after 38, 38 and 38 cycles, with no search |
 | bad_request | preset lock at N = 12 | N = 11, 24, 0, 31 and a stray upper bit refused with pslverr, nothing changed, lock held, error bit cleared by writing one |
 | drift | start-up, lock at N = 20, DCO slowed 8% over 128 us and restored | 3 band moves up and 2 down in lock, lock never dropped, peak abs(e) 4 |
 | drift_ramp | start-up, lock at N = 20, DCO 10% faster over 4,000 cycles, then held | lock lost on the ramp (steady e near -18), 2 band moves while unlocked, lock 135 cycles after the ramp, no N marked failed, no search |
 | late_release | every release 23 steps late, 4.5 ps step, start-up at N = 12 | 11 search windows started saturated and came into range, all 11 decided as the plant's frequency says, all entries valid |
 | research_retry | lock at N = 20, DCO 12% faster, then wobbled by 2% through the first pre-lock | first pre-lock failed after 1,024 cycles, a second search, lock 366 cycles later, every entry valid, no cal_fail |
-| research_fail | fastest code 5.75 GHz at band 63, fine 200; start-up and lock at N = 23, then the DCO 4% slower over 2,000 cycles | lock lost on the ramp, the code at 255 in band 63, two searches both failed, cal_fail with N = 23, only N = 23 marked failed, held without lock at the last locked codes (band 63, fine 204) for 500 cycles, lock at N = 21 after 38 cycles |
+| research_fail | fastest code 5.75 GHz at band 63, fine 200; start-up and lock at N = 23, then the DCO 4% slower over 2,000 cycles | lock lost on the ramp, the code at 255 in band 63, two searches both failed, cal_fail with N = 23, only N = 23 marked failed, held without lock at the last locked codes (band 63, fine 203) for 500 cycles, lock at N = 21 after 38 cycles |
 | move_residual | preset lock at N = 20, band 42, fine 219, the DCO slowed 0.002 codes a cycle until the band moves up (true step 68 codes); the stored step 16, 8 and 3 codes short and long, at 5 ps (G = 0.26) and 3.7 ps (G = 0.35) | one move each, lock held in all 12 runs, peak abs(e) 24, 32 samples with abs(e) at most 2 within 194 cycles of the move |
 | move_short | as move_residual at N = 23, band 61, fine LSB 0.025% (true step 162 codes); stored steps of 112, 40 and 202 at G = 0.26, 0.45 and 0.20 | exactly one move in 1,500 cycles in each run, settled within 224 cycles |
 | ref_loss | preset lock at N = 12, reference stopped for 1 us | lock cleared 38 ns after the reference stopped, sticky loss set, relock 163 cycles after it returned |
@@ -241,6 +247,32 @@ The start-up case was also run by hand with TDC steps of 3, 3.5, 6 and 9 ps (G f
 
 A copy of the logic with the sign of e inverted in the loop filter fails preset_lock, gain_high and hop. The filter with a rounded code in place of the dither fails gain_high (peak abs(e) 4 after lock) and gain_low (3).
 
+### Hops from a stored level
+
+Before the table kept the integrator's level, an entry held the fine code of a single edge, which dithers between two codes, and the integrator integrated the re-alignment's phase offset while the proportional path removed it. Both left the level up to about half a code off after a hop, so the lock flag set while the phase still crept and abs(e) could reach 3 in lock. The table below compares the logic before and after the stored level and the pull-in, on the same plants and seeds. Each figure comes from an RTL simulation in Icarus, the logic bench around the model's plant (`signoff sim signoff/sustileclock.toml logic --corner tt -j 1`) or the testbench's own plant (`tests/rtl/tb_ctrl.sv`). No circuit was simulated.
+
+| Run | Relock cycles before | Relock cycles after | Peak abs(e), 50 cycles after lock, before | After |
+|---|---|---|---|---|
+| logic bench, hops (24 hops) | 37 to 138 | 37 to 68 | 3 (N = 16, a failed check) | 2 |
+| logic bench, hops_random (24 hops) | 37 to 129 | 37 to 68 | 2 | 1 |
+| testbench, hop (to 23, 12, 18) | 38, 95, 38 | 38, 38, 38 | 1 | 1 |
+| port test, hops (to 23, 12, 18, 18, 13) | at most 71 | 36 each (the repeated 18 is no hop) | | |
+
+Relock cycles of each hop in the logic bench's hops case:
+
+| N | 23 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 22 | 21 | 20 | 19 | 18 | 17 | 16 | 15 | 14 | 13 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| before | 37 | 53 | 106 | 57 | 46 | 57 | 39 | 46 | 58 | 57 | 56 | 44 | 37 | 62 | 40 | 37 | 37 | 59 | 120 | 37 | 54 | 106 | 138 | 119 |
+| after | 37 | 62 | 62 | 53 | 47 | 59 | 39 | 55 | 66 | 65 | 65 | 50 | 37 | 66 | 42 | 37 | 37 | 65 | 65 | 37 | 54 | 61 | 68 | 62 |
+| peak before | 1 | 2 | 1 | 1 | 2 | 3 | 1 | 2 | 2 | 2 | 2 | 1 | 1 | 2 | 1 | 1 | 1 | 2 | 1 | 1 | 1 | 1 | 1 | 1 |
+| peak after | 2 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 1 | 0 | 0 | 1 | 0 | 1 | 1 | 1 |
+
+In a run of the same hop sequence on the port and the model's plant (`pll.simulate`, 400 cycles a hop), the long relocks followed first samples of -23 to -29 steps. A hop with a small first sample takes 37 cycles either way, and one with a first sample near -10 takes a few cycles longer than before, because the integrator no longer helps the pull-in. The logic bench went from 1 failure to none. Its other figures stayed within a few cycles or codes of their earlier values, and the ctrl bench gave the same figures as before, except the start-up rail margin (65 codes against 64) and the held fine code of research_fail (203 against 204, equal to its last locked code in both runs).
+
+With the stored level alone (no pull-in), the hops case passed, but a hop of hops_random to N = 21 reached abs(e) 3 after lock, and relocks still took up to 138 cycles. A study with the port and the model's plant over four more random hop sequences gave the same with a pull-in of 32, 48, 64 or 96 samples (relocks at most 72 cycles, peak abs(e) 2), against up to 139 cycles and a peak of 3 without it. It was run by hand and is not part of a test.
+
+The pull-in does not help a preset code that is off, so gain_high_offset and gain_low_offset are still misses with the figures listed above.
+
 ### Band moves with a wrong band step
 
 Three cases of a separate cycle model (G = 0.28, an 8-cycle blank and no raised gains after a move) were run on the RTL in the testbench.
@@ -249,7 +281,7 @@ A band step a few codes off was predicted to drop lock after the move, at 3 code
 
 A band step 40 to 50 codes short was predicted to make the band move back and forth (20 moves in 1,500 cycles). On the RTL (move_short) it does not. With a true step of 162 codes, stored steps from 40 to 202 each gave exactly one move, at G = 0.20, 0.26 and 0.45 (a sweep of 30 runs by hand, before and after the wider rule), settling in 48 to 297 cycles. The move lands the code clear of both margins, and when lock drops the re-alignment clears the phase error, so the pull-in does not overshoot into a margin. Holding further moves until lock returns was tried on a copy of the logic. It gave the same one move here, but with the DCO 10% faster over 1,600 cycles it let the code reach its rail and started a search, where the logic as built made 2 moves and relocked 178 cycles after the ramp. It was not kept.
 
-A re-search whose retry also fails left the DCO on its last trial codes (research_fail held band 63, fine 255 against the last locked fine code 204, and the failed-retry port case held band 49, fine 154 against band 53, fine 129). The logic now returns to the last locked codes, and both cases check it.
+A re-search whose retry also fails left the DCO on its last trial codes (research_fail held band 63, fine 255 against the last locked fine code 204 at the time, and the failed-retry port case held band 49, fine 154 against band 53, fine 129). The logic now returns to the last locked codes, and both cases check it.
 
 Calibration that would leave a code inside the 32-code margin cannot end, because normalisation starts only when the code is 32 codes from both rails, and the start-up case stores every code at least 64 codes from either rail.
 
@@ -269,17 +301,19 @@ Each call returns the outputs just after its edge, with the call's bus still app
 
 | Case | Events | Plant and run |
 |---|---|---|
-| start-up | 8,900 | start-up, lock at N = 12 after 4,440 cycles, 12 entries valid, k 269 to 275 |
-| hops | 9,554 | start-up, then N = 23, 12, 18, 18, 13, each relocked within 71 cycles |
+| start-up | 8,932 | start-up, lock at N = 12 after 4,456 cycles, 12 entries valid, k 269 to 275 |
+| hops | 9,422 | start-up, then N = 23, 12, 18, 18, 13, each relocked within 36 cycles |
 | band moves | 49,016 | lock at N = 20, DCO 10% faster over 4,000 cycles (2 moves while unlocked, lock 135 cycles after the ramp), then 8% slower over 16,000 cycles (2 moves in lock) |
-| re-search and retry | 14,748 | DCO 12% faster in lock at N = 20, first pre-lock spoilt by a 2% wobble, second search locks |
-| failed retry | 16,778 | as above with the wobble through both pre-locks, N = 20 marked failed with cal_fail, hold at the last locked codes |
-| late release | 9,464 | every release 23 steps late at a 4.5 ps step, start-up at N = 15 |
+| re-search and retry | 14,696 | DCO 12% faster in lock at N = 20, first pre-lock spoilt by a 2% wobble, second search locks |
+| failed retry | 16,718 | as above with the wobble through both pre-locks, N = 20 marked failed with cal_fail, hold at the last locked codes |
+| late release | 9,218 | every release 23 steps late at a 4.5 ps step, start-up at N = 15 |
 | registers | 1,116 | preset tracking, refused writes, every address read, sticky bits, gains changed in lock, manual mode, idle |
 | reference loss | 789 | 200 divider edges without the reference, relock 46 cycles after it returns |
-| random inputs, three seeds | 54,783 to 61,486 each | start-up, then 30,000 steps of the closed loop with bubbles, random register writes and reads (commands, N requests, gains, presets, unmapped addresses), DCO steps of up to 10%, reference gaps and resets; every state was visited |
+| random inputs, three seeds | 54,819 to 61,511 each | start-up, then 30,000 steps of the closed loop with bubbles, random register writes and reads (commands, N requests, gains, presets, unmapped addresses), DCO steps of up to 10%, reference gaps and resets; every state was visited |
 
 The replay does not cover every path. Copies of the port with the tracking margin at 16 codes, with every saturated sample deciding the search, or with the relearned step rounded differently each failed a case. A copy that never cleared the retry flag failed only the test's own check of the search count, and one that did not spoil a normalisation on an invalid sample still ran equal. That flag only shows when a normalisation that the sequencer still waits for sees an invalid sample, which no case produces.
+
+Four short tests run on the port alone. They check that a load splits a level into the code and the carried fraction, that the integrator keeps its level through the 32 samples of a pull-in and integrates e with its sign after them or without a pull-in, that a band move ends the pull-in, and that TABLE_CODES returns the quarter codes in [17:16].
 
 ## Design failures
 
@@ -302,6 +336,7 @@ The replay does not cover every path. Copies of the port with the tracking margi
 | After a band move in lock with the band step 16 codes long at G = 0.35, lock dropped 49 cycles after the move while the loop was removing the residual (peak abs(e) 20) | The wide rule (16 samples past 6) rearmed 32 cycles after the move, before the residual was gone | Count only samples past 20 or saturated until the lock window holds again, for at most 256 cycles (case move_residual) |
 | When a re-search of a valid entry and its retry both failed, the DCO stayed on the last trial codes, 4 bands from the lock point in the failed-retry port case | Hold kept whatever codes pre-lock had reached | Load the last locked codes on giving up (case research_fail) |
 | In the port test, k read 1024 with cal_fail and the band step 0 at every N, so tracking moves never ran, while the port still matched the RTL at every edge | The test's plant gave the TDC word for the codes of a rising edge one call early, but the divider edge that those codes place is captured a cycle later | Delay the word by one call, and check k, the band steps and the count of tracking moves in the test |
+| In the logic bench, abs(e) reached 3 about 10 cycles after lock set, after the first hop into N = 16, and relocks took up to 138 cycles | An entry kept the fine code of one edge, up to a code from the mean, and the integrator integrated the re-alignment's phase offset (first samples down to -29 steps on the model's plant), which moved it by about half a code. The integrator removes such an error with a time constant of about 64 cycles, after lock has set | Store the integrator with two fractional bits, load it at the middle of its quarter code, and keep it there for 32 samples while the proportional path pulls the phase in (hops and hops_random of the logic bench) |
 
 ## Limitations
 
