@@ -105,27 +105,26 @@ tracking harder than operation does.
 
 ## Results
 
-From `signoff sim signoff/sustileclock.toml logic --corner tt` on commit 7934097 (the RTL with the band
-moves in tracking and the port of the control logic), model plant, Icarus 13, cocotb 2.1.0. The whole run
-took 1.33 CPU-minutes for 14 cases and about 171,000 reference periods. The port was compared with the RTL
-in 171,207 of them and differed in none (`port_mismatches = 0`), so `failures = 1`, the failed check of the
-hops case.
+From `signoff sim signoff/sustileclock.toml logic --corner tt` on commit 7e8a5ed (the RTL with the band
+moves in tracking, the stored integrator level and the port of the control logic), model plant, Icarus 13,
+cocotb 2.1.0. The whole run took 1.70 CPU-minutes for 14 cases. The port was compared with the RTL in every
+reference period and differed in none (`port_mismatches = 0`), and `failures = 0`.
 
 | Case | Result | Figures |
 |---|---|---|
-| startup | pass, 780 checks | lock after at most 4,472 cycles, k error at most 3.9% against G_nom / G with the mean stage delay of taps 10 to 30, band step at most 2.3 codes off, stored codes at least 52 codes from a rail, peak abs(e) 1 |
-| hops | fail, 1 of 76 checks | relock at most 138 cycles, no search; after the first hop into N = 16 abs(e) reached 3 in lock |
-| hops_random | pass, 76 checks | relock at most 129 cycles, peak abs(e) 2, no search |
+| startup | pass, 780 checks | lock after at most 4,450 cycles, k error at most 3.4% against G_nom / G with the mean stage delay of taps 10 to 30, band step at most 2.1 codes off, stored codes at least 53 codes from a rail, peak abs(e) 1 |
+| hops | pass, 76 checks | relock at most 68 cycles, peak abs(e) 2, no search |
+| hops_random | pass, 76 checks | relock at most 68 cycles, peak abs(e) 1, no search |
 | ref_loss | pass, 6 checks | lock cleared 38.1 ns after the last falling edge, no rise, relock 197 cycles after the return |
 | temperature_ramp | pass, 7 checks | no lock drop, peak abs(e) 3, one band move |
 | supply_ramp | pass, 7 checks | no lock drop, peak abs(e) 5, seven band moves |
-| drift | pass, 7 checks | two lock drops during the ramp, lock back 127 cycles after its end, three band moves, no entry failed |
+| drift | pass, 7 checks | two lock drops during the ramp, lock back 129 cycles after its end, no entry failed |
 | unreachable_high | pass, 60 checks | only N = 23 failed, lock at N = 20 and 21, hold without lock at N = 23 |
 | unreachable_low | pass, 59 checks | start-up ended in hold after 4,042 cycles |
 | band_gap | pass, 17 checks | N = 15 inside the gap, failed |
 | late_release | pass, 64 checks | 50 of 135 first samples saturated, no band move in pre-lock |
 | manual | pass, 7 checks | plant at 2.602 GHz on the manual codes |
-| register_writes | pass, 23 checks | lock at 17 after 60 cycles |
+| register_writes | pass, 23 checks | lock at 17 after 16 cycles |
 | reset_in_search | pass, 67 checks | lock 4,399 cycles after the second start-up |
 
 On the RTL before the band moves in tracking (commit 38d3698), the drift case failed as the review of
@@ -144,7 +143,7 @@ copy of commit 2c2b830 and run there with `python3 benches/logic.py` (4.83 CPU-m
 
 | Failure | Cause | Fix |
 |---|---|---|
-| abs(e) reached 3 in lock after the first hop into N = 16 (hops case) | The stored fine code is an integer and the DCO needed about 0.4 code more, which the proportional path holds as 1 to 2 steps of error until the integrator removes it with its time constant of about 64 cycles. The lock flag sets on 32 samples within 2 steps while that error is still there | Open, listed as a failed check |
+| abs(e) reached 3 in lock after the first hop into N = 16 (hops case) | The stored fine code is an integer and the DCO needed about 0.4 code more, which the proportional path holds as 1 to 2 steps of error until the integrator removes it with its time constant of about 64 cycles. The lock flag sets on 32 samples within 2 steps while that error is still there | The table stores the integrator with two fractional bits, and a hop holds the integrator for 32 samples while the proportional path removes the re-alignment offset (logic bench failures 0 on commit 7e8a5ed) |
 
 ## Limitations
 
