@@ -21,6 +21,11 @@ LOAD_NMOS_FINS = 26
 LOAD_PMOS_FINS = 18
 
 
+def junctions(fins):
+    return (f"asej={{{fins}*fin_area}} adej={{{fins}*fin_area}} "
+            f"psej={{{fins}*fin_perimeter}} pdej={{{fins}*fin_perimeter}}")
+
+
 def phases(frequencies):
     """Clock segments and mc levels: at each frequency, PERIODS outputs with mc low, then with mc high."""
     segments = []
@@ -64,8 +69,8 @@ xsy 0 vdd syncsource sync INVx1_ASAP7_75t_R
 
 * device under test, loaded by the counters' clock inputs
 xdut clk mc sync q vdd 0 prescaler45
-nload1 0 q 0 0 nmos_rvt l=20n nfin={LOAD_NMOS_FINS}
-nload2 vdd q vdd vdd pmos_rvt l=20n nfin={LOAD_PMOS_FINS}
+nload1 0 q 0 0 nmos_rvt l=20n nfin={LOAD_NMOS_FINS} {junctions(LOAD_NMOS_FINS)}
+nload2 vdd q vdd vdd pmos_rvt l=20n nfin={LOAD_PMOS_FINS} {junctions(LOAD_PMOS_FINS)}
 cload q 0 {{4*cwire}}
 
 * control
