@@ -178,11 +178,12 @@ def realign_codes(lags, transfer):
 
 
 def measure_segment(segment, clock, divided, reference):
-    """Mean ratio over the output periods after the first div edge, and that edge's offset."""
+    """Clock edges in the output period farthest from N after the first div edge, and that edge's offset."""
     first = first_after(divided, segment.release)
-    ratio, count = common.mean_ratio(clock, divided, first - 1e-12, segment.end)
-    if count < segment.periods:
-        raise common.BenchError(f"N = {segment.divisor}: {count} output periods, not {segment.periods}")
+    counts = common.period_counts(clock, divided, first - 1e-12, segment.end)
+    if counts.size < segment.periods:
+        raise common.BenchError(f"N = {segment.divisor}: {counts.size} output periods, not {segment.periods}")
+    ratio = common.worst_count(counts, segment.divisor)
     offset = None
     if reference is not None:
         released_by = reference[np.argmin(np.abs(reference - segment.reference))]
@@ -285,8 +286,8 @@ def main():
         results, modulus, _ = simulate(corner, f"seed{seed}", netlist, cases_for(seed, corner["name"]))
         settle.append(modulus)
         for segment, ratio, offset in results:
-            error = abs(ratio - segment.divisor) / segment.divisor
-            line = f"seed {seed} N = {segment.divisor} at {segment.frequency / 1e9:.3f} GHz: ratio {ratio:.4f}"
+            error = abs(ratio - segment.divisor)
+            line = f"seed {seed} N = {segment.divisor} at {segment.frequency / 1e9:.3f} GHz: worst period {ratio} clocks"
             if segment.frequency == FAST_INPUT:
                 fast_errors.append(error)
             else:
@@ -312,7 +313,7 @@ def main():
         print(f"seed {seed} N = {divisor}: first TDC code {code:+d}", flush=True)
 
     for divisor in sorted(ratios):
-        print(f"ratio_n{divisor} = {ratios[divisor]:.6g}")
+        print(f"ratio_n{divisor} = {ratios[divisor]}")
         print(f"realign_ps_n{divisor} = {lags[divisor] * 1e12:.4g}")
         print(f"realign_steps_n{divisor} = {codes[divisor]}")
     print(f"realign_steps = {common.worst_magnitude(list(codes.values())):.4g}")

@@ -146,14 +146,21 @@ def check_finished(time, stop):
         raise BenchError(f"run stopped at {reached:.4g} s of {stop:.4g} s")
 
 
-def mean_ratio(input_edges, output_edges, start, stop):
-    """Input edges per output period, averaged over the output periods inside [start, stop]."""
+def period_counts(input_edges, output_edges, start, stop):
+    """Input edges in each output period whose both edges lie inside [start, stop]."""
     output_edges = np.asarray(output_edges, dtype=float)
     inside = output_edges[(output_edges >= start) & (output_edges <= stop)]
     if inside.size < 2:
         raise BenchError(f"fewer than two output edges between {start:.4g} and {stop:.4g} s")
-    counts = waves.ratio(input_edges, inside)
-    return float(np.mean(counts)), counts.size
+    return waves.ratio(input_edges, inside)
+
+
+def worst_count(counts, target):
+    """The per-period count farthest from target; a single bad period is never averaged away."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise BenchError("no output period to count")
+    return int(counts[int(np.argmax(np.abs(counts - target)))])
 
 
 def worst_by_distance(values, target):

@@ -85,7 +85,8 @@ wrdata prescaler.dat {" ".join(f"v({name})" for name in VECTORS)}
 
 
 def measure(path, vdd, windows, stop, strict=True):
-    """Mean input edges per output period in each window, as (frequency, expected, measured).
+    """Input edges per output period in each window, the period farthest from the ratio, as (frequency, expected,
+    measured).
 
     With strict off, a window with too few output periods reads as nan, a miss, instead of failing the run."""
     time, columns = ngspice.read_wrdata(path, VECTORS)
@@ -96,9 +97,10 @@ def measure(path, vdd, windows, stop, strict=True):
     for frequency, ratio, _, start, end in windows:
         settled = start + SETTLE_PERIODS * ratio / frequency
         try:
-            value, count = common.mean_ratio(clock, output, settled, end)
-            if count < PERIODS - 2:
-                raise common.BenchError(f"only {count} output periods at {frequency / 1e9:.2f} GHz")
+            counts = common.period_counts(clock, output, settled, end)
+            if counts.size < PERIODS - 2:
+                raise common.BenchError(f"only {counts.size} output periods at {frequency / 1e9:.2f} GHz")
+            value = common.worst_count(counts, ratio)
         except common.BenchError:
             if strict:
                 raise

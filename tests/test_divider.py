@@ -100,7 +100,17 @@ def test_measure_segment_sees_a_wrong_count():
     clock, divided = ideal_divider(20, 20 * 250e6, segment.reference, 0.0, 2, segment.end + 1e-9)
     divided[2:] -= 2 / (20 * 250e6)
     ratio, _, _ = divider.measure_segment(segment, clock, divided, None)
-    assert ratio == pytest.approx(19.0)
+    assert ratio == 18
+
+
+def test_measure_segment_holds_one_long_period_in_either_place():
+    segment = divider.Segment(20, 20 * 250e6, 3, 0.3e-9)
+    for late in (1, 2):
+        clock, divided = ideal_divider(20, 20 * 250e6, segment.reference, 0.0, 3, segment.end + 1e-9)
+        divided[late:] += 1 / (20 * 250e6)
+        divided[late + 1:] -= 1 / (20 * 250e6)
+        ratio, _, _ = divider.measure_segment(segment, clock, divided, None)
+        assert ratio in (19, 21)
 
 
 def test_measure_segment_offset_sign_when_early():

@@ -15,31 +15,40 @@ def divided_waves(frequency, ratio, stop, points_per_period=40):
     return time, clock, output
 
 
-def test_mean_ratio_of_divide_by_five():
+def test_period_counts_of_divide_by_five():
     time, clock, output = divided_waves(6.9e9, 5, 10e-9)
     rises = common.waves.crossings(time, clock, 0.35)
     outs = common.waves.crossings(time, output, 0.35)
-    value, count = common.mean_ratio(rises, outs, 1e-9, 9e-9)
-    assert value == pytest.approx(5.0)
-    assert count >= 8
+    counts = common.period_counts(rises, outs, 1e-9, 9e-9)
+    assert counts.size >= 8
+    assert set(counts.tolist()) == {5}
 
 
-def test_mean_ratio_tells_four_from_five():
+def test_period_counts_tell_four_from_five():
     time, clock, output = divided_waves(6.9e9, 4, 10e-9)
     rises = common.waves.crossings(time, clock, 0.35)
     outs = common.waves.crossings(time, output, 0.35)
-    assert common.mean_ratio(rises, outs, 1e-9, 9e-9)[0] == pytest.approx(4.0)
+    assert common.worst_count(common.period_counts(rises, outs, 1e-9, 9e-9), 4) == 4
 
 
-def test_mean_ratio_with_a_missed_edge():
+def test_worst_count_sees_alternating_three_and_five():
+    # a mean of these periods reads exactly 4
     rises = np.arange(100) * 1e-10
-    outs = np.array([0, 4, 8, 13, 17]) * 1e-10
-    assert common.mean_ratio(rises, outs, 0.0, 2e-9)[0] == pytest.approx(17 / 4)
+    outs = np.array([0, 3, 8, 11, 16]) * 1e-10
+    counts = common.period_counts(rises, outs, 0.0, 2e-9)
+    assert counts.tolist() == [3, 5, 3, 5]
+    assert common.worst_count(counts, 4) in (3, 5)
+    assert common.worst_count([4, 4, 6, 4], 4) == 6
+    assert common.worst_count([6, 4, 4, 4], 4) == 6
+    assert common.worst_count([5, 5, 3], 5) == 3
+    assert common.worst_count([3, 5, 5], 5) == 3
 
 
-def test_mean_ratio_needs_two_output_edges():
+def test_period_counts_need_two_output_edges():
     with pytest.raises(common.BenchError):
-        common.mean_ratio(np.arange(50) * 1e-10, np.array([1e-9]), 0.0, 5e-9)
+        common.period_counts(np.arange(50) * 1e-10, np.array([1e-9]), 0.0, 5e-9)
+    with pytest.raises(common.BenchError):
+        common.worst_count([], 4)
 
 
 def test_worst_by_distance_in_both_orders():
@@ -98,6 +107,23 @@ def test_measure_reads_a_prescaler_run(tmp_path):
     write_wrdata(tmp_path / "p.dat", time, [clock, output, zeros, zeros])
     results = prescaler.measure(tmp_path / "p.dat", 0.665, windows, stop)
     assert [round(value, 3) for _, _, value in results] == [4.0, 5.0]
+
+
+def test_measure_holds_the_worst_period(tmp_path):
+    frequency = 6.9e9
+    segments, windows = prescaler.phases([frequency])
+    stop = windows[-1][4] + 0.2e-9
+    time = np.linspace(0.0, stop, 40000)
+    phase = time * frequency
+    clock = np.where(phase % 1.0 < 0.5, 0.665, 0.0)
+    # periods of 3 and 5 clocks in turn, a mean of 4, in both windows
+    output = np.where(np.isin(np.floor(phase).astype(int) % 8, [0, 3]), 0.665, 0.0)
+    zeros = np.zeros_like(time)
+    write_wrdata(tmp_path / "p.dat", time, [clock, output, zeros, zeros])
+    results = prescaler.measure(tmp_path / "p.dat", 0.665, windows, stop)
+    assert results[0][2] in (3, 5)
+    assert results[1][2] == 3
+    assert prescaler.fmax(results) is None
 
 
 def test_measure_fails_on_a_short_run(tmp_path):
