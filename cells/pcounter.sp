@@ -28,11 +28,28 @@ Nps7 ps3 xs2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} p
 Nps8 ys2 clk ps3 vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: as Nps2
 Nps9 ps4 clk vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: hn rise starts the release, half a period to reach the prescaler
 Nps10 hn ys2 ps4 vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: as Nps9
-Nns8 hn ys2 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: hn drives an inverter and the syncd gate
+Nns8 hn ys2 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: hn drives the h inverter
 
 * hold request for the counters
 Nph1 h hn vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: h reaches the load select and the reload gate
 Nnh1 h hn vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: as Nph1
+
+* synchroniser stage 3, next falling clk edge: h3n <= not h
+Nps11 xs3 h vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: as Nps1
+Nns9 xs3 clk ns3 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: as Nns1
+Nns10 ns3 h vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: as Nns1
+Nns11 ys3 clk vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: as Nns3
+Nps12 ps5 xs3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: as Nps2
+Nps13 ys3 clk ps5 vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: as Nps2
+Nps14 ps6 clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: output stack
+Nps15 h3n ys3 ps6 vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: h3n rise ends the forced edge, half a period to reach the prescaler
+Nns12 h3n ys3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: h3n falls only at the start of a hold
+
+* prescaler force for one clk period after h falls: syncd = not h and h3
+Npf1 pf1 h vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: two-high stack, the rise has half a period
+Npf2 syncd h3n pf1 vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: as Npf1
+Nnf1 syncd h vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: falls at the start of a hold, no timing
+Nnf2 syncd h3n vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: ends the force within half a period
 
 * load select: load = (state 100) or h
 Nnl1 loadn j0 nl1 vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: two-high stack, decode has most of a q period
@@ -108,23 +125,6 @@ Nnd5 nd2 yd vss vss nmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} ps
 Npo1 div divn vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: sharp edge into the TDC input, a few fF
 Nno1 div divn vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: as Npo1
 
-* hold request seen by a q edge: hqn <= not h
-Npe1 pe1 h vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: h is static for many q periods
-Npe2 xe q pe1 vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: as Npe1
-Nne1 xe h vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: as Npe1
-Npe3 ye q vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: precharge has half a q period
-Nne2 ye xe ne1 vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: evaluation stack
-Nne3 ne1 q vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: as Nne2
-Npe4 hqn ye vdd vdd pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: hqn must reach the syncd gate within two clk periods
-Nne4 hqn q ne2 vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: clock switch next to the output, so the held node does not see its swing
-Nne5 ne2 ye vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: as Nne4
-
-* prescaler hold: syncd = h and hq, so the prescaler stops only after a q edge has loaded the counters
-Npf1 pf1 hn vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: two-high stack
-Npf2 syncd hqn pf1 vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: as Npf1
-Nnf1 syncd hn vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: release edge into the prescaler
-Nnf2 syncd hqn vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: the hq path has two clk periods
-
 * wire load
 Cw1 p2n vss {cwire}
 Cw2 p1n vss {cwire}
@@ -178,12 +178,12 @@ Cw49 pc1 vss {cwire}
 Cw50 pd1 vss {cwire}
 Cw51 nd1 vss {cwire}
 Cw52 nd2 vss {cwire}
-Cw53 pf1 vss {cwire}
-Cw54 xe vss {cwire}
-Cw55 ye vss {cwire}
-Cw56 hqn vss {cwire}
-Cw57 pe1 vss {cwire}
-Cw58 ne1 vss {cwire}
-Cw59 ne2 vss {cwire}
+Cw53 xs3 vss {cwire}
+Cw54 ys3 vss {cwire}
+Cw55 h3n vss {cwire}
+Cw56 ns3 vss {cwire}
+Cw57 ps5 vss {cwire}
+Cw58 ps6 vss {cwire}
+Cw59 pf1 vss {cwire}
 
 .ends pcounter

@@ -18,9 +18,8 @@ VDD = 0.735
 TEMP = 125
 LONG_HOLD = 40e-9
 
-# q-clocked nodes that hold the counter state while the prescaler is frozen
-HELD_NODES = ["xpct.j0", "xpct.j1n", "xpct.j2", "xpct.divn", "xswa.sc0", "xswa.sc1",
-              "xpct.hqn", "xpct.ya", "xpct.yb", "xpct.yc", "xpct.yd", "xpct.ye", "xswa.y0", "xswa.y1"]
+# counter outputs, reloaded with the same state on every q edge of a hold
+HELD_NODES = ["xpct.j0", "xpct.j1n", "xpct.j2", "xpct.divn", "xswa.sc0", "xswa.sc1"]
 
 
 def corner(workdir):

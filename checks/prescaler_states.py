@@ -17,13 +17,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 FREQUENCY = 6.9e9
 CYCLES = 16
 FREE_LIMIT = 4
-HOLD_LIMIT = 7
+HOLD_LIMIT = 1
 VDD = 0.7
 
 # legal state sequences as (a, b, c)
 CYCLE4 = [(1, 0, 0), (1, 1, 0), (0, 1, 1), (0, 0, 1)]
 CYCLE5 = [(1, 0, 0), (1, 1, 0), (0, 1, 1), (0, 0, 1), (0, 0, 0)]
-HELD = (0, 1, 1)
+FORCED = (0, 0, 1)
 
 
 def deck(state, mc, sync, stop):
@@ -94,8 +94,9 @@ def cycles_to_legal(states, legal):
 
 
 def cycles_to_hold(states):
+    """Clock cycles until the states stay in the forced state; None if they never do."""
     for start in range(len(states) - 2):
-        if all(state == HELD for state in states[start:]):
+        if all(state == FORCED for state in states[start:]):
             return start
     return None
 

@@ -155,11 +155,37 @@ def test_modulus_settle_without_mc_fall_fails():
 
 def test_cases_cover_every_n_on_seed_one():
     cases = divider.cases_for(1, "tt")
-    assert sorted(case[0] for case in cases) == list(range(12, 24))
+    assert sorted(case[0] for case in cases if len(case) == 3) == list(range(12, 24))
+    assert [case for case in cases if len(case) > 3] == [(12, 3e9, 1, divider.HOLD_PERIODS, divider.LATE_SHIFT)]
     slow = divider.cases_for(1, "slow")
     assert [case for case in slow if case[1] == divider.FAST_INPUT] == [(12, 6.9e9, 1), (23, 6.9e9, 1)]
     assert divider.cases_for(3, "slow") == [(23, divider.FAST_INPUT, 1)]
     assert divider.cases_for(3, "fast") == [(23, 23 * divider.REFERENCE, 1)]
+
+
+def test_extended_code_counts_past_the_chain():
+    delays = uniform_delays()
+    step = 5e-12
+    # 13 ones at 50 ps, as tdc_code reads it
+    assert divider.extended_code(50e-12, 40e-12, delays, step) == divider.tdc_code(50e-12, 40e-12, delays)
+    last = delays[-1]
+    assert divider.extended_code(last - 40e-12 + 11e-12, 40e-12, delays, step) == 22
+    assert divider.extended_code(last - 40e-12 + 4e-12, 40e-12, delays, step) == 20
+    assert divider.extended_code(-(last - 40e-12 + 11e-12), 40e-12, delays, step) == -62
+    with pytest.raises(common.BenchError):
+        divider.extended_code(50e-12, 40e-12, delays, 0.0)
+
+
+def test_window_codes_span_one_period():
+    delays = uniform_delays()
+    transfer = {"offset": 40e-12, "delays": delays, "step": 5e-12}
+    early, late = divider.window_codes(80e-12, 12, transfer)
+    # one period at 3 GHz is 333 ps, so the ends lie 166.7 ps either side
+    assert late == 20 + int(np.floor((80e-12 + 166.667e-12 + 40e-12 - delays[-1]) / 5e-12))
+    assert early == divider.tdc_code(80e-12 - 166.667e-12, 40e-12, delays)
+    assert early < 0 < late
+    assert divider.saturated(late) and not divider.saturated(divider.tdc_code(80e-12, 40e-12, delays))
+    assert divider.saturated(-60) and divider.saturated(20) and not divider.saturated(19)
 
 
 def test_worst_magnitude_keeps_sign_in_both_orders():
@@ -263,7 +289,7 @@ def fake_parts(stall_after):
     """A run_part that finishes every case except when a stall is planned after so many cases of a part."""
     calls = []
 
-    def run_part(corner, name, netlist, cases, setting, extra=()):
+    def run_part(corner, name, netlist, cases, setting, extra=(), initial=None):
         calls.append((name, [case[0] for case in cases], setting))
         keep = stall_after.pop(0) if stall_after else len(cases)
         stalled = keep < len(cases)
@@ -403,3 +429,42 @@ def test_run_part_keeps_the_segments_finished_before_a_stall(monkeypatch, tmp_pa
     assert results[0][1] == pytest.approx(12.0)
     assert results[0][2] == pytest.approx(55e-12, abs=1e-12)
     assert settle == pytest.approx(25e-12, abs=2e-12)
+
+
+def test_powerup_levels_with_q_low():
+    levels = divider.powerup_levels("forcing", 23)
+    assert (levels["xpct.s1"], levels["xpct.hn"], levels["xpct.h"], levels["xpct.h3n"]) == (1, 1, 0, 0)
+    assert (levels["xpre.a"], levels["xpre.bn"], levels["xpre.b"], levels["xpre.c"], levels["q"]) == (0, 1, 0, 1, 0)
+    # counters hold their outputs with the second stages precharged
+    assert (levels["xpct.j0"], levels["xpct.ya"], levels["xpct.na4"]) == (1, 1, 0)
+    assert "xpct.xa" not in levels
+    # S = 3 starts the swallow count at 0
+    assert (levels["xswa.sc1"], levels["xswa.sc0"], levels["xswa.sc1n"]) == (0, 0, 1)
+
+
+def test_powerup_levels_with_q_high():
+    levels = divider.powerup_levels("synchronised", 12)
+    assert (levels["xpct.hn"], levels["xpct.h"], levels["xpct.h3n"], levels["xpct.ys3"]) == (0, 1, 0, 1)
+    assert levels["q"] == 1
+    assert (levels["xpct.j0"], levels["xpct.ya"], levels["xpct.xa"], levels["xpct.na4"]) == (1, 0, 1, 1)
+    assert (levels["xpct.j1n"], levels["xpct.yb"]) == (0, 1)
+    # S = 0 starts the swallow count at 3
+    assert (levels["xswa.sc1"], levels["xswa.sc0"]) == (1, 1)
+
+
+def test_powerup_levels_reject_an_unknown_state():
+    with pytest.raises(common.BenchError):
+        divider.powerup_levels("nowhere", 12)
+    with pytest.raises(common.BenchError):
+        divider.powerup_levels("forcing", 24)
+
+
+def test_initial_conditions_lines():
+    text = divider.initial_conditions({"xpct.hn": 1, "q": 0, "xpre.a": 1}, 0.7, per_line=2)
+    lines = text.split("\n")
+    assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
+    assert "v(xpct.hn)=0.7" in text and "v(q)=0" in text
+    with pytest.raises(common.BenchError):
+        divider.initial_conditions({}, 0.7)
+    with pytest.raises(common.BenchError):
+        divider.initial_conditions({"q": 2}, 0.7)

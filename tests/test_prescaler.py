@@ -163,7 +163,8 @@ def test_cycles_to_legal_rejects_the_wrong_modulus():
 def test_cycles_to_hold():
     import prescaler_states as states
 
-    assert states.cycles_to_hold([(1, 0, 0), (1, 1, 0), (0, 1, 1), (0, 1, 1), (0, 1, 1)]) == 2
+    assert states.cycles_to_hold([(1, 1, 0), (0, 0, 1), (0, 0, 1), (0, 0, 1)]) == 1
+    assert states.cycles_to_hold([(1, 0, 0), (1, 1, 0), (0, 0, 1), (0, 0, 1), (0, 0, 1)]) == 2
     assert states.cycles_to_hold([(0, 1, 1), (0, 0, 1), (0, 1, 1), (0, 0, 1)]) is None
 
 
