@@ -117,12 +117,12 @@ class Segment:
 
 
 def plan(cases):
-    """Segments for the (divisor, frequency, periods[, hold periods[, shift]]) cases of one run, back to back, with sync
-    high from power-up as the logic holds it from reset."""
+    """Segments for the (divisor, frequency, periods[, hold periods[, shift]]) cases of one run, back to back,
+    with sync high from power-up as the logic holds it from reset."""
     segments = []
     time = START
-    for divisor, frequency, periods, *hold in cases:
-        segment = Segment(divisor, frequency, periods, time, *hold)
+    for divisor, frequency, periods, *timing in cases:
+        segment = Segment(divisor, frequency, periods, time, *timing)
         segments.append(segment)
         time = segment.end
     return segments, time
@@ -402,9 +402,10 @@ def main():
         netlist.write_text(text)
         results, modulus, _ = simulate(corner, f"seed{seed}", netlist, cases_for(seed, corner["name"]))
         settle.append(modulus)
-        for segment, ratio, offset in results:
-            error = abs(ratio - segment.divisor)
-            line = f"seed {seed} N = {segment.divisor} at {segment.frequency / 1e9:.3f} GHz: worst period {ratio} clocks"
+        for segment, count, offset in results:
+            error = abs(count - segment.divisor)
+            line = (f"seed {seed} N = {segment.divisor} at {segment.frequency / 1e9:.3f} GHz: "
+                    f"worst period {count} clocks")
             if segment.frequency == FAST_INPUT:
                 fast_errors.append(error)
             else:
@@ -414,7 +415,7 @@ def main():
                     late = offset
                     line += f" (release {segment.shift:g} of a period later)"
                 elif seed == 1:
-                    ratios[segment.divisor] = ratio
+                    ratios[segment.divisor] = count
                     lags[segment.divisor] = offset
                 else:
                     seed_lags.append((seed, segment.divisor, offset))

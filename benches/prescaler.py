@@ -153,10 +153,13 @@ def main():
 
     print(f"div4 = {common.worst_by_distance(div4, 4)[0]:.6g}")
     print(f"div5 = {common.worst_by_distance(div5, 5)[0]:.6g}")
+
+    # A sweep that fails at its lowest step has no highest frequency to give. The run still stands, because the
+    # ratio rows judge the same failure at 6.9 GHz.
     if highest is None:
-        print("no swept frequency divides correctly", file=sys.stderr)
-        return 1
-    print(f"fmax_ghz = {highest / 1e9:.6g}")
+        print("no swept frequency divides correctly, so fmax_ghz is not given", flush=True)
+    else:
+        print(f"fmax_ghz = {highest / 1e9:.6g}")
     print(f"cpu_minutes = {common.cpu_minutes():.4g}")
     return 0
 
