@@ -70,10 +70,15 @@ wrdata states.dat v(clk) v(xdut.a) v(xdut.b) v(xdut.c)
 """
 
 
-def sampled_states(time, clk, a, b, c):
-    """Flip-flop states read before the first clk edge and at each falling edge, when the outputs are settled."""
+def sampled_states(time, clk, a, b, c, settle=0.1e-9):
+    """Flip-flop states read before the first clk edge and at each falling edge, when the outputs are settled.
+
+    The initial levels can pull clk through vdd / 2 for a few ps at t = 0, so crossings before settle are no edges.
+    """
     falls = waves.crossings(time, clk, VDD / 2, "fall")
     rises = waves.crossings(time, clk, VDD / 2, "rise")
+    falls = falls[falls > settle]
+    rises = rises[rises > settle]
     if rises.size == 0:
         raise common.BenchError("clk never rose")
     index = np.searchsorted(time, np.concatenate([[rises[0] - 0.05e-9], falls]))

@@ -180,6 +180,19 @@ def test_sampled_states_reads_levels_at_falling_edges():
     assert read[:3] == [(0, 0, 0), (1, 0, 0), (1, 0, 1)]
 
 
+def test_sampled_states_skip_a_glitch_at_the_start():
+    import prescaler_states as states
+
+    time = np.linspace(0.0, 1e-9, 10001)
+    clk = np.where((time > 0.2e-9) & ((time - 0.2e-9) % 0.2e-9 < 0.1e-9), 0.7, 0.0)
+    clk[(time > 3e-12) & (time < 4e-12)] = 0.7
+    a = np.where(time > 0.25e-9, 0.7, 0.0)
+    b = np.zeros_like(time)
+    c = np.where(time > 0.45e-9, 0.7, 0.0)
+    read = states.sampled_states(time, clk, a, b, c)
+    assert read[:3] == [(0, 0, 0), (1, 0, 0), (1, 0, 1)]
+
+
 def test_sampled_states_needs_a_clock():
     import prescaler_states as states
 
