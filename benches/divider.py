@@ -402,10 +402,10 @@ def main():
         netlist.write_text(text)
         results, modulus, _ = simulate(corner, f"seed{seed}", netlist, cases_for(seed, corner["name"]))
         settle.append(modulus)
-        for segment, count, offset in results:
-            error = abs(count - segment.divisor)
+        for segment, worst, offset in results:
+            error = abs(worst - segment.divisor)
             line = (f"seed {seed} N = {segment.divisor} at {segment.frequency / 1e9:.3f} GHz: "
-                    f"worst period {count} clocks")
+                    f"worst period {worst} clocks")
             if segment.frequency == FAST_INPUT:
                 fast_errors.append(error)
             else:
@@ -415,7 +415,7 @@ def main():
                     late = offset
                     line += f" (release {segment.shift:g} of a period later)"
                 elif seed == 1:
-                    ratios[segment.divisor] = count
+                    ratios[segment.divisor] = worst
                     lags[segment.divisor] = offset
                 else:
                     seed_lags.append((seed, segment.divisor, offset))
