@@ -10,23 +10,23 @@ CMOS Integer-N Frequency Synthesizer", section 2, without its divide-by-8 stage.
 Every flip-flop is a true single-phase-clock (TSPC) flip-flop of three stages, with the next-state logic merged
 into its first stage. The output of such a flip-flop is the first-stage gate's value at the clock edge, so each
 state bit is stored in whichever polarity its gate can produce from the available signals. The logic's inputs
-(`p2` to `p0`, `s1`, `s0`, `sync`) enter through kit inverters (INVx1, RVT) inside the cells.
+(`p2` to `p0`, `s1`, `s0`, `sync`) enter through kit inverters (INVx1, RVT) inside the cells. Every device line
+carries its junction areas, nfin times the per-fin area and perimeter that the benches state once.
 
 ## Prescaler
 
 Three positive-edge flip-flops on `clk` hold the state (a, b, c):
 
-    a <= not (b or (c and mc))
-    b <= a or (sync and b and c)
-    c <= b
+    a <= not (b or (c and mc) or sync)
+    b <= a and not sync
+    c <= b or sync
 
 With `mc` low the state runs 100, 110, 011, 001 (divide by 4); with `mc` high it runs 100, 110, 011, 001, 000
 (divide by 5). `q` is b, buffered apart from the core loop, so `q` rises on entry to 110. `mc` is sampled only
-on the edge that leaves 001, three `clk` periods after the `q` edge that changes it. While `sync` is high the
-prescaler stops in 011 (`q` high) as soon as it reaches that state. The illegal states 010, 101 and 111 lead
-to the cycle within two periods, and every start state reaches the hold state within six periods
-(`make prescaler-states`). The prescaler uses LVT devices; the hold branch of flip-flop b is RVT and small
-because it is static.
+on the edge that leaves 001, three `clk` periods after the `q` edge that changes it. A `clk` edge with `sync`
+high puts the prescaler in 001 from any state, which is the state that a running prescaler holds two periods
+after a `q` edge. The illegal states 010, 101 and 111 lead to the cycle within two periods
+(`make prescaler-states`). The prescaler uses LVT devices.
 
 ## Swallow counter
 
@@ -53,30 +53,34 @@ illegal Johnson states 010 and 101 lead to a reload within two cycles.
 
 ## Re-alignment
 
-`sync` from the logic goes through a two-flop synchroniser on the falling edges of `clk`, which gives h. The
-sequence is:
+`sync` from the logic goes through a synchroniser of three stages on the falling edges of `clk`: s1, then h,
+then h3, each one period behind the one before. While h is high the prescaler keeps running, `load` is held
+high, and every `q` edge loads both counters with the same state, so the counters hold the state that follows a
+reload whatever they held before. `div` stays high. The sequence at the release is:
 
-1. While h is high, `load` is held high, so the next `q` edge loads both counters and sets `div`.
-2. A flip-flop on `q` samples h. Once it is set, `syncd` (h and that flip-flop) rises and the prescaler stops in
-   011, one `clk` period after the loading `q` edge. The counters now hold the state that follows a reload.
-3. When `sync` falls, the falling `clk` edge c0 that captures it releases h one period later. `syncd` falls half
-   a period before the next rising edge, and the prescaler leaves 011 on that edge, c0 + 1.5 periods.
-4. The prescaler state 011 is entered two periods after a reload edge, so the divider behaves as if the reload
-   had happened at c0 - 0.5 periods. The first `div` edge comes N - 0.5 periods after c0.
+1. When `sync` falls, the falling `clk` edge c0 captures it in s1, and h falls one period later, at c0 + 1.
+2. `syncd` (not h and h3) is high from c0 + 1 to c0 + 2. The rising edge at c0 + 1.5 is the only one that it
+   covers, and it puts the prescaler in 001.
+3. A running prescaler is in 001 two periods after a reload edge, so the divider behaves as if the reload had
+   happened at c0 - 0.5 periods. The first `div` edge comes N - 0.5 periods after c0.
+
+The last `q` edge that can reload the counters comes at c0 + 0.5, half a period before h falls, and the edge
+at c0 + 1.5 cannot raise `q`, so the counters' state at the release never depends on a race. The rise of
+`syncd` has half a period from the falling edge of c0 + 1 and its fall has half a period from that of c0 + 2.
 
 The asynchronous release places c0 anywhere within one `clk` period after `sync` arrives, so the first `div`
 edge falls within a window one `clk` period wide. Because the count from c0 is N - 0.5 periods, the centre of
 that window lies one reference period after the ref edge plus a fixed delay (the `sync` path into the
-synchroniser and the `q` and `div` delays), the same for every N. The benches release `sync` half a period ahead
-of a capturing edge, so their figure is the centre of the window.
+synchroniser and the `q` and `div` delays), the same for every N. The window's ends lie half a `clk` period
+either side of its centre.
 
-Two conditions apply:
+## Power-up
 
-- The divider must run free for at least one output period after power-up before the first hold. A `q` edge
-  during the supply ramp can set the h flip-flop from an undefined h, and the prescaler then stops before the
-  counters are loaded (see Design failures).
-- The hold state is kept by dynamic nodes while `q` stays high. Their leakage is small (see Own checks), but a
-  hold longer than the 40 ns measured has not been simulated.
+The logic holds `sync` high from reset, so the divider must reach its known state under that held `sync` from
+whatever state it powers up in. No state holds the prescaler while h is high: h rises within two falling `clk`
+edges of power-up, illegal prescaler states leave within two periods, and the next `q` edge loads the
+counters. A `syncd` that powers up high lasts one period at most, because the first falling edge sets s1 and
+then h3 follows h.
 
 ## Ports
 
@@ -84,7 +88,7 @@ Two conditions apply:
 |---|---|---|---|
 | prescaler45 | clk | in | DCO clock, full swing |
 | | mc | in | modulus control, high divides by 5 |
-| | sync | in | hold request (`syncd` of pcounter) |
+| | sync | in | force into state 001 (`syncd` of pcounter) |
 | | q | out | prescaler output, rises on entry to state 110 |
 | swallow | q | in | counter clock |
 | | s1, s0 | in | S from the logic, through kit inverters |
@@ -96,99 +100,197 @@ Two conditions apply:
 | | sync | in | re-alignment request from the logic, through a kit inverter |
 | | load | out | reload select for both counters |
 | | div | out | divided clock to the TDC; the rising edge is the timing edge |
-| | syncd | out | synchronised hold for the prescaler |
+| | syncd | out | one-period force pulse for the prescaler at the release |
 
 Every cell ends with `vdd vss`.
 
 | Cell | FinFETs in the cell | FinFETs in kit inverters |
 |---|---|---|
-| prescaler45 | 41 | 0 |
+| prescaler45 | 39 | 0 |
 | swallow | 44 | 4 |
 | pcounter | 95 | 8 |
-| total | 180 | 12 |
+| total | 178 | 12 |
 
 ## Results
 
-All figures are from the schematic netlists of the three cells (with {cwire} on every local net and the kit's
-extracted INVx1), with 15 mV threshold mismatch drawn from fixed seeds. The clock is a PWL source through two kit
-inverters (INVx1, INVx3); `p`, `s` and `sync` are PWL sources into the cells' own kit inverters; `div` drives two
-kit inverters in place of the TDC input.
+All figures are from the schematic netlists of the three cells (with {cwire} on every local net, junction areas
+on every device and the kit's extracted INVx1), with 15 mV threshold mismatch drawn from fixed seeds. The clock
+is a PWL source through two kit inverters (INVx1, INVx3); `p`, `s` and `sync` are PWL sources into the cells'
+own kit inverters; `div` drives two kit inverters in place of the TDC input. Every ratio figure is the single
+output period whose count of `clk` edges lies farthest from its target, so periods of 3, 5, 3 and 5 clocks
+read 3, never a mean of 4.
+
+### Prescaler
 
 The prescaler bench (`benches/prescaler.py`) runs the prescaler alone at 6.9 GHz, loaded on `q` by the FinFET
-gates of the counter clock inputs (26 NMOS and 18 PMOS fins), with `mc` low and then high for 10 output periods
-each, on seeds 1 to 8. The ratio is averaged over the last 8 periods of each. A further run without mismatch
-steps the clock from 6.9 to 30 GHz to find the highest frequency at which both ratios hold.
+gates of the counter clock inputs (26 NMOS and 18 PMOS fins), with `mc` low and then high for 12 output periods
+each, on seeds 1 to 8. The periods after the first two are counted one by one. A further run without mismatch
+steps the clock from 6.9 to 30 GHz to find the highest frequency at which every period of both ratios is exact
+(`fmax_ghz`, in 3 GHz steps, with the bench's kit inverters in front of `clk`).
 
-| Run | Corner | Temperature | div4 | div5 | fmax_ghz | CPU minutes |
+| Design | Run | Temperature | div4 | div5 | fmax_ghz | CPU minutes |
 |---|---|---|---|---|---|---|
-| `signoff sim ... prescaler --corner slow` | slow, 0.665 V | -40 C | 4 | 5 | 24 | 1.7 |
-| `signoff sim ... prescaler --corner slow` | slow, 0.665 V | 125 C | 4 | 5 | 21 | 1.6 |
-| same script, cwire = 0.3 fF | slow, 0.665 V | -40 C | 4 | 5 | 21 | 2.1 |
-| same script, cwire = 0.3 fF | slow, 0.665 V | 125 C | 4 | 5 | 18 | 2.2 |
+| frozen hold, no junction areas | commit fc3b70b | -40 C | 4 | 5 | 24 | 1.7 |
+| frozen hold, no junction areas | commit fc3b70b | 125 C | 4 | 5 | 21 | 1.6 |
+| frozen hold, junction areas | commit eebe798 | -40 C | 4 | 5 | 21 | 2.5 |
+| frozen hold, junction areas | commit eebe798 | 125 C | 4 | 5 | 18 | 2.5 |
+| forced release, junction areas | commit 6c7d9a6 | -40 C | 4 | 5 | 18 | 2.4 |
+| forced release, junction areas | commit 6c7d9a6 | 125 C | 4 | 5 | 15 | 2.2 |
 
-Doubling every wire load lowers the highest working frequency from 24 to 21 GHz cold and from 21 to 18 GHz hot,
-still 2.6 times the 6.9 GHz of the specification. `fmax_ghz` is the last step of the sweep at which both ratios
-are exact; it includes the bench's kit inverters in front of `clk`.
+Every run is `signoff sim signoff/sustileclock.toml prescaler --corner slow` (0.665 V). The junction areas cost
+one sweep step at each temperature, and the force devices one more, mostly through the four-high stack of
+flip-flop A. The highest working frequency at slow, 125 C is 15 GHz, 2.2 times the 6.9 GHz of the
+specification and twice the DCO's highest frequency in the box.
 
-The divider bench (`benches/divider.py`) re-aligns the divider once for each N from 12 to 23 on seed 1, with the
-clock at N x 250 MHz. It holds `sync` high for 10 `clk` periods, releases it 20 ps after a ref edge (the logic's
-register delay), and measures the first `div` edge and the following output period. At slow it also divides
-N = 12 and 23 at 6.9 GHz. Seeds 2 to 8 run N = 23 only (at slow, N = 23 at 6.9 GHz). The first `div` edge is
-given from one reference period after the ref edge. `mc_settle_ps` is the longest delay from a `q` edge to the
-`mc` fall it causes, against the 290 ps allowed at 6.9 GHz.
+### Divider
+
+The divider bench (`benches/divider.py`) holds `sync` high from power-up, with every node at 0 V while vdd
+ramps in 100 ps. It re-aligns the divider once for each N from 12 to 23 on seed 1, with the clock at N x 250
+MHz. Each hold lasts 10 `clk` periods, and the release comes 20 ps after a ref edge (the logic's register
+delay), half a period before a capturing edge, which is the centre of the release window. The bench measures
+the first `div` edge and the following output period. At slow it also divides N = 12 and 23 at 6.9 GHz. Seeds
+2 to 8 run N = 23 only (at slow, N = 23 at 6.9 GHz). The first `div` edge is given from one reference period
+after the ref edge. `mc_settle_ps` is the longest delay from a `q` edge to the `mc` fall it causes, against
+the 290 ps allowed at 6.9 GHz.
 
 The TDC is not simulated in the divider deck, because its 568 devices cost most of the run. Instead the bench
 runs the nominal tdc cell once at the corner, with `div` lagging by the median first-edge lag of seed 1, and
 reads from it the delay of every tap and the TDC's sampling offset. Every first `div` edge is then coded with
 that transfer, so `realign_steps` is the code e that the logic would read in its first sample (0 is the lock
-point, negative means early). `tdc_step_ps` and `tdc_offset_ps` give the transfer used.
+point, negative means early, +20 and -60 are saturation).
 
-Each row below is from `signoff sim signoff/sustileclock.toml divider --corner CORNER` on commit fc3b70b, on the
-schematic; the CPU figure is the bench's own, for one temperature with 8 seeds.
+The release window's ends lie half a `clk` period either side of the centre. `realign_early_steps` and
+`realign_late_steps` code the centre moved by that much, with taps counted on past the end of the chain at
+the mean step, so that a late end beyond saturation reads above +20. They are the worst over N and seeds,
+and `realign_saturated` counts the ends that the logic would read as saturated. One more release at N = 12
+comes 0.6 of a period after the centre, so that the next edge captures it 0.1 of a period inside the late
+end. `realign_late_check_ps` is its first `div` edge less the centre plus 0.4 of a period.
 
-| Corner | Temperature | ratio_err | ratio_err_6g9 | First `div` edge, N = 12 to 23 (ps) | realign_steps, every N | TDC step (ps) | mc_settle_ps | CPU minutes |
-|---|---|---|---|---|---|---|---|---|
-| tt, 0.70 V | -40 C | 0 | | 54.4 to 55.3 | -13 | 5.92 | 24.3 | 9.2 |
-| tt, 0.70 V | 125 C | 0 | | 59.0 to 59.8 | -12 | 6.99 | 27.7 | 6.6 |
-| slow, 0.665 V | -40 C | 0 | 0 | 62.5 to 63.5 | -13 | 7.18 | 30.4 | 7.9 |
-| slow, 0.665 V | 125 C | 0 | 0 | 67.7 to 68.7 | -13 | 8.45 | 34.6 | 7.8 |
-| fast, 0.735 V | -40 C | 0 | | 49.1 to 49.8 | -11 | 5.05 | 20.1 | 8.5 |
-| fast, 0.735 V | 125 C | 0 | | 52.8 to 53.5 | -13 | 5.94 | 22.7 | 7.4 |
+The bench then powers the divider up in each state of the table below, with N = 12 and N = 23 on seed 1, and
+re-aligns it once. A case fails when its first `div` edge lies half a `clk` period or more from that of the
+same N after the supply ramp, or when the period after it is wrong. `powerup_failures` counts them.
 
-The first `div` edge moves by under 1.2 ps over N at each corner, so the count from the release does not depend
-on N. The centre of the release window is that figure, and its ends lie half a `clk` period either side.
+| State | s1, hn, h3n | Prescaler a, b, c | What it tests |
+|---|---|---|---|
+| synchronised | 1, 0, 0 | 011 | `sync` through the synchroniser, prescaler in the old hold state with `q` high |
+| forcing | 1, 1, 0 | 001 | `syncd` high at t = 0, prescaler held at the start |
+| illegal | 0, 0, 1 | 111 | illegal prescaler state, h high before s1 |
+| cleared | 0, 1, 1 | 010 | h low, prescaler in an illegal state with `q` high |
+
+In every state the counters start in Johnson state 110, which is the reload state of no P, with the swallow
+count at the complement of S and `div` low.
+
+Before the change, the bench ran the divider free for 2 ns before its first hold, and its ratio figures were
+means. Without junction areas (commit fc3b70b) the same bench gave every ratio exact, first `div` edges of 49.1
+to 68.7 ps and centre codes of -11 to -13 at every corner. Each row below is one temperature of `signoff sim signoff/sustileclock.toml divider --corner CORNER`,
+with the CPU minutes that the bench printed.
+
+| Design | Corner | Temperature | ratio_err | ratio_err_6g9 | First `div` edge (ps) | realign_steps | TDC step (ps) | mc_settle_ps | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| frozen hold, commit eebe798 | tt, 0.70 V | -40 C | 0 | | 57.5 to 58.0 | -13 | 6.64 | 29.4 | 7.9 |
+| | tt, 0.70 V | 125 C | 0 | | 61.6 to 62.4 | -13 | 7.78 | 32.9 | 6.4 |
+| | slow, 0.665 V | -40 C | 0 | 0 | 66.5 to 67.2 | -13 | 8.13 | 37.3 | 7.9 |
+| | slow, 0.665 V | 125 C | stopped | | see below | | | | not printed |
+| | fast, 0.735 V | -40 C | 0 | | 51.0 to 51.7 | -13 | 5.56 | 23.6 | 6.9 |
+| | fast, 0.735 V | 125 C | 0 | | 55.2 to 56.0 | -12 | 6.51 | 26.6 | 6.2 |
+| forced release, commit e3b4e02 | slow, 0.665 V | -40 C | 0 | 0 | 67.2 to 67.9 | -13 | 8.14 | 36.4 | 9.1 |
+| | slow, 0.665 V | 125 C | 0 | 0 | 73.3 to 74.4 | -13 | 9.53 | 41.0 | 9.6 |
+| forced release, commit 48cafe1 | tt, 0.70 V | -40 C | 0 | | 58.0 to 58.5 | -11 | 6.64 | 28.5 | 10.3 |
+| | tt, 0.70 V | 125 C | 0 | | 62.5 to 63.7 | -13 | 7.78 | 32.0 | 8.1 |
+| | fast, 0.735 V | -40 C | 0 | | 51.5 to 52.4 | -13 | 5.56 | 22.7 | 8.4 |
+| | fast, 0.735 V | 125 C | 0 | | 56.0 to 56.8 | -12 | 6.51 | 25.8 | 8.8 |
+
+At slow, 125 C the design with the frozen hold released N = 21 one `clk` period early and N = 22 two periods
+early (first `div` edges at -117 and -290 ps; the other N at 71.9 to 73.0 ps), and the bench stopped when it
+found those edges on the wrong side of ref for its TDC transfer (see Design failures).
+
+The power-up decks and the late release add about 2 CPU-minutes to each run. With the forced release, every
+run printed `powerup_failures = 0`, so every power-up state re-aligned to the same first `div` edge as the
+supply ramp, within 0.01 of a `clk` period, with a correct period after it.
+`realign_late_check_ps` lay between -0.6 and -0.1 ps in every run, so the late end moves the first `div` edge
+by exactly the shift of the release. The ratio figures are `divider.ratio_err` and `divider.ratio_err_6g9`,
+the worst period's count less N over every N and seed (0 means that every period was exact).
+
+The TDC transfer that codes the edges comes from one nominal run at the median lag, and it is read to about
+two steps. At tt, -40 C the runs of both designs put the median lag at 57.8 and 58.3 ps, yet the TDC word had
+7 and 9 ones, which moved the sampling offset from 55.6 to 68.4 ps and the centre code from -13 to -11.
+
+The first `div` edge moves by at most 1.2 ps over N at each corner, so the count from the release does not
+depend on N. The forced release moved it by 1.3 ps at most against the frozen hold.
+
+The window ends for the logic, from the runs above:
+
+| Corner | Temperature | Centre | Early end, worst (N) | Late end, worst (N) | Late end at N = 23 | Saturated ends |
+|---|---|---|---|---|---|---|
+| tt, 0.70 V | -40 C | -11 | -37 (12) | +14 (12) | +2 | 0 |
+| tt, 0.70 V | 125 C | -13 | -32 (12) | +8 (12) | -2 | 0 |
+| slow, 0.665 V | -40 C | -13 | -31 (12) | +8 (12) | -2 | 0 |
+| slow, 0.665 V | 125 C | -13 | -29 (12) | +4 (12) | -4 | 0 |
+| fast, 0.735 V | -40 C | -13 | -38 (12) | +17 (12) | +3 | 0 |
+| fast, 0.735 V | 125 C | -12 | -36 (12) | +14 (12) | +1 | 0 |
+
+The ends widen toward low N, where a `clk` period is longest, and toward a small TDC step. No end reached
+saturation in these runs, but the late end at fast, -40 C and N = 12 lies 3 steps short of +20, and the two
+steps by which the TDC transfer is read (see above) bring it close. The logic must therefore not take a
+saturated first sample as its verdict when the later samples stay in range. At the early end `div` leads ref
+at low N, which the logic reads as e below -20.
+
+### Fault
+
+`tests/faults/prescaler_clock_swapped.patch` clocks flip-flop C of the prescaler on the complement of `clk`.
+On a copy of commit 4d5e55f with the patch applied, `signoff sim signoff/sustileclock.toml prescaler --corner
+slow` read div4 = 4 and div5 = 4 at both temperatures, so `prescaler_div5` fails and `prescaler_div4` holds.
+The run took 4.5 CPU-minutes (4 minutes 51 seconds of wall time).
 
 ## Own checks
 
 `make prescaler-states` starts the prescaler from each of its eight flip-flop states, set with `.ic` on the
 flip-flop outputs and their precharged nodes, at tt, 25 C and 6.9 GHz. Each start is run with `mc` low, `mc` high,
-and `sync` high with either `mc`. Without `sync` every start joins the divide-by-4 or divide-by-5 cycle within
-two periods (limit 4). With `sync` every start reaches the hold state 011 within six periods (limit 7), the
-longest being 101 with `mc` high, which passes through a whole divide-by-5 cycle first. The script prints
-`prescaler_state_failures = 0`.
+and `sync` high with either `mc`. Without `sync` every start must join the divide-by-4 or divide-by-5 cycle
+within two periods (limit 4). With `sync` every start must be in 001 after the first edge (limit 1). The script
+prints `prescaler_state_failures`.
 
 `make counter-leakage` runs the three cells at fast, 125 C and 0.735 V, the leakiest case, with a 3.0 GHz input.
-It re-aligns N = 12 and N = 15 once after a 4 ns hold and once after a 40 ns hold, and compares the first `div`
-edge and the following period. Both holds give the same ratio and the same first edge to within 0.1 ps. Over the
-40 ns hold the q-clocked nodes that keep the counter state drift by up to 110 mV, about 3 mV/ns, and the
-closest one (the retiming flip-flop's precharged node) stays 236 mV from vdd/2. At that rate it would reach
-vdd/2 after about 100 ns, which has not been simulated. The script prints `counter_leakage_failures = 0`,
-`counter_hold_change_mv = 109.7` and `counter_hold_margin_mv = 236.5`.
+It re-aligns N = 12 and N = 15 once after a 3.3 ns hold and once after a 40 ns hold, and compares the first `div`
+edge and the following periods. The counters now reload on every `q` edge of a hold, so their outputs are
+refreshed every prescaler cycle.
+
+Run on commit 3e73c83, `make prescaler-states` printed `prescaler_state_failures = 0` in 0.7 CPU-minutes. Every
+start with `sync` high was in 001 after the first edge, and without `sync` the longest start (101 with `mc` high)
+joined its cycle after two periods. The check ignores `clk` crossings in the first 0.1 ns, because the initial
+levels pulled `clk` through vdd / 2 for a few ps in one case and the check had read that as an edge.
+
+The same check shows the held outputs of flip-flops B and C sagging in the clock-low phase, bn to about 0.57 V
+and c to about 0.52 V at tt, by charge sharing with the node between their output-stage transistors. The
+prescaler keeps the clock transistor of the output stage next to ground, unlike the counters, and its rows
+hold with that sag, so it was left as it is.
+
+Run on commit 48cafe1 (3.0 CPU-minutes), `make counter-leakage` printed `counter_leakage_failures = 0`: both
+holds gave every period exact and the same first `div` edge to within 0.3 ps. The counter outputs stay within
+30 mV of their levels through the 40 ns hold. `counter_hold_margin_mv` (38 mV) and `counter_hold_change_mv`
+(42 mV) now read the dip of a stored 1 at each reload edge of the hold, about 20 ps long, when `q` rises before
+the second stage has discharged. The same dip comes at every `q` edge in counting and has never changed a count.
 
 ## Known weak points
 
-- The three cells hold 192 FinFETs with their kit inverters, over the aim of 150. The freeze logic (the h
-  flip-flop on `q` and its gate) and the two synchroniser stages account for 31 of them.
+- The three cells hold 190 FinFETs with their kit inverters, over the aim of 150. The synchroniser's three
+  stages and the force gate account for 31 of them.
 - The centre of the re-alignment window lies 11 to 13 TDC steps before the lock point at every corner, not on
-  it, because the fixed delay of the `sync` and `div` paths (50 to 70 ps) is shorter than the lag at lock.
-  Moving it onto the lock point would need 60 to 80 ps of added delay and would push the late end of the window
-  further toward saturation at low N. With a window one `clk` period wide, the late end at fast and N = 12 lies
-  about 20 steps after the centre.
+  it, because the fixed delay of the `sync` and `div` paths (about 50 to 75 ps) is shorter than the lag at
+  lock. At low N and a small TDC step the late end of the window comes within 3 steps of saturation (see
+  Results), so the logic must not take a saturated first sample as its verdict when the later samples stay
+  in range.
+- The window's ends are the centre run moved by half a `clk` period, checked by one simulated late release at
+  N = 12. The synchroniser's setup time moves both ends by a few ps and has not been simulated.
+- An early end at which `div` leads is coded with the transfer measured with ref leading. Both run down the
+  same chain, but the sampling offset with `div` leading has not been measured.
 - The TDC load on `div` is two kit inverters in the divider deck, not the tdc cell's input.
-- The release path from the second synchroniser stage to the prescaler has half a `clk` period. Re-alignment
-  has been simulated up to 5.75 GHz at every corner; at 6.9 GHz only division has been simulated.
+- The prescaler runs through every hold, so it draws its running power while `sync` is high.
+- The force edge has half a `clk` period for each end of `syncd`. Re-alignment has been simulated up to
+  5.75 GHz at every corner; at 6.9 GHz only division has been simulated.
 - Mismatch covers every N on seed 1 only. The other seeds run N = 23 (and, at slow, N = 23 at 6.9 GHz), because
-  the full set over eight seeds would cost about 35 CPU-minutes a corner and temperature.
+  the full set over eight seeds would cost about 35 CPU-minutes a corner and temperature. The power-up states
+  run on seed 1.
 - Power has not been measured.
 
 ## Design failures
@@ -196,21 +298,35 @@ vdd/2 after about 100 ns, which has not been simulated. The script prints `count
 **Prescaler stopped before the counters were loaded.** The first version held the prescaler with
 `syncd` = h and `div`. At power-up `div` can come up high, and in the divider bench at slow, 125 C (seed 7, first
 hold after power-up) the prescaler stopped at once, with the counters never loaded. After the release the first
-period was wrong. Fix: `syncd` is h and a flip-flop on `q` that samples h, so the prescaler stops only after a
-`q` edge at which `load` was high.
+period was wrong. Fix: `syncd` became h and a flip-flop on `q` that sampled h (hq), so that the prescaler
+stopped only after a `q` edge at which `load` was high.
 
 **Undefined h latched during the supply ramp.** With that fix, the divider bench at fast, 125 C (seed 4) still
 released one output period early, because the only `q` edge before the first hold came during the 100 ps supply
-ramp and latched an undefined h. Fix: none in the circuit. The divider must run free for at least one output
-period before the first hold, so the logic's start-up sequence must keep `sync` low that long. The divider bench
-now runs it free for 2 ns first.
+ramp and latched an undefined h. The circuit was not changed then, and the bench ran the divider free for 2 ns
+before its first hold. The logic holds `sync` from reset, so that free run never happens in the IP.
+
+**Frozen prescaler with unloaded counters after power-up.** With `sync` high from t = 0, hq powered up at 1 and
+the prescaler powered up in its hold state 011, the prescaler stayed frozen and no `q` edge ever loaded the
+counters. A run of the divider deck at slow, 125 C, seed 1, N = 23, from that state gave its first `div` edge
+one `clk` period (174 ps) late, against the same edge from hq at 0. The cause is not hq alone. While the
+prescaler is frozen with `q` high, every counter state is a stable state, so no flip-flop can tell loaded
+counters from counters that powered up that way. Fix: the prescaler is never frozen. It runs through the hold,
+so every `q` edge reloads the counters, and `syncd` forces it into 001 at one edge after the release. hq and
+its gate were removed, and a third synchroniser stage times the force.
+
+**hq set while load was still low.** With junction areas on every device, the divider bench at slow, 125 C
+(seed 1) released N = 21 one `clk` period early and N = 22 two periods early (first `div` edges at -117 and
+-290 ps against +72 ps), and the bench stopped at the TDC coding. In both holds the first `q` edge came only
+about 48 ps after `load` rose. hq, which samples h directly, caught it, but the counters' first stages had not
+settled on the reload values, so the prescaler froze with the counters unloaded. The redesign above removes the race, because a `q` edge that misses `load` is
+followed by others before the release.
 
 **Held nodes kicked by the output stage.** The retention check showed the precharged node of the retiming
 flip-flop dropping from 0.74 V to 0.52 V at the loading `q` edge, and then to 0.46 V over a 40 ns hold at fast,
 125 C. The falling output coupled into it through the gate of the output-stage transistor, whose drain was the
 output. Fix: in every q-clocked flip-flop the clock transistor of the output stage sits next to the output, and
-the retiming flip-flop's output pull-up went from 3 to 2 fins. The closest held node is now 236 mV from vdd/2
-after 40 ns.
+the retiming flip-flop's output pull-up went from 3 to 2 fins.
 
 **Simulator stops.** ngspice stopped with "timestep too small" with a 5 ps maximum step, and at fast, -40 C
 also with 3 ps, now and then at a `div` edge. The default charge tolerance (10 fC) is far above the charge of
@@ -223,3 +339,10 @@ the cases that finished, and the cases left run again with `chgtol=5e-17` at 5 p
 **TDC in the divider deck.** With the tdc cell on `div`, seed 1 cost about 18 CPU-minutes a run, over the
 10-minute budget. Fix: the divider deck loads `div` with two kit inverters, and the first edges are coded with
 the transfer of a separate nominal TDC run (see Results).
+
+**Mean ratios.** The benches first held the mean count over a window, which reads 4.000 for periods of 3, 5,
+3 and 5 clocks. Fix: every ratio figure is the single period farthest from its target (see Results).
+
+**Fault run stopped by the sweep.** With the clock-phase fault planted, the prescaler bench exited with an error
+because no swept frequency divided correctly, so signoff read the ratio rows as not measured instead of failed.
+Fix: the bench gives the ratios and leaves out `fmax_ghz` when the sweep fails at its lowest step.
