@@ -180,10 +180,10 @@ same N after the supply ramp, or when the period after it is wrong. `powerup_fai
 In every state the counters start in Johnson state 110, which is the reload state of no P, with the swallow
 count at the complement of S and `div` low.
 
-Before the change, the bench ran the divider free for 2 ns before its first hold, and its ratio figures were
-means. Without junction areas (commit fc3b70b) the same bench gave every ratio exact, first `div` edges of 49.1
-to 68.7 ps and centre codes of -11 to -13 at every corner. Each row below is one temperature of `signoff sim signoff/sustileclock.toml divider --corner CORNER`,
-with the CPU minutes that the bench printed.
+Before the change, the bench ran the divider free for 2 ns before its first hold, and its ratio figures were means.
+Without junction areas (commit fc3b70b) the same bench gave every ratio exact, first `div` edges of 49.1 to 68.7 ps
+and centre codes of -11 to -13 at every corner. Each row below is one temperature of `signoff sim
+signoff/sustileclock.toml divider --corner CORNER`, with the CPU minutes that the bench printed.
 
 | Design | Corner | Temperature | ratio_err | ratio_err_6g9 | First `div` edge (ps) | realign_steps | TDC step (ps) | mc_settle_ps | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -315,12 +315,12 @@ counters from counters that powered up that way. Fix: the prescaler is never fro
 so every `q` edge reloads the counters, and `syncd` forces it into 001 at one edge after the release. hq and
 its gate were removed, and a third synchroniser stage times the force.
 
-**hq set while load was still low.** With junction areas on every device, the divider bench at slow, 125 C
-(seed 1) released N = 21 one `clk` period early and N = 22 two periods early (first `div` edges at -117 and
--290 ps against +72 ps), and the bench stopped at the TDC coding. In both holds the first `q` edge came only
-about 48 ps after `load` rose. hq, which samples h directly, caught it, but the counters' first stages had not
-settled on the reload values, so the prescaler froze with the counters unloaded. The redesign above removes the race, because a `q` edge that misses `load` is
-followed by others before the release.
+**hq set while load was still low.** With junction areas on every device, the divider bench at slow, 125 C (seed 1)
+released N = 21 one `clk` period early and N = 22 two periods early (first `div` edges at -117 and -290 ps against
+72 ps), and the bench stopped at the TDC coding. In both holds the first `q` edge came only about 48 ps after
+`load` rose. hq, which samples h directly, caught it, but the counters' first stages had not settled on the reload
+values, so the prescaler froze with the counters unloaded. The redesign above removes the race, because a `q` edge
+that misses `load` is followed by others before the release.
 
 **Held nodes kicked by the output stage.** The retention check showed the precharged node of the retiming
 flip-flop dropping from 0.74 V to 0.52 V at the loading `q` edge, and then to 0.46 V over a 40 ns hold at fast,
