@@ -21,6 +21,11 @@ LOAD_NMOS_FINS = 26
 LOAD_PMOS_FINS = 18
 
 
+def junctions(fins):
+    return (f"asej={{{fins}*fin_area}} adej={{{fins}*fin_area}} "
+            f"psej={{{fins}*fin_perimeter}} pdej={{{fins}*fin_perimeter}}")
+
+
 def phases(frequencies):
     """Clock segments and mc levels: at each frequency, PERIODS outputs with mc low, then with mc high."""
     segments = []
@@ -64,8 +69,8 @@ xsy 0 vdd syncsource sync INVx1_ASAP7_75t_R
 
 * device under test, loaded by the counters' clock inputs
 xdut clk mc sync q vdd 0 prescaler45
-nload1 0 q 0 0 nmos_rvt l=20n nfin={LOAD_NMOS_FINS}
-nload2 vdd q vdd vdd pmos_rvt l=20n nfin={LOAD_PMOS_FINS}
+nload1 0 q 0 0 nmos_rvt l=20n nfin={LOAD_NMOS_FINS} {junctions(LOAD_NMOS_FINS)}
+nload2 vdd q vdd vdd pmos_rvt l=20n nfin={LOAD_PMOS_FINS} {junctions(LOAD_PMOS_FINS)}
 cload q 0 {{4*cwire}}
 
 * control
@@ -80,7 +85,8 @@ wrdata prescaler.dat {" ".join(f"v({name})" for name in VECTORS)}
 
 
 def measure(path, vdd, windows, stop, strict=True):
-    """Mean input edges per output period in each window, as (frequency, expected, measured).
+    """Input edges per output period in each window, the period farthest from the ratio, as (frequency, expected,
+    measured).
 
     With strict off, a window with too few output periods reads as nan, a miss, instead of failing the run."""
     time, columns = ngspice.read_wrdata(path, VECTORS)
@@ -91,9 +97,10 @@ def measure(path, vdd, windows, stop, strict=True):
     for frequency, ratio, _, start, end in windows:
         settled = start + SETTLE_PERIODS * ratio / frequency
         try:
-            value, count = common.mean_ratio(clock, output, settled, end)
-            if count < PERIODS - 2:
-                raise common.BenchError(f"only {count} output periods at {frequency / 1e9:.2f} GHz")
+            counts = common.period_counts(clock, output, settled, end)
+            if counts.size < PERIODS - 2:
+                raise common.BenchError(f"only {counts.size} output periods at {frequency / 1e9:.2f} GHz")
+            value = common.worst_count(counts, ratio)
         except common.BenchError:
             if strict:
                 raise
@@ -146,10 +153,13 @@ def main():
 
     print(f"div4 = {common.worst_by_distance(div4, 4)[0]:.6g}")
     print(f"div5 = {common.worst_by_distance(div5, 5)[0]:.6g}")
+
+    # A sweep that fails at its lowest step has no highest frequency to give. The run still stands, because the
+    # ratio rows judge the same failure at 6.9 GHz.
     if highest is None:
-        print("no swept frequency divides correctly", file=sys.stderr)
-        return 1
-    print(f"fmax_ghz = {highest / 1e9:.6g}")
+        print("no swept frequency divides correctly, so fmax_ghz is not given", flush=True)
+    else:
+        print(f"fmax_ghz = {highest / 1e9:.6g}")
     print(f"cpu_minutes = {common.cpu_minutes():.4g}")
     return 0
 

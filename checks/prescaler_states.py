@@ -17,13 +17,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 FREQUENCY = 6.9e9
 CYCLES = 16
 FREE_LIMIT = 4
-HOLD_LIMIT = 7
+HOLD_LIMIT = 1
 VDD = 0.7
 
 # legal state sequences as (a, b, c)
 CYCLE4 = [(1, 0, 0), (1, 1, 0), (0, 1, 1), (0, 0, 1)]
 CYCLE5 = [(1, 0, 0), (1, 1, 0), (0, 1, 1), (0, 0, 1), (0, 0, 0)]
-HELD = (0, 1, 1)
+FORCED = (0, 0, 1)
 
 
 def deck(state, mc, sync, stop):
@@ -70,10 +70,15 @@ wrdata states.dat v(clk) v(xdut.a) v(xdut.b) v(xdut.c)
 """
 
 
-def sampled_states(time, clk, a, b, c):
-    """Flip-flop states read before the first clk edge and at each falling edge, when the outputs are settled."""
+def sampled_states(time, clk, a, b, c, settle=0.1e-9):
+    """Flip-flop states read before the first clk edge and at each falling edge, when the outputs are settled.
+
+    The initial levels can pull clk through vdd / 2 for a few ps at t = 0, so crossings before settle are no edges.
+    """
     falls = waves.crossings(time, clk, VDD / 2, "fall")
     rises = waves.crossings(time, clk, VDD / 2, "rise")
+    falls = falls[falls > settle]
+    rises = rises[rises > settle]
     if rises.size == 0:
         raise common.BenchError("clk never rose")
     index = np.searchsorted(time, np.concatenate([[rises[0] - 0.05e-9], falls]))
@@ -94,8 +99,9 @@ def cycles_to_legal(states, legal):
 
 
 def cycles_to_hold(states):
+    """Clock cycles until the states stay in the forced state; None if they never do."""
     for start in range(len(states) - 2):
-        if all(state == HELD for state in states[start:]):
+        if all(state == FORCED for state in states[start:]):
             return start
     return None
 
