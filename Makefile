@@ -68,10 +68,7 @@ counter-leakage: setup
 	$(PYTHON) checks/divider_leakage.py
 
 # tdc
-.PHONY: tdc-netlist tdc-capture
-tdc-netlist: setup
-	$(PYTHON) benches/tdc_netlist.py
-
+.PHONY: tdc-capture
 tdc-capture: setup
 	$(PYTHON) checks/tdc_capture.py slow fast
 

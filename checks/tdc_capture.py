@@ -36,7 +36,7 @@ def kit_inverter():
         block = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text).group(0)
         block = re.sub(r"(?im)^M(\S+)(\s.*?)\s+W=\S+", r"NM\1\2", block)
         parts.append(block)
-    return "\n".join(parts) + "\n"
+    return ngspice.with_junctions("\n".join(parts) + "\n")
 
 
 def margin(changes, captures):
@@ -62,8 +62,8 @@ def run(corner, workdir):
         f".include {os.environ['PDK_ROOT']}/asap7/models/ngspice/7nm_{settings['process']}.pm",
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']} rscale={settings['rscale']} cscale={settings['cscale']} cwire=0.15e-15",
-        f".include {ROOT / 'cells' / 'tdc.sp'}",
         ".include kit.sp",
+        f".include {ROOT / 'cells' / 'tdc.sp'}",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         f"vref ref_source 0 pwl({tdc.pwl(ref_points)})",

@@ -1,6 +1,6 @@
 # Flash TDC
 
-The TDC measures the time between the rising edges of `ref` and `div` with a 40-stage inverter chain. Whichever edge comes first starts the chain, and the taps are sampled when the other edge arrives or when the leading edge leaves the end of the chain, whichever is first. The cell is `cells/tdc.sp`, written by `benches/tdc_netlist.py` (`make tdc-netlist`). Edit the script, never the netlist, because every device line is repeated 40 times and each must stay a separate line for the mismatch draw.
+The TDC measures the time between the rising edges of `ref` and `div` with a 40-stage inverter chain. Whichever edge comes first starts the chain, and the taps are sampled when the other edge arrives or when the leading edge leaves the end of the chain, whichever is first. The cell is `cells/tdc.sp`, written by hand. The chain stage and the samplers are subcircuits in the same file, instanced 40 times, and each declares threshold-offset parameters (dvt...) so that the testbench's mismatch pass draws a separate offset for every instance.
 
 ## Ports
 
