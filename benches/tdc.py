@@ -302,6 +302,7 @@ def main():
         series, columns, vdd = simulate(settings, seed, lags)
         results = measure(series, columns, vdd, lags)
         figures["power"].append(power(series, columns["i(vtdc)"], vdd, lags))
+        seed_spans = []
         for result in results:
             lag, ones = result["lag"], result["ones"]
             tag = f"seed {seed} lag {lag * 1e12:+.1f} ps"
@@ -326,9 +327,13 @@ def main():
                 continue
             low, high = span_bounds(lag, ones, result["delays"])
             figures["span"].append(low)
+            seed_spans.append(low)
             figures["offset"].append(offset_bounds(lag, ones, result["delays"])[1])
             if result["stable"] is not None:
                 figures["stable"].append(result["stable"])
+        seed_step = np.mean([steps(result["delays"])[0] for result in results])
+        seed_span = f"{min(seed_spans) * 1e12:.2f} ps" if seed_spans else "none"
+        print(f"seed {seed}: span {seed_span}, mean step {seed_step * 1e12:.3f} ps", flush=True)
     for failure in failures:
         print("failure:", failure, flush=True)
     print(f"cpu_s = {time.process_time() - started + cpu_of_children():.1f}", flush=True)

@@ -2,49 +2,42 @@
 
 * chain stage
 .subckt tdc_stage in out vdd vss dvt_p=0 dvt_n=0
-Np out in vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt_p} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins lvt: about 5 ps a step at fast under the sampler load
-Nn out in vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt_n} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins lvt: about 5 ps a step at fast under the sampler load
+Np out in vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt_p} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins lvt: 5.5 ps a step at fast, 9.5 ps at slow and 125 C, under the writer load
+Nn out in vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt_n} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins lvt: 5.5 ps a step at fast, 9.5 ps at slow and 125 C, under the writer load
 .ends tdc_stage
 
 * sampler, output from the forward inverter
-.subckt tdc_sample_true data window window_n out vdd vss dvt_w1=0 dvt_w2=0 dvt_w3=0 dvt_w4=0 dvt_fp=0 dvt_fn=0 dvt_k1=0 dvt_k2=0 dvt_k3=0 dvt_k4=0
+.subckt tdc_sample_true data window window_n out vdd vss dvt_w1=0 dvt_w2=0 dvt_w3=0 dvt_w4=0 dvt_fp=0 dvt_fn=0 dvt_kp=0 dvt_kn=0
 Nw1 pu data vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt_w1} asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: pmos write as fast as the nmos side
 Nw2 store window_n pu vdd pmos_lvt l=20n nfin=3 delvtrand={dvt_w2} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: pmos write as fast as the nmos side
 Nw3 store window pd vss nmos_lvt l=20n nfin=2 delvtrand={dvt_w3} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: writes the store within the window at slow
 Nw4 pd data vss vss nmos_lvt l=20n nfin=3 delvtrand={dvt_w4} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: writes the store within the window at slow
 Nfp out store vdd vdd pmos_rvt l=20n nfin=3 delvtrand={dvt_fp} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: drives the output and loads the store like the logic input
 Nfn out store vss vss nmos_rvt l=20n nfin=3 delvtrand={dvt_fn} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: drives the output and loads the store like the logic input
-Nk1 kpu out vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_k1} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum keeper, no fight with the writer
-Nk2 store window kpu vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_k2} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ keeper off while the window is open
-Nk3 store window_n kpd vss nmos_rvt l=20n nfin=1 delvtrand={dvt_k3} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ keeper off while the window is open
-Nk4 kpd out vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt_k4} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum keeper, no fight with the writer
+Nkp store out vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_kp} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum rvt keeper, overpowered by the writer
+Nkn store out vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt_kn} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum rvt keeper, overpowered by the writer
 Cw_pu pu vss {cwire}
 Cw_pd pd vss {cwire}
 Cw_store store vss {cwire}
-Cw_kpu kpu vss {cwire}
-Cw_kpd kpd vss {cwire}
 .ends tdc_sample_true
 
 * sampler, output from the store node
-.subckt tdc_sample_store data window window_n out vdd vss dvt_w1=0 dvt_w2=0 dvt_w3=0 dvt_w4=0 dvt_fp=0 dvt_fn=0 dvt_k1=0 dvt_k2=0 dvt_k3=0 dvt_k4=0
+.subckt tdc_sample_store data window window_n out vdd vss dvt_w1=0 dvt_w2=0 dvt_w3=0 dvt_w4=0 dvt_fp=0 dvt_fn=0 dvt_kp=0 dvt_kn=0
 Nw1 pu data vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt_w1} asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: pmos write as fast as the nmos side
 Nw2 out window_n pu vdd pmos_lvt l=20n nfin=3 delvtrand={dvt_w2} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: pmos write as fast as the nmos side
 Nw3 out window pd vss nmos_lvt l=20n nfin=2 delvtrand={dvt_w3} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: writes the store within the window at slow
 Nw4 pd data vss vss nmos_lvt l=20n nfin=3 delvtrand={dvt_w4} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: writes the store within the window at slow
-Nfp forward out vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_fp} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum: the output load is on the store
-Nfn forward out vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt_fn} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum: the output load is on the store
-Nk1 kpu forward vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_k1} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum keeper, no fight with the writer
-Nk2 out window kpu vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_k2} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ keeper off while the window is open
-Nk3 out window_n kpd vss nmos_rvt l=20n nfin=1 delvtrand={dvt_k3} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ keeper off while the window is open
-Nk4 kpd forward vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt_k4} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum keeper, no fight with the writer
+Nfp forward out vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_fp} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin rvt against 2 lvt: low threshold, so a rising write turns the keeper early
+Nfn forward out vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt_fn} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins lvt: low threshold, so a rising write turns the keeper early
+Nkp out forward vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_kp} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum rvt keeper, overpowered by the writer
+Nkn out forward vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt_kn} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum rvt keeper, overpowered by the writer
 Cw_pu pu vss {cwire}
 Cw_pd pd vss {cwire}
 Cw_forward forward vss {cwire}
-Cw_kpu kpu vss {cwire}
-Cw_kpd kpd vss {cwire}
 .ends tdc_sample_store
 
 .subckt tdc ref div sync q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 sign vdd vss
+
 * phase detector: each half arms while its input is low and latches on its rising edge
 Nref_arm1 armed_ref_pu rst vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ rvt: armed node is dynamic for up to 2 ns
 Nref_arm2 armed_ref ref armed_ref_pu vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ input next to the node, so release shares no charge
@@ -141,7 +134,7 @@ Nstrobe4 strobe up_n strobe_pd vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej=
 Nstrobe5 strobe dn_n strobe_pd vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: drives the window gate and its delay
 Nstrobe6 strobe_pd tap39 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: drives the window gate and its delay
 
-* window: about 30 ps at typical, set by five stages
+* window: about 40 ps at typical, set by seven stages
 Nwidth1p width1 strobe vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
 Nwidth1n width1 strobe vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
 Nwidth2p width2 width1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
@@ -152,12 +145,16 @@ Nwidth4p width4 width3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*f
 Nwidth4n width4 width3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
 Nwidth5p width5 width4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
 Nwidth5n width5 width4 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
+Nwidth6p width6 width5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
+Nwidth6n width6 width5 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
+Nwidth7p width7 width6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
+Nwidth7n width7 width6 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
 Nwindow1 window_drive_n strobe vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: drives the inverter and the pass gate
-Nwindow2 window_drive_n width5 vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: closes the window sharply
+Nwindow2 window_drive_n width7 vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: closes the window sharply
 Nwindow3 window_drive_n strobe window_pd vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: opens the window sharply
-Nwindow4 window_pd width5 vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: opens the window sharply
-Nwindow_openp window window_drive_n vdd vdd pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}    $ 16 fins: 123 fins of sampler gates
-Nwindow_openn window window_drive_n vss vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}    $ 16 fins: 123 fins of sampler gates
+Nwindow4 window_pd width7 vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: opens the window sharply
+Nwindow_openp window window_drive_n vdd vdd pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}    $ 16 fins: 82 fins of writer gates
+Nwindow_openn window window_drive_n vss vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}    $ 16 fins: 82 fins of writer gates
 Nwindow_pass1 window_n vdd window_drive_n vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter}    $ always-on pass gate, 5 fins: matches the inverter delay
 Nwindow_pass2 window_n vss window_drive_n vdd pmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter}    $ always-on pass gate, 5 fins: matches the inverter delay
 
@@ -165,11 +162,11 @@ Nwindow_pass2 window_n vss window_drive_n vdd pmos_lvt l=20n nfin=5 asej={5*fin_
 Nclear1 clear_pu1 up_n vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ slow four-high pull-up adds reset delay
 Nclear2 clear_pu2 dn_n clear_pu1 vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ slow four-high pull-up adds reset delay
 Nclear3 clear_pu3 tap39 clear_pu2 vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ holds reset until the chain end has switched
-Nclear4 clear width5 clear_pu3 vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ holds reset until the window has closed
+Nclear4 clear width7 clear_pu3 vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ holds reset until the window has closed
 Nclear5 clear up_n vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ parallel pull-down ends the reset pulse
 Nclear6 clear dn_n vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ parallel pull-down ends the reset pulse
 Nclear7 clear tap39 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ parallel pull-down ends the reset pulse
-Nclear8 clear width5 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ parallel pull-down ends the reset pulse
+Nclear8 clear width7 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ parallel pull-down ends the reset pulse
 Nrst1 rst_pu clear vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ nor with sync
 Nrst2 rst_n sync rst_pu vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ nor with sync
 Nrst3 rst_n clear vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ nor with sync
@@ -298,6 +295,8 @@ Cw_width2 width2 vss {cwire}
 Cw_width3 width3 vss {cwire}
 Cw_width4 width4 vss {cwire}
 Cw_width5 width5 vss {cwire}
+Cw_width6 width6 vss {cwire}
+Cw_width7 width7 vss {cwire}
 Cw_window window vss {cwire}
 Cw_window_drive_n window_drive_n vss {cwire}
 Cw_window_n window_n vss {cwire}

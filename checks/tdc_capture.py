@@ -19,7 +19,10 @@ FIRST_EDGE = 0.6e-9
 CORNERS = {
     "slow": {"process": "SS", "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.2},
     "fast": {"process": "FF", "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.8},
+    "hot": {"process": "FF", "vdd": 0.735, "temp": 125, "rscale": 0.8, "cscale": 0.8},
 }
+# div stays high for the first prescaler cycle only, four DCO periods at 5.75 GHz
+DIV_HIGH = 0.65e-9
 LAGS = [-5e-12, -1.9e-9, 5e-12, 150e-12, 260e-12, 1.9e-9]
 
 
@@ -54,7 +57,7 @@ def run(corner, workdir):
     high = PERIOD / 2 - tdc.EDGE
     ref_rises = [FIRST_EDGE + index * PERIOD for index in range(len(LAGS))]
     ref_points = tdc.pulses([0.05e-9], 0.2e-9) + tdc.pulses(ref_rises, high)[1:]
-    div_points = tdc.pulses([rise + lag for rise, lag in zip(ref_rises, LAGS)], high)
+    div_points = tdc.pulses([rise + lag for rise, lag in zip(ref_rises, LAGS)], DIV_HIGH)
     stop = ref_rises[-1] + PERIOD / 2 + 0.1e-9
     outputs = " ".join(f"v({name})" for name in tdc.OUTPUTS)
     lines = [

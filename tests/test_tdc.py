@@ -188,3 +188,84 @@ def test_margin_without_changes_or_captures_fails():
         tdc_capture.margin(np.array([]), np.array([2e-9]))
     with pytest.raises(tdc.BenchError):
         tdc_capture.margin(np.array([3e-9]), np.array([]))
+
+
+# the cell netlist
+
+CELL = tdc_capture.ROOT / "cells" / "tdc.sp"
+
+
+def subcircuits(text):
+    """Ports, device lines and instance lines of each subcircuit, by name."""
+    blocks = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            blocks[current] = {"ports": [word for word in words[2:] if "=" not in word], "devices": [], "instances": [], "wires": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "Nn":
+            blocks[current]["devices"].append(words)
+        elif current and words[0][0] in "Xx":
+            blocks[current]["instances"].append(words)
+        elif current and words[0][0] in "Cc":
+            blocks[current]["wires"].append(words)
+    return blocks
+
+
+def device_count(blocks, name):
+    block = blocks[name]
+    nested = [[word for word in words[1:] if "=" not in word][-1] for words in block["instances"]]
+    return len(block["devices"]) + sum(device_count(blocks, child) for child in nested)
+
+
+def test_cell_device_count():
+    count = device_count(subcircuits(CELL.read_text()), "tdc")
+    print(f"tdc cell: {count} FinFETs")
+    assert count == 490
+
+
+def test_every_device_carries_junction_areas_of_its_fins():
+    for block in subcircuits(CELL.read_text()).values():
+        for words in block["devices"]:
+            fins = [word.split("=")[1] for word in words if word.startswith("nfin=")]
+            assert len(fins) == 1, words[0]
+            for key, unit in (("asej", "fin_area"), ("adej", "fin_area"), ("psej", "fin_perimeter"), ("pdej", "fin_perimeter")):
+                assert f"{key}={{{fins[0]}*{unit}}}" in words, (words[0], key)
+
+
+def test_every_local_net_carries_a_wire_load():
+    for name, block in subcircuits(CELL.read_text()).items():
+        nets = set()
+        for words in block["devices"]:
+            nets.update(words[1:4])
+        for words in block["instances"]:
+            nets.update(word for word in words[1:-1] if "=" not in word)
+        local = nets - set(block["ports"]) - {"vdd", "vss"}
+        loaded = {words[1] for words in block["wires"] if words[2] == "vss" and words[3] == "{cwire}"}
+        assert local <= loaded, (name, sorted(local - loaded))
+
+
+def test_no_multiplier_on_an_instance():
+    for block in subcircuits(CELL.read_text()).values():
+        for words in block["instances"]:
+            assert not any(word.lower().startswith("m=") for word in words), words[0]
+
+
+def test_every_instance_draws_its_own_offsets():
+    print("offsets drawn per instance of the chain stage")
+    text = CELL.read_text()
+
+    def stage_offsets(seed):
+        netlist, _ = tdc.ngspice.with_mismatch(text, 0.015, seed)
+        lines = [line for line in netlist.splitlines() if line.startswith("Xstage")]
+        return [tuple(word for word in line.split() if word.startswith("dvt_")) for line in lines]
+
+    first, second = stage_offsets(1), stage_offsets(2)
+    assert len(first) == tdc.BITS and all(len(offsets) == 2 for offsets in first)
+    assert len(set(first)) == tdc.BITS
+    assert first != second
