@@ -13,7 +13,7 @@ import ngspice  # noqa: E402
 import waves  # noqa: E402
 
 BITS = 40
-PERIOD = 1.2e-9
+PERIOD = 1.5e-9
 CLEAR_EDGE = 0.05e-9
 SYNC_RELEASE = 0.1e-9
 FIRST_EDGE = 0.7e-9

@@ -2,42 +2,37 @@
 
 * chain stage
 .subckt tdc_stage in out vdd vss dvt_p=0 dvt_n=0
-Np out in vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt_p} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins lvt: 5.5 ps a step at fast, 9.5 ps at slow and 125 C, under the writer load
-Nn out in vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt_n} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins lvt: 5.5 ps a step at fast, 9.5 ps at slow and 125 C, under the writer load
+Np out in vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt_p} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins lvt: 5.5 ps a step at fast, 9.8 ps at slow and 125 C, under the set-device load
+Nn out in vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt_n} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins lvt: 5.5 ps a step at fast, 9.8 ps at slow and 125 C, under the set-device load
 .ends tdc_stage
 
-* sampler, output from the forward inverter
-.subckt tdc_sample_true data window window_n out vdd vss dvt_w1=0 dvt_w2=0 dvt_w3=0 dvt_w4=0 dvt_fp=0 dvt_fn=0 dvt_kp=0 dvt_kn=0
-Nw1 pu data vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt_w1} asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: pmos write as fast as the nmos side
-Nw2 store window_n pu vdd pmos_lvt l=20n nfin=3 delvtrand={dvt_w2} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: pmos write as fast as the nmos side
-Nw3 store window pd vss nmos_lvt l=20n nfin=2 delvtrand={dvt_w3} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: writes the store within the window at slow
-Nw4 pd data vss vss nmos_lvt l=20n nfin=3 delvtrand={dvt_w4} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: writes the store within the window at slow
+* sampler of a rising tap: erased high, then pulled low once the tap has risen
+.subckt tdc_sample_rise data window erase_n out vdd vss dvt_set=0 dvt_gate=0 dvt_erase=0 dvt_fp=0 dvt_fn=0 dvt_kp=0 dvt_kn=0
+Nset pull data vss vss nmos_lvt l=20n nfin=8 delvtrand={dvt_set} asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ 8 fins: loads the tap like the falling side, sets the step
+Ngate store window pull vss nmos_lvt l=20n nfin=4 delvtrand={dvt_gate} asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: set stack beats the keeper within the window at slow
+Nerase store erase_n vdd vdd pmos_lvt l=20n nfin=3 delvtrand={dvt_erase} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: beats the keeper within the erase pulse at slow
 Nfp out store vdd vdd pmos_rvt l=20n nfin=3 delvtrand={dvt_fp} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: drives the output and loads the store like the logic input
 Nfn out store vss vss nmos_rvt l=20n nfin=3 delvtrand={dvt_fn} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: drives the output and loads the store like the logic input
-Nkp store out vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_kp} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum rvt keeper, overpowered by the writer
-Nkn store out vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt_kn} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum rvt keeper, overpowered by the writer
-Cw_pu pu vss {cwire}
-Cw_pd pd vss {cwire}
+Nkp store out vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_kp} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum rvt keeper, overpowered by the set and erase devices
+Nkn store out vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt_kn} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum rvt keeper, overpowered by the set and erase devices
+Cw_pull pull vss {cwire}
 Cw_store store vss {cwire}
-.ends tdc_sample_true
+.ends tdc_sample_rise
 
-* sampler, output from the store node
-.subckt tdc_sample_store data window window_n out vdd vss dvt_w1=0 dvt_w2=0 dvt_w3=0 dvt_w4=0 dvt_fp=0 dvt_fn=0 dvt_kp=0 dvt_kn=0
-Nw1 pu data vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt_w1} asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: pmos write as fast as the nmos side
-Nw2 out window_n pu vdd pmos_lvt l=20n nfin=3 delvtrand={dvt_w2} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: pmos write as fast as the nmos side
-Nw3 out window pd vss nmos_lvt l=20n nfin=2 delvtrand={dvt_w3} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: writes the store within the window at slow
-Nw4 pd data vss vss nmos_lvt l=20n nfin=3 delvtrand={dvt_w4} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: writes the store within the window at slow
-Nfp forward out vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_fp} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin rvt against 2 lvt: low threshold, so a rising write turns the keeper early
-Nfn forward out vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt_fn} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins lvt: low threshold, so a rising write turns the keeper early
-Nkp out forward vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_kp} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum rvt keeper, overpowered by the writer
-Nkn out forward vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt_kn} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum rvt keeper, overpowered by the writer
-Cw_pu pu vss {cwire}
-Cw_pd pd vss {cwire}
+* sampler of a falling tap: erased low, then pulled high once the tap has fallen; output from the store
+.subckt tdc_sample_fall data window_n erase out vdd vss dvt_set=0 dvt_gate=0 dvt_erase=0 dvt_fp=0 dvt_fn=0 dvt_kp=0 dvt_kn=0
+Nset pull data vdd vdd pmos_lvt l=20n nfin=8 delvtrand={dvt_set} asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ 8 fins: loads the tap like the rising side, sets the step
+Ngate out window_n pull vdd pmos_lvt l=20n nfin=5 delvtrand={dvt_gate} asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter}    $ 5 fins: set stack beats the keeper and the output load within the window at slow
+Nerase out erase vss vss nmos_lvt l=20n nfin=3 delvtrand={dvt_erase} asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: beats the keeper within the erase pulse at slow
+Nfp forward out vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_fp} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin rvt against 2 lvt: low threshold, so a rising set turns the keeper early
+Nfn forward out vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt_fn} asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins lvt: low threshold, so a rising set turns the keeper early
+Nkp out forward vdd vdd pmos_rvt l=20n nfin=1 delvtrand={dvt_kp} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum rvt keeper, overpowered by the set and erase devices
+Nkn out forward vss vss nmos_rvt l=20n nfin=1 delvtrand={dvt_kn} asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum rvt keeper, overpowered by the set and erase devices
+Cw_pull pull vss {cwire}
 Cw_forward forward vss {cwire}
-.ends tdc_sample_store
+.ends tdc_sample_fall
 
 .subckt tdc ref div sync q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 sign vdd vss
-
 * phase detector: each half arms while its input is low and latches on its rising edge
 Nref_arm1 armed_ref_pu rst vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ rvt: armed node is dynamic for up to 2 ns
 Nref_arm2 armed_ref ref armed_ref_pu vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ input next to the node, so release shares no charge
@@ -59,12 +54,12 @@ Ndiv_outn dn dn_n vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_ar
 * arbiter: remembers which edge came first while either output is high
 Narb_ref1 ref_first_n up vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ nand of up and the other side
 Narb_ref2 ref_first_n div_first_n vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ cross-coupled input
-Narb_ref3 ref_first_n up arb_ref_pd vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum: arbiter only loads the sign sampler
-Narb_ref4 arb_ref_pd div_first_n vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ cross-coupled input
+Narb_ref3 ref_first_n up arb_ref_pd vss nmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: resolves within a stage delay against the sign sampler's 8-fin load
+Narb_ref4 arb_ref_pd div_first_n vss vss nmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: resolves within a stage delay against the sign sampler's 8-fin load
 Narb_div1 div_first_n dn vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ nand of dn and the other side
 Narb_div2 div_first_n ref_first_n vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ cross-coupled input
-Narb_div3 div_first_n dn arb_div_pd vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ minimum: arbiter only loads the sign sampler
-Narb_div4 arb_div_pd ref_first_n vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ cross-coupled input
+Narb_div3 div_first_n dn arb_div_pd vss nmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: resolves within a stage delay against the sign sampler's 8-fin load
+Narb_div4 arb_div_pd ref_first_n vss vss nmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: resolves within a stage delay against the sign sampler's 8-fin load
 
 * start: whichever output rises first, delayed to match the sampling path
 Nstart1 start_pu up vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: sharp edge into the pad
@@ -127,46 +122,64 @@ Xstage38 tap37 tap38 vdd vss tdc_stage
 Xstage39 tap38 tap39 vdd vss tdc_stage
 
 * strobe: lagging edge (both outputs high) or the leading edge leaving the chain
-Nstrobe1 strobe_pu up_n vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: drives the window gate and its delay
-Nstrobe2 strobe dn_n strobe_pu vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: drives the window gate and its delay
+Nstrobe1 strobe_pu up_n vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: drives the erase gate and the delay line
+Nstrobe2 strobe dn_n strobe_pu vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: drives the erase gate and the delay line
 Nstrobe3 strobe tap39 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ last tap falls when the chain is passed
-Nstrobe4 strobe up_n strobe_pd vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: drives the window gate and its delay
-Nstrobe5 strobe dn_n strobe_pd vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: drives the window gate and its delay
-Nstrobe6 strobe_pd tap39 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: drives the window gate and its delay
+Nstrobe4 strobe up_n strobe_pd vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: drives the erase gate and the delay line
+Nstrobe5 strobe dn_n strobe_pd vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: drives the erase gate and the delay line
+Nstrobe6 strobe_pd tap39 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: drives the erase gate and the delay line
 
-* window: about 40 ps at typical, set by seven stages
-Nwidth1p width1 strobe vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwidth1n width1 strobe vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwidth2p width2 width1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwidth2n width2 width1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwidth3p width3 width2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwidth3n width3 width2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwidth4p width4 width3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwidth4n width4 width3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwidth5p width5 width4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwidth5n width5 width4 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwidth6p width6 width5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwidth6n width6 width5 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwidth7p width7 width6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwidth7n width7 width6 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window width tracks the chain
-Nwindow1 window_drive_n strobe vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: drives the inverter and the pass gate
-Nwindow2 window_drive_n width7 vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: closes the window sharply
-Nwindow3 window_drive_n strobe window_pd vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: opens the window sharply
-Nwindow4 window_pd width7 vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: opens the window sharply
-Nwindow_openp window window_drive_n vdd vdd pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}    $ 16 fins: 82 fins of writer gates
-Nwindow_openn window window_drive_n vss vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}    $ 16 fins: 82 fins of writer gates
-Nwindow_pass1 window_n vdd window_drive_n vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter}    $ always-on pass gate, 5 fins: matches the inverter delay
-Nwindow_pass2 window_n vss window_drive_n vdd pmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter}    $ always-on pass gate, 5 fins: matches the inverter delay
+* delay line: erase for five stage delays from the strobe, then set from the sixth to the eleventh
+Nwidth1p width1 strobe vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth1n width1 strobe vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth2p width2 width1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth2n width2 width1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth3p width3 width2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth3n width3 width2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth4p width4 width3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth4n width4 width3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth5p width5 width4 vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: drives a window gate
+Nwidth5n width5 width4 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: drives a window gate
+Nwidth6p width6 width5 vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: drives a window gate
+Nwidth6n width6 width5 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: drives a window gate
+Nwidth7p width7 width6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth7n width7 width6 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth8p width8 width7 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth8n width8 width7 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth9p width9 width8 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth9n width9 width8 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth10p width10 width9 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth10n width10 width9 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: window timing tracks the chain
+Nwidth11p width11 width10 vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: drives a window gate
+Nwidth11n width11 width10 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: drives a window gate
+
+* erase pulse
+Nerase1 erase_n strobe vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ 8 fins: drives 63 fins of erase gates and the inverter
+Nerase2 erase_n width5 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ 8 fins: ends the erase sharply
+Nerase3 erase_n strobe erase_pd vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: two-high stack starts the erase sharply
+Nerase4 erase_pd width5 vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: two-high stack starts the erase sharply
+Nerase_risep erase erase_n vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: drives 60 fins of erase gates
+Nerase_risen erase erase_n vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: drives 40 fins of erase gates
+
+* set window
+Nwindow1 window_drive_n width6 vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: drives the inverter and the pass gate
+Nwindow2 window_drive_n width11 vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: closes the window sharply
+Nwindow3 window_drive_n width6 window_pd vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: opens the window sharply
+Nwindow4 window_pd width11 vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: opens the window sharply
+Nwindow_openp window window_drive_n vdd vdd pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}    $ 16 fins: 84 fins of set gates
+Nwindow_openn window window_drive_n vss vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}    $ 16 fins: 84 fins of set gates
+Nwindow_pass1 window_n vdd window_drive_n vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}    $ always-on pass gate, 6 fins: 100 fins of set gates, matches the inverter delay
+Nwindow_pass2 window_n vss window_drive_n vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}    $ always-on pass gate, 6 fins: 100 fins of set gates, matches the inverter delay
 
 * reset: both outputs high, chain passed and window closed; or sync
 Nclear1 clear_pu1 up_n vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ slow four-high pull-up adds reset delay
 Nclear2 clear_pu2 dn_n clear_pu1 vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ slow four-high pull-up adds reset delay
 Nclear3 clear_pu3 tap39 clear_pu2 vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ holds reset until the chain end has switched
-Nclear4 clear width7 clear_pu3 vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ holds reset until the window has closed
+Nclear4 clear width11 clear_pu3 vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ holds reset until the window has closed
 Nclear5 clear up_n vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ parallel pull-down ends the reset pulse
 Nclear6 clear dn_n vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ parallel pull-down ends the reset pulse
 Nclear7 clear tap39 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ parallel pull-down ends the reset pulse
-Nclear8 clear width7 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ parallel pull-down ends the reset pulse
+Nclear8 clear width11 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ parallel pull-down ends the reset pulse
 Nrst1 rst_pu clear vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ nor with sync
 Nrst2 rst_n sync rst_pu vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ nor with sync
 Nrst3 rst_n clear vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ nor with sync
@@ -174,48 +187,49 @@ Nrst4 rst_n sync vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_are
 Nrst_drivep rst rst_n vdd vdd pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: four gates in the phase detector
 Nrst_driven rst rst_n vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: four gates in the phase detector
 
-* samplers: even bits from the forward inverter, odd bits from the store
-Xbit0 tap0 window window_n q0 vdd vss tdc_sample_true
-Xbit1 tap1 window window_n q1 vdd vss tdc_sample_store
-Xbit2 tap2 window window_n q2 vdd vss tdc_sample_true
-Xbit3 tap3 window window_n q3 vdd vss tdc_sample_store
-Xbit4 tap4 window window_n q4 vdd vss tdc_sample_true
-Xbit5 tap5 window window_n q5 vdd vss tdc_sample_store
-Xbit6 tap6 window window_n q6 vdd vss tdc_sample_true
-Xbit7 tap7 window window_n q7 vdd vss tdc_sample_store
-Xbit8 tap8 window window_n q8 vdd vss tdc_sample_true
-Xbit9 tap9 window window_n q9 vdd vss tdc_sample_store
-Xbit10 tap10 window window_n q10 vdd vss tdc_sample_true
-Xbit11 tap11 window window_n q11 vdd vss tdc_sample_store
-Xbit12 tap12 window window_n q12 vdd vss tdc_sample_true
-Xbit13 tap13 window window_n q13 vdd vss tdc_sample_store
-Xbit14 tap14 window window_n q14 vdd vss tdc_sample_true
-Xbit15 tap15 window window_n q15 vdd vss tdc_sample_store
-Xbit16 tap16 window window_n q16 vdd vss tdc_sample_true
-Xbit17 tap17 window window_n q17 vdd vss tdc_sample_store
-Xbit18 tap18 window window_n q18 vdd vss tdc_sample_true
-Xbit19 tap19 window window_n q19 vdd vss tdc_sample_store
-Xbit20 tap20 window window_n q20 vdd vss tdc_sample_true
-Xbit21 tap21 window window_n q21 vdd vss tdc_sample_store
-Xbit22 tap22 window window_n q22 vdd vss tdc_sample_true
-Xbit23 tap23 window window_n q23 vdd vss tdc_sample_store
-Xbit24 tap24 window window_n q24 vdd vss tdc_sample_true
-Xbit25 tap25 window window_n q25 vdd vss tdc_sample_store
-Xbit26 tap26 window window_n q26 vdd vss tdc_sample_true
-Xbit27 tap27 window window_n q27 vdd vss tdc_sample_store
-Xbit28 tap28 window window_n q28 vdd vss tdc_sample_true
-Xbit29 tap29 window window_n q29 vdd vss tdc_sample_store
-Xbit30 tap30 window window_n q30 vdd vss tdc_sample_true
-Xbit31 tap31 window window_n q31 vdd vss tdc_sample_store
-Xbit32 tap32 window window_n q32 vdd vss tdc_sample_true
-Xbit33 tap33 window window_n q33 vdd vss tdc_sample_store
-Xbit34 tap34 window window_n q34 vdd vss tdc_sample_true
-Xbit35 tap35 window window_n q35 vdd vss tdc_sample_store
-Xbit36 tap36 window window_n q36 vdd vss tdc_sample_true
-Xbit37 tap37 window window_n q37 vdd vss tdc_sample_store
-Xbit38 tap38 window window_n q38 vdd vss tdc_sample_true
-Xbit39 tap39 window window_n q39 vdd vss tdc_sample_store
-Xsign div_first_n window window_n sign vdd vss tdc_sample_true
+* samplers: each erased when the strobe rises, then set if its tap has passed
+* The sign is set when ref_first_n has fallen, which it does only once ref has won, so an arbiter that resolves late cannot set it.
+Xbit0 tap0 window erase_n q0 vdd vss tdc_sample_rise
+Xbit1 tap1 window_n erase q1 vdd vss tdc_sample_fall
+Xbit2 tap2 window erase_n q2 vdd vss tdc_sample_rise
+Xbit3 tap3 window_n erase q3 vdd vss tdc_sample_fall
+Xbit4 tap4 window erase_n q4 vdd vss tdc_sample_rise
+Xbit5 tap5 window_n erase q5 vdd vss tdc_sample_fall
+Xbit6 tap6 window erase_n q6 vdd vss tdc_sample_rise
+Xbit7 tap7 window_n erase q7 vdd vss tdc_sample_fall
+Xbit8 tap8 window erase_n q8 vdd vss tdc_sample_rise
+Xbit9 tap9 window_n erase q9 vdd vss tdc_sample_fall
+Xbit10 tap10 window erase_n q10 vdd vss tdc_sample_rise
+Xbit11 tap11 window_n erase q11 vdd vss tdc_sample_fall
+Xbit12 tap12 window erase_n q12 vdd vss tdc_sample_rise
+Xbit13 tap13 window_n erase q13 vdd vss tdc_sample_fall
+Xbit14 tap14 window erase_n q14 vdd vss tdc_sample_rise
+Xbit15 tap15 window_n erase q15 vdd vss tdc_sample_fall
+Xbit16 tap16 window erase_n q16 vdd vss tdc_sample_rise
+Xbit17 tap17 window_n erase q17 vdd vss tdc_sample_fall
+Xbit18 tap18 window erase_n q18 vdd vss tdc_sample_rise
+Xbit19 tap19 window_n erase q19 vdd vss tdc_sample_fall
+Xbit20 tap20 window erase_n q20 vdd vss tdc_sample_rise
+Xbit21 tap21 window_n erase q21 vdd vss tdc_sample_fall
+Xbit22 tap22 window erase_n q22 vdd vss tdc_sample_rise
+Xbit23 tap23 window_n erase q23 vdd vss tdc_sample_fall
+Xbit24 tap24 window erase_n q24 vdd vss tdc_sample_rise
+Xbit25 tap25 window_n erase q25 vdd vss tdc_sample_fall
+Xbit26 tap26 window erase_n q26 vdd vss tdc_sample_rise
+Xbit27 tap27 window_n erase q27 vdd vss tdc_sample_fall
+Xbit28 tap28 window erase_n q28 vdd vss tdc_sample_rise
+Xbit29 tap29 window_n erase q29 vdd vss tdc_sample_fall
+Xbit30 tap30 window erase_n q30 vdd vss tdc_sample_rise
+Xbit31 tap31 window_n erase q31 vdd vss tdc_sample_fall
+Xbit32 tap32 window erase_n q32 vdd vss tdc_sample_rise
+Xbit33 tap33 window_n erase q33 vdd vss tdc_sample_fall
+Xbit34 tap34 window erase_n q34 vdd vss tdc_sample_rise
+Xbit35 tap35 window_n erase q35 vdd vss tdc_sample_fall
+Xbit36 tap36 window erase_n q36 vdd vss tdc_sample_rise
+Xbit37 tap37 window_n erase q37 vdd vss tdc_sample_fall
+Xbit38 tap38 window erase_n q38 vdd vss tdc_sample_rise
+Xbit39 tap39 window_n erase q39 vdd vss tdc_sample_fall
+Xsign ref_first_n window_n erase sign vdd vss tdc_sample_fall
 
 * wire load
 Cw_arb_div_pd arb_div_pd vss {cwire}
@@ -232,6 +246,9 @@ Cw_div_first_n div_first_n vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_dn_n dn_n vss {cwire}
 Cw_dn_n_pd dn_n_pd vss {cwire}
+Cw_erase erase vss {cwire}
+Cw_erase_n erase_n vss {cwire}
+Cw_erase_pd erase_pd vss {cwire}
 Cw_pad1 pad1 vss {cwire}
 Cw_pad2 pad2 vss {cwire}
 Cw_pad3 pad3 vss {cwire}
@@ -297,6 +314,10 @@ Cw_width4 width4 vss {cwire}
 Cw_width5 width5 vss {cwire}
 Cw_width6 width6 vss {cwire}
 Cw_width7 width7 vss {cwire}
+Cw_width8 width8 vss {cwire}
+Cw_width9 width9 vss {cwire}
+Cw_width10 width10 vss {cwire}
+Cw_width11 width11 vss {cwire}
 Cw_window window vss {cwire}
 Cw_window_drive_n window_drive_n vss {cwire}
 Cw_window_n window_n vss {cwire}

@@ -226,7 +226,7 @@ def device_count(blocks, name):
 def test_cell_device_count():
     count = device_count(subcircuits(CELL.read_text()), "tdc")
     print(f"tdc cell: {count} FinFETs")
-    assert count == 490
+    assert count == 463
 
 
 def test_every_device_carries_junction_areas_of_its_fins():

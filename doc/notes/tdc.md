@@ -1,6 +1,6 @@
 # Flash TDC
 
-The TDC measures the time between the rising edges of `ref` and `div` with a 40-stage inverter chain. Whichever edge comes first starts the chain, and the taps are sampled when the other edge arrives or when the leading edge leaves the end of the chain, whichever is first. The cell is `cells/tdc.sp`, written by hand. The chain stage and the two samplers are subcircuits in the same file, instanced 40 times (41 samplers with the sign). Each of them declares its threshold offsets as parameters (dvt...) on its `.subckt` line, and the testbench's mismatch pass draws a separate set for every instance line. The cell holds 490 FinFETs, against 568 in the first version.
+The TDC measures the time between the rising edges of `ref` and `div` with a 40-stage inverter chain. Whichever edge comes first starts the chain, and the taps are sampled when the other edge arrives or when the leading edge leaves the end of the chain, whichever is first. The cell is `cells/tdc.sp`, written by hand. The chain stage and the two samplers (one for rising and one for falling taps) are subcircuits in the same file, instanced 40 times (41 samplers with the sign). Each of them declares its threshold offsets as parameters (dvt...) on its `.subckt` line, and the testbench's mismatch pass draws a separate set for every instance line. The cell holds 463 FinFETs, against 568 in the first version.
 
 ## Ports
 
@@ -19,9 +19,11 @@ The subcircuit line is `.subckt tdc ref div sync q0 q1 ... q39 sign vdd vss`. Ev
 
 Each half of the phase detector has an armed node that is precharged while its input is low and `rst` is low. A rising input edge on an armed half pulls its latched node low, so `up` (or `dn`) goes high and stays high when the input falls again. A cross-coupled NAND pair on `up` and `dn` remembers which rose first and feeds the sign sampler.
 
-The first of `up` and `dn` starts the chain through a NOR gate and six pad inverters. The pad delays the chain by part of the sampling path's delay, so a phase error of zero gives a word of one to three ones.
+The first of `up` and `dn` starts the chain through a NOR gate and six pad inverters. The strobe goes high when both `up` and `dn` are high or when the last tap has switched, and runs down a delay line of eleven inverters. The first five delays form the erase pulse and the sixth to the eleventh the set window (about 35 ps at typical). The word is the state of the taps when the window closes. The pad is shorter than the sampling path, so a phase error of zero gives a word of five to seven ones.
 
-The strobe goes high when both `up` and `dn` are high or when the last tap has switched. Its rising edge opens a window of seven inverter delays (about 40 ps at typical). Each sampler is a clocked inverter (two high, three and four fins) that writes a static latch. The latch's keeper is a minimum RVT inverter that stays on, and the writer overpowers it within the window. The word is the state of the taps when the window closes. Even taps rise and odd taps fall as the edge passes, so even bits are taken from the latch's forward inverter and odd bits from its store node, which gives a thermometer from q0 with no extra gates. The odd bits' store is also their output, so it carries the logic's load. Their forward inverter is skewed to a low threshold (one RVT fin against two LVT fins), so a rising write turns the keeper over early.
+Each sampler is a static latch with minimum RVT keepers, one erase device and a two-high set stack. The erase pulse drives every latch to 0 through its erase device. The window then sets every latch whose tap has passed. Because the edge only moves forward until the reset, a tap that has passed stays passed during the window, so a latch that can only be set records the edge position at the end of the window. Even taps rise and odd taps fall as the edge passes, so even bits are set by an NMOS stack and read from the forward inverter, and odd bits are set by a PMOS stack and read from the store node, which gives a thermometer from q0 with no extra gates. The odd bits' forward inverter is skewed to a low threshold (one RVT fin against two LVT fins), so a rising set turns the keeper over early. The set devices on the taps (eight fins) also set the step.
+
+The sign sampler is a falling-tap sampler on `ref_first_n`, which falls only once ref has won the arbiter, so a late resolution can only leave the sign at 0.
 
 The reset needs both outputs high, the last tap switched and the window closed. Waiting for the last tap is deliberate: the start pulse is then always wider than the chain, so the strobe rises exactly once per measurement, whichever event comes first. The leading edge therefore always runs to the end of the chain, which the testbench uses to measure every tap delay.
 
@@ -37,71 +39,73 @@ While `sync` is high, `rst` is high and both armed nodes are held low. A ref edg
 
 | Item | Value | Run |
 |---|---|---|
-| Lagging edge to last output edge (sample-to-stable), worst seed | 136 ps at slow and 125 C, 83 ps at fast and -40 C | `tdc` bench, `stable_ps`, run tdc-cut |
+| Lagging edge to last output edge (sample-to-stable), worst seed | 161 ps at slow and 125 C, 105 ps at fast and -40 C | `tdc` bench, `stable_ps`, run tdc-final |
 
 Capture the word on the falling edge of ref, as the logic does.
 
 ## Results
 
-The figures come from `signoff sim signoff/sustileclock.toml tdc --corner tt,slow,fast -j 1` on the schematic, with eight mismatch seeds (15 mV on every FinFET, drawn per instance) and the worst seed printed, each corner at -40 and 125 C. The run before the cut (`--out build/signoff/tdc-before`) is the hand-written 568-FinFET cell, which gives the same figures as the generated netlist it replaced (tt at -40 C, 255.41 ps either way). The run after it (`--out build/signoff/tdc-cut`) is the 490-FinFET cell. Both have junction areas on every device: in the first the bench added them, in the second the cell carries them.
+The figures come from `signoff sim signoff/sustileclock.toml tdc --corner tt,slow,fast -j 1` on the schematic, with eight mismatch seeds (15 mV on every FinFET, drawn per instance) and the worst seed printed, each corner at -40 and 125 C. Three runs are compared, each named by its `--out` folder under `build/signoff/`:
 
-| Corner | Temp (C) | Cell | span_ps | Worst seed | step_ps | step_max_ps | dnl_lsb | offset_ps | stable_ps | power_uw | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 568 | 255.41 | 8 | 6.66 | 8.17 | 0.22 | 72.0 | 94 | 11.9 | 217 |
-| tt | -40 | 490 | 248.98 | 8 | 6.67 | 8.13 | 0.22 | 82.7 | 101 | 13.5 | 181 |
-| tt | 125 | 568 | 295.33 | 4 | 7.80 | 9.68 | 0.24 | 82.9 | 117 | 13.0 | 194 |
-| tt | 125 | 490 | 292.19 | 8 | 7.80 | 9.72 | 0.25 | 93.9 | 119 | 13.5 | 150 |
-| slow | -40 | 568 | 317.32 | 8 | 8.18 | 10.03 | 0.22 | 96.4 | 126 | 9.5 | 176 |
-| slow | -40 | 490 | 309.19 | 8 | 8.19 | 10.02 | 0.22 | 99.4 | 123 | 11.2 | 151 |
-| slow | 125 | 568 | 374.60 | 8 | 9.57 | 11.84 | 0.24 | 106.3 | 138 | 10.6 | 205 |
-| slow | 125 | 490 | 356.33 | 8 | 9.58 | 11.89 | 0.24 | 117.0 | 136 | 10.7 | 144 |
-| fast | -40 | 568 | 223.51 | 8 | 5.58 | 6.88 | 0.23 | 58.9 | 79 | 13.9 | 241 |
-| fast | -40 | 490 | 213.57 | 7 | 5.58 | 6.89 | 0.24 | 69.7 | 83 | 16.3 | 211 |
-| fast | 125 | 568 | 246.30 | 8 | 6.54 | 8.12 | 0.24 | 67.8 | 89 | 16.1 | 189 |
-| fast | 125 | 490 | 246.69 | 8 | 6.55 | 8.24 | 0.26 | 75.9 | 93 | 17.8 | 186 |
+| Run | Cell | Measurement spacing |
+|---|---|---|
+| tdc-before | hand-written first version, 568 FinFETs, the same figures as the generated netlist it replaced (tt at -40 C, 255.41 ps either way) | 1.2 ns |
+| tdc-cut | clocked-inverter samplers with an always-on keeper, 490 FinFETs | 1.2 ns |
+| tdc-final | erase-and-set samplers, 463 FinFETs (this cell) | 1.5 ns |
 
-The specification's row is a span of at least 150 ps at every corner and both temperatures, which the worst seed meets with 64 ps to spare at fast and -40 C. The cut costs about 10 ps of span there, because the window is two stages longer and the pad was not lengthened to match. The whole three-corner run took 20.4 CPU-minutes before the cut and 17.0 after it.
+All three have junction areas on every device: in the first the bench added them, in the others the cell carries them.
 
-The earlier figures without junction areas (step 5.04 ps and span 191.45 ps at fast and -40 C, 8.47 ps at slow and 125 C) were 10 to 15% faster. The junction areas slowed the chain, which added span, so the sizes were kept.
+| Corner | Temp (C) | span_ps 568 | span_ps 490 | span_ps 463 | Worst seed 463 | step_ps 568 | step_ps 463 | step_max_ps 463 | dnl_lsb 463 | offset_ps 463 | power_uw 463 | CPU (s) 568 | CPU (s) 463 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 255.41 | 248.98 | 224.91 | 8 | 6.66 | 6.71 | 8.54 | 0.29 | 112.7 | 18.4 | 217 | 258 |
+| tt | 125 | 295.33 | 292.19 | 258.66 | 8 | 7.80 | 7.97 | 10.18 | 0.29 | 122.7 | 19.7 | 194 | 165 |
+| slow | -40 | 317.32 | 309.19 | 274.05 | 8 | 8.18 | 8.36 | 10.55 | 0.27 | 139.5 | 15.0 | 176 | 202 |
+| slow | 125 | 374.60 | 356.33 | 327.92 | 8 | 9.57 | 9.88 | 12.74 | 0.29 | 154.6 | 15.8 | 205 | 188 |
+| fast | -40 | 223.51 | 213.57 | 180.43 | 4 | 5.58 | 5.55 | 7.21 | 0.30 | 93.1 | 23.3 | 241 | 279 |
+| fast | 125 | 246.30 | 246.69 | 217.38 | 8 | 6.54 | 6.62 | 8.55 | 0.30 | 105.4 | 24.7 | 189 | 236 |
 
-Every seed draws its own offsets, and the figures move from seed to seed. At fast and -40 C the eight spans run from 213.6 to 220.6 ps and the mean steps from 5.54 to 5.61 ps (run tdc-cut, the `seed N:` lines).
+The specification's row is a span of at least 150 ps at every corner and both temperatures. The worst seed meets it with 30 ps to spare at fast and -40 C, and with 10 ps over the 170 ps aimed at. The span fell by 43 ps there because the sampling path (strobe, erase pulse and set window, eleven stage delays) is longer than the six-stage pad. The whole three-corner run took 20.4 CPU-minutes on the 568-FinFET cell at 1.2 ns spacing and 22.1 CPU-minutes on the 463-FinFET cell at 1.5 ns, whose transients are 18% longer.
+
+The earlier figures without junction areas (step 5.04 ps and span 191.45 ps at fast and -40 C, 8.47 ps at slow and 125 C) were 10 to 15% faster. The junction areas slowed the chain, which added span, so the chain was not resized for them.
+
+Every seed draws its own offsets, and the figures move from seed to seed. At fast and -40 C the eight spans run from 180.4 to 194.6 ps and the mean steps from 5.51 to 5.61 ps (run tdc-final, the `seed N:` lines).
 
 ## How the testbench measures
 
 Each seed runs one transient. `ref`, `div` and `sync` come from ideal sources through 200 ohm and two logic inverters each (`INVx1_ASAP7_75t_R`), and every output drives one such inverter. Seed 1 measures four phase errors (-400, +90, -90 and +400 ps) and the other seeds two (+90 and -90 ps). For each measurement the bench reads the crossing time of every tap after the leading edge and the word at the falling edge of ref. The word at a known lag bounds the sampling offset to one tap interval, and the span is the delay of the last tap less that offset. The printed span uses the bound that gives the smaller span. The step figures come from the tap delays, and the saturated measurements of seed 1 check that the word is all ones with the right sign. The bench prints each seed's span and mean step as it goes.
 
-Measurements are 1.2 ns apart rather than at 250 MHz. Nothing in the word depends on the spacing except leakage on the dynamic nodes, which the capture check covers at 250 MHz. A sweep of many lags for each seed was not run because each measurement costs about 10 s of CPU on this netlist.
+Measurements are 1.5 ns apart rather than at 250 MHz. The reset wave of a measurement at slow and 125 C ends about 1.2 ns after its leading edge, so the next measurement must not start sooner. The word should not depend on the spacing otherwise, but it does in one case (see the known weaknesses). The capture check runs at 250 MHz. A sweep of many lags for each seed was not run because each measurement costs about 10 s of CPU on this netlist.
 
 The transient uses `method=trap chgtol=1e-16 abstol=1e-9` and a step bound of 4 ps, halved and run again after a time-step failure.
 
 ## Capture check
 
-`make tdc-capture` runs the cell at 250 MHz without mismatch at slow (ss, 0.665 V, 125 C) and fast (ff, 0.735 V, -40 C). The corner `hot` (ff, 0.735 V, 125 C), where leakage is highest, is run by `checks/tdc_capture.py slow fast hot`. The errors are -1.9 ns, -5 ps, +5 ps, +150 ps, +260 ps and +1.9 ns, and `div` stays high for 0.65 ns only, as the divider's output does for one prescaler cycle at 5.75 GHz. The check prints the margin from every change of the word to the nearest falling edge of ref, and fails when an output is between the rails at a capture, when a sign is wrong (errors above 20 ps) or when a margin is under 100 ps. The first falling edge of ref belongs to the short pulse before the release of sync, so the margin of the -5 ps row is to that edge. The table is from the 490-FinFET cell. It took 5.1 CPU-minutes for the three corners.
+`make tdc-capture` runs the cell at 250 MHz without mismatch at slow (ss, 0.665 V, 125 C) and fast (ff, 0.735 V, -40 C). The corner `hot` (ff, 0.735 V, 125 C), where leakage is highest, is run by `checks/tdc_capture.py slow fast hot`. The errors are -1.9 ns, -5 ps, +5 ps, +150 ps, +260 ps and +1.9 ns, and `div` stays high for 0.65 ns only, as the divider's output does for one prescaler cycle at 5.75 GHz. The check prints the margin from every change of the word to the nearest falling edge of ref, and fails when an output is between the rails at a capture, when a sign is wrong (errors above 20 ps) or when a margin is under 100 ps. The first falling edge of ref belongs to the short pulse before the release of sync, so the margin of the -5 ps row is to that edge. The table is from the 463-FinFET cell and took 4.2 CPU-minutes for the three corners.
 
 | Corner | Lag (ps) | Ones | Sign | Word changes | Last change after lagging edge (ps) | Margin to a capture edge (ps) |
 |---|---|---|---|---|---|---|
-| slow | -5 | 1 | 1 | 21 | 123 | 412 |
-| slow | -1900 | 40 | 0 | 40 | -1360 | 626 |
-| slow | +5 | 3 | 1 | 42 | 139 | 1857 |
-| slow | +150 | 15 | 1 | 12 | 123 | 1728 |
-| slow | +260 | 27 | 1 | 12 | 125 | 1616 |
-| slow | +1900 | 40 | 1 | 13 | -1358 | 1459 |
-| fast | -5 | 3 | 0 | 34 | 78 | 381 |
-| fast | -1900 | 40 | 0 | 37 | -1585 | 412 |
-| fast | +5 | 2 | 1 | 41 | 62 | 1934 |
-| fast | +150 | 28 | 1 | 26 | 88 | 1763 |
-| fast | +260 | 40 | 1 | 12 | 52 | 1688 |
-| fast | +1900 | 40 | 1 | 0 | nan | inf |
-| hot | -5 | 2 | 0 | 24 | 79 | 385 |
-| hot | -1900 | 40 | 0 | 38 | -1540 | 457 |
-| hot | +5 | 3 | 1 | 42 | 91 | 1905 |
-| hot | +150 | 23 | 1 | 20 | 86 | 1765 |
-| hot | +260 | 40 | 1 | 17 | 80 | 1660 |
-| hot | +1900 | 40 | 1 | 0 | nan | inf |
+| slow | -5 | 5 | 0 | 5 | 155 | 467 |
+| slow | -1900 | 40 | 0 | 45 | -1322 | 609 |
+| slow | +5 | 7 | 0 | 47 | 167 | 1829 |
+| slow | +150 | 19 | 1 | 27 | 146 | 1705 |
+| slow | +260 | 31 | 1 | 52 | 149 | 1592 |
+| slow | +1900 | 40 | 1 | 73 | -1308 | 1409 |
+| fast | -5 | 6 | 0 | 6 | 89 | 408 |
+| fast | -1900 | 40 | 0 | 46 | -1564 | 397 |
+| fast | +5 | 7 | 0 | 47 | 93 | 1902 |
+| fast | +150 | 33 | 1 | 41 | 93 | 1757 |
+| fast | +260 | 40 | 1 | 75 | 75 | 1665 |
+| fast | +1900 | 40 | 1 | 82 | -1561 | 1661 |
+| hot | -5 | 6 | 0 | 6 | 103 | 417 |
+| hot | -1900 | 40 | 0 | 46 | -1512 | 443 |
+| hot | +5 | 7 | 0 | 47 | 107 | 1888 |
+| hot | +150 | 27 | 1 | 35 | 98 | 1752 |
+| hot | +260 | 40 | 1 | 69 | 96 | 1645 |
+| hot | +1900 | 40 | 1 | 82 | -1502 | 1602 |
 
-At slow the -5 ps row reads sign 1. An error that small is inside the arbiter's resolution, and the word has one 1, so the logic's error differs by two codes between the signs.
+The word changes more often than before because every set bit is erased and set again in each measurement. Every change still falls within about 170 ps of the lagging edge, or of the chain end when the lag exceeds the span.
 
-With div leading by 1.9 ns the word changes 626 ps (slow) and 412 ps (fast) after the previous falling edge of ref, and 1.4 to 1.6 ns before the lagging ref edge, because the chain end samples it.
+With ref leading by 5 ps the sign reads 0 at every corner. A run of the same check at fast with errors of -20, -10, +10, +20, +40 and +60 ps (not part of the make target) read 9, 7, 7, 9, 13 and 17 ones with signs 0, 0, 1, 1, 1 and 1, so the sign changes between +5 and +10 ps.
 
 ## Design failures met
 
@@ -109,24 +113,30 @@ With div leading by 1.9 ns the word changes 626 ps (slow) and 412 ps (fast) afte
 |---|---|---|
 | `dn` fell when div fell before the reset | The first phase detector formed the output as armed AND input | The output node is now pulled low by the edge and held until the armed node is cleared |
 | Armed node rose to 0.22 V after a sync release with ref high | Charge sharing from the node between the two series PMOS | The input PMOS sits next to the armed node |
-| Window never opened | Three 1-fin delay stages gave a 12 ps pulse that the 4-fin drivers could not pass | Five delay stages and 12 to 16-fin drivers |
+| Window never opened | Three 1-fin delay stages gave a 12 ps pulse that the 4-fin drivers could not pass | Longer delay lines and 12 to 16-fin drivers |
 | Samplers never wrote | An always-on 1-fin keeper beat a two-high 1-fin writer at every corner | The keeper was switched off while the window was open (10-FinFET sampler) |
 | Outputs stuck at 0.6 V | A half keeper held only one level | A full keeper |
 | Bubbles at even bits | The PMOS writer of odd bits was slower than the NMOS writer of even bits | PMOS writer devices of 4 and 3 fins |
 | First measurement after sync paired the wrong edges | The bench sent a div edge 3 ns before the next ref edge | The bench sends the first div edge within half a period of the next ref edge |
 | Chain taps chaotic in the first measurement at slow | The chain was still settling from the initial conditions | The first measurement waits until the chain has settled |
 | ngspice time-step failures | Steps of 20 ps before an edge on this netlist | A 4 ps step bound with a retry at a smaller bound |
-| Six-FinFET samplers never cleared (fast, -40 C, one seed) | Set-only latches were cleared through their keepers from a pulsed rail. An NMOS keeper lifts the store only to vdd less a threshold and a PMOS keeper lowers it only to 0.37 V, so the forward inverters did not flip, and a 15 to 25 ps pulse could not swing a rail that charges 21 stores | Dropped. An erase that does not rely on a threshold needs a device in every sampler and an erase pulse with its own timing, which saves less than an always-on keeper |
-| Bits stuck with an always-on keeper (fast, -40 C: bits 3, 9 and 13 of seed 1 and bits 1, 3 and 26 of seed 2) | In the five-stage window the writer could not pull the store past the forward inverter's threshold against the keeper. Bit 3 of seed 1, whose store carries the output load, reached only 0.41 V | A seven-stage window, and the odd bits' forward inverter skewed to a low threshold |
+| Six-FinFET samplers never cleared (fast, -40 C) | Set-only latches were cleared through their keepers from a pulsed rail. An NMOS keeper lifts the store only to vdd less a threshold and a PMOS keeper lowers it only to 0.37 V, so the forward inverters did not flip, and a 15 to 25 ps pulse could not swing a rail that charges 21 stores | A separate erase device in every sampler, driven from a gate-only erase line |
+| Bits stuck with an always-on keeper (490-FinFET version, fast, -40 C: bits 3, 9 and 13 of seed 1 and bits 1, 3 and 26 of seed 2) | In a five-stage window the writer could not pull the store past the forward inverter's threshold against the keeper. Bit 3 of seed 1, whose store carries the output load, reached only 0.41 V | A seven-stage window, and the odd bits' forward inverter skewed to a low threshold |
+| Zero-error word of 25 ones and a span of 151 ps at fast, -40 C (first erase-and-set version) | 1-fin delay stages each drove a 20 to 24-fin gate, which made the sampling path 50 ps longer, and 6-fin set devices loaded the taps less than the writers had (step 4.99 ps) | 3-fin delay stages where a gate is driven, and 8-fin set devices |
+| Bit 34 of seed 1 stayed 1 (fast, -40 C) | An erase pulse of three stage delays lasted 20 ps and lifted the store to 0.46 V only | Erase for five stage delays, 3-fin erase devices |
+| Sign read 1 with div leading by 5 ps (all three capture corners) | A set-only sign sampler on `div_first_n`, which starts high and falls once div has won, was set while the arbiter resolved | The sign sampler reads `ref_first_n`, which falls only once ref has won |
+| Bench failed at slow, 125 C, seed 5: tap delays not increasing | With measurements 1.2 ns apart, the reset wave of the previous measurement ended 5 ps before the next leading edge (11 ps on the 490-FinFET cell) | Measurements 1.5 ns apart |
 
 ## Known weaknesses
 
-The cell has 490 FinFETs. The samplers still hold 328 of them (eight each), because a sampler with fewer devices either loaded the chain through a pass gate, which couples each sampler's old state back onto its tap, or cleared its latch through a threshold-dependent path.
+The cell has 463 FinFETs, of which the samplers hold 287 (seven each). A sampler with fewer devices either loaded the chain through a pass gate, which couples each sampler's old state back onto its tap, or cleared its latch through a threshold-dependent path (see the failures above).
 
-The window is two stages longer than the pad, so the zero-error word grew by one to two ones and the span at fast and -40 C fell from 223.5 to 213.6 ps. Two more pad stages would win it back for four FinFETs.
+The sampling path is longer than the pad, so the zero-error word holds five to seven ones. The logic's error therefore jumps by about 14 codes across zero error (from -27 at -10 ps to -13 at +10 ps at fast), and lock (20 ones) is at a ref lead of about 13 steps rather than 18. Four more pad stages (eight FinFETs) would bring the zero-error word back to one to three ones and add about 20 ps of span.
 
-After the reset re-arms a half of the phase detector, its latched node (`up_n`, `dn_n`) floats high until the next edge. In the hot capture run of the 568-FinFET cell, whose phase detector is unchanged, `dn_n` settled near 0.5 V over a 4 ns float and stayed there, above the 0.35 V threshold of the next inverter. The hot capture case passes, but that margin is not checked with mismatch. A keeper on that level would have to be overpowered by the firing edge, which slows it, so none was added.
+The word depends on the measurement spacing in one case. At fast and -40 C, seed 4 reads 21 ones at -90 ps with measurements 1.2 ns apart and 23 ones with 1.5 ns, with the same tap delays, so the sample was taken about 10 ps later. The cause was not found. The phase detector's latched nodes (`up_n`, `dn_n`) float high after the reset re-arms their half, and are the first suspect. In the hot capture run of the 568-FinFET cell, whose phase detector is the same, `dn_n` settled near 0.5 V over a 4 ns float, above the 0.35 V threshold of the next inverter.
 
-One step of the worst seed at slow and 125 C is 11.9 ps, although the mean step there is 9.6 ps.
+The power at fast rose from 14 to 16 uW to 23 to 25 uW, because every set bit is erased and set again in each measurement.
 
-Each run of the bench takes 144 to 211 s of CPU for eight seeds at one corner and temperature.
+One step of the worst seed at slow and 125 C is 12.7 ps, although the mean step there is 9.9 ps.
+
+Each run of the bench takes 165 to 279 s of CPU for eight seeds at one corner and temperature.
