@@ -133,7 +133,7 @@ The cell has 463 FinFETs, of which the samplers hold 287 (seven each). A sampler
 
 The sampling path is longer than the pad, so the zero-error word holds five to seven ones. The logic's error therefore jumps by about 14 codes across zero error (from -27 at -10 ps to -13 at +10 ps at fast), and lock (20 ones) is at a ref lead of about 13 steps rather than 18. Four more pad stages (eight FinFETs) would bring the zero-error word back to one to three ones and add about 20 ps of span.
 
-The word depended on the measurement spacing in one case. At fast and -40 C, seed 4 read 21 ones at -90 ps with measurements 1.2 ns apart and 23 ones with 1.5 ns, with the same tap delays. A probe of that seed showed the cause: with 1.2 ns spacing ref fell 0.58 ns after its rise, soon after the reset, and the armed node rose and switched off the 1-fin hold device while `up_n` was at 0.55 V. `up_n` then fell 6 ps sooner at the next ref edge, and the window closed 6 ps sooner. At 250 MHz the latched node is fully charged unless an input falls within about 0.3 ns after the reset, which happens only for errors near half a period. The 1.5 ns spacing gives the full charge, like the loop. A larger hold device, or a reset that waits for both inputs to fall, would remove the dependence. The 568 and 490-FinFET runs used the 1.2 ns spacing and are affected in the same way.
+The word depended on the measurement spacing in one case. At fast and -40 C, seed 4 read 21 ones at -90 ps with measurements 1.2 ns apart and 23 ones with 1.5 ns, with the same tap delays. A probe of that seed showed the cause: with 1.2 ns spacing ref fell 0.58 ns after its rise, soon after the reset, and the armed node rose and switched off the 1-fin hold device while `up_n` was at 0.55 V. `up_n` then fell 6 ps sooner at the next ref edge, and the window closed 6 ps sooner. At 250 MHz the latched node is fully charged unless an input falls shortly after the reset, which happens only for errors near half a period (the time needed was not measured). The 1.5 ns spacing gives the full charge, like the loop. A larger hold device, or a reset that waits for both inputs to fall, would remove the dependence. The 568 and 490-FinFET runs used the 1.2 ns spacing and are affected in the same way.
 
 The latched nodes (`up_n`, `dn_n`) float high after the reset re-arms their half. In the hot capture run of the 568-FinFET cell, whose phase detector is the same, `dn_n` settled near 0.5 V over a 4 ns float, above the 0.35 V threshold of the next inverter. That margin is not checked with mismatch.
 
