@@ -70,7 +70,7 @@ counter-leakage: setup
 # tdc
 .PHONY: tdc-capture
 tdc-capture: setup
-	$(PYTHON) checks/tdc_capture.py slow fast
+	$(PYTHON) checks/tdc_capture.py slow fast hot
 
 # rtl
 RTL      := $(sort $(wildcard rtl/*.sv))
