@@ -47,7 +47,8 @@ KICK_GUARD_S = 50e-12
 KICK_SETTLE_S = 0.6e-9
 KICK_SPAN_S = 3e-9
 
-CHECKED_PAIRS = 4
+TOP_PAIRS = 8
+SEED_PAIRS = 2
 
 
 class BenchError(RuntimeError):
@@ -282,13 +283,23 @@ def pair_figures(low, high, pairs):
     return overlaps, steps
 
 
-def checked_pairs(overlaps, steps, count=CHECKED_PAIRS):
-    """Band pairs worth measuring on every sample: the least overlap, the largest steps and the top pair."""
-    if len(overlaps) < 1 or len(steps) < 1:
-        raise BenchError("no band pairs to choose from")
-    by_overlap = sorted(overlaps, key=lambda band: overlaps[band])[:count]
-    by_step = sorted(steps, key=lambda band: -steps[band])[:count]
-    return sorted(set(by_overlap) | set(by_step) | {62})
+def checked_pairs(overlaps=None, top=TOP_PAIRS, count=SEED_PAIRS):
+    """Band pairs (b, b + 1) measured on every sample: the top pairs, the highest carry of each band
+    bit, and the count pairs of least overlap in overlaps (a full table) when given.
+
+    A band step is a near fixed capacitance while the fine range is a near fixed share of f, so the
+    overlap falls towards band 63. A carry of bit k swaps that bit's capacitor and switch for the
+    lower bits', the same error wherever it falls, and the step it sits on is largest at its highest
+    place, band 63 - 2**k. The worst pair of any bank lies in this set.
+    """
+    if top < 1 or top > 63:
+        raise BenchError(f"top pair count {top} out of range")
+    pairs = set(range(63 - top, 63)) | {63 - 2 ** bit for bit in range(6)}
+    if overlaps is not None:
+        if not overlaps:
+            raise BenchError("no band pairs to choose from")
+        pairs |= set(sorted(overlaps, key=lambda band: overlaps[band])[:count])
+    return sorted(pairs)
 
 
 def dac_levels(binary, units):
@@ -648,12 +659,12 @@ def main():
         print(f"seed {seed}: mismatch on {count} devices", flush=True)
         if seed == 1:
             sample = full_sample(settings, text, workdir, seed)
-            overlaps, steps = pair_figures(
+            overlaps, _ = pair_figures(
                 {int(band): value for band, value in sample["fine0_hz"].items()},
                 {int(band): value for band, value in sample["fine255_hz"].items()},
                 range(63),
             )
-            sample["checked_pairs"] = checked_pairs(overlaps, steps)
+            sample["checked_pairs"] = checked_pairs(overlaps)
             print(f"seed {seed}: carry kicks at band {KICK_BAND}", flush=True)
             kick_steps = kicks(settings, text, workdir, sample["range"], f"seed{seed}_kick")
             sample["kicks_ps"] = [[old, new, kick * 1e12] for old, new, kick in kick_steps]

@@ -350,13 +350,48 @@ def test_pair_figures_fail_on_a_missing_band_or_a_band_out_of_order():
         dco.pair_figures({10: 3.1e9, 11: 3.0e9}, {10: 3.2e9}, [10])
 
 
-def test_checked_pairs_hold_the_least_overlap_the_largest_steps_and_the_top():
+def test_checked_pairs_hold_the_top_pairs_and_the_highest_carry_of_every_bit():
+    pairs = dco.checked_pairs(top=2)
+    assert pairs == [31, 47, 55, 59, 61, 62]
+
+
+def test_checked_pairs_add_the_least_overlap_of_a_full_table_in_either_order():
     overlaps = {band: 100.0 + band for band in range(63)}
-    overlaps[31] = 20.0
-    steps = {band: 0.01 + 0.0001 * band for band in range(63)}
-    steps[15] = 0.05
-    pairs = dco.checked_pairs(overlaps, steps, count=2)
-    assert pairs == [0, 15, 31, 62]
+    overlaps[10] = 20.0
+    overlaps[20] = 30.0
+    for table in (overlaps, dict(reversed(list(overlaps.items())))):
+        pairs = dco.checked_pairs(table, top=1, count=2)
+        assert pairs == [10, 20, 31, 47, 55, 59, 61, 62]
+
+
+def test_checked_pairs_reject_an_empty_table_or_a_bad_count():
+    with pytest.raises(dco.BenchError):
+        dco.checked_pairs({})
+    with pytest.raises(dco.BenchError):
+        dco.checked_pairs(top=0)
+
+
+def known_sample(top_step=0.04, fine_share=0.08):
+    """Figures of a sample whose bands step by top_step at the top and whose fine range is fine_share of f."""
+    low = {0: 2.0e9, 31: 3.0e9, 32: 3.05e9, 62: 5.5e9, 63: 5.5e9 * (1 + top_step)}
+    high = {band: value * (1 + fine_share) for band, value in low.items() if band != 32}
+    weights = [1.0, 2.0, 4.0, 8.0] + [16.0] * 15
+    return dco.sample_figures(1, 2, low, high, [31, 62], weights, 2.0e-3, (2, 62, 0))
+
+
+def test_fine_range_steps_of_a_known_table():
+    figures = known_sample()
+    assert figures["fine_range_steps"] == pytest.approx(2.0)
+    assert figures["top_step_pct"] == pytest.approx(4.0)
+    assert figures["overlap_pct"] == pytest.approx(100.0)
+    assert known_sample(top_step=0.08)["fine_range_steps"] == pytest.approx(1.0)
+
+
+def test_fine_range_steps_fail_without_the_top_pair():
+    low = {0: 2.0e9, 31: 3.0e9, 32: 3.05e9, 63: 6.0e9}
+    high = {0: 2.1e9, 31: 3.2e9, 63: 6.4e9}
+    with pytest.raises(dco.BenchError):
+        dco.sample_figures(1, 2, low, high, [31, 62], [1.0] * 19, 2.0e-3, (2, 63, 0))
 
 
 def test_sweep_codes_change_the_fine_code_once():
