@@ -4,20 +4,21 @@
 
 * header base finger
 Nd ibias ibias vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: 70 uA puts the header gate near 0.1 V, for a wide overdrive
-Nh0 h0 ibias vdd vdd pmos_lvt l=20n nfin=520 asej={520*fin_area} adej={520*fin_area} psej={520*fin_perimeter} pdej={520*fin_perimeter}    $ 520 fins: 11% of the finger resistance, so mismatch moves f little
-Rh0 h0 vring {150*rscale}
+Nh0 h0 ibias vdd vdd pmos_lvt l=20n nfin=416 asej={416*fin_area} adej={416*fin_area} psej={416*fin_perimeter} pdej={416*fin_perimeter}    $ 520 fins: 11% of the finger resistance, so mismatch moves f little
+Rh0 h0 vring {188*rscale}
 Cwh0 h0 vss {cwire}
 
 * range fingers, gate switched between the bias and vdd
+* Weights of 0.45 and 1.0 base fingers give range steps of 1.12 to 1.25 in frequency.
 * A pass device, not a kit inverter, switches each gate: the on level must be the bias, not vss.
 Ngp0 g0 range0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: pull-up only needs to hold the gate
 Ngn0 g0 range0 ibias vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: passes the bias level, static load
-Nh1 h1 g0 vdd vdd pmos_lvt l=20n nfin=146 asej={146*fin_area} adej={146*fin_area} psej={146*fin_perimeter} pdej={146*fin_perimeter}    $ 0.28 of the base finger, like its resistor
-Rh1 h1 vring {533*rscale}
+Nh1 h1 g0 vdd vdd pmos_lvt l=20n nfin=187 asej={187*fin_area} adej={187*fin_area} psej={187*fin_perimeter} pdej={187*fin_perimeter}    $ 0.45 of the base finger, like its resistor
+Rh1 h1 vring {417*rscale}
 Ngp1 g1 range1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: pull-up only needs to hold the gate
 Ngn1 g1 range1 ibias vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: passes the bias level, static load
-Nh2 h2 g1 vdd vdd pmos_lvt l=20n nfin=324 asej={324*fin_area} adej={324*fin_area} psej={324*fin_perimeter} pdej={324*fin_perimeter}    $ 0.62 of the base finger, like its resistor
-Rh2 h2 vring {241*rscale}
+Nh2 h2 g1 vdd vdd pmos_lvt l=20n nfin=416 asej={416*fin_area} adej={416*fin_area} psej={416*fin_perimeter} pdej={416*fin_perimeter}    $ equal to the base finger, like its resistor
+Rh2 h2 vring {188*rscale}
 Cwg0 g0 vss {cwire}
 Cwg1 g1 vss {cwire}
 Cwh1 h1 vss {cwire}
@@ -76,82 +77,82 @@ Xm3 vss vdd l3n lsb3 INVxp33_ASAP7_75t_R
 * turns on dumps its gate charge into ibias, which is why the drivers are minimum size.
 Nup1 gu1 th1 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ rvt: off before the pass device opens, no crowbar into ibias
 Nun1 gu1 th1 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ lvt: passes the bias level at the slow corner
-Nu1 hu1 gu1 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ 8 fins: 10% of the finger resistance, so mismatch moves a unit little
-Ru1 hu1 vring {9.887k*rscale}
+Nu1 hu1 gu1 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ 8 fins: under 10% of the finger resistance, so mismatch moves a unit little
+Ru1 hu1 vring {12.92k*rscale}
 Nup2 gu2 th2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun2 gu2 th2 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu2 hu2 gu2 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru2 hu2 vring {9.887k*rscale}
+Ru2 hu2 vring {12.92k*rscale}
 Nup3 gu3 th3 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun3 gu3 th3 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu3 hu3 gu3 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru3 hu3 vring {9.887k*rscale}
+Ru3 hu3 vring {12.92k*rscale}
 Nup4 gu4 th4 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun4 gu4 th4 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu4 hu4 gu4 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru4 hu4 vring {9.887k*rscale}
+Ru4 hu4 vring {12.92k*rscale}
 Nup5 gu5 th5 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun5 gu5 th5 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu5 hu5 gu5 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru5 hu5 vring {9.887k*rscale}
+Ru5 hu5 vring {12.92k*rscale}
 Nup6 gu6 th6 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun6 gu6 th6 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu6 hu6 gu6 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru6 hu6 vring {9.887k*rscale}
+Ru6 hu6 vring {12.92k*rscale}
 Nup7 gu7 th7 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun7 gu7 th7 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu7 hu7 gu7 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru7 hu7 vring {9.887k*rscale}
+Ru7 hu7 vring {12.92k*rscale}
 Nup8 gu8 th8 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun8 gu8 th8 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu8 hu8 gu8 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru8 hu8 vring {9.887k*rscale}
+Ru8 hu8 vring {12.92k*rscale}
 Nup9 gu9 th9 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun9 gu9 th9 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu9 hu9 gu9 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru9 hu9 vring {9.887k*rscale}
+Ru9 hu9 vring {12.92k*rscale}
 Nup10 gu10 th10 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun10 gu10 th10 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu10 hu10 gu10 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru10 hu10 vring {9.887k*rscale}
+Ru10 hu10 vring {12.92k*rscale}
 Nup11 gu11 th11 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun11 gu11 th11 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu11 hu11 gu11 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru11 hu11 vring {9.887k*rscale}
+Ru11 hu11 vring {12.92k*rscale}
 Nup12 gu12 th12 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun12 gu12 th12 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu12 hu12 gu12 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru12 hu12 vring {9.887k*rscale}
+Ru12 hu12 vring {12.92k*rscale}
 Nup13 gu13 th13 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun13 gu13 th13 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu13 hu13 gu13 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru13 hu13 vring {9.887k*rscale}
+Ru13 hu13 vring {12.92k*rscale}
 Nup14 gu14 th14 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun14 gu14 th14 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu14 hu14 gu14 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru14 hu14 vring {9.887k*rscale}
+Ru14 hu14 vring {12.92k*rscale}
 Nup15 gu15 th15 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nun15 gu15 th15 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as unit 1
 Nu15 hu15 gu15 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ as unit 1
-Ru15 hu15 vring {9.887k*rscale}
+Ru15 hu15 vring {12.92k*rscale}
 
 * binary cells of 8, 4, 2 and 1 LSB, drivers as in the units
 Nlp3 gl3 lsb3 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as the unit driver
 Nln3 gl3 lsb3 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as the unit driver
 Nl3 hl3 gl3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}    $ 4 fins: half a unit, equal switch share
-Rl3 hl3 vring {19.77k*rscale}
+Rl3 hl3 vring {25.84k*rscale}
 Nlp2 gl2 lsb2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as the unit driver
 Nln2 gl2 lsb2 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as the unit driver
 Nl2 hl2 gl2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: a quarter unit, equal switch share
-Rl2 hl2 vring {39.55k*rscale}
+Rl2 hl2 vring {51.7k*rscale}
 Nlp1 gl1 lsb1 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as the unit driver
 Nln1 gl1 lsb1 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as the unit driver
 Nl1 hl1 gl1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: an eighth of a unit, equal switch share
-Rl1 hl1 vring {79.1k*rscale}
+Rl1 hl1 vring {103.4k*rscale}
 Nlp0 gl0 lsb0 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as the unit driver
 Nln0 gl0 lsb0 ibias vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ as the unit driver
 Nl0 hl0 gl0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: the least a device takes, so its resistor carries more
-Rl0 hl0 vring {166.7k*rscale}
+Rl0 hl0 vring {217.9k*rscale}
 
 * wire load of the DAC nets
 Cwr1n r1n vss {cwire}
@@ -223,17 +224,17 @@ Cwhl2 hl2 vss {cwire}
 Cwhl3 hl3 vss {cwire}
 
 * ring
-Nrn1 n1 n3 vss vss nmos_lvt l=20n nfin=600 asej={600*fin_area} adej={600*fin_area} psej={600*fin_perimeter} pdej={600*fin_perimeter}    $ 600 fins: holds vring near 0.42 V, so the header sets the current
-Nrp1 n1 n3 vring vdd pmos_lvt l=20n nfin=600 asej={600*fin_area} adej={600*fin_area} psej={600*fin_perimeter} pdej={600*fin_perimeter}    $ matched to the NMOS for a centred swing
-Nrn2 n2 n1 vss vss nmos_lvt l=20n nfin=600 asej={600*fin_area} adej={600*fin_area} psej={600*fin_perimeter} pdej={600*fin_perimeter}    $ as stage 1
-Nrp2 n2 n1 vring vdd pmos_lvt l=20n nfin=600 asej={600*fin_area} adej={600*fin_area} psej={600*fin_perimeter} pdej={600*fin_perimeter}    $ as stage 1
-Nrn3 n3 n2 vss vss nmos_lvt l=20n nfin=600 asej={600*fin_area} adej={600*fin_area} psej={600*fin_perimeter} pdej={600*fin_perimeter}    $ as stage 1
-Nrp3 n3 n2 vring vdd pmos_lvt l=20n nfin=600 asej={600*fin_area} adej={600*fin_area} psej={600*fin_perimeter} pdej={600*fin_perimeter}    $ as stage 1
+Nrn1 n1 n3 vss vss nmos_lvt l=20n nfin=750 asej={750*fin_area} adej={750*fin_area} psej={750*fin_perimeter} pdej={750*fin_perimeter}    $ 750 fins: 2% faster than 600 at slow, -40 C, with a smaller top step
+Nrp1 n1 n3 vring vdd pmos_lvt l=20n nfin=750 asej={750*fin_area} adej={750*fin_area} psej={750*fin_perimeter} pdej={750*fin_perimeter}    $ matched to the NMOS for a centred swing
+Nrn2 n2 n1 vss vss nmos_lvt l=20n nfin=750 asej={750*fin_area} adej={750*fin_area} psej={750*fin_perimeter} pdej={750*fin_perimeter}    $ as stage 1
+Nrp2 n2 n1 vring vdd pmos_lvt l=20n nfin=750 asej={750*fin_area} adej={750*fin_area} psej={750*fin_perimeter} pdej={750*fin_perimeter}    $ as stage 1
+Nrn3 n3 n2 vss vss nmos_lvt l=20n nfin=750 asej={750*fin_area} adej={750*fin_area} psej={750*fin_perimeter} pdej={750*fin_perimeter}    $ as stage 1
+Nrp3 n3 n2 vring vdd pmos_lvt l=20n nfin=750 asej={750*fin_area} adej={750*fin_area} psej={750*fin_perimeter} pdej={750*fin_perimeter}    $ as stage 1
 * The load's drain is bled to vss rather than tied to its source: with every terminal on vdd the
 * operating point solver found its internal nodes singular at the slow corner.
-Nc1 dc1 n1 vdd vdd pmos_slvt l=20n nfin=4000 asej={4000*fin_area} adej={4000*fin_area} psej={4000*fin_perimeter} pdej={4000*fin_perimeter}    $ 4000 fins: fixed load that follows the process, not cscale; slvt stays inverted
-Nc2 dc2 n2 vdd vdd pmos_slvt l=20n nfin=4000 asej={4000*fin_area} adej={4000*fin_area} psej={4000*fin_perimeter} pdej={4000*fin_perimeter}    $ as stage 1
-Nc3 dc3 n3 vdd vdd pmos_slvt l=20n nfin=4000 asej={4000*fin_area} adej={4000*fin_area} psej={4000*fin_perimeter} pdej={4000*fin_perimeter}    $ as stage 1
+Nc1 dc1 n1 vdd vdd pmos_slvt l=20n nfin=3000 asej={3000*fin_area} adej={3000*fin_area} psej={3000*fin_perimeter} pdej={3000*fin_perimeter}    $ 3000 fins: fixed load that follows the process, not cscale; slvt stays inverted
+Nc2 dc2 n2 vdd vdd pmos_slvt l=20n nfin=3000 asej={3000*fin_area} adej={3000*fin_area} psej={3000*fin_perimeter} pdej={3000*fin_perimeter}    $ as stage 1
+Nc3 dc3 n3 vdd vdd pmos_slvt l=20n nfin=3000 asej={3000*fin_area} adej={3000*fin_area} psej={3000*fin_perimeter} pdej={3000*fin_perimeter}    $ as stage 1
 Rc1 dc1 vss {1meg*rscale}
 Rc2 dc2 vss {1meg*rscale}
 Rc3 dc3 vss {1meg*rscale}
@@ -253,12 +254,12 @@ Cb12 n1 b12 {46f*cscale}
 Cb13 n1 b13 {92f*cscale}
 Cb14 n1 b14 {184f*cscale}
 Cb15 n1 b15 {368f*cscale}
-Nb10 b10 band0 vdd vdd pmos_lvt l=20n nfin=9 asej={9*fin_area} adej={9*fin_area} psej={9*fin_perimeter} pdej={9*fin_perimeter}    $ 9 fins a unit: switch time constant about 11 ps
-Nb11 b11 band1 vdd vdd pmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter}    $ scaled with weight
-Nb12 b12 band2 vdd vdd pmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter}    $ scaled with weight
-Nb13 b13 band3 vdd vdd pmos_lvt l=20n nfin=72 asej={72*fin_area} adej={72*fin_area} psej={72*fin_perimeter} pdej={72*fin_perimeter}    $ scaled with weight
-Nb14 b14 band4 vdd vdd pmos_lvt l=20n nfin=144 asej={144*fin_area} adej={144*fin_area} psej={144*fin_perimeter} pdej={144*fin_perimeter}    $ scaled with weight
-Nb15 b15 band5 vdd vdd pmos_lvt l=20n nfin=288 asej={288*fin_area} adej={288*fin_area} psej={288*fin_perimeter} pdej={288*fin_perimeter}    $ scaled with weight
+Nb10 b10 band0 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}    $ slvt, 6 fins a unit: less drain junction than 9 lvt fins, and a smaller top step
+Nb11 b11 band1 vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ scaled with weight
+Nb12 b12 band2 vdd vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}    $ scaled with weight
+Nb13 b13 band3 vdd vdd pmos_slvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}    $ scaled with weight
+Nb14 b14 band4 vdd vdd pmos_slvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}    $ scaled with weight
+Nb15 b15 band5 vdd vdd pmos_slvt l=20n nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perimeter} pdej={192*fin_perimeter}    $ scaled with weight
 Cwb10 b10 vss {cwire}
 Cwb11 b11 vss {cwire}
 Cwb12 b12 vss {cwire}
@@ -279,12 +280,12 @@ Cb22 n2 b22 {46f*cscale}
 Cb23 n2 b23 {92f*cscale}
 Cb24 n2 b24 {184f*cscale}
 Cb25 n2 b25 {368f*cscale}
-Nb20 b20 band0 vdd vdd pmos_lvt l=20n nfin=9 asej={9*fin_area} adej={9*fin_area} psej={9*fin_perimeter} pdej={9*fin_perimeter}    $ as stage 1
-Nb21 b21 band1 vdd vdd pmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter}    $ as stage 1
-Nb22 b22 band2 vdd vdd pmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter}    $ as stage 1
-Nb23 b23 band3 vdd vdd pmos_lvt l=20n nfin=72 asej={72*fin_area} adej={72*fin_area} psej={72*fin_perimeter} pdej={72*fin_perimeter}    $ as stage 1
-Nb24 b24 band4 vdd vdd pmos_lvt l=20n nfin=144 asej={144*fin_area} adej={144*fin_area} psej={144*fin_perimeter} pdej={144*fin_perimeter}    $ as stage 1
-Nb25 b25 band5 vdd vdd pmos_lvt l=20n nfin=288 asej={288*fin_area} adej={288*fin_area} psej={288*fin_perimeter} pdej={288*fin_perimeter}    $ as stage 1
+Nb20 b20 band0 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}    $ as stage 1
+Nb21 b21 band1 vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ as stage 1
+Nb22 b22 band2 vdd vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}    $ as stage 1
+Nb23 b23 band3 vdd vdd pmos_slvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}    $ as stage 1
+Nb24 b24 band4 vdd vdd pmos_slvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}    $ as stage 1
+Nb25 b25 band5 vdd vdd pmos_slvt l=20n nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perimeter} pdej={192*fin_perimeter}    $ as stage 1
 Cwb20 b20 vss {cwire}
 Cwb21 b21 vss {cwire}
 Cwb22 b22 vss {cwire}
@@ -305,12 +306,12 @@ Cb32 n3 b32 {46f*cscale}
 Cb33 n3 b33 {92f*cscale}
 Cb34 n3 b34 {184f*cscale}
 Cb35 n3 b35 {368f*cscale}
-Nb30 b30 band0 vdd vdd pmos_lvt l=20n nfin=9 asej={9*fin_area} adej={9*fin_area} psej={9*fin_perimeter} pdej={9*fin_perimeter}    $ as stage 1
-Nb31 b31 band1 vdd vdd pmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter}    $ as stage 1
-Nb32 b32 band2 vdd vdd pmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter}    $ as stage 1
-Nb33 b33 band3 vdd vdd pmos_lvt l=20n nfin=72 asej={72*fin_area} adej={72*fin_area} psej={72*fin_perimeter} pdej={72*fin_perimeter}    $ as stage 1
-Nb34 b34 band4 vdd vdd pmos_lvt l=20n nfin=144 asej={144*fin_area} adej={144*fin_area} psej={144*fin_perimeter} pdej={144*fin_perimeter}    $ as stage 1
-Nb35 b35 band5 vdd vdd pmos_lvt l=20n nfin=288 asej={288*fin_area} adej={288*fin_area} psej={288*fin_perimeter} pdej={288*fin_perimeter}    $ as stage 1
+Nb30 b30 band0 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}    $ as stage 1
+Nb31 b31 band1 vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ as stage 1
+Nb32 b32 band2 vdd vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}    $ as stage 1
+Nb33 b33 band3 vdd vdd pmos_slvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}    $ as stage 1
+Nb34 b34 band4 vdd vdd pmos_slvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}    $ as stage 1
+Nb35 b35 band5 vdd vdd pmos_slvt l=20n nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perimeter} pdej={192*fin_perimeter}    $ as stage 1
 Cwb30 b30 vss {cwire}
 Cwb31 b31 vss {cwire}
 Cwb32 b32 vss {cwire}

@@ -1,16 +1,16 @@
 # DCO, bias and output buffer
 
-The DCO is a three-stage ring of lvt inverters (600 fins each) on a supply node, `vring`, that a
-resistor header feeds from vdd. The header limits the ring current, so the ring sits near
-0.42 V and its frequency follows the header conductance and the node capacitance. Each node carries
+The DCO is a three-stage ring of lvt inverters (750 fins each) on a supply node, `vring`, that a
+resistor header feeds from vdd. The header limits the ring current, so the frequency follows the
+header conductance and the node capacitance. Each node carries
 a fixed load, a 6-bit binary capacitor bank and, on the third node, the level restorer that gives
 the full-swing `clk`. Codes act as follows, and every code up makes the DCO faster.
 
 | Code | Acts on | Step |
 |---|---|---|
-| range[1:0] | two header fingers, 0.28 and 0.62 of the base finger | about 12% of f per range |
-| band[5:0] | binary bank, 11.5 fF unit on each node, PMOS switches to vdd | 2.2 to 4.1% of f at the top |
-| fine[7:0] | segmented DAC of header fingers: 15 units of 16 LSB, binary cells of 8, 4, 2 and 1 LSB | about 2 to 3 MHz at 5.75 GHz |
+| range[1:0] | two header fingers, 0.45 and 1.0 of the base finger | 1.25, 1.21 and 1.12 times f from range 0 to 3 |
+| band[5:0] | binary bank, 11.5 fF unit on each node, slvt PMOS switches to vdd | see Results (top step) |
+| fine[7:0] | segmented DAC of header fingers: 15 units of 16 LSB, binary cells of 8, 4, 2 and 1 LSB | see Results (KDCO) |
 
 ## Blocks
 
@@ -31,10 +31,10 @@ A decoder of kit gates inside the cell forms the thermometer code from the row (
 column (fine5, fine4) pairs. Every path through it, binary bits included, has two gate levels, so
 all cells switch within a few picoseconds of each other at a code step.
 
-**Band bank.** Each node carries 11.5, 23, 46, 92, 184 and 368 fF (times cscale), each to vdd through a
-PMOS switch gated directly by its band bit. A 1 MOhm bleed holds each open plate at vdd. The fixed
-load is an slvt PMOS gate of 4000 fins on each node, so the capacitance at band 63 follows the
-process and not cscale.
+**Band bank.** Each node carries 11.5, 23, 46, 92, 184 and 368 fF (times cscale), each to vdd through an
+slvt PMOS switch of 6 fins a unit, gated directly by its band bit. A 1 MOhm bleed holds each open
+plate at vdd. The fixed load is an slvt PMOS gate of 3000 fins on each node, so the capacitance at
+band 63 follows the process and not cscale.
 
 **Level restorer.** An inverter with a 50 kOhm feedback resistor is AC-coupled (10 fF) to the third
 node. It biases itself at its own threshold, so its duty cycle does not depend on the ring swing. A
@@ -72,9 +72,18 @@ At start-up the control logic picks the lowest range whose check code, band 63 -
 ## Testbench
 
 `benches/dco.py` runs at each corner and temperature that signoff gives it, over mismatch seeds
-1 to mcruns. For each seed it runs two transients. The first steps the range check code for every
-range (and a second band, which gives the bank step for the window lengths) and picks the range. The
-second steps every band at fine code 0 upwards and at fine code 255 downwards. Ports that carry the
+1 to mcruns. Seed 1 runs two transients. The first steps the range check code for every range (and
+a second band, which gives the bank step for the window lengths) and picks the range. The second
+steps every band at fine code 0 upwards and at fine code 255 downwards. Every other seed runs one
+transient with the range checks and the checked band pairs, and a second one only when it picks
+another range than seed 1.
+
+The checked pairs are the top eight (55 to 62), the highest carry of each band bit (31, 47, 55, 59,
+61 and 62) and the two pairs of least overlap in seed 1. A band step is a near fixed capacitance
+while the fine range is a near fixed share of f, so the overlap falls towards band 63. A carry of
+bit k has the same capacitor and switch error wherever it falls, and its step is largest at its
+highest place, band 63 - 2^k. In the full tables of seed 1 on the design before resizing, the least
+overlap fell at bands 59 to 62 at every corner and temperature. Ports that carry the
 same level sequence share one kit INVx1, which stands for the control logic. Each code gets a 80 ps
 settling time (more after a large bit) and a window of 1.5 estimated periods. The frequency is taken
 from the last full period of the third ring node. The restored `clk` is checked for full swing and
@@ -92,7 +101,7 @@ workdir, codes)` to other benches.
 | fmin_ghz, fmax_ghz | band 0 at fine 0 and band 63 at fine 255 of the chosen range |
 | overlap_pct | (f(b, 255) - f(b+1, 0)) / (f(b+1, 0) - f(b, 0)), worst pair |
 | top_step_pct | largest step between adjacent bands at fine 0, over all bands |
-| fine_range_steps | fine range at band 63 over the step from band 62 |
+| fine_range_steps | fine range at band 63 over the step from band 62, held at 1.5 or more in every sample |
 | kdco_mhz | (f(63, 255) - f(63, 0)) / 255 |
 | dnl_lsb | worst DNL of the fine DAC from its finger currents (see below) |
 | power_mw | dco and bias supply power at the code nearest 5.75 GHz |
