@@ -42,8 +42,8 @@ second inverter drives `clk`.
 
 **Bias (`dco_bias`).** A threshold-difference reference: an rvt diode and a four times denser lvt
 device with an 8 kOhm source resistor, closed by a PMOS mirror. A start-up branch pulls the mirror
-gate down until the core carries current, then turns off. An rvt sink of 6 fins draws about 45 uA
-from the header diode in the DCO, which puts the header gates near 0.12 V.
+gate down until the core carries current, then turns off. An rvt sink of 10 fins draws about five
+times the core current from the header diode in the DCO.
 
 **Output buffer (`outbuf`).** Four inverters of 4, 14, 48 and 160 fins into the 30 fF tile load.
 
@@ -126,10 +126,34 @@ edges come late.
 
 ## Results
 
-Each row below is the worst of mismatch seeds 1 to 8, from `signoff sim signoff/sustileclock.toml dco
---corner CORNER` on the schematic (`benches/dco.py`), except `kick_ps`, which is seed 1. The typical and
-fast corners were run on commit 1775f07, whose bench opened its first window at 1.5 ns; the slow corner
-on commit 7e50d75, with the first window at 4 ns. The cells are the same in both.
+Each row below is the worst of mismatch seeds 1 to 8 on the schematic (`benches/dco.py`), except
+`kick_ps`, which is seed 1. KDCO is the lowest sample and power the highest, taken at the code
+nearest 5.75 GHz with the bias included. Range is the range of the sample with the highest fmin.
+CPU is the bench's own figure for one corner and temperature with 8 seeds. The specification's
+limits are fmin at most 3.0 GHz, fmax at least 5.75 GHz and overlap at least 20%, and the fine range
+must be at least 1.5 top steps.
+
+**Resized design.** Commit AFTER_COMMIT, run with `signoff sim signoff/sustileclock.toml dco --corner
+tt,slow,fast -j 2`. Every device carries junction areas.
+
+AFTER_TABLE
+
+**Before resizing, with junction areas.** Commit eebe798 (the cells of main), run with the same
+command. The bench gave every own device junction areas from the per-fin figures, as the cells now
+state on each line. The typical runs took the checked band pairs from seed 1 alone; the slow and fast
+runs already used the checked pairs described under Testbench.
+
+| Corner | Temp (C) | fmin (GHz) | fmax (GHz) | Overlap (%) | Top step (%) | Fine range (steps) | KDCO (MHz) | DNL (LSB) | Kick (ps) | Power (mW) | Range | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 2.214 | 6.371 | 170 | 2.70 | 2.64 | 1.66 | 0.27 | 0.11 | 2.46 | 3 | 7.8 |
+| tt | 125 | 2.344 | 6.481 | 204 | 2.37 | 2.99 | 1.67 | 0.15 | 0.12 | 2.32 | 2 | 7.8 |
+| slow | -40 | 1.513 | **5.392** | 108 | 3.48 | 2.02 | 1.41 | 0.28 | 0.15 | 1.76 | 3 | 10.3 |
+| slow | 125 | 1.763 | 5.852 | 121 | 3.04 | 2.13 | 1.25 | 0.19 | 0.21 | 1.77 | 3 | 9.6 |
+| fast | -40 | 2.922 | 6.757 | 355 | 1.92 | 4.48 | 2.10 | 0.25 | 0.18 | 3.24 | 2 | 11.6 |
+| fast | 125 | 2.911 | 6.388 | 412 | 1.86 | 5.02 | 2.25 | 0.12 | 0.06 | 2.69 | 1 | 11.0 |
+
+**Without junction areas.** Typical and fast corners on commit 1775f07 (first window at 1.5 ns), slow
+corner on commit 7e50d75 (first window at 4 ns), same cells.
 
 | Corner | Temp (C) | fmin (GHz) | fmax (GHz) | Overlap (%) | Top step (%) | Fine range (steps) | KDCO (MHz) | DNL (LSB) | Kick (ps) | Power (mW) | Range | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -140,18 +164,18 @@ on commit 7e50d75, with the first window at 4 ns. The cells are the same in both
 | fast | -40 | 2.602 | 6.634 | 426 | 2.19 | 5.20 | 2.67 | 0.25 | 0.09 | 2.78 | 1 | 10.6 |
 | fast | 125 | 2.659 | 6.705 | 493 | 2.14 | 5.84 | 2.92 | 0.12 | 0.10 | 2.50 | 0 | 6.7 |
 
-The specification's limits are fmin at most 3.0 GHz, fmax at least 5.75 GHz and overlap at least 20%.
-KDCO is the worst (lowest) sample. Power is taken at the code nearest 5.75 GHz and includes the bias.
-The CPU time is the bench's own figure for one corner and temperature with 8 seeds.
-
 ## Own checks
 
 | Check | Make target | Result |
 |---|---|---|
 | bare ring at slow and fast | `make dco-bare-ring` | range 0 spread 1.58 from slow cold to fast hot |
+| sizing sweep, nominal devices | none, `checks/dco_sweep.py CELL.sp` | see Design failures |
 | range hold over drift | `make dco-range-hold` | holds at no margin for every process; open |
 | bias start-up from 0 V | `make bias-startup` | starts in all 12 cases |
 | output buffer duty cycle | `make dco-outbuf` | 50.6 to 52.1%, 0.05 to 0.32 mW |
+
+The bare ring, range hold, start-up and buffer results below predate the junction areas and the
+resizing, and were not run again.
 
 **Bare ring.** This check was run on the shunt-DAC version, before the bank was sized.
 `checks/dco_bare_ring.py` removes the bank from the cell and steps the four ranges
@@ -167,7 +191,8 @@ and checks every other corner of the box with 32 spare fine codes: the top is ba
 against 5.75 GHz, the bottom band 0 at fine 32 against 3.0 GHz. The table gives the worst top and
 bottom margin over the box for each process (negative is a miss).
 
-The table is from the segmented-DAC design (commit 24b2ec2).
+The table is from the segmented-DAC design (commit 24b2ec2), without junction areas. The check was
+not run on the resized design.
 
 | Margin (bands) | tt top | tt bottom | slow top | slow bottom | fast top | fast bottom |
 |---|---|---|---|---|---|---|
@@ -239,6 +264,29 @@ now opens at 4 ns.
 **Time step at 3 ps.** The range-hold check on the segmented-DAC design stopped at tt, -40 C, 0.735 V with
 "timestep too small" at the bias core node, after the retries at 4 and 3 ps. A deck that stops this way
 is now run again at 2 ps as well, which let the check finish.
+
+**Junction areas.** Once every device carried source and drain junction areas, the drain
+junctions of the ring, the band switches and the load added to each ring node. At slow, -40 C the
+highest range ran at 4.72 to 4.97 GHz at its check code and 5.39 GHz at band 63, fine 255 in the worst
+seed, so no range reached 5.75 GHz. At the fast corner the lowest range no longer reached 5.75 GHz at
+its check code, the next one was chosen and fmin rose to 2.92 GHz. A sizing sweep at nominal devices
+(the range checks and end codes of every range at slow, -40 C and fast, 125 C, run with a first
+version of `checks/dco_sweep.py`) showed the levers:
+
+| Change | Range 3 check, slow -40 C (GHz) | Step 61 to 62, slow -40 C (%) | Band 0, fine 32 of the chosen range, fast 125 C (GHz) |
+|---|---|---|---|
+| none (junction areas only) | 4.98 | 3.40 | 2.96 (range 1) |
+| load 4000 to 3000 fins | 5.87 | 3.78 | 2.82 (range 0) |
+| band switches 9 lvt to 6 slvt fins a unit | 5.12 | 3.05 | 2.61 (range 0) |
+| ring 600 to 450 fins | 4.67 | 3.70 | 2.63 (range 1) |
+| range fingers 1.4 times stronger | 5.47 | 3.28 | 3.09 (range 1) |
+
+The fix combines the load of 3000 fins, the slvt switches, ring devices of 750 fins, a base finger of
+0.8 its old conductance with range fingers of 0.45 and 1.0 of it (wider range steps, so the fast corner
+keeps range 0 and the slow corner gains range 3), and a fine DAC of 0.77 its old conductance, which
+keeps KDCO at the fast corner near 3 MHz while the lighter base finger raises its share. The sweep
+reads the step from band 61 to 62 because its band 63 code follows a fine-code change that the
+bench's own order avoids.
 
 ## Known weaknesses
 
