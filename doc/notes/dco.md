@@ -133,10 +133,23 @@ CPU is the bench's own figure for one corner and temperature with 8 seeds. The s
 limits are fmin at most 3.0 GHz, fmax at least 5.75 GHz and overlap at least 20%, and the fine range
 must be at least 1.5 top steps.
 
-**Resized design.** Commit AFTER_COMMIT, run with `signoff sim signoff/sustileclock.toml dco --corner
+**Resized design.** Commit b9ae2b5, run with `signoff sim signoff/sustileclock.toml dco --corner
 tt,slow,fast -j 2`. Every device carries junction areas.
 
-AFTER_TABLE
+| Corner | Temp (C) | fmin (GHz) | fmax (GHz) | Overlap (%) | Top step (%) | Fine range (steps) | KDCO (MHz) | DNL (LSB) | Kick (ps) | Power (mW) | Range | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 2.280 | 7.113 | 171 | 2.78 | 2.68 | 1.87 | 0.19 | 0.14 | 2.28 | 2 | 7.9 |
+| tt | 125 | 2.305 | 6.943 | 277 | 2.59 | 3.72 | 2.17 | 0.10 | 0.16 | 1.97 | 1 | 7.6 |
+| slow | -40 | 1.767 | 6.652 | 89 | 3.38 | 1.87 | 1.39 | 0.20 | 0.25 | 1.82 | 3 | 7.0 |
+| slow | 125 | 1.937 | 6.732 | 140 | 3.48 | 2.92 | 1.48 | 0.13 | 0.17 | 1.65 | 2 | 7.6 |
+| fast | -40 | 2.723 | 6.940 | 394 | 2.14 | 4.88 | 2.56 | 0.17 | 0.27 | 2.66 | 1 | 10.6 |
+| fast | 125 | 2.658 | 6.774 | 548 | 2.05 | 6.38 | 3.09 | 0.08 | 0.21 | 1.94 | 0 | 9.1 |
+
+Every sample chose the same range at each corner and temperature. KDCO runs from 1.39 MHz (slow,
+-40 C) to 3.23 MHz (fast, 125 C) over all samples. At slow, -40 C the chosen range's check code runs
+at 5.93 GHz or more, and band 63 at fine 223 at about 6.6 GHz (fmax less 32 codes of KDCO). At fast,
+125 C band 0 at fine 32 lies about 0.04 GHz above fmin, near 2.70 GHz. At slow, 125 C the least overlap
+and the largest step fall at the carries into bands 48 and 32, not at the top.
 
 **Before resizing, with junction areas.** Commit eebe798 (the cells of main), run with the same
 command. The bench gave every own device junction areas from the per-fin figures, as the cells now
@@ -298,6 +311,11 @@ bench's own order avoids.
 - The bias core's small devices set most of the header noise (about -88 dBc/Hz at 1 MHz, estimated on
   the shunt-DAC version). Phase noise of the ring itself was not assessed.
 - DNL is the finger-current figure described above, not a frequency measurement.
+- The fine DAC is a fixed conductance while the range fingers change the header's, so its share of f,
+  and KDCO, is about twice as large in range 0 as in range 3 (1.4 to 3.2 MHz a code over the
+  corners).
+- At slow, 125 C the carries into bands 32 and 48 step by up to 3.5%, more than the top pair. The
+  cause was not investigated.
 - The band inputs have no local drivers, so the driving cells see up to 40 fF.
 - The bench loads `clk` with a kit INVx1 standing for the buffer, because `outbuf` is not among the
   bench's cells.
