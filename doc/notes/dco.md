@@ -2,13 +2,12 @@
 
 The DCO is a three-stage ring of lvt inverters (750 fins each) on a supply node, `vring`, that a
 resistor header feeds from vdd. The header limits the ring current, so the frequency follows the
-header conductance and the node capacitance. Each node carries
-a fixed load, a 6-bit binary capacitor bank and, on the third node, the level restorer that gives
-the full-swing `clk`. Codes act as follows, and every code up makes the DCO faster.
+header conductance and the node capacitance. Each node carries a fixed load, a 6-bit binary
+capacitor bank and, on the third node, the level restorer that gives the full-swing `clk`. Codes act as follows, and every code up makes the DCO faster.
 
 | Code | Acts on | Step |
 |---|---|---|
-| range[1:0] | two header fingers, 0.45 and 1.0 of the base finger | 1.25, 1.21 and 1.12 times f from range 0 to 3 |
+| range[1:0] | two header fingers, 0.45 and 1.0 of the base finger | about 1.25, 1.21 and 1.13 times f from range 0 to 3 |
 | band[5:0] | binary bank, 11.5 fF unit on each node, slvt PMOS switches to vdd | see Results (top step) |
 | fine[7:0] | segmented DAC of header fingers: 15 units of 16 LSB, binary cells of 8, 4, 2 and 1 LSB | see Results (KDCO) |
 
@@ -83,14 +82,17 @@ The checked pairs are the top eight (55 to 62), the highest carry of each band b
 while the fine range is a near fixed share of f, so the overlap falls towards band 63. A carry of
 bit k has the same capacitor and switch error wherever it falls, and its step is largest at its
 highest place, band 63 - 2^k. In the full tables of seed 1 on the design before resizing, the least
-overlap fell at bands 59 to 62 at every corner and temperature. Ports that carry the
-same level sequence share one kit INVx1, which stands for the control logic. Each code gets a 80 ps
-settling time (more after a large bit) and a window of 1.5 estimated periods. The frequency is taken
-from the last full period of the third ring node. The restored `clk` is checked for full swing and
-for one edge per ring period, but it is not used for timing, because the restorer's self-bias drifts
-for a few periods after a code change. A window that holds no full period is simulated again with a
-longer window. No window opens before 4 ns, because the bias takes up to 3 ns to start from
-0 V at the slow corner, cold.
+overlap fell at bands 59 to 62 at every corner and temperature. After resizing it fell at the
+carries into bands 32 and 48 at slow, 125 C.
+
+Ports that carry the same level sequence share one kit INVx1, which stands for the control logic.
+Each code gets an 80 ps settling time (more after a large bit) and a window of 1.25 estimated
+periods. The frequency is taken from the edges of the three ring nodes, each read at its own mean
+level, over the last full period in the window. The restored `clk` is checked for full swing and for
+one edge per ring period, but it is not used for timing, because the restorer's self-bias drifts for
+a few periods after a code change. A window that holds no full period is simulated again with a
+longer window. No window opens before 4 ns, because the bias takes up to 3 ns to start from 0 V at
+the slow corner, cold.
 
 The bench prints the worst sample of each figure. The band table of every seed is written to
 `dco_table.json` in the run folder. The bench also offers `frequencies(settings, netlist_text,
