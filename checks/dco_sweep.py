@@ -50,7 +50,7 @@ def measure(cell_path, condition, workdir):
     def ghz(band, fine):
         return table[(rng, band, fine)] / 1e9
 
-    # Band 63 at fine 0 follows a fine-code change here, so the step is read from band 61 to 62.
+    # Band 63 at fine 0 follows a fine-code change here, so band 62 gives the step and the gain.
     step = ghz(62, 0) / ghz(61, 0) - 1
     return {
         "condition": condition,
@@ -60,7 +60,7 @@ def measure(cell_path, condition, workdir):
         "bottom_32_ghz": round(ghz(0, 32), 3),
         "step_61_pct": round(100 * step, 2),
         "fine_range_steps": round((ghz(62, 255) / ghz(62, 0) - 1) / step, 2),
-        "kdco_mhz": round((ghz(63, 255) - ghz(63, 0)) / 255 * 1e3, 2),
+        "kdco_mhz": round((ghz(62, 255) - ghz(62, 0)) / 255 * 1e3, 2),
     }
 
 
