@@ -126,13 +126,13 @@ edges come late.
 | kick_ps | largest phase kick over the six carry steps, seed 1 |
 | cpu_min | CPU minutes of the run |
 
-**Planted fault.** `tests/faults/dco_fine_reversed.patch` reverses the fine pins below the MSB at the
-cell's port. Codes 0, 127, 128 and 255 are unchanged, so every dco row gives the same figures with it
-(slow, -40 C and fast, 125 C, run on a patched copy of commit eb4e811, whose cells and bench are
-those of b9ae2b5), and only `kick_ps` moves, from
-0.25 and 0.21 ps to 3.49 and 5.14 ps. The loop model, which measures KDCO and the DNL near the lock
-code, is to catch it. A full reversal of the eight pins was tried first. It moves the range check
-code from 128 to 1, so at fast, 125 C seeds 1, 2 and 7 chose range 1 and fmin rose to 3.14 GHz.
+**Planted fault.** `tests/faults/dco_fine_reversed.patch` reverses the fine pins below the MSB at
+the cell's port. Codes 0, 127, 128 and 255 are unchanged, so every dco row gives the same figures
+with it (slow, -40 C and fast, 125 C, run on a patched copy of commit eb4e811, whose cells and bench
+are those of b9ae2b5), and only `kick_ps` moves, from 0.25 and 0.21 ps to 3.49 and 5.14 ps. The loop
+model, which measures KDCO and the DNL near the lock code, is to catch it. A full reversal of the
+eight pins was tried first. It moves the range check code from 128 to 1, so at fast, 125 C seeds 1,
+2 and 7 chose range 1 and fmin rose to 3.14 GHz.
 
 ## Results
 
