@@ -42,7 +42,7 @@ plots: setup
 	$(PYTHON) doc/plots.py build/signoff/sustileclock
 
 # dco
-.PHONY: dco dco-bare-ring dco-range-hold bias-startup dco-outbuf
+.PHONY: dco dco-bare-ring dco-range-hold bias-startup dco-outbuf dco-sweep
 dco: setup
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt
 
@@ -51,6 +51,9 @@ dco-range-hold: setup
 
 bias-startup: setup
 	$(PYTHON) checks/bias_startup.py
+
+dco-sweep: setup
+	$(PYTHON) checks/dco_sweep.py cells/dco.sp
 
 dco-bare-ring: setup
 	$(PYTHON) checks/dco_bare_ring.py

@@ -1,16 +1,15 @@
 # DCO, bias and output buffer
 
-The DCO is a three-stage ring of lvt inverters (600 fins each) on a supply node, `vring`, that a
-resistor header feeds from vdd. The header limits the ring current, so the ring sits near
-0.42 V and its frequency follows the header conductance and the node capacitance. Each node carries
-a fixed load, a 6-bit binary capacitor bank and, on the third node, the level restorer that gives
-the full-swing `clk`. Codes act as follows, and every code up makes the DCO faster.
+The DCO is a three-stage ring of lvt inverters (750 fins each) on a supply node, `vring`, that a
+resistor header feeds from vdd. The header limits the ring current, so the frequency follows the
+header conductance and the node capacitance. Each node carries a fixed load, a 6-bit binary
+capacitor bank and, on the third node, the level restorer that gives the full-swing `clk`. Codes act as follows, and every code up makes the DCO faster.
 
 | Code | Acts on | Step |
 |---|---|---|
-| range[1:0] | two header fingers, 0.28 and 0.62 of the base finger | about 12% of f per range |
-| band[5:0] | binary bank, 11.5 fF unit on each node, PMOS switches to vdd | 2.2 to 4.1% of f at the top |
-| fine[7:0] | segmented DAC of header fingers: 15 units of 16 LSB, binary cells of 8, 4, 2 and 1 LSB | about 2 to 3 MHz at 5.75 GHz |
+| range[1:0] | two header fingers, 0.45 and 1.0 of the base finger | about 1.25, 1.21 and 1.13 times f from range 0 to 3 |
+| band[5:0] | binary bank, 11.5 fF unit on each node, slvt PMOS switches to vdd | see Results (top step) |
+| fine[7:0] | segmented DAC of header fingers: 15 units of 16 LSB, binary cells of 8, 4, 2 and 1 LSB | see Results (KDCO) |
 
 ## Blocks
 
@@ -31,10 +30,10 @@ A decoder of kit gates inside the cell forms the thermometer code from the row (
 column (fine5, fine4) pairs. Every path through it, binary bits included, has two gate levels, so
 all cells switch within a few picoseconds of each other at a code step.
 
-**Band bank.** Each node carries 11.5, 23, 46, 92, 184 and 368 fF (times cscale), each to vdd through a
-PMOS switch gated directly by its band bit. A 1 MOhm bleed holds each open plate at vdd. The fixed
-load is an slvt PMOS gate of 4000 fins on each node, so the capacitance at band 63 follows the
-process and not cscale.
+**Band bank.** Each node carries 11.5, 23, 46, 92, 184 and 368 fF (times cscale), each to vdd through an
+slvt PMOS switch of 6 fins a unit, gated directly by its band bit. A 1 MOhm bleed holds each open
+plate at vdd. The fixed load is an slvt PMOS gate of 3000 fins on each node, so the capacitance at
+band 63 follows the process and not cscale.
 
 **Level restorer.** An inverter with a 50 kOhm feedback resistor is AC-coupled (10 fF) to the third
 node. It biases itself at its own threshold, so its duty cycle does not depend on the ring swing. A
@@ -42,8 +41,8 @@ second inverter drives `clk`.
 
 **Bias (`dco_bias`).** A threshold-difference reference: an rvt diode and a four times denser lvt
 device with an 8 kOhm source resistor, closed by a PMOS mirror. A start-up branch pulls the mirror
-gate down until the core carries current, then turns off. An rvt sink of 6 fins draws about 45 uA
-from the header diode in the DCO, which puts the header gates near 0.12 V.
+gate down until the core carries current, then turns off. An rvt sink of 10 fins draws about five
+times the core current from the header diode in the DCO.
 
 **Output buffer (`outbuf`).** Four inverters of 4, 14, 48 and 160 fins into the 30 fF tile load.
 
@@ -72,16 +71,28 @@ At start-up the control logic picks the lowest range whose check code, band 63 -
 ## Testbench
 
 `benches/dco.py` runs at each corner and temperature that signoff gives it, over mismatch seeds
-1 to mcruns. For each seed it runs two transients. The first steps the range check code for every
-range (and a second band, which gives the bank step for the window lengths) and picks the range. The
-second steps every band at fine code 0 upwards and at fine code 255 downwards. Ports that carry the
-same level sequence share one kit INVx1, which stands for the control logic. Each code gets a 80 ps
-settling time (more after a large bit) and a window of 1.5 estimated periods. The frequency is taken
-from the last full period of the third ring node. The restored `clk` is checked for full swing and
-for one edge per ring period, but it is not used for timing, because the restorer's self-bias drifts
-for a few periods after a code change. A window that holds no full period is simulated again with a
-longer window. No window opens before 4 ns, because the bias takes up to 3 ns to start from
-0 V at the slow corner, cold.
+1 to mcruns. Seed 1 runs two transients. The first steps the range check code for every range (and
+a second band, which gives the bank step for the window lengths) and picks the range. The second
+steps every band at fine code 0 upwards and at fine code 255 downwards. Every other seed runs one
+transient with the range checks and the checked band pairs, and a second one only when it picks
+another range than seed 1.
+
+The checked pairs are the top eight (55 to 62), the highest carry of each band bit (31, 47, 55, 59,
+61 and 62) and the two pairs of least overlap in seed 1. A band step is a near fixed capacitance
+while the fine range is a near fixed share of f, so the overlap falls towards band 63. A carry of
+bit k has the same capacitor and switch error wherever it falls, and its step is largest at its
+highest place, band 63 - 2^k. In the full tables of seed 1 on the design before resizing, the least
+overlap fell at bands 59 to 62 at every corner and temperature. After resizing it fell at the
+carries into bands 32 and 48 at slow, 125 C.
+
+Ports that carry the same level sequence share one kit INVx1, which stands for the control logic.
+Each code gets an 80 ps settling time (more after a large bit) and a window of 1.25 estimated
+periods. The frequency is taken from the edges of the three ring nodes, each read at its own mean
+level, over the last full period in the window. The restored `clk` is checked for full swing and for
+one edge per ring period, but it is not used for timing, because the restorer's self-bias drifts for
+a few periods after a code change. A window that holds no full period is simulated again with a
+longer window. No window opens before 4 ns, because the bias takes up to 3 ns to start from 0 V at
+the slow corner, cold.
 
 The bench prints the worst sample of each figure. The band table of every seed is written to
 `dco_table.json` in the run folder. The bench also offers `frequencies(settings, netlist_text,
@@ -92,7 +103,7 @@ workdir, codes)` to other benches.
 | fmin_ghz, fmax_ghz | band 0 at fine 0 and band 63 at fine 255 of the chosen range |
 | overlap_pct | (f(b, 255) - f(b+1, 0)) / (f(b+1, 0) - f(b, 0)), worst pair |
 | top_step_pct | largest step between adjacent bands at fine 0, over all bands |
-| fine_range_steps | fine range at band 63 over the step from band 62 |
+| fine_range_steps | fine range at band 63 over the step from band 62, held at 1.5 or more in every sample |
 | kdco_mhz | (f(63, 255) - f(63, 0)) / 255 |
 | dnl_lsb | worst DNL of the fine DAC from its finger currents (see below) |
 | power_mw | dco and bias supply power at the code nearest 5.75 GHz |
@@ -115,12 +126,57 @@ edges come late.
 | kick_ps | largest phase kick over the six carry steps, seed 1 |
 | cpu_min | CPU minutes of the run |
 
+**Planted fault.** `tests/faults/dco_fine_reversed.patch` reverses the fine pins below the MSB at
+the cell's port. Codes 0, 127, 128 and 255 are unchanged, so every dco row gives the same figures
+with it (slow, -40 C and fast, 125 C, run on a patched copy of commit eb4e811, whose cells and bench
+are those of b9ae2b5), and only `kick_ps` moves, from 0.25 and 0.21 ps to 3.49 and 5.14 ps. The loop
+model, which measures KDCO and the DNL near the lock code, is to catch it. A full reversal of the
+eight pins was tried first. It moves the range check code from 128 to 1, so at fast, 125 C seeds 1,
+2 and 7 chose range 1 and fmin rose to 3.14 GHz.
+
 ## Results
 
-Each row below is the worst of mismatch seeds 1 to 8, from `signoff sim signoff/sustileclock.toml dco
---corner CORNER` on the schematic (`benches/dco.py`), except `kick_ps`, which is seed 1. The typical and
-fast corners were run on commit 1775f07, whose bench opened its first window at 1.5 ns; the slow corner
-on commit 7e50d75, with the first window at 4 ns. The cells are the same in both.
+Each row below is the worst of mismatch seeds 1 to 8 on the schematic (`benches/dco.py`), except
+`kick_ps`, which is seed 1. KDCO is the lowest sample and power the highest, taken at the code
+nearest 5.75 GHz with the bias included. Range is the range of the sample with the highest fmin.
+CPU is the bench's own figure for one corner and temperature with 8 seeds. The specification's
+limits are fmin at most 3.0 GHz, fmax at least 5.75 GHz and overlap at least 20%, and the fine range
+must be at least 1.5 top steps.
+
+**Resized design.** Commit b9ae2b5, run with `signoff sim signoff/sustileclock.toml dco --corner
+tt,slow,fast -j 2`. Every device carries junction areas.
+
+| Corner | Temp (C) | fmin (GHz) | fmax (GHz) | Overlap (%) | Top step (%) | Fine range (steps) | KDCO (MHz) | DNL (LSB) | Kick (ps) | Power (mW) | Range | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 2.280 | 7.113 | 171 | 2.78 | 2.68 | 1.87 | 0.19 | 0.14 | 2.28 | 2 | 7.9 |
+| tt | 125 | 2.305 | 6.943 | 277 | 2.59 | 3.72 | 2.17 | 0.10 | 0.16 | 1.97 | 1 | 7.6 |
+| slow | -40 | 1.767 | 6.652 | 89 | 3.38 | 1.87 | 1.39 | 0.20 | 0.25 | 1.82 | 3 | 7.0 |
+| slow | 125 | 1.937 | 6.732 | 140 | 3.48 | 2.92 | 1.48 | 0.13 | 0.17 | 1.65 | 2 | 7.6 |
+| fast | -40 | 2.723 | 6.940 | 394 | 2.14 | 4.88 | 2.56 | 0.17 | 0.27 | 2.66 | 1 | 10.6 |
+| fast | 125 | 2.658 | 6.774 | 548 | 2.05 | 6.38 | 3.09 | 0.08 | 0.21 | 1.94 | 0 | 9.1 |
+
+Every sample chose the same range at each corner and temperature. KDCO runs from 1.39 MHz (slow,
+-40 C) to 3.23 MHz (fast, 125 C) over all samples. At slow, -40 C the chosen range's check code runs
+at 5.93 GHz or more, and band 63 at fine 223 at about 6.6 GHz (fmax less 32 codes of KDCO). At fast,
+125 C band 0 at fine 32 lies about 0.04 GHz above fmin, near 2.70 GHz. At slow, 125 C the least overlap
+and the largest step fall at the carries into bands 48 and 32, not at the top.
+
+**Before resizing, with junction areas.** Commit eebe798 (the cells of main), run with the same
+command. The bench gave every own device junction areas from the per-fin figures, as the cells now
+state on each line. The typical runs took the checked band pairs from seed 1 alone; the slow and fast
+runs already used the checked pairs described under Testbench.
+
+| Corner | Temp (C) | fmin (GHz) | fmax (GHz) | Overlap (%) | Top step (%) | Fine range (steps) | KDCO (MHz) | DNL (LSB) | Kick (ps) | Power (mW) | Range | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 2.214 | 6.371 | 170 | 2.70 | 2.64 | 1.66 | 0.27 | 0.11 | 2.46 | 3 | 7.8 |
+| tt | 125 | 2.344 | 6.481 | 204 | 2.37 | 2.99 | 1.67 | 0.15 | 0.12 | 2.32 | 2 | 7.8 |
+| slow | -40 | 1.513 | **5.392** | 108 | 3.48 | 2.02 | 1.41 | 0.28 | 0.15 | 1.76 | 3 | 10.3 |
+| slow | 125 | 1.763 | 5.852 | 121 | 3.04 | 2.13 | 1.25 | 0.19 | 0.21 | 1.77 | 3 | 9.6 |
+| fast | -40 | 2.922 | 6.757 | 355 | 1.92 | 4.48 | 2.10 | 0.25 | 0.18 | 3.24 | 2 | 11.6 |
+| fast | 125 | 2.911 | 6.388 | 412 | 1.86 | 5.02 | 2.25 | 0.12 | 0.06 | 2.69 | 1 | 11.0 |
+
+**Without junction areas.** Typical and fast corners on commit 1775f07 (first window at 1.5 ns), slow
+corner on commit 7e50d75 (first window at 4 ns), same cells.
 
 | Corner | Temp (C) | fmin (GHz) | fmax (GHz) | Overlap (%) | Top step (%) | Fine range (steps) | KDCO (MHz) | DNL (LSB) | Kick (ps) | Power (mW) | Range | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -131,18 +187,18 @@ on commit 7e50d75, with the first window at 4 ns. The cells are the same in both
 | fast | -40 | 2.602 | 6.634 | 426 | 2.19 | 5.20 | 2.67 | 0.25 | 0.09 | 2.78 | 1 | 10.6 |
 | fast | 125 | 2.659 | 6.705 | 493 | 2.14 | 5.84 | 2.92 | 0.12 | 0.10 | 2.50 | 0 | 6.7 |
 
-The specification's limits are fmin at most 3.0 GHz, fmax at least 5.75 GHz and overlap at least 20%.
-KDCO is the worst (lowest) sample. Power is taken at the code nearest 5.75 GHz and includes the bias.
-The CPU time is the bench's own figure for one corner and temperature with 8 seeds.
-
 ## Own checks
 
 | Check | Make target | Result |
 |---|---|---|
 | bare ring at slow and fast | `make dco-bare-ring` | range 0 spread 1.58 from slow cold to fast hot |
+| sizing sweep, nominal devices | none, `checks/dco_sweep.py CELL.sp` | see Design failures |
 | range hold over drift | `make dco-range-hold` | holds at no margin for every process; open |
 | bias start-up from 0 V | `make bias-startup` | starts in all 12 cases |
 | output buffer duty cycle | `make dco-outbuf` | 50.6 to 52.1%, 0.05 to 0.32 mW |
+
+The bare ring, range hold, start-up and buffer results below predate the junction areas and the
+resizing, and were not run again.
 
 **Bare ring.** This check was run on the shunt-DAC version, before the bank was sized.
 `checks/dco_bare_ring.py` removes the bank from the cell and steps the four ranges
@@ -158,7 +214,8 @@ and checks every other corner of the box with 32 spare fine codes: the top is ba
 against 5.75 GHz, the bottom band 0 at fine 32 against 3.0 GHz. The table gives the worst top and
 bottom margin over the box for each process (negative is a miss).
 
-The table is from the segmented-DAC design (commit 24b2ec2).
+The table is from the segmented-DAC design (commit 24b2ec2), without junction areas. The check was
+not run on the resized design.
 
 | Margin (bands) | tt top | tt bottom | slow top | slow bottom | fast top | fast bottom |
 |---|---|---|---|---|---|---|
@@ -231,6 +288,29 @@ now opens at 4 ns.
 "timestep too small" at the bias core node, after the retries at 4 and 3 ps. A deck that stops this way
 is now run again at 2 ps as well, which let the check finish.
 
+**Junction areas.** Once every device carried source and drain junction areas, the drain
+junctions of the ring, the band switches and the load added to each ring node. At slow, -40 C the
+highest range ran at 4.72 to 4.97 GHz at its check code and 5.39 GHz at band 63, fine 255 in the worst
+seed, so no range reached 5.75 GHz. At the fast corner the lowest range no longer reached 5.75 GHz at
+its check code, the next one was chosen and fmin rose to 2.92 GHz. A sizing sweep at nominal devices
+(the range checks and end codes of every range at slow, -40 C and fast, 125 C, run with a first
+version of `checks/dco_sweep.py`) showed the levers:
+
+| Change | Range 3 check, slow -40 C (GHz) | Step 61 to 62, slow -40 C (%) | Band 0, fine 32 of the chosen range, fast 125 C (GHz) |
+|---|---|---|---|
+| none (junction areas only) | 4.98 | 3.40 | 2.96 (range 1) |
+| load 4000 to 3000 fins | 5.87 | 3.78 | 2.82 (range 0) |
+| band switches 9 lvt to 6 slvt fins a unit | 5.12 | 3.05 | 2.61 (range 0) |
+| ring 600 to 450 fins | 4.67 | 3.70 | 2.63 (range 1) |
+| range fingers 1.4 times stronger | 5.47 | 3.28 | 3.09 (range 1) |
+
+The fix combines the load of 3000 fins, the slvt switches, ring devices of 750 fins, a base finger of
+0.8 its old conductance with range fingers of 0.45 and 1.0 of it (wider range steps, so the fast corner
+keeps range 0 and the slow corner gains range 3), and a fine DAC of 0.77 its old conductance, which
+keeps KDCO at the fast corner near 3 MHz while the lighter base finger raises its share. The sweep
+reads the step from band 61 to 62 because its band 63 code follows a fine-code change that the
+bench's own order avoids.
+
 ## Known weaknesses
 
 - The range chosen at one temperature and supply does not cover 3.0 to 5.75 GHz at every other
@@ -241,6 +321,11 @@ is now run again at 2 ps as well, which let the check finish.
 - The bias core's small devices set most of the header noise (about -88 dBc/Hz at 1 MHz, estimated on
   the shunt-DAC version). Phase noise of the ring itself was not assessed.
 - DNL is the finger-current figure described above, not a frequency measurement.
+- The fine DAC is a fixed conductance while the range fingers change the header's, so its share of f,
+  and KDCO, is about twice as large in range 0 as in range 3 (1.4 to 3.2 MHz a code over the
+  corners).
+- At slow, 125 C the carries into bands 32 and 48 step by up to 3.5%, more than the top pair. The
+  cause was not investigated.
 - The band inputs have no local drivers, so the driving cells see up to 40 fF.
 - The bench loads `clk` with a kit INVx1 standing for the buffer, because `outbuf` is not among the
   bench's cells.
