@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+"""Loop model bench"""
+
+import json
+import pathlib
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import ctrl_port  # noqa: E402
+import dco  # noqa: E402
+import dco_noise  # noqa: E402
+import dynamics  # noqa: E402
+import fit  # noqa: E402
+import ngspice  # noqa: E402
+import noise  # noqa: E402
+import pll  # noqa: E402
+import tdc  # noqa: E402
+import waves  # noqa: E402
+
+REFERENCE_HZ = 250e6
+SEED = 1
+JITTER_DIVISOR = 23
+GAIN_ERRORS = (0.7, 1.3)
+RAIL_CODES = (fit.RAIL_MARGIN, 255 - fit.RAIL_MARGIN)
+
+# Time-domain runs, in reference cycles
+STARTUP_CYCLES = 6000
+HOP_CYCLES = 1000
+LOSS_CYCLES = 500
+LOSS_DIVISORS = (23, 12, 17, 20)
+LOSS_JITTER_CYCLES = 50
+HOLD_STEPS = 2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Sequences and timing
+
+def every_change(divisors=fit.DIVISORS):
+    """Sequence of N that makes every ordered change between two values once, starting and ending at the
+    first (an Eulerian circuit of the complete directed graph)."""
+    divisors = list(divisors)
+    if len(divisors) < 2 or len(set(divisors)) != len(divisors):
+        raise BenchError("at least two distinct divisors are needed")
+    remaining = {n: [m for m in divisors if m != n] for n in divisors}
+    stack = [divisors[0]]
+    circuit = []
+    while stack:
+        here = stack[-1]
+        if remaining[here]:
+            stack.append(remaining[here].pop())
+        else:
+            circuit.append(stack.pop())
+    return circuit[::-1]
+
+
+def settle_cycle(lock, error, start, stop, steps=HOLD_STEPS):
+    """First cycle from start after which lock stays set and abs(error) stays within steps up to stop;
+    None when that never holds."""
+    lock = np.asarray(lock)[start:stop]
+    error = np.asarray(error)[start:stop]
+    if lock.size == 0 or lock.shape != error.shape:
+        raise BenchError("no cycles to judge, or lock and error of unequal length")
+    good = (lock == 1) & (np.abs(error) <= steps)
+    if not good[-1]:
+        return None
+    bad = np.nonzero(~good)[0]
+    return start + (0 if bad.size == 0 else int(bad[-1]) + 1)
+
+
+def first_lock(record, divisor, start=0):
+    """First cycle at or after start with lock set at divisor; None when none."""
+    hits = np.nonzero((record.lock[start:] == 1) & (record.divide[start:] == divisor))[0]
+    return None if hits.size == 0 else start + int(hits[0])
+
+
+# Time-domain runs
+
+def startup(parameters, divisor, gain=1.0, cycles=STARTUP_CYCLES, seed=SEED):
+    """Start-up and lock at divisor; the port's table of bands, codes and k after it."""
+    port = ctrl_port.CtrlPort()
+    events = list(pll.startup_writes(0, divisor))
+    if gain != 1.0:
+        events.append(pll.Ramp(0, "gain", gain))
+    record = pll.simulate(parameters, port, cycles, events, seed)
+    sequencer = port.sequencer
+    table = {
+        n: {"band": sequencer.table_band[index], "fine": sequencer.table_fine[index], "k": sequencer.table_k[index],
+            "valid": (sequencer.valid_mask >> index) & 1}
+        for index, n in enumerate(fit.DIVISORS)
+    }
+    return record, table, first_lock(record, divisor)
+
+
+def hops_and_losses(parameters, seed=SEED):
+    """One run: start-up at N = 12, every change of N, then reference losses at a few N.
+
+    Returns relock cycles per hop and per loss, None where the loop did not settle in its window.
+    """
+    generator = np.random.default_rng(seed)
+    sequence = every_change()
+    events = list(pll.startup_writes(0, sequence[0]))
+    hops = []
+    cycle = STARTUP_CYCLES
+    for n in sequence[1:]:
+        events.append(pll.Write(cycle, pll.N_REQUEST, n))
+        hops.append((cycle, n))
+        cycle += HOP_CYCLES
+    losses = []
+    for n in LOSS_DIVISORS:
+        events.append(pll.Write(cycle, pll.N_REQUEST, n))
+        cycle += HOP_CYCLES
+        stop = cycle + int(generator.integers(0, LOSS_JITTER_CYCLES))
+        events += [pll.Reference(stop, False), pll.Reference(stop + LOSS_CYCLES, True)]
+        losses.append((stop + LOSS_CYCLES, n))
+        cycle = stop + LOSS_CYCLES + HOP_CYCLES
+    record = pll.simulate(parameters, ctrl_port.CtrlPort(), cycle, events, seed)
+    if first_lock(record, sequence[0]) is None or first_lock(record, sequence[0]) >= STARTUP_CYCLES:
+        raise BenchError(f"start-up did not lock within {STARTUP_CYCLES} cycles, so no hop can be timed")
+
+    # Time each hop from the write, each loss from the reference's return
+    relocks = [timed(record, start, start + HOP_CYCLES, n) for start, n in hops]
+    recoveries = [timed(record, start, start + HOP_CYCLES, n) for start, n in losses]
+    return record, hops, relocks, losses, recoveries
+
+
+def timed(record, start, stop, divisor):
+    """Cycles from start until the loop has settled at divisor, or None."""
+    settled = settle_cycle(record.lock, record.error, start, stop)
+    if settled is None or record.divide[stop - 1] != divisor:
+        return None
+    return settled - start
+
+
+def worst_time_us(cycles, window=HOP_CYCLES):
+    """Worst settling time in us; a run that never settled counts as its whole window."""
+    if not cycles:
+        raise BenchError("no settling time to take the worst of")
+    values = [window if value is None else value for value in cycles]
+    return max(values) / REFERENCE_HZ * 1e6
+
+
+# Linear figures
+
+def loop_at(parameters, entry, dco_range, ratio=1.0, gain=1.0):
+    """Linear loop at a table entry: the plant's gain there, times the measured small-signal ratio."""
+    if not entry["valid"]:
+        raise BenchError(f"table entry {entry} is not valid")
+    gain_plant = fit.plant_gain(parameters, dco_range, entry["band"], entry["fine"])
+    return dynamics.Loop.design(gain_plant * ratio * gain, k_code=int(entry["k"]))
+
+
+def worst_bandwidth(bandwidths, low=2.0, high=6.0):
+    """Bandwidth nearest to (or furthest past) either limit."""
+    if not bandwidths:
+        raise BenchError("no bandwidth to pick from")
+    return min(bandwidths, key=lambda value: min(value - low, high - value))
+
+
+# Block runs
+
+def measure_blocks(settings, netlist_text, workdir):
+    """DCO table of the chosen range, local gains around the lock codes, TDC word, DCO noise at N = 23."""
+    print("model bench: DCO range choice and every band at fine 0 and 255, mismatch seed 1", flush=True)
+    sample = dco.full_sample(settings, netlist_text, workdir / "dco", SEED)
+    dco_range = sample["range"]
+    low = np.array([sample["fine0_hz"][str(band)] for band in range(64)])
+    high = np.array([sample["fine255_hz"][str(band)] for band in range(64)])
+    locks = {n: fit.lock_code(low, high, n * REFERENCE_HZ) for n in fit.DIVISORS}
+    for n, (band, fine) in locks.items():
+        print(f"N = {n}: band {band}, fine {fine} from the table", flush=True)
+
+    # local codes around each lock code and both rails of the N = 23 band, beside the TDC run
+    codes = []
+    for n, (band, fine) in locks.items():
+        codes += [(dco_range, band, code) for code in fit.local_codes(fine)]
+    band_top = locks[JITTER_DIVISOR][0]
+    for rail in RAIL_CODES:
+        codes += [(dco_range, band_top, code) for code in fit.local_codes(rail)]
+    order = sorted(set(codes), key=lambda code: (code[1], code[2]))
+    guess = [low[band] + (high[band] - low[band]) * fine / 255 for _, band, fine in order]
+    tdc_settings = dict(settings, dir=workdir / "tdc")
+    print(f"model bench: {len(order)} local DCO codes and the TDC word, in parallel", flush=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        local = pool.submit(dco.frequencies, settings, netlist_text, workdir / "local", order, guess, "local")
+        word = pool.submit(tdc.simulate, tdc_settings, SEED, [tdc.MIDDLE_LAG])
+        frequencies = dict(zip(order, local.result()))
+        series, columns, vdd = word.result()
+    tdc_result = tdc.measure(series, columns, vdd, [tdc.MIDDLE_LAG])[0]
+
+    def around(band, fine):
+        return [frequencies[(dco_range, band, code)] for code in fit.local_codes(fine)]
+
+    ratios = {n: fit.gain_ratio(around(band, fine)) for n, (band, fine) in locks.items()}
+    kdco = {n: (around(band, fine)[3] - around(band, fine)[1]) / (2 * fit.LOCAL_STEP) for n, (band, fine) in locks.items()}
+    rails = {rail: fit.gain_ratio(around(band_top, rail)) for rail in RAIL_CODES}
+    dnl = {n: fit.dnl_near(sample["fine_weights_a"], fine) for n, (_, fine) in locks.items()}
+
+    # DCO noise at the N = 23 lock code
+    band, fine = locks[JITTER_DIVISOR]
+    noise_result = dco_noise.measure(settings, netlist_text, workdir / "noise", (dco_range, band, fine),
+                                     frequencies[(dco_range, band, fine)])
+    noise_result["kdco_hz"] = kdco[JITTER_DIVISOR]
+    return {
+        "sample": sample, "locks": locks, "ratios": ratios, "kdco_hz": kdco, "rails": rails, "dnl": dnl,
+        "tdc": tdc_result, "noise": noise_result,
+    }
+
+
+def main(settings):
+    started = clock.time()
+    workdir = pathlib.Path(settings["dir"])
+    workdir.mkdir(parents=True, exist_ok=True)
+    print(f"model bench: corner {settings['name']}, {settings['temp']:g} C, {settings['vdd']:g} V", flush=True)
+    text, count = ngspice.with_mismatch(settings["netlist"].read_text(), settings["sigvt"], SEED)
+    print(f"model bench: mismatch seed {SEED} on {count} devices", flush=True)
+    blocks = measure_blocks(settings, text, workdir)
+    sample = blocks["sample"]
+    parameters = fit.parameters(settings["name"], sample, blocks["tdc"], settings["temp"], settings["vdd"])
+    step = float(np.mean(parameters.stage_delays_s[1:]))
+    dco_range = sample["range"]
+    print(f"model bench: range {dco_range}, TDC step {step * 1e12:.2f} ps, offset "
+          f"{parameters.tdc_offset_s * 1e12:.1f} ps, re-alignment delay {parameters.realign_delay_s * 1e12:.1f} ps "
+          "(divider bench)", flush=True)
+    figures = {}
+
+    # Start-up and the table it leaves, with the DCO gain nominal and 30% off
+    print("model: start-up of every N, then lock at N = 23", flush=True)
+    record, table, locked = startup(parameters, JITTER_DIVISOR)
+    if locked is None:
+        raise BenchError("the model did not lock at N = 23 after start-up")
+    figures["startup_us"] = locked / REFERENCE_HZ * 1e6
+    failed = [n for n, entry in table.items() if not entry["valid"]]
+    if failed:
+        raise BenchError(f"start-up left N = {failed} invalid")
+
+    # Bandwidth and peaking after normalisation, every N
+    bandwidths, peakings = [], []
+    for n, entry in table.items():
+        loop = loop_at(parameters, entry, dco_range, blocks["ratios"][n])
+        bandwidth, peaking = loop.bandwidth_hz() / 1e6, loop.peaking_db()
+        bandwidths.append(bandwidth)
+        peakings.append(peaking)
+        print(f"N = {n}: band {entry['band']}, fine {entry['fine']}, k {entry['k'] / 256:.3f}, gain ratio "
+              f"{blocks['ratios'][n]:.3f}, KDCO {blocks['kdco_hz'][n] / 1e6:.2f} MHz, DNL {blocks['dnl'][n]:.2f} LSB,"
+              f" {bandwidth:.2f} MHz, {peaking:.2f} dB", flush=True)
+    figures["bw_mhz"] = worst_bandwidth(bandwidths)
+    figures["bw_min_mhz"] = min(bandwidths)
+    figures["bw_max_mhz"] = max(bandwidths)
+    figures["peaking_db"] = max(peakings)
+    figures["kdco_min_mhz"] = min(blocks["kdco_hz"].values()) / 1e6
+    figures["dnl_lsb"] = max(blocks["dnl"].values())
+
+    # Fine code near each rail, and the DCO gain 30% off before normalisation
+    entry = table[JITTER_DIVISOR]
+    for rail, name in zip(RAIL_CODES, ("rail_low", "rail_high")):
+        loop = loop_at(parameters, entry, dco_range, blocks["rails"][rail])
+        figures[f"{name}_bw_mhz"] = loop.bandwidth_hz() / 1e6
+        figures[f"{name}_peaking_db"] = loop.peaking_db()
+    for gain, name in zip(GAIN_ERRORS, ("gain_low", "gain_high")):
+        print(f"model: start-up with the DCO gain at {gain} of its measured value", flush=True)
+        _, scaled_table, scaled_lock = startup(parameters, JITTER_DIVISOR, gain)
+        if scaled_lock is None:
+            raise BenchError(f"the model with the DCO gain at {gain} did not lock")
+        values = [loop_at(parameters, scaled_table[n], dco_range, blocks["ratios"][n], gain) for n in fit.DIVISORS]
+        figures[f"{name}_bw_mhz"] = worst_bandwidth([loop.bandwidth_hz() / 1e6 for loop in values])
+        figures[f"{name}_peaking_db"] = max(loop.peaking_db() for loop in values)
+
+    # Jitter at 5.75 GHz: an estimate from simulated sensitivities and device noise
+    loop = loop_at(parameters, entry, dco_range, blocks["ratios"][JITTER_DIVISOR])
+    free = noise.dco_phase_noise(blocks["noise"])
+    budget = noise.loop_budget(free, loop, blocks["kdco_hz"][JITTER_DIVISOR], step)
+    print(f"model: jitter budget at 5.75 GHz, {noise.ESTIMATE}", flush=True)
+    for name in budget.sources:
+        print(f"  {name}: {budget.jitter_s(name) * 1e12:.3f} ps, {budget.at(1e6, name):.1f} dBc/Hz at 1 MHz",
+              flush=True)
+    figures["jitter_ps"] = budget.jitter_s() * 1e12
+    figures["dco_pn_1mhz_dbc"] = free.at(1e6)
+
+    # Relock after every change of N, and recovery after reference losses
+    print("model: every change of N from lock, then reference losses of 2 us", flush=True)
+    _, hops, relocks, losses, recoveries = hops_and_losses(parameters)
+    for (start, n), cycles in zip(hops, relocks):
+        if cycles is None:
+            print(f"hop to N = {n} at cycle {start}: not settled within {HOP_CYCLES} cycles", flush=True)
+    figures["relock_us"] = worst_time_us(relocks)
+    figures["relock_failures"] = sum(value is None for value in relocks)
+    figures["recover_us"] = worst_time_us(recoveries)
+    figures["recover_failures"] = sum(value is None for value in recoveries)
+
+    # Results file for the plots
+    (workdir / "model_fit.json").write_text(json.dumps({
+        "generator": "benches/model_bench.py",
+        "corner": settings["name"],
+        "source": "loop model fitted to schematic block runs at this corner; noise is an " + noise.ESTIMATE,
+        "figures": figures,
+        "locks": {str(n): list(value) for n, value in blocks["locks"].items()},
+        "table": {str(n): {key: int(value) for key, value in entry.items()} for n, entry in table.items()},
+        "offset_hz": budget.frequency_hz.tolist(),
+        "carrier_hz": budget.carrier_hz,
+        "closed_loop_s2_per_hz": {name: value.tolist() for name, value in budget.sources.items()},
+        "free_running_s2_per_hz": {name: value.tolist() for name, value in free.sources.items()},
+        "relock_cycles": [value for value in relocks],
+        "recover_cycles": [value for value in recoveries],
+    }, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"wall_min = {(clock.time() - started) / 60:.2f}")
+    print(f"cpu_min = {ngspice.cpu_minutes():.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(ngspice.bench_corner())
+    except (BenchError, fit.FitError, dco.BenchError, dco_noise.BenchError, tdc.BenchError, noise.NoiseError,
+            dynamics.DynamicsError, ngspice.SimulationError, waves.MeasurementError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
