@@ -200,46 +200,70 @@ def noise_sweep():
 
 
 def noise_deck(settings, netlist_path, kit_path, code, state, header=False):
-    """Ring nodes and vring held at one bias point; each hold source's current is sensed by a 1 ohm CCVS.
+    """Ring nodes and vring held at one bias point; the hold sources' currents are sensed by CCVS.
 
-    state maps node names as ngspice writes them (v(...)) to voltages; all of them go in as nodesets,
-    because the operating point of this circuit does not converge from zero in reasonable time.
+    One analysis takes the sum of the three ring node currents, split later by device; with header, a
+    second takes the ring supply's current. state maps node names as ngspice writes them (v(...)) to
+    voltages, and the nodes that no source holds start from it as nodesets.
     """
     lines = circuit_lines(settings, netlist_path, kit_path, code, "bias point noise")
     lines += ["", "* noise input, a dummy source", "vnoise nin 0 dc 0 ac 1", "rnoise nin 0 1k", ""]
+    held = {f"v(xdco.{node})" for node in RING + ("vring",)}
+    missing = held - set(state)
+    if missing:
+        raise BenchError(f"the bias point lacks {sorted(missing)}")
     lines += ["* nodesets from the free-running transient"]
-    sets = [f"{name}={value:.6g}" for name, value in sorted(state.items()) if usable_node(name)]
+    sets = [f"{name}={value:.6g}" for name, value in sorted(state.items()) if usable_node(name) and name not in held]
     lines += [".nodeset " + " ".join(sets[index:index + 8]) for index in range(0, len(sets), 8)]
-    lines += ["", "* ring nodes and ring supply held, currents sensed"]
+
+    # Newton from the nodesets fails at some bias points; a 10 GOhm shunt on every node lets source
+    # stepping reach the operating point there
+    lines += [".options rshunt=1e10", "", "* ring nodes and ring supply held, currents sensed"]
     for node in RING + ("vring",):
-        key = f"v(xdco.{node})"
-        if key not in state:
-            raise BenchError(f"the bias point lacks {key}")
-        lines.append(f"vhold_{node} xdco.{node} 0 dc {state[key]:.6g}")
-        lines.append(f"hsense_{node} sense_{node} 0 vhold_{node} 1")
+        lines.append(f"vhold_{node} xdco.{node} 0 dc {state[f'v(xdco.{node})']:.6g}")
+    lines.append("hsense_ring sense_ring 0 poly(3) " + " ".join(f"vhold_{node}" for node in RING) + " 0 1 1 1")
+    lines.append("hsense_vring sense_vring 0 vhold_vring 1")
+
+    text = netlist_path.read_text()
     sweep, _ = noise_sweep()
-    lines += ["", "* control", ".control", "set sqrnoise"]
-    plot = 1
-    for number, node in enumerate(RING, start=1):
-        lines += [
-            f"noise v(sense_{node}) vnoise {sweep} 1",
-            f"setplot noise{plot}",
-            f"wrdata ring_{node}.dat onoise_spectrum onoise_n.xdco.nrn{number}_1overf onoise_n.xdco.nrp{number}_1overf",
-        ]
-        plot += 2
+    ring_names = [name for names in ring_devices(text).values() for name in names]
+    flicker = [f"onoise_n.xdco.nr{kind}{number}_1overf" for number in (1, 2, 3) for kind in "np"]
+    lines += [
+        "", "* control", ".control", "set sqrnoise",
+        f"noise v(sense_ring) vnoise {sweep} 1",
+        "setplot noise1",
+        "wrdata ring.dat onoise_spectrum " + " ".join(flicker + [f"onoise_{name}" for name in ring_names]),
+    ]
     if header:
-        names = header_devices(netlist_path.read_text())
+        names = header_devices(text)
         lines += [
             f"noise v(sense_vring) vnoise {sweep} 1",
-            f"setplot noise{plot}",
+            "setplot noise3",
             "wrdata header.dat onoise_spectrum " + " ".join(f"onoise_{name}" for name in names),
-            "op",
         ]
         for index, device in enumerate(dac_fingers()):
             lines.append(f"let finger{index} = @n.xdco.{device}[ids]")
             lines.append(f"print finger{index}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# Devices whose noise current enters each ring node: the stage that drives it, and its bank
+RING_PATTERNS = {
+    "n1": re.compile(r"^[nr]\.xdco\.(nrn1|nrp1|nb1\d|rk1\d)$"),
+    "n2": re.compile(r"^[nr]\.xdco\.(nrn2|nrp2|nb2\d|rk2\d)$"),
+    "n3": re.compile(r"^[nr]\.xdco\.(nrn3|nrp3|nb3\d|rk3\d|rfb|nqn|nqp)$"),
+}
+
+
+def ring_devices(netlist_text):
+    """ngspice noise names of the devices that drive each ring node, from the DCO cell."""
+    names = [f"{name[0]}.xdco.{name}" for name in subckt_devices(netlist_text, "dco")]
+    found = {node: [name for name in names if pattern.match(name)] for node, pattern in RING_PATTERNS.items()}
+    for node, members in found.items():
+        if not any(name.startswith("n.xdco.nrn") for name in members):
+            raise BenchError(f"the DCO cell has no stage driving {node}")
+    return found
 
 
 def usable_node(name):
@@ -347,15 +371,22 @@ def read_spectra(path, columns):
 
 # Runs
 
-def run_parallel(jobs, workers=2):
-    """Run (deck, workdir, name) jobs, at most workers ngspice runs at once."""
+def run_parallel(jobs, workers=2, beside=None):
+    """Run (deck, workdir, name) jobs, and beside (a call that runs one ngspice) if given, at most workers
+    ngspice runs at once; the logs, then the result of beside."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
+        other = pool.submit(beside) if beside is not None else None
         futures = [pool.submit(ngspice.run, deck, workdir, name) for deck, workdir, name in jobs]
-        return [future.result() for future in futures]
+        logs = [future.result() for future in futures]
+        return logs, (other.result() if other is not None else None)
 
 
-def measure(settings, netlist_text, workdir, code, frequency_hz, workers=2):
-    """ISF of the three ring nodes, their noise at the cycle's bias points, and the header noise current."""
+def measure(settings, netlist_text, workdir, code, frequency_hz, workers=2, beside=None):
+    """ISF of the three ring nodes, their noise at the cycle's bias points, and the header noise current.
+
+    beside, a call that runs one ngspice deck of its own, shares the pool of the two transients; its result
+    is returned under "beside".
+    """
     workdir = pathlib.Path(workdir).resolve()
     period = 1.0 / frequency_hz
     kicks = kick_plan(frequency_hz)
@@ -374,7 +405,7 @@ def measure(settings, netlist_text, workdir, code, frequency_hz, workers=2):
         (snapshot_deck(settings, *runs["snapshot"][1:], code, snapshot_start, FIRST_KICK_S), runs["snapshot"][0],
          "snapshot"),
     ]
-    run_parallel(jobs, workers)
+    _, other = run_parallel(jobs, workers, beside)
 
     # ISF from the edges of the reference node
     saves = [f"v(xdco.{node})" for node in RING] + ["v(clk)"]
@@ -399,19 +430,26 @@ def measure(settings, netlist_text, workdir, code, frequency_hz, workers=2):
         folder, netlist_path, kit_path = dco.write_inputs(netlist_text, workdir / f"point{point}", "point")
         folders.append(folder)
         jobs.append((noise_deck(settings, netlist_path, kit_path, code, state, header=point == 0), folder, "noise"))
-    logs = run_parallel(jobs, workers)
+    logs, _ = run_parallel(jobs, workers)
 
-    # ring node spectra: total, and the flicker of each stage's two devices
+    # ring node spectra: each node's devices, and the flicker of each stage's two devices
+    attributed = ring_devices(runs["isf"][1].read_text())
     ring = {node: {"total": [], "flicker_n": [], "flicker_p": []} for node in RING}
     frequency = None
+    shares = []
     for folder in folders:
+        flicker = [f"onoise_n.xdco.nr{kind}{number}_1overf" for number in (1, 2, 3) for kind in "np"]
+        names = ["onoise_spectrum"] + flicker + [f"onoise_{name}" for node in RING for name in attributed[node]]
+        frequency, data = read_spectra(folder / "ring.dat", names)
+        covered = np.zeros_like(frequency)
         for number, node in enumerate(RING, start=1):
-            columns_names = ["onoise_spectrum", f"onoise_n.xdco.nrn{number}_1overf",
-                             f"onoise_n.xdco.nrp{number}_1overf"]
-            frequency, data = read_spectra(folder / f"ring_{node}.dat", columns_names)
-            ring[node]["total"].append(data[columns_names[0]].tolist())
-            ring[node]["flicker_n"].append(data[columns_names[1]].tolist())
-            ring[node]["flicker_p"].append(data[columns_names[2]].tolist())
+            total = sum(data[f"onoise_{name}"] for name in attributed[node])
+            covered += total
+            ring[node]["total"].append(total.tolist())
+            ring[node]["flicker_n"].append(data[f"onoise_n.xdco.nrn{number}_1overf"].tolist())
+            ring[node]["flicker_p"].append(data[f"onoise_n.xdco.nrp{number}_1overf"].tolist())
+        shares.append(float(np.min(covered / data["onoise_spectrum"])))
+    print(f"dco noise: the ring devices carry at least {100 * min(shares):.1f}% of the ring node noise", flush=True)
 
     # header current noise by group, and the current of one LSB
     header_names = header_devices(runs["isf"][1].read_text())
@@ -439,6 +477,8 @@ def measure(settings, netlist_text, workdir, code, frequency_hz, workers=2):
         "header_a2_per_hz": {group: value.tolist() for group, value in groups.items()},
         "header_total_a2_per_hz": data["onoise_spectrum"].tolist(),
         "lsb_current_a": lsb_current(fingers, code[2]),
+        "ring_share": min(shares),
+        "beside": other,
     }
 
 

@@ -167,52 +167,50 @@ def worst_bandwidth(bandwidths, low=2.0, high=6.0):
 
 # Block runs
 
-def measure_blocks(settings, netlist_text, workdir):
-    """DCO table of the chosen range, local gains around the lock codes, TDC word, DCO noise at N = 23."""
-    print("model bench: DCO range choice and every band at fine 0 and 255, mismatch seed 1", flush=True)
-    sample = dco.full_sample(settings, netlist_text, workdir / "dco", SEED)
+def measure_table(settings, netlist_text, workdir):
+    """DCO table of the chosen range beside the TDC word."""
+    print("model bench: DCO range choice and every band at fine 0 and 255, beside the TDC word", flush=True)
+    tdc_settings = dict(settings, dir=workdir / "tdc")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        table = pool.submit(dco.full_sample, settings, netlist_text, workdir / "dco", SEED)
+        word = pool.submit(tdc.simulate, tdc_settings, SEED, [tdc.MIDDLE_LAG])
+        sample = table.result()
+        series, columns, vdd = word.result()
+    return sample, tdc.measure(series, columns, vdd, [tdc.MIDDLE_LAG])[0]
+
+
+def measure_locks(settings, netlist_text, workdir, sample, table):
+    """Local gains around the model's lock codes and both rails of the N = 23 band, beside the DCO noise
+    at the N = 23 lock code."""
     dco_range = sample["range"]
     low = np.array([sample["fine0_hz"][str(band)] for band in range(64)])
     high = np.array([sample["fine255_hz"][str(band)] for band in range(64)])
-    locks = {n: fit.lock_code(low, high, n * REFERENCE_HZ) for n in fit.DIVISORS}
-    for n, (band, fine) in locks.items():
-        print(f"N = {n}: band {band}, fine {fine} from the table", flush=True)
-
-    # local codes around each lock code and both rails of the N = 23 band, beside the TDC run
+    locks = {n: (entry["band"], entry["fine"]) for n, entry in table.items()}
     codes = []
-    for n, (band, fine) in locks.items():
+    for band, fine in locks.values():
         codes += [(dco_range, band, code) for code in fit.local_codes(fine)]
-    band_top = locks[JITTER_DIVISOR][0]
+    band_top, fine_top = locks[JITTER_DIVISOR]
     for rail in RAIL_CODES:
         codes += [(dco_range, band_top, code) for code in fit.local_codes(rail)]
     order = sorted(set(codes), key=lambda code: (code[1], code[2]))
     guess = [low[band] + (high[band] - low[band]) * fine / 255 for _, band, fine in order]
-    tdc_settings = dict(settings, dir=workdir / "tdc")
-    print(f"model bench: {len(order)} local DCO codes and the TDC word, in parallel", flush=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        local = pool.submit(dco.frequencies, settings, netlist_text, workdir / "local", order, guess, "local")
-        word = pool.submit(tdc.simulate, tdc_settings, SEED, [tdc.MIDDLE_LAG])
-        frequencies = dict(zip(order, local.result()))
-        series, columns, vdd = word.result()
-    tdc_result = tdc.measure(series, columns, vdd, [tdc.MIDDLE_LAG])[0]
+    print(f"model bench: {len(order)} DCO codes around the lock codes, beside the DCO noise runs", flush=True)
+    top_hz = low[band_top] + (high[band_top] - low[band_top]) * fine_top / 255
+    noise_result = dco_noise.measure(
+        settings, netlist_text, workdir / "noise", (dco_range, band_top, fine_top), top_hz, 2,
+        lambda: dco.frequencies(settings, netlist_text, workdir / "local", order, guess, "local"))
+    frequencies = dict(zip(order, noise_result.pop("beside")))
 
     def around(band, fine):
         return [frequencies[(dco_range, band, code)] for code in fit.local_codes(fine)]
 
     ratios = {n: fit.gain_ratio(around(band, fine)) for n, (band, fine) in locks.items()}
-    kdco = {n: (around(band, fine)[3] - around(band, fine)[1]) / (2 * fit.LOCAL_STEP) for n, (band, fine) in locks.items()}
+    kdco = {n: (around(band, fine)[3] - around(band, fine)[1]) / (2 * fit.LOCAL_STEP)
+            for n, (band, fine) in locks.items()}
     rails = {rail: fit.gain_ratio(around(band_top, rail)) for rail in RAIL_CODES}
     dnl = {n: fit.dnl_near(sample["fine_weights_a"], fine) for n, (_, fine) in locks.items()}
-
-    # DCO noise at the N = 23 lock code
-    band, fine = locks[JITTER_DIVISOR]
-    noise_result = dco_noise.measure(settings, netlist_text, workdir / "noise", (dco_range, band, fine),
-                                     frequencies[(dco_range, band, fine)])
     noise_result["kdco_hz"] = kdco[JITTER_DIVISOR]
-    return {
-        "sample": sample, "locks": locks, "ratios": ratios, "kdco_hz": kdco, "rails": rails, "dnl": dnl,
-        "tdc": tdc_result, "noise": noise_result,
-    }
+    return {"locks": locks, "ratios": ratios, "kdco_hz": kdco, "rails": rails, "dnl": dnl, "noise": noise_result}
 
 
 def main(settings):
@@ -222,9 +220,8 @@ def main(settings):
     print(f"model bench: corner {settings['name']}, {settings['temp']:g} C, {settings['vdd']:g} V", flush=True)
     text, count = ngspice.with_mismatch(settings["netlist"].read_text(), settings["sigvt"], SEED)
     print(f"model bench: mismatch seed {SEED} on {count} devices", flush=True)
-    blocks = measure_blocks(settings, text, workdir)
-    sample = blocks["sample"]
-    parameters = fit.parameters(settings["name"], sample, blocks["tdc"], settings["temp"], settings["vdd"])
+    sample, word = measure_table(settings, text, workdir)
+    parameters = fit.parameters(settings["name"], sample, word, settings["temp"], settings["vdd"])
     step = float(np.mean(parameters.stage_delays_s[1:]))
     dco_range = sample["range"]
     print(f"model bench: range {dco_range}, TDC step {step * 1e12:.2f} ps, offset "
@@ -241,6 +238,7 @@ def main(settings):
     failed = [n for n, entry in table.items() if not entry["valid"]]
     if failed:
         raise BenchError(f"start-up left N = {failed} invalid")
+    blocks = measure_locks(settings, text, workdir, sample, table)
 
     # Bandwidth and peaking after normalisation, every N
     bandwidths, peakings = [], []
@@ -292,6 +290,9 @@ def main(settings):
         if cycles is None:
             print(f"hop to N = {n} at cycle {start}: not settled within {HOP_CYCLES} cycles", flush=True)
     figures["relock_us"] = worst_time_us(relocks)
+    previous = [every_change()[0]] + [n for _, n in hops[:-1]]
+    widest = [cycles for before, (_, n), cycles in zip(previous, hops, relocks) if (before, n) == (12, 23)]
+    figures["relock_12_23_us"] = worst_time_us(widest)
     figures["relock_failures"] = sum(value is None for value in relocks)
     figures["recover_us"] = worst_time_us(recoveries)
     figures["recover_failures"] = sum(value is None for value in recoveries)

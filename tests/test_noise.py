@@ -257,3 +257,35 @@ def test_usable_nodes_leave_out_internal_and_driven_nodes():
     assert not dco_noise.usable_node("v(xdco.xc1.x_pm_nor2xp33_asap7_75t_r%a.5)")
     assert not dco_noise.usable_node("v(vdd)")
     assert not dco_noise.usable_node("i(vdd)")
+
+
+MINI_DCO = """.subckt dco ibias vdd vss
+Nd ibias ibias vdd vdd pmos_lvt l=20n nfin=2
+Nu1 hu1 gu1 vdd vdd pmos_lvt l=20n nfin=8
+Ru1 hu1 vring 1k
+Nrn1 n1 n3 vss vss nmos_lvt l=20n nfin=6
+Nrp1 n1 n3 vring vdd pmos_lvt l=20n nfin=6
+Nrn2 n2 n1 vss vss nmos_lvt l=20n nfin=6
+Nrp2 n2 n1 vring vdd pmos_lvt l=20n nfin=6
+Nrn3 n3 n2 vss vss nmos_lvt l=20n nfin=6
+Nrp3 n3 n2 vring vdd pmos_lvt l=20n nfin=6
+Nb10 b10 band0 vdd vdd pmos_lvt l=20n nfin=9
+Rk10 b10 vdd 1meg
+Rfb rin rout 50k
+.ends dco
+"""
+
+
+def test_ring_devices_go_to_the_node_they_drive():
+    print("checking which devices feed each ring node")
+    found = dco_noise.ring_devices(MINI_DCO)
+    assert found["n1"] == ["n.xdco.nrn1", "n.xdco.nrp1", "n.xdco.nb10", "r.xdco.rk10"]
+    assert found["n2"] == ["n.xdco.nrn2", "n.xdco.nrp2"]
+    assert "r.xdco.rfb" in found["n3"]
+    assert all("nu1" not in name for names in found.values() for name in names)
+
+
+def test_ring_devices_fail_without_a_stage():
+    print("checking that a DCO cell without a third stage raises")
+    with pytest.raises(dco_noise.BenchError):
+        dco_noise.ring_devices(MINI_DCO.replace("Nrn3", "Nxx3"))

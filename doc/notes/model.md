@@ -1,0 +1,119 @@
+# Loop model, dynamics and noise budget
+
+The loop model is fitted, at each corner, to transistor runs of the blocks at that corner and then run in
+two ways. A time-domain run (`model/pll.py`) clocks the bit-true port of the control logic
+(`model/ctrl_port.py`) against the DCO, divider and TDC plant (`model/plant.py`), one reference cycle a
+step. A linear run (`model/dynamics.py`) gives the closed-loop transfer functions from the same fit, and
+`model/noise.py` passes the noise of each source through them. Every figure in this note comes from the
+model, fitted to schematic runs. The jitter and phase noise figures are estimates from simulated
+sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent
+in a transient.
+
+## Loop dynamics
+
+The loop is sampled at the reference rate. A fine code c moves the divider edge by G c TDC steps a cycle,
+with G = KDCO / (f fref step). The filter output takes effect one cycle after its TDC sample, so
+
+    L(z) = G F(z) z^-1 / (z - 1),   F(z) = Kp + Ki / (1 - z^-1).
+
+The filter forms its gains as the logic does: Kp = kp k / 2^16 and Ki = ki k / 2^22 codes per TDC step,
+with kp = ki = 64 after reset and k in Q3.8. Normalisation sets k = G_nom / G with G_nom = 287/1024, so
+Kp G_nom = 0.070 and Ki = Kp / 64. Reference and TDC noise reach the output through L / (1 + L), DCO
+noise through 1 / (1 + L), and an error on the fine code through G / (z - 1) / (1 + L).
+
+The bandwidth row is the closed-loop -3 dB point of L / (1 + L), never the unity-gain crossover. Peaking
+is the largest gain of L / (1 + L) below half the reference.
+
+| Gain against G_nom | -3 dB bandwidth (MHz) | Peaking (dB) |
+|---|---|---|
+| 0.7 | 2.76 | 1.59 |
+| 1.0 | 3.82 | 1.22 |
+| 1.3 | 4.98 | 1.01 |
+| 1.0, no loop delay | 3.53 | 1.16 |
+
+`tests/test_dynamics.py` checks these against a first-order loop with a closed-form bandwidth and a slow
+type-II loop that matches its continuous-time form.
+
+## Fit at a corner
+
+`benches/model_bench.py` measures the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with the
+threshold mismatch of seed 1 on every device, and builds `plant.Parameters` with `model/fit.py`.
+
+| Parameter | Source |
+|---|---|
+| range, band table at fine 0 and 255 | DCO range choice and every band of the chosen range (`dco.full_sample`) |
+| other ranges | the chosen range scaled by the range check frequencies, used only for the range choice |
+| fine DAC weights | finger currents at band 63, fine 255 of the same run |
+| TDC stage delays, sampling offset, settling | one TDC word at a 90 ps lag (`tdc.simulate`, `tdc.measure`) |
+| re-alignment delay | centre of the divider's release window from the divider bench: 57.1 ps at tt, 68.2 ps at slow, 49.5 ps at fast |
+| gain ratio at each lock code | DCO frequencies at fine -32, -16, +16 and +32 codes from the lock code |
+
+The divider's re-alignment delay is taken from the divider bench's recorded transistor runs rather than
+measured again, because that bench costs 6 to 9 CPU-minutes a corner and the model bench must stay near 8.
+The plant's DCO is linear in the DAC level between fine 0 and 255. The real DCO bends over the fine range,
+so the gain that normalisation measures (over its swing of 32 codes either way) and the small-signal gain
+at the lock code differ. The bench measures both at the lock code that the model's start-up stores for
+every N, and the bandwidth of each N uses the plant's gain there times their ratio, with the k that the
+model's start-up stored.
+
+## Noise budget
+
+The DCO's own noise is measured by `benches/dco_noise.py` at the lock code of N = 23.
+
+- Impulse sensitivity: 30 triangular charge kicks of 2 fC, 4 ps wide, ten on each ring node, in one
+  transient. The kicks are spaced 4 + 1/30 periods apart, so the phase walks over the whole cycle. Around
+  each kick, one period and two offsets are fitted to the third node's rising edges, leaving out 1.5
+  periods after the kick, and the jump between the offsets is the kick's time shift.
+- Device noise: a free-running transient keeps every node over one cycle. At 12 points of that cycle,
+  the ring nodes and the ring supply are held by sources at their values, every other node starts from a
+  nodeset at its value, and `.noise` (default solver, no KLU) gives the sum of the three ring node
+  currents from 100 kHz to 10 GHz, split by device. Each device is assigned to the node that it drives
+  (its stage, its bank switch and bleed, and the restorer for the third node), and the flicker of each
+  stage's two devices is kept apart. At the first point a second `.noise` gives the current into the ring
+  supply, split into bias, header and fine-DAC devices.
+
+Newton from the nodesets does not converge at every bias point. A 10 GOhm shunt on every node lets
+source stepping reach the operating point there, at about 15 CPU-seconds a point, so each point takes
+one analysis of the ring and the operating point is found once.
+
+Ring noise is formed from the ISF h (s/C) of each node: the white part is the cycle mean of h^2 S over
+(2 pi f)^2, with S the node's noise at 1 GHz less its flicker, and the flicker of each device is the
+square of the cycle mean of h sqrt(S_flicker(f)) over (2 pi f)^2. The header, bias and fine-DAC devices
+are grouped by name, and their current noise into the ring supply reaches the frequency through
+KDCO / I_LSB, with I_LSB the finger current per code at the held supply.
+
+The loop adds two quantisation sources. The fine code's rounding error of 1/12 code^2 a cycle is shaped
+by the filter's first-order error-feedback dither. The TDC's step^2 / 12 passes the low-pass transfer.
+
+## Results
+
+Each row is from `signoff sim signoff/sustileclock.toml model --corner CORNER` on the schematic
+(commit in the report of each run), with the model fitted to that corner.
+
+RESULTS_TABLE
+
+The rail rows use the gain ratio measured at fine 32 and 223 of the N = 23 band with the k of N = 23.
+The gain rows start the model with the fine DAC's span at 0.7 and 1.3 times its measured value, so the
+normalisation in the port of the logic sees the error, and report the worst N of the table it stores.
+
+Relock is timed from the register write that requests a new N to the cycle after which the lock flag
+stays set and abs(e) stays within 2 steps for the rest of a 4 us window, for each of the 132 changes of
+N in one run from a fixed seed. Each re-alignment draws the divider's start phase at random. Recovery is
+timed the same way from the return of the reference after a 2 us loss, at N = 23, 12, 17 and 20, each
+loss starting 0 to 49 cycles into its slot by a fixed seed. A hop or recovery that never settles in its
+window counts as the whole window. Start-up is the time from the start request to the lock flag at
+N = 23, with the band search and normalisation of every N.
+
+![Phase noise by source](../phase_noise.png)
+
+`doc/phase_noise.py` draws the plot from the model bench's `model_fit.json` of a run at tt and says
+which run it read.
+
+## Known weaknesses
+
+- The ISF has ten points a node and the device noise twelve bias points a cycle; both are interpolated
+  linearly around the cycle.
+- The kit's ring and its noise are simulated at one code (the N = 23 lock code) and one mismatch seed.
+- The fine DAC's DNL enters the plant from finger currents, not from frequency steps.
+- The re-alignment delay is the divider bench's figure, not a run of this bench.
+- The unmeasured ranges are scaled copies of the chosen one.
