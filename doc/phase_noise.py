@@ -69,8 +69,12 @@ def main(argv):
     axes.set_ylim(-170, -70)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left", ncol=2)
-    figure.text(0.01, 0.005, "Estimate from simulated sensitivities and device noise (schematic runs); "
-                f"{source.parent.name} run of benches/model_bench.py", fontsize=6)
+    try:
+        run = source.resolve().relative_to(ROOT)
+    except ValueError:
+        run = source
+    figure.text(0.01, 0.005, "Estimate from simulated sensitivities and device noise, schematic block runs; "
+                f"benches/model_bench.py, {run}", fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(OUTPUT)
     print(f"wrote {OUTPUT.relative_to(ROOT)} from {source}", flush=True)
