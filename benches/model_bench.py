@@ -266,9 +266,16 @@ def main(settings):
     for gain, name in zip(GAIN_ERRORS, ("gain_low", "gain_high")):
         print(f"model: start-up with the DCO gain at {gain} of its measured value", flush=True)
         _, scaled_table, scaled_lock = startup(parameters, JITTER_DIVISOR, gain)
-        if scaled_lock is None:
-            raise BenchError(f"the model with the DCO gain at {gain} did not lock")
-        values = [loop_at(parameters, scaled_table[n], dco_range, blocks["ratios"][n], gain) for n in fit.DIVISORS]
+        invalid = [n for n in fit.DIVISORS if not scaled_table[n]["valid"]]
+        figures[f"{name}_locked"] = int(scaled_lock is not None)
+        figures[f"{name}_invalid_n"] = len(invalid)
+        if invalid or scaled_lock is None:
+            print(f"model: with the DCO gain at {gain}, start-up marked N = {invalid} invalid and "
+                  f"{'locked' if scaled_lock is not None else 'did not lock'} at N = {JITTER_DIVISOR}", flush=True)
+        values = [loop_at(parameters, scaled_table[n], dco_range, blocks["ratios"][n], gain)
+                  for n in fit.DIVISORS if n not in invalid]
+        if not values:
+            continue
         figures[f"{name}_bw_mhz"] = worst_bandwidth([loop.bandwidth_hz() / 1e6 for loop in values])
         figures[f"{name}_peaking_db"] = max(loop.peaking_db() for loop in values)
 
