@@ -316,6 +316,17 @@ def main(settings):
         "carrier_hz": budget.carrier_hz,
         "closed_loop_s2_per_hz": {name: value.tolist() for name, value in budget.sources.items()},
         "free_running_s2_per_hz": {name: value.tolist() for name, value in free.sources.items()},
+        "parameters": {
+            "range": dco_range,
+            "fine0_hz": parameters.fine0_hz[dco_range].tolist(),
+            "fine255_hz": parameters.fine255_hz[dco_range].tolist(),
+            "range_check_hz": list(sample["range_check_hz"]),
+            "fine_weights_a": parameters.fine_weights.tolist(),
+            "stage_delays_s": parameters.stage_delays_s.tolist(),
+            "tdc_offset_s": parameters.tdc_offset_s,
+            "tdc_settle_s": parameters.tdc_settle_s,
+            "realign_delay_s": parameters.realign_delay_s,
+        },
         "relock_cycles": [value for value in relocks],
         "recover_cycles": [value for value in recoveries],
     }, indent=1))
