@@ -327,6 +327,10 @@ def main(settings):
             "tdc_settle_s": parameters.tdc_settle_s,
             "realign_delay_s": parameters.realign_delay_s,
         },
+        "gain_ratio": {str(n): value for n, value in blocks["ratios"].items()},
+        "rail_gain_ratio": {str(rail): value for rail, value in blocks["rails"].items()},
+        "kdco_hz": {str(n): value for n, value in blocks["kdco_hz"].items()},
+        "dnl_lsb": {str(n): value for n, value in blocks["dnl"].items()},
         "relock_cycles": [value for value in relocks],
         "recover_cycles": [value for value in recoveries],
     }, indent=1))
