@@ -1,12 +1,12 @@
 """Cases of the logic bench"""
 
 import dataclasses
-import os
 
 import cocotb
 import numpy as np
 from cocotb.simtime import get_sim_time
 
+import ctrl_port
 import harness
 from harness import Case, Loop
 from plant import REFERENCE_HZ, Parameters, Plant
@@ -14,14 +14,6 @@ from plant import REFERENCE_HZ, Parameters, Plant
 GAIN_NOMINAL = 287 / 1024
 RANGE_MARGIN_BANDS = 3
 RELOCK_CYCLES = 750
-
-
-def new_port():
-    """The bit-true port of the logic, when the bench asks for it."""
-    if os.environ.get("LOGIC_PORT") != "1":
-        return None
-    import ctrl_port
-    return ctrl_port.CtrlPort()
 
 
 def scaled(parameters, factor, first_band=0):
@@ -55,10 +47,10 @@ def codes_for(plant, n, dco_range):
 
 
 def gain(plant, dco_range, band, fine):
-    """TDC steps a reference period per fine code, over 16 codes around fine."""
+    """TDC steps a reference period per fine code, over 16 codes around fine and the taps around lock."""
     low, high = max(fine - 8, 0), min(fine + 8, 255)
     slope = (plant.frequency(dco_range, band, high) - plant.frequency(dco_range, band, low)) / (high - low)
-    step = plant.taps()[-1] / len(plant.taps())
+    step = np.mean(np.diff(plant.taps())[10:30])
     return slope / plant.frequency(dco_range, band, fine) / REFERENCE_HZ / step
 
 
@@ -136,7 +128,7 @@ def bench_case(function):
     @cocotb.test(name=function.__name__.removeprefix("case_"))
     async def test(dut):
         case = Case(function.__name__.removeprefix("case_"), dut._log)
-        loop = Loop(dut, Parameters.nominal(), port=new_port())
+        loop = Loop(dut, Parameters.nominal(), port=ctrl_port.CtrlPort())
         try:
             await function(dut, case, loop)
         except Exception as error:
@@ -181,7 +173,8 @@ async def check_table(case, loop, dco_range, bad=()):
         if 0 < band < 63:
             truth = band_step(plant, dco_range, band, fine)
             miss = abs(entry["bandstep"] - truth)
-            case.check(miss <= 0.05 * truth + 2, f"N = {n} band step {entry['bandstep']} within 5% and 2 codes of {truth:.1f}")
+            case.check(miss <= 0.05 * truth + 2,
+                       f"N = {n} band step {entry['bandstep']} within 5% and 2 codes of {truth:.1f}")
             worst["bandstep_error"] = max(worst["bandstep_error"], miss)
     return worst
 
@@ -489,6 +482,35 @@ async def case_late_release(dut, case, loop):
     case.figure("saturated_first_samples", saturated)
     case.figure("prelock_moves", first.prelock_moves)
     case.figure("lock_cycles", taken)
+
+
+@bench_case
+async def case_manual(dut, case, loop):
+    """Manual codes and N from the preset registers, then idle."""
+    await loop.start()
+    await loop.write(harness.N_REQUEST, 17)
+    await loop.write(harness.PRESET, (77 << 16) | (40 << 8) | 2)
+    await loop.write(harness.CONTROL, 3)
+    await loop.run(10)
+    outputs = loop.outputs
+    case.check((outputs["dco_range"], outputs["dco_band"], outputs["dco_fine"]) == (2, 40, 77),
+               "manual codes reach the DCO")
+    case.check((outputs["div_p"], outputs["div_s"], outputs["div_sync"]) == (4, 1, 0), "divider runs at N = 17")
+    await loop.write(harness.N_REQUEST, 22)
+    await loop.write(harness.PRESET, (200 << 16) | (12 << 8) | 1)
+    await loop.run(200)
+    outputs = loop.outputs
+    case.check((outputs["dco_range"], outputs["dco_band"], outputs["dco_fine"]) == (1, 12, 200),
+               "new manual codes follow")
+    case.check((outputs["div_p"], outputs["div_s"]) == (5, 2), "divider follows N = 22")
+    expected = loop.plant.frequency(1, 12, 200)
+    case.check(loop.step.frequency_hz == expected, f"plant runs at the manual codes ({expected / 1e9:.3f} GHz)")
+    status = await loop.status()
+    case.check(status["state"] == 1 and not status["lock"] and outputs["lock"] == 0, "manual state, no lock")
+    await loop.write(harness.CONTROL, 0)
+    await loop.run(4)
+    case.check(loop.outputs["div_sync"] == 1, "idle holds the divider")
+    case.figure("frequency_ghz", round(expected / 1e9, 4))
 
 
 @bench_case

@@ -690,6 +690,170 @@ module tb_ctrl;
         $display("drift_ramp.searches = %0d", search_entries);
     endtask
 
+    // Band moves in lock with a stored band step off the plant's.
+    // The lock code is put at 219 by the drift, then the DCO slows by 0.002
+    // codes a cycle until the code crosses 223 and the band moves up.
+    int move_peak;
+    int move_wide_run;
+    int move_count;
+    int move_drops;
+    int move_losses;
+    int move_settle;
+
+    task automatic band_move(input real fine_gain, input real step, input int n, input int start_band,
+                             input int offset, input int observe);
+        int  range;
+        int  band;
+        int  fine;
+        int  k;
+        int  true_step;
+        int  taken;
+        int  magnitude;
+        int  wide_run;
+        int  quiet;
+        bit  moved;
+        real plant_gain;
+        real rate;
+        u_plant.fine_gain    = fine_gain;
+        u_plant.step_ps      = step;
+        u_plant.drift        = 1.0;
+        u_plant.spread_steps = 0.0;
+        range = n > 17 ? 2 : 1;
+        ideal_codes(n, range, band, fine);
+        if (start_band >= 0)
+            band = start_band;
+        u_plant.drift = n * 250.0e6 / u_plant.frequency(range, band, 219);
+        plant_gain = u_plant.gain(219);
+        k = $rtoi(256.0 * GAIN_NOMINAL / plant_gain + 0.5);
+        true_step = $rtoi((u_plant.frequency(range, band + 1, 224) / u_plant.frequency(range, band, 224) - 1.0)
+                          * (1.0 + 224 * fine_gain) / fine_gain + 0.5);
+        reset();
+        start_preset(n, range, band, 219, k, true_step + offset);
+        wait_lock(1000, taken);
+        cycles(200);
+
+        // Slow the DCO until the band moves
+        rate  = 0.002 * fine_gain / (1.0 + 224 * fine_gain);
+        moved = 1'b0;
+        for (int i = 0; i < 20000 && !moved; i++) begin
+            u_plant.drift = u_plant.drift * (1.0 - rate);
+            @(posedge clk_ref);
+            moved = dut.lock_moved;
+        end
+
+        // Follow the samples after the move
+        move_peak     = 0;
+        move_wide_run = 0;
+        move_count    = moved;
+        move_drops    = 0;
+        move_losses   = 0;
+        move_settle   = -1;
+        wide_run      = 0;
+        quiet         = 0;
+        for (int i = 1; i <= observe; i++) begin
+            @(negedge clk_ref);
+            #1;
+            if (dut.sample) begin
+                magnitude = dut.error < 0 ? -dut.error : dut.error;
+                if (magnitude > move_peak)
+                    move_peak = magnitude;
+                wide_run = dut.saturated || magnitude > 6 ? wide_run + 1 : 0;
+                if (wide_run > move_wide_run)
+                    move_wide_run = wide_run;
+                quiet = magnitude <= 2 && !dut.saturated ? quiet + 1 : 0;
+                if (quiet == 32 && move_settle < 0)
+                    move_settle = i;
+            end
+            @(posedge clk_ref);
+            #1;
+            if (dut.lock_moved)
+                move_count++;
+            if (dut.loss)
+                move_losses++;
+            if (lock !== 1'b1 && move_drops == 0)
+                move_drops = 1;
+        end
+        $display("  N = %0d, G = %.3f, k = %0d, band %0d to %0d, true step %0d, stored %0d: lock after %0d, %0d moves, peak |e| %0d, longest run past 6 %0d, settled after %0d, %0d losses",
+                 n, plant_gain, k, band, dco_band, true_step, true_step + offset, taken, move_count, move_peak,
+                 move_wide_run, move_settle, move_losses);
+        check(taken > 0, "preset lock");
+        check(move_count > 0, "band moved");
+    endtask
+
+    // A band step up to 16 codes off leaves a residual after the move; lock must hold
+    task automatic case_move_residual();
+        int  offsets [6] = '{-16, -8, -3, 3, 8, 16};
+        real steps [2] = '{5.0, 3.7};
+        int  worst_peak;
+        int  worst_settle;
+        int  losses;
+        int  moves;
+        worst_peak   = 0;
+        worst_settle = 0;
+        losses       = 0;
+        moves        = 0;
+        foreach (steps[j]) begin
+            foreach (offsets[i]) begin
+                band_move(0.00035, steps[j], 20, -1, offsets[i], 400);
+                check(move_count == 1, $sformatf("offset %0d: one move", offsets[i]));
+                check(move_losses == 0 && move_drops == 0, $sformatf("offset %0d: lock held", offsets[i]));
+                check(move_settle > 0 && move_settle <= 256,
+                      $sformatf("offset %0d: |e| <= 2 for 32 samples within 256 cycles", offsets[i]));
+                worst_peak   = move_peak > worst_peak ? move_peak : worst_peak;
+                if (worst_settle >= 0 && (move_settle < 0 || move_settle > worst_settle))
+                    worst_settle = move_settle;
+                losses += move_losses;
+                moves  = move_count > moves ? move_count : moves;
+            end
+        end
+        $display("move_residual.losses = %0d", losses);
+        $display("move_residual.peak_error = %0d", worst_peak);
+        $display("move_residual.settle_cycles = %0d", worst_settle);
+        $display("move_residual.moves = %0d", moves);
+    endtask
+
+    // A stored band step far off must not make the band move back and forth
+    task automatic case_move_short();
+        int  stored [3] = '{112, 40, 202};
+        real steps [3] = '{3.6, 2.1, 4.7};
+        int  worst_settle;
+        int  moves;
+        worst_settle = 0;
+        moves        = 0;
+        foreach (stored[i]) begin
+            band_move(0.00025, steps[i], 23, 61, stored[i] - 162, 1500);
+            check(move_count == 1, $sformatf("stored step %0d: one move in 1,500 cycles (%0d)", stored[i],
+                                             move_count));
+            check(move_settle > 0 && move_settle <= 400,
+                  $sformatf("stored step %0d: |e| <= 2 for 32 samples within 400 cycles", stored[i]));
+            if (worst_settle >= 0 && (move_settle < 0 || move_settle > worst_settle))
+                worst_settle = move_settle;
+            moves        = move_count > moves ? move_count : moves;
+        end
+        $display("move_short.moves = %0d", moves);
+        $display("move_short.settle_cycles = %0d", worst_settle);
+    endtask
+
+    // Sweep one band move by hand: +offset, +step (ps), +band, +gain (fine LSB), +observe
+    task automatic case_move_sweep();
+        int  offset;
+        int  band;
+        int  observe;
+        real step;
+        real fine_gain;
+        if (!$value$plusargs("offset=%d", offset))
+            offset = 0;
+        if (!$value$plusargs("step=%f", step))
+            step = 5.0;
+        if (!$value$plusargs("band=%d", band))
+            band = -1;
+        if (!$value$plusargs("gain=%f", fine_gain))
+            fine_gain = 0.00035;
+        if (!$value$plusargs("observe=%d", observe))
+            observe = 400;
+        band_move(fine_gain, step, 20, band, offset, observe);
+    endtask
+
     // Every release 23 steps late, as at the late end of the re-alignment window
     task automatic case_late_release();
         int taken;
@@ -765,6 +929,81 @@ module tb_ctrl;
         check(state == TRACK && n_active == 20 && !cal_fail, "tracking at N = 20 without cal_fail");
         $display("research_retry.searches = %0d", search_entries);
         $display("research_retry.relock_cycles = %0d", taken);
+    endtask
+
+    // N = 23 calibrates near the top code, then the DCO slows out of reach in tracking
+    task automatic case_research_fail();
+        int taken;
+        int state;
+        bit locked;
+        bit loss;
+        bit cal_fail;
+        bit request_error;
+        int fail_n;
+        int n_active;
+        int last_band;
+        int last_fine;
+        int held_band;
+        int held_fine;
+        int wandered;
+        logic [31:0] value;
+        u_plant.f_top = 5.75e9 / (1.0 + 200 * u_plant.fine_gain) / (1.15 ** 3);
+        reset();
+        start_up(23);
+        wait_lock(30000, taken);
+        check(taken > 0, "start-up ends in lock at N = 23");
+        cycles(100);
+        $display("  locked at band %0d fine %0d", dco_band, dco_fine);
+        write(STATUS, 32'h600);
+        watch = 1'b1;
+        search_entries = 0;
+
+        // Slow the DCO 4% over 2,000 cycles, noting the codes while locked
+        last_band = dco_band;
+        last_fine = dco_fine;
+        for (int i = 0; i < 2000; i++) begin
+            u_plant.drift = 1.0 - 0.04 * (i + 1) / 2000.0;
+            @(posedge clk_ref);
+            #1;
+            if (lock === 1'b1) begin
+                last_band = dco_band;
+                last_fine = dco_fine;
+            end
+        end
+        $display("  last locked codes band %0d fine %0d", last_band, last_fine);
+
+        // Wait for the re-search and its retry to give up
+        for (int i = 0; i < 8000 && dut.u_sequencer.state != HOLD; i++)
+            @(posedge clk_ref);
+        cycles(10);
+        held_band = dco_band;
+        held_fine = dco_fine;
+        wandered  = 0;
+        for (int i = 0; i < 500; i++) begin
+            @(posedge clk_ref);
+            if (dco_band != held_band || dco_fine != held_fine || lock !== 1'b0)
+                wandered++;
+        end
+        $display("  held at band %0d fine %0d after %0d searches", held_band, held_fine, search_entries);
+        read_status(state, locked, loss, cal_fail, request_error, fail_n, n_active);
+        check(state == HOLD && !locked, $sformatf("held without lock (state %0d)", state));
+        check(cal_fail && fail_n == 23, $sformatf("cal_fail with N = 23 (N = %0d)", fail_n));
+        check(search_entries == 2, $sformatf("searched twice (%0d)", search_entries));
+        check(held_band == last_band && held_fine >= last_fine - 1 && held_fine <= last_fine + 1,
+              "DCO held at the last locked codes");
+        check(wandered == 0, "codes and lock steady in hold");
+        apb_read(TABLE_STATUS, value);
+        check(value[27:16] == 12'h800, $sformatf("only N = 23 marked failed (%h)", value[27:16]));
+
+        // Other N still lock
+        u_plant.drift = 1.0;
+        hop_to(21, 1000, taken);
+        check(taken > 0 && taken <= 750, "lock at N = 21 within 3 us");
+        $display("research_fail.searches = %0d", search_entries);
+        $display("research_fail.fine_from_last_lock = %0d", held_fine > last_fine ? held_fine - last_fine
+                                                                                   : last_fine - held_fine);
+        $display("research_fail.band_from_last_lock = %0d", held_band > last_band ? held_band - last_band
+                                                                                   : last_band - held_band);
     endtask
 
     task automatic case_ref_loss();
@@ -960,6 +1199,8 @@ module tb_ctrl;
             case_late_release();
         else if (name == "research_retry")
             case_research_retry();
+        else if (name == "research_fail")
+            case_research_fail();
         else if (name == "ref_loss")
             case_ref_loss();
         else if (name == "unreachable_high")
@@ -968,6 +1209,12 @@ module tb_ctrl;
             case_unreachable_low();
         else if (name == "band_gap")
             case_band_gap();
+        else if (name == "move_residual")
+            case_move_residual();
+        else if (name == "move_short")
+            case_move_short();
+        else if (name == "move_sweep")
+            case_move_sweep();
         else if (name == "manual")
             case_manual();
         else begin
