@@ -504,6 +504,7 @@ def main():
     result["kdco_hz"] = kdco
     budget = noise.dco_phase_noise(result)
     (workdir / "dco_noise.json").write_text(json.dumps(dict(result, budget=budget.summary()), indent=1))
+    print(f"dco noise: free-running phase noise by source, {noise.ESTIMATE}", flush=True)
     for name, value in budget.summary().items():
         print(f"{name} = {value:.6g}")
     print(f"wall_min = {(clock.time() - started) / 60:.2f}")
