@@ -179,6 +179,20 @@ def measure_table(settings, netlist_text, workdir):
     return sample, tdc.measure(series, columns, vdd, [tdc.MIDDLE_LAG])[0]
 
 
+def settled_order(codes):
+    """Codes by band and fine code, each band's first code given twice.
+
+    The first window after a band switch reads the frequency while the bank still settles (at slow it read
+    10 MHz high at fine 0 of band 63), so it is only a settling window.
+    """
+    order = []
+    for code in sorted(set(codes), key=lambda code: (code[1], code[2])):
+        if not order or order[-1][1] != code[1]:
+            order.append(code)
+        order.append(code)
+    return order
+
+
 def measure_locks(settings, netlist_text, workdir, sample, table):
     """Local gains around the model's lock codes and both rails of the N = 23 band, beside the DCO noise
     at the N = 23 lock code."""
@@ -192,13 +206,14 @@ def measure_locks(settings, netlist_text, workdir, sample, table):
     band_top, fine_top = locks[JITTER_DIVISOR]
     for rail in RAIL_CODES:
         codes += [(dco_range, band_top, code) for code in fit.local_codes(rail)]
-    order = sorted(set(codes), key=lambda code: (code[1], code[2]))
+    order = settled_order(codes)
     guess = [low[band] + (high[band] - low[band]) * fine / 255 for _, band, fine in order]
-    print(f"model bench: {len(order)} DCO codes around the lock codes, beside the DCO noise runs", flush=True)
+    print(f"model bench: {len(order)} DCO windows around the lock codes, beside the DCO noise runs", flush=True)
     top_hz = low[band_top] + (high[band_top] - low[band_top]) * fine_top / 255
     noise_result = dco_noise.measure(
         settings, netlist_text, workdir / "noise", (dco_range, band_top, fine_top), top_hz, 2,
         lambda: dco.frequencies(settings, netlist_text, workdir / "local", order, guess, "local"))
+    # a repeated code keeps its later window
     frequencies = dict(zip(order, noise_result.pop("beside")))
 
     def around(band, fine):

@@ -175,3 +175,13 @@ def test_plant_gain_doubles_with_the_fine_span():
     doubled.fine255_hz = base.fine0_hz + 2 * (base.fine255_hz - base.fine0_hz)
     ratio = fit.plant_gain(doubled, 1, 40, 128) / fit.plant_gain(base, 1, 40, 128)
     assert ratio == pytest.approx(2.0, rel=0.1)
+
+
+def test_settled_order_repeats_each_bands_first_code():
+    print("checking that each band opens with a settling window of its first code")
+    codes = [(3, 63, 32), (3, 61, 200), (3, 63, 0), (3, 61, 168), (3, 63, 0)]
+    assert model_bench.settled_order(codes) == [
+        (3, 61, 168), (3, 61, 168), (3, 61, 200), (3, 63, 0), (3, 63, 0), (3, 63, 32)]
+    values = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    kept = dict(zip(model_bench.settled_order(codes), values))
+    assert kept[(3, 61, 168)] == 2.0 and kept[(3, 63, 0)] == 5.0
