@@ -109,6 +109,20 @@ N = 23, with the band search and normalisation of every N.
 `doc/phase_noise.py` draws the plot from the model bench's `model_fit.json` of a run at tt and says
 which run it read.
 
+## Design failures
+
+**Operating point at a bias point.** The first noise deck held the ring nodes and gave no other help; its
+operating point did not converge in 108 CPU-seconds. With every node of the transient as a nodeset it
+converged at most points, but at 2 of 12 points of the N = 23 code at tt Newton ended in NaN and each
+deck spent 2 CPU-minutes in gmin and source stepping before it failed. The fix was a 10 GOhm shunt on
+every node, with which source stepping converges, and a single ring analysis per point (the sum of the
+three node currents, split by device), so that each point finds its operating point once.
+
+**First window after a band switch.** At slow, the local run read fine 0 of band 63 at 5570 MHz and
+fine 16 at 5560 MHz, because fine 0 was the first window after the switch from band 61. The gain ratio
+at the low rail came out at 1.59 and its bandwidth at 6.4 MHz. Each band of the local run now opens with
+a settling window of its first code.
+
 ## Known weaknesses
 
 - The ISF has ten points a node and the device noise twelve bias points a cycle; both are interpolated
@@ -117,3 +131,7 @@ which run it read.
 - The fine DAC's DNL enters the plant from finger currents, not from frequency steps.
 - The re-alignment delay is the divider bench's figure, not a run of this bench.
 - The unmeasured ranges are scaled copies of the chosen one.
+- At slow, N = 23 locks at fine 173 of band 63, the fastest band. With the fine DAC's span 30% below its
+  measured value, band 63 reaches 5.75 GHz only near fine 248, inside the 32-code margin of the rail, and
+  normalisation there would need k = 4.5, past the clamp of 4, so start-up marks N = 23 invalid
+  (`gain_low_locked` is 0). The top of the slow corner has no room for that gain error.
