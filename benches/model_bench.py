@@ -220,7 +220,7 @@ def measure_locks(settings, netlist_text, workdir, sample, table):
         return [frequencies[(dco_range, band, code)] for code in fit.local_codes(fine)]
 
     ratios = {n: fit.gain_ratio(around(band, fine)) for n, (band, fine) in locks.items()}
-    kdco = {n: (around(band, fine)[3] - around(band, fine)[1]) / (2 * fit.LOCAL_STEP)
+    kdco = {n: (around(band, fine)[2] - around(band, fine)[1]) / (2 * fit.LOCAL_STEP)
             for n, (band, fine) in locks.items()}
     rails = {rail: fit.gain_ratio(around(band_top, rail)) for rail in RAIL_CODES}
     dnl = {n: fit.dnl_near(sample["fine_weights_a"], fine) for n, (_, fine) in locks.items()}

@@ -42,7 +42,7 @@ def lock_code(low, high, target_hz, margin=RAIL_MARGIN):
 
 def local_codes(fine):
     """Codes around a lock code: the normalisation's swing (D = 32) and the small-signal span (16)."""
-    codes = [fine - NORMALISE_STEP, fine - LOCAL_STEP, fine, fine + LOCAL_STEP, fine + NORMALISE_STEP]
+    codes = [fine - NORMALISE_STEP, fine - LOCAL_STEP, fine + LOCAL_STEP, fine + NORMALISE_STEP]
     if codes[0] < 0 or codes[-1] > 255:
         raise FitError(f"fine code {fine} leaves no room for the normalisation swing")
     return codes
@@ -54,10 +54,10 @@ def gain_ratio(frequencies):
     frequencies are at local_codes(fine); a ratio above 1 means the loop runs faster than normalised.
     """
     f = np.asarray(frequencies, dtype=float)
-    if f.shape != (5,) or not np.all(np.isfinite(f)):
-        raise FitError("five frequencies are needed around the lock code")
-    small = (f[3] - f[1]) / (2 * LOCAL_STEP)
-    swing = (f[4] - f[0]) / (2 * NORMALISE_STEP)
+    if f.shape != (4,) or not np.all(np.isfinite(f)):
+        raise FitError("four frequencies are needed around the lock code")
+    small = (f[2] - f[1]) / (2 * LOCAL_STEP)
+    swing = (f[3] - f[0]) / (2 * NORMALISE_STEP)
     if small <= 0 or swing <= 0:
         raise FitError("the fine code does not raise the frequency around the lock code")
     return small / swing

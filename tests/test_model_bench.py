@@ -92,17 +92,19 @@ def test_gain_ratio_of_a_straight_and_a_bent_line():
     print("checking the small-signal to swing gain ratio: 1 for a line, 2 for a doubled centre slope")
     codes = np.array(fit.local_codes(128), dtype=float)
     assert fit.gain_ratio(5e9 + 2e6 * (codes - 128)) == pytest.approx(1.0)
-    flat_ends = [5e9 - 32e6, 5e9 - 32e6, 5e9, 5e9 + 32e6, 5e9 + 32e6]
+    flat_ends = [5e9 - 32e6, 5e9 - 32e6, 5e9 + 32e6, 5e9 + 32e6]
     assert fit.gain_ratio(flat_ends) == pytest.approx(2.0)
     with pytest.raises(fit.FitError):
         fit.gain_ratio(5e9 - 2e6 * (codes - 128))
+    with pytest.raises(fit.FitError):
+        fit.gain_ratio([5e9] * 5)
     with pytest.raises(fit.FitError):
         fit.gain_ratio([5e9] * 4)
 
 
 def test_local_codes_need_room_for_the_swing():
     print("checking that the swing of 32 codes must fit the DAC")
-    assert fit.local_codes(32) == [0, 16, 32, 48, 64]
+    assert fit.local_codes(32) == [0, 16, 48, 64]
     with pytest.raises(fit.FitError):
         fit.local_codes(31)
     with pytest.raises(fit.FitError):
