@@ -36,7 +36,8 @@ type-II loop that matches its continuous-time form.
 
 ## Fit at a corner
 
-`benches/model_bench.py` measures the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with the
+You run the model bench at one corner with `signoff sim signoff/sustileclock.toml model --corner tt`
+(about 5 minutes on two cores). `benches/model_bench.py` measures the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with the
 threshold mismatch of seed 1 on every device, and builds `plant.Parameters` with `model/fit.py`.
 
 | Parameter | Source |
@@ -142,8 +143,8 @@ N = 23, with the band search and normalisation of every N.
 
 ![Phase noise by source](../phase_noise.png)
 
-`doc/phase_noise.py` draws the plot from the model bench's `model_fit.json` of a run at tt and says
-which run it read.
+You draw the plot with `python doc/phase_noise.py build/signoff/RUN`, which reads the model bench's
+`model_fit.json` of a run at tt and writes on the plot which run it read.
 
 ## Design failures
 
