@@ -92,9 +92,11 @@ def startup(parameters, divisor, gain=1.0, cycles=STARTUP_CYCLES, seed=SEED):
         events.append(pll.Ramp(0, "gain", gain))
     record = pll.simulate(parameters, port, cycles, events, seed)
     sequencer = port.sequencer
+
+    # the table holds the integrator level with two fractional bits
     table = {
-        n: {"band": sequencer.table_band[index], "fine": sequencer.table_fine[index], "k": sequencer.table_k[index],
-            "valid": (sequencer.valid_mask >> index) & 1}
+        n: {"band": sequencer.table_band[index], "fine": sequencer.table_level[index] >> 2,
+            "k": sequencer.table_k[index], "valid": (sequencer.valid_mask >> index) & 1}
         for index, n in enumerate(fit.DIVISORS)
     }
     return record, table, first_lock(record, divisor)
