@@ -89,41 +89,42 @@ by the filter's first-order error-feedback dither. The TDC's step^2 / 12 passes 
 ## Results
 
 Each figure is from `signoff sim signoff/sustileclock.toml model --corner CORNER` on the schematic.
-Every corner was run on commit 567b49a, with the model fitted to that corner's schematic runs.
+Every corner was run on commit 1d225b4, with the model fitted to that corner's schematic runs.
 
 | Figure | tt | slow | fast | Specification |
 |---|---|---|---|---|
 | range chosen | 3 | 3 | 2 | |
 | TDC step (ps), sampling offset (ps) | 7.13, 60.3 | 9.48, 85.2 | 5.53, 52.9 | |
-| k stored at N = 12 and 23 | 1.95, 2.04 | 2.66, 3.15 | 1.18, 1.20 | |
-| KDCO at the lock codes (MHz) | 0.79 to 1.43 | 0.76 to 1.23 | 0.97 to 1.92 | |
+| k stored at N = 12 and 23 | 1.95, 1.99 | 2.66, 3.15 | 1.18, 1.21 | |
+| KDCO at the lock codes (MHz) | 0.79 to 1.44 | 0.76 to 1.22 | 0.97 to 1.90 | |
 | worst DNL near a lock code (LSB) | 0.04 | 0.12 | 0.02 | |
-| bw_mhz, worst N | 3.82 | 3.71 | 3.76 | 2 to 6 |
-| bandwidth over N (MHz) | 3.82 to 4.03 | 3.71 to 3.99 | 3.76 to 3.95 | |
-| peaking_db, worst N | 1.23 | 1.25 | 1.24 | at most 2 |
-| fine 32, 223 of the N = 23 band (MHz, dB) | 3.94, 1.20; 4.10, 1.16 | 4.07, 1.17; 3.55, 1.30 | 3.85, 1.22; 3.73, 1.25 | |
-| DCO gain 0.7 before normalisation (MHz, dB) | 3.80, 1.23 | N = 23 invalid; others 3.66, 1.27 | 3.68, 1.26 | |
-| DCO gain 1.3 before normalisation (MHz, dB) | 3.84, 1.22 | 3.77, 1.24 | 3.80, 1.23 | |
-| DCO L(1 MHz) free-running (dBc/Hz) | -89.9 | -88.9 | -90.8 | |
-| jitter_ps at 5.75 GHz, estimate | 1.05 | 1.23 | 0.96 | at most 5, stretch 3.5 |
-| relock_us, worst of 132 changes of N | 0.576 | 0.532 | 0.592 | at most 3 |
-| relock, 12 to 23 (us) | 0.168 | 0.212 | 0.420 | |
-| recover_us, worst of 4 losses | 0.672 | 0.720 | 0.684 | at most 3 |
-| startup_us | 16.9 | 17.6 | 17.6 | stretch 20 |
-| cpu_min | 6.87 | 6.33 | 6.65 | |
+| bw_mhz, worst N | 3.80 | 4.21 | 3.75 | 2 to 6 |
+| bandwidth over N (MHz) | 3.80 to 4.04 | 3.86 to 4.21 | 3.75 to 3.94 | |
+| peaking_db, worst N | 1.23 | 1.22 | 1.24 | at most 2 |
+| fine 32 of the N = 23 band (MHz, dB) | 4.00, 1.18 | 3.98, 1.19 | 3.93, 1.20 | |
+| fine 223 of the N = 23 band (MHz, dB) | 3.93, 1.20 | 3.85, 1.22 | 3.89, 1.21 | |
+| DCO gain 0.7 before normalisation (MHz, dB) | 3.82, 1.23 | N = 23 invalid; others 3.78, 1.24 | 3.67, 1.26 | |
+| DCO gain 1.3 before normalisation (MHz, dB) | 3.86, 1.21 | 4.17, 1.20 | 3.84, 1.22 | |
+| DCO L(1 MHz) free-running (dBc/Hz) | -89.8 | -89.0 | -90.8 | |
+| jitter_ps at 5.75 GHz, estimate | 1.05 | 1.21 | 0.95 | at most 5, stretch 3.5 |
+| relock_us, worst of 132 changes of N | 0.296 | 0.284 | 0.304 | at most 3 |
+| relock, 12 to 23 (us) | 0.168 | 0.216 | 0.236 | |
+| recover_us, worst of 4 losses | 0.712 | 0.708 | 0.684 | at most 3 |
+| startup_us | 16.9 | 17.6 | 17.5 | stretch 20 |
+| cpu_min | 6.82 | 6.35 | 8.16 | |
 
 The jitter budget by source at 5.75 GHz (ps rms over 100 kHz to 100 MHz, an estimate):
 
 | Source | tt | slow | fast |
 |---|---|---|---|
-| ring, white | 0.79 | 0.93 | 0.70 |
-| ring, flicker | 0.27 | 0.28 | 0.24 |
-| bias | 0.25 | 0.26 | 0.28 |
-| header | 0.26 | 0.32 | 0.23 |
+| ring, white | 0.77 | 0.90 | 0.68 |
+| ring, flicker | 0.26 | 0.26 | 0.24 |
+| bias | 0.26 | 0.26 | 0.28 |
+| header | 0.27 | 0.32 | 0.23 |
 | fine DAC | 0.09 | 0.09 | 0.06 |
-| fine code quantisation | 0.26 | 0.22 | 0.34 |
-| TDC quantisation | 0.45 | 0.59 | 0.34 |
-| total | 1.05 | 1.23 | 0.96 |
+| fine code quantisation | 0.27 | 0.23 | 0.36 |
+| TDC quantisation | 0.46 | 0.60 | 0.35 |
+| total | 1.05 | 1.21 | 0.95 |
 
 The gain ratios come from frequency windows of 1.25 periods, whose scatter is about 0.03% of f, so a
 bandwidth moves by a few percent between runs of the same corner (3.82 and 4.14 MHz for the worst N at
