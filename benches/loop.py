@@ -21,35 +21,60 @@ LOGIC_LEVEL = 0.5
 BUS_LEVEL = 0.35
 HOLD_WINDOW = 16
 G_NOMINAL = 0.28
-START_ERROR = 10
+START_ERROR = 7
 SETUP_CYCLES = 8
+# Reset and a 2 GHz reference for the register writes and the hold of sync. The bias starts within
+# 3 ns at every corner, before the writes end.
+RESET_S = 1.0e-9
+FAST_PARAMETERS = {"REF_START_PS": 1100, "REF_FAST_PS": 250}
 RUN_CYCLES = 64
 FIRST_SAMPLE = 1
+READ_DELAY_S = 0.5e-9
+
+# Ten transistor cycles at the top of the range
+CYCLE_MODULUS = 23
+CYCLE_COUNT = 10
+CYCLE_START_ERROR = 6
+CYCLE_STOP_S = 80e-9
+CYCLE_PROBES = ("v(ref)", "v(xtop.clk)", "v(clkdiv)", "v(out)", "i(vsupply)")
 
 # The Icarus shim of d_cosim reports a step back of the analog time as an error. The
 # logic then runs a few picoseconds ahead, which no register of it can see; a larger
 # step back voids the run.
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
 MAX_REVERSAL_S = 20e-12
-STEPS = (4e-12, 3e-12, 2e-12)
+
+# Solver: print step and largest step of each try. Steps up to 8 ps with reltol 2e-3 ran the whole
+# transistor loop at 9.9 CPU-s a simulated ns against 15.9 at 4 ps and the default reltol (first 12 ns
+# at tt), with the DCO's frequency 1.3e-4 apart. The lock-code runs use the same settings, so the
+# preset code matches the loop run. After a time-step failure a run goes again with smaller steps.
+SOLVER = ".options method=trap reltol=2e-3"
+STEPS = ((4e-12, 8e-12), (4e-12, 4e-12), (3e-12, 3e-12))
 
 # Monitor outputs of loop_cosim, most significant first as d_cosim lists them
 OUTPUTS = (
     ["refgen", "divbh", "dcobh", "calfail", "strobe"]
     + [f"e{bit}" for bit in range(7, -1, -1)]
-    + ["lock", "sync", "s1", "s0", "p2", "p1", "p0"]
-    + [f"fine{bit}" for bit in range(7, -1, -1)]
-    + [f"band{bit}" for bit in range(5, -1, -1)]
-    + ["range1", "range0"]
+    + ["lock"]
+    + [f"{port}_b" for port in ("sync", "s1", "s0", "p2", "p1", "p0")]
+    + [f"fine{bit}_b" for bit in range(7, -1, -1)]
+    + [f"band{bit}_b" for bit in range(5, -1, -1)]
+    + ["range1_b", "range0_b"]
 )
 INPUTS = [f"q{bit}" for bit in range(39, -1, -1)] + ["sign", "clkdco", "clkdiv", "ref", "rstn"]
 Q_PORTS = " ".join(f"q{bit}" for bit in range(40))
 CODE_PORTS = (
     "range1 range0 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0"
 )
-MONITOR = ["strobe", "lock", "sync"] + [f"e{bit}" for bit in range(8)] + [f"fine{bit}" for bit in range(8)] + [
-    f"band{bit}" for bit in range(6)
+DIVIDER_PORTS = "p2 p1 p0 s1 s0 sync"
+MONITOR = ["strobe", "lock", "sync_b"] + [f"e{bit}" for bit in range(8)] + [f"fine{bit}_b" for bit in range(8)] + [
+    f"band{bit}_b" for bit in range(6)
 ]
+
+# Supply of the analog blocks: the tile rail through the resistance of the IP's supply straps, with the
+# IP's own decoupling. The logic, its port drivers and the reference buffers sit on their own supply.
+SUPPLY_OHMS = 0.2
+DECOUPLING_F = 100e-12
 
 
 def compile_logic(workdir, parameters, fit_text):
@@ -62,7 +87,9 @@ def compile_logic(workdir, parameters, fit_text):
     for name, value in parameters.items():
         command += ["-P", f"loop_cosim.{name}={value}"]
     command += [str(source) for source in sources]
-    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    # Compile inside the run folder: iverilog looks for an include in its working folder first
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=workdir)
     if result.returncode != 0:
         raise ngspice.SimulationError("iverilog: " + result.stdout.strip())
     return workdir / "loop.vvp"
@@ -105,7 +132,27 @@ def bridge_lines(vdd):
 """
 
 
-def deck(settings, netlist, blocks, stop, initial="", step=4e-12):
+def port_drivers(ports):
+    """Kit inverters from the logic's inverted outputs to analog ports, as the logic's flip-flops drive them."""
+    lines = []
+    for port in ports.split():
+        lines.append(f"xdrive{port} 0 vlogic {port}_b {port} INVx1_ASAP7_75t_R")
+        lines.append(f"cwire{port} {port} 0 {{cwire}}")
+    return lines
+
+
+def supply_lines(vdd):
+    return [
+        "* supplies: the analog blocks' vdd through its straps with decoupling, the logic's own",
+        f"vsupply vsource 0 {vdd}",
+        f"rsupply vsource vdd {SUPPLY_OHMS:g}",
+        f"cdecouple vdd 0 {DECOUPLING_F:g}",
+        f".ic v(vdd)={vdd}",
+        f"vlogic vlogic 0 {vdd}",
+    ]
+
+
+def deck(settings, netlist, blocks, stop, initial="", step=STEPS[0], probes=(), until_lock=False):
     """Loop deck: blocks maps dco, div and tdc to 'bh' (in the logic simulator) or 'tr' (transistors)."""
     vdd = settings["vdd"]
     full = blocks["dco"] == "tr" and blocks["div"] == "tr"
@@ -117,16 +164,15 @@ def deck(settings, netlist, blocks, stop, initial="", step=4e-12):
     if full:
         lines.append(f".include {ROOT / 'cells/top/sustileclock.sp'}")
     lines += [
-        ".options method=trap",
+        SOLVER,
         "",
-        "* supply",
-        "vsupply vdd 0 {vdd}",
+        *supply_lines(vdd),
         "",
         "* reference through a source impedance and kit buffers",
         "rrefsource refgen refin 200",
-        "xrefbuf1 0 vdd refin refb INVx2_ASAP7_75t_R",
-        "xrefbuf2 0 vdd refb ref INVx3_ASAP7_75t_R",
-        f"vreset rstn 0 pwl(0 0 1.9n 0 1.92n {vdd})",
+        "xrefbuf1 0 vlogic refin refb INVx2_ASAP7_75t_R",
+        "xrefbuf2 0 vlogic refb ref INVx3_ASAP7_75t_R",
+        f"vreset rstn 0 pwl(0 0 {RESET_S:.3e} 0 {RESET_S + 20e-12:.3e} {vdd})",
         "",
         bridge_lines(vdd),
         "* the logic",
@@ -140,10 +186,22 @@ def deck(settings, netlist, blocks, stop, initial="", step=4e-12):
     for name in [f"q{bit}" for bit in range(40)] + ["sign"]:
         lines.append(f"cload{name} {name} 0 0.6f")
     lines.append("")
+
+    # Drive only the ports of blocks that are transistors
+    driven = []
+    if blocks["dco"] == "tr":
+        driven.append(CODE_PORTS)
+    if blocks["div"] == "tr":
+        driven.append(DIVIDER_PORTS)
+    elif blocks["tdc"] == "tr":
+        driven.append("sync")
+    if driven:
+        lines += ["* port drivers of the logic", *port_drivers(" ".join(driven)), ""]
+
     if full:
         lines += [
             "* the analog top",
-            f"xtop ref {CODE_PORTS} p2 p1 p0 s1 s0 sync",
+            f"xtop ref {CODE_PORTS} {DIVIDER_PORTS}",
             f"+ {Q_PORTS}",
             "+ sign clkdiv out vdd 0 sustileclock",
             "ctile out 0 30f",
@@ -162,8 +220,8 @@ def deck(settings, netlist, blocks, stop, initial="", step=4e-12):
         else:
             lines += [
                 "* behavioural DCO clock into kit buffers",
-                "xdcobuf1 0 vdd dcobh dcob INVx2_ASAP7_75t_R",
-                "xdcobuf2 0 vdd dcob clkdco INVx3_ASAP7_75t_R",
+                "xdcobuf1 0 vlogic dcobh dcob INVx2_ASAP7_75t_R",
+                "xdcobuf2 0 vlogic dcob clkdco INVx3_ASAP7_75t_R",
             ]
         if blocks["div"] == "tr":
             lines += [
@@ -175,8 +233,8 @@ def deck(settings, netlist, blocks, stop, initial="", step=4e-12):
         else:
             lines += [
                 "* behavioural divider output into kit buffers",
-                "xdivbuf1 0 vdd divbh divb INVx2_ASAP7_75t_R",
-                "xdivbuf2 0 vdd divb clkdiv INVx3_ASAP7_75t_R",
+                "xdivbuf1 0 vlogic divbh divb INVx2_ASAP7_75t_R",
+                "xdivbuf2 0 vlogic divb clkdiv INVx3_ASAP7_75t_R",
             ]
         if blocks["tdc"] == "tr":
             lines += [
@@ -193,8 +251,13 @@ def deck(settings, netlist, blocks, stop, initial="", step=4e-12):
         initial,
         "* run",
         ".control",
-        f"tran {step:.3e} {stop:.4e} uic",
+        *([f"stop when v(lock) > {BUS_LEVEL}"] if until_lock else []),
+        f"tran {step[0]:.3e} {stop:.4e} 0 {step[1]:.3e} uic",
         "wrdata monitor.dat " + " ".join(f"v({name})" for name in MONITOR),
+    ]
+    if probes:
+        lines.append("wrdata probes.dat " + " ".join(probes))
+    lines += [
         ".endc",
         ".end",
         "",
@@ -206,14 +269,14 @@ def read_monitor(workdir):
     time, columns = ngspice.read_wrdata(pathlib.Path(workdir) / "monitor.dat", [f"v({n})" for n in MONITOR])
     strobe = columns["v(strobe)"]
     errors = loop_measure.signed(loop_measure.bus_values([columns[f"v(e{b})"] for b in range(8)], BUS_LEVEL), 8)
-    fine = loop_measure.bus_values([columns[f"v(fine{b})"] for b in range(8)], BUS_LEVEL)
-    band = loop_measure.bus_values([columns[f"v(band{b})"] for b in range(6)], BUS_LEVEL)
-    reads, error_samples = loop_measure.strobe_samples(time, strobe, errors, BUS_LEVEL, 0.5e-9)
-    _, fine_samples = loop_measure.strobe_samples(time, strobe, fine, BUS_LEVEL, 0.5e-9)
-    _, band_samples = loop_measure.strobe_samples(time, strobe, band, BUS_LEVEL, 0.5e-9)
-    releases = waves.crossings(time, columns["v(sync)"], BUS_LEVEL, "fall")
+    fine = 255 - loop_measure.bus_values([columns[f"v(fine{b}_b)"] for b in range(8)], BUS_LEVEL)
+    band = 63 - loop_measure.bus_values([columns[f"v(band{b}_b)"] for b in range(6)], BUS_LEVEL)
+    reads, error_samples = loop_measure.strobe_samples(time, strobe, errors, BUS_LEVEL, READ_DELAY_S)
+    _, fine_samples = loop_measure.strobe_samples(time, strobe, fine, BUS_LEVEL, READ_DELAY_S)
+    _, band_samples = loop_measure.strobe_samples(time, strobe, band, BUS_LEVEL, READ_DELAY_S)
+    releases = waves.crossings(time, columns["v(sync_b)"], BUS_LEVEL, "rise")
     lock = loop_measure.bus_values([columns["v(lock)"]], BUS_LEVEL)
-    _, lock_samples = loop_measure.strobe_samples(time, strobe, lock, BUS_LEVEL, 0.5e-9)
+    _, lock_samples = loop_measure.strobe_samples(time, strobe, lock, BUS_LEVEL, READ_DELAY_S)
     return {
         "workdir": pathlib.Path(workdir),
         "time": time,
@@ -227,57 +290,100 @@ def read_monitor(workdir):
     }
 
 
-def run_loop(settings, netlist, workdir, blocks, parameters, fit, stop, initial=""):
+def run_loop(settings, netlist, workdir, blocks, parameters, fit, stop, initial="", until_lock=False, probes=(),
+             steps=None):
     """Compile the logic, run one loop deck and return its per-cycle samples.
 
-    The kit's models make ngspice give up on the time step now and then; the run is then repeated with a
-    smaller largest step.
+    With until_lock the run ends when the lock flag rises, and stop is only its cap. The kit's models make
+    ngspice give up on the time step now and then; the run is then repeated with a smaller largest step.
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     compile_logic(workdir, parameters, fit)
-    for step in STEPS:
-        text = deck(settings, netlist, blocks, stop, initial, step)
+    steps = steps or STEPS
+    for step in steps:
+        text = deck(settings, netlist, blocks, stop, initial, step, probes, until_lock)
         try:
             log = ngspice.run(text, workdir, "loop", allowed=[REVERSAL.pattern])
             break
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
-            print(f"time step failure at a {step * 1e12:g} ps step, run again", flush=True)
+            print(f"time step failure with steps up to {step[1] * 1e12:g} ps, run again", flush=True)
     reversals = [float(a) - float(b) for a, b in REVERSAL.findall(log)]
     if reversals and max(reversals) > MAX_REVERSAL_S:
         raise ngspice.SimulationError(f"the logic ran {max(reversals) * 1e12:.1f} ps ahead of the analog time")
     result = read_monitor(workdir)
-    if result["time"][-1] < 0.999 * stop:
+    if result["time"][-1] < 0.999 * stop and not (until_lock and result["lock"]):
         raise ngspice.SimulationError(f"the run stopped at {result['time'][-1] * 1e9:.2f} ns")
     result["reversals"] = len(reversals)
     return result
 
 
-def dco_codes(settings, netlist_text, workdir, modulus):
-    """Range by the start-up rule, then the band and fine code nearest the middle for N x fref."""
-    target = modulus * REFERENCE_HZ
+def candidate_bands(bands, frequencies, target, spread=1):
+    """Bands around the one that a line through the coarse table puts at target, fine code 128."""
+    bands = np.asarray(bands, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if bands.size < 2 or bands.shape != frequencies.shape or not np.all(np.isfinite(frequencies)):
+        raise loop_measure.LoopError("coarse band table is short or garbled")
+    if np.any(np.diff(frequencies) <= 0):
+        raise loop_measure.LoopError("the coarse band table does not rise with the band")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise loop_measure.LoopError(f"{target / 1e9:.3f} GHz lies outside the coarse band table")
+    middle = int(round(np.interp(target, frequencies, bands)))
+    return [band for band in range(middle - spread, middle + spread + 1) if 0 <= band <= 63]
+
+
+def dco_codes(settings, netlist_text, workdir, moduli):
+    """Range by the start-up rule, then for each N the band and fine code nearest the middle for N x fref.
+
+    Every eighth band is measured at fine 128 first, then the bands next to the predicted one at both
+    ends of the fine range, then three codes around the predicted code in the chosen band.
+    """
     check_band = 63 - dco.RANGE_MARGIN_BANDS
     checks = [(rng, check_band, 128) for rng in range(4)]
-    rng = dco.choose_range(dco.frequencies(settings, netlist_text, workdir, checks, [5.0e9] * 4, "range"))
-    bands = list(range(64))
-    codes = [(rng, band, 0) for band in bands] + [(rng, band, 255) for band in bands]
-    table = dco.frequencies(settings, netlist_text, workdir, codes, [target] * 128, "bands")
-    low, high = np.array(table[:64]), np.array(table[64:])
-    band, code = pick_band(low, high, target)
+    check_frequencies = dco.frequencies(settings, netlist_text, workdir, checks, [3.0e9] * 4, "range")
+    rng = dco.choose_range(check_frequencies)
 
-    # refine around the predicted code: the band's gain is not linear over the whole DAC
-    fine = [max(0, code - 16), code, min(255, code + 16)]
-    local = dco.frequencies(settings, netlist_text, workdir, [(rng, band, c) for c in fine], [target] * 3, "local")
-    slope, offset = np.polyfit(fine, local, 1)
-    code = int(round((target - offset) / slope))
-    if not 0 <= code <= 255:
-        raise ngspice.SimulationError(f"band {band} does not reach {target / 1e9:.3f} GHz")
-    return rng, band, code, slope, low, high
+    # Find the candidate bands; guesses low enough that every window holds a period
+    coarse = list(range(0, 64, 8)) + [63]
+    coarse_frequencies = dco.frequencies(settings, netlist_text, workdir, [(rng, band, 128) for band in coarse],
+                                         [0.5 * check_frequencies[rng]] * len(coarse), "coarse")
+    candidates = {modulus: candidate_bands(coarse, coarse_frequencies, modulus * REFERENCE_HZ)
+                  for modulus in moduli}
+    bands = sorted({band for values in candidates.values() for band in values})
+    guesses = np.interp(bands, coarse, coarse_frequencies)
+    ends = dco.frequencies(settings, netlist_text, workdir,
+                           [(rng, band, 0) for band in bands] + [(rng, band, 255) for band in bands],
+                           list(0.7 * guesses) + list(guesses), "bands")
+    table = {band: (ends[index], ends[index + len(bands)]) for index, band in enumerate(bands)}
+
+    # Pick each band, then refine around the predicted code: the band's gain is not linear over the DAC
+    picks = {}
+    for modulus in moduli:
+        target = modulus * REFERENCE_HZ
+        low = [table[band][0] for band in candidates[modulus]]
+        high = [table[band][1] for band in candidates[modulus]]
+        index, code = pick_band(low, high, target)
+        picks[modulus] = (candidates[modulus][index], code)
+    local_codes = []
+    for band, code in picks.values():
+        local_codes += [(rng, band, max(0, code - 16)), (rng, band, code), (rng, band, min(255, code + 16))]
+    local = dco.frequencies(settings, netlist_text, workdir, local_codes,
+                            [modulus * REFERENCE_HZ for modulus in moduli for _ in range(3)], "local")
+    result = {}
+    for position, modulus in enumerate(moduli):
+        band, _ = picks[modulus]
+        fine = [code for _, _, code in local_codes[3 * position:3 * position + 3]]
+        slope, offset = np.polyfit(fine, local[3 * position:3 * position + 3], 1)
+        code = int(round((modulus * REFERENCE_HZ - offset) / slope))
+        if not 0 <= code <= 255 or slope <= 0:
+            raise ngspice.SimulationError(f"band {band} does not reach {modulus * REFERENCE_HZ / 1e9:.3f} GHz")
+        result[modulus] = {"range": rng, "band": band, "code": code, "slope": slope, "table": table}
+    return result
 
 
-def loaded_frequency(settings, netlist, workdir, code, modulus, name, stop=14e-9, window=8e-9):
+def loaded_frequency(settings, netlist, workdir, code, modulus, name, stop=12e-9, window=7e-9):
     """DCO frequency at one code with its loop loads: output buffer into the tile load and the divider at N."""
     rng, band, fine = code
     vdd = settings["vdd"]
@@ -289,8 +395,8 @@ def loaded_frequency(settings, netlist, workdir, code, modulus, name, stop=14e-9
         f"DCO at {code} with its loop loads",
         f".include {settings['header']}",
         f".include {netlist}",
-        ".options method=trap",
-        "vsupply vdd 0 {vdd}",
+        SOLVER,
+        *supply_lines(vdd),
         "xbias ibias vdd 0 dco_bias",
         f"xdco ibias {CODE_PORTS} clk vdd 0 dco",
         "xout clk out vdd 0 outbuf",
@@ -304,16 +410,17 @@ def loaded_frequency(settings, netlist, workdir, code, modulus, name, stop=14e-9
         lines.append(f"v{port} {port} 0 {vdd * bit}")
     for port, bit in levels.items():
         lines.append(f"v{port} {port} 0 {vdd * bit}")
-    lines += [
-        dco.initial_conditions("xdco", vdd),
-        ".control",
-        f"tran 3p {stop:.4e} uic",
-        "wrdata ring.dat v(xdco.n3)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    ngspice.run("\n".join(lines), workdir, name)
+    lines.append(dco.initial_conditions("xdco", vdd))
+    for step in STEPS:
+        control = [".control", f"tran {step[0]:.3e} {stop:.4e} 0 {step[1]:.3e} uic", "wrdata ring.dat v(xdco.n3)",
+                   ".endc", ".end", ""]
+        try:
+            ngspice.run("\n".join(lines + control), workdir, name)
+            break
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
+                raise
+            print(f"{name}: time step failure with steps up to {step[1] * 1e12:g} ps, run again", flush=True)
     time, columns = ngspice.read_wrdata(pathlib.Path(workdir) / "ring.dat", ["v(xdco.n3)"])
     if time[-1] < 0.999 * stop:
         raise ngspice.SimulationError(f"{name}: stopped at {time[-1] * 1e9:.2f} ns")
@@ -327,22 +434,20 @@ def loaded_frequency(settings, netlist, workdir, code, modulus, name, stop=14e-9
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def lock_code(settings, workdir, code, modulus, spread=4):
-    """Fine code, with its fraction, that puts the loaded DCO at N x fref, from two codes around a guess."""
+def lock_code(settings, workdir, code, modulus, slope):
+    """Fine code, with its fraction, that puts the loaded DCO at N x fref, from one loaded run near it and
+    the band's local gain."""
     rng, band, fine = code
     target = modulus * REFERENCE_HZ
-    codes = [max(0, fine - spread), min(255, fine + spread)]
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    values = [loaded_frequency(settings, settings["netlist"], workdir / f"fine{c}", (rng, band, c), modulus,
-                               f"fine{c}") for c in codes]
-    slope = (values[1] - values[0]) / (codes[1] - codes[0])
-    if slope <= 0:
-        raise loop_measure.LoopError("the fine code does not raise the loaded DCO's frequency")
-    exact = codes[0] + (target - values[0]) / slope
-    print(f"loaded DCO: {values[0] / 1e9:.5f} GHz at fine {codes[0]}, {values[1] / 1e9:.5f} GHz at fine"
-          f" {codes[1]}; N x fref at fine {exact:.2f}", flush=True)
-    return exact, slope
+    value = loaded_frequency(settings, settings["netlist"], workdir / f"n{modulus}", code, modulus, f"n{modulus}")
+    exact = fine + (target - value) / slope
+    if not 0 <= exact <= 255:
+        raise loop_measure.LoopError(f"the loaded DCO needs fine {exact:.1f} for N = {modulus}")
+    print(f"loaded DCO at N = {modulus}: {value / 1e9:.5f} GHz at fine {fine}; N x fref at fine {exact:.2f}",
+          flush=True)
+    return exact
 
 
 def pick_band(low, high, target, margin=32):
@@ -384,32 +489,39 @@ def normalisation(slope_hz, frequency_hz, step_ps):
     return int(np.clip(round(256 * G_NOMINAL / gain), 64, 1023)), gain
 
 
-def prepare(settings, modulus):
-    """Codes, loop gain and behavioural fit for N from transistor runs of the DCO and TDC at this corner."""
+def prepare(settings, moduli=(12,)):
+    """Codes, loop gain and behavioural fit for each N from transistor runs of the DCO and TDC at this corner."""
     netlist_text = settings["netlist"].read_text()
     work = settings["dir"]
 
-    print(f"DCO codes for N = {modulus}", flush=True)
-    rng, band, code, slope, low, high = dco_codes(settings, netlist_text, work / "dco", modulus)
-    print(f"range {rng}, band {band}, fine {code}, {slope / 1e6:.3f} MHz a code", flush=True)
-
-    # the lock code with the DCO's real loads; a preset off by a code leaves a slow integrator tail
-    exact, slope = lock_code(settings, work / "lock", (rng, band, code), modulus)
-    code = int(round(exact))
+    print("DCO codes for N = " + ", ".join(str(modulus) for modulus in moduli), flush=True)
+    codes = dco_codes(settings, netlist_text, work / "dco", moduli)
 
     print("TDC step", flush=True)
     step = tdc_step_ps(settings, work / "tdc")
-    k_code, gain = normalisation(slope, modulus * REFERENCE_HZ, step)
-    print(f"step {step:.2f} ps, G {gain:.3f}, k {k_code / 256:.3f}", flush=True)
 
-    table = {index: (low[index], high[index]) for index in range(64)}
-    fit = fit_text(table, {band: (slope, exact, modulus * REFERENCE_HZ)})
-    parameters = {
-        "MODE": 2, "N": modulus, "RANGE": rng, "BAND": band, "FINE": code, "K": k_code,
-        "STEP_PS": f"{step:.3f}", "CORRECTIONS": 2, "START_ERROR": START_ERROR,
-        "DIV_LATENCY_PS": f"{centred_latency_ps(step, modulus * REFERENCE_HZ):.1f}",
-    }
-    return {"fit": fit, "parameters": parameters, "step_ps": step, "gain": gain}
+    prepared = {}
+    for modulus in moduli:
+        found = codes[modulus]
+        rng, band, slope = found["range"], found["band"], found["slope"]
+        print(f"N = {modulus}: range {rng}, band {band}, fine {found['code']}, {slope / 1e6:.3f} MHz a code",
+              flush=True)
+
+        # Find the lock code with the DCO's real loads; a preset off by a code leaves a slow integrator tail
+        exact = lock_code(settings, work / "lock", (rng, band, found["code"]), modulus, slope)
+        k_code, gain = normalisation(slope, modulus * REFERENCE_HZ, step)
+        print(f"N = {modulus}: step {step:.2f} ps, G {gain:.3f}, k {k_code / 256:.3f}", flush=True)
+
+        fit = fit_text(found["table"], {band: (slope, exact, modulus * REFERENCE_HZ)})
+        parameters = {
+            "MODE": 2, "N": modulus, "RANGE": rng, "BAND": band, "FINE": int(round(exact)), "K": k_code,
+            "STEP_PS": f"{step:.3f}", "CORRECTIONS": 2, "START_ERROR": START_ERROR,
+            "DIV_LATENCY_PS": f"{centred_latency_ps(step, modulus * REFERENCE_HZ):.1f}",
+            **FAST_PARAMETERS,
+        }
+        prepared[modulus] = {"fit": fit, "parameters": parameters, "step_ps": step, "gain": gain,
+                             "exact": exact, "slope": slope}
+    return prepared
 
 
 def behavioural_run(settings, prepared, stop):
@@ -423,7 +535,7 @@ def behavioural_run(settings, prepared, stop):
 def swaps(settings):
     """The loop on behavioural blocks, then with each block on transistors alone."""
     stop = (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ
-    prepared = prepare(settings, 12)
+    prepared = prepare(settings)[12]
     runs = [
         ("bh", {"dco": "bh", "div": "bh", "tdc": "bh"}),
         ("dco", {"dco": "tr", "div": "bh", "tdc": "bh"}),
@@ -446,7 +558,7 @@ def swaps(settings):
 
 def quick(settings):
     stop = (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ
-    prepared = prepare(settings, 12)
+    prepared = prepare(settings)[12]
     _, figures = behavioural_run(settings, prepared, stop)
     for name, value in figures.items():
         print(f"bh_{name} = {value}")
@@ -455,7 +567,7 @@ def quick(settings):
 
 def settle(settings):
     stop = (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ
-    prepared = prepare(settings, 12)
+    prepared = prepare(settings)[12]
     behavioural, bh_figures = behavioural_run(settings, prepared, stop)
     fine_lock = int(round(np.mean(behavioural["fine"][-HOLD_WINDOW:])))
     band_lock = int(behavioural["band"][-1])
@@ -463,13 +575,88 @@ def settle(settings):
     print(f"transistor run from band {band_lock}, fine {fine_lock}", flush=True)
     parameters = dict(prepared["parameters"], BAND=band_lock, FINE=fine_lock, DCO_BH=0, DIV_BH=0, TDC_BH=0)
     initial = dco.initial_conditions("xtop.xdco", settings["vdd"])
+    before = ngspice.cpu_minutes()
     transistor = run_loop(settings, settings["netlist"], settings["dir"] / "tr",
-                          {"dco": "tr", "div": "tr", "tdc": "tr"}, parameters, prepared["fit"], stop, initial)
+                          {"dco": "tr", "div": "tr", "tdc": "tr"}, parameters, prepared["fit"], stop, initial,
+                          until_lock=True)
+    print(f"transistor run: {transistor['time'][-1] * 1e9:.1f} ns,"
+          f" {ngspice.cpu_minutes() - before:.2f} CPU-minutes", flush=True)
     figures = report_run("tr", transistor)
     for name, value in bh_figures.items():
         print(f"bh_{name} = {value}")
     for name, value in figures.items():
         print(f"{name} = {value}")
+    print(f"cpu_min = {ngspice.cpu_minutes():.2f}")
+
+
+def cycle_run(settings, prepared):
+    """Ten reference cycles at N = 23 on transistors alone, started in lock with a few steps of phase error."""
+    parameters = dict(prepared["parameters"], START_ERROR=CYCLE_START_ERROR, DCO_BH=0, DIV_BH=0, TDC_BH=0)
+    print(f"cycle run: N = {parameters['N']}, band {parameters['BAND']}, fine {parameters['FINE']}", flush=True)
+    initial = dco.initial_conditions("xtop.xdco", settings["vdd"])
+    result = run_loop(settings, settings["netlist"], settings["dir"] / "cycles",
+                      {"dco": "tr", "div": "tr", "tdc": "tr"}, parameters, prepared["fit"], CYCLE_STOP_S, initial,
+                      probes=CYCLE_PROBES)
+    time, columns = ngspice.read_wrdata(result["workdir"] / "probes.dat", list(CYCLE_PROBES))
+    level = settings["vdd"] / 2
+    period = 1 / REFERENCE_HZ
+
+    # Take the ten cycles from the reference edge of the first tracking sample
+    start = first_tracking_sample(result)
+    if result["errors"].size < start + CYCLE_COUNT + 1:
+        raise loop_measure.LoopError(f"only {result['errors'].size - start} tracking samples in the cycle run")
+    reference = waves.crossings(time, columns["v(ref)"], level, "rise")
+    before = reference[reference < result["reads"][start] - 0.25 * period]
+    if before.size == 0:
+        raise loop_measure.LoopError("no reference edge before the first tracking sample")
+    first = before[-1]
+    last = first + CYCLE_COUNT * period
+
+    # Count DCO edges in each divider period
+    dco_edges = waves.crossings(time, columns["v(xtop.clk)"], level, "rise")
+    divider = waves.crossings(time, columns["v(clkdiv)"], level, "rise")
+    divider = divider[(divider >= first - 0.5 * period) & (divider < last + 0.5 * period)]
+    if divider.size != CYCLE_COUNT + 1:
+        raise loop_measure.LoopError(f"{divider.size} divider edges in {CYCLE_COUNT} reference cycles")
+    counts = loop_measure.count_errors(dco_edges, divider, parameters["N"])
+
+    # Judge each correction against the error before it
+    errors = result["errors"][start:start + CYCLE_COUNT]
+    codes = result["fine"][start + 1:start + CYCLE_COUNT + 1]
+    sign = loop_measure.correction_sign(errors, codes, parameters["FINE"])
+
+    out_edges = waves.crossings(time, columns["v(out)"], level, "rise")
+    spur = loop_measure.reference_spur_dbc(out_edges, REFERENCE_HZ, first, CYCLE_COUNT)
+    power = loop_measure.mean_power(time, np.full(time.shape, settings["vdd"]), columns["i(vsupply)"], first, last)
+
+    print("cycles: errors " + " ".join(str(int(value)) for value in errors), flush=True)
+    print("cycles: codes after them " + " ".join(str(int(value)) for value in codes), flush=True)
+    print("cycles: DCO edges less N " + " ".join(str(int(value)) for value in counts), flush=True)
+    (result["workdir"] / "samples.json").write_text(json.dumps({
+        "first_edge_ns": round(first * 1e9, 4), "errors": [int(value) for value in errors],
+        "codes": [int(value) for value in codes], "count_errors": [int(value) for value in counts],
+        "centre": parameters["FINE"], "reversals": result["reversals"],
+    }, indent=1))
+    return {
+        "count_err": int(np.max(np.abs(counts))),
+        "sign": sign,
+        "spur_dbc": round(spur, 2),
+        "power_mw": round(power * 1e3, 3),
+        "start_steps": int(errors[0]),
+    }
+
+
+def loop_bench(settings):
+    """Settling run with behavioural blocks at N = 12, then ten transistor cycles at N = 23."""
+    prepared = prepare(settings, (12, CYCLE_MODULUS))
+    _, bh_figures = behavioural_run(settings, prepared[12], (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ)
+    for name, value in bh_figures.items():
+        print(f"bh_{name} = {value}", flush=True)
+    before = ngspice.cpu_minutes()
+    figures = cycle_run(settings, prepared[CYCLE_MODULUS])
+    for name, value in figures.items():
+        print(f"cyc_{name} = {value}", flush=True)
+    print(f"cyc_run_cpu_min = {ngspice.cpu_minutes() - before:.2f}")
     print(f"cpu_min = {ngspice.cpu_minutes():.2f}")
 
 
@@ -504,18 +691,27 @@ def first_tracking_sample(result):
     release = result["sync_release"]
     if release is None:
         raise loop_measure.LoopError("sync was never released")
-    after = np.nonzero(result["reads"] > release)[0]
+    # Count captures after the release; the read of a capture just before it may fall after it
+    after = np.nonzero(result["reads"] - READ_DELAY_S > release)[0]
     if after.size <= FIRST_SAMPLE + 2:
         raise loop_measure.LoopError("too few samples after the release of sync")
     return int(after[FIRST_SAMPLE + 2])
 
 
+def model(settings):
+    """The loop model fitted at this corner, from its own bench script."""
+    import model_bench
+
+    model_bench.main(settings)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["settle", "quick", "swaps"])
+    parser.add_argument("mode", choices=["settle", "quick", "swaps", "loop", "model"])
     arguments = parser.parse_args(argv)
     settings = ngspice.bench_corner()
-    {"settle": settle, "quick": quick, "swaps": swaps}[arguments.mode](settings)
+    modes = {"settle": settle, "quick": quick, "swaps": swaps, "loop": loop_bench, "model": model}
+    modes[arguments.mode](settings)
 
 
 if __name__ == "__main__":

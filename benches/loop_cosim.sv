@@ -10,7 +10,8 @@
 //   din[4]      tdc_sign from the transistor TDC
 //   din[44:5]   tdc_q[39:0] from the transistor TDC
 //
-//   dout[32:0]  as ctrl_cosim: range, band, fine, P, S, sync, lock, e, strobe, cal_fail
+//   dout[32:0]  as ctrl_cosim: range, band, fine, P, S, sync (these six inverted), lock, e,
+//               strobe, cal_fail
 //   dout[33]    behavioural DCO clock
 //   dout[34]    behavioural divider output
 //   dout[35]    reference, before the bench's source impedance and buffers
@@ -34,6 +35,7 @@ module loop_cosim #(
     parameter real STEP_PS = 6.0,
     parameter real DIV_LATENCY_PS = 60.0,
     parameter int REF_START_PS = 2000,
+    parameter int REF_FAST_PS = 500,
     parameter int START_ERROR = 10,
     parameter int CORRECTIONS = 0
 ) (
@@ -96,8 +98,12 @@ module loop_cosim #(
   integer corrected;
   integer error_now;
 
-  // The register writes of the bench run on a 1 GHz reference, which saves simulated time while
-  // the loop is still open; the reference is at 250 MHz from the last write on.
+  // The register writes and the hold of sync run on a fast reference (half period REF_FAST_PS),
+  // which saves simulated time while the loop is still open. Each period is chosen 150 ps after its
+  // rising edge, once the logic has taken that edge, so the edge that releases sync starts the first
+  // 4 ns period.
+  logic fast;
+
   initial begin
     ref_out = 1'b0;
     shift_ps = 0;
@@ -105,9 +111,11 @@ module loop_cosim #(
     #(REF_START_PS);
     forever begin
       ref_out = 1'b1;
-      #(ctrl.write_index < 3'd4 ? 500 : 2000);
+      #150;
+      fast = ctrl.write_index < 3'd4 || ctrl_out[21];
+      #(fast ? REF_FAST_PS - 150 : 1850);
       ref_out = 1'b0;
-      #((ctrl.write_index < 3'd4 ? 500 : 2000) + shift_ps);
+      #((fast ? REF_FAST_PS : 2000) + shift_ps);
       shift_ps = 0;
     end
   end
@@ -137,7 +145,9 @@ module loop_cosim #(
     end
   end
 
-  // Keep the behavioural DCO clock off the analog side unless a transistor divider needs it
-  assign {dout_high, dout_low} = {ref_out, clk_div_bh, DIV_BH ? 1'b0 : clk_dco_bh, ctrl_out};
+  // Keep the behavioural DCO clock off the analog side unless a transistor divider needs it.
+  // Codes, P, S and sync leave inverted, for the kit inverters that drive the analog ports.
+  assign {dout_high, dout_low} = {ref_out, clk_div_bh, DIV_BH ? 1'b0 : clk_dco_bh, ctrl_out[32:22],
+                                  ~ctrl_out[21:0]};
 
 endmodule

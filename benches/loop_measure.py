@@ -75,3 +75,122 @@ def final_level(time, value, level, at):
     if at < time[0] or at > time[-1]:
         raise LoopError("time outside the run")
     return int(np.interp(at, time, np.asarray(value, dtype=float)) > level)
+
+
+def count_errors(dco_edges, divider_edges, modulus):
+    """DCO rising edges in each divider period, less the modulus N, one value a period."""
+    dco_edges = _edge_times(dco_edges, "DCO")
+    divider_edges = _edge_times(divider_edges, "divider")
+    if divider_edges[0] < dco_edges[0] or divider_edges[-1] > dco_edges[-1]:
+        raise LoopError("the divider periods reach beyond the DCO edges")
+    counts = np.searchsorted(dco_edges, divider_edges[1:]) - np.searchsorted(dco_edges, divider_edges[:-1])
+    return counts - int(modulus)
+
+
+def worst_count_error(dco_edges, divider_edges, modulus):
+    """Largest distance of a divider period's DCO edge count from N."""
+    return int(np.max(np.abs(count_errors(dco_edges, divider_edges, modulus))))
+
+
+def correction_sign(errors, codes, centre):
+    """1 when every fine-code correction opposes the phase error that it follows, else 0.
+
+    errors[n] is the TDC error of sample n, positive when the divider is late (the DCO is slow), and
+    codes[n] the fine code that the logic applies after that sample. The correction is the code less
+    centre, the integrator's code at the start of the run, and up is faster. A positive error therefore
+    calls for a positive correction. Samples with no error or no correction are not judged: within
+    about three steps of the lock point the proportional term is below one code, where the dither
+    leaves the code at centre or one code off it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if errors.ndim != 1 or errors.shape != codes.shape:
+        raise LoopError("errors and codes must be equal 1-D arrays")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(codes)) or not np.isfinite(centre):
+        raise LoopError("errors or codes hold a non-finite value")
+    corrections = codes - centre
+    judged = (errors != 0) & (corrections != 0)
+    if not np.any(judged):
+        raise LoopError("no sample has both an error and a correction")
+    return int(np.all(np.sign(corrections[judged]) == np.sign(errors[judged])))
+
+
+def reference_spur_dbc(edges, reference_hz, start, cycles):
+    """Reference spur of a clock, in dBc, from its rising edge times over whole reference cycles.
+
+    A carrier phase-modulated at the reference frequency fm with peak deviation beta,
+
+        v(t) = cos(w0 t + beta sin(wm t))
+             = J0(beta) cos(w0 t) + J1(beta) [cos((w0 + wm) t) - cos((w0 - wm) t)] + ...,
+
+    has each first sideband J1(beta) / J0(beta) below the carrier, which is beta / 2 for the small
+    beta of a spur, so the spur is 20 log10(beta / 2) dBc. The phase is taken from the edges: a line
+    fitted to edge time against edge number gives the period T, and the residual x_k of edge k is a
+    phase of 2 pi x_k / T. beta is the magnitude of the phase's Fourier component at fm over the
+    window, which holds a whole number of cycles of fm.
+    """
+    edges = _edge_times(edges, "output")
+    stop = start + cycles / reference_hz
+    if cycles < 1 or edges[0] > start or edges[-1] < stop:
+        raise LoopError("the edges do not cover the window")
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size < 8 * cycles:
+        raise LoopError(f"only {inside.size} edges in {cycles} reference cycles")
+    index = np.arange(inside.size)
+    slope, offset = np.polyfit(index, inside, 1)
+    phase = 2 * np.pi * (inside - (offset + slope * index)) / slope
+    component = 2.0 / inside.size * np.sum(phase * np.exp(-2j * np.pi * reference_hz * inside))
+    return float(20 * np.log10(max(abs(component), 1e-12) / 2))
+
+
+def mean_power(time, voltage, current, start, stop):
+    """Mean power that a source delivers over start to stop, with current as ngspice gives it (into the
+    source's positive terminal, so negative while it supplies)."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or voltage.shape != time.shape or current.shape != time.shape or time.size < 2:
+        raise LoopError("time, voltage and current must be equal 1-D arrays")
+    power = -voltage * current
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(power)):
+        raise LoopError("supply waveform holds a non-finite point")
+    if np.any(np.diff(time) < 0):
+        raise LoopError("time must not decrease")
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise LoopError("power window outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (stop - start))
+
+
+def agree_pct(model_errors, transistor_errors):
+    """Agreement of the model with the transistors on a phase step: the largest difference between the
+    two responses over the settling window, in percent of the initial step.
+
+    Both responses are TDC errors in steps, one a reference cycle, from the same first sample of the
+    same step; the initial step is the transistors' first error.
+    """
+    model_errors = np.asarray(model_errors, dtype=float)
+    transistor_errors = np.asarray(transistor_errors, dtype=float)
+    if model_errors.ndim != 1 or model_errors.shape != transistor_errors.shape:
+        raise LoopError("the two responses differ in length")
+    if model_errors.size < 2:
+        raise LoopError("a response needs at least two samples")
+    if not np.all(np.isfinite(model_errors)) or not np.all(np.isfinite(transistor_errors)):
+        raise LoopError("a response holds a non-finite value")
+    step = abs(transistor_errors[0])
+    if step == 0:
+        raise LoopError("the transistor response starts with no step")
+    return float(100 * np.max(np.abs(model_errors - transistor_errors)) / step)
+
+
+def _edge_times(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise LoopError(f"fewer than two {name} edges")
+    if not np.all(np.isfinite(edges)):
+        raise LoopError(f"{name} edges hold a non-finite time")
+    if np.any(np.diff(edges) <= 0):
+        raise LoopError(f"{name} edges are not in order")
+    return edges

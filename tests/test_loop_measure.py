@@ -67,3 +67,130 @@ def test_final_level():
     assert loop_measure.final_level(time, [0.7, 0.7, 0.0], 0.35, 2.0) == 0
     with pytest.raises(loop_measure.LoopError):
         loop_measure.final_level(time, [0, 0, 0], 0.35, 3.0)
+
+
+def divider_run(counts, period=1 / 5.75e9):
+    """DCO edges and the divider edges that close each listed count."""
+    dco = np.arange(sum(counts) + 4) * period
+    closing = np.concatenate(([0], np.cumsum(counts)))
+    return dco, dco[closing] + 0.3 * period
+
+
+def test_count_errors_per_period():
+    dco, divider = divider_run([23, 23, 24, 23])
+    assert list(loop_measure.count_errors(dco, divider, 23)) == [0, 0, 1, 0]
+
+
+def test_worst_count_error_in_both_orders():
+    dco, divider = divider_run([23, 22, 25, 23])
+    assert loop_measure.worst_count_error(dco, divider, 23) == 2
+    dco, divider = divider_run([23, 25, 22, 23])
+    assert loop_measure.worst_count_error(dco, divider, 23) == 2
+    dco, divider = divider_run([12, 12, 12])
+    assert loop_measure.worst_count_error(dco, divider, 12) == 0
+    assert loop_measure.worst_count_error(dco, divider, 6) == 6
+
+
+def test_count_errors_garbled_fails():
+    dco, divider = divider_run([23, 23])
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.count_errors(dco, divider[:1], 23)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.count_errors(dco[::-1], divider, 23)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.count_errors(dco[:10], divider, 23)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.count_errors(np.append(dco, np.nan), divider, 23)
+
+
+def test_correction_sign():
+    # a late divider (positive error) must raise the code
+    assert loop_measure.correction_sign([5, 4, 3, 2], [102, 102, 101, 100], 100) == 1
+    assert loop_measure.correction_sign([-5, -4], [98, 99], 100) == 1
+    assert loop_measure.correction_sign([5, 4, 3], [98, 99, 100], 100) == 0
+    assert loop_measure.correction_sign([5, -4], [102, 102], 100) == 0
+    assert loop_measure.correction_sign([-4, 5], [102, 102], 100) == 0
+
+
+def test_correction_sign_needs_judged_samples():
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.correction_sign([0, 0], [101, 99], 100)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.correction_sign([3, 4], [100, 100], 100)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.correction_sign([3, 4], [101], 100)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.correction_sign([3, np.nan], [101, 101], 100)
+
+
+def modulated_edges(beta, modulation_hz=250e6, carrier_hz=5.75e9, count=2400):
+    period = 1 / carrier_hz
+    ideal = 1e-9 + np.arange(count) * period
+    return ideal + beta * period / (2 * np.pi) * np.sin(2 * np.pi * modulation_hz * ideal)
+
+
+def test_reference_spur_known_modulation():
+    # beta = 0.1 rad gives sidebands of 0.05, -26.02 dBc
+    spur = loop_measure.reference_spur_dbc(modulated_edges(0.1), 250e6, 2e-9, 10)
+    assert spur == pytest.approx(20 * np.log10(0.05), abs=0.1)
+    spur = loop_measure.reference_spur_dbc(modulated_edges(0.02), 250e6, 2e-9, 10)
+    assert spur == pytest.approx(20 * np.log10(0.01), abs=0.1)
+
+
+def test_reference_spur_ignores_other_tones_and_drift():
+    edges = modulated_edges(0.1, modulation_hz=125e6) + modulated_edges(0.01) - modulated_edges(0.0)
+    edges = edges + 3e-3 * (edges - edges[0])
+    spur = loop_measure.reference_spur_dbc(edges, 250e6, 2e-9, 10)
+    assert spur == pytest.approx(20 * np.log10(0.005), abs=0.3)
+
+
+def test_reference_spur_garbled_fails():
+    edges = modulated_edges(0.1)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.reference_spur_dbc(edges, 250e6, 2e-9, 1000)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.reference_spur_dbc(edges[::50], 250e6, 2e-9, 10)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.reference_spur_dbc(np.append(edges, np.nan), 250e6, 2e-9, 10)
+    assert loop_measure.reference_spur_dbc(modulated_edges(0.0), 250e6, 2e-9, 10) < -100
+
+
+def test_mean_power_of_uneven_steps():
+    time = np.array([0.0, 1.0, 1.5, 4.0])
+    current = np.array([-2e-3, -2e-3, -6e-3, -6e-3])
+    voltage = np.full(4, 0.7)
+    # from 0 to 4: 2 mA for 1, a ramp over 0.5, 6 mA for 2.5
+    expected = 0.7 * (2e-3 * 1 + 4e-3 * 0.5 + 6e-3 * 2.5) / 4
+    assert loop_measure.mean_power(time, voltage, current, 0.0, 4.0) == pytest.approx(expected)
+    assert loop_measure.mean_power(time, voltage, current, 2.0, 4.0) == pytest.approx(0.7 * 6e-3)
+    assert loop_measure.mean_power(time, voltage, -current, 2.0, 4.0) == pytest.approx(-0.7 * 6e-3)
+
+
+def test_mean_power_garbled_fails():
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.mean_power(time, [0.7] * 3, [-1e-3, np.nan, -1e-3], 0.0, 2.0)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.mean_power(time, [0.7] * 3, [-1e-3] * 2, 0.0, 2.0)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.mean_power(time, [0.7] * 3, [-1e-3] * 3, 0.0, 3.0)
+
+
+def test_agree_pct():
+    # largest difference 1 step on a 10-step start
+    assert loop_measure.agree_pct([10, 8, 6, 4], [10, 7, 6, 4]) == pytest.approx(10.0)
+    assert loop_measure.agree_pct([10, 8, 6, 3], [10, 7, 6, 5]) == pytest.approx(20.0)
+    assert loop_measure.agree_pct([10, 8, 6, 5], [10, 7, 6, 3]) == pytest.approx(20.0)
+    assert loop_measure.agree_pct([-6, -4], [-6, 4]) == pytest.approx(8 / 6 * 100)
+    assert loop_measure.agree_pct([5, 3], [10, 8]) == pytest.approx(50.0)
+
+
+def test_agree_pct_garbled_fails():
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.agree_pct([10, 8, 6], [10, 8])
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.agree_pct([], [])
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.agree_pct([1, 2], [0, 2])
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.agree_pct([1, np.nan], [1, 2])
