@@ -7,6 +7,7 @@ import sys
 
 import pytest
 
+import ctrl
 import reset
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -20,6 +21,7 @@ CASES = [
     "hop",
     "bad_request",
     "drift",
+    "research_retry",
     "ref_loss",
     "unreachable_high",
     "unreachable_low",
@@ -65,6 +67,54 @@ def test_case(closed_loop, case):
     output = run(closed_loop, f"+case={case}")
     assert f"PASS {case}" in output.splitlines()
     assert "FAIL" not in output
+
+
+def test_drift_ramp_relocks_with_no_failed_entry(closed_loop):
+    output = run(closed_loop, "+case=drift_ramp")
+    figures, failures = ctrl.parse("drift_ramp", output,
+                                   ["relock_cycles", "failed_entries", "band_moves", "searches"])
+    assert failures == 0
+    assert 0 < figures["relock_cycles"] <= 750
+    assert figures["failed_entries"] == 0
+    assert figures["band_moves"] >= 2
+    assert figures["searches"] == 0
+
+
+def test_move_residual_keeps_lock(closed_loop):
+    output = run(closed_loop, "+case=move_residual")
+    figures, failures = ctrl.parse("move_residual", output,
+                                   ["losses", "peak_error", "settle_cycles", "moves"])
+    assert failures == 0
+    assert figures["losses"] == 0
+    assert figures["moves"] == 1
+    assert 6 < figures["peak_error"] <= 30
+    assert 0 < figures["settle_cycles"] <= 256
+
+
+def test_move_short_moves_once(closed_loop):
+    output = run(closed_loop, "+case=move_short")
+    figures, failures = ctrl.parse("move_short", output, ["moves", "settle_cycles"])
+    assert failures == 0
+    assert figures["moves"] == 1
+    assert 0 < figures["settle_cycles"] <= 400
+
+
+def test_research_fail_holds_last_locked_codes(closed_loop):
+    output = run(closed_loop, "+case=research_fail")
+    figures, failures = ctrl.parse("research_fail", output,
+                                   ["searches", "fine_from_last_lock", "band_from_last_lock"])
+    assert failures == 0
+    assert figures["searches"] == 2
+    assert figures["band_from_last_lock"] == 0
+    assert figures["fine_from_last_lock"] <= 1
+
+
+def test_late_release_decided_by_drift(closed_loop):
+    output = run(closed_loop, "+case=late_release")
+    figures, failures = ctrl.parse("late_release", output, ["windows", "wrong_verdicts"])
+    assert failures == 0
+    assert figures["windows"] >= 5
+    assert figures["wrong_verdicts"] == 0
 
 
 def test_unknown_case_fails(closed_loop):
