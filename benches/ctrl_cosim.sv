@@ -24,7 +24,8 @@
 //
 // The d_cosim instance therefore lists [din43 ... din0] and [dout32 ... dout0].
 // After rst_n rises the wrapper writes N, the preset codes and k, then MODE to
-// the control register (2 starts preset tracking, 1 starts start-up).
+// the control register (2 starts preset tracking, 1 starts start-up). With
+// REPEAT it writes MODE once more after the first release of sync.
 
 `timescale 1ps / 1ps
 
@@ -35,7 +36,8 @@ module ctrl_cosim #(
     parameter int BAND     = 32,
     parameter int FINE     = 128,
     parameter int K        = 256,
-    parameter int BANDSTEP = 0
+    parameter int BANDSTEP = 0,
+    parameter bit REPEAT   = 0
 ) (
     input  logic [43:32] din_high,
     input  logic [31:0]  din_low,
@@ -62,10 +64,12 @@ module ctrl_cosim #(
     logic        div_sync;
     logic        lock;
 
+    localparam logic [2:0] WRITES = REPEAT ? 3'd5 : 3'd4;
+
     logic [2:0]  write_index;
     logic        write_access;
-    logic [7:0]  write_address [4];
-    logic [31:0] write_data [4];
+    logic [7:0]  write_address [5];
+    logic [31:0] write_data [5];
 
     assign din                 = {din_high, din_low};
     assign {dout_high, dout_low} = dout;
@@ -101,12 +105,17 @@ module ctrl_cosim #(
     assign write_address[1] = 8'h08;
     assign write_address[2] = 8'h0C;
     assign write_address[3] = 8'h00;
+    assign write_address[4] = 8'h00;
     assign write_data[0]    = 32'(N);
     assign write_data[1]    = 32'((FINE << 16) | (BAND << 8) | RANGE);
     assign write_data[2]    = 32'((BANDSTEP << 16) | K);
     assign write_data[3]    = 32'(MODE);
+    assign write_data[4]    = 32'(MODE);
 
-    // Run each write as an APB setup cycle and an access cycle
+    // Run each write as an APB setup cycle and an access cycle. The repeated MODE
+    // write waits for the release: the divider's counters load P and S only on a
+    // prescaler edge while sync is held, and the prescaler stops after the first
+    // such edge from reset, before the N written here reaches P and S.
     always_ff @(posedge din[1] or negedge din[0]) begin
         if (!din[0]) begin
             write_index  <= '0;
@@ -116,11 +125,11 @@ module ctrl_cosim #(
             pwrite       <= 1'b0;
             paddr        <= '0;
             pwdata       <= '0;
-        end else if (write_index < 3'd4) begin
+        end else if (write_index < WRITES && !(write_index == 3'd4 && div_sync)) begin
             psel    <= 1'b1;
             pwrite  <= 1'b1;
-            paddr   <= write_address[write_index[1:0]];
-            pwdata  <= write_data[write_index[1:0]];
+            paddr   <= write_address[write_index];
+            pwdata  <= write_data[write_index];
             penable <= write_access;
             if (write_access)
                 write_index <= write_index + 3'd1;

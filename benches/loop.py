@@ -6,6 +6,7 @@ import json
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -35,8 +36,9 @@ READ_DELAY_S = 0.5e-9
 CYCLE_MODULUS = 23
 CYCLE_COUNT = 10
 CYCLE_START_ERROR = 6
-CYCLE_STOP_S = 80e-9
+CYCLE_STOP_S = 64e-9
 CYCLE_PROBES = ("v(ref)", "v(xtop.clk)", "v(clkdiv)", "v(out)", "i(vsupply)")
+MODEL_CYCLES = 400
 
 # The Icarus shim of d_cosim reports a step back of the analog time as an error. The
 # logic then runs a few picoseconds ahead, which no register of it can see; a larger
@@ -47,9 +49,10 @@ MAX_REVERSAL_S = 20e-12
 # Solver: print step and largest step of each try. Steps up to 8 ps with reltol 2e-3 ran the whole
 # transistor loop at 9.9 CPU-s a simulated ns against 15.9 at 4 ps and the default reltol (first 12 ns
 # at tt), with the DCO's frequency 1.3e-4 apart. The lock-code runs use the same settings, so the
-# preset code matches the loop run. After a time-step failure a run goes again with smaller steps.
+# preset code matches the loop run. A time-step failure at 8 ps came after a step back of the logic's
+# time and did not recur at the next try, so the first retry changes the largest step only a little.
 SOLVER = ".options method=trap reltol=2e-3"
-STEPS = ((4e-12, 8e-12), (4e-12, 4e-12), (3e-12, 3e-12))
+STEPS = ((4e-12, 8e-12), (4e-12, 7e-12), (4e-12, 4e-12), (3e-12, 3e-12))
 
 # Monitor outputs of loop_cosim, most significant first as d_cosim lists them
 OUTPUTS = (
@@ -585,13 +588,20 @@ def settle(settings):
     for name, value in bh_figures.items():
         print(f"bh_{name} = {value}")
     for name, value in figures.items():
-        print(f"{name} = {value}")
+        print(f"{name} = {value}", flush=True)
+
+    # Compare with the loop model on the same step
+    errors = transistor["errors"][first_tracking_sample(transistor):]
+    model = model_response(dict(prepared, parameters=parameters), settings, int(errors[0]), errors.size)
+    print("model: errors " + " ".join(str(int(value)) for value in model), flush=True)
+    print(f"agree_pct = {loop_measure.agree_pct(model, errors):.1f}")
     print(f"cpu_min = {ngspice.cpu_minutes():.2f}")
 
 
 def cycle_run(settings, prepared):
     """Ten reference cycles at N = 23 on transistors alone, started in lock with a few steps of phase error."""
-    parameters = dict(prepared["parameters"], START_ERROR=CYCLE_START_ERROR, DCO_BH=0, DIV_BH=0, TDC_BH=0)
+    parameters = dict(prepared["parameters"], START_ERROR=CYCLE_START_ERROR, DCO_BH=0, DIV_BH=0, TDC_BH=0,
+                      REPEAT=1)
     print(f"cycle run: N = {parameters['N']}, band {parameters['BAND']}, fine {parameters['FINE']}", flush=True)
     initial = dco.initial_conditions("xtop.xdco", settings["vdd"])
     result = run_loop(settings, settings["netlist"], settings["dir"] / "cycles",
@@ -632,8 +642,11 @@ def cycle_run(settings, prepared):
     print("cycles: errors " + " ".join(str(int(value)) for value in errors), flush=True)
     print("cycles: codes after them " + " ".join(str(int(value)) for value in codes), flush=True)
     print("cycles: DCO edges less N " + " ".join(str(int(value)) for value in counts), flush=True)
+    model = model_response(prepared, settings, int(errors[0]), errors.size)
+    print("cycles: model errors " + " ".join(str(int(value)) for value in model), flush=True)
     (result["workdir"] / "samples.json").write_text(json.dumps({
         "first_edge_ns": round(first * 1e9, 4), "errors": [int(value) for value in errors],
+        "model_errors": [int(value) for value in model],
         "codes": [int(value) for value in codes], "count_errors": [int(value) for value in counts],
         "centre": parameters["FINE"], "reversals": result["reversals"],
     }, indent=1))
@@ -643,6 +656,7 @@ def cycle_run(settings, prepared):
         "spur_dbc": round(spur, 2),
         "power_mw": round(power * 1e3, 3),
         "start_steps": int(errors[0]),
+        "agree_pct": round(loop_measure.agree_pct(model, errors), 1),
     }
 
 
@@ -658,6 +672,105 @@ def loop_bench(settings):
         print(f"cyc_{name} = {value}", flush=True)
     print(f"cyc_run_cpu_min = {ngspice.cpu_minutes() - before:.2f}")
     print(f"cpu_min = {ngspice.cpu_minutes():.2f}")
+
+
+def model_parameters(prepared, settings):
+    """Plant parameters of the loop model at this corner: the lock band's line through the loaded lock code,
+    the nominal fine DAC, and 40 TDC stages of the measured mean step.
+
+    Only the preset range and band are ever driven in these runs; every other entry of the tuning table
+    is that band's line scaled by 3% a band, so the table stays valid."""
+    import plant
+
+    values = prepared["parameters"]
+    target = values["N"] * REFERENCE_HZ
+    low = target - prepared["slope"] * prepared["exact"]
+    high = target + prepared["slope"] * (255 - prepared["exact"])
+    bands = np.arange(plant.BANDS)[None, :] - values["BAND"]
+    ranges = np.arange(plant.RANGES)[:, None] - values["RANGE"]
+    scale = (1.03 ** bands) * (1.14 ** ranges)
+    return plant.Parameters(
+        fine0_hz=low * scale,
+        fine255_hz=high * scale,
+        fine_weights=np.array([1.0, 2.0, 4.0, 8.0] + [16.0] * 15),
+        stage_delays_s=np.full(plant.STAGES, prepared["step_ps"] * 1e-12),
+        tdc_offset_s=0.0,
+        tdc_settle_s=100e-12,
+        realign_delay_s=57e-12,
+        temperature_c=settings.get("temp", 25.0),
+        vdd=settings["vdd"],
+    )
+
+
+def model_response(prepared, settings, start_steps, count, seed=1):
+    """TDC errors of the loop model after a phase step whose first sample reads start_steps.
+
+    The loop moves the phase by a step or so in the cycle that the step takes to show, so the aim is
+    corrected by what the first try missed.
+    """
+    aim = start_steps
+    for _ in range(3):
+        errors = model_run(prepared, settings, aim, count, seed)
+        if errors[0] == start_steps:
+            return errors
+        aim += start_steps - errors[0]
+    raise loop_measure.LoopError(f"the model's step starts at {errors[0]}, not {start_steps}")
+
+
+def model_run(prepared, settings, start_steps, count, seed=1):
+    """TDC errors of the loop model (model/plant.py and the port of the control logic, model/ctrl_port.py,
+    stepped as model/pll.py steps them) after a phase step of start_steps, one a reference cycle.
+
+    The model starts from the same preset codes and gain as the transistor run. Like the bench's
+    reference, its divider phase is moved after the second sample that follows the release, so the
+    port sees the same two samples of the old phase before the step.
+    """
+    sys.path.insert(0, str(ROOT / "model"))
+    import ctrl_port
+    import plant
+    import pll
+
+    values = prepared["parameters"]
+    step_s = prepared["step_ps"] * 1e-12
+    loop_plant = plant.Plant(model_parameters(prepared, settings), seed)
+    port = ctrl_port.CtrlPort()
+    phases = pll.bus_phases(pll.preset_writes(1, values["N"], values["RANGE"], values["BAND"], values["FINE"],
+                                              values["K"]))
+    port.reset()
+    word, sign = 0, 0
+    released = False
+    samples = 0
+    last = None
+    recording = False
+    errors = []
+    errors_seen = []
+    for cycle in range(MODEL_CYCLES):
+        outputs = port.ref_edge(word, sign, phases.get(cycle, pll.IDLE_BUS))
+        if recording:
+            errors.append(int(outputs["error"]))
+            if len(errors) == count:
+                return np.array(errors)
+        codes = plant.Codes(outputs["dco_range"], outputs["dco_band"], outputs["dco_fine"], outputs["div_p"],
+                            outputs["div_s"], outputs["div_sync"])
+        released = released or (cycle > 1 and not codes.div_sync)
+        result = loop_plant.step(codes)
+        for _ in result.div_edges:
+            port.div_edge()
+        word, sign = result.tdc_q, result.tdc_sign
+
+        # Count new samples after the release, move the divider phase after the second
+        # and aim it at start_steps with the drift of the last cycle added
+        sample = (result.ones, result.tdc_sign, result.lag_s)
+        if released and np.isfinite(result.lag_s) and sample != last:
+            samples += 1
+            errors_seen.append(result.ones - 20 if result.tdc_sign else -result.ones - 20)
+            if samples == 2:
+                aim = errors_seen[-1] + (errors_seen[-1] - errors_seen[-2])
+                loop_plant.cycles_left += (start_steps - aim) * step_s * result.frequency_hz
+            elif samples == 3:
+                recording = True
+        last = sample
+    raise loop_measure.LoopError("the model never reached its phase step")
 
 
 def report_run(label, result):

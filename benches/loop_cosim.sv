@@ -37,7 +37,8 @@ module loop_cosim #(
     parameter int REF_START_PS = 2000,
     parameter int REF_FAST_PS = 500,
     parameter int START_ERROR = 10,
-    parameter int CORRECTIONS = 0
+    parameter int CORRECTIONS = 0,
+    parameter bit REPEAT = 0
 ) (
     input  logic [44:32] din_high,
     input  logic [31:0]  din_low,
@@ -59,7 +60,8 @@ module loop_cosim #(
   assign din = {din_high, din_low};
 
   ctrl_cosim #(
-      .MODE(MODE), .N(N), .RANGE(RANGE), .BAND(BAND), .FINE(FINE), .K(K), .BANDSTEP(BANDSTEP)
+      .MODE(MODE), .N(N), .RANGE(RANGE), .BAND(BAND), .FINE(FINE), .K(K), .BANDSTEP(BANDSTEP),
+      .REPEAT(REPEAT)
   ) ctrl (
       .din_high (ctrl_in[43:32]),
       .din_low  (ctrl_in[31:0]),
@@ -92,16 +94,23 @@ module loop_cosim #(
   assign tdc_sign = TDC_BH ? tdc_sign_bh : din[4];
   assign ctrl_in  = {tdc_q, tdc_sign, clk_div, din[1], din[0]};
 
+  // Count releases of sync; with REPEAT the run starts at the second
+  integer releases;
+
+  initial releases = 0;
+
+  always @(negedge ctrl_out[21]) releases = releases + 1;
+
   // Reference with the phase set from the first samples
   logic   ref_out;
   integer shift_ps;
   integer corrected;
   integer error_now;
 
-  // The register writes and the hold of sync run on a fast reference (half period REF_FAST_PS),
-  // which saves simulated time while the loop is still open. Each period is chosen 150 ps after its
-  // rising edge, once the logic has taken that edge, so the edge that releases sync starts the first
-  // 4 ns period.
+  // The register writes, the hold of sync and, with REPEAT, the time between the two releases
+  // run on a fast reference (half period REF_FAST_PS), which saves simulated time while the
+  // loop is still open. Each period is chosen 150 ps after its rising edge, once the logic has
+  // taken that edge, so the edge of the last release starts the first 4 ns period.
   logic fast;
 
   initial begin
@@ -112,7 +121,7 @@ module loop_cosim #(
     forever begin
       ref_out = 1'b1;
       #150;
-      fast = ctrl.write_index < 3'd4 || ctrl_out[21];
+      fast = releases < (REPEAT ? 2 : 1) || ctrl_out[21];
       #(fast ? REF_FAST_PS - 150 : 1850);
       ref_out = 1'b0;
       #((fast ? REF_FAST_PS : 2000) + shift_ps);
@@ -127,7 +136,7 @@ module loop_cosim #(
   initial skip_next = 1'b0;
 
   always @(posedge din[1]) begin
-    if (corrected < CORRECTIONS && ctrl.dut.sample) begin
+    if (corrected < CORRECTIONS && ctrl.dut.sample && releases >= (REPEAT ? 2 : 1)) begin
       if (skip_next) begin
         skip_next = 1'b0;
       end else begin

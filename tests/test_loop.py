@@ -59,3 +59,40 @@ def test_first_tracking_sample_after_corrections():
         loop.first_tracking_sample({"sync_release": None, "reads": np.arange(5.0)})
     with pytest.raises(loop_measure.LoopError):
         loop.first_tracking_sample({"sync_release": 3.5, "reads": np.arange(5.0)})
+
+
+def test_candidate_bands_around_the_predicted_one():
+    bands = [0, 8, 16, 24]
+    frequencies = [2.0e9, 2.4e9, 2.8e9, 3.2e9]
+    assert loop.candidate_bands(bands, frequencies, 2.6e9) == [11, 12, 13]
+    assert loop.candidate_bands(bands, frequencies, 2.0e9) == [0, 1]
+
+
+def test_candidate_bands_rejects_bad_tables():
+    with pytest.raises(loop_measure.LoopError):
+        loop.candidate_bands([0, 8], [2.4e9, 2.0e9], 2.2e9)
+    with pytest.raises(loop_measure.LoopError):
+        loop.candidate_bands([0, 8], [2.0e9, 2.4e9], 3.0e9)
+    with pytest.raises(loop_measure.LoopError):
+        loop.candidate_bands([0, 8], [2.0e9, np.nan], 2.2e9)
+
+
+def made_up_preparation(modulus=12):
+    return {"parameters": {"N": modulus, "RANGE": 3, "BAND": 20, "FINE": 109, "K": 483},
+            "step_ps": 7.16, "exact": 108.9, "slope": 0.8e6}
+
+
+def test_model_parameters_put_the_lock_code_at_n_fref():
+    parameters = loop.model_parameters(made_up_preparation(), {"vdd": 0.7, "temp": 25.0})
+    low, high = parameters.fine0_hz[3, 20], parameters.fine255_hz[3, 20]
+    assert low + (high - low) * 108.9 / 255 == pytest.approx(3.0e9)
+    assert parameters.fine255_hz[3, 21] > parameters.fine255_hz[3, 20]
+
+
+def test_model_response_starts_at_the_step_and_settles():
+    for start in (7, -8):
+        errors = loop.model_response(made_up_preparation(), {"vdd": 0.7, "temp": 25.0}, start, 60)
+        print(f"model step from {start}: " + " ".join(str(int(value)) for value in errors[:12]))
+        assert errors[0] == start
+        assert abs(errors[-1]) <= 2
+        assert np.all(np.sign(errors[:8]) == np.sign(start))

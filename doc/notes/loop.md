@@ -3,8 +3,13 @@
 The loop benches (`benches/loop.py`) close the loop in ngspice around the control logic, which runs in
 Icarus through d_cosim. Each analog block is either its transistor cell or a behavioural model inside the
 logic simulator, so the loop can be closed on behavioural blocks and then on transistors one block at a
-time. The `settle` bench runs the whole loop on transistors at the typical corner and feeds the lock_tt and
-lock_tt_flag rows.
+time. Three benches use the same deck.
+
+| Bench | Corners | What it runs | Rows |
+|---|---|---|---|
+| settle | tt | the whole loop on transistors at N = 12, from a phase step until the lock flag rises | lock_tt, lock_tt_flag, agreement_tt |
+| loop | tt, slow, fast | the settling run on behavioural blocks at N = 12, then ten reference cycles on transistors alone at N = 23 | lock_settle, lock_settle_flag, lock_count, lock_sign, ref_spur, power, agreement_cycles |
+| quick, swaps | tt | the behavioural run alone, and each block alone on transistors | none |
 
 ## Co-simulation
 
@@ -14,49 +19,117 @@ lock_tt_flag rows.
 
 | Part | Model |
 |---|---|
-| DCO | frequency linear in the fine code between the measured fine 0 and 255 of each band, and for the lock band a line through two codes measured with the DCO's loop loads. Edges fall on the nearest picosecond of the exact phase |
+| DCO | frequency linear in the fine code between the measured fine 0 and 255 of each measured band, and for the lock band a line through the loaded lock code with the band's local gain. Edges fall on the nearest picosecond of the exact phase |
 | divider | counts N DCO edges, releases two DCO edges after `sync` falls, with a latency that centres its one-period release window on the lock point |
 | TDC | the ref-to-div delay divided by the measured step of the transistor TDC at the corner, 40 steps with saturation and the sign |
+
+The logic drives the analog top as its own flip-flops would. Range, band, fine, P, S and sync leave the
+logic inverted, and each reaches its port through one INVx1_ASAP7_75t_R with a wire load of cwire on the
+port. These inverters, the two reference buffers and the buffers of behavioural clocks take their supply
+from `vlogic`, an ideal 0.7 V source that stands for the logic's supply. The analog blocks take `vdd`
+from the tile's rail through the IP's supply straps.
+
+| Supply part | Value | Reason |
+|---|---|---|
+| rsupply | 0.2 Ohm | resistance of the supply straps from the tile's grid down to the IP |
+| cdecouple | 100 pF | decoupling placed with the IP, which holds `vdd` through the reference-rate current of the divider and the TDC |
+
+The supply power of the analog blocks is taken at the source (`vsupply`), so it contains the straps' loss
+and no power of the logic. Note that the DCO follows its supply (about 10 GHz/V), so the straps' drop of
+under 1 mV moves it by several fine codes. The lock-code run therefore uses the same supply, and only the
+TDC's mean current is missing from it.
 
 The reference is made in the co-simulation top and reaches the analog side through a 200 Ohm source
 resistance and two kit inverters, like any clock of a bench. This lets the bench set the phase error that a
 run starts from: from the first two samples after the release of `sync`, the next rising edge is moved so
-that the error reads START_ERROR (10 steps), and the sample between is skipped because it still shows the old
-phase. The register writes run on a 1 GHz reference, which saves 24 ns of simulated time while the loop is
-still open.
+that the error reads START_ERROR, and the sample between is skipped because it still shows the old phase.
+While the register writes run and while `sync` is held, the reference runs at 2 GHz, which saves 18 ns of
+simulated time while the loop is still open. Each period is chosen 150 ps after its rising edge, once the
+logic has taken that edge, so the edge that releases `sync` starts the first 4 ns period.
 
 Every bridge into the logic has equal high and low thresholds (vdd/2), so the logic never sees an unknown
-level (see the design failures below). Outputs leave the logic through dac_bridge with 15 ps edges. The TDC
-word is loaded by 0.6 fF on each bit, the pin capacitance of a flip-flop's data input.
+level (see the design failures below). The TDC word is loaded by 0.6 fF on each bit, the pin capacitance
+of a flip-flop's data input.
+
+## Preparation
+
+Both closed-loop benches first find their codes on the transistor blocks at the corner.
+
+| Step | What runs |
+|---|---|
+| range | the transistor DCO at each range's check code (band 60, fine 128); the start-up rule picks the range |
+| coarse bands | every eighth band and band 63 at fine 128 |
+| candidate bands | the band that the coarse table puts at N x fref and its two neighbours, at fine 0 and 255 |
+| local gain | three codes 16 apart around the predicted code of the chosen band |
+| lock code | one run of the DCO with the output buffer into 30 fF, the divider at N and the loop's supply, 12 ns with a 7 ns window; the fine code for N x fref follows from the local gain |
+| TDC step | one nominal TDC run at a 90 ps lag |
+
+At tt the preparation for N = 12 took 2.1 CPU-minutes, and for N = 12 and 23 together 2.7 (the full
+band table and two loaded runs of the first version took about 6).
 
 ## Settling run
 
-The `settle` bench runs at tt, N = 12, in these steps.
+The `settle` bench runs at tt, N = 12. The behavioural run closes the loop from the preset codes for 72
+reference periods; the transistor run then starts from its final codes. The transistor run starts with
+`uic` from the DCO's initial conditions and every other node at 0 V, because the operating point of the
+whole loop does not solve. Its phase step is START_ERROR = 7 steps, which lands at 7 to 9 steps. The run
+ends when the lock flag rises (an ngspice `stop when` on the lock output), with a cap of 72 reference
+periods. `hold_steps` is the largest abs(e) over the last 16 samples, and `locked` the lock flag at the
+end. Since the flag needs 32 samples within 2 steps, the run is the shortest that shows both.
 
-| Step | What runs | Result at tt (final design, see the table below) |
+Solver settings: trapezoidal integration, reltol 2e-3, a 4 ps print step and steps up to 8 ps. After a
+time-step failure a run is repeated with steps up to 4 ps and then 3 ps.
+
+### CPU time
+
+Short probes of the first 12 ns of the full transistor deck (with the port drivers and the supply) gave
+the cost of each solver setting, in CPU-seconds a simulated ns.
+
+| Setting | CPU-s per ns | DCO frequency against the first row |
 |---|---|---|
-| range and band | the transistor DCO: the four range check codes, every band at fine 0 and 255 | range 2, band 22 |
-| lock code | the transistor DCO with the output buffer into 30 fF and the divider at N = 12, two codes 8 apart, 8 ns windows | fine code 143.24 |
-| TDC step | one nominal TDC run at a 90 ps lag | 6.41 ps, G = 0.196, k = 1.430 |
-| behavioural run | DCO, divider and TDC behavioural, fitted above; the control logic from the preset | locks, hold 1 step |
-| transistor run | every analog block on transistors from the behavioural run's codes | see below |
+| trap, steps up to 4 ps, default tolerances | 15.9 | reference |
+| gear, steps up to 4 ps | 18.2 | -3.3e-4 |
+| trap, reltol 2e-3 | 14.2 | +0.7e-5 |
+| trap, steps up to 8 ps | 12.7 | -7e-5 |
+| trap, steps up to 8 ps, reltol 2e-3 | 9.9 | -1.3e-4 |
+| the same with reltol 3e-3 | 9.6 | -3.4e-4 |
+| the same as row 5 with trtol 14, itl4 40 or chgtol 3e-14 | 9.5 to 10.6 | no gain past the spread of the probes |
+| trap, steps up to 16 ps | stopped | 'timestep too small' at 0.21 ns |
 
-The transistor run starts with `uic` from the DCO's initial conditions and every other node at 0 V, because
-the operating point of the whole loop does not solve. It lasts 72 reference periods (288 ns) and is judged
-from the first sample after the phase corrections: `hold_steps` is the largest abs(e) over the last 16
-samples and `locked` the lock flag at the end.
+RESULTS_CPU
 
-## Results
+## Loop bench
 
-| Run | Start (steps) | Settled within 2 steps at sample | Lock flag | Hold (steps) | CPU (min) |
-|---|---|---|---|---|---|
-| settle, transistor run, first-cut DCO with the shunt DAC | 9 | 19 | 1 | 1 | 46.3 |
-| settle, transistor run, segmented fine DAC (commit 1775f07 cells, as on main) | 11 | 18 | 1 | 1 | 73.4 |
+The `loop` bench runs at every corner. It prepares N = 12 and 23 together, then runs the settling run on
+behavioural blocks at N = 12 (as the `quick` bench does) and ten reference cycles at N = 23 with every
+analog block on transistors, started in lock from the loaded lock code with a phase step of
+START_ERROR = 6 steps. The ten cycles start at the reference edge of the first sample after the step.
 
-The CPU figure covers the whole bench (DCO table, lock code, TDC step, both runs); the run took 75 minutes
-of wall time. In the segmented-DAC run the behavioural run settled at sample 21 and locked with a hold of
-1 step, and the logic ran ahead of the analog time 282 times, each by less than the 20 ps allowed. The
-segmented DAC's decoder and 19 fine cells made the transistor run about 60% longer.
+| Figure | Meaning |
+|---|---|
+| bh_hold_steps, bh_locked | the behavioural settling run, as in the settle bench |
+| cyc_count_err | the largest distance from N of the DCO edge count in a period of the transistor divider's output |
+| cyc_sign | 1 when every fine-code correction has the sign of the error before it (a late divider raises the code) |
+| cyc_spur_dbc | the 250 MHz component of the tile clock's phase modulation, from its edge times, as 20 log10(beta/2) |
+| cyc_power_mw | mean power from `vsupply` over the ten cycles |
+| cyc_agree_pct | largest difference between the model's and the transistors' TDC errors over the ten cycles, in percent of the first |
+
+The correction is the fine code that the logic applies after a sample, less the preset code. A sample
+with no error, or after which the code sits at the preset code, is not judged, because within about
+three steps of the lock point the proportional term is below one code and the dither decides the code.
+
+RESULTS_LOOP
+
+## Agreement with the model
+
+The model's run is built from `model/plant.py` and the port of the control logic (`model/ctrl_port.py`),
+stepped once a reference cycle as `model/pll.py` steps them. Its plant takes the lock band's line through
+the loaded lock code with the local gain, the nominal fine DAC and 40 TDC stages of the measured mean step.
+It starts from the same preset codes and k, and its divider phase is moved after the second sample that
+follows the release, so that its first tracking sample equals the transistor run's. `agree_pct` is the
+largest difference of the two error sequences over the settling window, in percent of the first error.
+Note that one TDC step is 11 to 17% of a start of 6 to 9 steps, so the quantisation alone takes most of
+the specification's 20%.
 
 ## Closing the loop a block at a time
 
@@ -70,11 +143,9 @@ each block alone on transistors, from the codes of the `settle` bench's first st
 | divider on transistors | 10 | 18 | 1 | 1 | 8.6 |
 | TDC on transistors | 11 | 20 | 1 | 1 | 17.4 |
 
-These runs are from commit 9aa0413 (the segmented fine DAC), 46 CPU-minutes in all. The divider run
-stopped once on the time step at 4 ps and was repeated at 3 ps. In the DCO run the logic ran ahead of the
-analog time 22 times, by less than the 20 ps allowed. An earlier version of the table, on the first-cut DCO
-with the shunt DAC, had the DCO run lock with a hold of 0 steps in 3.7 CPU-minutes; the 19 fine cells and the
-decoder of the segmented DAC made that run more than three times as long.
+These runs are from commit 9aa0413 (the segmented fine DAC), 46 CPU-minutes in all, before the port
+drivers and the supply straps. The divider run stopped once on the time step at 4 ps and was repeated at
+3 ps. In the DCO run the logic ran ahead of the analog time 22 times, by less than the 20 ps allowed.
 
 ## Design failures
 
@@ -83,11 +154,14 @@ decoder of the segmented DAC made that run more than three times as long.
 | In the first co-simulation the error wandered between -3 and -7 steps for 100 cycles and lock never set | the fine code was the rounded filter output, so the proportional path had to build up 0.5 / (Kp x k) steps before the code moved | the logic dithers the fine code by first-order error feedback (control-logic notes) |
 | Some reference edges clocked the logic twice | adc_bridge with 0.3 and 0.4 V thresholds passes through the unknown state, and Icarus takes 0 to x and x to 1 as two rising edges | one threshold, vdd/2, on every bridge into the logic |
 | The behavioural loop's first sample read -53 steps and the run never locked | the behavioural divider released one DCO period early, so its release window sat off the lock point, and the second phase correction read the sample that still showed the old phase | centre the behavioural divider's window on the lock point; skip the sample after a correction |
-| The first transistor run settled to -5 steps and stayed beyond 2 steps for 40 cycles, so lock never set | the preset fine code came from 1.5-period windows of the DCO bench and was 1.5 codes off, which the integrator (Ki = Kp / 64) removes only over about a hundred cycles | find the lock code with the DCO's real loads and 8 ns windows |
+| The first transistor run settled to -5 steps and stayed beyond 2 steps for 40 cycles, so lock never set | the preset fine code came from 1.5-period windows of the DCO bench and was 1.5 codes off, which the integrator (Ki = Kp / 64) removes only over about a hundred cycles | find the lock code with the DCO's real loads and long windows |
 | The `quick` bench stopped on an unknown subcircuit `prescaler45` | the lock-code search was changed to load the DCO with the divider, but the bench's cell list still lacked the divider cells | list prescaler45, swallow and pcounter among the quick bench's cells |
 | The operating point of the whole loop failed | it does not solve with the ring, the dynamic divider and the TDC together | start with `uic` and the DCO's initial conditions |
-| ngspice gave up with 'timestep too small' at steps above 4 ps | the kit's models, as noted for this kit | largest step 4 ps, and the run repeated at 3 and 2 ps after such a stop |
+| ngspice gave up with 'timestep too small' at steps above 4 ps, and at 16 ps after the supply straps came in | the kit's models in the first nanosecond from `uic` | steps up to 8 ps with the supply's node started at vdd, and the run repeated at 4 and 3 ps after such a stop |
 | A behavioural run with the transistor TDC took over 16 CPU-minutes | the TDC is evaluated at every time point | the behavioural run of the settle bench uses the behavioural TDC; the swaps bench runs the transistor TDC alone |
+| A behavioural run drifted to -18 steps and never locked | iverilog took `loop_fit.svh` from its working folder, which held a tuning fit of another corner, before the run folder given by -I | compile in the run folder |
+| With the 2 GHz setup reference the judged run started at the second sample of the old phase (-21 steps) | the read of the capture just before the release falls after it, so the samples were counted one early | count captures, not reads, after the release |
+| The settling run took 44.6 and 65.0 CPU-minutes in two CI runs, too long for the CI time | a fixed run of 72 periods at 4 ps steps, a full band table and two loaded lock-code runs | the changes of this section: solver settings, a 2 GHz setup reference, a run that ends at lock, a smaller step and a shorter preparation |
 
 The Icarus shim of d_cosim prints 'time reversal' when ngspice steps back after the logic has advanced. The
 logic then runs a few picoseconds ahead of the analog time, which none of its registers can see. The bench
