@@ -36,7 +36,7 @@ READ_DELAY_S = 0.5e-9
 CYCLE_MODULUS = 23
 CYCLE_COUNT = 10
 CYCLE_START_ERROR = 6
-CYCLE_STOP_S = 64e-9
+CYCLE_STOP_S = 67e-9
 CYCLE_PROBES = ("v(ref)", "v(xtop.clk)", "v(clkdiv)", "v(out)", "i(vsupply)")
 MODEL_CYCLES = 400
 

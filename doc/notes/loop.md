@@ -43,9 +43,17 @@ The reference is made in the co-simulation top and reaches the analog side throu
 resistance and two kit inverters, like any clock of a bench. This lets the bench set the phase error that a
 run starts from: from the first two samples after the release of `sync`, the next rising edge is moved so
 that the error reads START_ERROR, and the sample between is skipped because it still shows the old phase.
-While the register writes run and while `sync` is held, the reference runs at 2 GHz, which saves 18 ns of
-simulated time while the loop is still open. Each period is chosen 150 ps after its rising edge, once the
-logic has taken that edge, so the edge that releases `sync` starts the first 4 ns period.
+While the register writes run and while `sync` is held, the reference runs at 2 GHz, which brings the
+first sample from 34 to 11 ns. Each period is chosen 150 ps after its rising edge, once the logic has
+taken that edge, so the edge that releases `sync` starts the first 4 ns period.
+
+At N other than 12 the bench starts preset tracking twice (REPEAT). From reset the logic holds `sync`
+high, and the divider's prescaler stops after the first prescaler edge has loaded the counters with the
+reset value of P and S (N = 12). The N written afterwards reaches the counters only at a prescaler edge,
+so the first period after the release still counts 12, and at N = 23 the first sample saturated with the
+divider 1.77 ns early. The saturated samples then drove the fine code from 126 to 11 through the raised
+gains. The second start re-aligns with the prescaler running, so the counters load N = 23, and it loads
+the preset fine code again.
 
 Every bridge into the logic has equal high and low thresholds (vdd/2), so the logic never sees an unknown
 level (see the design failures below). The TDC word is loaded by 0.6 fF on each bit, the pin capacitance
