@@ -104,7 +104,23 @@ the cost of each solver setting, in CPU-seconds a simulated ns.
 | the same as row 5 with trtol 14, itl4 40 or chgtol 3e-14 | 9.5 to 10.6 | no gain past the spread of the probes |
 | trap, steps up to 16 ps | stopped | 'timestep too small' at 0.21 ns |
 
-RESULTS_CPU
+The first full settling run of this version stopped at 98.18 ns with steps up to 8 ps after 17
+CPU-minutes (see the design failures), so the bench went on at 7 ps from the start. SETTLE_RESULT
+
+| Run | Simulated | CPU (min) |
+|---|---|---|
+| CI, commit d9a0435, 72 periods at 4 ps, full band table | 288 ns | 44.6 and 65.0 (whole bench) |
+| this version, preparation for N = 12 | | 2.1 |
+| this version, behavioural run | 288 ns | 0.5 |
+| this version, transistor run with steps up to 8 ps | stopped at 98 ns | 17 |
+| this version, transistor run with steps up to 7 ps | SETTLE_SIM | SETTLE_TR |
+| this version, whole bench | | SETTLE_TOTAL |
+
+The bench is not yet under the 40 CPU-minutes that CI can afford. With steps up to 8 ps holding, the
+transistor run would cost about 215 ns at 10 to 12 CPU-s a ns, 36 to 43 minutes. Further levers, not
+tried: the hand-written TDC with fewer devices, reading the logic's monitor outputs from the event
+nodes instead of through dac_bridge (each output edge forces analog breakpoints), and a fix for the
+step back that stops the 8 ps run.
 
 ## Loop bench
 
@@ -126,7 +142,30 @@ The correction is the fine code that the logic applies after a sample, less the 
 with no error, or after which the code sits at the preset code, is not judged, because within about
 three steps of the lock point the proportional term is below one code and the dither decides the code.
 
-RESULTS_LOOP
+### Results
+
+Runs of the loop bench through `signoff sim` on this branch (schematic, commit cfb2463 with main merged),
+one corner a run. The preparation and the behavioural run took about 3 CPU-minutes of each.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| bh_hold_steps (steps) | 1 | 1 | FAST_BH_HOLD |
+| bh_locked | 1 | 1 | FAST_BH_LOCK |
+| cyc_start_steps | 7 | 5 | FAST_START |
+| cyc_count_err | 0 | 0 | FAST_COUNT |
+| cyc_sign | 1 | 1 | FAST_SIGN |
+| cyc_spur_dbc (dBc) | -51.0 | -50.4 | FAST_SPUR |
+| cyc_power_mw (mW) | 2.65 | 1.98 | FAST_POWER |
+| cyc_agree_pct (%) | 71.4 | 40.0 | FAST_AGREE |
+| CPU of the ten-cycle run (min) | 19.9 | 15.5 | FAST_CYC_CPU |
+| cpu_min, whole bench | 23.1 | 18.5 | FAST_CPU |
+
+At tt the transistor errors ran 7 6 5 4 3 1 1 1 0 -1 and the model's 7 7 7 6 6 5 5 5 4 4. The
+transistor loop corrects about three times faster than the model expects from the local gain that the
+preparation measures over codes 16 apart, so the model misses the agreement row by far at N = 23. The
+codes after the step (125 to 130) cross the fine DAC's carry at 128, and the model's DAC is nominal and
+linear; whether the carry's step explains the gap was not checked. The first tracking run at tt, before the ten cycles were read to 67 ns, showed the
+same figures over nine cycles.
 
 ## Agreement with the model
 
@@ -165,7 +204,9 @@ drivers and the supply straps. The divider run stopped once on the time step at 
 | The first transistor run settled to -5 steps and stayed beyond 2 steps for 40 cycles, so lock never set | the preset fine code came from 1.5-period windows of the DCO bench and was 1.5 codes off, which the integrator (Ki = Kp / 64) removes only over about a hundred cycles | find the lock code with the DCO's real loads and long windows |
 | The `quick` bench stopped on an unknown subcircuit `prescaler45` | the lock-code search was changed to load the DCO with the divider, but the bench's cell list still lacked the divider cells | list prescaler45, swallow and pcounter among the quick bench's cells |
 | The operating point of the whole loop failed | it does not solve with the ring, the dynamic divider and the TDC together | start with `uic` and the DCO's initial conditions |
-| ngspice gave up with 'timestep too small' at steps above 4 ps, and at 16 ps after the supply straps came in | the kit's models in the first nanosecond from `uic` | steps up to 8 ps with the supply's node started at vdd, and the run repeated at 4 and 3 ps after such a stop |
+| ngspice gave up with 'timestep too small' at steps above 4 ps, and at 16 ps after the supply straps came in | the kit's models in the first nanosecond from `uic` | steps up to 8 ps with the supply's node started at vdd, and the run repeated at smaller steps after such a stop |
+| The transistor settling run stopped at 98.18 ns on 'timestep too small' with steps up to 8 ps, in two runs of the same deck at the same time point | ngspice stepped back after the logic had advanced ('XSPICE time is behind vtime', logic at 98.144 ns), and the next step could not be placed; the same deck fails at the same point every time | the retry goes to 7 ps first, which changes the time points, before 4 ps |
+| From reset, preset tracking at N = 23 started with a saturated sample and the fine code fell from 126 to 11 | the divider's counters keep the reset P and S (N = 12) until a prescaler edge under a held `sync`, and the prescaler had stopped before N was written | start preset tracking twice (REPEAT); see the co-simulation section |
 | A behavioural run with the transistor TDC took over 16 CPU-minutes | the TDC is evaluated at every time point | the behavioural run of the settle bench uses the behavioural TDC; the swaps bench runs the transistor TDC alone |
 | A behavioural run drifted to -18 steps and never locked | iverilog took `loop_fit.svh` from its working folder, which held a tuning fit of another corner, before the run folder given by -I | compile in the run folder |
 | With the 2 GHz setup reference the judged run started at the second sample of the old phase (-21 steps) | the read of the capture just before the release falls after it, so the samples were counted one early | count captures, not reads, after the release |
