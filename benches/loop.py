@@ -331,8 +331,7 @@ def candidate_bands(bands, frequencies, target, spread=1):
         raise loop_measure.LoopError("coarse band table is short or garbled")
     if np.any(np.diff(frequencies) <= 0):
         raise loop_measure.LoopError("the coarse band table does not rise with the band")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise loop_measure.LoopError(f"{target / 1e9:.3f} GHz lies outside the coarse band table")
+    # Take the end bands for a target beyond fine 128 of either end; pick_band checks their fine range
     middle = int(round(np.interp(target, frequencies, bands)))
     return [band for band in range(middle - spread, middle + spread + 1) if 0 <= band <= 63]
 

@@ -71,8 +71,8 @@ def test_candidate_bands_around_the_predicted_one():
 def test_candidate_bands_rejects_bad_tables():
     with pytest.raises(loop_measure.LoopError):
         loop.candidate_bands([0, 8], [2.4e9, 2.0e9], 2.2e9)
-    with pytest.raises(loop_measure.LoopError):
-        loop.candidate_bands([0, 8], [2.0e9, 2.4e9], 3.0e9)
+    assert loop.candidate_bands([0, 8], [2.0e9, 2.4e9], 3.0e9) == [7, 8, 9]
+    assert loop.candidate_bands([0, 8], [3.1e9, 3.4e9], 3.0e9) == [0, 1]
     with pytest.raises(loop_measure.LoopError):
         loop.candidate_bands([0, 8], [2.0e9, np.nan], 2.2e9)
 

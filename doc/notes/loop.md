@@ -105,7 +105,7 @@ the cost of each solver setting, in CPU-seconds a simulated ns.
 | trap, steps up to 16 ps | stopped | 'timestep too small' at 0.21 ns |
 
 The first full settling run of this version stopped at 98.18 ns with steps up to 8 ps after 17
-CPU-minutes (see the design failures), so the bench went on at 7 ps from the start. SETTLE_RESULT
+CPU-minutes (see the design failures), so the bench went on at 7 ps from the start. That run had not ended when the bench's time-out of 75 minutes stopped it, so this version has no settling figures yet; the time-out is back at 100 minutes.
 
 | Run | Simulated | CPU (min) |
 |---|---|---|
@@ -113,10 +113,13 @@ CPU-minutes (see the design failures), so the bench went on at 7 ps from the sta
 | this version, preparation for N = 12 | | 2.1 |
 | this version, behavioural run | 288 ns | 0.5 |
 | this version, transistor run with steps up to 8 ps | stopped at 98 ns | 17 |
-| this version, transistor run with steps up to 7 ps | SETTLE_SIM | SETTLE_TR |
-| this version, whole bench | | SETTLE_TOTAL |
+| this version, transistor run with steps up to 7 ps | not known, stopped by the time-out | over 51 |
+| this version, whole bench | | over 71, stopped |
 
-The bench is not yet under the 40 CPU-minutes that CI can afford. With steps up to 8 ps holding, the
+The bench is not under the 40 CPU-minutes that CI can afford, and the new deck (port drivers, supply
+straps, REPEAT only at other N) has not yet completed a transistor settling run. Note that the 7 ps run
+used more than the 215 ns at 12 CPU-s a ns that a run ending at lock needs, so it may have gone on to
+the 72-period cap without the lock flag; this was not seen. With steps up to 8 ps holding, the
 transistor run would cost about 215 ns at 10 to 12 CPU-s a ns, 36 to 43 minutes. Further levers, not
 tried: the hand-written TDC with fewer devices, reading the logic's monitor outputs from the event
 nodes instead of through dac_bridge (each output edge forces analog breakpoints), and a fix for the
@@ -149,16 +152,20 @@ one corner a run. The preparation and the behavioural run took about 3 CPU-minut
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| bh_hold_steps (steps) | 1 | 1 | FAST_BH_HOLD |
-| bh_locked | 1 | 1 | FAST_BH_LOCK |
-| cyc_start_steps | 7 | 5 | FAST_START |
-| cyc_count_err | 0 | 0 | FAST_COUNT |
-| cyc_sign | 1 | 1 | FAST_SIGN |
-| cyc_spur_dbc (dBc) | -51.0 | -50.4 | FAST_SPUR |
-| cyc_power_mw (mW) | 2.65 | 1.98 | FAST_POWER |
-| cyc_agree_pct (%) | 71.4 | 40.0 | FAST_AGREE |
-| CPU of the ten-cycle run (min) | 19.9 | 15.5 | FAST_CYC_CPU |
-| cpu_min, whole bench | 23.1 | 18.5 | FAST_CPU |
+| bh_hold_steps (steps) | 1 | 1 | not run |
+| bh_locked | 1 | 1 | not run |
+| cyc_start_steps | 7 | 5 | not run |
+| cyc_count_err | 0 | 0 | not run |
+| cyc_sign | 1 | 1 | not run |
+| cyc_spur_dbc (dBc) | -51.0 | -50.4 | not run |
+| cyc_power_mw (mW) | 2.65 | 1.98 | not run |
+| cyc_agree_pct (%) | 71.4 | 40.0 | not run |
+| CPU of the ten-cycle run (min) | 19.9 | 15.5 | not run |
+| cpu_min, whole bench | 23.1 | 18.5 | stopped in preparation |
+
+The run at fast stopped in the preparation: at the chosen range even band 0 at fine 128 runs above
+3.0 GHz, and the first version of the coarse band search gave up there. It now takes the end bands and
+lets their fine range decide; the fast corner has not been run again.
 
 At tt the transistor errors ran 7 6 5 4 3 1 1 1 0 -1 and the model's 7 7 7 6 6 5 5 5 4 4. The
 transistor loop corrects about three times faster than the model expects from the local gain that the
