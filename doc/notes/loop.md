@@ -44,7 +44,7 @@ resistance and two kit inverters, like any clock of a bench. This lets the bench
 run starts from: from the first two samples after the release of `sync`, the next rising edge is moved so
 that the error reads START_ERROR, and the sample between is skipped because it still shows the old phase.
 While the register writes run and while `sync` is held, the reference runs at 2 GHz, which brings the
-first sample from 34 to 11 ns. Each period is chosen 150 ps after its rising edge, once the logic has
+first sample's read from 34 to 13.6 ns. Each period is chosen 150 ps after its rising edge, once the logic has
 taken that edge, so the edge that releases `sync` starts the first 4 ns period.
 
 At N other than 12 the bench starts preset tracking twice (REPEAT). From reset the logic holds `sync`
@@ -72,21 +72,21 @@ Both closed-loop benches first find their codes on the transistor blocks at the 
 | lock code | one run of the DCO with the output buffer into 30 fF, the divider at N and the loop's supply, 12 ns with a 7 ns window; the fine code for N x fref follows from the local gain |
 | TDC step | one nominal TDC run at a 90 ps lag |
 
-At tt the preparation for N = 12 took 2.1 CPU-minutes, and for N = 12 and 23 together 2.7 (the full
-band table and two loaded runs of the first version took about 6).
+At tt the preparation for N = 12 and 23 together took 2.7 CPU-minutes in one run (the full band table
+and two loaded runs of the first version took about 6 for N = 12 alone).
 
 ## Settling run
 
 The `settle` bench runs at tt, N = 12. The behavioural run closes the loop from the preset codes for 72
 reference periods; the transistor run then starts from its final codes. The transistor run starts with
 `uic` from the DCO's initial conditions and every other node at 0 V, because the operating point of the
-whole loop does not solve. Its phase step is START_ERROR = 7 steps, which lands at 7 to 9 steps. The run
+whole loop does not solve. Its phase step is START_ERROR = 7 steps, which landed at 7 steps in the behavioural runs. The run
 ends when the lock flag rises (an ngspice `stop when` on the lock output), with a cap of 72 reference
 periods. `hold_steps` is the largest abs(e) over the last 16 samples, and `locked` the lock flag at the
 end. Since the flag needs 32 samples within 2 steps, the run is the shortest that shows both.
 
 Solver settings: trapezoidal integration, reltol 2e-3, a 4 ps print step and steps up to 8 ps. After a
-time-step failure a run is repeated with steps up to 4 ps and then 3 ps.
+time-step failure a run is repeated with steps up to 7 ps, then 4 ps and 3 ps.
 
 ### CPU time
 
@@ -104,13 +104,16 @@ the cost of each solver setting, in CPU-seconds a simulated ns.
 | the same as row 5 with trtol 14, itl4 40 or chgtol 3e-14 | 9.5 to 10.6 | no gain past the spread of the probes |
 | trap, steps up to 16 ps | stopped | 'timestep too small' at 0.21 ns |
 
-The first full settling run of this version stopped at 98.18 ns with steps up to 8 ps after 17
-CPU-minutes (see the design failures), so the bench went on at 7 ps from the start. That run had not ended when the bench's time-out of 75 minutes stopped it, so this version has no settling figures yet; the time-out is back at 100 minutes.
+Both full settling runs of this version stopped at 98.18 ns with steps up to 8 ps, after 17 to 20
+CPU-minutes (see the design failures). The first was ended there, to start the second with the model
+comparison in it. The second went on at 7 ps from the start and had not ended when the bench's time-out
+of 75 minutes stopped it, so this version has no settling figures yet. The time-out is back at 100
+minutes.
 
 | Run | Simulated | CPU (min) |
 |---|---|---|
 | CI, commit d9a0435, 72 periods at 4 ps, full band table | 288 ns | 44.6 and 65.0 (whole bench) |
-| this version, preparation for N = 12 | | 2.1 |
+| this version, preparation for N = 12 and 23, one run | | 2.7 |
 | this version, behavioural run | 288 ns | 0.5 |
 | this version, transistor run with steps up to 8 ps | stopped at 98 ns | 17 |
 | this version, transistor run with steps up to 7 ps | not known, stopped by the time-out | over 51 |
