@@ -22,7 +22,7 @@ LOGIC_LEVEL = 0.5
 BUS_LEVEL = 0.35
 HOLD_WINDOW = 16
 G_NOMINAL = 0.28
-START_ERROR = 7
+START_ERROR = 9
 SETUP_CYCLES = 8
 # Reset and a 2 GHz reference for the register writes and the hold of sync. The bias starts within
 # 3 ns at every corner, before the writes end.

@@ -80,7 +80,9 @@ and two loaded runs of the first version took about 6 for N = 12 alone).
 The `settle` bench runs at tt, N = 12. The behavioural run closes the loop from the preset codes for 72
 reference periods; the transistor run then starts from its final codes. The transistor run starts with
 `uic` from the DCO's initial conditions and every other node at 0 V, because the operating point of the
-whole loop does not solve. Its phase step is START_ERROR = 7 steps, which landed at 7 steps in the behavioural runs. The run
+whole loop does not solve. Its phase step is START_ERROR = 9 steps. With 7, the behavioural runs started at 7 steps but the
+transistor run at 5, below the 6 steps that a settling run should show, because one correction with the
+nominal TDC's mean step lands short on the transistor TDC. The run
 ends when the lock flag rises (an ngspice `stop when` on the lock output), with a cap of 72 reference
 periods. `hold_steps` is the largest abs(e) over the last 16 samples, and `locked` the lock flag at the
 end. Since the flag needs 32 samples within 2 steps, the run is the shortest that shows both.
@@ -107,7 +109,9 @@ the cost of each solver setting, in CPU-seconds a simulated ns.
 Both full settling runs of this version stopped at 98.18 ns with steps up to 8 ps, after 17 to 20
 CPU-minutes (see the design failures). The first was ended there, to start the second with the model
 comparison in it. The second went on at 7 ps from the start and had not ended when the bench's time-out
-of 75 minutes stopped it, so this version has no settling figures yet. The time-out is back at 100
+of 75 minutes stopped it, so this version has no settling figures yet. Up to 98 ns the stopped run had
+settled: it started at 5 steps, was within 2 steps from the tenth sample and read -1 at the end
+(errors 5 5 5 5 4 4 3 3 3 2 1 1 1 1 1 1 0 -1 -1 -1). The time-out is back at 100
 minutes.
 
 | Run | Simulated | CPU (min) |
