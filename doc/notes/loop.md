@@ -159,8 +159,8 @@ one corner a run. The preparation and the behavioural run took about 3 CPU-minut
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| bh_hold_steps (steps) | 1 | 1 | not run |
-| bh_locked | 1 | 1 | not run |
+| bh_hold_steps (steps) | 1 | 1 | 2 |
+| bh_locked | 1 | 1 | 1 |
 | cyc_start_steps | 7 | 5 | not run |
 | cyc_count_err | 0 | 0 | not run |
 | cyc_sign | 1 | 1 | not run |
@@ -168,11 +168,15 @@ one corner a run. The preparation and the behavioural run took about 3 CPU-minut
 | cyc_power_mw (mW) | 2.65 | 1.98 | not run |
 | cyc_agree_pct (%) | 71.4 | 40.0 | not run |
 | CPU of the ten-cycle run (min) | 19.9 | 15.5 | not run |
-| cpu_min, whole bench | 23.1 | 18.5 | stopped in preparation |
+| cpu_min, whole bench | 23.1 | 18.5 | not finished |
 
-The run at fast stopped in the preparation: at the chosen range even band 0 at fine 128 runs above
-3.0 GHz, and the first version of the coarse band search gave up there. It now takes the end bands and
-lets their fine range decide; the fast corner has not been run again.
+The first run at fast stopped in the preparation: at the chosen range even band 0 at fine 128 runs
+above 3.0 GHz, and the first version of the coarse band search gave up there. It now takes the end
+bands and lets their fine range decide. In the second run at fast (commit 7ea8809, range 2, band 0
+at fine 72 for N = 12, band 53 at fine 141 for N = 23, TDC step 5.55 ps) the behavioural run locked
+from 8 steps with a hold of 2 steps, and the ten-cycle run stopped on 'timestep too small' at 8 ps and
+at 7 ps, the second time at 6.1 ns during the 2 GHz setup reference. Its run at 4 ps was stopped
+unfinished, so the fast column of the transistor figures is empty.
 
 At tt the transistor errors ran 7 6 5 4 3 1 1 1 0 -1 and the model's 7 7 7 6 6 5 5 5 4 4. The
 transistor loop corrects about three times faster than the model expects from the local gain that the
