@@ -10,7 +10,8 @@
 //   din[4]      tdc_sign from the transistor TDC
 //   din[44:5]   tdc_q[39:0] from the transistor TDC
 //
-//   dout[32:0]  as ctrl_cosim: range, band, fine, P, S, sync, lock, e, strobe, cal_fail
+//   dout[32:0]  as ctrl_cosim: range, band, fine, P, S, sync (these six inverted), lock, e,
+//               strobe, cal_fail
 //   dout[33]    behavioural DCO clock
 //   dout[34]    behavioural divider output
 //   dout[35]    reference, before the bench's source impedance and buffers
@@ -34,8 +35,10 @@ module loop_cosim #(
     parameter real STEP_PS = 6.0,
     parameter real DIV_LATENCY_PS = 60.0,
     parameter int REF_START_PS = 2000,
+    parameter int REF_FAST_PS = 500,
     parameter int START_ERROR = 10,
-    parameter int CORRECTIONS = 0
+    parameter int CORRECTIONS = 0,
+    parameter bit REPEAT = 0
 ) (
     input  logic [44:32] din_high,
     input  logic [31:0]  din_low,
@@ -57,7 +60,8 @@ module loop_cosim #(
   assign din = {din_high, din_low};
 
   ctrl_cosim #(
-      .MODE(MODE), .N(N), .RANGE(RANGE), .BAND(BAND), .FINE(FINE), .K(K), .BANDSTEP(BANDSTEP)
+      .MODE(MODE), .N(N), .RANGE(RANGE), .BAND(BAND), .FINE(FINE), .K(K), .BANDSTEP(BANDSTEP),
+      .REPEAT(REPEAT)
   ) ctrl (
       .din_high (ctrl_in[43:32]),
       .din_low  (ctrl_in[31:0]),
@@ -90,14 +94,25 @@ module loop_cosim #(
   assign tdc_sign = TDC_BH ? tdc_sign_bh : din[4];
   assign ctrl_in  = {tdc_q, tdc_sign, clk_div, din[1], din[0]};
 
+  // Count releases of sync; with REPEAT the run starts at the second
+  integer releases;
+
+  initial releases = 0;
+
+  always @(negedge ctrl_out[21]) releases = releases + 1;
+
   // Reference with the phase set from the first samples
   logic   ref_out;
   integer shift_ps;
   integer corrected;
   integer error_now;
 
-  // The register writes of the bench run on a 1 GHz reference, which saves simulated time while
-  // the loop is still open; the reference is at 250 MHz from the last write on.
+  // The register writes, the hold of sync and, with REPEAT, the time between the two releases
+  // run on a fast reference (half period REF_FAST_PS), which saves simulated time while the
+  // loop is still open. Each period is chosen 150 ps after its rising edge, once the logic has
+  // taken that edge, so the edge of the last release starts the first 4 ns period.
+  logic fast;
+
   initial begin
     ref_out = 1'b0;
     shift_ps = 0;
@@ -105,9 +120,11 @@ module loop_cosim #(
     #(REF_START_PS);
     forever begin
       ref_out = 1'b1;
-      #(ctrl.write_index < 3'd4 ? 500 : 2000);
+      #150;
+      fast = releases < (REPEAT ? 2 : 1) || ctrl_out[21];
+      #(fast ? REF_FAST_PS - 150 : 1850);
       ref_out = 1'b0;
-      #((ctrl.write_index < 3'd4 ? 500 : 2000) + shift_ps);
+      #((fast ? REF_FAST_PS : 2000) + shift_ps);
       shift_ps = 0;
     end
   end
@@ -119,7 +136,7 @@ module loop_cosim #(
   initial skip_next = 1'b0;
 
   always @(posedge din[1]) begin
-    if (corrected < CORRECTIONS && ctrl.dut.sample) begin
+    if (corrected < CORRECTIONS && ctrl.dut.sample && releases >= (REPEAT ? 2 : 1)) begin
       if (skip_next) begin
         skip_next = 1'b0;
       end else begin
@@ -137,7 +154,9 @@ module loop_cosim #(
     end
   end
 
-  // Keep the behavioural DCO clock off the analog side unless a transistor divider needs it
-  assign {dout_high, dout_low} = {ref_out, clk_div_bh, DIV_BH ? 1'b0 : clk_dco_bh, ctrl_out};
+  // Keep the behavioural DCO clock off the analog side unless a transistor divider needs it.
+  // Codes, P, S and sync leave inverted, for the kit inverters that drive the analog ports.
+  assign {dout_high, dout_low} = {ref_out, clk_div_bh, DIV_BH ? 1'b0 : clk_dco_bh, ctrl_out[32:22],
+                                  ~ctrl_out[21:0]};
 
 endmodule
