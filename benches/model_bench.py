@@ -23,6 +23,9 @@ import pll  # noqa: E402
 import tdc  # noqa: E402
 import waves  # noqa: E402
 
+# Build every simulated plant on the fitted fine levels, because pll.simulate makes its own plant.Plant
+pll.Plant = fit.FittedPlant
+
 REFERENCE_HZ = 250e6
 SEED = 1
 JITTER_DIVISOR = 23
@@ -36,6 +39,7 @@ LOSS_CYCLES = 500
 LOSS_DIVISORS = (23, 12, 17, 20)
 LOSS_JITTER_CYCLES = 50
 HOLD_STEPS = 2
+NO_LOOP_MHZ = 0.0
 
 
 class BenchError(RuntimeError):
@@ -126,7 +130,8 @@ def hops_and_losses(parameters, seed=SEED):
         cycle = stop + LOSS_CYCLES + HOP_CYCLES
     record = pll.simulate(parameters, ctrl_port.CtrlPort(), cycle, events, seed)
     if first_lock(record, sequence[0]) is None or first_lock(record, sequence[0]) >= STARTUP_CYCLES:
-        raise BenchError(f"start-up did not lock within {STARTUP_CYCLES} cycles, so no hop can be timed")
+        print(f"model: start-up did not lock within {STARTUP_CYCLES} cycles, so each hop starts out of lock",
+              flush=True)
 
     # Time each hop from the write, each loss from the reference's return
     relocks = [timed(record, start, start + HOP_CYCLES, n) for start, n in hops]
@@ -152,12 +157,40 @@ def worst_time_us(cycles, window=HOP_CYCLES):
 
 # Linear figures
 
+class NoLoop(Exception):
+    pass
+
+
 def loop_at(parameters, entry, dco_range, ratio=1.0, gain=1.0):
-    """Linear loop at a table entry: the plant's gain there, times the measured small-signal ratio."""
+    """Linear loop at a table entry: the plant's gain there, times the measured small-signal ratio.
+
+    Raises NoLoop where the entry has no lock code, or the local gain is not positive or not steady.
+    """
     if not entry["valid"]:
-        raise BenchError(f"table entry {entry} is not valid")
+        raise NoLoop("start-up left no lock code")
+    if not ratio > 0:
+        raise NoLoop(f"the measured small-signal gain ratio is {ratio:.3f}")
+    slope, erratic = fit.local_slope(fit.FittedPlant(parameters).levels, entry["fine"])
+    if erratic:
+        raise NoLoop(f"the fitted fine steps within {fit.LOCAL_STEP} codes fall or jump (mean {slope:.2f} LSB)")
     gain_plant = fit.plant_gain(parameters, dco_range, entry["band"], entry["fine"])
-    return dynamics.Loop.design(gain_plant * ratio * gain, k_code=int(entry["k"]))
+    loop = dynamics.Loop.design(gain_plant * ratio * gain, k_code=int(entry["k"]))
+    if not loop.stable():
+        raise NoLoop(f"the closed loop is unstable (pole radius {np.max(np.abs(loop.poles())):.3f})")
+    return loop
+
+
+def loop_figures(parameters, entry, dco_range, ratio=1.0, gain=1.0):
+    """Bandwidth in MHz and peaking in dB at a table entry, the reason when there is no loop.
+
+    A loop without a positive, steady local gain does not track, so its bandwidth counts as NO_LOOP_MHZ and
+    it has no peaking.
+    """
+    try:
+        loop = loop_at(parameters, entry, dco_range, ratio, gain)
+    except NoLoop as reason:
+        return NO_LOOP_MHZ, None, str(reason)
+    return loop.bandwidth_hz() / 1e6, loop.peaking_db(), None
 
 
 def worst_bandwidth(bandwidths, low=2.0, high=6.0):
@@ -170,15 +203,30 @@ def worst_bandwidth(bandwidths, low=2.0, high=6.0):
 # Block runs
 
 def measure_table(settings, netlist_text, workdir):
-    """DCO table of the chosen range beside the TDC word."""
+    """DCO table of the chosen range beside the TDC word, then the fine bits in the band of N = 23."""
     print("model bench: DCO range choice and every band at fine 0 and 255, beside the TDC word", flush=True)
     tdc_settings = dict(settings, dir=workdir / "tdc")
     with ThreadPoolExecutor(max_workers=2) as pool:
         table = pool.submit(dco.full_sample, settings, netlist_text, workdir / "dco", SEED)
         word = pool.submit(tdc.simulate, tdc_settings, SEED, [tdc.MIDDLE_LAG])
         sample = table.result()
+        bits = pool.submit(measure_bits, settings, netlist_text, workdir, sample)
         series, columns, vdd = word.result()
-    return sample, tdc.measure(series, columns, vdd, [tdc.MIDDLE_LAG])[0]
+        bit_frequencies = bits.result()
+    return sample, tdc.measure(series, columns, vdd, [tdc.MIDDLE_LAG])[0], bit_frequencies
+
+
+def measure_bits(settings, netlist_text, workdir, sample):
+    """Frequencies at fit.BIT_CODES in the band that holds N = 23."""
+    dco_range = sample["range"]
+    low = np.array([sample["fine0_hz"][str(band)] for band in range(64)])
+    high = np.array([sample["fine255_hz"][str(band)] for band in range(64)])
+    band, _ = fit.lock_code(low, high, JITTER_DIVISOR * REFERENCE_HZ)
+    order = settled_order([(dco_range, band, code) for code in fit.BIT_CODES])
+    guess = [low[band] + (high[band] - low[band]) * fine / 255 for _, band, fine in order]
+    print(f"model bench: fine bits in band {band}, {len(order)} DCO windows", flush=True)
+    frequencies = dict(zip(order, dco.frequencies(settings, netlist_text, workdir / "bits", order, guess, "bits")))
+    return [frequencies[(dco_range, band, code)] for code in fit.BIT_CODES]
 
 
 def settled_order(codes):
@@ -201,22 +249,31 @@ def measure_locks(settings, netlist_text, workdir, sample, table):
     dco_range = sample["range"]
     low = np.array([sample["fine0_hz"][str(band)] for band in range(64)])
     high = np.array([sample["fine255_hz"][str(band)] for band in range(64)])
-    locks = {n: (entry["band"], entry["fine"]) for n, entry in table.items()}
+    locks = {n: (entry["band"], entry["fine"]) for n, entry in table.items() if entry["valid"]}
+    if JITTER_DIVISOR not in locks:
+        print(f"model bench: no lock code at N = {JITTER_DIVISOR}, so no DCO noise and no rail runs", flush=True)
     codes = []
     for band, fine in locks.values():
         codes += [(dco_range, band, code) for code in fit.local_codes(fine)]
-    band_top, fine_top = locks[JITTER_DIVISOR]
-    for rail in RAIL_CODES:
+    band_top, fine_top = locks.get(JITTER_DIVISOR, (None, None))
+    rails = RAIL_CODES if band_top is not None else ()
+    for rail in rails:
         codes += [(dco_range, band_top, code) for code in fit.local_codes(rail)]
+    if not codes:
+        return {"locks": {}, "ratios": {}, "kdco_hz": {}, "rails": {}, "dnl": {}, "noise": None}
     order = settled_order(codes)
     guess = [low[band] + (high[band] - low[band]) * fine / 255 for _, band, fine in order]
     print(f"model bench: {len(order)} DCO windows around the lock codes, beside the DCO noise runs", flush=True)
-    top_hz = low[band_top] + (high[band_top] - low[band_top]) * fine_top / 255
-    noise_result = dco_noise.measure(
-        settings, netlist_text, workdir / "noise", (dco_range, band_top, fine_top), top_hz, 2,
-        lambda: dco.frequencies(settings, netlist_text, workdir / "local", order, guess, "local"))
+    measure_local = lambda: dco.frequencies(settings, netlist_text, workdir / "local", order, guess, "local")  # noqa: E731
+    if band_top is None:
+        noise_result, local = None, measure_local()
+    else:
+        top_hz = low[band_top] + (high[band_top] - low[band_top]) * fine_top / 255
+        noise_result = dco_noise.measure(
+            settings, netlist_text, workdir / "noise", (dco_range, band_top, fine_top), top_hz, 2, measure_local)
+        local = noise_result.pop("beside")
     # a repeated code keeps its later window
-    frequencies = dict(zip(order, noise_result.pop("beside")))
+    frequencies = dict(zip(order, local))
 
     def around(band, fine):
         return [frequencies[(dco_range, band, code)] for code in fit.local_codes(fine)]
@@ -224,9 +281,10 @@ def measure_locks(settings, netlist_text, workdir, sample, table):
     ratios = {n: fit.gain_ratio(around(band, fine)) for n, (band, fine) in locks.items()}
     kdco = {n: (around(band, fine)[2] - around(band, fine)[1]) / (2 * fit.LOCAL_STEP)
             for n, (band, fine) in locks.items()}
-    rails = {rail: fit.gain_ratio(around(band_top, rail)) for rail in RAIL_CODES}
+    rails = {rail: fit.gain_ratio(around(band_top, rail)) for rail in rails}
     dnl = {n: fit.dnl_near(sample["fine_weights_a"], fine) for n, (_, fine) in locks.items()}
-    noise_result["kdco_hz"] = kdco[JITTER_DIVISOR]
+    if noise_result is not None:
+        noise_result["kdco_hz"] = kdco[JITTER_DIVISOR]
     return {"locks": locks, "ratios": ratios, "kdco_hz": kdco, "rails": rails, "dnl": dnl, "noise": noise_result}
 
 
@@ -237,49 +295,71 @@ def main(settings):
     print(f"model bench: corner {settings['name']}, {settings['temp']:g} C, {settings['vdd']:g} V", flush=True)
     text, count = ngspice.with_mismatch(settings["netlist"].read_text(), settings["sigvt"], SEED)
     print(f"model bench: mismatch seed {SEED} on {count} devices", flush=True)
-    sample, word = measure_table(settings, text, workdir)
-    parameters = fit.parameters(settings["name"], sample, word, settings["temp"], settings["vdd"])
+    sample, word, bit_frequencies = measure_table(settings, text, workdir)
+
+    # Fit the fine levels, measured bits where they disagree with the fingers
+    levels, measured = fit.fine_levels(bit_frequencies, sample["fine_weights_a"])
+    print("model bench: fine bit weights (LSB) measured "
+          f"{' '.join(f'{value:.1f}' for value in fit.bit_weights(bit_frequencies))}, from the fingers "
+          f"{' '.join(f'{value:.1f}' for value in fit.nominal_bit_weights(sample['fine_weights_a']))}; the plant "
+          f"uses {'the measured bits' if measured else 'the finger weights'}", flush=True)
+    parameters = fit.parameters(settings["name"], sample, word, settings["temp"], settings["vdd"],
+                                levels if measured else None)
     step = float(np.mean(parameters.stage_delays_s[1:]))
     dco_range = sample["range"]
     print(f"model bench: range {dco_range}, TDC step {step * 1e12:.2f} ps, offset "
           f"{parameters.tdc_offset_s * 1e12:.1f} ps, re-alignment delay {parameters.realign_delay_s * 1e12:.1f} ps "
           "(divider bench)", flush=True)
-    figures = {}
+    figures = {"fine_bits_measured": int(measured)}
 
     # Start-up and the table it leaves, with the DCO gain nominal and 30% off
     print("model: start-up of every N, then lock at N = 23", flush=True)
     record, table, locked = startup(parameters, JITTER_DIVISOR)
     if locked is None:
-        raise BenchError("the model did not lock at N = 23 after start-up")
-    figures["startup_us"] = locked / REFERENCE_HZ * 1e6
+        print(f"model: no lock at N = {JITTER_DIVISOR} within the start-up run of {STARTUP_CYCLES} cycles, "
+              "counted as the run's length", flush=True)
+    figures["startup_us"] = (STARTUP_CYCLES if locked is None else locked) / REFERENCE_HZ * 1e6
     failed = [n for n, entry in table.items() if not entry["valid"]]
     if failed:
-        raise BenchError(f"start-up left N = {failed} invalid")
+        print(f"model: start-up left N = {failed} invalid", flush=True)
+    figures["startup_invalid_n"] = len(failed)
     blocks = measure_locks(settings, text, workdir, sample, table)
 
     # Bandwidth and peaking after normalisation, every N
     bandwidths, peakings = [], []
     for n, entry in table.items():
-        loop = loop_at(parameters, entry, dco_range, blocks["ratios"][n])
-        bandwidth, peaking = loop.bandwidth_hz() / 1e6, loop.peaking_db()
+        ratio = blocks["ratios"].get(n, 1.0)
+        bandwidth, peaking, reason = loop_figures(parameters, entry, dco_range, ratio)
         bandwidths.append(bandwidth)
+        if reason is not None:
+            print(f"N = {n}: band {entry['band']}, fine {entry['fine']}: no loop, {reason}; bandwidth counted as "
+                  f"{NO_LOOP_MHZ:g} MHz", flush=True)
+            continue
         peakings.append(peaking)
         print(f"N = {n}: band {entry['band']}, fine {entry['fine']}, k {entry['k'] / 256:.3f}, gain ratio "
-              f"{blocks['ratios'][n]:.3f}, KDCO {blocks['kdco_hz'][n] / 1e6:.2f} MHz, DNL {blocks['dnl'][n]:.2f} LSB,"
+              f"{ratio:.3f}, KDCO {blocks['kdco_hz'][n] / 1e6:.2f} MHz, DNL {blocks['dnl'][n]:.2f} LSB,"
               f" {bandwidth:.2f} MHz, {peaking:.2f} dB", flush=True)
     figures["bw_mhz"] = worst_bandwidth(bandwidths)
     figures["bw_min_mhz"] = min(bandwidths)
     figures["bw_max_mhz"] = max(bandwidths)
-    figures["peaking_db"] = max(peakings)
-    figures["kdco_min_mhz"] = min(blocks["kdco_hz"].values()) / 1e6
-    figures["dnl_lsb"] = max(blocks["dnl"].values())
+    figures["no_loop_n"] = len(bandwidths) - len(peakings)
+    if peakings:
+        figures["peaking_db"] = max(peakings)
+    else:
+        print("model: no N has a loop, so peaking is not given", flush=True)
+    if blocks["kdco_hz"]:
+        figures["kdco_min_mhz"] = min(blocks["kdco_hz"].values()) / 1e6
+        figures["dnl_lsb"] = max(blocks["dnl"].values())
 
     # Fine code near each rail, and the DCO gain 30% off before normalisation
     entry = table[JITTER_DIVISOR]
     for rail, name in zip(RAIL_CODES, ("rail_low", "rail_high")):
-        loop = loop_at(parameters, entry, dco_range, blocks["rails"][rail])
-        figures[f"{name}_bw_mhz"] = loop.bandwidth_hz() / 1e6
-        figures[f"{name}_peaking_db"] = loop.peaking_db()
+        if rail not in blocks["rails"]:
+            continue
+        bandwidth, peaking, reason = loop_figures(parameters, entry, dco_range, blocks["rails"][rail])
+        figures[f"{name}_bw_mhz"] = bandwidth
+        if reason is None:
+            figures[f"{name}_peaking_db"] = peaking
     for gain, name in zip(GAIN_ERRORS, ("gain_low", "gain_high")):
         print(f"model: start-up with the DCO gain at {gain} of its measured value", flush=True)
         _, scaled_table, scaled_lock = startup(parameters, JITTER_DIVISOR, gain)
@@ -289,23 +369,30 @@ def main(settings):
         if invalid or scaled_lock is None:
             print(f"model: with the DCO gain at {gain}, start-up marked N = {invalid} invalid and "
                   f"{'locked' if scaled_lock is not None else 'did not lock'} at N = {JITTER_DIVISOR}", flush=True)
-        values = [loop_at(parameters, scaled_table[n], dco_range, blocks["ratios"][n], gain)
+        values = [loop_figures(parameters, scaled_table[n], dco_range, blocks["ratios"].get(n, 1.0), gain)
                   for n in fit.DIVISORS if n not in invalid]
         if not values:
             continue
-        figures[f"{name}_bw_mhz"] = worst_bandwidth([loop.bandwidth_hz() / 1e6 for loop in values])
-        figures[f"{name}_peaking_db"] = max(loop.peaking_db() for loop in values)
+        figures[f"{name}_bw_mhz"] = worst_bandwidth([bandwidth for bandwidth, _, _ in values])
+        scaled_peakings = [peaking for _, peaking, _ in values if peaking is not None]
+        if scaled_peakings:
+            figures[f"{name}_peaking_db"] = max(scaled_peakings)
 
     # Jitter at 5.75 GHz: an estimate from simulated sensitivities and device noise
-    loop = loop_at(parameters, entry, dco_range, blocks["ratios"][JITTER_DIVISOR])
-    free = noise.dco_phase_noise(blocks["noise"])
-    budget = noise.loop_budget(free, loop, blocks["kdco_hz"][JITTER_DIVISOR], step)
-    print(f"model: jitter budget at 5.75 GHz, {noise.ESTIMATE}", flush=True)
-    for name in budget.sources:
-        print(f"  {name}: {budget.jitter_s(name) * 1e12:.3f} ps, {budget.at(1e6, name):.1f} dBc/Hz at 1 MHz",
-              flush=True)
-    figures["jitter_ps"] = budget.jitter_s() * 1e12
-    figures["dco_pn_1mhz_dbc"] = free.at(1e6)
+    budget = free = None
+    try:
+        loop = loop_at(parameters, entry, dco_range, blocks["ratios"].get(JITTER_DIVISOR, 1.0))
+    except NoLoop as reason:
+        print(f"model: no loop at N = {JITTER_DIVISOR} ({reason}), so no jitter budget", flush=True)
+    else:
+        free = noise.dco_phase_noise(blocks["noise"])
+        budget = noise.loop_budget(free, loop, blocks["kdco_hz"][JITTER_DIVISOR], step)
+        print(f"model: jitter budget at 5.75 GHz, {noise.ESTIMATE}", flush=True)
+        for name in budget.sources:
+            print(f"  {name}: {budget.jitter_s(name) * 1e12:.3f} ps, {budget.at(1e6, name):.1f} dBc/Hz at 1 MHz",
+                  flush=True)
+        figures["jitter_ps"] = budget.jitter_s() * 1e12
+        figures["dco_pn_1mhz_dbc"] = free.at(1e6)
 
     # Relock after every change of N, and recovery after reference losses
     print("model: every change of N from lock, then reference losses of 2 us", flush=True)
@@ -329,10 +416,12 @@ def main(settings):
         "figures": figures,
         "locks": {str(n): list(value) for n, value in blocks["locks"].items()},
         "table": {str(n): {key: int(value) for key, value in entry.items()} for n, entry in table.items()},
-        "offset_hz": budget.frequency_hz.tolist(),
-        "carrier_hz": budget.carrier_hz,
-        "closed_loop_s2_per_hz": {name: value.tolist() for name, value in budget.sources.items()},
-        "free_running_s2_per_hz": {name: value.tolist() for name, value in free.sources.items()},
+        "offset_hz": None if budget is None else budget.frequency_hz.tolist(),
+        "carrier_hz": None if budget is None else budget.carrier_hz,
+        "closed_loop_s2_per_hz": {} if budget is None else {name: value.tolist() for name, value in budget.sources.items()},
+        "free_running_s2_per_hz": {} if free is None else {name: value.tolist() for name, value in free.sources.items()},
+        "fine_bit_hz": dict(zip(map(str, fit.BIT_CODES), bit_frequencies)),
+        "fine_levels_measured": measured,
         "parameters": {
             "range": dco_range,
             "fine0_hz": parameters.fine0_hz[dco_range].tolist(),

@@ -1,5 +1,7 @@
 """Model parameters from block runs"""
 
+import dataclasses
+
 import numpy as np
 
 import dynamics
@@ -11,6 +13,9 @@ RAIL_MARGIN = 32
 NORMALISE_STEP = 32
 LOCAL_STEP = 16
 TARGET = 20
+BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)
+BIT_TOLERANCE = (2.0, 0.25)
+ERRATIC_STEP = 4.0
 
 # Centre of the divider's re-alignment window: first div edge after the reference edge, from the divider
 # bench's transistor runs (seed 1, every N), tt taken between its -40 and 125 C runs.
@@ -51,16 +56,102 @@ def local_codes(fine):
 def gain_ratio(frequencies):
     """Small-signal gain at the lock code over the mean gain that the normalisation's swing sees.
 
-    frequencies are at local_codes(fine); a ratio above 1 means the loop runs faster than normalised.
+    frequencies are at local_codes(fine); a ratio above 1 means the loop runs faster than normalised, and
+    a ratio of 0 or below means the fine code does not raise the frequency there.
     """
     f = np.asarray(frequencies, dtype=float)
     if f.shape != (4,) or not np.all(np.isfinite(f)):
         raise FitError("four frequencies are needed around the lock code")
     small = (f[2] - f[1]) / (2 * LOCAL_STEP)
     swing = (f[3] - f[0]) / (2 * NORMALISE_STEP)
-    if small <= 0 or swing <= 0:
-        raise FitError("the fine code does not raise the frequency around the lock code")
-    return small / swing
+    if not swing > 0:
+        return 0.0
+    return float(small / swing)
+
+
+# Fine characteristic
+
+def bit_weights(frequencies):
+    """Weight in LSB of each fine bit, from the frequencies at BIT_CODES in one band."""
+    f = np.asarray(frequencies, dtype=float)
+    if f.shape != (len(BIT_CODES),) or not np.all(np.isfinite(f)):
+        raise FitError(f"{len(BIT_CODES)} finite frequencies are needed at codes {BIT_CODES}")
+    span = f[-1] - f[0]
+    if not span > 0:
+        raise FitError("the band is not faster at fine 255 than at fine 0")
+    return 255 * (f[1:-1] - f[0]) / span
+
+
+def superposed_levels(weights):
+    """Level in LSB of every fine code as the sum of its bits' measured weights."""
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (8,) or not np.all(np.isfinite(weights)):
+        raise FitError("eight finite bit weights are needed")
+    codes = np.arange(plant.CODES)
+    return sum(weights[bit] * ((codes >> bit) & 1) for bit in range(8))
+
+
+def nominal_bit_weights(finger_weights):
+    """Weight in LSB of each fine bit from the finger weights, scaled to 255 LSB at fine 255."""
+    levels = plant.dac_levels(finger_weights)
+    return 255 * levels[[1 << bit for bit in range(8)]] / levels[-1]
+
+
+def fine_levels(frequencies, finger_weights, tolerance=BIT_TOLERANCE):
+    """Fine levels that the plant should use, and whether they are the measured ones.
+
+    The finger weights stand while every measured bit weight is within tolerance (LSB, share) of theirs;
+    otherwise the levels are the measured bits superposed.
+    """
+    measured = bit_weights(frequencies)
+    nominal = nominal_bit_weights(finger_weights)
+    absolute, share = tolerance
+    if np.all(np.abs(measured - nominal) <= absolute + share * nominal):
+        return plant.dac_levels(finger_weights), False
+    return superposed_levels(measured), True
+
+
+def local_slope(levels, fine, span=LOCAL_STEP):
+    """Mean level step per code within span codes of fine, and whether the steps are erratic.
+
+    Steps are erratic when one of them falls or exceeds ERRATIC_STEP times the mean.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (plant.CODES,) or not np.all(np.isfinite(levels)):
+        raise FitError("256 finite fine levels are needed")
+    first, last = max(0, fine - span), min(plant.CODES - 1, fine + span)
+    if last <= first:
+        raise FitError(f"no code steps around fine {fine}")
+    steps = np.diff(levels[first:last + 1])
+    mean = float(np.mean(steps))
+    erratic = bool(mean <= 0 or np.any(steps < 0) or np.any(steps > ERRATIC_STEP * mean))
+    return mean, erratic
+
+
+@dataclasses.dataclass
+class FittedParameters(plant.Parameters):
+    """plant.Parameters with measured fine levels in LSB that replace the finger weights' levels."""
+
+    fine_levels: np.ndarray = None
+
+    def __post_init__(self):
+        super().__post_init__()
+        if self.fine_levels is not None:
+            self.fine_levels = np.asarray(self.fine_levels, dtype=float)
+            if self.fine_levels.shape != (plant.CODES,) or not np.all(np.isfinite(self.fine_levels)):
+                raise FitError("256 finite fine levels are needed")
+            if not self.fine_levels[-1] > self.fine_levels[0]:
+                raise FitError("the fine levels do not rise from fine 0 to fine 255")
+
+
+class FittedPlant(plant.Plant):
+    """The plant on measured fine levels where the fit has them."""
+
+    def __init__(self, parameters, seed=1):
+        super().__init__(parameters, seed)
+        levels = getattr(parameters, "fine_levels", None)
+        if levels is not None:
+            self.levels = np.asarray(levels, dtype=float) - levels[0]
 
 
 def dnl_near(weights, fine, span=LOCAL_STEP):
@@ -110,8 +201,8 @@ def tdc_parameters(delays_s, lag_s, ones, stable_s):
 
 # Whole set
 
-def parameters(corner, dco_sample, tdc_measure, temperature_c, vdd):
-    """plant.Parameters at a corner from the DCO sample and the TDC word."""
+def parameters(corner, dco_sample, tdc_measure, temperature_c, vdd, levels=None):
+    """FittedParameters at a corner from the DCO sample, the TDC word and any measured fine levels."""
     if corner not in REALIGN_DELAY_S:
         raise FitError(f"no re-alignment delay for corner {corner}")
     chosen = int(dco_sample["range"])
@@ -120,7 +211,7 @@ def parameters(corner, dco_sample, tdc_measure, temperature_c, vdd):
     fine0, fine255 = range_tables(chosen, low, high, dco_sample["range_check_hz"])
     stages, offset, settle = tdc_parameters(tdc_measure["delays"], tdc_measure["lag"], tdc_measure["ones"],
                                             tdc_measure["stable"])
-    return plant.Parameters(
+    return FittedParameters(
         fine0_hz=fine0,
         fine255_hz=fine255,
         fine_weights=np.asarray(dco_sample["fine_weights_a"], dtype=float),
@@ -130,12 +221,13 @@ def parameters(corner, dco_sample, tdc_measure, temperature_c, vdd):
         realign_delay_s=REALIGN_DELAY_S[corner],
         temperature_c=temperature_c,
         vdd=vdd,
+        fine_levels=levels,
     )
 
 
 def plant_gain(parameters, dco_range, band, fine, span=8):
     """G as the plant has it: TDC steps a reference period per fine code, over 2 x span codes."""
-    model = plant.Plant(parameters)
+    model = FittedPlant(parameters)
     low, high = max(fine - span, 0), min(fine + span, 255)
     slope = (model.frequency(dco_range, band, high) - model.frequency(dco_range, band, low)) / (high - low)
     step = float(np.mean(parameters.stage_delays_s[1:]))

@@ -95,11 +95,17 @@ def test_gain_ratio_of_a_straight_and_a_bent_line():
     flat_ends = [5e9 - 32e6, 5e9 - 32e6, 5e9 + 32e6, 5e9 + 32e6]
     assert fit.gain_ratio(flat_ends) == pytest.approx(2.0)
     with pytest.raises(fit.FitError):
-        fit.gain_ratio(5e9 - 2e6 * (codes - 128))
-    with pytest.raises(fit.FitError):
         fit.gain_ratio([5e9] * 5)
     with pytest.raises(fit.FitError):
-        fit.gain_ratio([5e9] * 4)
+        fit.gain_ratio([5e9, 5e9, float("nan"), 5e9])
+
+
+def test_gain_ratio_of_a_falling_centre_is_negative():
+    print("checking that a centre that falls gives a negative ratio and a flat swing gives 0")
+    falling_centre = [5e9 - 32e6, 5e9 + 16e6, 5e9 - 16e6, 5e9 + 32e6]
+    assert fit.gain_ratio(falling_centre) == pytest.approx(-1.0)
+    assert fit.gain_ratio([5e9 + 32e6, 5e9 - 16e6, 5e9 + 16e6, 5e9 - 32e6]) == 0.0
+    assert fit.gain_ratio([5e9] * 4) == 0.0
 
 
 def test_local_codes_need_room_for_the_swing():
