@@ -193,3 +193,87 @@ def test_settled_order_repeats_each_bands_first_code():
     values = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
     kept = dict(zip(model_bench.settled_order(codes), values))
     assert kept[(3, 61, 168)] == 2.0 and kept[(3, 63, 0)] == 5.0
+
+
+# Fine characteristic
+
+def reversed_low_bits(codes):
+    return sum(((codes >> bit) & 1) << (6 - bit) for bit in range(7)) | (codes & 128)
+
+
+def band_frequencies(levels, codes, low=5.6e9, span=0.3e9):
+    return [low + span * levels[code] / levels[-1] for code in codes]
+
+
+def test_bit_weights_of_a_binary_dac():
+    print("checking the bit weights of a straight DAC and of one with its low bits reversed")
+    levels = np.arange(256, dtype=float)
+    assert fit.bit_weights(band_frequencies(levels, fit.BIT_CODES)) == pytest.approx([1, 2, 4, 8, 16, 32, 64, 128])
+    swapped = levels[reversed_low_bits(np.arange(256))]
+    assert fit.bit_weights(band_frequencies(swapped, fit.BIT_CODES)) == pytest.approx(
+        [64, 32, 16, 8, 4, 2, 1, 128])
+
+
+def test_bit_weights_refuse_missing_or_garbled_input():
+    print("checking that a missing, short, NaN or falling measurement raises")
+    good = band_frequencies(np.arange(256, dtype=float), fit.BIT_CODES)
+    for bad in ([], good[:-1], good[:4] + [float("nan")] + good[5:], good[::-1]):
+        with pytest.raises(fit.FitError):
+            fit.bit_weights(bad)
+    with pytest.raises(fit.FitError):
+        fit.fine_levels(None, plant.Parameters.nominal().fine_weights)
+
+
+def test_fine_levels_keep_the_fingers_when_they_agree():
+    print("checking that agreeing bits keep the finger levels and reversed bits replace them")
+    weights = plant.Parameters.nominal().fine_weights
+    nominal = plant.dac_levels(weights)
+    levels, measured = fit.fine_levels(band_frequencies(nominal, fit.BIT_CODES), weights)
+    assert not measured
+    assert levels == pytest.approx(nominal)
+    swapped = nominal[reversed_low_bits(np.arange(256))]
+    levels, measured = fit.fine_levels(band_frequencies(swapped, fit.BIT_CODES), weights)
+    assert measured
+    assert levels / levels[-1] == pytest.approx(swapped / swapped[-1], abs=0.01)
+
+
+def test_local_slope_of_a_known_non_monotonic_characteristic():
+    print("checking the local slope and its sign on reversed bits: 0, 64, 32 at fine 0 to 2, and so on")
+    swapped = reversed_low_bits(np.arange(256)).astype(float)
+    assert fit.local_slope(swapped, 1, span=1) == (pytest.approx(16.0), True)
+    assert fit.local_slope(swapped, 64, span=1) == (pytest.approx(-30.5), True)
+    assert fit.local_slope(swapped, 128) == (pytest.approx((132 - 7) / 32), True)
+    assert fit.local_slope(np.arange(256.0) * 2, 100) == (pytest.approx(2.0), False)
+    falling = 255.0 - np.arange(256.0)
+    assert fit.local_slope(falling, 100) == (pytest.approx(-1.0), True)
+    with pytest.raises(fit.FitError):
+        fit.local_slope(np.arange(255.0), 100)
+
+
+def test_fitted_plant_runs_on_measured_levels():
+    print("checking that the fitted plant takes the measured levels and plain parameters keep the fingers")
+    base = plant.Parameters.nominal()
+    swapped = reversed_low_bits(np.arange(256)).astype(float)
+    fields = {name: getattr(base, name) for name in base.__dataclass_fields__}
+    fitted = fit.FittedPlant(fit.FittedParameters(**fields, fine_levels=swapped))
+    step = fitted.frequency(1, 58, 1) - fitted.frequency(1, 58, 0)
+    span = fitted.frequency(1, 58, 255) - fitted.frequency(1, 58, 0)
+    assert step / span * 255 == pytest.approx(64.0)
+    assert fit.FittedPlant(base).levels == pytest.approx(plant.Plant(base).levels)
+    with pytest.raises(fit.FitError):
+        fit.FittedParameters(**fields, fine_levels=swapped[::-1])
+
+
+def test_loop_without_a_steady_gain_counts_as_failing():
+    print("checking that an invalid entry, a negative ratio and erratic steps give no loop, not a crash")
+    base = plant.Parameters.nominal()
+    fields = {name: getattr(base, name) for name in base.__dataclass_fields__}
+    entry = {"band": 58, "fine": 128, "k": 512, "valid": 1}
+    bandwidth, peaking, reason = model_bench.loop_figures(base, entry, 1)
+    assert 2 < bandwidth < 6 and reason is None
+    for parameters, case, ratio in ((base, dict(entry, valid=0), 1.0), (base, entry, -0.5),
+                                    (fit.FittedParameters(**fields, fine_levels=reversed_low_bits(
+                                        np.arange(256)).astype(float)), entry, 1.0)):
+        bandwidth, peaking, reason = model_bench.loop_figures(parameters, case, 1, ratio)
+        assert bandwidth == model_bench.NO_LOOP_MHZ and peaking is None and reason
+    assert model_bench.worst_bandwidth([3.8, model_bench.NO_LOOP_MHZ]) == model_bench.NO_LOOP_MHZ
