@@ -45,6 +45,7 @@ threshold mismatch of seed 1 on every device, and builds `plant.Parameters` with
 | range, band table at fine 0 and 255 | DCO range choice and every band of the chosen range (`dco.full_sample`) |
 | other ranges | the chosen range scaled by the range check frequencies, used only for the range choice |
 | fine DAC weights | finger currents at band 63, fine 255 of the same run |
+| fine bit weights | DCO frequencies at fine 0, 1, 2, 4 to 128 and 255 in the band that holds 5.75 GHz |
 | TDC stage delays, sampling offset, settling | one TDC word at a 90 ps lag (`tdc.simulate`, `tdc.measure`) |
 | re-alignment delay | centre of the divider's release window from the divider bench: 57.1 ps at tt, 68.2 ps at slow, 49.5 ps at fast |
 | gain ratio at each lock code | DCO frequencies at fine -32, -16, +16 and +32 codes from the lock code |
@@ -56,6 +57,22 @@ so the gain that normalisation measures (over its swing of 32 codes either way) 
 at the lock code differ. The bench measures both at the lock code that the model's start-up stores for
 every N, and the bandwidth of each N uses the plant's gain there times their ratio, with the k that the
 model's start-up stored.
+
+### Fine characteristic
+
+The finger currents show what the DAC's own cells carry but not how the fine port reaches them, so a
+wiring slip at the port would leave them unchanged. The bench therefore also measures the DCO at fine 0,
+each single-bit code and fine 255 in the band of N = 23, and takes each bit's weight as its frequency step
+over the band's span, in LSB of 255 to the span. While every measured bit is within 2 LSB plus 25% of the
+weight that the fingers give, the plant keeps the finger levels, with their unit mismatch. Otherwise the
+plant runs on the measured bits superposed at every code, and `fine_bits_measured` is 1.
+
+The plant then follows what the transistors do, and the figures say how the loop copes. A start-up that
+never locks counts as its whole run (24 us). A table entry with no lock code, a measured gain ratio of 0
+or below, or fitted code steps within 16 codes of the lock code that fall or exceed four times their mean
+give no linear loop. Such an entry has no tracking, so its bandwidth counts as 0 MHz and it adds no
+peaking. A hop or recovery that never settles counts as its whole window, as before. A failed ngspice
+run, a missing file or a garbled measurement still stops the bench.
 
 ## Noise budget
 
@@ -166,7 +183,9 @@ a settling window of its first code.
 - The ISF has ten points a node and the device noise twelve bias points a cycle; both are interpolated
   linearly around the cycle.
 - The kit's ring and its noise are simulated at one code (the N = 23 lock code) and one mismatch seed.
-- The fine DAC's DNL enters the plant from finger currents, not from frequency steps.
+- The fine DAC's DNL enters the plant from finger currents unless the measured bits disagree with them.
+  Measured bits are superposed, so a DAC whose levels are not a sum of bit weights is matched only at
+  the single-bit codes.
 - The re-alignment delay is the divider bench's figure, not a run of this bench.
 - The unmeasured ranges are scaled copies of the chosen one.
 - At slow, N = 23 locks at fine 173 of band 63, the fastest band. With the fine DAC's span 30% below its
