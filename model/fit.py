@@ -106,7 +106,10 @@ def fine_levels(frequencies, finger_weights, tolerance=BIT_TOLERANCE):
     measured = bit_weights(frequencies)
     nominal = nominal_bit_weights(finger_weights)
     absolute, share = tolerance
-    if np.all(np.abs(measured - nominal) <= absolute + share * nominal):
+
+    # Scale the bits to a sum of 255 first, because the bend of the fine curve makes single bits read high
+    scaled = 255 * measured / np.sum(measured)
+    if np.all(np.abs(scaled - nominal) <= absolute + share * nominal):
         return plant.dac_levels(finger_weights), False
     return superposed_levels(measured), True
 

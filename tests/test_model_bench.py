@@ -231,6 +231,9 @@ def test_fine_levels_keep_the_fingers_when_they_agree():
     levels, measured = fit.fine_levels(band_frequencies(nominal, fit.BIT_CODES), weights)
     assert not measured
     assert levels == pytest.approx(nominal)
+    bent = (nominal / nominal[-1]) ** 0.9 * 255
+    levels, measured = fit.fine_levels(band_frequencies(bent, fit.BIT_CODES), weights)
+    assert not measured
     swapped = nominal[reversed_low_bits(np.arange(256))]
     levels, measured = fit.fine_levels(band_frequencies(swapped, fit.BIT_CODES), weights)
     assert measured
