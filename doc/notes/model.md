@@ -159,6 +159,28 @@ loss starting 0 to 49 cycles into its slot by a fixed seed. A hop or recovery th
 window counts as the whole window. Start-up is the time from the start request to the lock flag at
 N = 23, with the band search and normalisation of every N.
 
+### Planted fault
+
+With `tests/faults/dco_fine_reversed.patch` applied to a copy of the branch (commit 9ef2d19 at tt,
+dc14d57 at slow and fast, with the same bench and fit), the fine bits read in reverse at every corner,
+so the plant runs on the measured bits. No N locks within the start-up run, and every change of N and
+every loss stays out of lock for its whole window. The bandwidth row is the one that the fault entry
+names, because its no-loop rule holds even where a start-up would lock on the erratic steps.
+
+| Figure | tt | slow | fast | Clean, tt |
+|---|---|---|---|---|
+| bit weights, bit 0 to 7 (LSB) | 62.6 33.2 18.0 9.3 5.9 4.1 2.5 126.4 | 59.7 35.2 19.1 9.6 6.2 4.6 3.9 125.1 | 62.8 32.6 16.9 9.0 3.1 2.1 1.3 128.7 | 1.7 2.5 6.2 9.0 18.6 32.7 65.9 130.0 |
+| bw_mhz | 0 | 0 | 0 | 3.75 |
+| relock_us | 4 | 4 | 4 | 0.264 |
+| recover_us | 4 | 4 | 4 | 0.688 |
+| startup_us | 24 | 24 | 24 | 17.2 |
+| cpu_min | 3.13 | 3.26 | 4.35 | 6.17 |
+
+Peaking and jitter are not given with the fault, because no N has a loop. The clean column is the same
+design without the patch (commit 200f3f6, whose fit keeps the finger levels at tt as the later one
+does), with 1.24 dB of peaking and 1.23 ps of jitter. The bench of main at commit c6845ea, before the
+fine-bit fit, gives the same figures to the last printed digit at tt, in 5.67 CPU-minutes.
+
 ![Phase noise by source](../phase_noise.png)
 
 You draw the plot with `python doc/phase_noise.py build/signoff/RUN`, which reads the model bench's
