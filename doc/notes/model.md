@@ -174,7 +174,7 @@ names, because its no-loop rule holds even where a start-up would lock on the er
 | relock_us | 4 | 4 | 4 | 0.264 |
 | recover_us | 4 | 4 | 4 | 0.688 |
 | startup_us | 24 | 24 | 24 | 17.2 |
-| cpu_min | 3.13 | 3.26 | 4.35 | 6.17 |
+| cpu_min | 2.89 | 3.26 | 4.35 | 6.17 |
 
 Peaking and jitter are not given with the fault, because no N has a loop. The clean column is the same
 design without the patch (commit 200f3f6, whose fit keeps the finger levels at tt as the later one
