@@ -45,6 +45,7 @@ threshold mismatch of seed 1 on every device, and builds `plant.Parameters` with
 | range, band table at fine 0 and 255 | DCO range choice and every band of the chosen range (`dco.full_sample`) |
 | other ranges | the chosen range scaled by the range check frequencies, used only for the range choice |
 | fine DAC weights | finger currents at band 63, fine 255 of the same run |
+| fine bit weights | DCO frequencies at fine 0, 1, 2, 4 to 128 and 255 in the band that holds 5.75 GHz |
 | TDC stage delays, sampling offset, settling | one TDC word at a 90 ps lag (`tdc.simulate`, `tdc.measure`) |
 | re-alignment delay | centre of the divider's release window from the divider bench: 57.1 ps at tt, 68.2 ps at slow, 49.5 ps at fast |
 | gain ratio at each lock code | DCO frequencies at fine -32, -16, +16 and +32 codes from the lock code |
@@ -56,6 +57,22 @@ so the gain that normalisation measures (over its swing of 32 codes either way) 
 at the lock code differ. The bench measures both at the lock code that the model's start-up stores for
 every N, and the bandwidth of each N uses the plant's gain there times their ratio, with the k that the
 model's start-up stored.
+
+### Fine characteristic
+
+The finger currents show what the DAC's own cells carry but not how the fine port reaches them, so a
+wiring slip at the port would leave them unchanged. The bench therefore also measures the DCO at fine 0,
+each single-bit code and fine 255 in the band of N = 23, and takes each bit's weight as its frequency step
+over the band's span, in LSB of 255 to the span. While every measured bit is within 2 LSB plus 25% of the
+weight that the fingers give, the plant keeps the finger levels, with their unit mismatch. Otherwise the
+plant runs on the measured bits superposed at every code, and `fine_bits_measured` is 1.
+
+The plant then follows what the transistors do, and the figures say how the loop copes. A start-up that
+never locks counts as its whole run (24 us). A table entry with no lock code, a measured gain ratio of 0
+or below, or fitted code steps within 16 codes of the lock code that fall or exceed four times their mean
+give no linear loop. Such an entry has no tracking, so its bandwidth counts as 0 MHz and it adds no
+peaking. A hop or recovery that never settles counts as its whole window, as before. A failed ngspice
+run, a missing file or a garbled measurement still stops the bench.
 
 ## Noise budget
 
@@ -142,6 +159,28 @@ loss starting 0 to 49 cycles into its slot by a fixed seed. A hop or recovery th
 window counts as the whole window. Start-up is the time from the start request to the lock flag at
 N = 23, with the band search and normalisation of every N.
 
+### Planted fault
+
+With `tests/faults/dco_fine_reversed.patch` applied to a copy of the branch (commit 9ef2d19 at tt,
+dc14d57 at slow and fast, with the same bench and fit), the fine bits read in reverse at every corner,
+so the plant runs on the measured bits. No N locks within the start-up run, and every change of N and
+every loss stays out of lock for its whole window. The bandwidth row is the one that the fault entry
+names, because its no-loop rule holds even where a start-up would lock on the erratic steps.
+
+| Figure | tt | slow | fast | Clean, tt |
+|---|---|---|---|---|
+| bit weights, bit 0 to 7 (LSB) | 62.6 33.2 18.0 9.3 5.9 4.1 2.5 126.4 | 59.7 35.2 19.1 9.6 6.2 4.6 3.9 125.1 | 62.8 32.6 16.9 9.0 3.1 2.1 1.3 128.7 | 1.7 2.5 6.2 9.0 18.6 32.7 65.9 130.0 |
+| bw_mhz | 0 | 0 | 0 | 3.75 |
+| relock_us | 4 | 4 | 4 | 0.264 |
+| recover_us | 4 | 4 | 4 | 0.688 |
+| startup_us | 24 | 24 | 24 | 17.2 |
+| cpu_min | 2.89 | 3.26 | 4.35 | 6.17 |
+
+Peaking and jitter are not given with the fault, because no N has a loop. The clean column is the same
+design without the patch (commit 200f3f6, whose fit keeps the finger levels at tt as the later one
+does), with 1.24 dB of peaking and 1.23 ps of jitter. The bench of main at commit c6845ea, before the
+fine-bit fit, gives the same figures to the last printed digit at tt, in 5.67 CPU-minutes.
+
 ![Phase noise by source](../phase_noise.png)
 
 You draw the plot with `python doc/phase_noise.py build/signoff/RUN`, which reads the model bench's
@@ -166,7 +205,9 @@ a settling window of its first code.
 - The ISF has ten points a node and the device noise twelve bias points a cycle; both are interpolated
   linearly around the cycle.
 - The kit's ring and its noise are simulated at one code (the N = 23 lock code) and one mismatch seed.
-- The fine DAC's DNL enters the plant from finger currents, not from frequency steps.
+- The fine DAC's DNL enters the plant from finger currents unless the measured bits disagree with them.
+  Measured bits are superposed, so a DAC whose levels are not a sum of bit weights is matched only at
+  the single-bit codes.
 - The re-alignment delay is the divider bench's figure, not a run of this bench.
 - The unmeasured ranges are scaled copies of the chosen one.
 - At slow, N = 23 locks at fine 173 of band 63, the fastest band. With the fine DAC's span 30% below its
