@@ -19,12 +19,10 @@ import dynamics  # noqa: E402
 import fit  # noqa: E402
 import ngspice  # noqa: E402
 import noise  # noqa: E402
+import plant  # noqa: E402
 import pll  # noqa: E402
 import tdc  # noqa: E402
 import waves  # noqa: E402
-
-# Build every simulated plant on the fitted fine levels, because pll.simulate makes its own plant.Plant
-pll.Plant = fit.FittedPlant
 
 REFERENCE_HZ = 250e6
 SEED = 1
@@ -170,7 +168,7 @@ def loop_at(parameters, entry, dco_range, ratio=1.0, gain=1.0):
         raise NoLoop("start-up left no lock code")
     if not ratio > 0:
         raise NoLoop(f"the measured small-signal gain ratio is {ratio:.3f}")
-    slope, erratic = fit.local_slope(fit.FittedPlant(parameters).levels, entry["fine"])
+    slope, erratic = fit.local_slope(plant.Plant(parameters).levels, entry["fine"])
     if erratic:
         raise NoLoop(f"the fitted fine steps within {fit.LOCAL_STEP} codes fall or jump (mean {slope:.2f} LSB)")
     gain_plant = fit.plant_gain(parameters, dco_range, entry["band"], entry["fine"])

@@ -1,7 +1,5 @@
 """Model parameters from block runs"""
 
-import dataclasses
-
 import numpy as np
 
 import dynamics
@@ -131,32 +129,6 @@ def local_slope(levels, fine, span=LOCAL_STEP):
     return mean, erratic
 
 
-@dataclasses.dataclass
-class FittedParameters(plant.Parameters):
-    """plant.Parameters with measured fine levels in LSB that replace the finger weights' levels."""
-
-    fine_levels: np.ndarray = None
-
-    def __post_init__(self):
-        super().__post_init__()
-        if self.fine_levels is not None:
-            self.fine_levels = np.asarray(self.fine_levels, dtype=float)
-            if self.fine_levels.shape != (plant.CODES,) or not np.all(np.isfinite(self.fine_levels)):
-                raise FitError("256 finite fine levels are needed")
-            if not self.fine_levels[-1] > self.fine_levels[0]:
-                raise FitError("the fine levels do not rise from fine 0 to fine 255")
-
-
-class FittedPlant(plant.Plant):
-    """The plant on measured fine levels where the fit has them."""
-
-    def __init__(self, parameters, seed=1):
-        super().__init__(parameters, seed)
-        levels = getattr(parameters, "fine_levels", None)
-        if levels is not None:
-            self.levels = np.asarray(levels, dtype=float) - levels[0]
-
-
 def dnl_near(weights, fine, span=LOCAL_STEP):
     """Worst DNL (LSB) of the code steps within span codes of fine."""
     steps = plant.dnl(plant.dac_levels(weights))
@@ -205,7 +177,7 @@ def tdc_parameters(delays_s, lag_s, ones, stable_s):
 # Whole set
 
 def parameters(corner, dco_sample, tdc_measure, temperature_c, vdd, levels=None):
-    """FittedParameters at a corner from the DCO sample, the TDC word and any measured fine levels."""
+    """Plant parameters at a corner from the DCO sample, the TDC word and any measured fine levels."""
     if corner not in REALIGN_DELAY_S:
         raise FitError(f"no re-alignment delay for corner {corner}")
     chosen = int(dco_sample["range"])
@@ -214,7 +186,7 @@ def parameters(corner, dco_sample, tdc_measure, temperature_c, vdd, levels=None)
     fine0, fine255 = range_tables(chosen, low, high, dco_sample["range_check_hz"])
     stages, offset, settle = tdc_parameters(tdc_measure["delays"], tdc_measure["lag"], tdc_measure["ones"],
                                             tdc_measure["stable"])
-    return FittedParameters(
+    return plant.Parameters(
         fine0_hz=fine0,
         fine255_hz=fine255,
         fine_weights=np.asarray(dco_sample["fine_weights_a"], dtype=float),
@@ -230,7 +202,7 @@ def parameters(corner, dco_sample, tdc_measure, temperature_c, vdd, levels=None)
 
 def plant_gain(parameters, dco_range, band, fine, span=8):
     """G as the plant has it: TDC steps a reference period per fine code, over 2 x span codes."""
-    model = FittedPlant(parameters)
+    model = plant.Plant(parameters)
     low, high = max(fine - span, 0), min(fine + span, 255)
     slope = (model.frequency(dco_range, band, high) - model.frequency(dco_range, band, low)) / (high - low)
     step = float(np.mean(parameters.stage_delays_s[1:]))

@@ -46,6 +46,7 @@ class Parameters:
     frequency_per_v: float = 0.0
     delay_per_c: float = 0.0
     reference_hz: float = REFERENCE_HZ
+    fine_levels: np.ndarray = None
 
     def __post_init__(self):
         self.fine0_hz = np.asarray(self.fine0_hz, dtype=float)
@@ -59,6 +60,14 @@ class Parameters:
         if self.stage_delays_s.shape != (STAGES,) or np.any(self.stage_delays_s <= 0):
             raise ValueError("the TDC needs 40 positive stage delays")
         dac_levels(self.fine_weights)
+
+        # measured fine levels, in LSB, stand in for the finger weights' levels
+        if self.fine_levels is not None:
+            self.fine_levels = np.asarray(self.fine_levels, dtype=float)
+            if self.fine_levels.shape != (256,) or not np.all(np.isfinite(self.fine_levels)):
+                raise ValueError("256 finite fine levels are needed")
+            if not self.fine_levels[-1] > self.fine_levels[0]:
+                raise ValueError("the fine levels do not rise from fine 0 to fine 255")
 
     @classmethod
     def nominal(cls):
@@ -118,7 +127,10 @@ class Plant:
     def __init__(self, parameters, seed=1):
         self.parameters = parameters
         self.period = 1.0 / parameters.reference_hz
-        self.levels = dac_levels(parameters.fine_weights)
+        if parameters.fine_levels is None:
+            self.levels = dac_levels(parameters.fine_weights)
+        else:
+            self.levels = parameters.fine_levels - parameters.fine_levels[0]
         self.random = np.random.default_rng(seed)
         self.temperature = parameters.temperature_c
         self.vdd = parameters.vdd

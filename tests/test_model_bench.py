@@ -258,13 +258,13 @@ def test_fitted_plant_runs_on_measured_levels():
     base = plant.Parameters.nominal()
     swapped = reversed_low_bits(np.arange(256)).astype(float)
     fields = {name: getattr(base, name) for name in base.__dataclass_fields__}
-    fitted = fit.FittedPlant(fit.FittedParameters(**fields, fine_levels=swapped))
+    fitted = plant.Plant(plant.Parameters(**dict(fields, fine_levels=swapped)))
     step = fitted.frequency(1, 58, 1) - fitted.frequency(1, 58, 0)
     span = fitted.frequency(1, 58, 255) - fitted.frequency(1, 58, 0)
     assert step / span * 255 == pytest.approx(64.0)
-    assert fit.FittedPlant(base).levels == pytest.approx(plant.Plant(base).levels)
-    with pytest.raises(fit.FitError):
-        fit.FittedParameters(**fields, fine_levels=swapped[::-1])
+    assert base.fine_levels is None
+    with pytest.raises(ValueError):
+        plant.Parameters(**dict(fields, fine_levels=swapped[::-1]))
 
 
 def test_loop_without_a_steady_gain_counts_as_failing():
@@ -275,8 +275,8 @@ def test_loop_without_a_steady_gain_counts_as_failing():
     bandwidth, peaking, reason = model_bench.loop_figures(base, entry, 1)
     assert 2 < bandwidth < 6 and reason is None
     for parameters, case, ratio in ((base, dict(entry, valid=0), 1.0), (base, entry, -0.5),
-                                    (fit.FittedParameters(**fields, fine_levels=reversed_low_bits(
-                                        np.arange(256)).astype(float)), entry, 1.0)):
+                                    (plant.Parameters(**dict(fields, fine_levels=reversed_low_bits(
+                                        np.arange(256)).astype(float))), entry, 1.0)):
         bandwidth, peaking, reason = model_bench.loop_figures(parameters, case, 1, ratio)
         assert bandwidth == model_bench.NO_LOOP_MHZ and peaking is None and reason
     assert model_bench.worst_bandwidth([3.8, model_bench.NO_LOOP_MHZ]) == model_bench.NO_LOOP_MHZ
