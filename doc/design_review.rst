@@ -25,7 +25,8 @@ First review of the plan
      - fatal
      - Kp x G_nom = 0.07 (kp = 0.25 code a step at G_nom = 0.28) and Ki = Kp / 64 in ``loop_filter``.
        The bandwidth row is the closed-loop -3 dB point.
-     - Nothing yet. The bandwidth and peaking rows need the loop model, which is not built.
+     - Rows bandwidth and peaking of the ``model`` bench, worst N after normalisation at every corner
+       (3.75 MHz and 1.24 dB at tt in its run of 2026-12-21, model fitted to schematic block runs).
    * - R2
      - The DCO range sized at tt loses 3.0 GHz at fast (cscale 0.8, 0.735 V) and 5.75 GHz at slow.
      - fatal
@@ -59,7 +60,7 @@ First review of the plan
        through a two-flop synchroniser clocked by the DCO, and the first count is shortened by the
        fixed latency.
      - The divider bench prints the first TDC sample's distance from the lock point for every N.
-       The model's relock with random start phases is not built.
+       Row relock of the ``model`` bench, every change of N from random start phases (0.264 us at tt).
    * - R6
      - After a search the fine code restarts at mid-scale with half a band step left; lock takes 420 to
        860 cycles and a search one band off over 4 us.
@@ -82,7 +83,8 @@ First review of the plan
      - The whole filter output is held (a dithered average of the code); D = 32 with both steps inside
        the range, the band moved first when the code is within 32 codes of a rail; at least 8 repeats.
      - Testbench cases startup (k within 1% of the plant's), the step sweep in the control-logic notes
-       (worst 7.5%) and ``tests/rtl/tb_normalise.sv``. Model cases at fine codes 5 and 250 are not built.
+       (worst 7.5%) and ``tests/rtl/tb_normalise.sv``. The ``model`` bench also locks the fine code 32
+       codes from each rail (3.99 and 3.89 MHz at tt) and runs the DCO gain 30% off (3.72 and 3.67 MHz).
    * - R9
      - A 250 ns settling run is shorter than the 64-cycle lock count; with 1,250 devices the whole CI
        load is 400 to 1,100 CPU-minutes.
@@ -107,12 +109,14 @@ Second review of the plan
      - A loop locked with the fine code near a rail has no way to change band as temperature or
        supply drifts, so the code saturates and lock is lost.
      - serious
-     - In lock, when the fine code comes within 16 codes of a rail, the band moves one step with the
-       fine code offset by the stored band step, with the loop closed.
+     - In tracking, when a sample is in range and the fine code is within 32 codes of a rail, locked
+       or not, the band moves one step with the fine code offset by the band step in use. Loss of lock
+       is blanked for 32 cycles after the move, the step is relearned from the integrator, and a failed
+       re-search of a valid entry searches once more.
      - Testbench case drift (the DCO slowed 8% and restored in lock), held by the rows
        review_drift_lock (no lock drop) and review_drift_error (abs(e) at most 6) of the ``ctrl``
-       bench; its run of 2026-12-21 gives no drop and a peak of 4. Temperature and supply ramps in the
-       logic bench around the model are not built.
+       bench; its run of 2026-12-21 gives no drop and a peak of 4. The logic bench's temperature and
+       supply ramps in lock around the model's plant give no drop and peaks of 3 and 5.
    * - S2
      - The range is chosen once at start-up, but a range chosen at one temperature or supply may not
        cover 3.0 to 5.75 GHz at another.
@@ -176,4 +180,163 @@ reviewed by simulation against the specification and the faults above.
        from bias, header and DAC alone, close to the whole DCO budget of the plan.
      - minor
      - None yet. Filtering the header gate node, or driving the gates from a rail, removes most of it.
-     - Nothing yet; listed as open (dco-bias-noise). The jitter row needs the loop model.
+     - Listed as open (dco-bias-noise). The jitter row of the ``model`` bench holds the estimate with
+       this noise in it (1.23 ps at tt, an estimate from simulated sensitivities and device noise).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed after it locked at tt, by reading its cells, benches and logic
+and by short runs of them. The figures in the last column come from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - No device carried junction areas, so every source and drain junction was missing. With them the
+       DCO at slow, -40 C, band 63, fine 255 fell from 6.57 to 5.69 GHz.
+     - serious
+     - Every device of the own cells carries asej, adej, psej and pdej from one per-fin area and
+       perimeter (``benches/ngspice.py`` states them with their basis), and the benches give the kit
+       cells' devices the same. The DCO was sized again (larger ring, lighter load and bank switches,
+       wider range steps), the TDC was rewritten with fewer devices, and the divider was redesigned for
+       L2 with its sizes kept.
+     - Every block row at every corner, both temperatures, 8 seeds. Before and after tables are in the
+       DCO, divider and TDC notes (``doc/notes/``).
+   * - L2
+     - The logic holds ``sync`` from reset, but a q-sampled flip-flop powered up at 1 froze the prescaler
+       before the counters loaded, so the first period after the release was one DCO period long.
+     - serious
+     - The prescaler is never frozen. Under ``sync`` every q edge reloads the counters, and one DCO
+       period after the release the prescaler is forced into its release state at one clock edge.
+     - Row divider_powerup (``divider.powerup_failures``, at most 0): the divider bench holds ``sync``
+       from t = 0 and powers up from four node states at N = 12 and 23, every corner and temperature.
+   * - L3
+     - The release falls anywhere in one DCO period, so the first sample after a re-alignment can land
+       past saturation at the late end of the window.
+     - serious
+     - The divider bench prints the first sample at both ends of the window for every N and corner.
+       The search counts saturated samples before the first in-range one at their clipped value in the
+       drift test, so a window that starts saturated is decided by its drift.
+     - Figures realign_early_steps and realign_late_steps of the divider bench (-38 to +17 steps over
+       the corners in its runs, none saturated); testbench case late_release (11 windows started
+       saturated, all decided right) and the logic bench's late_release case.
+   * - L4
+     - Ratios were means of counts over a window, and the band overlap was taken over pairs picked by
+       the first seed only.
+     - moderate
+     - The divider and prescaler rows hold the worst single period. The dco bench takes the overlap in
+       every seed over the top pairs and the highest carry of each band bit, where it can fail.
+     - Rows divider_ratio, divider_6g9, prescaler_div4, prescaler_div5 and band_overlap; unit tests with
+       counts of 3, 5, 3, 5 in both orders.
+   * - L5
+     - The loop deck drove the codes from ideal bridges on an ideal supply.
+     - serious
+     - Each code, P, S and sync port is driven by a kit INVx1 on the logic's own supply, with a wire
+       load, and ``vdd`` reaches the analog blocks through 0.2 Ohm of supply straps with 100 pF of
+       decoupling (``doc/notes/loop.md``). The supply power is taken at that source.
+     - The loop and settle benches, whose decks are described in the loop notes.
+   * - L6
+     - Locked at N = 20, the DCO drifts +10% over 4,000 cycles. Lock drops, the band moves no more, the
+       code runs to its rail, the re-search runs out of cycles and N = 20 is marked failed.
+     - serious
+     - Band moves in tracking locked or not, blanking and relearning after a move, and a retry of a
+       failed re-search (row S1 above).
+     - Testbench case drift_ramp, held by the rows of the ``ctrl`` bench (lock back 135 cycles after
+       the ramp, no entry failed), and the logic bench's drift case around the model's plant (lock back
+       129 cycles after the ramp).
+   * - L7
+     - The full transistor settling run took 75 to over 94 minutes and started late, and CI failed at
+       135 minutes on a slower machine.
+     - fatal
+     - The rows stand longest first, so the run starts first. The run ends when the lock flag rises,
+       the register writes and the sync hold run on a 2 GHz reference, the preparation runs are fewer,
+       and the TDC has 463 devices in place of 568.
+     - CI's wall time and the settle bench's ``cpu_min`` (README). SETTLE_RESULT
+
+Review of the revisions
+-----------------------
+
+One reviewer who had no part in the plan read the specification, the revised plan and the findings
+above. A1, A2 and A4 concern the DCO's range over temperature and supply and stand open with S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A3
+     - At a fine range of 1.2 top steps some frequencies leave no band 32 codes from both rails, and a
+       tracking move up from code 224 lands inside the lower margin.
+     - serious
+     - The DCO keeps at least 1.5 top band steps of fine range in every corner and sample, and the
+       tracking thresholds sit at the 32-code normalisation margin.
+     - Row dco_fine_range (``dco.fine_range_steps``, at least 1.5; 1.87 at slow, -40 C in the dco
+       bench's run after resizing); the drift cases of the ``ctrl`` and logic benches.
+   * - A5
+     - With one cycle of delay, a band move that leaves e codes of error peaks the TDC error near 3e,
+       so a stored band step a few codes off drops lock.
+     - moderate
+     - Loss of lock is blanked for 32 cycles after a move, the wide-error rule then counts only errors
+       past 20 steps until the lock window holds again (at most 256 cycles), and the band step is
+       relearned from the integrator.
+     - Testbench case move_residual, held by the ``ctrl`` bench's rows (no loss of lock, settling
+       within 256 cycles; 194 in its run).
+
+Review of the loop-rule changes
+-------------------------------
+
+The changes above to the lock rules, band moves and re-alignment were reviewed by one reviewer who had
+only the specification and the plan, and who worked cases in a cycle model of the loop. Each finding
+was then reproduced, where it could be, as a testbench case on the RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A band step a few codes off after a move keeps the error past 6 steps for 50 to 100 cycles, so
+       loss of lock follows after the blank, and drift across successive bands makes such residuals.
+     - serious
+     - On the RTL the 3 and 8-code cases did not fail, but steps 16 to 24 codes off at G = 0.26 to
+       0.35 did. After a move the wide-error rule counts only errors past 20 steps, or saturated
+       samples, until 32 samples within 2 steps have held again, for at most 256 cycles.
+     - Testbench cases move_residual and move_sweep; rows of the ``ctrl`` bench (no loss of lock,
+       settling at most 256 cycles). One case is left: 24 codes long at G = 0.35 still drops lock once
+       (recorded in the control-logic notes).
+   * - M2
+     - A stored band step 40 codes short makes the loop move back and forth between two bands.
+     - serious
+     - Not reproduced on the RTL: in 30 runs with stored steps of 40 to 202 codes at three gains the
+       band moved exactly once. A rule of no second move before relock was tried and rejected,
+       because a 10% ramp then ran the code into its rail.
+     - Testbench case move_short, held by the ``ctrl`` bench's row (at most one move).
+   * - M3
+     - Calibration could store fine codes inside the 32-code tracking margin, so normalisation would
+       clip.
+     - serious
+     - Already answered: pre-lock moves the band whenever the code is within 32 codes of a rail, and
+       normalisation starts only 32 codes from both rails.
+     - Row review_rail_margin of the ``ctrl`` bench (65 codes in its run) and the logic bench's
+       startup case (53 codes).
+   * - M4
+     - The retry of a re-search is untested in operation and left the DCO on its last trial codes.
+     - moderate
+     - After the retry fails, the logic loads the last codes that had lock and holds, with cal_fail
+       and the N flagged.
+     - Testbench case research_fail, held by the ``ctrl`` bench's rows (held at the last locked codes).
