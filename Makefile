@@ -40,6 +40,7 @@ pending:
 # PNG plots of doc/ from the last signoff run
 plots: setup
 	$(PYTHON) doc/plots.py build/signoff/sustileclock
+	$(PYTHON) doc/phase_noise.py build/signoff/sustileclock
 
 # dco
 .PHONY: dco dco-bare-ring dco-range-hold bias-startup dco-outbuf dco-sweep

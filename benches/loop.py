@@ -54,6 +54,10 @@ MAX_REVERSAL_S = 20e-12
 SOLVER = ".options method=trap reltol=2e-3"
 STEPS = ((4e-12, 8e-12), (4e-12, 7e-12), (4e-12, 4e-12), (3e-12, 3e-12))
 
+# The settling run keeps to 4 ps throughout, because a time-step failure at 8 ps came after about ten
+# CPU-minutes and cost a second run from the start (tt, 2026-12-21)
+SETTLE_STEPS = ((4e-12, 4e-12), (3e-12, 3e-12))
+
 # Monitor outputs of loop_cosim, most significant first as d_cosim lists them
 OUTPUTS = (
     ["refgen", "divbh", "dcobh", "calfail", "strobe"]
@@ -568,6 +572,8 @@ def quick(settings):
 
 
 def settle(settings):
+    global STEPS
+    STEPS = SETTLE_STEPS
     stop = (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ
     prepared = prepare(settings)[12]
     behavioural, bh_figures = behavioural_run(settings, prepared, stop)
