@@ -224,9 +224,11 @@ and by short runs of them. The figures in the last column come from the runs nam
      - The divider bench prints the first sample at both ends of the window for every N and corner.
        The search counts saturated samples before the first in-range one at their clipped value in the
        drift test, so a window that starts saturated is decided by its drift.
-     - Figures realign_early_steps and realign_late_steps of the divider bench (-38 to +17 steps over
-       the corners in its runs, none saturated); testbench case late_release (11 windows started
-       saturated, all decided right) and the logic bench's late_release case.
+     - Figures realign_early_steps and realign_late_steps of the divider bench. In the CI run on
+       commit f2d5885, with the hand-written TDC, they span -44 to +40 steps, and the late end
+       saturates for 3 values of N at fast, -40 C and 1 at tt, -40 C (listed as realign-window).
+       Testbench case late_release (11 windows started saturated, all decided right) and the logic
+       bench's late_release case.
    * - L4
      - Ratios were means of counts over a window, and the band overlap was taken over pairs picked by
        the first seed only.
@@ -258,7 +260,10 @@ and by short runs of them. The figures in the last column come from the runs nam
      - The rows stand longest first, so the run starts first. The run ends when the lock flag rises,
        the register writes and the sync hold run on a 2 GHz reference, the preparation runs are fewer,
        and the TDC has 463 devices in place of 568.
-     - CI's wall time and the settle bench's ``cpu_min`` (README). SETTLE_RESULT
+     - CI's wall time and the settle bench's ``cpu_min`` (README). In the CI run on commit f2d5885 the
+       run locked (hold 1 step) in 42.6 CPU-minutes, 36.1 in a run of the same deck beside fewer jobs,
+       and CI took 3009 s. Steps up to 8 ps were 40% cheaper but stopped on the time step; the
+       settling run over its 40-minute budget under load and CI over 30 minutes stay listed.
 
 Review of the revisions
 -----------------------

@@ -19,60 +19,78 @@ subcircuit on the ASAP7 FinFET models at 0.7 V, and the control logic is synthes
                                    └───────────────────────────────────────────────┘
 ```
 
-This is the first cut: every block exists as transistors or logic and the whole loop locks on transistors
-at the typical corner. Most rows of the specification are not met or not measured yet; they are listed in
-`signoff/pending`, which CI prints.
+Every block exists as transistors or logic, the whole loop locks on transistors at the typical corner,
+the loop model is fitted to the block runs of each corner, and the control logic has a self-checking bench
+around the model. The rows of the specification that are not met, and the parts not built yet (the logic's
+flow, the range held over temperature and supply, the supply regulator, the doubled wire loads and the
+crossings), are listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure below is from the schematic (no layout exists), run through `signoff sim` on this
-repository at the corner named, with no junction areas on any device yet (this stands in the pending
-list). A transistor figure is the worst of 8 fixed mismatch seeds where the bench runs seeds. Rows of
-the specification that no bench measures yet are pending, and each stands with its reason in
-`signoff/pending`.
+Every transistor figure below is from the schematic (no layout exists) with junction areas on every device
+and a wire load on every local net, run through `signoff sim` on this repository at the corner named, and
+is the worst of 8 fixed mismatch seeds where the bench runs seeds. The model figures come from the loop
+model fitted to that corner's schematic block runs, and the jitter is an estimate from simulated
+sensitivities and device noise. All of them are from the clean-clone run of `.ci/run` on commit f2d5885,
+which is the last change of the benches and cells.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| dco_fmin | at most 3.0 GHz | 2.66 GHz (fast, 125 C) | `dco` at tt, slow and fast, -40 and 125 C |
-| dco_fmax | at least 5.75 GHz | 6.23 GHz (slow, -40 C) | same |
-| band_overlap | at least 20% | 86% (slow, -40 C) | same |
+| dco_fmin | at most 3.0 GHz | 2.72 GHz (fast, -40 C) | `dco` at tt, slow and fast, -40 and 125 C |
+| dco_fmax | at least 5.75 GHz | 6.65 GHz (slow, -40 C) | same |
+| band_overlap | at least 20% | 89% (slow, -40 C) | same |
+| dco_fine_range | fine range of 1.5 top band steps | 1.87 (slow, -40 C) | same |
 | prescaler_div4, prescaler_div5 | 4 and 5 at 6.9 GHz | 4 and 5 at -40 and 125 C | `prescaler` at slow, 0.665 V |
-| divider_ratio | error at most 0.1% | 0 for every N | `divider` at tt, slow and fast, -40 and 125 C |
-| divider_6g9 | error at most 0.1% | 0 | `divider` at slow, 0.665 V |
-| tdc_span | at least 150 ps | 191.5 ps (fast, -40 C) | `tdc` at tt, slow and fast, -40 and 125 C |
-| lock_tt | hold within 2 steps | 1 step (started 11 steps off, within 2 steps from sample 18) | `settle` at tt, whole loop on transistors |
-| lock_tt_flag | lock flag set | 1 | same |
+| divider_ratio | worst period's count within 0.001 of N | 0 for every N | `divider` at tt, slow and fast, -40 and 125 C |
+| divider_6g9 | same at 6.9 GHz | 0 | `divider` at slow, 0.665 V |
+| divider_powerup | no wrong first edge from any power-up state under `sync` | 0 | `divider`, every corner and temperature |
+| tdc_span | at least 150 ps | 180.4 ps (fast, -40 C) | `tdc` at tt, slow and fast, -40 and 125 C |
+| lock_tt, lock_tt_flag | hold within 2 steps, lock flag set | hold 1 step, lock flag 1 (started 11 steps off, within 2 steps from sample 20, lock at 227 ns) | `settle` at tt, whole loop on transistors |
+| lock_settle, lock_settle_flag | hold within 2 steps, lock flag set | 1, 1 and 2 steps at tt, slow and fast; flag 1 | `loop`, settling run on behavioural oscillator and divider fitted at the corner |
+| lock_count, lock_sign | count error 0, every correction against the error | 0 and 1 at every corner | `loop`, ten reference cycles at N = 23 on transistors |
+| ref_spur | at most -30 dBc | -47.4, -41.9 and -48.6 dBc at tt, slow and fast | same |
+| power, power_stretch | at most 32 mW (16 stretch) | 2.08 mW at tt | same, analog blocks only |
+| agreement_tt | within 20% | 18.2% | `settle`, against the model on the same step |
+| agreement_cycles | within 20% | 40%, 40% and 115% at tt, slow and fast (not met, listed) | `loop`, against the model on the same step |
+| bandwidth | 2 to 6 MHz | 3.75, 4.26 and 3.13 MHz at tt, slow and fast | `model`, worst N after normalisation |
+| peaking | at most 2 dB | 1.24, 1.20 and 1.43 dB | same |
+| relock | at most 3 us | 0.264, 0.256 and 0.308 us | `model`, every change of N from random start phases |
+| recovery | at most 3 us | 0.688, 0.652 and 0.696 us | `model`, reference lost for 2 us |
+| jitter, jitter_stretch | at most 5 ps (3.5 stretch) | 1.23, 1.52 and 1.09 ps (estimate) | `model`, 100 kHz to 100 MHz at 5.75 GHz |
+| startup | at most 20 us (stretch) | 17.2, 17.2 and 17.8 us | `model`, band search of every N |
+| logic_bench, logic_cases | no failed check, at least 6 cases | 0 failures, 14 cases, 0 cycles where the model's port differs from the RTL | `logic`, control logic in Icarus under cocotb around the model's plant |
 | reset_x | no unknown output | 0 | `reset`, control logic in Icarus |
-| review_drift_lock, review_drift_error | no lock drop, abs(e) at most 6 | 0 drops, peak 4 | `ctrl`, control logic in Icarus around the testbench's plant, DCO slowed 8% and restored in lock |
-| review_rail_margin | every stored fine code 32 codes from both rails | 64 codes | `ctrl`, start-up of every N |
-| review_ref_loss_clear, review_ref_loss_lock | lock cleared within 60 ns, no rise while the reference is absent | 38.1 ns, 0 rises | `ctrl`, reference stopped in lock |
-| bandwidth, peaking, relock, recovery, jitter | | pending | the loop model is not built |
-| agreement_tt, agreement_cycles | | pending | the loop model is not built |
-| lock_settle, lock_settle_flag, lock_count, lock_sign, ref_spur, power | | pending | the per-corner loop bench is not built |
-| logic_bench, logic_cases | | pending | the logic bench around the model is not built |
-| setup_slack, hold_slack, route_violations | | pending | the control logic has not been through the OpenROAD flow |
+| review_* and the ctrl bench's own rows | see `signoff/sustileclock.toml` | all met (drift: no lock drop, peak 4; ramp: lock back 135 cycles after it) | `ctrl`, control logic in Icarus around the testbench's plant |
+| setup_slack, hold_slack, route_violations | | not run | the control logic has not been through the OpenROAD flow |
+
+`cyc_power_mw` is the supply power of the analog blocks, taken from their `vdd` source over the ten
+transistor cycles at 5.75 GHz. The control logic, its port drivers and the reference buffers have a supply
+of their own and are not in it.
 
 Block figures behind these rows, from the same runs:
 
 | Block | Figure | tt | slow | fast |
 |---|---|---|---|---|
-| dco | top band step (%) | 3.15 | 3.96 | 2.19 |
-| dco | fine range (top band steps) | 2.75 | 1.81 | 5.20 |
-| dco | fine DNL from finger currents (LSB) | 0.27 | 0.28 | 0.25 |
-| dco | phase kick at a fine carry, seed 1 (ps) | 0.12 | 0.23 | 0.10 |
-| dco | power near 5.75 GHz with bias (mW) | 2.14 | 1.77 | 2.78 |
-| tdc | mean step (ps) | 5.93 to 7.00 | 7.20 to 8.47 | 5.04 to 5.95 |
-| divider | first TDC code after re-alignment, from the nominal TDC's measured transfer (steps from lock) | -12 to -13 | -13 | -11 to -13 |
+| dco | top band step (%) | 2.78 | 3.48 | 2.14 |
+| dco | fine DNL from finger currents (LSB) | 0.19 | 0.20 | 0.17 |
+| dco | power near 5.75 GHz with bias (mW) | 2.28 | 1.82 | 2.66 |
+| prescaler | highest working input (GHz) | | 18 at -40 C, 15 at 125 C | |
+| tdc | mean step (ps) | 6.71 to 7.97 | 8.36 to 9.88 | 5.55 to 6.62 |
+| divider | first TDC code after re-alignment, both ends of the release window (steps from lock) | -40 to +32 | -37 to +13 | -44 to +40 |
 
-Each figure is the worst over both temperature ends unless a range is given. The per-run tables are
-in the design notes of each block under `doc/notes/`.
+Each figure is the worst over both temperature ends unless a range is given. The per-run tables, with
+each block's figures before and after the junction areas, are in the design notes of each block under
+`doc/notes/`.
 
 ![DCO tuning curves](doc/dco_tuning.png)
 
 ![Settling at tt](doc/lock_transient.png)
 
-The tuning curves are seed 1 of the same `dco` runs, and the settling plot is the `settle` run above with
-its behavioural run; `make plots` draws both from the folder of a `signoff run`.
+![Phase noise by source at tt, model estimate](doc/phase_noise.png)
+
+The three plots were drawn from the same CI run by `make plots` (`doc/plots.py` and `doc/phase_noise.py`):
+the tuning curves are seed 1 of the `dco` runs, the settling plot is the `settle` run with its behavioural
+run, and the phase-noise plot is the `model` bench's estimate at tt.
 
 ## Quick start
 
@@ -99,7 +117,8 @@ off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pendi
   neither wraps nor tests it.
 - ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilator 5 and Yosys with `read_slang`.
 - The ASAP7 kit in `$PDK_ROOT/asap7` (models, BSIM-CMG OSDI module, cell netlists).
-- Python 3.11 with `venv`. `make setup` installs NumPy, pytest and Matplotlib from PyPI into `.venv`.
+- Python 3.11 with `venv`. `make setup` installs NumPy, SciPy, pytest, Matplotlib and cocotb from PyPI
+  into `.venv`.
 
 ## Interface
 
@@ -129,33 +148,40 @@ benches, and includes the locked limits `signoff/sustileclock.limits.toml` uncha
 typical, slow and fast corners, at both temperature ends where a row asks for it, over eight fixed mismatch
 seeds.
 
-| Bench | What it simulates | CPU per run in CI |
+| Bench | What it simulates | CPU per run |
 |---|---|---|
-| settle | the whole loop on transistors at tt, N = 12, from codes of a behavioural run | 65.0 minutes, 1 run |
-| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 6.7 to 9.6 minutes, 6 runs |
-| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.6 to 1.8 minutes, 2 runs |
-| divider | ratio for every N, re-alignment offset in TDC steps | 5.7 to 8.4 minutes, 6 runs |
-| tdc | span, step and linearity | 2.3 to 3.1 minutes, 6 runs |
-| ctrl | the logic's review cases in Icarus: drift in lock, reference loss, start-up margins | 9.4 s timed alone, 1 run |
+| settle | the whole loop on transistors at tt, N = 12, from a phase step until the lock flag rises | 42.6 minutes, 1 run (36.1 run alone) |
+| loop | at each corner, the settling run on behavioural blocks, then ten cycles at N = 23 on transistors | 13.5 to 20.2 minutes, 3 runs |
+| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 5.2 to 10.0 minutes, 6 runs |
+| divider | ratio for every N, power-up states, re-alignment window | 7.9 to 9.2 minutes, 6 runs |
+| model | block runs at the corner (DCO table and bits, TDC, DCO noise), fit, loop model | 5.2 to 6.6 minutes, 3 runs |
+| tdc | span, step and linearity | 2.4 to 3.8 minutes, 6 runs |
+| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.4 to 1.5 minutes, 2 runs |
+| logic | the control logic in Icarus under cocotb around the model's plant, 14 cases | 1.1 minutes, 1 run |
+| ctrl | the logic's review cases in Icarus around the testbench's plant | 0.4 minute, 1 run |
 | reset | the logic's reset test in Icarus | under 0.1 minute, 1 run |
 
 The loop benches (`benches/loop.py`) take each block as behavioural or as transistors, so the loop was
 closed on behavioural blocks first and then one block at a time (`signoff sim signoff/sustileclock.toml
-swaps --corner tt`); `doc/notes/loop.md` records each step. The control logic also has self-checking
-testbenches around a plant written in SystemVerilog (`tests/rtl`), which the unit tests run. Every
-measurement in the benches has unit tests under `tests/`.
+swaps --corner tt`); `doc/notes/loop.md` records each step and the loop decks. The loop model (`model/`)
+steps the plant (`model/plant.py`) and a bit-true port of the control logic (`model/ctrl_port.py`) one
+reference cycle at a time, and its noise budget (`model/noise.py`) passes each source through the closed
+loop (`model/dynamics.py`). The control logic also has self-checking testbenches around a plant written in
+SystemVerilog (`tests/rtl`), which the unit tests run, and the port is held against the RTL cycle for
+cycle there and in the logic bench. Every measurement in the benches has unit tests under `tests/`. The
+one-off checks behind make targets (bare ring, range hold, bias start-up, output buffer, sizing sweep,
+prescaler states, counter leakage, TDC capture) are in `checks/`, and their results are in the notes.
 
 Each design failure met so far has a note with its cause and fix under `doc/notes/`, one file a block.
 `doc/design_review.rst` keeps the faults found in the plan by its reviews and what covers each.
 
 CI (`.ci/run`) installs what it uses, runs `make test` in a clean clone and prints `signoff/pending`.
-The CPU times above are the benches' own figures in a run of `.ci/run` on commit d9a0435 in a clean
-clone on an 8-core machine, which took 3984 s of wall time and about 170 CPU-minutes of benches,
-and ended SIGNOFF OPEN with 17 of 35 rows met (11 of the specification's 29 binding rows and the 6 rows
-of the control logic's review cases). The settling run now starts first and alone sets the wall time.
-The same machine ran the same benches about 1.5 times faster in a run on commit 8475f1d an hour
-earlier (2731 s of wall time, settle 44.6 CPU-minutes), so budget from the slower figures. CI still
-misses the specification's aim of 30 minutes; this stands in the pending list.
+The CPU times above are the benches' own figures in the run of `.ci/run` on commit f2d5885 in a clean clone
+on an 8-core machine. It took 3009 s of wall time and about 222 CPU-minutes of benches, and ended SIGNOFF
+OPEN with 40 of 44 rows met and the three planted faults caught (246 s). The settling run starts first and
+sets the wall time. It took 42.6 CPU-minutes there and 36.1 when it ran beside fewer jobs, and machines here
+differ by 1.2 to 1.5 times, so budget from the slower figure. CI still misses the specification's aim of 30
+minutes; this stands in the pending list.
 
 ## Repository
 
@@ -163,7 +189,9 @@ misses the specification's aim of 30 minutes; this stands in the pending list.
 |---|---|
 | cells/ | one leaf block a file; `top/` wires them |
 | rtl/ | the control logic, one module a file |
+| model/ | the loop model: plant, port of the control logic, loop dynamics and noise budget |
 | benches/ | bench scripts, the co-simulation wrapper and behavioural models of the loop benches |
+| checks/ | one-off checks behind make targets, outside CI |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests; `rtl/` holds the logic's testbenches |
-| doc/ | design notes and the review table |
+| tests/ | unit tests; `rtl/` holds the logic's testbenches, `logic/` the logic bench, `faults/` the planted bugs |
+| doc/ | design notes, the review table and the plots |

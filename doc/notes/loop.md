@@ -87,8 +87,9 @@ ends when the lock flag rises (an ngspice `stop when` on the lock output), with 
 periods. `hold_steps` is the largest abs(e) over the last 16 samples, and `locked` the lock flag at the
 end. Since the flag needs 32 samples within 2 steps, the run is the shortest that shows both.
 
-Solver settings: trapezoidal integration, reltol 2e-3, a 4 ps print step and steps up to 8 ps. After a
-time-step failure a run is repeated with steps up to 7 ps, then 4 ps and 3 ps.
+Solver settings: trapezoidal integration and reltol 2e-3. The settling bench keeps to steps of 4 ps
+throughout, with 3 ps after a time-step failure. The loop bench's runs take steps up to 8 ps and repeat a
+run that fails with steps up to 7 ps, then 4 ps and 3 ps.
 
 ### CPU time
 
@@ -122,9 +123,14 @@ minutes.
 | this version, transistor run with steps up to 8 ps | stopped at 98 ns | 17 |
 | this version, transistor run with steps up to 7 ps | not known, stopped by the time-out | over 51 |
 | this version, whole bench | | over 71, stopped |
+| 4 ps throughout, run beside fewer jobs (commit c6845ea) | 227 ns | 36.1 (whole bench) |
+| 4 ps throughout, CI on commit f2d5885 | 227 ns | 41.0 (transistor run), 42.6 (whole bench) |
 
-The bench is not under the 40 CPU-minutes that CI can afford, and the new deck (port drivers, supply
-straps, REPEAT only at other N) has not yet completed a transistor settling run. Note that the 7 ps run
+With steps of 4 ps throughout, the new deck with the hand-written TDC (463 FinFETs) locked in both runs:
+it started 11 steps off, was within 2 steps from sample 20, and the lock flag rose at 227 ns (hold 1 step,
+agree_pct 18.2). The whole bench took 36.1 CPU-minutes beside fewer jobs and 42.6 under CI's load, so it
+meets its budget of 40 only when the machine is quiet. The text below records the 8 ps and 7 ps attempts
+that came before. Note that the 7 ps run
 used more than the 215 ns at 12 CPU-s a ns that a run ending at lock needs, so it may have gone on to
 the 72-period cap without the lock flag; this was not seen. With steps up to 8 ps holding, the
 transistor run would cost about 215 ns at 10 to 12 CPU-s a ns, 36 to 43 minutes. Further levers, not
@@ -154,8 +160,30 @@ three steps of the lock point the proportional term is below one code and the di
 
 ### Results
 
-Runs of the loop bench through `signoff sim` on this branch (schematic, commit cfb2463 with main merged),
-one corner a run. The preparation and the behavioural run took about 3 CPU-minutes of each.
+Runs of the loop bench in CI on commit f2d5885 (schematic, the resized DCO and the hand-written TDC),
+one corner a run. The preparation and the behavioural run took about 2 CPU-minutes of each. The earlier
+runs on commit cfb2463, with the previous cells, are in the table after it.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| bh_hold_steps (steps) | 1 | 1 | 2 |
+| bh_locked | 1 | 1 | 1 |
+| cyc_start_steps | 5 | 5 | 20 |
+| cyc_count_err | 0 | 0 | 0 |
+| cyc_sign | 1 | 1 | 1 |
+| cyc_spur_dbc (dBc) | -47.4 | -41.9 | -48.6 |
+| cyc_power_mw (mW) | 2.08 | 1.87 | 2.85 |
+| cyc_agree_pct (%) | 40.0 | 40.0 | 115.0 |
+| CPU of the ten-cycle run (min) | 13.4 | 12.0 | 18.1 |
+| cpu_min, whole bench | 15.0 | 13.5 | 20.2 |
+
+In those runs the transistor errors over the ten cycles were 5 5 5 5 3 3 3 1 1 1 at tt and
+5 7 5 5 3 3 3 3 3 3 at slow, against the model's 5 5 5 5 4 4 3 3 3 3 and 5 5 5 5 4 4 4 4 3 3. At fast the
+run's step landed on saturation: the transistor errors read 20 20 -5 -7 -7 -7 -6 -5 -5 -3 and the model's
+20 20 18 15 11 8 5 2 -1 -3. One TDC step is 20% of a 5-step start, so the 20% row is hard to meet with
+this step, and the faster transistor settling at tt is not explained yet.
+
+Earlier runs on commit cfb2463:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

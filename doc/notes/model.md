@@ -105,8 +105,21 @@ by the filter's first-order error-feedback dither. The TDC's step^2 / 12 passes 
 
 ## Results
 
-Each figure is from `signoff sim signoff/sustileclock.toml model --corner CORNER` on the schematic.
-Every corner was run on commit 1d225b4, with the model fitted to that corner's schematic runs.
+In the CI run on commit f2d5885, with the resized DCO and the hand-written TDC, the model bench gave these
+figures, fitted to each corner's schematic runs:
+
+| Figure | tt | slow | fast | Specification |
+|---|---|---|---|---|
+| bw_mhz, worst N | 3.75 | 4.26 | 3.13 | 2 to 6 |
+| peaking_db, worst N | 1.24 | 1.20 | 1.43 | at most 2 |
+| jitter_ps at 5.75 GHz, estimate | 1.23 | 1.52 | 1.09 | at most 5, stretch 3.5 |
+| relock_us | 0.264 | 0.256 | 0.308 | at most 3 |
+| recover_us | 0.688 | 0.652 | 0.696 | at most 3 |
+| startup_us | 17.2 | 17.2 | 17.8 | stretch 20 |
+| cpu_min | 5.18 | 5.96 | 6.59 | |
+
+The table below is the fuller record from `signoff sim signoff/sustileclock.toml model --corner CORNER`
+on commit 1d225b4, before the DCO and the TDC changed, with the model fitted to that corner's runs.
 
 | Figure | tt | slow | fast | Specification |
 |---|---|---|---|---|
