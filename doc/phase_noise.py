@@ -28,7 +28,8 @@ def find_result(path):
     path = pathlib.Path(path)
     if path.is_file():
         return path
-    found = sorted(path.glob("**/model/tt/model_fit.json"))
+    # Skip the fault runs, which sit beside the spec runs in a signoff folder
+    found = sorted(match for match in path.glob("**/model/tt/model_fit.json") if "faults" not in match.parts)
     if not found:
         raise SystemExit(f"no model/tt/model_fit.json under {path}")
     return found[0]
