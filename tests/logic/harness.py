@@ -6,23 +6,12 @@ import os
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, Timer
 
+from ctrl_port import (CODES, CONTROL, GAIN, LOOP, N_REQUEST, PRESET, PRESET_GAIN,  # noqa: F401
+                       STATUS, TABLE_CODES, TABLE_GAIN, TABLE_INDEX, TABLE_STATUS)
 from plant import Codes, Plant
 
 PERIOD_PS = 4000
 START_PS = 10000
-
-CONTROL = 0x00
-N_REQUEST = 0x04
-PRESET = 0x08
-PRESET_GAIN = 0x0C
-LOOP = 0x10
-STATUS = 0x14
-CODES = 0x18
-GAIN = 0x1C
-TABLE_INDEX = 0x20
-TABLE_CODES = 0x24
-TABLE_GAIN = 0x28
-TABLE_STATUS = 0x2C
 
 STATE_SEARCH = 4
 STATE_PRELOCK = 5
