@@ -126,6 +126,7 @@ With ref leading by 5 ps the sign reads 0 at every corner. A run of the same che
 | Bit 34 of seed 1 stayed 1 (fast, -40 C) | An erase pulse of three stage delays lasted 20 ps and lifted the store to 0.46 V only | Erase for five stage delays, 3-fin erase devices |
 | Sign read 1 with div leading by 5 ps (all three capture corners) | A set-only sign sampler on `div_first_n`, which starts high and falls once div has won, was set while the arbiter resolved | The sign sampler reads `ref_first_n`, which falls only once ref has won |
 | Bench failed at slow, 125 C, seed 5: tap delays not increasing | With measurements 1.2 ns apart, the reset wave of the previous measurement ended 5 ps before the next leading edge (11 ps on the 490-FinFET cell) | Measurements 1.5 ns apart |
+| First sample after a re-alignment saturated at the late end of the window (divider bench, CI run on commit f2d5885: +40 steps at fast, -40 C and +32 at tt, -40 C, N = 12) | The hand-written cell locks at about 13 steps of reference lead in place of 18, so the divider's fixed latency, centred for the old cell, now leaves the window about 5 steps late | Open and listed (realign-window). Four more pad stages (8 FinFETs) or a shorter divider latency would centre it again; the search decides such a window by its drift meanwhile |
 
 ## Known weaknesses
 
