@@ -105,3 +105,32 @@ cosim-smoke:
 
 clean:
 	rm -rf build
+
+# crossings of process, supply, temperature and passives, outside CI
+CROSSING_BLOCKS := prescaler divider tdc dco bias outbuf
+.PHONY: crossings crossings-table $(addprefix crossings-,$(CROSSING_BLOCKS))
+
+crossings: setup
+	status=0; for block in $(CROSSING_BLOCKS); do $(PYTHON) checks/crossings.py $$block || status=1; done; \
+	$(PYTHON) checks/crossings.py table && exit $$status
+
+crossings-table: setup
+	$(PYTHON) checks/crossings.py table
+
+crossings-prescaler: setup
+	$(PYTHON) checks/crossings.py prescaler
+
+crossings-divider: setup
+	$(PYTHON) checks/crossings.py divider
+
+crossings-tdc: setup
+	$(PYTHON) checks/crossings.py tdc
+
+crossings-dco: setup
+	$(PYTHON) checks/crossings.py dco
+
+crossings-bias: setup
+	$(PYTHON) checks/crossings.py bias
+
+crossings-outbuf: setup
+	$(PYTHON) checks/crossings.py outbuf
