@@ -107,7 +107,7 @@ clean:
 	rm -rf build
 
 # crossings of process, supply, temperature and passives, outside CI
-CROSSING_BLOCKS := prescaler divider tdc dco bias outbuf
+CROSSING_BLOCKS := prescaler divider divider-top tdc dco bias outbuf
 .PHONY: crossings crossings-table $(addprefix crossings-,$(CROSSING_BLOCKS))
 
 crossings: setup
@@ -122,6 +122,10 @@ crossings-prescaler: setup
 
 crossings-divider: setup
 	$(PYTHON) checks/crossings.py divider
+
+# after crossings-divider, whose seed 1 netlists it takes
+crossings-divider-top: setup
+	$(PYTHON) checks/crossings.py divider-top
 
 crossings-tdc: setup
 	$(PYTHON) checks/crossings.py tdc

@@ -16,6 +16,7 @@ import bias_startup
 import dco
 import dco_corner
 import dco_outbuf
+import divider
 import ngspice
 import waves
 
@@ -49,6 +50,7 @@ BLOCKS = {
     "divider": ("bench", "divider", PROCESS_CROSSINGS),
     "tdc": ("bench", "tdc", PROCESS_CROSSINGS),
     "dco": ("bench", "dco", tuple(CROSSINGS)),
+    "divider-top": ("check", "divider", ("fast-hot-low", "slow-passives-low")),
     "bias": ("check", "bias_startup", tuple(CROSSINGS)),
     "outbuf": ("check", "dco_outbuf", tuple(CROSSINGS)),
 }
@@ -63,6 +65,12 @@ EXTRA_FIGURES = {
     "dco": {"top_step_pct": (None, 4.5), "kdco_mhz": (None, None), "dnl_lsb": (None, None),
             "power_mw": (None, None), "range": (None, None)},
 }
+
+# The search tries band 63, so the whole divider must divide at the DCO's highest frequency of each crossing:
+# 7.27 GHz at fast-hot-low and 6.97 GHz at slow-passives-low in the dco runs. Each case takes the mismatch seed 1
+# netlist and header of the divider's run at the same process and supply, since the divider holds no passives.
+TOP_INPUTS = {"fast-hot-low": ("fast-hot-low", 7.3e9), "slow-passives-low": ("slow-cold", 7.0e9)}
+TOP_DIVISORS = (12, 23)
 
 # Figures that a bench gives only at some corners, by design of the bench
 NOT_AT = {("divider", "divider_6g9", "fast"): "the bench runs the 6.9 GHz cases at the slow corner only"}
@@ -233,9 +241,56 @@ def run_outbuf(crossing):
     return entries
 
 
+def limit_of(name):
+    for row in tomllib.loads((ROOT / "signoff/sustileclock.limits.toml").read_text())["spec"]:
+        if row["name"] == name:
+            return row.get("min"), row.get("max")
+    raise CrossingError(f"no row {name} in the limits")
+
+
+def run_divider_top(crossing):
+    source, frequency = TOP_INPUTS[crossing]
+    _, vdd, temp, scale = CROSSINGS[crossing]
+    folders = sorted((OUT / f"divider-{source}" / "spec" / "divider").glob("*/cells_seed1.spice"))
+    if len(folders) != 1:
+        raise CrossingError(f"run make crossings-divider first: {len(folders)} seed 1 netlists of divider-{source}")
+    netlist = folders[0].resolve()
+    header = netlist.parent / "header.spice"
+    text = header.read_text()
+    if f".param vdd={vdd}" not in text:
+        raise CrossingError(f"{header} is not at {vdd} V")
+    workdir = (OUT / f"divider-top-{crossing}").resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    own = workdir / "header.spice"
+    lines = [f"* {crossing}, from the header of divider-{source}"] + text.splitlines()[1:]
+    for key, value in ((".temp ", temp), (".param rscale=", scale), (".param cscale=", scale)):
+        lines = [f"{key}{value}" if line.startswith(key) else line for line in lines]
+    own.write_text("\n".join(lines) + "\n")
+    corner = {"dir": workdir, "header": own, "vdd": vdd}
+    cases = [(divisor, frequency, 1) for divisor in TOP_DIVISORS]
+    low, high = limit_of("divider_6g9")
+    try:
+        results, settle, _ = divider.simulate(corner, "top", netlist, cases)
+    except (divider.common.BenchError, waves.MeasurementError) as error:
+        print(f"{crossing}: {error}", flush=True)
+        return [{"figure": f"ratio_err at {frequency / 1e9:g} GHz, N = 12 and 23", "value": str(error),
+                 "limit": limits_text(low, high), "status": "MISSED", "source": "check"}]
+    error = max(abs(ratio - segment.divisor) for segment, ratio, _ in results)
+    print(f"{crossing}: N = {', '.join(str(segment.divisor) for segment, _, _ in results)} at "
+          f"{frequency / 1e9:g} GHz, ratio error {error:g}, modulus settles in {settle * 1e12:.1f} ps", flush=True)
+    budget = 2 / frequency * 1e12
+    return [
+        {"figure": f"ratio_err at {frequency / 1e9:g} GHz, N = 12 and 23", "value": f"{error:g}",
+         "limit": limits_text(low, high), "status": judge(error, low, high), "source": "check"},
+        {"figure": f"mc_settle_ps at {frequency / 1e9:g} GHz", "value": f"{settle * 1e12:.1f}",
+         "limit": limits_text(None, round(budget, 1)), "status": judge(settle * 1e12, None, budget), "source": "check"},
+    ]
+
+
 def run_check(block, crossing):
     before = child_cpu_seconds() + time.process_time()
-    entries = run_bias(crossing) if block == "bias" else run_outbuf(crossing)
+    runs = {"bias": run_bias, "outbuf": run_outbuf, "divider-top": run_divider_top}
+    entries = runs[block](crossing)
     cpu = (child_cpu_seconds() + time.process_time() - before) / 60
     return entries, cpu, str(OUT / f"{block}-{crossing}")
 
@@ -249,8 +304,9 @@ def run_block(block, crossings):
     if unknown:
         raise CrossingError(f"{block} has no crossing {', '.join(unknown)}; it has {', '.join(allowed)}")
     (OUT / f"{block}.json").unlink(missing_ok=True)
-    record = {"block": block, "commit": commit(), "netlist": "schematic", "seed": "mismatch seed 1" if kind == "bench"
-              else "nominal devices", "runs": []}
+    seeded = kind == "bench" or block == "divider-top"
+    record = {"block": block, "commit": commit(), "netlist": "schematic",
+              "seed": "mismatch seed 1" if seeded else "nominal devices", "runs": []}
     for crossing in crossings:
         print(f"{block} at {crossing}", flush=True)
         if kind == "bench":
