@@ -66,10 +66,11 @@ EXTRA_FIGURES = {
             "power_mw": (None, None), "range": (None, None)},
 }
 
-# The search tries band 63, so the whole divider must divide at the DCO's highest frequency of each crossing:
-# 7.27 GHz at fast-hot-low and 6.97 GHz at slow-passives-low in the dco runs. Each case takes the mismatch seed 1
-# netlist and header of the divider's run at the same process and supply, since the divider holds no passives.
-TOP_INPUTS = {"fast-hot-low": ("fast-hot-low", 7.3e9), "slow-passives-low": ("slow-cold", 7.0e9)}
+# The search tries band 63, so the whole divider must divide at the DCO's highest frequency of each crossing.
+# The inputs lie 10% above the dco bench's fmax there (7.27 GHz at fast-hot-low, 6.97 GHz at slow-passives-low,
+# mismatch seed 1), because the output buffer check's nominal ring ran 5% faster than seed 1. Each case takes the
+# seed 1 netlist and header of the divider's run at the same process and supply, since the divider holds no passives.
+TOP_INPUTS = {"fast-hot-low": ("fast-hot-low", 8.0e9), "slow-passives-low": ("slow-cold", 7.7e9)}
 TOP_DIVISORS = (12, 23)
 
 # Figures that a bench gives only at some corners, by design of the bench
