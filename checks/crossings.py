@@ -213,9 +213,9 @@ def run_bias(crossing):
             entries.append({"figure": label, "value": str(error), "limit": "starts", "status": "MISSED",
                             "source": "check"})
             continue
-        value = f"ibias {ibias:.3f} V, start-up node {startup * 1e3:.0f} mV, clk {frequency / 1e9:.2f} GHz"
-        print(f"{crossing} {label}: {value}", flush=True)
-        entries.append({"figure": label, "value": value, "limit": "starts",
+        value = f"{ibias:.3f} V, {startup * 1e3:.0f} mV, {frequency / 1e9:.2f} GHz"
+        print(f"{crossing} {label}: ibias, start-up node and clk {value}", flush=True)
+        entries.append({"figure": f"{label} (ibias, start-up node, clk)", "value": value, "limit": "starts",
                         "status": "met" if started else "MISSED", "source": "check"})
     return entries
 
@@ -235,7 +235,7 @@ def run_outbuf(crossing):
             continue
         print(f"{crossing} band {band}: {frequency / 1e9:.3f} GHz, duty {100 * duty:.2f}%, "
               f"{power * 1e3:.3f} mW", flush=True)
-        entries.append({"figure": f"duty_pct, band {band} ({frequency / 1e9:.2f} GHz)", "value": f"{100 * duty:.2f}",
+        entries.append({"figure": f"duty_pct, band {band}", "value": f"{100 * duty:.2f} at {frequency / 1e9:.2f} GHz",
                         "limit": limits_text(low, high), "status": judge(100 * duty, low, high), "source": "check"})
         entries.append({"figure": f"power_mw, band {band}", "value": f"{power * 1e3:.3f}", "limit": "no limit",
                         "status": "measured", "source": "check"})
@@ -274,17 +274,17 @@ def run_divider_top(crossing):
         results, settle, _ = divider.simulate(corner, "top", netlist, cases)
     except (divider.common.BenchError, waves.MeasurementError) as error:
         print(f"{crossing}: {error}", flush=True)
-        return [{"figure": f"ratio_err at {frequency / 1e9:g} GHz, N = 12 and 23", "value": str(error),
+        return [{"figure": "ratio_err_top, N = 12 and 23", "value": f"{error} at {frequency / 1e9:g} GHz",
                  "limit": limits_text(low, high), "status": "MISSED", "source": "check"}]
     error = max(abs(ratio - segment.divisor) for segment, ratio, _ in results)
     print(f"{crossing}: N = {', '.join(str(segment.divisor) for segment, _, _ in results)} at "
           f"{frequency / 1e9:g} GHz, ratio error {error:g}, modulus settles in {settle * 1e12:.1f} ps", flush=True)
     budget = 2 / frequency * 1e12
     return [
-        {"figure": f"ratio_err at {frequency / 1e9:g} GHz, N = 12 and 23", "value": f"{error:g}",
+        {"figure": "ratio_err_top, N = 12 and 23", "value": f"{error:g} at {frequency / 1e9:g} GHz",
          "limit": limits_text(low, high), "status": judge(error, low, high), "source": "check"},
-        {"figure": f"mc_settle_ps at {frequency / 1e9:g} GHz", "value": f"{settle * 1e12:.1f}",
-         "limit": limits_text(None, round(budget, 1)), "status": judge(settle * 1e12, None, budget), "source": "check"},
+        {"figure": "mc_settle_top_ps", "value": f"{settle * 1e12:.1f} of {budget:.0f}",
+         "limit": "two input periods", "status": judge(settle * 1e12, None, budget), "source": "check"},
     ]
 
 
@@ -325,29 +325,46 @@ def failed(entry):
     return not (entry["status"].startswith(("met", "measured", "not run:")))
 
 
+def short_status(status):
+    """The status word that a table cell shows: signoff's words less their netlist, misses in bold."""
+    word = status.split(" on the ")[0]
+    if word.startswith("not run:"):
+        return "not run"
+    return f"**{word.lower()}**" if failed({"status": status}) else word
+
+
 def table():
-    """Markdown table of every block record under build/crossings, and the count of misses."""
+    """Markdown tables of every block record under build/crossings, one a block, and the count of misses."""
     records = []
     for block in BLOCKS:
         path = OUT / f"{block}.json"
         if not path.is_file():
             raise CrossingError(f"no record of {block}: run make crossings-{block}")
         records.append(json.loads(path.read_text()))
-    lines = ["Written by checks/crossings.py from the runs under build/crossings.", "",
-             "| Block | Crossing | Figure | Value | Limit | Status |", "|---|---|---|---|---|---|"]
+    lines = ["Written by checks/crossings.py from the runs under build/crossings.", ""]
     misses = 0
+    notes = []
     for record in records:
+        crossings = [run["crossing"] for run in record["runs"]]
+        figures = {}
         for run in record["runs"]:
             for entry in run["entries"]:
                 misses += failed(entry)
-                lines.append(f"| {record['block']} | {run['crossing']} | {entry['figure']} | {entry['value']} | "
-                             f"{entry['limit']} | {entry['status']} |")
-    lines += ["", "| Block | Commit | Netlist | Devices | Crossing | CPU (min) |", "|---|---|---|---|---|---|"]
-    for record in records:
-        for run in record["runs"]:
-            lines.append(f"| {record['block']} | {record['commit']} | {record['netlist']} | {record['seed']} | "
-                         f"{run['crossing']} | {run['cpu_min']:.2f} |")
-    return "\n".join(lines) + "\n", misses
+                row = figures.setdefault(entry["figure"], {"limit": entry["limit"]})
+                word = short_status(entry["status"])
+                row[run["crossing"]] = entry["value"] if word == "measured" else f"{entry['value']}, {word}"
+                if entry["status"].startswith("not run:"):
+                    notes.append(f"{record['block']} {entry['figure']} at {run['crossing']}: {entry['status']}")
+        lines += [f"### {record['block']}", "",
+                  f"Commit {record['commit']}, {record['netlist']}, {record['seed']}.", "",
+                  "| Figure | Limit | " + " | ".join(crossings) + " |", "|---" * (len(crossings) + 2) + "|"]
+        for name, row in figures.items():
+            cells = [row.get(crossing, "none") for crossing in crossings]
+            lines.append(f"| {name} | {row['limit']} | " + " | ".join(cells) + " |")
+        cpu = " | ".join(f"{run['cpu_min']:.2f}" for run in record["runs"])
+        lines += [f"| CPU (min) | | {cpu} |", ""]
+    lines += [f"- {note}" for note in notes]
+    return "\n".join(lines).rstrip() + "\n", misses
 
 
 def main():
