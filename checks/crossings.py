@@ -354,7 +354,9 @@ def table():
                 word = short_status(entry["status"])
                 row[run["crossing"]] = entry["value"] if word == "measured" else f"{entry['value']}, {word}"
                 if entry["status"].startswith("not run:"):
-                    notes.append(f"{record['block']} {entry['figure']} at {run['crossing']}: {entry['status']}")
+                    reason = entry["status"].removeprefix("not run: ")
+                    notes.append(f"{entry['figure']} of the {record['block']} at {run['crossing']} was not run, "
+                                 f"because {reason}.")
         lines += [f"### {record['block']}", "",
                   f"Commit {record['commit']}, {record['netlist']}, {record['seed']}.", "",
                   "| Figure | Limit | " + " | ".join(crossings) + " |", "|---" * (len(crossings) + 2) + "|"]
