@@ -49,7 +49,9 @@ The prescaler, divider, TDC and DCO benches run under signoff, for example
 `.param vdd`, `.param rscale` and `.param cscale` of the crossing, the bench gets them as SIGNOFF_TEMP,
 SIGNOFF_VDD, SIGNOFF_RSCALE, SIGNOFF_CSCALE and SIGNOFF_MCRUNS, and `--corner` picks the model card (7nm_SS or
 7nm_FF). This was checked in every run: the header holds the crossing's values, the decks' supply sources read
-0.665 V at fast-hot-low, and each bench log opens with the crossing's temperature and one seed. The DCO and bias
+0.665 V at fast-hot-low, and each bench log opens with the crossing's temperature and one seed. The
+environment of a running tdc bench under `--at rscale=0.8 --at cscale=0.8 --at mcruns=1` held SIGNOFF_RSCALE=0.8,
+SIGNOFF_CSCALE=0.8 and SIGNOFF_MCRUNS=1.0. The DCO and bias
 cells take rscale and cscale from the header. With `mcruns=1` every bench draws mismatch seed 1 only,
 which is also the seed on which the dco, divider and tdc benches run their full sets of cases. The row verdicts
 in the tables are signoff's own, taken from each run's spec/table.md.
