@@ -178,7 +178,8 @@ Commit 7a3d5fa, schematic, nominal devices.
 - The DCO's fine range is smallest at slow-cold, 1.87 top steps against the floor of 1.5. That is the condition
   of CI's slow corner at -40 C.
 - fmin is highest at fast-hot-low, 2.78 GHz against 3.0 GHz.
-- The TDC's largest step reaches 9.6 ps at slow-cold, under the 10 ps aimed at for the slow corner.
+- The TDC's mean step is 8.26 ps at slow-cold, against 9.76 ps at CI's slow corner at 125 C (seed 1, in the
+  run that checked the bench environment), so the crossings do not set the TDC's slow end.
 - The divider's first sample after re-alignment stays out of saturation at both crossings run
   (`realign_saturated` 0), with the late end at +13 and +16 steps.
 
