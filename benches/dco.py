@@ -12,6 +12,9 @@ import waves
 RANGE_MARGIN_BANDS = 3
 TARGET_LOW_HZ = 3.0e9
 TARGET_HIGH_HZ = 5.75e9
+# fmin and fmax leave 32 fine codes spare, so normalisation can step both ways at N = 12 and N = 23
+FMIN_CODE = (0, 32)
+FMAX_CODE = (63, 223)
 
 PORTS = (
     ["range1", "range0"]
@@ -484,13 +487,31 @@ def band_guess(f_high, band_high, step, bands, margin=0.95):
 
 
 def sweep_codes(rng, low_bands, high_bands):
-    """Codes of a table: the fine-0 bands upwards, then the fine-255 bands downwards, so the fine code
-    changes once."""
-    return [(rng, band, 0) for band in sorted(low_bands)] + [(rng, band, 255) for band in sorted(high_bands, reverse=True)]
+    """Codes of a table: the fine-0 bands upwards, the fmax code, the fine-255 bands downwards and the
+    fmin code, so the fine code changes three times."""
+    return (
+        [(rng, band, 0) for band in sorted(low_bands)]
+        + [(rng, *FMAX_CODE)]
+        + [(rng, band, 255) for band in sorted(high_bands, reverse=True)]
+        + [(rng, *FMIN_CODE)]
+    )
 
 
-def sample_figures(seed, rng, low, high, pairs, weights, power_w, power_code):
-    """Figures of one sample from its measured bands (dicts band -> Hz at fine 0 and 255)."""
+def end_frequencies(codes, values):
+    """Frequencies at the fmin and fmax codes of a table."""
+    found = {(code[1], code[2]): value for code, value in zip(codes, values)}
+    missing = [code for code in (FMIN_CODE, FMAX_CODE) if code not in found]
+    if missing:
+        raise BenchError(f"table lacks the end codes {missing}")
+    return found[FMIN_CODE], found[FMAX_CODE]
+
+
+def sample_figures(seed, rng, low, high, ends, pairs, weights, power_w, power_code):
+    """Figures of one sample from its measured bands (dicts band -> Hz at fine 0 and 255) and the
+    frequencies at its fmin and fmax codes."""
+    fmin_hz, fmax_hz = ends
+    if not all(np.isfinite(value) and value > 0 for value in ends):
+        raise BenchError(f"bad end frequencies {ends}")
     _, power_band, power_fine = power_code
     power_hz = (high if power_fine else low)[power_band]
     overlaps, steps = pair_figures(low, high, pairs)
@@ -502,8 +523,8 @@ def sample_figures(seed, rng, low, high, pairs, weights, power_w, power_code):
         "range": rng,
         "fine0_hz": {str(band): value for band, value in sorted(low.items())},
         "fine255_hz": {str(band): value for band, value in sorted(high.items())},
-        "fmin_ghz": low[0] / 1e9,
-        "fmax_ghz": high[63] / 1e9,
+        "fmin_ghz": fmin_hz / 1e9,
+        "fmax_ghz": fmax_hz / 1e9,
         "overlap_pct": overlaps[worst_overlap],
         "overlap_band": worst_overlap,
         "top_step_pct": 100 * steps[largest_step],
@@ -530,13 +551,13 @@ def table_run(settings, netlist_text, workdir, name, codes, f_guess):
         abs(window_mean(keep["time"], keep["columns"][f"@n.xdco.{device}[ids]"], start, stop))
         for device in FINE_FINGERS
     ]
-    usable = [index for index in range(len(values)) if index not in keep["missed"]]
+    usable = [index for index in range(len(values)) if index not in keep["missed"] and codes[index][2] in (0, 255)]
     nearest = min(usable, key=lambda index: abs(values[index] - TARGET_HIGH_HZ))
     _, start, stop = keep["windows"][nearest]
     power_w = settings["vdd"] * abs(window_mean(keep["time"], keep["columns"]["i(vdd)"], start, stop))
     low = {code[1]: value for code, value in zip(codes, values) if code[2] == 0}
     high = {code[1]: value for code, value in zip(codes, values) if code[2] == 255}
-    return low, high, weights, power_w, codes[nearest]
+    return low, high, end_frequencies(codes, values), weights, power_w, codes[nearest]
 
 
 def full_sample(settings, netlist_text, workdir, seed):
@@ -554,9 +575,10 @@ def full_sample(settings, netlist_text, workdir, seed):
     bands = list(range(64))
     guess = dict(zip(bands, band_guess(check_hz[2 * rng], check_band, step, bands)))
     codes = sweep_codes(rng, bands, bands)
-    f_guess = [guess[band] * (1.05 if fine else 1.0) for _, band, fine in codes]
-    low, high, weights, power_w, power_code = table_run(settings, netlist_text, workdir, f"seed{seed}_table", codes, f_guess)
-    figures = sample_figures(seed, rng, low, high, range(63), weights, power_w, power_code)
+    f_guess = [guess[band] * (1.0 + 0.05 * fine / 255) for _, band, fine in codes]
+    low, high, ends, weights, power_w, power_code = table_run(
+        settings, netlist_text, workdir, f"seed{seed}_table", codes, f_guess)
+    figures = sample_figures(seed, rng, low, high, ends, range(63), weights, power_w, power_code)
     figures["range_check_hz"] = range_hz
     return figures
 
@@ -576,7 +598,7 @@ def checked_sample(settings, netlist_text, workdir, seed, reference):
     def table_codes(rng, scale):
         codes = sweep_codes(rng, low_bands, high_bands)
         f_guess = [
-            0.95 * scale * reference["fine255_hz" if fine else "fine0_hz"][str(band)] for _, band, fine in codes
+            0.95 * scale * reference["fine255_hz" if fine == 255 else "fine0_hz"][str(band)] for _, band, fine in codes
         ]
         return codes, f_guess
 
@@ -591,11 +613,11 @@ def checked_sample(settings, netlist_text, workdir, seed, reference):
     if chosen != rng:
         print(f"seed {seed}: range {chosen}, not {rng}; checked bands again", flush=True)
         codes, f_guess = table_codes(chosen, range_hz[chosen] / reference["range_check_hz"][chosen])
-        low, high, weights, power_w, power_code = table_run(
+        low, high, ends, weights, power_w, power_code = table_run(
             settings, netlist_text, workdir, f"seed{seed}_checked_range{chosen}", codes, f_guess)
     else:
-        low, high, weights, power_w, power_code = table_from_keep(settings, checks, codes, values, keep)
-    figures = sample_figures(seed, chosen, low, high, pairs, weights, power_w, power_code)
+        low, high, ends, weights, power_w, power_code = table_from_keep(settings, checks, codes, values, keep)
+    figures = sample_figures(seed, chosen, low, high, ends, pairs, weights, power_w, power_code)
     figures["range_check_hz"] = range_hz
     return figures
 
@@ -609,14 +631,17 @@ def table_from_keep(settings, checks, codes, values, keep):
         abs(window_mean(keep["time"], keep["columns"][f"@n.xdco.{device}[ids]"], start, stop))
         for device in FINE_FINGERS
     ]
-    usable = [index for index in range(offset, len(values)) if index not in keep["missed"]]
+    usable = [
+        index for index in range(offset, len(values))
+        if index not in keep["missed"] and codes[index - offset][2] in (0, 255)
+    ]
     nearest = min(usable, key=lambda index: abs(values[index] - TARGET_HIGH_HZ))
     _, start, stop = keep["windows"][nearest]
     power_w = settings["vdd"] * abs(window_mean(keep["time"], keep["columns"]["i(vdd)"], start, stop))
     table = values[offset:]
     low = {code[1]: value for code, value in zip(codes, table) if code[2] == 0}
     high = {code[1]: value for code, value in zip(codes, table) if code[2] == 255}
-    return low, high, weights, power_w, codes[nearest - offset]
+    return low, high, end_frequencies(codes, table), weights, power_w, codes[nearest - offset]
 
 
 FIGURES = [

@@ -376,7 +376,8 @@ def known_sample(top_step=0.04, fine_share=0.08):
     low = {0: 2.0e9, 31: 3.0e9, 32: 3.05e9, 62: 5.5e9, 63: 5.5e9 * (1 + top_step)}
     high = {band: value * (1 + fine_share) for band, value in low.items() if band != 32}
     weights = [1.0, 2.0, 4.0, 8.0] + [16.0] * 15
-    return dco.sample_figures(1, 2, low, high, [31, 62], weights, 2.0e-3, (2, 62, 0))
+    ends = (2.1e9, 6.0e9)
+    return dco.sample_figures(1, 2, low, high, ends, [31, 62], weights, 2.0e-3, (2, 62, 0))
 
 
 def test_fine_range_steps_of_a_known_table():
@@ -387,16 +388,39 @@ def test_fine_range_steps_of_a_known_table():
     assert known_sample(top_step=0.08)["fine_range_steps"] == pytest.approx(1.0)
 
 
+def test_fmin_and_fmax_come_from_the_end_codes_not_the_rails():
+    figures = known_sample()
+    assert figures["fmin_ghz"] == pytest.approx(2.1)
+    assert figures["fmax_ghz"] == pytest.approx(6.0)
+
+
+def test_sample_figures_fail_on_a_bad_end_frequency():
+    low = {0: 2.0e9, 31: 3.0e9, 32: 3.05e9, 62: 5.5e9, 63: 5.7e9}
+    high = {band: 1.08 * value for band, value in low.items()}
+    weights = [1.0, 2.0, 4.0, 8.0] + [16.0] * 15
+    with pytest.raises(dco.BenchError):
+        dco.sample_figures(1, 2, low, high, (float("nan"), 6.0e9), [31, 62], weights, 2.0e-3, (2, 62, 0))
+
+
 def test_fine_range_steps_fail_without_the_top_pair():
     low = {0: 2.0e9, 31: 3.0e9, 32: 3.05e9, 63: 6.0e9}
     high = {0: 2.1e9, 31: 3.2e9, 63: 6.4e9}
     with pytest.raises(dco.BenchError):
-        dco.sample_figures(1, 2, low, high, [31, 62], [1.0] * 19, 2.0e-3, (2, 63, 0))
+        dco.sample_figures(1, 2, low, high, (2.05e9, 6.3e9), [31, 62], [1.0] * 19, 2.0e-3, (2, 63, 0))
 
 
-def test_sweep_codes_change_the_fine_code_once():
-    codes = dco.sweep_codes(2, [5, 1, 3], [3, 5])
-    assert codes == [(2, 1, 0), (2, 3, 0), (2, 5, 0), (2, 5, 255), (2, 3, 255)]
+def test_sweep_codes_step_the_fine_code_three_times_and_end_on_fmin():
+    codes = dco.sweep_codes(2, [63, 0, 3], [3, 63])
+    assert codes == [
+        (2, 0, 0), (2, 3, 0), (2, 63, 0), (2, 63, 223), (2, 63, 255), (2, 3, 255), (2, 0, 32),
+    ]
+
+
+def test_end_frequencies_read_fine_32_of_band_0_and_fine_223_of_band_63():
+    codes = [(1, 0, 0), (1, 63, 223), (1, 63, 255), (1, 0, 32)]
+    assert dco.end_frequencies(codes, [2.0e9, 6.2e9, 6.5e9, 2.1e9]) == (2.1e9, 6.2e9)
+    with pytest.raises(dco.BenchError):
+        dco.end_frequencies(codes[:3], [2.0e9, 6.2e9, 6.5e9])
 
 
 # worst sample

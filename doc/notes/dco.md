@@ -73,9 +73,10 @@ At start-up the control logic picks the lowest range whose check code, band 63 -
 `benches/dco.py` runs at each corner and temperature that signoff gives it, over mismatch seeds
 1 to mcruns. Seed 1 runs two transients. The first steps the range check code for every range (and
 a second band, which gives the bank step for the window lengths) and picks the range. The second
-steps every band at fine code 0 upwards and at fine code 255 downwards. Every other seed runs one
-transient with the range checks and the checked band pairs, and a second one only when it picks
-another range than seed 1.
+steps every band at fine code 0 upwards, band 63 at fine 223, every band at fine code 255 downwards
+and band 0 at fine 32. Every other seed runs one transient with the range checks, the checked band
+pairs and the same two end codes, and a second one only when it picks another range than seed 1. The
+fine codes 0 and 255 give the overlap and the fine range, and the end codes give fmin and fmax.
 
 The checked pairs are the top eight (55 to 62), the highest carry of each band bit (31, 47, 55, 59,
 61 and 62) and the two pairs of least overlap in seed 1. A band step is a near fixed capacitance
@@ -100,7 +101,7 @@ workdir, codes)` to other benches.
 
 | Figure | Meaning |
 |---|---|
-| fmin_ghz, fmax_ghz | band 0 at fine 0 and band 63 at fine 255 of the chosen range |
+| fmin_ghz, fmax_ghz | band 0 at fine 32 and band 63 at fine 223 of the chosen range, which leaves 32 fine codes spare at each end |
 | overlap_pct | (f(b, 255) - f(b+1, 0)) / (f(b+1, 0) - f(b, 0)), worst pair |
 | top_step_pct | largest step between adjacent bands at fine 0, over all bands |
 | fine_range_steps | fine range at band 63 over the step from band 62, held at 1.5 or more in every sample |
