@@ -1,0 +1,253 @@
+import copy
+import pathlib
+
+import pytest
+
+import dco
+import range_hold
+
+BOX = range_hold.BOX
+CHECK = range_hold.CHECK_CODE
+
+
+def make_table(seed=1, checks=None, scale=None):
+    """A box table in which range r at a corner runs at base * 1.2**r times that corner's scale.
+
+    checks maps a box corner to the four check frequencies, so the range picked there can be set.
+    """
+    scale = scale or {(-40.0, 0.665): 1.0, (-40.0, 0.735): 1.2, (125.0, 0.665): 0.98, (125.0, 0.735): 1.1}
+    corners = []
+    for temp, vdd in BOX:
+        hz = {}
+        for rng in range(4):
+            factor = scale[(temp, vdd)] * 1.2 ** rng
+            hz[range_hold.code_key((rng, *dco.FMIN_CODE))] = 2.5e9 * factor
+            hz[range_hold.code_key((rng, *CHECK))] = 5.0e9 * factor
+            hz[range_hold.code_key((rng, *dco.FMAX_CODE))] = 6.0e9 * factor
+        if checks and (temp, vdd) in checks:
+            for rng, value in enumerate(checks[(temp, vdd)]):
+                hz[range_hold.code_key((rng, *CHECK))] = value
+        corners.append({"temp": temp, "vdd": vdd, "hz": hz})
+    return {"seed": seed, "corners": corners}
+
+
+def set_frequency(table, corner, rng, code, value):
+    index = BOX.index(corner)
+    table["corners"][index]["hz"][range_hold.code_key((rng, *code))] = value
+
+
+# codes and header
+
+def test_box_codes_hold_each_range_end_and_check_code_with_three_range_switches():
+    codes = range_hold.box_codes()
+    assert len(codes) == 12
+    assert len(set(codes)) == 12
+    for rng in range(4):
+        assert {code[1:] for code in codes if code[0] == rng} == {dco.FMIN_CODE, CHECK, dco.FMAX_CODE}
+    switches = [index for index in range(1, 12) if codes[index][0] != codes[index - 1][0]]
+    assert len(switches) == 3
+    assert all(codes[index][1:] == codes[index - 1][1:] for index in switches)
+
+
+def test_check_code_is_the_dco_bench_rule():
+    assert CHECK == (60, 128)
+    assert dco.FMIN_CODE == (0, 32)
+    assert dco.FMAX_CODE == (63, 223)
+
+
+HEADER = """* slow temp=125
+.include /pdk/models/7nm_SS.pm
+.option seed=1
+.temp 125
+.param vdd=0.665
+.param rscale=1.2
+.param cscale=1.2
+"""
+
+
+def test_box_header_replaces_temperature_and_supply_and_keeps_the_rest():
+    text = range_hold.box_header(HEADER, -40.0, 0.735)
+    lines = text.splitlines()
+    assert ".temp -40" in lines
+    assert ".param vdd=0.735" in lines
+    assert ".temp 125" not in lines and ".param vdd=0.665" not in lines
+    for kept in (".include /pdk/models/7nm_SS.pm", ".param rscale=1.2", ".param cscale=1.2"):
+        assert kept in lines
+
+
+@pytest.mark.parametrize("header", [
+    HEADER.replace(".temp 125\n", ""),
+    HEADER.replace(".param vdd=0.665\n", ""),
+    HEADER + ".temp 27\n",
+])
+def test_box_header_fails_without_exactly_one_temperature_and_supply(header):
+    with pytest.raises(dco.BenchError):
+        range_hold.box_header(header, -40.0, 0.735)
+
+
+# range choice over the box
+
+def test_ranges_are_picked_at_each_corner_by_the_check_code():
+    checks = {
+        (-40.0, 0.665): [5.0e9, 5.6e9, 6.1e9, 6.7e9],
+        (-40.0, 0.735): [5.8e9, 6.3e9, 6.9e9, 7.5e9],
+        (125.0, 0.665): [4.0e9, 4.5e9, 5.0e9, 5.5e9],
+        (125.0, 0.735): [5.5e9, 5.76e9, 6.5e9, 7.0e9],
+    }
+    assert range_hold.chosen_ranges(make_table(checks=checks)) == [2, 0, 3, 1]
+
+
+# hold figures
+
+def test_hold_figures_of_one_range_over_a_known_box():
+    # range 0 is picked at -40 C, 0.735 V and range 1 at the other corners
+    assert range_hold.chosen_ranges(make_table()) == [1, 0, 1, 1]
+    figures = range_hold.hold_figures(make_table())
+    assert figures["fmax_hold_ghz"] == pytest.approx(6.0 * 0.98)
+    assert figures["fmin_hold_ghz"] == pytest.approx(2.5 * 1.2 * 1.2)
+    assert figures["drift_top"] == pytest.approx(1.2 / 0.98)
+    assert figures["drift_bottom"] == pytest.approx(1.2 / 0.98)
+    assert figures["fhigh_ghz"] == pytest.approx(6.0 * 1.2 * 1.2)
+
+
+def test_a_range_picked_at_one_corner_is_checked_at_the_others():
+    table = make_table()
+    # range 0 is picked at -40 C, 0.735 V; its top at 125 C, 0.665 V is the lowest in the box
+    set_frequency(table, (125.0, 0.665), 0, dco.FMAX_CODE, 5.1e9)
+    assert range_hold.hold_figures(table)["fmax_hold_ghz"] == pytest.approx(5.1)
+    # range 1 is picked elsewhere; its bottom at -40 C, 0.735 V is the highest in the box
+    set_frequency(table, (-40.0, 0.735), 1, dco.FMIN_CODE, 3.9e9)
+    assert range_hold.hold_figures(table)["fmin_hold_ghz"] == pytest.approx(3.9)
+
+
+def test_ranges_that_no_corner_picks_do_not_count():
+    table = make_table()
+    set_frequency(table, (125.0, 0.665), 3, dco.FMAX_CODE, 1.0e9)
+    set_frequency(table, (125.0, 0.665), 2, dco.FMIN_CODE, 9.0e9)
+    figures = range_hold.hold_figures(table)
+    assert figures["fmax_hold_ghz"] == pytest.approx(6.0 * 0.98)
+    assert figures["fmin_hold_ghz"] == pytest.approx(2.5 * 1.2 * 1.2)
+
+
+def test_drift_is_fastest_over_slowest_at_fixed_code():
+    table = make_table()
+    set_frequency(table, (125.0, 0.735), 1, dco.FMAX_CODE, 9.5e9)
+    assert range_hold.hold_figures(table)["drift_top"] == pytest.approx(9.5e9 / (6.0e9 * 1.2 * 0.98))
+    assert range_hold.drift([2.0, 3.0, 2.5]) == pytest.approx(1.5)
+    assert range_hold.drift([3.0, 2.0]) == pytest.approx(1.5)
+
+
+# coefficients
+
+def test_coefficients_of_a_known_box():
+    # f = 6 GHz x (1 + 1e-3 (T - 42.5) + 0.5 (V - 0.7)) at the top code of range 1
+    table = make_table()
+    for temp, vdd in BOX:
+        value = 6.0e9 * (1 + 1e-3 * (temp - 42.5) + 0.5 * (vdd - 0.7))
+        set_frequency(table, (temp, vdd), 1, dco.FMAX_CODE, value)
+    moves = range_hold.coefficients(table)
+    assert moves["range"] == 1
+    assert moves["frequency_per_c"] == pytest.approx(1e-3, rel=1e-9)
+    assert moves["frequency_per_v"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_coefficients_keep_their_sign():
+    table = make_table()
+    for temp, vdd in BOX:
+        value = 6.0e9 * (1 - 2e-4 * (temp - 42.5) - 0.3 * (vdd - 0.7))
+        set_frequency(table, (temp, vdd), 1, dco.FMAX_CODE, value)
+    moves = range_hold.coefficients(table)
+    assert moves["frequency_per_c"] == pytest.approx(-2e-4, rel=1e-9)
+    assert moves["frequency_per_v"] == pytest.approx(-0.3, rel=1e-9)
+
+
+def test_coefficients_take_the_range_picked_most_often_or_the_lower_on_a_tie():
+    checks = {corner: [5.8e9, 6.0e9, 6.5e9, 7.0e9] for corner in BOX[:2]}
+    checks.update({corner: [5.0e9, 6.0e9, 6.5e9, 7.0e9] for corner in BOX[2:]})
+    assert range_hold.coefficients(make_table(checks=checks))["range"] == 0
+    checks[BOX[1]] = [5.0e9, 6.0e9, 6.5e9, 7.0e9]
+    assert range_hold.coefficients(make_table(checks=checks))["range"] == 1
+
+
+# worst over samples
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_picks_the_worst_sample_in_either_order(order):
+    good = make_table(seed=1)
+    bad = make_table(seed=2)
+    set_frequency(bad, (125.0, 0.665), 1, dco.FMAX_CODE, 5.2e9)
+    set_frequency(bad, (-40.0, 0.735), 1, dco.FMIN_CODE, 3.95e9)
+    set_frequency(bad, (-40.0, 0.735), 0, dco.FMAX_CODE, 9.0e9)
+    figures = range_hold.summary([good, bad][::order])
+    assert figures["fmax_hold_ghz"] == pytest.approx(5.2)
+    assert figures["fmin_hold_ghz"] == pytest.approx(3.95)
+    assert figures["fhigh_ghz"] == pytest.approx(9.0)
+    assert figures["drift_top"] == pytest.approx(range_hold.hold_figures(bad)["drift_top"])
+    assert figures["drift_top"] > range_hold.hold_figures(good)["drift_top"]
+    assert (figures["range_lowest"], figures["range_highest"]) == (0, 1)
+
+
+def test_summary_takes_the_moves_of_seed_1_in_either_order():
+    first = make_table(seed=1)
+    second = make_table(seed=2)
+    for temp, vdd in BOX:
+        set_frequency(first, (temp, vdd), 1, dco.FMAX_CODE, 6.0e9 * (1 + 1e-3 * (temp - 42.5)))
+        set_frequency(second, (temp, vdd), 1, dco.FMAX_CODE, 6.0e9 * (1 + 5e-3 * (temp - 42.5)))
+    for tables in ([first, second], [second, first]):
+        assert range_hold.summary(tables)["temp_pct"] == pytest.approx(16.5)
+
+
+# missing or garbled input
+
+def test_a_missing_code_fails():
+    table = make_table()
+    del table["corners"][2]["hz"][range_hold.code_key((1, *dco.FMAX_CODE))]
+    with pytest.raises(dco.BenchError):
+        range_hold.hold_figures(table)
+
+
+@pytest.mark.parametrize("value", [float("nan"), 0.0, -1.0e9, "fast", None])
+def test_a_garbled_frequency_fails(value):
+    table = make_table()
+    set_frequency(table, (125.0, 0.665), 1, dco.FMIN_CODE, value)
+    with pytest.raises(dco.BenchError):
+        range_hold.hold_figures(table)
+
+
+def test_a_box_with_a_corner_missing_or_repeated_fails():
+    table = make_table()
+    short = copy.deepcopy(table)
+    del short["corners"][3]
+    repeated = copy.deepcopy(table)
+    repeated["corners"][3] = copy.deepcopy(repeated["corners"][0])
+    for garbled in (short, repeated, {"corners": None}, {}):
+        with pytest.raises(dco.BenchError):
+            range_hold.hold_figures(garbled)
+
+
+def test_summary_fails_without_samples_or_without_seed_1():
+    with pytest.raises(dco.BenchError):
+        range_hold.summary([])
+    with pytest.raises(dco.BenchError):
+        range_hold.summary([make_table(seed=2)])
+
+
+# box run with a stand-in simulator
+
+def test_box_run_writes_each_corner_header_and_guesses_from_the_corner_before(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    calls = []
+
+    def fake_frequencies(settings, netlist_text, workdir, codes, f_guess, name):
+        calls.append((settings["temp"], settings["vdd"], pathlib.Path(settings["header"]).read_text(), list(f_guess)))
+        return [1.0e9 * (index + 1) * settings["vdd"] for index in range(len(codes))]
+
+    monkeypatch.setattr(range_hold.dco, "frequencies", fake_frequencies)
+    table = range_hold.box_run({"header": header, "vdd": 0.7, "temp": 25.0}, "netlist", tmp_path, 3)
+    assert table["seed"] == 3
+    assert [(temp, vdd) for temp, vdd, _, _ in calls] == BOX
+    for temp, vdd, text, _ in calls:
+        assert f".temp {temp:g}" in text.splitlines() and f".param vdd={vdd:g}" in text.splitlines()
+    assert calls[1][3] == pytest.approx([0.8 * 1.0e9 * (index + 1) * 0.665 for index in range(12)])
+    assert table["corners"][1]["hz"][range_hold.code_key(range_hold.box_codes()[0])] == pytest.approx(0.735e9)
