@@ -142,7 +142,17 @@ Each row below is the worst of mismatch seeds 1 to 8 on the schematic (`benches/
 nearest 5.75 GHz with the bias included. Range is the range of the sample with the highest fmin.
 CPU is the bench's own figure for one corner and temperature with 8 seeds. The specification's
 limits are fmin at most 3.0 GHz, fmax at least 5.75 GHz and overlap at least 20%, and the fine range
-must be at least 1.5 top steps.
+must be at least 1.5 top steps. From commit f6e4e58 on, fmin and fmax are read at the end codes
+(band 0 at fine 32, band 63 at fine 223). The tables before it read them at fine 0 and fine 255.
+
+**End codes.** Commit f6e4e58 (the cells of the resized design), run with `signoff sim
+signoff/sustileclock.toml dco --corner tt -j 1` beside one range-hold run. Slow and fast were not run
+again with the end codes.
+
+| Corner | Temp (C) | fmin (GHz) | fmax (GHz) | Overlap (%) | Top step (%) | Fine range (steps) | KDCO (MHz) | DNL (LSB) | Kick (ps) | Power (mW) | Range | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 2.304 | 7.050 | 169 | 2.77 | 2.69 | 1.88 | 0.19 | 0.14 | 2.31 | 2 | 9.8 |
+| tt | 125 | 2.335 | 6.877 | 280 | 2.59 | 3.72 | 2.17 | 0.10 | 0.16 | 1.97 | 1 | 10.9 |
 
 **Resized design.** Commit b9ae2b5, run with `signoff sim signoff/sustileclock.toml dco --corner
 tt,slow,fast -j 2`. Every device carries junction areas.
@@ -188,6 +198,64 @@ corner on commit 7e50d75 (first window at 4 ns), same cells.
 | fast | -40 | 2.602 | 6.634 | 426 | 2.19 | 5.20 | 2.67 | 0.25 | 0.09 | 2.78 | 1 | 10.6 |
 | fast | 125 | 2.659 | 6.705 | 493 | 2.14 | 5.84 | 2.92 | 0.12 | 0.10 | 2.50 | 0 | 6.7 |
 
+## Range hold
+
+The control logic picks the range once at start-up and keeps it while the tile runs. A range picked at
+one temperature and supply must therefore still cover the tuning span after the die drifts anywhere in
+the box of -40 to 125 C by 0.665 to 0.735 V. In every sample, the range picked at any corner of the
+box must reach 3.0 GHz at band 0, fine 32 and 5.75 GHz at band 63, fine 223 at every corner of the box.
+
+`benches/range_hold.py` (signoff bench `range_hold`) checks this rule. At each signoff corner it takes
+the process, rscale, cscale, cwire, sigvt and mcruns, and it sets temperature and supply itself, so the
+corner's own temperature and supply are not used. Each seed runs one transient at each of the four
+corners of the box, all with the same mismatch draw. The header of each transient is the signoff header
+with its `.temp` and `vdd` lines replaced. A transient steps 12 codes: the fmin code, the check code
+and the fmax code of every range, in the reverse order from one range to the next, so the band does not
+move at a range switch. The frequencies come from `frequencies()` of the DCO bench. A picked range is
+checked at every corner of the box, its own included.
+
+| Figure | Meaning |
+|---|---|
+| fmax_hold_ghz | lowest f(63, 223) over the box of any range picked in the box, worst sample |
+| fmin_hold_ghz | highest f(0, 32) over the box of any range picked in the box, worst sample |
+| drift_top, drift_bottom | D, the fastest over the slowest frequency of one code over the box, at f(63, 223) and f(0, 32) of the picked ranges, worst sample |
+| temp_pct | move of f(63, 223) from -40 to 125 C at the mean of the two supplies, in percent of its mean over the box, seed 1 |
+| supply_pct_per_100mv | move of f(63, 223) from 0.665 to 0.735 V at the mean of the two temperatures, scaled to 100 mV, seed 1 |
+| fhigh_ghz | highest f(63, 223) of any picked range in the box, which the divider must divide |
+| range_lowest, range_highest | lowest and highest range picked in any sample |
+| cpu_min | CPU minutes of the run |
+
+The temperature and supply moves are taken in the range picked at most corners of the box (the lower
+range on a tie). Every frequency is written to `range_hold_table.json` in the run folder. For the loop
+model, `box_run(settings, netlist_text, workdir, seed)` returns one seed's table and
+`coefficients(table)` returns `frequency_per_c` and `frequency_per_v` as fractions of the box mean per
+C and per V.
+
+A run takes about 17 CPU-minutes a corner for 8 seeds (32 transients of about 16 ns each), and
+about 20 minutes of wall time alone on one core.
+
+**Results.** Commit bf7593e (the cells of the resized design), schematic, worst of seeds 1 to 8, run
+with `signoff sim signoff/sustileclock.toml range_hold --corner CORNER -j 1`, one corner after the
+other. The typical run shared the machine with the DCO bench's typical run.
+
+| Corner | fmax hold (GHz) | fmin hold (GHz) | D top | D bottom | Temp (%) | Supply (%/100 mV) | fhigh (GHz) | Ranges | CPU (min) | Wall (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | **5.484** | **3.0002** | 1.326 | 1.430 | 15.3 | 17.2 | 8.85 | 1, 2 | 16.9 | 21 |
+| slow | **4.931** | 2.545 | 1.313 | 1.434 | 10.8 | 17.9 | 8.64 | 1 to 3 | 16.7 | 18 |
+| fast | **4.872** | **4.006** | 1.381 | 1.455 | 15.9 | 16.3 | 9.63 | 0 to 2 | 16.7 | 17 |
+
+Both rows miss at every corner, except the bottom at slow. A die that starts cold at low supply picks
+a high range, and one that starts hot at high supply picks a low one. At a fixed code the box moves f
+by a factor D of 1.31 to 1.38 at band 63, fine 223 and 1.43 to 1.46 at band 0, fine 32. Supply
+gives 16 to 18% per 100 mV (11 to 13% over the box) and temperature 11 to 16% from -40 to 125 C,
+both raising f. The ranges step by 1.09 to 1.24 at band 63, fine 223, and one range spans 2.3 to 2.8
+times from band 0, fine 32 to band 63, fine 223 at fast (2.8 to 3.5 at tt). One range over the box
+needs a span of 1.917 D^2 rho, about 4.0 at tt and 4.4 at fast with rho = 1.2, so this DCO cannot
+hold a range. The regulated header rail is to remove most of the supply term. The temperature move
+alone would still leave D x sqrt(rho) near 1.27 (an estimate from these figures), above the 1.14 that
+a 6-bit bank allows. The highest frequency in the box, 9.63 GHz at fast, lies below the prescaler's
+highest working input at slow (15 GHz at 125 C).
+
 ## Own checks
 
 | Check | Make target | Result |
@@ -216,7 +284,8 @@ against 5.75 GHz, the bottom band 0 at fine 32 against 3.0 GHz. The table gives 
 bottom margin over the box for each process (negative is a miss).
 
 The table is from the segmented-DAC design (commit 24b2ec2), without junction areas. The check was
-not run on the resized design.
+not run on the resized design. The `range_hold` bench (see Range hold) now checks margin 3 with
+mismatch at every corner.
 
 | Margin (bands) | tt top | tt bottom | slow top | slow bottom | fast top | fast bottom |
 |---|---|---|---|---|---|---|
@@ -315,7 +384,7 @@ bench's own order avoids.
 ## Known weaknesses
 
 - The range chosen at one temperature and supply does not cover 3.0 to 5.75 GHz at every other
-  (range hold, above).
+  corner of the box (see Range hold). Supply and temperature each move f by 11 to 16% over the box.
 - The ring supply follows vdd through the resistor header (about 10 GHz/V near 5.75 GHz, measured
   on the shunt-DAC version), so ripple on vdd at the reference rate makes a reference spur. No
   supply-pushing figure is printed yet.
