@@ -231,7 +231,7 @@ model, `box_run(settings, netlist_text, workdir, seed)` returns one seed's table
 `coefficients(table)` returns `frequency_per_c` and `frequency_per_v` as fractions of the box mean per
 C and per V.
 
-A run takes about 17 CPU-minutes a corner for 8 seeds (32 transients of about 16 ns each), and
+A run takes about 17 CPU-minutes a corner for 8 seeds (32 transients of 14 to 18 ns), and
 about 20 minutes of wall time alone on one core.
 
 **Results.** Commit bf7593e (the cells of the resized design), schematic, worst of seeds 1 to 8, run
