@@ -43,7 +43,7 @@ plots: setup
 	$(PYTHON) doc/phase_noise.py build/signoff/sustileclock
 
 # dco
-.PHONY: dco dco-bare-ring dco-range-hold bias-startup dco-outbuf dco-sweep
+.PHONY: dco dco-bare-ring dco-range-hold bias-startup dco-outbuf dco-sweep dco-reg
 dco: setup
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt
 
@@ -61,6 +61,9 @@ dco-bare-ring: setup
 
 dco-outbuf: setup
 	$(PYTHON) checks/dco_outbuf.py
+
+dco-reg: setup
+	$(PYTHON) checks/dco_reg.py
 
 # divider
 .PHONY: prescaler-states counter-leakage
