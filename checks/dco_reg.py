@@ -33,10 +33,10 @@ DROPOUT_BAND_V = 1e-3
 # The stand-in load: the present DCO on the rail, at the box corners where its header current is
 # largest and smallest.
 DCO_CASES = (("fast", -40, 0.735),)
-DCO_STEP_S = 12e-9
-DCO_STOP_S = 24e-9
+DCO_STEP_S = 150e-9
+DCO_STOP_S = 200e-9
 DCO_CODES = ((1, 40, 128), (1, 40, 160))
-DCO_TIME_STEP_S = 4e-12
+DCO_TIME_STEP_S = 8e-12
 
 
 SEEDS = range(1, 9)
@@ -358,7 +358,7 @@ def dco_deck(settings, cells_path, kit_path, nodes):
         f"Xlow 0 vhdr vhdr low {dco.DRIVER}",
         "",
         "* regulator at its own operating point, ring kicked",
-        ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in nodes.items()),
+        *[f".ic v({name})={value:.6g}" for name, value in nodes.items()],
         dco.initial_conditions("xdco", nodes["vhdr"]),
         "",
         "* control",
