@@ -28,6 +28,8 @@ STEP_EDGE_S = 10e-12
 RAMP_S = 1e-6
 STARTUP_STOP_S = 4e-6
 STARTUP_BAND_V = 1e-3
+# ngspice gives up on the time step now and then during the ramp; each retry takes a smaller largest step
+STARTUP_STEPS_S = (0.5e-9, 0.2e-9, 0.1e-9)
 DROPOUT_BAND_V = 1e-3
 
 # The stand-in load: the present DCO on the rail, at the box corners where its header current is
@@ -37,12 +39,13 @@ DCO_STEP_S = 150e-9
 DCO_STOP_S = 200e-9
 DCO_CODES = ((1, 40, 128), (1, 40, 160))
 DCO_TIME_STEP_S = 8e-12
+DCO_TREND_S = 20e-9
 
 
 SEEDS = range(1, 9)
 SIGMA_V = 0.015
 
-REGULATOR_NODES = ("n1", "n2", "sb", "st", "sp1", "sp2", "b", "bf", "tail", "o1", "dr", "o2", "oc", "fb", "pg")
+REGULATOR_NODES = ("n1", "n2", "sb", "st", "sp1", "sp2", "b", "tail", "o1", "dr", "o2", "oc", "fb", "pg")
 
 
 class CheckError(RuntimeError):
@@ -100,6 +103,19 @@ def dip_overshoot(time, value, start, stop, final):
         raise waves.MeasurementError("no excursion after the step")
     rebound = -error[peak:] / dip
     return float(max(0.0, rebound.max()))
+
+
+def trend_deviation(time, value, start, window):
+    """Value after start less the straight line fitted to it over the window before start."""
+    time, value = _series(time, value)
+    before = (time >= start - window) & (time < start)
+    if np.count_nonzero(before) < 2:
+        raise waves.MeasurementError("fewer than two points before the step")
+    slope, offset = np.polyfit(time[before], value[before], 1)
+    after = time >= start
+    if not np.any(after):
+        raise waves.MeasurementError(f"no point after {start:.4g} s")
+    return time[after], value[after] - (slope * time[after] + offset)
 
 
 def entry_time(time, value, target, band):
@@ -161,7 +177,7 @@ def header(settings, cells_path, title):
     # The loop's gain makes ngspice's default DC iteration limits too tight for the sweeps, and the
     # operating point needs a start near the regulated state at some corners.
     vdd = settings["vdd"]
-    guess = {"vhdr": 0.6, "xreg.n1": 0.35, "xreg.n2": vdd - 0.28, "xreg.b": 0.115, "xreg.bf": 0.115,
+    guess = {"vhdr": 0.6, "xreg.n1": 0.35, "xreg.n2": vdd - 0.28, "xreg.b": 0.115,
              "xreg.fb": 0.235, "xreg.tail": 0.47, "xreg.dr": 0.25, "xreg.o1": 0.25, "xreg.o2": 0.25,
              "xreg.pg": vdd - 0.3, "xreg.st": 0.02}
     return [
@@ -203,7 +219,7 @@ def dc_deck(settings, cells_path):
         "setplot noise1",
         "wrdata noise.dat onoise_spectrum",
         f"alter iextra = {DROPOUT_A - 0.6 / LOAD_OHM:.6g}",
-        "dc vdd 0.5 0.74 0.001",
+        f"dc vdd 0.5 {vdd + 0.005:.4f} 0.001",
         "wrdata dropout.dat v(vhdr)",
         ".endc",
         ".end",
@@ -258,7 +274,10 @@ def broken_loop(cells_text):
 
 
 def loop_deck(settings, cells_path):
+    # The opened loop converges only with a 1 TOhm shunt on every node (under 1 pA). The shunt
+    # spoils the branch currents that ngspice reports, so no other deck carries it.
     lines = header(settings, cells_path, "regulator loop gain") + [
+        ".options rshunt=1e12",
         "* supply and load",
         f"vdd vdd 0 {settings['vdd']}",
         f"Rload vhdr 0 {LOAD_OHM}",
@@ -305,7 +324,7 @@ def loop_margin(frequency, gain):
     return float(crossing), float(180.0 + phase_at)
 
 
-def startup_deck(settings, cells_path):
+def startup_deck(settings, cells_path, largest_step):
     lines = header(settings, cells_path, "regulator start-up from 0 V") + [
         "* supply ramp and load",
         f"vdd vdd 0 pwl(0 0 {RAMP_S:.4e} {settings['vdd']})",
@@ -316,7 +335,7 @@ def startup_deck(settings, cells_path):
         "",
         "* control",
         ".control",
-        f"tran 0.2n {STARTUP_STOP_S:.4e} 0 0.5n uic",
+        f"tran 0.2n {STARTUP_STOP_S:.4e} 0 {largest_step:.3g} uic",
         "wrdata startup.dat v(vhdr) v(vdd)",
         ".endc",
         ".end",
@@ -397,7 +416,9 @@ def corner_run(process, temp, vdd, cells_text):
         row["nodes"][f"xreg.{node}"] = values[f"node_{node}"]
     row["noise"] = [density_at(noise[:, 0], noise[:, 1], wanted) for wanted in NOISE_HZ]
     sweep = np.loadtxt(settings["dir"] / "dropout.dat", ndmin=2)
-    row["dropout_vdd"] = dropout_supply(sweep[:, 0], sweep[:, 1], row["setpoint"], DROPOUT_BAND_V)
+    # at 5 mA, against the rail at this corner's own supply
+    held = float(np.interp(vdd, sweep[:, 0], sweep[:, 1]))
+    row["dropout_vdd"] = dropout_supply(sweep[:, 0], sweep[:, 1], held, DROPOUT_BAND_V)
 
     loop_path = settings["dir"] / "cells_loop.sp"
     loop_path.write_text(broken_loop(cells_text))
@@ -425,7 +446,15 @@ def corner_run(process, temp, vdd, cells_text):
         dip_overshoot(time, rail, STEP_DOWN_S, STEP_STOP_S, level_end),
     )
 
-    ngspice.run(startup_deck(settings, cells_path), settings["dir"], "startup")
+    for attempt, largest_step in enumerate(STARTUP_STEPS_S):
+        try:
+            ngspice.run(startup_deck(settings, cells_path, largest_step), settings["dir"], "startup")
+            break
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(STARTUP_STEPS_S) - 1:
+                raise
+            print(f"start-up run gave up on the time step; again with a largest step of "
+                  f"{STARTUP_STEPS_S[attempt + 1] * 1e9:g} ns", flush=True)
     time, columns = ngspice.read_wrdata(settings["dir"] / "startup.dat", ["v(vhdr)", "v(vdd)"])
     row["startup"] = entry_time(time, columns["v(vhdr)"], row["setpoint"], STARTUP_BAND_V)
     return row
@@ -442,24 +471,24 @@ def dco_run(process, temp, vdd, cells_text, setpoint, nodes):
     ngspice.run(dco_deck(settings, cells_path, kit_path, nodes), settings["dir"], "dcoload")
     time, columns = ngspice.read_wrdata(settings["dir"] / "dcoload.dat", ["v(vhdr)", "v(clk)", "i(vdd)"])
     rail = columns["v(vhdr)"]
-    before = (time > DCO_STEP_S - 4e-9) & (time < DCO_STEP_S)
     after = time > DCO_STOP_S - 4e-9
     row = {
         "process": process, "temp": temp, "vdd": vdd,
-        "rail_before": float(np.mean(rail[before])),
         "rail_after": float(np.mean(rail[after])),
         "ripple": float(np.ptp(rail[after])),
         "current": float(-np.mean(columns["i(vdd)"][after])),
-        "frequency": waves.frequency(time[after], columns["v(clk)"][after], 0.5 * vdd * 0.85, skip=1),
+        "frequency": waves.frequency(time[after], columns["v(clk)"][after], 0.5 * setpoint, skip=1),
     }
     row["offset"] = row["rail_after"] - setpoint
-    # average over whole ring periods before judging the step
+    # average over whole ring periods, then judge the step against the rail's trend before it
     period = 1.0 / row["frequency"]
     kernel = max(1, int(round(period / DCO_TIME_STEP_S)))
-    uniform = np.arange(DCO_STEP_S - 4e-9, DCO_STOP_S, DCO_TIME_STEP_S)
+    uniform = np.arange(DCO_STEP_S - DCO_TREND_S, DCO_STOP_S - period, DCO_TIME_STEP_S)
     smooth = np.convolve(np.interp(uniform, time, rail), np.ones(kernel) / kernel, mode="same")
-    inner = uniform < DCO_STOP_S - period
-    row["settle"] = settling_time(uniform[inner], smooth[inner], DCO_STEP_S, row["rail_after"], BANDS_V[0])
+    inner = (uniform > uniform[0] + period) & (uniform < uniform[-1] - period)
+    after, deviation = trend_deviation(uniform[inner], smooth[inner], DCO_STEP_S, DCO_TREND_S - 2 * period)
+    row["dip"] = float(deviation[np.argmax(np.abs(deviation))])
+    row["settle"] = settling_time(after, deviation, DCO_STEP_S, 0.0, BANDS_V[0])
     return row
 
 
@@ -528,14 +557,14 @@ def main():
     print()
     print("stand-in load: the present DCO with its vdd port and code drivers on the rail, fine 128 to 160 at "
           f"{DCO_STEP_S * 1e9:g} ns")
-    print("process  temp    vdd  rail_v    offset_mv  ripple_mv  current_ma  f_ghz  step_uv  settle1mV_ns")
+    print("process  temp    vdd  rail_v    offset_mv  ripple_mv  current_ma  f_ghz  dip_uv  settle1mV_ns")
     for process, temp, vdd in DCO_CASES:
         print(f"dco load {process} {temp} C {vdd} V", flush=True)
         own = next(row for row in rows if (row["process"], row["temp"], row["vdd"]) == (process, temp, vdd))
         row = dco_run(process, temp, vdd, cells_text, own["setpoint"], own["nodes"])
         print(f"{process:7} {temp:5} {vdd:6.3f}  {row['rail_after']:.5f}  {row['offset'] * 1e3:9.2f}  "
               f"{row['ripple'] * 1e3:9.2f}  {row['current'] * 1e3:10.3f}  {row['frequency'] / 1e9:5.3f}"
-              f"  {(row['rail_after'] - row['rail_before']) * 1e6:7.1f}  {row['settle'] * 1e9:12.2f}", flush=True)
+              f"  {row['dip'] * 1e6:6.1f}  {row['settle'] * 1e9:12.2f}", flush=True)
 
     # worst figures
     print()

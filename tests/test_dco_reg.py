@@ -196,3 +196,26 @@ def test_broken_loop_opens_the_pass_driver_gate_once():
     assert "vinj o2in o2 dc 0 ac 1\nRbot fb vss" in broken
     with pytest.raises(dco_reg.CheckError):
         dco_reg.broken_loop("Rbot fb vss 50k\n")
+
+
+# trend
+
+def test_trend_deviation_removes_a_creeping_rail():
+    print("deviation from the rail's trend")
+    time = np.linspace(0, 40e-9, 4001)
+    creep = 0.599 + 1e4 * time
+    dip = np.where(time >= 20e-9, -1e-3 * np.exp(-(time - 20e-9) / 2e-9), 0.0)
+    after, deviation = dco_reg.trend_deviation(time, creep + dip, 20e-9, 15e-9)
+    assert after[0] >= 20e-9
+    assert deviation.min() == pytest.approx(-1e-3, rel=1e-3)
+    assert abs(deviation[-1]) < 1e-6
+    after, rising = dco_reg.trend_deviation(time, creep - dip, 20e-9, 15e-9)
+    assert rising.max() == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_trend_deviation_fails_without_points_before_the_step():
+    time = np.linspace(0, 40e-9, 401)
+    with pytest.raises(waves.MeasurementError):
+        dco_reg.trend_deviation(time, np.zeros_like(time), 0.0, 10e-9)
+    with pytest.raises(waves.MeasurementError):
+        dco_reg.trend_deviation(time, np.zeros_like(time), 50e-9, 5e-9)
