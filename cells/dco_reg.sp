@@ -34,16 +34,24 @@ N4 d g s b nmos_slvt l=20n nfin=1 delvtrand={dvt4} asej={1*fin_area} adej={1*fin
 .subckt dco_reg vhdr vdd vss
 
 * bias core
-Xb1_1 n1 n1 vss vss dco_reg_nrvt    $ rvt diode of four units: also the rvt half of the reference
-Xb1_2 n1 n1 vss vss dco_reg_nrvt    $ rvt diode of four units: also the rvt half of the reference
-Xb1_3 n1 n1 vss vss dco_reg_nrvt    $ rvt diode of four units: also the rvt half of the reference
-Xb1_4 n1 n1 vss vss dco_reg_nrvt    $ rvt diode of four units: also the rvt half of the reference
-Nb2 n2 n1 sb vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}    $ 16 fins lvt: threshold and density step against the rvt diode
-Rcore sb vss {18.75k*rscale}
-Xb3_1 n2 n2 vdd vdd dco_reg_plvt4    $ mirror reference of eight fins at 4 I, 6.4 uA at tt
-Xb3_2 n2 n2 vdd vdd dco_reg_plvt4    $ mirror reference of eight fins at 4 I, 6.4 uA at tt
+Xb1_1 n1 n1 vss vss dco_reg_nrvt    $ rvt diode of eight units: also the rvt half of the reference
+Xb1_2 n1 n1 vss vss dco_reg_nrvt    $ rvt diode of eight units: also the rvt half of the reference
+Xb1_3 n1 n1 vss vss dco_reg_nrvt    $ rvt diode of eight units: also the rvt half of the reference
+Xb1_4 n1 n1 vss vss dco_reg_nrvt    $ rvt diode of eight units: also the rvt half of the reference
+Xb1_5 n1 n1 vss vss dco_reg_nrvt    $ rvt diode of eight units: also the rvt half of the reference
+Xb1_6 n1 n1 vss vss dco_reg_nrvt    $ rvt diode of eight units: also the rvt half of the reference
+Xb1_7 n1 n1 vss vss dco_reg_nrvt    $ rvt diode of eight units: also the rvt half of the reference
+Xb1_8 n1 n1 vss vss dco_reg_nrvt    $ rvt diode of eight units: also the rvt half of the reference
+Nb2 n2 n1 sb vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter}    $ 32 fins lvt: threshold and density step against the rvt diode
+Rcore sb vss {9.375k*rscale}
+Xb3_1 n2 n2 vdd vdd dco_reg_plvt4    $ mirror reference of 16 fins at 8 I, 12.8 uA at tt
+Xb3_2 n2 n2 vdd vdd dco_reg_plvt4    $ mirror reference of 16 fins at 8 I, 12.8 uA at tt
+Xb3_3 n2 n2 vdd vdd dco_reg_plvt4    $ mirror reference of 16 fins at 8 I, 12.8 uA at tt
+Xb3_4 n2 n2 vdd vdd dco_reg_plvt4    $ mirror reference of 16 fins at 8 I, 12.8 uA at tt
 Xb4_1 n1 n2 vdd vdd dco_reg_plvt4    $ matched to the mirror reference
 Xb4_2 n1 n2 vdd vdd dco_reg_plvt4    $ matched to the mirror reference
+Xb4_3 n1 n2 vdd vdd dco_reg_plvt4    $ matched to the mirror reference
+Xb4_4 n1 n2 vdd vdd dco_reg_plvt4    $ matched to the mirror reference
 
 * core start-up, off once n1 carries current
 Nsu n2 st vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ rvt: leaks under 1 nA once st is low
@@ -62,15 +70,15 @@ Xrs_2 vhdr n1 b vss dco_reg_nslvt    $ slvt follower of five units at 9 I
 Xrs_3 vhdr n1 b vss dco_reg_nslvt    $ slvt follower of five units at 9 I
 Xrs_4 vhdr n1 b vss dco_reg_nslvt    $ slvt follower of five units at 9 I
 Xrs_5 vhdr n1 b vss dco_reg_nslvt    $ slvt follower of five units at 9 I
-Xrb_1 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's four: 9 I
-Xrb_2 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's four: 9 I
-Xrb_3 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's four: 9 I
-Xrb_4 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's four: 9 I
-Xrb_5 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's four: 9 I
-Xrb_6 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's four: 9 I
-Xrb_7 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's four: 9 I
-Xrb_8 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's four: 9 I
-Xrb_9 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's four: 9 I
+Xrb_1 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's eight: 9 I
+Xrb_2 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's eight: 9 I
+Xrb_3 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's eight: 9 I
+Xrb_4 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's eight: 9 I
+Xrb_5 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's eight: 9 I
+Xrb_6 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's eight: 9 I
+Xrb_7 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's eight: 9 I
+Xrb_8 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's eight: 9 I
+Xrb_9 b n1 vss vss dco_reg_nrvt    $ sink of nine units against the diode's eight: 9 I
 
 * error amplifier
 * The pair is rvt on b against slvt on fb, so it balances with fb one PMOS threshold step above b.
@@ -116,12 +124,18 @@ Xlo_7 o1 dr vss vss dco_reg_nslvt    $ matched to the load diode
 Xlo_8 o1 dr vss vss dco_reg_nslvt    $ matched to the load diode
 
 * second gain stage, Miller compensated with a nulling resistor
-Xg_1 o2 o1 vss vss dco_reg_nslvt4    $ 8 fins at 8 I, the load's density, so o1 sits at dr when balanced
-Xg_2 o2 o1 vss vss dco_reg_nslvt4    $ 8 fins at 8 I, the load's density, so o1 sits at dr when balanced
-Xgl_1 o2 n2 vdd vdd dco_reg_plvt4    $ 16 fins: 8 I at the mirror reference's density
-Xgl_2 o2 n2 vdd vdd dco_reg_plvt4    $ 16 fins: 8 I at the mirror reference's density
-Xgl_3 o2 n2 vdd vdd dco_reg_plvt4    $ 16 fins: 8 I at the mirror reference's density
-Xgl_4 o2 n2 vdd vdd dco_reg_plvt4    $ 16 fins: 8 I at the mirror reference's density
+Xg_1 o2 o1 vss vss dco_reg_nslvt4    $ 16 fins at 16 I, the load's density, so o1 sits at dr when balanced
+Xg_2 o2 o1 vss vss dco_reg_nslvt4    $ 16 fins at 16 I, the load's density, so o1 sits at dr when balanced
+Xg_3 o2 o1 vss vss dco_reg_nslvt4    $ 16 fins at 16 I, the load's density, so o1 sits at dr when balanced
+Xg_4 o2 o1 vss vss dco_reg_nslvt4    $ 16 fins at 16 I, the load's density, so o1 sits at dr when balanced
+Xgl_1 o2 n2 vdd vdd dco_reg_plvt4    $ 32 fins: 16 I at the mirror reference's density, for the second stage's noise
+Xgl_2 o2 n2 vdd vdd dco_reg_plvt4    $ 32 fins: 16 I at the mirror reference's density, for the second stage's noise
+Xgl_3 o2 n2 vdd vdd dco_reg_plvt4    $ 32 fins: 16 I at the mirror reference's density, for the second stage's noise
+Xgl_4 o2 n2 vdd vdd dco_reg_plvt4    $ 32 fins: 16 I at the mirror reference's density, for the second stage's noise
+Xgl_5 o2 n2 vdd vdd dco_reg_plvt4    $ 32 fins: 16 I at the mirror reference's density, for the second stage's noise
+Xgl_6 o2 n2 vdd vdd dco_reg_plvt4    $ 32 fins: 16 I at the mirror reference's density, for the second stage's noise
+Xgl_7 o2 n2 vdd vdd dco_reg_plvt4    $ 32 fins: 16 I at the mirror reference's density, for the second stage's noise
+Xgl_8 o2 n2 vdd vdd dco_reg_plvt4    $ 32 fins: 16 I at the mirror reference's density, for the second stage's noise
 Rc o2 oc {5k*rscale}
 Cc oc o1 {4p*cscale}
 

@@ -32,8 +32,8 @@ STARTUP_BAND_V = 1e-3
 STARTUP_STEPS_S = (0.5e-9, 0.2e-9, 0.1e-9)
 DROPOUT_BAND_V = 1e-3
 
-# The stand-in load: the present DCO on the rail, at the box corners where its header current is
-# largest and smallest.
+# The stand-in load is the present DCO on the rail, at the box corner where its header current is
+# largest.
 DCO_CASES = (("fast", -40, 0.735),)
 DCO_STEP_S = 150e-9
 DCO_STOP_S = 200e-9
@@ -416,7 +416,7 @@ def corner_run(process, temp, vdd, cells_text):
         row["nodes"][f"xreg.{node}"] = values[f"node_{node}"]
     row["noise"] = [density_at(noise[:, 0], noise[:, 1], wanted) for wanted in NOISE_HZ]
     sweep = np.loadtxt(settings["dir"] / "dropout.dat", ndmin=2)
-    # at 5 mA, against the rail at this corner's own supply
+    # measure dropout at 5 mA against the rail at this corner's own supply
     held = float(np.interp(vdd, sweep[:, 0], sweep[:, 1]))
     row["dropout_vdd"] = dropout_supply(sweep[:, 0], sweep[:, 1], held, DROPOUT_BAND_V)
 
@@ -518,7 +518,7 @@ def main():
                 print(f"{process} {temp} C {vdd} V", flush=True)
                 rows.append(corner_run(process, temp, vdd, cells_text))
 
-    # per-corner table
+    # print the corner table
     print()
     print("process  temp    vdd  setpoint_v  iq_ua  line_dc  line_250M  loop_dc  ugf_mhz  pm_deg  step_uv  "
           "overshoot  settle1mV_ns  settle0.1mV_ns  startup_us  dropout_vdd  noise_nv_rthz(100k 1M 10M 100M)")
@@ -532,7 +532,7 @@ def main():
             flush=True,
         )
 
-    # set point spread within each process
+    # print the set point spreads of each process
     print()
     print("process  setpoint_v  spread_temp_mv  spread_vdd_mv  spread_box_mv")
     processes = {}
@@ -542,7 +542,7 @@ def main():
         print(f"{process:7}  {np.mean(list(points.values())):10.5f}  {spread_over_temp(points) * 1e3:14.2f}"
               f"  {spread_over_supply(points) * 1e3:13.2f}  {(max(points.values()) - min(points.values())) * 1e3:13.2f}")
 
-    # mismatch samples at tt
+    # draw mismatch samples at tt
     print()
     print(f"mismatch at tt, sigma {SIGMA_V * 1e3:g} mV a device")
     print("seed  setpoint_v  spread_temp_mv  spread_vdd_mv")
@@ -553,7 +553,7 @@ def main():
         print(f"{seed:4}  {np.mean(list(points.values())):10.5f}  {spread_over_temp(points) * 1e3:14.2f}"
               f"  {spread_over_supply(points) * 1e3:13.2f}", flush=True)
 
-    # stand-in load
+    # run the stand-in load
     print()
     print("stand-in load: the present DCO with its vdd port and code drivers on the rail, fine 128 to 160 at "
           f"{DCO_STEP_S * 1e9:g} ns")
@@ -566,7 +566,7 @@ def main():
               f"{row['ripple'] * 1e3:9.2f}  {row['current'] * 1e3:10.3f}  {row['frequency'] / 1e9:5.3f}"
               f"  {row['dip'] * 1e6:6.1f}  {row['settle'] * 1e9:12.2f}", flush=True)
 
-    # worst figures
+    # print the worst figures
     print()
     low_supply = [row for row in rows if row["vdd"] == SUPPLIES[0]]
     everyone = list(processes.values()) + samples
