@@ -8,9 +8,9 @@ so the pass device works with 65 mV or more across it at 0.665 V, which puts it 
 region at the low supply end.
 
 The set point is 0.60 V at every process, so the DCO sees the rail that its revision plan is sized
-for, and a 5 mA load still leaves the pass device out of dropout at 0.665 V and 125 C. The set
-point follows the reference and the divider only, so it moves with process by under 4 mV, and
-with mismatch by the amount in the results.
+for, and a 5 mA load still leaves the pass device out of dropout at 0.665 V and 125 C. The set point
+follows the reference and the divider only, so it moves with process by under 4 mV, and with
+mismatch by the amount in the results.
 
 ## Reference
 
@@ -20,17 +20,17 @@ at equal current density is nearly the same at every temperature and process (12
 118 mV for PMOS, within about 1 mV from -40 to 125 C in the model cards).
 
 - The NMOS step is formed by an slvt follower (`Xrs_1` to `Xrs_5`) on the gate of the bias core's
-  rvt diode (`Xb1_1` to `Xb1_4`). Its source, `b`, sits about 115 mV above vss. The follower runs at 1.8 times the
-  diode's density, which adds a small falling term that cancels the rising drift of the rest of
-  the reference. Its drain is on the rail and not on vdd, because drain-induced barrier lowering
-  otherwise moves `b` with the supply.
+  rvt diode (`Xb1_1` to `Xb1_4`). Its source, `b`, sits about 115 mV above vss. The follower runs at
+  1.8 times the diode's density, which adds a small falling term that cancels the rising drift of
+  the rest of the reference. Its drain is on the rail and not on vdd, because drain-induced barrier
+  lowering otherwise moves `b` with the supply.
 - The PMOS step is the input pair of the error amplifier itself: an rvt device on `b` against an
   slvt device on the divider tap `fb`. The pair is balanced when `fb` sits one PMOS flavour step
   above `b`, at about 0.233 V.
 
 The divider (76 kOhm over 50 kOhm, with 1 pF across the upper resistor) sets the rail at 2.52
 times `fb`. The capacitor takes the divider's noise off the rail above a few MHz. The bias core is
-the threshold-difference core of `dco_bias`, scaled to 6.4 uA so that its noise reaches the
+the threshold-difference core of `dco_bias`, scaled to 12.8 uA so that its noise reaches the
 amplifier's current sources less, with the same start-up branch.
 
 Every device whose threshold sets the set point or its drift (the rvt diode, the follower and its
@@ -41,15 +41,15 @@ one-fin units, so that each fin draws its own threshold offset in a mismatch run
 
 The first stage is the PMOS pair (8 fins each, 26 uA tail) with an slvt NMOS mirror load, so the
 pair keeps enough drain voltage at 125 C. The second stage is a common-source slvt device with a
-PMOS current-source load, compensated by 4 pF in series with 5 kOhm from its output back to the
-first stage. Its output drives an lvt device (`Ncs`) that sinks current from an slvt diode
+PMOS current-source load at 26 uA, compensated by 4 pF in series with 5 kOhm from its output back to
+the first stage. Its output drives an lvt device (`Ncs`) that sinks current from an slvt diode
 (`Npd`), and the pass device mirrors that diode 300 to 1. The pass gate therefore follows vdd at
 high frequency and the pass current is set by the amplifier.
 
 Note that the reference follower puts a second, positive path from the rail into the amplifier
-(through `b`, a few hundredths of a volt per volt against 0.40 V/V through the divider). The loop must therefore be
-opened where both paths pass, at the gate of `Ncs`, and not at `fb`. Opened at `fb`, the loop
-shows -180 degrees at DC although the closed loop is stable.
+(through `b`, a few hundredths of a volt per volt against 0.40 V/V through the divider). The loop
+must therefore be opened where both paths pass, at the gate of `Ncs`, and not at `fb`. Opened at
+`fb`, the loop shows -180 degrees at DC although the closed loop is stable.
 
 ## Ports
 
@@ -82,17 +82,18 @@ loaded with 150 Ohm (4 mA) and measured as follows.
 | dropout supply | DC sweep of vdd from 0.5 V at a 5 mA load, lowest supply above which the rail stays within 1 mV of its value at the corner's supply |
 | noise | `.noise` at `vhdr`, interpolated at 100 kHz, 1 MHz, 10 MHz and 100 MHz |
 
-It then draws eight mismatch samples (sigma 15 mV a device, and every matched device is one fin; seeds 1 to 8) at tt and takes their
-set points at the four corners. Last, it runs the present DCO (`cells/dco.sp` with `dco_bias`)
-with its `vdd` port and its kit code drivers on `vhdr` at fast, -40 C, 0.735 V, where the header
-current is largest, steps the fine code from 128 to 160 after 150 ns and measures the rail. This
-DCO is a stand-in for the revised header, which draws the same kind of current from the rail, and
-its decoder gates run from the rail in this run only.
+It then draws eight mismatch samples (sigma 15 mV a device, and every matched device is one fin;
+seeds 1 to 8) at tt and takes their set points at the four corners. Last, it runs the present DCO
+(`cells/dco.sp` with `dco_bias`) with its `vdd` port and its kit code drivers on `vhdr` at fast, -40
+C, 0.735 V, where the header current is largest, steps the fine code from 128 to 160 after 150 ns
+and measures the rail. This DCO is a stand-in for the revised header, which draws the same kind of
+current from the rail, and its decoder gates run from the rail in this run only.
 
 ## Results
 
-All figures below come from one run of `make dco-reg` (`checks/dco_reg.py`) on commit a761275:
-schematic, nominal devices unless stated, ASAP7 model cards through ngspice, 150 Ohm load.
+All figures below come from one run of `make dco-reg` (`checks/dco_reg.py`) on commit 4392ff2:
+schematic, nominal devices unless stated, ASAP7 model cards through ngspice, 150 Ohm load. The run
+took 14.4 CPU minutes, about half of them in the stand-in DCO run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -100,42 +101,42 @@ schematic, nominal devices unless stated, ASAP7 model cards through ngspice, 150
 | set point spread over temperature, worst supply (mV) | 1.5 | 3.1 | 0.9 |
 | set point spread over supply, worst temperature (mV) | 0.8 | 0.6 | 0.9 |
 | line sensitivity at DC, worst corner (V/V) | 0.014 | 0.018 | 0.022 |
-| line sensitivity at 250 MHz, worst corner (V/V) | 0.52 | 0.50 | 0.56 |
+| line sensitivity at 250 MHz, worst corner (V/V) | 0.51 | 0.49 | 0.52 |
 | DC loop gain | 47 to 1226 | 42 to 1363 | 51 to 1068 |
-| unity-gain frequency (MHz) | 5.5 to 171 | 2.1 to 129 | 13 to 218 |
-| phase margin, worst corner (degrees) | 81 | 86 | 76 |
-| rail shift for the 40 uA step (uV) | -4 to -27 | -7 to -65 | -4 to -18 |
+| unity-gain frequency (MHz) | 6.9 to 267 | 2.4 to 212 | 21 to 333 |
+| phase margin, worst corner (degrees) | 72 | 76 | 67 |
+| rail shift for the 40 uA step (uV) | -4 to -28 | -8 to -65 | -3 to -18 |
 | settling of the 40 uA step to 1 mV (ns) | 0 | 0 | 0 |
-| settling of the 40 uA step to 0.1 mV, worst (ns) | 123 | 166 | 73 |
-| step overshoot, worst (fraction of the dip) | 0.002 | 0.005 | 0.000 |
-| start-up from the start of the ramp, worst (us) | 1.78 | 2.03 | 1.45 |
-| regulator supply current (uA) | 90 to 116 | 79 to 103 | 108 to 142 |
+| settling of the 40 uA step to 0.1 mV, worst (ns) | 123 | 164 | 74 |
+| step overshoot, worst (fraction of the dip) | 0.002 | 0.006 | 0.000 |
+| start-up from the start of the ramp, worst (us) | 1.78 | 2.08 | 1.45 |
+| regulator supply current (uA) | 114 to 150 | 99 to 130 | 138 to 187 |
 | dropout supply at 5 mA, worst (V) | 0.636 | 0.641 | 0.632 |
 | noise at 100 kHz, worst (nV/rtHz) | 121 | 141 | 102 |
-| noise at 1 MHz, worst (nV/rtHz) | 80 | 80 | 77 |
-| noise at 10 MHz, worst (nV/rtHz) | 36 | 40 | 34 |
-| noise at 100 MHz, worst (nV/rtHz) | 37 | 34 | 40 |
+| noise at 1 MHz, worst (nV/rtHz) | 80 | 79 | 77 |
+| noise at 10 MHz, worst (nV/rtHz) | 29 | 29 | 30 |
+| noise at 100 MHz, worst (nV/rtHz) | 26 | 25 | 26 |
 
 The 40 uA step never moves the rail by 1 mV, so the settling time to 1 mV is zero at every corner.
 The dropout margin at 0.665 V and 5 mA is 24 mV at slow, 125 C, and 29 mV or more elsewhere. The
 supply rejection is at least 45 times at DC but only about 2 times at 250 MHz. At 65 mV across it
 the pass device has 13 to 40 Ohm of output resistance, against 12.7 Ohm of the 50 pF at 250 MHz, so
-the rejection at that frequency is set by the capacitor and not by the loop; about 250 pF would be
-needed for 0.1 V/V. Rail noise reaches the DCO at about 12 GHz/V, so 30 nV/rtHz from 3.5 to 100 MHz
-alone gives roughly 5 ps rms at 5.75 GHz (model estimate from the figures above, not a loop run);
-you must take the noise densities into the loop model's budget before the block is used.
+the rejection at that frequency is set by the capacitor and not by the loop. About 250 pF would be
+needed for 0.1 V/V. Rail noise reaches the DCO at about 12 GHz/V, so 25 nV/rtHz from 3.5 to
+100 MHz alone gives roughly 4 ps rms at 5.75 GHz (an estimate from the figures above, not a loop
+run). You must take the noise densities into the loop model's budget before the block is used.
 
-Mismatch samples at tt (seeds 1 to 8, 15 mV a fin) set the rail between 0.524 and 0.659 V (48 mV
-one sigma). Within a sample the set point moves by 0.9 to 8.7 mV over temperature (four of eight
-above 5 mV), and by 0.5 to 1.3 mV over supply except in the two samples set above 0.65 V, which
-fall out of regulation at 0.665 V (10 and 20 mV).
+The check's eight mismatch samples at tt (seeds 1 to 8, 15 mV a fin) set the rail between 0.592
+and 0.637 V (14.5 mV one sigma). That sigma is a low draw. A scratch run of 32 seeds at tt, 27 C
+and 0.7 V (outside the check) gave 35 mV one sigma and 0.523 to 0.686 V, in line with the sum of
+each unit's sensitivity (42 mV). Within a sample the set point moves by 1.9 to 9.4 mV over
+temperature (three of eight above 5 mV) and by 0.6 to 2.0 mV over supply.
 
 Under the stand-in DCO (fast, -40 C, 0.735 V, range 1, band 40) the rail sits at 0.59995 V, 0.17 mV
-from its set point under the resistor, with 1.87 mV peak to peak of ripple at the ring frequency.
-The DCO draws 2.50 mA from the rail and runs at 3.55 GHz, since the present ring is sized for the
-full supply. The 32-code fine step (35 uA) dips the period-averaged rail by 0.54 mV below its trend,
-so it stays within 1 mV throughout. The run took 13.6 CPU minutes in all, about half of them in
-the stand-in DCO run.
+from its set point under the resistor, with 1.86 mV peak to peak of ripple at the ring frequency.
+The DCO draws 2.53 mA from the rail and runs at 3.55 GHz, since the present ring is sized for the
+full supply. The 32-code fine step (35 uA) dips the period-averaged rail by 0.41 mV below its trend,
+so it stays within 1 mV throughout.
 
 ## Design failures
 
@@ -149,8 +150,9 @@ the stand-in DCO run.
 | The rail fell out of regulation at 0.665 V, 5 mA, slow, 125 C | 900 pass fins needed the gate below its reach | 2400 fins |
 | The rail started in 4 us and oscillated while the bias rose | A 1 MOhm, 1 pF filter on the amplifier's current-source gate kept them off during the ramp | The filter was removed |
 | A 500 kOhm, 10 pF filter on `b` delayed the start by 5 us, and at 100 kOhm, 1 pF it added in-band noise | The resistor's own noise, and the reference noise it filtered was not the largest source | The filter was removed |
-| Rail noise of 30 to 70 nV/rtHz at 10 and 100 MHz | The bias core's PMOS diode and resistor modulate the second stage's current source | The core was scaled by four (6.4 uA), which took the fast, -40 C, 0.735 V corner from 31 and 72 to 23 and 24 nV/rtHz; the worst corner is still 40 |
-| The set point spreads by about 48 mV (one sigma) over mismatch samples | Six groups of matched devices each add 15 to 20 mV to the rail at 15 mV a fin, and one-fin units did not narrow it | Open: the set point needs a trim or devices of many more fins |
-| Mismatch samples drifted up to 16 mV over temperature | Offsets in the single-device core mirror, tail and second stage move the core current and the stage balance with temperature | Those devices were built of one-fin units too, which brought the worst of eight samples to about 9 mV; still open |
+| Rail noise of 30 to 70 nV/rtHz at 10 and 100 MHz | The bias core's PMOS diode and resistor modulate the second stage's current source, and the second stage's own noise reaches the pass gate | The core was scaled by eight (12.8 uA) and the second stage doubled, which took the fast, -40 C, 0.735 V corner from 31 and 72 to 22 and 17 nV/rtHz |
+| Halving the compensation resistor (with twice the capacitor) to cut its noise raised the rail noise at 10 MHz | The loop's bandwidth fell, so less of the amplifier's noise was corrected | Kept at 5 kOhm and 4 pF |
+| The set point spreads by about 35 mV (one sigma) over mismatch samples | Six groups of matched devices each add 15 to 20 mV to the rail at 15 mV a fin, and one-fin units did not narrow it | Open: the set point needs a trim or devices of many more fins |
+| Mismatch samples drifted up to 16 mV over temperature | Offsets in the single-device core mirror, tail and second stage move the core current and the stage balance with temperature | Those devices were built of one-fin units too, which brought the worst of eight samples to 9.4 mV; still open |
 | The rail under the DCO collapsed in the first nanoseconds | With `uic`, the BSIM-CMG charges start from 0 V, so vdd's step at t = 0 threw the pass gate to 1.13 V despite its `.ic` | The run waits 150 ns for the regulator to recover before the fine step |
 | ngspice DC sweeps and operating points failed at some corners | The loop's gain | Iteration limits of 500, a `.nodeset` near the regulated state, and in the loop-gain run a 1 TOhm shunt on every node (it spoils branch currents, so no other run has it) |
