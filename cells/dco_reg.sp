@@ -142,7 +142,7 @@ Cc oc o1 {4p*cscale}
 * pass gate driver: the pass device mirrors the diode
 Ncs pg o2 vss vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}    $ 16 fins lvt: sinks the diode's 17 to 60 uA with o2 mid-range
 Npd pg pg vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ 8 fins: 1/300 of the pass device
-Npass vhdr pg vdd vdd pmos_slvt l=20n nfin=2400 asej={2400*fin_area} adej={2400*fin_area} psej={2400*fin_perimeter} pdej={2400*fin_perimeter}    $ 2400 fins slvt: 5 mA at 0.665 V and 125 C, slow, still 10 mV above dropout
+Npass vhdr pg vdd vdd pmos_slvt l=20n nfin=2400 asej={2400*fin_area} adej={2400*fin_area} psej={2400*fin_perimeter} pdej={2400*fin_perimeter}    $ 2400 fins slvt: 5 mA at 0.665 V, slow, 125 C with 24 mV of supply to spare before dropout
 
 * feedback divider, 0.6 V to the 0.233 V reference
 Rtop vhdr fb {76k*rscale}
