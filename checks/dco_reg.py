@@ -35,14 +35,15 @@ DROPOUT_BAND_V = 1e-3
 # The stand-in load is the present DCO on the rail, at the box corner where its header current is
 # largest.
 DCO_CASES = (("fast", -40, 0.735),)
-DCO_STEP_S = 150e-9
-DCO_STOP_S = 200e-9
+DCO_STEP_S = 120e-9
+DCO_STOP_S = 160e-9
 DCO_CODES = ((1, 40, 128), (1, 40, 160))
 DCO_TIME_STEP_S = 8e-12
 DCO_TREND_S = 20e-9
 
 
 SEEDS = range(1, 9)
+SPREAD_SEEDS = range(1, 33)
 SIGMA_V = 0.015
 
 REGULATOR_NODES = ("n1", "n2", "sb", "st", "sp1", "sp2", "b", "tail", "o1", "dr", "o2", "oc", "fb", "pg")
@@ -509,6 +510,21 @@ def mismatch_run(process, seed, cells_text):
     return points
 
 
+def mismatch_spread(process, temp, vdd, seeds, cells_text):
+    """Set points of mismatch samples at one corner."""
+    workdir = pathlib.Path("build/dco_reg") / f"spread_{process}_{temp}_{vdd:g}"
+    settings = dco_corner.settings(process, temp, vdd, workdir)
+    cells_path = settings["dir"] / "cells.sp"
+    points = []
+    for seed in seeds:
+        cells_path.write_text(ngspice.with_mismatch(cells_text, SIGMA_V, seed)[0])
+        values = ngspice.figures(ngspice.run(setpoint_deck(settings, cells_path), settings["dir"], "setpoint"))
+        if "setpoint" not in values:
+            raise CheckError(f"{workdir}: no set point in the log of seed {seed}")
+        points.append(values["setpoint"])
+    return np.array(points)
+
+
 def main():
     cells_text = dco_corner.cells("dco_reg")
     rows = []
@@ -553,6 +569,11 @@ def main():
         print(f"{seed:4}  {np.mean(list(points.values())):10.5f}  {spread_over_temp(points) * 1e3:14.2f}"
               f"  {spread_over_supply(points) * 1e3:13.2f}", flush=True)
 
+    # draw more samples at one corner for the spread
+    spread = mismatch_spread("tt", 27, 0.7, SPREAD_SEEDS, cells_text)
+    print(f"{len(spread)} samples at tt, 27 C, 0.7 V: {spread.min():.5f} to {spread.max():.5f} V, "
+          f"sigma {np.std(spread, ddof=1) * 1e3:.1f} mV", flush=True)
+
     # run the stand-in load
     print()
     print("stand-in load: the present DCO with its vdd port and code drivers on the rail, fine 128 to 160 at "
@@ -572,8 +593,7 @@ def main():
     everyone = list(processes.values()) + samples
     print(f"setpoint_spread_temp_mv_worst = {max(spread_over_temp(points) for points in everyone) * 1e3:.4g}")
     print(f"setpoint_spread_vdd_mv_worst = {max(spread_over_supply(points) for points in everyone) * 1e3:.4g}")
-    means = [np.mean(list(points.values())) for points in samples]
-    print(f"setpoint_mismatch_sigma_mv = {np.std(means, ddof=1) * 1e3:.4g}")
+    print(f"setpoint_mismatch_sigma_mv = {np.std(spread, ddof=1) * 1e3:.4g}")
     print(f"line_dc_worst = {max(abs(row['line_dc']) for row in rows):.4g}")
     print(f"line_250m_worst = {max(row['line_ac'] for row in rows):.4g}")
     print(f"phase_margin_deg_worst = {min(row['phase_margin'] for row in rows):.4g}")
