@@ -83,17 +83,18 @@ loaded with 150 Ohm (4 mA) and measured as follows.
 | noise | `.noise` at `vhdr`, interpolated at 100 kHz, 1 MHz, 10 MHz and 100 MHz |
 
 It then draws eight mismatch samples (sigma 15 mV a device, and every matched device is one fin;
-seeds 1 to 8) at tt and takes their set points at the four corners. Last, it runs the present DCO
-(`cells/dco.sp` with `dco_bias`) with its `vdd` port and its kit code drivers on `vhdr` at fast, -40
-C, 0.735 V, where the header current is largest, steps the fine code from 128 to 160 after 150 ns
-and measures the rail. This DCO is a stand-in for the revised header, which draws the same kind of
-current from the rail, and its decoder gates run from the rail in this run only.
+seeds 1 to 8) at tt and takes their set points at the four corners, and 32 samples (seeds 1 to 32)
+at tt, 27 C, 0.7 V for the spread. Last, it runs the present DCO (`cells/dco.sp` with `dco_bias`)
+with its `vdd` port and its kit code drivers on `vhdr` at fast, -40 C, 0.735 V, where the header
+current is largest, steps the fine code from 128 to 160 after 120 ns and measures the rail. This
+DCO is a stand-in for the revised header, which draws the same kind of current from the rail, and
+its decoder gates run from the rail in this run only.
 
 ## Results
 
-All figures below come from one run of `make dco-reg` (`checks/dco_reg.py`) on commit 4392ff2:
+All figures below come from one run of `make dco-reg` (`checks/dco_reg.py`) on commit 8c5518f:
 schematic, nominal devices unless stated, ASAP7 model cards through ngspice, 150 Ohm load. The run
-took 14.4 CPU minutes, about half of them in the stand-in DCO run.
+took 13.1 CPU minutes, about half of them in the stand-in DCO run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -126,16 +127,16 @@ needed for 0.1 V/V. Rail noise reaches the DCO at about 12 GHz/V, so 25 nV/rtHz 
 100 MHz alone gives roughly 4 ps rms at 5.75 GHz (an estimate from the figures above, not a loop
 run). You must take the noise densities into the loop model's budget before the block is used.
 
-The check's eight mismatch samples at tt (seeds 1 to 8, 15 mV a fin) set the rail between 0.592
-and 0.637 V (14.5 mV one sigma). That sigma is a low draw. A scratch run of 32 seeds at tt, 27 C
-and 0.7 V (outside the check) gave 35 mV one sigma and 0.523 to 0.686 V, in line with the sum of
-each unit's sensitivity (42 mV). Within a sample the set point moves by 1.9 to 9.4 mV over
-temperature (three of eight above 5 mV) and by 0.6 to 2.0 mV over supply.
+The 32 mismatch samples at tt, 27 C (15 mV a fin) set the rail between 0.523 and 0.686 V, 35 mV
+one sigma, in line with the sum of each unit's sensitivity (42 mV). Within each of the eight samples
+taken at the box corners the set point moves by 1.9 to 9.4 mV over temperature (three of eight
+above 5 mV) and by 0.6 to 2.0 mV over supply. A sample set above about 0.64 V is out of regulation
+at 0.665 V and 5 mA.
 
-Under the stand-in DCO (fast, -40 C, 0.735 V, range 1, band 40) the rail sits at 0.59995 V, 0.17 mV
-from its set point under the resistor, with 1.86 mV peak to peak of ripple at the ring frequency.
-The DCO draws 2.53 mA from the rail and runs at 3.55 GHz, since the present ring is sized for the
-full supply. The 32-code fine step (35 uA) dips the period-averaged rail by 0.41 mV below its trend,
+Under the stand-in DCO (fast, -40 C, 0.735 V, range 1, band 40) the rail sits at 0.60011 V, 0.33 mV
+from its set point under the resistor, with 1.88 mV peak to peak of ripple at the ring frequency.
+The DCO draws 2.54 mA from the rail and runs at 3.55 GHz, since the present ring is sized for the
+full supply. The 32-code fine step (35 uA) dips the period-averaged rail by 0.40 mV below its trend,
 so it stays within 1 mV throughout.
 
 ## Design failures
@@ -154,5 +155,5 @@ so it stays within 1 mV throughout.
 | Halving the compensation resistor (with twice the capacitor) to cut its noise raised the rail noise at 10 MHz | The loop's bandwidth fell, so less of the amplifier's noise was corrected | Kept at 5 kOhm and 4 pF |
 | The set point spreads by about 35 mV (one sigma) over mismatch samples | Six groups of matched devices each add 15 to 20 mV to the rail at 15 mV a fin, and one-fin units did not narrow it | Open: the set point needs a trim or devices of many more fins |
 | Mismatch samples drifted up to 16 mV over temperature | Offsets in the single-device core mirror, tail and second stage move the core current and the stage balance with temperature | Those devices were built of one-fin units too, which brought the worst of eight samples to 9.4 mV; still open |
-| The rail under the DCO collapsed in the first nanoseconds | With `uic`, the BSIM-CMG charges start from 0 V, so vdd's step at t = 0 threw the pass gate to 1.13 V despite its `.ic` | The run waits 150 ns for the regulator to recover before the fine step |
+| The rail under the DCO collapsed in the first nanoseconds | With `uic`, the BSIM-CMG charges start from 0 V, so vdd's step at t = 0 threw the pass gate to 1.13 V despite its `.ic` | The run waits 120 ns for the regulator to recover before the fine step |
 | ngspice DC sweeps and operating points failed at some corners | The loop's gain | Iteration limits of 500, a `.nodeset` near the regulated state, and in the loop-gain run a 1 TOhm shunt on every node (it spoils branch currents, so no other run has it) |
