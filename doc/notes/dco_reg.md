@@ -130,8 +130,9 @@ run). You must take the noise densities into the loop model's budget before the 
 The 32 mismatch samples at tt, 27 C (15 mV a fin) set the rail between 0.523 and 0.686 V, 35 mV
 one sigma, in line with the sum of each unit's sensitivity (42 mV). Within each of the eight samples
 taken at the box corners the set point moves by 1.9 to 9.4 mV over temperature (three of eight
-above 5 mV) and by 0.6 to 2.0 mV over supply. A sample set above about 0.64 V is out of regulation
-at 0.665 V and 5 mA.
+above 5 mV) and by 0.6 to 2.0 mV over supply. The pass device needs 34 to 36 mV at 5 mA and 125 C,
+so a sample set more than about 25 mV high is out of regulation at 0.665 V, and at one sigma up
+the rail has no dropout margin left.
 
 Under the stand-in DCO (fast, -40 C, 0.735 V, range 1, band 40) the rail sits at 0.60011 V, 0.33 mV
 from its set point under the resistor, with 1.88 mV peak to peak of ripple at the ring frequency.
