@@ -105,3 +105,40 @@ cosim-smoke:
 
 clean:
 	rm -rf build
+
+# wireload
+WIRELOAD_BLOCKS  := prescaler divider dco tdc
+WIRELOAD_CORNERS := tt,slow,fast
+WIRELOAD_CWIRE   := 3e-16
+WIRELOAD_JOBS    := 2
+WIRELOAD_BASE    :=
+WIRELOAD         := build/wireload
+
+.PHONY: wireload $(addprefix wireload-,$(WIRELOAD_BLOCKS)) \
+        $(addprefix wireload-base-,$(WIRELOAD_BLOCKS)) $(addprefix wireload-doubled-,$(WIRELOAD_BLOCKS))
+
+# Record the commit and any local change to the cells or benches beside each run, since --out empties its folder.
+# A failing row makes signoff exit non-zero; the exit code is kept in the log and the table shows the figure.
+$(addprefix wireload-base-,$(WIRELOAD_BLOCKS)): wireload-base-%: setup
+	mkdir -p $(WIRELOAD)/base
+	{ git rev-parse HEAD; git status --porcelain -- cells benches signoff; } > $(WIRELOAD)/base/$*.commit
+	{ $(SIGNOFF) sim $(CONFIG) $* --corner $(WIRELOAD_CORNERS) -j $(WIRELOAD_JOBS) \
+	    --out $(WIRELOAD)/base/$*; echo "signoff exit $$?"; } 2>&1 | tee $(WIRELOAD)/base/$*.log
+
+$(addprefix wireload-doubled-,$(WIRELOAD_BLOCKS)): wireload-doubled-%: setup
+	mkdir -p $(WIRELOAD)/doubled
+	{ git rev-parse HEAD; git status --porcelain -- cells benches signoff; } > $(WIRELOAD)/doubled/$*.commit
+	{ $(SIGNOFF) sim $(CONFIG) $* --corner $(WIRELOAD_CORNERS) --at cwire=$(WIRELOAD_CWIRE) -j $(WIRELOAD_JOBS) \
+	    --out $(WIRELOAD)/doubled/$*; echo "signoff exit $$?"; } 2>&1 | tee $(WIRELOAD)/doubled/$*.log
+
+$(addprefix wireload-,$(WIRELOAD_BLOCKS)): wireload-%: setup
+	$(if $(WIRELOAD_BASE),,$(MAKE) --no-print-directory wireload-base-$*)
+	$(MAKE) --no-print-directory wireload-doubled-$*
+	$(PYTHON) checks/wireload.py --cwire $(WIRELOAD_CWIRE) $(if $(WIRELOAD_BASE),--base $(WIRELOAD_BASE)) $*
+
+wireload: setup
+	for block in $(WIRELOAD_BLOCKS); do \
+	    $(if $(WIRELOAD_BASE),,$(MAKE) --no-print-directory wireload-base-$$block &&) \
+	    $(MAKE) --no-print-directory wireload-doubled-$$block || exit 1; \
+	done
+	$(PYTHON) checks/wireload.py --cwire $(WIRELOAD_CWIRE) $(if $(WIRELOAD_BASE),--base $(WIRELOAD_BASE)) $(WIRELOAD_BLOCKS)
