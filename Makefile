@@ -114,7 +114,13 @@ WIRELOAD_JOBS    := 2
 WIRELOAD_BASE    :=
 WIRELOAD         := build/wireload
 
-.PHONY: wireload $(addprefix wireload-,$(WIRELOAD_BLOCKS)) \
+# The prescaler bench sweeps in 3 GHz steps, so its slow runs are stepped again in 0.25 GHz steps above its figure.
+# The table lists a failed refinement as a missing figure, so make goes on.
+WIRELOAD_FINE = $(if $(filter prescaler,$(1)),$(PYTHON) checks/prescaler_fmax.py --corner slow $(2) \
+                || echo "fine steps of the prescaler failed in $(2)")
+WIRELOAD_TABLE = $(PYTHON) checks/wireload.py --cwire $(WIRELOAD_CWIRE) $(if $(WIRELOAD_BASE),--base $(WIRELOAD_BASE))
+
+.PHONY: wireload $(addprefix wireload-,$(WIRELOAD_BLOCKS)) $(addprefix wireload-runs-,$(WIRELOAD_BLOCKS)) \
         $(addprefix wireload-base-,$(WIRELOAD_BLOCKS)) $(addprefix wireload-doubled-,$(WIRELOAD_BLOCKS))
 
 # Record the commit and any local change to the cells or benches beside each run, since --out empties its folder.
@@ -124,21 +130,23 @@ $(addprefix wireload-base-,$(WIRELOAD_BLOCKS)): wireload-base-%: setup
 	{ git rev-parse HEAD; git status --porcelain -- cells benches signoff; } > $(WIRELOAD)/base/$*.commit
 	{ $(SIGNOFF) sim $(CONFIG) $* --corner $(WIRELOAD_CORNERS) -j $(WIRELOAD_JOBS) \
 	    --out $(WIRELOAD)/base/$*; echo "signoff exit $$?"; } 2>&1 | tee $(WIRELOAD)/base/$*.log
+	$(call WIRELOAD_FINE,$*,$(WIRELOAD)/base)
 
 $(addprefix wireload-doubled-,$(WIRELOAD_BLOCKS)): wireload-doubled-%: setup
 	mkdir -p $(WIRELOAD)/doubled
 	{ git rev-parse HEAD; git status --porcelain -- cells benches signoff; } > $(WIRELOAD)/doubled/$*.commit
 	{ $(SIGNOFF) sim $(CONFIG) $* --corner $(WIRELOAD_CORNERS) --at cwire=$(WIRELOAD_CWIRE) -j $(WIRELOAD_JOBS) \
 	    --out $(WIRELOAD)/doubled/$*; echo "signoff exit $$?"; } 2>&1 | tee $(WIRELOAD)/doubled/$*.log
+	$(call WIRELOAD_FINE,$*,$(WIRELOAD)/doubled)
 
-$(addprefix wireload-,$(WIRELOAD_BLOCKS)): wireload-%: setup
+# With WIRELOAD_BASE set to the out folder of a run of the same commit, its figures stand for 0.15 fF.
+$(addprefix wireload-runs-,$(WIRELOAD_BLOCKS)): wireload-runs-%: setup
+	$(if $(WIRELOAD_BASE),$(call WIRELOAD_FINE,$*,$(WIRELOAD_BASE)))
 	$(if $(WIRELOAD_BASE),,$(MAKE) --no-print-directory wireload-base-$*)
 	$(MAKE) --no-print-directory wireload-doubled-$*
-	$(PYTHON) checks/wireload.py --cwire $(WIRELOAD_CWIRE) $(if $(WIRELOAD_BASE),--base $(WIRELOAD_BASE)) $*
 
-wireload: setup
-	for block in $(WIRELOAD_BLOCKS); do \
-	    $(if $(WIRELOAD_BASE),,$(MAKE) --no-print-directory wireload-base-$$block &&) \
-	    $(MAKE) --no-print-directory wireload-doubled-$$block || exit 1; \
-	done
-	$(PYTHON) checks/wireload.py --cwire $(WIRELOAD_CWIRE) $(if $(WIRELOAD_BASE),--base $(WIRELOAD_BASE)) $(WIRELOAD_BLOCKS)
+$(addprefix wireload-,$(WIRELOAD_BLOCKS)): wireload-%: wireload-runs-%
+	$(WIRELOAD_TABLE) $*
+
+wireload: $(addprefix wireload-runs-,$(WIRELOAD_BLOCKS))
+	$(WIRELOAD_TABLE) $(WIRELOAD_BLOCKS)

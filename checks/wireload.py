@@ -18,10 +18,12 @@ RUNS = ROOT / "build/wireload"
 # figures of each block as (printed name, label, unit, scale); the CPU line is each bench's own
 FIGURES = {
     "prescaler": [
-        ("fmax_ghz", "highest input frequency of the sweep", "GHz", 1.0),
+        ("fmax_ghz", "highest input frequency, bench sweep", "GHz", 1.0),
+        ("fmax_fine_ghz", "highest input frequency, 0.25 GHz steps", "GHz", 1.0),
         ("div4", "ratio at 6.9 GHz, mc low", "", 1.0),
         ("div5", "ratio at 6.9 GHz, mc high", "", 1.0),
         ("cpu_minutes", "CPU", "min", 1.0),
+        ("cpu_fine_minutes", "CPU of the fine steps", "min", 1.0),
     ],
     "divider": [
         ("ratio_err", "ratio error, N = 12 to 23", "", 1.0),
@@ -46,7 +48,11 @@ FIGURES = {
 }
 
 # figures that only some corners print
-OPTIONAL = {("divider", "ratio_err_6g9"): ("slow",)}
+OPTIONAL = {
+    ("divider", "ratio_err_6g9"): ("slow",),
+    ("prescaler", "fmax_fine_ghz"): ("slow",),
+    ("prescaler", "cpu_fine_minutes"): ("slow",),
+}
 
 # changes shown in percent; counts and ratios as differences
 CHANGE_IN_PERCENT = {"GHz", "ps", "min"}
@@ -166,6 +172,11 @@ def read_set(root, block, cwire=None, wires=None):
         log = point / "command.log"
         text = log.read_text(errors="replace") if log.is_file() else ""
         found = ngspice.figures(text)
+
+        # take the fine steps of checks/prescaler_fmax.py where they were run
+        fine = root / f"{block}.fine" / point.name / "fine.log"
+        if fine.is_file():
+            found |= ngspice.figures(fine.read_text(errors="replace"))
         errors = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
         cells = point / "cells.spice"
         runs[(corner, temp)] = {"figures": found, "error": errors[-1] if errors else "", "cwire": used,

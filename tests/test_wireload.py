@@ -153,3 +153,16 @@ def test_base_from_a_whole_run_folder(tmp_path):
     assert code == 0
     assert row(text, "span", "-40")[3:6] == ["180", "170", "-5.6%"]
     assert "Commit unknown at 0.15 fF" in text
+
+
+def test_fine_steps_join_the_prescaler_figures(tmp_path):
+    for root, cwire, fine in ((tmp_path / "base", 1.5e-16, 20.75), (tmp_path / "doubled", 3e-16, 19.5)):
+        point = make_run(root, "prescaler", "slow", 125, cwire,
+                         {"fmax_ghz": 18.0, "div4": 4.0, "div5": 5.0, "cpu_minutes": 1.5})
+        folder = root / "prescaler.fine" / point.name
+        folder.mkdir(parents=True)
+        (folder / "fine.log").write_text(f"fmax_fine_ghz = {fine}\ncpu_fine_minutes = 0.4\n")
+    code, text = run_main(tmp_path, ("prescaler",))
+    assert code == 0
+    assert row(text, "highest input frequency, 0.25", "125")[3:6] == ["20.75", "19.5", "-6.0%"]
+    assert row(text, "ratio at 6.9 GHz, mc high", "125")[6] == "meets"
