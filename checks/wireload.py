@@ -30,6 +30,7 @@ FIGURES = {
         ("ratio_err_6g9", "ratio error at 6.9 GHz", "", 1.0),
         ("realign_early_steps", "release window, early end", "steps", 1.0),
         ("realign_late_steps", "release window, late end", "steps", 1.0),
+        ("realign_saturated", "window ends past the TDC's span", "", 1.0),
         ("cpu_minutes", "CPU", "min", 1.0),
     ],
     "dco": [
@@ -38,6 +39,7 @@ FIGURES = {
         ("overlap_pct", "band overlap", "%", 1.0),
         ("top_step_pct", "top band step", "%", 1.0),
         ("fine_range_steps", "fine range at band 63", "steps", 1.0),
+        ("range", "range chosen", "", 1.0),
         ("cpu_min", "CPU", "min", 1.0),
     ],
     "tdc": [
