@@ -18,28 +18,28 @@ RUNS = ROOT / "build/wireload"
 # figures of each block as (printed name, label, unit, scale); the CPU line is each bench's own
 FIGURES = {
     "prescaler": [
-        ("fmax_ghz", "highest input frequency, bench sweep", "GHz", 1.0),
-        ("fmax_fine_ghz", "highest input frequency, 0.25 GHz steps", "GHz", 1.0),
-        ("div4", "ratio at 6.9 GHz, mc low", "", 1.0),
-        ("div5", "ratio at 6.9 GHz, mc high", "", 1.0),
+        ("fmax_ghz", "fmax, 3 GHz sweep", "GHz", 1.0),
+        ("fmax_fine_ghz", "fmax, 0.25 GHz steps", "GHz", 1.0),
+        ("div4", "div4", "", 1.0),
+        ("div5", "div5", "", 1.0),
         ("cpu_minutes", "CPU", "min", 1.0),
-        ("cpu_fine_minutes", "CPU of the fine steps", "min", 1.0),
+        ("cpu_fine_minutes", "CPU of the steps", "min", 1.0),
     ],
     "divider": [
-        ("ratio_err", "ratio error, N = 12 to 23", "", 1.0),
+        ("ratio_err", "ratio error", "", 1.0),
         ("ratio_err_6g9", "ratio error at 6.9 GHz", "", 1.0),
-        ("realign_early_steps", "release window, early end", "steps", 1.0),
-        ("realign_late_steps", "release window, late end", "steps", 1.0),
-        ("realign_saturated", "window ends past the TDC's span", "", 1.0),
+        ("realign_early_steps", "window, early end", "steps", 1.0),
+        ("realign_late_steps", "window, late end", "steps", 1.0),
+        ("realign_saturated", "ends saturated", "", 1.0),
         ("cpu_minutes", "CPU", "min", 1.0),
     ],
     "dco": [
         ("fmin_ghz", "fmin", "GHz", 1.0),
         ("fmax_ghz", "fmax", "GHz", 1.0),
-        ("overlap_pct", "band overlap", "%", 1.0),
-        ("top_step_pct", "top band step", "%", 1.0),
-        ("fine_range_steps", "fine range at band 63", "steps", 1.0),
-        ("range", "range chosen", "", 1.0),
+        ("overlap_pct", "overlap", "%", 1.0),
+        ("top_step_pct", "top step", "%", 1.0),
+        ("fine_range_steps", "fine range", "steps", 1.0),
+        ("range", "range", "", 1.0),
         ("cpu_min", "CPU", "min", 1.0),
     ],
     "tdc": [
@@ -55,9 +55,6 @@ OPTIONAL = {
     ("prescaler", "fmax_fine_ghz"): ("slow",),
     ("prescaler", "cpu_fine_minutes"): ("slow",),
 }
-
-# changes shown in percent; counts and ratios as differences
-CHANGE_IN_PERCENT = {"GHz", "ps", "min"}
 
 
 # a bench that stops prints a traceback or its own failure line
@@ -186,27 +183,22 @@ def read_set(root, block, cwire=None, wires=None):
     return runs
 
 
-def verdict(block, name, corner, value, rows):
-    """'meets', 'MISS (row)' or '' where no row of that figure holds at the corner."""
-    words = []
+def missed(block, name, corner, value, rows):
+    """Rows of a figure that hold at the corner and that the value misses; a missing value misses them all."""
+    names = []
     for row, low, high, corners in rows.get(f"{block}.{name}", []):
         if corners and corner not in corners:
             continue
         if value is None or (low is not None and value < low) or (high is not None and value > high):
-            words.append(f"MISS ({row})")
-        else:
-            words.append("meets")
-    if any(word.startswith("MISS") for word in words):
-        return ", ".join(word for word in words if word.startswith("MISS"))
-    return "meets" if words else ""
+            names.append(row)
+    return names
 
 
-def change(base, doubled, unit):
-    if base is None or doubled is None:
-        return ""
-    if unit in CHANGE_IN_PERCENT and base != 0:
-        return f"{100.0 * (doubled - base) / abs(base):+.1f}%"
-    return f"{doubled - base:+.4g}"
+def judged(block, corner, rows):
+    """True when some row of the block holds at the corner."""
+    return any(not corners or corner in corners
+               for figure, entries in rows.items() if figure.startswith(f"{block}.")
+               for _, _, _, corners in entries)
 
 
 def number(value):
@@ -214,29 +206,36 @@ def number(value):
 
 
 def table(block, base, doubled, rows, cwire):
-    """Markdown lines of one block, and the count of figures that a run did not give."""
+    """Markdown lines of one block, each cell 0.15 fF / doubled, and the count of figures that a run did not give."""
     missing = 0
+    titles = [f"{label} ({unit})" if unit else label for _, label, unit, _ in FIGURES[block]]
     lines = [
-        f"| Figure | Corner | Temp (C) | 0.15 fF | {cwire * 1e15:.2g} fF | Change | Row at {cwire * 1e15:.2g} fF |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | Temp (C) | " + " | ".join(titles) + " | Rows missed |",
+        "|---|---|" + "---|" * len(titles) + "---|",
     ]
-    points = sorted(set(base) | set(doubled), key=lambda point: (["tt", "slow", "fast"].index(point[0])
-                                                               if point[0] in ("tt", "slow", "fast") else 9, point[1]))
-    for name, label, unit, scale in FIGURES[block]:
-        for corner, temp in points:
+    order = {"tt": 0, "slow": 1, "fast": 2}
+    for corner, temp in sorted(set(base) | set(doubled), key=lambda point: (order.get(point[0], 9), point[1])):
+        cells = []
+        misses = [[], []]
+        for name, _, _, scale in FIGURES[block]:
             if corner not in OPTIONAL.get((block, name), (corner,)):
+                cells.append("")
                 continue
             values = []
-            for runs in (base, doubled):
+            for index, runs in enumerate((base, doubled)):
                 run = runs.get((corner, temp))
                 value = run["figures"].get(name) if run else None
                 if value is None:
                     missing += 1
-                values.append(None if value is None else value * scale)
-            title = f"{label} ({unit})" if unit else label
-            mark = "" if name.startswith("cpu") else verdict(block, name, corner, values[1], rows)
-            lines.append(f"| {title} | {corner} | {temp:g} | {number(values[0])} | {number(values[1])} "
-                         f"| {change(values[0], values[1], unit)} | {mark} |")
+                else:
+                    value *= scale
+                values.append(value)
+                misses[index] += missed(block, name, corner, value, rows)
+            cells.append(f"{number(values[0])} / {number(values[1])}")
+        verdicts = ""
+        if judged(block, corner, rows):
+            verdicts = " / ".join(", ".join(names) or "none" for names in misses)
+        lines.append(f"| {corner} | {temp:g} | " + " | ".join(cells) + f" | {verdicts} |")
     return lines, missing
 
 
@@ -277,8 +276,9 @@ def main(argv=None):
         cells = ", ".join(bench_cells(block))
         lines.append(f"### {block}")
         lines.append("")
-        lines.append(f"Schematic of {cells}. Commit {commits[0]} at 0.15 fF and {commits[1]} doubled; "
-                     f"signoff sim exit {exits[0]} and {exits[1]}.")
+        lines.append(f"Schematic of {cells}. Commit {commits[0]} at 0.15 fF and {commits[1]} at "
+                     f"{args.cwire * 1e15:.2g} fF; signoff sim exit {exits[0]} and {exits[1]}. "
+                     f"Each cell gives 0.15 fF / {args.cwire * 1e15:.2g} fF.")
         lines.append("")
         body, missing = table(block, sets["0.15 fF"], sets["doubled"], rows, args.cwire)
         lines += body

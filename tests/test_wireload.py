@@ -35,39 +35,42 @@ def run_main(tmp_path, blocks=("tdc",)):
     return code, out.read_text()
 
 
-def row(text, label, temp):
-    for line in text.splitlines():
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) > 3 and cells[0].startswith(label) and cells[2] == temp:
-            return cells
-    raise AssertionError(f"no row {label} at {temp}")
+def cell(text, column, corner, temp):
+    """One cell of a block's table, by the start of its column title, corner and temperature."""
+    lines = [line for line in text.splitlines() if line.startswith("| ")]
+    titles = [title.strip() for title in lines[0].strip("|").split("|")]
+    index = next(number for number, title in enumerate(titles) if title.startswith(column))
+    for line in lines[1:]:
+        cells = [value.strip() for value in line.strip("|").split("|")]
+        if cells[:2] == [corner, temp]:
+            return cells[index]
+    raise AssertionError(f"no row at {corner}, {temp}")
 
 
 def test_figures_of_both_sets_side_by_side(tmp_path):
     tdc_sets(tmp_path, 6.0, 7.5)
     code, text = run_main(tmp_path)
     assert code == 0
-    cells = row(text, "step", "-40")
-    assert cells[1] == "slow"
-    assert cells[3:6] == ["6", "7.5", "+25.0%"]
+    assert cell(text, "step", "slow", "-40") == "6 / 7.5"
+    assert cell(text, "span", "slow", "125") == "200 / 200"
 
 
-def test_change_has_the_sign_of_each_order(tmp_path):
+def test_sets_keep_their_columns_in_each_order(tmp_path):
     tdc_sets(tmp_path, 7.5, 6.0)
     _, text = run_main(tmp_path)
-    assert row(text, "step", "125")[5] == "-20.0%"
+    assert cell(text, "step", "slow", "125") == "7.5 / 6"
 
 
 def test_cpu_seconds_read_as_minutes(tmp_path):
     tdc_sets(tmp_path, 6.0, 7.5)
     _, text = run_main(tmp_path)
-    assert row(text, "CPU", "-40")[3:5] == ["2", "2"]
+    assert cell(text, "CPU", "slow", "-40") == "2 / 2"
 
 
 def test_commit_and_schematic_named(tmp_path):
     tdc_sets(tmp_path, 6.0, 7.5)
     _, text = run_main(tmp_path)
-    assert "Schematic of tdc. Commit 0123456 at 0.15 fF and 0123456 doubled" in text
+    assert "Schematic of tdc. Commit 0123456 at 0.15 fF and 0123456 at 0.3 fF" in text
 
 
 def test_span_below_its_row_is_a_miss(tmp_path):
@@ -75,22 +78,25 @@ def test_span_below_its_row_is_a_miss(tmp_path):
         make_run(root, "tdc", "slow", -40, cwire, {"step_ps": 6.0, "span_ps": span, "cpu_s": 60.0})
     code, text = run_main(tmp_path)
     assert code == 0
-    assert row(text, "span", "-40")[6] == "MISS (tdc_span)"
+    assert cell(text, "Rows missed", "slow", "-40") == "none / tdc_span"
 
 
-def test_verdict_in_both_orders():
+def test_misses_in_both_orders():
     rows = {"dco.fmin_ghz": [("dco_fmin", None, 3.0, ())]}
-    assert wireload.verdict("dco", "fmin_ghz", "slow", 2.9, rows) == "meets"
-    assert wireload.verdict("dco", "fmin_ghz", "slow", 3.1, rows) == "MISS (dco_fmin)"
+    assert wireload.missed("dco", "fmin_ghz", "slow", 2.9, rows) == []
+    assert wireload.missed("dco", "fmin_ghz", "slow", 3.1, rows) == ["dco_fmin"]
     rows = {"dco.fmax_ghz": [("dco_fmax", 5.75, None, ())]}
-    assert wireload.verdict("dco", "fmax_ghz", "fast", 5.7, rows) == "MISS (dco_fmax)"
-    assert wireload.verdict("dco", "fmax_ghz", "fast", 5.8, rows) == "meets"
+    assert wireload.missed("dco", "fmax_ghz", "fast", 5.7, rows) == ["dco_fmax"]
+    assert wireload.missed("dco", "fmax_ghz", "fast", 5.8, rows) == []
+    assert wireload.missed("dco", "fmax_ghz", "fast", None, rows) == ["dco_fmax"]
 
 
 def test_row_of_another_corner_gives_no_verdict():
     rows = {"prescaler.div5": [("prescaler_div5", 4.999, 5.001, ("slow",))]}
-    assert wireload.verdict("prescaler", "div5", "tt", 4.0, rows) == ""
-    assert wireload.verdict("prescaler", "div5", "slow", 4.0, rows) == "MISS (prescaler_div5)"
+    assert wireload.missed("prescaler", "div5", "tt", 4.0, rows) == []
+    assert not wireload.judged("prescaler", "tt", rows)
+    assert wireload.missed("prescaler", "div5", "slow", 4.0, rows) == ["prescaler_div5"]
+    assert wireload.judged("prescaler", "slow", rows)
 
 
 def test_load_that_did_not_reach_the_run_fails(tmp_path):
@@ -113,7 +119,8 @@ def test_missing_figure_and_crash_are_listed(tmp_path):
     log.write_text("Traceback (most recent call last):\nngspice.SimulationError: timestep too small\n")
     code, text = run_main(tmp_path)
     assert code == 1
-    assert row(text, "step", "125")[3:5] == ["6", "none"]
+    assert cell(text, "step", "slow", "125") == "6 / none"
+    assert cell(text, "Rows missed", "slow", "125") == "none / tdc_span"
     assert "tdc doubled at slow, 125 C: Traceback" in text
     assert "tdc: 3 figures missing" in text
 
@@ -151,7 +158,7 @@ def test_base_from_a_whole_run_folder(tmp_path):
     make_run(tmp_path / "doubled", "tdc", "slow", -40, 3e-16, {"step_ps": 6.0, "span_ps": 170.0, "cpu_s": 90.0})
     code, text = run_main(tmp_path)
     assert code == 0
-    assert row(text, "span", "-40")[3:6] == ["180", "170", "-5.6%"]
+    assert cell(text, "span", "slow", "-40") == "180 / 170"
     assert "Commit unknown at 0.15 fF" in text
 
 
@@ -164,5 +171,5 @@ def test_fine_steps_join_the_prescaler_figures(tmp_path):
         (folder / "fine.log").write_text(f"fmax_fine_ghz = {fine}\ncpu_fine_minutes = 0.4\n")
     code, text = run_main(tmp_path, ("prescaler",))
     assert code == 0
-    assert row(text, "highest input frequency, 0.25", "125")[3:6] == ["20.75", "19.5", "-6.0%"]
-    assert row(text, "ratio at 6.9 GHz, mc high", "125")[6] == "meets"
+    assert cell(text, "fmax, 0.25 GHz steps", "slow", "125") == "20.75 / 19.5"
+    assert cell(text, "Rows missed", "slow", "125") == "none / none"
