@@ -57,8 +57,8 @@ OPTIONAL = {
 }
 
 
-# a bench that stops prints a traceback or its own failure line
-FAILURE = re.compile(r"^Traceback|^\w*(Error|Exception)\b|bench failed")
+# a bench that stops prints a traceback or its own failure line; the TDC bench lists its failed checks
+FAILURE = re.compile(r"^Traceback|^\w*(Error|Exception)\b|bench failed|^failure:")
 
 
 class WireloadError(RuntimeError):
@@ -177,8 +177,9 @@ def read_set(root, block, cwire=None, wires=None):
         if fine.is_file():
             found |= ngspice.figures(fine.read_text(errors="replace"))
         errors = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+        errors = [error for error in errors if error.startswith("failure:")] or errors
         cells = point / "cells.spice"
-        runs[(corner, temp)] = {"figures": found, "error": errors[-1] if errors else "", "cwire": used,
+        runs[(corner, temp)] = {"figures": found, "error": "; ".join(errors[-2:]), "cwire": used,
                                 "cells": cells.read_text() if cells.is_file() else ""}
     return runs
 

@@ -173,3 +173,14 @@ def test_fine_steps_join_the_prescaler_figures(tmp_path):
     assert code == 0
     assert cell(text, "fmax, 0.25 GHz steps", "slow", "125") == "20.75 / 19.5"
     assert cell(text, "Rows missed", "slow", "125") == "none / none"
+
+
+def test_failed_check_of_a_bench_is_listed_with_its_figures(tmp_path):
+    tdc_sets(tmp_path, 6.0, 7.5)
+    log = tmp_path / "doubled/tdc/spec/tdc/slow_temp_125/command.log"
+    log.write_text("failure: seed 1 lag -400.2 ps: 39 ones where the word must saturate\n"
+                   "step_ps = 7.5\nspan_ps = 200\ncpu_s = 120\nword_failures = 1\n")
+    code, text = run_main(tmp_path)
+    assert code == 1
+    assert cell(text, "step", "slow", "125") == "6 / 7.5"
+    assert "tdc doubled at slow, 125 C: failure: seed 1 lag -400.2 ps: 39 ones" in text
