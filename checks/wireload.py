@@ -203,7 +203,7 @@ def judged(block, corner, rows):
 
 
 def number(value):
-    return "none" if value is None else f"{value:.5g}"
+    return "none" if value is None else f"{value:.4g}"
 
 
 def table(block, base, doubled, rows, cwire):
@@ -245,6 +245,12 @@ def failures(block, runs, label):
             for (corner, temp), run in sorted(runs.items()) if run["error"]]
 
 
+def shown(path):
+    """A path from the project's root where it lies inside it."""
+    path = pathlib.Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the block benches at 0.15 fF and doubled wire loads")
     parser.add_argument("blocks", nargs="+", choices=sorted(FIGURES))
@@ -257,7 +263,7 @@ def main(argv=None):
 
     rows = limits()
     wires = corner_wires()
-    lines = [f"Made by checks/wireload.py from {args.base} and {args.doubled}.", ""]
+    lines = [f"Made by checks/wireload.py from {shown(args.base)} and {shown(args.doubled)}.", ""]
     broken = []
     for block in args.blocks:
         print(f"reading {block} runs", flush=True)
@@ -274,6 +280,7 @@ def main(argv=None):
             broken.append(f"- {block}: the runs did not all simulate one and the same cells.spice")
         commits = [read_commit(root / f"{block}.commit") for root in (args.base, args.doubled)]
         exits = [signoff_exit(root / f"{block}.log") for root in (args.base, args.doubled)]
+        exits = ["unknown" if code is None else code for code in exits]
         cells = ", ".join(bench_cells(block))
         lines.append(f"### {block}")
         lines.append("")
