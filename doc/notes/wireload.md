@@ -56,8 +56,93 @@ so it is a lower bound.
 
 ## Results
 
-RESULTS
+All figures come from the schematic netlists (no layout exists) with junction areas and 15 mV threshold
+mismatch on eight fixed seeds, and each is the worst seed that the bench prints, except the prescaler's fmax
+figures, which come from the nominal netlist. The tables below are the output of `make wireload` as run once,
+with the divider at slow only (`WIRELOAD_CORNERS=slow`, see below). The commits that they name differ only in
+the files of this study, so cells/ and benches/ are those of 35739ab in every run, and the script checked
+that both sets of each block simulated the same cells. The DCO is today's cell, before its redesign.
+
+Made by checks/wireload.py from build/wireload/base and build/wireload/doubled.
+
+### prescaler
+
+Schematic of prescaler45. Commit 16b21c2 at 0.15 fF and 35739ab at 0.3 fF; signoff sim exit 0 and 0. Each cell gives 0.15 fF / 0.3 fF.
+
+| Corner | Temp (C) | fmax, 3 GHz sweep (GHz) | fmax, 0.25 GHz steps (GHz) | div4 | div5 | CPU (min) | CPU of the steps (min) | Rows missed |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 24 / 21 |  | 4 / 4 | 5 / 5 | 1.883 / 2.09 |  |  |
+| tt | 125 | 21 / 18 |  | 4 / 4 | 5 / 5 | 1.848 / 2.126 |  |  |
+| slow | -40 | 18 / 15 | 19 / 16.5 | 4 / 4 | 5 / 5 | 2.421 / 2.323 | 1.348 / 1.264 | none / none |
+| slow | 125 | 15 / 12 | 16.75 / 14.25 | 4 / 4 | 5 / 5 | 2.466 / 2.256 | 1.425 / 1.379 | none / none |
+| fast | -40 | 30 / 27 |  | 4 / 4 | 5 / 5 | 2.318 / 2.29 |  |  |
+| fast | 125 | 27 / 21 |  | 4 / 4 | 5 / 5 | 2.367 / 2.059 |  |  |
+
+### divider
+
+Schematic of prescaler45, swallow, pcounter, tdc. Commit 6c09ec2 at 0.15 fF and 220b041 at 0.3 fF; signoff sim exit 0 and 0. Each cell gives 0.15 fF / 0.3 fF.
+
+| Corner | Temp (C) | ratio error | ratio error at 6.9 GHz | window, early end (steps) | window, late end (steps) | ends saturated | CPU (min) | Rows missed |
+|---|---|---|---|---|---|---|---|---|
+| slow | -40 | 0 / 0 | 0 / 0 | -37 / -34 | 13 / 8 | 0 / 0 | 8.692 / 8.498 | none / none |
+| slow | 125 | 0 / 0 | 0 / 0 | -33 / -32 | 8 / 5 | 0 / 0 | 8.97 / 8.039 | none / none |
+
+### dco
+
+Schematic of dco, dco_bias, outbuf. Commit d2a45c9 at 0.15 fF and f729603 at 0.3 fF; signoff sim exit 0 and 0. Each cell gives 0.15 fF / 0.3 fF.
+
+| Corner | Temp (C) | fmin (GHz) | fmax (GHz) | overlap (%) | top step (%) | fine range (steps) | range | CPU (min) | Rows missed |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 2.28 / 2.28 | 7.113 / 7.086 | 171.2 / 166.9 | 2.776 / 2.786 | 2.676 / 2.681 | 2 / 2 | 8.25 / 9.41 | none / none |
+| tt | 125 | 2.305 / 2.305 | 6.943 / 6.921 | 277 / 272.5 | 2.593 / 2.752 | 3.72 / 3.959 | 1 / 1 | 7.89 / 9 | none / none |
+| slow | -40 | 1.767 / 1.766 | 6.652 / 6.629 | 89.39 / 88.29 | 3.377 / 3.433 | 1.868 / 1.912 | 3 / 3 | 8.09 / 9.79 | none / none |
+| slow | 125 | 1.937 / 2.081 | 6.731 / 6.709 | 140 / 130.1 | 3.476 / 3.672 | 2.923 / 3.026 | 2 / 2 | 8.21 / 10.79 | none / none |
+| fast | -40 | 2.723 / 2.722 | 6.94 / 6.924 | 393.8 / 387.2 | 2.142 / 2.176 | 4.877 / 4.868 | 1 / 1 | 9.57 / 10.69 | none / none |
+| fast | 125 | 2.658 / 2.657 | 6.774 / 6.756 | 548.2 / 554 | 2.053 / 2.113 | 6.381 / 6.443 | 0 / 0 | 8.03 / 9.2 | none / none |
+
+### tdc
+
+Schematic of tdc. Commit 220b041 at 0.15 fF and 6ba1617 at 0.3 fF; signoff sim exit 0 and 1. Each cell gives 0.15 fF / 0.3 fF.
+
+| Corner | Temp (C) | step (ps) | span (ps) | CPU (min) | Rows missed |
+|---|---|---|---|---|---|
+| tt | -40 | 6.707 / 7.835 | 224.9 / 262.4 | 3.697 / 3.893 | none / none |
+| tt | 125 | 7.968 / 9.239 | 258.7 / 302.8 | 3.12 / 3.273 | none / none |
+| slow | -40 | 8.358 / 9.894 | 274.1 / 327 | 3.807 / 3.153 | none / none |
+| slow | 125 | 9.878 / 11.61 | 327.9 / 380.5 | 3.293 / 2.887 | none / none |
+| fast | -40 | 5.551 / 6.39 | 180.4 / 212.2 | 4.658 / 3.605 | none / none |
+| fast | 125 | 6.622 / 7.562 | 217.4 / 242.1 | 4.082 / 3.378 | none / none |
+
+Runs that failed or gave no figure:
+
+- tdc doubled at slow, 125 C: failure: seed 1 lag -400.2 ps: 39 ones where the word must saturate
+
+The failed run is listed under Findings. The divider ran at slow alone, where the specification's 6.9 GHz row
+lies, because the CPU of its tt and fast runs did not fit the time given to this study.
 
 ## Findings
 
-FINDINGS
+Doubling the wire loads lowers the prescaler's highest working input frequency at slow, 0.665 V from 19.0 to
+16.5 GHz at -40 C and from 16.75 to 14.25 GHz at 125 C, 13 and 15% lower. The margin over the
+specification's 6.9 GHz therefore falls from 2.4 to 2.1 times at the hot end, and both ratios stay exact at
+6.9 GHz in every seed at every corner. The bench's own 3 GHz sweep loses one step at every corner and
+temperature, and two at fast, 125 C.
+
+The DCO's range hardly moves. Its fmax falls by 0.2 to 0.4% (the lowest is 6.629 GHz at slow, -40 C, against
+6.652 GHz), fmin moves by under 1 MHz at five of the six points, and every sample keeps its range. Each ring
+node already carries a fixed gate load of 3000 fins and a bank of 11.5 fF units, so 0.15 fF more on it is
+lost. At slow, 125 C the worst fmin rose from 1.937 to 2.081 GHz (seed 4, with seed 8 up by 0.09 GHz and
+the other seeds within 0.03 GHz). Extra load would slow the ring, so this rise more likely comes from the
+bench's measurement of that code than from the ring, and it should be checked on the redesigned DCO. It
+still lies 0.9 GHz under the specification's 3.0 GHz.
+
+The TDC's mean step grows by 14 to 18% (9.88 to 11.61 ps at slow, 125 C), and its span with it, so the span
+row holds with more room (212 ps at fast, -40 C). The loop's normalisation must absorb that change of TDC
+gain. At slow, 125 C the chain now spans about 400 ps (395.5 ps in seed 1), so the bench's saturated
+measurement at a lag of 400 ps reads a thermometer of 39 ones where it expects 40, and the bench fails that
+check. The logic then sees a word that saturates only beyond about 400 ps at that corner.
+
+The divider still divides every N exactly, at N x 250 MHz and at 6.9 GHz, at slow and both temperatures. Its
+re-alignment window, coded with the TDC of the same wire load, spans fewer steps (-37 to 13 becomes -34 to 8
+at -40 C, and -33 to 8 becomes -32 to 5 at 125 C), mostly because each TDC step is longer, and no end
+saturates.
