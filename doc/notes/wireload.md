@@ -28,7 +28,9 @@ not hold the wire load of its set, when no deck of a run includes that header, o
 simulated different cells. A figure that misses a row of the specification is a result, so it is listed in
 the table and does not fail the script.
 
-`WIRELOAD_CORNERS=slow` limits both sets to one corner. `WIRELOAD_BASE=DIR` takes the 0.15 fF figures from an
+A whole pass costs about 290 CPU-minutes, most of it in the DCO (8 to 11 CPU-minutes a run) and the divider
+(8 to 9 at slow), and took about two and a half hours at `-j 2` on a shared machine. `WIRELOAD_CORNERS=slow`
+limits both sets to one corner, and `WIRELOAD=DIR` moves both sets out of `build/wireload`. `WIRELOAD_BASE=DIR` takes the 0.15 fF figures from an
 earlier run folder of the same commit in place of a new run. DIR may be a set like `build/wireload/base` or
 the out folder of a whole `signoff run`. The script then checks that its cells match those of the doubled
 runs, and names the commit as unknown where DIR holds no `BLOCK.commit`.
