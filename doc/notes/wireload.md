@@ -29,7 +29,7 @@ simulated different cells. A figure that misses a row of the specification is a 
 the table and does not fail the script.
 
 A whole pass costs about 290 CPU-minutes, most of it in the DCO (8 to 11 CPU-minutes a run) and the divider
-(8 to 9 at slow), and took about two and a half hours at `-j 2` on a shared machine. `WIRELOAD_CORNERS=slow`
+(7 to 9), and took about two and a half hours at `-j 2` on a shared machine. `WIRELOAD_CORNERS=slow`
 limits both sets to one corner, and `WIRELOAD=DIR` moves both sets out of `build/wireload`. `WIRELOAD_BASE=DIR` takes the 0.15 fF figures from an
 earlier run folder of the same commit in place of a new run. DIR may be a set like `build/wireload/base` or
 the out folder of a whole `signoff run`. The script then checks that its cells match those of the doubled
@@ -61,7 +61,8 @@ so it is a lower bound.
 All figures come from the schematic netlists (no layout exists) with junction areas and 15 mV threshold
 mismatch on eight fixed seeds, and each is the worst seed that the bench prints, except the prescaler's fmax
 figures, which come from the nominal netlist. The tables below are the output of `make wireload` as run once,
-with the divider at slow only (`WIRELOAD_CORNERS=slow`, see below). The commits that they name differ only in
+with the divider run in two parts: slow with the other blocks, then tt and fast with
+`WIRELOAD_CORNERS=tt,fast WIRELOAD=build/wireload/ttfast` and the last table below. The commits that they name differ only in
 the files of this study, so cells/ and benches/ are those of 35739ab in every run, and the script checked
 that both sets of each block simulated the same cells. The DCO is today's cell, before its redesign.
 
@@ -119,8 +120,24 @@ Runs that failed or gave no figure:
 
 - tdc doubled at slow, 125 C: failure: seed 1 lag -400.2 ps: 39 ones where the word must saturate
 
-The failed run is listed under Findings. The divider ran at slow alone, where the specification's 6.9 GHz row
-lies, because the CPU of its tt and fast runs did not fit the time given to this study.
+The divider's tt and fast runs come from `checks/wireload.py divider --base build/wireload/ttfast/base
+--doubled build/wireload/ttfast/doubled`. There signoff sim exits 1 in both sets, because the bench prints the
+6.9 GHz row's figure at slow only.
+
+Made by checks/wireload.py from build/wireload/ttfast/base and build/wireload/ttfast/doubled.
+
+### divider at tt and fast
+
+Schematic of prescaler45, swallow, pcounter, tdc. Commit 39d9004 at 0.15 fF and 6c09ec2 at 0.3 fF; signoff sim exit 1 and 1. Each cell gives 0.15 fF / 0.3 fF.
+
+| Corner | Temp (C) | ratio error | ratio error at 6.9 GHz | window, early end (steps) | window, late end (steps) | ends saturated | CPU (min) | Rows missed |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0 / 0 |  | -40 / -37 | 32 / 12 | 1 / 0 | 8.466 / 7.405 | none / none |
+| tt | 125 | 0 / 0 |  | -38 / -35 | 14 / 9 | 0 / 0 | 8.168 / 6.65 | none / none |
+| fast | -40 | 0 / 0 |  | -44 / -42 | 40 / 19 | 3 / 0 | 9.153 / 7.74 | none / none |
+| fast | 125 | 0 / 0 |  | -41 / -39 | 18 / 14 | 0 / 0 | 8.527 / 7.69 | none / none |
+
+The failed TDC run is described under Findings.
 
 ## Findings
 
@@ -144,7 +161,8 @@ gain. At slow, 125 C the chain now spans about 400 ps (395.5 ps in seed 1), so t
 measurement at a lag of 400 ps reads a thermometer of 39 ones where it expects 40, and the bench fails that
 check. The logic then sees a word that saturates only beyond about 400 ps at that corner.
 
-The divider still divides every N exactly, at N x 250 MHz and at 6.9 GHz, at slow and both temperatures. Its
-re-alignment window, coded with the TDC of the same wire load, spans fewer steps (-37 to 13 becomes -34 to 8
-at -40 C, and -33 to 8 becomes -32 to 5 at 125 C), mostly because each TDC step is longer, and no end
-saturates.
+The divider still divides every N exactly at every corner and temperature, and at 6.9 GHz at slow. Its
+re-alignment window, coded with the TDC of the same wire load, spans fewer steps (at slow, -40 C, -37 to 13
+becomes -34 to 8), mostly because each TDC step is longer. At 0.15 fF the late end saturates the TDC at tt
+and fast, -40 C (32 and 40 steps, 1 and 3 saturated ends). With doubled loads the TDC's longer span
+takes it back to 12 and 19 steps, and no end saturates.
