@@ -121,10 +121,11 @@ Second review of the plan
      - The range is chosen once at start-up, but a range chosen at one temperature or supply may not
        cover 3.0 to 5.75 GHz at another.
      - serious
-     - None yet. ``make dco-range-hold`` shows that no range margin holds at the fast process: the best
-       leaves the bottom 13% short of 3.0 GHz with 32 spare codes, and the margin of 3 bands leaves the
-       top 12% short at tt.
-     - ``make dco-range-hold`` (recorded in the DCO notes); listed as open.
+     - Measured first on the present DCO: D is 1.31 to 1.46 over the box, so no range holds. A
+       revision (B1 to B8 below) held both rows in its own range-hold runs, but is not in the design
+       yet (see B9).
+     - Rows range_hold_fmax and range_hold_fmin of the ``range_hold`` bench at every corner and seed
+       (listed as open with their figures).
    * - S3
      - A fine range of 1.2 top steps leaves no room for the +32 and -32 normalisation steps near a band
        edge, and pre-lock moves the band only at a rail.
@@ -173,13 +174,17 @@ reviewed by simulation against the specification and the faults above.
      - The resistor header follows vdd at about 10 GHz/V near 5.75 GHz, so 1.3 to 1.5 mV of ripple
        at 250 MHz on vdd makes a -30 dBc spur.
      - serious
-     - None yet. A regulated or filtered header supply is the likely fix.
-     - Nothing yet; listed as open (dco-supply-pushing).
+     - The header rail regulator ``dco_reg`` is built: a PMOS pass device, a two-stage amplifier and a
+       reference of two threshold differences. On its own it rejects the supply 45 times or more at
+       DC. The DCO does not use it yet (B9).
+     - ``make dco-reg`` (regulator notes); listed as open (dco-supply-pushing).
    * - F3
      - The 2-fin devices of the bias core set most of the header noise: about -88 dBc/Hz at 1 MHz
        from bias, header and DAC alone, close to the whole DCO budget of the plan.
      - minor
-     - None yet. Filtering the header gate node, or driving the gates from a rail, removes most of it.
+     - Planned with the revision: every header finger's gate is switched to vss, so no bias node
+       feeds the header and the rail's noise takes the bias's place in the budget. Not in the design
+       yet.
      - Listed as open (dco-bias-noise). The jitter row of the ``model`` bench holds the estimate with
        this noise in it (1.23 ps at tt, an estimate from simulated sensitivities and device noise).
 
@@ -269,7 +274,7 @@ Review of the revisions
 -----------------------
 
 One reviewer who had no part in the plan read the specification, the revised plan and the findings
-above. A1, A2 and A4 concern the DCO's range over temperature and supply and stand open with S2.
+above.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +285,21 @@ above. A1, A2 and A4 concern the DCO's range over temperature and supply and sta
      - Severity
      - Fix
      - Covered by
+   * - A1
+     - At the fast process one range spans about 2.5 from band 0, fine 32 to band 63, fine 223, while
+       covering 3.0 to 5.75 GHz over the box needs 1.917 x D^2 x rho, and the supply alone makes D
+       about 1.125.
+     - serious
+     - Measured on the present DCO: D is 1.31 to 1.46 over the box (10 to 16% from temperature, 16 to
+       18% per 100 mV of supply). The revision of B1 answers it; open with S2.
+     - The ``range_hold`` bench, as for S2.
+   * - A2
+     - A regulator on the ring node holds the node that the fine DAC and the range fingers move, so it
+       cuts KDCO with the supply pushing.
+     - fatal as first written
+     - ``dco_reg`` regulates the header's own supply, with the fingers, resistors, range fingers and
+       DAC cells below it, so the ring stays current-fed. Open with F2 until the DCO uses it.
+     - KDCO, overlap and fine range of the dco bench once the DCO runs from the rail.
    * - A3
      - At a fine range of 1.2 top steps some frequencies leave no band 32 codes from both rails, and a
        tracking move up from code 224 lands inside the lower margin.
@@ -288,6 +308,13 @@ above. A1, A2 and A4 concern the DCO's range over temperature and supply and sta
        tracking thresholds sit at the 32-code normalisation margin.
      - Row dco_fine_range (``dco.fine_range_steps``, at least 1.5; 1.87 at slow, -40 C in the dco
        bench's run after resizing); the drift cases of the ``ctrl`` and logic benches.
+   * - A4
+     - A full band sweep at the box's four corners, two processes and eight seeds costs about 19
+       CPU-hours.
+     - serious
+     - The ``range_hold`` bench steps only 12 codes a transient (each range's check code and two end
+       codes), four transients a seed; overlap and fine range stay at the fixed corners.
+     - About 17 CPU-minutes a corner on the present DCO (DCO notes, Range hold).
    * - A5
      - With one cycle of delay, a band move that leaves e codes of error peaks the TDC error near 3e,
        so a stored band step a few codes off drops lock.
@@ -345,3 +372,98 @@ was then reproduced, where it could be, as a testbench case on the RTL.
      - After the retry fails, the logic loads the last codes that had lock and holds, with cal_fail
        and the N flagged.
      - Testbench case research_fail, held by the ``ctrl`` bench's rows (held at the last locked codes).
+
+Review of the DCO revision
+--------------------------
+
+The revision of the DCO (the range plan, the regulated header rail and the header bias) was reviewed
+before it was sized, by one reviewer who had only the specification and the plan, with drift figures
+measured on the present DCO. The reviewer worked each case by hand and with small device runs. The
+fixes were then sized and run, but the revised DCO is not in the design yet (B9), so every finding
+stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With a 4% band step and the header on a 0.60 V rail, the drift grows to about 1.29 at the top
+       and 1.35 at the bottom, and one range needs a span of about 4.0 against 3.75, so no check code
+       closes with a 6-bit bank.
+     - fatal
+     - The drift falls as the ring runs further from threshold, so the revised header is 2.4 times
+       stronger and the node capacitance larger. The bank is of MOS capacitors in wells of their own,
+       so its step is near 3% at both slow and fast. Three thermometer-coded range fingers step the
+       ranges evenly by about 1.14, and the check code moves to 8 bands below the top. In its own
+       range-hold runs (14 samples at tt, slow and fast) the revision held both rows, fmax hold 6.33
+       GHz or more and fmin hold 2.56 GHz or less.
+     - Rows range_hold_fmax and range_hold_fmin.
+   * - B2
+     - At 0.665 V the rail has 65 mV of supply, which a small pass device cannot use, and the
+       reference's mismatch moves the set point by tens of millivolts.
+     - serious
+     - The pass device is 2400 slvt fins (24 mV to spare at slow, 125 C, 5 mA) and the matched
+       devices are one-fin units. The set point still spreads by 35 mV (one sigma), with no trim.
+     - ``make dco-reg``; listed as open (rail-setpoint-spread).
+   * - B3
+     - 50 pF on the rail cuts ripple at 250 MHz only 2 to 5 times.
+     - serious
+     - 250 pF, which gave a line gain of 0.04 to 0.15 at 250 MHz in a run of ``make dco-reg``.
+     - ``make dco-reg``; the dco bench's spur figure once the DCO uses the rail.
+   * - B4
+     - A MOS capacitor whose channel sits on vdd brings the supply back into the bank, about -2.7 GHz/V
+       at band 0.
+     - serious
+     - The revised bank's switches, bleeds and channels, and the fixed load's sources, sit on the rail.
+     - The dco bench's Kvdd once the DCO uses the rail.
+   * - B5
+     - Rail noise of 20 nV/rtHz reaches f at about 12 GHz/V and can take the whole jitter budget.
+     - serious
+     - 250 pF lowers the rail's noise to 10 to 13 nV/rtHz at 100 MHz; the noise budget is to carry the
+       rail as a source.
+     - The jitter row of the ``model`` bench once the DCO uses the rail.
+   * - B6
+     - A 1 MOhm, 2 pF filter on the header gates adds its own noise, offsets from leakage and
+       microsecond kicks after a range switch.
+     - moderate
+     - No filter: the revised fingers' gates are switched to vss, so no bias node feeds the header.
+     - The dco bench's DNL and kick figures.
+   * - B7
+     - A 32-code step droops the rail for long enough to bias the gain that normalisation measures.
+     - moderate
+     - The 40 uA step moves the rail by 4 to 65 uV on its own (``make dco-reg``); see B9 for what the
+       slow recovery does to the benches.
+     - ``make dco-reg``, step figures.
+   * - B8
+     - A box bench of 96 transients of the DCO with its rail takes several CPU-hours.
+     - serious
+     - Twelve codes a transient and one rail probe a corner and range; the revised DCO's range-hold
+       run still took about 5 minutes a seed beside other runs.
+     - The ``range_hold`` bench's ``cpu_min``.
+
+A ninth fault was found when the revision ran in the benches:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B9
+     - The regulator's loop has a unity-gain frequency of 2.4 to 87 MHz and settles a load step to
+       0.1 mV only after 74 to 167 ns. A DCO transient that starts it from its operating point under a
+       resistor, or steps the code, moves the rail by several millivolts for tens of nanoseconds, so
+       frequencies read a few nanoseconds apart differ by more than one LSB. In the model bench the
+       fine bits read 12.8 LSB for bit 0, the fitted fine steps fell, and the bandwidth came to 0 MHz.
+     - fatal for the revision
+     - Open: a regulator loop that settles within a few nanoseconds, or benches that let the rail
+       settle before each precise reading. The revision waits until then.
+     - The model bench's fine-bit weights against the finger weights.

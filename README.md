@@ -22,8 +22,8 @@ subcircuit on the ASAP7 FinFET models at 0.7 V, and the control logic is synthes
 Every block exists as transistors or logic, the whole loop locks on transistors at the typical corner,
 the loop model is fitted to the block runs of each corner, and the control logic has a self-checking bench
 around the model. The rows of the specification that are not met, and the parts not built yet (the logic's
-flow, the range held over temperature and supply, the supply regulator, the doubled wire loads and the
-crossings), are listed in `signoff/pending`, which CI prints.
+flow, and a DCO whose range, once chosen, holds over temperature and supply, with its header on the
+regulated rail of `dco_reg`), are listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -36,8 +36,8 @@ which is the last change of the benches and cells.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| dco_fmin | at most 3.0 GHz | 2.72 GHz (fast, -40 C) | `dco` at tt, slow and fast, -40 and 125 C |
-| dco_fmax | at least 5.75 GHz | 6.65 GHz (slow, -40 C) | same |
+| dco_fmin | at most 3.0 GHz | 2.72 GHz (fast, -40 C, read at fine 0 before the change below) | `dco` at tt, slow and fast, -40 and 125 C |
+| dco_fmax | at least 5.75 GHz | 6.65 GHz (slow, -40 C, read at fine 255 before the change below) | same |
 | band_overlap | at least 20% | 89% (slow, -40 C) | same |
 | dco_fine_range | fine range of 1.5 top band steps | 1.87 (slow, -40 C) | same |
 | prescaler_div4, prescaler_div5 | 4 and 5 at 6.9 GHz | 4 and 5 at -40 and 125 C | `prescaler` at slow, 0.665 V |
@@ -45,6 +45,7 @@ which is the last change of the benches and cells.
 | divider_6g9 | same at 6.9 GHz | 0 | `divider` at slow, 0.665 V |
 | divider_powerup | no wrong first edge from any power-up state under `sync` | 0 | `divider`, every corner and temperature |
 | tdc_span | at least 150 ps | 180.4 ps (fast, -40 C) | `tdc` at tt, slow and fast, -40 and 125 C |
+| range_hold_fmax, range_hold_fmin | the range picked anywhere in the box reaches 5.75 GHz at band 63, fine 223 and 3.0 GHz at band 0, fine 32 everywhere in it | 4.87 and 4.01 GHz at fast (not met, listed) | `range_hold` at tt, slow and fast, commit bf7593e, 8 seeds, the box's four corners each |
 | lock_tt, lock_tt_flag | hold within 2 steps, lock flag set | hold 1 step, lock flag 1 (started 11 steps off, within 2 steps from sample 20, lock at 227 ns) | `settle` at tt, whole loop on transistors |
 | lock_settle, lock_settle_flag | hold within 2 steps, lock flag set | 1, 1 and 2 steps at tt, slow and fast; flag 1 | `loop`, settling run on behavioural oscillator and divider fitted at the corner |
 | lock_count, lock_sign | count error 0, every correction against the error | 0 and 1 at every corner | `loop`, ten reference cycles at N = 23 on transistors |
@@ -81,6 +82,44 @@ Block figures behind these rows, from the same runs:
 Each figure is the worst over both temperature ends unless a range is given. The per-run tables, with
 each block's figures before and after the junction areas, are in the design notes of each block under
 `doc/notes/`.
+
+The dco bench now reads fmin at band 0, fine 32 and fmax at band 63, fine 223, so that normalisation
+keeps 32 codes both ways at N = 12 and N = 23. Its typical run after that change gave 2.30 GHz and
+7.05 GHz at -40 C (commit f6e4e58); the slow and fast figures above are from before it.
+
+### Doubled wire loads
+
+`make wireload` runs the prescaler, divider, DCO and TDC benches at tt, slow and fast, both temperature
+ends, with every `cwire` at 0.15 fF and at 0.3 fF (`signoff sim ... --at cwire=3e-16`), and prints
+both side by side. `make wireload-dco` and the like run one block. On the cells of commit 35739ab,
+doubling the wire loads lowers the prescaler's highest working input at slow, 0.665 V from 19.0 to
+16.5 GHz at -40 C and from 16.75 to 14.25 GHz at 125 C (found by stepping up from 6.9 GHz in 0.25 GHz
+steps), still 2.07 times the 6.9 GHz that the specification asks for. The DCO's range hardly moves:
+fmax falls by 0.2 to 0.4%, overlap and fine range move by under 8%, and every sample keeps
+its range. The TDC step grows by 14 to 18% and its span with it. Every row holds; the TDC bench's own
+saturation check fails at slow, 125 C, because the doubled chain spans more than the bench's 400 ps
+lag (listed). The tables are in `doc/notes/wireload.md`.
+
+### Crossings
+
+The crossings that the specification's ranges allow are run outside CI by `make crossings`: slow and
+cold (ss, 0.665 V, -40 C), fast and hot at low supply (ff, 0.665 V, 125 C), and the passives against the
+process (ss with rscale and cscale 0.8, ff with 1.2). Each block's shortest bench runs once at each of
+them on the schematic with mismatch seed 1 (the bias and buffer checks on nominal devices). On the
+cells of commit d14cf1e every row and budget held at every crossing run, in 53 CPU-minutes; the DCO's
+fmax was 6.52 GHz or more and its fmin 2.78 GHz or less. `doc/notes/crossings.md` has the tables and
+what was not run.
+
+### Range held over temperature and supply
+
+The range is chosen once at start-up, so the `range_hold` bench runs the DCO at the four corners of the
+-40 to 125 C by 0.665 to 0.735 V box in every sample and checks that the range picked at any of them
+still reaches both ends of the tuning span at all of them. The present DCO misses: a fixed code moves
+by 1.31 to 1.46 times over the box, 16 to 18% per 100 mV of supply and 11 to 16% from -40 to 125 C.
+The header rail regulator that is to remove the supply term, `dco_reg`, is built and checked on its
+own (`make dco-reg`, `doc/notes/dco_reg.md`). A revised DCO on that rail held both range-hold rows in
+its own runs but is not in the design yet, because the regulator settles too slowly for the benches'
+precise readings (`doc/design_review.rst`, B9).
 
 ![DCO tuning curves](doc/dco_tuning.png)
 
@@ -157,6 +196,7 @@ seeds.
 | model | block runs at the corner (DCO table and bits, TDC, DCO noise), fit, loop model | 5.2 to 6.6 minutes, 3 runs |
 | tdc | span, step and linearity | 2.4 to 3.8 minutes, 6 runs |
 | prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.4 to 1.5 minutes, 2 runs |
+| range_hold | 12 codes at the box's four corners, every seed | about 17 minutes, 3 runs (not yet in a CI run) |
 | logic | the control logic in Icarus under cocotb around the model's plant, 14 cases | 1.1 minutes, 1 run |
 | ctrl | the logic's review cases in Icarus around the testbench's plant | 0.4 minute, 1 run |
 | reset | the logic's reset test in Icarus | under 0.1 minute, 1 run |
@@ -170,7 +210,7 @@ loop (`model/dynamics.py`). The control logic also has self-checking testbenches
 SystemVerilog (`tests/rtl`), which the unit tests run, and the port is held against the RTL cycle for
 cycle there and in the logic bench. Every measurement in the benches has unit tests under `tests/`. The
 one-off checks behind make targets (bare ring, range hold, bias start-up, output buffer, sizing sweep,
-prescaler states, counter leakage, TDC capture) are in `checks/`, and their results are in the notes.
+header rail regulator, prescaler states, counter leakage, TDC capture, doubled wire loads, crossings) are in `checks/`, and their results are in the notes.
 
 Each design failure met so far has a note with its cause and fix under `doc/notes/`, one file a block.
 `doc/design_review.rst` keeps the faults found in the plan by its reviews and what covers each.

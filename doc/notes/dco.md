@@ -381,6 +381,20 @@ keeps KDCO at the fast corner near 3 MHz while the lighter base finger raises it
 reads the step from band 61 to 62 because its band 63 code follows a fine-code change that the
 bench's own order avoids.
 
+**Regulated revision in the benches.** A revised DCO was sized to hold one range over the box: the
+header on a rail from `dco_reg` (fingers switched to vss, so no bias feeds the header), a bank of slvt
+MOS capacitors in wells of their own (a near 3% step at every process), a header 2.4 times stronger,
+three thermometer-coded range fingers (steps of about 1.14) and the check code 8 bands below the top.
+In its range-hold runs it held both rows in 14 samples at tt, slow and fast (fmax hold 6.33 GHz or
+more, fmin hold 2.56 GHz or less), and in its dco runs at tt and slow, -40 C, every dco row held
+(fmin 2.23 to 2.24 GHz, fmax 6.32 to 7.08 GHz, overlap 105 to 110%, fine range 2.12 to 2.19 steps).
+It failed in the model bench: the regulator settles a load step over tens of nanoseconds, so the rail
+moved by several millivolts between windows a few nanoseconds apart, the fine bits read 12.8 LSB for
+bit 0, and the bandwidth came to 0 MHz. Its Kvdd over a 5% step read -3.6 to +1.4 GHz/V 20 ns after
+the step, which is the regulator still recovering and not its DC figure. The fix, a faster regulator
+loop or benches that wait for the rail before each precise reading, is open (B9 of the design
+review), and the revision is kept on the repository's branch `dco-rail` until then.
+
 ## Known weaknesses
 
 - The range chosen at one temperature and supply does not cover 3.0 to 5.75 GHz at every other
