@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sustileclock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup demo build rtl test unit signoff pending plots clean
+.PHONY: all setup demo build rtl test unit signoff pending plots datasheet clean flow
 
 all: build
 
@@ -20,8 +20,14 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # Main job: the closed loop locking at tt on behavioural blocks fitted to transistor runs
+# signoff keeps a bench's output in its run folder, so the bench's log is followed while it runs.
+DEMO := build/demo
 demo: setup
-	$(SIGNOFF) sim $(CONFIG) quick --corner tt
+	@rm -rf $(DEMO) && mkdir -p $(DEMO)
+	@echo "signoff sim $(CONFIG) quick --corner tt --out $(DEMO)/run"
+	@$(SIGNOFF) sim $(CONFIG) quick --corner tt --out $(DEMO)/run > $(DEMO)/signoff.log 2>&1 & pid=$$!; \
+	    tail -n +1 -F --pid=$$pid $(DEMO)/run/spec/quick/tt/command.log 2>/dev/null; \
+	    wait $$pid; status=$$?; cat $(DEMO)/signoff.log; exit $$status
 
 build: setup rtl
 
@@ -37,10 +43,22 @@ signoff: setup
 pending:
 	@cat signoff/pending
 
-# PNG plots of doc/ from the last signoff run
+# PNG plots and the datasheet's results tables from the last signoff run
+RUN ?= build/signoff/sustileclock
+ROUTED := spec/flow/tt/results/asap7/sustileclock_ctrl/base/6_final.gds
+
 plots: setup
-	$(PYTHON) doc/plots.py build/signoff/sustileclock
-	$(PYTHON) doc/phase_noise.py build/signoff/sustileclock
+	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON) doc/phase_noise.py $(RUN)
+	test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE names no Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) doc/layout.py $(RUN)/$(ROUTED) doc/ctrl_layout.png
+
+datasheet: setup
+	$(PYTHON) doc/datasheet.py $(RUN) $(if $(RUN_LABEL),--label "$(RUN_LABEL)")
+
+# Control logic through the stock OpenROAD flow, as the flow bench runs it
+flow: setup
+	$(SIGNOFF) sim $(CONFIG) flow
 
 # dco
 .PHONY: dco dco-bare-ring dco-range-hold bias-startup dco-outbuf dco-sweep dco-reg

@@ -45,6 +45,7 @@ MODEL_CYCLES = 400
 # step back voids the run.
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
 MAX_REVERSAL_S = 20e-12
+PROGRESS = re.compile(r"^cycle \d+ at ")
 
 # Solver: print step and largest step of each try. Steps up to 8 ps with reltol 2e-3 ran the whole
 # transistor loop at 9.9 CPU-s a simulated ns against 15.9 at 4 ps and the default reltol (first 12 ns
@@ -311,7 +312,7 @@ def run_loop(settings, netlist, workdir, blocks, parameters, fit, stop, initial=
     for step in steps:
         text = deck(settings, netlist, blocks, stop, initial, step, probes, until_lock)
         try:
-            log = ngspice.run(text, workdir, "loop", allowed=[REVERSAL.pattern])
+            log = ngspice.run(text, workdir, "loop", allowed=[REVERSAL.pattern], echo=PROGRESS)
             break
         except ngspice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or step == steps[-1]:

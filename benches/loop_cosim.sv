@@ -154,6 +154,18 @@ module loop_cosim #(
     end
   end
 
+  // Report each captured error with the codes then in use, as the run goes
+  integer cycle;
+
+  initial cycle = 0;
+
+  always @(ctrl_out[31]) begin
+    cycle = cycle + 1;
+    $display("cycle %0d at %0.1f ns: e %0d, band %0d, fine %0d, lock %0d", cycle, $realtime / 1000.0,
+             $signed(ctrl_out[30:23]), ctrl_out[7:2], ctrl_out[15:8], ctrl_out[22]);
+    $fflush;
+  end
+
   // Keep the behavioural DCO clock off the analog side unless a transistor divider needs it.
   // Codes, P, S and sync leave inverted, for the kit inverters that drive the analog ports.
   assign {dout_high, dout_low} = {ref_out, clk_div_bh, DIV_BH ? 1'b0 : clk_dco_bh, ctrl_out[32:22],

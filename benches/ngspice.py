@@ -174,10 +174,11 @@ def bench_corner(environ=None):
     return settings
 
 
-def run(deck, workdir, name, allowed=()):
+def run(deck, workdir, name, allowed=(), echo=None):
     """Run one deck in batch mode and return its log text; raise on any sign of failure.
 
-    Lines matching a pattern in allowed are left to the caller to judge.
+    Lines matching a pattern in allowed are left to the caller to judge. Lines matching echo are
+    printed as the simulator writes them, so that a long run shows its progress.
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -186,18 +187,26 @@ def run(deck, workdir, name, allowed=()):
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    echo = re.compile(echo) if isinstance(echo, str) else echo
     print(f"ngspice {deck_path}", flush=True)
-    result = subprocess.run(
+    lines = []
+    with open(log_path, "w") as log, subprocess.Popen(
         ["ngspice", "-b", deck_path.name],
         cwd=workdir,
         stdout=subprocess.PIPE,
         stderr=subprocess.STDOUT,
         text=True,
         env=environment,
-    )
-    log_path.write_text(result.stdout)
-    check_log(result.stdout, result.returncode, log_path, allowed)
-    return result.stdout
+    ) as process:
+        for line in process.stdout:
+            lines.append(line)
+            log.write(line)
+            if echo is not None and echo.search(line):
+                print(line.rstrip(), flush=True)
+        returncode = process.wait()
+    text = "".join(lines)
+    check_log(text, returncode, log_path, allowed)
+    return text
 
 
 def check_log(text, returncode, where="ngspice", allowed=()):

@@ -467,3 +467,125 @@ A ninth fault was found when the revision ran in the benches:
      - Open: a regulator loop that settles within a few nanoseconds, or benches that let the rail
        settle before each precise reading. The revision waits until then.
      - The model bench's fine-bit weights against the finger weights.
+
+Review of the margins
+---------------------
+
+The margins work was reviewed after it landed, by a clean-clone CI run, a sweep of the TDC's word
+against lag, a trace of the ten-cycle agreement run against the model, and runs of the logic and the
+model in cases that no bench runs. One reviewer of the revised plan then worked its answer by hand and
+with the loop model (E1 to E6). None of these findings is fixed yet. Each stands in ``signoff/pending``
+under the key named in the last column, or under its row where a row of the specification covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The resistor header follows vdd at about 10 GHz/V near 5.75 GHz. A 0.15 mV tone at 1 MHz
+       clears the lock flag, 0.5 mV loses lock, and the transistor settling run with 1 mV at 10 MHz on
+       its supply never locked in 288 ns.
+     - fatal
+     - Open: the DCO on a regulated rail, with the supply in the model.
+     - Pending dco-supply-pushing; rows range_hold_fmax and range_hold_fmin.
+   * - C2
+     - With 65 mV across its pass device at 0.665 V the first regulator rejects 8 to 17 dB at 1 MHz,
+       its loop runs at 2.4 to 333 MHz over corners, and its noise would cost several ps.
+     - serious
+     - Open: a lower set point with headroom at 0.665 V, and the rail's noise in the budget.
+     - Pending rail-noise, rail-setpoint-spread and rail-flatness.
+   * - C3
+     - At tt the TDC word reads odd counts only, bins two taps wide, and holds 6 or 7 ones from -14 to
+       +2 ps of lag, then jumps 12 codes, with the sign 4 ps late. No bench sees it.
+     - serious
+     - Open: a sweep of the word against lag, samplers timed to one-tap bins, pad stages, and the
+       model's TDC from that sweep.
+     - Pending tdc-transfer.
+   * - C4
+     - Normalisation swings 48 G steps below lock, across the zero-lag jump at fast; the fast
+       bandwidth fell to 2.72 MHz with the DCO gain 30% high, and a 0.1% reference step dropped lock.
+     - serious
+     - Open: a swing that stays on the reference-leading side and creeps through a bin.
+     - Pending normalisation-zero.
+   * - C5
+     - The ten-cycle agreement compares unlike starts: the lock code is read while the DCO settles, an
+       in-loop offset of 0.7 code is unexplained, and at fast a dead-zone reading sized the step.
+     - serious
+     - Open: like starts and phase in ps from edge times.
+     - Row agreement_cycles.
+   * - C6
+     - The power row covers the analog blocks only; the logic, the code drivers and the decoupling are
+       outside it.
+     - moderate
+     - Open. The flow's estimate for the logic is now reported beside the blocks (flow bench).
+     - Pending power-whole-ip.
+   * - C7
+     - The divider bench drives P, S and sync from ideal sources.
+     - moderate
+     - Open: kit drivers with a wire load, as in the loop deck.
+     - Pending divider-bench-drive.
+   * - C8
+     - A target of 63 written in lock made every word read e of -23 or less and cost a calibrated entry;
+       a gain of 0 opens the loop; table indices 12 to 15 alias entry 0.
+     - serious
+     - Open: refuse out-of-range targets, gains and indices like an out-of-range N.
+     - Pending register-ranges.
+   * - C9
+     - The pending row ``agreement_*`` also covered agreement_tt, which is met, so its regression would
+       leave CI green.
+     - moderate
+     - agreement_cycles is listed alone.
+     - Row agreement_tt gates CI.
+   * - C10
+     - The clean-clone run took 4,119 s on 8 cores, about 355 CPU-minutes, which a machine of 2 cores
+       cannot end within 120 minutes.
+     - serious
+     - Open: faults aimed at short benches and a shorter settling run.
+     - Pending ci-time.
+   * - C11
+     - At ff, 0.735 V near 60 C range 0's check code reads just under 5.75 GHz, the rule moves to range
+       1, and its bottom runs above 3.0 GHz, so N = 12 would fail.
+     - serious
+     - Open: a range rule that checks both ends, held at temperatures between the ends.
+     - Pending range-pick-between-ends.
+   * - E1
+     - The first regulator's 80 nV/rtHz at 1 MHz through the loop's error transfer gives about 14 ps
+       rms, three times the jitter row.
+     - serious
+     - Open: a filtered reference and a larger input pair, under about 11 nV/rtHz times 12 GHz/V over
+       the measured gain.
+     - Pending rail-noise.
+   * - E2
+     - A 32-code step droops a 50 pF rail 0.85 mV within 2 ns, leaving f 16 to 32% short and k 15 to
+       35% high.
+     - serious
+     - Open: fine fingers that steer current to a dummy node, or decoupling and loop sized to a
+       fine-step row.
+     - Pending rail-fine-step.
+   * - E3
+     - The set point's 35 mV spread uses the pass device's headroom at 0.665 V and moves f more than
+       all four ranges span.
+     - serious
+     - Open: matched groups or a trim for about 10 mV one sigma.
+     - Pending rail-setpoint-spread.
+   * - E4
+     - A quarter-tap sweep of the TDC over every seed and corner costs about 1,380 CPU-minutes.
+     - serious
+     - Open: CI sweeps two windows of seed 1 at half a tap; the full sweep is a make target.
+     - Pending tdc-transfer.
+   * - E5
+     - With two-tap bins the fine steps of normalisation return to the same phases, and k times G runs
+       0.75 to 1.22 of nominal at slow.
+     - moderate
+     - Open: the steps creep through at least one bin.
+     - Pending normalisation-zero.
+   * - E6
+     - One two-code bin is 17% of a 12-step start, so integer words cannot resolve 20% agreement.
+     - moderate
+     - Open: phase compared in ps from edge times.
+     - Row agreement_cycles.

@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -217,3 +219,14 @@ def test_mismatch_drawn_per_instance_through_offset_parameters():
     first = float(lines[5].split("dvt_n=")[1].split()[0])
     second = float(lines[5].split("dvt_p=")[1].split()[0])
     assert first != second
+
+
+def test_run_echoes_matching_lines_as_they_come(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    deck = "echo test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho cycle 1 at 0.0 ns\necho other line\n.endc\n.end\n"
+    text = ngspice.run(deck, tmp_path, "echo", echo=r"^cycle \d+ at ")
+    printed = capsys.readouterr().out
+    assert "cycle 1 at 0.0 ns" in printed
+    assert "other line" not in printed
+    assert "other line" in text
+    assert (tmp_path / "echo.log").read_text() == text

@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+"""Results tables of the datasheet, from the folder of a signoff run"""
+
+import argparse
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DATASHEET = ROOT / "doc" / "datasheet.md"
+CONFIGS = (ROOT / "signoff" / "sustileclock.limits.toml", ROOT / "signoff" / "sustileclock.toml")
+
+# What each bench simulates, and from what
+RUNS = {
+    "settle": ("whole loop on transistors at N = 12", "schematic"),
+    "loop.bh": ("settling run, behavioural DCO and divider fitted at the corner", "schematic-fitted model"),
+    "loop.cyc": ("ten reference cycles on transistors at N = 23", "schematic"),
+    "flow": ("control logic through the OpenROAD flow", "routed logic"),
+    "dco": ("DCO with bias and output buffer, 8 seeds", "schematic"),
+    "range_hold": ("DCO at the box's four corners, 8 seeds", "schematic"),
+    "prescaler": ("prescaler at 6.9 GHz, 8 seeds", "schematic"),
+    "divider": ("whole divider, every N, 8 seeds", "schematic"),
+    "tdc": ("TDC with drivers and loads, 8 seeds", "schematic"),
+    "model": ("loop model fitted to the corner's block runs", "model"),
+    "logic": ("control logic in Icarus around the model's plant", "RTL"),
+    "ctrl": ("control logic in Icarus around the testbench's plant", "RTL"),
+    "reset": ("reset test in Icarus", "RTL"),
+}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def spec_rows(paths=CONFIGS):
+    """The configuration's [[spec]] rows in their order, each with its bench."""
+    rows = []
+    for path in paths:
+        rows += tomllib.loads(pathlib.Path(path).read_text()).get("spec", [])
+    if not rows:
+        raise DatasheetError("no [[spec]] rows in the configuration")
+    return rows
+
+
+def run_of(figure):
+    bench, _, name = figure.partition(".")
+    key = f"{bench}.{name.split('_')[0]}" if f"{bench}.{name.split('_')[0]}" in RUNS else bench
+    if key not in RUNS:
+        raise DatasheetError(f"no run described for {figure}")
+    return key, RUNS[key]
+
+
+def table_rows(text):
+    """Rows of signoff's spec/table.md, by their 'about' text."""
+    lines = [line for line in text.splitlines() if line.startswith("|")]
+    if len(lines) < 2 or not lines[0].startswith("| Row | Limit | Worst | Unit | Where |"):
+        raise DatasheetError("spec/table.md has no table of rows")
+    rows = {}
+    for line in lines[2:]:
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
+        if len(cells) != 8:
+            raise DatasheetError(f"unread row of spec/table.md: {line}")
+        about, limit, worst, unit, where, _, _, status = cells
+        if about in rows:
+            raise DatasheetError(f"two rows of spec/table.md read '{about}'")
+        rows[about] = {"limit": limit, "worst": worst, "unit": unit, "where": where, "status": status}
+    return rows
+
+
+def rows_table(run):
+    measured = table_rows((run / "spec" / "table.md").read_text())
+    lines = ["| Row | Limit | Figure | Where | Status | Run | From |", "|---|---|---|---|---|---|---|"]
+    for row in spec_rows():
+        about = row.get("about", row["name"])
+        if about not in measured:
+            raise DatasheetError(f"row {row['name']} is not in the run's spec/table.md")
+        found = measured[about]
+        key, (what, source) = run_of(row["figure"])
+        figure = f"{found['worst']} {found['unit']}".strip() or "none"
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        lines.append(f"| {name} | {found['limit']} | {figure} | {found['where'] or 'none'} | {found['status']} "
+                     f"| `{key.split('.')[0]}`, {what} | {source} |")
+    return "\n".join(lines)
+
+
+CPU = re.compile(r"^cpu_min = ([0-9.]+)\s*$", re.MULTILINE)
+
+
+def cpu_table(run):
+    lines = ["| Bench | Runs | CPU a run (min) | CPU in all (min) |", "|---|---|---|---|"]
+    total = 0.0
+    spec = run / "spec"
+    benches = sorted(path for path in spec.iterdir() if path.is_dir())
+    if not benches:
+        raise DatasheetError(f"no bench folders in {spec}")
+    for bench in benches:
+        minutes = []
+        for log in sorted(bench.glob("*/command.log")):
+            found = CPU.findall(log.read_text())
+            if not found:
+                raise DatasheetError(f"{log} gives no cpu_min")
+            minutes.append(float(found[-1]))
+        if not minutes:
+            raise DatasheetError(f"{bench} holds no run")
+        total += sum(minutes)
+        spread = f"{min(minutes):.1f}" if len(minutes) == 1 else f"{min(minutes):.1f} to {max(minutes):.1f}"
+        lines.append(f"| {bench.name} | {len(minutes)} | {spread} | {sum(minutes):.1f} |")
+    lines.append(f"| all | | | {total:.1f} |")
+    return "\n".join(lines)
+
+
+def replace_block(text, name, body, source):
+    begin = f"<!-- generated {name}: begin -->"
+    end = f"<!-- generated {name}: end -->"
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise DatasheetError(f"the datasheet needs one '{begin}' and one '{end}'")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    note = f"Generated by doc/datasheet.py from {source}."
+    return f"{head}{begin}\n{note}\n\n{body}\n{end}{tail}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", nargs="?", default="build/signoff/sustileclock", help="folder of a signoff run")
+    parser.add_argument("--label", help="how the run is named in the datasheet")
+    arguments = parser.parse_args()
+    run = pathlib.Path(arguments.run)
+    label = arguments.label or str(run)
+    try:
+        if not (run / "spec" / "table.md").is_file():
+            raise DatasheetError(f"{run} holds no spec/table.md")
+        text = DATASHEET.read_text()
+        text = replace_block(text, "rows", rows_table(run), label)
+        text = replace_block(text, "cpu", cpu_table(run), label)
+    except (DatasheetError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    DATASHEET.write_text(text)
+    print(f"wrote the rows and CPU tables of {DATASHEET} from {run}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+"""Tests of the datasheet's table generator"""
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "doc"))
+
+import datasheet  # noqa: E402
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Cycles with \\|e\\| at most 2 | at most 256 | 194 |  | tt | 194 | 194 | met |
+"""
+
+
+def test_rows_read_by_their_text_with_escaped_bars():
+    rows = datasheet.table_rows(TABLE)
+    assert rows["Outputs unknown after reset in Icarus"]["worst"] == "0"
+    assert rows["Cycles with |e| at most 2"]["where"] == "tt"
+
+
+def test_table_without_header_or_with_a_short_row_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.table_rows(TABLE.split("\n", 2)[2])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.table_rows(TABLE + "| only | two |\n")
+
+
+def test_every_configured_row_names_a_described_run():
+    for row in datasheet.spec_rows():
+        datasheet.run_of(row["figure"])
+    assert datasheet.run_of("loop.cyc_spur_dbc")[0] == "loop.cyc"
+    assert datasheet.run_of("loop.bh_locked")[0] == "loop.bh"
+
+
+def test_generated_block_replaced_once_and_missing_marker_fails():
+    text = "a\n<!-- generated rows: begin -->\nold\n<!-- generated rows: end -->\nb\n"
+    new = datasheet.replace_block(text, "rows", "new", "run X")
+    assert "old" not in new and "new" in new and new.startswith("a\n") and new.endswith("b\n")
+    assert "from run X" in new
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.replace_block("a\n", "rows", "new", "run X")

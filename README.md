@@ -144,8 +144,16 @@ make test    # set up, build the logic, run the unit tests and signoff run on ev
 transistor DCO (tuning table of the start-up range, and the lock code for N = 12 with its real loads) and the
 transistor TDC (step), then closes the loop in ngspice with the control logic in Icarus through d_cosim. In
 that run the DCO, the divider and the TDC are behavioural models in the logic simulator, fitted to the
-transistor runs; only the control logic is the product's RTL. It prints the loop's TDC error for every
-reference cycle and ends with `bh_locked = 1`. It takes about 7 CPU-minutes (7.4 in the run of 2026-12-20 at tt).
+transistor runs; only the control logic is the product's RTL. While it runs it prints each step and, for
+every reference cycle, the TDC error with the band and fine codes then in use and the lock flag:
+
+```
+cycle 66 at 216.9 ns: e -1, band 28, fine 115, lock 1
+```
+
+It ends with the run's figures and `bh_locked = 1`. On an idle machine it takes about 2 minutes after
+the 30 s of `make setup` (1.9 CPU-minutes of simulation in a run of 2026-12-21). The bench's whole output
+stays in `build/demo/run/spec/quick/tt/command.log`, and its decks and logs beside it.
 
 `make test` is what CI runs. Its last line is the verdict of `signoff run`: only SIGNOFF PASS is signed
 off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
@@ -155,6 +163,8 @@ off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pendi
 - `signoff`, the project's sign-off command, on PATH. It judges what the project builds; the project
   neither wraps nor tests it.
 - ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilator 5 and Yosys with `read_slang`.
+- OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (platform asap7), and Tcl 8.6. `make plots` draws the
+  routed logic with the klayout module of `$PYTHON_EXE`.
 - The ASAP7 kit in `$PDK_ROOT/asap7` (models, BSIM-CMG OSDI module, cell netlists).
 - Python 3.11 with `venv`. `make setup` installs NumPy, SciPy, pytest, Matplotlib and cocotb from PyPI
   into `.venv`.
@@ -229,6 +239,7 @@ minutes; this stands in the pending list.
 |---|---|
 | cells/ | one leaf block a file; `top/` wires them |
 | rtl/ | the control logic, one module a file |
+| flow/ | the OpenROAD flow's configuration, SDC and script for the control logic |
 | model/ | the loop model: plant, port of the control logic, loop dynamics and noise budget |
 | benches/ | bench scripts, the co-simulation wrapper and behavioural models of the loop benches |
 | checks/ | one-off checks behind make targets, outside CI |

@@ -1,0 +1,82 @@
+# Control logic through the OpenROAD flow
+
+`sustileclock_ctrl` goes through the stock OpenROAD flow on the asap7 platform with the RVT cells, from the
+SystemVerilog in `rtl/` (read by Yosys's `read_slang`) to a routed, filled GDS. `flow/flow.tcl` runs the
+flow's stages one by one in a work folder of its own and then reports timing and power. The `flow` bench
+runs it under signoff and prints the rows setup_slack, hold_slack and route_violations.
+
+    make flow                                    # the bench, under signoff sim
+    tclsh flow/flow.tcl build/flow               # the script alone, into build/flow
+
+The stages' logs go to `WORK/STAGE.log`, the flow's own logs, reports and results to
+`WORK/{logs,reports,results}/asap7/sustileclock_ctrl/base/`. The flow runs on four threads on any
+machine, because the router's result depends on its thread count (hold slack 18.44 ps on two threads
+against 18.32 ps on four, same sources). `FLOW_CORES` sets another count.
+
+## Constraints
+
+The SDC (`flow/constraint.sdc`) is in the units of the asap7 Liberty, ps and fF.
+
+| Item | Value | Reason |
+|---|---|---|
+| clk_ref | 4000 ps | the 250 MHz reference |
+| clk_div | 1250 ps | the divided DCO clock runs up to about 9.6 GHz / 12 during a band search |
+| clock groups | clk_ref and clk_div asynchronous | the watchdog's only crossings are a toggle into a two-flop synchroniser and the lost flag back through another |
+| uncertainty | 20 ps | |
+| derate | 0.95 early, 1.05 late, cells and nets | the specification's 5% |
+| tdc_q, tdc_sign | 600 ps after the rising edge, captured on the falling edge | the word is final within the span at slow with doubled wire loads (395 ps) plus 161 ps from the last sample |
+| register port and rst_n | 800 ps (20% of the period) | driven by registers on clk_ref |
+| outputs | 800 ps | the DCO codes, P, S and sync drive kit inverters at the analog ports |
+| drive and load | BUFx2 on every input, 2 fF on every output | |
+
+The flow maps at the slow Liberty (SS, 0.63 V, 100 C) and repairs and reports at both slow and fast (FF,
+0.77 V, 25 C), which are wider than the specification's 0.665 to 0.735 V. Hold is repaired to 20 ps above
+zero. Setup repair is bounded by count: the worst 5% of the failing endpoints, for at most 50 iterations a
+stage (`flow/repair_bound.tcl` wraps the stock helper, which passes no limit). The logic meets timing
+without setup repair after the floorplan, so the bound only acts on a badly constrained run, such as the
+planted fault below.
+
+## Reports
+
+After the flow, `flow/report.tcl` loads the final database with its extracted parasitics twice. With both
+corners loaded it writes `7_timing.rpt`: the slack of every path group at each corner for setup and for
+hold (`report_checks -format slack_only`), the output of `check_setup` (unconstrained endpoints, unclocked
+registers, loops, clocks), and the worst paths. With the typical Liberty (TT, 0.70 V) alone it writes
+`7_power.rpt`. The bench reads both, and the router's last violation count from `5_2_route.log`, and
+fails when a report, a section, a layout file or a metric is missing or a line cannot be read.
+
+The power figure is vectorless: every data input toggles once in ten clock cycles and OpenSTA propagates
+the activity through the logic. In tracking the register port is idle and the TDC word moves a bit or two
+a cycle, so the figure is an upper estimate.
+
+## Results
+
+Figures of the routed logic from the flow bench (flow/ and rtl/ of this commit).
+
+RESULTS
+
+## Planted fault
+
+`tests/faults/flow_period_ns.patch` writes both periods in ns (4 and 1.25), as they would be on a kit whose
+Liberty is in ns. The asap7 flow then times the logic at 250 GHz, and the setup slack row fails.
+
+FAULT
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Setup slack -401 ps at slow after the clock tree, at the TDC decoder's error register | The count of 40 ones and the subtraction of the target took 1.54 ns at the slow Liberty, through twelve of the kit's full-adder cells (about 65 ps each), behind an input delay of 1 ns | The flow gives no adder map, so ABC maps the adders as gates (the decoder alone settled 450 ps sooner), and the TDC word's input delay is taken from the TDC's span and settling time (600 ps) |
+| A run with the periods in ns was still in setup repair after the clock tree after 50 minutes, at 1240 iterations | The stock flow repairs every failing endpoint with no limit on iterations | Repair the worst 5% of endpoints for at most 50 iterations a stage |
+| The flow bench ran the router on one thread | signoff gives every bench OMP_NUM_THREADS=1, which `nproc` follows | The script sets four threads itself |
+
+## Cost
+
+ROUTE
+
+## Not run
+
+- The flow's `make lvs`, which fails as installed, and its KLayout DRC. The router's own violation count is
+  the figure.
+- A gate-level simulation of the routed netlist, and an equivalence check against the RTL.
+- Timing at the specification's own supply and temperature corners; the flow's Liberty corners are wider.
