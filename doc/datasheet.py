@@ -14,8 +14,10 @@ CONFIGS = (ROOT / "signoff" / "sustileclock.limits.toml", ROOT / "signoff" / "su
 # What each bench simulates, and from what
 RUNS = {
     "settle": ("whole loop on transistors at N = 12", "schematic"),
+    "settle.agree": ("whole loop on transistors at N = 12, against the model on the same step", "schematic and model"),
     "loop.bh": ("settling run, behavioural DCO and divider fitted at the corner", "schematic-fitted model"),
     "loop.cyc": ("ten reference cycles on transistors at N = 23", "schematic"),
+    "loop.cyc_agree": ("ten reference cycles on transistors at N = 23, against the model", "schematic and model"),
     "flow": ("control logic through the OpenROAD flow", "routed logic"),
     "dco": ("DCO with bias and output buffer, 8 seeds", "schematic"),
     "range_hold": ("DCO at the box's four corners, 8 seeds", "schematic"),
@@ -44,11 +46,14 @@ def spec_rows(paths=CONFIGS):
 
 
 def run_of(figure):
+    """The longest key of RUNS that the figure's name begins with, else its bench."""
     bench, _, name = figure.partition(".")
-    key = f"{bench}.{name.split('_')[0]}" if f"{bench}.{name.split('_')[0]}" in RUNS else bench
-    if key not in RUNS:
-        raise DatasheetError(f"no run described for {figure}")
-    return key, RUNS[key]
+    words = name.split("_")
+    keys = [f"{bench}." + "_".join(words[:count]) for count in range(len(words), 0, -1)] + [bench]
+    for key in keys:
+        if key in RUNS:
+            return key, RUNS[key]
+    raise DatasheetError(f"no run described for {figure}")
 
 
 def table_rows(text):
@@ -84,7 +89,17 @@ def rows_table(run):
     return "\n".join(lines)
 
 
-CPU = re.compile(r"^cpu_min = ([0-9.]+)\s*$", re.MULTILINE)
+# The benches print their CPU under one of these names
+CPU = re.compile(r"^(cpu_min|cpu_minutes|cpu_s) = ([0-9.]+)\s*$", re.MULTILINE)
+
+
+def cpu_minutes(text):
+    """The last CPU figure that a bench's log prints, in minutes, or None."""
+    found = CPU.findall(text)
+    if not found:
+        return None
+    name, value = found[-1]
+    return float(value) / 60.0 if name == "cpu_s" else float(value)
 
 
 def cpu_table(run):
@@ -95,14 +110,13 @@ def cpu_table(run):
     if not benches:
         raise DatasheetError(f"no bench folders in {spec}")
     for bench in benches:
-        minutes = []
-        for log in sorted(bench.glob("*/command.log")):
-            found = CPU.findall(log.read_text())
-            if not found:
-                raise DatasheetError(f"{log} gives no cpu_min")
-            minutes.append(float(found[-1]))
-        if not minutes:
+        logs = sorted(bench.glob("*/command.log"))
+        if not logs:
             raise DatasheetError(f"{bench} holds no run")
+        minutes = [cpu_minutes(log.read_text()) for log in logs]
+        if None in minutes:
+            lines.append(f"| {bench.name} | {len(logs)} | not printed by the bench | |")
+            continue
         total += sum(minutes)
         spread = f"{min(minutes):.1f}" if len(minutes) == 1 else f"{min(minutes):.1f} to {max(minutes):.1f}"
         lines.append(f"| {bench.name} | {len(minutes)} | {spread} | {sum(minutes):.1f} |")

@@ -12,6 +12,7 @@ if {![info exists ::env(FLOW_HOME)] || ![file isfile $::env(FLOW_HOME)/Makefile]
 }
 set work [file normalize [lindex $argv 0]]
 file mkdir $work
+
 # Run on four threads unless FLOW_CORES says otherwise, whatever the machine, because the router's
 # result depends on its thread count. The bench's environment holds OMP_NUM_THREADS=1 for the
 # simulators, so it is set here too.

@@ -34,6 +34,10 @@ def test_every_configured_row_names_a_described_run():
         datasheet.run_of(row["figure"])
     assert datasheet.run_of("loop.cyc_spur_dbc")[0] == "loop.cyc"
     assert datasheet.run_of("loop.bh_locked")[0] == "loop.bh"
+    assert datasheet.run_of("loop.cyc_agree_pct")[0] == "loop.cyc_agree"
+    assert datasheet.run_of("dco.fmin_ghz")[0] == "dco"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_of("nobench.figure")
 
 
 def test_generated_block_replaced_once_and_missing_marker_fails():
@@ -43,3 +47,11 @@ def test_generated_block_replaced_once_and_missing_marker_fails():
     assert "from run X" in new
     with pytest.raises(datasheet.DatasheetError):
         datasheet.replace_block("a\n", "rows", "new", "run X")
+
+
+def test_cpu_read_under_each_name_the_benches_use():
+    assert datasheet.cpu_minutes("x\ncpu_min = 2.5\n") == 2.5
+    assert datasheet.cpu_minutes("cpu_minutes = 8.1\n") == 8.1
+    assert datasheet.cpu_minutes("cpu_s = 90.0\n") == 1.5
+    assert datasheet.cpu_minutes("cpu_min = 1.0\ncpu_min = 3.0\n") == 3.0
+    assert datasheet.cpu_minutes("no figure\n") is None

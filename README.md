@@ -20,106 +20,35 @@ subcircuit on the ASAP7 FinFET models at 0.7 V, and the control logic is synthes
 ```
 
 Every block exists as transistors or logic, the whole loop locks on transistors at the typical corner,
-the loop model is fitted to the block runs of each corner, and the control logic has a self-checking bench
-around the model. The rows of the specification that are not met, and the parts not built yet (the logic's
-flow, and a DCO whose range, once chosen, holds over temperature and supply, with its header on the
+the loop model is fitted to the block runs of each corner, the control logic has a self-checking bench
+around the model, and it goes through the stock OpenROAD flow to a routed block that meets timing at the
+flow's slow and fast corners. The rows of the specification that are not met, and the parts not built
+yet (chiefly a DCO whose range, once chosen, holds over temperature and supply, with its header on the
 regulated rail of `dco_reg`), are listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every transistor figure below is from the schematic (no layout exists) with junction areas on every device
-and a wire load on every local net, run through `signoff sim` on this repository at the corner named, and
-is the worst of 8 fixed mismatch seeds where the bench runs seeds. The model figures come from the loop
-model fitted to that corner's schematic block runs, and the jitter is an estimate from simulated
-sensitivities and device noise. All of them are from the clean-clone run of `.ci/run` on commit f2d5885,
-which is the last change of the benches and cells.
+The datasheet, `doc/datasheet.md`, lists every row with its figure, corner and run, the power by block,
+the doubled-wire-load and crossing tables, and the CPU of each bench. The headline figures below are the
+worst over corners, both temperature ends and 8 mismatch seeds, from the clean-clone run of `.ci/run` on
+commit 5b46e87. Transistor figures are from the schematic with junction areas and wire loads (no analog
+layout exists), the logic's from the routed block, and the jitter is a model estimate from simulated
+sensitivities and device noise.
 
-| Row | Limit | Figure | Run |
+| Figure | Limit | Worst | From |
 |---|---|---|---|
-| dco_fmin | at most 3.0 GHz | 2.72 GHz (fast, -40 C, read at fine 0 before the change below) | `dco` at tt, slow and fast, -40 and 125 C |
-| dco_fmax | at least 5.75 GHz | 6.65 GHz (slow, -40 C, read at fine 255 before the change below) | same |
-| band_overlap | at least 20% | 89% (slow, -40 C) | same |
-| dco_fine_range | fine range of 1.5 top band steps | 1.87 (slow, -40 C) | same |
-| prescaler_div4, prescaler_div5 | 4 and 5 at 6.9 GHz | 4 and 5 at -40 and 125 C | `prescaler` at slow, 0.665 V |
-| divider_ratio | worst period's count within 0.001 of N | 0 for every N | `divider` at tt, slow and fast, -40 and 125 C |
-| divider_6g9 | same at 6.9 GHz | 0 | `divider` at slow, 0.665 V |
-| divider_powerup | no wrong first edge from any power-up state under `sync` | 0 | `divider`, every corner and temperature |
-| tdc_span | at least 150 ps | 180.4 ps (fast, -40 C) | `tdc` at tt, slow and fast, -40 and 125 C |
-| range_hold_fmax, range_hold_fmin | the range picked anywhere in the box reaches 5.75 GHz at band 63, fine 223 and 3.0 GHz at band 0, fine 32 everywhere in it | 4.87 and 4.01 GHz at fast (not met, listed) | `range_hold` at tt, slow and fast, commit bf7593e, 8 seeds, the box's four corners each |
-| lock_tt, lock_tt_flag | hold within 2 steps, lock flag set | hold 1 step, lock flag 1 (started 11 steps off, within 2 steps from sample 20, lock at 227 ns) | `settle` at tt, whole loop on transistors |
-| lock_settle, lock_settle_flag | hold within 2 steps, lock flag set | 1, 1 and 2 steps at tt, slow and fast; flag 1 | `loop`, settling run on behavioural oscillator and divider fitted at the corner |
-| lock_count, lock_sign | count error 0, every correction against the error | 0 and 1 at every corner | `loop`, ten reference cycles at N = 23 on transistors |
-| ref_spur | at most -30 dBc | -47.4, -41.9 and -48.6 dBc at tt, slow and fast | same |
-| power, power_stretch | at most 32 mW (16 stretch) | 2.08 mW at tt | same, analog blocks only |
-| agreement_tt | within 20% | 18.2% | `settle`, against the model on the same step |
-| agreement_cycles | within 20% | 40%, 40% and 115% at tt, slow and fast (not met, listed) | `loop`, against the model on the same step |
-| bandwidth | 2 to 6 MHz | 3.75, 4.26 and 3.13 MHz at tt, slow and fast | `model`, worst N after normalisation |
-| peaking | at most 2 dB | 1.24, 1.20 and 1.43 dB | same |
-| relock | at most 3 us | 0.264, 0.256 and 0.308 us | `model`, every change of N from random start phases |
-| recovery | at most 3 us | 0.688, 0.652 and 0.696 us | `model`, reference lost for 2 us |
-| jitter, jitter_stretch | at most 5 ps (3.5 stretch) | 1.23, 1.52 and 1.09 ps (estimate) | `model`, 100 kHz to 100 MHz at 5.75 GHz |
-| startup | at most 20 us (stretch) | 17.2, 17.2 and 17.8 us | `model`, band search of every N |
-| logic_bench, logic_cases | no failed check, at least 6 cases | 0 failures, 14 cases, 0 cycles where the model's port differs from the RTL | `logic`, control logic in Icarus under cocotb around the model's plant |
-| reset_x | no unknown output | 0 | `reset`, control logic in Icarus |
-| review_* and the ctrl bench's own rows | see `signoff/sustileclock.toml` | all met (drift: no lock drop, peak 4; ramp: lock back 135 cycles after it) | `ctrl`, control logic in Icarus around the testbench's plant |
-| setup_slack, hold_slack, route_violations | | not run | the control logic has not been through the OpenROAD flow |
-
-`cyc_power_mw` is the supply power of the analog blocks, taken from their `vdd` source over the ten
-transistor cycles at 5.75 GHz. The control logic, its port drivers and the reference buffers have a supply
-of their own and are not in it.
-
-Block figures behind these rows, from the same runs:
-
-| Block | Figure | tt | slow | fast |
-|---|---|---|---|---|
-| dco | top band step (%) | 2.78 | 3.48 | 2.14 |
-| dco | fine DNL from finger currents (LSB) | 0.19 | 0.20 | 0.17 |
-| dco | power near 5.75 GHz with bias (mW) | 2.28 | 1.82 | 2.66 |
-| prescaler | highest working input (GHz) | | 18 at -40 C, 15 at 125 C | |
-| tdc | mean step (ps) | 6.71 to 7.97 | 8.36 to 9.88 | 5.55 to 6.62 |
-| divider | first TDC code after re-alignment, both ends of the release window (steps from lock) | -40 to +32 | -37 to +13 | -44 to +40 |
-
-Each figure is the worst over both temperature ends unless a range is given. The per-run tables, with
-each block's figures before and after the junction areas, are in the design notes of each block under
-`doc/notes/`.
-
-The dco bench now reads fmin at band 0, fine 32 and fmax at band 63, fine 223, so that normalisation
-keeps 32 codes both ways at N = 12 and N = 23. Its typical run after that change gave 2.30 GHz and
-7.05 GHz at -40 C (commit f6e4e58); the slow and fast figures above are from before it.
-
-### Doubled wire loads
-
-`make wireload` runs the prescaler, divider, DCO and TDC benches at tt, slow and fast, both temperature
-ends, with every `cwire` at 0.15 fF and at 0.3 fF (`signoff sim ... --at cwire=3e-16`), and prints
-both side by side. `make wireload-dco` and the like run one block. On the cells of commit 35739ab,
-doubling the wire loads lowers the prescaler's highest working input at slow, 0.665 V from 19.0 to
-16.5 GHz at -40 C and from 16.75 to 14.25 GHz at 125 C (found by stepping up from 6.9 GHz in 0.25 GHz
-steps), still 2.07 times the 6.9 GHz that the specification asks for. The DCO's range hardly moves:
-fmax falls by 0.2 to 0.4%, overlap and fine range move by under 8%, and every sample keeps
-its range. The TDC step grows by 14 to 18% and its span with it. Every row holds; the TDC bench's own
-saturation check fails at slow, 125 C, because the doubled chain spans more than the bench's 400 ps
-lag (listed). The tables are in `doc/notes/wireload.md`.
-
-### Crossings
-
-The crossings that the specification's ranges allow are run outside CI by `make crossings`: slow and
-cold (ss, 0.665 V, -40 C), fast and hot at low supply (ff, 0.665 V, 125 C), and the passives against the
-process (ss with rscale and cscale 0.8, ff with 1.2). Each block's shortest bench runs once at each of
-them on the schematic with mismatch seed 1 (the bias and buffer checks on nominal devices). On the
-cells of commit d14cf1e every row and budget held at every crossing run, in 53 CPU-minutes; the DCO's
-fmax was 6.52 GHz or more and its fmin 2.78 GHz or less. `doc/notes/crossings.md` has the tables and
-what was not run.
-
-### Range held over temperature and supply
-
-The range is chosen once at start-up, so the `range_hold` bench runs the DCO at the four corners of the
--40 to 125 C by 0.665 to 0.735 V box in every sample and checks that the range picked at any of them
-still reaches both ends of the tuning span at all of them. The present DCO misses: a fixed code moves
-by 1.31 to 1.46 times over the box, 16 to 18% per 100 mV of supply and 11 to 16% from -40 to 125 C.
-The header rail regulator that is to remove the supply term, `dco_reg`, is built and checked on its
-own (`make dco-reg`, `doc/notes/dco_reg.md`). A revised DCO on that rail held both range-hold rows in
-its own runs but is not in the design yet, because the regulator settles too slowly for the benches'
-precise readings (`doc/design_review.rst`, B9).
+| DCO span (dco_fmin, dco_fmax) | 3.0 to 5.75 GHz | 2.76 to 6.61 GHz | schematic |
+| Band overlap | at least 20% | 88% | schematic |
+| Prescaler at 6.9 GHz, slow, 0.665 V | divides by 4 and 5 | exact | schematic |
+| Lock, whole loop on transistors at tt | within 2 steps, flag set | 1 step, flag set | schematic |
+| Bandwidth, peaking | 2 to 6 MHz, 2 dB | 3.67 to 3.80 MHz, 1.26 dB | model |
+| Relock after a hop, recovery | 3 us | 0.29 us, 0.70 us | model |
+| Jitter at 5.75 GHz | 5 ps (3.5 stretch) | 1.54 ps | model |
+| Reference spur | -30 dBc | -41.9 dBc | schematic |
+| Power at 5.75 GHz, tt | 32 mW (16 stretch) | 2.08 mW analog, 3.42 mW logic | schematic, routed logic |
+| Setup and hold slack, route violations | 0, 0, 0 | 90 ps, 18 ps, 0 | routed logic |
+| Model against transistors | 20% | 18.2% at tt (whole loop), 115% (ten-cycle run, missed) | schematic |
+| Range held over the box | 5.75 GHz and 3.0 GHz | 4.87 and 4.01 GHz (missed) | schematic |
 
 ![DCO tuning curves](doc/dco_tuning.png)
 
@@ -127,9 +56,13 @@ precise readings (`doc/design_review.rst`, B9).
 
 ![Phase noise by source at tt, model estimate](doc/phase_noise.png)
 
-The three plots were drawn from the same CI run by `make plots` (`doc/plots.py` and `doc/phase_noise.py`):
-the tuning curves are seed 1 of the `dco` runs, the settling plot is the `settle` run with its behavioural
-run, and the phase-noise plot is the `model` bench's estimate at tt.
+![Routed control logic](doc/ctrl_layout.png)
+
+The four plots were drawn from the same CI run by `make plots` (`doc/plots.py`, `doc/phase_noise.py` and
+`doc/layout.py`): the tuning curves are seed 1 of the `dco` runs (schematic), the settling plot is the
+`settle` run with its behavioural run, the phase-noise plot is the `model` bench's estimate at tt, and the
+layout is the `flow` bench's routed block (metals M2 to M7 only). `make datasheet` writes the datasheet's
+row and CPU tables from the same run.
 
 ## Quick start
 
@@ -199,17 +132,18 @@ seeds.
 
 | Bench | What it simulates | CPU per run |
 |---|---|---|
-| settle | the whole loop on transistors at tt, N = 12, from a phase step until the lock flag rises | 42.6 minutes, 1 run (36.1 run alone) |
-| loop | at each corner, the settling run on behavioural blocks, then ten cycles at N = 23 on transistors | 13.5 to 20.2 minutes, 3 runs |
-| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 5.2 to 10.0 minutes, 6 runs |
-| divider | ratio for every N, power-up states, re-alignment window | 7.9 to 9.2 minutes, 6 runs |
-| model | block runs at the corner (DCO table and bits, TDC, DCO noise), fit, loop model | 5.2 to 6.6 minutes, 3 runs |
-| tdc | span, step and linearity | 2.4 to 3.8 minutes, 6 runs |
-| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.4 to 1.5 minutes, 2 runs |
-| range_hold | 12 codes at the box's four corners, every seed | about 17 minutes, 3 runs (not yet in a CI run) |
-| logic | the control logic in Icarus under cocotb around the model's plant, 14 cases | 1.1 minutes, 1 run |
-| ctrl | the logic's review cases in Icarus around the testbench's plant | 0.4 minute, 1 run |
-| reset | the logic's reset test in Icarus | under 0.1 minute, 1 run |
+| settle | the whole loop on transistors at tt, N = 12, from a phase step until the lock flag rises | 49.0 minutes, 1 run |
+| flow | the control logic through the stock OpenROAD flow on four threads, then its timing and power | 100.6 minutes, 1 run (46 minutes of wall time) |
+| loop | at each corner, the settling run on behavioural blocks, then ten cycles at N = 23 on transistors | 18.0 to 26.4 minutes, 3 runs |
+| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 11.1 to 12.6 minutes, 6 runs |
+| divider | ratio for every N, power-up states, re-alignment window | 9.7 to 10.8 minutes, 6 runs |
+| range_hold | 12 codes at the box's four corners, every seed | 13.4 to 14.1 minutes, 3 runs |
+| model | block runs at the corner (DCO table and bits, TDC, DCO noise), fit, loop model | 7.7 to 8.5 minutes, 3 runs |
+| tdc | span, step and linearity | 3.0 to 4.2 minutes, 6 runs |
+| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 2.0 to 2.1 minutes, 2 runs |
+| logic | the control logic in Icarus under cocotb around the model's plant, 14 cases | 1.7 minutes, 1 run |
+| ctrl | the logic's review cases in Icarus around the testbench's plant | 0.5 minute, 1 run |
+| reset | the logic's reset test in Icarus | under 0.1 minute, 1 run (not printed by the bench) |
 
 The loop benches (`benches/loop.py`) take each block as behavioural or as transistors, so the loop was
 closed on behavioural blocks first and then one block at a time (`signoff sim signoff/sustileclock.toml
@@ -222,16 +156,23 @@ cycle there and in the logic bench. Every measurement in the benches has unit te
 one-off checks behind make targets (bare ring, range hold, bias start-up, output buffer, sizing sweep,
 header rail regulator, prescaler states, counter leakage, TDC capture, doubled wire loads, crossings) are in `checks/`, and their results are in the notes.
 
+The `flow` bench runs `flow/flow.tcl`, which takes the control logic through the stock OpenROAD flow on
+the asap7 platform, and reads the slack at the flow's slow and fast Liberty corners, the router's violations
+and a vectorless power estimate from the routed block (`doc/notes/flow.md`). Four planted faults under
+`tests/faults/` guard the parts they test: the DCO's fine pins reversed (bandwidth row), a prescaler flip-flop
+on the wrong clock phase (prescaler_div5), the error sign inverted in the loop filter (logic bench) and the
+flow's clock periods written in ns (setup_slack).
+
 Each design failure met so far has a note with its cause and fix under `doc/notes/`, one file a block.
 `doc/design_review.rst` keeps the faults found in the plan by its reviews and what covers each.
 
 CI (`.ci/run`) installs what it uses, runs `make test` in a clean clone and prints `signoff/pending`.
-The CPU times above are the benches' own figures in the run of `.ci/run` on commit f2d5885 in a clean clone
-on an 8-core machine. It took 3009 s of wall time and about 222 CPU-minutes of benches, and ended SIGNOFF
-OPEN with 40 of 44 rows met and the three planted faults caught (246 s). The settling run starts first and
-sets the wall time. It took 42.6 CPU-minutes there and 36.1 when it ran beside fewer jobs, and machines here
-differ by 1.2 to 1.5 times, so budget from the slower figure. CI still misses the specification's aim of 30
-minutes; this stands in the pending list.
+The CPU times above are the benches' own figures in the run of `.ci/run` on commit 5b46e87 in a clean clone
+on an 8-core machine. It took 5620 s of wall time (3748 s for the rows, 1727 s for the four planted faults)
+and about 550 CPU-minutes, and ended SIGNOFF OPEN with 43 of 46 rows met and all four faults caught. The
+flow bench (46 minutes on four threads) and the settling run (49 CPU-minutes on one) set the rows' wall
+time, and the flow again in its fault sets the faults' time. CI misses the specification's aim of 30
+minutes, and a machine of 2 cores could not end it within 120; this stands in the pending list.
 
 ## Repository
 

@@ -53,14 +53,36 @@ a cycle, so the figure is an upper estimate.
 
 Figures of the routed logic from the flow bench (flow/ and rtl/ of this commit).
 
-RESULTS
+| Figure | Slow (SS, 0.63 V, 100 C) | Fast (FF, 0.77 V, 25 C) |
+|---|---|---|
+| worst setup slack | 90.2 ps (clk_ref) | 902.6 ps (clk_ref) |
+| worst hold slack | 66.3 ps (clk_ref) | 18.3 ps (clk_ref) |
+
+| Figure | Value |
+|---|---|
+| router violations | 0 |
+| constraint warnings from `check_setup` | 0 |
+| cells, including 1,095 tie cells, 486 hold buffers and the taps | 14,886 |
+| cell area | 1,772 um2 |
+| block | 4,192 um2 (about 65 um square), cells filling 48% of the core |
+| power at the TT Liberty, vectorless | 3.42 mW, of which 2.79 mW combinational and 0.36 mW in the clock tree |
+
+The worst setup path is the half-period path from the falling-edge capture of the saturated flag through
+the raised gain and the error multiply into the loop filter's integrator. The worst hold path is at the
+fast corner, where the flow repaired 504 endpoints after the clock tree and 34 after global routing, with
+486 buffers, to its 20 ps margin.
+
+These figures are from the flow bench in the clean-clone CI run on commit 5b46e87, and the same bench run
+alone on the same sources gave the same slack to 0.01 ps.
 
 ## Planted fault
 
 `tests/faults/flow_period_ns.patch` writes both periods in ns (4 and 1.25), as they would be on a kit whose
 Liberty is in ns. The asap7 flow then times the logic at 250 GHz, and the setup slack row fails.
 
-FAULT
+In the clean-clone CI run on commit 5b46e87 the faulted flow routed with no violation and gave a setup
+slack of -1,606 ps at slow and -1,065 ps at fast, so setup_slack failed at -1.606 ns (hold read -160 ps).
+Setup repair stopped at its bound, and the run took 87.8 CPU-minutes and 29 minutes on four threads.
 
 ## Design failures
 
@@ -72,7 +94,12 @@ FAULT
 
 ## Cost
 
-ROUTE
+In the CI run the bench took 100.6 CPU-minutes and 46 minutes of wall time on four threads beside the
+other benches; alone it took 90.6 CPU-minutes and 29 minutes. The detailed router takes about three
+quarters of it: its first iteration leaves about 3,300 violations (most of them end-of-line keep-outs on
+M2), and four more bring them to zero. A run on two threads took 75 CPU-minutes and 41 minutes, and runs at
+30% utilisation, with a stronger global-routing derate on M2 and M3, or with one tie cell for all the set
+pins cost as much or more in their first two router iterations. The lever is the logic's size.
 
 ## Not run
 

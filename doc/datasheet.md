@@ -1,0 +1,327 @@
+# sustileclock datasheet
+
+sustileclock is an integer-N all-digital PLL that gives one compute tile of a many-core accelerator its own
+clock. From a 250 MHz reference it makes 3.0 to 5.75 GHz in 250 MHz steps (N = 12 to 23), so that voltage
+and frequency scaling can hop a tile between operating points while the others run on. A flash TDC
+compares the reference with the divided DCO clock, and control logic clocked by the reference turns its
+word into the range, band and fine codes of a three-stage ring DCO. The logic calibrates a band, a fine
+level and a loop-gain factor for every N at start-up, so a hop loads its entry and relocks without a search.
+
+The IP is built on the ASAP7 FinFET models at 0.7 V, 5% either way, from -40 to 125 C. The analog blocks are
+hand-written SPICE, simulated as schematics with junction areas and an estimated wire load on every local
+net, since nothing analog is drawn. The control logic is synthesisable SystemVerilog, taken through the
+stock OpenROAD flow to a routed block. This revision is not released: the rows and parts still open stand
+in `signoff/pending`, and the last section of this sheet sums them up.
+
+| Property | Figure | From |
+|---|---|---|
+| Output | 3.0 to 5.75 GHz in 250 MHz steps (N = 12 to 23) from a 250 MHz reference, into 30 fF | |
+| DCO span, worst over corners, both temperature ends and 8 seeds | 2.76 GHz or less to 6.61 GHz or more | schematic |
+| Closed-loop bandwidth and peaking, every N and corner | 3.67 to 3.80 MHz, 1.26 dB at most | model |
+| Relock after any change of N | 0.29 us at most | model |
+| Relock after the reference returns | 0.70 us at most | model |
+| Start-up calibration of all 12 N | 17.7 us at most | model |
+| Integrated jitter, 100 kHz to 100 MHz, 5.75 GHz | 1.54 ps rms at the worst corner (estimate) | model |
+| Reference spur | -41.9 dBc at the worst corner | schematic |
+| Power at 5.75 GHz, tt | 2.08 mW analog, 3.42 mW logic (vectorless estimate) | schematic, routed logic |
+| Control logic | 14,886 cells, 1,772 um2 of cells in a 4,192 um2 block, 90 ps setup and 18 ps hold slack | routed logic |
+| Supply and temperature | 0.7 V, 5% either way, -40 to 125 C, on a quiet supply (see the open items) | |
+
+Every figure is from the run named under Performance.
+
+```
+ ref 250 MHz ─────────────►┌─────┐ q[39:0], sign ┌────────────────┐ range[1:0] ┌──────────┐  ┌────────┐
+                           │ tdc │──────────────►│ ctrl (SV, ref) │ band[5:0]  │   dco    │─►│ outbuf │─► tile clock, 30 fF
+              ┌───────────►└─────┘◄─── sync ─────│ PI, search,    │ fine[7:0]  │ 3 stages │  └────────┘
+              │ div                              │ normalise, lock│───────────►│ bank,DAC │
+  ┌──────────┐ ┌──────────┐  ┌─────────────┐     │ seq, regs      │            └────┬─────┘
+  │ pcounter │◄│ swallow  │◄─│ prescaler45 │◄────┼── P[2:0] S[1:0]│     ibias ▲      │ clk (full swing)
+  └──────────┘ └──────────┘mc└─────────────┘◄────┼── sync         │ ┌────────┐│      │
+                                   ▲             └────────────────┘ │dco_bias│┘      │
+                                   └───────────────────────────────────────────────┘
+```
+
+## Pins
+
+The analog top is `cells/top/sustileclock.sp` and the logic is `rtl/sustileclock_ctrl.sv`. You connect the
+reference, the supplies, the tile clock and the register port. The other signals run between the two
+halves; in the benches kit inverters drive the analog ports, as the logic's output cells would.
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| ref (clk_ref) | in | | 250 MHz reference, also the logic's clock |
+| rst_n | in | asynchronous | logic reset, active low |
+| out | out | DCO | tile clock into 30 fF |
+| vdd, vss | supply | | 0.7 V, 5% either way |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | reference | APB-style register port |
+| prdata[31:0], pready, pslverr | out | reference | read data, always ready, refused access |
+| lock | out | reference | lock flag, cleared without the reference when it is lost |
+| range[1:0], band[5:0], fine[7:0] | logic to DCO | reference | DCO codes; up is faster; fine has one cycle of loop delay |
+| p[2:0], s[1:0] | logic to divider | reference, falling edge | N = 4P + S |
+| sync | logic to divider and TDC | reference | holds the divider and clears the phase detector |
+| q[39:0], sign | TDC to logic | div | thermometer word and which edge led |
+| div | divider to logic and TDC | DCO | divided clock, near the reference edge in lock |
+
+## Registers
+
+Addresses are byte offsets, and a write takes effect on the rising edge that ends its access phase.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x00 | CONTROL | rw | [1:0] mode; writing starts it: 0 idle, 1 start-up, 2 preset tracking, 3 manual |
+| 0x04 | N_REQUEST | rw | [4:0] requested N, 12 to 23; anything else is refused with pslverr and STATUS[11] |
+| 0x08 | PRESET | rw | [1:0] range, [13:8] band, [23:16] fine, for preset tracking and manual mode |
+| 0x0C | PRESET_GAIN | rw | [10:0] k in Q3.8, [23:16] band step in fine codes |
+| 0x10 | LOOP | rw | [7:0] kp in Q0.8 (64), [15:8] ki in Q0.14 (64), [21:16] target (20) |
+| 0x14 | STATUS | ro, w1c | [3:0] state, [8] lock, [9] loss of lock, [10] cal_fail, [11] refused N, [12] reference lost, [20:16] N of the last cal_fail, [28:24] active N |
+| 0x18 | CODES | ro | range, band and fine as driven now |
+| 0x1C | GAIN | ro | k and band step in use |
+| 0x20 | TABLE_INDEX | rw | [3:0] entry, 0 for N = 12 to 11 for N = 23 |
+| 0x24 | TABLE_CODES | ro | band, fine, quarter codes, failed and valid flags of the selected entry |
+| 0x28 | TABLE_GAIN | ro | k and band step of the selected entry |
+| 0x2C | TABLE_STATUS | ro | [11:0] valid entries, [27:16] failed entries |
+
+The field layouts, reset values and the state codes are in the design notes of the control logic
+(`doc/notes/ctrl.md`). Note that the target, gains and table index are not range-checked yet (see the open
+items).
+
+## Operation
+
+After reset the logic holds `sync` high, so the divider reaches its known state from any power-up state.
+To start the PLL, write N_REQUEST and then 1 to CONTROL. The sequencer waits 128 reference cycles for the
+bias, picks the coarse range once, and then searches, pre-locks and normalises every N from 12 to 23,
+storing the band, the fine level, the loop-gain factor k and the band step of each. It ends in lock at the
+requested N. An N that cannot be calibrated is marked failed with cal_fail and its number, and the sweep
+goes on.
+
+To hop, write a new N to N_REQUEST while the loop tracks. The logic loads the stored entry, re-aligns the
+divider and closes the loop; it searches again only if the TDC stays saturated with the fine code at a
+rail. Lock is flagged after 32 cycles with the error within 2 TDC steps. In tracking the band moves by one
+step whenever the fine code comes within 32 codes of a rail, so slow drift of temperature or supply is
+followed without a search.
+
+When the reference stops, the watchdog on the divided clock clears `lock` within about 40 ns (38.1 ns in
+the ctrl bench) and
+the DCO holds its last codes, so the tile keeps a clock near its frequency. When the reference returns, the
+logic re-aligns and relocks from the held codes.
+
+Preset tracking (CONTROL = 2) closes the loop from the codes and k in PRESET and PRESET_GAIN with no
+search, and manual mode (3) drives the preset codes open loop.
+
+## Performance
+
+Every row of the specification, and the project's own rows, with the worst figure over corners,
+temperature ends and mismatch seeds, as signoff judged them in the run named below. "schematic" figures come
+from transistor schematics with junction areas and wire loads, "schematic-fitted model" from the loop run
+whose DCO and divider are behavioural models fitted to that corner's schematic runs, "model" from the loop
+model fitted to the corner's block runs, "routed logic" from the OpenROAD flow's routed block with its
+extracted parasitics, and "RTL" from the logic in Icarus. The jitter is an estimate from simulated
+sensitivities and device noise passed through the loop, not from a noisy transient. The Status column is
+signoff's own wording, which names the netlists that a bench was given; the From column says what made the
+figure.
+
+<!-- generated rows: begin -->
+Generated by doc/datasheet.py from the signoff run of `.ci/run` in a clean clone of commit 5b46e87 on an 8-core machine (2026-12-21).
+
+| Row | Limit | Figure | Where | Status | Run | From |
+|---|---|---|---|---|---|---|
+| lock_tt | at most 2 | 1 | tt | met on the schematic | `settle`, whole loop on transistors at N = 12 | schematic |
+| lock_tt_flag | at least 1 | 1 | tt | met on the schematic | `settle`, whole loop on transistors at N = 12 | schematic |
+| agreement_tt | at most 20 | 18.2 % | tt | met on the schematic | `settle`, whole loop on transistors at N = 12, against the model on the same step | schematic and model |
+| lock_settle | at most 2 | 2 | fast | met on the schematic | `loop`, settling run, behavioural DCO and divider fitted at the corner | schematic-fitted model |
+| lock_settle_flag | at least 1 | 1 | tt | met on the schematic | `loop`, settling run, behavioural DCO and divider fitted at the corner | schematic-fitted model |
+| lock_count | at most 0 | 0 | tt | met on the schematic | `loop`, ten reference cycles on transistors at N = 23 | schematic |
+| lock_sign | at least 1 | 1 | tt | met on the schematic | `loop`, ten reference cycles on transistors at N = 23 | schematic |
+| agreement_cycles | at most 20 | 115 % | fast | missed on the schematic | `loop`, ten reference cycles on transistors at N = 23, against the model | schematic and model |
+| ref_spur | at most -30 | -41.93 dBc | slow | met on the schematic | `loop`, ten reference cycles on transistors at N = 23 | schematic |
+| power | at most 32 | 2.079 mW | tt | met on the schematic | `loop`, ten reference cycles on transistors at N = 23 | schematic |
+| power_stretch (stretch) | at most 16 | 2.079 mW | tt | met on the schematic (stretch) | `loop`, ten reference cycles on transistors at N = 23 | schematic |
+| setup_slack | at least 0 | 0.09025 ns | tt | met | `flow`, control logic through the OpenROAD flow | routed logic |
+| hold_slack | at least 0 | 0.01832 ns | tt | met | `flow`, control logic through the OpenROAD flow | routed logic |
+| route_violations | at most 0 | 0 | tt | met | `flow`, control logic through the OpenROAD flow | routed logic |
+| dco_fmin | at most 3 | 2.7613 GHz | fast temp=-40 | met on the schematic | `dco`, DCO with bias and output buffer, 8 seeds | schematic |
+| dco_fmax | at least 5.75 | 6.6078 GHz | slow temp=-40 | met on the schematic | `dco`, DCO with bias and output buffer, 8 seeds | schematic |
+| band_overlap | at least 20 | 88.007 % | slow temp=-40 | met on the schematic | `dco`, DCO with bias and output buffer, 8 seeds | schematic |
+| divider_ratio | at most 0.001 | 0 | tt temp=-40 | met on the schematic | `divider`, whole divider, every N, 8 seeds | schematic |
+| divider_6g9 | at most 0.001 | 0 | slow temp=-40 | met on the schematic | `divider`, whole divider, every N, 8 seeds | schematic |
+| bandwidth | at least 2, at most 6 | 3.674 MHz | fast | met on the schematic | `model`, loop model fitted to the corner's block runs | model |
+| peaking | at most 2 | 1.2624 dB | fast | met on the schematic | `model`, loop model fitted to the corner's block runs | model |
+| relock | at most 3 | 0.288 us | fast | met on the schematic | `model`, loop model fitted to the corner's block runs | model |
+| recovery | at most 3 | 0.7 us | tt | met on the schematic | `model`, loop model fitted to the corner's block runs | model |
+| jitter | at most 5 | 1.5425 ps | slow | met on the schematic | `model`, loop model fitted to the corner's block runs | model |
+| jitter_stretch (stretch) | at most 3.5 | 1.5425 ps | slow | met on the schematic (stretch) | `model`, loop model fitted to the corner's block runs | model |
+| startup (stretch) | at most 20 | 17.704 us | fast | met on the schematic (stretch) | `model`, loop model fitted to the corner's block runs | model |
+| tdc_span | at least 150 | 180.43 ps | fast temp=-40 | met on the schematic | `tdc`, TDC with drivers and loads, 8 seeds | schematic |
+| prescaler_div4 | at least 3.999, at most 4.001 | 4 | slow temp=-40 | met on the schematic | `prescaler`, prescaler at 6.9 GHz, 8 seeds | schematic |
+| prescaler_div5 | at least 4.999, at most 5.001 | 5 | slow temp=-40 | met on the schematic | `prescaler`, prescaler at 6.9 GHz, 8 seeds | schematic |
+| logic_bench | at most 0 | 0 | tt | met | `logic`, control logic in Icarus around the model's plant | RTL |
+| logic_cases | at least 6 | 14 | tt | met | `logic`, control logic in Icarus around the model's plant | RTL |
+| reset_x | at most 0 | 0 | tt | met | `reset`, reset test in Icarus | RTL |
+| range_hold_fmax | at least 5.75 | 4.8721 GHz | fast | missed on the schematic | `range_hold`, DCO at the box's four corners, 8 seeds | schematic |
+| range_hold_fmin | at most 3 | 4.0064 GHz | fast | missed on the schematic | `range_hold`, DCO at the box's four corners, 8 seeds | schematic |
+| review_drift_lock | at most 0 | 0 | tt | met | `ctrl`, control logic in Icarus around the testbench's plant | RTL |
+| review_drift_error | at most 6 | 4 | tt | met | `ctrl`, control logic in Icarus around the testbench's plant | RTL |
+| review_rail_margin | at least 32 | 65 | tt | met | `ctrl`, control logic in Icarus around the testbench's plant | RTL |
+| review_ref_loss_clear | at most 60 | 38.1 ns | tt | met | `ctrl`, control logic in Icarus around the testbench's plant | RTL |
+| review_ref_loss_lock | at most 0 | 0 | tt | met | `ctrl`, control logic in Icarus around the testbench's plant | RTL |
+| review_drift_ramp_failed | at most 0 | 0 | tt | met | `ctrl`, control logic in Icarus around the testbench's plant | RTL |
+| review_drift_ramp_relock | at most 750 | 135 | tt | met | `ctrl`, control logic in Icarus around the testbench's plant | RTL |
+| review_move_losses | at most 0 | 0 | tt | met | `ctrl`, control logic in Icarus around the testbench's plant | RTL |
+| review_move_settle | at most 256 | 194 | tt | met | `ctrl`, control logic in Icarus around the testbench's plant | RTL |
+| review_move_short | at most 1 | 1 | tt | met | `ctrl`, control logic in Icarus around the testbench's plant | RTL |
+| review_research_fail_fine | at most 1 | 0 | tt | met | `ctrl`, control logic in Icarus around the testbench's plant | RTL |
+| review_research_fail_band | at most 0 | 0 | tt | met | `ctrl`, control logic in Icarus around the testbench's plant | RTL |
+| review_checks | at most 0 | 0 | tt | met | `ctrl`, control logic in Icarus around the testbench's plant | RTL |
+| divider_powerup | at most 0 | 0 | tt temp=-40 | met on the schematic | `divider`, whole divider, every N, 8 seeds | schematic |
+| dco_fine_range | at least 1.5 | 1.85 | slow temp=-40 | met on the schematic | `dco`, DCO with bias and output buffer, 8 seeds | schematic |
+<!-- generated rows: end -->
+
+Notes on the rows:
+
+- The loop rows at every corner (lock_settle to ref_spur) come from two runs, because the whole loop on
+  transistors takes about 50 CPU-minutes a corner. The settling run uses a behavioural DCO and divider
+  fitted to that corner's schematic runs, with the TDC and logic as in the design. The ten-cycle run is
+  all transistors, started in lock at N = 23. The whole loop on transistors runs at tt alone (lock_tt).
+- The power row is the analog blocks' supply over the ten transistor cycles at 5.75 GHz. The logic's
+  estimate is beside it under Power.
+- setup_slack and hold_slack are the worst over the flow's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V,
+  25 C) Liberty corners with a 5% derate, so they read at tt in the table. The worst setup path is the
+  half-period path from the falling-edge capture of the TDC word into the loop filter (90 ps at slow); the
+  worst hold path is at fast (18 ps). The routed block has no router violation, and `check_setup` finds no
+  unconstrained endpoint.
+- agreement_cycles, range_hold_fmax and range_hold_fmin are missed and stand in `signoff/pending`.
+
+## Power
+
+| Block | Power | Conditions | From |
+|---|---|---|---|
+| Analog blocks together (DCO, bias, output buffer, divider, TDC) | 2.08 mW | tt, 25 C, 5.75 GHz, N = 23, from the supply over ten reference cycles | schematic, `loop` |
+| DCO with its bias and output buffer | 2.31 mW (1.97 mW at 125 C) | tt, -40 C, near 5.75 GHz, worst of 8 seeds | schematic, `dco` |
+| TDC | 18.4 uW (19.7 uW at 125 C) | tt, -40 C, 250 MHz, worst of 8 seeds | schematic, `tdc` |
+| Control logic | 3.42 mW | TT Liberty, 0.70 V, 250 MHz, every data input toggling once in ten cycles | routed logic, `flow` |
+| Sum of the analog blocks and the logic | 5.50 mW | | |
+
+The specification allows 32 mW (16 mW stretch) at 5.75 GHz at tt. The logic's figure is vectorless, and
+in tracking the register port is idle and the TDC word moves a bit or two a cycle, so it is an upper
+estimate. The code drivers between the logic and the analog ports, the reference buffers and the supply
+decoupling are in neither figure yet (listed as power-whole-ip).
+
+## Margins
+
+### Doubled wire loads
+
+`make wireload` reruns the prescaler, divider, DCO and TDC benches at tt, slow and fast, both temperature
+ends, with every wire load doubled from 0.15 to 0.3 fF, outside CI. The figures below are the worst of 8
+seeds from the schematic, on the cells of commit 35739ab, whose DCO, divider and TDC are the ones in this
+revision. The full tables are in `doc/notes/wireload.md`.
+
+| Block | Figure | 0.15 fF | 0.3 fF |
+|---|---|---|---|
+| prescaler | highest working input, slow, 0.665 V, -40 C (nominal devices) | 19.0 GHz | 16.5 GHz |
+| prescaler | highest working input, slow, 0.665 V, 125 C (nominal devices) | 16.75 GHz | 14.25 GHz |
+| prescaler | ratios at 6.9 GHz, every corner and seed | exact | exact |
+| divider | ratio error, every N, every corner, and at 6.9 GHz at slow | 0 | 0 |
+| dco | fmax, worst (slow, -40 C) | 6.652 GHz | 6.629 GHz |
+| dco | fmin, worst (fast, -40 C) | 2.723 GHz | 2.722 GHz |
+| dco | band overlap, worst (slow, -40 C) | 89.4% | 88.3% |
+| dco | fine range in top steps, worst (slow, -40 C) | 1.87 | 1.91 |
+| tdc | mean step, slow, 125 C | 9.88 ps | 11.61 ps |
+| tdc | span, fast, -40 C | 180.4 ps | 212.2 ps |
+
+Every row holds with the doubled load. The prescaler keeps 2.1 times the 6.9 GHz that the specification
+asks for. The TDC's own check of a saturated word fails at slow, 125 C, where the longer chain spans about
+395 ps against the bench's 400 ps lag (listed as wire-load-tdc).
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, at the crossings that the
+specification's ranges allow, on the schematic with mismatch seed 1 (the bias and output buffer on nominal
+devices). The figures are from commit d14cf1e (dco, prescaler, divider, tdc) and 7a3d5fa (bias, outbuf,
+divider-top), on the cells of this revision; the tables are in `doc/notes/crossings.md`.
+
+| Crossing | Process, supply, temperature, passives | Tightest figures | Rows and budgets |
+|---|---|---|---|
+| slow-cold | ss, 0.665 V, -40 C, 1.2 | DCO fine range 1.87 top steps (floor 1.5), fmax 6.65 GHz; prescaler 18 GHz | all held |
+| fast-hot-low | ff, 0.665 V, 125 C, 0.8 | DCO fmin 2.78 GHz (limit 3.0); TDC span 252 ps | all held |
+| slow-passives-low | ss, 0.665 V, 125 C, 0.8 | DCO fmin 2.37 GHz, fmax 6.97 GHz; divider exact at 7.7 GHz | all held |
+| fast-passives-high | ff, 0.735 V, -40 C, 1.2 | DCO fmax 6.52 GHz | all held |
+| fast-passives-high-hot | ff, 0.735 V, 125 C, 1.2 | DCO fmax 6.54 GHz; output duty 50.9% | all held |
+
+The divider ran N = 12 and 23 at 8.0 GHz at fast-hot-low, 10% above the DCO's highest frequency there. The
+model, loop and settling benches were not run at the crossings.
+
+## Plots
+
+![DCO tuning curves](dco_tuning.png)
+
+The frequency of every band at fine codes 0 (solid) and 255 (dashed), mismatch seed 1, from the schematic
+in the dco bench of the run named above.
+
+![Settling at tt](lock_transient.png)
+
+The TDC error and fine code of each reference cycle at tt, N = 12, from a phase step: the whole loop on
+transistors (schematic) and the same start on behavioural blocks fitted to it, from the settle bench.
+
+![Phase noise by source at tt](phase_noise.png)
+
+The phase noise at 5.75 GHz by source after the loop, from the model bench at tt (an estimate from
+simulated device noise and sensitivities).
+
+![Routed control logic](ctrl_layout.png)
+
+The routed control logic from the flow bench: M2 blue, M3 green, M4 red, M5 orange, M6 violet (supply
+straps), M7 cyan.
+
+## Verification runs
+
+Every figure above comes from `signoff run signoff/sustileclock.toml`, which CI runs in a clean clone. The
+CPU of each bench in that run follows.
+
+<!-- generated cpu: begin -->
+Generated by doc/datasheet.py from the signoff run of `.ci/run` in a clean clone of commit 5b46e87 on an 8-core machine (2026-12-21).
+
+| Bench | Runs | CPU a run (min) | CPU in all (min) |
+|---|---|---|---|
+| ctrl | 1 | 0.5 | 0.5 |
+| dco | 6 | 11.1 to 12.6 | 70.8 |
+| divider | 6 | 9.7 to 10.8 | 60.9 |
+| flow | 1 | 100.6 | 100.6 |
+| logic | 1 | 1.7 | 1.7 |
+| loop | 3 | 18.0 to 26.4 | 65.3 |
+| model | 3 | 7.7 to 8.5 | 24.3 |
+| prescaler | 2 | 2.0 to 2.1 | 4.2 |
+| range_hold | 3 | 13.4 to 14.1 | 41.4 |
+| reset | 1 | not printed by the bench | |
+| settle | 1 | 49.0 | 49.0 |
+| tdc | 6 | 3.0 to 4.2 | 21.8 |
+| all | | | 440.6 |
+<!-- generated cpu: end -->
+
+The CI run took 5,620 s of wall time on an 8-core machine: 3,748 s for the rows, whose longest runs are
+the flow (46 minutes on four threads) and the whole transistor loop (49 CPU-minutes on one), and 1,727 s
+for the four planted faults, of which the flow with its periods in ns took 29 minutes and 87.8
+CPU-minutes. The faults' runs took 107 CPU-minutes in all, so the whole run took about 550 CPU-minutes.
+Each planted fault was caught: the reversed fine pins by the bandwidth row, the prescaler's swapped clock
+phase by prescaler_div5, the inverted error sign by the logic bench, and the periods in ns by setup_slack
+(-1.606 ns).
+
+The CPU of a run depends on the load beside it: the flow bench took 90.6 CPU-minutes run alone on the same
+sources and 100.6 in CI.
+
+## Open items
+
+This revision is not releasable. `signoff/pending`, which CI prints, holds every open item with its reason.
+In short:
+
+- The DCO runs from a resistor header on vdd, at about 10 GHz/V near 5.75 GHz. A range picked once at
+  start-up does not hold over the whole -40 to 125 C by 0.665 to 0.735 V box (range_hold_fmax 4.87 GHz
+  and range_hold_fmin 4.01 GHz at fast), and in a run of the design review a supply tone of about 0.15 mV at 1 MHz cleared the lock flag.
+  The header rail regulator `dco_reg` is built and checked on its own but is not in the design, and its
+  noise, set-point spread and fine-step droop are still open.
+- The TDC's word against lag has not been measured by a bench; a sweep at tt showed bins two taps wide
+  and a dead zone around zero lag. Normalisation's swing can cross that zone at fast.
+- The model agrees with the ten transistor cycles only to 40 to 115% (agreement_cycles), against 20%; it
+  agrees with the whole transistor loop at tt to 18.2%.
+- The register port accepts a target, gain or table index outside its range.
+- The power row does not yet cover the code drivers, the reference buffers and the decoupling.
+- CI takes about 94 minutes (5,620 s) on 8 cores, against the aim of 30 minutes.
