@@ -180,8 +180,8 @@ Notes on the rows:
 
 - The loop rows at every corner (lock_settle to ref_spur) come from two runs, because the whole loop on
   transistors takes about 50 CPU-minutes a corner. The settling run uses a behavioural DCO and divider
-  fitted to that corner's schematic runs, with the TDC and logic as in the design. The ten-cycle run is
-  all transistors, started in lock at N = 23. The whole loop on transistors runs at tt alone (lock_tt).
+  fitted to that corner's schematic runs, with the TDC and logic as in the design. The ten-cycle run has
+  every analog block on transistors, started in lock at N = 23. The whole loop on transistors runs at tt alone (lock_tt).
 - The power row is the analog blocks' supply over the ten transistor cycles at 5.75 GHz. The logic's
   estimate is beside it under Power.
 - setup_slack and hold_slack are the worst over the flow's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V,
@@ -197,7 +197,7 @@ Notes on the rows:
 |---|---|---|---|
 | Analog blocks together (DCO, bias, output buffer, divider, TDC) | 2.08 mW | tt, 25 C, 5.75 GHz, N = 23, from the supply over ten reference cycles | schematic, `loop` |
 | DCO with its bias and output buffer | 2.31 mW (1.97 mW at 125 C) | tt, -40 C, near 5.75 GHz, worst of 8 seeds | schematic, `dco` |
-| TDC | 18.4 uW (19.7 uW at 125 C) | tt, -40 C, 250 MHz, worst of 8 seeds | schematic, `tdc` |
+| TDC | 18.4 uW (19.7 uW at 125 C) | tt, -40 C, energy of a measurement at the 250 MHz rate, worst of 8 seeds | schematic, `tdc` |
 | Control logic | 3.42 mW | TT Liberty, 0.70 V, 250 MHz, every data input toggling once in ten cycles | routed logic, `flow` |
 | Sum of the analog blocks and the logic | 5.50 mW | | |
 
@@ -315,13 +315,13 @@ In short:
 
 - The DCO runs from a resistor header on vdd, at about 10 GHz/V near 5.75 GHz. A range picked once at
   start-up does not hold over the whole -40 to 125 C by 0.665 to 0.735 V box (range_hold_fmax 4.87 GHz
-  and range_hold_fmin 4.01 GHz at fast), and in a run of the design review a supply tone of about 0.15 mV at 1 MHz cleared the lock flag.
-  The header rail regulator `dco_reg` is built and checked on its own but is not in the design, and its
-  noise, set-point spread and fine-step droop are still open.
+  and range_hold_fmin 4.01 GHz at fast), and in a run of the design review a supply tone of about
+  0.15 mV at 1 MHz cleared the lock flag. The header rail regulator `dco_reg` is built and checked on
+  its own but is not in the design, and its noise, set-point spread and fine-step droop are still open.
 - The TDC's word against lag has not been measured by a bench; a sweep at tt showed bins two taps wide
   and a dead zone around zero lag. Normalisation's swing can cross that zone at fast.
-- The model agrees with the ten transistor cycles only to 40 to 115% (agreement_cycles), against 20%; it
-  agrees with the whole transistor loop at tt to 18.2%.
+- The model differs from the ten transistor cycles by 40 to 115% (agreement_cycles) against the 20%
+  allowed, while it agrees with the whole transistor loop at tt within 18.2%.
 - The register port accepts a target, gain or table index outside its range.
 - The power row does not yet cover the code drivers, the reference buffers and the decoupling.
 - CI takes about 94 minutes (5,620 s) on 8 cores, against the aim of 30 minutes.
