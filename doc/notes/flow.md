@@ -10,8 +10,9 @@ runs it under signoff and prints the rows setup_slack, hold_slack and route_viol
 
 The stages' logs go to `WORK/STAGE.log`, the flow's own logs, reports and results to
 `WORK/{logs,reports,results}/asap7/sustileclock_ctrl/base/`. The flow runs on four threads on any
-machine, because the router's result depends on its thread count (hold slack 18.44 ps on two threads
-against 18.32 ps on four, same sources). `FLOW_CORES` sets another count.
+machine, so that every machine runs the same flow. An earlier run of the same RTL and constraints on two
+threads, with slightly different repair settings, gave 18.44 ps of hold slack against 18.32 ps.
+`FLOW_CORES` sets another count.
 
 ## Constraints
 
@@ -51,7 +52,7 @@ a cycle, so the figure is an upper estimate.
 
 ## Results
 
-Figures of the routed logic from the flow bench (flow/ and rtl/ of this commit).
+Figures of the routed logic from the flow bench, in the run named below the tables.
 
 | Figure | Slow (SS, 0.63 V, 100 C) | Fast (FF, 0.77 V, 25 C) |
 |---|---|---|
@@ -97,9 +98,10 @@ Setup repair stopped at its bound, and the run took 87.8 CPU-minutes and 29 minu
 In the CI run the bench took 100.6 CPU-minutes and 46 minutes of wall time on four threads beside the
 other benches; alone it took 90.6 CPU-minutes and 29 minutes. The detailed router takes about three
 quarters of it: its first iteration leaves about 3,300 violations (most of them end-of-line keep-outs on
-M2), and four more bring them to zero. A run on two threads took 75 CPU-minutes and 41 minutes, and runs at
-30% utilisation, with a stronger global-routing derate on M2 and M3, or with one tie cell for all the set
-pins cost as much or more in their first two router iterations. The lever is the logic's size.
+M2), and four more bring them to zero. An earlier run of the same RTL on two threads took 75 CPU-minutes
+and 41 minutes. Trial runs at 30% utilisation, with a stronger global-routing derate on M2 and M3, or with
+one tie cell for all the set pins cost as much or more in their first router iterations, so the lever is
+the logic's size.
 
 ## Not run
 
