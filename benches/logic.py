@@ -29,6 +29,7 @@ CASES = [
     "manual",
     "register_writes",
     "reset_in_search",
+    "tdc_offset",
 ]
 
 

@@ -32,12 +32,27 @@ RUN_CYCLES = 64
 FIRST_SAMPLE = 1
 READ_DELAY_S = 0.5e-9
 
-# Ten transistor cycles at the top of the range
+# Ten transistor cycles at the top of the range. The first sample after the release may read in the
+# TDC's dead zone or saturate, so the bench may move the reference three times before the step is set.
 CYCLE_MODULUS = 23
 CYCLE_COUNT = 10
-CYCLE_START_ERROR = 6
-CYCLE_STOP_S = 67e-9
+CYCLE_START_ERROR = 10
+CYCLE_CORRECTIONS = 3
+CYCLE_STOP_S = 91e-9
 CYCLE_PROBES = ("v(ref)", "v(xtop.clk)", "v(clkdiv)", "v(out)", "i(vsupply)")
+# The reference edges of a run jitter by up to 2.3 ps about 4 ns (tt), and the smallest move of the bench
+# is three codes, about 20 ps
+PERIOD_TOLERANCE_S = 5e-12
+
+# Word against lag of the nominal TDC for the model and the bench's step: half a tap apart, from three
+# taps below lock to five past the start. The loop's TDC read about 14 ps later than the TDC bench's at
+# tt, so the window reaches further above.
+SWEEP_BELOW_TAPS = 3
+SWEEP_ABOVE_TAPS = 5
+
+# The bench sizes its step only from errors at least this far above the error of zero lag, out of the
+# dead zone around zero lag (-14 to +2 ps at tt in the review's sweep of the earlier TDC, two taps)
+DEAD_ZONE_CODES = 4
 MODEL_CYCLES = 400
 
 # The Icarus shim of d_cosim reports a step back of the analog time as an error. The
@@ -59,9 +74,14 @@ STEPS = ((4e-12, 8e-12), (4e-12, 7e-12), (4e-12, 4e-12), (3e-12, 3e-12))
 # CPU-minutes and cost a second run from the start (tt, 2026-12-21)
 SETTLE_STEPS = ((4e-12, 4e-12), (3e-12, 3e-12))
 
+# The loaded DCO still speeds up by about 0.4 code after the 5 to 12 ns window (tt, N = 23: 5.7437 GHz
+# there, 5.7446 from 10 to 40 ns), so the loop bench reads its lock code from 10 to 20 ns. The settle
+# bench keeps the short run.
+SETTLED_LOCK_TIMING = (20e-9, 10e-9)
+
 # Monitor outputs of loop_cosim, most significant first as d_cosim lists them
 OUTPUTS = (
-    ["refgen", "divbh", "dcobh", "calfail", "strobe"]
+    ["done", "refgen", "divbh", "dcobh", "calfail", "strobe"]
     + [f"e{bit}" for bit in range(7, -1, -1)]
     + ["lock"]
     + [f"{port}_b" for port in ("sync", "s1", "s0", "p2", "p1", "p0")]
@@ -75,9 +95,8 @@ CODE_PORTS = (
     "range1 range0 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0"
 )
 DIVIDER_PORTS = "p2 p1 p0 s1 s0 sync"
-MONITOR = ["strobe", "lock", "sync_b"] + [f"e{bit}" for bit in range(8)] + [f"fine{bit}_b" for bit in range(8)] + [
-    f"band{bit}_b" for bit in range(6)
-]
+MONITOR = (["strobe", "lock", "done", "sync_b"] + [f"e{bit}" for bit in range(8)]
+           + [f"fine{bit}_b" for bit in range(8)] + [f"band{bit}_b" for bit in range(6)])
 
 # Supply of the analog blocks: the tile rail through the resistance of the IP's supply straps, with the
 # IP's own decoupling. The logic, its port drivers and the reference buffers sit on their own supply.
@@ -160,7 +179,7 @@ def supply_lines(vdd):
     ]
 
 
-def deck(settings, netlist, blocks, stop, initial="", step=STEPS[0], probes=(), until_lock=False):
+def deck(settings, netlist, blocks, stop, initial="", step=STEPS[0], probes=(), until=None):
     """Loop deck: blocks maps dco, div and tdc to 'bh' (in the logic simulator) or 'tr' (transistors)."""
     vdd = settings["vdd"]
     full = blocks["dco"] == "tr" and blocks["div"] == "tr"
@@ -259,7 +278,7 @@ def deck(settings, netlist, blocks, stop, initial="", step=STEPS[0], probes=(), 
         initial,
         "* run",
         ".control",
-        *([f"stop when v(lock) > {BUS_LEVEL}"] if until_lock else []),
+        *([f"stop when v({until}) > {BUS_LEVEL}"] if until else []),
         f"tran {step[0]:.3e} {stop:.4e} 0 {step[1]:.3e} uic",
         "wrdata monitor.dat " + " ".join(f"v({name})" for name in MONITOR),
     ]
@@ -294,15 +313,17 @@ def read_monitor(workdir):
         "fine": fine_samples,
         "band": band_samples,
         "lock": loop_measure.final_level(time, columns["v(lock)"], BUS_LEVEL, time[-1]),
+        "done": loop_measure.final_level(time, columns["v(done)"], BUS_LEVEL, time[-1]),
         "sync_release": releases[-1] if releases.size else None,
     }
 
 
-def run_loop(settings, netlist, workdir, blocks, parameters, fit, stop, initial="", until_lock=False, probes=(),
+def run_loop(settings, netlist, workdir, blocks, parameters, fit, stop, initial="", until=None, probes=(),
              steps=None):
     """Compile the logic, run one loop deck and return its per-cycle samples.
 
-    With until_lock the run ends when the lock flag rises, and stop is only its cap. The kit's models make
+    With until (lock, or done from the bench's reference) the run ends when that output rises, and stop is
+    only its cap. The kit's models make
     ngspice give up on the time step now and then; the run is then repeated with a smaller largest step.
     """
     workdir = pathlib.Path(workdir)
@@ -310,7 +331,7 @@ def run_loop(settings, netlist, workdir, blocks, parameters, fit, stop, initial=
     compile_logic(workdir, parameters, fit)
     steps = steps or STEPS
     for step in steps:
-        text = deck(settings, netlist, blocks, stop, initial, step, probes, until_lock)
+        text = deck(settings, netlist, blocks, stop, initial, step, probes, until)
         try:
             log = ngspice.run(text, workdir, "loop", allowed=[REVERSAL.pattern], echo=PROGRESS)
             break
@@ -322,7 +343,7 @@ def run_loop(settings, netlist, workdir, blocks, parameters, fit, stop, initial=
     if reversals and max(reversals) > MAX_REVERSAL_S:
         raise ngspice.SimulationError(f"the logic ran {max(reversals) * 1e12:.1f} ps ahead of the analog time")
     result = read_monitor(workdir)
-    if result["time"][-1] < 0.999 * stop and not (until_lock and result["lock"]):
+    if result["time"][-1] < 0.999 * stop and not (until and result[until]):
         raise ngspice.SimulationError(f"the run stopped at {result['time'][-1] * 1e9:.2f} ns")
     result["reversals"] = len(reversals)
     return result
@@ -441,14 +462,15 @@ def loaded_frequency(settings, netlist, workdir, code, modulus, name, stop=12e-9
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def lock_code(settings, workdir, code, modulus, slope):
+def lock_code(settings, workdir, code, modulus, slope, timing=(12e-9, 7e-9)):
     """Fine code, with its fraction, that puts the loaded DCO at N x fref, from one loaded run near it and
-    the band's local gain."""
+    the band's local gain. timing gives the run's length and the window at its end."""
     rng, band, fine = code
     target = modulus * REFERENCE_HZ
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    value = loaded_frequency(settings, settings["netlist"], workdir / f"n{modulus}", code, modulus, f"n{modulus}")
+    value = loaded_frequency(settings, settings["netlist"], workdir / f"n{modulus}", code, modulus, f"n{modulus}",
+                             *timing)
     exact = fine + (target - value) / slope
     if not 0 <= exact <= 255:
         raise loop_measure.LoopError(f"the loaded DCO needs fine {exact:.1f} for N = {modulus}")
@@ -479,13 +501,13 @@ def centred_latency_ps(step_ps, frequency_hz, reference_delay_ps=30.0):
 
 
 def tdc_step_ps(settings, workdir):
-    """Mean TDC step of the nominal cell at this corner, from its tap delays."""
+    """Mean TDC step of the nominal cell at this corner, from its tap delays, and the ones at the run's lag."""
     nominal = dict(settings, sigvt=0.0, dir=pathlib.Path(workdir))
     nominal["dir"].mkdir(parents=True, exist_ok=True)
     time, columns, vdd = tdc.simulate(nominal, 0, [tdc.MIDDLE_LAG])
     measured = tdc.measure(time, columns, vdd, [tdc.MIDDLE_LAG])
     mean, _, _ = tdc.steps(measured[0]["delays"])
-    return mean * 1e12
+    return mean * 1e12, measured[0]["ones"]
 
 
 def normalisation(slope_hz, frequency_hz, step_ps):
@@ -496,7 +518,7 @@ def normalisation(slope_hz, frequency_hz, step_ps):
     return int(np.clip(round(256 * G_NOMINAL / gain), 64, 1023)), gain
 
 
-def prepare(settings, moduli=(12,)):
+def prepare(settings, moduli=(12,), lock_timing=(12e-9, 7e-9)):
     """Codes, loop gain and behavioural fit for each N from transistor runs of the DCO and TDC at this corner."""
     netlist_text = settings["netlist"].read_text()
     work = settings["dir"]
@@ -505,7 +527,7 @@ def prepare(settings, moduli=(12,)):
     codes = dco_codes(settings, netlist_text, work / "dco", moduli)
 
     print("TDC step", flush=True)
-    step = tdc_step_ps(settings, work / "tdc")
+    step, middle_ones = tdc_step_ps(settings, work / "tdc")
 
     prepared = {}
     for modulus in moduli:
@@ -515,7 +537,7 @@ def prepare(settings, moduli=(12,)):
               flush=True)
 
         # Find the lock code with the DCO's real loads; a preset off by a code leaves a slow integrator tail
-        exact = lock_code(settings, work / "lock", (rng, band, found["code"]), modulus, slope)
+        exact = lock_code(settings, work / "lock", (rng, band, found["code"]), modulus, slope, lock_timing)
         k_code, gain = normalisation(slope, modulus * REFERENCE_HZ, step)
         print(f"N = {modulus}: step {step:.2f} ps, G {gain:.3f}, k {k_code / 256:.3f}", flush=True)
 
@@ -527,7 +549,7 @@ def prepare(settings, moduli=(12,)):
             **FAST_PARAMETERS,
         }
         prepared[modulus] = {"fit": fit, "parameters": parameters, "step_ps": step, "gain": gain,
-                             "exact": exact, "slope": slope}
+                             "exact": exact, "slope": slope, "middle_ones": middle_ones}
     return prepared
 
 
@@ -587,7 +609,7 @@ def settle(settings):
     before = ngspice.cpu_minutes()
     transistor = run_loop(settings, settings["netlist"], settings["dir"] / "tr",
                           {"dco": "tr", "div": "tr", "tdc": "tr"}, parameters, prepared["fit"], stop, initial,
-                          until_lock=True)
+                          until="lock")
     print(f"transistor run: {transistor['time'][-1] * 1e9:.1f} ns,"
           f" {ngspice.cpu_minutes() - before:.2f} CPU-minutes", flush=True)
     figures = report_run("tr", transistor)
@@ -604,29 +626,122 @@ def settle(settings):
     print(f"cpu_min = {ngspice.cpu_minutes():.2f}")
 
 
+def tdc_transfer(settings, step_ps, middle_ones, start_error):
+    """Word against lag of the nominal TDC from below lock to past the bench's start, for the model's taps,
+    the lock lag and the error limits of the bench's step.
+
+    The window is placed from the word of the TDC step run, middle_ones at tdc.MIDDLE_LAG, and the same
+    word gives the error that zero lag would read on a straight line through it.
+    """
+    step = step_ps * 1e-12
+    spacing = step / 2
+    lock = tdc.MIDDLE_LAG + (tdc.TARGET - middle_ones) * step
+    low = lock - SWEEP_BELOW_TAPS * step
+    high = lock + (start_error + SWEEP_ABOVE_TAPS) * step
+    lags = list(np.arange(low, high + spacing / 2, spacing))
+    print(f"TDC sweep: {len(lags)} lags from {low * 1e12:.1f} to {high * 1e12:.1f} ps", flush=True)
+    points = tdc.sweep(dict(settings, sigvt=0.0), 1, lags, "sweep")
+    if any(point["sign"] != 1 for point in points):
+        raise loop_measure.LoopError("the TDC's sign reads the divider leading inside the lock window")
+    measured = [(point["lag"], point["ones"]) for point in points]
+    taps = loop_measure.tap_lags(measured, step)
+    edges = loop_measure.code_edges(measured, tdc.TARGET)
+    lock_lag = loop_measure.lock_lag(edges)
+    per_code = (edges[-1][0] - edges[0][0]) / (edges[-1][2] - edges[0][2])
+    lowest = min(ones for _, ones in measured) - tdc.TARGET
+    zero_error = int(round(middle_ones - tdc.MIDDLE_LAG / step)) - tdc.TARGET
+    limits = {
+        "ZERO_ERROR": zero_error,
+        "TRUST_LOW": zero_error + DEAD_ZONE_CODES,
+        "DEAD_LOW": -tdc.TARGET,
+        "STEP_PS": f"{per_code * 1e12:.3f}",
+    }
+    print(f"TDC: lock at {lock_lag * 1e12:.1f} ps, {per_code * 1e12:.2f} ps a code from {lowest} to"
+          f" {edges[-1][2]}, zero lag at error {limits['ZERO_ERROR']} on a straight line", flush=True)
+    (settings["dir"] / "tdc_sweep.json").write_text(json.dumps({
+        "points": [{"lag_ps": round(point["lag"] * 1e12, 3), "ones": point["ones"], "sign": point["sign"]}
+                   for point in points],
+        "taps_ps": [round(value * 1e12, 3) for value in taps], "lock_lag_ps": round(lock_lag * 1e12, 3),
+        "limits": limits,
+    }, indent=1))
+    return {"taps": taps, "lock_lag": lock_lag, "limits": limits, "per_code": per_code, "lowest": lowest}
+
+
+def cycle_edges(result, time, columns, level):
+    """Reference edges from the release of sync, the divider phase at each and the word that each starts."""
+    period = 1 / REFERENCE_HZ
+    reference = waves.crossings(time, columns["v(ref)"], level, "rise")
+    divider = waves.crossings(time, columns["v(clkdiv)"], level, "rise")
+    before = reference[reference < result["sync_release"]]
+    if before.size == 0:
+        raise loop_measure.LoopError("no reference edge before the release of sync")
+    reference = reference[reference >= before[-1]]
+    last = divider[-1] - period / 3
+    reference = reference[reference < last]
+    phases = loop_measure.divider_phases(reference, divider, period)
+    words = loop_measure.words_by_edge(result["reads"] - READ_DELAY_S, result["errors"], reference)
+    return reference, phases, words
+
+
+def tdc_in_loop(sweep, phases, words, limits):
+    """The swept taps moved to the run's own words at its edge-time phases, over every unsaturated sample
+    with the reference leading. The TDC reads its inputs as driven in the loop (the divider's output stage
+    and the reference buffers), which differs from the TDC bench's drivers."""
+    pairs = [(phase, word) for phase, word in zip(phases, words)
+             if word is not None and limits["TRUST_LOW"] <= word < tdc.TARGET and phase > 0]
+    if len(pairs) < 4:
+        raise loop_measure.LoopError(f"only {len(pairs)} samples to place the TDC's transfer on")
+    shift, miss = loop_measure.tap_shift(sweep["taps"], [phase for phase, _ in pairs], [word for _, word in pairs],
+                                         tdc.TARGET)
+    return sweep["taps"] + shift, shift, miss
+
+
+def dco_in_loop(time, columns, level, reference, result, start, prepared):
+    """The DCO's offset from the lock-code line, in codes, over the reference periods between the release
+    and the start, from its own edges and the fine code in force in each period."""
+    if start < 2:
+        raise loop_measure.LoopError("no full reference period between the release and the start")
+    edges = waves.crossings(time, columns["v(xtop.clk)"], level, "rise")
+    frequencies = loop_measure.period_frequencies(edges, reference[1:start + 1])
+    codes = loop_measure.words_by_edge(result["reads"] - READ_DELAY_S, result["fine"], reference)
+    in_force = np.array(codes[1:start], dtype=float)
+    target = prepared["parameters"]["N"] * REFERENCE_HZ
+    offsets = (frequencies - target) / prepared["slope"] - (in_force - prepared["exact"])
+    return {"offset_codes": float(np.mean(offsets)), "periods": int(offsets.size)}
+
+
 def cycle_run(settings, prepared):
-    """Ten reference cycles at N = 23 on transistors alone, started in lock with a few steps of phase error."""
-    parameters = dict(prepared["parameters"], START_ERROR=CYCLE_START_ERROR, DCO_BH=0, DIV_BH=0, TDC_BH=0,
-                      REPEAT=1)
+    """Ten reference cycles at N = 23 on transistors alone, started in lock with a phase step, against the
+    loop model started from the same phase."""
+    sweep = tdc_transfer(settings, prepared["step_ps"], prepared["middle_ones"], CYCLE_START_ERROR)
+    parameters = dict(prepared["parameters"], START_ERROR=CYCLE_START_ERROR, CORRECTIONS=CYCLE_CORRECTIONS,
+                      HOLD_CYCLES=CYCLE_COUNT + 4, DCO_BH=0, DIV_BH=0, TDC_BH=0, REPEAT=1, **sweep["limits"])
     print(f"cycle run: N = {parameters['N']}, band {parameters['BAND']}, fine {parameters['FINE']}", flush=True)
     initial = dco.initial_conditions("xtop.xdco", settings["vdd"])
+    before = ngspice.cpu_minutes()
     result = run_loop(settings, settings["netlist"], settings["dir"] / "cycles",
                       {"dco": "tr", "div": "tr", "tdc": "tr"}, parameters, prepared["fit"], CYCLE_STOP_S, initial,
-                      probes=CYCLE_PROBES)
+                      until="done", probes=CYCLE_PROBES)
+    run_cpu = ngspice.cpu_minutes() - before
     time, columns = ngspice.read_wrdata(result["workdir"] / "probes.dat", list(CYCLE_PROBES))
     level = settings["vdd"] / 2
     period = 1 / REFERENCE_HZ
 
-    # Take the ten cycles from the reference edge of the first tracking sample
-    start = first_tracking_sample(result)
-    if result["errors"].size < start + CYCLE_COUNT + 1:
-        raise loop_measure.LoopError(f"only {result['errors'].size - start} tracking samples in the cycle run")
-    reference = waves.crossings(time, columns["v(ref)"], level, "rise")
-    before = reference[reference < result["reads"][start] - 0.25 * period]
-    if before.size == 0:
-        raise loop_measure.LoopError("no reference edge before the first tracking sample")
-    first = before[-1]
-    last = first + CYCLE_COUNT * period
+    # Start after the last move of the reference edge
+    reference, phases, words = cycle_edges(result, time, columns, level)
+    start = loop_measure.regular_from(reference, period, PERIOD_TOLERANCE_S)
+    if reference.size < start + CYCLE_COUNT + 1:
+        raise loop_measure.LoopError(f"only {reference.size - start - 1} cycles after the last correction")
+    if any(word is None for word in words[:start + CYCLE_COUNT]):
+        raise loop_measure.LoopError("the logic took no sample at some reference edge of the run")
+    first_error = words[start]
+    limits = sweep["limits"]
+    if not sweep["lowest"] <= first_error <= tdc.TARGET - 2:
+        raise loop_measure.LoopError(f"the step landed at error {first_error}, outside the swept window")
+    first = reference[start]
+    last = reference[start + CYCLE_COUNT]
+    errors = np.array(words[start:start + CYCLE_COUNT])
+    transistor_phases = phases[start:start + CYCLE_COUNT + 1]
 
     # Count DCO edges in each divider period
     dco_edges = waves.crossings(time, columns["v(xtop.clk)"], level, "rise")
@@ -635,40 +750,74 @@ def cycle_run(settings, prepared):
     if divider.size != CYCLE_COUNT + 1:
         raise loop_measure.LoopError(f"{divider.size} divider edges in {CYCLE_COUNT} reference cycles")
     counts = loop_measure.count_errors(dco_edges, divider, parameters["N"])
+    dco_hz = parameters["N"] / np.diff(divider)
 
     # Judge each correction against the error before it
-    errors = result["errors"][start:start + CYCLE_COUNT]
-    codes = result["fine"][start + 1:start + CYCLE_COUNT + 1]
+    fine_after = loop_measure.words_by_edge(result["reads"] - READ_DELAY_S, result["fine"], reference)
+    codes = np.array(fine_after[start + 1:start + CYCLE_COUNT + 1])
     sign = loop_measure.correction_sign(errors, codes, parameters["FINE"])
 
     out_edges = waves.crossings(time, columns["v(out)"], level, "rise")
     spur = loop_measure.reference_spur_dbc(out_edges, REFERENCE_HZ, first, CYCLE_COUNT)
     power = loop_measure.mean_power(time, np.full(time.shape, settings["vdd"]), columns["i(vsupply)"], first, last)
 
+    # Place the swept TDC on the run's own words and phases, and the DCO's line on its cycles before the start
+    taps, tdc_shift, tdc_miss = tdc_in_loop(sweep, phases, words, limits)
+    in_loop = dco_in_loop(time, columns, level, reference, result, start, prepared)
+    step = transistor_phases[0] - (sweep["lock_lag"] + tdc_shift)
+
+    # The model from the same start
+    model_prepared = dict(prepared, exact=prepared["exact"] - in_loop["offset_codes"])
+    model = pinned_model_run(model_prepared, settings, taps, words[:start], start, transistor_phases[0],
+                             CYCLE_COUNT)
+    agree = loop_measure.phase_agree_pct(model["phases"], transistor_phases, step)
+    window_offset = (np.mean(dco_hz) - parameters["N"] * REFERENCE_HZ) / prepared["slope"] - (
+        np.mean(codes) - prepared["exact"])
+
+    print(f"cycles: start {start} cycles after the release, step {step * 1e12:.1f} ps from the lock lag",
+          flush=True)
     print("cycles: errors " + " ".join(str(int(value)) for value in errors), flush=True)
+    print("cycles: model errors " + " ".join(str(int(value)) for value in model["errors"]), flush=True)
     print("cycles: codes after them " + " ".join(str(int(value)) for value in codes), flush=True)
+    print("cycles: model codes " + " ".join(str(int(value)) for value in model["codes"]), flush=True)
+    print("cycles: phase (ps) " + " ".join(f"{value * 1e12:.1f}" for value in transistor_phases), flush=True)
+    print("cycles: model phase (ps) " + " ".join(f"{value * 1e12:.1f}" for value in model["phases"]), flush=True)
     print("cycles: DCO edges less N " + " ".join(str(int(value)) for value in counts), flush=True)
-    model = model_response(prepared, settings, int(errors[0]), errors.size)
-    print("cycles: model errors " + " ".join(str(int(value)) for value in model), flush=True)
+    print(f"cycles: TDC {tdc_shift * 1e12:+.2f} ps from the sweep on the run's words ({tdc_miss:.2f} codes"
+          f" missed on average), lock lag {(sweep['lock_lag'] + tdc_shift) * 1e12:.1f} ps", flush=True)
+    print(f"cycles: DCO {in_loop['offset_codes']:+.2f} codes from the lock-code line before the start"
+          f" ({in_loop['periods']} periods), {window_offset:+.2f} over the ten periods", flush=True)
     (result["workdir"] / "samples.json").write_text(json.dumps({
-        "first_edge_ns": round(first * 1e9, 4), "errors": [int(value) for value in errors],
-        "model_errors": [int(value) for value in model],
+        "first_edge_ns": round(first * 1e9, 4), "start_cycle": start, "step_ps": round(step * 1e12, 3),
+        "lock_lag_ps": round(sweep["lock_lag"] * 1e12, 3),
+        "reference_ns": [round(value * 1e9, 5) for value in reference],
+        "phases_ps": [round(value * 1e12, 3) for value in phases],
+        "words": words, "model_phases_ps": [round(value * 1e12, 3) for value in model["phases"]],
+        "model_errors": [int(value) for value in model["errors"]],
+        "model_codes": [int(value) for value in model["codes"]],
         "codes": [int(value) for value in codes], "count_errors": [int(value) for value in counts],
-        "centre": parameters["FINE"], "reversals": result["reversals"],
+        "divider_periods_hz": [round(value, 1) for value in dco_hz],
+        "dco_offset_codes": round(in_loop["offset_codes"], 3), "window_offset_codes": round(window_offset, 3),
+        "tdc_shift_ps": round(tdc_shift * 1e12, 3), "tdc_miss_codes": round(tdc_miss, 3),
+        "centre": parameters["FINE"], "exact": prepared["exact"], "reversals": result["reversals"],
     }, indent=1))
     return {
         "count_err": int(np.max(np.abs(counts))),
         "sign": sign,
         "spur_dbc": round(spur, 2),
         "power_mw": round(power * 1e3, 3),
-        "start_steps": int(errors[0]),
-        "agree_pct": round(loop_measure.agree_pct(model, errors), 1),
+        "start_steps": int(first_error),
+        "step_ps": round(step * 1e12, 2),
+        "dco_offset_codes": round(in_loop["offset_codes"], 2),
+        "tdc_shift_ps": round(tdc_shift * 1e12, 2),
+        "agree_pct": round(agree, 1),
+        "run_cpu_min": round(run_cpu, 2),
     }
 
 
 def loop_bench(settings):
     """Settling run with behavioural blocks at N = 12, then ten transistor cycles at N = 23."""
-    prepared = prepare(settings, (12, CYCLE_MODULUS))
+    prepared = prepare(settings, (12, CYCLE_MODULUS), SETTLED_LOCK_TIMING)
     _, bh_figures = behavioural_run(settings, prepared[12], (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ)
     for name, value in bh_figures.items():
         print(f"bh_{name} = {value}", flush=True)
@@ -676,13 +825,14 @@ def loop_bench(settings):
     figures = cycle_run(settings, prepared[CYCLE_MODULUS])
     for name, value in figures.items():
         print(f"cyc_{name} = {value}", flush=True)
-    print(f"cyc_run_cpu_min = {ngspice.cpu_minutes() - before:.2f}")
+    print(f"cyc_transfer_cpu_min = {ngspice.cpu_minutes() - before - figures['run_cpu_min']:.2f}")
     print(f"cpu_min = {ngspice.cpu_minutes():.2f}")
 
 
-def model_parameters(prepared, settings):
+def model_parameters(prepared, settings, taps=None):
     """Plant parameters of the loop model at this corner: the lock band's line through the loaded lock code,
-    the nominal fine DAC, and 40 TDC stages of the measured mean step.
+    the nominal fine DAC, and 40 TDC stages of the measured mean step, or with taps (the lag at which each
+    tap turns to one) the TDC's measured code edges.
 
     Only the preset range and band are ever driven in these runs; every other entry of the tuning table
     is that band's line scaled by 3% a band, so the table stays valid."""
@@ -695,12 +845,17 @@ def model_parameters(prepared, settings):
     bands = np.arange(plant.BANDS)[None, :] - values["BAND"]
     ranges = np.arange(plant.RANGES)[:, None] - values["RANGE"]
     scale = (1.03 ** bands) * (1.14 ** ranges)
+    step = prepared["step_ps"] * 1e-12
+    stages, offset = np.full(plant.STAGES, step), 0.0
+    if taps is not None:
+        stages = np.diff(taps, prepend=taps[0] - step)
+        offset = step - taps[0]
     return plant.Parameters(
         fine0_hz=low * scale,
         fine255_hz=high * scale,
         fine_weights=np.array([1.0, 2.0, 4.0, 8.0] + [16.0] * 15),
-        stage_delays_s=np.full(plant.STAGES, prepared["step_ps"] * 1e-12),
-        tdc_offset_s=0.0,
+        stage_delays_s=stages,
+        tdc_offset_s=offset,
         tdc_settle_s=100e-12,
         realign_delay_s=57e-12,
         temperature_c=settings.get("temp", 25.0),
@@ -777,6 +932,62 @@ def model_run(prepared, settings, start_steps, count, seed=1):
                 recording = True
         last = sample
     raise loop_measure.LoopError("the model never reached its phase step")
+
+
+def pinned_model_run(prepared, settings, taps, words, start, phase_s, count, seed=1):
+    """Divider phases of the loop model over count cycles from a transistor run's own start.
+
+    words are the transistor run's errors of the reference edges after the release of sync, up to the
+    start. The model's port reads them in place of its own TDC, so the logic enters the start in the
+    same state, and the divider edge of the start is put at the transistor run's phase. From there on
+    the model runs free with its TDC's taps at the measured code edges.
+    """
+    sys.path.insert(0, str(ROOT / "model"))
+    import ctrl_port
+    import plant
+    import pll
+
+    values = prepared["parameters"]
+    if len(words) != start:
+        raise loop_measure.LoopError(f"{len(words)} words for a start {start} cycles after the release")
+    if not 0 < phase_s < 0.5 / REFERENCE_HZ:
+        raise loop_measure.LoopError(f"the start's divider edge is {phase_s * 1e12:.1f} ps from the reference")
+    loop_plant = plant.Plant(model_parameters(prepared, settings, taps), seed)
+    period = loop_plant.period
+    port = ctrl_port.CtrlPort()
+    phases = pll.bus_phases(pll.preset_writes(1, values["N"], values["RANGE"], values["BAND"], values["FINE"],
+                                              values["K"]))
+    port.reset()
+    word, sign = 0, 0
+    release = None
+    references, edges, errors, codes = [], [], [], []
+    for cycle in range(MODEL_CYCLES):
+        # Feed the transistor run's words up to the start
+        if release is not None and 0 < cycle - release <= start:
+            ones, sign = loop_measure.word_of_error(words[cycle - release - 1])
+            word = (1 << ones) - 1
+        outputs = port.ref_edge(word, sign, phases.get(cycle, pll.IDLE_BUS))
+        step = plant.Codes(outputs["dco_range"], outputs["dco_band"], outputs["dco_fine"], outputs["div_p"],
+                           outputs["div_s"], outputs["div_sync"])
+        if release is None and cycle > 1 and not step.div_sync:
+            release = cycle
+
+        # Put the start's divider edge at the transistor's phase, with the phase detector cleared
+        if release is not None and cycle - release == start:
+            loop_plant.leading = None
+            loop_plant.words = []
+            loop_plant.cycles_left = phase_s * loop_plant.frequency(step.dco_range, step.dco_band, step.dco_fine)
+        result = loop_plant.step(step)
+        word, sign = result.tdc_q, result.tdc_sign
+        if release is not None and cycle - release >= start:
+            references.append(cycle * period)
+            edges += list(result.div_edges)
+            errors.append(int(outputs["error"]))
+            codes.append(int(outputs["dco_fine"]))
+            if len(references) == count + 2:
+                model_phases = loop_measure.divider_phases(references[:-1], edges, period)
+                return {"phases": model_phases, "errors": np.array(errors[1:-1]), "codes": np.array(codes[1:-1])}
+    raise loop_measure.LoopError("the model never reached its start")
 
 
 def report_run(label, result):

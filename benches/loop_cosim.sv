@@ -15,6 +15,7 @@
 //   dout[33]    behavioural DCO clock
 //   dout[34]    behavioural divider output
 //   dout[35]    reference, before the bench's source impedance and buffers
+//   dout[36]    done: HOLD_CYCLES reference edges have passed since the last move of the reference
 //
 // The reference is made here so that the bench can set the phase error that a
 // run starts from: from the first CORRECTIONS samples of the loop, the next
@@ -38,11 +39,15 @@ module loop_cosim #(
     parameter int REF_FAST_PS = 500,
     parameter int START_ERROR = 10,
     parameter int CORRECTIONS = 0,
+    parameter int DEAD_LOW = -60,
+    parameter int TRUST_LOW = -60,
+    parameter int ZERO_ERROR = -20,
+    parameter int HOLD_CYCLES = 0,
     parameter bit REPEAT = 0
 ) (
     input  logic [44:32] din_high,
     input  logic [31:0]  din_low,
-    output logic [35:32] dout_high,
+    output logic [36:32] dout_high,
     output logic [31:0]  dout_low
 );
 
@@ -129,11 +134,20 @@ module loop_cosim #(
     end
   end
 
-  // Read the sample the filter uses at this edge; a saturated one is taken 10 steps further out.
-  // A moved edge shows in the sample after next, so the sample between is skipped.
-  logic skip_next;
+  // Read the sample the filter uses at this edge. A saturated sample is taken 10 steps further
+  // out, and one from DEAD_LOW to below TRUST_LOW, in the dead zone around zero lag, as
+  // ZERO_ERROR, the error of zero lag with the reference leading. Such a move is only coarse, so
+  // give enough CORRECTIONS for a later sample to size the step. A moved edge shows in the sample
+  // after next, so the sample between is skipped.
+  logic   skip_next;
+  integer since_move;
+  logic   done;
 
-  initial skip_next = 1'b0;
+  initial begin
+    skip_next = 1'b0;
+    since_move = 0;
+    done = 1'b0;
+  end
 
   always @(posedge din[1]) begin
     if (corrected < CORRECTIONS && ctrl.dut.sample && releases >= (REPEAT ? 2 : 1)) begin
@@ -145,13 +159,22 @@ module loop_cosim #(
           error_now = 30;
         else if (error_now <= -60)
           error_now = -70;
+        else if (error_now >= DEAD_LOW && error_now < TRUST_LOW)
+          error_now = ZERO_ERROR;
         if (error_now - START_ERROR > 2 || error_now - START_ERROR < -2) begin
           shift_ps = $rtoi((error_now - START_ERROR) * STEP_PS);
           skip_next = 1'b1;
+          since_move = 0;
         end
         corrected = corrected + 1;
       end
     end
+  end
+
+  // Raise done once every correction has been read and HOLD_CYCLES edges have followed the last move
+  always @(posedge din[1]) begin
+    if (releases >= (REPEAT ? 2 : 1)) since_move = since_move + 1;
+    done = HOLD_CYCLES > 0 && corrected >= CORRECTIONS && since_move > HOLD_CYCLES;
   end
 
   // Report each captured error with the codes then in use, as the run goes
@@ -168,7 +191,7 @@ module loop_cosim #(
 
   // Keep the behavioural DCO clock off the analog side unless a transistor divider needs it.
   // Codes, P, S and sync leave inverted, for the kit inverters that drive the analog ports.
-  assign {dout_high, dout_low} = {ref_out, clk_div_bh, DIV_BH ? 1'b0 : clk_dco_bh, ctrl_out[32:22],
+  assign {dout_high, dout_low} = {done, ref_out, clk_div_bh, DIV_BH ? 1'b0 : clk_dco_bh, ctrl_out[32:22],
                                   ~ctrl_out[21:0]};
 
 endmodule

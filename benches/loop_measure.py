@@ -185,6 +185,192 @@ def agree_pct(model_errors, transistor_errors):
     return float(100 * np.max(np.abs(model_errors - transistor_errors)) / step)
 
 
+def divider_phases(reference_edges, divider_edges, period):
+    """Divider edge less reference edge at each reference edge, from the divider edge nearest it.
+
+    Positive when the divider is late. A reference edge with no divider edge within a third of a period
+    fails, so does one whose nearest divider edge is shared with another reference edge.
+    """
+    reference_edges = _edge_times(reference_edges, "reference")
+    divider_edges = _edge_times(divider_edges, "divider")
+    if not period > 0:
+        raise LoopError("the period must be positive")
+    after = np.clip(np.searchsorted(divider_edges, reference_edges), 1, divider_edges.size - 1)
+    nearest = np.where(np.abs(divider_edges[after] - reference_edges)
+                       < np.abs(divider_edges[after - 1] - reference_edges), after, after - 1)
+    phases = divider_edges[nearest] - reference_edges
+    if np.any(np.abs(phases) > period / 3):
+        index = int(np.argmax(np.abs(phases) > period / 3))
+        raise LoopError(f"no divider edge within a third of a period of reference edge {index}")
+    if np.unique(nearest).size != nearest.size:
+        raise LoopError("two reference edges share a divider edge")
+    return phases
+
+
+def regular_from(edges, period, tolerance):
+    """Index of the first edge from which every interval is one period within tolerance.
+
+    The bench moves a reference edge to set the phase step, so this is the first edge after the last
+    correction. Fails when the last interval is itself irregular.
+    """
+    edges = _edge_times(edges, "reference")
+    irregular = np.nonzero(np.abs(np.diff(edges) - period) > tolerance)[0]
+    if irregular.size == 0:
+        return 0
+    if irregular[-1] == edges.size - 2:
+        raise LoopError("the last reference period is irregular")
+    return int(irregular[-1] + 1)
+
+
+def word_of_error(error, target=20):
+    """Ones and sign of the TDC word that the logic decodes to error (the inverse of its decode)."""
+    error = int(error)
+    if -target <= error <= 40 - target:
+        return error + target, 1
+    if -40 - target <= error < -target:
+        return -error - target, 0
+    raise LoopError(f"error {error} is outside the word's range")
+
+
+def words_by_edge(toggles, values, reference_edges):
+    """Value read after each strobe toggle, by reference period, or None where the logic took no sample.
+
+    The logic captures the word of reference edge j on its falling edge and toggles the strobe there, so
+    a value read after a toggle between edges j and j + 1 is the word of edge j, or the fine code that
+    the logic has applied from edge j. Two toggles in one period fail.
+    """
+    toggles = np.asarray(toggles, dtype=float)
+    reference_edges = _edge_times(reference_edges, "reference")
+    if toggles.shape != np.shape(values):
+        raise LoopError("toggles and values differ in length")
+    slots = np.searchsorted(reference_edges, toggles) - 1
+    words = [None] * (reference_edges.size - 1)
+    for slot, value in zip(slots, values):
+        if 0 <= slot < len(words):
+            if words[slot] is not None:
+                raise LoopError(f"two strobe toggles after reference edge {slot}")
+            words[slot] = int(value)
+    return words
+
+
+def code_edges(points, target=20):
+    """(lag, error below, error above) at each change of a thermometer word with the reference leading,
+    halfway between the two measured lags around it."""
+    points = sorted((float(lag), int(ones)) for lag, ones in points)
+    edges = []
+    for (left, below), (right, above) in zip(points[:-1], points[1:]):
+        if above < below:
+            raise LoopError(f"the word falls from {below} to {above} ones where the lag rises")
+        if above > below:
+            edges.append((0.5 * (left + right), below - target, above - target))
+    if len(edges) < 2:
+        raise LoopError("fewer than two code edges")
+    return edges
+
+
+def lock_lag(edges):
+    """Lag at which the error crosses zero with the reference leading, from the TDC's code edges.
+
+    edges holds (lag, error below, error above) at each code change. With a bin that reads zero, its
+    middle; else the edge that jumps from below zero to above it.
+    """
+    rising = sorted((float(lag), int(low), int(high)) for lag, low, high in edges if high > low)
+    across = [lag for lag, low, high in rising if low < 0 < high]
+    into = [lag for lag, low, high in rising if low < 0 and high == 0]
+    out = [lag for lag, low, high in rising if low == 0 and high > 0]
+    if len(across) == 1 and not into and not out:
+        return across[0]
+    if len(into) == 1 and len(out) == 1 and not across and out[0] > into[0]:
+        return 0.5 * (into[0] + out[0])
+    raise LoopError("the code edges do not cross zero error exactly once")
+
+
+def tap_lags(points, step, stages=40):
+    """Lag at which each tap of a thermometer TDC turns to one, from words measured against lag.
+
+    points holds (lag, ones) with the reference leading. Each change of the word puts the taps it adds
+    halfway between the two lags around it; taps outside the measured span are spaced by step. Taps that
+    turn at the same lag are kept apart by a femtosecond, so the stages stay positive.
+    """
+    points = sorted((float(lag), int(ones)) for lag, ones in points)
+    if len(points) < 2 or not step > 0:
+        raise LoopError("two measured lags and a positive step are needed")
+    lags = np.array([lag for lag, _ in points])
+    ones = np.array([count for _, count in points])
+    if np.any(np.diff(lags) <= 0):
+        raise LoopError("two words were measured at the same lag")
+    if np.any(np.diff(ones) < 0):
+        raise LoopError("the word falls where the lag rises")
+    if ones[0] == ones[-1]:
+        raise LoopError("the word never changes over the measured lags")
+    taps = np.full(stages, np.nan)
+    for index in range(lags.size - 1):
+        middle = 0.5 * (lags[index] + lags[index + 1])
+        taps[ones[index]:ones[index + 1]] = middle
+    known = np.nonzero(np.isfinite(taps))[0]
+    low, high = known[0], known[-1]
+    below = min(taps[low] - step, lags[0] - 1e-15)
+    taps[:low] = below - step * np.arange(low - 1, -1, -1)
+    above = max(taps[high] + step, lags[-1])
+    taps[high + 1:] = above + step * np.arange(stages - high - 1)
+    for index in range(1, stages):
+        taps[index] = max(taps[index], taps[index - 1] + 1e-15)
+    return taps
+
+
+def tap_shift(taps, phases, errors, target=20, span=30e-12, resolution=0.25e-12):
+    """Shift of the taps that best matches words read at known phases, and the mean code miss there.
+
+    Each shift from -span to span is scored by the mean distance of the taps' error from the measured
+    error; the middle of the best-scoring shifts is taken.
+    """
+    taps = np.asarray(taps, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if phases.ndim != 1 or phases.shape != errors.shape or phases.size == 0:
+        raise LoopError("phases and errors must be equal, non-empty 1-D arrays")
+    if not np.all(np.isfinite(phases)) or not np.all(np.isfinite(errors)):
+        raise LoopError("phases or errors hold a non-finite value")
+    shifts = np.arange(-span, span + resolution / 2, resolution)
+    misses = np.array([np.mean(np.abs(np.searchsorted(taps + shift, phases, side="left") - target - errors))
+                       for shift in shifts])
+    best = shifts[misses <= misses.min() + 1e-9]
+    return float(0.5 * (best[0] + best[-1])), float(misses.min())
+
+
+def period_frequencies(edges, boundaries, delay=0.0):
+    """Mean frequency of a clock in each interval between boundaries (each moved by delay), from its
+    rising edges inside the interval."""
+    edges = _edge_times(edges, "clock")
+    boundaries = np.asarray(boundaries, dtype=float) + delay
+    frequencies = []
+    for low, high in zip(boundaries[:-1], boundaries[1:]):
+        inside = edges[(edges >= low) & (edges < high)]
+        if inside.size < 3:
+            raise LoopError(f"only {inside.size} clock edges from {low * 1e9:.3f} ns")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(frequencies)
+
+
+def phase_agree_pct(model_phases, transistor_phases, step):
+    """Largest difference between two phase responses, in percent of the applied step.
+
+    Both are divider-less-reference phases from edge times, one a reference cycle, over the same cycles
+    from the same start; step is the start's distance from the lock phase.
+    """
+    model_phases = np.asarray(model_phases, dtype=float)
+    transistor_phases = np.asarray(transistor_phases, dtype=float)
+    if model_phases.ndim != 1 or model_phases.shape != transistor_phases.shape:
+        raise LoopError("the two responses differ in length")
+    if model_phases.size < 2:
+        raise LoopError("a response needs at least two cycles")
+    if not np.all(np.isfinite(model_phases)) or not np.all(np.isfinite(transistor_phases)):
+        raise LoopError("a response holds a non-finite value")
+    if not np.isfinite(step) or step == 0:
+        raise LoopError("the applied step is zero")
+    return float(100 * np.max(np.abs(model_phases - transistor_phases)) / abs(step))
+
+
 def _edge_times(edges, name):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 2:

@@ -29,6 +29,17 @@ SEED = 1
 JITTER_DIVISOR = 23
 GAIN_ERRORS = (0.7, 1.3)
 RAIL_CODES = (fit.RAIL_MARGIN, 255 - fit.RAIL_MARGIN)
+TDC_FIELDS = ("tdc_flip_s", "tdc_zero_ones_div", "tdc_zero_ones_ref", "tdc_bin_s", "tdc_codes_per_bin",
+              "tdc_edge_s", "tdc_edge_ones")
+GAIN_NOMINAL = ctrl_port.Normalise.GAIN_NOMINAL / 1024
+
+# TDC windows at one point a tap, which places each code edge within half a tap
+SWEEP_TAPS = 3
+SWEEP_POINTS_PER_TAP = 1
+
+# Normalisation cases: two-tap bins with these zero-lag words, at these DCO gains
+CASE_ZERO_ONES = (5, 6, 7)
+CASE_GAINS = (0.7, 1.0, 1.3)
 
 # Time-domain runs, in reference cycles
 STARTUP_CYCLES = 6000
@@ -86,9 +97,9 @@ def first_lock(record, divisor, start=0):
 
 # Time-domain runs
 
-def startup(parameters, divisor, gain=1.0, cycles=STARTUP_CYCLES, seed=SEED):
+def startup(parameters, divisor, gain=1.0, cycles=STARTUP_CYCLES, seed=SEED, port=None):
     """Start-up and lock at divisor; the port's table of bands, codes and k after it."""
-    port = ctrl_port.CtrlPort()
+    port = port or ctrl_port.CtrlPort()
     events = list(pll.startup_writes(0, divisor))
     if gain != 1.0:
         events.append(pll.Ramp(0, "gain", gain))
@@ -153,6 +164,69 @@ def worst_time_us(cycles, window=HOP_CYCLES):
     return max(values) / REFERENCE_HZ * 1e6
 
 
+# Normalisation
+
+def gain_products(parameters, table, dco_range, gain=1.0):
+    """k times G over G_nom at each valid entry, G being the plant's gain at the stored code."""
+    products = {}
+    for n, entry in table.items():
+        if entry["valid"]:
+            local = fit.plant_gain(parameters, dco_range, entry["band"], entry["fine"]) * gain
+            products[n] = entry["k"] / 256 * local / GAIN_NOMINAL
+    return products
+
+
+class WatchedPort(ctrl_port.CtrlPort):
+    """The port, noting each N whose normalisation ended with its fail flag."""
+
+    def reset(self):
+        super().reset()
+        self.failed_n = []
+
+    def ref_edge(self, tdc_q, tdc_sign, bus=None):
+        outputs = super().ref_edge(tdc_q, tdc_sign, bus)
+        if self.normalise.done and self.normalise.fail:
+            self.failed_n.append(4 * outputs["div_p"] + outputs["div_s"])
+        return outputs
+
+
+def normalise_cases(parameters, dco_range, zero_words=CASE_ZERO_ONES, gains=CASE_GAINS):
+    """Start-up with two-tap bins and each zero-lag word at each DCO gain; k times G over G_nom per case and
+    the N whose normalisation failed."""
+    cases = []
+    for zero_ones in zero_words:
+        case = fit.two_tap_case(parameters, zero_ones)
+        for gain in gains:
+            port = WatchedPort()
+            _, table, locked = startup(case, JITTER_DIVISOR, gain, port=port)
+            products = gain_products(case, table, dco_range, gain)
+            invalid = [n for n, entry in table.items() if not entry["valid"]]
+            low = min(products.values(), default=float("nan"))
+            high = max(products.values(), default=float("nan"))
+            print(f"model: two-tap bins, zero-lag word {zero_ones}, DCO gain {gain}: k G / G_nom {low:.3f} to "
+                  f"{high:.3f} over {len(products)} N" + (f", N = {invalid} invalid" if invalid else "")
+                  + (f", normalisation failed at N = {port.failed_n}" if port.failed_n else "")
+                  + ("" if locked is not None else f", no lock at N = {JITTER_DIVISOR}"), flush=True)
+            cases.append({"zero_ones": zero_ones, "gain": gain, "products": {str(n): value for n, value in
+                                                                              products.items()},
+                          "invalid": invalid, "failed": port.failed_n, "locked": int(locked is not None)})
+    return cases
+
+
+def case_figures(cases):
+    """Worst k times G over G_nom of the cases, and how many N they left invalid or failed."""
+    values = [value for case in cases for value in case["products"].values()]
+    if not values:
+        raise BenchError("no normalisation case left a valid entry")
+    return {
+        "norm_kg_min": min(values),
+        "norm_kg_max": max(values),
+        "norm_kg_error_pct": 100 * max(abs(value - 1) for value in values),
+        "norm_invalid_n": sum(len(case["invalid"]) for case in cases),
+        "norm_failed_n": sum(len(case.get("failed", [])) for case in cases),
+    }
+
+
 # Linear figures
 
 class NoLoop(Exception):
@@ -201,18 +275,36 @@ def worst_bandwidth(bandwidths, low=2.0, high=6.0):
 # Block runs
 
 def measure_table(settings, netlist_text, workdir):
-    """DCO table of the chosen range beside the TDC word, then the fine bits in the band of N = 23."""
-    print("model bench: DCO range choice and every band at fine 0 and 255, beside the TDC word", flush=True)
+    """DCO table of the chosen range beside the TDC word and its transfer, then the fine bits in the band of
+    N = 23."""
+    print("model bench: DCO range choice and every band at fine 0 and 255, beside the TDC word and its "
+          "transfer", flush=True)
     tdc_settings = dict(settings, dir=workdir / "tdc")
     with ThreadPoolExecutor(max_workers=2) as pool:
         table = pool.submit(dco.full_sample, settings, netlist_text, workdir / "dco", SEED)
-        word = pool.submit(tdc.simulate, tdc_settings, SEED, [tdc.MIDDLE_LAG])
+        word = pool.submit(measure_tdc, tdc_settings)
         sample = table.result()
         bits = pool.submit(measure_bits, settings, netlist_text, workdir, sample)
-        series, columns, vdd = word.result()
+        word, transfer = word.result()
         bit_frequencies = bits.result()
-    return sample, tdc.measure(series, columns, vdd, [tdc.MIDDLE_LAG])[0], bit_frequencies
+    return sample, word, transfer, bit_frequencies
 
+
+def measure_tdc(settings):
+    """One TDC word at the middle lag, then the word against lag in the windows around zero lag and lock.
+
+    The word places the windows: its step, and the zero-lag word that its chain implies.
+    """
+    series, columns, vdd = tdc.simulate(settings, SEED, [tdc.MIDDLE_LAG])
+    word = tdc.measure(series, columns, vdd, [tdc.MIDDLE_LAG])[0]
+    step = float(np.mean(np.diff(word["delays"])))
+    zero_ones = word["ones"] - abs(word["lag"]) / step
+    lags = tdc.window_lags(step, target=fit.TARGET, zero_ones=zero_ones, taps=SWEEP_TAPS,
+                           per_tap=SWEEP_POINTS_PER_TAP)
+    print(f"model bench: TDC word against lag at {len(lags)} lags, windows at 0 and {lags[-1] * 1e12:.1f} ps "
+          "and below", flush=True)
+    points = tdc.sweep(settings, SEED, lags, folder=f"sweep{SEED}")
+    return word, tdc.transfer(points, target=fit.TARGET)
 
 def measure_bits(settings, netlist_text, workdir, sample):
     """Frequencies at fit.BIT_CODES in the band that holds N = 23."""
@@ -293,7 +385,12 @@ def main(settings):
     print(f"model bench: corner {settings['name']}, {settings['temp']:g} C, {settings['vdd']:g} V", flush=True)
     text, count = ngspice.with_mismatch(settings["netlist"].read_text(), settings["sigvt"], SEED)
     print(f"model bench: mismatch seed {SEED} on {count} devices", flush=True)
-    sample, word, bit_frequencies = measure_table(settings, text, workdir)
+    sample, word, transfer, bit_frequencies = measure_table(settings, text, workdir)
+    print(f"model bench: TDC transfer at seed {SEED}: sign flips at {transfer['sign_flip_s'] * 1e12:.1f} ps, "
+          f"zero-lag words {transfer['zero_ones_div']} (div leading) and {transfer['zero_ones_ref']} (ref "
+          f"leading), bin near lock {transfer['lock_bin_s'] * 1e12:.2f} ps of "
+          f"{transfer['lock_codes_per_bin']:.2f} codes, widest bin {transfer['widest_bin_s'] * 1e12:.2f} ps, "
+          f"missing codes {transfer['missing_codes']}", flush=True)
 
     # Fit the fine levels, measured bits where they disagree with the fingers
     levels, measured = fit.fine_levels(bit_frequencies, sample["fine_weights_a"])
@@ -302,13 +399,19 @@ def main(settings):
           f"{' '.join(f'{value:.1f}' for value in fit.nominal_bit_weights(sample['fine_weights_a']))}; the plant "
           f"uses {'the measured bits' if measured else 'the finger weights'}", flush=True)
     parameters = fit.parameters(settings["name"], sample, word, settings["temp"], settings["vdd"],
-                                levels if measured else None)
-    step = float(np.mean(parameters.stage_delays_s[1:]))
+                                levels if measured else None, transfer)
+    step = parameters.tdc_step_s()
+    quantum = step * parameters.tdc_codes_per_bin
+    lock_lag = parameters.tdc_edge_s + (fit.TARGET - parameters.tdc_edge_ones) * step
     dco_range = sample["range"]
-    print(f"model bench: range {dco_range}, TDC step {step * 1e12:.2f} ps, offset "
-          f"{parameters.tdc_offset_s * 1e12:.1f} ps, re-alignment delay {parameters.realign_delay_s * 1e12:.1f} ps "
-          "(divider bench)", flush=True)
+    chain_end = plant.Plant(parameters).taps()[-1]
+    print(f"model bench: range {dco_range}, TDC step near lock {step * 1e12:.2f} ps in bins of "
+          f"{parameters.tdc_codes_per_bin}, chain end {chain_end * 1e12:.1f} ps, lock at about "
+          f"{lock_lag * 1e12:.1f} ps, re-alignment delay {parameters.realign_delay_s * 1e12:.1f} ps (divider "
+          f"bench), {(lock_lag - parameters.realign_delay_s) / step:.1f} steps short of lock", flush=True)
     figures = {"fine_bits_measured": int(measured)}
+    figures.update(tdc_bin_ps=quantum * 1e12, tdc_flip_ps=transfer["sign_flip_s"] * 1e12,
+                   tdc_zero_ones=max(transfer["zero_ones_div"], transfer["zero_ones_ref"]))
 
     # Start-up and the table it leaves, with the DCO gain nominal and 30% off
     print("model: start-up of every N, then lock at N = 23", flush=True)
@@ -358,11 +461,13 @@ def main(settings):
         figures[f"{name}_bw_mhz"] = bandwidth
         if reason is None:
             figures[f"{name}_peaking_db"] = peaking
+    products = {1.0: gain_products(parameters, table, dco_range)}
     for gain, name in zip(GAIN_ERRORS, ("gain_low", "gain_high")):
         print(f"model: start-up with the DCO gain at {gain} of its measured value", flush=True)
         _, scaled_table, scaled_lock = startup(parameters, JITTER_DIVISOR, gain)
         invalid = [n for n in fit.DIVISORS if not scaled_table[n]["valid"]]
         figures[f"{name}_locked"] = int(scaled_lock is not None)
+        products[gain] = gain_products(parameters, scaled_table, dco_range, gain)
         figures[f"{name}_invalid_n"] = len(invalid)
         if invalid or scaled_lock is None:
             print(f"model: with the DCO gain at {gain}, start-up marked N = {invalid} invalid and "
@@ -376,6 +481,20 @@ def main(settings):
         if scaled_peakings:
             figures[f"{name}_peaking_db"] = max(scaled_peakings)
 
+    # Normalisation with the measured TDC
+    for gain, values in products.items():
+        if values:
+            print(f"model: measured TDC, DCO gain {gain}: k G / G_nom {min(values.values()):.3f} to "
+                  f"{max(values.values()):.3f}", flush=True)
+    measured_values = [value for values in products.values() for value in values.values()]
+    if measured_values:
+        figures["kg_error_pct"] = 100 * max(abs(value - 1) for value in measured_values)
+
+    # Normalisation with two-tap bins and zero-lag words of 5 to 7 ones, the DCO gain 30% either way
+    print("model: normalisation cases with two-tap bins", flush=True)
+    cases = normalise_cases(parameters, dco_range)
+    figures.update(case_figures(cases))
+
     # Jitter at 5.75 GHz: an estimate from simulated sensitivities and device noise
     budget = free = None
     try:
@@ -384,7 +503,7 @@ def main(settings):
         print(f"model: no loop at N = {JITTER_DIVISOR} ({reason}), so no jitter budget", flush=True)
     else:
         free = noise.dco_phase_noise(blocks["noise"])
-        budget = noise.loop_budget(free, loop, blocks["kdco_hz"][JITTER_DIVISOR], step)
+        budget = noise.loop_budget(free, loop, blocks["kdco_hz"][JITTER_DIVISOR], quantum)
         print(f"model: jitter budget at 5.75 GHz, {noise.ESTIMATE}", flush=True)
         for name in budget.sources:
             print(f"  {name}: {budget.jitter_s(name) * 1e12:.3f} ps, {budget.at(1e6, name):.1f} dBc/Hz at 1 MHz",
@@ -429,12 +548,17 @@ def main(settings):
             "stage_delays_s": parameters.stage_delays_s.tolist(),
             "tdc_offset_s": parameters.tdc_offset_s,
             "tdc_settle_s": parameters.tdc_settle_s,
+            **{name: getattr(parameters, name) for name in TDC_FIELDS},
             "realign_delay_s": parameters.realign_delay_s,
         },
         "gain_ratio": {str(n): value for n, value in blocks["ratios"].items()},
         "rail_gain_ratio": {str(rail): value for rail, value in blocks["rails"].items()},
         "kdco_hz": {str(n): value for n, value in blocks["kdco_hz"].items()},
         "dnl_lsb": {str(n): value for n, value in blocks["dnl"].items()},
+        "tdc_transfer": {key: value for key, value in transfer.items()
+                         if key not in ("edges", "bins", "reversals")},
+        "tdc_edges": transfer["edges"],
+        "normalise_cases": cases,
         "relock_cycles": [value for value in relocks],
         "recover_cycles": [value for value in recoveries],
     }, indent=1))

@@ -23,6 +23,9 @@ REFERENCE_HZ = 250e6
 MIDDLE_LAG = 90e-12
 SATURATED_LAG = 400e-12
 MAX_STEPS = ("4p", "2p", "1p")
+WINDOW_TAPS = 3
+WINDOW_POINTS_PER_TAP = 2
+TARGET = 20
 LOGIC_CELL = "INVx1_ASAP7_75t_R"
 OUTPUTS = [f"q{index}" for index in range(BITS)] + ["sign"]
 TAPS = [f"xdut.tap{index}" for index in range(BITS)]
@@ -204,9 +207,9 @@ def deck(settings, netlist, lags, max_step):
     return "\n".join(lines), probes, vdd
 
 
-def simulate(settings, seed, lags):
+def simulate(settings, seed, lags, folder=None):
     """Run one seed's transient, halving the step bound after a time-step failure."""
-    workdir = settings["dir"] / f"seed{seed}"
+    workdir = settings["dir"] / (folder or f"seed{seed}")
     workdir.mkdir(parents=True, exist_ok=True)
     text = settings["netlist"].read_text()
     mismatched, count = ngspice.with_mismatch(text, settings["sigvt"], seed)
@@ -284,6 +287,103 @@ def power(time, current, vdd, lags):
     return energy / measurements * REFERENCE_HZ
 
 
+# transfer: the word against lag
+
+def window_lags(step_s, target=TARGET, zero_ones=7, taps=WINDOW_TAPS, per_tap=WINDOW_POINTS_PER_TAP):
+    """Lags of two windows of 2 x taps taps, one around zero lag and one around the lock lag."""
+    if not step_s > 0:
+        raise BenchError("the step must be positive to place the windows")
+    spacing = step_s / per_tap
+    offsets = [index * spacing for index in range(-taps * per_tap, taps * per_tap + 1)]
+    lock = (target - zero_ones) * step_s
+    if lock - taps * step_s <= taps * step_s:
+        raise BenchError(f"the lock window at {lock * 1e12:.1f} ps overlaps the zero window")
+    return offsets + [lock + offset for offset in offsets]
+
+
+def sweep(settings, seed, lags, folder=None):
+    """Word, ones and sign at each lag, from one transient.
+
+    The first measurements after the release of sync, one with each edge leading, are dropped,
+    because the first word with div leading read one more one than the same lag later in the run.
+    """
+    lags = [MIDDLE_LAG, -MIDDLE_LAG] + list(lags)
+    series, columns, vdd = simulate(settings, seed, lags, folder)
+    return [{"lag": result["lag"], "ones": result["ones"], "sign": result["sign"], "bits": result["bits"],
+             "middle": result["middle"], "delays": result["delays"]}
+            for result in measure(series, columns, vdd, lags)[2:]]
+
+
+def split_windows(lags):
+    """Indices of sorted lags grouped into runs whose spacing stays within twice the smallest spacing."""
+    lags = np.asarray(lags, dtype=float)
+    if lags.size < 2 or np.any(np.diff(lags) <= 0):
+        raise BenchError("a window needs at least two distinct lags in rising order")
+    gaps = np.diff(lags)
+    breaks = np.nonzero(gaps > 2 * gaps.min())[0]
+    bounds = [0] + [int(index) + 1 for index in breaks] + [lags.size]
+    return [list(range(low, high)) for low, high in zip(bounds[:-1], bounds[1:])]
+
+
+def transfer(points, target=TARGET):
+    """Code edges, bins, missing codes, the jump across zero lag and the sign's flip, from measured points.
+
+    Each edge sits halfway between the two measured lags around it. A bin is the distance between two
+    edges in the same window, so it is known to within one lag spacing.
+    """
+    points = sorted(points, key=lambda point: point["lag"])
+    lags = np.array([point["lag"] for point in points], dtype=float)
+    codes = [error_code(point["ones"], point["sign"], target) for point in points]
+    edges, bins, missing, reversals, flips = [], [], [], [], []
+    for window in split_windows(lags):
+        window_edges = []
+        for left, right in zip(window[:-1], window[1:]):
+            middle = (lags[left] + lags[right]) / 2
+            if points[left]["sign"] != points[right]["sign"]:
+                flips.append((middle, points[left], points[right], codes[right] - codes[left]))
+            if codes[right] < codes[left]:
+                reversals.append((middle, codes[left], codes[right]))
+            elif codes[right] > codes[left]:
+                window_edges.append((middle, codes[left], codes[right]))
+                flipped = points[left]["sign"] != points[right]["sign"]
+                if not flipped:
+                    missing += list(range(codes[left] + 1, codes[right]))
+        edges += window_edges
+        bins += [(code, high - low, low, high)
+                 for (low, _, code), (high, _, _) in zip(window_edges[:-1], window_edges[1:])]
+    if len(flips) != 1:
+        raise BenchError(f"the sign changes {len(flips)} times across the windows, not once")
+    if not bins:
+        raise BenchError("no bin has both edges inside a window")
+    flip_lag, before, after, jump = flips[0]
+    if before["sign"] != 0 or after["sign"] != 1:
+        raise BenchError("the sign falls where the lag rises")
+    lock_window = max(split_windows(lags), key=lambda window: lags[window[0]])
+    lock_low, lock_high = lags[lock_window[0]], lags[lock_window[-1]]
+    lock_edges = [edge for edge in edges if lock_low < edge[0] < lock_high]
+    if len(lock_edges) < 2:
+        raise BenchError("fewer than two code edges in the lock window")
+    lock_span = lock_edges[-1][0] - lock_edges[0][0]
+    lock_codes = lock_edges[-1][2] - lock_edges[0][2]
+
+    # Keep the bins that touch the sign's flip out of the mean, since their width is the dead zone's
+    inner = [width for _, width, low, high in bins if flip_lag not in (low, high)]
+    return {
+        "edges": edges,
+        "bins": [(code, width) for code, width, _, _ in bins],
+        "widest_bin_s": max(width for _, width, _, _ in bins),
+        "mean_bin_s": float(np.mean(inner)) if inner else float("nan"),
+        "missing_codes": sorted(set(missing)),
+        "reversals": reversals,
+        "zero_jump_codes": jump,
+        "sign_flip_s": flip_lag,
+        "zero_ones_div": before["ones"],
+        "zero_ones_ref": after["ones"],
+        "lock_bin_s": lock_span / (len(lock_edges) - 1),
+        "lock_codes_per_bin": lock_codes / (len(lock_edges) - 1),
+    }
+
+
 def thermometer_error(bits):
     """Ones below the last zero run or zeros above the first one run, past one bubble at the boundary."""
     ones = decode(bits)
@@ -301,6 +401,8 @@ def main():
         lags = plan(seed)
         series, columns, vdd = simulate(settings, seed, lags)
         results = measure(series, columns, vdd, lags)
+        if seed == 1:
+            probe = next(result for result in results if abs(result["lag"] - MIDDLE_LAG) < 20e-12)
         figures["power"].append(power(series, columns["i(vtdc)"], vdd, lags))
         seed_spans = []
         for result in results:
@@ -334,6 +436,7 @@ def main():
         seed_step = np.mean([steps(result["delays"])[0] for result in results])
         seed_span = f"{min(seed_spans) * 1e12:.2f} ps" if seed_spans else "none"
         print(f"seed {seed}: span {seed_span}, mean step {seed_step * 1e12:.3f} ps", flush=True)
+    curve = transfer_run(settings, failures, probe)
     for failure in failures:
         print("failure:", failure, flush=True)
     print(f"cpu_s = {time.process_time() - started + cpu_of_children():.1f}", flush=True)
@@ -345,8 +448,38 @@ def main():
     print(f"stable_ps = {worst(figures['stable'], max) * 1e12:.1f}")
     print(f"power_uw = {worst(figures['power'], max) * 1e6:.2f}")
     print(f"bubbles_max = {worst(figures['bubbles'], max)}")
+    print(f"widest_bin_ps = {curve['widest_bin_s'] * 1e12:.2f}")
+    print(f"mean_bin_ps = {curve['mean_bin_s'] * 1e12:.2f}")
+    print(f"widest_bin_taps = {curve['widest_bin_s'] / curve['step_s']:.2f}")
+    print(f"missing_codes = {len(curve['missing_codes'])}")
+    print(f"zero_jump_codes = {curve['zero_jump_codes']}")
+    print(f"zero_ones = {max(curve['zero_ones_div'], curve['zero_ones_ref'])}")
+    print(f"sign_flip_ps = {curve['sign_flip_s'] * 1e12:.2f}")
+    print(f"lock_bin_ps = {curve['lock_bin_s'] * 1e12:.2f}")
+    print(f"lock_codes_per_bin = {curve['lock_codes_per_bin']:.2f}")
     print(f"word_failures = {len(failures)}")
     return 1 if failures else 0
+
+
+def transfer_run(settings, failures, probe, seed=1):
+    """Word against lag of one seed in the zero and lock windows, placed from its word at +90 ps."""
+    step = steps(probe["delays"])[0]
+    zero_ones = int(round(probe["ones"] - MIDDLE_LAG / step))
+    lags = window_lags(step, zero_ones=min(max(zero_ones, 0), TARGET - 2 * WINDOW_TAPS - 1))
+    points = sweep(settings, seed, lags, folder=f"seed{seed}-transfer")
+    for point in points:
+        code = error_code(point["ones"], point["sign"])
+        print(f"transfer seed {seed} lag {point['lag'] * 1e12:+7.2f} ps: {point['ones']} ones, sign {point['sign']},"
+              f" e {code:+d}", flush=True)
+        if point["middle"]:
+            failures.append(f"transfer lag {point['lag'] * 1e12:+.2f} ps: outputs not at a rail at capture")
+    curve = transfer(points)
+    for lag, below, above in curve["edges"]:
+        print(f"transfer seed {seed}: edge at {lag * 1e12:+7.2f} ps, e {below:+d} to {above:+d}", flush=True)
+    for middle, left, right in curve["reversals"]:
+        failures.append(f"transfer: e falls from {left:+d} to {right:+d} at {middle * 1e12:+.2f} ps")
+    curve["step_s"] = step
+    return curve
 
 
 def cpu_of_children():

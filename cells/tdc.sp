@@ -38,18 +38,18 @@ Nref_arm1 armed_ref_pu rst vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej=
 Nref_arm2 armed_ref ref armed_ref_pu vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ input next to the node, so release shares no charge
 Nref_arm3 armed_ref rst vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ clears the armed node
 Nref_hold up_n armed_ref vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ output low until re-armed
-Nref_fire1 up_n ref up_n_pd vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ input on top, isolates the latched node
-Nref_fire2 up_n_pd armed_ref vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ fires only when armed
-Nref_outp up up_n vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ drives four gate inputs
-Nref_outn up up_n vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ drives four gate inputs
+Nref_fire1 up_n ref up_n_pd vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: input on top, a sharp fall of the latched node keeps the start and strobe linear near zero lag
+Nref_fire2 up_n_pd armed_ref vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: fires only when armed
+Nref_outp up up_n vdd vdd pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: sharp edge into the start gate and the arbiter
+Nref_outn up up_n vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: sharp edge into the start gate and the arbiter
 Ndiv_arm1 armed_div_pu rst vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ rvt: armed node is dynamic for up to 2 ns
 Ndiv_arm2 armed_div div armed_div_pu vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ input next to the node, so release shares no charge
 Ndiv_arm3 armed_div rst vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ clears the armed node
 Ndiv_hold dn_n armed_div vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ output low until re-armed
-Ndiv_fire1 dn_n div dn_n_pd vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ input on top, isolates the latched node
-Ndiv_fire2 dn_n_pd armed_div vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ fires only when armed
-Ndiv_outp dn dn_n vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ drives four gate inputs
-Ndiv_outn dn dn_n vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ drives four gate inputs
+Ndiv_fire1 dn_n div dn_n_pd vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: input on top, a sharp fall of the latched node keeps the start and strobe linear near zero lag
+Ndiv_fire2 dn_n_pd armed_div vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: fires only when armed
+Ndiv_outp dn dn_n vdd vdd pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: sharp edge into the start gate and the arbiter
+Ndiv_outn dn dn_n vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: sharp edge into the start gate and the arbiter
 
 * arbiter: remembers which edge came first while either output is high
 Narb_ref1 ref_first_n up vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ nand of up and the other side
@@ -60,8 +60,9 @@ Narb_div1 div_first_n dn vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1
 Narb_div2 div_first_n ref_first_n vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ cross-coupled input
 Narb_div3 div_first_n dn arb_div_pd vss nmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: resolves within a stage delay against the sign sampler's 8-fin load
 Narb_div4 arb_div_pd ref_first_n vss vss nmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins: resolves within a stage delay against the sign sampler's 8-fin load
+Narb_div_load vdd div_first_n vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}    $ dummy of the sign sampler's 8-fin set device, so that neither side of the arbiter is slower and the sign flips at zero lag
 
-* start: whichever output rises first, delayed to match the sampling path
+* start: whichever output rises first, through twelve pad stages that leave the zero-lag word at one or two ones
 Nstart1 start_pu up vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: sharp edge into the pad
 Nstart2 start_n dn start_pu vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: sharp edge into the pad
 Nstart3 start_n up vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ 2 fins: sharp edge into the pad
@@ -78,9 +79,21 @@ Npad5p pad5 pad4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_are
 Npad5n pad5 pad4 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
 Npad6p pad6 pad5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
 Npad6n pad6 pad5 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
+Npad7p pad7 pad6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
+Npad7n pad7 pad6 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
+Npad8p pad8 pad7 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
+Npad8n pad8 pad7 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
+Npad9p pad9 pad8 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
+Npad9n pad9 pad8 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
+Npad10p pad10 pad9 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
+Npad10n pad10 pad9 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
+Npad11p pad11 pad10 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
+Npad11n pad11 pad10 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
+Npad12p pad12 pad11 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
+Npad12n pad12 pad11 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ 1 fin: about one step each, tracks the chain
 
 * delay chain: even taps rise as the leading edge passes, odd taps fall
-Xstage0 pad6 tap0 vdd vss tdc_stage
+Xstage0 pad12 tap0 vdd vss tdc_stage
 Xstage1 tap0 tap1 vdd vss tdc_stage
 Xstage2 tap1 tap2 vdd vss tdc_stage
 Xstage3 tap2 tap3 vdd vss tdc_stage
@@ -168,8 +181,10 @@ Nwindow3 window_drive_n width6 window_pd vss nmos_lvt l=20n nfin=12 asej={12*fin
 Nwindow4 window_pd width11 vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}    $ 12 fins: opens the window sharply
 Nwindow_openp window window_drive_n vdd vdd pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}    $ 16 fins: 84 fins of set gates
 Nwindow_openn window window_drive_n vss vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}    $ 16 fins: 84 fins of set gates
-Nwindow_pass1 window_n vdd window_drive_n vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}    $ always-on pass gate, 6 fins: 100 fins of set gates, matches the inverter delay
-Nwindow_pass2 window_n vss window_drive_n vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}    $ always-on pass gate, 6 fins: 100 fins of set gates, matches the inverter delay
+Nwindow_pass1 window_n vdd window_drive_n vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ always-on pass gate, 2 fins: with the inverter beside it, closes the falling-tap window about half a step after the rising one, so both sampler kinds see one-step bins
+Nwindow_pass2 window_n vss window_drive_n vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}    $ always-on pass gate, 2 fins: with the inverter beside it, closes the falling-tap window about half a step after the rising one, so both sampler kinds see one-step bins
+Nwindow_np window_n window vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins against the 2-fin pass gate: window_n lands between the pass gate and a stage after window
+Nwindow_nn window_n window vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}    $ 3 fins against the 2-fin pass gate: window_n lands between the pass gate and a stage after window
 
 * reset: both outputs high, chain passed and window closed; or sync
 Nclear1 clear_pu1 up_n vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}    $ slow four-high pull-up adds reset delay
@@ -255,6 +270,12 @@ Cw_pad3 pad3 vss {cwire}
 Cw_pad4 pad4 vss {cwire}
 Cw_pad5 pad5 vss {cwire}
 Cw_pad6 pad6 vss {cwire}
+Cw_pad7 pad7 vss {cwire}
+Cw_pad8 pad8 vss {cwire}
+Cw_pad9 pad9 vss {cwire}
+Cw_pad10 pad10 vss {cwire}
+Cw_pad11 pad11 vss {cwire}
+Cw_pad12 pad12 vss {cwire}
 Cw_ref_first_n ref_first_n vss {cwire}
 Cw_rst rst vss {cwire}
 Cw_rst_n rst_n vss {cwire}

@@ -474,8 +474,8 @@ Review of the margins
 The margins work was reviewed after it landed, by a clean-clone CI run, a sweep of the TDC's word
 against lag, a trace of the ten-cycle agreement run against the model, and runs of the logic and the
 model in cases that no bench runs. One reviewer of the revised plan then worked its answer by hand and
-with the loop model (E1 to E6). None of these findings is fixed yet. Each stands in ``signoff/pending``
-under the key named in the last column, or under its row where a row of the specification covers it.
+with the loop model (E1 to E6). The last column names the rows and runs that cover each finding, and
+``signoff/pending`` the key under which an open one stands.
 
 .. list-table::
    :header-rows: 1
@@ -503,21 +503,42 @@ under the key named in the last column, or under its row where a row of the spec
      - At tt the TDC word reads odd counts only, bins two taps wide, and holds 6 or 7 ones from -14 to
        +2 ps of lag, then jumps 12 codes, with the sign 4 ps late. No bench sees it.
      - serious
-     - Open: a sweep of the word against lag, samplers timed to one-tap bins, pad stages, and the
-       model's TDC from that sweep.
-     - Pending tdc-transfer.
+     - The tdc bench sweeps seed 1 at half a step in a zero window and a lock window at every corner
+       and temperature end. Twelve pad stages put the zero-lag word at 2 ones (3 at fast, 125 C), the
+       falling-tap window closes about half a step later, and a 2-fin phase detector and a dummy load
+       on the arbiter keep the word linear near zero. No code is missing and the bins near lock are one
+       step on average; the widest bins read 1.50 to 1.53 steps and the jump across zero is 6 codes at
+       fast, 125 C. The model's TDC takes the bin near lock, the zero-lag words and the sign's flip from
+       the same windows.
+     - Rows tdc_missing_codes, tdc_zero_ones (met); tdc_widest_bin, tdc_zero_jump (pending, with
+       three recorded timings of the window in the TDC notes).
    * - C4
      - Normalisation swings 48 G steps below lock, across the zero-lag jump at fast; the fast
        bandwidth fell to 2.72 MHz with the DCO gain 30% high, and a 0.1% reference step dropped lock.
      - serious
-     - Open: a swing that stays on the reference-leading side and creeps through a bin.
-     - Pending normalisation-zero.
+     - The lead-in is D + 6 codes below the lock code, so the swing runs from 38 G above lock to 26 G
+       below and stays on the reference-leading side, in the RTL and its port alike. A creep code after
+       each group of four fine steps moves the phase through a bin when G is under 0.25. Model bench
+       runs on an earlier TDC state: the fast bandwidth with the gain 30% high is 3.78 MHz and 1.24 dB
+       (2.72 MHz and 1.61 dB before), k times G within 7% of nominal at tt and fast and 12% at slow.
+     - Rows norm_kg and norm_kg_cases; row norm_failed lists the band pulses that still saturate in
+       some two-step-bin cases; logic-bench case tdc_offset. A reviewer of the new rule who saw only
+       the specification and the plan found its top sample can saturate at fast with the gain 30% high,
+       and four smaller faults (pending normalisation-review).
    * - C5
      - The ten-cycle agreement compares unlike starts: the lock code is read while the DCO settles, an
        in-loop offset of 0.7 code is unexplained, and at fast a dead-zone reading sized the step.
      - serious
-     - Open: like starts and phase in ps from edge times.
-     - Row agreement_cycles.
+     - The lock code is read from 10 to 20 ns of a 20 ns loaded run. The model's logic reads the
+       transistor run's own words up to the start, its divider edge starts at the transistor run's phase
+       from edge times, and the DCO offset measured in the loop before the start is carried into it. No
+       step is sized from a saturated or dead-zone word, and the compared window starts after the last
+       move. Taking the loop apart at tt put the in-loop offset in the port drivers (0.85 code) and in
+       the start-up history of the band capacitors' floating bottom plates (1.3 codes); the DCO also
+       runs up to 4 codes fast for about 20 ns after a large code step. Loop bench runs on an earlier
+       TDC state: 3.4% at tt, 24.8% at slow, 11.4% at fast; on the cell of this commit 6.7% at tt,
+       21% at slow, 13% at fast (runs loop-ttfast and loop-slow).
+     - Row agreement_cycles (pending at slow, with three recorded attempts in the loop notes).
    * - C6
      - The power row covers the analog blocks only; the logic, the code drivers and the decoupling are
        outside it.
@@ -576,16 +597,22 @@ under the key named in the last column, or under its row where a row of the spec
    * - E4
      - A quarter-tap sweep of the TDC over every seed and corner costs about 1,380 CPU-minutes.
      - serious
-     - Open: CI sweeps two windows of seed 1 at half a tap; the full sweep is a make target.
-     - Pending tdc-transfer.
+     - CI sweeps two windows of seed 1 at half a step (about 9 to 11 CPU-minutes a corner and
+       temperature with the eight seeds' span runs); ``make tdc-sweep`` runs the quarter-step sweep of
+       every seed and records its table.
+     - Rows of the tdc bench; the make target's table.
    * - E5
      - With two-tap bins the fine steps of normalisation return to the same phases, and k times G runs
        0.75 to 1.22 of nominal at slow.
      - moderate
-     - Open: the steps creep through at least one bin.
-     - Pending normalisation-zero.
+     - A creep code after each group of four fine steps, sized from the first two steps; the model
+       cases at fast and slow with two-step bins, zero-lag words of 5 to 7 ones and the gain 30% either
+       way hold k times G within 15% in the model bench.
+     - Row norm_kg_cases; the two slow cases at gain 0.7, where k needs about 4 and meets its clamp,
+       are strict expected failures in the unit tests.
    * - E6
      - One two-code bin is 17% of a 12-step start, so integer words cannot resolve 20% agreement.
      - moderate
-     - Open: phase compared in ps from edge times.
+     - The figure is the largest difference of phase in ps from edge times over the ten cycles, as a
+       percentage of the start's distance from the lock lag.
      - Row agreement_cycles.

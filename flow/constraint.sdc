@@ -27,9 +27,10 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 set_load 2.0 [all_outputs]
 
 # TDC word
-# The word is final within the span (395 ps at slow with doubled wire loads) plus 161 ps from the
-# last sample after the leading edge, for any lag under half a period. It is captured on the falling edge.
-set_input_delay -max 600 -clock clk_ref [get_ports {tdc_q[*] tdc_sign}]
+# The word is final within the span (356 ps at slow, about 430 ps with doubled wire loads by the ratio
+# of the last wire-load run) plus 182 ps from the last sample after the leading edge, for any lag under
+# half a period. It is captured on the falling edge.
+set_input_delay -max 650 -clock clk_ref [get_ports {tdc_q[*] tdc_sign}]
 set_input_delay -min 0 -clock clk_ref [get_ports {tdc_q[*] tdc_sign}]
 
 # Register port and reset, from registers on clk_ref

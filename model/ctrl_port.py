@@ -276,6 +276,7 @@ class Normalise(Register):
     STEP = 32
     PAIRS = 8
     PULSES = 8
+    LIFT = 6
     GAIN_NOMINAL = 287
     K_NUMERATOR = GAIN_NOMINAL * STEP * PAIRS
     HALF_STEP = STEP // 2
@@ -294,6 +295,8 @@ class Normalise(Register):
         self.tag_now = self.NONE
         self.tag_before = self.NONE
         self.index = 0
+        self.slot = 0
+        self.creep = 0
         self.tail_wait = 0
         self.band_free = 0
         self.error_before = 0
@@ -311,6 +314,15 @@ class Normalise(Register):
         self.numerator = 0
         self.denominator = 0
 
+    @staticmethod
+    def creep_level(fine_sum):
+        """Creep code of 4 x level codes below c, from the phase moved by the first two fine steps (about 64 G)."""
+        if fine_sum >= 16:
+            return 0
+        if fine_sum >= 8:
+            return 1
+        return 2
+
     def rise(self, start, band_lock, fine_lock, bandstep_prior, error, saturated, sample):
         changes = dict(done=0, divide_start=0)
         drop = self.error_before - error
@@ -320,6 +332,11 @@ class Normalise(Register):
         fine_free = self.STEP <= fine_lock <= 255 - self.STEP
         fine_down = 0 if fine_lock < self.STEP else fine_lock - self.STEP
         fine_up = 255 if fine_lock > 255 - self.STEP else fine_lock + self.STEP
+        fine_lead = max(fine_lock - self.STEP - self.LIFT, 0)
+        half_prior = bandstep_prior >> 1 if self.band_free and bandstep_prior else self.STEP
+        creeps = 4 * (self.PAIRS - 1) * self.creep
+        fine_rise = min(max(fine_lock + 3 * self.HALF_STEP + self.LIFT - half_prior + creeps, 0), 255)
+        creep = self.creep_level(self.fine_sum) if self.index == 0 else self.creep
         quotient = self.divider.quotient
         divide_done = self.divider.done
 
@@ -341,31 +358,31 @@ class Normalise(Register):
             if start and not fine_free:
                 changes.update(k=self.K_MAX, fail=1, bandstep=bandstep_prior, done=1)
             elif start:
-                changes.update(fine_sum=0, band_sum=0, spoilt=0, fail=0, index=0,
-                         band_free=int(band_lock not in (0, 63)), band=band_lock,
-                         fine=(fine_lock - self.HALF_STEP) & 0xFF, tag_now=self.NONE, active=1,
-                         state=self.FINE_STEPS)
+                changes.update(fine_sum=0, band_sum=0, spoilt=0, fail=0, index=0, slot=0,
+                               band_free=int(band_lock not in (0, 63)), band=band_lock, fine=fine_lead,
+                               tag_now=self.NONE, active=1, state=self.FINE_STEPS)
 
-        # Fine steps +D, +D, -D, -D after a -D/2 lead-in
+        # Groups of fine steps +D, +D, -D, -D from D + LIFT above lock, each followed by a creep code, then a
+        # rise that centres the band pulses on lock by the band step in use
         elif self.state == self.FINE_STEPS:
-            changes["index"] = next_index
-            if next_index <= 4 * self.PAIRS:
-                if pulse_phase & 2:
-                    changes.update(fine=fine_down, tag_now=self.FINE_DOWN)
-                else:
-                    changes.update(fine=fine_up, tag_now=self.FINE_UP)
-            elif self.band_free:
-                changes.update(index=1, band=(band_lock + 1) & 0x3F, fine=fine_down, tag_now=self.BAND_UP,
-                         state=self.BAND_STEPS)
+            changes["slot"] = 0 if self.slot == 4 else self.slot + 1
+            if self.slot < 2:
+                changes.update(fine=fine_up, tag_now=self.FINE_UP)
+            elif self.slot < 4:
+                changes.update(fine=fine_down, tag_now=self.FINE_DOWN)
+            elif next_index < self.PAIRS:
+                changes.update(index=next_index, creep=creep, fine=(fine_lock - 4 * creep) & 0xFF,
+                               tag_now=self.NONE)
             else:
-                changes.update(fine=(fine_lock + self.HALF_STEP) & 0xFF, tag_now=self.NONE, state=self.LEAD_OUT)
+                changes.update(index=0 if self.band_free else 4 * self.PULSES, fine=fine_rise,
+                               tag_now=self.NONE, state=self.BAND_STEPS)
 
         # Band pulses with the fine code moved against them
         elif self.state == self.BAND_STEPS:
             changes["index"] = next_index
             if next_index > 4 * self.PULSES:
                 changes.update(band=band_lock, fine=(fine_lock + self.HALF_STEP) & 0xFF, tag_now=self.NONE,
-                         state=self.LEAD_OUT)
+                               state=self.LEAD_OUT)
             elif pulse_phase == 0:
                 changes.update(band=(band_lock + 1) & 0x3F, fine=fine_down, tag_now=self.BAND_UP)
             elif pulse_phase == 2:

@@ -1,5 +1,7 @@
 """Model parameters from block runs"""
 
+import dataclasses
+
 import numpy as np
 
 import dynamics
@@ -16,7 +18,10 @@ BIT_TOLERANCE = (2.0, 0.25)
 ERRATIC_STEP = 4.0
 
 # Centre of the divider's re-alignment window: first div edge after the reference edge, from the divider
-# bench's transistor runs (seed 1, every N), tt taken between its -40 and 125 C runs.
+# bench's transistor runs (seed 1, every N), tt taken between its -40 and 125 C runs. The release lands
+# this far behind the reference, give or take half a DCO period, whatever the TDC's lock lag. With the
+# padded TDC the lock lag grows to 17 to 18 steps, so these figures must follow the divider when its
+# window is centred again; until then the first sample after a release reads short of lock.
 REALIGN_DELAY_S = {"tt": 57.1e-12, "slow": 68.2e-12, "fast": 49.5e-12}
 
 
@@ -174,10 +179,75 @@ def tdc_parameters(delays_s, lag_s, ones, stable_s):
     return np.diff(np.concatenate([[0.0], delays_s])), float(offset), float(stable_s)
 
 
+def lock_edge(edges, target=TARGET):
+    """Code edge on the reference-leading side nearest to lock: lag and the ones just above it."""
+    ref_side = [edge for edge in edges if edge[1] >= -target]
+    if not ref_side:
+        raise FitError("no code edge with the reference leading")
+    lag, below, above = min(ref_side, key=lambda edge: abs(edge[1] + edge[2]))
+    return float(lag), int(above + target)
+
+
+def tdc_transfer(transfer, target=TARGET):
+    """The plant's TDC fields from the measured transfer: sign flip, zero-lag words and the lock bins.
+
+    A bin of a fractional code count (one-tap and two-tap bins mixed) keeps its slope in codes per second
+    with the nearest whole count.
+    """
+    try:
+        codes = float(transfer["lock_codes_per_bin"])
+        width = float(transfer["lock_bin_s"])
+        flip = float(transfer["sign_flip_s"])
+        zero_div, zero_ref = int(transfer["zero_ones_div"]), int(transfer["zero_ones_ref"])
+        edges = transfer["edges"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise FitError(f"the TDC transfer is incomplete: {error}") from error
+    if not (codes > 0 and width > 0 and np.isfinite(flip)):
+        raise FitError("the TDC transfer has no positive bin near lock")
+    whole = max(1, int(round(codes)))
+    edge_s, edge_ones = lock_edge(edges, target)
+    if not 0 < edge_ones < plant.STAGES:
+        raise FitError(f"the edge nearest lock reads {edge_ones} ones")
+    return {
+        "tdc_flip_s": flip,
+        "tdc_zero_ones_div": zero_div,
+        "tdc_zero_ones_ref": zero_ref,
+        "tdc_bin_s": width * whole / codes,
+        "tdc_codes_per_bin": whole,
+        "tdc_edge_s": edge_s,
+        "tdc_edge_ones": edge_ones,
+    }
+
+
+def two_tap_case(parameters, zero_ones):
+    """The plant with two-code bins of two steps and the given zero-lag word on both sides.
+
+    The bins keep the measured edge nearest lock and the measured step, and the sign flips where the
+    reference-leading word falls to the zero-lag word, so that the dead zone is about one bin wide.
+    """
+    step = parameters.tdc_step_s()
+    if parameters.tdc_edge_s is None:
+        taps = np.cumsum(parameters.stage_delays_s) - parameters.tdc_offset_s
+        edge_s, edge_ones = float(taps[TARGET]), TARGET + 1
+    else:
+        edge_s, edge_ones = parameters.tdc_edge_s, parameters.tdc_edge_ones
+    return dataclasses.replace(
+        parameters,
+        tdc_bin_s=2 * step,
+        tdc_codes_per_bin=2,
+        tdc_edge_s=edge_s,
+        tdc_edge_ones=edge_ones,
+        tdc_zero_ones_div=zero_ones,
+        tdc_zero_ones_ref=zero_ones,
+        tdc_flip_s=edge_s - (edge_ones - zero_ones) * step,
+    )
+
+
 # Whole set
 
-def parameters(corner, dco_sample, tdc_measure, temperature_c, vdd, levels=None):
-    """Plant parameters at a corner from the DCO sample, the TDC word and any measured fine levels."""
+def parameters(corner, dco_sample, tdc_measure, temperature_c, vdd, levels=None, transfer=None):
+    """Plant parameters at a corner from the DCO sample, the TDC word, the TDC's measured transfer and any
+    measured fine levels."""
     if corner not in REALIGN_DELAY_S:
         raise FitError(f"no re-alignment delay for corner {corner}")
     chosen = int(dco_sample["range"])
@@ -186,7 +256,9 @@ def parameters(corner, dco_sample, tdc_measure, temperature_c, vdd, levels=None)
     fine0, fine255 = range_tables(chosen, low, high, dco_sample["range_check_hz"])
     stages, offset, settle = tdc_parameters(tdc_measure["delays"], tdc_measure["lag"], tdc_measure["ones"],
                                             tdc_measure["stable"])
+    measured = {} if transfer is None else tdc_transfer(transfer)
     return plant.Parameters(
+        **measured,
         fine0_hz=fine0,
         fine255_hz=fine255,
         fine_weights=np.asarray(dco_sample["fine_weights_a"], dtype=float),
@@ -205,5 +277,5 @@ def plant_gain(parameters, dco_range, band, fine, span=8):
     model = plant.Plant(parameters)
     low, high = max(fine - span, 0), min(fine + span, 255)
     slope = (model.frequency(dco_range, band, high) - model.frequency(dco_range, band, low)) / (high - low)
-    step = float(np.mean(parameters.stage_delays_s[1:]))
-    return dynamics.loop_gain(slope, model.frequency(dco_range, band, fine), step, parameters.reference_hz)
+    return dynamics.loop_gain(slope, model.frequency(dco_range, band, fine), parameters.tdc_step_s(),
+                              parameters.reference_hz)

@@ -47,6 +47,13 @@ class Parameters:
     delay_per_c: float = 0.0
     reference_hz: float = REFERENCE_HZ
     fine_levels: np.ndarray = None
+    tdc_flip_s: float = 0.0
+    tdc_zero_ones_div: int = 0
+    tdc_zero_ones_ref: int = 0
+    tdc_bin_s: float = None
+    tdc_codes_per_bin: int = 1
+    tdc_edge_s: float = None
+    tdc_edge_ones: int = None
 
     def __post_init__(self):
         self.fine0_hz = np.asarray(self.fine0_hz, dtype=float)
@@ -60,6 +67,12 @@ class Parameters:
         if self.stage_delays_s.shape != (STAGES,) or np.any(self.stage_delays_s <= 0):
             raise ValueError("the TDC needs 40 positive stage delays")
         dac_levels(self.fine_weights)
+        if not (0 <= self.tdc_zero_ones_div < STAGES and 0 <= self.tdc_zero_ones_ref < STAGES):
+            raise ValueError("the zero-lag words must hold 0 to 39 ones")
+        if self.tdc_bin_s is not None:
+            if not (self.tdc_bin_s > 0 and self.tdc_codes_per_bin >= 1 and self.tdc_edge_s is not None
+                    and self.tdc_edge_ones is not None and 0 < self.tdc_edge_ones < STAGES):
+                raise ValueError("a measured TDC bin needs a positive width, its codes and one code edge")
 
         # measured fine levels, in LSB, stand in for the finger weights' levels
         if self.fine_levels is not None:
@@ -68,6 +81,12 @@ class Parameters:
                 raise ValueError("256 finite fine levels are needed")
             if not self.fine_levels[-1] > self.fine_levels[0]:
                 raise ValueError("the fine levels do not rise from fine 0 to fine 255")
+
+    def tdc_step_s(self):
+        """Lag per code near lock: the measured bin over its codes, or the mean stage delay."""
+        if self.tdc_bin_s is not None:
+            return self.tdc_bin_s / self.tdc_codes_per_bin
+        return float(np.mean(self.stage_delays_s[1:]))
 
     @classmethod
     def nominal(cls):
@@ -172,11 +191,34 @@ class Plant:
         """Ones of the word for a lag of the lagging edge; 40 once the edge has left the chain."""
         return int(np.searchsorted(self.taps(), lag, side="left"))
 
+    def word(self, lag):
+        """Ones and sign for a signed lag (div edge minus ref edge).
+
+        The sign turns to ref-led only past the flip lag. Near lock the word moves in bins of the measured
+        width and codes from one measured edge, and it never reads below the zero-lag word of its side.
+        The stage delays set where the leading edge leaves the chain, which saturates the word.
+        """
+        parameters = self.parameters
+        sign = int(lag > parameters.tdc_flip_s)
+        size = lag if sign else -lag
+        taps = self.taps()
+        if size >= taps[-1]:
+            return STAGES, sign
+        if parameters.tdc_bin_s is None:
+            ones = int(np.searchsorted(taps, size, side="left"))
+        else:
+            stretch = 1.0 + parameters.delay_per_c * (self.temperature - parameters.temperature_c)
+            bins = np.floor((size - parameters.tdc_edge_s * stretch) / (parameters.tdc_bin_s * stretch))
+            ones = parameters.tdc_edge_ones + parameters.tdc_codes_per_bin * int(bins)
+        floor = parameters.tdc_zero_ones_ref if sign else parameters.tdc_zero_ones_div
+        return min(STAGES, max(floor, ones, 0)), sign
+
     def _sample(self, leading_time, sign, lag):
         taps = self.taps()
-        ones = int(np.searchsorted(taps, lag, side="left"))
+        signed_lag = lag if sign else -lag
+        ones, sign = self.word(signed_lag)
         ready = leading_time + min(lag, taps[-1]) + self.parameters.tdc_settle_s
-        self.words.append((ready, ones, sign, lag if sign else -lag))
+        self.words.append((ready, ones, sign, signed_lag))
 
     def _chain_end(self, until):
         # Sample a saturated word when the leading edge leaves the chain first

@@ -6,6 +6,7 @@ module normalise #(
     parameter int STEP         = 32,
     parameter int PAIRS        = 8,
     parameter int PULSES       = 8,
+    parameter int LIFT         = 6,
     parameter int GAIN_NOMINAL = 287
 ) (
     input  logic              clk_ref,
@@ -29,6 +30,8 @@ module normalise #(
     // k = G_nom / G in Q3.8, with G_nom in Q0.10 and G = acc / (STEP x 4 x PAIRS)
     localparam int K_NUMERATOR = GAIN_NOMINAL * STEP * PAIRS;
     localparam int HALF_STEP   = STEP / 2;
+    localparam int REACH       = STEP + LIFT;
+    localparam int RISE        = 3 * HALF_STEP + LIFT;
     localparam int K_MIN       = 64;
     localparam int K_MAX       = 1024;
     localparam int STEP_SCALE  = 2 * STEP * PAIRS / PULSES;
@@ -55,6 +58,9 @@ module normalise #(
     tag_t               tag_now;
     tag_t               tag_before;
     logic [5:0]         index;
+    logic [2:0]         slot;
+    logic [1:0]         creep;
+    logic [1:0]         creep_next;
     logic               tail_wait;
     logic               band_free;
     logic signed [7:0]  error_before;
@@ -74,6 +80,14 @@ module normalise #(
     logic [11:0]        band_size;
     logic [7:0]         fine_down;
     logic [7:0]         fine_up;
+    logic [7:0]         fine_lead;
+    logic [8:0]         below;
+    logic [8:0]         above;
+    logic [8:0]         lead;
+    logic [9:0]         rise;
+    logic [6:0]         half_prior;
+    logic [5:0]         creeps;
+    logic [7:0]         fine_rise;
 
     divider #(
         .NUMERATOR_BITS  (20),
@@ -96,8 +110,37 @@ module normalise #(
 
     // Clamp the full test steps to the fine range. The held code dithers by
     // one code, so a run that starts exactly STEP from a rail would wrap.
-    assign fine_down = fine_lock < 8'(STEP) ? 8'd0 : fine_lock - 8'(STEP);
-    assign fine_up   = fine_lock > 8'(255 - STEP) ? 8'd255 : fine_lock + 8'(STEP);
+    assign below     = {1'b0, fine_lock} - 9'(STEP);
+    assign above     = {1'b0, fine_lock} + 9'(STEP);
+    assign lead      = {1'b0, fine_lock} - 9'(REACH);
+    assign rise      = {2'b0, fine_lock} + 10'(RISE) - {3'b0, half_prior} + {4'b0, creeps};
+    assign fine_down = below[8] ? 8'd0 : below[7:0];
+    assign fine_up   = above[8] ? 8'd255 : above[7:0];
+    assign fine_lead = lead[8] ? 8'd0 : lead[7:0];
+    assign fine_rise = rise[9] ? 8'd0 : rise[8] ? 8'd255 : rise[7:0];
+
+    // Centre the band pulses on the lock point by the band step in use, or
+    // place them D/2 above it when there is none, as for a step of 2D, and
+    // take back the creep codes of the fine steps
+    assign creeps     = creep[1] ? 6'(8 * (PAIRS - 1)) : creep[0] ? 6'(4 * (PAIRS - 1)) : 6'd0;
+    assign half_prior = band_free && bandstep_prior != 8'd0 ? bandstep_prior[7:1] : 7'(STEP);
+
+    // Size the creep code from the phase that the first two fine steps moved
+    // (about 64 G). The swing itself drifts the phase up by up to 6 G^2 steps
+    // a group, because the divider period is the inverse of the frequency,
+    // which is creep enough from G = 0.25 up, where the room is smallest.
+    // Below that the creep code (4 x creep codes below c) moves the phase 3.5
+    // to 7 steps over the run.
+    always_comb begin
+        if (index != 6'd0)
+            creep_next = creep;
+        else if (fine_sum >= 13'sd16)
+            creep_next = 2'd0;
+        else if (fine_sum >= 13'sd8)
+            creep_next = 2'd1;
+        else
+            creep_next = 2'd2;
+    end
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -105,6 +148,8 @@ module normalise #(
             tag_now      <= NONE;
             tag_before   <= NONE;
             index        <= '0;
+            slot         <= '0;
+            creep        <= '0;
             tail_wait    <= 1'b0;
             band_free    <= 1'b0;
             error_before <= '0;
@@ -151,46 +196,51 @@ module normalise #(
                         spoilt    <= 1'b0;
                         fail      <= 1'b0;
                         index     <= '0;
+                        slot      <= '0;
                         band_free <= band_lock != 6'd0 && band_lock != 6'd63;
                         band      <= band_lock;
-                        fine      <= fine_lock - 8'(HALF_STEP);
+                        fine      <= fine_lead;
                         tag_now   <= NONE;
                         active    <= 1'b1;
                         state     <= FINE_STEPS;
                     end
                 end
 
-                // After a -D/2 lead-in, fine steps +D, +D, -D, -D swing the phase
-                // from D/2 above the lock point to 3D/2 below it. The TDC saturates
-                // 20 steps above the lock point but only loses a step when it
-                // crosses its zero 20 steps below, so the swing sits low.
+                // After a lead-in of D + LIFT below the lock code, groups of fine
+                // steps +D, +D, -D, -D swing the phase from (D + LIFT) G above the
+                // lock point to (D - LIFT) G below it. The TDC saturates 20 steps
+                // above lock but reads its zero-lag word 13 or more below it, so
+                // the swing stays on the reference-leading side. An unmeasured
+                // creep code after each group lets the phase climb through a bin.
+                // A rise then leaves the phase half the expected band pulse above
+                // lock, where the band pulses start, since a pulse moves the phase
+                // down by (band step - D) G. Without a band to test, the run goes
+                // straight to the lead-out.
                 FINE_STEPS: begin
-                    index <= next_index;
-                    if (next_index <= 6'(4 * PAIRS)) begin
-                        if (pulse_phase[1]) begin
-                            fine    <= fine_down;
-                            tag_now <= FINE_DOWN;
-                        end else begin
-                            fine    <= fine_up;
-                            tag_now <= FINE_UP;
-                        end
-                    end else if (band_free) begin
-                        index   <= 6'd1;
-                        band    <= band_lock + 6'd1;
+                    slot <= slot == 3'd4 ? 3'd0 : slot + 3'd1;
+                    if (slot < 3'd2) begin
+                        fine    <= fine_up;
+                        tag_now <= FINE_UP;
+                    end else if (slot < 3'd4) begin
                         fine    <= fine_down;
-                        tag_now <= BAND_UP;
-                        state   <= BAND_STEPS;
-                    end else begin
-                        fine    <= fine_lock + 8'(HALF_STEP);
+                        tag_now <= FINE_DOWN;
+                    end else if (next_index < 6'(PAIRS)) begin
+                        index   <= next_index;
+                        creep   <= creep_next;
+                        fine    <= fine_lock - {4'b0, creep_next, 2'b0};
                         tag_now <= NONE;
-                        state   <= LEAD_OUT;
+                    end else begin
+                        index   <= band_free ? 6'd0 : 6'(4 * PULSES);
+                        fine    <= fine_rise;
+                        tag_now <= NONE;
+                        state   <= BAND_STEPS;
                     end
                 end
 
-                // Band pulses b+1 and b-1 with the fine code moved D against them,
-                // from the same level as the fine steps. One code more after each
-                // pair lets the phase creep a few TDC steps over the run, so the
-                // TDC quantisation averages out instead of biasing the sum.
+                // Band pulses b+1 and b-1 with the fine code moved D against them.
+                // One code more after each pair lets the phase creep a few TDC
+                // steps over the run, so the TDC quantisation averages out instead
+                // of biasing the sum.
                 BAND_STEPS: begin
                     index <= next_index;
                     if (next_index > 6'(4 * PULSES)) begin

@@ -96,3 +96,47 @@ def test_model_response_starts_at_the_step_and_settles():
         assert errors[0] == start
         assert abs(errors[-1]) <= 2
         assert np.all(np.sign(errors[:8]) == np.sign(start))
+
+
+def test_pinned_model_starts_at_the_given_phase_and_settles_toward_lock():
+    prepared = made_up_preparation(23)
+    prepared["slope"] = 2.2e6
+    prepared["exact"] = 150.4
+    prepared["parameters"].update({"RANGE": 1, "BAND": 59, "FINE": 150, "K": 339})
+    step = prepared["step_ps"] * 1e-12
+    # made-up taps: seven ones at zero lag, so lock (20 ones) sits 13 steps out
+    taps = (np.arange(40) - 6.5) * step
+    lock = 0.5 * (taps[19] + taps[20])
+    start_phase = lock + 10 * step
+    model = loop.pinned_model_run(prepared, {"vdd": 0.7, "temp": 25.0}, taps, [-5, -5, 10], 3, start_phase, 30)
+    phases = model["phases"]
+    print("pinned model phases (ps): " + " ".join(f"{value * 1e12:.1f}" for value in phases[:12]))
+    print("pinned model errors: " + " ".join(str(int(value)) for value in model["errors"][:12]))
+    assert phases.size == 31
+    assert phases[0] == pytest.approx(start_phase, abs=0.01e-12)
+    assert model["errors"][0] == 10
+    assert abs(phases[-1] - lock) < 3 * step
+    assert abs(phases[5] - lock) < abs(phases[0] - lock)
+
+
+def test_pinned_model_rejects_a_start_it_cannot_place():
+    prepared = made_up_preparation(23)
+    taps = (np.arange(40) - 6.5) * 7e-12
+    with pytest.raises(loop_measure.LoopError):
+        loop.pinned_model_run(prepared, {"vdd": 0.7, "temp": 25.0}, taps, [-5, -5], 3, 100e-12, 10)
+    with pytest.raises(loop_measure.LoopError):
+        loop.pinned_model_run(prepared, {"vdd": 0.7, "temp": 25.0}, taps, [-5, -5, 3], 3, -10e-12, 10)
+
+
+def test_tdc_in_loop_moves_the_swept_taps_onto_the_run():
+    taps = (np.arange(40) - 0.5) * 7e-12 + 2e-12
+    sweep = {"taps": taps}
+    phases = np.linspace(120e-12, 200e-12, 12)
+    words = list(np.searchsorted(taps + 14e-12, phases, side="left") - 20)
+    moved, shift, miss = loop.tdc_in_loop(sweep, phases, words + [None], {"TRUST_LOW": -15})
+    print(f"TDC moved by {shift * 1e12:.2f} ps, {miss:.2f} codes missed")
+    assert miss == 0
+    assert abs(shift - 14e-12) < 3.5e-12
+    assert moved == pytest.approx(taps + shift)
+    with pytest.raises(loop_measure.LoopError):
+        loop.tdc_in_loop(sweep, phases[:3], words[:3], {"TRUST_LOW": -15})

@@ -194,3 +194,126 @@ def test_agree_pct_garbled_fails():
         loop_measure.agree_pct([1, 2], [0, 2])
     with pytest.raises(loop_measure.LoopError):
         loop_measure.agree_pct([1, np.nan], [1, 2])
+
+
+def test_divider_phases_from_nearest_edges():
+    reference = np.arange(5) * 4e-9
+    divider = reference + np.array([100e-12, 90e-12, -20e-12, 0.0, 60e-12])
+    divider = np.concatenate(([-3.9e-9], divider, [20.1e-9]))
+    phases = loop_measure.divider_phases(reference, divider, 4e-9)
+    assert phases == pytest.approx([100e-12, 90e-12, -20e-12, 0.0, 60e-12], abs=1e-18)
+
+
+def test_divider_phases_missing_edge_fails():
+    reference = np.arange(4) * 4e-9
+    divider = np.array([0.1e-9, 4.1e-9, 10.0e-9, 12.1e-9])
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.divider_phases(reference, divider, 4e-9)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.divider_phases(reference, [0.1e-9, 0.2e-9], 4e-9)
+
+
+def test_regular_from_after_last_correction():
+    edges = np.cumsum([0.0, 0.5e-9, 0.5e-9, 4e-9, 4.2e-9, 4e-9, 4e-9 - 150e-12, 4e-9, 4e-9, 4e-9])
+    assert loop_measure.regular_from(edges, 4e-9, 2e-12) == 6
+    assert loop_measure.regular_from(np.arange(5) * 4e-9, 4e-9, 2e-12) == 0
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.regular_from([0.0, 4e-9, 8.5e-9], 4e-9, 2e-12)
+
+
+def test_word_of_error_inverts_the_decode():
+    for ones in range(41):
+        for sign in (0, 1):
+            error = ones - 20 if sign else -ones - 20
+            back = loop_measure.word_of_error(error)
+            assert (back[0] - 20 if back[1] else -back[0] - 20) == error
+    assert loop_measure.word_of_error(5) == (25, 1)
+    assert loop_measure.word_of_error(-27) == (7, 0)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.word_of_error(21)
+
+
+def test_lock_lag_from_code_edges():
+    # two-code bins straddle zero, one-code bins have a zero bin
+    assert loop_measure.lock_lag([(80e-12, -3, -1), (95e-12, -1, 1), (110e-12, 1, 3)]) == pytest.approx(95e-12)
+    assert loop_measure.lock_lag([(80e-12, -2, -1), (88e-12, -1, 0), (96e-12, 0, 1)]) == pytest.approx(92e-12)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.lock_lag([(80e-12, 1, 3), (95e-12, 3, 5)])
+
+
+def test_tap_lags_place_each_code_edge():
+    step = 7e-12
+    # made-up words of a chain whose taps turn every two taps, 13 steps of lead at 20 ones
+    lags = np.arange(60e-12, 160e-12, step / 2)
+    ones = [int(np.clip(2 * np.floor((lag - 3e-12) / (2 * step)) + 7, 0, 40)) for lag in lags]
+    taps = loop_measure.tap_lags(list(zip(lags, ones)), step)
+    assert taps.shape == (40,)
+    assert np.all(np.diff(taps) > 0)
+    model_ones = np.searchsorted(taps, lags, side="left")
+    assert np.max(np.abs(model_ones - np.array(ones))) == 0
+    assert taps[0] < 0
+
+
+def test_tap_lags_garbled_fails():
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.tap_lags([(1e-12, 3)], 7e-12)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.tap_lags([(1e-12, 5), (2e-12, 4)], 7e-12)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.tap_lags([(1e-12, 5), (2e-12, 5)], 7e-12)
+
+
+def test_phase_agree_pct():
+    transistor = np.array([60e-12, 45e-12, 30e-12, 20e-12])
+    model = np.array([60e-12, 48e-12, 36e-12, 22e-12])
+    assert loop_measure.phase_agree_pct(model, transistor, 60e-12) == pytest.approx(10.0)
+    assert loop_measure.phase_agree_pct(model, transistor, -60e-12) == pytest.approx(10.0)
+
+
+def test_phase_agree_pct_garbled_fails():
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.phase_agree_pct([1e-12, 2e-12], [1e-12], 1e-12)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.phase_agree_pct([1e-12, np.nan], [1e-12, 2e-12], 1e-12)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.phase_agree_pct([1e-12, 2e-12], [1e-12, 2e-12], 0.0)
+
+
+def test_words_by_edge_take_the_toggle_in_each_period():
+    edges = np.arange(6) * 4e-9
+    toggles = edges[:4] + 2e-9
+    words = loop_measure.words_by_edge(toggles, [5, 4, 3, 2], edges)
+    assert words == [5, 4, 3, 2, None]
+    words = loop_measure.words_by_edge(toggles[1:], [4, 3, 2], edges)
+    assert words == [None, 4, 3, 2, None]
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.words_by_edge([8.5e-9, 9.0e-9], [1, 2], edges)
+
+
+def test_code_edges_halfway_between_lags():
+    points = [(10e-12, 5), (14e-12, 5), (18e-12, 7), (22e-12, 7), (26e-12, 9)]
+    edges = loop_measure.code_edges(points)
+    assert edges == [(pytest.approx(16e-12), -15, -13), (pytest.approx(24e-12), -13, -11)]
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.code_edges([(10e-12, 5), (14e-12, 7), (18e-12, 6)])
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.code_edges([(10e-12, 5), (14e-12, 7)])
+
+
+def test_tap_shift_finds_a_made_up_offset():
+    taps = (np.arange(40) - 6.5) * 7e-12
+    phases = np.linspace(110e-12, 160e-12, 12)
+    ones = np.searchsorted(taps + 9e-12, phases, side="left")
+    shift, miss = loop_measure.tap_shift(taps, phases, ones - 20)
+    assert miss == 0
+    assert abs(shift - 9e-12) < 3.5e-12
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.tap_shift(taps, [], [])
+
+
+def test_period_frequencies_of_known_clock():
+    edges = np.arange(0, 12e-9, 1 / 5.75e9)
+    frequencies = loop_measure.period_frequencies(edges, [0.1e-9, 4.1e-9, 8.1e-9])
+    assert frequencies == pytest.approx([5.75e9, 5.75e9], rel=1e-9)
+    with pytest.raises(loop_measure.LoopError):
+        loop_measure.period_frequencies(edges, [0.1e-9, 0.2e-9])

@@ -280,3 +280,177 @@ def test_loop_without_a_steady_gain_counts_as_failing():
         bandwidth, peaking, reason = model_bench.loop_figures(parameters, case, 1, ratio)
         assert bandwidth == model_bench.NO_LOOP_MHZ and peaking is None and reason
     assert model_bench.worst_bandwidth([3.8, model_bench.NO_LOOP_MHZ]) == model_bench.NO_LOOP_MHZ
+
+
+# TDC transfer
+
+def made_up_transfer():
+    """Transfer of a TDC with two-code bins of 12 ps, zero-lag words of 7 and 6 and a flip at 3 ps."""
+    return {
+        "edges": [(-9e-12, -28, -27), (3e-12, -27, -14), (80e-12, -3, -1), (92e-12, -1, 1), (104e-12, 1, 3)],
+        "widest_bin_s": 12e-12, "mean_bin_s": 12e-12, "missing_codes": [0, 2],
+        "zero_jump_codes": 13, "sign_flip_s": 3e-12, "zero_ones_div": 7, "zero_ones_ref": 6,
+        "lock_bin_s": 12e-12, "lock_codes_per_bin": 2.0,
+    }
+
+
+def test_tdc_transfer_takes_the_edge_nearest_lock():
+    print("checking the plant's TDC fields from a made-up transfer")
+    fields = fit.tdc_transfer(made_up_transfer())
+    assert fields["tdc_flip_s"] == pytest.approx(3e-12)
+    assert (fields["tdc_zero_ones_div"], fields["tdc_zero_ones_ref"]) == (7, 6)
+    assert fields["tdc_bin_s"] == pytest.approx(12e-12)
+    assert fields["tdc_codes_per_bin"] == 2
+    assert fields["tdc_edge_s"] == pytest.approx(92e-12)
+    assert fields["tdc_edge_ones"] == 21
+
+
+def test_tdc_transfer_keeps_the_slope_of_mixed_bins():
+    print("checking that 1.5 codes a bin become 2 codes in a wider bin of the same slope")
+    transfer = dict(made_up_transfer(), lock_codes_per_bin=1.5, lock_bin_s=9e-12)
+    fields = fit.tdc_transfer(transfer)
+    assert fields["tdc_codes_per_bin"] == 2
+    assert fields["tdc_bin_s"] / fields["tdc_codes_per_bin"] == pytest.approx(6e-12)
+
+
+@pytest.mark.parametrize("change", [
+    {"lock_bin_s": 0.0},
+    {"lock_codes_per_bin": None},
+    {"edges": [(-9e-12, -28, -27)]},
+    {"sign_flip_s": float("nan")},
+])
+def test_tdc_transfer_refuses_a_garbled_transfer(change):
+    print(f"checking that {change} raises")
+    with pytest.raises(fit.FitError):
+        fit.tdc_transfer(dict(made_up_transfer(), **change))
+
+
+def test_tdc_transfer_refuses_a_missing_key():
+    transfer = made_up_transfer()
+    del transfer["zero_ones_ref"]
+    with pytest.raises(fit.FitError):
+        fit.tdc_transfer(transfer)
+
+
+def made_up_points(lags):
+    """Words of a made-up TDC: 6 ps a code in two-code bins, zero-lag words 7 and 6, flip at 3 ps."""
+    truth = plant.Plant(plant.Parameters(**dict(
+        fields_of(plant.Parameters.nominal()), tdc_flip_s=3e-12, tdc_zero_ones_div=7, tdc_zero_ones_ref=6,
+        tdc_bin_s=12e-12, tdc_codes_per_bin=2, tdc_edge_s=91e-12, tdc_edge_ones=21)))
+    return [dict(zip(("ones", "sign"), truth.word(lag)), lag=lag) for lag in lags]
+
+
+def fields_of(parameters):
+    return {name: getattr(parameters, name) for name in parameters.__dataclass_fields__}
+
+
+def test_plant_fitted_from_a_sweep_reads_the_sweep():
+    print("checking that the plant fitted from window sweeps gives the swept words within one bin")
+    tdc = pytest.importorskip("tdc")
+    lags = tdc.window_lags(6e-12, target=20, zero_ones=7)
+    points = made_up_points(lags)
+    fitted = plant.Plant(plant.Parameters(**dict(fields_of(plant.Parameters.nominal()),
+                                                 **fit.tdc_transfer(tdc.transfer(points)))))
+    for point in points:
+        ones, sign = fitted.word(point["lag"])
+        measured = tdc.error_code(point["ones"], point["sign"])
+        assert abs(tdc.error_code(ones, sign) - measured) <= 2, point
+
+
+def test_two_tap_case_puts_the_dead_zone_below_lock():
+    print("checking the two-tap case: bins of two codes, the zero-lag word and the flip where they meet")
+    base = plant.Parameters(**dict(fields_of(plant.Parameters.nominal()), **fit.tdc_transfer(made_up_transfer())))
+    for zero_ones in (5, 7):
+        case = plant.Plant(fit.two_tap_case(base, zero_ones))
+        step = case.parameters.tdc_step_s()
+        assert step == pytest.approx(6e-12)
+        assert case.parameters.tdc_codes_per_bin == 2
+        assert case.word(92.1e-12) == (21, 1)
+        assert case.word(91.9e-12) == (19, 1)
+        flip = case.parameters.tdc_flip_s
+        assert case.word(flip + 0.1e-12) == (zero_ones, 1)
+        assert case.word(flip - 0.1e-12) == (zero_ones, 0)
+        assert case.word(flip + 2.5 * step)[0] > zero_ones
+
+
+def test_parameters_take_the_transfer():
+    print("checking that the fitted parameters carry the measured transfer")
+    low, high = ramp_table()
+    sample = {"range": 1, "fine0_hz": {str(b): v for b, v in enumerate(low)},
+              "fine255_hz": {str(b): v for b, v in enumerate(high)}, "range_check_hz": [5e9, 6e9, 7e9, 8e9],
+              "fine_weights_a": [1.0, 2.0, 4.0, 8.0] + [16.0] * 15}
+    word = {"delays": 20e-12 + 6e-12 * np.arange(40), "lag": 90e-12, "ones": 15, "stable": 50e-12}
+    built = fit.parameters("fast", sample, word, 25.0, 0.7, transfer=made_up_transfer())
+    assert built.tdc_codes_per_bin == 2 and built.tdc_step_s() == pytest.approx(6e-12)
+    plain = fit.parameters("fast", sample, word, 25.0, 0.7)
+    assert plain.tdc_bin_s is None and plain.tdc_step_s() == pytest.approx(6e-12)
+
+
+# Normalisation figures
+
+def test_gain_products_of_a_nominal_k():
+    print("checking k G / G_nom of an entry whose k matches the plant's gain")
+    base = plant.Parameters.nominal()
+    gain = fit.plant_gain(base, 1, 40, 128)
+    k = round(256 * model_bench.GAIN_NOMINAL / gain)
+    table = {12: {"band": 40, "fine": 128, "k": k, "valid": 1}, 13: {"band": 40, "fine": 128, "k": k, "valid": 0}}
+    products = model_bench.gain_products(base, table, 1)
+    assert list(products) == [12]
+    assert products[12] == pytest.approx(1.0, abs=0.005)
+    assert model_bench.gain_products(base, table, 1, 1.3)[12] == pytest.approx(1.3, abs=0.01)
+
+
+def test_case_figures_take_the_worst_case():
+    print("checking the worst k G / G_nom, the invalid and the failed N over the cases")
+    cases = [{"products": {"12": 0.9, "13": 1.05}, "invalid": [], "failed": [13]},
+             {"products": {"12": 1.12}, "invalid": [23], "failed": [12, 16]}]
+    figures = model_bench.case_figures(cases)
+    assert figures["norm_kg_min"] == 0.9 and figures["norm_kg_max"] == 1.12
+    assert figures["norm_kg_error_pct"] == pytest.approx(12.0)
+    assert figures["norm_invalid_n"] == 1
+    assert figures["norm_failed_n"] == 3
+    with pytest.raises(model_bench.BenchError):
+        model_bench.case_figures([{"products": {}, "invalid": [12]}])
+
+
+def test_watched_port_notes_failed_normalisation():
+    print("checking that a start-up whose normalisation fails is noted by N")
+    base = plant.Parameters.nominal()
+    port = model_bench.WatchedPort()
+    _, table, _ = model_bench.startup(base, 12, gain=0.2, cycles=1500, port=port)
+    assert port.failed_n and set(port.failed_n) <= set(fit.DIVISORS)
+
+
+# Normalisation cases on corner-like plants
+
+CORNER_PLANTS = {
+    # fine span over the nominal one and TDC step: G about 0.30 at fast and 0.10 at slow
+    "fast": (1.25, 5.5e-12),
+    "slow": (0.7, 9.5e-12),
+}
+CLAMPED = "at slow with the DCO gain 30% low k needs about 4 and meets its clamp, so the N are marked failed"
+
+
+def corner_plant(corner):
+    span, step = CORNER_PLANTS[corner]
+    base = plant.Parameters.nominal()
+    generator = np.random.default_rng(7)
+    return plant.Parameters(**dict(
+        fields_of(base), fine255_hz=base.fine0_hz + span * (base.fine255_hz - base.fine0_hz),
+        stage_delays_s=step * (1 + 0.05 * generator.standard_normal(40)), tdc_offset_s=7 * step))
+
+
+@pytest.mark.parametrize("corner, gain, zero_ones", [
+    pytest.param(corner, gain, zero_ones,
+                 marks=[pytest.mark.xfail(strict=True, reason=CLAMPED)] if (corner, gain) == ("slow", 0.7) else [])
+    for corner in CORNER_PLANTS for gain in (0.7, 1.3) for zero_ones in (5, 7)
+])
+def test_normalisation_with_two_tap_bins(corner, gain, zero_ones):
+    print(f"checking k G / G_nom within 15% at {corner}, DCO gain {gain}, zero-lag word {zero_ones}")
+    parameters = corner_plant(corner)
+    cases = model_bench.normalise_cases(parameters, 1, zero_words=(zero_ones,), gains=(gain,))
+    values = list(cases[0]["products"].values())
+    print(f"k G / G_nom {min(values):.3f} to {max(values):.3f}, failed at N = {cases[0]['failed']}")
+    assert len(values) == 12
+    assert all(0.85 <= value <= 1.15 for value in values)
+    assert not cases[0]["failed"]

@@ -231,3 +231,78 @@ def test_word_settling_after_the_falling_edge_waits_a_period():
     late = [step.ones for step in released(Plant(flat(tdc_settle_s=2.5e-9), seed=5), codes, 10)]
     assert late[1:] == prompt[:-1]
     assert len(set(prompt)) > 3
+
+
+# Measured TDC transfer
+
+def measured(**changes):
+    """Two-code bins of 10 ps with an edge at 100 ps to 21 ones, zero-lag words of 7 and 6, flip at 3 ps."""
+    values = dict(tdc_flip_s=3e-12, tdc_zero_ones_div=7, tdc_zero_ones_ref=6, tdc_bin_s=10e-12,
+                  tdc_codes_per_bin=2, tdc_edge_s=100e-12, tdc_edge_ones=21)
+    values.update(changes)
+    return flat(**values)
+
+
+def test_word_steps_in_measured_bins_from_the_edge():
+    print("checking two-code bins around the measured edge")
+    model = Plant(measured())
+    assert model.word(100.1e-12) == (21, 1)
+    assert model.word(99.9e-12) == (19, 1)
+    assert model.word(109.9e-12) == (21, 1)
+    assert model.word(110.1e-12) == (23, 1)
+    assert model.parameters.tdc_step_s() == pytest.approx(5e-12)
+
+
+def test_word_holds_the_zero_lag_words_and_flips_late():
+    print("checking the dead zone and the late sign flip")
+    model = Plant(measured())
+    assert model.word(20e-12) == (6, 1)
+    assert model.word(4e-12) == (6, 1)
+    assert model.word(2e-12) == (7, 0)
+    assert model.word(-15e-12) == (7, 0)
+    assert model.word(-60e-12)[1] == 0
+    jump = (model.word(4e-12)[0] - 20) - (-model.word(2e-12)[0] - 20)
+    assert jump == 13
+
+
+def test_word_saturates_where_the_chain_ends():
+    print("checking that the stage delays still set saturation")
+    model = Plant(measured())
+    end = model.taps()[-1]
+    assert end == pytest.approx(40 * STEP)
+    assert model.word(end + 1e-12) == (40, 1)
+    assert model.word(-end - 1e-12) == (40, 0)
+    assert model.word(end - 1e-12)[0] < 40
+
+
+def test_word_without_a_measured_bin_follows_the_taps():
+    print("checking that the tap chain stands where no transfer was measured")
+    model = Plant(flat())
+    for lag in (-37e-12, -2e-12, 3e-12, 52e-12, 120e-12):
+        ones, sign = model.word(lag)
+        assert sign == int(lag > 0)
+        assert ones == model.thermometer(abs(lag))
+
+
+def test_plant_samples_the_measured_word():
+    print("checking that a released plant reads the measured transfer")
+    codes = Codes(dco_range=0, dco_band=0, dco_fine=128, div_p=3, div_s=0, div_sync=0)
+    model = Plant(measured(fine0_hz=np.full((4, 64), 3.0e9), fine255_hz=np.full((4, 64), 3.15e9)), seed=2)
+    steps = released(model, codes, 12)
+    words = [(step.ones, step.tdc_sign, step.lag_s) for step in steps if step.tdc_q]
+    assert words
+    for ones, sign, lag in words:
+        assert (ones, sign) == model.word(lag)
+
+
+@pytest.mark.parametrize("change", [
+    {"tdc_zero_ones_div": 40},
+    {"tdc_zero_ones_ref": -1},
+    {"tdc_bin_s": 0.0},
+    {"tdc_codes_per_bin": 0},
+    {"tdc_edge_s": None},
+    {"tdc_edge_ones": 40},
+])
+def test_garbled_transfer_fails(change):
+    with pytest.raises(ValueError):
+        measured(**change)

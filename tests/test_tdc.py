@@ -226,7 +226,7 @@ def device_count(blocks, name):
 def test_cell_device_count():
     count = device_count(subcircuits(CELL.read_text()), "tdc")
     print(f"tdc cell: {count} FinFETs")
-    assert count == 463
+    assert count == 478
 
 
 def test_every_device_carries_junction_areas_of_its_fins():
@@ -269,3 +269,66 @@ def test_every_instance_draws_its_own_offsets():
     assert len(first) == tdc.BITS and all(len(offsets) == 2 for offsets in first)
     assert len(set(first)) == tdc.BITS
     assert first != second
+
+
+# transfer
+
+def ideal_points(lags, step, zero_ones, codes_per_bin=1, flip=0.0):
+    """Words of a made-up TDC whose bins are codes_per_bin taps wide and whose zero-lag word is zero_ones."""
+    points = []
+    for lag in lags:
+        sign = 1 if lag > flip else 0
+        bins = int(abs(lag - flip) / (codes_per_bin * step))
+        ones = min(zero_ones + codes_per_bin * bins + (0 if sign else codes_per_bin - 1), tdc.BITS)
+        points.append({"lag": lag, "ones": ones, "sign": sign})
+    return points
+
+
+def test_window_lags_place_both_windows_half_a_tap_apart():
+    lags = tdc.window_lags(7e-12, zero_ones=3)
+    assert len(lags) == 26
+    assert lags[0] == pytest.approx(-21e-12) and lags[12] == pytest.approx(21e-12)
+    assert lags[13] == pytest.approx((20 - 3) * 7e-12 - 21e-12)
+    assert np.diff(lags[:13]) == pytest.approx(np.full(12, 3.5e-12))
+
+
+def test_window_lags_refuse_overlapping_windows():
+    with pytest.raises(tdc.BenchError):
+        tdc.window_lags(7e-12, zero_ones=16)
+
+
+def test_one_tap_bins_have_no_missing_code():
+    step = 7e-12
+    curve = tdc.transfer(ideal_points(tdc.window_lags(step, zero_ones=2), step, 2))
+    assert curve["missing_codes"] == []
+    assert curve["widest_bin_s"] <= 1.5 * step
+    assert curve["mean_bin_s"] == pytest.approx(step, rel=0.1)
+    assert curve["lock_codes_per_bin"] == pytest.approx(1.0)
+    assert curve["zero_ones_div"] == 2 and curve["zero_ones_ref"] == 2
+    assert curve["zero_jump_codes"] == 4
+
+
+def test_two_tap_bins_miss_every_other_code():
+    step = 7e-12
+    curve = tdc.transfer(ideal_points(tdc.window_lags(step, zero_ones=7), step, 7, codes_per_bin=2, flip=4e-12))
+    assert len(curve["missing_codes"]) >= 4
+    assert curve["widest_bin_s"] >= 1.5 * step
+    assert curve["lock_codes_per_bin"] == pytest.approx(2.0)
+    assert curve["sign_flip_s"] == pytest.approx(4e-12, abs=2e-12)
+    assert curve["zero_jump_codes"] == 15
+
+
+def test_transfer_reports_a_code_that_goes_back():
+    step = 7e-12
+    points = ideal_points(tdc.window_lags(step, zero_ones=2), step, 2)
+    points[20]["ones"] += 3
+    assert tdc.transfer(points)["reversals"]
+
+
+def test_transfer_needs_one_sign_flip():
+    step = 7e-12
+    points = ideal_points(tdc.window_lags(step, zero_ones=2), step, 2)
+    for point in points:
+        point["sign"] = 1
+    with pytest.raises(tdc.BenchError):
+        tdc.transfer(points)

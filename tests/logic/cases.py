@@ -47,10 +47,13 @@ def codes_for(plant, n, dco_range):
 
 
 def gain(plant, dco_range, band, fine):
-    """TDC steps a reference period per fine code, over 16 codes around fine and the taps around lock."""
+    """TDC steps a reference period per fine code, over 16 codes around fine and the taps or bins around lock."""
     low, high = max(fine - 8, 0), min(fine + 8, 255)
     slope = (plant.frequency(dco_range, band, high) - plant.frequency(dco_range, band, low)) / (high - low)
-    step = np.mean(np.diff(plant.taps())[10:30])
+    if plant.parameters.tdc_bin_s is None:
+        step = np.mean(np.diff(plant.taps())[10:30])
+    else:
+        step = plant.parameters.tdc_step_s()
     return slope / plant.frequency(dco_range, band, fine) / REFERENCE_HZ / step
 
 
@@ -59,6 +62,19 @@ def band_step(plant, dco_range, band, fine):
     low, high = max(fine - 8, 0), min(fine + 8, 255)
     slope = (plant.frequency(dco_range, band, high) - plant.frequency(dco_range, band, low)) / (high - low)
     return (plant.frequency(dco_range, band + 1, fine) - plant.frequency(dco_range, band - 1, fine)) / 2 / slope
+
+
+def offset_tdc(parameters, zero_ones, stretch=1.0):
+    """The TDC as measured before its pad: two-code bins, a zero-lag word of zero_ones on both sides and the
+    sign's flip where the reference-leading word falls to it, so that lock sits 20 - zero_ones steps above
+    the dead zone. stretch scales the stage delays."""
+    delays = parameters.stage_delays_s * stretch
+    taps = np.cumsum(delays) - parameters.tdc_offset_s
+    step = float(np.mean(delays[1:]))
+    edge = float(taps[20])
+    return dataclasses.replace(parameters, stage_delays_s=delays, tdc_bin_s=2 * step, tdc_codes_per_bin=2,
+                               tdc_edge_s=edge, tdc_edge_ones=21, tdc_zero_ones_div=zero_ones,
+                               tdc_zero_ones_ref=zero_ones, tdc_flip_s=edge - (21 - zero_ones) * step)
 
 
 class Watch:
@@ -588,3 +604,29 @@ async def case_reset_in_search(dut, case, loop):
     taken = await check_startup(case, loop, 17)
     await check_table(case, loop, chosen_range(loop.plant))
     case.figure("lock_cycles", taken)
+
+
+@bench_case
+async def case_tdc_offset(dut, case, loop):
+    """Start-up at N = 23 on a TDC with a zero-lag word of 7 ones and two-code bins, its steps 30% short and
+    the DCO gain 30% high (G about 0.38, as at fast), then lock held."""
+    watch = Watch()
+    loop.watchers.append(watch)
+    await loop.start()
+    await loop.restart(offset_tdc(Parameters.nominal(), 7, stretch=0.7), seed=23)
+    loop.plant.gain = 1.3
+    taken = await check_startup(case, loop, 23)
+    dco_range = chosen_range(loop.plant)
+    worst = await check_table(case, loop, dco_range)
+    peak, held = await settled(loop, watch, 300)
+    case.check(held and peak <= 3, f"lock held 300 cycles with abs(e) within one two-code bin of 1 (peak {peak})")
+    table = await loop.table()
+    products = [entry["k"] * gain(loop.plant, dco_range, entry["band"], entry["fine"]) / GAIN_NOMINAL
+                for entry in table.values() if entry["valid"]]
+    dut._log.info("offset TDC: lock after %d cycles, k G / G_nom %.3f to %.3f", taken, min(products),
+                  max(products))
+    case.figure("lock_cycles", taken)
+    case.figure("k_error_pct", round(worst["k_error_pct"], 2))
+    case.figure("kg_min", round(min(products), 3))
+    case.figure("kg_max", round(max(products), 3))
+    case.figure("peak_error", peak)

@@ -64,8 +64,6 @@ module tb_normalise;
         start = 1'b0;
         cycles = 0;
         while (!done && cycles < 1000) begin
-            @(negedge clk_ref);
-            fine_lock = cycles % 3 == 0 ? 8'(other) : 8'(first);
             if (active) begin
                 if (fine < lowest)
                     lowest = fine;
@@ -74,6 +72,8 @@ module tb_normalise;
                 if (fine == 8'd0 || fine == 8'd255)
                     rail_hits++;
             end
+            @(negedge clk_ref);
+            fine_lock = cycles % 3 == 0 ? 8'(other) : 8'(first);
             cycles++;
         end
         check(done, $sformatf("normalisation from code %0d ends", first));
@@ -89,13 +89,15 @@ module tb_normalise;
         $display("held code 31 and 32, the low rail margin");
         run(32, 31, lowest, highest, rail_hits);
         $display("  test codes %0d to %0d, %0d at a rail", lowest, highest, rail_hits);
-        check(highest <= 32 + 32 + 16, "no test code wraps past the low rail");
+        // With e held at 0 the creep is at its largest (8 codes a group), and
+        // the rise after the fine steps takes all seven back
+        check(highest <= 32 + 48 + 6 + 56, "no test code wraps past the low rail");
         check(rail_hits > 0, "the lowest test code is clamped at 0");
 
         $display("held code 223 and 224, the high rail margin");
         run(223, 224, lowest, highest, rail_hits);
         $display("  test codes %0d to %0d, %0d at a rail", lowest, highest, rail_hits);
-        check(lowest >= 223 - 32 - 16, "no test code wraps past the high rail");
+        check(lowest >= 223 - 32 - 6, "no test code wraps past the high rail");
         check(rail_hits > 0, "the highest test code is clamped at 255");
 
         if (failures == 0)

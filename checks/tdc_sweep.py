@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""TDC word against lag over the whole span"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "checks"))
+import ngspice  # noqa: E402
+import tdc  # noqa: E402
+import tdc_capture  # noqa: E402
+
+CORNERS = {
+    "tt": {"process": "TT", "vdd": 0.70, "rscale": 1.0, "cscale": 1.0},
+    "slow": {"process": "SS", "vdd": 0.665, "rscale": 1.2, "cscale": 1.2},
+    "fast": {"process": "FF", "vdd": 0.735, "rscale": 0.8, "cscale": 0.8},
+}
+TEMPS = (-40, 125)
+SEEDS = tuple(range(1, 9))
+SIGVT = 0.015
+POINTS_PER_TAP = 4
+# Nominal mean tap delays (ps) of the bench runs, used only to place the lags
+STEP_PS = {("tt", -40): 6.7, ("tt", 125): 8.0, ("slow", -40): 8.4, ("slow", 125): 9.9,
+           ("fast", -40): 5.6, ("fast", 125): 6.6}
+ZERO_TAPS = 3
+
+
+def settings_for(corner, temp, workdir):
+    values = CORNERS[corner]
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "header.spice"
+    header.write_text("\n".join([
+        f"* {corner} temp={temp}",
+        f".include {os.environ['PDK_ROOT']}/asap7/models/ngspice/7nm_{values['process']}.pm",
+        f".temp {temp}",
+        f".param vdd={values['vdd']} rscale={values['rscale']} cscale={values['cscale']} cwire=0.15e-15",
+        "",
+    ]))
+    netlist = workdir / "cells.spice"
+    netlist.write_text(tdc_capture.kit_inverter() + "\n" + (ROOT / "cells" / "tdc.sp").read_text())
+    return {"header": header, "netlist": netlist, "dir": workdir, "sigvt": SIGVT, "vdd": values["vdd"]}
+
+
+def run(corner, temp, seed, scratch):
+    """One seed's quarter-tap sweep from three taps of div lead to one tap past the span."""
+    started = time.time()
+    settings = settings_for(corner, temp, scratch / f"{corner}_{temp}")
+    step = STEP_PS[(corner, temp)] * 1e-12
+    spacing = step / POINTS_PER_TAP
+    lags = list(np.arange(-ZERO_TAPS * step, (tdc.BITS + 1) * step, spacing))
+    row = {"corner": corner, "temp": temp, "seed": seed}
+    try:
+        points = tdc.sweep(settings, seed, lags, folder=f"seed{seed}")
+        curve = tdc.transfer([point for point in points if point["ones"] < tdc.BITS] or points)
+        row.update({
+            "widest_bin_ps": curve["widest_bin_s"] * 1e12, "mean_bin_ps": curve["mean_bin_s"] * 1e12,
+            "missing": len(curve["missing_codes"]), "zero_jump": curve["zero_jump_codes"],
+            "zero_ones": max(curve["zero_ones_div"], curve["zero_ones_ref"]),
+            "flip_ps": curve["sign_flip_s"] * 1e12, "reversals": len(curve["reversals"]),
+            "saturated_ps": min([point["lag"] for point in points if point["ones"] == tdc.BITS and point["sign"]],
+                                default=float("nan")) * 1e12,
+            "failure": "",
+        })
+    except (tdc.BenchError, ngspice.SimulationError) as error:
+        row["failure"] = str(error).replace("|", "/")
+    row["cpu_min"] = (time.time() - started) / 60
+    return row
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--temps", default=",".join(str(temp) for temp in TEMPS))
+    parser.add_argument("--seeds", default=",".join(str(seed) for seed in SEEDS))
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--scratch", default="build/tdc-sweep")
+    arguments = parser.parse_args()
+    jobs = [(corner, int(temp), int(seed)) for corner in arguments.corners.split(",")
+            for temp in arguments.temps.split(",") for seed in arguments.seeds.split(",")]
+    scratch = pathlib.Path(arguments.scratch).resolve()
+    print(f"tdc sweep: {len(jobs)} runs, {arguments.jobs} at a time", file=sys.stderr, flush=True)
+    print("| Corner | Temp (C) | Seed | Widest bin (ps) | Mean bin (ps) | Missing codes | Zero jump | Zero ones |"
+          " Sign flip (ps) | Reversals | Saturated from (ps) | Wall (min) | Failure |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    failed = False
+    with concurrent.futures.ProcessPoolExecutor(arguments.jobs) as pool:
+        futures = [pool.submit(run, *job, scratch) for job in jobs]
+        for future in futures:
+            row = future.result()
+            if row["failure"]:
+                failed = True
+                print(f"| {row['corner']} | {row['temp']} | {row['seed']} | | | | | | | | | {row['cpu_min']:.1f} |"
+                      f" {row['failure']} |", flush=True)
+                continue
+            print(f"| {row['corner']} | {row['temp']} | {row['seed']} | {row['widest_bin_ps']:.2f} |"
+                  f" {row['mean_bin_ps']:.2f} | {row['missing']} | {row['zero_jump']} | {row['zero_ones']} |"
+                  f" {row['flip_ps']:+.2f} | {row['reversals']} | {row['saturated_ps']:.1f} | {row['cpu_min']:.1f} | |",
+                  flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -138,10 +138,10 @@ seeds.
 | dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 11.1 to 12.6 minutes, 6 runs |
 | divider | ratio for every N, power-up states, re-alignment window | 9.7 to 10.8 minutes, 6 runs |
 | range_hold | 12 codes at the box's four corners, every seed | 13.4 to 14.1 minutes, 3 runs |
-| model | block runs at the corner (DCO table and bits, TDC, DCO noise), fit, loop model | 7.7 to 8.5 minutes, 3 runs |
-| tdc | span, step and linearity | 3.0 to 4.2 minutes, 6 runs |
+| model | block runs at the corner (DCO table and bits, TDC windows, DCO noise), fit, loop model, normalisation cases with two-step bins | 7.7 to 8.5 minutes, 3 runs |
+| tdc | span, step and linearity over eight seeds, and seed 1's word against lag in a zero and a lock window | 3.0 to 4.2 minutes, 6 runs |
 | prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 2.0 to 2.1 minutes, 2 runs |
-| logic | the control logic in Icarus under cocotb around the model's plant, 14 cases | 1.7 minutes, 1 run |
+| logic | the control logic in Icarus under cocotb around the model's plant, 15 cases | 1.7 minutes, 1 run |
 | ctrl | the logic's review cases in Icarus around the testbench's plant | 0.5 minute, 1 run |
 | reset | the logic's reset test in Icarus | under 0.1 minute, 1 run (not printed by the bench) |
 
@@ -154,7 +154,7 @@ loop (`model/dynamics.py`). The control logic also has self-checking testbenches
 SystemVerilog (`tests/rtl`), which the unit tests run, and the port is held against the RTL cycle for
 cycle there and in the logic bench. Every measurement in the benches has unit tests under `tests/`. The
 one-off checks behind make targets (bare ring, range hold, bias start-up, output buffer, sizing sweep,
-header rail regulator, prescaler states, counter leakage, TDC capture, doubled wire loads, crossings) are in `checks/`, and their results are in the notes.
+header rail regulator, prescaler states, counter leakage, TDC capture, TDC sweep over the whole span, doubled wire loads, crossings) are in `checks/`, and their results are in the notes.
 
 The `flow` bench runs `flow/flow.tcl`, which takes the control logic through the stock OpenROAD flow on
 the asap7 platform, and reads the slack at the flow's slow and fast Liberty corners, the router's violations

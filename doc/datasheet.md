@@ -318,10 +318,12 @@ In short:
   and range_hold_fmin 4.01 GHz at fast), and in a run of the design review a supply tone of about
   0.15 mV at 1 MHz cleared the lock flag. The header rail regulator `dco_reg` is built and checked on
   its own but is not in the design, and its noise, set-point spread and fine-step droop are still open.
-- The TDC's word against lag has not been measured by a bench; a sweep at tt showed bins two taps wide
-  and a dead zone around zero lag. Normalisation's swing can cross that zone at fast.
-- The model differs from the ten transistor cycles by 40 to 115% (agreement_cycles) against the 20%
-  allowed, while it agrees with the whole transistor loop at tt within 18.2%.
+- The TDC's widest bins read 1.5 steps at four of the six corner and temperature ends and its error
+  jumps 6 codes across zero lag at fast, 125 C (tdc bench, seed 1, TDC notes). No code is missing and
+  the bins near lock average one step.
+- On the ten transistor cycles the model's phase differed by up to 24.8% of the step at slow in a loop
+  bench run on an earlier state of the TDC (3.4% at tt, 11.4% at fast), against the 20% allowed. The
+  DCO's frequency at a code depends on its history (floating bottom plates of its band capacitors).
 - The register port accepts a target, gain or table index outside its range.
 - The power row does not yet cover the code drivers, the reference buffers and the decoupling.
 - CI takes about 94 minutes (5,620 s) on 8 cores, against the aim of 30 minutes.

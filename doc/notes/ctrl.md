@@ -106,14 +106,20 @@ Saturated samples at the start of a window, before any sample in range, do not d
 
 ### normalise
 
-It starts in lock with the filter held at code c. The run is a -D/2 lead-in, 8 blocks of +D, +D, -D, -D (D = 32), then, if the band is not at an end, 8 groups of band b+1 with c - D, band b, band b-1 with c + D and band b with c + 1, and a +D/2 lead-out. The phase change that each test code causes is read two edges later and summed with its sign, giving F for the fine steps and B for the band pulses.
+It starts in lock with the filter held at code c. The run is a lead-in at c - D - L, then 8 groups of +D, +D, -D, -D (D = 32, L = 6), each followed by one creep code at c - r, and a rise. If the band is not at an end, 8 groups of band b+1 with c - D, band b, band b-1 with c + D and band b with c + 1 follow. The run ends with a lead-out at c + D/2 and then c. The phase change that each test code causes is read two edges later and summed with its sign, giving F for the fine steps and B for the band pulses. The creep codes, the rise and the lead-out are not summed.
 
 | Result | Formula |
 |---|---|
 | k (Q3.8) | 287 x D x 8 / F, with G_nom = 287/1024 = 0.280 |
 | band step (codes) | D + B x 2D / F |
 
-The swing of the fine steps runs from D/2 above to 3D/2 below the lock point. This keeps it 20 steps clear of saturation above the lock point. Below it, crossing the TDC's zero costs only one step. The one-code creep in each band group moves the phase by a few steps over the run, so the TDC quantisation averages out. The band pulses are compensated by D so that their swing stays small. The held code dithers by one code, so the c - D and c + D test codes are clamped to the fine range, which keeps a run that starts exactly D from a rail from wrapping to the far rail.
+The fine steps swing the phase from (D + L) G steps above the lock point to (D - L) G below it. The TDC saturates 20 steps above lock. Below lock, the TDC as first built holds its zero-lag word of 5 to 7 ones over a dead zone and then jumps about 12 codes as the sign flips, 13 to 15 steps below lock. A step that reaches the dead zone reads several codes short, so the whole swing must stay on the reference-leading side. At G = 0.39 (fast with the DCO gain 30% high) it runs from 15 steps above lock to 10 below, and L puts it off centre because the room below lock is the smaller.
+
+Over the run the phase must climb through at least one TDC bin, so that the quantisation error of the top and bottom readings averages out with bins two codes wide. The swing itself drifts the phase up by up to about 6 G^2 steps a group, because the divider's period is the inverse of the frequency, and that is enough from G = 0.25 up, where the room for the swing is smallest. Below that, the creep code adds r x G a group, with r set from the sum of the first two fine steps (about 64 G): 0 at 16 or more, 4 at 8 or more and 8 below, so that the phase climbs 3.5 to 7 steps over the seven creep codes. With the bins two codes wide, a climb of one and a half bins still leaves a few percent of error, so the creep is made larger where there is room.
+
+A band pulse moves the phase down by (band step - D) G. The rise (to c + 3D/2 + L - s/2 + 7r, with s the band step in use, or 2D when there is none) takes back the creep and leaves the phase about half that pulse above lock, so that the pulses sit either side of it. The one-code creep in each band group averages the TDC quantisation of the pulses. The held code dithers by one code, so the test codes are clamped to the fine range, which keeps a run that starts exactly D from a rail from wrapping to the far rail.
+
+The lead-in, the creep and the centred rise cost 152 generic cells of the whole block in `yosys synth -flatten` (11,812 on commit 380b673, 11,964 with them). The block has not been through the OpenROAD flow with them.
 
 k is clamped to 1/4 to 4. A result outside that range, a saturated sample during the run, or F of zero or less raises cal_fail with the N. The entry stays valid with the clamped k. The band step is measured only when the band is between 1 and 62. Otherwise the entry keeps the band step in use before.
 
@@ -162,7 +168,7 @@ A toggle flop on `clk_ref` is synchronised into the `clk_div` domain by two flop
 | sequencer | TRACK_MARGIN, TRACK_COOLDOWN, RESEARCH_CYCLES | 32, 64, 16 |
 | loop_filter | CALM_CYCLES, MOVE_CYCLES, PULL_IN_CYCLES | 8, 32, 32 |
 | lock_detect | LOCK_CYCLES, LOCK_LIMIT, WIDE_LIMIT, WIDE_CYCLES, SAT_CYCLES, BLANK_CYCLES, MOVE_BLANK_CYCLES, SETTLE_CYCLES, SETTLE_LIMIT | 32, 2, 6, 16, 4, 128, 32, 256, 20 |
-| normalise | STEP, PAIRS, PULSES, GAIN_NOMINAL | 32, 8, 8, 287 |
+| normalise | STEP, PAIRS, PULSES, LIFT, GAIN_NOMINAL | 32, 8, 8, 6, 287 |
 | ref_watchdog | LIMIT | 8 |
 
 ## Co-simulation wrapper
@@ -243,7 +249,7 @@ The start-up case was also run by hand with TDC steps of 3, 3.5, 6 and 9 ps (G f
 
 `tests/rtl/tb_reset.sv` starts with unknown TDC inputs and checks every output on every reference edge through reset, idle, preset tracking, a read of every register and a start-up with a steady TDC word. It gave reset.unknown_outputs = 0 over 4,917 checked edges. A copy of the logic with the reset of the band register removed gave 230.
 
-`tests/rtl/tb_normalise.sv` runs the normalise module from a held code of 32 that dithers to 31, and from 223 dithering to 224. Every test code stayed in 0 to 64 and 191 to 255. The module without the clamps wrapped to the far rail in both runs.
+`tests/rtl/tb_normalise.sv` runs the normalise module from a held code of 32 that dithers to 31, and from 223 dithering to 224. Every test code stayed in 0 to 122 and 185 to 255. The top one is the rise after the fine steps, which with e held at 0 takes back the largest creep. The module without the clamps wrapped to the far rail in both runs (run on the swing from D/2 above to 3D/2 below lock).
 
 A copy of the logic with the sign of e inverted in the loop filter fails preset_lock, gain_high and hop. The filter with a rounded code in place of the dither fails gain_high (peak abs(e) 4 after lock) and gain_low (3).
 
@@ -329,6 +335,10 @@ Four short tests run on the port alone. They check that a load splits a level in
 | ngspice hung at the start of the co-simulation | Ports wider than 32 bits | Split din and dout into two ports each, keeping the bit order |
 | In a co-simulation at G = 0.44 (k = 161), e wandered between -3 and -7 for over 100 cycles while the fine code toggled between 125 and 126, and lock never set | The code was the rounded filter output, so it moved only after the proportional path had built about 3 steps of error, and the integrator took hundreds of cycles to remove the residue. The plant's G of 0.27 hid it | Dither the code by first-order error feedback of its dropped fraction |
 | In the co-simulation the logic was clocked twice on some reference edges (two rising edges 5 ps apart) | adc_bridge with `in_low=0.3 in_high=0.4` passes through the unknown state, and Icarus takes 0 to x and x to 1 as two rising edges | Equal bridge thresholds (0.35 V) and a check of the strobe period in `make cosim-smoke` |
+| In the model bench at fast on commit 380b673, the DCO gain 30% high gave 2.72 MHz and 1.61 dB. On made-up corner plants with two-code bins and a zero-lag word of 7 (the model in Python, not a bench), k times G ran 0.59 to 0.77 of nominal at fast with the gain 30% high and 0.79 to 1.10 at slow | The swing from D/2 above to 3D/2 below lock reached 48 G steps below it, past the TDC's zero-lag jump 13 steps below lock at G = 0.3 to 0.39. The fine steps returned to the same three phases in every group, so the error of a two-code bin never averaged | A lead-in of D + 6 codes, so the swing stays on the reference-leading side, a creep code after each group sized from the first two steps, and the band pulses centred by the band step in use (model bench cases and logic-bench case tdc_offset) |
+| With the band pulses started near lock after the fine steps, the logic bench's tdc_offset case stored a band step of 68 codes at N = 22 where 60.5 is right | A band step of 60 codes against D = 32 moves the phase 10.6 steps down at G = 0.38, and with the one-code creep the pulses reached the TDC's dead zone | Leave the phase about half the expected pulse above lock, from the band step in use |
+| With a creep code of 1 to 8 codes at every G, the phase climbed up to 9 steps over the fine steps at G = 0.39 in the model, and a band pulse saturated (N = 22). A creep code that pulled down at high G let the bottom of the swing cross the zero at 3 of 12 N | The divider period is the inverse of the frequency, so each cycle at c +/- D adds a fixed delay that drifts the phase up by up to 6 G^2 steps a group, and the held code's small error drifts it either way | No creep code from G = 0.25 up, where the drift alone moves the phase through a bin, and a lead-in of D + 6 |
+| In the model bench at slow on the padded TDC (two-code bins of 19.8 ps), k G / G_nom reached 1.163 with the DCO gain 30% high, and seven of twelve N stored the same k | At G = 0.16 a one-code creep moved the phase about one and a half bins over the run, so the bin error did not average | A creep of 4 codes a group from G = 0.125 to 0.25 and 8 below, taken back by the rise before the band pulses |
 | A normalisation run starting exactly 32 codes from a rail could step its code past the rail and wrap, once the held code dithered one code further | The test codes were c - D and c + D in 8 bits | Clamp them to the fine range |
 | Locked at N = 20 with the DCO 10% faster over 4,000 cycles, lock dropped early in the ramp, the fine code ran to 0, the re-search's pre-lock ran out of its 1,024 cycles, N = 20 was marked failed and the sequencer held without lock | Band moves in tracking ran only while locked, and a failed re-search marked a valid entry failed at once | Move the band whenever e is in range and the code is within 32 codes of a rail, blank loss for 32 cycles after a move, relearn the step, and search once more before failing a valid entry (case drift_ramp) |
 | With every release 23 steps late, all 10 search windows that started saturated and came into range were decided slow, against a fast DCO | A saturated first sample decided the bit as any other saturation | Leading saturated samples decide nothing (case late_release) |
@@ -343,6 +353,7 @@ Four short tests run on the port alone. They check that a load splits a level in
 - A preset fine code 3 codes off the lock code gives lock after 104 to 177 cycles, beyond 80 (cases gain_high_offset and gain_low_offset). With Kp x G_nom = 0.07 and Ki = Kp / 64, the integrator removes a frequency error with a time constant of about 64 cycles. In a sweep run by hand on the plants of the gain cases, from 3 codes below to 3 codes above the lock code, only 0 and one code below (and two below at G = 0.2) locked within 80 cycles. One code above took 142 cycles at G = 0.45 and 116 at G = 0.2. The gains are raised only on saturation, and a 10-step error does not saturate.
 - Timing is closed on the asap7 cells by the OpenROAD flow (`doc/notes/flow.md`). The worst setup path at the slow Liberty is the half-period path noted above, from the falling-edge capture of the saturated flag through the raised gain and the multiply into the integrator, with about 90 ps to spare. The async-reset flops each need a tie cell on their unused set pin, and with the two error multipliers they make the block about 15,000 cells, so routing dominates the flow's CPU.
 - In preset tracking, band moves need a band step in PRESET_GAIN. With the default of 0 they are disabled.
+- The band pulses of normalisation drift the phase by (step up - step down + 1) G a group, where step up and step down are the band steps to the bands either side. Where they differ by many codes (up to 32 at slow in the model bench), the pulses saturate and normalisation raises cal_fail, although k, measured before them, is right (model bench at slow, N = 13, 14 and 19, with this normalisation and with the one before it). The rise takes back the creep codes but not the swing's own drift, which reached 8 steps at G = 0.26 in the model at tt, so the band pulses can also start high enough to saturate (tt, N = 21, DCO gain 30% high, two-tap cases).
 - An entry calibrated at band 0 or 63 gets no band step of its own. It uses the band step in use before, which is 0 for the first N of a start-up.
 - A reference loss during start-up is not handled. The calibration of the N in progress continues on bad samples.
 - The drift case peaks at abs(e) = 4, two steps inside the loss window, at a drift of 8% in 128 us. That rate is far faster than temperature or supply drift, but the margin is small.

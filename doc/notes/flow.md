@@ -25,7 +25,7 @@ The SDC (`flow/constraint.sdc`) is in the units of the asap7 Liberty, ps and fF.
 | clock groups | clk_ref and clk_div asynchronous | the watchdog's only crossings are a toggle into a two-flop synchroniser and the lost flag back through another |
 | uncertainty | 20 ps | |
 | derate | 0.95 early, 1.05 late, cells and nets | the specification's 5% |
-| tdc_q, tdc_sign | 600 ps after the rising edge, captured on the falling edge | the word is final within the span at slow with doubled wire loads (395 ps) plus 161 ps from the last sample |
+| tdc_q, tdc_sign | 650 ps after the rising edge, captured on the falling edge | the word is final within the span at slow (356 ps, about 430 ps with doubled wire loads by the ratio of the last wire-load run) plus 182 ps from the last sample |
 | register port and rst_n | 800 ps (20% of the period) | driven by registers on clk_ref |
 | outputs | 800 ps | the DCO codes, P, S and sync drive kit inverters at the analog ports |
 | drive and load | BUFx2 on every input, 2 fF on every output | |

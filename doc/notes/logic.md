@@ -27,10 +27,24 @@ uniformly from 0 to 1 from the plant's seed. This is the divider's release windo
 
 The TDC is a tri-state phase detector on the reference and divider edges. The leading edge starts the
 chain, and the word is sampled when the lagging edge arrives or when the leading edge leaves the last tap,
-whichever comes first. Bit i is set when the lag exceeds the sum of the first i + 1 stage delays less the
-sampling offset, so a zero lag gives one or two ones. The sign is 1 when the reference led. A word is
-ready one settling time after its sample, and the logic takes the latest word ready at the falling edge.
-The stage delays scale with temperature.
+whichever comes first, so the stage delays set the span and saturation. A word is ready one settling time
+after its sample, and the logic takes the latest word ready at the falling edge. The stage delays scale
+with temperature.
+
+Without a measured transfer, bit i is set when the lag exceeds the sum of the first i + 1 stage delays less
+the sampling offset, and the sign is 1 when the reference led. With one (the model bench fits it at every
+corner), the word follows what the TDC's sweep of word against lag found:
+
+| Field | Meaning |
+|---|---|
+| `tdc_flip_s` | signed lag (div edge minus ref edge) past which the sign reads 1 |
+| `tdc_zero_ones_div`, `tdc_zero_ones_ref` | the word never reads fewer ones on that side, which makes the dead zone around zero lag |
+| `tdc_bin_s`, `tdc_codes_per_bin` | bin width near lock and its code step (2 for two-tap bins) |
+| `tdc_edge_s`, `tdc_edge_ones` | one measured code edge near lock, and the ones just above it |
+
+The word is then `tdc_edge_ones` plus `tdc_codes_per_bin` for every whole bin of lag past `tdc_edge_s`,
+held at the zero-lag word of its side and at 40 past the end of the chain. `Parameters.tdc_step_s()` is
+the lag per code near lock, which sets G.
 
 | Parameter | Nominal set (`Parameters.nominal()`) | Basis |
 |---|---|---|
@@ -99,6 +113,7 @@ Every case starts from reset. Unless a case says otherwise, the plant is the nom
 | manual | Manual mode at N = 17 from preset codes, new codes and N = 22, then idle | codes, P and S on the outputs, the plant at the manual codes, no lock, sync held in idle |
 | register_writes | Start-up at 12, then N requests of 11, 24, 0, 31 and one with an upper bit, an unmapped address, the loop register, then a request for 23 followed 3 cycles later by one for 17 and a request for 30 during the pull-in | each bad write refused with pslverr and nothing changed, lock held, the error bit set and cleared, lock at 17 within 750 cycles with every entry still valid |
 | reset_in_search | Start-up at 17, reset 40 cycles into the search, start-up again | reset codes and sync on the outputs, idle with an empty table, then start-up as in startup |
+| tdc_offset | The TDC as first built: a zero-lag word of 7 ones on both sides, two-code bins, the sign flipping where the word falls to 7, 13 steps below lock, stage delays 30% short and the DCO gain 30% high (G about 0.38, as at fast), start-up at N = 23 | as startup (k within 15%, band step within 5% and 2 codes), then lock held 300 cycles with abs(e) at most 3, one two-code bin past 1 |
 
 The ramps are far faster than a die can heat or its supply can move, so they test the band moves in
 tracking harder than operation does.
@@ -127,6 +142,16 @@ reference period and differed in none (`port_mismatches = 0`), and `failures = 0
 | register_writes | pass, 23 checks | lock at 17 after 16 cycles |
 | reset_in_search | pass, 67 checks | lock 4,399 cycles after the second start-up |
 
+With the normalisation that keeps its swing off the TDC's zero (work tree after commit 380b673, not
+committed), `signoff sim signoff/sustileclock.toml logic --out build/norm/logic` ran the 15 cases in
+2.20 CPU-minutes with `failures = 0` and `port_mismatches = 0`. The figures that moved against the table
+above: startup k error at most 6.0% and band step at most 3.1 codes off, lock after at most 4,529 cycles,
+relock at most 66 cycles (hops) and 69 (hops_random). The
+tdc_offset case passed its 64 checks: lock after 4,992 cycles, k within 2.9% of G_nom / G (k G / G_nom
+0.986 to 1.029), peak abs(e) 1 in lock. The same case on the model with the normalisation of commit 380b673
+(a lead-in of -D/2 and a swing to 3D/2 below lock) gave k G / G_nom of 0.72 to 0.80 on three seeds, run
+in Python with that commit's port, not on the RTL.
+
 On the RTL before the band moves in tracking (commit 38d3698), the drift case failed as the review of
 the first loop found: lock did not return within 4,000 cycles of the ramp's end and N = 20 was marked
 failed. The late_release case passed on the search before its change for saturated first samples too, so
@@ -152,3 +177,4 @@ copy of commit 2c2b830 and run there with `python3 benches/logic.py` (4.83 CPU-m
 - The temperature and supply moves of the DCO are estimates until the DCO bench measures them, and the
   TDC's supply dependence is not modelled.
 - The nominal set is one plausible typical corner; the bench does not run at the slow and fast corners.
+  Only tdc_offset runs a plant with the measured TDC's dead zone and two-code bins.

@@ -142,8 +142,25 @@ step back that stops the 8 ps run.
 
 The `loop` bench runs at every corner. It prepares N = 12 and 23 together, then runs the settling run on
 behavioural blocks at N = 12 (as the `quick` bench does) and ten reference cycles at N = 23 with every
-analog block on transistors, started in lock from the loaded lock code with a phase step of
-START_ERROR = 6 steps. The ten cycles start at the reference edge of the first sample after the step.
+analog block on transistors, started from the loaded lock code with a phase step of
+CYCLE_START_ERROR = 10 codes. The loop bench reads the lock code from 10 to 20 ns of a 20 ns loaded run,
+after the DCO has settled (see the search for the in-loop offset below). The settle bench keeps the 12 ns
+run with its 5 to 12 ns window.
+
+Before the ten cycles, the bench sweeps the word of the nominal TDC against lag, half a tap apart, from
+three taps below the lock lag to five taps past the start. The lock lag is placed from the word that the
+TDC step run reads at 90 ps. The sweep gives the model's taps, the lock lag and the lag a code near lock,
+by which the bench sizes its moves.
+
+The bench moves the reference edge to set the phase step. Only a sample from four codes above the error of
+zero lag (DEAD_ZONE_CODES) up to 19 sizes the step, where the error of zero lag is read off a straight
+line through the TDC step run's word. A saturated sample moves the edge by 10 steps past the end of the
+chain, and a sample in the dead zone with the reference leading is taken as the error of zero lag, so that
+the edge is moved out of it. Each move is read again, and the bench examines up to three samples
+(CYCLE_CORRECTIONS). The ten cycles start at the first reference edge after the last move, found from the
+reference edge times with a tolerance of 5 ps, and the run fails if the error of that edge lies outside
+the swept window. The run ends 15 reference edges after the last move, when the co-simulation top raises
+`done`, with a cap of 91 ns.
 
 | Figure | Meaning |
 |---|---|
@@ -152,13 +169,70 @@ START_ERROR = 6 steps. The ten cycles start at the reference edge of the first s
 | cyc_sign | 1 when every fine-code correction has the sign of the error before it (a late divider raises the code) |
 | cyc_spur_dbc | the 250 MHz component of the tile clock's phase modulation, from its edge times, as 20 log10(beta/2) |
 | cyc_power_mw | mean power from `vsupply` over the ten cycles |
-| cyc_agree_pct | largest difference between the model's and the transistors' TDC errors over the ten cycles, in percent of the first |
+| cyc_start_steps | the error of the first compared edge |
+| cyc_step_ps | the first compared phase less the lock lag, in ps |
+| cyc_dco_offset_codes | the DCO's offset from the lock-code line in the loop, before the start |
+| cyc_tdc_shift_ps | the shift that puts the swept TDC on the run's own words |
+| cyc_agree_pct | largest difference between the model's and the transistors' phase over the ten cycles, in percent of cyc_step_ps |
+| cyc_run_cpu_min | CPU of the ten-cycle run alone |
 
 The correction is the fine code that the logic applies after a sample, less the preset code. A sample
 with no error, or after which the code sits at the preset code, is not judged, because within about
 three steps of the lock point the proportional term is below one code and the dither decides the code.
 
 ### Results
+
+Runs of `signoff sim signoff/sustileclock.toml loop --corner C` on the work tree after commit 380b673, with
+the TDC of the four extra pad stages (cells/tdc.sp as changed at 05:39, still reading mostly odd codes),
+one corner a run, three runs beside each other and the other work on the machine.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| bh_hold_steps (steps) | 1 | 1 | 2 |
+| bh_locked | 1 | 1 | 1 |
+| cyc_start_steps | 9 | 9 | 11 |
+| cyc_step_ps (ps) | 69.0 | 93.1 | 58.5 |
+| cyc_count_err | 0 | 0 | 0 |
+| cyc_sign | 1 | 1 | 1 |
+| cyc_spur_dbc (dBc) | -47.6 | -43.1 | -66.6 |
+| cyc_power_mw (mW) | 2.08 | 1.87 | 2.85 |
+| cyc_tdc_shift_ps (ps) | 16.0 | 12.9 | 0.5 |
+| cyc_dco_offset_codes | 0.81 | 3.96 | -1.12 |
+| cyc_agree_pct (%) | 3.4 | 24.8 | 11.4 |
+| CPU of the ten-cycle run (min) | 21.0 | 18.8 | 28.4 |
+| CPU of the TDC sweep and the comparison (min) | 9.0 | 8.4 | 10.8 |
+| cpu_min, whole bench | 34.8 | 32.5 | 47.1 |
+
+At fast every loaded run and the ten-cycle run stopped on 'timestep too small' at 8 and 7 ps and ran at
+4 ps, which is why its bench took 47 CPU-minutes, within the budget of 60 but with little margin.
+
+At tt the phase ran 217.1 222.4 215.3 211.1 202.8 197.7 193.0 188.3 185.2 181.9 179.5 ps against the
+model's 217.1 220.7 215.4 208.7 203.5 198.4 194.7 189.6 185.9 182.3 178.6 ps, and the errors read
+9 11 9 9 8 7 7 5 5 5 against the model's 9 10 9 9 7 7 7 5 5 5. At tt the first sample read -9 and sized the
+one move. At slow it read -18, in the dead zone, so the bench moved the edge as from zero lag, and the next
+sample read 9, within two codes of the aim. At fast it read -22 with the divider leading, and a second move
+was sized from a reading of 15.
+
+Slow misses the row. The DCO ran 3.9 to 4.6 codes fast in the periods after the release and the move and
+settled to about 0.4 code over the next five periods, so the offset taken before the start made the model
+run 23 ps ahead by the tenth cycle. The model was replayed on each run's data (model run only, no new
+simulation) with the offset taken elsewhere. The replay gives back the bench's figures within 0.1%.
+
+| DCO offset taken from | tt | slow | fast |
+|---|---|---|---|
+| the periods before the start (the bench) | 3.4% | 24.8% | 11.4% |
+| two periods after the ten cycles | 6.1% | 10.2% | 28.8% |
+| the ten compared periods themselves | 3.2% | 5.1% | 6.2% |
+
+The periods after the ten cycles fit slow but not fast, where the offset fell from -0.8 to -2.2 codes in the
+last three periods as the code moved between 135 and 136. The compared periods fit every corner, but then
+the model takes its drift from the very cycles that it is compared on, so the bench does not use them. The
+row needs a DCO whose frequency does not remember its history (see the search for the in-loop offset), or a
+model of that memory.
+
+The comparison before this one, of whole TDC errors from the model's own start, read 40.0% at tt in a run
+of the same session on the earlier TDC (errors 5 5 5 5 3 3 3 1 1 1 against the model's 5 5 5 5 4 4 3 3 3 3,
+15.6 CPU-minutes for the ten-cycle run, 19.8 for the bench).
 
 Runs of the loop bench in CI on commit f2d5885 (schematic, the resized DCO and the hand-written TDC),
 one corner a run. The preparation and the behavioural run took about 2 CPU-minutes of each. The earlier
@@ -181,7 +255,8 @@ In those runs the transistor errors over the ten cycles were 5 5 5 5 3 3 3 1 1 1
 5 7 5 5 3 3 3 3 3 3 at slow, against the model's 5 5 5 5 4 4 3 3 3 3 and 5 5 5 5 4 4 4 4 3 3. At fast the
 run's step landed on saturation: the transistor errors read 20 20 -5 -7 -7 -7 -6 -5 -5 -3 and the model's
 20 20 18 15 11 8 5 2 -1 -3. One TDC step is 20% of a 5-step start, so the 20% row is hard to meet with
-this step, and the faster transistor settling at tt is not explained yet.
+this step. The faster transistor settling came from the DCO's offset in the loop (see the search for the
+in-loop offset).
 
 Earlier runs on commit cfb2463:
 
@@ -216,13 +291,69 @@ same figures over nine cycles.
 ## Agreement with the model
 
 The model's run is built from `model/plant.py` and the port of the control logic (`model/ctrl_port.py`),
-stepped once a reference cycle as `model/pll.py` steps them. Its plant takes the lock band's line through
-the loaded lock code with the local gain, the nominal fine DAC and 40 TDC stages of the measured mean step.
-It starts from the same preset codes and k, and its divider phase is moved after the second sample that
-follows the release, so that its first tracking sample equals the transistor run's. `agree_pct` is the
-largest difference of the two error sequences over the settling window, in percent of the first error.
-Note that one TDC step is 11 to 17% of a start of 6 to 9 steps, so the quantisation alone takes most of
-the specification's 20%.
+stepped once a reference cycle as `model/pll.py` steps them. Its plant takes the lock band's line with the
+local gain and the nominal fine DAC. It starts from the same preset codes and k as the transistor run.
+
+Both runs start from the transistor run's own state at the first compared edge.
+
+| What | How it is matched |
+|---|---|
+| logic state | the model's port reads the transistor run's errors of every reference edge from the release of `sync` to the start, in place of its own TDC |
+| phase | the model's divider edge at the start is put at the transistor run's phase, the divider edge less the reference edge at the TDC's inputs (`clkdiv` and `ref` crossing vdd/2) |
+| TDC | the taps are the code edges of the sweep, moved by one shift that best matches the transistor run's words at its own phases (cyc_tdc_shift_ps) |
+| DCO | the lock-code line is moved by the DCO's offset in the loop, measured from its own edges and the fine code in force over the reference periods between the release and the start (cyc_dco_offset_codes) |
+
+From the start both run free. The phase of each of the ten following cycles is taken from edge times in
+both, and `cyc_agree_pct` is the largest difference in percent of the applied step, the start's phase less
+the lock lag. Note that both calibrations use samples of the same run, but neither uses the phase of a
+compared cycle: the DCO's offset comes from the periods before the start, and the TDC's shift moves the
+whole swept transfer by one value. Note that the DCO's offset in the loop is not steady. After the large
+code steps of the bench's moves it ran 4 codes fast at slow and settled to 0.4 code over about 20 ns, and
+at fast it fell from -0.8 to -2.2 codes in the last periods of the run. The model's plant has no such
+memory, so no single offset fits every corner (see the results).
+
+The comparison of integer errors that came before could not resolve 20%. One two-code bin was 17% of a
+12-step start, a pre-step word placed the phase only to about 7 ps, and the model started from its own
+seeded release.
+
+## Search for the in-loop offset
+
+The ten-cycle run sat about 0.9 code off the lock code that the preparation found. The search took the loop
+apart one piece at a time at tt, N = 23, band 59, with every deck run for 20 to 40 ns and the frequency
+taken from the ring's edges after 10 ns.
+
+| Step | Deck | Frequency at fine 148 (GHz) | CPU (min) |
+|---|---|---|---|
+| 1 | lock-code deck (DCO, output buffer into 30 fF, divider at N, ideal code sources), 5 to 12 ns | 5.7437 | in the preparation |
+| 2 | the same deck run for 40 ns, 10 to 40 ns | 5.7446 | 2.0 |
+| 3 | with the top's wire loads, ideal code sources | 5.7448 | 1.7 |
+| 4 | with the port drivers (INVx1 from `vlogic`, cwire on each port), no top wire loads | 5.7427 | 1.8 |
+| 5 | drivers and top wire loads, no TDC | 5.7427 | 2.2 |
+| 6 | the whole analog top with the TDC and the reference at 250 MHz, fixed codes, 10 to 38 ns | 5.7425 | 5.6 |
+
+Step 2 is the settling of item one: the 5 to 12 ns window reads 0.4 code low, and a window from 10 to 20 ns
+reads within 0.05 code of 10 to 40 ns. The port drivers slow the DCO by 1.9 MHz (0.85 code), and the top's
+wire loads and the TDC do not move it.
+
+The remaining offset has the other sign. In the loop the DCO ran 4.2 MHz above N x fref at a fixed fine 152
+(42.6 to 54.5 ns of the baseline run), against 1.3 MHz for step 5's deck at fine 152. Further runs at fine
+152 with drivers and top wire loads found the cause.
+
+| Run | Frequency (GHz) | CPU (min) |
+|---|---|---|
+| fine 152 from the start | 5.7513 | 1.8 |
+| fine 153 from the start | 5.7533 | 1.7 |
+| fine0 toggled each 4 ns between 152 and 153 | 5.7522 (mean of the two within 0.1 MHz) | 3.4 |
+| the loop's own history: reset codes (range 0, band 32, fine 128) to 5.64 ns, the preset, the tracking codes 144, 166 and 151, `sync` held to 14.62 ns, fine 152 from 18.6 ns | 5.7485 | 2.5 |
+
+The same code after a different history runs 2.8 MHz (1.3 codes) apart, and a dithered LSB adds nothing.
+A comparison of every node voltage of the two runs at fine 152, averaged from 24 to 32 ns, showed the
+bottom plates of the band capacitors in ring stage 2 whose switches are off (b21, b23 and b24) at 0.55,
+0.34 and 0.28 V after the static start and at 0.61, 0.57 and 0.58 V after the loop's history. These nodes
+have no DC path while their switch is off, so their level, and with it the band's loading, follows the
+start-up history and drifts over tens of nanoseconds. The fix belongs in the DCO (a defined level for an
+off band capacitor's bottom plate). Until then the bench measures the offset in the run itself, before
+the compared cycles, and carries it into the model.
 
 ## Closing the loop a block at a time
 
@@ -256,6 +387,12 @@ drivers and the supply straps. The divider run stopped once on the time step at 
 | A behavioural run with the transistor TDC took over 16 CPU-minutes | the TDC is evaluated at every time point | the behavioural run of the settle bench uses the behavioural TDC; the swaps bench runs the transistor TDC alone |
 | A behavioural run drifted to -18 steps and never locked | iverilog took `loop_fit.svh` from its working folder, which held a tuning fit of another corner, before the run folder given by -I | compile in the run folder |
 | With the 2 GHz setup reference the judged run started at the second sample of the old phase (-21 steps) | the read of the capture just before the release falls after it, so the samples were counted one early | count captures, not reads, after the release |
+| The ten-cycle agreement read 40% at tt and slow and 115% at fast | the model started from its own seeded release, the bench sized its step from a dead-zone reading at fast and moved the edge again inside the window, and whole TDC errors were compared | start the model from the run's own words and edge-time phase, size the step only from trusted samples, start after the last move and compare phase in ps |
+| The lock code of the loop bench read 0.4 code high | the 5 to 12 ns window of the loaded run falls while the DCO still settles | read it from 10 to 20 ns of a 20 ns run |
+| In the loop the DCO ran up to 1.3 codes off the lock-code line at the same code | the bottom plates of off band capacitors have no DC path, so their level follows the start-up history | measure the offset in the run before the compared cycles and carry it into the model; a DC path belongs in the DCO |
+| The first model run from the transistor's words fed each word one reference edge late | the logic toggles the strobe on the reference's falling edge, when it captures the word, so a read belongs to the period it falls in | assign each read to the period of its strobe toggle |
+| The first run of the new ten-cycle comparison at tt found only 5 cycles after the last move | the reference edges jitter by up to 2.3 ps about 4 ns, past the tolerance of 2 ps | a tolerance of 5 ps, since the smallest move is three codes (about 20 ps) |
+| The model from the run's own start read 24.8% at slow, over the limit of 20% | the DCO's offset in the loop, taken from the periods before the start, follows the code steps of the bench's moves, after which the DCO ran 4 codes fast for about 20 ns | open: no single offset fits every corner (see the results) |
 | The settling run took 44.6 and 65.0 CPU-minutes in two CI runs, too long for the CI time | a fixed run of 72 periods at 4 ps steps, a full band table and two loaded lock-code runs | the changes of this section: solver settings, a 2 GHz setup reference, a run that ends at lock, a smaller step and a shorter preparation |
 
 The Icarus shim of d_cosim prints 'time reversal' when ngspice steps back after the logic has advanced. The

@@ -37,7 +37,7 @@ type-II loop that matches its continuous-time form.
 ## Fit at a corner
 
 You run the model bench at one corner with `signoff sim signoff/sustileclock.toml model --corner tt`
-(about 5 minutes on two cores). `benches/model_bench.py` measures the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with the
+(about 8 minutes on two cores and 14 CPU-minutes, with the TDC sweep). `benches/model_bench.py` measures the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with the
 threshold mismatch of seed 1 on every device, and builds `plant.Parameters` with `model/fit.py`.
 
 | Parameter | Source |
@@ -46,7 +46,8 @@ threshold mismatch of seed 1 on every device, and builds `plant.Parameters` with
 | other ranges | the chosen range scaled by the range check frequencies, used only for the range choice |
 | fine DAC weights | finger currents at band 63, fine 255 of the same run |
 | fine bit weights | DCO frequencies at fine 0, 1, 2, 4 to 128 and 255 in the band that holds 5.75 GHz |
-| TDC stage delays, sampling offset, settling | one TDC word at a 90 ps lag (`tdc.simulate`, `tdc.measure`) |
+| TDC stage delays, sampling offset, settling | one TDC word at a 90 ps lag (`tdc.simulate`, `tdc.measure`); they set the chain's span and saturation |
+| TDC sign flip, zero-lag words, bin near lock | the word against lag at seed 1, one point a tap over six taps around zero lag and six around the lock lag that the 90 ps word implies (`tdc.window_lags`, `tdc.sweep`, `tdc.transfer`) |
 | re-alignment delay | centre of the divider's release window from the divider bench: 57.1 ps at tt, 68.2 ps at slow, 49.5 ps at fast |
 | gain ratio at each lock code | DCO frequencies at fine -32, -16, +16 and +32 codes from the lock code |
 
@@ -57,6 +58,43 @@ so the gain that normalisation measures (over its swing of 32 codes either way) 
 at the lock code differ. The bench measures both at the lock code that the model's start-up stores for
 every N, and the bandwidth of each N uses the plant's gain there times their ratio, with the k that the
 model's start-up stored.
+
+### TDC transfer
+
+The plant's TDC follows the measured transfer rather than 40 equal stages. The sweep gives the lag at which
+the sign turns to reference-leading, the zero-lag word on each side of it, the mean bin in the lock window
+and its code step, and the code edges. The plant keeps the edge nearest lock on the reference-leading
+side and steps the word from it in bins of that width and code step, so a TDC whose bins take two taps
+reads odd or even codes only, as the transistors do. A bin of a mixed code step (1.33 codes in one run
+at fast on an earlier state of the padded TDC) is taken at the nearest whole step with the same slope.
+The word never reads fewer ones than the zero-lag word of its side, which gives the dead zone around zero
+lag, and it saturates where the leading edge leaves the chain of measured stage delays. G, and with it every bandwidth, uses the lag per
+code near lock, not the mean stage delay.
+
+The sweep costs about 5 CPU-minutes a corner, run beside the DCO table. One point a tap places each code
+edge within half a tap, which is what the model needs. The tdc bench measures the same windows at half a
+tap for its rows.
+
+The divider's release is modelled as the first divider edge `realign_delay_s` after the reference edge,
+give or take half a DCO period, where the divider bench found the centre of its window. The model does
+not move it with the TDC's lock lag. With the padded TDC, lock sits at about 98, 124 and 174 ps of reference
+lead at fast, tt and slow, 8.8, 11.0 and 10.7 TDC steps behind the release, so every start and hop begins
+that far short of lock until the divider's window is centred again and `REALIGN_DELAY_S` in
+`model/fit.py` follows it.
+
+### Normalisation cases
+
+After the start-ups with the measured TDC, the bench runs start-up again with two-tap bins (two codes
+each, the measured step near lock) and a zero-lag word of 5, 6 and 7 ones on both sides, the sign flipping
+where the word falls to it, at DCO gains of 0.7, 1.0 and 1.3. That is the TDC as first built, with lock 13
+to 15 steps above the dead zone. For every N it takes k times the plant's G at the stored code over
+G_nom and prints the worst as `norm_kg_min`, `norm_kg_max` and `norm_kg_error_pct`, with the N left
+invalid (`norm_invalid_n`) and those whose normalisation ended with its fail flag (`norm_failed_n`).
+`kg_error_pct` is the same figure for the measured TDC at the three gains. k must be within 15%
+(sustileclock architecture, Revisions after the margins). `tests/test_model_bench.py` runs the same cases
+on corner-like plants in CI (G about 0.30 at fast and 0.10 at slow, two-tap bins, zero-lag words 5 and 7,
+gains 0.7 and 1.3). At slow with the gain 0.7, k needs about 4 and meets its clamp, so those two cases are
+strict expected failures.
 
 ### Fine characteristic
 
@@ -101,7 +139,8 @@ are grouped by name, and their current noise into the ring supply reaches the fr
 KDCO / I_LSB, with I_LSB the finger current per code at the held supply.
 
 The loop adds two quantisation sources. The fine code's rounding error of 1/12 code^2 a cycle is shaped
-by the filter's first-order error-feedback dither. The TDC's step^2 / 12 passes the low-pass transfer.
+by the filter's first-order error-feedback dither. The TDC's bin^2 / 12 passes the low-pass transfer, with
+the bin near lock as the plant has it (two steps wide where the bins take two codes).
 
 ## Results
 
@@ -172,6 +211,48 @@ loss starting 0 to 49 cycles into its slot by a fixed seed. A hop or recovery th
 window counts as the whole window. Start-up is the time from the start request to the lock flag at
 N = 23, with the band search and normalisation of every N.
 
+### TDC transfer and normalisation off the zero
+
+The runs below are `signoff sim signoff/sustileclock.toml model --corner CORNER --out build/norm/RUN` on
+the work tree after commit 380b673, not committed. The first column is that commit as it stands (the
+TDC before its pad, the plant's TDC from tap delays, normalisation from -D/2). The others have the padded
+TDC of `cells/tdc.sp` as it stood in the work tree during the runs, the plant's TDC fitted from the
+sweep, and the normalisation that keeps its swing off the zero (`doc/notes/ctrl.md`, normalise). Every
+figure is from the model fitted to that corner's schematic runs at seed 1.
+
+| Figure | fast, 380b673 (base-fast) | fast (model-fast) | slow (model-slow) | tt (model-tt) |
+|---|---|---|---|---|
+| TDC sign flip (ps) | not measured | -2.8 | +5.0 | +3.6 |
+| zero-lag words, div and ref leading | not measured | 3, 2 | 2, 2 | 2, 2 |
+| bin near lock (ps, codes) | 5.61 a tap (tap delays) | 11.08, 2 | 19.83, 2 | 12.16, 2 |
+| missing codes in the windows | not measured | -2, 0, 2 | -23, -16, -2, 0, 2 | -2, 0, 2, 4 |
+| lock lag, steps short of it at release | not measured | 98.3 ps, 8.8 | 174.3 ps, 10.7 | 124.0 ps, 11.0 |
+| kg_error_pct, measured TDC, gains 0.7 to 1.3 | not measured | 5.8 | 12.0 | 6.3 |
+| norm_kg_min to norm_kg_max, two-tap cases | not measured | 0.964 to 1.069 | 0.972 to 1.120 | 0.969 to 1.070 |
+| norm_failed_n (of 108 normalisations) | not measured | 0 | 12 | 3 |
+| gain_high_bw_mhz, gain_high_peaking_db | 2.72, 1.61 | 3.78, 1.24 | 4.15, 1.21 | 3.89, 1.21 |
+| gain_low_bw_mhz, gain_low_peaking_db | 3.66, 1.27 | 3.68, 1.26 | 3.62, 1.28 | 3.73, 1.25 |
+| bw_mhz, peaking_db | 3.67, 1.26 | 3.74, 1.24 | 3.76, 1.24 | 3.78, 1.23 |
+| jitter_ps, estimate | 1.12 | 1.27 | 1.88 | 1.38 |
+| startup_us | 17.7 | 19.2 | 19.2 | 19.0 |
+| relock_us, recover_us | 0.288, 0.688 | 0.308, 0.724 | 0.280, 0.768 | 0.304, 0.852 |
+| cpu_min | 8.36 | 13.57 | 14.56 | 14.03 |
+
+The TDC's sweep adds about 5 CPU-minutes a corner. The jitter rises because the TDC's quantisation now
+uses the bin of two steps. Start-up takes about 1.5 us longer: eight cycles more of normalisation at each
+of the twelve N make 0.38 us of it, and the release 9 to 11 steps short of the padded TDC's lock point
+makes pre-lock longer.
+
+The 12 failed normalisations at slow are band pulses that saturate, at N = 13, 14 and 19, in every case
+including the measured TDC, and the 3 at tt are N = 21 with the DCO gain 30% high in the two-tap cases.
+k is right there, since the fine steps come first. At tt the fine steps' own drift (tops from 7 to 15
+over the run, G = 0.26 and no creep code) is not taken back by the rise, so the band pulses start 9
+steps above lock and climb into saturation. The band steps of the
+measured bank differ between neighbours by up to 32 codes at slow (N = 19: 75.8 codes up, 107.7 down),
+so each band group moves the phase by that difference times G, and the one-code creep cannot hold it.
+The normalisation of commit 380b673 fails at the same N on the same fitted plant (run in Python, not on
+the bench).
+
 ### Planted fault
 
 With `tests/faults/dco_fine_reversed.patch` applied to a copy of the branch (commit 9ef2d19 at tt,
@@ -213,6 +294,11 @@ fine 16 at 5560 MHz, because fine 0 was the first window after the switch from b
 at the low rail came out at 1.59 and its bandwidth at 6.4 MHz. Each band of the local run now opens with
 a settling window of its first code.
 
+**G from the stage delays.** Once the plant's word stepped in measured bins, G still came from the mean
+stage delay, which differs from the lag per code that the plant quantises by, and k times G read 2 to 4%
+high on made-up plants with one-code bins. G now uses the lag per code near lock
+(`Parameters.tdc_step_s`).
+
 ## Known weaknesses
 
 - The ISF has ten points a node and the device noise twelve bias points a cycle; both are interpolated
@@ -221,7 +307,10 @@ a settling window of its first code.
 - The fine DAC's DNL enters the plant from finger currents unless the measured bits disagree with them.
   Measured bits are superposed, so a DAC whose levels are not a sum of bit weights is matched only at
   the single-bit codes.
-- The re-alignment delay is the divider bench's figure, not a run of this bench.
+- The re-alignment delay is the divider bench's figure, not a run of this bench, and it has not followed
+  the padded TDC's lock lag.
+- The TDC's transfer is measured at seed 1 and the corner's temperature only, one point a tap, and the
+  plant takes one bin width and code step for the whole reference-leading side.
 - The unmeasured ranges are scaled copies of the chosen one.
 - At slow, N = 23 locks at fine 173 of band 63, the fastest band. With the fine DAC's span 30% below its
   measured value, band 63 reaches 5.75 GHz only near fine 248, inside the 32-code margin of the rail, and

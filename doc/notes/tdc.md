@@ -19,7 +19,7 @@ The subcircuit line is `.subckt tdc ref div sync q0 q1 ... q39 sign vdd vss`. Ev
 
 Each half of the phase detector has an armed node that is precharged while its input is low and `rst` is low. A rising input edge on an armed half pulls its latched node low, so `up` (or `dn`) goes high and stays high when the input falls again. A cross-coupled NAND pair on `up` and `dn` remembers which rose first and feeds the sign sampler.
 
-The first of `up` and `dn` starts the chain through a NOR gate and six pad inverters. The strobe goes high when both `up` and `dn` are high or when the last tap has switched, and runs down a delay line of eleven inverters. The first five delays form the erase pulse and the sixth to the eleventh the set window (about 35 ps at typical). The word is the state of the taps when the window closes. The pad is shorter than the sampling path, so a phase error of zero gives a word of five to seven ones.
+The first of `up` and `dn` starts the chain through a NOR gate and twelve pad inverters. The strobe goes high when both `up` and `dn` are high or when the last tap has switched, and runs down a delay line of eleven inverters. The first five delays form the erase pulse and the sixth to the eleventh the set window (about 35 ps at typical). The word is the state of the taps when the window closes. The pad is one or two steps shorter than the sampling path, so a phase error of zero gives a word of one or two ones, and lock (20 ones) sits about 18 steps of reference lead from zero. The latched nodes and the `up` and `dn` inverters have two fins, so that the start and the strobe do not slow when both inputs switch together, which flattened the word near zero lag.
 
 Each sampler is a static latch with minimum RVT keepers, one erase device and a two-high set stack. The erase pulse drives every latch to 0 through its erase device. The window then sets every latch whose tap has passed. Because the edge only moves forward until the reset, a tap that has passed stays passed during the window, so a latch that can only be set records the edge position at the end of the window. Even taps rise and odd taps fall as the edge passes, so even bits are set by an NMOS stack and read from the forward inverter, and odd bits are set by a PMOS stack and read from the store node, which gives a thermometer from q0 with no extra gates. The odd bits' forward inverter is skewed to a low threshold (one RVT fin against two LVT fins), so a rising set turns the keeper over early. The set devices on the taps (eight fins) also set the step.
 
@@ -39,7 +39,7 @@ While `sync` is high, `rst` is high and both armed nodes are held low. A ref edg
 
 | Item | Value | Run |
 |---|---|---|
-| Lagging edge to last output edge (sample-to-stable), worst seed | 161 ps at slow and 125 C, 105 ps at fast and -40 C | `tdc` bench, `stable_ps`, run tdc-final |
+| Lagging edge to last output edge (sample-to-stable), worst seed | 182 ps at slow and 125 C, 102 ps at fast and -40 C | `tdc` bench, `stable_ps`, run tdcS |
 
 Capture the word on the falling edge of ref, as the logic does.
 
@@ -64,11 +64,42 @@ All three have junction areas on every device: in the first the bench added them
 | fast | -40 | 223.51 | 213.57 | 180.43 | 4 | 5.58 | 5.55 | 7.21 | 0.30 | 93.1 | 23.3 | 241 | 279 |
 | fast | 125 | 246.30 | 246.69 | 217.38 | 8 | 6.54 | 6.62 | 8.55 | 0.30 | 105.4 | 24.7 | 189 | 236 |
 
+The cell in this commit (twelve pad stages, the timed falling-tap window and the 2-fin phase detector, 478 FinFETs) spans 198.65 ps at fast and -40 C, 243.89 at fast and 125 C, 247.50 and 289.90 at tt, 301.46 and 356.47 at slow, worst of eight seeds (run tdcS and tdcS-slow). Sample-to-stable is 182.0 ps at slow and 125 C and 102.4 ps at fast and -40 C. The table below is from the earlier cells.
+
 The specification's row is a span of at least 150 ps at every corner and both temperatures. The worst seed meets it with 30 ps to spare at fast and -40 C, and with 10 ps over the 170 ps aimed at. The span fell by 43 ps there because the sampling path (strobe, erase pulse and set window, eleven stage delays) is longer than the six-stage pad. The whole three-corner run took 20.4 CPU-minutes on the 568-FinFET cell at 1.2 ns spacing and 22.1 CPU-minutes on the 463-FinFET cell at 1.5 ns, whose transients are 18% longer.
 
 The earlier figures without junction areas (step 5.04 ps and span 191.45 ps at fast and -40 C, 8.47 ps at slow and 125 C) were 10 to 15% faster. The junction areas slowed the chain, which added span, so the chain was not resized for them.
 
 Every seed draws its own offsets, and the figures move from seed to seed. At fast and -40 C the eight spans run from 180.4 to 194.6 ps and the mean steps from 5.51 to 5.61 ps (run tdc-final, the `seed N:` lines).
+
+## Transfer
+
+The loop sees the TDC through its word against lag, so the bench also sweeps seed 1 in two windows of six steps each, one around zero lag and one around the lock lag (20 ones), with lags half a step apart. The lock window is placed from seed 1's word at +90 ps. Every code edge is taken halfway between the two lags around it, so each edge is placed to within a quarter of a step and each bin to within half a step. The bench prints every measured point and edge and these figures:
+
+| Figure | Meaning | Row of the project |
+|---|---|---|
+| `missing_codes` | codes of the logic's error skipped between two adjacent lags, the jump at the sign's flip excepted | at most 0 |
+| `widest_bin_taps`, `widest_bin_ps` | widest bin in either window, over the mean tap delay | at most 1.5 |
+| `mean_bin_ps` | mean of the bins, those that touch the sign's flip excepted | |
+| `zero_ones` | ones of the word on either side of the sign's flip | at most 3 |
+| `zero_jump_codes` | jump of the logic's error across the sign's flip | at most 4 |
+| `sign_flip_ps` | lag at which the sign turns to 1 | |
+| `lock_bin_ps`, `lock_codes_per_bin` | mean bin and codes a bin in the lock window, which the loop model takes | |
+
+Seed 1 of the cell in this commit, from `signoff sim signoff/sustileclock.toml tdc --corner tt,fast` and `--corner slow` on the schematic (runs tdcS and tdcS-slow under `build/exp/`):
+
+| Corner | Temp (C) | Mean step (ps) | Widest bin (steps) | Mean bin (ps) | Missing codes | Zero-lag ones | Jump across zero | Sign flip (ps) | Bin near lock (ps) | Codes a bin near lock | Bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 6.69 | 1.03 | 6.25 | 0 | 2 | 4 | +1.6 | 5.96 | 1.00 | 617 |
+| tt | 125 | 7.96 | 1.50 | 7.40 | 0 | 2 | 4 | +1.9 | 7.86 | 1.00 | 497 |
+| slow | -40 | 8.33 | 1.52 | 6.71 | 0 | 2 | 4 | +2.1 | 7.43 | 1.00 | 558 |
+| slow | 125 | 9.86 | 1.50 | 9.15 | 0 | 2 | 4 | +2.5 | 9.74 | 1.00 | 530 |
+| fast | -40 | 5.54 | 1.53 | 5.51 | 0 | 2 | 4 | +1.3 | 6.00 | 1.00 | 678 |
+| fast | 125 | 6.61 | 1.51 | 5.46 | 0 | 3 | 6 | +1.6 | 5.44 | 1.00 | 573 |
+
+Every code is present and the bins near lock are one step on average at every corner, so the loop sees one code a step. The widest bins read 1.5 steps, which with edges placed to a quarter of a step means somewhere between one and two steps. They are the bins on either side of the sign's flip at slow, -40 C and fast, 125 C, and at fast the bins near lock alternate between about a half and one and a half steps, because the two kinds of sampler do not balance exactly at the temperature ends. The widest-bin row and, at fast and 125 C, the zero-jump row are listed in `signoff/pending`.
+
+The sweep adds 27 measurements, about 5 CPU-minutes a corner and temperature. `make tdc-sweep` runs the same measurement at a quarter step over the whole span for every seed, corner and temperature end (48 runs of about 29 CPU-minutes each) and writes its table, failures included, to the sweep record beside this note.
 
 ## How the testbench measures
 
@@ -127,12 +158,14 @@ With ref leading by 5 ps the sign reads 0 at every corner. A run of the same che
 | Sign read 1 with div leading by 5 ps (all three capture corners) | A set-only sign sampler on `div_first_n`, which starts high and falls once div has won, was set while the arbiter resolved | The sign sampler reads `ref_first_n`, which falls only once ref has won |
 | Bench failed at slow, 125 C, seed 5: tap delays not increasing | With measurements 1.2 ns apart, the reset wave of the previous measurement ended 5 ps before the next leading edge (11 ps on the 490-FinFET cell) | Measurements 1.5 ns apart |
 | First sample after a re-alignment saturated at the late end of the window (divider bench, CI run on commit f2d5885: +40 steps at fast, -40 C and +32 at tt, -40 C, N = 12) | The hand-written cell locks at about 13 steps of reference lead in place of 18, so the divider's fixed latency, centred for the old cell, now leaves the window about 5 steps late | Open and listed (realign-window). Four more pad stages (8 FinFETs) or a shorter divider latency would centre it again; the search decides such a window by its drift meanwhile |
+| Bins two steps wide, odd counts only (tt, 25 C: bins of 12 to 14 ps on 7.3 ps taps) | The falling-tap samplers decided about half a step later than the rising-tap ones, so each falling tap was caught together with the rising tap after it | `window_n` closes about half a step after `window`: a 2-fin always-on pass gate from `window_drive_n` with a 3-fin inverter from `window` beside it. Tried first and recorded: a 16 to 40-fin inverter from `window` alone (even bins wide in place of odd ones, a stage too late); the pass gate cut from 6 to 3 and 2 fins (one-step bins near zero lag, but two-step bins in the lock window, where about twenty samplers set at once and load the weak pass gate); a 6 or 12-fin inverter beside the 2-fin pass gate (even bins 10 ps wide at tt) |
+| Word flat near zero lag: 6 or 7 ones from -14 to +2 ps, a jump of 12 codes across zero | The six-stage pad was about six steps shorter than the sampling path, and the start and strobe gates slowed when both of their inputs switched together | Twelve pad stages, and 2-fin latched-node pull-downs and `up`/`dn` inverters |
 
 ## Known weaknesses
 
-The cell has 463 FinFETs, of which the samplers hold 287 (seven each). A sampler with fewer devices either loaded the chain through a pass gate, which couples each sampler's old state back onto its tap, or cleared its latch through a threshold-dependent path (see the failures above).
+The cell has 478 FinFETs, of which the samplers hold 287 (seven each). A sampler with fewer devices either loaded the chain through a pass gate, which couples each sampler's old state back onto its tap, or cleared its latch through a threshold-dependent path (see the failures above).
 
-The sampling path is longer than the pad, so the zero-error word holds five to seven ones. The logic's error therefore jumps by about 14 codes across zero error (from -27 at -10 ps to -13 at +10 ps at fast), and lock (20 ones) is at a ref lead of about 13 steps rather than 18. Four more pad stages (eight FinFETs) would bring the zero-error word back to one to three ones and add about 20 ps of span.
+The balance of the two sampler kinds moves with the number of samplers that set at once, so it is set for the lock window, where the loop runs. The bins near zero lag and at the temperature ends are within the figures of the transfer table, not exactly one step.
 
 The word depended on the measurement spacing in one case. At fast and -40 C, seed 4 read 21 ones at -90 ps with measurements 1.2 ns apart and 23 ones with 1.5 ns, with the same tap delays. A probe of that seed showed the cause: with 1.2 ns spacing ref fell 0.58 ns after its rise, soon after the reset, and the armed node rose and switched off the 1-fin hold device while `up_n` was at 0.55 V. `up_n` then fell 6 ps sooner at the next ref edge, and the window closed 6 ps sooner. At 250 MHz the latched node is fully charged unless an input falls shortly after the reset, which happens only for errors near half a period (the time needed was not measured). The 1.5 ns spacing gives the full charge, like the loop. A larger hold device, or a reset that waits for both inputs to fall, would remove the dependence. The 568 and 490-FinFET runs used the 1.2 ns spacing and are affected in the same way.
 
