@@ -119,7 +119,7 @@ Over the run the phase must climb through at least one TDC bin, so that the quan
 
 A band pulse moves the phase down by (band step - D) G. The rise (to c + 3D/2 + L - s/2 + 7r, with s the band step in use, or 2D when there is none) takes back the creep and leaves the phase about half that pulse above lock, so that the pulses sit either side of it. The one-code creep in each band group averages the TDC quantisation of the pulses. The held code dithers by one code, so the test codes are clamped to the fine range, which keeps a run that starts exactly D from a rail from wrapping to the far rail.
 
-The lead-in, the creep and the centred rise cost 152 generic cells of the whole block in `yosys synth -flatten` (11,812 on commit 380b673, 11,964 with them). The block has not been through the OpenROAD flow with them.
+The lead-in, the creep and the centred rise cost 152 generic cells of the whole block in `yosys synth -flatten` (11,812 on commit 380b673, 11,964 with them). The whole logic with them went through the OpenROAD flow in a run of the flow bench beside this change (15,454 cells, setup slack 176 ps at slow, hold slack 18.3 ps at fast, no route violation, run flow1, with the TDC word input delay of 600 ps that the SDC held before this change).
 
 k is clamped to 1/4 to 4. A result outside that range, a saturated sample during the run, or F of zero or less raises cal_fail with the N. The entry stays valid with the clamped k. The band step is measured only when the band is between 1 and 62. Otherwise the entry keeps the band step in use before.
 

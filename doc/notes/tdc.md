@@ -99,13 +99,13 @@ Seed 1 of the cell in this commit, from `signoff sim signoff/sustileclock.toml t
 
 Every code is present and the bins near lock are one step on average at every corner, so the loop sees one code a step. The widest bins read 1.5 steps, which with edges placed to a quarter of a step means somewhere between one and two steps. They are the bins on either side of the sign's flip at slow, -40 C and fast, 125 C, and at fast the bins near lock alternate between about a half and one and a half steps, because the two kinds of sampler do not balance exactly at the temperature ends. The widest-bin row and, at fast and 125 C, the zero-jump row are listed in `signoff/pending`.
 
-The sweep adds 27 measurements, about 5 CPU-minutes a corner and temperature. `make tdc-sweep` runs the same measurement at a quarter step over the whole span for every seed, corner and temperature end (48 runs of about 29 CPU-minutes each) and writes its table, failures included, to the sweep record beside this note.
+The sweep adds 27 measurements, about 5 CPU-minutes a corner and temperature. `make tdc-sweep` runs the same measurement at a quarter step over the whole span for every seed, corner and temperature end (48 runs of about 29 CPU-minutes each) and writes its table, failures included, to the sweep record beside this note. It has not been run yet: its 1,380 CPU-minutes did not fit beside this change's CI run, and it stands in `signoff/pending`.
 
 ## How the testbench measures
 
 Each seed runs one transient. `ref`, `div` and `sync` come from ideal sources through 200 ohm and two logic inverters each (`INVx1_ASAP7_75t_R`), and every output drives one such inverter. Seed 1 measures four phase errors (-400, +90, -90 and +400 ps) and the other seeds two (+90 and -90 ps). For each measurement the bench reads the crossing time of every tap after the leading edge and the word at the falling edge of ref. The word at a known lag bounds the sampling offset to one tap interval, and the span is the delay of the last tap less that offset. The printed span uses the bound that gives the smaller span. The step figures come from the tap delays, and the saturated measurements of seed 1 check that the word is all ones with the right sign. The bench prints each seed's span and mean step as it goes.
 
-Measurements are 1.5 ns apart rather than at 250 MHz. The reset wave of a measurement at slow and 125 C ends about 1.2 ns after its leading edge, so the next measurement must not start sooner. The word should not depend on the spacing otherwise, but it does in one case (see the known weaknesses). The capture check runs at 250 MHz. A sweep of many lags for each seed was not run because each measurement costs about 10 s of CPU on this netlist.
+Measurements are 1.5 ns apart rather than at 250 MHz. The reset wave of a measurement at slow and 125 C ends about 1.2 ns after its leading edge, so the next measurement must not start sooner. The word should not depend on the spacing otherwise, but it does in one case (see the known weaknesses). The capture check runs at 250 MHz. Each measurement costs about 10 s of CPU on this netlist, so only seed 1 is swept against lag in CI (see Transfer). The first two measurements of a sweep, one with each edge leading, are dropped, because the first word with div leading read one more one than the same lag later in the run (fast, 125 C).
 
 The transient uses `method=trap chgtol=1e-16 abstol=1e-9` and a step bound of 4 ps, halved and run again after a time-step failure.
 
