@@ -214,17 +214,20 @@ def normalise_cases(parameters, dco_range, zero_words=CASE_ZERO_ONES, gains=CASE
 
 
 def case_figures(cases):
-    """Worst k times G over G_nom of the cases, and how many N they left invalid or failed."""
+    """Worst k times G over G_nom of the cases, and how many N they left invalid or failed.
+
+    Where no case left a valid entry there is no k to judge, so the k figures are not given (the rows that read
+    them then have no value, which fails them) and the counts still are.
+    """
     values = [value for case in cases for value in case["products"].values()]
-    if not values:
-        raise BenchError("no normalisation case left a valid entry")
-    return {
-        "norm_kg_min": min(values),
-        "norm_kg_max": max(values),
-        "norm_kg_error_pct": 100 * max(abs(value - 1) for value in values),
+    figures = {
         "norm_invalid_n": sum(len(case["invalid"]) for case in cases),
         "norm_failed_n": sum(len(case.get("failed", [])) for case in cases),
     }
+    if values:
+        figures.update(norm_kg_min=min(values), norm_kg_max=max(values),
+                       norm_kg_error_pct=100 * max(abs(value - 1) for value in values))
+    return figures
 
 
 # Linear figures
@@ -494,6 +497,8 @@ def main(settings):
     print("model: normalisation cases with two-tap bins", flush=True)
     cases = normalise_cases(parameters, dco_range)
     figures.update(case_figures(cases))
+    if "norm_kg_error_pct" not in figures:
+        print("model: no normalisation case left a valid entry, so the cases' k is not given", flush=True)
 
     # Jitter at 5.75 GHz: an estimate from simulated sensitivities and device noise
     budget = free = None

@@ -13,10 +13,11 @@ if {![info exists ::env(FLOW_HOME)] || ![file isfile $::env(FLOW_HOME)/Makefile]
 set work [file normalize [lindex $argv 0]]
 file mkdir $work
 
-# Run on four threads unless FLOW_CORES says otherwise, whatever the machine, because the router's
-# result depends on its thread count. The bench's environment holds OMP_NUM_THREADS=1 for the
+# Run on eight threads unless FLOW_CORES says otherwise, whatever the machine, because the router's
+# result depends on its thread count. Eight is the number of cores that CI is aimed at; on a machine
+# with fewer the threads share them and the result stays the same. The bench's environment holds OMP_NUM_THREADS=1 for the
 # simulators, so it is set here too.
-set cores 4
+set cores 8
 if {[info exists ::env(FLOW_CORES)]} {
     set cores $::env(FLOW_CORES)
 }

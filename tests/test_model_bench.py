@@ -409,8 +409,9 @@ def test_case_figures_take_the_worst_case():
     assert figures["norm_kg_error_pct"] == pytest.approx(12.0)
     assert figures["norm_invalid_n"] == 1
     assert figures["norm_failed_n"] == 3
-    with pytest.raises(model_bench.BenchError):
-        model_bench.case_figures([{"products": {}, "invalid": [12]}])
+    empty = model_bench.case_figures([{"products": {}, "invalid": [12], "failed": [12]}])
+    assert "norm_kg_error_pct" not in empty
+    assert empty["norm_invalid_n"] == 1 and empty["norm_failed_n"] == 1
 
 
 def test_watched_port_notes_failed_normalisation():

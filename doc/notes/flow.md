@@ -9,10 +9,15 @@ runs it under signoff and prints the rows setup_slack, hold_slack and route_viol
     tclsh flow/flow.tcl build/flow               # the script alone, into build/flow
 
 The stages' logs go to `WORK/STAGE.log`, the flow's own logs, reports and results to
-`WORK/{logs,reports,results}/asap7/sustileclock_ctrl/base/`. The flow runs on four threads on any
-machine, so that every machine runs the same flow. An earlier run of the same RTL and constraints on two
-threads, with slightly different repair settings, gave 18.44 ps of hold slack against 18.32 ps.
-`FLOW_CORES` sets another count.
+`WORK/{logs,reports,results}/asap7/sustileclock_ctrl/base/`. The flow runs on eight threads on any
+machine, so that every machine runs the same flow; on fewer cores the threads share them. An earlier run
+of the same RTL and constraints on two threads, with slightly different repair settings, gave 18.44 ps of
+hold slack against 18.32 ps. On the RTL of commit 9da870d, four threads (run flow1, with the TDC word's
+input delay at 600 ps) and eight (run flow8, at 650 ps, `signoff sim ... flow` with only a model and a
+loop bench beside it on an 8-core machine) gave the same figures: setup slack 176.2 ps at slow,
+hold slack 18.3 ps at fast, no router violation, 15,454 cells, 2.02 mW. The eight-thread run took 15.2
+minutes and 62.8 CPU-minutes (routing 9.3 minutes), against 45.7 minutes and 112.9 CPU-minutes for
+flow1 on four threads beside other runs. `FLOW_CORES` sets another count.
 
 ## Constraints
 
@@ -91,7 +96,7 @@ Setup repair stopped at its bound, and the run took 87.8 CPU-minutes and 29 minu
 |---|---|---|
 | Setup slack -401 ps at slow after the clock tree, at the TDC decoder's error register | The count of 40 ones and the subtraction of the target took 1.54 ns at the slow Liberty, through twelve of the kit's full-adder cells (about 65 ps each), behind an input delay of 1 ns | The flow gives no adder map, so ABC maps the adders as gates (the decoder alone settled 450 ps sooner), and the TDC word's input delay is taken from the TDC's span and settling time (600 ps) |
 | A run with the periods in ns was still in setup repair after the clock tree after 50 minutes, at 1240 iterations | The stock flow repairs every failing endpoint with no limit on iterations | Repair the worst 5% of endpoints for at most 50 iterations a stage |
-| The flow bench ran the router on one thread | signoff gives every bench OMP_NUM_THREADS=1, which `nproc` follows | The script sets four threads itself |
+| The flow bench ran the router on one thread | signoff gives every bench OMP_NUM_THREADS=1, which `nproc` follows | The script sets its thread count itself (four, eight from the TDC-transfer revision on, to shorten CI) |
 
 ## Cost
 

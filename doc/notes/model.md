@@ -299,6 +299,12 @@ stage delay, which differs from the lag per code that the plant quantises by, an
 high on made-up plants with one-code bins. G now uses the lag per code near lock
 (`Parameters.tdc_step_s`).
 
+**A planted fault that stopped the bench.** With the fine pins reversed (the planted fault
+`dco_fine_reversed`), no normalisation case left a valid entry, and the bench stopped with an error at
+tt and one other corner, so the bandwidth row, which the fault is meant to fail, gave no value there and
+the fault counted as not caught (CI run on 9da870d). The cases now always give the counts of invalid and
+failed N, and give k only where some case left an entry; the bandwidth is judged as before.
+
 ## Known weaknesses
 
 - The ISF has ten points a node and the device noise twelve bias points a cycle; both are interpolated
