@@ -82,8 +82,9 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--scratch", default="build/tdc-sweep")
     arguments = parser.parse_args()
-    jobs = [(corner, int(temp), int(seed)) for corner in arguments.corners.split(",")
-            for temp in arguments.temps.split(",") for seed in arguments.seeds.split(",")]
+    # Seed by seed, so that a run stopped early has covered every corner and temperature alike
+    jobs = [(corner, int(temp), int(seed)) for seed in arguments.seeds.split(",")
+            for corner in arguments.corners.split(",") for temp in arguments.temps.split(",")]
     scratch = pathlib.Path(arguments.scratch).resolve()
     print(f"tdc sweep: {len(jobs)} runs, {arguments.jobs} at a time", file=sys.stderr, flush=True)
     print("| Corner | Temp (C) | Seed | Widest bin (ps) | Mean bin (ps) | Missing codes | Zero jump | Zero ones |"
