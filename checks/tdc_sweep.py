@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import contextlib
 import os
 import pathlib
 import sys
@@ -57,7 +58,9 @@ def run(corner, temp, seed, scratch):
     lags = list(np.arange(-ZERO_TAPS * step, (tdc.BITS + 1) * step, spacing))
     row = {"corner": corner, "temp": temp, "seed": seed}
     try:
-        points = tdc.sweep(settings, seed, lags, folder=f"seed{seed}")
+        # Keep the simulator's progress out of the table
+        with contextlib.redirect_stdout(sys.stderr):
+            points = tdc.sweep(settings, seed, lags, folder=f"seed{seed}")
         curve = tdc.transfer([point for point in points if point["ones"] < tdc.BITS] or points)
         row.update({
             "widest_bin_ps": curve["widest_bin_s"] * 1e12, "mean_bin_ps": curve["mean_bin_s"] * 1e12,
