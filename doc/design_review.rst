@@ -566,8 +566,10 @@ with the loop model (E1 to E6). The last column names the rows and runs that cov
      - The clean-clone run took 4,119 s on 8 cores, about 355 CPU-minutes, which a machine of 2 cores
        cannot end within 120 minutes.
      - serious
-     - Open: faults aimed at short benches and a shorter settling run.
-     - Pending ci-time.
+     - Open: faults aimed at short benches and a shorter settling run. The flow now runs on eight
+       threads, and its fault took 17 minutes in place of 29; the clean-clone run on commit 85bc8ca
+       took 3,885 s and about 400 CPU-minutes of benches.
+     - Pending ci-time and settle-cpu.
    * - C11
      - At ff, 0.735 V near 60 C range 0's check code reads just under 5.75 GHz, the rule moves to range
        1, and its bottom runs above 3.0 GHz, so N = 12 would fail.
