@@ -4,6 +4,8 @@
 import argparse
 import concurrent.futures
 import contextlib
+import hashlib
+import json
 import os
 import pathlib
 import sys
@@ -31,6 +33,9 @@ POINTS_PER_TAP = 4
 STEP_PS = {("tt", -40): 6.7, ("tt", 125): 8.0, ("slow", -40): 8.4, ("slow", 125): 9.9,
            ("fast", -40): 5.6, ("fast", 125): 6.6}
 ZERO_TAPS = 3
+# Sources whose change makes an earlier run's row stale
+SOURCES = ("cells/tdc.sp", "benches/tdc.py", "benches/ngspice.py", "benches/waves.py", "checks/tdc_sweep.py",
+           "checks/tdc_capture.py")
 
 
 def settings_for(corner, temp, workdir):
@@ -49,8 +54,35 @@ def settings_for(corner, temp, workdir):
     return {"header": header, "netlist": netlist, "dir": workdir, "sigvt": SIGVT, "vdd": values["vdd"]}
 
 
+def sources_key():
+    digest = hashlib.sha256()
+    for name in SOURCES:
+        digest.update(name.encode() + b"\0" + (ROOT / name).read_bytes())
+    return digest.hexdigest()
+
+
 def run(corner, temp, seed, scratch):
-    """One seed's quarter-tap sweep from three taps of div lead to one tap past the span."""
+    """One seed's quarter-tap sweep from three taps of div lead to one tap past the span.
+
+    A row that an earlier run of the same sources left is taken as it stands, so that a sweep stopped
+    part way on can be finished later.
+    """
+    key = sources_key()
+    saved = scratch / f"{corner}_{temp}" / f"seed{seed}" / "row.json"
+    if saved.is_file():
+        row = json.loads(saved.read_text())
+        if row.get("key") == key:
+            row["reused"] = True
+            return row
+    row = measure_row(corner, temp, seed, scratch)
+    row["key"] = key
+    saved.parent.mkdir(parents=True, exist_ok=True)
+    saved.write_text(json.dumps(row, indent=1))
+    row["reused"] = False
+    return row
+
+
+def measure_row(corner, temp, seed, scratch):
     started = time.time()
     settings = settings_for(corner, temp, scratch / f"{corner}_{temp}")
     step = STEP_PS[(corner, temp)] * 1e-12
@@ -91,22 +123,28 @@ def main():
     scratch = pathlib.Path(arguments.scratch).resolve()
     print(f"tdc sweep: {len(jobs)} runs, {arguments.jobs} at a time", file=sys.stderr, flush=True)
     print("| Corner | Temp (C) | Seed | Widest bin (ps) | Mean bin (ps) | Missing codes | Zero jump | Zero ones |"
-          " Sign flip (ps) | Reversals | Saturated from (ps) | Wall (min) | Failure |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+          " Sign flip (ps) | Reversals | Saturated from (ps) | Wall (min) | Earlier run | Failure |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     failed = False
+    reused = 0
     with concurrent.futures.ProcessPoolExecutor(arguments.jobs) as pool:
         futures = [pool.submit(run, *job, scratch) for job in jobs]
         for future in futures:
             row = future.result()
+            reused += row["reused"]
+            earlier = "yes" if row["reused"] else ""
             if row["failure"]:
                 failed = True
                 print(f"| {row['corner']} | {row['temp']} | {row['seed']} | | | | | | | | | {row['cpu_min']:.1f} |"
-                      f" {row['failure']} |", flush=True)
+                      f" {earlier} | {row['failure']} |", flush=True)
                 continue
             print(f"| {row['corner']} | {row['temp']} | {row['seed']} | {row['widest_bin_ps']:.2f} |"
                   f" {row['mean_bin_ps']:.2f} | {row['missing']} | {row['zero_jump']} | {row['zero_ones']} |"
-                  f" {row['flip_ps']:+.2f} | {row['reversals']} | {row['saturated_ps']:.1f} | {row['cpu_min']:.1f} | |",
-                  flush=True)
+                  f" {row['flip_ps']:+.2f} | {row['reversals']} | {row['saturated_ps']:.1f} | {row['cpu_min']:.1f} |"
+                  f" {earlier} | |", flush=True)
+    print()
+    print(f"{reused} of {len(jobs)} rows were taken from an earlier run of the same sources in {scratch.name}/"
+          " (Earlier run), the rest were simulated in this run.")
     return 1 if failed else 0
 
 
