@@ -33,9 +33,9 @@ POINTS_PER_TAP = 4
 STEP_PS = {("tt", -40): 6.7, ("tt", 125): 8.0, ("slow", -40): 8.4, ("slow", 125): 9.9,
            ("fast", -40): 5.6, ("fast", 125): 6.6}
 ZERO_TAPS = 3
-# Sources whose change makes an earlier run's row stale
-SOURCES = ("cells/tdc.sp", "benches/tdc.py", "benches/ngspice.py", "benches/waves.py", "checks/tdc_sweep.py",
-           "checks/tdc_capture.py")
+# Sources and settings whose change makes a recorded row stale
+SOURCES = ("cells/tdc.sp", "benches/tdc.py", "benches/ngspice.py", "benches/waves.py", "checks/tdc_capture.py")
+RECORD = ROOT / "doc" / "notes" / "tdc_sweep_rows.json"
 
 
 def settings_for(corner, temp, workdir):
@@ -54,32 +54,40 @@ def settings_for(corner, temp, workdir):
     return {"header": header, "netlist": netlist, "dir": workdir, "sigvt": SIGVT, "vdd": values["vdd"]}
 
 
-def sources_key():
+def row_key(corner, temp, seed):
+    """Digest of the sources and of every setting that one run depends on."""
     digest = hashlib.sha256()
     for name in SOURCES:
         digest.update(name.encode() + b"\0" + (ROOT / name).read_bytes())
+    settings = [CORNERS[corner], temp, seed, SIGVT, POINTS_PER_TAP, STEP_PS[(corner, temp)], ZERO_TAPS]
+    digest.update(json.dumps(settings, sort_keys=True).encode())
     return digest.hexdigest()
 
 
 def run(corner, temp, seed, scratch):
-    """One seed's quarter-tap sweep from three taps of div lead to one tap past the span.
-
-    A row that an earlier run of the same sources left is taken as it stands, so that a sweep stopped
-    part way on can be finished later.
-    """
-    key = sources_key()
-    saved = scratch / f"{corner}_{temp}" / f"seed{seed}" / "row.json"
-    if saved.is_file():
-        row = json.loads(saved.read_text())
-        if row.get("key") == key:
-            row["reused"] = True
-            return row
+    """One seed's quarter-tap sweep from three taps of div lead to one tap past the span."""
     row = measure_row(corner, temp, seed, scratch)
-    row["key"] = key
-    saved.parent.mkdir(parents=True, exist_ok=True)
-    saved.write_text(json.dumps(row, indent=1))
-    row["reused"] = False
+    row["key"] = row_key(corner, temp, seed)
     return row
+
+
+def load_record(path=RECORD):
+    if not path.is_file():
+        return {}
+    return json.loads(path.read_text())["rows"]
+
+
+def save_record(rows, path=RECORD):
+    """Write every finished row, so that a sweep stopped part way on is finished by the next one."""
+    path.write_text(json.dumps({
+        "generator": "checks/tdc_sweep.py (make tdc-sweep); one row a corner, temperature and seed, each with "
+                     "the digest of the sources and settings it was simulated from",
+        "rows": dict(sorted(rows.items())),
+    }, indent=1) + "\n")
+
+
+def job_name(corner, temp, seed):
+    return f"{corner} {temp} {seed}"
 
 
 def measure_row(corner, temp, seed, scratch):
@@ -126,25 +134,41 @@ def main():
           " Sign flip (ps) | Reversals | Saturated from (ps) | Wall (min) | Earlier run | Failure |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     failed = False
-    reused = 0
+    record = load_record()
+    rows = {}
+    todo = []
+    for job in jobs:
+        saved = record.get(job_name(*job))
+        if saved is not None and saved.get("key") == row_key(*job):
+            rows[job] = dict(saved, reused=True)
+        else:
+            todo.append(job)
+    print(f"tdc sweep: {len(jobs) - len(todo)} rows recorded from an earlier run, {len(todo)} to simulate",
+          file=sys.stderr, flush=True)
     with concurrent.futures.ProcessPoolExecutor(arguments.jobs) as pool:
-        futures = [pool.submit(run, *job, scratch) for job in jobs]
-        for future in futures:
-            row = future.result()
-            reused += row["reused"]
-            earlier = "yes" if row["reused"] else ""
-            if row["failure"]:
-                failed = True
-                print(f"| {row['corner']} | {row['temp']} | {row['seed']} | | | | | | | | | {row['cpu_min']:.1f} |"
-                      f" {earlier} | {row['failure']} |", flush=True)
-                continue
-            print(f"| {row['corner']} | {row['temp']} | {row['seed']} | {row['widest_bin_ps']:.2f} |"
-                  f" {row['mean_bin_ps']:.2f} | {row['missing']} | {row['zero_jump']} | {row['zero_ones']} |"
-                  f" {row['flip_ps']:+.2f} | {row['reversals']} | {row['saturated_ps']:.1f} | {row['cpu_min']:.1f} |"
-                  f" {earlier} | |", flush=True)
+        futures = {pool.submit(run, *job, scratch): job for job in todo}
+        for future in concurrent.futures.as_completed(futures):
+            job = futures[future]
+            rows[job] = dict(future.result(), reused=False)
+            record[job_name(*job)] = {key: value for key, value in rows[job].items() if key != "reused"}
+            save_record(record)
+            print(f"tdc sweep: {job_name(*job)} done, {len(rows)} of {len(jobs)}", file=sys.stderr, flush=True)
+    for job in jobs:
+        row = rows[job]
+        earlier = "yes" if row["reused"] else ""
+        if row["failure"]:
+            failed = True
+            print(f"| {row['corner']} | {row['temp']} | {row['seed']} | | | | | | | | | {row['cpu_min']:.1f} |"
+                  f" {earlier} | {row['failure']} |", flush=True)
+            continue
+        print(f"| {row['corner']} | {row['temp']} | {row['seed']} | {row['widest_bin_ps']:.2f} |"
+              f" {row['mean_bin_ps']:.2f} | {row['missing']} | {row['zero_jump']} | {row['zero_ones']} |"
+              f" {row['flip_ps']:+.2f} | {row['reversals']} | {row['saturated_ps']:.1f} | {row['cpu_min']:.1f} |"
+              f" {earlier} | |", flush=True)
+    reused = sum(row["reused"] for row in rows.values())
     print()
-    print(f"{reused} of {len(jobs)} rows were taken from an earlier run of the same sources in {scratch.name}/"
-          " (Earlier run), the rest were simulated in this run.")
+    print(f"{reused} of {len(jobs)} rows were taken from the record of an earlier run of the same sources and"
+          f" settings ({RECORD.name} beside this table, Earlier run); the rest were simulated in this run.")
     return 1 if failed else 0
 
 

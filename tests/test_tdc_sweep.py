@@ -1,6 +1,5 @@
 """TDC sweep rows kept between runs"""
 
-import json
 import sys
 import pathlib
 
@@ -10,25 +9,21 @@ sys.path.insert(0, str(ROOT / "checks"))
 import tdc_sweep  # noqa: E402
 
 
-def test_row_of_the_same_sources_is_taken(tmp_path, monkeypatch):
-    print("checking that a saved row of the same sources is reused and a stale one is simulated again")
-    calls = []
+def test_record_round_trip(tmp_path):
+    print("checking that the sweep's record keeps its rows and their keys")
+    path = tmp_path / "rows.json"
+    assert tdc_sweep.load_record(path) == {}
+    rows = {tdc_sweep.job_name("tt", -40, 1): {"key": tdc_sweep.row_key("tt", -40, 1), "failure": "",
+                                                "widest_bin_ps": float("nan")}}
+    tdc_sweep.save_record(rows, path)
+    loaded = tdc_sweep.load_record(path)
+    assert loaded.keys() == rows.keys()
+    assert loaded["tt -40 1"]["key"] == tdc_sweep.row_key("tt", -40, 1)
 
-    def fake_measure(corner, temp, seed, scratch):
-        calls.append((corner, temp, seed))
-        return {"corner": corner, "temp": temp, "seed": seed, "failure": "", "cpu_min": 1.0}
 
-    monkeypatch.setattr(tdc_sweep, "measure_row", fake_measure)
-    first = tdc_sweep.run("tt", -40, 1, tmp_path)
-    again = tdc_sweep.run("tt", -40, 1, tmp_path)
-    assert not first["reused"] and again["reused"]
-    assert calls == [("tt", -40, 1)]
-
-    # Mark the saved row as from other sources
-    saved = tmp_path / "tt_-40" / "seed1" / "row.json"
-    row = json.loads(saved.read_text())
-    row["key"] = "other"
-    saved.write_text(json.dumps(row))
-    stale = tdc_sweep.run("tt", -40, 1, tmp_path)
-    assert not stale["reused"]
-    assert len(calls) == 2
+def test_key_follows_the_run():
+    print("checking that each corner, temperature and seed has its own key")
+    keys = {tdc_sweep.row_key(corner, temp, seed) for corner in tdc_sweep.CORNERS for temp in tdc_sweep.TEMPS
+            for seed in (1, 2)}
+    assert len(keys) == len(tdc_sweep.CORNERS) * len(tdc_sweep.TEMPS) * 2
+    assert tdc_sweep.row_key("tt", -40, 1) == tdc_sweep.row_key("tt", -40, 1)
