@@ -30,6 +30,8 @@ CASES = [
     "register_writes",
     "reset_in_search",
     "tdc_offset",
+    "loop_ranges",
+    "index_ranges",
 ]
 
 

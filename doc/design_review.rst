@@ -554,8 +554,11 @@ with the loop model (E1 to E6). The last column names the rows and runs that cov
      - A target of 63 written in lock made every word read e of -23 or less and cost a calibrated entry;
        a gain of 0 opens the loop; table indices 12 to 15 alias entry 0.
      - serious
-     - Open: refuse out-of-range targets, gains and indices like an out-of-range N.
-     - Pending register-ranges.
+     - A target, gain or table index out of its range is refused like an out-of-range N, with pslverr
+       and STATUS[11] and no change, in the RTL and its port alike. The ranges are in the register
+       table of the control-logic notes.
+     - Logic-bench cases loop_ranges and index_ranges (each bad value written in lock, lock held, no
+       search, every entry kept); port tests of every refused value, replayed into the RTL.
    * - C9
      - The pending row ``agreement_*`` also covered agreement_tt, which is met, so its regression would
        leave CI green.

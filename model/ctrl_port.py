@@ -9,6 +9,9 @@ IDLE, MANUAL, BIAS, RANGE, SEARCH, PRELOCK, NORMALISE, TRACK, HOLD = range(9)
 MODE_IDLE, MODE_STARTUP, MODE_PRESET, MODE_MANUAL = range(4)
 N_FIRST = 12
 N_LAST = 23
+KP_MIN, KP_MAX = 32, 128
+KI_MIN = 16
+TARGET_MIN, TARGET_MAX = 16, 20
 
 CONTROL = 0x00
 N_REQUEST = 0x04
@@ -546,35 +549,47 @@ class Regs(Register):
         self.table_index = 0
         self.loss_sticky = 0
         self.cal_fail_sticky = 0
-        self.request_error = 0
+        self.refused_sticky = 0
         self.fail_n = 0
 
     @property
     def table_entry(self):
-        return self.table_index if self.table_index < 12 else 0
+        return self.table_index
+
+    @staticmethod
+    def legal(paddr, pwdata):
+        """Whether a write of pwdata to paddr lies in its register's range."""
+        if paddr == N_REQUEST:
+            return N_FIRST <= (pwdata & 0x1F) <= N_LAST and pwdata >> 5 == 0
+        if paddr == LOOP:
+            kp, ki, target = pwdata & 0xFF, (pwdata >> 8) & 0xFF, (pwdata >> 16) & 0x3F
+            return (KP_MIN <= kp <= KP_MAX and KI_MIN <= ki <= kp and TARGET_MIN <= target <= TARGET_MAX
+                    and pwdata >> 22 == 0)
+        if paddr == TABLE_INDEX:
+            return (pwdata & 0xF) <= N_LAST - N_FIRST and pwdata >> 4 == 0
+        return True
 
     @staticmethod
     def decode(bus):
         psel, penable, pwrite, paddr, pwdata = bus
         access = psel and penable
         write = access and pwrite
-        n_legal = 12 <= (pwdata & 0x1F) <= 23 and pwdata >> 5 == 0
-        refused = write and paddr == N_REQUEST and not n_legal
+        legal = Regs.legal(paddr, pwdata)
+        refused = write and not legal
         pslverr = int(bool(access and (paddr not in MAPPED or refused)))
-        return write, n_legal, refused, pslverr
+        return write, legal, refused, pslverr
 
     def rise(self, bus, loss_event, cal_fail_event, cal_fail_n):
         psel, penable, pwrite, paddr, pwdata = bus
-        write, n_legal, refused, _ = self.decode(bus)
+        write, legal, refused, _ = self.decode(bus)
         changes = dict(start=0, request=0)
 
-        # Decode writes
-        if write:
+        # Decode writes, leaving a register unchanged by a value out of its range
+        if write and legal:
             if paddr == CONTROL:
                 changes.update(mode=pwdata & 3, start=1)
             elif paddr == N_REQUEST:
-                if n_legal:
-                    changes.update(n_request=pwdata & 0x1F, request=1)
+                changes.update(n_request=pwdata & 0x1F, request=1)
             elif paddr == PRESET:
                 changes.update(preset_range=pwdata & 3, preset_band=(pwdata >> 8) & 0x3F,
                          preset_fine=(pwdata >> 16) & 0xFF)
@@ -596,9 +611,9 @@ class Regs(Register):
         elif clearing and bit(pwdata, 10):
             changes["cal_fail_sticky"] = 0
         if refused:
-            changes["request_error"] = 1
+            changes["refused_sticky"] = 1
         elif clearing and bit(pwdata, 11):
-            changes["request_error"] = 0
+            changes["refused_sticky"] = 0
         self.take(changes)
 
     def read(self, bus, status):
@@ -617,7 +632,7 @@ class Regs(Register):
             return (self.target << 16) | (self.ki << 8) | self.kp
         if paddr == STATUS:
             return ((status.n_active << 24) | (self.fail_n << 16) | (status.ref_lost << 12)
-                    | (self.request_error << 11) | (self.cal_fail_sticky << 10) | (self.loss_sticky << 9)
+                    | (self.refused_sticky << 11) | (self.cal_fail_sticky << 10) | (self.loss_sticky << 9)
                     | (status.lock << 8) | status.state_code)
         if paddr == CODES:
             return (status.dco_fine << 16) | (status.dco_band << 8) | status.dco_range

@@ -62,23 +62,51 @@ module regs (
     localparam logic [7:0] TABLE_GAIN   = 8'h28;
     localparam logic [7:0] TABLE_STATUS = 8'h2C;
 
+    // Ranges of the loop register. A ki above kp is refused as well, because the loop rings once
+    // saturation raises ki 16 times and kp only twice.
+    localparam logic [7:0] KP_MIN     = 8'd32;
+    localparam logic [7:0] KP_MAX     = 8'd128;
+    localparam logic [7:0] KI_MIN     = 8'd16;
+    localparam logic [5:0] TARGET_MIN = 6'd16;
+    localparam logic [5:0] TARGET_MAX = 6'd20;
+
     logic        access;
     logic        write;
     logic        mapped;
     logic        n_legal;
+    logic        loop_legal;
+    logic        index_legal;
+    logic        legal;
     logic        refused;
     logic        loss_sticky;
     logic        cal_fail_sticky;
-    logic        request_error;
+    logic        refused_sticky;
     logic [4:0]  fail_n;
     logic [3:0]  table_index;
     logic [31:0] table_codes;
 
-    assign access  = psel && penable;
-    assign write   = access && pwrite;
-    assign n_legal = pwdata[4:0] >= 5'd12 && pwdata[4:0] <= 5'd23 && pwdata[31:5] == '0;
-    assign refused = write && paddr == N_REQUEST && !n_legal;
-    assign table_entry = table_index < 4'd12 ? table_index : 4'd0;
+    assign access = psel && penable;
+    assign write  = access && pwrite;
+
+    // Check the written value against its range
+    assign n_legal     = pwdata[4:0] >= 5'd12 && pwdata[4:0] <= 5'd23 && pwdata[31:5] == '0;
+    assign loop_legal  = pwdata[7:0] >= KP_MIN && pwdata[7:0] <= KP_MAX
+                         && pwdata[15:8] >= KI_MIN && pwdata[15:8] <= pwdata[7:0]
+                         && pwdata[21:16] >= TARGET_MIN && pwdata[21:16] <= TARGET_MAX
+                         && pwdata[31:22] == '0;
+    assign index_legal = pwdata[3:0] <= 4'd11 && pwdata[31:4] == '0;
+
+    always_comb begin
+        case (paddr)
+            N_REQUEST:   legal = n_legal;
+            LOOP:        legal = loop_legal;
+            TABLE_INDEX: legal = index_legal;
+            default:     legal = 1'b1;
+        endcase
+    end
+
+    assign refused     = write && !legal;
+    assign table_entry = table_index;
 
     // Stored fine level, its quarter codes above the code
     assign table_codes = {valid_mask[table_entry], failed_mask[table_entry], 12'd0, entry_level[1:0],
@@ -115,7 +143,7 @@ module regs (
             table_index     <= '0;
             loss_sticky     <= 1'b0;
             cal_fail_sticky <= 1'b0;
-            request_error   <= 1'b0;
+            refused_sticky  <= 1'b0;
             fail_n          <= '0;
         end else begin
             start   <= 1'b0;
@@ -143,11 +171,16 @@ module regs (
                         preset_bandstep <= pwdata[23:16];
                     end
                     LOOP: begin
-                        kp     <= pwdata[7:0];
-                        ki     <= pwdata[15:8];
-                        target <= pwdata[21:16];
+                        if (loop_legal) begin
+                            kp     <= pwdata[7:0];
+                            ki     <= pwdata[15:8];
+                            target <= pwdata[21:16];
+                        end
                     end
-                    TABLE_INDEX: table_index <= pwdata[3:0];
+                    TABLE_INDEX: begin
+                        if (index_legal)
+                            table_index <= pwdata[3:0];
+                    end
                     default: ;
                 endcase
             end
@@ -166,9 +199,9 @@ module regs (
             end
 
             if (refused)
-                request_error <= 1'b1;
+                refused_sticky <= 1'b1;
             else if (write && paddr == STATUS && pwdata[11])
-                request_error <= 1'b0;
+                refused_sticky <= 1'b0;
         end
     end
 
@@ -182,7 +215,7 @@ module regs (
                 PRESET:       prdata = {8'd0, preset_fine, 2'd0, preset_band, 6'd0, preset_range};
                 PRESET_GAIN:  prdata = {8'd0, preset_bandstep, 5'd0, preset_k};
                 LOOP:         prdata = {10'd0, target, ki, kp};
-                STATUS:       prdata = {3'd0, n_active, 3'd0, fail_n, 3'd0, ref_lost, request_error,
+                STATUS:       prdata = {3'd0, n_active, 3'd0, fail_n, 3'd0, ref_lost, refused_sticky,
                                         cal_fail_sticky, loss_sticky, lock, 4'd0, state_code};
                 CODES:        prdata = {8'd0, dco_fine, 2'd0, dco_band, 6'd0, dco_range};
                 GAIN:         prdata = {8'd0, bandstep_active, 5'd0, k_active};

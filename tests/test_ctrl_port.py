@@ -290,6 +290,26 @@ def test_late_release_runs_equal(harness, tmp_path):
     assert replay(harness, run, tmp_path) == len(run.outputs)
 
 
+# Writes outside the documented ranges, each refused
+BAD_WRITES = [
+    (LOOP, 0x003F_4040),
+    (LOOP, 0x0000_4040),
+    (LOOP, 0x000F_4040),
+    (LOOP, 0x0015_4040),
+    (LOOP, 0x0014_4000),
+    (LOOP, 0x0014_101F),
+    (LOOP, 0x0014_4081),
+    (LOOP, 0x0014_40FF),
+    (LOOP, 0x0014_0040),
+    (LOOP, 0x0014_0F40),
+    (LOOP, 0x0014_4140),
+    (LOOP, 0x0054_4040),
+    (TABLE_INDEX, 12),
+    (TABLE_INDEX, 15),
+    (TABLE_INDEX, 0x13),
+]
+
+
 def test_registers_run_equal(harness, tmp_path):
     run = Run(seed=17)
     run.reset()
@@ -305,20 +325,23 @@ def test_registers_run_equal(harness, tmp_path):
     # Refused and accepted writes, sticky bits
     for value in (11, 24, 0, 31, 0x110):
         assert run.write(N_REQUEST, value) == 1
+    for address, value in BAD_WRITES:
+        assert run.write(address, value) == 1
     assert run.write(0x40, 5) == 1
-    run.write(LOOP, 0x0014_4040)
+    assert run.write(LOOP, 0x0014_4040) == 0
     run.write(STATUS, 0xE00)
     for address in range(0, 0x34, 4):
         run.read(address)
     for index in (0, 5, 11, 12, 15):
         run.write(TABLE_INDEX, index)
+        run.read(TABLE_INDEX)
         run.read(TABLE_CODES)
         run.read(TABLE_GAIN)
     run.read(CODES)
     run.read(GAIN)
 
     # Gains and target changed under lock
-    run.write(LOOP, 0x0015_2080)
+    assert run.write(LOOP, 0x0012_2080) == 0
     run.cycles(100)
     run.write(LOOP, 0x0014_4040)
     run.cycles(100)
@@ -368,8 +391,13 @@ def scramble(run, rng, cycles):
                 data = rng.choice([0, 1, 2, 2, 3, 5])
             elif address == N_REQUEST:
                 data = rng.choice([rng.randint(12, 23), rng.randint(0, 31), 0x100 | 18])
+            elif address == LOOP and rng.random() < 0.5:
+                kp = rng.randint(32, 128)
+                data = (rng.randint(16, 20) << 16) | (rng.randint(16, kp) << 8) | kp
             elif address == LOOP:
-                data = (rng.randint(18, 22) << 16) | (rng.randint(16, 255) << 8) | rng.randint(16, 255)
+                data = (rng.randint(14, 22) << 16) | (rng.randint(0, 255) << 8) | rng.randint(0, 255)
+            elif address == TABLE_INDEX:
+                data = rng.choice([rng.randint(0, 15), rng.getrandbits(32)])
             else:
                 data = rng.getrandbits(32)
             run.write(address, data)
@@ -452,3 +480,71 @@ def test_table_codes_read_quarter_codes():
     assert regs.read((1, 0, 0, TABLE_CODES, 0), status) == (1 << 31) | (3 << 16) | (150 << 8) | 41
     status.entry_level = (151 << 2) | 1
     assert regs.read((1, 0, 0, TABLE_CODES, 0), status) == (1 << 31) | (1 << 16) | (151 << 8) | 41
+
+
+def port_write(port, address, data):
+    """One write through setup and access phases; returns pslverr of the access phase."""
+    port.ref_edge(0, 0, (1, 0, 1, address, data))
+    error = port.ref_edge(0, 0, (1, 1, 1, address, data))["pslverr"]
+    port.ref_edge(0, 0)
+    return error
+
+
+def port_read(port, address):
+    port.ref_edge(0, 0, (1, 0, 0, address, 0))
+    return port.ref_edge(0, 0, (1, 1, 0, address, 0))["prdata"]
+
+
+@pytest.mark.parametrize("address, value", BAD_WRITES)
+def test_write_out_of_range_is_refused(address, value):
+    port = CtrlPort()
+    before = port_read(port, address)
+    print(f"writing {value:#010x} to {address:#04x}, which holds {before:#010x}", flush=True)
+    assert port_write(port, address, value) == 1
+    assert port_read(port, address) == before
+    assert port_read(port, STATUS) >> 11 & 1 == 1
+    assert port_write(port, STATUS, 1 << 11) == 0
+    assert port_read(port, STATUS) >> 11 & 1 == 0
+
+
+@pytest.mark.parametrize("address, value", [
+    (LOOP, 0x0010_1020),
+    (LOOP, 0x0014_8080),
+    (LOOP, 0x0010_2020),
+    (LOOP, 0x0014_1080),
+    (TABLE_INDEX, 0),
+    (TABLE_INDEX, 11),
+])
+def test_write_at_the_ends_of_range_is_taken(address, value):
+    port = CtrlPort()
+    print(f"writing {value:#010x} to {address:#04x}", flush=True)
+    assert port_write(port, address, value) == 0
+    assert port_read(port, address) == value
+    assert port_read(port, STATUS) >> 11 & 1 == 0
+
+
+def test_ranges_follow_each_field():
+    print("checking every kp and ki at target 20, and every target at the default gains", flush=True)
+    for kp in range(256):
+        for ki in range(256):
+            expected = 32 <= kp <= 128 and 16 <= ki <= kp
+            assert ctrl_port.Regs.legal(LOOP, (20 << 16) | (ki << 8) | kp) == expected, (kp, ki)
+    for target in range(64):
+        assert ctrl_port.Regs.legal(LOOP, (target << 16) | 0x4040) == (16 <= target <= 20), target
+    for index in range(16):
+        assert ctrl_port.Regs.legal(TABLE_INDEX, index) == (index <= 11), index
+    for address in (CONTROL, PRESET, PRESET_GAIN, STATUS):
+        assert ctrl_port.Regs.legal(address, 0xFFFF_FFFF)
+
+
+def test_refused_index_keeps_the_selected_entry():
+    port = CtrlPort()
+    port.sequencer.valid_mask = 1 << 5
+    port.sequencer.table_band[5] = 41
+    port.sequencer.table_band[0] = 7
+    assert port_write(port, TABLE_INDEX, 5) == 0
+    for value in (12, 13, 14, 15):
+        assert port_write(port, TABLE_INDEX, value) == 1
+        codes = port_read(port, TABLE_CODES)
+        print(f"after index {value}: TABLE_CODES {codes:#010x}", flush=True)
+        assert codes >> 31 == 1 and codes & 0x3F == 41

@@ -101,6 +101,20 @@ def test_one_case_prints_its_figures(tmp_path):
     assert not list(home.iterdir())
 
 
+def test_range_cases_refuse_bad_writes_in_lock(tmp_path):
+    home = tmp_path / "home"
+    home.mkdir()
+    result = bench(["loop_ranges", "index_ranges"], HOME=str(home), SIGNOFF_DIR=str(tmp_path / "work"))
+    print(result.stderr)
+    assert result.returncode == 0
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert lines["cases"] == "2"
+    assert lines["failures"] == "0"
+    assert lines["loop_ranges_refused_writes"] == "12"
+    assert lines["index_ranges_refused_writes"] == "5"
+    assert lines["loop_ranges_lock_drops"] == lines["index_ranges_lock_drops"] == "0"
+
+
 def test_bench_fails_without_its_tools(tmp_path):
     result = bench(["ref_loss"], PATH=str(tmp_path), SIGNOFF_DIR=str(tmp_path / "work"))
     assert result.returncode != 0

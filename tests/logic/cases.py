@@ -547,14 +547,14 @@ async def case_register_writes(dut, case, loop):
         request = await loop.read(harness.N_REQUEST)
         case.check(request == 12, f"N request still 12 after {value:#x} ({request})")
     status = await loop.status()
-    case.check(status["request_error"] == 1, "refused request bit set")
+    case.check(status["refused"] == 1, "refused-write bit set")
     codes_after = await loop.read(harness.CODES)
     case.check(codes_after & 0x3F03 == codes_before & 0x3F03, "range and band unchanged")
     case.check(watch.drops == 0 and loop.outputs["lock"] == 1, "lock held through the refused writes")
     watch.active = False
     await loop.write(harness.STATUS, 0x800)
     status = await loop.status()
-    case.check(status["request_error"] == 0, "refused request bit cleared by writing one")
+    case.check(status["refused"] == 0, "refused-write bit cleared by writing one")
     case.check(await loop.write(0x40, 0) == 1, "unmapped address gives pslverr")
     await loop.write(harness.LOOP, 0x0014_4040)
     case.check(await loop.read(harness.LOOP) == 0x0014_4040, "loop register reads back")
@@ -630,3 +630,141 @@ async def case_tdc_offset(dut, case, loop):
     case.figure("kg_min", round(min(products), 3))
     case.figure("kg_max", round(max(products), 3))
     case.figure("peak_error", peak)
+
+
+# Loop register values outside their ranges, with the field that is out
+LOOP_REFUSED = [
+    (0x003F_4040, "target 63"),
+    (0x0000_4040, "target 0"),
+    (0x000F_4040, "target 15"),
+    (0x0015_4040, "target 21"),
+    (0x0014_4000, "kp 0"),
+    (0x0014_101F, "kp 31"),
+    (0x0014_4081, "kp 129"),
+    (0x0014_40FF, "kp 255"),
+    (0x0014_0040, "ki 0"),
+    (0x0014_0F40, "ki 15"),
+    (0x0014_4140, "ki 65 above kp 64"),
+    (0x0054_4040, "bit 22 set"),
+]
+
+# Periods run after each refused write
+HOLD_CYCLES = 200
+
+# Loop register values at the ends of their ranges
+LOOP_ENDS = [
+    (0x0010_1020, "target 16, kp 32, ki 16"),
+    (0x0014_8080, "target 20, kp 128, ki 128"),
+]
+
+
+async def refused(case, loop, address, value, name, expected):
+    """Write one value out of range; check pslverr, the register and the refused-write bit, then clear it."""
+    error = await loop.write(address, value)
+    case.check(error == 1, f"{name} ({value:#010x}) refused with pslverr")
+    held = await loop.read(address)
+    case.check(held == expected, f"register {address:#04x} still {expected:#x} after {name} ({held:#x})")
+    status = await loop.status()
+    case.check(status["refused"] == 1, f"refused-write bit set by {name}")
+    await loop.write(harness.STATUS, 0x800)
+
+
+async def table_kept(case, loop, before, watch):
+    """Lock held through the writes, every entry as before, no loss or cal_fail, and a hop that needs no search;
+    returns the drops before the hop and the hop's relock cycles."""
+    drops = watch.drops
+    case.check(drops == 0 and loop.outputs["lock"] == 1, f"lock held through the writes ({drops} drops)")
+    case.check(watch.searches == 0, f"no search during the writes ({watch.searches})")
+    after = await loop.table()
+    lost = [n for n in before if after[n] != before[n]]
+    case.check(not lost, f"every calibrated entry unchanged (changed: {lost})")
+    table = await loop.read(harness.TABLE_STATUS)
+    case.check(table == 0xFFF, f"every entry valid, none failed ({table:08x})")
+    status = await loop.status()
+    case.check(not status["loss"] and not status["cal_fail"] and not status["refused"],
+               f"no loss, cal_fail or refused write left recorded ({status})")
+    searches = watch.searches
+    await loop.write(harness.N_REQUEST, 17)
+    taken = await loop.wait_lock(1000)
+    case.check(0 < taken <= RELOCK_CYCLES and watch.searches == searches,
+               f"hop to N = 17 relocks from its entry in {taken} cycles, no search")
+    return drops, taken
+
+
+@bench_case
+async def case_loop_ranges(dut, case, loop):
+    """Target, kp and ki written out of range in lock at N = 20, then the ends of each range."""
+    watch = Watch()
+    loop.watchers.append(watch)
+    await loop.start()
+    await loop.restart(Parameters.nominal(), seed=701)
+    await check_startup(case, loop, 20)
+    await loop.run(100)
+    before = await loop.table()
+    setting = await loop.read(harness.LOOP)
+    case.check(setting == 0x0014_4040, f"loop register at reset values ({setting:#010x})")
+    watch.clear()
+    watch.active = True
+
+    # Write each bad value and run on, long enough for a taken target of 63 to cost an entry
+    for value, name in LOOP_REFUSED:
+        await refused(case, loop, harness.LOOP, value, name, setting)
+        await loop.run(HOLD_CYCLES)
+    await loop.run(300)
+    case.check(watch.peak <= 2, f"abs(e) within 2 in lock after the refused writes (peak {watch.peak})")
+    peak_refused = watch.peak
+
+    # Take the ends of the ranges, then the reset values
+    for value, name in LOOP_ENDS + [(setting, "reset values")]:
+        error = await loop.write(harness.LOOP, value)
+        read = await loop.read(harness.LOOP)
+        case.check(error == 0 and read == value, f"{name} taken ({read:#010x})")
+        await loop.run(400)
+        dut._log.info("%s: lock %d, peak abs(e) %d in lock so far", name, loop.outputs["lock"], watch.peak)
+    peak = watch.peak
+    drops, taken = await table_kept(case, loop, before, watch)
+    watch.active = False
+    case.figure("refused_writes", len(LOOP_REFUSED))
+    case.figure("peak_error_refused", peak_refused)
+    case.figure("peak_error", peak)
+    case.figure("lock_drops", drops)
+    case.figure("relock_cycles", taken)
+
+
+@bench_case
+async def case_index_ranges(dut, case, loop):
+    """Table indices 12 to 15 and one with an upper bit written in lock at N = 20, with entry 5 selected."""
+    watch = Watch()
+    loop.watchers.append(watch)
+    await loop.start()
+    await loop.restart(Parameters.nominal(), seed=702)
+    await check_startup(case, loop, 20)
+    await loop.run(100)
+    before = await loop.table()
+    watch.clear()
+    watch.active = True
+    case.check(await loop.write(harness.TABLE_INDEX, 5) == 0, "index 5 taken")
+    codes = await loop.read(harness.TABLE_CODES)
+    gains = await loop.read(harness.TABLE_GAIN)
+    case.check(codes & 0x3F == before[17]["band"] and (gains >> 16) & 0xFF == before[17]["bandstep"],
+               "index 5 reads the entry of N = 17")
+    case.check(before[17]["band"] != before[12]["band"],
+               f"entries of N = 12 and 17 differ in band, so an alias of entry 0 would show ({before[12]['band']})")
+
+    # Write each bad index, then read the selected entry
+    for value in (12, 13, 14, 15, 0x13):
+        await refused(case, loop, harness.TABLE_INDEX, value, f"index {value:#x}", 5)
+        await loop.run(HOLD_CYCLES)
+        read_codes = await loop.read(harness.TABLE_CODES)
+        read_gains = await loop.read(harness.TABLE_GAIN)
+        case.check(read_codes == codes and read_gains == gains,
+                   f"entry of N = 17 still selected after index {value:#x} ({read_codes:#010x})")
+    await loop.run(300)
+    case.check(watch.peak <= 2, f"abs(e) within 2 in lock after the refused writes (peak {watch.peak})")
+    peak = watch.peak
+    drops, taken = await table_kept(case, loop, before, watch)
+    watch.active = False
+    case.figure("refused_writes", 5)
+    case.figure("peak_error", peak)
+    case.figure("lock_drops", drops)
+    case.figure("relock_cycles", taken)

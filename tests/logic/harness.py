@@ -229,7 +229,7 @@ class Loop:
             "lock": (value >> 8) & 1,
             "loss": (value >> 9) & 1,
             "cal_fail": (value >> 10) & 1,
-            "request_error": (value >> 11) & 1,
+            "refused": (value >> 11) & 1,
             "ref_lost": (value >> 12) & 1,
             "fail_n": (value >> 16) & 0x1F,
             "n_active": (value >> 24) & 0x1F,

@@ -72,18 +72,17 @@ Addresses are byte offsets, and a write takes effect on the rising edge that end
 | 0x04 | N_REQUEST | rw | [4:0] requested N, 12 to 23; anything else is refused with pslverr and STATUS[11] |
 | 0x08 | PRESET | rw | [1:0] range, [13:8] band, [23:16] fine, for preset tracking and manual mode |
 | 0x0C | PRESET_GAIN | rw | [10:0] k in Q3.8, [23:16] band step in fine codes |
-| 0x10 | LOOP | rw | [7:0] kp in Q0.8 (64), [15:8] ki in Q0.14 (64), [21:16] target (20) |
-| 0x14 | STATUS | ro, w1c | [3:0] state, [8] lock, [9] loss of lock, [10] cal_fail, [11] refused N, [12] reference lost, [20:16] N of the last cal_fail, [28:24] active N |
+| 0x10 | LOOP | rw | [7:0] kp in Q0.8 (64), [15:8] ki in Q0.14 (64), [21:16] target (20); a write with a field out of its range is refused with pslverr and STATUS[11] |
+| 0x14 | STATUS | ro, w1c | [3:0] state, [8] lock, [9] loss of lock, [10] cal_fail, [11] refused write, [12] reference lost, [20:16] N of the last cal_fail, [28:24] active N |
 | 0x18 | CODES | ro | range, band and fine as driven now |
 | 0x1C | GAIN | ro | k and band step in use |
-| 0x20 | TABLE_INDEX | rw | [3:0] entry, 0 for N = 12 to 11 for N = 23 |
+| 0x20 | TABLE_INDEX | rw | [3:0] entry, 0 for N = 12 to 11 for N = 23; anything else is refused with pslverr and STATUS[11] |
 | 0x24 | TABLE_CODES | ro | band, fine, quarter codes, failed and valid flags of the selected entry |
 | 0x28 | TABLE_GAIN | ro | k and band step of the selected entry |
 | 0x2C | TABLE_STATUS | ro | [11:0] valid entries, [27:16] failed entries |
 
-The field layouts, reset values and the state codes are in the design notes of the control logic
-(`doc/notes/ctrl.md`). Note that the target, gains and table index are not range-checked yet (see the open
-items).
+The field layouts, reset values, the ranges of the loop register and the state codes are in the design
+notes of the control logic (section Registers).
 
 ## Operation
 
@@ -339,7 +338,6 @@ In short:
   bottom plates of its band capacitors).
 - In the model's normalisation cases with two-step bins, 18 normalisations at slow and 3 at tt end with
   their fail flag (norm_failed), although k stays within 11% of its aim.
-- The register port accepts a target, gain or table index outside its range.
 - The power row does not yet cover the code drivers, the reference buffers and the decoupling.
 - CI takes about 65 minutes (3,885 s) on 8 cores and about 400 CPU-minutes, against the aim of 30
   minutes, and a machine of 2 cores could not end it within 120.

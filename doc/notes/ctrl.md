@@ -10,7 +10,7 @@ The TDC word is captured on the falling edge of `clk_ref`, half a period after t
 
 The rising edge on which `div_sync` falls is the release edge. The divider puts its first edge near the lock point one period later, so the first valid TDC sample is the one captured on the falling edge after the next rising edge. The logic uses it on the second rising edge after the release edge. Samples seen before that are ignored.
 
-Note that the path from the falling-edge error register through the loop filter into `dco_fine` has half a period (2 ns) to settle. The flow must time it as such. To keep it short, the products of the gains and k are formed a cycle ahead, so the path holds one multiply by e and one three-input add. On the flattened generic netlist from Yosys, `ltp -noff` finds 77 cells on the deepest path of the whole design.
+Note that the path from the falling-edge error register through the loop filter into `dco_fine` has half a period (2 ns) to settle. The flow must time it as such. To keep it short, the products of the gains and k are formed a cycle ahead, so the path holds one multiply by e and one three-input add. On the flattened generic netlist from Yosys, `ltp -noff` finds 76 cells on the deepest path of the whole design.
 
 ## Ports
 
@@ -45,16 +45,28 @@ Addresses are byte offsets. A write takes effect on the rising edge that ends it
 | 0x04 | N_REQUEST | rw | [4:0] requested N. A value outside 12 to 23 (or with upper bits set) is refused with pslverr, sets STATUS[11] and changes nothing | 12 |
 | 0x08 | PRESET | rw | [1:0] range, [13:8] band, [23:16] fine. Used by preset tracking and manual mode | 0, 32, 128 |
 | 0x0C | PRESET_GAIN | rw | [10:0] k in Q3.8, [23:16] band step in fine codes (0 is unknown) | 256, 0 |
-| 0x10 | LOOP | rw | [7:0] kp in Q0.8, [15:8] ki in Q0.14, [21:16] target | 64, 64, 20 |
-| 0x14 | STATUS | ro, w1c | [3:0] state, [8] lock, [9] loss of lock (sticky, w1c), [10] cal_fail (sticky, w1c), [11] refused N request (sticky, w1c), [12] reference lost (live), [20:16] N of the last cal_fail, [28:24] active N | 0 |
+| 0x10 | LOOP | rw | [7:0] kp in Q0.8, 32 to 128. [15:8] ki in Q0.14, 16 up to kp. [21:16] target, 16 to 20. A write with any field outside its range (or with upper bits set) is refused with pslverr, sets STATUS[11] and changes no field | 64, 64, 20 |
+| 0x14 | STATUS | ro, w1c | [3:0] state, [8] lock, [9] loss of lock (sticky, w1c), [10] cal_fail (sticky, w1c), [11] refused write (sticky, w1c), [12] reference lost (live), [20:16] N of the last cal_fail, [28:24] active N | 0 |
 | 0x18 | CODES | ro | [1:0] range, [13:8] band, [23:16] fine, as driven now | |
 | 0x1C | GAIN | ro | [10:0] k in use, [23:16] band step in use | |
-| 0x20 | TABLE_INDEX | rw | [3:0] entry, 0 for N = 12 to 11 for N = 23 | 0 |
+| 0x20 | TABLE_INDEX | rw | [3:0] entry, 0 for N = 12 to 11 for N = 23. Any other value (or one with upper bits set) is refused with pslverr, sets STATUS[11] and keeps the selected entry | 0 |
 | 0x24 | TABLE_CODES | ro | [5:0] band, [15:8] fine, [17:16] quarter codes of the stored level, [30] failed, [31] valid, of the selected entry | |
 | 0x28 | TABLE_GAIN | ro | [10:0] k, [23:16] band step, of the selected entry | |
 | 0x2C | TABLE_STATUS | ro | [11:0] valid entries, [27:16] failed entries | 0 |
 
 The state codes are 0 idle, 1 manual, 2 bias wait, 3 range choice, 4 search, 5 pre-lock, 6 normalisation, 7 tracking and 8 hold.
+
+### Register ranges
+
+The ranges of the loop register and the table index come from what the logic can use without losing lock or a calibrated entry. A write out of range is refused the same way as an out-of-range N, in the RTL and in the Python port alike.
+
+The target sets the ones of the reference-leading word at lock. The normalisation's fine steps swing the phase from (D + L) G steps above lock to (D - L) G below it, 15 and 10 steps at G = 0.39 (fast with the DCO gain 30% high), and the swing drifts up over its groups. The word saturates at 40 ones, and near zero lag the reference-leading word holds 2 ones (3 at fast, 125 C). The lower end keeps the bottom of the swing more than a two-code bin above that word. The upper end is the reset value, because the top of the swing already comes within a few steps of saturation there at fast (the normalisation review among the open items). In a run by hand of the Python port on the model's plant (start-up at N = 12, 17 and 23, not a bench), every entry was valid with k G / G_nom within 10% of nominal at targets 14, 16, 18, 20 and 22, on the nominal plant, on a fast-like plant (two-code bins, a floor of 3 ones, steps 30% short and the DCO gain 30% high) and on a slow-like one (steps 30% long, the gain 30% low). Target 12 on the fast-like plant stored k G / G_nom of 0.86, and target 24 raised cal_fail there.
+
+kp and ki set the proportional and integral gains, with Kp x G_nom = 0.07 and Ki = Kp / 64 at the reset values. A gain of 0 opens its path, and with kp at 0 the loop never locks. Saturation raises kp twice and ki 16 times. With k twice its right value the raised proportional path has a loop gain of kp / 256 x 1.12, which passes 1, the limit with one cycle of delay, at kp 228. In the Python port a hop with kp at 255 and the DCO's fine gain doubled did not relock within 2,000 cycles, and the upper end keeps that gain near half the limit. A ki above kp rings under the raised gains. In the Python port a hop after the DCO's fine gain had moved 15% saturated and took 370 to 400 cycles to relock with ki at twice and four times kp. Below the lower end of kp, lock took up to 393 cycles from a preset with kp at 16, and dropped once with k half its right value. The lower end of ki keeps the integral's time constant, 64 kp / ki cycles, within 512 cycles. The roots of the sampled loop (one cycle of delay, k off by up to a factor of two either way, gains nominal or raised) stay inside the unit circle over the whole range.
+
+The table holds 12 entries. Before indices were checked, 12 to 15 read entry 0.
+
+In `yosys synth -flatten` the checks add 77 generic cells (11,964 before them, 12,041 with them and the old guard that sent indices 12 to 15 to entry 0). That guard is no longer needed, and without it the block maps to 11,598 cells.
 
 ## Normal operation
 
@@ -212,7 +224,7 @@ The input bridges have equal thresholds (`in_low=0.35 in_high=0.35`). Between tw
 ## Verification
 
 You run the checks with these make targets:
-- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys (`synth -flatten`) maps the design to 11,812 generic cells, of which 1,093 are flops, and `ltp -noff` finds 77 cells on the deepest path.
+- `make rtl` compiles with Icarus (`-g2012 -Wall`), lints with Verilator (`--lint-only -Wall`) and synthesises with Yosys (`check -assert`). It fails on any error, any Verilator warning and any problem that Yosys finds. The only waiver is the unused strobe in the top, with its reason in the source. Yosys (`synth -flatten`) maps the design to 11,598 generic cells, of which 1,098 are flops, and `ltp -noff` finds a deepest path of 76 cells, on the logic with the register ranges.
 - `make rtl-test` runs `tests/test_rtl.py`, which compiles the testbenches and runs each case (about 55 s of CPU). The two known misses below are marked as expected failures, strictly, so a case that starts to pass is reported.
 - `make cosim-smoke` runs the ngspice smoke deck.
 - `python3 benches/ctrl.py` is the signoff command bench of seven testbench cases (drift, drift_ramp, move_residual, move_short, research_fail, ref_loss and startup). It compiles `tests/rtl/tb_ctrl.sv` in Icarus, runs each case in `SIGNOFF_DIR` or a temporary folder, and prints each case's figures as CASE_NAME, then `failures` (the failed checks of all seven) and `cpu_min`. It exits non-zero without a figure when a tool is missing, a run fails, or a case prints a figure other than exactly once or no verdict (0.5 CPU-minutes).
@@ -313,13 +325,13 @@ Each call returns the outputs just after its edge, with the call's bus still app
 | re-search and retry | 14,696 | DCO 12% faster in lock at N = 20, first pre-lock spoilt by a 2% wobble, second search locks |
 | failed retry | 16,718 | as above with the wobble through both pre-locks, N = 20 marked failed with cal_fail, hold at the last locked codes |
 | late release | 9,218 | every release 23 steps late at a 4.5 ps step, start-up at N = 15 |
-| registers | 1,116 | preset tracking, refused writes, every address read, sticky bits, gains changed in lock, manual mode, idle |
+| registers | 1,236 | preset tracking, refused writes (N, loop register and table index out of range), every address read, sticky bits, gains and target changed in lock, manual mode, idle |
 | reference loss | 789 | 200 divider edges without the reference, relock 46 cycles after it returns |
-| random inputs, three seeds | 54,819 to 61,511 each | start-up, then 30,000 steps of the closed loop with bubbles, random register writes and reads (commands, N requests, gains, presets, unmapped addresses), DCO steps of up to 10%, reference gaps and resets; every state was visited |
+| random inputs, three seeds | 55,176 to 61,554 each | start-up, then 30,000 steps of the closed loop with bubbles, random register writes and reads (commands, N requests, gains and targets in and out of range, table indices, presets, unmapped addresses), DCO steps of up to 10%, reference gaps and resets; every state was visited |
 
 The replay does not cover every path. Copies of the port with the tracking margin at 16 codes, with every saturated sample deciding the search, or with the relearned step rounded differently each failed a case. A copy that never cleared the retry flag failed only the test's own check of the search count, and one that did not spoil a normalisation on an invalid sample still ran equal. That flag only shows when a normalisation that the sequencer still waits for sees an invalid sample, which no case produces.
 
-Four short tests run on the port alone. They check that a load splits a level into the code and the carried fraction, that the integrator keeps its level through the 32 samples of a pull-in and integrates e with its sign after them or without a pull-in, that a band move ends the pull-in, and that TABLE_CODES returns the quarter codes in [17:16].
+Short tests run on the port alone. They check that a load splits a level into the code and the carried fraction, that the integrator keeps its level through the 32 samples of a pull-in and integrates e with its sign after them or without a pull-in, that a band move ends the pull-in, and that TABLE_CODES returns the quarter codes in [17:16]. For the register ranges, they write each out-of-range value of the loop register and the table index and check pslverr, the unchanged register and STATUS[11], take the ends of each range, check every kp and ki pair and every target and index against its range, and check that a refused index keeps the selected entry.
 
 ## Design failures
 
@@ -362,3 +374,4 @@ Four short tests run on the port alone. They check that a load splits a level in
 - A drift as fast as the drift_ramp case (10% in 16 us) holds e near -18 and drops lock on the way. Lock returns once the drift stops.
 - A window whose leading samples saturate and whose phase then moves under one step a cycle can stay saturated for most of its 8 samples. The drift test still reads it right when the last sample is in range, but a window that ends saturated takes the direction of that saturation. Such windows only occur for the last fine bits, which pre-lock corrects.
 - The plant has no DNL, noise or supply dependence, and its first-edge spread is at most 4 steps in the regression.
+- The gain ranges were chosen from the roots of the sampled loop and runs of the Python port by hand. Only the logic bench's loop_ranges case runs the RTL at the ends of the ranges, for 400 cycles each in lock. In the Python port, with the DCO's fine gain 30% below its value at calibration, a hop with kp at 128 and ki at 16 did not relock within 2,000 cycles, where the reset values relocked.

@@ -114,6 +114,8 @@ Every case starts from reset. Unless a case says otherwise, the plant is the nom
 | register_writes | Start-up at 12, then N requests of 11, 24, 0, 31 and one with an upper bit, an unmapped address, the loop register, then a request for 23 followed 3 cycles later by one for 17 and a request for 30 during the pull-in | each bad write refused with pslverr and nothing changed, lock held, the error bit set and cleared, lock at 17 within 750 cycles with every entry still valid |
 | reset_in_search | Start-up at 17, reset 40 cycles into the search, start-up again | reset codes and sync on the outputs, idle with an empty table, then start-up as in startup |
 | tdc_offset | The TDC as first built: a zero-lag word of 7 ones on both sides, two-code bins, the sign flipping where the word falls to 7, 13 steps below lock, stage delays 30% short and the DCO gain 30% high (G about 0.38, as at fast), start-up at N = 23 | as startup (k within 15%, band step within 5% and 2 codes), then lock held 300 cycles with abs(e) at most 3, one two-code bin past 1 |
+| loop_ranges | Start-up at 20, then LOOP writes in lock of targets 63, 0, 15 and 21, kp 0, 31, 129 and 255, ki 0, 15 and 65 above kp 64, and one with bit 22 set, each followed by a read of LOOP and STATUS, a clear of STATUS[11] and 200 cycles. Then the ends of the ranges (target 16, kp 32, ki 16, and target 20, kp 128, ki 128) and the reset values, 400 cycles each, and a hop to 17 | each bad write refused with pslverr, LOOP unchanged, STATUS[11] set, abs(e) at most 2 in lock after them, the ends taken, lock held throughout, no search, every entry unchanged and valid, no loss or cal_fail, relock at 17 within 750 cycles with no search |
+| index_ranges | Start-up at 20, entry 5 (N = 17) selected, then TABLE_INDEX writes in lock of 12, 13, 14, 15 and 0x13, each followed by reads of TABLE_INDEX, STATUS, TABLE_CODES and TABLE_GAIN and 200 cycles, then a hop to 17 | each bad write refused with pslverr and STATUS[11], the entry of N = 17 still selected and read (the entries of N = 12 and 17 differ in band, so an alias of entry 0 would show), lock held, no search, every entry unchanged and valid, relock at 17 within 750 cycles with no search |
 
 The ramps are far faster than a die can heat or its supply can move, so they test the band moves in
 tracking harder than operation does.
@@ -151,6 +153,20 @@ tdc_offset case passed its 64 checks: lock after 4,992 cycles, k within 2.9% of 
 0.986 to 1.029), peak abs(e) 1 in lock. The same case on the model with the normalisation of commit 380b673
 (a lead-in of -D/2 and a swing to 3D/2 below lock) gave k G / G_nom of 0.72 to 0.80 on three seeds, run
 in Python with that commit's port, not on the RTL.
+
+With the register ranges (work tree after commit 3a27fbe, not committed at the time of the run),
+`python3 benches/logic.py` ran all 17 cases in 1.11 CPU-minutes with `failures = 0` and
+`port_mismatches = 0` (Icarus 13, cocotb 2.1.0). It was run directly, not through signoff. The two new cases gave these figures.
+
+| Case | Result | Figures |
+|---|---|---|
+| loop_ranges | pass, 50 checks | 12 writes refused, peak abs(e) 1 in lock after them and 4 after the target moved to 16 and back, no lock drop, relock at 17 after 42 cycles |
+| index_ranges | pass, 33 checks | 5 writes refused, peak abs(e) 1 in lock, no lock drop, relock at 17 after 60 cycles |
+
+The same two cases on the RTL and port of commit 3a27fbe, before the ranges, failed 40 of 50 and 20 of
+33 checks. Every bad value was taken. In loop_ranges the loop lost lock once, with abs(e) up to 43 in
+lock, set the sticky loss bit, searched N = 20 again and stored its entry anew, which is the lost entry
+that the design review found for a target of 63. In index_ranges indices 12 to 15 read entry 0.
 
 On the RTL before the band moves in tracking (commit 38d3698), the drift case failed as the review of
 the first loop found: lock did not return within 4,000 cycles of the ramp's end and N = 20 was marked
