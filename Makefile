@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sustileclock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup demo build rtl test unit signoff pending plots datasheet clean flow
+.PHONY: all setup demo build rtl test unit signoff pending plots datasheet clean flow synth
 
 all: build
 
@@ -59,6 +59,10 @@ datasheet: setup
 # Control logic through the stock OpenROAD flow, as the flow bench runs it
 flow: setup
 	$(SIGNOFF) sim $(CONFIG) flow
+
+# Control logic through the flow's synthesis alone, timed at the slow and fast Liberty
+synth: setup
+	$(SIGNOFF) sim $(CONFIG) synth
 
 # dco
 .PHONY: dco dco-bare-ring dco-range-hold bias-startup dco-outbuf dco-sweep dco-reg

@@ -19,6 +19,7 @@ RUNS = {
     "loop.cyc": ("ten reference cycles on transistors at N = 23", "schematic"),
     "loop.cyc_agree": ("ten reference cycles on transistors at N = 23, against the model", "schematic and model"),
     "flow": ("control logic through the OpenROAD flow", "routed logic"),
+    "synth": ("control logic through the flow's synthesis, ideal clocks and no wires", "synthesised logic"),
     "dco": ("DCO with bias and output buffer, 8 seeds", "schematic"),
     "range_hold": ("DCO at the box's four corners, 8 seeds", "schematic"),
     "prescaler": ("prescaler at 6.9 GHz, 8 seeds", "schematic"),

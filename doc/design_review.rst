@@ -570,9 +570,14 @@ with the loop model (E1 to E6). The last column names the rows and runs that cov
        cannot end within 120 minutes.
      - serious
      - Open: faults aimed at short benches and a shorter settling run. The flow now runs on eight
-       threads, and its fault took 17 minutes in place of 29; the clean-clone run on commit 85bc8ca
-       took 3,885 s and about 400 CPU-minutes of benches.
-     - Pending ci-time and settle-cpu.
+       threads, and its fault took 17 minutes in place of 29. The clean-clone run on commit 85bc8ca
+       took 3,885 s and about 400 CPU-minutes of benches, 74.9 of them in the flow's run for the
+       periods-in-ns fault. That fault now aims at synth_setup_slack, a bench that times the
+       synthesised netlist at the flow's Liberty corners. On a patched copy it read -1.884 ns in 0.92
+       CPU-minutes (run c10-synth-fault), and on the clean sources 0.1145 ns in 0.99 (run c10-synth).
+       By that estimate CI's benches come to about 326 CPU-minutes, still above the 240 aimed at. No CI
+       run has been made since.
+     - Pending ci-time and settle-cpu. Row synth_setup_slack catches fault flow_period_ns.
    * - C11
      - At ff, 0.735 V near 60 C range 0's check code reads just under 5.75 GHz, the rule moves to range
        1, and its bottom runs above 3.0 GHz, so N = 12 would fail.

@@ -159,10 +159,12 @@ header rail regulator, prescaler states, counter leakage, TDC capture, TDC sweep
 
 The `flow` bench runs `flow/flow.tcl`, which takes the control logic through the stock OpenROAD flow on
 the asap7 platform, and reads the slack at the flow's slow and fast Liberty corners, the router's violations
-and a vectorless power estimate from the routed block (`doc/notes/flow.md`). Four planted faults under
-`tests/faults/` guard the parts they test: the DCO's fine pins reversed (bandwidth row), a prescaler flip-flop
-on the wrong clock phase (prescaler_div5), the error sign inverted in the loop filter (logic bench) and the
-flow's clock periods written in ns (setup_slack).
+and a vectorless power estimate from the routed block (`doc/notes/flow.md`). The `synth` bench stops after
+the flow's synthesis and reads the setup slack of the netlist at the same Liberty corners, with ideal clocks
+and no wires, in about a CPU-minute. Four planted faults under `tests/faults/` guard the parts they test:
+the DCO's fine pins reversed (bandwidth row), a prescaler flip-flop on the wrong clock phase
+(prescaler_div5), the error sign inverted in the loop filter (logic bench) and the flow's clock periods
+written in ns (synth_setup_slack).
 
 Each design failure met so far has a note with its cause and fix under `doc/notes/`, one file a block.
 `doc/design_review.rst` keeps the faults found in the plan by its reviews and what covers each.

@@ -114,7 +114,8 @@ temperature ends and mismatch seeds, as signoff judged them in the run named bel
 from transistor schematics with junction areas and wire loads, "schematic-fitted model" from the loop run
 whose DCO and divider are behavioural models fitted to that corner's schematic runs, "model" from the loop
 model fitted to the corner's block runs, "routed logic" from the OpenROAD flow's routed block with its
-extracted parasitics, and "RTL" from the logic in Icarus. The jitter is an estimate from simulated
+extracted parasitics, "synthesised logic" from the flow's synthesised netlist with ideal clocks and no
+wires, and "RTL" from the logic in Icarus. The jitter is an estimate from simulated
 sensitivities and device noise passed through the loop, not from a noisy transient. The Status column is
 signoff's own wording, which names the netlists that a bench was given; the From column says what made the
 figure.
@@ -195,6 +196,9 @@ Notes on the rows:
   half-period path from the falling-edge capture of the TDC word into the loop filter (176 ps at slow); the
   worst hold path is at fast (18 ps). The routed block has no router violation, and `check_setup` finds no
   unconstrained endpoint.
+- synth_setup_slack, the setup slack of the synthesised netlist at the same Liberty corners, came after
+  the run above and is not in its table. It read 0.1145 ns at slow in run c10-synth (`signoff sim ...
+  synth --corner tt` on the sources of this revision), with 13,539 cells of 1,725.7 um2.
 - agreement_cycles, range_hold_fmax, range_hold_fmin, tdc_widest_bin, tdc_zero_jump and norm_failed are
   missed and stand in `signoff/pending`.
 
@@ -313,7 +317,10 @@ on eight threads), and 1,027 s for the four planted faults, of which the flow wi
 400 CPU-minutes. A quarter-step sweep of the TDC (`make tdc-sweep`) ran beside it at the lowest priority,
 taking only the cores that CI left idle. Each planted fault was caught: the reversed fine pins by the
 bandwidth row (0 MHz at every corner), the prescaler's swapped clock phase by prescaler_div5, the inverted
-error sign by the logic bench, and the periods in ns by setup_slack (-1.680 ns).
+error sign by the logic bench, and the periods in ns by setup_slack (-1.680 ns). The periods-in-ns fault
+is now caught by synth_setup_slack, the row of the synthesis timing bench, which read -1.884 ns on a
+patched copy of the sources of this revision in 0.92 CPU-minutes (run c10-synth-fault). No CI run has
+been made with it yet.
 
 The CPU of a run depends on the load beside it. In the CI run on commit 5b46e87, with the flow on four
 threads, the same dco and divider benches took 11 and 10 CPU-minutes a run, the settling run 49 and the

@@ -3,9 +3,11 @@
 `sustileclock_ctrl` goes through the stock OpenROAD flow on the asap7 platform with the RVT cells, from the
 SystemVerilog in `rtl/` (read by Yosys's `read_slang`) to a routed, filled GDS. `flow/flow.tcl` runs the
 flow's stages one by one in a work folder of its own and then reports timing and power. The `flow` bench
-runs it under signoff and prints the rows setup_slack, hold_slack and route_violations.
+runs it under signoff and prints the rows setup_slack, hold_slack and route_violations. The `synth` bench
+stops after the flow's synthesis and times the netlist (see Synthesis timing below).
 
     make flow                                    # the bench, under signoff sim
+    make synth                                   # the synthesis timing bench, under signoff sim
     tclsh flow/flow.tcl build/flow               # the script alone, into build/flow
 
 The stages' logs go to `WORK/STAGE.log`, the flow's own logs, reports and results to
@@ -55,6 +57,48 @@ The power figure is vectorless: every data input toggles once in ten clock cycle
 the activity through the logic. In tracking the register port is idle and the TDC word moves a bit or two
 a cycle, so the figure is an upper estimate.
 
+## Synthesis timing
+
+The `synth` bench (`benches/synth.py`) takes the logic through the flow's own synthesis, with the same
+`flow/config.mk` and SDC as the flow bench, and stops there. `flow/synth_timing.tcl` then loads
+`1_synth.odb` and `1_synth.sdc` with both Liberty corners, as the flow's later stages do, and writes
+`1_timing.rpt`. The report holds the setup slack of every path group at slow and at fast, the output of
+`check_setup`, the cell count and cell area of the netlist, and the worst setup paths. Clocks are ideal and
+no wire is estimated, so each net loads only the pins it drives. The 5% derate comes with the SDC. The
+bench runs on one thread and reuses the flow bench's report readers.
+
+The bench prints `setup_slack_ns`, the worst over both corners, which the project's row synth_setup_slack
+holds at zero or more. Beside it are the slack at each corner, the cell count and area, and the number of
+lines that `check_setup` printed. It fails when synthesis or the timing run exits with an error, or when
+the report, one of its sections, the group of clk_ref or clk_div, or a line of the report is missing or
+cannot be read.
+
+The figure leaves out OpenSTA's group of recovery and removal checks, `asynchronous`. At synthesis rst_n is
+a single unbuffered net into every register, so its recovery slack reads -2.4 ns at slow. The flow buffers
+that net when it repairs the placed design, and the routed block meets recovery within setup_slack, which
+takes every group. The bench prints the recovery slack as a line of its log, not as a figure.
+
+Figures of the synthesised netlist from run c10-synth, which was `signoff sim signoff/sustileclock.toml
+synth --corner tt --out build/c10/synth` on the sources of this revision, on an 8-core machine that a long
+sweep kept busy at low priority.
+
+| Figure | Slow (SS, 0.63 V, 100 C) | Fast (FF, 0.77 V, 25 C) |
+|---|---|---|
+| worst setup slack of the clock groups | 114.5 ps (clk_ref) | 753.3 ps (clk_ref) |
+| clk_div setup slack | 962.8 ps | 1,104.3 ps |
+| recovery slack, not judged | -2,439.1 ps | -375.2 ps |
+
+| Figure | Value |
+|---|---|
+| synth_setup_slack | 0.1145 ns, met |
+| cells | 13,539, as in Yosys's own statistics |
+| cell area | 1,725.7 um2 |
+| constraint warnings from `check_setup` | 0 |
+| cost | 0.99 CPU-minutes and 1.0 minute of wall time, 0.9 minutes of it in synthesis |
+
+The worst setup path at slow runs from the TDC word (tdc_q[22], 650 ps after the rising edge) through the
+decoder's count into the error register, which captures on the falling edge of clk_ref.
+
 ## Results
 
 Figures of the routed logic from the flow bench, in the run named below the tables.
@@ -84,11 +128,29 @@ alone on the same sources gave the same slack to 0.01 ps.
 ## Planted fault
 
 `tests/faults/flow_period_ns.patch` writes both periods in ns (4 and 1.25), as they would be on a kit whose
-Liberty is in ns. The asap7 flow then times the logic at 250 GHz, and the setup slack row fails.
+Liberty is in ns. The asap7 flow then times the logic at 250 GHz. The fault's entry names
+synth_setup_slack, so signoff reruns only the synthesis timing bench on the patched copy, not the whole
+flow.
 
-In the clean-clone CI run on commit 5b46e87 the faulted flow routed with no violation and gave a setup
-slack of -1,606 ps at slow and -1,065 ps at fast, so setup_slack failed at -1.606 ns (hold read -160 ps).
-Setup repair stopped at its bound, and the run took 87.8 CPU-minutes and 29 minutes on four threads.
+For run c10-synth-fault the patch was applied with `patch -p1` to a copy of the sources of this revision,
+and the synth bench was run there with `signoff sim ... synth --corner tt`, as the fault's entry runs it.
+synth_setup_slack read -1.884 ns and failed.
+
+| Run | Slow | Fast | synth_setup_slack | Cost |
+|---|---|---|---|---|
+| c10-synth, clean | 114.5 ps | 753.3 ps | 0.1145 ns, met | 0.99 CPU-minutes, 1.0 minute |
+| c10-synth-fault, periods in ns | -1,883.5 ps | -1,244.7 ps | -1.884 ns, missed | 0.92 CPU-minutes, 0.9 minutes |
+
+Both netlists have 13,539 cells and 1,725.7 um2. The flow takes ABC's delay target from the first
+`-period` value in the SDC, which here is `$ref_period`. It reaches the shell as an empty string, so ABC
+maps with no delay target in either run, and the fault changes only the timing.
+
+`signoff run --only faults` was not run, since it plants every fault, and neither was the whole flow on
+the patched copy. Before this change the fault was aimed at setup_slack. In the clean-clone CI run on
+commit 5b46e87 the faulted flow routed with no violation and gave a setup slack of -1,606 ps at slow and
+-1,065 ps at fast, so setup_slack failed at -1.606 ns (hold read -160 ps). Setup repair stopped at its
+bound, and the run took 87.8 CPU-minutes and 29 minutes on four threads. In the CI run on commit 85bc8ca
+it took 74.9 CPU-minutes and 17 minutes on eight threads and failed setup_slack at -1.680 ns.
 
 ## Design failures
 
@@ -110,6 +172,7 @@ the logic's size.
 
 ## Not run
 
+- A whole `signoff run` with the synth bench and its row, and a CI run since the fault was moved to it.
 - The flow's `make lvs`, which fails as installed, and its KLayout DRC. The router's own violation count is
   the figure.
 - A gate-level simulation of the routed netlist, and an equivalence check against the RTL.
