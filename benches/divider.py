@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 import divider_common as common
+import loop
 import ngspice
 import tdc
 import waves
@@ -18,6 +19,12 @@ START = 0.3e-9
 
 # sync leaves the logic's ref-clocked register this long after the ref edge
 SYNC_DELAY = 20e-12
+
+# Start each sync source edge this much early. The logic's kit driver (INVx1 into its wire load and the cell's
+# own inverter) lets sync fall 6.8 ps after its source at tt, -40 C and 7.1 ps at 125 C, and the centre and late
+# releases are placed by the time sync reaches the cells. P and S change 0.2 ns into a hold of at least 1.7 ns,
+# so their driver delay needs no allowance.
+DRIVER_DELAY = 7e-12
 
 # The release can fall anywhere in one clk period before the capturing edge. The late check moves ref and sync
 # 0.6 of a period later than the centre, so that the next edge captures sync 0.1 of a period inside the late end.
@@ -84,7 +91,16 @@ def powerup_levels(state, divisor):
         else:
             levels.update({output: value, second: 1, stack: 0})
     levels.update({"div": 0, "xswa.sc1n": 1 - values[4], "xswa.sc0n": 1 - values[5]})
+
+    # hold the logic's ports at their reset levels, sync high and N set
+    levels.update(port_levels(divisor, 1))
     return levels
+
+
+def port_levels(divisor, sync):
+    """Levels of the logic's ports to the divider for N and sync."""
+    p, s = settings(divisor)
+    return {"p2": p >> 2 & 1, "p1": p >> 1 & 1, "p0": p & 1, "s1": s >> 1 & 1, "s0": s & 1, "sync": sync}
 
 
 def initial_conditions(levels, vdd, per_line=6):
@@ -132,20 +148,19 @@ def stimulus(segments, vdd):
     clock_segments = [(segment.frequency, segment.end - segment.start) for segment in segments]
     rises, end = common.clock_edges(clock_segments, START)
     stop = end + 0.1e-9
-    sync = []
-    bits = {name: [] for name in ("p2", "p1", "p0", "s1", "s0")}
+    changes = {port: [] for port in loop.DIVIDER_PORTS.split()}
     references = []
     for segment in segments:
-        sync += [(segment.start, 1), (segment.release, 0)]
-        p, s = settings(segment.divisor)
-        for name, value in (("p2", p >> 2 & 1), ("p1", p >> 1 & 1), ("p0", p & 1), ("s1", s >> 1 & 1), ("s0", s & 1)):
-            bits[name].append((segment.start + 0.2e-9, value))
+        changes["sync"] += [(segment.start, 1), (segment.release - DRIVER_DELAY, 0)]
+        for port, level in port_levels(segment.divisor, 0).items():
+            if port != "sync":
+                changes[port].append((segment.start + 0.2e-9, level))
         if segment.frequency == segment.divisor * REFERENCE:
             references += [segment.reference + k / REFERENCE for k in range(segment.periods + 2)]
     sources = [f"vck clock 0 {common.clock_pwl(rises, stop, vdd)}"]
-    sources.append(f"vsync sync 0 {common.step_pwl(sync, vdd, 1)}")
-    for name, changes in bits.items():
-        sources.append(f"v{name} {name} 0 {common.step_pwl(changes, vdd, changes[0][1])}")
+    for port, levels in changes.items():
+        inverted = [(time, 1 - level) for time, level in levels]
+        sources.append(f"v{port} {port}_b 0 {common.step_pwl(inverted, vdd, inverted[0][1])}")
     if references:
         sources.append(f"vref refsource 0 {common.clock_pwl(references, stop, vdd, high=0.2e-9)}")
     else:
@@ -161,6 +176,7 @@ def deck(title, netlist, corner, segments, extra=(), initial=None):
     supply = f"pwl(0 0 100p {vdd})" if initial is None else f"{vdd}"
     start = "" if initial is None else "\n* power-up state\n" + initial_conditions(initial, vdd) + "\n"
     kit = ngspice.kit_cells(["INVx1_ASAP7_75t_R", "INVx3_ASAP7_75t_R"], netlist.read_text())
+    drivers = "\n".join(loop.port_drivers(loop.DIVIDER_PORTS))
     options, step = common.CHARGE_ATTEMPTS[0]
     text = f"""{title}
 * include
@@ -170,13 +186,19 @@ def deck(title, netlist, corner, segments, extra=(), initial=None):
 * options
 .options {options}
 
-* sources: DCO clock and ref through kit inverters, logic levels into the cells' own kit inverters
+* supplies: the cells' vdd, and the logic's own supply for its port drivers
 vdd vdd 0 {supply}
+vlogic vlogic 0 {vdd}
+
+* sources: DCO clock and ref through kit inverters, the logic's inverted outputs
 {sources}
 xck1 0 vdd clock clockn INVx1_ASAP7_75t_R
 xck2 0 vdd clockn clk INVx3_ASAP7_75t_R
 xrf1 0 vdd refsource refn INVx1_ASAP7_75t_R
 xrf2 0 vdd refn ref INVx1_ASAP7_75t_R
+
+* port drivers of the logic, as in the loop deck
+{drivers}
 
 * divider, with two kit inverters for the TDC's div input
 xpre clk mc syncd q vdd 0 prescaler45

@@ -548,8 +548,14 @@ with the loop model (E1 to E6). The last column names the rows and runs that cov
    * - C7
      - The divider bench drives P, S and sync from ideal sources.
      - moderate
-     - Open: kit drivers with a wire load, as in the loop deck.
-     - Pending divider-bench-drive.
+     - The divider bench drives P, S and sync through the loop deck's kit drivers (INVx1 from the
+       logic's own supply, a {cwire} wire load on each port), with each sync source edge 7 ps early so
+       that the release reaches the cells when it did before. At tt on the schematic the first div edge
+       moved 0.2 to 0.4 ps and no code or row changed (runs c7/divider-before and c7/divider).
+     - Rows divider_ratio and divider_powerup (run c7/divider at tt; slow and fast not run with the
+       drivers); unit tests of the divider deck's drivers and sync timing. Both runs show seed 3 at tt,
+       -40 C releasing one clk period late, by charge sharing in the third synchroniser stage (pending
+       divider-force-end).
    * - C8
      - A target of 63 written in lock made every word read e of -23 or less and cost a calibrated entry;
        a gain of 0 opens the loop; table indices 12 to 15 alias entry 0.

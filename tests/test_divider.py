@@ -372,6 +372,64 @@ def test_deck_carries_the_first_charge_setting(tmp_path):
     assert stop > segments[-1].end
 
 
+def pwl_points(text, source):
+    """(time, value) points of a PWL source line of a deck."""
+    line = next(line for line in text.splitlines() if line.startswith(f"{source} "))
+    values = [float(value) for value in line[line.index("pwl(") + 4:-1].split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+def test_deck_drives_the_ports_through_kit_drivers(tmp_path):
+    import loop
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    corner = {"vdd": 0.7, "header": tmp_path / "header.spice"}
+    segments, _ = divider.plan([(13, 3.25e9, 1)])
+    text, _, _ = divider.deck("divider test", netlist, corner, segments)
+    lines = text.splitlines()
+    for line in loop.port_drivers(loop.DIVIDER_PORTS):
+        assert line in lines
+    for port in loop.DIVIDER_PORTS.split():
+        assert f"xdrive{port} 0 vlogic {port}_b {port} INVx1_ASAP7_75t_R" in lines
+        assert f"cwire{port} {port} 0 {{cwire}}" in lines
+        assert not [line for line in lines if line.startswith("v") and line.split()[1:2] == [port]]
+    assert "vlogic vlogic 0 0.7" in lines
+
+
+def test_port_sources_carry_the_inverted_levels(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    corner = {"vdd": 0.7, "header": tmp_path / "header.spice"}
+    segments, _ = divider.plan([(13, 3.25e9, 1)])
+    text, _, _ = divider.deck("divider test", netlist, corner, segments)
+    # N = 13: P = 3 (011), S = 1 (01)
+    for source, level in (("vp2", 1), ("vp1", 0), ("vp0", 0), ("vs1", 1), ("vs0", 0)):
+        assert pwl_points(text, source)[-1][1] == pytest.approx(0.7 * level)
+    sync = pwl_points(text, "vsync")
+    assert sync[0][1] == 0.0 and sync[-1][1] == pytest.approx(0.7)
+
+
+def test_sync_source_leads_the_release_by_the_driver_delay(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    corner = {"vdd": 0.7, "header": tmp_path / "header.spice"}
+    segments, _ = divider.plan([(12, 3e9, 1), (12, 3e9, 1, divider.HOLD_PERIODS, divider.LATE_SHIFT)])
+    text, _, _ = divider.deck("divider test", netlist, corner, segments)
+    rises = [start for (start, low), (_, high) in zip(pwl_points(text, "vsync"), pwl_points(text, "vsync")[1:])
+             if low == 0.0 and high > 0.0]
+    assert len(rises) == 2
+    for rise, segment in zip(rises, segments):
+        assert rise == pytest.approx(segment.release - divider.DRIVER_DELAY, abs=0.05e-12)
+        assert segment.release - segment.reference == pytest.approx(divider.SYNC_DELAY)
+
+
+def test_powerup_levels_hold_the_ports():
+    levels = divider.powerup_levels("illegal", 22)
+    assert {port: levels[port] for port in ("p2", "p1", "p0", "s1", "s0", "sync")} == {
+        "p2": 1, "p1": 0, "p0": 1, "s1": 1, "s0": 0, "sync": 1}
+
+
 def test_hold_levels_change_and_margin():
     import divider_leakage as leakage
 

@@ -113,12 +113,14 @@ Every cell ends with `vdd vss`.
 
 ## Results
 
-All figures are from the schematic netlists of the three cells (with {cwire} on every local net, junction areas
-on every device and the kit's extracted INVx1), with 15 mV threshold mismatch drawn from fixed seeds. The clock
-is a PWL source through two kit inverters (INVx1, INVx3); `p`, `s` and `sync` are PWL sources into the cells'
-own kit inverters; `div` drives two kit inverters in place of the TDC input. Every ratio figure is the single
-output period whose count of `clk` edges lies farthest from its target, so periods of 3, 5, 3 and 5 clocks
-read 3, never a mean of 4.
+All figures are from the schematic netlists of the three cells (with {cwire} on every local net, junction areas on
+every device and the kit's extracted INVx1), with 15 mV threshold mismatch drawn from fixed seeds. The clock is a
+PWL source through two kit inverters (INVx1, INVx3), and `div` drives two kit inverters in place of the TDC input.
+In the divider runs from this commit on, `p2` to `p0`, `s1`, `s0` and `sync` reach the cells as the loop deck
+drives them, each from a kit INVx1 on a steady supply of the logic's own, with a {cwire} wire load on the port. The
+PWL sources drive only those inverters' inputs, with the inverted levels. The runs before drove the ports straight
+from the PWL sources. Every ratio figure is the single output period whose count of `clk` edges lies farthest from
+its target, so periods of 3, 5, 3 and 5 clocks read 3, never a mean of 4.
 
 ### Prescaler
 
@@ -235,6 +237,37 @@ steps by which the TDC transfer is read (see above) bring it close. The logic mu
 saturated first sample as its verdict when the later samples stay in range. At the early end `div` leads ref
 at low N, which the logic reads as e below -20.
 
+#### Port drivers
+
+The kit driver lets `sync` fall about 7 ps after its source edge at tt (6.8 ps at -40 C and 7.1 ps at 125 C, one
+INVx1 into its wire load and the cell's own inverter). The bench starts every `sync` source edge 7 ps early, so
+that the release still reaches the cells 20 ps after the ref source edge, where the window's centre and the late
+check assume it. In seed 1's decks `sync` crossed half the supply 4.3 to 5.0 ps after the intended release, against
+4.7 to 5.1 ps with the ideal sources. `p` and `s` change 0.2 ns into a hold of at least 1.7 ns, so their driver
+delay needs no allowance. The power-up decks start the six ports at the levels that the logic holds from reset,
+since the driven ports would otherwise start at 0 V.
+
+You can compare the two drives in the table below. Both runs are `signoff sim signoff/sustileclock.toml divider
+--corner tt` on the schematic, run c7/divider-before on commit 9cf3662 with the ideal sources and run c7/divider on
+the bench of this commit with the drivers. The first `div` edge is the range over N on seed 1.
+
+| Drive | Temperature | ratio_err | powerup_failures | First `div` edge (ps) | realign_steps | realign_early_steps | realign_late_steps | realign_saturated | realign_late_check_ps | mc_settle_ps | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ideal sources | -40 C | 0 | 0 | 57.4 to 57.9 | -10 | -38 | +29 | 1 | -0.45 | 28.5 | 5.5 |
+| kit drivers | -40 C | 0 | 0 | 57.6 to 58.1 | -10 | -38 | +29 | 1 | -0.42 | 28.5 | 5.7 |
+| ideal sources | 125 C | 0 | 0 | 61.9 to 62.8 | -11 | -34 | +10 | 0 | -0.45 | 31.9 | 5.3 |
+| kit drivers | 125 C | 0 | 0 | 62.3 to 63.2 | -11 | -34 | +10 | 0 | -0.43 | 31.9 | 5.6 |
+
+The drivers moved every first `div` edge 0.2 to 0.4 ps later and changed no code and no row. The runs took 0.15 and
+0.35 CPU-minutes more at -40 and 125 C, on a machine that was running other simulations at the time. The TDC
+transfer was the same within 0.3 ps of sampling offset (steps 6.76 and 8.04 ps). `divider_6g9` runs at slow only,
+and the slow and fast corners were not run with the drivers. Neither were `make counter-leakage` and the divider
+crossings, which build their decks from the same bench code and so now drive the ports the same way.
+
+In both runs seed 3 at -40 C released N = 23 one `clk` period late (first `div` edge +232.7 and +232.9 ps against
+58.0 to 59.3 ps on the other seeds), so its first sample reads +16 and its late end +29, beyond saturation. The
+drive did not cause it, and the cause is given under Known weak points.
+
 ### Fault
 
 `tests/faults/prescaler_clock_swapped.patch` clocks flip-flop C of the prescaler on the complement of `clk`.
@@ -280,6 +313,14 @@ the second stage has discharged. The same dip comes at every `q` edge in countin
   lock. At low N and a small TDC step the late end of the window comes within 3 steps of saturation (see
   Results), so the logic must not take a saturated first sample as its verdict when the later samples stay
   in range.
+- The third synchroniser stage can hold the force one edge too long. In the TSPC stage of h3n the node between
+  the two pull-up devices of ys3 (`ps5`) stays at vdd once `xs3` has risen, and at the falling `clk` edge that
+  should end the force it shares its charge with ys3, which rose to 0.34 V on seeds 2 and 3 at tt, -40 C (decks of
+  run c7/divider, probed again). On seed 2 h3n still rose and `syncd` fell. On seed 3 h3n stalled near 0.37 V,
+  `syncd` stayed at 0.6 V through the next rising edge, the prescaler was forced twice, and the release came one
+  `clk` period late. No row sees it, because the period after the release is still right. Putting the `clk`
+  device of that pull-up next to vdd, with the `xs3` device next to ys3, should remove the shared charge, but it
+  has not been simulated. The first two stages use the same order, and the cells have not been changed yet.
 - The window's ends are the centre run moved by half a `clk` period, checked by one simulated late release at
   N = 12. The synchroniser's setup time moves both ends by a few ps and has not been simulated.
 - An early end at which `div` leads is coded with the transfer measured with ref leading. Both run down the
