@@ -307,20 +307,34 @@ def sweep(settings, seed, lags, folder=None):
     The first measurements after the release of sync, one with each edge leading, are dropped,
     because the first word with div leading read one more one than the same lag later in the run.
     """
-    lags = [MIDDLE_LAG, -MIDDLE_LAG] + list(lags)
+    lags = sweep_lags(lags)
     series, columns, vdd = simulate(settings, seed, lags, folder)
+    return sweep_points(series, columns, vdd, lags)
+
+
+def sweep_lags(lags):
+    """The planned lags of a sweep, behind the two measurements that it drops."""
+    return [MIDDLE_LAG, -MIDDLE_LAG] + list(lags)
+
+
+def sweep_points(series, columns, vdd, lags):
+    """Measured points of a sweep's transient, without the two dropped measurements."""
     return [{"lag": result["lag"], "ones": result["ones"], "sign": result["sign"], "bits": result["bits"],
              "middle": result["middle"], "delays": result["delays"]}
             for result in measure(series, columns, vdd, lags)[2:]]
 
 
 def split_windows(lags):
-    """Indices of sorted lags grouped into runs whose spacing stays within twice the smallest spacing."""
+    """Indices of sorted lags grouped into runs whose spacing stays within twice the median spacing.
+
+    The lags are measured from the edges, so the spacing inside a window scatters by about half a ps
+    around the planned one. Against the smallest spacing a quarter-step sweep split at random.
+    """
     lags = np.asarray(lags, dtype=float)
     if lags.size < 2 or np.any(np.diff(lags) <= 0):
         raise BenchError("a window needs at least two distinct lags in rising order")
     gaps = np.diff(lags)
-    breaks = np.nonzero(gaps > 2 * gaps.min())[0]
+    breaks = np.nonzero(gaps > 2 * np.median(gaps))[0]
     bounds = [0] + [int(index) + 1 for index in breaks] + [lags.size]
     return [list(range(low, high)) for low, high in zip(bounds[:-1], bounds[1:])]
 

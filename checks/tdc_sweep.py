@@ -90,6 +90,41 @@ def job_name(corner, temp, seed):
     return f"{corner} {temp} {seed}"
 
 
+def stored_points(settings, seed, lags, folder):
+    """Points of a finished transient of the same netlist and deck in folder, or None.
+
+    A change of the measurement alone then costs a reading of the kept waveforms, not a new transient
+    of about half an hour.
+    """
+    workdir = settings["dir"] / folder
+    paths = {name: workdir / name for name in ("netlist.sp", "tdc.sp", "tdc.log", "tdc.dat")}
+    if not all(path.is_file() for path in paths.values()):
+        return None
+    mismatched, _ = ngspice.with_mismatch(settings["netlist"].read_text(), settings["sigvt"], seed)
+    if paths["netlist.sp"].read_text() != mismatched:
+        return None
+    planned = tdc.sweep_lags(lags)
+    kept = paths["tdc.sp"].read_text()
+    for max_step in tdc.MAX_STEPS:
+        body, probes, vdd = tdc.deck(settings, paths["netlist.sp"], planned, max_step)
+        if body == kept:
+            break
+    else:
+        return None
+
+    # Refuse a transient that failed or stopped early
+    try:
+        ngspice.check_log(paths["tdc.log"].read_text(errors="replace"), 0, paths["tdc.log"])
+    except ngspice.SimulationError:
+        return None
+    names = [probe[2:-1] if probe.startswith("v(") else probe for probe in probes]
+    time, columns = ngspice.read_wrdata(paths["tdc.dat"], names)
+    if time[-1] < 0.999 * tdc.stop_time(planned):
+        return None
+    print(f"tdc sweep: seed {seed} read from the kept transient in {workdir}", flush=True)
+    return tdc.sweep_points(time, columns, vdd, planned)
+
+
 def measure_row(corner, temp, seed, scratch):
     started = time.time()
     settings = settings_for(corner, temp, scratch / f"{corner}_{temp}")
@@ -100,7 +135,10 @@ def measure_row(corner, temp, seed, scratch):
     try:
         # Keep the simulator's progress out of the table
         with contextlib.redirect_stdout(sys.stderr):
-            points = tdc.sweep(settings, seed, lags, folder=f"seed{seed}")
+            points = stored_points(settings, seed, lags, f"seed{seed}")
+            row["transient"] = "kept" if points is not None else "run"
+            if points is None:
+                points = tdc.sweep(settings, seed, lags, folder=f"seed{seed}")
         curve = tdc.transfer([point for point in points if point["ones"] < tdc.BITS] or points)
         row.update({
             "widest_bin_ps": curve["widest_bin_s"] * 1e12, "mean_bin_ps": curve["mean_bin_s"] * 1e12,
@@ -131,8 +169,8 @@ def main():
     scratch = pathlib.Path(arguments.scratch).resolve()
     print(f"tdc sweep: {len(jobs)} runs, {arguments.jobs} at a time", file=sys.stderr, flush=True)
     print("| Corner | Temp (C) | Seed | Widest bin (ps) | Mean bin (ps) | Missing codes | Zero jump | Zero ones |"
-          " Sign flip (ps) | Reversals | Saturated from (ps) | Wall (min) | Earlier run | Failure |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+          " Sign flip (ps) | Reversals | Saturated from (ps) | Wall (min) | Transient | Earlier run | Failure |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     failed = False
     record = load_record()
     rows = {}
@@ -159,16 +197,19 @@ def main():
         if row["failure"]:
             failed = True
             print(f"| {row['corner']} | {row['temp']} | {row['seed']} | | | | | | | | | {row['cpu_min']:.1f} |"
-                  f" {earlier} | {row['failure']} |", flush=True)
+                  f" {row.get('transient', 'run')} | {earlier} | {row['failure']} |", flush=True)
             continue
         print(f"| {row['corner']} | {row['temp']} | {row['seed']} | {row['widest_bin_ps']:.2f} |"
               f" {row['mean_bin_ps']:.2f} | {row['missing']} | {row['zero_jump']} | {row['zero_ones']} |"
               f" {row['flip_ps']:+.2f} | {row['reversals']} | {row['saturated_ps']:.1f} | {row['cpu_min']:.1f} |"
-              f" {earlier} | |", flush=True)
+              f" {row.get('transient', 'run')} | {earlier} | |", flush=True)
     reused = sum(row["reused"] for row in rows.values())
     print()
+    kept = sum(row.get("transient") == "kept" and not row["reused"] for row in rows.values())
     print(f"{reused} of {len(jobs)} rows were taken from the record of an earlier run of the same sources and"
-          f" settings ({RECORD.name} beside this table, Earlier run); the rest were simulated in this run.")
+          f" settings ({RECORD.name} beside this table, Earlier run). Of the rest, {kept} were measured in this"
+          f" run from the kept waveforms of an earlier transient of the same netlist and deck (Transient kept),"
+          f" and the others were simulated in this run (Transient run). Wall is the time of the row's own run.")
     return 1 if failed else 0
 
 

@@ -318,6 +318,37 @@ def test_two_tap_bins_miss_every_other_code():
     assert curve["zero_jump_codes"] == 15
 
 
+def scattered(lags, spread, seed=3):
+    """Lags moved by up to spread either way, as edge measurements move them."""
+    rng = np.random.default_rng(seed)
+    return sorted(lag + rng.uniform(-spread, spread) for lag in lags)
+
+
+def test_split_windows_keeps_a_scattered_sweep_whole():
+    print("a quarter-step sweep with lags scattered by 0.5 ps is one window")
+    step = 6.7e-12
+    lags = scattered(np.arange(-3 * step, 41 * step, step / 4), 0.5e-12)
+    assert min(np.diff(lags)) < 0.5 * step / 4
+    assert len(tdc.split_windows(lags)) == 1
+
+
+def test_split_windows_finds_both_windows_with_scatter():
+    print("the bench's two windows stay two with lags scattered by 0.5 ps")
+    step = 7e-12
+    windows = tdc.split_windows(scattered(tdc.window_lags(step, zero_ones=3), 0.5e-12))
+    assert [len(window) for window in windows] == [13, 13]
+
+
+def test_scattered_sweep_reads_one_flip_and_every_code():
+    print("transfer of a scattered one-tap sweep")
+    step = 6.7e-12
+    points = ideal_points(scattered(np.arange(-3 * step, 30 * step, step / 4), 0.5e-12), step, 2)
+    curve = tdc.transfer(points)
+    assert curve["missing_codes"] == []
+    assert curve["zero_jump_codes"] == 4
+    assert curve["widest_bin_s"] < 1.5 * step
+
+
 def test_transfer_reports_a_code_that_goes_back():
     step = 7e-12
     points = ideal_points(tdc.window_lags(step, zero_ones=2), step, 2)
