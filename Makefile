@@ -64,6 +64,12 @@ flow: setup
 synth: setup
 	$(SIGNOFF) sim $(CONFIG) synth
 
+# Record of the logic's power that the loop bench adds to the power row. RUN is a flow work folder or a
+# signoff run that holds the flow bench; RUN_LABEL names it in the record.
+.PHONY: logic-power
+logic-power: setup
+	$(PYTHON) benches/logic_power.py $(RUN) $(if $(RUN_LABEL),--label "$(RUN_LABEL)")
+
 # dco
 .PHONY: dco dco-bare-ring dco-range-hold bias-startup dco-outbuf dco-sweep dco-reg
 dco: setup

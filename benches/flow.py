@@ -9,6 +9,8 @@ import subprocess
 import sys
 import time
 
+import logic_power
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "flow.tcl"
 DESIGN = pathlib.PurePosixPath("asap7", "sustileclock_ctrl", "base")
@@ -167,6 +169,17 @@ def main():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     print(f"wall_min = {(time.monotonic() - started) / 60.0:.2f}")
+
+    # Compare the record that the loop bench adds to the power row
+    try:
+        record = logic_power.read_record()
+        difference = logic_power.error_pct(record["logic_power_mw"], values["logic_power_mw"])
+    except logic_power.RecordError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    print(f"logic power record: {record['logic_power_mw']} mW from {record['run']}")
+    print(f"logic_power_record_mw = {record['logic_power_mw']:.6g}")
+    print(f"logic_power_record_error_pct = {difference:.3f}")
     return 0
 
 

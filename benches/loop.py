@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 import dco
+import logic_power
 import loop_measure
 import ngspice
 import tdc
@@ -39,7 +40,8 @@ CYCLE_COUNT = 10
 CYCLE_START_ERROR = 10
 CYCLE_CORRECTIONS = 3
 CYCLE_STOP_S = 91e-9
-CYCLE_PROBES = ("v(ref)", "v(xtop.clk)", "v(clkdiv)", "v(out)", "i(vsupply)")
+# In the full deck vlogic feeds only the IP's port drivers and reference buffers, so its current is theirs
+CYCLE_PROBES = ("v(ref)", "v(xtop.clk)", "v(clkdiv)", "v(out)", "i(vsupply)", "i(vlogic)")
 # The reference edges of a run jitter by up to 2.3 ps about 4 ns (tt), and the smallest move of the bench
 # is three codes, about 20 ps
 PERIOD_TOLERANCE_S = 5e-12
@@ -98,10 +100,12 @@ DIVIDER_PORTS = "p2 p1 p0 s1 s0 sync"
 MONITOR = (["strobe", "lock", "done", "sync_b"] + [f"e{bit}" for bit in range(8)]
            + [f"fine{bit}_b" for bit in range(8)] + [f"band{bit}_b" for bit in range(6)])
 
-# Supply of the analog blocks: the tile rail through the resistance of the IP's supply straps, with the
-# IP's own decoupling. The logic, its port drivers and the reference buffers sit on their own supply.
+# Supply of the analog blocks: the tile rail through the resistance of the IP's supply straps. The IP's
+# decoupling sits in its top cell; decks that place the blocks without the top cell carry the same
+# capacitor in its place. The port drivers and the reference buffers sit on the logic's supply, vlogic,
+# so that they switch between the levels of the logic's bridges.
 SUPPLY_OHMS = 0.2
-DECOUPLING_F = 100e-12
+DECOUPLING = "{100p*cscale}"
 
 
 def compile_logic(workdir, parameters, fit_text):
@@ -168,15 +172,16 @@ def port_drivers(ports):
     return lines
 
 
-def supply_lines(vdd):
-    return [
-        "* supplies: the analog blocks' vdd through its straps with decoupling, the logic's own",
+def supply_lines(vdd, top=False):
+    """Supplies of a deck; top says that the deck holds the top cell, which brings its own decoupling."""
+    lines = [
+        "* supplies: the analog blocks' vdd through its straps, the logic's own",
         f"vsupply vsource 0 {vdd}",
         f"rsupply vsource vdd {SUPPLY_OHMS:g}",
-        f"cdecouple vdd 0 {DECOUPLING_F:g}",
-        f".ic v(vdd)={vdd}",
-        f"vlogic vlogic 0 {vdd}",
     ]
+    if not top:
+        lines.append(f"cdecouple vdd 0 {DECOUPLING}")
+    return lines + [f".ic v(vdd)={vdd}", f"vlogic vlogic 0 {vdd}"]
 
 
 def deck(settings, netlist, blocks, stop, initial="", step=STEPS[0], probes=(), until=None):
@@ -193,7 +198,7 @@ def deck(settings, netlist, blocks, stop, initial="", step=STEPS[0], probes=(), 
     lines += [
         SOLVER,
         "",
-        *supply_lines(vdd),
+        *supply_lines(vdd, top=full),
         "",
         "* reference through a source impedance and kit buffers",
         "rrefsource refgen refin 200",
@@ -710,9 +715,10 @@ def dco_in_loop(time, columns, level, reference, result, start, prepared):
     return {"offset_codes": float(np.mean(offsets)), "periods": int(offsets.size)}
 
 
-def cycle_run(settings, prepared):
+def cycle_run(settings, prepared, logic_mw):
     """Ten reference cycles at N = 23 on transistors alone, started in lock with a phase step, against the
-    loop model started from the same phase."""
+    loop model started from the same phase. logic_mw is the control logic's recorded power, which the
+    IP's power takes beside the supplies of the run."""
     sweep = tdc_transfer(settings, prepared["step_ps"], prepared["middle_ones"], CYCLE_START_ERROR)
     parameters = dict(prepared["parameters"], START_ERROR=CYCLE_START_ERROR, CORRECTIONS=CYCLE_CORRECTIONS,
                       HOLD_CYCLES=CYCLE_COUNT + 4, DCO_BH=0, DIV_BH=0, TDC_BH=0, REPEAT=1, **sweep["limits"])
@@ -759,7 +765,12 @@ def cycle_run(settings, prepared):
 
     out_edges = waves.crossings(time, columns["v(out)"], level, "rise")
     spur = loop_measure.reference_spur_dbc(out_edges, REFERENCE_HZ, first, CYCLE_COUNT)
-    power = loop_measure.mean_power(time, np.full(time.shape, settings["vdd"]), columns["i(vsupply)"], first, last)
+
+    # Take the IP's power over the ten cycles
+    supply = np.full(time.shape, settings["vdd"])
+    power = loop_measure.ip_power_mw(loop_measure.mean_power(time, supply, columns["i(vsupply)"], first, last),
+                                     loop_measure.mean_power(time, supply, columns["i(vlogic)"], first, last),
+                                     logic_mw)
 
     # Place the swept TDC on the run's own words and phases, and the DCO's line on its cycles before the start
     taps, tdc_shift, tdc_miss = tdc_in_loop(sweep, phases, words, limits)
@@ -805,7 +816,10 @@ def cycle_run(settings, prepared):
         "count_err": int(np.max(np.abs(counts))),
         "sign": sign,
         "spur_dbc": round(spur, 2),
-        "power_mw": round(power * 1e3, 3),
+        "power_mw": round(power["power_mw"], 3),
+        "analog_power_mw": round(power["analog_power_mw"], 3),
+        "drivers_power_mw": round(power["drivers_power_mw"], 4),
+        "logic_power_mw": round(power["logic_power_mw"], 3),
         "start_steps": int(first_error),
         "step_ps": round(step * 1e12, 2),
         "dco_offset_codes": round(in_loop["offset_codes"], 2),
@@ -817,12 +831,16 @@ def cycle_run(settings, prepared):
 
 def loop_bench(settings):
     """Settling run with behavioural blocks at N = 12, then ten transistor cycles at N = 23."""
+    # Read the logic's power before any run, so that a bad record stops the bench at once
+    logic = logic_power.read_record()
+    print(f"logic power: {logic['logic_power_mw']} mW from {logic['run']}", flush=True)
+
     prepared = prepare(settings, (12, CYCLE_MODULUS), SETTLED_LOCK_TIMING)
     _, bh_figures = behavioural_run(settings, prepared[12], (SETUP_CYCLES + RUN_CYCLES) / REFERENCE_HZ)
     for name, value in bh_figures.items():
         print(f"bh_{name} = {value}", flush=True)
     before = ngspice.cpu_minutes()
-    figures = cycle_run(settings, prepared[CYCLE_MODULUS])
+    figures = cycle_run(settings, prepared[CYCLE_MODULUS], logic["logic_power_mw"])
     for name, value in figures.items():
         print(f"cyc_{name} = {value}", flush=True)
     print(f"cyc_transfer_cpu_min = {ngspice.cpu_minutes() - before - figures['run_cpu_min']:.2f}")

@@ -164,6 +164,16 @@ def mean_power(time, voltage, current, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (stop - start))
 
 
+def ip_power_mw(analog_w, drivers_w, logic_mw):
+    """The IP's power in mW with its parts: the analog supply, the port drivers with the reference buffers,
+    and the control logic's recorded figure. Every part must be a positive, finite figure."""
+    parts = {"analog_power_mw": analog_w * 1e3, "drivers_power_mw": drivers_w * 1e3, "logic_power_mw": logic_mw}
+    for name, value in parts.items():
+        if not np.isfinite(value) or value <= 0:
+            raise LoopError(f"{name} is {value!r}")
+    return {"power_mw": sum(parts.values()), **parts}
+
+
 def agree_pct(model_errors, transistor_errors):
     """Agreement of the model with the transistors on a phase step: the largest difference between the
     two responses over the settling window, in percent of the initial step.

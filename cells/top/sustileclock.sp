@@ -26,4 +26,9 @@ cpq pq vss {cwire}
 cmc mc vss {cwire}
 cload load vss {cwire}
 csyncd syncd vss {cwire}
+
+* supply decoupling
+* The IP carries its own 100 pF across vdd, so that the reference-rate current steps of the divider and
+* the TDC are drawn from it and not through the tile's supply straps, which the DCO would follow.
+cdecouple vdd vss {100p*cscale}
 .ends sustileclock
