@@ -53,8 +53,10 @@ plots: setup
 	test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE names no Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) doc/layout.py $(RUN)/$(ROUTED) doc/ctrl_layout.png
 
+# DATASHEET_TABLES picks some of the tables rows, cpu and power, for a run of some benches only
 datasheet: setup
-	$(PYTHON) doc/datasheet.py $(RUN) $(if $(RUN_LABEL),--label "$(RUN_LABEL)")
+	$(PYTHON) doc/datasheet.py $(RUN) $(if $(RUN_LABEL),--label "$(RUN_LABEL)") \
+	    $(if $(DATASHEET_TABLES),--only $(DATASHEET_TABLES))
 
 # Control logic through the stock OpenROAD flow, as the flow bench runs it
 flow: setup

@@ -19,9 +19,9 @@ class RecordError(RuntimeError):
     pass
 
 
-def read_record(path=RECORD):
+def read_record(path=None):
     """The record as a dict, with a positive, finite logic_power_mw and the run and writer named."""
-    path = pathlib.Path(path)
+    path = pathlib.Path(path or RECORD)
     if not path.is_file():
         raise RecordError(f"no logic power record at {path}")
     try:
@@ -63,12 +63,15 @@ def measured_mw(folder):
 
 def error_pct(recorded_mw, measured):
     """Distance of the recorded figure from the flow's, in percent of the flow's."""
-    if not measured > 0:
+    if not (math.isfinite(measured) and measured > 0):
         raise RecordError(f"the flow's logic power is {measured!r} mW")
     return abs(recorded_mw - measured) / measured * 100.0
 
 
 def record_text(power_mw, run, report):
+    report = pathlib.Path(report).resolve()
+    if report.is_relative_to(ROOT):
+        report = report.relative_to(ROOT)
     record = {
         "logic_power_mw": round(power_mw, 4),
         "run": run,
@@ -83,19 +86,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="a flow work folder, or a signoff run folder that holds the flow bench's")
     parser.add_argument("--label", help="how the run is named in the record")
-    parser.add_argument("--out", default=str(RECORD), help="record to write")
+    parser.add_argument("--out", help="record to write, by default the committed one")
     arguments = parser.parse_args(argv)
+    out = pathlib.Path(arguments.out or RECORD)
     report = report_path(arguments.run)
     print(f"logic power: reading {report}", flush=True)
     try:
         power = measured_mw(arguments.run)
         text = record_text(power, arguments.label or str(flow_folder(arguments.run)), report)
-        pathlib.Path(arguments.out).write_text(text)
-        read_record(arguments.out)
+
+        # Write the record, then read it back as the loop bench will
+        out.write_text(text)
+        read_record(out)
     except (RecordError, OSError) as error:
         print(f"logic power: {error}", file=sys.stderr)
         return 1
-    print(f"logic power: {power:.4f} mW written to {arguments.out}")
+    print(f"logic power: {power:.4f} mW written to {out}")
     return 0
 
 

@@ -818,7 +818,7 @@ def cycle_run(settings, prepared, logic_mw):
         "spur_dbc": round(spur, 2),
         "power_mw": round(power["power_mw"], 3),
         "analog_power_mw": round(power["analog_power_mw"], 3),
-        "drivers_power_mw": round(power["drivers_power_mw"], 4),
+        "drivers_power_mw": round(power["drivers_power_mw"], 6),
         "logic_power_mw": round(power["logic_power_mw"], 3),
         "start_steps": int(first_error),
         "step_ps": round(step * 1e12, 2),

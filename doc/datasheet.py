@@ -17,6 +17,8 @@ RUNS = {
     "settle.agree": ("whole loop on transistors at N = 12, against the model on the same step", "schematic and model"),
     "loop.bh": ("settling run, behavioural DCO and divider fitted at the corner", "schematic-fitted model"),
     "loop.cyc": ("ten reference cycles on transistors at N = 23", "schematic"),
+    "loop.cyc_power": ("ten reference cycles on transistors at N = 23, with the logic's recorded flow estimate",
+                       "schematic and routed logic"),
     "loop.cyc_agree": ("ten reference cycles on transistors at N = 23, against the model", "schematic and model"),
     "flow": ("control logic through the OpenROAD flow", "routed logic"),
     "synth": ("control logic through the flow's synthesis, ideal clocks and no wires", "synthesised logic"),
@@ -125,6 +127,47 @@ def cpu_table(run):
     return "\n".join(lines)
 
 
+# Parts of the power row, as the loop bench prints them
+POWER_PARTS = (
+    ("cyc_analog_power_mw", "Analog blocks on vdd (DCO with its decoder, bias, output buffer, divider, TDC) with"
+     " the straps' loss", "schematic"),
+    ("cyc_drivers_power_mw", "22 port drivers and 2 reference buffers, from the logic's supply", "schematic"),
+    ("cyc_logic_power_mw", "Control logic, vectorless estimate at the TT Liberty", "routed logic"),
+    ("cyc_power_mw", "Whole IP, the power row", "schematic and routed logic"),
+)
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
+LOGIC_RECORD = re.compile(r"^logic power: \S+ mW from (.+)$", re.MULTILINE)
+
+
+def bench_figures(text):
+    """The figures that a bench's log prints as 'name = value', the last of each."""
+    return dict(FIGURE.findall(text))
+
+
+def power_table(run):
+    """The power row and its parts from the loop bench's log at tt."""
+    log = run / "spec" / "loop" / "tt" / "command.log"
+    if not log.is_file():
+        raise DatasheetError(f"{run} holds no loop run at tt")
+    text = log.read_text()
+    figures = bench_figures(text)
+    missing = [name for name, _, _ in POWER_PARTS if name not in figures]
+    if missing:
+        raise DatasheetError("the loop run at tt prints no " + ", ".join(missing))
+    records = LOGIC_RECORD.findall(text)
+    if len(records) != 1:
+        raise DatasheetError(f"the loop run at tt names {len(records)} logic power records")
+    lines = ["| Part | Power | From |", "|---|---|---|"]
+    for name, what, source in POWER_PARTS:
+        if name == "cyc_logic_power_mw":
+            source = f"{source}, recorded from the {records[0]}"
+        lines.append(f"| {what} | {figures[name]} mW | {source} |")
+    return "\n".join(lines)
+
+
+TABLES = {"rows": rows_table, "cpu": cpu_table, "power": power_table}
+
+
 def replace_block(text, name, body, source):
     begin = f"<!-- generated {name}: begin -->"
     end = f"<!-- generated {name}: end -->"
@@ -136,24 +179,27 @@ def replace_block(text, name, body, source):
     return f"{head}{begin}\n{note}\n\n{body}\n{end}{tail}"
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/sustileclock", help="folder of a signoff run")
     parser.add_argument("--label", help="how the run is named in the datasheet")
-    arguments = parser.parse_args()
+    parser.add_argument("--only", nargs="+", choices=sorted(TABLES), default=sorted(TABLES),
+                        help="tables to write, for a run that holds only some benches")
+    arguments = parser.parse_args(argv)
     run = pathlib.Path(arguments.run)
     label = arguments.label or str(run)
     try:
-        if not (run / "spec" / "table.md").is_file():
+        if "rows" in arguments.only and not (run / "spec" / "table.md").is_file():
             raise DatasheetError(f"{run} holds no spec/table.md")
         text = DATASHEET.read_text()
-        text = replace_block(text, "rows", rows_table(run), label)
-        text = replace_block(text, "cpu", cpu_table(run), label)
+        for name in arguments.only:
+            print(f"datasheet: {name} table from {run}", flush=True)
+            text = replace_block(text, name, TABLES[name](run), label)
     except (DatasheetError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     DATASHEET.write_text(text)
-    print(f"wrote the rows and CPU tables of {DATASHEET} from {run}")
+    print(f"wrote the {', '.join(arguments.only)} tables of {DATASHEET} from {run}")
     return 0
 
 

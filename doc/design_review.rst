@@ -543,8 +543,15 @@ with the loop model (E1 to E6). The last column names the rows and runs that cov
      - The power row covers the analog blocks only; the logic, the code drivers and the decoupling are
        outside it.
      - moderate
-     - Open. The flow's estimate for the logic is now reported beside the blocks (flow bench).
-     - Pending power-whole-ip.
+     - The 100 pF decoupling is in the top cell, and the loop deck no longer carries its own. The row
+       adds the supply of the analog blocks, the supply of the 22 port drivers and 2 reference buffers
+       (measured on the logic's supply), and the control logic's flow estimate from a committed record,
+       which the flow bench compares with its own estimate. Loop bench at tt on commit a38c055
+       (schematic): 4.102 mW, of which 2.082 mW analog, 0.52 uW drivers and buffers, and 2.02 mW
+       logic. The record's figure was typed in from the CI run on commit 85bc8ca, and the flow has not
+       been run since.
+     - Rows power and power_stretch, project row logic_power_record; pending logic-power-record until
+       ``make logic-power`` writes the record from a flow run.
    * - C7
      - The divider bench drives P, S and sync from ideal sources.
      - moderate

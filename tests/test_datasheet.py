@@ -55,3 +55,46 @@ def test_cpu_read_under_each_name_the_benches_use():
     assert datasheet.cpu_minutes("cpu_s = 90.0\n") == 1.5
     assert datasheet.cpu_minutes("cpu_min = 1.0\ncpu_min = 3.0\n") == 3.0
     assert datasheet.cpu_minutes("no figure\n") is None
+
+
+LOOP_LOG = """logic power: 2.02 mW from flow bench of a test run
+cycle run: N = 23, band 40, fine 128
+cyc_power_mw = 4.113
+cyc_analog_power_mw = 2.081
+cyc_drivers_power_mw = 0.0123
+cyc_logic_power_mw = 2.02
+cpu_min = 20.00
+"""
+
+
+def loop_run(tmp_path, text=LOOP_LOG):
+    log = tmp_path / "spec" / "loop" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+    return tmp_path
+
+
+def test_power_table_from_the_loop_run_at_tt(tmp_path):
+    print("power table")
+    table = datasheet.power_table(loop_run(tmp_path))
+    lines = table.splitlines()
+    assert len(lines) == 2 + len(datasheet.POWER_PARTS)
+    assert "| 2.081 mW | schematic |" in lines[2]
+    assert "| 0.0123 mW |" in lines[3]
+    assert "| 2.02 mW | routed logic, recorded from the flow bench of a test run |" in lines[4]
+    assert lines[5].startswith("| Whole IP") and "| 4.113 mW |" in lines[5]
+
+
+def test_power_table_without_a_part_or_its_record_fails(tmp_path):
+    print("power table from incomplete logs")
+    with pytest.raises(datasheet.DatasheetError, match="no loop run"):
+        datasheet.power_table(tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="cyc_drivers_power_mw"):
+        datasheet.power_table(loop_run(tmp_path / "a", LOOP_LOG.replace("cyc_drivers_power_mw", "drivers")))
+    with pytest.raises(datasheet.DatasheetError, match="records"):
+        datasheet.power_table(loop_run(tmp_path / "b", LOOP_LOG.replace("logic power:", "logic:")))
+
+
+def test_power_row_described_with_the_logic_estimate():
+    key, (_, source) = datasheet.run_of("loop.cyc_power_mw")
+    assert key == "loop.cyc_power" and "routed logic" in source

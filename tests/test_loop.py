@@ -1,8 +1,16 @@
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
+import logic_power
 import loop
 import loop_measure
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FULL = {"dco": "tr", "div": "tr", "tdc": "tr"}
+SETTINGS = {"vdd": 0.7, "name": "tt", "header": "header.sp"}
 
 
 def test_pick_band_takes_code_nearest_middle():
@@ -140,3 +148,46 @@ def test_tdc_in_loop_moves_the_swept_taps_onto_the_run():
     assert moved == pytest.approx(taps + shift)
     with pytest.raises(loop_measure.LoopError):
         loop.tdc_in_loop(sweep, phases[:3], words[:3], {"TRUST_LOW": -15})
+
+
+def test_full_deck_takes_the_decoupling_from_the_top_cell_alone():
+    print("decoupling in the top cell")
+    top = (ROOT / "cells/top/sustileclock.sp").read_text()
+    capacitors = re.findall(r"^cdecouple\s+vdd\s+vss\s+(\S+)\s*$", top, re.MULTILINE | re.IGNORECASE)
+    assert capacitors == [loop.DECOUPLING]
+    full = loop.deck(SETTINGS, "cells.sp", FULL, 1e-9)
+    assert not re.search(r"^c\S*\s+vdd\s+0\s", full, re.MULTILINE | re.IGNORECASE)
+    assert "sustileclock.sp" in full
+
+
+def test_decks_without_the_top_cell_carry_its_decoupling():
+    print("decoupling stands in where the blocks are placed alone")
+    for blocks in ({"dco": "tr", "div": "bh", "tdc": "bh"}, {"dco": "bh", "div": "bh", "tdc": "tr"}):
+        text = loop.deck(SETTINGS, "cells.sp", blocks, 1e-9)
+        assert "sustileclock.sp" not in text
+        assert text.count(f"cdecouple vdd 0 {loop.DECOUPLING}") == 1
+
+
+def test_logic_supply_of_the_full_deck_feeds_only_drivers_and_reference_buffers():
+    print("vlogic in the full deck")
+    full = loop.deck(SETTINGS, "cells.sp", FULL, 1e-9)
+    users = [line.split()[0] for line in full.splitlines() if re.search(r"\bvlogic\b", line)]
+    drivers = [f"xdrive{port}" for port in (loop.CODE_PORTS + " " + loop.DIVIDER_PORTS).split()]
+    assert sorted(users) == sorted(["vlogic", "xrefbuf1", "xrefbuf2"] + drivers)
+    assert len(drivers) == 22
+    assert "i(vlogic)" in loop.CYCLE_PROBES and "i(vsupply)" in loop.CYCLE_PROBES
+
+
+def test_loop_bench_stops_before_any_run_without_a_record(tmp_path, monkeypatch):
+    print("loop bench without a record")
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("a run started")
+
+    monkeypatch.setattr(loop, "prepare", no_run)
+    monkeypatch.setattr(logic_power, "RECORD", tmp_path / "absent.json")
+    with pytest.raises(logic_power.RecordError):
+        loop.loop_bench({"dir": tmp_path})
+    (tmp_path / "absent.json").write_text('{"logic_power_mw": 2.02, "run": "a test"}')
+    with pytest.raises(logic_power.RecordError, match="written_by"):
+        loop.loop_bench({"dir": tmp_path})

@@ -176,6 +176,36 @@ def test_mean_power_garbled_fails():
         loop_measure.mean_power(time, [0.7] * 3, [-1e-3] * 3, 0.0, 3.0)
 
 
+def test_ip_power_adds_the_supplies_and_the_logic():
+    print("IP power from its parts")
+    power = loop_measure.ip_power_mw(2.08e-3, 12e-6, 2.02)
+    assert power["analog_power_mw"] == pytest.approx(2.08)
+    assert power["drivers_power_mw"] == pytest.approx(0.012)
+    assert power["logic_power_mw"] == 2.02
+    assert power["power_mw"] == pytest.approx(4.112)
+
+
+def test_ip_power_follows_a_doubled_driver_current():
+    print("doubled driver current")
+    time = np.linspace(0.0, 40e-9, 401)
+    voltage = np.full(time.shape, 0.7)
+    analog = loop_measure.mean_power(time, voltage, np.full(time.shape, -3e-3), 0.0, 40e-9)
+    drivers = np.where((time % 4e-9) < 1e-9, -40e-6, -2e-6)
+    once = loop_measure.ip_power_mw(analog, loop_measure.mean_power(time, voltage, drivers, 0.0, 40e-9), 2.0)
+    twice = loop_measure.ip_power_mw(analog, loop_measure.mean_power(time, voltage, 2 * drivers, 0.0, 40e-9), 2.0)
+    assert twice["drivers_power_mw"] == pytest.approx(2 * once["drivers_power_mw"], rel=1e-9)
+    assert twice["power_mw"] - once["power_mw"] == pytest.approx(once["drivers_power_mw"], rel=1e-9)
+    assert once["analog_power_mw"] == pytest.approx(2.1)
+
+
+def test_ip_power_without_a_part_fails():
+    print("missing or garbled parts")
+    for analog, drivers, logic in ((np.nan, 1e-5, 2.0), (2e-3, 0.0, 2.0), (2e-3, 1e-5, 0.0),
+                                   (2e-3, -1e-5, 2.0), (2e-3, 1e-5, np.inf)):
+        with pytest.raises(loop_measure.LoopError):
+            loop_measure.ip_power_mw(analog, drivers, logic)
+
+
 def test_agree_pct():
     # largest difference 1 step on a 10-step start
     assert loop_measure.agree_pct([10, 8, 6, 4], [10, 7, 6, 4]) == pytest.approx(10.0)

@@ -45,7 +45,7 @@ sensitivities and device noise.
 | Relock after a hop, recovery | 3 us | 0.30 us, 0.70 us | model |
 | Jitter at 5.75 GHz | 5 ps (3.5 stretch) | 1.54 ps | model |
 | Reference spur | -30 dBc | -43.8 dBc | schematic |
-| Power at 5.75 GHz, tt | 32 mW (16 stretch) | 2.08 mW analog, 2.02 mW logic | schematic, routed logic |
+| Power of the whole IP at 5.75 GHz, tt | 32 mW (16 stretch) | 4.10 mW (2.08 mW analog, 2.02 mW logic), from the loop bench alone on commit a38c055 | schematic, routed logic |
 | Setup and hold slack, route violations | 0, 0, 0 | 176 ps, 18 ps, 0 | routed logic |
 | Model against transistors | 20% | 18.2% at tt (whole loop), 21% at slow (ten-cycle run, missed) | schematic |
 | TDC bins, missing codes, jump across zero lag | 1.5 steps, 0, 4 codes (the project's own rows) | 1.53 steps, 0, 6 codes (missed) | schematic |

@@ -3,8 +3,9 @@
 `sustileclock_ctrl` goes through the stock OpenROAD flow on the asap7 platform with the RVT cells, from the
 SystemVerilog in `rtl/` (read by Yosys's `read_slang`) to a routed, filled GDS. `flow/flow.tcl` runs the
 flow's stages one by one in a work folder of its own and then reports timing and power. The `flow` bench
-runs it under signoff and prints the rows setup_slack, hold_slack and route_violations. The `synth` bench
-stops after the flow's synthesis and times the netlist (see Synthesis timing below).
+runs it under signoff and prints the rows setup_slack, hold_slack, route_violations and
+logic_power_record. The `synth` bench stops after the flow's synthesis and times the netlist (see
+Synthesis timing below).
 
     make flow                                    # the bench, under signoff sim
     make synth                                   # the synthesis timing bench, under signoff sim
@@ -98,6 +99,31 @@ sweep kept busy at low priority.
 
 The worst setup path at slow runs from the TDC word (tdc_q[22], 650 ps after the rising edge) through the
 decoder's count into the error register, which captures on the falling edge of clk_ref.
+
+## Power record
+
+The power row counts the whole IP, and the logic's part of it is this flow's estimate. Since the loop
+bench cannot wait an hour for a flow run, it reads the logic's figure from a committed record,
+`flow/logic_power.json`. The record holds the total in mW (`logic_power_mw`), the run that it came from,
+the report it read, the conditions, and which generator wrote it. You renew it from a finished flow run:
+
+    make logic-power RUN=build/flow                  # a flow work folder
+    make logic-power RUN=build/signoff/sustileclock RUN_LABEL="flow bench of the CI run on commit abc1234"
+
+`benches/logic_power.py` reads `7_power.rpt` with the flow bench's own report reader, writes the record
+and reads it back as the loop bench does. The loop bench stops before its first run when the record is
+missing, is not JSON, or lacks a field, or when the figure is not a positive number.
+
+A stale record cannot stand. After its own estimate the flow bench prints the record's figure
+(`logic_power_record_mw`) and their difference in percent of its estimate
+(`logic_power_record_error_pct`), which the project's row logic_power_record holds to 2%. Without a
+readable record the flow bench fails.
+
+The committed record was not written by the generator. No flow report was on this machine when the
+record was made, so its 2.02 mW was typed in from the control logic's line of the datasheet's power table,
+which came from the flow bench of the clean-clone CI run on commit 85bc8ca. The record says so in its
+`written_by` field. The next flow run, in CI or with `make flow`, shows how far the record lies from the
+estimate, and `make logic-power` replaces it.
 
 ## Results
 

@@ -26,18 +26,37 @@ time. Three benches use the same deck.
 The logic drives the analog top as its own flip-flops would. Range, band, fine, P, S and sync leave the
 logic inverted, and each reaches its port through one INVx1_ASAP7_75t_R with a wire load of cwire on the
 port. These inverters, the two reference buffers and the buffers of behavioural clocks take their supply
-from `vlogic`, an ideal 0.7 V source that stands for the logic's supply. The analog blocks take `vdd`
-from the tile's rail through the IP's supply straps.
+from `vlogic`, an ideal 0.7 V source that stands for the logic's supply, so that they switch between the
+same levels as the logic's bridges. The analog blocks take `vdd` from the tile's rail through the IP's
+supply straps.
 
-| Supply part | Value | Reason |
-|---|---|---|
-| rsupply | 0.2 Ohm | resistance of the supply straps from the tile's grid down to the IP |
-| cdecouple | 100 pF | decoupling placed with the IP, which holds `vdd` through the reference-rate current of the divider and the TDC |
+| Supply part | Value | Place | Reason |
+|---|---|---|---|
+| rsupply | 0.2 Ohm | deck | resistance of the supply straps from the tile's grid down to the IP |
+| cdecouple | 100 pF times cscale | top cell | the IP's own decoupling, which holds `vdd` through the reference-rate current of the divider and the TDC |
 
-The supply power of the analog blocks is taken at the source (`vsupply`), so it contains the straps' loss
-and no power of the logic. Note that the DCO follows its supply (about 10 GHz/V), so the straps' drop of
-under 1 mV moves it by several fine codes. The lock-code run therefore uses the same supply, and only the
-TDC's mean current is missing from it.
+The decoupling belongs to the IP, so it sits in the top cell between its `vdd` and `vss`, and a deck that
+holds the top cell carries no capacitor of its own on `vdd`. Decks that place the blocks without the top
+cell (the lock-code run, the swaps and the runs with behavioural blocks) carry the same capacitor in its
+place. Like every ideal capacitor of the IP it follows cscale, so it is 120 pF at slow and 80 pF at fast,
+where the deck held 100 pF at every corner before it moved.
+
+Note that the DCO follows its supply (about 10 GHz/V), so the straps' drop of under 1 mV moves it by
+several fine codes. The lock-code run therefore uses the same supply, and only the TDC's mean current is
+missing from it.
+
+The power row counts the whole IP. The loop bench adds three parts over the ten transistor cycles.
+
+| Part | Taken from |
+|---|---|
+| analog blocks (bias, DCO with its decoder, output buffer, divider, TDC) and the straps' loss | mean power of `vsupply` |
+| the 22 port drivers and the 2 reference buffers | mean power of `vlogic`, which in the full deck feeds nothing else |
+| control logic | the flow's vectorless estimate at the TT Liberty, from the logic power record |
+
+The logic power record is described in the flow notes (Control logic through the OpenROAD flow, Power
+record). The bench reads it before its first run and stops when it is missing or cannot be read, so the
+row never takes a missing part as zero. The logic's figure is a TT Liberty figure, and the bench adds it
+at slow and fast as well, where the row is not judged.
 
 The reference is made in the co-simulation top and reaches the analog side through a 200 Ohm source
 resistance and two kit inverters, like any clock of a bench. This lets the bench set the phase error that a
@@ -168,7 +187,10 @@ the swept window. The run ends 15 reference edges after the last move, when the 
 | cyc_count_err | the largest distance from N of the DCO edge count in a period of the transistor divider's output |
 | cyc_sign | 1 when every fine-code correction has the sign of the error before it (a late divider raises the code) |
 | cyc_spur_dbc | the 250 MHz component of the tile clock's phase modulation, from its edge times, as 20 log10(beta/2) |
-| cyc_power_mw | mean power from `vsupply` over the ten cycles |
+| cyc_power_mw | the whole IP's power over the ten cycles, the sum of the three parts below |
+| cyc_analog_power_mw | mean power from `vsupply` over the ten cycles |
+| cyc_drivers_power_mw | mean power from `vlogic` over the ten cycles, the port drivers and reference buffers |
+| cyc_logic_power_mw | the control logic's power from the logic power record |
 | cyc_start_steps | the error of the first compared edge |
 | cyc_step_ps | the first compared phase less the lock lag, in ps |
 | cyc_dco_offset_codes | the DCO's offset from the lock-code line in the loop, before the start |
@@ -181,6 +203,41 @@ with no error, or after which the code sits at the preset code, is not judged, b
 three steps of the lock point the proportional term is below one code and the dither decides the code.
 
 ### Results
+
+A run of `signoff sim signoff/sustileclock.toml loop --corner tt` on commit a38c055, which moved the
+decoupling into the top cell and measures the power of the whole IP, on the schematic, beside other work
+on an 8-core machine. It took 16.5 CPU-minutes, 10.5 of them in the ten-cycle run. No run at slow or fast
+was made on this commit.
+
+| Figure | tt |
+|---|---|
+| bh_hold_steps (steps) | 1 |
+| bh_locked | 1 |
+| cyc_start_steps | 10 |
+| cyc_step_ps (ps) | 65.6 |
+| cyc_count_err | 0 |
+| cyc_sign | 1 |
+| cyc_spur_dbc (dBc) | -49.9 |
+| cyc_power_mw (mW) | 4.102 |
+| cyc_analog_power_mw (mW) | 2.082 |
+| cyc_drivers_power_mw (mW) | 0.0005 |
+| cyc_logic_power_mw (mW) | 2.02 |
+| cyc_tdc_shift_ps (ps) | 16.0 |
+| cyc_dco_offset_codes | 0.32 |
+| cyc_agree_pct (%) | 9.5 |
+
+The drivers' part was printed to four decimals in this run. Read again from the run's saved `vlogic`
+current with the bench's own averaging, it is 0.52 uW, and the analog part 2.0815 mW. The bench now prints
+the drivers' part to six decimals.
+
+The analog part is within about 1 uW of the 2.081 mW that the power row read at tt in the CI run on
+commit 85bc8ca, whose deck held the same 100 pF outside the top cell. The rows lock_settle,
+lock_settle_flag, lock_count, lock_sign and ref_spur are met at tt as before. agreement_cycles read 9.5%
+at tt against the 6.7% of run loop-ttfast on the cells of commit 9da870d, which are those of this commit.
+At tt the two decks differ only in the capacitor's place in the netlist, its value written as an
+expression of cscale, and one more saved vector. The parent commit was not run again here, so this run
+cannot tell a numerical difference in the ten-cycle transient from a difference between the two runs. The
+ten errors read 10 9 9 8 7 7 6 5 5 5 against the model's 9 10 9 9 8 7 7 6 6 5.
 
 Runs of `signoff sim signoff/sustileclock.toml loop --corner C` on the work tree after commit 380b673, with
 the TDC of the four extra pad stages (cells/tdc.sp as changed at 05:39, still reading mostly odd codes),
