@@ -119,11 +119,12 @@ A stale record cannot stand. After its own estimate the flow bench prints the re
 (`logic_power_record_error_pct`), which the project's row logic_power_record holds to 2%. Without a
 readable record the flow bench fails.
 
-The committed record was not written by the generator. No flow report was on this machine when the
-record was made, so its 2.02 mW was typed in from the control logic's line of the datasheet's power table,
-which came from the flow bench of the clean-clone CI run on commit 85bc8ca. The record says so in its
-`written_by` field. The next flow run, in CI or with `make flow`, shows how far the record lies from the
-estimate, and `make logic-power` replaces it.
+The committed record holds 2.549 mW, written by `make logic-power` from run flowrun, the flow bench
+alone (`signoff sim signoff/sustileclock.toml flow`, eight threads, 52.4 CPU-minutes and 13.4 minutes on
+an 8-core machine that a sweep kept busy at the lowest priority) on the RTL with the register ranges.
+That run also gave 206.8 ps of setup slack, 18.3 ps of hold slack, no router violation and 15,334 cells.
+Against an earlier record of 2.02 mW, typed in from the datasheet of the CI run on commit 85bc8ca, the
+same run read logic_power_record at 20.8%, so the row caught a stale record as it should.
 
 ## Results
 
