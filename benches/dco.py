@@ -34,6 +34,9 @@ RANGE_SETTLE_S = 0.6e-9
 BAND_OFF_SETTLE_S = {"band5": 1.0e-9, "band4": 0.6e-9, "band3": 0.4e-9, "band2": 0.2e-9}
 BAND_ON_SETTLE_S = {"band5": 0.45e-9, "band4": 0.25e-9, "band3": 0.12e-9}
 CELL_SETTLE_S = 40e-12
+# A supply step of 70 mV settles the bias and header within 0.6 ns at tt; the wait also covers a band
+# switch that opens with it.
+SUPPLY_SETTLE_S = 1.2e-9
 PERIODS = 1.25
 EDGE_S = 5e-12
 # The bias takes up to 3 ns to start from 0 V at slow, -40 C, so no window opens before 4 ns.
@@ -44,11 +47,14 @@ RETRY_STEPS_S = (4e-12, 3e-12, 2e-12)
 
 KICK_FINE = (63, 64, 63, 127, 128, 127, 191, 192, 191)
 KICK_BAND = 63
-KICK_FIRST_S = 8e-9
-KICK_SEGMENT_S = 4e-9
+# Fits over 1.2 to 2 ns read each kick within 0.08 ps of fits over 3 ns, the fits' own scatter. Each fit
+# before a step still starts 0.95 ns after the step before, since the ring drifts for most of a
+# nanosecond after a fine step.
+KICK_FIRST_S = START_S + 2.0e-9
+KICK_SEGMENT_S = 2.5e-9
 KICK_GUARD_S = 50e-12
 KICK_SETTLE_S = 0.6e-9
-KICK_SPAN_S = 3e-9
+KICK_SPAN_S = 1.5e-9
 
 TOP_PAIRS = 8
 SEED_PAIRS = 2
@@ -114,17 +120,25 @@ def settle_time(previous, code):
     return SETTLE_S + min(max(extra), 1.0e-9)
 
 
-def schedule(codes, f_guess, periods=PERIODS):
-    """Start, measurement start and stop of each code's window; a window holds periods of f_guess."""
+def schedule(codes, f_guess, periods=PERIODS, supplies=None):
+    """Start, measurement start and stop of each code's window; a window holds periods of f_guess.
+
+    supplies, when given, holds the supply of each window, and a window whose supply differs from the one
+    before waits at least SUPPLY_SETTLE_S.
+    """
     if len(codes) != len(f_guess):
         raise BenchError("one frequency guess is needed for each code")
+    if supplies is not None and len(supplies) != len(codes):
+        raise BenchError("one supply is needed for each code")
     windows = []
     start = START_S
     previous = None
-    for code, guess in zip(codes, f_guess):
+    for index, (code, guess) in enumerate(zip(codes, f_guess)):
         if not guess > 0:
             raise BenchError(f"bad frequency guess {guess} for {code}")
         settle = settle_time(previous, code)
+        if supplies is not None and index > 0 and supplies[index] != supplies[index - 1]:
+            settle = max(settle, SUPPLY_SETTLE_S)
         stop = start + settle + periods / guess
         windows.append((start, start + settle, stop))
         start = stop
@@ -133,10 +147,13 @@ def schedule(codes, f_guess, periods=PERIODS):
 
 
 def pwl(levels, windows, vdd):
-    points = [(0.0, vdd * (1 - levels[0]))]
-    for level, (start, _, _) in zip(levels[1:], windows[1:]):
+    """PWL points of a driver input: the inverse of each window's level, times vdd (one value, or one for
+    each window)."""
+    supplies = list(vdd) if isinstance(vdd, (list, tuple)) else [vdd] * len(levels)
+    points = [(0.0, supplies[0] * (1 - levels[0]))]
+    for level, supply, (start, _, _) in zip(levels[1:], supplies[1:], windows[1:]):
         points.append((start, points[-1][1]))
-        points.append((start + EDGE_S, vdd * (1 - level)))
+        points.append((start + EDGE_S, supply * (1 - level)))
     return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
 
 
@@ -149,8 +166,11 @@ def initial_conditions(instance, vdd):
     ])
 
 
-def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes, separate=(), step=STEP_S):
-    vdd = settings["vdd"]
+def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes, separate=(), step=STEP_S,
+              supplies=None):
+    vdd = settings["vdd"] if supplies is None else list(supplies)
+    source = vdd if supplies is None else f"pwl({pwl([0] * len(codes), windows, vdd)})"
+    start_vdd = vdd if supplies is None else vdd[0]
     stop = windows[-1][2]
     groups = driver_groups(codes, separate)
     nets = {port: ports[0] for _, ports in groups for port in ports}
@@ -162,8 +182,8 @@ def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes, s
         ".options method=trap",
         "",
         "* supplies",
-        f"vdd vdd 0 {vdd}",
-        f"vdrv vdrv 0 {vdd}",
+        f"vdd vdd 0 {source}",
+        f"vdrv vdrv 0 {source}",
         "",
         "* device under test",
         "Xbias ibias vdd 0 dco_bias",
@@ -182,7 +202,7 @@ def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes, s
     lines += [
         "",
         "* initial state: ring kicked, capacitor plates and load drains at their operating points",
-        initial_conditions("xdco", vdd),
+        initial_conditions("xdco", start_vdd),
         "",
         "* control",
         ".control",
@@ -236,6 +256,32 @@ def window_mean(time, value, start, stop):
     if np.count_nonzero(inside) < 2:
         raise waves.MeasurementError(f"no samples between {start:.4g} and {stop:.4g} s")
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def range_from_checks(check_hz, target=TARGET_HIGH_HZ):
+    """Range that the start-up rule picks from the check frequencies of adjacent ranges (range -> Hz), or
+    None when the ranges measured do not decide it.
+
+    Each range adds header fingers, so its check code runs faster than the range below. The pick is then
+    the lowest measured range above target, once the range below it is measured too or it is range 0.
+    """
+    if not check_hz:
+        raise BenchError("no range check frequency")
+    ranges = sorted(check_hz)
+    if ranges[0] < 0 or ranges[-1] > 3 or ranges != list(range(ranges[0], ranges[-1] + 1)):
+        raise BenchError(f"check ranges {ranges} are not adjacent ranges of 0 to 3")
+    values = [check_hz[rng] for rng in ranges]
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise BenchError(f"range check frequencies {values} are not all positive")
+    if any(upper <= lower for lower, upper in zip(values, values[1:])):
+        raise BenchError(f"range check frequencies {values} do not rise with the range")
+
+    faster = [rng for rng in ranges if check_hz[rng] > target]
+    if not faster:
+        return 3 if ranges[-1] == 3 else None
+    if faster[0] == 0 or faster[0] - 1 in check_hz:
+        return faster[0]
+    return None
 
 
 def choose_range(range_frequencies, target=TARGET_HIGH_HZ):
@@ -384,10 +430,12 @@ def write_inputs(netlist_text, workdir, name):
     return workdir, netlist_path, kit_path
 
 
-def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="codes", probes=(), keep=None):
+def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="codes", probes=(), keep=None,
+                supplies=None):
     """Frequency in Hz of each (range, band, fine) code, stepped in one transient through kit inverters.
 
-    A code whose window holds no full period is measured again, in a second transient with longer windows.
+    supplies, when given, sets the supply of each code's window in place of the corner's. A code whose
+    window holds no full period is measured again, in a second transient with longer windows.
     """
     codes = [tuple(int(part) for part in code) for code in codes]
     if not codes:
@@ -395,16 +443,18 @@ def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="code
     if f_guess is None:
         f_guess = [2.0e9] * len(codes)
     workdir, netlist_path, kit_path = write_inputs(netlist_text, workdir, name)
-    windows = schedule(codes, f_guess)
+    windows = schedule(codes, f_guess, supplies=supplies)
     run_deck(
-        lambda step: deck_text(settings, netlist_path, kit_path, codes, windows, f"{name} codes", probes, step=step),
+        lambda step: deck_text(settings, netlist_path, kit_path, codes, windows, f"{name} codes", probes, step=step,
+                               supplies=supplies),
         workdir, name,
     )
     names = SAVED + [f"@n.xdco.{device}[ids]" for device in probes]
     time, columns = ngspice.read_wrdata(workdir / f"{name}.dat", names)
     if time[-1] < windows[-1][2] * 0.999:
         raise BenchError(f"{name}: transient stopped at {time[-1]:.4g} s")
-    check_clock(time, columns["v(clk)"], columns["v(xdco.n3)"], settings["vdd"], windows[0][1])
+    lowest = settings["vdd"] if supplies is None else min(supplies)
+    check_clock(time, columns["v(clk)"], columns["v(xdco.n3)"], lowest, windows[0][1])
 
     # measure on the ring nodes: the restorer's self-bias drifts for a few periods after a code change
     result = []
@@ -424,6 +474,7 @@ def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="code
         again = frequencies(
             settings, netlist_text, workdir, [codes[index] for index in missed],
             [0.5 * f_guess[index] for index in missed], f"{name}_again",
+            supplies=None if supplies is None else [supplies[index] for index in missed],
         )
         for index, value in zip(missed, again):
             result[index] = value
@@ -433,7 +484,7 @@ def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="code
 
 
 def kick_schedule(fine_codes=KICK_FINE):
-    """Windows of the carry-kick run: a first long segment for the start, then one step every 4 ns."""
+    """Windows of the carry-kick run: a first long segment for the start, then one step every segment."""
     windows = []
     start = 0.0
     for index in range(len(fine_codes)):
@@ -584,11 +635,11 @@ def full_sample(settings, netlist_text, workdir, seed):
 
 
 def checked_sample(settings, netlist_text, workdir, seed, reference):
-    """Range choice and the checked band pairs of the reference sample, in one transient; a second
-    transient when this sample chooses another range."""
+    """Range choice and the checked band pairs of the reference sample in one transient, with the check
+    codes of the reference range and the range below; a range run and a second transient when those pick
+    another range or do not decide it."""
     print(f"seed {seed}: range choice and checked bands", flush=True)
     check_band = 63 - RANGE_MARGIN_BANDS
-    checks = [(rng, check_band, 128) for rng in range(4)]
     pairs = reference["checked_pairs"]
     power_band, power_fine = reference["power_code"]
     low_bands = {0, 63} | set(pairs) | {band + 1 for band in pairs}
@@ -602,14 +653,27 @@ def checked_sample(settings, netlist_text, workdir, seed, reference):
         ]
         return codes, f_guess
 
+    # checks next to the reference range, then its table
     rng = reference["range"]
+    near = [value for value in (rng - 1, rng) if value >= 0]
+    checks = [(value, check_band, 128) for value in near]
     codes, f_guess = table_codes(rng, 1.0)
-    check_guess = [0.9 * value for value in reference["range_check_hz"]]
+    check_guess = [0.9 * reference["range_check_hz"][value] for value in near]
     keep = {}
     values = frequencies(settings, netlist_text, workdir, checks + codes, check_guess + f_guess,
                          f"seed{seed}_checked", FINE_FINGERS, keep)
-    range_hz = values[:4]
-    chosen = choose_range(range_hz)
+    range_hz = dict(zip(near, values[:len(checks)]))
+    chosen = range_from_checks(range_hz)
+
+    # every range when the near ones leave the pick open
+    if chosen is None:
+        print(f"seed {seed}: ranges {near} leave the range open; every range checked", flush=True)
+        every = [(value, check_band, 128) for value in range(4)]
+        found = frequencies(settings, netlist_text, workdir, every,
+                            [0.9 * value for value in reference["range_check_hz"]], f"seed{seed}_range")
+        range_hz = dict(enumerate(found))
+        chosen = choose_range(found)
+
     if chosen != rng:
         print(f"seed {seed}: range {chosen}, not {rng}; checked bands again", flush=True)
         codes, f_guess = table_codes(chosen, range_hz[chosen] / reference["range_check_hz"][chosen])
@@ -618,7 +682,7 @@ def checked_sample(settings, netlist_text, workdir, seed, reference):
     else:
         low, high, ends, weights, power_w, power_code = table_from_keep(settings, checks, codes, values, keep)
     figures = sample_figures(seed, chosen, low, high, ends, pairs, weights, power_w, power_code)
-    figures["range_check_hz"] = range_hz
+    figures["range_check_hz"] = {str(value): hz for value, hz in sorted(range_hz.items())}
     return figures
 
 

@@ -18,26 +18,36 @@ BOX = [(temp, vdd) for temp in BOX_TEMPS for vdd in BOX_SUPPLIES]
 RANGES = range(4)
 CHECK_CODE = (63 - dco.RANGE_MARGIN_BANDS, 128)
 
-# First guesses sit below range 0 at slow, -40 C, and later runs start from 0.8 of a measured table,
-# so that no window is too short for a full period.
+# First guesses sit below range 0 at slow, -40 C. The second temperature starts from 0.8 of the first,
+# and later seeds from 0.9 of seed 1 at the same corner, which mismatch moves by a few percent, so that
+# no window is too short for a full period.
 FIRST_GUESS_HZ = {dco.FMIN_CODE: 0.95e9, CHECK_CODE: 3.1e9, dco.FMAX_CODE: 3.5e9}
 RANGE_GUESS_STEP = 1.15
 GUESS_MARGIN = 0.8
+SEED_GUESS_MARGIN = 0.9
 
 BenchError = dco.BenchError
 
 
 # Codes and corners
 
-def box_codes():
+def box_codes(ranges=RANGES):
     """The fmin, check and fmax codes of every range, each range in turn and the band order reversed
-    from one range to the next, so that the band does not change at a range switch."""
+    from one range to the next, so that the band does not change at a range switch.
+
+    The end codes of a range outside ranges are left out where they open or close the list, so its check
+    code stays and no range switch moves the band.
+    """
     codes = []
     for rng in RANGES:
         order = [dco.FMIN_CODE, CHECK_CODE, dco.FMAX_CODE]
         if rng % 2:
             order.reverse()
         codes += [(rng, *code) for code in order]
+    while codes[0][0] not in ranges and codes[0][1:] != CHECK_CODE:
+        codes.pop(0)
+    while codes[-1][0] not in ranges and codes[-1][1:] != CHECK_CODE:
+        codes.pop()
     return codes
 
 
@@ -68,6 +78,10 @@ def box_settings(settings, temp, vdd, workdir):
     return dict(settings, temp=temp, vdd=vdd, header=header)
 
 
+def temp_label(temp):
+    return f"t{temp:+.0f}".replace("+", "p").replace("-", "m")
+
+
 def first_guess(code):
     rng, band, fine = code
     return FIRST_GUESS_HZ[(band, fine)] * RANGE_GUESS_STEP ** rng
@@ -75,26 +89,49 @@ def first_guess(code):
 
 # Simulation
 
-def box_run(settings, netlist_text, workdir, seed, guess=None):
-    """Frequencies of box_codes() at the four corners of the box, one transient each, for one netlist
-    with its mismatch drawn; guess is an earlier table whose corners give the window lengths."""
+def box_run(settings, netlist_text, workdir, seed, guess=None, ranges=RANGES):
+    """Frequencies of box_codes(ranges) at the four corners of the box, for one netlist with its mismatch
+    drawn; guess is an earlier table whose corners give the window lengths.
+
+    Each temperature is one transient that steps the codes at the low supply, steps the supply and steps
+    the same codes again. The last code and the first hold one band, so the supply step comes with a range
+    switch only.
+    """
     workdir = pathlib.Path(workdir)
-    codes = box_codes()
+    codes = box_codes(ranges)
     corners = []
-    for index, (temp, vdd) in enumerate(BOX):
-        if guess is not None:
-            known = guess["corners"][index]["hz"]
-        elif corners:
-            known = corners[-1]["hz"]
-        else:
-            known = None
-        f_guess = [GUESS_MARGIN * known[code_key(code)] if known else first_guess(code) for code in codes]
-        print(f"seed {seed}: {temp:g} C, {vdd:g} V, {len(codes)} codes", flush=True)
-        corner_settings = box_settings(settings, temp, vdd, workdir)
-        values = dco.frequencies(corner_settings, netlist_text, workdir, codes, f_guess,
-                                 f"seed{seed}_{corner_label(temp, vdd)}")
-        corners.append({"temp": temp, "vdd": vdd, "hz": {code_key(code): value for code, value in zip(codes, values)}})
+    low, high = BOX_SUPPLIES
+    for temp in BOX_TEMPS:
+        f_guess = []
+        for vdd in BOX_SUPPLIES:
+            if guess is not None:
+                known = guess["corners"][BOX.index((temp, vdd))]["hz"]
+                f_guess += [SEED_GUESS_MARGIN * known[code_key(code)] for code in codes]
+            elif corners:
+                known = corners[-2 + BOX_SUPPLIES.index(vdd)]["hz"]
+                f_guess += [GUESS_MARGIN * known[code_key(code)] for code in codes]
+            else:
+                f_guess += [first_guess(code) for code in codes]
+        print(f"seed {seed}: {temp:g} C, {low:g} then {high:g} V, {len(codes)} codes each", flush=True)
+        temp_settings = box_settings(settings, temp, low, workdir)
+        values = dco.frequencies(temp_settings, netlist_text, workdir, codes + codes, f_guess,
+                                 f"seed{seed}_{temp_label(temp)}", supplies=[low] * len(codes) + [high] * len(codes))
+        for index, vdd in enumerate(BOX_SUPPLIES):
+            part = values[index * len(codes):(index + 1) * len(codes)]
+            corners.append({"temp": temp, "vdd": vdd, "hz": {code_key(code): value for code, value in zip(codes, part)}})
     return {"seed": seed, "corners": corners}
+
+
+def picked_box_run(settings, netlist_text, workdir, seed, reference):
+    """box_run with the end codes of the ranges that the reference table picks; the whole box again when
+    this sample picks another range."""
+    ranges = sorted(set(chosen_ranges(reference)))
+    table = box_run(settings, netlist_text, workdir, seed, reference, ranges)
+    picked = sorted(set(chosen_ranges(table)))
+    if set(picked) <= set(ranges):
+        return table
+    print(f"seed {seed}: ranges {picked} picked, not only {ranges}; every code again", flush=True)
+    return box_run(settings, netlist_text, pathlib.Path(workdir) / f"seed{seed}_every", seed, reference)
 
 
 # Measurements
@@ -205,7 +242,10 @@ def main():
     for seed in range(1, settings["mcruns"] + 1):
         text, count = ngspice.with_mismatch(netlist, settings["sigvt"], seed)
         print(f"seed {seed}: mismatch on {count} devices", flush=True)
-        table = box_run(settings, text, workdir, seed, tables[0] if tables else None)
+        if tables:
+            table = picked_box_run(settings, text, workdir, seed, tables[0])
+        else:
+            table = box_run(settings, text, workdir, seed)
         figures = hold_figures(table)
         print(f"seed {seed}: ranges {chosen_ranges(table)}, fmax hold {figures['fmax_hold_ghz']:.4g} GHz, "
               f"fmin hold {figures['fmin_hold_ghz']:.4g} GHz", flush=True)

@@ -588,7 +588,11 @@ with the loop model (E1 to E6). The last column names the rows and runs that cov
        synthesised netlist at the flow's Liberty corners. On a patched copy it read -1.884 ns in 0.92
        CPU-minutes (run c10-synth-fault), and on the clean sources 0.1145 ns in 0.99 (run c10-synth).
        By that estimate CI's benches come to about 326 CPU-minutes, still above the 240 aimed at. No CI
-       run has been made since.
+       run has been made since. At tt the dco bench now takes 8.59 CPU-minutes in place of 10.06 and the
+       range_hold bench 6.61 in place of 8.37 (runs dco-before, dco-after, range_hold-before and
+       range_hold-after, schematic), with shorter kick segments, two range checks a later seed and one
+       transient a temperature in the range hold; the figures moved within the benches' own scatter
+       (DCO notes, Bench CPU). Slow and fast were not run.
      - Pending ci-time and settle-cpu. Row synth_setup_slack catches fault flow_period_ns.
    * - C11
      - At ff, 0.735 V near 60 C range 0's check code reads just under 5.75 GHz, the rule moves to range

@@ -55,6 +55,23 @@ def test_pwl_drives_the_inverse_level_into_the_kit_inverter():
 
 # schedule
 
+def test_schedule_waits_for_a_supply_step():
+    codes = [(1, 0, 0), (1, 0, 0), (1, 0, 0)]
+    windows = dco.schedule(codes, [4e9] * 3, supplies=[0.665, 0.735, 0.735])
+    settles = [measure - start for start, measure, _ in windows]
+    assert settles[1] == pytest.approx(dco.SUPPLY_SETTLE_S)
+    assert settles[2] == pytest.approx(dco.SETTLE_S)
+    with pytest.raises(dco.BenchError):
+        dco.schedule(codes, [4e9] * 3, supplies=[0.665, 0.735])
+
+
+def test_pwl_follows_the_supply_of_each_window():
+    windows = [(4e-9, 4.1e-9, 5e-9), (5e-9, 6.2e-9, 7e-9), (7e-9, 7.1e-9, 8e-9)]
+    values = [float(value) for value in dco.pwl((0, 0, 1), windows, [0.665, 0.735, 0.735]).split()[1::2]]
+    assert values == pytest.approx([0.665, 0.665, 0.735, 0.735, 0.0])
+    assert dco.pwl((0, 1), windows[:2], 0.7) == dco.pwl((0, 1), windows[:2], [0.7, 0.7])
+
+
 def test_schedule_windows_follow_each_other_and_hold_the_periods():
     windows = dco.schedule([(1, 0, 0), (1, 1, 0), (1, 2, 0)], [2e9, 4e9, 4e9])
     for (start, measure, stop), (next_start, _, _) in zip(windows, windows[1:]):
@@ -182,6 +199,38 @@ def test_choose_range_takes_the_lowest_range_above_target():
 
 def test_choose_range_falls_back_to_the_highest_range():
     assert dco.choose_range([4.0e9, 4.5e9, 5.0e9, 5.5e9]) == 3
+
+
+@pytest.mark.parametrize("checks, picked", [
+    ({1: 5.2e9, 2: 6.3e9}, 2),
+    ({0: 5.9e9}, 0),
+    ({0: 5.0e9, 1: 5.9e9}, 1),
+    ({2: 5.0e9, 3: 5.5e9}, 3),
+])
+def test_range_from_checks_picks_as_the_start_up_rule(checks, picked):
+    assert dco.range_from_checks(checks) == picked
+    every = [4.0e9, 4.5e9, 5.0e9, 5.5e9]
+    every[min(checks):max(checks) + 1] = [checks[rng] for rng in sorted(checks)]
+    if all(lower < upper for lower, upper in zip(every, every[1:])):
+        assert dco.choose_range(every) == picked
+
+
+@pytest.mark.parametrize("checks", [{1: 5.9e9, 2: 6.3e9}, {1: 5.0e9, 2: 5.5e9}, {2: 6.0e9}])
+def test_range_from_checks_leaves_the_range_open_without_the_deciding_ranges(checks):
+    assert dco.range_from_checks(checks) is None
+
+
+@pytest.mark.parametrize("checks", [
+    {},
+    {1: 5.2e9, 3: 6.9e9},
+    {2: 6.3e9, 3: 3.1e9},
+    {1: 6.3e9, 2: 5.2e9},
+    {1: float("nan"), 2: 6.3e9},
+    {3: 6.0e9, 4: 7.0e9},
+])
+def test_range_from_checks_rejects_garbled_input(checks):
+    with pytest.raises(dco.BenchError):
+        dco.range_from_checks(checks)
 
 
 def test_choose_range_rejects_garbled_input():
@@ -313,12 +362,25 @@ def test_phase_kick_fails_without_edges_around_the_step():
         dco.phase_kick(edges[::-1], 4.03e-9)
 
 
-def test_kick_schedule_steps_every_four_ns_after_a_longer_start():
+def test_kick_schedule_steps_every_segment_after_a_longer_start():
     windows = dco.kick_schedule()
     starts = [start for start, _, _ in windows]
     assert len(windows) == len(dco.KICK_FINE)
     assert starts[1] == pytest.approx(dco.KICK_FIRST_S)
-    assert np.diff(starts[1:]) == pytest.approx([4e-9] * (len(starts) - 2))
+    assert np.diff(starts[1:]) == pytest.approx([2.5e-9] * (len(starts) - 2))
+
+
+def test_kick_fits_of_each_step_stay_apart_and_after_the_start():
+    windows = dco.kick_schedule()
+    assert windows[1][0] - dco.KICK_GUARD_S - dco.KICK_SPAN_S >= dco.START_S
+    before_next = dco.KICK_SEGMENT_S - dco.KICK_GUARD_S - dco.KICK_SPAN_S
+    assert dco.KICK_SETTLE_S + dco.KICK_SPAN_S <= dco.KICK_SEGMENT_S
+    assert before_next >= 0.95e-9
+
+
+def test_phase_kick_over_the_short_fit_reads_a_known_kick():
+    edges = ring_edges(145e-12, 6.03e-9, 144.9e-12, 0.3e-12)
+    assert dco.phase_kick(edges, 6.03e-9) == pytest.approx(0.3e-12, abs=5e-15)
 
 
 @pytest.mark.parametrize("order", [1, -1])

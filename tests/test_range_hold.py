@@ -234,20 +234,93 @@ def test_summary_fails_without_samples_or_without_seed_1():
 
 # box run with a stand-in simulator
 
-def test_box_run_writes_each_corner_header_and_guesses_from_the_corner_before(monkeypatch, tmp_path):
+def fake_simulator(calls):
+    """Stand-in for dco.frequencies: each code at its index times the supply of its window, in GHz."""
+    def fake_frequencies(settings, netlist_text, workdir, codes, f_guess, name, supplies=None):
+        calls.append({"settings": settings, "text": pathlib.Path(settings["header"]).read_text(),
+                      "codes": list(codes), "guess": list(f_guess), "supplies": list(supplies), "name": name})
+        half = len(codes) // 2
+        return [1.0e9 * (index % half + 1) * vdd for index, vdd in enumerate(supplies)]
+    return fake_frequencies
+
+
+def test_box_run_steps_both_supplies_in_one_transient_a_temperature(monkeypatch, tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(HEADER)
     calls = []
-
-    def fake_frequencies(settings, netlist_text, workdir, codes, f_guess, name):
-        calls.append((settings["temp"], settings["vdd"], pathlib.Path(settings["header"]).read_text(), list(f_guess)))
-        return [1.0e9 * (index + 1) * settings["vdd"] for index in range(len(codes))]
-
-    monkeypatch.setattr(range_hold.dco, "frequencies", fake_frequencies)
+    monkeypatch.setattr(range_hold.dco, "frequencies", fake_simulator(calls))
     table = range_hold.box_run({"header": header, "vdd": 0.7, "temp": 25.0}, "netlist", tmp_path, 3)
+    print(f"box run of seed 3 in {len(calls)} transients")
     assert table["seed"] == 3
-    assert [(temp, vdd) for temp, vdd, _, _ in calls] == BOX
-    for temp, vdd, text, _ in calls:
-        assert f".temp {temp:g}" in text.splitlines() and f".param vdd={vdd:g}" in text.splitlines()
-    assert calls[1][3] == pytest.approx([0.8 * 1.0e9 * (index + 1) * 0.665 for index in range(12)])
-    assert table["corners"][1]["hz"][range_hold.code_key(range_hold.box_codes()[0])] == pytest.approx(0.735e9)
+    assert [(corner["temp"], corner["vdd"]) for corner in table["corners"]] == BOX
+    assert len(calls) == 2
+    for call, temp in zip(calls, range_hold.BOX_TEMPS):
+        assert f".temp {temp:g}" in call["text"].splitlines()
+        assert call["codes"] == range_hold.box_codes() * 2
+        assert call["supplies"] == [0.665] * 12 + [0.735] * 12
+    assert calls[1]["guess"] == pytest.approx([0.8 * 1.0e9 * (index % 12 + 1) * vdd
+                                               for index, vdd in enumerate(calls[1]["supplies"])])
+    first = range_hold.code_key(range_hold.box_codes()[0])
+    assert table["corners"][1]["hz"][first] == pytest.approx(0.735e9)
+    assert table["corners"][0]["hz"][first] == pytest.approx(0.665e9)
+
+
+def test_box_run_of_a_later_seed_guesses_from_the_same_corner_of_seed_1(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    calls = []
+    monkeypatch.setattr(range_hold.dco, "frequencies", fake_simulator(calls))
+    reference = make_table()
+    range_hold.box_run({"header": header, "vdd": 0.7, "temp": 25.0}, "netlist", tmp_path, 2, reference, [1, 2])
+    codes = range_hold.box_codes([1, 2])
+    for call, temp in zip(calls, range_hold.BOX_TEMPS):
+        known = [reference["corners"][BOX.index((temp, vdd))]["hz"] for vdd in range_hold.BOX_SUPPLIES]
+        expected = [range_hold.SEED_GUESS_MARGIN * hz[range_hold.code_key(code)] for hz in known for code in codes]
+        assert call["guess"] == pytest.approx(expected)
+
+
+def test_box_codes_of_the_middle_ranges_drop_only_the_outer_end_codes():
+    codes = range_hold.box_codes([1, 2])
+    assert codes == [
+        (0, 60, 128), (0, 63, 223), (1, 63, 223), (1, 60, 128), (1, 0, 32),
+        (2, 0, 32), (2, 60, 128), (2, 63, 223), (3, 63, 223), (3, 60, 128),
+    ]
+    assert codes[-1][1:] == codes[0][1:]
+    switches = [index for index in range(1, len(codes)) if codes[index][0] != codes[index - 1][0]]
+    assert all(codes[index][1:] == codes[index - 1][1:] for index in switches)
+    assert range_hold.box_codes([0, 1, 2, 3]) == range_hold.box_codes()
+    assert len(range_hold.box_codes([1, 2, 3])) == 11
+
+
+def test_a_sample_that_picks_another_range_is_run_again_with_every_code(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_box_run(settings, netlist_text, workdir, seed, guess=None, ranges=range_hold.RANGES):
+        runs.append(list(ranges))
+        if list(ranges) == [0, 1, 2, 3]:
+            return make_table(seed=seed, checks={(-40.0, 0.665): [4.0e9, 4.5e9, 5.0e9, 5.9e9]})
+        table = make_table(seed=seed, checks={(-40.0, 0.665): [4.0e9, 4.5e9, 5.0e9, 5.9e9]})
+        for corner in table["corners"]:
+            for key in list(corner["hz"]):
+                if key.startswith("3/") and key != range_hold.code_key((3, *CHECK)):
+                    del corner["hz"][key]
+        return table
+
+    monkeypatch.setattr(range_hold, "box_run", fake_box_run)
+    reference = make_table()
+    table = range_hold.picked_box_run({}, "netlist", tmp_path, 2, reference)
+    assert runs == [sorted(set(range_hold.chosen_ranges(reference))), [0, 1, 2, 3]]
+    assert 3 in range_hold.chosen_ranges(table)
+    range_hold.hold_figures(table)
+
+
+def test_a_sample_that_picks_the_reference_ranges_runs_once(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_box_run(settings, netlist_text, workdir, seed, guess=None, ranges=range_hold.RANGES):
+        runs.append(list(ranges))
+        return make_table(seed=seed)
+
+    monkeypatch.setattr(range_hold, "box_run", fake_box_run)
+    range_hold.picked_box_run({}, "netlist", tmp_path, 2, make_table())
+    assert runs == [sorted(set(range_hold.chosen_ranges(make_table())))]

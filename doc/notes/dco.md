@@ -74,9 +74,12 @@ At start-up the control logic picks the lowest range whose check code, band 63 -
 1 to mcruns. Seed 1 runs two transients. The first steps the range check code for every range (and
 a second band, which gives the bank step for the window lengths) and picks the range. The second
 steps every band at fine code 0 upwards, band 63 at fine 223, every band at fine code 255 downwards
-and band 0 at fine 32. Every other seed runs one transient with the range checks, the checked band
-pairs and the same two end codes, and a second one only when it picks another range than seed 1. The
-fine codes 0 and 255 give the overlap and the fine range, and the end codes give fmin and fmax.
+and band 0 at fine 32. Every other seed runs one transient with the check codes of seed 1's range and
+the range below it, the checked band pairs and the same two end codes. Each range adds header fingers,
+so its check code runs faster than the one below, and these two checks decide the pick. When they do
+not, or when the seed picks another range than seed 1, the seed runs a range transient over all four
+ranges and a second table. The fine codes 0 and 255 give the overlap and the fine range, and the end
+codes give fmin and fmax.
 
 The checked pairs are the top eight (55 to 62), the highest carry of each band bit (31, 47, 55, 59,
 61 and 62) and the two pairs of least overlap in seed 1. A band step is a near fixed capacitance
@@ -117,9 +120,11 @@ weights. The DAC is a sum of independent fingers on one node, and the frequency 
 finger current smoothly, so the frequency DNL equals this figure to first order.
 
 `kick_ps` is the largest phase jump of the ring at a one-LSB fine step. Seed 1 at band 63 steps the
-fine code 63, 64, 63, 127, 128, 127, 191, 192, 191, 4 ns apart, with every fine port on its own kit
-INVx1 as the logic's flip-flops drive them. Straight lines are fitted to the ring's edge times before
-and after each step, and the kick is the gap between them at the step. A positive kick means that the
+fine code 63, 64, 63, 127, 128, 127, 191, 192, 191, 2.5 ns apart, with every fine port on its own kit
+INVx1 as the logic's flip-flops drive them. Straight lines are fitted to the ring's edge times over
+1.5 ns before each step and over 1.5 ns from 0.6 ns after it, and the kick is the gap between them at
+the step. The fit before a step starts 0.95 ns after the step before it, because the ring drifts for
+most of a nanosecond after a fine step. A positive kick means that the
 edges come late.
 
 | Figure | Meaning |
@@ -207,11 +212,15 @@ box must reach 3.0 GHz at band 0, fine 32 and 5.75 GHz at band 63, fine 223 at e
 
 `benches/range_hold.py` (signoff bench `range_hold`) checks this rule. At each signoff corner it takes
 the process, rscale, cscale, cwire, sigvt and mcruns, and it sets temperature and supply itself, so the
-corner's own temperature and supply are not used. Each seed runs one transient at each of the four
-corners of the box, all with the same mismatch draw. The header of each transient is the signoff header
-with its `.temp` and `vdd` lines replaced. A transient steps 12 codes: the fmin code, the check code
+corner's own temperature and supply are not used. Each seed runs one transient at each of the two
+temperatures, all with the same mismatch draw. The header of each transient is the signoff header
+with its `.temp` line replaced. A transient steps its codes at 0.665 V, steps the supply to 0.735 V,
+waits 1.2 ns and steps the same codes again. Seed 1 steps 12 codes: the fmin code, the check code
 and the fmax code of every range, in the reverse order from one range to the next, so the band does not
-move at a range switch. The frequencies come from `frequencies()` of the DCO bench. A picked range is
+move at a range switch. The last code and the first hold one band, so the supply step comes with a
+range switch only. The later seeds leave out the end codes of range 0 and range 3 when seed 1 picked
+neither, which leaves 10 codes, and run the whole box again with all 12 codes when they pick a range
+that seed 1 did not. The frequencies come from `frequencies()` of the DCO bench. A picked range is
 checked at every corner of the box, its own included.
 
 | Figure | Meaning |
@@ -232,7 +241,7 @@ model, `box_run(settings, netlist_text, workdir, seed)` returns one seed's table
 C and per V.
 
 A run takes about 17 CPU-minutes a corner for 8 seeds (32 transients of 14 to 18 ns), and
-about 20 minutes of wall time alone on one core.
+about 20 minutes of wall time alone on one core. See Bench CPU for the runs after the cut.
 
 **Results.** Commit bf7593e (the cells of the resized design), schematic, worst of seeds 1 to 8, run
 with `signoff sim signoff/sustileclock.toml range_hold --corner CORNER -j 1`, one corner after the
@@ -255,6 +264,114 @@ hold a range. The regulated header rail is to remove most of the supply term. Th
 alone would still leave D x sqrt(rho) near 1.27 (an estimate from these figures), above the 1.14 that
 a 6-bit bank allows. The highest frequency in the box, 9.63 GHz at fast, lies below the prescaler's
 highest working input at slow (15 GHz at 125 C).
+
+## Bench CPU
+
+The `dco` and `range_hold` benches were run once at tt before and once after the cut, each alone, with
+`nice -n 5 signoff sim signoff/sustileclock.toml BENCH --corner tt --out build/cpu/BENCH-before` (and
+`-after`), on the schematic, beside a sweep that kept every core busy at low priority. The runs before
+are on commit e5bf442. The slow and fast corners were not run.
+
+**Where the CPU goes.** Every transient runs at the 5 ps largest step, so ngspice takes close to one
+time point for each 5 ps simulated, and a run costs about 1.1 CPU-seconds a simulated nanosecond. At
+tt, -40 C the `dco` bench simulated 279 ns: 40 ns of carry kicks, 11 ns of range choice and 70 ns of
+full table for seed 1, and 22 ns for each later seed. A later seed spends 4 ns waiting for the bias,
+4.4 ns on the four range checks and the rest on its checked bands. The `range_hold` bench simulated 32
+transients of 14.5 to 17 ns, and 4 ns of each waits for the bias.
+
+**What was cut.**
+
+| Bench | Change | Simulated time saved |
+|---|---|---|
+| dco | carry kicks 2.5 ns apart, fits over 1.5 ns, first step at 6 ns | 14 ns of 40 |
+| dco | later seeds check the range of seed 1 and the range below only | about 2 ns a seed |
+| range_hold | one transient a temperature, the supply stepped between two passes of the codes | one bias start of 4 ns in two transients |
+| range_hold | later seeds leave out the end codes of ranges that seed 1 never picked | 2 codes and a band switch a box corner |
+| range_hold | later seeds size their windows from 0.9 of seed 1, not 0.8 | about a tenth of the windows |
+
+**What was tried and kept out.** Two cuts moved figures by more than the bench's own scatter and were
+not kept.
+
+- A largest step of 7.5 ps (10 ps) cut the CPU of a test deck by 14% (28%), but read every frequency
+  0.07 to 0.23% (0.08 to 0.67%) low, unevenly over the codes, and moved the fine range of that deck by
+  0.08 steps at 7.5 ps.
+- Checked bands in an order that opens bank bit 5 never (fine 255 codes downwards, then fine 0
+  codes downwards) cut 4.3 ns a seed by the bench's own settling rule, but a fine code step down of 17
+  cells, which that rule does not wait for, ended 80 ps before band 63 at fine 0. The fine range of
+  seeds 2 to 8 fell by up to 0.8 steps at 125 C (run dco-after-order), so the bench keeps
+  the sweep order of seed 1.
+
+The settling waits were measured on seed 1 at tt, -40 C with 2.5 ns after each code (a test deck of
+31 codes). The single-period frequency scatters by about 200 ppm at a settled code, and most codes
+still drift by several hundred ppm for a nanosecond after the bench's wait, so the waits were not
+shortened. A supply step from 0.665 to 0.735 V settled to within 200 ppm in 0.4 to 0.6 ns at -40 C
+(range 1, band 63, fine 223) and 125 C (range 2, band 0, fine 32), so the bench waits 1.2 ns, which
+also covers a band switch that opens at the step.
+
+**Results.** CPU-minutes as the benches print them.
+
+| Run | Before | After |
+|---|---|---|
+| dco, tt, -40 C | 5.06 | 4.37 |
+| dco, tt, 125 C | 5.00 | 4.22 |
+| dco, total | 10.06 | 8.59 |
+| range_hold, tt | 8.37 | 6.61 |
+| both | 18.43 | 15.20 |
+
+The figures of both benches before and after, each the worst of seeds 1 to 8:
+
+| Figure | Before | After | Row limit |
+|---|---|---|---|
+| fmin_ghz, -40 C | 2.3036 | 2.3034 | at most 3.0 |
+| fmin_ghz, 125 C | 2.3348 | 2.3348 | at most 3.0 |
+| fmax_ghz, -40 C | 7.0503 | 7.0503 | at least 5.75 |
+| fmax_ghz, 125 C | 6.8774 | 6.8774 | at least 5.75 |
+| overlap_pct, -40 C | 169.47 | 171.24 | at least 20 |
+| overlap_pct, 125 C | 280.27 | 272.84 | at least 20 |
+| fine_range_steps, -40 C | 2.6889 | 2.6067 | at least 1.5 |
+| fine_range_steps, 125 C | 3.7192 | 3.7347 | at least 1.5 |
+| top_step_pct, -40 C | 2.7669 | 2.7235 | none |
+| top_step_pct, 125 C | 2.5940 | 2.5932 | none |
+| kdco_mhz, -40 C | 1.8760 | 1.8592 | none |
+| kdco_mhz, 125 C | 2.1688 | 2.1638 | none |
+| dnl_lsb, -40 C | 0.19319 | 0.19339 | none |
+| dnl_lsb, 125 C | 0.09953 | 0.09937 | none |
+| power_mw, -40 C | 2.3074 | 2.3074 | none |
+| power_mw, 125 C | 1.9696 | 1.9239 | none |
+| range, -40 C and 125 C | 2 and 1 | 2 and 1 | none |
+| kick_ps, -40 C | 0.143 | 0.166 | none |
+| kick_ps, 125 C | 0.165 | 0.057 | none |
+
+| Figure | Before | After | Row limit |
+|---|---|---|---|
+| fmax_hold_ghz | 5.4837 | 5.4864 | at least 5.75 |
+| fmin_hold_ghz | 3.0002 | 2.9992 | at most 3.0 |
+| drift_top | 1.3262 | 1.3276 | none |
+| drift_bottom | 1.4298 | 1.4297 | none |
+| temp_pct | 15.326 | 15.352 | none |
+| supply_pct_per_100mv | 17.160 | 17.116 | none |
+| fhigh_ghz | 8.8494 | 8.8410 | none |
+| range_lowest, range_highest | 1, 2 | 1, 2 | none |
+
+Every sample of `range_hold` picked the same ranges at every box corner as before. Seed 4 first read
+range 0 at one box corner in its 10-code run, so it ran the whole box again, and that run gave the
+ranges and figures of before. The range_hold_fmin row went from 3.0002 GHz (missed) to 2.9992 GHz
+(met) at tt. Both lie inside the scatter of a single-period reading (about 500 ppm, here 1.5 MHz), so
+the bench does not resolve that row at tt either way, and the row stays on the pending list for its
+4.01 GHz at fast.
+Seed 1 of the `dco` bench runs the same transients as before, apart from the kicks, and gives the
+same figures. Seeds 2 to 8 start their checked bands about 2 ns earlier in the transient, and each
+frequency moved by up to 1,400 ppm either way (most by less than 500 ppm). This is the scatter of a
+frequency read from one period with a 5 ps step, not a trend. The fine range takes the ratio of three
+such readings against a step of about 2.7%, so it scatters by about 0.1 steps a sample. The fine range
+at -40 C fell by 0.08 steps (seed 5, 2.774 to 2.607), 7% of its margin at tt, which is within that
+scatter. The kick moved by up to 0.11 ps, within the scatter of the fit, which was up to 0.08 ps
+on the waveforms before. The power at 125 C comes from the code nearest 5.75 GHz, which moved with
+that scatter in one seed.
+
+The cut is short of half. The `dco` bench spends most of its time in windows of about 1.3 periods
+and in settling waits that the frequency's accuracy needs, and each of its transients waits 4 ns for
+the bias, which the slow corner needs at -40 C.
 
 ## Own checks
 
