@@ -587,12 +587,14 @@ with the loop model (E1 to E6). The last column names the rows and runs that cov
        periods-in-ns fault. That fault now aims at synth_setup_slack, a bench that times the
        synthesised netlist at the flow's Liberty corners. On a patched copy it read -1.884 ns in 0.92
        CPU-minutes (run c10-synth-fault), and on the clean sources 0.1145 ns in 0.99 (run c10-synth).
-       By that estimate CI's benches come to about 326 CPU-minutes, still above the 240 aimed at. No CI
-       run has been made since. At tt the dco bench now takes 8.59 CPU-minutes in place of 10.06 and the
-       range_hold bench 6.61 in place of 8.37 (runs dco-before, dco-after, range_hold-before and
-       range_hold-after, schematic), with shorter kick segments, two range checks a later seed and one
-       transient a temperature in the range hold; the figures moved within the benches' own scatter
-       (DCO notes, Bench CPU). Slow and fast were not run.
+       At tt the dco bench now takes 8.59 CPU-minutes in place of 10.06 and the range_hold bench 6.61
+       in place of 8.37 (runs dco-before, dco-after, range_hold-before and range_hold-after, schematic),
+       with shorter kick segments, two range checks a later seed and one transient a temperature in the
+       range hold; the figures moved within the benches' own scatter (DCO notes, Bench CPU). The
+       clean-clone run on commit bbb91fa took 2,743 s (2,377 s rows, 269 s faults) and about 300
+       CPU-minutes (280.5 in the rows, about 19 in the faults), still above the 240 aimed at. That
+       commit also ran the divider's power-up decks at an 8 ps step bound, which turned divider_powerup
+       at slow, -40 C into 4 failures, so the bound stays at 4 ps (divider notes, Design failures).
      - Pending ci-time and settle-cpu. Row synth_setup_slack catches fault flow_period_ns.
    * - C11
      - At ff, 0.735 V near 60 C range 0's check code reads just under 5.75 GHz, the rule moves to range

@@ -31,25 +31,26 @@ regulated rail of `dco_reg`), are listed in `signoff/pending`, which CI prints.
 The datasheet, `doc/datasheet.md`, lists every row with its figure, corner and run, the power by block,
 the doubled-wire-load and crossing tables, and the CPU of each bench. The headline figures below are the
 worst over corners, both temperature ends and 8 mismatch seeds, from the clean-clone run of `.ci/run` on
-commit 85bc8ca. Transistor figures are from the schematic with junction areas and wire loads (no analog
+commit bbb91fa, which differs from this revision only in the divider's power-up step bound (divider
+notes, Design failures). Transistor figures are from the schematic with junction areas and wire loads (no analog
 layout exists), the logic's from the routed block, and the jitter is a model estimate from simulated
 sensitivities and device noise.
 
 | Figure | Limit | Worst | From |
 |---|---|---|---|
 | DCO span (dco_fmin, dco_fmax) | 3.0 to 5.75 GHz | 2.76 to 6.61 GHz | schematic |
-| Band overlap | at least 20% | 88% | schematic |
+| Band overlap | at least 20% | 93% | schematic |
 | Prescaler at 6.9 GHz, slow, 0.665 V | divides by 4 and 5 | exact | schematic |
 | Lock, whole loop on transistors at tt | within 2 steps, flag set | 2 steps, flag set | schematic |
 | Bandwidth, peaking | 2 to 6 MHz, 2 dB | 3.74 to 4.13 MHz, 1.24 dB | model |
 | Relock after a hop, recovery | 3 us | 0.30 us, 0.70 us | model |
 | Jitter at 5.75 GHz | 5 ps (3.5 stretch) | 1.54 ps | model |
-| Reference spur | -30 dBc | -43.8 dBc | schematic |
-| Power of the whole IP at 5.75 GHz, tt | 32 mW (16 stretch) | 4.10 mW (2.08 mW analog, 2.02 mW logic), from the loop bench alone on commit a38c055 | schematic, routed logic |
-| Setup and hold slack, route violations | 0, 0, 0 | 176 ps, 18 ps, 0 | routed logic |
-| Model against transistors | 20% | 18.2% at tt (whole loop), 21% at slow (ten-cycle run, missed) | schematic |
+| Reference spur | -30 dBc | -42.4 dBc | schematic |
+| Power of the whole IP at 5.75 GHz, tt | 32 mW (16 stretch) | 4.63 mW (2.08 mW analog, 2.55 mW logic) | schematic, routed logic |
+| Setup and hold slack, route violations | 0, 0, 0 | 207 ps, 18 ps, 0 | routed logic |
+| Model against transistors | 20% | 18.2% at tt (whole loop), 22.9% at slow (ten-cycle run, missed) | schematic |
 | TDC bins, missing codes, jump across zero lag | 1.5 steps, 0, 4 codes (the project's own rows) | 1.53 steps, 0, 6 codes (missed) | schematic |
-| Range held over the box | 5.75 GHz and 3.0 GHz | 4.87 and 4.01 GHz (missed) | schematic |
+| Range held over the box | 5.75 GHz and 3.0 GHz | 4.87 and 4.06 GHz (missed) | schematic |
 
 ![DCO tuning curves](doc/dco_tuning.png)
 
@@ -133,17 +134,18 @@ seeds.
 
 | Bench | What it simulates | CPU per run |
 |---|---|---|
-| settle | the whole loop on transistors at tt, N = 12, from a phase step until the lock flag rises | 30.0 minutes, 1 run |
-| flow | the control logic through the stock OpenROAD flow on eight threads, then its timing and power | 64.3 minutes, 1 run (22 minutes of wall time) |
-| loop | at each corner, the settling run on behavioural blocks, then ten cycles at N = 23 on transistors | 16.3 to 24.9 minutes, 3 runs |
-| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 5.5 to 6.7 minutes, 6 runs |
-| divider | ratio for every N, power-up states, re-alignment window | 5.6 to 6.4 minutes, 6 runs |
-| range_hold | 12 codes at the box's four corners, every seed | 8.8 to 9.3 minutes, 3 runs |
-| model | block runs at the corner (DCO table and bits, TDC windows, DCO noise), fit, loop model, normalisation cases with two-step bins | 6.2 to 6.9 minutes, 3 runs |
-| tdc | span, step and linearity over eight seeds, and seed 1's word against lag in a zero and a lock window | 4.2 to 6.0 minutes, 6 runs |
+| settle | the whole loop on transistors at tt, N = 12, from a phase step until the lock flag rises | 29.6 minutes, 1 run |
+| flow | the control logic through the stock OpenROAD flow on eight threads, then its timing and power | 55.0 minutes, 1 run (19 minutes of wall time) |
+| loop | at each corner, the settling run on behavioural blocks, then ten cycles at N = 23 on transistors | 14.5 to 23.5 minutes, 3 runs |
+| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 4.2 to 5.6 minutes, 6 runs |
+| divider | ratio for every N, power-up states, re-alignment window | 5.2 to 6.5 minutes, 6 runs |
+| range_hold | up to 12 codes at the box's four corners, every seed | 7.8 to 8.0 minutes, 3 runs |
+| model | block runs at the corner (DCO table and bits, TDC windows, DCO noise), fit, loop model, normalisation cases with two-step bins | 5.3 to 7.0 minutes, 3 runs |
+| tdc | span, step and linearity over eight seeds, and seed 1's word against lag in a zero and a lock window | 4.4 to 6.6 minutes, 6 runs |
 | prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.3 minutes, 2 runs |
-| logic | the control logic in Icarus under cocotb around the model's plant, 15 cases | 1.0 minute, 1 run |
-| ctrl | the logic's review cases in Icarus around the testbench's plant | 0.3 minute, 1 run |
+| logic | the control logic in Icarus under cocotb around the model's plant, 17 cases | 1.1 minutes, 1 run |
+| ctrl | the logic's review cases in Icarus around the testbench's plant | 0.4 minute, 1 run |
+| synth | the control logic through the flow's synthesis, then its setup slack with ideal clocks | 0.9 minute, 1 run |
 | reset | the logic's reset test in Icarus | under 0.1 minute, 1 run (not printed by the bench) |
 
 The loop benches (`benches/loop.py`) take each block as behavioural or as transistors, so the loop was
@@ -170,13 +172,16 @@ Each design failure met so far has a note with its cause and fix under `doc/note
 `doc/design_review.rst` keeps the faults found in the plan by its reviews and what covers each.
 
 CI (`.ci/run`) installs what it uses, runs `make test` in a clean clone and prints `signoff/pending`.
-The CPU times above are the benches' own figures in the run of `.ci/run` on commit 85bc8ca in a clean clone
-on an 8-core machine. It took 3885 s of wall time (2758 s for the rows, 1027 s for the four planted faults)
-and about 400 CPU-minutes of benches (306 in the rows, 93 in the faults), and ended SIGNOFF OPEN with 47 of
-53 rows met and all four faults caught. A quarter-step TDC sweep ran beside it at the lowest priority, on
-the cores that CI left idle. The settling run (30 CPU-minutes on one thread) sets the rows' wall time, and
-the flow in its fault (17 minutes on eight threads) the faults'. CI misses the specification's aim of 30
-minutes, and a machine of 2 cores could not end it within 120; this stands in the pending list.
+The CPU times above are the benches' own figures in the run of `.ci/run` on commit bbb91fa in a clean clone
+on an 8-core machine. It took 2743 s of wall time (2377 s for the rows, 269 s for the four planted faults)
+and about 300 CPU-minutes of benches (280.5 in the rows, about 19 in the faults), and ended SIGNOFF FAIL
+with 48 of 55 rows met and all four faults caught: every missed row was on the pending list except
+divider_powerup at slow, -40 C, which came from the divider's power-up decks at an 8 ps step bound. This
+revision keeps them at 4 ps, and the divider bench on it met divider_powerup at slow and fast (runs div-slow
+and div-fast). A quarter-step TDC sweep ran beside CI at the lowest priority, on the cores that CI left
+idle. The settling run (29.6 CPU-minutes on one thread) and the flow (19 minutes on eight threads) set the
+rows' wall time. CI misses the specification's aim of 30 minutes, and a machine of 2 cores would need about
+150 minutes, over its 120; this stands in the pending list.
 
 ## Repository
 

@@ -387,3 +387,12 @@ the transfer of a separate nominal TDC run (see Results).
 **Fault run stopped by the sweep.** With the clock-phase fault planted, the prescaler bench exited with an error
 because no swept frequency divided correctly, so signoff read the ratio rows as not measured instead of failed.
 Fix: the bench gives the ratios and leaves out `fmax_ghz` when the sweep fails at its lowest step.
+
+**Power-up decks at a wider step bound.** To cut CI's CPU, the power-up decks were run at an 8 ps step
+bound in place of 4 ps, which at tt moved no verdict (runs cpu/divider-before and cpu/divider-after). In
+the clean-clone CI run on commit bbb91fa all four N = 12 power-up states at slow, -40 C then released one
+`clk` period late (powerup_failures 4). The same deck of the synchronised state at 4 ps put `syncd`'s fall
+128 ps sooner (4.539 against 4.667 ns) and the first `div` edge on time. The third synchroniser stage
+resolves within about one step bound of the `clk` edge there, so the step sets the verdict. The decks stay
+at 4 ps, and runs div-slow and div-fast of this commit gave powerup_failures 0 at slow and fast, both
+temperatures. The margin itself is the weak point under divider-force-end.
