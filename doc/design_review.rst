@@ -627,8 +627,12 @@ with the loop model (E1 to E6). The last column names the rows and runs that cov
      - serious
      - CI sweeps two windows of seed 1 at half a step (about 9 to 11 CPU-minutes a corner and
        temperature with the eight seeds' span runs); ``make tdc-sweep`` runs the quarter-step sweep of
-       every seed and records its table.
-     - Rows of the tdc bench; the make target's table.
+       every seed and records its table. It ran once on commit fbc6596 (48 transients, 1,379
+       CPU-minutes): no missing code in any run, the widest bin 1.3 to 2.2 mean bins (over 1.5 in 45
+       runs) and the jump across zero over 4 codes in three runs, so the seed-1 windows understate the
+       widest bin.
+     - Rows of the tdc bench; the make target's table (TDC notes, Transfer); pending tdc_widest_bin and
+       tdc_zero_jump.
    * - E5
      - With two-tap bins the fine steps of normalisation return to the same phases, and k times G runs
        0.75 to 1.22 of nominal at slow.

@@ -366,9 +366,10 @@ In short:
   0.15 mV at 1 MHz cleared the lock flag. The header rail regulator `dco_reg` is built and checked on
   its own but is not in the design, and its noise, set-point spread and fine-step droop are still open.
 - The TDC's widest bins read 1.51 to 1.53 steps at three of the six corner and temperature ends (against
-  1.5) and its error
-  jumps 6 codes across zero lag at fast, 125 C (tdc bench, seed 1, TDC notes). No code is missing and
-  the bins near lock average one step.
+  1.5) and its error jumps 6 codes across zero lag at fast, 125 C (tdc bench, seed 1). The quarter-step
+  sweep of the whole span for every seed (`make tdc-sweep`, TDC notes) found the widest bin at up to 2.2
+  mean bins and a jump over 4 codes in three of 48 runs. No code is missing in any run, and the bins
+  near lock average one step.
 - On the ten transistor cycles the model's phase differs by up to 22.9% of the step at slow (9.5% at tt,
   11.5% at fast), against the 20% allowed. The DCO's frequency at a code depends on its history (floating
   bottom plates of its band capacitors).

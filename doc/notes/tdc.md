@@ -99,7 +99,18 @@ Seed 1 of the cell in this commit, from `signoff sim signoff/sustileclock.toml t
 
 Every code is present and the bins near lock are one step on average at every corner, so the loop sees one code a step. The widest bins read 1.5 steps, which with edges placed to a quarter of a step means somewhere between one and two steps. They are the bins on either side of the sign's flip at slow, -40 C and fast, 125 C, and at fast the bins near lock alternate between about a half and one and a half steps, because the two kinds of sampler do not balance exactly at the temperature ends. The widest-bin row and, at fast and 125 C, the zero-jump row are listed in `signoff/pending`.
 
-The sweep adds 27 measurements, about 5 CPU-minutes a corner and temperature. `make tdc-sweep` runs the same measurement at a quarter step over the whole span for every seed, corner and temperature end (48 runs of about 29 CPU-minutes each) and writes its table, failures included, to the sweep record beside this note. It has not been run yet: its 1,380 CPU-minutes did not fit beside this change's CI run, and it stands in `signoff/pending`.
+The sweep adds 27 measurements, about 5 CPU-minutes a corner and temperature. `make tdc-sweep` runs the same measurement at a quarter step over the whole span, from three steps of div lead to one step past saturation, for every seed, corner and temperature end, and writes its table, failures included, to the sweep table beside this note, with each row in its record (`tdc_sweep_rows.json`). Its 48 transients took 15.6 to 59.1 minutes each, 1,379 CPU-minutes in all, on an 8-core machine beside the CI run at the lowest priority. The table on commit fbc6596 was measured from those kept transients after the window split was mended (see Design failures).
+
+| Corner | Temp (C) | Widest bin over mean bin, 8 seeds | Widest bin (ps) | Jump across zero (codes) | Zero-lag ones | Sign flip (ps) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 1.55 to 1.90 | 11.74 | 3 to 4 | 2 | -0.88 to +2.47 |
+| tt | 125 | 1.57 to 1.63 | 12.14 | 4 to 5 | 2 to 3 | -1.03 to +3.00 |
+| slow | -40 | 1.34 to 2.20 | 16.89 | 2 to 4 | 1 to 2 | -1.16 to +3.23 |
+| slow | 125 | 1.57 to 1.84 | 17.23 | 4 | 2 | -1.33 to +3.83 |
+| fast | -40 | 1.32 to 1.80 | 9.69 | 4 | 2 | -0.81 to +0.77 |
+| fast | 125 | 1.55 to 1.81 | 11.57 | 4 to 6 | 2 to 3 | -0.83 to +2.49 |
+
+No run has a missing code or a code that goes back, and the zero-lag word holds at most 3 ones in every run. Over the whole span the widest bin exceeds 1.5 mean bins in 45 of the 48 runs, so the two windows of seed 1 in CI understate it: the bins alternate between about a half and one and a half steps through the whole chain, and a few reach two steps. The jump across zero exceeds 4 codes in three runs (fast, 125 C, seeds 1 and 8, and tt, 125 C, seed 1). Both rows stay in `signoff/pending` with these figures. Each edge is placed to within a quarter step and each bin to within half a step.
 
 ## How the testbench measures
 
@@ -160,6 +171,7 @@ With ref leading by 5 ps the sign reads 0 at every corner. A run of the same che
 | First sample after a re-alignment saturated at the late end of the window (divider bench, CI run on commit f2d5885: +40 steps at fast, -40 C and +32 at tt, -40 C, N = 12) | The hand-written cell locks at about 13 steps of reference lead in place of 18, so the divider's fixed latency, centred for the old cell, now leaves the window about 5 steps late | Open and listed (realign-window). Four more pad stages (8 FinFETs) or a shorter divider latency would centre it again; the search decides such a window by its drift meanwhile |
 | Bins two steps wide, odd counts only (tt, 25 C: bins of 12 to 14 ps on 7.3 ps taps) | The falling-tap samplers decided about half a step later than the rising-tap ones, so each falling tap was caught together with the rising tap after it | `window_n` closes about half a step after `window`: a 2-fin always-on pass gate from `window_drive_n` with a 3-fin inverter from `window` beside it. Tried first and recorded: a 16 to 40-fin inverter from `window` alone (even bins wide in place of odd ones, a stage too late); the pass gate cut from 6 to 3 and 2 fins (one-step bins near zero lag, but two-step bins in the lock window, where about twenty samplers set at once and load the weak pass gate); a 6 or 12-fin inverter beside the 2-fin pass gate (even bins 10 ps wide at tt) |
 | Word flat near zero lag: 6 or 7 ones from -14 to +2 ps, a jump of 12 codes across zero | The six-stage pad was about six steps shorter than the sampling path, and the start and strobe gates slowed when both of their inputs switched together | Twelve pad stages, and 2-fin latched-node pull-downs and `up`/`dn` inverters |
+| The first whole-span sweep failed its analysis in 5 of its first 8 runs ("the sign changes 0 times", "fewer than two code edges in the lock window") | The lags are measured from the edges and scatter by about half a ps, so at a quarter step the smallest spacing fell below half the planned one, and a split at twice the smallest spacing broke the single window into many | Windows split at twice the median spacing, which keeps the bench's two windows apart and a sweep whole. The sweep measures a row from the kept transient of the same netlist and deck, so the mended analysis did not cost the 1,379 CPU-minutes again |
 
 ## Known weaknesses
 
