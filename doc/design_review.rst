@@ -595,6 +595,9 @@ with the loop model (E1 to E6). The last column names the rows and runs that cov
        CPU-minutes (280.5 in the rows, about 19 in the faults), still above the 240 aimed at. That
        commit also ran the divider's power-up decks at an 8 ps step bound, which turned divider_powerup
        at slow, -40 C into 4 failures, so the bound stays at 4 ps (divider notes, Design failures).
+       The clean-clone run on commit 6b5fb3d, with the bound at 4 ps, took 3,009 s and about 339
+       CPU-minutes; a bench's CPU moves by 10 to 20% from run to run, so the dco and range_hold cuts
+       are not yet seen in CI.
      - Pending ci-time and settle-cpu. Row synth_setup_slack catches fault flow_period_ns.
    * - C11
      - At ff, 0.735 V near 60 C range 0's check code reads just under 5.75 GHz, the rule moves to range

@@ -31,8 +31,7 @@ regulated rail of `dco_reg`), are listed in `signoff/pending`, which CI prints.
 The datasheet, `doc/datasheet.md`, lists every row with its figure, corner and run, the power by block,
 the doubled-wire-load and crossing tables, and the CPU of each bench. The headline figures below are the
 worst over corners, both temperature ends and 8 mismatch seeds, from the clean-clone run of `.ci/run` on
-commit bbb91fa, which differs from this revision only in the divider's power-up step bound (divider
-notes, Design failures). Transistor figures are from the schematic with junction areas and wire loads (no analog
+commit 6b5fb3d. Transistor figures are from the schematic with junction areas and wire loads (no analog
 layout exists), the logic's from the routed block, and the jitter is a model estimate from simulated
 sensitivities and device noise.
 
@@ -134,18 +133,18 @@ seeds.
 
 | Bench | What it simulates | CPU per run |
 |---|---|---|
-| settle | the whole loop on transistors at tt, N = 12, from a phase step until the lock flag rises | 29.6 minutes, 1 run |
-| flow | the control logic through the stock OpenROAD flow on eight threads, then its timing and power | 55.0 minutes, 1 run (19 minutes of wall time) |
-| loop | at each corner, the settling run on behavioural blocks, then ten cycles at N = 23 on transistors | 14.5 to 23.5 minutes, 3 runs |
-| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 4.2 to 5.6 minutes, 6 runs |
-| divider | ratio for every N, power-up states, re-alignment window | 5.2 to 6.5 minutes, 6 runs |
-| range_hold | up to 12 codes at the box's four corners, every seed | 7.8 to 8.0 minutes, 3 runs |
-| model | block runs at the corner (DCO table and bits, TDC windows, DCO noise), fit, loop model, normalisation cases with two-step bins | 5.3 to 7.0 minutes, 3 runs |
-| tdc | span, step and linearity over eight seeds, and seed 1's word against lag in a zero and a lock window | 4.4 to 6.6 minutes, 6 runs |
-| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.3 minutes, 2 runs |
-| logic | the control logic in Icarus under cocotb around the model's plant, 17 cases | 1.1 minutes, 1 run |
-| ctrl | the logic's review cases in Icarus around the testbench's plant | 0.4 minute, 1 run |
-| synth | the control logic through the flow's synthesis, then its setup slack with ideal clocks | 0.9 minute, 1 run |
+| settle | the whole loop on transistors at tt, N = 12, from a phase step until the lock flag rises | 33.8 minutes, 1 run |
+| flow | the control logic through the stock OpenROAD flow on eight threads, then its timing and power | 59.1 minutes, 1 run |
+| loop | at each corner, the settling run on behavioural blocks, then ten cycles at N = 23 on transistors | 16.7 to 26.6 minutes, 3 runs |
+| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 5.3 to 6.2 minutes, 6 runs |
+| divider | ratio for every N, power-up states, re-alignment window | 5.8 to 7.1 minutes, 6 runs |
+| range_hold | up to 12 codes at the box's four corners, every seed | 8.0 to 8.4 minutes, 3 runs |
+| model | block runs at the corner (DCO table and bits, TDC windows, DCO noise), fit, loop model, normalisation cases with two-step bins | 6.4 to 7.4 minutes, 3 runs |
+| tdc | span, step and linearity over eight seeds, and seed 1's word against lag in a zero and a lock window | 5.4 to 7.8 minutes, 6 runs |
+| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.6 to 1.7 minutes, 2 runs |
+| logic | the control logic in Icarus under cocotb around the model's plant, 17 cases | 1.3 minutes, 1 run |
+| ctrl | the logic's review cases in Icarus around the testbench's plant | 0.3 minute, 1 run |
+| synth | the control logic through the flow's synthesis, then its setup slack with ideal clocks | 1.1 minutes, 1 run |
 | reset | the logic's reset test in Icarus | under 0.1 minute, 1 run (not printed by the bench) |
 
 The loop benches (`benches/loop.py`) take each block as behavioural or as transistors, so the loop was
@@ -172,16 +171,13 @@ Each design failure met so far has a note with its cause and fix under `doc/note
 `doc/design_review.rst` keeps the faults found in the plan by its reviews and what covers each.
 
 CI (`.ci/run`) installs what it uses, runs `make test` in a clean clone and prints `signoff/pending`.
-The CPU times above are the benches' own figures in the run of `.ci/run` on commit bbb91fa in a clean clone
-on an 8-core machine. It took 2743 s of wall time (2377 s for the rows, 269 s for the four planted faults)
-and about 300 CPU-minutes of benches (280.5 in the rows, about 19 in the faults), and ended SIGNOFF FAIL
-with 48 of 55 rows met and all four faults caught: every missed row was on the pending list except
-divider_powerup at slow, -40 C, which came from the divider's power-up decks at an 8 ps step bound. This
-revision keeps them at 4 ps, and the divider bench on it met divider_powerup at slow and fast (runs div-slow
-and div-fast). A quarter-step TDC sweep ran beside CI at the lowest priority, on the cores that CI left
-idle. The settling run (29.6 CPU-minutes on one thread) and the flow (19 minutes on eight threads) set the
-rows' wall time. CI misses the specification's aim of 30 minutes, and a machine of 2 cores would need about
-150 minutes, over its 120; this stands in the pending list.
+The CPU times above are the benches' own figures in the run of `.ci/run` on commit 6b5fb3d in a clean clone
+on an 8-core machine. It took 3009 s of wall time (2604 s for the rows, 295 s for the four planted faults)
+and about 339 CPU-minutes of benches (317.9 in the rows, about 21 in the faults), and ended SIGNOFF OPEN
+with 49 of 55 rows met and all four faults caught. The settling run (33.8 CPU-minutes on one thread) and
+the flow (59.1 CPU-minutes on eight threads) set the rows' wall time. A bench's CPU moves by 10 to 20% from
+run to run with the load beside it. CI misses the specification's aim of 30 minutes, and a machine of 2
+cores would need about 170 minutes, over its 120; this stands in the pending list.
 
 ## Repository
 
