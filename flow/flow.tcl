@@ -22,6 +22,9 @@ if {[info exists ::env(FLOW_CORES)]} {
     set cores $::env(FLOW_CORES)
 }
 set ::env(OMP_NUM_THREADS) $cores
+
+# Let idle threads sleep rather than spin, which costs CPU and changes no result
+set ::env(OMP_WAIT_POLICY) PASSIVE
 puts "flow: $cores threads"
 
 # Yosys's ABC hangs where TERM is unset and TMPDIR is long

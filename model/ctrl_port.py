@@ -664,6 +664,7 @@ class Sequencer(Register):
     def __init__(self, bias_cycles, range_margin_bands):
         self.bias_cycles = bias_cycles
         self.probe_band = 63 - range_margin_bands
+        self.count_mask = (1 << (max(bias_cycles, self.PRELOCK_CYCLES) - 1).bit_length()) - 1
 
     def reset(self):
         self.state = IDLE
@@ -918,7 +919,7 @@ class Sequencer(Register):
         table_k = list(self.table_k)
         table_step = list(self.table_step)
 
-        changes.update(align_now=0, loss_event=0, cal_fail_event=0, count=(self.count + 1) & 0xFFFF)
+        changes.update(align_now=0, loss_event=0, cal_fail_event=0, count=(self.count + 1) & self.count_mask)
         if self.cooldown != 0:
             changes["cooldown"] = self.cooldown - 1
 

@@ -111,12 +111,18 @@ module sequencer #(
     localparam logic [4:0] N_FIRST      = 5'd12;
     localparam logic [4:0] N_LAST       = 5'd23;
 
+    // The count is cleared on entering the bias wait and pre-lock and read only
+    // there, so it needs only the bits of the longer wait
+    localparam int COUNT_BITS = $clog2(BIAS_CYCLES > PRELOCK_CYCLES ? BIAS_CYCLES : PRELOCK_CYCLES);
+    localparam logic [COUNT_BITS - 1:0] BIAS_LAST    = COUNT_BITS'(BIAS_CYCLES - 1);
+    localparam logic [COUNT_BITS - 1:0] PRELOCK_LAST = COUNT_BITS'(PRELOCK_CYCLES - 1);
+
     state_t      state;
     logic [1:0]  range_q;
     logic [5:0]  band_q;
     logic [4:0]  cal_n;
     logic        sweep;
-    logic [15:0] count;
+    logic [COUNT_BITS - 1:0] count;
     logic [1:0]  moves;
     logic [5:0]  tried_first;
     logic [5:0]  tried_second;
@@ -146,6 +152,9 @@ module sequencer #(
     logic [9:0]  table_level [12];
     logic [10:0] table_k [12];
     logic [7:0]  table_step [12];
+    logic [11:0] table_written;
+    logic        table_store;
+    logic [3:0]  table_store_index;
 
     // Decide the steps of this cycle
     logic        go_startup;
@@ -209,7 +218,7 @@ module sequencer #(
     assign go_idle    = start && mode == MODE_IDLE;
 
     // Wait for the bias, choose the range
-    assign bias_done  = state == BIAS && count == 16'(BIAS_CYCLES - 1);
+    assign bias_done  = state == BIAS && count == BIAS_LAST;
     assign range_pick = state == RANGE && search_done && (!search_slow || range_q == 2'd3);
     assign range_next = state == RANGE && search_done && !range_pick;
     assign search_end = state == SEARCH && search_done;
@@ -238,7 +247,7 @@ module sequencer #(
     end
 
     assign prelock_fail = state == PRELOCK
-                          && ((rail_hit && !move_ok) || count == 16'(PRELOCK_CYCLES - 1));
+                          && ((rail_hit && !move_ok) || count == PRELOCK_LAST);
     assign prelock_done = state == PRELOCK && !prelock_fail && locked
                           && !near_rail && rail_count == 5'd0;
     assign norm_end     = state == NORMALISE && norm_done;
@@ -451,11 +460,34 @@ module sequencer #(
         endcase
     end
 
+    // Store a calibration, or keep the codes of the N being left while it is
+    // locked. A command on the same edge takes precedence, as in the state update.
+    assign table_store       = (norm_end && !start) || (hop && state == TRACK && locked);
+    assign table_store_index = norm_end ? cal_index : active_index;
+
+    // Write the table. Its entries have no reset, since the loop reads an
+    // entry only while it is valid. An entry never written reads back as zero.
+    always_ff @(posedge clk_ref) begin
+        if (table_store) begin
+            table_band[table_store_index]  <= band_q;
+            table_level[table_store_index] <= filter_level;
+            table_k[table_store_index]     <= norm_end ? norm_k : k_active;
+            table_step[table_store_index]  <= norm_end ? norm_bandstep : bandstep_active;
+        end
+    end
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            table_written <= '0;
+        else if (table_store)
+            table_written[table_store_index] <= 1'b1;
+    end
+
     // Read back the table
-    assign entry_band     = table_band[table_index];
-    assign entry_level    = table_level[table_index];
-    assign entry_k        = table_k[table_index];
-    assign entry_bandstep = table_step[table_index];
+    assign entry_band     = table_written[table_index] ? table_band[table_index] : '0;
+    assign entry_level    = table_written[table_index] ? table_level[table_index] : '0;
+    assign entry_k        = table_written[table_index] ? table_k[table_index] : '0;
+    assign entry_bandstep = table_written[table_index] ? table_step[table_index] : '0;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -490,17 +522,11 @@ module sequencer #(
             cal_fail_n      <= '0;
             valid_mask      <= '0;
             failed_mask     <= '0;
-            for (int i = 0; i < 12; i++) begin
-                table_band[i]  <= '0;
-                table_level[i] <= '0;
-                table_k[i]     <= '0;
-                table_step[i]  <= '0;
-            end
         end else begin
             align_now      <= 1'b0;
             loss_event     <= 1'b0;
             cal_fail_event <= 1'b0;
-            count          <= count + 16'd1;
+            count          <= count + 1'b1;
             if (cooldown != 7'd0)
                 cooldown <= cooldown - 7'd1;
 
@@ -661,10 +687,6 @@ module sequencer #(
                 if (restore)
                     band_q <= last_band;
                 if (norm_end) begin
-                    table_band[cal_index]  <= band_q;
-                    table_level[cal_index] <= filter_level;
-                    table_k[cal_index]     <= norm_k;
-                    table_step[cal_index]  <= norm_bandstep;
                     valid_mask[cal_index]  <= 1'b1;
                     failed_mask[cal_index] <= 1'b0;
                     k_active               <= norm_k;
@@ -694,10 +716,6 @@ module sequencer #(
 
                 // Keep the codes of the N being left while it is locked
                 if (hop && state == TRACK && locked) begin
-                    table_band[active_index]  <= band_q;
-                    table_level[active_index] <= filter_level;
-                    table_k[active_index]     <= k_active;
-                    table_step[active_index]  <= bandstep_active;
                     valid_mask[active_index]  <= 1'b1;
                     failed_mask[active_index] <= 1'b0;
                 end
