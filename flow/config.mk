@@ -22,10 +22,10 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # Floorplan
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.50
+export PLACE_DENSITY    = 0.60
 
 # Repair
 # Hold is repaired to 20 ps above zero at both corners. Setup repair takes the worst 5% of the

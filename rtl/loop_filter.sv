@@ -27,12 +27,11 @@ module loop_filter #(
 );
 
     // The integrator holds the fine code with 22 fractional bits, enough for
-    // the smallest step (ki x k x 1 = 2^-10 code at k = 1/4). It is clamped to
-    // the fine range, so it is stored without sign.
+    // the smallest step (ki x k x 1 = 2^-10 code at k = 1/4).
     localparam int FRAC = 22;
     localparam logic signed [35:0] TOP  = 36'sd1 <<< (FRAC + 8);
 
-    logic [FRAC + 7:0]  integrator;
+    logic signed [35:0] integrator;
     logic               boost;
     logic [5:0]         calm;
     logic [5:0]         calm_limit;
@@ -40,12 +39,11 @@ module loop_filter #(
     logic [5:0]         pull_in_count;
 
     logic               boosted;
-    logic [18:0]        ki_k;
-    logic [18:0]        kp_k;
-    logic signed [26:0] integral_error;
-    logic signed [26:0] proportional_error;
-    logic signed [35:0] integral;
-    logic signed [35:0] proportional;
+    logic [26:0]        integral_k;
+    logic [26:0]        ki_k;
+    logic [26:0]        ki_k_boost;
+    logic [26:0]        output_k;
+    logic [26:0]        output_k_boost;
     logic signed [35:0] step;
     logic signed [35:0] change;
     logic signed [35:0] shift;
@@ -65,36 +63,36 @@ module loop_filter #(
 
     // Form the gains times k a cycle ahead, since k and the gains change
     // rarely. The path from the falling-edge capture of e to the fine code has
-    // half a period, so it holds only the two products by e and their adds.
+    // half a period, so it holds one multiply by e and one add.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            ki_k <= '0;
-            kp_k <= '0;
+            ki_k          <= '0;
+            ki_k_boost    <= '0;
+            output_k      <= '0;
+            output_k_boost <= '0;
         end else begin
-            ki_k <= 19'(ki) * 19'(k);
-            kp_k <= 19'(kp) * 19'(k);
+            ki_k           <= 27'(ki) * 27'(k);
+            ki_k_boost     <= (27'(ki) * 27'(k)) << 4;
+            output_k       <= 27'(ki) * 27'(k) + ((27'(kp) * 27'(k)) << 6);
+            output_k_boost <= ((27'(ki) * 27'(k)) << 4) + ((27'(kp) * 27'(k)) << 7);
         end
     end
 
-    // Filter the error: step = e ki k, change = e (ki k + 64 kp k), with
-    // ki k in Q.22 and kp k in Q.16. Saturation raises the integral gain 16
-    // times and the proportional gain twice, as shifts after the products.
+    // Raise the gains while saturated; kp x k is Q.16 and ki x k is Q.22.
     // During a pull-in the integrator keeps its loaded level. The re-alignment
     // leaves a phase offset of up to about 30 steps, and integrating it while
     // the proportional path removes it would push a good level half a code off.
-    assign boosted            = boost | saturated;
-    assign integral_error     = error * $signed({1'b0, ki_k});
-    assign proportional_error = error * $signed({1'b0, kp_k});
-    assign integral           = 36'(integral_error) <<< (boosted ? 4 : 0);
-    assign proportional       = 36'(proportional_error) <<< (boosted ? 7 : 6);
-    assign step               = pull_in_count != '0 ? '0 : integral;
-    assign change             = integral + proportional;
-    assign shift              = $signed({28'd0, shift_codes}) <<< FRAC;
+    assign boosted    = boost | saturated;
+    assign integral_k = pull_in_count != '0 ? '0 : boosted ? ki_k_boost : ki_k;
+    assign step       = $signed({{28{error[7]}}, error}) * $signed({9'd0, integral_k});
+    assign change     = $signed({{28{error[7]}}, error})
+                        * $signed({9'd0, boosted ? output_k_boost : output_k});
+    assign shift      = $signed({28'd0, shift_codes}) <<< FRAC;
 
     // Integrate and clamp to the fine range, which stops wind-up. The code is
     // the unclamped sum plus the proportional path, dithered and clamped.
     always_comb begin
-        base = $signed(36'(integrator));
+        base = integrator;
         if (shift_up)
             base = base - shift;
         else if (shift_down)
@@ -147,7 +145,7 @@ module loop_filter #(
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            integrator        <= 30'd128 << FRAC;
+            integrator        <= 36'sd128 <<< FRAC;
             average           <= {8'd128, 10'd0};
             fine              <= 8'd128;
             boost             <= 1'b0;
@@ -156,7 +154,7 @@ module loop_filter #(
             residue           <= '0;
             pull_in_count     <= '0;
         end else if (load) begin
-            integrator        <= 30'(load_level) << (FRAC - 3);
+            integrator        <= $signed({25'd0, load_level}) <<< (FRAC - 3);
             average           <= {load_level, 7'd0};
             fine              <= load_level[10:3];
             residue           <= {load_level[2:0], 7'd0};
@@ -168,7 +166,7 @@ module loop_filter #(
             fine    <= held_code[8] ? 8'd255 : held_code[7:0];
             residue <= dither[9:0];
         end else if (update || shift_up || shift_down) begin
-            integrator <= next_integrator[FRAC + 7:0];
+            integrator <= next_integrator;
             fine       <= next_fine;
             average    <= next_average;
             if (!total_clamped)
