@@ -548,8 +548,9 @@ with the loop model (E1 to E6). The last column names the rows and runs that cov
        (measured on the logic's supply), and the control logic's flow estimate from a committed record,
        which the flow bench compares with its own estimate. Loop bench at tt on commit a38c055
        (schematic): 4.102 mW, of which 2.082 mW analog, 0.52 uW drivers and buffers, and 2.02 mW
-       logic from an earlier record. The record now holds 2.549 mW, written by ``make logic-power``
-       from flow run flowrun on the RTL with the register ranges.
+       logic from an earlier record. The record now holds 1.976 mW, written by ``make logic-power``
+       from flow run flowrun-d on commit f28fc90, whose sequencer stores its table without reset
+       (2.549 mW before, from flow run flowrun on the RTL with the register ranges).
      - Rows power and power_stretch, project row logic_power_record.
    * - C7
      - The divider bench drives P, S and sync from ideal sources.

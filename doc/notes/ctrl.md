@@ -154,6 +154,8 @@ After a move, a band step that is off by a few codes leaves a frequency error th
 
 Each table entry holds the band, the fine level, k and the band step. The fine level is the integrator with two fractional bits (`level`), taken at the end of normalisation and on a hop away from a locked N. It is loaded at the middle of its quarter code, within an eighth of a code of the integrator that it came from, and starts a pull-in (see loop_filter).
 
+The table's 420 bits have no reset. The loop reads an entry only while it is valid, and an entry is valid only once it has been written. A 12-bit mask of written entries, cleared by reset, makes an entry that was never written read back as zero on the register port, as it did when the table was reset, so the reset test sees no unknown output and the Python port still matches at every edge.
+
 The band step for a move is taken from the valid entry whose band lies nearest the step being made, or from the band step in use when no entry has one.
 
 While tracking, the following rules apply:
@@ -358,12 +360,13 @@ Short tests run on the port alone. They check that a load splits a level into th
 | After a band move in lock with the band step 16 codes long at G = 0.35, lock dropped 49 cycles after the move while the loop was removing the residual (peak abs(e) 20) | The wide rule (16 samples past 6) rearmed 32 cycles after the move, before the residual was gone | Count only samples past 20 or saturated until the lock window holds again, for at most 256 cycles (case move_residual) |
 | When a re-search of a valid entry and its retry both failed, the DCO stayed on the last trial codes, 4 bands from the lock point in the failed-retry port case | Hold kept whatever codes pre-lock had reached | Load the last locked codes on giving up (case research_fail) |
 | In the port test, k read 1024 with cal_fail and the band step 0 at every N, so tracking moves never ran, while the port still matched the RTL at every edge | The test's plant gave the TDC word for the codes of a rising edge one call early, but the divider edge that those codes place is captured a cycle later | Delay the word by one call, and check k, the band steps and the count of tracking moves in the test |
+| With e multiplied by ki x k and kp x k alone (8 x 19 bits each, shared by both paths) and the raised gains as shifts after the products, the half-period path had 169 ps of setup slack at slow in the netlist of synth bench run synth-a, against 485 ps in the CI run's netlist (commit ea2853c). In flow run flowrun-a (commit d287ca2) setup repair could not clear it after the clock tree (-2.2 ps) or global routing (-35 ps), and the routed block kept 21.6 ps | The shifts and a second carry-propagate add sit behind the products on the half-period path. ABC maps with no delay target and treats that path as a full period. Ten other forms of the same sum (one adder tree, shifts on e before the products, Booth products, parallel sums for the raised and nominal gains, hierarchical synthesis, and others) gave -30 to 118 ps at synthesis | Keep the registered sums of the gain products, so one multiply by e and one add stay behind the error register, and cut the logic in the sequencer's table instead (flow run flowrun-d, commit f28fc90, 131.0 ps) |
 | In the logic bench, abs(e) reached 3 about 10 cycles after lock set, after the first hop into N = 16, and relocks took up to 138 cycles | An entry kept the fine code of one edge, up to a code from the mean, and the integrator integrated the re-alignment's phase offset (first samples down to -29 steps on the model's plant), which moved it by about half a code. The integrator removes such an error with a time constant of about 64 cycles, after lock has set | Store the integrator with two fractional bits, load it at the middle of its quarter code, and keep it there for 32 samples while the proportional path pulls the phase in (hops and hops_random of the logic bench) |
 
 ## Limitations
 
 - A preset fine code 3 codes off the lock code gives lock after 104 to 177 cycles, beyond 80 (cases gain_high_offset and gain_low_offset). With Kp x G_nom = 0.07 and Ki = Kp / 64, the integrator removes a frequency error with a time constant of about 64 cycles. In a sweep run by hand on the plants of the gain cases, from 3 codes below to 3 codes above the lock code, only 0 and one code below (and two below at G = 0.2) locked within 80 cycles. One code above took 142 cycles at G = 0.45 and 116 at G = 0.2. The gains are raised only on saturation, and a 10-step error does not saturate.
-- Timing is closed on the asap7 cells by the OpenROAD flow (`doc/notes/flow.md`). The worst setup path at the slow Liberty is the half-period path noted above, from the falling-edge capture of the saturated flag through the raised gain and the multiply into the integrator, with about 90 ps to spare. The async-reset flops each need a tie cell on their unused set pin, and with the two error multipliers they make the block about 15,000 cells, so routing dominates the flow's CPU.
+- Timing is closed on the asap7 cells by the OpenROAD flow (see Control logic through the OpenROAD flow, Results). The worst setup path at the slow Liberty is the half-period path noted above, from the falling-edge capture of the error through the multiply into the integrator, with 131 ps to spare in flow run flowrun-d. The async-reset flops each need a tie cell on their unused set pin, and with the two error multipliers they make the block about 14,700 cells, so routing dominates the flow's CPU.
 - In preset tracking, band moves need a band step in PRESET_GAIN. With the default of 0 they are disabled.
 - The band pulses of normalisation drift the phase by (step up - step down + 1) G a group, where step up and step down are the band steps to the bands either side. Where they differ by many codes (up to 32 at slow in the model bench), the pulses saturate and normalisation raises cal_fail, although k, measured before them, is right (model bench at slow, N = 13, 14 and 19, with this normalisation and with the one before it). The rise takes back the creep codes but not the swing's own drift, which reached 8 steps at G = 0.26 in the model at tt, so the band pulses can also start high enough to saturate (tt, N = 21, DCO gain 30% high, two-tap cases).
 - An entry calibrated at band 0 or 63 gets no band step of its own. It uses the band step in use before, which is 0 for the first N of a start-up.

@@ -13,7 +13,8 @@ Synthesis timing below).
 
 The stages' logs go to `WORK/STAGE.log`, the flow's own logs, reports and results to
 `WORK/{logs,reports,results}/asap7/sustileclock_ctrl/base/`. The flow runs on eight threads on any
-machine, so that every machine runs the same flow; on fewer cores the threads share them. An earlier run
+machine, so that every machine runs the same flow; on fewer cores the threads share them. The script
+sets OMP_WAIT_POLICY to PASSIVE, so that idle threads sleep instead of spinning (see Cost). An earlier run
 of the same RTL and constraints on two threads, with slightly different repair settings, gave 18.44 ps of
 hold slack against 18.32 ps. On the RTL of commit 9da870d, four threads (run flow1, with the TDC word's
 input delay at 600 ps) and eight (run flow8, at 650 ps, `signoff sim ... flow` with only a model and a
@@ -79,23 +80,25 @@ a single unbuffered net into every register, so its recovery slack reads -2.4 ns
 that net when it repairs the placed design, and the routed block meets recovery within setup_slack, which
 takes every group. The bench prints the recovery slack as a line of its log, not as a figure.
 
-Figures of the synthesised netlist from run c10-synth, which was `signoff sim signoff/sustileclock.toml
-synth --corner tt --out build/c10/synth` on the sources of this revision, on an 8-core machine that a long
-sweep kept busy at low priority.
+Figures of the synthesised netlist from run synth-b, which was `signoff sim signoff/sustileclock.toml
+synth --corner tt --out build/synth-b` on the sources of commit f28fc90, on an 8-core machine shared with
+other benches.
 
 | Figure | Slow (SS, 0.63 V, 100 C) | Fast (FF, 0.77 V, 25 C) |
 |---|---|---|
-| worst setup slack of the clock groups | 114.5 ps (clk_ref) | 753.3 ps (clk_ref) |
-| clk_div setup slack | 962.8 ps | 1,104.3 ps |
-| recovery slack, not judged | -2,439.1 ps | -375.2 ps |
+| worst setup slack of the clock groups | 145.5 ps (clk_ref) | 766.2 ps (clk_ref) |
+| clk_div setup slack | 962.8 ps | 1,104.4 ps |
+| recovery slack, not judged | -1,087.2 ps | 207.6 ps |
 
 | Figure | Value |
 |---|---|
-| synth_setup_slack | 0.1145 ns, met |
-| cells | 13,539, as in Yosys's own statistics |
-| cell area | 1,725.7 um2 |
+| synth_setup_slack | 0.1455 ns, met |
+| cells | 13,268, as in Yosys's own statistics |
+| cell area | 1,658.3 um2 |
 | constraint warnings from `check_setup` | 0 |
-| cost | 0.99 CPU-minutes and 1.0 minute of wall time, 0.9 minutes of it in synthesis |
+| cost | 1.03 CPU-minutes and 1.4 minutes of wall time |
+
+In the CI run on commit ea2853c the same bench gave 163.1 ps, 13,468 cells and 1,716.4 um2.
 
 The worst setup path at slow runs from the TDC word (tdc_q[22], 650 ps after the rising edge) through the
 decoder's count into the error register, which captures on the falling edge of clk_ref.
@@ -119,38 +122,56 @@ A stale record cannot stand. After its own estimate the flow bench prints the re
 (`logic_power_record_error_pct`), which the project's row logic_power_record holds to 2%. Without a
 readable record the flow bench fails.
 
-The committed record holds 2.549 mW, written by `make logic-power` from run flowrun, the flow bench
-alone (`signoff sim signoff/sustileclock.toml flow`, eight threads, 52.4 CPU-minutes and 13.4 minutes on
-an 8-core machine that a sweep kept busy at the lowest priority) on the RTL with the register ranges.
-That run also gave 206.8 ps of setup slack, 18.3 ps of hold slack, no router violation and 15,334 cells.
-Against an earlier record of 2.02 mW, typed in from the datasheet of the CI run on commit 85bc8ca, the
-same run read logic_power_record at 20.8%, so the row caught a stale record as it should.
+The committed record holds 1.976 mW, written by `make logic-power` from run flowrun-d, the flow bench
+alone (`signoff sim signoff/sustileclock.toml flow --corner tt --out build/flowrun-d`, eight threads) on
+the sources of commit f28fc90, whose sequencer stores its table without reset. Against the record before
+it (2.549 mW, from the RTL with the table reset) the same run read logic_power_record at 29.0%, so the
+row caught the stale record. Against the new record it reads 0.001%. An earlier record of 2.02 mW, typed
+in from the datasheet of the CI run on commit 85bc8ca, was caught the same way at 20.8%.
 
 ## Results
 
-Figures of the routed logic from the flow bench, in the run named below the tables.
+Figures of the routed logic from the flow bench, in run flowrun-d on the sources of commit f28fc90.
 
 | Figure | Slow (SS, 0.63 V, 100 C) | Fast (FF, 0.77 V, 25 C) |
 |---|---|---|
-| worst setup slack | 90.2 ps (clk_ref) | 902.6 ps (clk_ref) |
-| worst hold slack | 66.3 ps (clk_ref) | 18.3 ps (clk_ref) |
+| worst setup slack | 131.0 ps (clk_ref) | 848.2 ps (clk_ref) |
+| worst hold slack | 64.6 ps (clk_ref) | 17.2 ps (clk_ref) |
 
 | Figure | Value |
 |---|---|
 | router violations | 0 |
 | constraint warnings from `check_setup` | 0 |
-| cells, including 1,095 tie cells, 486 hold buffers and the taps | 14,886 |
-| cell area | 1,772 um2 |
-| block | 4,192 um2 (about 65 um square), cells filling 48% of the core |
-| power at the TT Liberty, vectorless | 3.42 mW, of which 2.79 mW combinational and 0.36 mW in the clock tree |
+| cells, including 686 tie cells, 498 hold buffers and the taps | 14,739 |
+| flip-flops | 1,104: 684 with asynchronous reset (DFFASRHQNx1) and the table's 420 without (DFFHQx4) |
+| cell area | 1,750 um2 |
+| block | 4,187 um2 (about 65 um square), cells filling 48% of the core |
+| power at the TT Liberty, vectorless | 1.976 mW, of which 1.317 mW combinational, 0.366 mW in the clock tree and 0.292 mW in the flip-flops |
 
-The worst setup path is the half-period path from the falling-edge capture of the saturated flag through
-the raised gain and the error multiply into the loop filter's integrator. The worst hold path is at the
-fast corner, where the flow repaired 504 endpoints after the clock tree and 34 after global routing, with
-486 buffers, to its 20 ps margin.
+The worst setup path is the half-period path from the falling-edge capture of the error (u_decode.error[3])
+through the error multiply into the loop filter's integrator. The worst hold path is at the fast corner,
+where the flow inserted 421 hold buffers after the clock tree and 77 after global routing, to its 20 ps
+margin.
 
-These figures are from the flow bench in the clean-clone CI run on commit 5b46e87, and the same bench run
-alone on the same sources gave the same slack to 0.01 ps.
+The same figures from the CI run on commit ea2853c, before the table lost its reset, are below.
+
+| Figure | CI run, commit ea2853c | flowrun-d, commit f28fc90 |
+|---|---|---|
+| setup slack at slow | 206.8 ps | 131.0 ps |
+| hold slack at fast | 18.3 ps | 17.2 ps |
+| cells | 15,334 | 14,739 |
+| tie cells | 1,100 | 686 |
+| flip-flops with asynchronous reset | 1,098 | 684 |
+| cell area | 1,826.7 um2 | 1,750.2 um2 |
+| block | 4,324 um2 | 4,187 um2 |
+| power, vectorless | 2.549 mW | 1.976 mW |
+| CPU and wall time of the bench | 57.3 CPU-minutes, 19.1 minutes | 54.9 CPU-minutes, 16.5 minutes |
+
+The setup slack moved although the filter's RTL did not. Yosys's ABC maps the whole flattened design at
+once and with no delay target, so a change anywhere can move the mapping of the half-period path. In the
+flow's synthesis, run outside the benches with the same configuration, that path had 485 ps with the
+table reset and 489 ps without it, while the decoder's path moved from 163.1 ps to 145.5 ps (synth bench,
+CI run and run synth-b).
 
 ## Planted fault
 
@@ -159,13 +180,13 @@ Liberty is in ns. The asap7 flow then times the logic at 250 GHz. The fault's en
 synth_setup_slack, so signoff reruns only the synthesis timing bench on the patched copy, not the whole
 flow.
 
-For run c10-synth-fault the patch was applied with `patch -p1` to a copy of the sources of this revision,
+For run c10-synth-fault the patch was applied with `patch -p1` to a copy of the sources of an earlier revision,
 and the synth bench was run there with `signoff sim ... synth --corner tt`, as the fault's entry runs it.
 synth_setup_slack read -1.884 ns and failed.
 
 | Run | Slow | Fast | synth_setup_slack | Cost |
 |---|---|---|---|---|
-| c10-synth, clean | 114.5 ps | 753.3 ps | 0.1145 ns, met | 0.99 CPU-minutes, 1.0 minute |
+| c10-synth, clean, same revision | 114.5 ps | 753.3 ps | 0.1145 ns, met | 0.99 CPU-minutes, 1.0 minute |
 | c10-synth-fault, periods in ns | -1,883.5 ps | -1,244.7 ps | -1.884 ns, missed | 0.92 CPU-minutes, 0.9 minutes |
 
 Both netlists have 13,539 cells and 1,725.7 um2. The flow takes ABC's delay target from the first
@@ -189,13 +210,32 @@ it took 74.9 CPU-minutes and 17 minutes on eight threads and failed setup_slack 
 
 ## Cost
 
-In the CI run the bench took 100.6 CPU-minutes and 46 minutes of wall time on four threads beside the
-other benches; alone it took 90.6 CPU-minutes and 29 minutes. The detailed router takes about three
-quarters of it: its first iteration leaves about 3,300 violations (most of them end-of-line keep-outs on
-M2), and four more bring them to zero. An earlier run of the same RTL on two threads took 75 CPU-minutes
-and 41 minutes. Trial runs at 30% utilisation, with a stronger global-routing derate on M2 and M3, or with
-one tie cell for all the set pins cost as much or more in their first router iterations, so the lever is
-the logic's size.
+The detailed router takes about two thirds of the flow's CPU. Its first iteration leaves about 3,000
+violations (most of them end-of-line keep-outs on M2), its second reroutes the whole block again and
+leaves about 300, and two or three more bring them to zero. Each of the first two iterations costs about 13
+CPU-minutes whatever its count, so only a first iteration with no violation at all would shorten routing
+by much. Global placement used to keep its idle OpenMP threads spinning. With OMP_WAIT_POLICY set to
+PASSIVE its two steps took 84 CPU-seconds in run flowrun-d against 389 in the CI run, with the same
+density and thread count.
+
+| Run | Sources, settings | Router violations by iteration | Router CPU | Bench CPU | Wall time |
+|---|---|---|---|---|---|
+| CI run, flow bench | commit ea2853c, 45% utilisation, density 0.60 | 3,413, 342, 241, 0 | 37.7 min | 57.3 min | 19.1 min |
+| flowrun-a | commit d287ca2 (shared error products), 40%, 0.50, idle threads sleep | 2,959, 279, 118, 4, 0 | 36.2 min | 54.1 min | 19.3 min |
+| flowrun-b | commit f28fc90, 45%, 0.60 | 3,090, 302, 242, 6, 0 | | not kept | |
+| flowrun-c | commit f28fc90 with one site of padding either side of each cell in detailed placement | 3,381 after the first | | stopped | |
+| flowrun-d | commit f28fc90, 45%, 0.60 | 3,090, 302, 242, 6, 0 | 35.9 min | 54.9 min | 16.5 min |
+
+Lower density (run flowrun-a) and padding (run flowrun-c) did not bring the first iteration near zero, so
+the floorplan stays at 45% and 0.60. Earlier trial runs at 30% utilisation, with a stronger
+global-routing derate on M2 and M3, or with one tie cell for all the set pins cost as much or more in their
+first router iterations. The lever is the logic's size, and removing the table's reset took 420 flip-flops'
+set and reset pins and 414 tie cells off the router.
+
+Run flowrun-b was stopped because its `make finish` started again from synthesis. The flow's make rebuilds
+every stage whose inputs are newer than its results, and a source file had been rewritten with the same
+content during the run. Do not touch `rtl/` or `flow/` while a flow run is in progress. Run flowrun-c was
+stopped after the router's first iteration, which was enough to judge it.
 
 ## Not run
 
