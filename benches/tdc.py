@@ -23,6 +23,11 @@ REFERENCE_HZ = 250e6
 MIDDLE_LAG = 90e-12
 SATURATED_LAG = 400e-12
 MAX_STEPS = ("4p", "2p", "1p")
+# Bound quiet phases: 2% of peak supply current, 100 ps past it, 50 ps before the next edge
+QUIET_CURRENT = 0.02
+QUIET_MARGIN = 100e-12
+QUIET_GUARD = 50e-12
+QUIET_SHORTEST = 100e-12
 WINDOW_TAPS = 3
 WINDOW_POINTS_PER_TAP = 2
 TARGET = 20
@@ -168,8 +173,12 @@ def pulses(rises, high):
     return points
 
 
-def deck(settings, netlist, lags, max_step):
-    """The first ref edge only precedes the release of sync; each later ref edge starts one measurement."""
+def deck(settings, netlist, lags, max_step, phases=None):
+    """The first ref edge only precedes the release of sync; each later ref edge starts one measurement.
+
+    Without phases the deck bounds every step by max_step. With phases (a list, maybe empty) it uses the
+    KLU solver and lifts the bound only inside each quiet phase (start, end), see tran_lines.
+    """
     vdd = settings["vdd"]
     stop = stop_time(lags)
     high = PERIOD / 2 - EDGE
@@ -200,15 +209,45 @@ def deck(settings, netlist, lags, max_step):
     lines += ["", "* device under test, each output loaded by a logic inverter",
               "xdut ref div sync " + " ".join(OUTPUTS) + " vdd_tdc vss tdc"]
     lines += [f"xload_{name} vss vdd {name} {name}_load {LOGIC_CELL}" for name in OUTPUTS]
-    lines += ["", "* the step bound avoids ngspice time-step failures on this netlist",
-              ".options method=trap chgtol=1e-16 abstol=1e-9",
-              f".tran 20p {stop:.6g} 0 {max_step} uic",
-              ".control", "run", "wrdata tdc.dat " + " ".join(probes), ".endc", ".end", ""]
+    if phases is None:
+        lines += ["", "* the step bound avoids ngspice time-step failures on this netlist",
+                  ".options method=trap chgtol=1e-16 abstol=1e-9",
+                  f".tran 20p {stop:.6g} 0 {max_step} uic",
+                  ".control", "run", "wrdata tdc.dat " + " ".join(probes), ".endc", ".end", ""]
+    else:
+        lines += [""] + tran_lines(stop, max_step, phases, "wrdata tdc.dat " + " ".join(probes)) + [".end", ""]
     return "\n".join(lines), probes, vdd
 
 
-def simulate(settings, seed, lags, folder=None):
-    """Run one seed's transient, halving the step bound after a time-step failure."""
+def tran_lines(stop, max_step, phases, write):
+    """Transient and control lines that bound the step by max_step outside the quiet phases only.
+
+    With no tmax on the .tran line ngspice bounds the step by tstep, or by a fiftieth of the run while
+    nostepsizelimit is set, and it takes the bound again at every resume. A stop at each end of a quiet
+    phase toggles the variable.
+    """
+    bounds = sorted(time for phase in phases for time in phase)
+    if any(later <= earlier for earlier, later in zip(bounds[:-1], bounds[1:])):
+        raise BenchError("quiet phases overlap or touch")
+    if bounds and not (0 < bounds[0] and bounds[-1] < stop):
+        raise BenchError("a quiet phase lies outside the run")
+    lines = ["* the step bound avoids ngspice time-step failures on this netlist; it is lifted in quiet phases",
+             ".options klu method=trap chgtol=1e-16 abstol=1e-9",
+             f".tran {max_step} {stop:.6g} 0 uic",
+             ".control"]
+    lines += [f"stop when time = {time:.6g}" for time in bounds]
+    lines.append("run")
+    for index in range(len(bounds)):
+        lines += ["set nostepsizelimit" if index % 2 == 0 else "unset nostepsizelimit", "resume"]
+    return lines + [write, ".endc"]
+
+
+def simulate(settings, seed, lags, folder=None, phases=None):
+    """Run one seed's transient, halving the step bound after a time-step failure.
+
+    With phases the first attempt lifts the bound in those quiet phases; after a time-step failure
+    the bound holds everywhere, as without phases.
+    """
     workdir = settings["dir"] / (folder or f"seed{seed}")
     workdir.mkdir(parents=True, exist_ok=True)
     text = settings["netlist"].read_text()
@@ -217,8 +256,8 @@ def simulate(settings, seed, lags, folder=None):
     netlist.write_text(mismatched)
     if LOGIC_CELL.lower() not in text.lower():
         raise BenchError(f"the netlist lacks {LOGIC_CELL}, which drives and loads the TDC")
-    for max_step in MAX_STEPS:
-        body, probes, vdd = deck(settings, netlist, lags, max_step)
+    for max_step, quiet in attempts(phases):
+        body, probes, vdd = deck(settings, netlist, lags, max_step, quiet)
         if not run_once(body, workdir, "tdc", f"seed {seed}", max_step):
             continue
         names = [probe[2:-1] if probe.startswith("v(") else probe for probe in probes]
@@ -228,6 +267,59 @@ def simulate(settings, seed, lags, folder=None):
             raise BenchError(f"seed {seed}: ngspice stopped at {time[-1] * 1e9:.3f} ns")
         return time, columns, vdd
     raise BenchError(f"seed {seed}: time-step failure at every step bound")
+
+
+def attempts(phases=None):
+    """Step bounds and quiet phases of each attempt, in order."""
+    first = [] if phases is None else [(MAX_STEPS[0], list(phases))]
+    return first + [(max_step, None) for max_step in MAX_STEPS]
+
+
+def input_edges(lags):
+    """First rise and end of the last fall of the ref and div sources, for each measurement."""
+    high = PERIOD / 2 - EDGE
+    edges = []
+    for index, lag in enumerate(lags):
+        ref = first_edge(lags) + index * PERIOD
+        edges.append((min(ref, ref + lag), max(ref, ref + lag) + 2 * EDGE + high))
+    return edges
+
+
+def settle_time(time, current, lags, share=QUIET_CURRENT):
+    """Longest time from the end of a measurement's last input fall to the end of the TDC's supply activity.
+
+    The activity ends at the last instant before the next measurement's first input edge where the
+    supply current differs from its level just before that edge by more than share of the measurement's
+    peak. The last measurement, which the run stops inside, is left out.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    edges = input_edges(lags)
+    settles = []
+    for (rise, fall), (following, _) in zip(edges[:-1], edges[1:]):
+        inside = (time > rise) & (time < following)
+        before = (time > following - 100e-12) & (time < following)
+        if np.count_nonzero(inside) < 2 or not np.any(before):
+            raise BenchError(f"no supply current for the measurement at {rise * 1e9:.3f} ns")
+        quiet = np.median(current[before])
+        deviation = np.abs(current[inside] - quiet)
+        active = time[inside][deviation > share * deviation.max()]
+        settles.append(active[-1] - fall)
+    if not settles:
+        raise BenchError("a settling time needs two measurements in one run")
+    return max(0.0, max(settles))
+
+
+def quiet_phases(lags, settle):
+    """Phases between measurements where the TDC is quiet: from settle past the last input fall, with a
+    margin, to a guard before the next first input edge; shorter ones are left out."""
+    edges = input_edges(lags)
+    phases = []
+    for (_, fall), (following, _) in zip(edges[:-1], edges[1:]):
+        start, end = fall + settle + QUIET_MARGIN, following - QUIET_GUARD
+        if end - start >= QUIET_SHORTEST:
+            phases.append((start, end))
+    return phases
 
 
 def time_step_failure(error, log):
@@ -301,14 +393,16 @@ def window_lags(step_s, target=TARGET, zero_ones=7, taps=WINDOW_TAPS, per_tap=WI
     return offsets + [lock + offset for offset in offsets]
 
 
-def sweep(settings, seed, lags, folder=None):
+def sweep(settings, seed, lags, folder=None, settle=None):
     """Word, ones and sign at each lag, from one transient.
 
     The first measurements after the release of sync, one with each edge leading, are dropped,
     because the first word with div leading read one more one than the same lag later in the run.
+    With settle (s) the step bound is lifted in the quiet phases between the measurements.
     """
     lags = sweep_lags(lags)
-    series, columns, vdd = simulate(settings, seed, lags, folder)
+    phases = None if settle is None else quiet_phases(lags, settle)
+    series, columns, vdd = simulate(settings, seed, lags, folder, phases)
     return sweep_points(series, columns, vdd, lags)
 
 
@@ -411,12 +505,17 @@ def main():
     started = time.process_time()
     figures = {"span": [], "step": [], "step_max": [], "dnl": [], "stable": [], "power": [], "offset": [], "bubbles": []}
     failures = []
+    settle = None
     for seed in range(1, settings["mcruns"] + 1):
         lags = plan(seed)
-        series, columns, vdd = simulate(settings, seed, lags)
+        # Bound every step for seed 1, whose supply current then places the quiet phases of later runs
+        phases = [] if settle is None else quiet_phases(lags, settle)
+        series, columns, vdd = simulate(settings, seed, lags, phases=phases)
         results = measure(series, columns, vdd, lags)
         if seed == 1:
             probe = next(result for result in results if abs(result["lag"] - MIDDLE_LAG) < 20e-12)
+            settle = settle_time(series, columns["i(vtdc)"], lags)
+            print(f"seed 1: supply settles {settle * 1e12:.0f} ps after the last input fall", flush=True)
         figures["power"].append(power(series, columns["i(vtdc)"], vdd, lags))
         seed_spans = []
         for result in results:
@@ -450,7 +549,7 @@ def main():
         seed_step = np.mean([steps(result["delays"])[0] for result in results])
         seed_span = f"{min(seed_spans) * 1e12:.2f} ps" if seed_spans else "none"
         print(f"seed {seed}: span {seed_span}, mean step {seed_step * 1e12:.3f} ps", flush=True)
-    curve = transfer_run(settings, failures, probe)
+    curve = transfer_run(settings, failures, probe, settle)
     for failure in failures:
         print("failure:", failure, flush=True)
     print(f"cpu_s = {time.process_time() - started + cpu_of_children():.1f}", flush=True)
@@ -475,12 +574,12 @@ def main():
     return 1 if failures else 0
 
 
-def transfer_run(settings, failures, probe, seed=1):
+def transfer_run(settings, failures, probe, settle=None, seed=1):
     """Word against lag of one seed in the zero and lock windows, placed from its word at +90 ps."""
     step = steps(probe["delays"])[0]
     zero_ones = int(round(probe["ones"] - MIDDLE_LAG / step))
     lags = window_lags(step, zero_ones=min(max(zero_ones, 0), TARGET - 2 * WINDOW_TAPS - 1))
-    points = sweep(settings, seed, lags, folder=f"seed{seed}-transfer")
+    points = sweep(settings, seed, lags, folder=f"seed{seed}-transfer", settle=settle)
     for point in points:
         code = error_code(point["ones"], point["sign"])
         print(f"transfer seed {seed} lag {point['lag'] * 1e12:+7.2f} ps: {point['ones']} ones, sign {point['sign']},"
