@@ -226,7 +226,7 @@ def tran_lines(stop, max_step, phases, write):
     nostepsizelimit is set, and it takes the bound again at every resume. A stop at each end of a quiet
     phase toggles the variable.
     """
-    bounds = sorted(time for phase in phases for time in phase)
+    bounds = [time for phase in sorted(phases) for time in phase]
     if any(later <= earlier for earlier, later in zip(bounds[:-1], bounds[1:])):
         raise BenchError("quiet phases overlap or touch")
     if bounds and not (0 < bounds[0] and bounds[-1] < stop):

@@ -363,3 +363,107 @@ def test_transfer_needs_one_sign_flip():
         point["sign"] = 1
     with pytest.raises(tdc.BenchError):
         tdc.transfer(points)
+
+
+# quiet phases of the transient
+
+SETTINGS = {"vdd": 0.7, "header": "header.spice"}
+
+
+def control_lines(body):
+    return body.split(".control\n")[1].split("\n.endc")[0].splitlines()
+
+
+def test_deck_without_phases_keeps_the_bound_everywhere():
+    print("deck of the other benches and of the sweep: one step bound, no stops")
+    body, _, _ = tdc.deck(SETTINGS, "netlist.sp", [tdc.MIDDLE_LAG, -tdc.MIDDLE_LAG], "4p")
+    stop = tdc.stop_time([tdc.MIDDLE_LAG, -tdc.MIDDLE_LAG])
+    assert f".tran 20p {stop:.6g} 0 4p uic" in body.splitlines()
+    assert ".options method=trap chgtol=1e-16 abstol=1e-9" in body.splitlines()
+    assert "stop when" not in body and "klu" not in body
+    assert control_lines(body)[0] == "run"
+
+
+def test_deck_lifts_the_bound_only_in_its_quiet_phases():
+    print("deck with two quiet phases")
+    lags = [tdc.MIDDLE_LAG, -tdc.MIDDLE_LAG, tdc.MIDDLE_LAG]
+    phases = [(1.7e-9, 2.0e-9), (3.2e-9, 3.5e-9)]
+    body, _, _ = tdc.deck(SETTINGS, "netlist.sp", lags, "4p", phases)
+    lines = body.splitlines()
+    assert f".tran 4p {tdc.stop_time(lags):.6g} 0 uic" in lines
+    assert ".options klu method=trap chgtol=1e-16 abstol=1e-9" in lines
+    control = control_lines(body)
+    assert control[:5] == ["stop when time = 1.7e-09", "stop when time = 2e-09", "stop when time = 3.2e-09",
+                           "stop when time = 3.5e-09", "run"]
+    assert control[5:13] == ["set nostepsizelimit", "resume", "unset nostepsizelimit", "resume"] * 2
+    assert control[13].startswith("wrdata tdc.dat ")
+
+
+def test_deck_without_quiet_phases_only_changes_the_solver():
+    body, _, _ = tdc.deck(SETTINGS, "netlist.sp", [tdc.MIDDLE_LAG], "4p", [])
+    assert ".options klu method=trap chgtol=1e-16 abstol=1e-9" in body.splitlines()
+    assert control_lines(body)[0] == "run" and "stop when" not in body
+
+
+def test_quiet_phases_that_overlap_or_leave_the_run_fail():
+    with pytest.raises(tdc.BenchError):
+        tdc.tran_lines(5e-9, "4p", [(1e-9, 2e-9), (1.5e-9, 3e-9)], "wrdata")
+    with pytest.raises(tdc.BenchError):
+        tdc.tran_lines(5e-9, "4p", [(4e-9, 6e-9)], "wrdata")
+
+
+def test_attempts_fall_back_to_the_bound_everywhere():
+    phases = [(1.7e-9, 2.0e-9)]
+    assert tdc.attempts(phases) == [("4p", phases), ("4p", None), ("2p", None), ("1p", None)]
+    assert tdc.attempts() == [("4p", None), ("2p", None), ("1p", None)]
+
+
+def test_input_edges_of_either_lead():
+    lags = tdc.plan(1)
+    edges = tdc.input_edges(lags)
+    first = tdc.first_edge(lags)
+    # div leads by 400 ps; the last fall is ref's
+    assert edges[0][0] == pytest.approx(first - tdc.SATURATED_LAG)
+    assert edges[0][1] == pytest.approx(first + tdc.PERIOD / 2 + tdc.EDGE)
+    # ref leads; the last fall is div's
+    assert edges[1][0] == pytest.approx(first + tdc.PERIOD)
+    assert edges[1][1] == pytest.approx(first + tdc.PERIOD + tdc.MIDDLE_LAG + tdc.PERIOD / 2 + tdc.EDGE)
+
+
+def supply_current(lags, active_after_fall, time):
+    """Made-up supply current: 1 mA from each first input edge to active_after_fall past the last fall,
+    with 1 uA of leakage and a small tail that stays under 2% of the peak."""
+    current = np.full_like(time, 1e-6)
+    for rise, fall in tdc.input_edges(lags):
+        current[(time >= rise) & (time <= fall + active_after_fall)] = 1e-3
+        tail = (time > fall + active_after_fall) & (time < fall + active_after_fall + 200e-12)
+        current[tail] = 1e-6 + 1e-5
+    return current
+
+
+def test_settle_time_of_a_known_supply_current():
+    print("settling time from a made-up supply current")
+    lags = tdc.plan(1)
+    time = np.arange(0, tdc.stop_time(lags), 1e-12)
+    assert tdc.settle_time(time, supply_current(lags, 300e-12, time), lags) == pytest.approx(300e-12, abs=2e-12)
+    assert tdc.settle_time(time, supply_current(lags, -50e-12, time), lags) == 0.0
+
+
+def test_settle_time_needs_two_measurements():
+    lags = [tdc.MIDDLE_LAG]
+    time = np.arange(0, tdc.stop_time(lags), 1e-12)
+    with pytest.raises(tdc.BenchError):
+        tdc.settle_time(time, supply_current(lags, 300e-12, time), lags)
+
+
+def test_quiet_phases_keep_clear_of_every_input_edge():
+    print("quiet phases of the transfer's lags")
+    lags = tdc.sweep_lags(tdc.window_lags(7e-12, zero_ones=3))
+    edges = tdc.input_edges(lags)
+    settle = 100e-12
+    phases = tdc.quiet_phases(lags, settle)
+    assert len(phases) == len(lags) - 1
+    for (start, end), (_, fall), (following, _) in zip(phases, edges[:-1], edges[1:]):
+        assert start == pytest.approx(fall + settle + tdc.QUIET_MARGIN)
+        assert end == pytest.approx(following - tdc.QUIET_GUARD)
+    assert tdc.quiet_phases(lags, 700e-12) == []
