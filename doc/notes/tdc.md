@@ -118,7 +118,57 @@ Each seed runs one transient. `ref`, `div` and `sync` come from ideal sources th
 
 Measurements are 1.5 ns apart rather than at 250 MHz. The reset wave of a measurement at slow and 125 C ends about 1.2 ns after its leading edge, so the next measurement must not start sooner. The word should not depend on the spacing otherwise, but it does in one case (see the known weaknesses). The capture check runs at 250 MHz. Each measurement costs about 10 s of CPU on this netlist, so only seed 1 is swept against lag in CI (see Transfer). The first two measurements of a sweep, one with each edge leading, are dropped, because the first word with div leading read one more one than the same lag later in the run (fast, 125 C).
 
-The transient uses `method=trap chgtol=1e-16 abstol=1e-9` and a step bound of 4 ps, halved and run again after a time-step failure.
+The transient uses `method=trap chgtol=1e-16 abstol=1e-9` and a step bound of 4 ps, halved and run again after a time-step failure. The bench's own runs lift the bound between measurements where the TDC is quiet and solve with KLU (see CPU of the bench). The other benches that run the TDC and `make tdc-sweep` keep the bound everywhere.
+
+## CPU of the bench
+
+Each corner and temperature runs 46 measurements in 9 transients: four lags for seed 1, two for each other seed, and 28 for the transfer (26 lags and the two dropped ones). A measurement costs about 2,200 Newton iterations at tt, -40 C, and the start-up before the first edge about half of that. Device evaluation takes 83% of the time. The split of one measurement below was read from ngspice's counters on the first 9.7 ns of seed 1's transfer deck of the CI run on commit ea2853c (schematic, tt, -40 C):
+
+| Part of a measurement, after its leading edge | Newton iterations | Share |
+|---|---|---|
+| 0 to 0.1 ns: input edges and pad | 180 | 8% |
+| 0.1 to 0.4 ns: chain and sampling | 760 | 34% |
+| 0.4 to 0.5 ns | 120 | 5% |
+| 0.5 to 0.9 ns: reset wave and input falls | 760 | 34% |
+| 0.9 to 1.5 ns: quiet, every step at the 4 ps bound | 410 | 18% |
+
+Only the quiet part can be cut without moving the figures, so the bench now lifts the step bound there. Seed 1 runs with the bound everywhere, and its supply current gives the settling time: the longest time from the end of a measurement's last input fall until the TDC's supply current stays within 2% of its peak. Every later run lifts the bound from 100 ps past that time to 50 ps before the next input edge. ngspice takes no step bound that changes in time, so the deck gives no `tmax`, which makes `tstep` (4 ps) the bound, stops at each end of a quiet phase, and sets `nostepsizelimit` for the phase, which ngspice reads again at each `resume`. A time-step failure runs the seed again with the bound everywhere. The bench's runs also solve with KLU.
+
+| Corner | Temp (C) | Settling (ps) | CPU (s), CI run on ea2853c | CPU (s), this branch | Largest change of a figure |
+|---|---|---|---|---|---|
+| tt | -40 | 52 | 358.6 | 323.5 | stable_ps +0.2 ps |
+| tt | 125 | 209 | 299.7 | 267.9 | step_max_ps +0.02 ps |
+| slow | -40 | 281 | 337.9 | 282.5 | stable_ps -0.5 ps |
+| slow | 125 | 467 | 321.7 | 265.1 | step_max_ps -0.001 ps |
+| fast | -40 | 0 | 374.0 | 340.9 | stable_ps -2.3 ps, widest_bin_ps -0.12 ps (1.53 to 1.51 steps) |
+| fast | 125 | 23 | 333.7 | 265.5 | stable_ps +0.7 ps |
+| all | | | 2,026 (33.8 min) | 1,745 (29.1 min) | |
+
+The right-hand CPU figures are from `signoff sim signoff/sustileclock.toml tdc --corner tt -j 1` and the same at slow and fast on commit 092183f, schematic, runs `build/tdc-cpu-tt`, `build/tdc-cpu-slow` and `build/tdc-cpu-fast` of branch tdc-cpu (tt at 125 C ran on 07b0a61, which lacks only the check that quiet phases do not overlap). Every word of every seed and of seed 1's transfer is the same as in the CI run, and no code edge moved by more than 0.12 ps (0.02 steps). The CPU of one deck varied by 15 to 25% from run to run on this machine under the load of other runs, so compare the runs of one machine. At tt the unchanged bench (commit ea2853c, run `build/tdc-base-tt`) and this branch ran one after the other on the same machine:
+
+| Run | CPU (s), -40 C | CPU (s), 125 C | Both |
+|---|---|---|---|
+| tdc-base-tt, commit ea2853c | 384.4 | 276.4 | 660.8 |
+| tdc-cpu-tt, this branch | 323.5 | 267.9 | 591.4 (0.89) |
+| tdc-cpu-tt2, this branch, run again | 271.1 | 260.5 | 531.6 (0.80) |
+
+The cut is about 14% against the CI run, and 11 to 20% at tt against the unchanged bench on one machine, not the 40% that 2 cores in 120 minutes would need from this bench. The other changes below were measured on the same 9.7 ns piece and left out, because each moves the figures or gains nothing:
+
+| Change | Newton iterations | Tap delays | Words of 6 lags |
+|---|---|---|---|
+| KLU (kept) | -0.5%, and 40% less time to factor and solve | within 0.11 ps | same |
+| Step bound 10 ps everywhere | -8.5% | within 0.4 ps, measured lag by 0.7 ps | 3 read one more |
+| Step bound 10 ps, with a 41 GHz sine on a spare capacitor near the edges | -1.7% | within 0.9 ps | 3 read one more |
+| `trtol=10` | -16% | +1 to +3 ps | 1 reads one more |
+| `trtol=14` or `reltol=2e-3` | -31 to -32% | +3 to +5 ps | 1 reads one more |
+| `bypass=1`, `itl4=30` or `vntol=1e-5` | 0 to -1% | within 0.2 ps | same |
+| Operating point in place of `uic` | | ngspice returns NaN and stops | |
+| Start from a saved quiet state (seed 2) | -9.5% of the run | first measurement +3.4 ps | same |
+| Seed 1's span lags and windows in one run, paused to place the windows (tt, 125 C) | saves a start-up and both dropped measurements | | the first window lag, after the +400 ps one, read one one fewer: a code that goes back |
+
+With one dropped measurement kept after the +400 ps lag, that run would save about 3%, too little for driving ngspice through a pipe in CI.
+
+The first measurement of every run carries its start-up, so the start-up cannot be shortened either. A cut to about 60% would need fewer measurements (narrower windows, or fewer lags a seed) or a looser time-step control, and either moves the rows.
 
 ## Capture check
 
@@ -187,4 +237,4 @@ The power at fast rose from 14 to 16 uW to 23 to 25 uW, because every set bit is
 
 One step of the worst seed at slow and 125 C is 12.7 ps, although the mean step there is 9.9 ps.
 
-Each run of the bench takes 165 to 279 s of CPU for eight seeds at one corner and temperature.
+Each run of the bench takes 265 to 341 s of CPU for eight seeds and the transfer at one corner and temperature (see CPU of the bench).
