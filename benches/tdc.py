@@ -304,6 +304,8 @@ def settle_time(time, current, lags, share=QUIET_CURRENT):
         quiet = np.median(current[before])
         deviation = np.abs(current[inside] - quiet)
         active = time[inside][deviation > share * deviation.max()]
+        if active.size == 0:
+            raise BenchError(f"the supply current does not move in the measurement at {rise * 1e9:.3f} ns")
         settles.append(active[-1] - fall)
     if not settles:
         raise BenchError("a settling time needs two measurements in one run")

@@ -449,6 +449,13 @@ def test_settle_time_of_a_known_supply_current():
     assert tdc.settle_time(time, supply_current(lags, -50e-12, time), lags) == 0.0
 
 
+def test_settle_time_of_a_still_current_fails():
+    lags = tdc.plan(2)
+    time = np.arange(0, tdc.stop_time(lags), 1e-12)
+    with pytest.raises(tdc.BenchError):
+        tdc.settle_time(time, np.full_like(time, 1e-6), lags)
+
+
 def test_settle_time_needs_two_measurements():
     lags = [tdc.MIDDLE_LAG]
     time = np.arange(0, tdc.stop_time(lags), 1e-12)
