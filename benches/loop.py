@@ -47,10 +47,12 @@ CYCLE_PROBES = ("v(ref)", "v(xtop.clk)", "v(clkdiv)", "v(out)", "i(vsupply)", "i
 PERIOD_TOLERANCE_S = 5e-12
 
 # Word against lag of the nominal TDC for the model and the bench's step: half a tap apart, from three
-# taps below lock to five past the start. The loop's TDC read about 14 ps later than the TDC bench's at
-# tt, so the window reaches further above.
+# taps below lock to three past the start. The loop's TDC read about 14 ps later than the TDC bench's at
+# tt, so the window reaches above the start. The sweeps of the CI run on commit ea2853c, replayed with
+# the window ending one to four taps past the start, gave every figure unchanged at every corner; ending
+# at zero taps moved the TDC's shift at fast, and starting one tap below lock lost the lock lag.
 SWEEP_BELOW_TAPS = 3
-SWEEP_ABOVE_TAPS = 5
+SWEEP_ABOVE_TAPS = 3
 
 # The bench sizes its step only from errors at least this far above the error of zero lag, out of the
 # dead zone around zero lag (-14 to +2 ps at tt in the review's sweep of the earlier TDC, two taps)
@@ -70,7 +72,14 @@ PROGRESS = re.compile(r"^cycle \d+ at ")
 # preset code matches the loop run. A time-step failure at 8 ps came after a step back of the logic's
 # time and did not recur at the next try, so the first retry changes the largest step only a little.
 SOLVER = ".options method=trap reltol=2e-3"
+# The ten-cycle run solves with KLU, which took 7% less CPU than the default solver over its first 20 ns
+# at tt, with the DCO's frequency 1e-6 apart
+CYCLE_SOLVER = SOLVER + " klu"
 STEPS = ((4e-12, 8e-12), (4e-12, 7e-12), (4e-12, 4e-12), (3e-12, 3e-12))
+
+# The ten-cycle run tries 5 ps before 4 ps: at fast its deck stopped on the time step at 0.3, 2.5 and 5.9 ns
+# with steps up to 8, 7 and 6 ps, while 5 ps ran on
+CYCLE_STEPS = ((4e-12, 8e-12), (4e-12, 7e-12), (4e-12, 5e-12), (4e-12, 4e-12), (3e-12, 3e-12))
 
 # The settling run keeps to 4 ps throughout, because a time-step failure at 8 ps came after about ten
 # CPU-minutes and cost a second run from the start (tt, 2026-12-21)
@@ -184,7 +193,7 @@ def supply_lines(vdd, top=False):
     return lines + [f".ic v(vdd)={vdd}", f"vlogic vlogic 0 {vdd}"]
 
 
-def deck(settings, netlist, blocks, stop, initial="", step=STEPS[0], probes=(), until=None):
+def deck(settings, netlist, blocks, stop, initial="", step=STEPS[0], probes=(), until=None, solver=SOLVER):
     """Loop deck: blocks maps dco, div and tdc to 'bh' (in the logic simulator) or 'tr' (transistors)."""
     vdd = settings["vdd"]
     full = blocks["dco"] == "tr" and blocks["div"] == "tr"
@@ -196,7 +205,7 @@ def deck(settings, netlist, blocks, stop, initial="", step=STEPS[0], probes=(), 
     if full:
         lines.append(f".include {ROOT / 'cells/top/sustileclock.sp'}")
     lines += [
-        SOLVER,
+        solver,
         "",
         *supply_lines(vdd, top=full),
         "",
@@ -324,7 +333,7 @@ def read_monitor(workdir):
 
 
 def run_loop(settings, netlist, workdir, blocks, parameters, fit, stop, initial="", until=None, probes=(),
-             steps=None):
+             steps=None, solver=SOLVER):
     """Compile the logic, run one loop deck and return its per-cycle samples.
 
     With until (lock, or done from the bench's reference) the run ends when that output rises, and stop is
@@ -336,7 +345,7 @@ def run_loop(settings, netlist, workdir, blocks, parameters, fit, stop, initial=
     compile_logic(workdir, parameters, fit)
     steps = steps or STEPS
     for step in steps:
-        text = deck(settings, netlist, blocks, stop, initial, step, probes, until)
+        text = deck(settings, netlist, blocks, stop, initial, step, probes, until, solver)
         try:
             log = ngspice.run(text, workdir, "loop", allowed=[REVERSAL.pattern], echo=PROGRESS)
             break
@@ -673,7 +682,12 @@ def tdc_transfer(settings, step_ps, middle_ones, start_error):
 
 
 def cycle_edges(result, time, columns, level):
-    """Reference edges from the release of sync, the divider phase at each and the word that each starts."""
+    """Reference edges from the release of sync, the divider phase at each edge that its divider edge
+    has reached, and the word that each edge starts.
+
+    The run ends at a reference edge, which only closes the period before it, so the phases may be
+    one fewer than the edges.
+    """
     period = 1 / REFERENCE_HZ
     reference = waves.crossings(time, columns["v(ref)"], level, "rise")
     divider = waves.crossings(time, columns["v(clkdiv)"], level, "rise")
@@ -681,11 +695,21 @@ def cycle_edges(result, time, columns, level):
     if before.size == 0:
         raise loop_measure.LoopError("no reference edge before the release of sync")
     reference = reference[reference >= before[-1]]
-    last = divider[-1] - period / 3
-    reference = reference[reference < last]
-    phases = loop_measure.divider_phases(reference, divider, period)
+
+    # Keep out an edge whose divider edge is still to come: one later than a third of a period
+    reached = reference[reference < divider[-1] + period / 3]
+    phases = loop_measure.divider_phases(reached, divider, period)
     words = loop_measure.words_by_edge(result["reads"] - READ_DELAY_S, result["errors"], reference)
     return reference, phases, words
+
+
+def check_cycles(reference, phases, start):
+    """Fail unless the run holds the phases of the ten cycles' edges and the edge after the last,
+    which closes the period of the last fine code that the bench reads."""
+    if len(phases) < start + CYCLE_COUNT + 1:
+        raise loop_measure.LoopError(f"only {len(phases) - start - 1} cycles after the last correction")
+    if len(reference) < start + CYCLE_COUNT + 2:
+        raise loop_measure.LoopError("the run ended before the reference edge after the last cycle")
 
 
 def tdc_in_loop(sweep, phases, words, limits):
@@ -721,13 +745,14 @@ def cycle_run(settings, prepared, logic_mw):
     IP's power takes beside the supplies of the run."""
     sweep = tdc_transfer(settings, prepared["step_ps"], prepared["middle_ones"], CYCLE_START_ERROR)
     parameters = dict(prepared["parameters"], START_ERROR=CYCLE_START_ERROR, CORRECTIONS=CYCLE_CORRECTIONS,
-                      HOLD_CYCLES=CYCLE_COUNT + 4, DCO_BH=0, DIV_BH=0, TDC_BH=0, REPEAT=1, **sweep["limits"])
+                      HOLD_CYCLES=CYCLE_COUNT + 1, DCO_BH=0, DIV_BH=0, TDC_BH=0, DCO_IDLE=1, REPEAT=1,
+                      **sweep["limits"])
     print(f"cycle run: N = {parameters['N']}, band {parameters['BAND']}, fine {parameters['FINE']}", flush=True)
     initial = dco.initial_conditions("xtop.xdco", settings["vdd"])
     before = ngspice.cpu_minutes()
     result = run_loop(settings, settings["netlist"], settings["dir"] / "cycles",
                       {"dco": "tr", "div": "tr", "tdc": "tr"}, parameters, prepared["fit"], CYCLE_STOP_S, initial,
-                      until="done", probes=CYCLE_PROBES)
+                      until="done", probes=CYCLE_PROBES, steps=CYCLE_STEPS, solver=CYCLE_SOLVER)
     run_cpu = ngspice.cpu_minutes() - before
     time, columns = ngspice.read_wrdata(result["workdir"] / "probes.dat", list(CYCLE_PROBES))
     level = settings["vdd"] / 2
@@ -736,8 +761,7 @@ def cycle_run(settings, prepared, logic_mw):
     # Start after the last move of the reference edge
     reference, phases, words = cycle_edges(result, time, columns, level)
     start = loop_measure.regular_from(reference, period, PERIOD_TOLERANCE_S)
-    if reference.size < start + CYCLE_COUNT + 1:
-        raise loop_measure.LoopError(f"only {reference.size - start - 1} cycles after the last correction")
+    check_cycles(reference, phases, start)
     if any(word is None for word in words[:start + CYCLE_COUNT]):
         raise loop_measure.LoopError("the logic took no sample at some reference edge of the run")
     first_error = words[start]
@@ -760,6 +784,8 @@ def cycle_run(settings, prepared, logic_mw):
 
     # Judge each correction against the error before it
     fine_after = loop_measure.words_by_edge(result["reads"] - READ_DELAY_S, result["fine"], reference)
+    if any(code is None for code in fine_after[start + 1:start + CYCLE_COUNT + 1]):
+        raise loop_measure.LoopError("no fine code was read after some cycle of the run")
     codes = np.array(fine_after[start + 1:start + CYCLE_COUNT + 1])
     sign = loop_measure.correction_sign(errors, codes, parameters["FINE"])
 
@@ -772,8 +798,10 @@ def cycle_run(settings, prepared, logic_mw):
                                      loop_measure.mean_power(time, supply, columns["i(vlogic)"], first, last),
                                      logic_mw)
 
-    # Place the swept TDC on the run's own words and phases, and the DCO's line on its cycles before the start
-    taps, tdc_shift, tdc_miss = tdc_in_loop(sweep, phases, words, limits)
+    # Place the swept TDC on the run's own words and phases up to the last cycle, and the DCO's line on its
+    # cycles before the start
+    compared = start + CYCLE_COUNT + 1
+    taps, tdc_shift, tdc_miss = tdc_in_loop(sweep, phases[:compared], words[:compared], limits)
     in_loop = dco_in_loop(time, columns, level, reference, result, start, prepared)
     step = transistor_phases[0] - (sweep["lock_lag"] + tdc_shift)
 

@@ -15,7 +15,7 @@
 //   dout[33]    behavioural DCO clock
 //   dout[34]    behavioural divider output
 //   dout[35]    reference, before the bench's source impedance and buffers
-//   dout[36]    done: HOLD_CYCLES reference edges have passed since the last move of the reference
+//   dout[36]    done: the reference has reached edge HOLD_CYCLES of its last phase, edge 0 the moved one
 //
 // The reference is made here so that the bench can set the phase error that a
 // run starts from: from the first CORRECTIONS samples of the loop, the next
@@ -43,7 +43,8 @@ module loop_cosim #(
     parameter int TRUST_LOW = -60,
     parameter int ZERO_ERROR = -20,
     parameter int HOLD_CYCLES = 0,
-    parameter bit REPEAT = 0
+    parameter bit REPEAT = 0,
+    parameter bit DCO_IDLE = 0
 ) (
     input  logic [44:32] din_high,
     input  logic [31:0]  din_low,
@@ -75,7 +76,7 @@ module loop_cosim #(
   );
 
   loop_model #(
-      .STEP_PS(STEP_PS), .DIV_LATENCY_PS(DIV_LATENCY_PS)
+      .STEP_PS(STEP_PS), .DIV_LATENCY_PS(DIV_LATENCY_PS), .DCO_IDLE(DCO_IDLE)
   ) model (
       .clk_ref   (din[1]),
       .clk_dco_in(din[3]),
@@ -149,7 +150,10 @@ module loop_cosim #(
     done = 1'b0;
   end
 
+  // Count edges before the move resets the count, so that done rises HOLD_CYCLES edges after
+  // the moved edge, once every correction has been read
   always @(posedge din[1]) begin
+    if (releases >= (REPEAT ? 2 : 1)) since_move = since_move + 1;
     if (corrected < CORRECTIONS && ctrl.dut.sample && releases >= (REPEAT ? 2 : 1)) begin
       if (skip_next) begin
         skip_next = 1'b0;
@@ -169,11 +173,6 @@ module loop_cosim #(
         corrected = corrected + 1;
       end
     end
-  end
-
-  // Raise done once every correction has been read and HOLD_CYCLES edges have followed the last move
-  always @(posedge din[1]) begin
-    if (releases >= (REPEAT ? 2 : 1)) since_move = since_move + 1;
     done = HOLD_CYCLES > 0 && corrected >= CORRECTIONS && since_move > HOLD_CYCLES;
   end
 

@@ -5,7 +5,8 @@ module loop_model #(
     parameter real STEP_PS = 6.0,
     parameter real DIV_LATENCY_PS = 60.0,
     parameter integer SYNC_STAGES = 2,
-    parameter integer TDC_TAPS = 40
+    parameter integer TDC_TAPS = 40,
+    parameter bit DCO_IDLE = 0
 ) (
     input  logic        clk_ref,
     input  logic        clk_dco_in,
@@ -32,14 +33,17 @@ module loop_model #(
 
   // Oscillator: each half period follows the codes of its start. Edges fall on
   // the nearest picosecond of the exact phase, so rounding never accumulates.
+  // An idle oscillator schedules no event, since each event of the logic
+  // simulator is a breakpoint of the analog run.
   initial begin
     clk_dco = 1'b0;
     edge_ps = 1.0;
     #1;
-    forever begin
-      edge_ps = edge_ps + 0.5e12 / dco_frequency(dco_range, dco_band, dco_fine);
-      #($rtoi(edge_ps + 0.5) - $time) clk_dco = ~clk_dco;
-    end
+    if (!DCO_IDLE)
+      forever begin
+        edge_ps = edge_ps + 0.5e12 / dco_frequency(dco_range, dco_band, dco_fine);
+        #($rtoi(edge_ps + 0.5) - $time) clk_dco = ~clk_dco;
+      end
   end
 
   assign clk_count = use_dco_in ? clk_dco_in : clk_dco;

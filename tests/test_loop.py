@@ -1,5 +1,7 @@
+import inspect
 import pathlib
 import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -191,3 +193,120 @@ def test_loop_bench_stops_before_any_run_without_a_record(tmp_path, monkeypatch)
     (tmp_path / "absent.json").write_text('{"logic_power_mw": 2.02, "run": "a test"}')
     with pytest.raises(logic_power.RecordError, match="written_by"):
         loop.loop_bench({"dir": tmp_path})
+
+
+def square_wave(time, rises, high=2e-9, edge=20e-12, level=0.7):
+    """A clock of the given rising edges, high for high seconds, with linear edges."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave = np.maximum(wave, np.clip((time - rise) / edge + 0.5, 0, 1) * np.clip((rise + high - time) / edge + 0.5, 0, 1))
+    return wave * level
+
+
+def made_up_cycles(stop_after_edges):
+    """Reference edges 4 ns apart from a release at 10 ns, one edge moved, divider edges 150 ps after each,
+    and a run that stops 10 ps after the given reference edge."""
+    period = 4e-9
+    reference = 10e-9 + period * np.arange(16)
+    reference[3:] -= 60e-12
+    divider = reference + 150e-12
+    stop = reference[stop_after_edges] + 10e-12
+    time = np.arange(0.0, stop, 2e-12)
+    columns = {"v(ref)": square_wave(time, reference), "v(clkdiv)": square_wave(time, divider[divider < stop])}
+    reads = reference[:-1] + 2e-9 + loop.READ_DELAY_S
+    reads = reads[reads <= stop]
+    result = {"sync_release": 10.5e-9, "reads": reads, "errors": np.arange(reads.size) - 20}
+    return reference, time, columns, result
+
+
+def test_cycle_edges_keep_the_closing_edge_without_its_phase():
+    print("run that stops at the reference edge after the last cycle")
+    reference, time, columns, result = made_up_cycles(14)
+    edges, phases, words = loop.cycle_edges(dict(result, sync_release=reference[0] + 0.5e-9), time, columns, 0.35)
+    assert edges.size == 15 and phases.size == 14
+    assert edges[-1] == pytest.approx(reference[14], abs=1e-12)
+    assert phases == pytest.approx(np.full(14, 150e-12), abs=1e-12)
+    assert words == [int(value) for value in result["errors"][:14]]
+
+
+def test_cycle_edges_drop_an_edge_whose_divider_edge_is_to_come():
+    print("run that stops between a reference edge and its divider edge")
+    reference, time, columns, result = made_up_cycles(14)
+    keep = time < reference[13] + 100e-12
+    cut = {name: values[keep] for name, values in columns.items()}
+    reads = result["reads"][result["reads"] < time[keep][-1]]
+    cut_result = dict(result, sync_release=reference[0] + 0.5e-9, reads=reads, errors=result["errors"][:reads.size])
+    edges, phases, _ = loop.cycle_edges(cut_result, time[keep], cut, 0.35)
+    assert edges.size == 14 and phases.size == 13
+
+
+def test_check_cycles_needs_every_phase_and_the_closing_edge():
+    start = 3
+    phases = np.zeros(start + loop.CYCLE_COUNT + 1)
+    reference = np.zeros(start + loop.CYCLE_COUNT + 2)
+    loop.check_cycles(reference, phases, start)
+    with pytest.raises(loop_measure.LoopError, match="cycles after"):
+        loop.check_cycles(reference, phases[:-1], start)
+    with pytest.raises(loop_measure.LoopError, match="edge after the last cycle"):
+        loop.check_cycles(reference[:-1], phases, start)
+
+
+def test_tdc_transfer_sweeps_from_below_lock_to_past_the_start(tmp_path, monkeypatch):
+    print("sweep window")
+    step = 7e-12
+    swept = []
+
+    def made_up_sweep(settings, seed, lags, folder=None):
+        swept.extend(lags)
+        return [{"lag": lag, "ones": int(np.clip(np.floor(lag / step) + 7, 0, 40)), "sign": 1} for lag in lags]
+
+    monkeypatch.setattr(loop.tdc, "sweep", made_up_sweep)
+    # seven ones at zero lag, so the word of 90 ps reads 19 and the lock lag sits 13 steps out
+    transfer = loop.tdc_transfer({"dir": tmp_path}, step * 1e12, 19, 10)
+    lock = loop.tdc.MIDDLE_LAG + step
+    assert swept[0] == pytest.approx(lock - loop.SWEEP_BELOW_TAPS * step)
+    assert swept[-1] == pytest.approx(lock + (10 + loop.SWEEP_ABOVE_TAPS) * step)
+    assert np.diff(swept) == pytest.approx(np.full(len(swept) - 1, step / 2))
+    assert len(swept) == 2 * (loop.SWEEP_BELOW_TAPS + 10 + loop.SWEEP_ABOVE_TAPS) + 1
+    assert transfer["lock_lag"] == pytest.approx(13.5 * step, abs=step / 2)
+
+
+def test_cycle_run_stops_at_the_edge_after_its_last_cycle():
+    print("done and the idle behavioural DCO in the ten-cycle run")
+    text = (ROOT / "benches/loop_cosim.sv").read_text()
+    assert "done = HOLD_CYCLES > 0 && corrected >= CORRECTIONS && since_move > HOLD_CYCLES;" in text
+    source = inspect.getsource(loop.cycle_run)
+    assert "HOLD_CYCLES=CYCLE_COUNT + 1" in source and "DCO_IDLE=1" in source
+
+
+def run_cosim_top(folder, **parameters):
+    """Events of the loop's co-simulation top run alone in Icarus on behavioural blocks."""
+    (folder / "loop_fit.svh").write_text(loop.fit_text({32: (3.0e9 - 128 * 1.2e6, 3.0e9 + 127 * 1.2e6)}))
+    sources = [ROOT / "tests/rtl/tb_loop_cosim.sv", ROOT / "benches/loop_cosim.sv", ROOT / "benches/loop_model.sv",
+               ROOT / "benches/ctrl_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-s", "tb_loop_cosim", "-I", str(folder), "-o", str(folder / "tb.vvp")]
+    command += [f"-Ptb_loop_cosim.{name}={value}" for name, value in parameters.items()]
+    compiled = subprocess.run(command + [str(source) for source in sources], capture_output=True, text=True,
+                              cwd=folder)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(folder / "tb.vvp")], capture_output=True, text=True, cwd=folder)
+    assert ran.returncode == 0, ran.stderr
+    edges = np.array([int(line.split()[1]) for line in ran.stdout.splitlines() if line.startswith("ref ")]) * 1e-12
+    done = [int(line.split()[1]) * 1e-12 for line in ran.stdout.splitlines() if line.startswith("done ")]
+    rises = int(re.search(r"dco rises (\d+)", ran.stdout).group(1))
+    return edges, done, rises
+
+
+def test_done_rises_at_the_edge_after_the_compared_cycles(tmp_path):
+    edges, done, _ = run_cosim_top(tmp_path, HOLD_CYCLES=loop.CYCLE_COUNT + 1)
+    start = loop_measure.regular_from(edges[edges < done[0] - 1e-9], 1 / loop.REFERENCE_HZ, loop.PERIOD_TOLERANCE_S)
+    print(f"moved edge at {edges[start] * 1e9:.3f} ns, done at {done[0] * 1e9:.3f} ns")
+    assert np.diff(edges[start - 1:start + 1])[0] != pytest.approx(1 / loop.REFERENCE_HZ, abs=5e-12)
+    assert done[0] - edges[start + loop.CYCLE_COUNT + 1] == pytest.approx(0.0, abs=5e-12)
+
+
+def test_idle_behavioural_dco_leaves_its_clock_low(tmp_path):
+    _, _, running = run_cosim_top(tmp_path, DCO_BH=0, DIV_BH=0, DCO_IDLE=0, STOP_PS=20000)
+    _, _, idle = run_cosim_top(tmp_path, DCO_BH=0, DIV_BH=0, DCO_IDLE=1, STOP_PS=20000)
+    print(f"behavioural DCO clock rose {running} times running, {idle} times idle")
+    assert running > 50 and idle == 0
