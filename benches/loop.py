@@ -47,12 +47,11 @@ CYCLE_PROBES = ("v(ref)", "v(xtop.clk)", "v(clkdiv)", "v(out)", "i(vsupply)", "i
 PERIOD_TOLERANCE_S = 5e-12
 
 # Word against lag of the nominal TDC for the model and the bench's step: half a tap apart, from three
-# taps below lock to three past the start. The loop's TDC read about 14 ps later than the TDC bench's at
-# tt, so the window reaches above the start. The sweeps of the CI run on commit ea2853c, replayed with
-# the window ending one to four taps past the start, gave every figure unchanged at every corner; ending
-# at zero taps moved the TDC's shift at fast, and starting one tap below lock lost the lock lag.
+# taps below lock to five past the start. The loop's TDC read about 14 ps later than the TDC bench's at
+# tt, so the window reaches further above. Its top also sets the mean code width that sizes the bench's
+# moves: ending three taps past the start gave 6.88 ps a code at tt against 6.76, which moved the start.
 SWEEP_BELOW_TAPS = 3
-SWEEP_ABOVE_TAPS = 3
+SWEEP_ABOVE_TAPS = 5
 
 # The bench sizes its step only from errors at least this far above the error of zero lag, out of the
 # dead zone around zero lag (-14 to +2 ps at tt in the review's sweep of the earlier TDC, two taps)
