@@ -23,6 +23,10 @@ time. Three benches use the same deck.
 | divider | counts N DCO edges, releases two DCO edges after `sync` falls, with a latency that centres its one-period release window on the lock point |
 | TDC | the ref-to-div delay divided by the measured step of the transistor TDC at the corner, 40 steps with saturation and the sign |
 
+Note that every event of the logic simulator is a breakpoint of the analog run. The behavioural DCO runs
+on in the logic even while a transistor DCO drives the divider, so the loop bench's ten-cycle run sets
+DCO_IDLE, which leaves its clock low (see the CPU of the loop bench).
+
 The logic drives the analog top as its own flip-flops would. Range, band, fine, P, S and sync leave the
 logic inverted, and each reaches its port through one INVx1_ASAP7_75t_R with a wire load of cwire on the
 port. These inverters, the two reference buffers and the buffers of behavioural clocks take their supply
@@ -108,7 +112,8 @@ end. Since the flag needs 32 samples within 2 steps, the run is the shortest tha
 
 Solver settings: trapezoidal integration and reltol 2e-3. The settling bench keeps to steps of 4 ps
 throughout, with 3 ps after a time-step failure. The loop bench's runs take steps up to 8 ps and repeat a
-run that fails with steps up to 7 ps, then 4 ps and 3 ps.
+run that fails with steps up to 7 ps, then 4 ps and 3 ps. Its ten-cycle run tries 5 ps before 4 ps and
+solves with KLU (see the CPU of the loop bench).
 
 ### CPU time
 
@@ -178,8 +183,10 @@ chain, and a sample in the dead zone with the reference leading is taken as the 
 the edge is moved out of it. Each move is read again, and the bench examines up to three samples
 (CYCLE_CORRECTIONS). The ten cycles start at the first reference edge after the last move, found from the
 reference edge times with a tolerance of 5 ps, and the run fails if the error of that edge lies outside
-the swept window. The run ends 15 reference edges after the last move, when the co-simulation top raises
-`done`, with a cap of 91 ns.
+the swept window. The run ends at the reference edge after the tenth cycle, the moved edge's eleventh,
+when the co-simulation top raises `done`, with a cap of 91 ns. That edge closes the period of the last
+fine code that the bench reads, and the run fails if it is missing. The TDC's shift is fitted on the
+samples up to the tenth cycle.
 
 | Figure | Meaning |
 |---|---|
@@ -345,6 +352,108 @@ codes after the step (125 to 130) cross the fine DAC's carry at 128, and the mod
 linear; whether the carry's step explains the gap was not checked. The first tracking run at tt, before the ten cycles were read to 67 ns, showed the
 same figures over nine cycles.
 
+### CPU of the loop bench
+
+The loop bench took 60.5 CPU-minutes over its three corners in the CI run on commit ea2853c (clean clone,
+8 cores), and the runs below take it to 47.3 (78%). Each row is the bench's own `cpu_min` and the split it
+prints; the time points are the rows that ngspice wrote.
+
+| Part | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| ten-cycle run (CPU-min) | 12.08 | 7.71 | 9.95 | 8.30 | 17.19 | 10.53 |
+| simulated (ns) | 78.5 | 66.5 | 78.4 | 78.4 | 86.5 | 78.5 |
+| time points | 20447 | 12944 | 19460 | 14020 | 32142 | 20892 |
+| largest step (ps) | 8 | 8 | 8 | 8 | 4 | 5, after stops at 8 and 7 |
+| TDC sweep (CPU-min) | 4.09 | 3.87 | 3.64 | 4.02 | 5.00 | 4.72 |
+| preparation and behavioural run (CPU-min) | 2.55 | 2.38 | 2.43 | 2.23 | 3.54 | 3.54 |
+| whole bench, cpu_min | 18.72 | 13.96 | 16.02 | 14.55 | 25.73 | 18.79 |
+
+"Before" is the CI run, "after" the runs `signoff sim signoff/sustileclock.toml loop --corner C --out
+build/loop-C` on commit aeeebe5, one corner at a time beside other work on the same 8-core machine. The
+TDC sweep's deck did not change, so its 3.87, 4.02 and 4.72 CPU-minutes against 4.09, 3.64 and 5.00 show
+the spread of a CPU figure between two runs (up to 10%).
+
+Where the CPU went, at tt in the CI run:
+
+| Part | Share of the bench | Note |
+|---|---|---|
+| ten-cycle run, up to the first compared edge | 18% | reset, register writes and preset tracking on the 2 GHz reference to 10.6 ns, then two samples and the move: the first compared edge at 22.5 ns |
+| ten-cycle run, the ten cycles | 33% | 22.5 to 62.5 ns |
+| ten-cycle run, after the tenth cycle | 13% | `done` rose 15 edges after the last move, at 78.5 ns |
+| TDC sweep | 22% | 39 lags (37 and the two dropped) of 1.5 ns each at steps up to 4 ps, 4.2 CPU-s a simulated ns |
+| preparation and behavioural run | 14% | the two 20 ns lock-code runs are about half of it |
+
+The first three rows split the run's CPU by its time points. The changes, all to the ten-cycle run:
+
+| Change | Saved | Effect on the figures |
+|---|---|---|
+| `done` rises at the reference edge after the tenth cycle (HOLD_CYCLES = 11, counted from the moved edge), 12 ns earlier | 15% of the run at tt | none on the saved data: the CI run's data, cut at that edge and replayed through the bench's measurements, gave every figure of slow and fast unchanged, and at tt the TDC's shift 17.0 in place of 16.0 ps and cyc_agree_pct 9.6 in place of 9.5, since the fit had taken two samples past the tenth cycle |
+| the behavioural DCO in the logic is idle (DCO_IDLE) | 20% of the run at tt | its clock toggled a dac_bridge every 87 ps, and each toggle was a breakpoint after which ngspice restarted from a step of about 0.3 ps; over the first 20 ns at tt the run took 3984 time points in place of 5137 and 160 in place of 200 CPU-seconds, with the DCO's frequency 4e-5 apart and the analog power 0.07% apart |
+| KLU in place of the default solver | 7% of the run at tt | 147 in place of 160 CPU-seconds over the same 20 ns, the DCO's frequency 1e-6 apart |
+| 5 ps tried before 4 ps | at fast 20892 time points for 78.5 ns, against 32142 for 86.5 ns at 4 ps | at fast the deck stopped on the time step at 0.3, 2.5 and 5.9 ns with steps up to 8, 7 and 6 ps, and ran past 12 ns at 5 ps |
+
+Cuts that were tried and left out:
+
+| Cut | Why it is out |
+|---|---|
+| the TDC sweep ending three taps past the start in place of five (4 lags fewer) | the replayed figures did not change, but the sweep's top edge sets the mean code width (STEP_PS) that sizes the bench's moves: 6.88 in place of 6.76 ps a code at tt (run build/loop-tt-window3 on commit d61cd31), which moved the start |
+| steps up to 8 ps in the TDC sweep | 4.4 CPU-s a simulated ns over its first 11 ns at tt against 4.2 at 4 ps: its charge tolerance (chgtol 1e-16), not the bound, sets its steps |
+| `set xtrtol=7`, the default time-step tolerance, which XSPICE lowers to 1 | 22% fewer CPU-seconds over the first 20 ns at tt, but the DCO ran 1e-3 (2.6 codes) slower |
+| a shorter period a lag in the TDC sweep | the sweep's TDC settles 0.93 ns after its reference edge at tt and 1.24 ns at slow, and its supply current still moves at 1.47 ns, so a shorter period changes the state each word starts from |
+
+The figures of the runs after the change, against the CI run:
+
+| Figure | tt CI | tt after | slow CI | slow after | fast CI | fast after |
+|---|---|---|---|---|---|---|
+| bh_hold_steps, bh_locked | 1, 1 | 1, 1 | 2, 1 | 2, 1 | 1, 1 | 1, 1 |
+| cyc_count_err | 0 | 0 | 0 | 0 | 0 | 0 |
+| cyc_sign | 1 | 1 | 1 | 1 | 1 | 1 |
+| cyc_spur_dbc (dBc) | -49.85 | -56.79 | -42.41 | -54.83 | -61.67 | -61.37 |
+| cyc_power_mw (mW) | 4.631 | 4.631 | 4.42 | 4.421 | 5.404 | 5.405 |
+| cyc_analog_power_mw (mW) | 2.082 | 2.082 | 1.871 | 1.872 | 2.854 | 2.856 |
+| cyc_start_steps | 10 | 9 | 11 | 8 | 12 | 10 |
+| cyc_step_ps (ps) | 65.63 | 61.97 | 102.09 | 77.26 | 62.91 | 53.08 |
+| cyc_dco_offset_codes | 0.32 | 0.66 | 4.08 | 1.55 | -1.22 | -2.73 |
+| cyc_tdc_shift_ps (ps) | 16.0 | 15.0 | 11.37 | 12.12 | 0.75 | 7.37 |
+| cyc_agree_pct (%) | 9.5 | 5.7 | 22.9 | 12.5 | 11.5 | 3.6 |
+
+At tt the first sample after the release read -8 in place of -9, so the bench's move, sized from it, set
+a start of 9 codes in place of 10. The idle DCO and the solver move the phase by under a picosecond
+there, and that sample sat at a code edge. From a different start the ten cycles follow a different
+trajectory, so the spur, the start, the step and the agreement move with it: the spur read -46.4 dBc
+and the agreement 4.4% in the run with the shorter sweep (same start of 9 codes), against -56.8 and 5.7
+here. Over ten settling cycles the spur is the 250 MHz part of a phase that steps once a cycle, so it
+follows the code pattern of those cycles; it stays 12 to 31 dB inside the row's -30 dBc.
+
+At slow the first sample read -17 as in the CI run and sized the same move, but the second sample after it
+read 13 in place of 12, three codes off the aim, so the bench moved the edge again and the ten cycles
+started 6 edges after the release in place of 3. That run simulated 78.4 ns, as much as the CI run with
+its later `done`, so slow saved only the cost of a time point (16%), and its agreement of 12.5% comes
+from a start of 8 codes, not from a better model: the row's open item is unchanged. Which samples land
+next to a code edge, and so how many moves a run makes, turns on sub-picosecond differences of the
+phase, so a change of the deck's numerics can add or remove a move of 8 ns at any corner.
+
+At fast the first sample read -18 in place of -22. That is in the dead zone, so the bench moved the edge
+as from zero lag, and after the next samples read 12 and 14 it moved it again, to a start of 10 codes 6
+edges after the release (5 in the CI run). Before the start the DCO ran 2.7 codes below the lock-code
+line (1.2 in the CI run), and the fine code that the loop applied for an error of 10 held the phase: all
+ten errors read 10, the phase stayed within 1.2 ps of 160 ps, and the model, given the same offset, did
+the same. The offset follows the DCO's history (see the search for the in-loop offset), and the run's
+moves were not those of the CI run. The whole run went at steps up to 5 ps.
+
+### Why fast costs more than tt
+
+In the CI run the bench took 25.7 CPU-minutes at fast against 18.7 at tt.
+
+| Cause | At fast | At tt |
+|---|---|---|
+| the full deck stops on the time step at 8 ps (0.3 ns in) and at 7 ps (1.5 to 2.5 ns in), so the ten-cycle run ran at 4 ps | 11.9 CPU-s a simulated ns | 9.2 at 8 ps |
+| the first sample after the release read -22 and the move sized from it landed at 15, so the bench moved the edge twice and the cycles started 5 edges after the release | 86.5 ns simulated | 78.5 ns |
+| the lock-code runs stop at 8 and 7 ps too and run at 4 ps | 5027 time points at N = 23 | 2537 |
+| the TDC's faster edges at FF and -40 C take more time points in the sweep | 19745 time points | 16968 |
+
+At slow the edges are slower still, so the ten-cycle run took 7.6 CPU-s a simulated ns.
+
 ## Agreement with the model
 
 The model's run is built from `model/plant.py` and the port of the control logic (`model/ctrl_port.py`),
@@ -450,6 +559,7 @@ drivers and the supply straps. The divider run stopped once on the time step at 
 | The first model run from the transistor's words fed each word one reference edge late | the logic toggles the strobe on the reference's falling edge, when it captures the word, so a read belongs to the period it falls in | assign each read to the period of its strobe toggle |
 | The first run of the new ten-cycle comparison at tt found only 5 cycles after the last move | the reference edges jitter by up to 2.3 ps about 4 ns, past the tolerance of 2 ps | a tolerance of 5 ps, since the smallest move is three codes (about 20 ps) |
 | The model from the run's own start read 24.8% at slow, over the limit of 20% | the DCO's offset in the loop, taken from the periods before the start, follows the code steps of the bench's moves, after which the DCO ran 4 codes fast for about 20 ns | open: no single offset fits every corner (see the results) |
+| The loop bench's ten-cycle run spent a fifth of its CPU on time points that nothing needed | the behavioural DCO ran on in the logic beside the transistor DCO, and its clock toggled a dac_bridge every 87 ps; each toggle was a breakpoint after which ngspice restarted from a step of about 0.3 ps | the run sets DCO_IDLE, which leaves that clock low (see the CPU of the loop bench) |
 | The settling run took 44.6 and 65.0 CPU-minutes in two CI runs, too long for the CI time | a fixed run of 72 periods at 4 ps steps, a full band table and two loaded lock-code runs | the changes of this section: solver settings, a 2 GHz setup reference, a run that ends at lock, a smaller step and a shorter preparation |
 
 The Icarus shim of d_cosim prints 'time reversal' when ngspice steps back after the logic has advanced. The
