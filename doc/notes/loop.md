@@ -399,7 +399,7 @@ Cuts that were tried and left out:
 | the TDC sweep ending three taps past the start in place of five (4 lags fewer) | the replayed figures did not change, but the sweep's top edge sets the mean code width (STEP_PS) that sizes the bench's moves: 6.88 in place of 6.76 ps a code at tt (run build/loop-tt-window3 on commit d61cd31), which moved the start |
 | steps up to 8 ps in the TDC sweep | 4.4 CPU-s a simulated ns over its first 11 ns at tt against 4.2 at 4 ps: its charge tolerance (chgtol 1e-16), not the bound, sets its steps |
 | `set xtrtol=7`, the default time-step tolerance, which XSPICE lowers to 1 | 22% fewer CPU-seconds over the first 20 ns at tt, but the DCO ran 1e-3 (2.6 codes) slower |
-| a shorter period a lag in the TDC sweep | the sweep's TDC settles 0.93 ns after its reference edge at tt and 1.24 ns at slow, and its supply current still moves at 1.47 ns, so a shorter period changes the state each word starts from |
+| a shorter period a lag in the TDC sweep | not run through the bench yet. The CI run's tt sweep deck with 1.1 ns a lag in place of 1.5 (the high phase kept, so each word is captured at the same time after its edge) took 188 in place of 246 CPU-seconds, and 36 of its 37 words read the same, the one at 236.8 ps, four taps past the start, one code higher. The sweep's taps and outputs settle 0.93 ns after the reference edge at tt and 1.24 ns at slow, so slow needs a longer period, and each corner needs a bench run |
 
 The figures of the runs after the change, against the CI run:
 
