@@ -452,7 +452,9 @@ In the CI run the bench took 25.7 CPU-minutes at fast against 18.7 at tt.
 | the lock-code runs stop at 8 and 7 ps too and run at 4 ps | 5027 time points at N = 23 | 2537 |
 | the TDC's faster edges at FF and -40 C take more time points in the sweep | 19745 time points | 16968 |
 
-At slow the edges are slower still, so the ten-cycle run took 7.6 CPU-s a simulated ns.
+At slow the edges are slower, so the ten-cycle run took 7.6 CPU-s a simulated ns. After the cut fast still
+costs the most (18.8 against 14.0 CPU-minutes at tt): its ten-cycle run goes at 5 ps after two stopped
+tries, its lock-code runs at 4 ps, and its sweep takes the most time points.
 
 ## Agreement with the model
 
