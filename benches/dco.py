@@ -41,6 +41,15 @@ PERIODS = 1.25
 EDGE_S = 5e-12
 # The bias takes up to 3 ns to start from 0 V at slow, -40 C, so no window opens before 4 ns.
 START_S = 4.0e-9
+# A transient that starts from the state an earlier one reached at its first window (warm start) has its
+# bias running at once; its ring still needs some periods, and its open bank plates keep drifting.
+WARM_START_S = 2.0e-9
+# nodes of a warm start: the bias, the ring supply, the bank plates and the load drains
+WARM_NODES = (
+    ["ibias"] + [f"xbias.{node}" for node in ("n1", "n2", "s2", "st", "sp1", "sp2")] + ["xdco.vring"]
+    + [f"xdco.b{stage}{bit}" for stage in (1, 2, 3) for bit in range(6)]
+    + [f"xdco.dc{stage}" for stage in (1, 2, 3)]
+)
 STEP_S = 5e-12
 # ngspice gives up on the time step now and then at 5 ps
 RETRY_STEPS_S = (4e-12, 3e-12, 2e-12)
@@ -55,6 +64,10 @@ KICK_SEGMENT_S = 2.5e-9
 KICK_GUARD_S = 50e-12
 KICK_SETTLE_S = 0.6e-9
 KICK_SPAN_S = 1.5e-9
+
+# The two-band model of the bank reads up to 29% fast at band 0 (slow, 125 C), so a full table's guesses
+# below the lower band of the range choice fall by up to this share, and its windows hold a full period.
+LOW_BAND_FALL = 0.18
 
 TOP_PAIRS = 8
 SEED_PAIRS = 2
@@ -120,8 +133,9 @@ def settle_time(previous, code):
     return SETTLE_S + min(max(extra), 1.0e-9)
 
 
-def schedule(codes, f_guess, periods=PERIODS, supplies=None):
-    """Start, measurement start and stop of each code's window; a window holds periods of f_guess.
+def schedule(codes, f_guess, periods=PERIODS, supplies=None, start=START_S):
+    """Start, measurement start and stop of each code's window; a window holds periods of f_guess, and
+    the first opens at start.
 
     supplies, when given, holds the supply of each window, and a window whose supply differs from the one
     before waits at least SUPPLY_SETTLE_S.
@@ -131,7 +145,6 @@ def schedule(codes, f_guess, periods=PERIODS, supplies=None):
     if supplies is not None and len(supplies) != len(codes):
         raise BenchError("one supply is needed for each code")
     windows = []
-    start = START_S
     previous = None
     for index, (code, guess) in enumerate(zip(codes, f_guess)):
         if not guess > 0:
@@ -166,8 +179,32 @@ def initial_conditions(instance, vdd):
     ])
 
 
+def warm_conditions(state):
+    """.ic lines of a warm start: the ring kicked, every node of state (node -> V) at its value."""
+    missing = [node for node in WARM_NODES if node not in state]
+    if missing:
+        raise BenchError(f"warm state lacks {missing}")
+    values = [state[node] for node in WARM_NODES]
+    if not all(np.isfinite(value) for value in values):
+        raise BenchError("warm state holds a non-finite voltage")
+    vdd = state["vdd"]
+    lines = [f".ic v(xdco.n1)=0 v(xdco.n2)={vdd} v(xdco.n3)=0"]
+    for first in range(0, len(WARM_NODES), 8):
+        lines.append(".ic " + " ".join(f"v({node})={state[node]:.6g}" for node in WARM_NODES[first:first + 8]))
+    return "\n".join(lines)
+
+
+def warm_state(time, columns, at, vdd):
+    """Voltages of the warm-start nodes at time at, and the supply they belong to."""
+    if not time[0] <= at <= time[-1]:
+        raise BenchError(f"no samples at {at:.4g} s for the warm state")
+    state = {node: float(np.interp(at, time, columns[f"v({node})"])) for node in WARM_NODES}
+    state["vdd"] = vdd
+    return state
+
+
 def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes, separate=(), step=STEP_S,
-              supplies=None):
+              supplies=None, warm=None, state=False):
     vdd = settings["vdd"] if supplies is None else list(supplies)
     source = vdd if supplies is None else f"pwl({pwl([0] * len(codes), windows, vdd)})"
     start_vdd = vdd if supplies is None else vdd[0]
@@ -198,11 +235,13 @@ def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes, s
     for index, (sequence, ports) in enumerate(groups):
         lines.append(f"vcode{index} code{index} 0 pwl({pwl(sequence, windows, vdd)})")
         lines.append(f"Xdrv{index} 0 vdrv code{index} {ports[0]} {DRIVER}")
-    saves = " ".join(SAVED + [f"@n.xdco.{device}[ids]" for device in probes])
+    saves = " ".join(saved_vectors(probes, state))
+    if warm is not None and abs(warm["vdd"] - start_vdd) > 1e-6:
+        raise BenchError(f"warm state at {warm['vdd']} V for a transient that starts at {start_vdd} V")
     lines += [
         "",
         "* initial state: ring kicked, capacitor plates and load drains at their operating points",
-        initial_conditions("xdco", start_vdd),
+        initial_conditions("xdco", start_vdd) if warm is None else warm_conditions(warm),
         "",
         "* control",
         ".control",
@@ -213,6 +252,13 @@ def deck_text(settings, netlist_path, kit_path, codes, windows, title, probes, s
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def saved_vectors(probes=(), state=False):
+    """Vectors a transient writes: the ring and clock, the supply current, the probed DAC fingers' currents
+    and, for a state to keep, the warm-start nodes."""
+    nodes = [f"v({node})" for node in WARM_NODES] if state else []
+    return SAVED + [f"@n.xdco.{device}[ids]" for device in probes] + nodes
 
 
 # Measurements
@@ -431,11 +477,14 @@ def write_inputs(netlist_text, workdir, name):
 
 
 def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="codes", probes=(), keep=None,
-                supplies=None):
+                supplies=None, warm=None, state=None):
     """Frequency in Hz of each (range, band, fine) code, stepped in one transient through kit inverters.
 
     supplies, when given, sets the supply of each code's window in place of the corner's. A code whose
-    window holds no full period is measured again, in a second transient with longer windows.
+    window holds no full period is measured again, in a second transient with longer windows. warm, a
+    state from an earlier transient of the same corner and temperature, starts this one warm
+    (first window at WARM_START_S); state, when given, receives this transient's own state at its first
+    window.
     """
     codes = [tuple(int(part) for part in code) for code in codes]
     if not codes:
@@ -443,18 +492,19 @@ def frequencies(settings, netlist_text, workdir, codes, f_guess=None, name="code
     if f_guess is None:
         f_guess = [2.0e9] * len(codes)
     workdir, netlist_path, kit_path = write_inputs(netlist_text, workdir, name)
-    windows = schedule(codes, f_guess, supplies=supplies)
+    windows = schedule(codes, f_guess, supplies=supplies, start=START_S if warm is None else WARM_START_S)
     run_deck(
         lambda step: deck_text(settings, netlist_path, kit_path, codes, windows, f"{name} codes", probes, step=step,
-                               supplies=supplies),
+                               supplies=supplies, warm=warm, state=state is not None),
         workdir, name,
     )
-    names = SAVED + [f"@n.xdco.{device}[ids]" for device in probes]
-    time, columns = ngspice.read_wrdata(workdir / f"{name}.dat", names)
+    time, columns = ngspice.read_wrdata(workdir / f"{name}.dat", saved_vectors(probes, state is not None))
     if time[-1] < windows[-1][2] * 0.999:
         raise BenchError(f"{name}: transient stopped at {time[-1]:.4g} s")
     lowest = settings["vdd"] if supplies is None else min(supplies)
     check_clock(time, columns["v(clk)"], columns["v(xdco.n3)"], lowest, windows[0][1])
+    if state is not None:
+        state.update(warm_state(time, columns, windows[0][1], settings["vdd"] if supplies is None else supplies[0]))
 
     # measure on the ring nodes: the restorer's self-bias drifts for a few periods after a code change
     result = []
@@ -531,10 +581,17 @@ def bank_step(f_high, f_low, distance_high, distance_low):
     return (1 - ratio) / denominator
 
 
-def band_guess(f_high, band_high, step, bands, margin=0.95):
-    """Frequency guess of each band from one measured band and the bank step."""
+def band_guess(f_high, band_high, step, bands, margin=0.95, band_low=None, fall=0.0):
+    """Frequency guess of each band from one measured band and the bank step. Below band_low the margin
+    falls linearly, to (1 - fall) of itself at band 0."""
     top = f_high * (1 + (63 - band_high) * step)
-    return [margin * top / (1 + (63 - band) * step) for band in bands]
+    guesses = []
+    for band in bands:
+        share = 1.0
+        if band_low is not None and band < band_low:
+            share -= fall * (band_low - band) / band_low
+        guesses.append(share * margin * top / (1 + (63 - band) * step))
+    return guesses
 
 
 def sweep_codes(rng, low_bands, high_bands):
@@ -591,11 +648,11 @@ def sample_figures(seed, rng, low, high, ends, pairs, weights, power_w, power_co
     }
 
 
-def table_run(settings, netlist_text, workdir, name, codes, f_guess):
+def table_run(settings, netlist_text, workdir, name, codes, f_guess, warm=None):
     """Frequencies of a table's codes, the finger currents at band 63, fine 255, and the supply power at
     the code nearest 5.75 GHz."""
     keep = {}
-    values = frequencies(settings, netlist_text, workdir, codes, f_guess, name, FINE_FINGERS, keep)
+    values = frequencies(settings, netlist_text, workdir, codes, f_guess, name, FINE_FINGERS, keep, warm=warm)
     top = codes.index((codes[0][0], 63, 255))
     _, start, stop = keep["windows"][top]
     weights = [
@@ -611,33 +668,38 @@ def table_run(settings, netlist_text, workdir, name, codes, f_guess):
     return low, high, end_frequencies(codes, values), weights, power_w, codes[nearest]
 
 
-def full_sample(settings, netlist_text, workdir, seed):
-    """Range choice, then every band at fine 0 and 255."""
+def full_sample(settings, netlist_text, workdir, seed, state=None):
+    """Range choice, then every band at fine 0 and 255. The range choice starts from 0 V and leaves its
+    state at its first window in state (a dict) for the table and for later transients."""
     print(f"seed {seed}: range choice", flush=True)
     check_band = 63 - RANGE_MARGIN_BANDS
     low_band = check_band - 16
     checks = [(rng, band, 128) for rng in range(4) for band in (check_band, low_band)]
-    check_hz = frequencies(settings, netlist_text, workdir, checks, [3.0e9, 2.0e9] * 4, f"seed{seed}_range")
+    state = {} if state is None else state
+    check_hz = frequencies(settings, netlist_text, workdir, checks, [3.0e9, 2.0e9] * 4, f"seed{seed}_range",
+                           state=state)
     range_hz = check_hz[0::2]
     rng = choose_range(range_hz)
     step = bank_step(check_hz[2 * rng], check_hz[2 * rng + 1], 63 - check_band, 63 - low_band)
 
     print(f"seed {seed}: range {rng}, every band at fine 0 and 255", flush=True)
     bands = list(range(64))
-    guess = dict(zip(bands, band_guess(check_hz[2 * rng], check_band, step, bands)))
+    guess = dict(zip(bands, band_guess(check_hz[2 * rng], check_band, step, bands, band_low=low_band,
+                                       fall=LOW_BAND_FALL)))
     codes = sweep_codes(rng, bands, bands)
     f_guess = [guess[band] * (1.0 + 0.05 * fine / 255) for _, band, fine in codes]
     low, high, ends, weights, power_w, power_code = table_run(
-        settings, netlist_text, workdir, f"seed{seed}_table", codes, f_guess)
+        settings, netlist_text, workdir, f"seed{seed}_table", codes, f_guess, warm=state)
     figures = sample_figures(seed, rng, low, high, ends, range(63), weights, power_w, power_code)
     figures["range_check_hz"] = range_hz
     return figures
 
 
-def checked_sample(settings, netlist_text, workdir, seed, reference):
+def checked_sample(settings, netlist_text, workdir, seed, reference, warm=None):
     """Range choice and the checked band pairs of the reference sample in one transient, with the check
     codes of the reference range and the range below; a range run and a second transient when those pick
-    another range or do not decide it."""
+    another range or do not decide it. warm is the state of an earlier range choice, which starts at the
+    same check band."""
     print(f"seed {seed}: range choice and checked bands", flush=True)
     check_band = 63 - RANGE_MARGIN_BANDS
     pairs = reference["checked_pairs"]
@@ -661,7 +723,7 @@ def checked_sample(settings, netlist_text, workdir, seed, reference):
     check_guess = [0.9 * reference["range_check_hz"][value] for value in near]
     keep = {}
     values = frequencies(settings, netlist_text, workdir, checks + codes, check_guess + f_guess,
-                         f"seed{seed}_checked", FINE_FINGERS, keep)
+                         f"seed{seed}_checked", FINE_FINGERS, keep, warm=warm)
     range_hz = dict(zip(near, values[:len(checks)]))
     chosen = range_from_checks(range_hz)
 
@@ -670,7 +732,7 @@ def checked_sample(settings, netlist_text, workdir, seed, reference):
         print(f"seed {seed}: ranges {near} leave the range open; every range checked", flush=True)
         every = [(value, check_band, 128) for value in range(4)]
         found = frequencies(settings, netlist_text, workdir, every,
-                            [0.9 * value for value in reference["range_check_hz"]], f"seed{seed}_range")
+                            [0.9 * value for value in reference["range_check_hz"]], f"seed{seed}_range", warm=warm)
         range_hz = dict(enumerate(found))
         chosen = choose_range(found)
 
@@ -678,7 +740,7 @@ def checked_sample(settings, netlist_text, workdir, seed, reference):
         print(f"seed {seed}: range {chosen}, not {rng}; checked bands again", flush=True)
         codes, f_guess = table_codes(chosen, range_hz[chosen] / reference["range_check_hz"][chosen])
         low, high, ends, weights, power_w, power_code = table_run(
-            settings, netlist_text, workdir, f"seed{seed}_checked_range{chosen}", codes, f_guess)
+            settings, netlist_text, workdir, f"seed{seed}_checked_range{chosen}", codes, f_guess, warm=warm)
     else:
         low, high, ends, weights, power_w, power_code = table_from_keep(settings, checks, codes, values, keep)
     figures = sample_figures(seed, chosen, low, high, ends, pairs, weights, power_w, power_code)
@@ -743,11 +805,12 @@ def main():
     netlist = settings["netlist"].read_text()
     samples = []
     kick_steps = []
+    state = {}
     for seed in range(1, settings["mcruns"] + 1):
         text, count = ngspice.with_mismatch(netlist, settings["sigvt"], seed)
         print(f"seed {seed}: mismatch on {count} devices", flush=True)
         if seed == 1:
-            sample = full_sample(settings, text, workdir, seed)
+            sample = full_sample(settings, text, workdir, seed, state)
             overlaps, _ = pair_figures(
                 {int(band): value for band, value in sample["fine0_hz"].items()},
                 {int(band): value for band, value in sample["fine255_hz"].items()},
@@ -759,7 +822,7 @@ def main():
             sample["kicks_ps"] = [[old, new, kick * 1e12] for old, new, kick in kick_steps]
             reference = sample
         else:
-            sample = checked_sample(settings, text, workdir, seed, reference)
+            sample = checked_sample(settings, text, workdir, seed, reference, state)
         samples.append(sample)
     table = {
         "generator": "benches/dco.py",

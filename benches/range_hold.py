@@ -31,24 +31,45 @@ BenchError = dco.BenchError
 
 # Codes and corners
 
-def box_codes(ranges=RANGES):
-    """The fmin, check and fmax codes of every range, each range in turn and the band order reversed
-    from one range to the next, so that the band does not change at a range switch.
+# Order of a range's codes from the code the range before ended on. After a check code the range opens
+# on its fmax code, three bands up, so that its own check code is not read right after a range switch,
+# where it still reads a few 1,000 ppm low.
+CODE_ORDER = {
+    dco.FMIN_CODE: [dco.FMIN_CODE, CHECK_CODE, dco.FMAX_CODE],
+    dco.FMAX_CODE: [dco.FMAX_CODE, CHECK_CODE, dco.FMIN_CODE],
+    CHECK_CODE: [dco.FMAX_CODE, CHECK_CODE, dco.FMIN_CODE],
+}
 
-    The end codes of a range outside ranges are left out where they open or close the list, so its check
-    code stays and no range switch moves the band.
+
+def box_codes(ranges=RANGES, checked=RANGES):
+    """The fmin and fmax codes of each range in ranges and the check code of each range in checked, range
+    by range upwards.
+
+    Each range starts on the band and fine code on which the range before it ended, which it measures
+    too, so that no band bit above bit 1 changes at a range switch. With every code this gives each
+    range's codes in the band order of the one before, reversed.
     """
     codes = []
     for rng in RANGES:
-        order = [dco.FMIN_CODE, CHECK_CODE, dco.FMAX_CODE]
-        if rng % 2:
-            order.reverse()
-        codes += [(rng, *code) for code in order]
-    while codes[0][0] not in ranges and codes[0][1:] != CHECK_CODE:
-        codes.pop(0)
-    while codes[-1][0] not in ranges and codes[-1][1:] != CHECK_CODE:
-        codes.pop()
+        own = ({CHECK_CODE} if rng in checked else set()) | ({dco.FMIN_CODE, dco.FMAX_CODE} if rng in ranges else set())
+        if not own:
+            continue
+        start = codes[-1][1:] if codes else dco.FMIN_CODE
+        if codes and start != CHECK_CODE:
+            own.add(start)
+        if start == CHECK_CODE:
+            own.add(dco.FMAX_CODE)
+        codes += [(rng, *code) for code in CODE_ORDER[start] if code in own]
+    if not codes:
+        raise BenchError("no codes for the box")
     return codes
+
+
+def checked_ranges(ranges):
+    """Ranges whose check codes decide a pick among ranges: those ranges and the one below the lowest."""
+    if not ranges:
+        raise BenchError("no range to check")
+    return list(range(max(min(ranges) - 1, 0), max(ranges) + 1))
 
 
 def code_key(code):
@@ -89,16 +110,16 @@ def first_guess(code):
 
 # Simulation
 
-def box_run(settings, netlist_text, workdir, seed, guess=None, ranges=RANGES):
-    """Frequencies of box_codes(ranges) at the four corners of the box, for one netlist with its mismatch
-    drawn; guess is an earlier table whose corners give the window lengths.
+def box_run(settings, netlist_text, workdir, seed, guess=None, ranges=RANGES, checked=RANGES, states=None):
+    """Frequencies of box_codes(ranges, checked) at the four corners of the box, for one netlist with its
+    mismatch drawn; guess is an earlier table whose corners give the window lengths.
 
     Each temperature is one transient that steps the codes at the low supply, steps the supply and steps
-    the same codes again. The last code and the first hold one band, so the supply step comes with a range
-    switch only.
+    the same codes again. states, when given, maps a temperature to the state of an earlier transient at
+    it, which starts this one warm; a temperature that it lacks starts from 0 V and adds its state.
     """
     workdir = pathlib.Path(workdir)
-    codes = box_codes(ranges)
+    codes = box_codes(ranges, checked)
     corners = []
     low, high = BOX_SUPPLIES
     for temp in BOX_TEMPS:
@@ -114,24 +135,31 @@ def box_run(settings, netlist_text, workdir, seed, guess=None, ranges=RANGES):
                 f_guess += [first_guess(code) for code in codes]
         print(f"seed {seed}: {temp:g} C, {low:g} then {high:g} V, {len(codes)} codes each", flush=True)
         temp_settings = box_settings(settings, temp, low, workdir)
+        warm = state = None
+        if states is not None:
+            warm = states.get(temp)
+            state = None if warm is not None else states.setdefault(temp, {})
         values = dco.frequencies(temp_settings, netlist_text, workdir, codes + codes, f_guess,
-                                 f"seed{seed}_{temp_label(temp)}", supplies=[low] * len(codes) + [high] * len(codes))
+                                 f"seed{seed}_{temp_label(temp)}", supplies=[low] * len(codes) + [high] * len(codes),
+                                 warm=warm, state=state)
         for index, vdd in enumerate(BOX_SUPPLIES):
             part = values[index * len(codes):(index + 1) * len(codes)]
             corners.append({"temp": temp, "vdd": vdd, "hz": {code_key(code): value for code, value in zip(codes, part)}})
     return {"seed": seed, "corners": corners}
 
 
-def picked_box_run(settings, netlist_text, workdir, seed, reference):
-    """box_run with the end codes of the ranges that the reference table picks; the whole box again when
-    this sample picks another range."""
+def picked_box_run(settings, netlist_text, workdir, seed, reference, states=None):
+    """box_run with the end codes of the ranges that the reference table picks and the check codes that
+    decide between them; the whole box again when this sample picks another range or its checks leave a
+    pick open."""
     ranges = sorted(set(chosen_ranges(reference)))
-    table = box_run(settings, netlist_text, workdir, seed, reference, ranges)
-    picked = sorted(set(chosen_ranges(table)))
-    if set(picked) <= set(ranges):
+    table = box_run(settings, netlist_text, workdir, seed, reference, ranges, checked_ranges(ranges), states)
+    picked = corner_ranges(table)
+    if None not in picked and set(picked) <= set(ranges):
         return table
     print(f"seed {seed}: ranges {picked} picked, not only {ranges}; every code again", flush=True)
-    return box_run(settings, netlist_text, pathlib.Path(workdir) / f"seed{seed}_every", seed, reference)
+    return box_run(settings, netlist_text, pathlib.Path(workdir) / f"seed{seed}_every", seed, reference,
+                   states=states)
 
 
 # Measurements
@@ -159,9 +187,22 @@ def frequency(corner, rng, code):
     return value
 
 
+def corner_ranges(table):
+    """Range that the start-up rule picks at each corner of the box from the check codes the table holds,
+    or None where they do not decide it."""
+    picks = []
+    for corner in box_corners(table):
+        measured = [rng for rng in RANGES if code_key((rng, *CHECK_CODE)) in corner.get("hz", {})]
+        picks.append(dco.range_from_checks({rng: frequency(corner, rng, CHECK_CODE) for rng in measured}))
+    return picks
+
+
 def chosen_ranges(table):
-    """Range that the start-up rule picks at each corner of the box."""
-    return [dco.choose_range([frequency(corner, rng, CHECK_CODE) for rng in RANGES]) for corner in box_corners(table)]
+    """Range that the start-up rule picks at each corner of the box; every pick must be decided."""
+    picks = corner_ranges(table)
+    if None in picks:
+        raise BenchError(f"the check codes leave the range open at a box corner: {picks}")
+    return picks
 
 
 def drift(values):
@@ -239,13 +280,14 @@ def main():
     print(f"range hold at {settings['name']}: process {settings['process']}, box {BOX}; "
           f"the corner's {settings['temp']:g} C and {settings['vdd']:g} V are not used", flush=True)
     tables = []
+    states = {}
     for seed in range(1, settings["mcruns"] + 1):
         text, count = ngspice.with_mismatch(netlist, settings["sigvt"], seed)
         print(f"seed {seed}: mismatch on {count} devices", flush=True)
         if tables:
-            table = picked_box_run(settings, text, workdir, seed, tables[0])
+            table = picked_box_run(settings, text, workdir, seed, tables[0], states)
         else:
-            table = box_run(settings, text, workdir, seed)
+            table = box_run(settings, text, workdir, seed, states=states)
         figures = hold_figures(table)
         print(f"seed {seed}: ranges {chosen_ranges(table)}, fmax hold {figures['fmax_hold_ghz']:.4g} GHz, "
               f"fmin hold {figures['fmin_hold_ghz']:.4g} GHz", flush=True)

@@ -277,6 +277,24 @@ def test_band_guess_rises_with_the_band_and_meets_the_anchor():
     assert all(later > earlier for earlier, later in zip(guess, guess[1:]))
 
 
+def test_band_guess_falls_below_the_low_band_down_to_its_share_at_band_0():
+    plain = dco.band_guess(5e9, 60, 0.04, range(64))
+    lower = dco.band_guess(5e9, 60, 0.04, range(64), band_low=44, fall=0.15)
+    assert lower[44:] == pytest.approx(plain[44:])
+    assert lower[0] == pytest.approx(0.85 * plain[0])
+    assert lower[22] == pytest.approx(0.925 * plain[22])
+    assert all(later > earlier for earlier, later in zip(lower, lower[1:]))
+
+
+def test_full_table_windows_hold_a_period_where_the_bank_model_reads_fast():
+    # the bank at slow, 125 C ran 1.287 times slower than the model at band 0 and 1.22 at band 16
+    model = dco.band_guess(5e9, 60, 0.04, range(64), margin=1.0)
+    guess = dco.band_guess(5e9, 60, 0.04, range(64), band_low=44, fall=dco.LOW_BAND_FALL)
+    for band, ratio in ((0, 1.287), (16, 1.216), (32, 1.122)):
+        actual = model[band] / ratio
+        assert dco.PERIODS * actual / guess[band] > 1.2
+
+
 # fine DAC
 
 UNIT = 16.0
@@ -515,3 +533,203 @@ def test_summary_fails_without_samples_or_with_a_bad_figure():
         dco.summary([])
     with pytest.raises(dco.BenchError):
         dco.summary([sample(fmin_ghz=float("nan"))])
+
+
+# warm start
+
+def warm_example(vdd=0.7):
+    state = {node: 0.1 + 0.01 * index for index, node in enumerate(dco.WARM_NODES)}
+    state["vdd"] = vdd
+    return state
+
+
+def test_schedule_opens_the_first_window_at_the_given_start():
+    cold = dco.schedule([(1, 0, 0), (1, 1, 0)], [4e9] * 2)
+    warm = dco.schedule([(1, 0, 0), (1, 1, 0)], [4e9] * 2, start=dco.WARM_START_S)
+    assert cold[0][0] == pytest.approx(dco.START_S)
+    assert warm[0][0] == pytest.approx(dco.WARM_START_S)
+    for (a, b, c), (d, e, f) in zip(cold, warm):
+        assert a - d == pytest.approx(dco.START_S - dco.WARM_START_S)
+        assert c - b == pytest.approx(f - e)
+
+
+def test_warm_conditions_kick_the_ring_and_set_every_warm_node():
+    state = warm_example()
+    text = dco.warm_conditions(state)
+    assert text.splitlines()[0] == ".ic v(xdco.n1)=0 v(xdco.n2)=0.7 v(xdco.n3)=0"
+    for node in dco.WARM_NODES:
+        assert f"v({node})={state[node]:.6g}" in text.split()
+    assert all(line.startswith(".ic ") for line in text.splitlines())
+
+
+def test_warm_conditions_reject_a_partial_or_bad_state():
+    state = warm_example()
+    del state["xbias.n1"]
+    with pytest.raises(dco.BenchError):
+        dco.warm_conditions(state)
+    state = warm_example()
+    state["ibias"] = float("nan")
+    with pytest.raises(dco.BenchError):
+        dco.warm_conditions(state)
+
+
+def test_warm_state_reads_each_node_at_the_given_time():
+    time = np.linspace(0.0, 5e-9, 501)
+    columns = {f"v({node})": 0.5 * time / 5e-9 + index for index, node in enumerate(dco.WARM_NODES)}
+    state = dco.warm_state(time, columns, 2.5e-9, 0.665)
+    assert state["vdd"] == 0.665
+    for index, node in enumerate(dco.WARM_NODES):
+        assert state[node] == pytest.approx(0.25 + index)
+    with pytest.raises(dco.BenchError):
+        dco.warm_state(time, columns, 6e-9, 0.665)
+
+
+def deck_for(tmp_path, warm=None, state=False, supplies=None):
+    codes = [(1, 60, 128), (1, 0, 0)]
+    windows = dco.schedule(codes, [4e9] * 2, supplies=supplies)
+    settings = {"vdd": 0.7, "header": tmp_path / "header.spice"}
+    return dco.deck_text(settings, tmp_path / "cells.sp", tmp_path / "kit.sp", codes, windows, "test codes", (),
+                         supplies=supplies, warm=warm, state=state)
+
+
+def test_deck_starts_warm_from_a_state_and_saves_its_nodes_only_when_asked(tmp_path):
+    cold = deck_for(tmp_path)
+    assert dco.initial_conditions("xdco", 0.7) in cold
+    assert "v(xbias.n1)" not in cold
+    warm = deck_for(tmp_path, warm=warm_example())
+    assert dco.warm_conditions(warm_example()) in warm
+    assert dco.initial_conditions("xdco", 0.7) not in warm
+    saving = deck_for(tmp_path, state=True)
+    save = [line for line in saving.splitlines() if line.startswith("save ")][0].split()[1:]
+    assert save == dco.saved_vectors((), True)
+    assert all(f"v({node})" in save for node in dco.WARM_NODES)
+
+
+def test_deck_rejects_a_warm_state_of_another_supply(tmp_path):
+    with pytest.raises(dco.BenchError):
+        deck_for(tmp_path, warm=warm_example(0.735))
+    deck_for(tmp_path, warm=warm_example(0.665), supplies=[0.665, 0.735])
+
+
+def fake_transient(decks, vdd=0.7, frequency=5e9):
+    """Stand-ins for run_deck and read_wrdata: three ring nodes and a clock at frequency, flat state nodes."""
+    def run_deck(make_deck, workdir, name):
+        decks.append(make_deck(dco.STEP_S))
+
+    def read_wrdata(path, names):
+        stop = float([line for line in decks[-1].splitlines() if line.startswith("tran ")][0].split()[2])
+        time = np.arange(0.0, stop + 1e-12, 1e-12)
+        columns = {}
+        for name in names:
+            columns[name] = np.full(time.size, 0.2)
+        for index, node in enumerate(dco.RING_NODES):
+            columns[node] = vdd / 2 * (1 + np.sin(2 * np.pi * frequency * time - index * 2 * np.pi / 3))
+        columns["v(clk)"] = vdd / 2 * (1 + np.sign(np.sin(2 * np.pi * frequency * time)))
+        return time, columns
+    return run_deck, read_wrdata
+
+
+def test_frequencies_start_warm_and_hand_back_their_state(monkeypatch, tmp_path):
+    decks = []
+    run_deck, read_wrdata = fake_transient(decks)
+    monkeypatch.setattr(dco, "run_deck", run_deck)
+    monkeypatch.setattr(dco.ngspice, "read_wrdata", read_wrdata)
+    settings = {"vdd": 0.7, "header": tmp_path / "header.spice"}
+    codes = [(1, 60, 128), (1, 0, 0)]
+    state = {}
+    cold = dco.frequencies(settings, "* cells", tmp_path, codes, [4.5e9] * 2, "cold", state=state)
+    assert cold == pytest.approx([5e9] * 2, rel=1e-3)
+    assert set(state) == set(dco.WARM_NODES) | {"vdd"}
+    assert state["vdd"] == 0.7
+    warm = dco.frequencies(settings, "* cells", tmp_path, codes, [4.5e9] * 2, "warm", warm=state)
+    assert warm == pytest.approx([5e9] * 2, rel=1e-3)
+    stops = [float([line for line in deck.splitlines() if line.startswith("tran ")][0].split()[2]) for deck in decks]
+    assert stops[0] - stops[1] == pytest.approx(dco.START_S - dco.WARM_START_S)
+    assert dco.warm_conditions(state) in decks[1]
+    saves = [[line for line in deck.splitlines() if line.startswith("save ")][0] for deck in decks]
+    assert "v(xbias.n1)" in saves[0] and "v(xbias.n1)" not in saves[1]
+
+
+
+# warm samples
+
+def checked_reference():
+    bands = range(64)
+    return {
+        "range": 2,
+        "checked_pairs": [31, 47, 55, 56, 57, 58, 59, 60, 61, 62],
+        "power_code": [57, 0],
+        "range_check_hz": [4.0e9, 5.0e9, 6.0e9, 7.0e9],
+        "fine0_hz": {str(band): 2.0e9 * 1.02 ** band for band in bands},
+        "fine255_hz": {str(band): 2.2e9 * 1.02 ** band for band in bands},
+    }
+
+
+def fake_checked_frequencies(calls, check_hz):
+    """Stand-in for frequencies: check codes from check_hz, table codes from the reference's tables."""
+    reference = checked_reference()
+
+    def fake(settings, netlist_text, workdir, codes, f_guess, name, probes=(), keep=None, warm=None):
+        calls.append({"codes": list(codes), "name": name, "warm": warm})
+        values = []
+        for rng, band, fine in codes:
+            if fine == 128:
+                values.append(check_hz[rng])
+            elif (band, fine) in (dco.FMIN_CODE, dco.FMAX_CODE):
+                values.append(3.0e9 if (band, fine) == dco.FMIN_CODE else 6.0e9)
+            else:
+                values.append(reference["fine255_hz" if fine == 255 else "fine0_hz"][str(band)])
+        if keep is not None:
+            time = np.linspace(0.0, 40e-9, 4001)
+            columns = {f"@n.xdco.{device}[ids]": np.full(time.size, -1e-5) for device in dco.FINE_FINGERS}
+            columns["i(vdd)"] = np.full(time.size, -3e-3)
+            keep.update(time=time, columns=columns, windows=dco.schedule(codes, f_guess), missed=[])
+        return values
+    return fake
+
+
+def test_checked_sample_starts_its_transient_warm(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(dco, "frequencies", fake_checked_frequencies(calls, [4.0e9, 5.0e9, 6.0e9, 7.0e9]))
+    warm = {"vdd": 0.7}
+    sample = dco.checked_sample({"vdd": 0.7}, "netlist", tmp_path, 2, checked_reference(), warm)
+    assert [call["name"] for call in calls] == ["seed2_checked"]
+    assert calls[0]["codes"][:2] == [(1, 60, 128), (2, 60, 128)]
+    assert calls[0]["warm"] is warm
+    assert sample["range"] == 2
+
+
+def test_checked_sample_of_another_range_runs_its_range_choice_and_table_warm(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(dco, "frequencies", fake_checked_frequencies(calls, [4.0e9, 5.9e9, 6.5e9, 7.0e9]))
+    warm = {"vdd": 0.7}
+    sample = dco.checked_sample({"vdd": 0.7}, "netlist", tmp_path, 2, checked_reference(), warm)
+    assert [call["name"] for call in calls] == ["seed2_checked", "seed2_range", "seed2_checked_range1"]
+    assert all(call["warm"] is warm for call in calls)
+    assert calls[1]["codes"][0] == (0, 60, 128)
+    assert sample["range"] == 1
+
+
+def test_full_sample_keeps_the_state_of_its_cold_range_choice_for_its_table(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(settings, netlist_text, workdir, codes, f_guess, name, probes=(), keep=None, warm=None, state=None):
+        calls.append({"name": name, "warm": warm, "state": state, "guess": list(f_guess)})
+        if state is not None:
+            state.update(vdd=0.7, marker=name)
+        values = []
+        for rng, band, fine in codes:
+            values.append(2.0e9 * 1.2 ** rng * 1.02 ** band * (1 + 0.07 * fine / 255))
+        if keep is not None:
+            time = np.linspace(0.0, 80e-9, 8001)
+            columns = {f"@n.xdco.{device}[ids]": np.full(time.size, -1e-5) for device in dco.FINE_FINGERS}
+            columns["i(vdd)"] = np.full(time.size, -3e-3)
+            keep.update(time=time, columns=columns, windows=dco.schedule(codes, f_guess), missed=[])
+        return values
+
+    monkeypatch.setattr(dco, "frequencies", fake)
+    state = {}
+    dco.full_sample({"vdd": 0.7}, "netlist", tmp_path, 1, state)
+    assert [call["name"] for call in calls] == ["seed1_range", "seed1_table"]
+    assert calls[0]["warm"] is None and calls[0]["state"] is state
+    assert calls[1]["warm"] is state and state["marker"] == "seed1_range"

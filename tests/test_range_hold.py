@@ -236,9 +236,12 @@ def test_summary_fails_without_samples_or_without_seed_1():
 
 def fake_simulator(calls):
     """Stand-in for dco.frequencies: each code at its index times the supply of its window, in GHz."""
-    def fake_frequencies(settings, netlist_text, workdir, codes, f_guess, name, supplies=None):
+    def fake_frequencies(settings, netlist_text, workdir, codes, f_guess, name, supplies=None, warm=None, state=None):
         calls.append({"settings": settings, "text": pathlib.Path(settings["header"]).read_text(),
-                      "codes": list(codes), "guess": list(f_guess), "supplies": list(supplies), "name": name})
+                      "codes": list(codes), "guess": list(f_guess), "supplies": list(supplies), "name": name,
+                      "warm": warm})
+        if state is not None:
+            state.update(name=name)
         half = len(codes) // 2
         return [1.0e9 * (index % half + 1) * vdd for index, vdd in enumerate(supplies)]
     return fake_frequencies
@@ -271,56 +274,139 @@ def test_box_run_of_a_later_seed_guesses_from_the_same_corner_of_seed_1(monkeypa
     calls = []
     monkeypatch.setattr(range_hold.dco, "frequencies", fake_simulator(calls))
     reference = make_table()
-    range_hold.box_run({"header": header, "vdd": 0.7, "temp": 25.0}, "netlist", tmp_path, 2, reference, [1, 2])
-    codes = range_hold.box_codes([1, 2])
+    range_hold.box_run({"header": header, "vdd": 0.7, "temp": 25.0}, "netlist", tmp_path, 2, reference, [1, 2],
+                       [0, 1, 2])
+    codes = range_hold.box_codes([1, 2], [0, 1, 2])
     for call, temp in zip(calls, range_hold.BOX_TEMPS):
         known = [reference["corners"][BOX.index((temp, vdd))]["hz"] for vdd in range_hold.BOX_SUPPLIES]
         expected = [range_hold.SEED_GUESS_MARGIN * hz[range_hold.code_key(code)] for hz in known for code in codes]
         assert call["guess"] == pytest.approx(expected)
 
 
-def test_box_codes_of_the_middle_ranges_drop_only_the_outer_end_codes():
-    codes = range_hold.box_codes([1, 2])
+def test_box_codes_of_the_middle_ranges_keep_their_ends_and_the_checks_that_decide_them():
+    codes = range_hold.box_codes([1, 2], [0, 1, 2])
     assert codes == [
-        (0, 60, 128), (0, 63, 223), (1, 63, 223), (1, 60, 128), (1, 0, 32),
-        (2, 0, 32), (2, 60, 128), (2, 63, 223), (3, 63, 223), (3, 60, 128),
+        (0, 60, 128), (1, 63, 223), (1, 60, 128), (1, 0, 32),
+        (2, 0, 32), (2, 60, 128), (2, 63, 223),
     ]
-    assert codes[-1][1:] == codes[0][1:]
-    switches = [index for index in range(1, len(codes)) if codes[index][0] != codes[index - 1][0]]
-    assert all(codes[index][1:] == codes[index - 1][1:] for index in switches)
     assert range_hold.box_codes([0, 1, 2, 3]) == range_hold.box_codes()
-    assert len(range_hold.box_codes([1, 2, 3])) == 11
+    assert range_hold.box_codes([0, 1, 2, 3], [0, 1, 2, 3]) == range_hold.box_codes()
+    assert len(range_hold.box_codes([1, 2, 3], [0, 1, 2, 3])) == 10
+
+
+@pytest.mark.parametrize("ranges", [[0], [1], [2], [3], [0, 1], [1, 2], [2, 3], [0, 1, 2], [1, 2, 3], [1, 3], [0, 3]])
+def test_box_codes_never_open_a_large_band_bit_at_a_range_switch(ranges):
+    checked = range_hold.checked_ranges(ranges)
+    codes = range_hold.box_codes(ranges, checked)
+    assert len(set(codes)) == len(codes)
+    for rng in ranges:
+        assert (rng, *dco.FMIN_CODE) in codes and (rng, *dco.FMAX_CODE) in codes
+    for rng in checked:
+        assert (rng, *CHECK) in codes
+    for old, new in zip(codes, codes[1:]):
+        if old[0] != new[0]:
+            assert new[0] == old[0] + 1
+            opened = new[1] & ~old[1]
+            assert opened < 4, f"{old} to {new} opens band bits {opened:b}"
+            assert new[1:] != CHECK, "a check code read right after a range switch"
+
+
+def test_checked_ranges_reach_one_below_the_lowest_pick():
+    assert range_hold.checked_ranges([1, 2]) == [0, 1, 2]
+    assert range_hold.checked_ranges([0, 1]) == [0, 1]
+    assert range_hold.checked_ranges([3]) == [2, 3]
+    with pytest.raises(dco.BenchError):
+        range_hold.checked_ranges([])
+
+
+def drop_codes(table, keep):
+    """The table with only the codes in keep at every corner."""
+    table = copy.deepcopy(table)
+    for corner in table["corners"]:
+        corner["hz"] = {key: value for key, value in corner["hz"].items() if key in keep}
+    return table
+
+
+def test_picks_from_the_checks_a_pruned_table_holds():
+    full = make_table(checks={(-40.0, 0.665): [4.0e9, 5.9e9, 6.5e9, 7.0e9], (125.0, 0.735): [4.0e9, 5.0e9, 5.9e9, 7.0e9]})
+    keep = {range_hold.code_key(code) for code in range_hold.box_codes([1, 2], [0, 1, 2])}
+    pruned = drop_codes(full, keep)
+    assert range_hold.corner_ranges(pruned) == range_hold.chosen_ranges(full)
+    assert range_hold.chosen_ranges(pruned) == range_hold.chosen_ranges(full)
+
+
+def test_a_pruned_table_whose_checks_leave_the_pick_open_fails_the_pick():
+    full = make_table(checks={(-40.0, 0.665): [4.0e9, 4.5e9, 5.0e9, 5.9e9]})
+    keep = {range_hold.code_key(code) for code in range_hold.box_codes([1, 2], [0, 1, 2])}
+    pruned = drop_codes(full, keep)
+    assert range_hold.corner_ranges(pruned)[0] is None
+    with pytest.raises(dco.BenchError):
+        range_hold.chosen_ranges(pruned)
 
 
 def test_a_sample_that_picks_another_range_is_run_again_with_every_code(monkeypatch, tmp_path):
     runs = []
+    middle = [4.0e9, 5.9e9, 6.5e9, 7.0e9]
+    reference = make_table(checks={corner: middle for corner in BOX[:3]} | {BOX[3]: [4.0e9, 5.0e9, 5.9e9, 7.0e9]})
+    sample = {corner: middle for corner in BOX[:3]} | {BOX[3]: [5.9e9, 6.5e9, 7.0e9, 7.5e9]}
 
-    def fake_box_run(settings, netlist_text, workdir, seed, guess=None, ranges=range_hold.RANGES):
-        runs.append(list(ranges))
-        if list(ranges) == [0, 1, 2, 3]:
-            return make_table(seed=seed, checks={(-40.0, 0.665): [4.0e9, 4.5e9, 5.0e9, 5.9e9]})
-        table = make_table(seed=seed, checks={(-40.0, 0.665): [4.0e9, 4.5e9, 5.0e9, 5.9e9]})
-        for corner in table["corners"]:
-            for key in list(corner["hz"]):
-                if key.startswith("3/") and key != range_hold.code_key((3, *CHECK)):
-                    del corner["hz"][key]
-        return table
+    def fake_box_run(settings, netlist_text, workdir, seed, guess=None, ranges=range_hold.RANGES,
+                     checked=range_hold.RANGES, states=None):
+        runs.append((list(ranges), list(checked), states))
+        table = make_table(seed=seed, checks=sample)
+        return drop_codes(table, {range_hold.code_key(code) for code in range_hold.box_codes(ranges, checked)})
 
     monkeypatch.setattr(range_hold, "box_run", fake_box_run)
-    reference = make_table()
-    table = range_hold.picked_box_run({}, "netlist", tmp_path, 2, reference)
-    assert runs == [sorted(set(range_hold.chosen_ranges(reference))), [0, 1, 2, 3]]
-    assert 3 in range_hold.chosen_ranges(table)
+    states = {-40.0: {}}
+    table = range_hold.picked_box_run({}, "netlist", tmp_path, 2, reference, states)
+    picked = sorted(set(range_hold.chosen_ranges(reference)))
+    assert picked == [1, 2]
+    assert runs == [(picked, [0, 1, 2], states), ([0, 1, 2, 3], [0, 1, 2, 3], states)]
+    assert range_hold.chosen_ranges(table) == [1, 1, 1, 0]
     range_hold.hold_figures(table)
+
+
+def test_a_sample_whose_checks_leave_a_pick_open_is_run_again_with_every_code(monkeypatch, tmp_path):
+    runs = []
+    checks = {(-40.0, 0.665): [4.0e9, 4.5e9, 5.0e9, 5.9e9]}
+
+    def fake_box_run(settings, netlist_text, workdir, seed, guess=None, ranges=range_hold.RANGES,
+                     checked=range_hold.RANGES, states=None):
+        runs.append(list(checked))
+        table = make_table(seed=seed, checks=checks)
+        return drop_codes(table, {range_hold.code_key(code) for code in range_hold.box_codes(ranges, checked)})
+
+    monkeypatch.setattr(range_hold, "box_run", fake_box_run)
+    table = range_hold.picked_box_run({}, "netlist", tmp_path, 2, make_table())
+    assert runs == [[0, 1], [0, 1, 2, 3]]
+    assert 3 in range_hold.chosen_ranges(table)
 
 
 def test_a_sample_that_picks_the_reference_ranges_runs_once(monkeypatch, tmp_path):
     runs = []
 
-    def fake_box_run(settings, netlist_text, workdir, seed, guess=None, ranges=range_hold.RANGES):
+    def fake_box_run(settings, netlist_text, workdir, seed, guess=None, ranges=range_hold.RANGES,
+                     checked=range_hold.RANGES, states=None):
         runs.append(list(ranges))
         return make_table(seed=seed)
 
     monkeypatch.setattr(range_hold, "box_run", fake_box_run)
     range_hold.picked_box_run({}, "netlist", tmp_path, 2, make_table())
     assert runs == [sorted(set(range_hold.chosen_ranges(make_table())))]
+
+
+def test_box_run_starts_later_seeds_warm_from_the_first_seed_at_each_temperature(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    calls = []
+    monkeypatch.setattr(range_hold.dco, "frequencies", fake_simulator(calls))
+    settings = {"header": header, "vdd": 0.7, "temp": 25.0}
+    states = {}
+    range_hold.box_run(settings, "netlist", tmp_path, 1, states=states)
+    assert [call["warm"] for call in calls] == [None, None]
+    assert sorted(states) == list(range_hold.BOX_TEMPS)
+    range_hold.box_run(settings, "netlist", tmp_path, 2, make_table(), [1, 2], [0, 1, 2], states)
+    assert [call["warm"] for call in calls[2:]] == [states[temp] for temp in range_hold.BOX_TEMPS]
+    assert [call["warm"]["name"] for call in calls[2:]] == ["seed1_tm40", "seed1_tp125"]
+    range_hold.box_run(settings, "netlist", tmp_path, 3)
+    assert [call["warm"] for call in calls[4:]] == [None, None]
