@@ -41,15 +41,12 @@ PERIODS = 1.25
 EDGE_S = 5e-12
 # The bias takes up to 3 ns to start from 0 V at slow, -40 C, so no window opens before 4 ns.
 START_S = 4.0e-9
-# A transient that starts from the state an earlier one reached at its first window (warm start) has its
-# bias running at once; its ring still needs some periods, and its open bank plates keep drifting.
+# A transient that starts its bias and ring supply from the levels an earlier one reached at its first
+# window (warm start) has its ring running within a nanosecond. The bank plates still start at vdd: open
+# plates drift for several nanoseconds, and plates started from a later state read the fine range of
+# every sample at tt, 125 C 0.13 steps higher.
 WARM_START_S = 2.0e-9
-# nodes of a warm start: the bias, the ring supply, the bank plates and the load drains
-WARM_NODES = (
-    ["ibias"] + [f"xbias.{node}" for node in ("n1", "n2", "s2", "st", "sp1", "sp2")] + ["xdco.vring"]
-    + [f"xdco.b{stage}{bit}" for stage in (1, 2, 3) for bit in range(6)]
-    + [f"xdco.dc{stage}" for stage in (1, 2, 3)]
-)
+WARM_NODES = ["ibias"] + [f"xbias.{node}" for node in ("n1", "n2", "s2", "st", "sp1", "sp2")] + ["xdco.vring"]
 STEP_S = 5e-12
 # ngspice gives up on the time step now and then at 5 ps
 RETRY_STEPS_S = (4e-12, 3e-12, 2e-12)
@@ -180,15 +177,15 @@ def initial_conditions(instance, vdd):
 
 
 def warm_conditions(state):
-    """.ic lines of a warm start: the ring kicked, every node of state (node -> V) at its value."""
+    """.ic lines of a warm start: those of a start from 0 V, and the bias and ring supply at their levels in
+    state (node -> V)."""
     missing = [node for node in WARM_NODES if node not in state]
     if missing:
         raise BenchError(f"warm state lacks {missing}")
     values = [state[node] for node in WARM_NODES]
     if not all(np.isfinite(value) for value in values):
         raise BenchError("warm state holds a non-finite voltage")
-    vdd = state["vdd"]
-    lines = [f".ic v(xdco.n1)=0 v(xdco.n2)={vdd} v(xdco.n3)=0"]
+    lines = [initial_conditions("xdco", state["vdd"])]
     for first in range(0, len(WARM_NODES), 8):
         lines.append(".ic " + " ".join(f"v({node})={state[node]:.6g}" for node in WARM_NODES[first:first + 8]))
     return "\n".join(lines)

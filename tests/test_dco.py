@@ -553,10 +553,11 @@ def test_schedule_opens_the_first_window_at_the_given_start():
         assert c - b == pytest.approx(f - e)
 
 
-def test_warm_conditions_kick_the_ring_and_set_every_warm_node():
+def test_warm_conditions_start_the_ring_and_plates_cold_and_set_the_bias():
     state = warm_example()
     text = dco.warm_conditions(state)
-    assert text.splitlines()[0] == ".ic v(xdco.n1)=0 v(xdco.n2)=0.7 v(xdco.n3)=0"
+    assert text.startswith(dco.initial_conditions("xdco", 0.7) + "\n")
+    assert not any(node.startswith("xdco.b") for node in dco.WARM_NODES)
     for node in dco.WARM_NODES:
         assert f"v({node})={state[node]:.6g}" in text.split()
     assert all(line.startswith(".ic ") for line in text.splitlines())
@@ -598,7 +599,7 @@ def test_deck_starts_warm_from_a_state_and_saves_its_nodes_only_when_asked(tmp_p
     assert "v(xbias.n1)" not in cold
     warm = deck_for(tmp_path, warm=warm_example())
     assert dco.warm_conditions(warm_example()) in warm
-    assert dco.initial_conditions("xdco", 0.7) not in warm
+    assert ".ic v(ibias)" not in cold and ".ic v(ibias)" in warm
     saving = deck_for(tmp_path, state=True)
     save = [line for line in saving.splitlines() if line.startswith("save ")][0].split()[1:]
     assert save == dco.saved_vectors((), True)
