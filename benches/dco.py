@@ -43,8 +43,8 @@ EDGE_S = 5e-12
 START_S = 4.0e-9
 # A transient that starts its bias and ring supply from the levels an earlier one reached at its first
 # window (warm start) has its ring running within a nanosecond. The bank plates still start at vdd: open
-# plates drift for several nanoseconds, and plates started from a later state read the fine range of
-# every sample at tt, 125 C 0.13 steps higher.
+# plates drift for several nanoseconds, and plates started from a later state read the fine range at
+# tt, 125 C 0.13 steps higher on average.
 WARM_START_S = 2.0e-9
 WARM_NODES = ["ibias"] + [f"xbias.{node}" for node in ("n1", "n2", "s2", "st", "sp1", "sp2")] + ["xdco.vring"]
 STEP_S = 5e-12

@@ -98,6 +98,15 @@ a few periods after a code change. A window that holds no full period is simulat
 longer window. No window opens before 4 ns, because the bias takes up to 3 ns to start from 0 V at
 the slow corner, cold.
 
+Only the first transient of a run, seed 1's range choice, starts from 0 V. It keeps the levels of the
+bias nodes and of the ring supply at its first window, and every later transient of the run starts
+them there (a warm start) and opens its first window at 2 ns. The ring and the bank plates start as
+from 0 V in both, because an open plate drifts for several nanoseconds: with the plates also started
+from the kept state, the fine range of the samples at tt, 125 C read 0.13 steps higher on average.
+The carry kicks still start from 0 V. The full table sizes its windows from a two-band model of the
+bank, which reads up to 29% fast at band 0 (slow, 125 C), so its guesses below band 44 fall by up to
+18% at band 0.
+
 The bench prints the worst sample of each figure. The band table of every seed is written to
 `dco_table.json` in the run folder. The bench also offers `frequencies(settings, netlist_text,
 workdir, codes)` to other benches.
@@ -218,10 +227,15 @@ with its `.temp` line replaced. A transient steps its codes at 0.665 V, steps th
 waits 1.2 ns and steps the same codes again. Seed 1 steps 12 codes: the fmin code, the check code
 and the fmax code of every range, in the reverse order from one range to the next, so the band does not
 move at a range switch. The last code and the first hold one band, so the supply step comes with a
-range switch only. The later seeds leave out the end codes of range 0 and range 3 when seed 1 picked
-neither, which leaves 10 codes, and run the whole box again with all 12 codes when they pick a range
-that seed 1 did not. The frequencies come from `frequencies()` of the DCO bench. A picked range is
-checked at every corner of the box, its own included.
+range switch only. The later seeds step the end codes of the ranges that seed 1 picked anywhere in
+the box, and the check codes of those ranges and of the range below the lowest, which decide the pick
+by the rule of the DCO bench (7, 10 and 9 codes at tt, slow and fast). A range that follows a check
+code opens on its fmax code, three bands up, since a check code read right after a range switch reads
+up to 3,000 ppm low. A later seed whose checks leave a pick open, or that picks a range that seed 1
+did not, runs the whole box again with all 12 codes. Seed 1 starts from 0 V at each temperature, and
+the later seeds start warm from its levels at the same temperature. The frequencies come from
+`frequencies()` of the DCO bench. A picked range is checked at every corner of the box, its own
+included.
 
 | Figure | Meaning |
 |---|---|
@@ -372,6 +386,128 @@ that scatter in one seed.
 The cut is short of half. The `dco` bench spends most of its time in windows of about 1.3 periods
 and in settling waits that the frequency's accuracy needs, and each of its transients waits 4 ns for
 the bias, which the slow corner needs at -40 C.
+
+### Second cut
+
+The CI run of the whole flow on a clean clone of commit ea2853c (8 cores) gave the `dco` bench 32.8
+CPU-minutes in six runs and `range_hold` 22.6 in three. The runs after the cut are on branch `dcocut`,
+each alone with `signoff sim signoff/sustileclock.toml BENCH --corner CORNER -j 1 --out build/dcocut-RUN`,
+on the schematic, on a machine that other jobs kept at a load of 6 to 11 on 8 cores.
+
+**Where the CPU goes.** ngspice takes a time point about every 4.8 ps in every transient, and a run
+costs 1.1 to 1.3 CPU-seconds a simulated nanosecond, so the time simulated sets the CPU. At tt, -40 C
+the CI run of `dco` simulated 252 ns: 26 ns of carry kicks, 11 ns of range choice and 70 ns of full
+table for seed 1, and 21 ns for each later seed, of which 4 ns waited for the bias, 8.9 ns were
+settling waits and 7.7 ns were windows. `range_hold` at tt simulated 397 ns: 60 ns for seed 1, 41 ns
+for each later seed (4 ns for the bias, 10 ns of waits and 7 ns of windows a transient) and 53 ns for
+the whole box of seed 4 again. The waits are close to what the readings need. A test deck that held
+each code of seed 2 at tt, -40 C for 2 ns showed how far a reading that ends a time after the step
+lies from the one at the end of the 2 ns:
+
+| Step | Bench's wait (ps) | 0.3 ns (ppm) | 0.5 ns (ppm) | 0.8 ns (ppm) | 1.3 ns (ppm) |
+|---|---|---|---|---|---|
+| one band at fine 0 (57, 61, 63) | 80 | -308 to -506 | -127 to -489 | -67 to -132 | -71 to +312 |
+| one band at fine 255 (59) | 80 | -1,000 | -213 | -203 | +3 |
+| carry into band 32 | 1,080 | no period | -41,831 | -1,745 | -34 |
+| carry into band 48 | 680 | -56,172 | -3,707 | -863 | +4 |
+| fine 0 to 223 at band 63 | 760 | -4,019 | -1,131 | -449 | -482 |
+| range switch, check code | 600 | -40,229 | -5,890 | -753 | +76 |
+
+A reading ends about 0.3 ns after a one-band step and 0.8 to 1.5 ns after a large one, so the waits
+were kept.
+
+**What was cut.**
+
+| Bench | Change | Simulated time saved |
+|---|---|---|
+| both | every transient after the first of a run starts its bias and ring supply from the levels the first reached at its first window, and opens its first window at 2 ns, not 4 ns | 2 ns a transient |
+| dco | full-table guesses below band 44 fall by up to 18% at band 0, so no full-table window is simulated again | 38 ns at slow, 125 C and 5 ns at tt, 125 C, for 4 ns more windows in each run |
+| range_hold | later seeds read the check codes of the picked ranges and of the range below only, and no end code of a range that seed 1 did not pick | 10 to 7 codes a pass at tt, 11 to 10 at slow, 11 to 9 at fast |
+
+**What was tried and kept out.**
+
+- Checked bands of the later seeds downwards at fine 0 too, without band 0: 23% less time in each of
+  their transients by the settling rule, and one-band steps settled faster in the held-code deck. At
+  slow, 125 C every fine-0 code of seeds 2 to 4 then read 2,000 to 12,000 ppm higher than in the CI
+  run, the overlap of seed 2 fell from 159 to 123% and KDCO by 7%: an open plate's frequency follows
+  how long it has floated, so the sweep order changes the readings.
+- The bank plates and load drains in the warm start too: the fine range of the samples at tt, 125 C
+  read 0.13 steps higher on average than in the CI run (0.01 steps with the plates at vdd).
+- `.options klu`: 18% more CPU on a checked-seed deck. Looser Newton tolerances saved 5 to 8% of the
+  iterations but move every reading, and were not pursued.
+- The power over whole ring periods in place of the window mean did not steady it: between the CI run
+  and a warm run at tt, -40 C a seed's power still moved by up to 7% either way.
+
+**Results.** Time points and simulated time from the ngspice logs and decks of each run folder, CPU
+as the benches print it. The CPU after comes from a shared machine, where the same deck took 11 to
+15 CPU-seconds from one run to the next, so the time points are the measure to compare.
+
+| Run | After (folder) | Simulated before (ns) | Simulated after (ns) | Time points before | Time points after | Change | CPU before (min) | CPU after (min) |
+|---|---|---|---|---|---|---|---|---|
+| dco, tt, -40 C | build/dcocut-dco-tt3 | 252 | 240 | 52,775 | 50,444 | -4.4% | 5.29 | 5.21 |
+| dco, tt, 125 C | build/dcocut-dco-tt3 | 259 | 242 | 54,107 | 50,741 | -6.2% | 4.96 | 4.56 |
+| dco, slow, -40 C | build/dcocut-dco-slow | 269 | 259 | 56,211 | 54,164 | -3.6% | 5.25 | 5.16 |
+| dco, slow, 125 C | build/dcocut-dco-slow | 294 | 245 | 61,395 | 51,393 | -16.3% | 6.15 | 4.34 |
+| dco, fast, -40 C | build/dcocut-dco-fast | 247 | 235 | 52,106 | 50,574 | -2.9% | 6.05 | 5.70 |
+| dco, fast, 125 C | build/dcocut-dco-fast | 242 | 229 | 50,620 | 48,202 | -4.8% | 5.10 | 4.33 |
+| range_hold, tt | build/dcocut-rh-tt2 | 397 | 316 | 82,013 | 65,348 | -20.3% | 7.55 | 7.07 |
+| range_hold, slow | build/dcocut-rh-slow | 401 | 352 | 82,662 | 72,746 | -12.0% | 7.44 | 6.42 |
+| range_hold, fast | build/dcocut-rh-fast | 376 | 320 | 77,625 | 66,096 | -14.9% | 7.62 | 6.06 |
+| dco, total | | 1,563 | 1,450 | 327,214 | 305,518 | -6.6% | 32.80 | 29.30 |
+| range_hold, total | | 1,174 | 988 | 242,300 | 204,190 | -15.7% | 22.61 | 19.55 |
+| both | | 2,737 | 2,438 | 569,514 | 509,708 | -10.5% | 55.41 | 48.85 |
+
+Scaled by the time points, the two benches would take about 49.7 CPU-minutes in the CI run, 90% of
+before, not the 65% that was sought. The start wait was the only time that no reading needed. The
+rest is one or two periods a code and settling waits that the readings still fall short of by a few
+hundred ppm, and the order of the codes moves the readings (see above).
+
+The figures before (CI run) and after, each the worst of seeds 1 to 8 on the schematic:
+
+| Figure | tt, -40 C | tt, 125 C | slow, -40 C | slow, 125 C | fast, -40 C | fast, 125 C |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 2.303 / 2.303 | 2.335 / 2.335 | 1.781 / 1.781 | 1.956 / 1.956 | 2.761 / 2.761 | 2.707 / 2.707 |
+| fmax_ghz | 7.05 / 7.054 | 6.877 / 6.876 | 6.608 / 6.609 | 6.687 / 6.686 | 6.863 / 6.868 | 6.679 / 6.678 |
+| overlap_pct | 171.2 / 171.4 | 272.8 / 276.3 | 92.86 / 87.67 | 140.8 / 138.8 | 388.0 / 390.6 | 549.3 / 555.9 |
+| top_step_pct | 2.723 / 2.765 | 2.593 / 2.6 | 3.376 / 3.324 | 3.548 / 3.532 | 2.159 / 2.146 | 2.071 / 2.07 |
+| fine_range_steps | 2.607 / 2.611 | 3.735 / 3.797 | 1.85 / 1.896 | 2.932 / 2.977 | 4.756 / 4.844 | 6.372 / 6.423 |
+| kdco_mhz | 1.859 / 1.878 | 2.164 / 2.176 | 1.381 / 1.39 | 1.471 / 1.475 | 2.552 / 2.557 | 3.075 / 3.071 |
+| dnl_lsb | 0.1934 / 0.1941 | 0.09937 / 0.1005 | 0.2035 / 0.2034 | 0.1328 / 0.1309 | 0.1798 / 0.1799 | 0.08551 / 0.08536 |
+| power_mw | 2.307 / 2.249 | 1.924 / 1.902 | 1.823 / 1.821 | 1.639 / 1.648 | 2.69 / 2.656 | 1.948 / 1.98 |
+| range | 2 / 2 | 1 / 1 | 3 / 3 | 2 / 2 | 1 / 1 | 0 / 0 |
+| kick_ps | 0.1656 / 0.1656 | 0.05729 / 0.05729 | 0.2252 / 0.2252 | 0.1559 / 0.1559 | 0.1592 / 0.1592 | 0.1288 / 0.1288 |
+| cpu_min | 5.29 / 5.21 | 4.96 / 4.56 | 5.25 / 5.16 | 6.15 / 4.34 | 6.05 / 5.7 | 5.1 / 4.33 |
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| fmax_hold_ghz | 5.4864 / 5.4864 | 4.9312 / 4.9312 | 4.8747 / 4.8744 |
+| fmin_hold_ghz | 2.9992 / 2.9996 | 2.5647 / 2.5643 | 4.0645 / 4.0052 |
+| drift_top | 1.328 / 1.328 | 1.313 / 1.314 | 1.38 / 1.381 |
+| drift_bottom | 1.43 / 1.43 | 1.44 / 1.44 | 1.455 / 1.455 |
+| temp_pct | 15.35 / 15.35 | 10.82 / 10.82 | 15.92 / 15.92 |
+| supply_pct_per_100mv | 17.12 / 17.12 | 17.95 / 17.95 | 16.22 / 16.22 |
+| fhigh_ghz | 8.841 / 8.847 | 8.636 / 8.636 | 9.734 / 9.609 |
+| range_lowest | 1 / 1 | 1 / 1 | 0 / 0 |
+| range_highest | 2 / 2 | 3 / 3 | 2 / 2 |
+| cpu_min | 7.55 / 7.07 | 7.44 / 6.42 | 7.62 / 6.06 |
+
+The carry kicks run as before and give the same figures. Every other dco figure moved within the
+scatter of a reading taken from one period. Over seeds 2 to 8 of the six runs, the fine range moved by
+-0.16% on average (standard deviation 2.7%) and KDCO by 0.00%, so the worst fine range, higher in all
+six runs (up to 0.09 steps), comes from the scatter of the seeds that set it. The power reads the
+supply current over about one period of a window and moves by up to 5% a seed with the window's
+phase; its worst sample moved by up to 2.5%. Seed 1 of `range_hold` runs as before and gives the same
+temperature and supply moves. At fast, seed 4 picked range 1, not 2, at -40 C and 0.665 V: its range-1
+check code read 5.7485 GHz in the CI run and 5.7508 GHz here, 265 ppm below and 140 ppm above 5.75 GHz,
+both within the reading's scatter. That pick takes range 2 out of seed 4's box, and `fmin_hold_ghz` fell
+from 4.064 to 4.005 GHz (still missed, and pending) and `fhigh_ghz` from 9.734 to 9.609 GHz. At tt the
+whole-box run of seed 4 came again, now warm, and `fmin_hold_ghz` stayed met at 2.9996 GHz.
+
+At fast, -40 C one checked transient stopped on the time step at 5 ps and ran again at 4 ps, which the
+CI run did not need. Band 0 at fine 0 of seeds 2 to 8, which no figure reads, came out 10 to 24% apart
+between the CI run and a warm run at slow, 125 C, and above the seed's fmin code in the CI run's seed
+8: its window follows a range switch and a close of four band bits and can catch the ring's
+transition.
 
 ## Own checks
 
@@ -528,5 +664,8 @@ review), and the revision is kept on the repository's branch `dco-rail` until th
 - At slow, 125 C the carries into bands 32 and 48 step by up to 3.5%, more than the top pair. The
   cause was not investigated.
 - The band inputs have no local drivers, so the driving cells see up to 40 fF.
+- A band's frequency follows how long its open plates have floated: stepping the checked bands
+  downwards in place of upwards moved the fine-0 readings at slow, 125 C by 0.2 to 1.2% (see Bench
+  CPU). The bench's readings are those of its own sweep order a few nanoseconds after each step.
 - The bench loads `clk` with a kit INVx1 standing for the buffer, because `outbuf` is not among the
   bench's cells.
