@@ -538,7 +538,10 @@ with the loop model (E1 to E6). The last column names the rows and runs that cov
        runs up to 4 codes fast for about 20 ns after a large code step. Loop bench runs on an earlier
        TDC state: 3.4% at tt, 24.8% at slow, 11.4% at fast; on the cell of this commit 6.7% at tt,
        21% at slow, 13% at fast (runs loop-ttfast and loop-slow).
-     - Row agreement_cycles (pending at slow, with three recorded attempts in the loop notes).
+     - Row agreement_cycles, met at every corner after the loop bench's CPU cut (5.7% at tt, 12.5% at
+       slow, 3.6% at fast, runs loopm-tt, loopm-slow and loopm-fast on commit 2a15ea5). The figure
+       turns on the start that the bench's moves leave, and at fast the ten cycles held the phase, so
+       the item stays open in the pending list as agreement-start.
    * - C6
      - The power row covers the analog blocks only; the logic, the code drivers and the decoupling are
        outside it.
