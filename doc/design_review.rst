@@ -601,7 +601,16 @@ with the loop model (E1 to E6). The last column names the rows and runs that cov
        at slow, -40 C into 4 failures, so the bound stays at 4 ps (divider notes, Design failures).
        The clean-clone run on commit 6b5fb3d, with the bound at 4 ps, took 3,009 s and about 339
        CPU-minutes; a bench's CPU moves by 10 to 20% from run to run, so the dco and range_hold cuts
-       are not yet seen in CI.
+       are not yet seen in CI. A second round cut the loop bench's ten-cycle run (stop after the last
+       cycle read, the unused behavioural oscillator idle, KLU), lifted the tdc bench's step bound in
+       the quiet phases between its measurements, warmed the later dco and range_hold transients from
+       the first one's state, and took the reset off the sequencer's table (14,739 cells in place of
+       15,334, logic 1.976 mW in place of 2.549). The clean-clone run on commit ebcf308 took 2,574 s
+       and about 282 CPU-minutes (263.9 in the rows, about 18 in the faults) against 2,916 s and about
+       326 on commit ea2853c: loop 60.5 to 47.4, tdc 33.8 to 25.2, range_hold 22.6 to 16.7, flow 57.3
+       to 52.5, model 20.7 to 17.7, settle 32.5 to 30.3, divider 39.1 to 36.6, dco 32.8 to 32.8. The
+       divider bench kept its decks, since its only cut (a shorter hold, about 3%) moved the first
+       divider edges at fast, -40 C and whether seed 3 releases late (divider notes).
      - Pending ci-time and settle-cpu. Row synth_setup_slack catches fault flow_period_ns.
    * - C11
      - At ff, 0.735 V near 60 C range 0's check code reads just under 5.75 GHz, the rule moves to range

@@ -31,25 +31,25 @@ regulated rail of `dco_reg`), are listed in `signoff/pending`, which CI prints.
 The datasheet, `doc/datasheet.md`, lists every row with its figure, corner and run, the power by block,
 the doubled-wire-load and crossing tables, and the CPU of each bench. The headline figures below are the
 worst over corners, both temperature ends and 8 mismatch seeds, from the clean-clone run of `.ci/run` on
-commit 6b5fb3d. Transistor figures are from the schematic with junction areas and wire loads (no analog
+commit ebcf308. Transistor figures are from the schematic with junction areas and wire loads (no analog
 layout exists), the logic's from the routed block, and the jitter is a model estimate from simulated
 sensitivities and device noise.
 
 | Figure | Limit | Worst | From |
 |---|---|---|---|
 | DCO span (dco_fmin, dco_fmax) | 3.0 to 5.75 GHz | 2.76 to 6.61 GHz | schematic |
-| Band overlap | at least 20% | 93% | schematic |
+| Band overlap | at least 20% | 88% | schematic |
 | Prescaler at 6.9 GHz, slow, 0.665 V | divides by 4 and 5 | exact | schematic |
 | Lock, whole loop on transistors at tt | within 2 steps, flag set | 2 steps, flag set | schematic |
-| Bandwidth, peaking | 2 to 6 MHz, 2 dB | 3.74 to 4.13 MHz, 1.24 dB | model |
-| Relock after a hop, recovery | 3 us | 0.30 us, 0.70 us | model |
-| Jitter at 5.75 GHz | 5 ps (3.5 stretch) | 1.54 ps | model |
-| Reference spur | -30 dBc | -42.4 dBc | schematic |
-| Power of the whole IP at 5.75 GHz, tt | 32 mW (16 stretch) | 4.63 mW (2.08 mW analog, 2.55 mW logic) | schematic, routed logic |
-| Setup and hold slack, route violations | 0, 0, 0 | 207 ps, 18 ps, 0 | routed logic |
-| Model against transistors | 20% | 18.2% at tt (whole loop), 22.9% at slow (ten-cycle run, missed) | schematic |
-| TDC bins, missing codes, jump across zero lag | 1.5 steps, 0, 4 codes (the project's own rows) | 1.53 steps, 0, 6 codes (missed) | schematic |
-| Range held over the box | 5.75 GHz and 3.0 GHz | 4.87 and 4.06 GHz (missed) | schematic |
+| Bandwidth, peaking | 2 to 6 MHz, 2 dB | 3.80 to 4.14 MHz, 1.23 dB | model |
+| Relock after a hop, recovery | 3 us | 0.30 us, 0.72 us | model |
+| Jitter at 5.75 GHz | 5 ps (3.5 stretch) | 1.59 ps | model |
+| Reference spur | -30 dBc | -54.8 dBc | schematic |
+| Power of the whole IP at 5.75 GHz, tt | 32 mW (16 stretch) | 4.06 mW (2.08 mW analog, 1.98 mW logic) | schematic, routed logic |
+| Setup and hold slack, route violations | 0, 0, 0 | 131 ps, 17 ps, 0 | routed logic |
+| Model against transistors | 20% | 18.2% at tt (whole loop), 12.5% at slow (ten-cycle run; the figure turns on the run's start) | schematic |
+| TDC bins, missing codes, jump across zero lag | 1.5 steps, 0, 4 codes (the project's own rows) | 1.52 steps, 0, 6 codes (missed) | schematic |
+| Range held over the box | 5.75 GHz and 3.0 GHz | 4.87 and 4.01 GHz (missed) | schematic |
 
 ![DCO tuning curves](doc/dco_tuning.png)
 
@@ -133,18 +133,18 @@ seeds.
 
 | Bench | What it simulates | CPU per run |
 |---|---|---|
-| settle | the whole loop on transistors at tt, N = 12, from a phase step until the lock flag rises | 33.8 minutes, 1 run |
-| flow | the control logic through the stock OpenROAD flow on eight threads, then its timing and power | 59.1 minutes, 1 run |
-| loop | at each corner, the settling run on behavioural blocks, then ten cycles at N = 23 on transistors | 16.7 to 26.6 minutes, 3 runs |
-| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 5.3 to 6.2 minutes, 6 runs |
-| divider | ratio for every N, power-up states, re-alignment window | 5.8 to 7.1 minutes, 6 runs |
-| range_hold | up to 12 codes at the box's four corners, every seed | 8.0 to 8.4 minutes, 3 runs |
-| model | block runs at the corner (DCO table and bits, TDC windows, DCO noise), fit, loop model, normalisation cases with two-step bins | 6.4 to 7.4 minutes, 3 runs |
-| tdc | span, step and linearity over eight seeds, and seed 1's word against lag in a zero and a lock window | 5.4 to 7.8 minutes, 6 runs |
-| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.6 to 1.7 minutes, 2 runs |
-| logic | the control logic in Icarus under cocotb around the model's plant, 17 cases | 1.3 minutes, 1 run |
+| settle | the whole loop on transistors at tt, N = 12, from a phase step until the lock flag rises | 30.3 minutes, 1 run |
+| flow | the control logic through the stock OpenROAD flow on eight threads, then its timing and power | 52.5 minutes, 1 run |
+| loop | at each corner, the settling run on behavioural blocks, then ten cycles at N = 23 on transistors | 13.8 to 19.4 minutes, 3 runs |
+| dco | range choice, every band at fine 0 and 255, overlap, KDCO, DNL, carry kick, power | 4.7 to 6.9 minutes, 6 runs |
+| divider | ratio for every N, power-up states, re-alignment window | 5.7 to 6.4 minutes, 6 runs |
+| range_hold | up to 12 codes at the box's four corners, every seed | 5.2 to 5.9 minutes, 3 runs |
+| model | block runs at the corner (DCO table and bits, TDC windows, DCO noise), fit, loop model, normalisation cases with two-step bins | 5.5 to 6.2 minutes, 3 runs |
+| tdc | span, step and linearity over eight seeds, and seed 1's word against lag in a zero and a lock window | 3.6 to 4.9 minutes, 6 runs |
+| prescaler | divide by 4 and by 5 at 6.9 GHz at the slow corner | 1.3 to 1.4 minutes, 2 runs |
+| logic | the control logic in Icarus under cocotb around the model's plant, 17 cases | 1.1 minutes, 1 run |
 | ctrl | the logic's review cases in Icarus around the testbench's plant | 0.3 minute, 1 run |
-| synth | the control logic through the flow's synthesis, then its setup slack with ideal clocks | 1.1 minutes, 1 run |
+| synth | the control logic through the flow's synthesis, then its setup slack with ideal clocks | 0.8 minute, 1 run |
 | reset | the logic's reset test in Icarus | under 0.1 minute, 1 run (not printed by the bench) |
 
 The loop benches (`benches/loop.py`) take each block as behavioural or as transistors, so the loop was
@@ -171,13 +171,14 @@ Each design failure met so far has a note with its cause and fix under `doc/note
 `doc/design_review.rst` keeps the faults found in the plan by its reviews and what covers each.
 
 CI (`.ci/run`) installs what it uses, runs `make test` in a clean clone and prints `signoff/pending`.
-The CPU times above are the benches' own figures in the run of `.ci/run` on commit 6b5fb3d in a clean clone
-on an 8-core machine. It took 3009 s of wall time (2604 s for the rows, 295 s for the four planted faults)
-and about 339 CPU-minutes of benches (317.9 in the rows, about 21 in the faults), and ended SIGNOFF OPEN
-with 49 of 55 rows met and all four faults caught. The settling run (33.8 CPU-minutes on one thread) and
-the flow (59.1 CPU-minutes on eight threads) set the rows' wall time. A bench's CPU moves by 10 to 20% from
-run to run with the load beside it. CI misses the specification's aim of 30 minutes, and a machine of 2
-cores would need about 170 minutes, over its 120; this stands in the pending list.
+The CPU times above are the benches' own figures in the run of `.ci/run` on commit ebcf308 in a clean clone
+on an 8-core machine. It took 2574 s of wall time (2204 s for the rows, 251 s for the four planted faults)
+and about 282 CPU-minutes of benches (263.9 in the rows, about 18 in the faults), and ended SIGNOFF OPEN
+with 50 of 55 rows met and all four faults caught. The flow (52.5 CPU-minutes on eight threads) and the
+settling run (30.3 CPU-minutes on one thread) set the rows' wall time. The same run on commit ea2853c took
+2916 s and about 326 CPU-minutes (305 in the rows). A bench's CPU moves by 10 to 20% from run to run with
+the load beside it. CI misses the specification's aim of 30 minutes, and a machine of 2 cores would need
+about 141 minutes, over its 120; this stands in the pending list.
 
 ## Repository
 
