@@ -654,6 +654,14 @@ def test_frequencies_start_warm_and_hand_back_their_state(monkeypatch, tmp_path)
 
 # warm samples
 
+def keep_flat_currents(keep, codes, f_guess, stop):
+    """Fill a kept transient with flat finger and supply currents, one point a 10 ps."""
+    time = np.linspace(0.0, stop, int(round(stop / 10e-12)) + 1)
+    columns = {f"@n.xdco.{device}[ids]": np.full(time.size, -1e-5) for device in dco.FINE_FINGERS}
+    columns["i(vdd)"] = np.full(time.size, -3e-3)
+    keep.update(time=time, columns=columns, windows=dco.schedule(codes, f_guess), missed=[])
+
+
 def checked_reference():
     bands = range(64)
     return {
@@ -681,10 +689,7 @@ def fake_checked_frequencies(calls, check_hz):
             else:
                 values.append(reference["fine255_hz" if fine == 255 else "fine0_hz"][str(band)])
         if keep is not None:
-            time = np.linspace(0.0, 40e-9, 4001)
-            columns = {f"@n.xdco.{device}[ids]": np.full(time.size, -1e-5) for device in dco.FINE_FINGERS}
-            columns["i(vdd)"] = np.full(time.size, -3e-3)
-            keep.update(time=time, columns=columns, windows=dco.schedule(codes, f_guess), missed=[])
+            keep_flat_currents(keep, codes, f_guess, 40e-9)
         return values
     return fake
 
@@ -722,10 +727,7 @@ def test_full_sample_keeps_the_state_of_its_cold_range_choice_for_its_table(monk
         for rng, band, fine in codes:
             values.append(2.0e9 * 1.2 ** rng * 1.02 ** band * (1 + 0.07 * fine / 255))
         if keep is not None:
-            time = np.linspace(0.0, 80e-9, 8001)
-            columns = {f"@n.xdco.{device}[ids]": np.full(time.size, -1e-5) for device in dco.FINE_FINGERS}
-            columns["i(vdd)"] = np.full(time.size, -3e-3)
-            keep.update(time=time, columns=columns, windows=dco.schedule(codes, f_guess), missed=[])
+            keep_flat_currents(keep, codes, f_guess, 80e-9)
         return values
 
     monkeypatch.setattr(dco, "frequencies", fake)
