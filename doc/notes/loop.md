@@ -546,6 +546,7 @@ drivers and the supply straps. The divider run stopped once on the time step at 
 | In the first co-simulation the error wandered between -3 and -7 steps for 100 cycles and lock never set | the fine code was the rounded filter output, so the proportional path had to build up 0.5 / (Kp x k) steps before the code moved | the logic dithers the fine code by first-order error feedback (control-logic notes) |
 | Some reference edges clocked the logic twice | adc_bridge with 0.3 and 0.4 V thresholds passes through the unknown state, and Icarus takes 0 to x and x to 1 as two rising edges | one threshold, vdd/2, on every bridge into the logic |
 | The behavioural loop's first sample read -53 steps and the run never locked | the behavioural divider released one DCO period early, so its release window sat off the lock point, and the second phase correction read the sample that still showed the old phase | centre the behavioural divider's window on the lock point; skip the sample after a correction |
+| The settling run with the unused behavioural oscillator idle (26.3 CPU-minutes against 32.5, run settle-idle at tt on branch settle-idle) read agreement_tt 33.3% against 20% | the transistor run then settled at 0 steps while the model settled at -2 to -3; the oscillator's edges are breakpoints of the analog run, so idling it changes the deck's numerics, and the earlier run's drift to -1 or -2 steps matched the model | not traced; the settling run keeps the oscillator running, and the item stands with settle-cpu in the pending list |
 | The first transistor run settled to -5 steps and stayed beyond 2 steps for 40 cycles, so lock never set | the preset fine code came from 1.5-period windows of the DCO bench and was 1.5 codes off, which the integrator (Ki = Kp / 64) removes only over about a hundred cycles | find the lock code with the DCO's real loads and long windows |
 | The `quick` bench stopped on an unknown subcircuit `prescaler45` | the lock-code search was changed to load the DCO with the divider, but the bench's cell list still lacked the divider cells | list prescaler45, swallow and pcounter among the quick bench's cells |
 | The operating point of the whole loop failed | it does not solve with the ring, the dynamic divider and the TDC together | start with `uic` and the DCO's initial conditions |
