@@ -269,6 +269,11 @@ and by short runs of them. The figures in the last column come from the runs nam
        run locked (hold 1 step) in 42.6 CPU-minutes, 36.1 in a run of the same deck beside fewer jobs,
        and CI took 3009 s. Steps up to 8 ps were 40% cheaper but stopped on the time step; the
        settling run over its 40-minute budget under load and CI over 30 minutes stay listed.
+   * - L8
+     - The documents gave no junction values a fin, and the DCO's top at slow, -40 C turns on them.
+     - moderate
+     - The datasheet and the block notes state 4.4e-16 m2 and 54 nm a fin.
+     - The datasheet's opening.
 
 Review of the revisions
 -----------------------

@@ -8,8 +8,10 @@ word into the range, band and fine codes of a three-stage ring DCO. The logic ca
 level and a loop-gain factor for every N at start-up, so a hop loads its entry and relocks without a search.
 
 The IP is built on the ASAP7 FinFET models at 0.7 V, 5% either way, from -40 to 125 C. The analog blocks are
-hand-written SPICE, simulated as schematics with junction areas and an estimated wire load on every local
-net, since nothing analog is drawn. The control logic is synthesisable SystemVerilog, taken through the
+hand-written SPICE, simulated as schematics with junction areas (nfin times fin_area = 4.4e-16 m2 for
+asej and adej, and nfin times fin_perimeter = 54 nm for psej and pdej, on every own device and kit cell;
+set both parameters when you simulate the netlists) and an estimated wire load on every local net, since
+nothing analog is drawn. The control logic is synthesisable SystemVerilog, taken through the
 stock OpenROAD flow to a routed block. This revision is not released: the rows and parts still open stand
 in `signoff/pending`, and the last section of this sheet sums them up.
 

@@ -11,7 +11,7 @@ Every flip-flop is a true single-phase-clock (TSPC) flip-flop of three stages, w
 into its first stage. The output of such a flip-flop is the first-stage gate's value at the clock edge, so each
 state bit is stored in whichever polarity its gate can produce from the available signals. The logic's inputs
 (`p2` to `p0`, `s1`, `s0`, `sync`) enter through kit inverters (INVx1, RVT) inside the cells. Every device line
-carries its junction areas, nfin times the per-fin area and perimeter that the benches state once.
+carries its junction areas, nfin times 4.4e-16 m2 and 54 nm a fin (fin_area and fin_perimeter).
 
 ## Prescaler
 
