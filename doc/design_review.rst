@@ -272,7 +272,7 @@ and by short runs of them. The figures in the last column come from the runs nam
    * - L8
      - The documents gave no junction values a fin, and the DCO's top at slow, -40 C turns on them.
      - moderate
-     - The datasheet and the block notes state 4.4e-16 m2 and 54 nm a fin.
+     - The datasheet's opening and the block notes state both values.
      - The datasheet's opening.
 
 Review of the revisions

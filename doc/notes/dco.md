@@ -188,8 +188,8 @@ and the largest step fall at the carries into bands 48 and 32, not at the top.
 
 **Before resizing, with junction areas.** Commit eebe798 (the cells of main), run with the same
 command. The bench gave every own device junction areas from 4.4e-16 m2 and 54 nm a fin (fin_area and
-fin_perimeter), as the cells now state on each line. The typical runs took the checked band pairs from seed 1 alone; the slow and fast
-runs already used the checked pairs described under Testbench.
+fin_perimeter), as the cells now state on each line. The typical runs took the checked band pairs from
+seed 1 alone; the slow and fast runs already used the checked pairs described under Testbench.
 
 | Corner | Temp (C) | fmin (GHz) | fmax (GHz) | Overlap (%) | Top step (%) | Fine range (steps) | KDCO (MHz) | DNL (LSB) | Kick (ps) | Power (mW) | Range | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
